@@ -1,0 +1,84 @@
+#!/bin/sh
+# Runs the logic's checks: every self-checking bench in tests/rtl/ (Icarus, iverilog -g2012 -Wall), the
+# planted-bug test, a Verilator lint of the RTL (-Wall) and a Yosys synthesis of sprig_core that must
+# infer no latch. Prints one summary line per step and exits non-zero if any step fails.
+# Build files go to a temporary folder; nothing is written in the repository.
+set -u
+root=$(cd "$(dirname "$0")/../.." && pwd)
+tmp=$(mktemp -d)
+trap 'rm -rf "$tmp"' EXIT INT TERM
+cd "$root" || exit 2
+
+failed=0
+steps=0
+step_result() {   # name, status (0 = pass), detail
+  steps=$((steps + 1))
+  if [ "$2" -eq 0 ]; then
+    echo "PASS  $1  $3"
+  else
+    echo "FAIL  $1  $3"
+    failed=$((failed + 1))
+  fi
+}
+
+# Benches. Each prints PASS/FAIL lines and 'failures = N' and exits non-zero on a failure; a compile
+# warning also fails its bench.
+for tb in tests/rtl/tb_*.sv; do
+  name=$(basename "$tb" .sv)
+  log="$tmp/$name.log"
+  if ! iverilog -g2012 -Wall -s "$name" -o "$tmp/$name.vvp" rtl/*.sv "$tb" > "$tmp/$name.cc" 2>&1; then
+    cat "$tmp/$name.cc"
+    step_result "$name" 1 "(does not compile)"
+    continue
+  fi
+  if [ -s "$tmp/$name.cc" ]; then
+    cat "$tmp/$name.cc"
+    step_result "$name" 1 "(compile warnings)"
+    continue
+  fi
+  vvp -n "$tmp/$name.vvp" > "$log" 2>&1
+  rc=$?
+  grep -E '^(FAIL|FATAL)' "$log" | head -20
+  n=$(grep -E '^failures = [0-9]+$' "$log" | tail -1 | sed 's/^failures = //')
+  [ -n "$n" ] || n=unknown
+  extra=$(grep -E '^reset_unknowns = ' "$log" | tail -1)
+  checks=$(grep -c '^PASS' "$log")
+  if [ "$rc" -eq 0 ] && [ "$n" = 0 ]; then
+    step_result "$name" 0 "($checks checks passed, failures = 0${extra:+, $extra})"
+  else
+    step_result "$name" 1 "(exit $rc, failures = $n${extra:+, $extra})"
+  fi
+done
+
+# Planted bug: tb_sprig_core must catch tests/faults/dtc_code_slip.patch.
+if sh tests/rtl/test_planted.sh > "$tmp/planted.log" 2>&1; then
+  step_result test_planted 0 "($(grep -c '^caught:' "$tmp/planted.log") findings on the patched RTL, clean RTL passes)"
+else
+  cat "$tmp/planted.log"
+  step_result test_planted 1 "(see above)"
+fi
+
+# Lint. No waiver here; the RTL carries its own, each with its reason.
+if verilator --lint-only -Wall --top-module sprig_core rtl/*.sv > "$tmp/lint.log" 2>&1; then
+  step_result lint 0 "(verilator --lint-only -Wall, no warning)"
+else
+  grep -E '%(Warning|Error)' "$tmp/lint.log" | head -20
+  step_result lint 1 "(verilator --lint-only -Wall)"
+fi
+
+# Synthesis: no latch may appear, and the cell count is reported. read_slang turns an incompletely
+# assigned always_comb into a multiplexer fed back on itself rather than a latch cell, so 'check -assert'
+# (no logic loop) stands beside the search for latch cells.
+if yosys -q -l "$tmp/synth.log" -p "read_slang rtl/*.sv; synth -top sprig_core; check -assert; \
+    select -assert-none t:\$dlatch* t:\$adlatch t:\$_DLATCH* t:\$sr t:\$_SR_*; tee -o $tmp/stat.txt stat" \
+    > /dev/null 2>&1 && ! grep -qi 'latch inferred' "$tmp/synth.log"; then
+  cells=$(grep -E '^ +[0-9]+ +cells$' "$tmp/stat.txt" | head -1 | awk '{print $1}')
+  flops=$(grep -E '^ +[0-9]+ +\$_(S?DFF|DFFE|SDFFE|SDFFCE)[A-Z0-9_]*$' "$tmp/stat.txt" | awk '{s += $1} END {print s}')
+  step_result synth 0 "(yosys synth -top sprig_core: $cells cells, $flops flip-flops, no latch)"
+else
+  grep -iE 'error|latch|assert|logic loop' "$tmp/synth.log" | head -20
+  step_result synth 1 "(yosys synth -top sprig_core)"
+fi
+
+echo "run.sh: $failed of $steps steps failed"
+[ "$failed" -eq 0 ]
