@@ -1,0 +1,145 @@
+div_timing: divider, the modulus timing contract, p changed 3 ns and 7 ns after a div_out edge
+* The contract: the logic changes p 3 to 7 ns after a div_out rising edge; the new value sets the
+* length of the period that starts at the next div_out rising edge, and the period in progress
+* keeps its length. So the period that starts at a div_out rising edge lasts 16 + p input cycles,
+* p being the value on the p lines at that edge.
+* Two dividers run at once, each with its own copy of the logic fixture: case a writes p 3 ns after
+* each div_out rising edge, case b 7 ns after, stepping through 12, 13, 14, 12, 14, 13 (all four
+* changes of p0 and p1 in both directions) with 80 ps CMOS edges on 30 fF of route.
+* Prints the length of each measured period in input cycles (len_a1 .. len_a11, len_b1 .. len_b11),
+* the value of p at the edge that starts it (p_a1 .. p_b11), timing_errors = the number of periods,
+* over both cases, whose length is not 16 + p (0 expected), and edge_dev_ps = the largest
+* |length - 16 - p| in ps: how far a div_out edge moves with the recent values of p.
+* Each divider sees what it sees in the design: divbuf on a ring node, the 6 fF clock route, a
+* 50 uA reference from the bias block (case a on ib_div, case b on ib_pd, which carries the same
+* 50 uA), div_out into 15 fF (the DTC input), ck8 into 30 fF.
+.options method=trap
+* Start: the supplies of the ring fixture, the divbuf and the divider rise from 0 in 2 ns and the
+* ring current starts after that (ngspice finds no dependable operating point for the divider's
+* latches and TSPC nodes at full supply; from 0 every node is defined); the bias block stays on dc.
+
+* ring node pairs, fixture (one a case): a DCO stage's 393 ohm rppd loads on the fixture's vddh and
+* its 0.85 mA switched between them with 100 ps ramps (0.33 V a side), 2.875 GHz
+Vring vring 0 PWL(0 0 2n {vddh})
+XRrpa vring rpa 0 rppd w=2u l=2.76u
+XRrna vring rna 0 rppd w=2u l=2.76u
+Iswpa rpa 0 PULSE(0 0.85m 2n 100p 100p 73.913p 347.826p)
+Iswna rna 0 PULSE(0 0.85m 2.173913n 100p 100p 73.913p 347.826p)
+XRrpb vring rpb 0 rppd w=2u l=2.76u
+XRrnb vring rnb 0 rppd w=2u l=2.76u
+Iswpb rpb 0 PULSE(0 0.85m 2n 100p 100p 73.913p 347.826p)
+Iswnb rnb 0 PULSE(0 0.85m 2.173913n 100p 100p 73.913p 347.826p)
+
+* bias block on its own copies of the supplies; the unused outputs end in diode fixtures inside the
+* bias output compliance
+Vbh vbh 0 {vddh}
+Vbd vbd 0 {vdd}
+Xbias ib_dco iba ibb ibba ibbb ib_db2 ib_db3 ib_b0 ib_b1 ib_b2 ib_b3 ib_b4 ib_b5 ib_b6 ib_b7
++ vbh vbd 0 bias
+XDt1  ib_dco ib_dco 0 0 npn13G2 Nx=1
+XDt2  ib_db2 ib_db2 0 0 npn13G2 Nx=1
+XDt3  ib_db3 ib_db3 0 0 npn13G2 Nx=1
+XDt4  ib_b0  ib_b0  0 0 npn13G2 Nx=1
+XDt5  ib_b1  ib_b1  0 0 npn13G2 Nx=1
+XDt6  ib_b2  ib_b2  0 0 npn13G2 Nx=1
+XDt7  ib_b3  ib_b3  0 0 npn13G2 Nx=1
+XDt8  ib_b4  ib_b4  0 0 npn13G2 Nx=1
+XDt9  ib_b5  ib_b5  0 0 npn13G2 Nx=1
+XDt10 ib_b6  ib_b6  0 0 npn13G2 Nx=1
+XDt11 ib_b7  ib_b7  0 0 npn13G2 Nx=1
+
+* divbufs on the ring nodes, the clock route of the top netlist (6 fF a side)
+Vdbh vdbh 0 PWL(0 0 2n {vddh})
+Xdba ckpa ckna rpa rna ibba vdbh 0 divbuf
+Xdbb ckpb cknb rpb rnb ibbb vdbh 0 divbuf
+Cwpa ckpa 0 6f
+Cwna ckna 0 6f
+Cwpb ckpb 0 6f
+Cwnb cknb 0 6f
+
+* the dividers, on their own supplies
+Vh vh 0 PWL(0 0 2n {vddh})
+Vd vd 0 PWL(0 0 2n {vdd})
+Xdiva doa ck8a ckpa ckna p3a p2a p1a p0a iba vh vd 0 div
+Xdivb dob ck8b ckpb cknb p3b p2b p1b p0b ibb vh vd 0 div
+Cdoa doa 0 15f
+Cdob dob 0 15f
+Cck8a ck8a 0 30f
+Cck8b ck8b 0 30f
+
+* the logic, fixture: each div_out rising edge, delayed 3 ns (case a) or 7 ns (case b), steps a
+* six-state one-hot ring; p3 = p2 = 1, p1 = state 2 or 4, p0 = state 1 or 5: p = 12, 13, 14, 12,
+* 14, 13 in turn. XSPICE gates with 1 ps delays; dac bridges with 80 ps edges on 30 fF.
+.model adc_th adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model dly3 d_buffer(rise_delay=3n fall_delay=3n)
+.model dly7 d_buffer(rise_delay=7n fall_delay=7n)
+.model dff1 d_dff(ic=1 clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model dff0 d_dff(ic=0 clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model or2 d_or(rise_delay=1p fall_delay=1p)
+.model dac_p dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
+Aadca [doa] [dka] adc_th
+Adlya dka dkda dly3
+As0a s5a dkda NULL NULL s0a NULL dff1
+As1a s0a dkda NULL NULL s1a NULL dff0
+As2a s1a dkda NULL NULL s2a NULL dff0
+As3a s2a dkda NULL NULL s3a NULL dff0
+As4a s3a dkda NULL NULL s4a NULL dff0
+As5a s4a dkda NULL NULL s5a NULL dff0
+Ao1a [s2a s4a] q1a or2
+Ao0a [s1a s5a] q0a or2
+Adaca [q1a q0a] [p1a p0a] dac_p
+Aadcb [dob] [dkb] adc_th
+Adlyb dkb dkdb dly7
+As0b s5b dkdb NULL NULL s0b NULL dff1
+As1b s0b dkdb NULL NULL s1b NULL dff0
+As2b s1b dkdb NULL NULL s2b NULL dff0
+As3b s2b dkdb NULL NULL s3b NULL dff0
+As4b s3b dkdb NULL NULL s4b NULL dff0
+As5b s4b dkdb NULL NULL s5b NULL dff0
+Ao1b [s2b s4b] q1b or2
+Ao0b [s1b s5b] q0b or2
+Adacb [q1b q0b] [p1b p0b] dac_p
+Vp3a p3a 0 {vdd}
+Vp2a p2a 0 {vdd}
+Vp3b p3b 0 {vdd}
+Vp2b p2b 0 {vdd}
+Cwp1a p1a 0 30f
+Cwp0a p0a 0 30f
+Cwp1b p1b 0 30f
+Cwp0b p0b 0 30f
+
+* 160 ns, 5 ps steps (70 an input period); periods measured from the first edge after 25 ns
+.tran 5p 160n 0 5p
+
+.control
+run
+let fin = 2.875e9
+meas tran vdm find v(vd) at=20n
+let vth = vdm/2
+let timing_errors = 0
+let edge_dev_ps = 0
+set cases = ( a b )
+foreach c $cases
+  let k = 1
+  while k le 11
+    let k1 = k + 1
+    meas tran t1 when v(do$c)=$&vth rise=$&k td=25n
+    meas tran t2 when v(do$c)=$&vth rise=$&k1 td=25n
+    meas tran v3 find v(p3$c) at=$&t1
+    meas tran v2 find v(p2$c) at=$&t1
+    meas tran v1 find v(p1$c) at=$&t1
+    meas tran v0 find v(p0$c) at=$&t1
+    let pv = 8*(v3 gt vth) + 4*(v2 gt vth) + 2*(v1 gt vth) + (v0 gt vth)
+    let per = (t2-t1)*fin
+    let len_$c$&k = per
+    let p_$c$&k = pv
+    let timing_errors = timing_errors + (abs(per-16-pv) gt 0.5)
+    let dev = abs(per-16-pv)/fin*1e12
+    let edge_dev_ps = (dev gt edge_dev_ps)*dev + (dev le edge_dev_ps)*edge_dev_ps
+    print len_$c$&k p_$c$&k
+    let k = k + 1
+  end
+end
+print timing_errors edge_dev_ps
+.endc
+.end
