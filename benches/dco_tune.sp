@@ -281,9 +281,11 @@ while seg < 2*nb + nf
   if tmw < 0.8e-9
     let tmw = 0.8e-9
   end
+  * band 0 at fine 0 first: 2.5 ns holds four periods at 1.6 GHz (1.5 ns held under three crossings at
+  * ss_hot, where band 0 runs at 1.68 GHz), after 1.5 ns more for the kicked ring to build up
   if seg = 0
-    let tset = 0.5e-9
-    let tmw = 1.5e-9
+    let tset = 1.5e-9
+    let tmw = 2.5e-9
   end
   if seg = nb
     let tset = 8e-9

@@ -19,8 +19,11 @@ Rs nv nm 1e12
 Bpsi 0 psi I = time > 0 ? v(bh_fghz)/v(nv) : 0
 Cpsi psi 0 1n
 Rpsi psi 0 1e12
-Bo div_out vss V = v(vdd,vss)/2*(1 + tanh(100*sin(6.283185307*(v(psi) + psi0))))
-Bc ck8 vss V = v(vdd,vss)/2*(1 + tanh(20*sin(6.283185307*v(bh_phi)/8)))
+Bo ao vss V = v(vdd,vss)/2*(1 + tanh(100*sin(6.283185307*(v(psi) + psi0))))
+Bc ac vss V = v(vdd,vss)/2*(1 + tanh(20*sin(6.283185307*v(bh_phi)/8)))
+* 100 ohm stands for the output stage's impedance
+Ro ao div_out 100
+Rc ac ck8 100
 Dib ib vss dbh
 .model dbh d(is=1e-16)
 .ends div

@@ -305,10 +305,12 @@ module tb_sprig_core;
     bb_model = 1'b1;
     follow = 1'b0;
     acq_en = 1'b0;
-    for (int w = 0; w < 4; w++) begin
+    // The fifth word is an integer (29.0): r is always 0, so d must stay at D_OFF in every cycle,
+    // which leaves a +-1 LSB dither room on both sides of the code (no clip at code 0).
+    for (int w = 0; w < 5; w++) begin
       real F, T, emin, emax, pp;
-      int  gq;
-      F = (w == 0) ? 28.75 : (w == 1) ? 28.25 : (w == 2) ? 28.0 + 1.0 / 64.0 : 29.0 + 63.0 / 64.0;
+      int  gq, dmin, dmax;
+      F = (w == 0) ? 28.75 : (w == 1) ? 28.25 : (w == 2) ? 28.0 + 1.0 / 64.0 : (w == 3) ? 29.0 + 63.0 / 64.0 : 29.0;
       T = T_REF / F;
       gq = $rtoi(16.0 * T / LSB + 0.5);    // G matched to the LSB, 8.4
       fcw = word(F);
@@ -318,7 +320,20 @@ module tb_sprig_core;
       g_in = 12'(gq);
       @(negedge clk);
       g_wr = 1'b0;
-      repeat (300) @(negedge clk);
+      dmin = 255;
+      dmax = 0;
+      repeat (300) begin
+        @(negedge clk);
+        if (int'(d) < dmin) dmin = int'(d);
+        if (int'(d) > dmax) dmax = int'(d);
+      end
+      if (w == 4) begin
+        if (dmin != D_OFF || dmax != D_OFF)
+          fail($sformatf("held at integer FCW 29: d from %0d to %0d, expected D_OFF = %0d throughout", dmin, dmax, D_OFF));
+        else
+          $display("PASS: held at integer FCW 29: d = D_OFF = %0d in every cycle (codes %0d and %0d free for a dither)",
+                   D_OFF, D_OFF - 1, D_OFF + 1);
+      end
       emin = 1.0e9;
       emax = -1.0e9;
       for (int k = k0 + 4; k < k0 + 300; k++) begin

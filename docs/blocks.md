@@ -119,3 +119,30 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
   written one logic cycle later, just before that edge: the DTC code lags the modulus by exactly one
   logic cycle.
 - Loop sign: e = -1 when bb = 1 (DCO leads: lower the code), e = +1 when bb = 0.
+
+## Logic not built yet: rules it must keep
+
+The start-up sequencer, the loss-of-lock detector, the LMS DTC-gain loop and the background loop-gain
+calibration are not built yet (listed in `signoff/pending`). The second review of the plan found four
+ways the plan's own rules would fail; the parts must be built to these rules, each with its check.
+
+- **Loss of lock** (review S1). The run length of equal detector signs and the |sum e| threshold are
+  derived from a stated false-alarm rate under the model's noise (the detector's 3 ps rms input
+  noise and the DCO's wander), not chosen: a locked loop at typical must go at least one second of
+  reference cycles between false alarms, which puts the run near 128 cycles, not 16 (a fair-coin run
+  of 17 starts about once in 2^17 cycles, 1.3 ms). The logic bench checks the false-alarm rate on a
+  locked model run with noise, and that a real loss (the word moved by 0.1 while locked) is still seen.
+- **LMS gradient** (review S2). The DTC-gain LMS correlates e_k with the residue r_k high-passed by the
+  loop's own phase-error response, not with sign(r_k - 1/2): near an integer word (FCW = 28 + 2^-10)
+  the integral path returns to the same value within each half-ramp of r, the mean of e_k over each
+  half is zero and sign(r - 1/2) gives G no gradient. The model checks that G converges from +-30% at
+  ss_hot and ff_cold at FCW = 28 + 2^-10 and at 28.75.
+- **Dither room at code 0** (review S3). Every DTC code carries the offset D_OFF = 4
+  (`rtl/dtc_ctrl.sv`), so a +-1 LSB calibration dither has room on both sides at r = 0 and never clips
+  or wraps; tests/rtl/tb_sprig_core.sv holds an integer word (29.0) and checks that the code stays at
+  D_OFF in every cycle. The model prints the worst bandwidth over integer and fractional words (28.0,
+  29.0, 30.0 among them).
+- **Divider phase at cold start** (review S4). The divider gets a reset released by a reference edge on
+  entering acquisition, so the divided edge starts a known time from the reference whatever the phase
+  the band search left it in. The model prints coldstart_us and relock_us as the worst over starting
+  phases spread across a reference period (at least eight), not from one favourable phase.

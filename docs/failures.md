@@ -1,0 +1,161 @@
+# Design failures met, with cause and fix
+
+One line or two each, by block, in the order met. Figures are from the schematic unless marked.
+
+## Loop bench and behavioural stand-ins
+- **Behavioural divider 30x slow.** Cause: an XSPICE latch (adc_bridge, d_dff, dac_bridge) in the
+  divider's own feedback path cost about 30 Newton iterations a time step. Fix: an analog master-slave
+  latch of N in benches/behav/div.sp; the same 30 ns deck went from 50 s to under 1 s.
+- **Stand-in phase integrators started at 3e12 V.** Cause: in the operating point the integrating
+  capacitor is open, so the frequency current ran through the 1 Tohm leak. Fix: the current is zero in the
+  operating point (`time > 0 ?`), and the phase starts from 0.
+- **`.ic` with a parameter expression** is a syntax error in ngspice. Fix: the bench writes the corner's
+  vddh as a number.
+- **`meas ... when v(a,b)=0`** found no vector. Fix: a `let` of the difference first.
+- **First active cycle one early.** Cause: Icarus sees the wrapper's clock wire settle at time 0 as a
+  rising edge, so the logic left reset one reference cycle sooner than counted; the run started 3.5 ps
+  short of its 50 ps (the first 32x kick). Fix: the wrapper counts edges after time 0 only.
+- **Operating point failed with the transistor bias, phase buffers and DTC together** (each pair alone
+  converged). Cause: nodes that only a switched-off MOS reaches. Fix: `rshunt=1e12` in the loop decks
+  (a 1 Tohm shunt on every node, far below any device's conductance).
+- **No operating point for the whole top**, though every block converges alone: Newton, gmin stepping,
+  source stepping and ngspice's transient operating point all fail (NaN in the npn13G2 thermal nodes,
+  reported at the bandgap's q1); nodesets from the parts did not help, nor did `uic` from zero. Fix: the
+  loop bench solves three parts apart (ring with buffers; DTC, detector and reference receiver; divider
+  behind its clock buffer, settled by a 15 ns supply ramp because the divider's latches and TSPC nodes
+  have no operating point ngspice finds) and starts the whole top from their node voltages as `.ic`.
+- **A settling run took 5 minutes for 15 ns.** Cause: with a start time near the stop time, ngspice's
+  default maximum step is (stop - start)/50 = 0.4 ps. Fix: an explicit 10 ps maximum step.
+- **A stand-in's breakpoint stalled the step control** ("timestep too small" at a reference pulse corner,
+  only with the transistor DTC beside the behavioural divider). Fix: none needed once the divider and
+  reference receiver were transistors; kept as a note.
+- **The whole transistor loop costs 3.4 ms per Newton iteration** (about 3.8 s per ns of a 2.875 GHz
+  ring at tt): the DCO (151 MOS) and the divider (128 npn13G2, 58 MOS, 72 rppd) take 1.6 ms each. The
+  lanes' samplers (104 npn13G2) would have added 0.6 s per ns: the loop bench loads the phase buffers
+  with lane_rc, a linear fit of lane_load's input admittance (benches/lane_rc.sp), while the block benches
+  keep lane_load. reltol 1e-3 against 1e-4 moved the DTC output edges by 0.6 ps over 15 ns and saved 10%
+  of the iterations; a 7 ps maximum step against 5 ps moved them by 9 ps (the trapezoidal rule's
+  frequency error), so presets and loop runs share one step.
+
+## Bias (circuits/bias.sp)
+- **Second operating point in the first core** (vb near 1.70 V, outputs 1.9x): the mirror output drove the
+  bandgap-node PMOS directly. Fix: an inverting npn stage into a diode PMOS, so a high node turns the
+  feed off; one crossing at every corner.
+- **Start-up stalled at ff_cold** for 4 us: release was set by an hv NMOS threshold below the HBT turn-on
+  at -40 C. Fix: release on the core's own current, inject at the mirror output.
+- **q2 near saturation at ss_hot** (collector 0.98 V under a 1.047 V node): Fix: 32u/4u mirror devices.
+- **Gate filter added noise** (51 kohm: +9 pA/sqrt(Hz) into ib_dco). Fix: 9.8 kohm, 1.5 MHz pole.
+- **Simulator traps:** a `.dc` after a `.tran` in one run gives wrong npn13G2 currents (fix: `reset`
+  first); an operating point with one cell unpowered beside a powered one fails at ff_cold (fix: supplies
+  as `dc {vddh} pwl(...)`); `gt` is an operator in the control language (fix: another node name).
+
+## Phase buffer (circuits/phbuf.sp)
+- **Slow rising edge** (55 ps at tt): a full-size tail put 50 fF on the pair's emitter node. Fix: an Nx=4
+  tail with the current ratio set by resistors.
+- **Tail at 0.35 mA instead of 0.65 mA:** the Vbe difference of the denser tail was taken with the wrong
+  sign. Fix: 38 resistor units, not 19.
+- **0.1 V ripple at twice the clock on ib** coupled from the emitter node. Fix: 2.2 kohm / 150 fF filter.
+- **Tail Vce 1.59 V at ff_cold**, at the model's limit. Fix: 163 ohm in the tail collector.
+- **Bench:** `or` and `if` are control-language keywords (renamed); a shared start time paired one edge's
+  20% crossing with another's 80% (each 80% search now starts at its own 20% crossing).
+
+## Loop logic (rtl/)
+- **Icarus warnings** on constant part-selects in `always_comb`. Fix: continuous assigns, casts or a
+  generate loop; tests/rtl/run.sh fails a bench on any compile warning.
+- **dtc_ctrl rounding overflow** at G = 4095, r near 1 (found by reading the code). Fix: a 29th bit in the
+  rounding add; the saturation sweep checks it.
+- **Latch check missed a latch:** Yosys's read_slang builds a self-feeding multiplexer, not a latch cell,
+  from an incomplete `always_comb`. Fix: run.sh also runs `check -assert` (no logic loop).
+- **Bench faults:** the gear-rule test skipped the first run edge, the loop model counted the start offset
+  twice, the error log overran its array, signed and unsigned compares were mixed. All fixed.
+
+## Divider (circuits/div.sp)
+- **No DC operating point at full supplies:** ngspice does not solve the latches and TSPC floating nodes.
+  Fix: the divider's benches ramp its supplies from 0 in 2 ns (ramping the divider alone failed at
+  ff_cold, where divbuf then forward-biased the input followers); the loop bench settles it the same way.
+- **Modulus path too slow:** cell 3 took M of cell 4 through the CMOS path within one cell-3 period;
+  N = 24 at 6 GHz tt. Fix: F of cell 4 held in a CML latch clocked by F3 (a whole ck8 period).
+- **div_out edge moved 7 ps with p:** switched tails disturbed the shared ib mirror line. Fix: vddh
+  dividers with thick-oxide switches, 1 pF on ib, a tailed comparator; 0.29 ps now.
+- **LV gates could see about 2 V while the bias is off.** Fix: a resistive level shift (at most 1.23 V).
+- **1 um thick-oxide switch saturated at ss_hot.** Fix: 4 um (2 um for the p dividers).
+- **Cell 3 at 50 uA too slow at ss_hot, 6 GHz.** Fix: 100 uA.
+- **First cut had 99 MOS (1.5 ms per Newton iteration).** Fix: latches instead of TSPC retiming, 58 MOS.
+
+## DTC (circuits/dtc.sp)
+- **Switch above the resistor:** body effect took half the gate drive; high codes never tripped. Fix:
+  resistor on top, switch source on vss.
+- **Table with 1 ps resolution:** meas keeps 7 digits, t_out - t_in at 1 us lost the picoseconds. Fix:
+  one trig/targ meas per edge.
+- **"Timestep too small" at code changes** from coincident code edges. Fix: bit k skewed by k x 1 ps in the
+  bench's code sources, reltol 1e-4.
+- **False INL of 0.7 to 1.1 ps** at a 20 ps maximum step (numerical). Fix: 10 ps, checked against 5 ps.
+- **Comparator bent the code curve by 1 to 2 ps.** Fix: Wp < Wn, fan-out 6.
+- **Restore pMOS too small** (ns 0.3 mV short at code 255). Fix: 6 um.
+- **NQS lag bowed the curve 0.4 ps** with a 0.4u/0.5u unit. Fix: 0.6u/0.35u unit (0.1 ps).
+
+## Reference receiver and detector (circuits/refbuf.sp, circuits/bbpd.sp)
+- **Resistive self-bias of the first inverter drifted 1.5 ps a cycle** at 190 ns. Fix: a replica-inverter
+  bias through 5 kohm, settled by 100 ns.
+- **bb came 1.04 ns after the edge:** a 36 kohm level shift into gate capacitance. Fix: two emitter-follower
+  stages.
+- **Converter delay depended on how long the pin had been low** (15 ps): the off cascode's emitter floated.
+  Fix: 5 uA keep-alive sinks.
+- **+10 ps offset:** the master's track RC delayed the data. Fix: data straight to the master, the clock
+  path carries a copy of the track stage.
+- **8 ps offset spread over the corners.** Fix: 100 uA followers, 0.2 V latch swing, an RC trim (5.1 ps).
+- **"Timestep too small" at a pulse breakpoint with a 2 ps maximum step.** Fix: 2.5 ps.
+- **NaN at 125 C from HBT self-heating.** Fix: `selft=0` on the detector's HBTs (at its currents the rise
+  is about 1 K).
+- **No operating point at ss_hot with refbuf, bbpd, bias and DTC in one deck.** Fix: the benches carry
+  `optran 1 1 1 1n 3u 1u` as the last fallback (a shorter one found the bias in its zero state).
+- **Power 2.02 mW at tt:** a Vbe term's sign in the small mirrors. Fix: resized, 1.83 mW.
+
+## DCO (circuits/dco.sp) and divider buffer (circuits/divbuf.sp)
+- **Tails starved 20% at ss_hot:** a 5 kohm filter on the tail mirror line dropped 50 mV of the tails'
+  base current where beta falls to 340. Fix: 1.0 kohm with 942 fF (170 MHz), 4 mV drop.
+- **Band drifted for microseconds after a change:** the MIM nodes of a band cell switched off floated.
+  Fix: two small NMOS held at vxb in subthreshold on each node (about 0.2 Mohm a unit), which recover an
+  off node in 1 to 3 ns; a resistor of that value would have loaded the node with ten times its capacitance.
+- **Fine binary bits 2% heavy a unit, 63 to 64 step half an LSB:** one inverter drove up to eight units,
+  so the small bits saw a different AC ground and edge. Fix: one 0.15/0.3 um inverter per unit and a MIM
+  on every unit's channel node, so every element sees the same ground and edge.
+- **A symmetric ring rests at its DC point** in ngspice. Fix: every bench starts the ring with an `.ic`
+  on stage 0 (o0p at vddh, o0n 0.3 V below); the loop bench carries it into its initial conditions.
+
+## Loop bench on transistors
+- **Phase alignment did not converge in four runs:** the first active cycle's error moved only about
+  0.77 ps per ps of reference delay (the divider's reset periods are fixed in time while the logic's
+  release moves with the reference), so one-for-one steps undershot. Fix: secant steps from the last two
+  runs, up to six runs.
+- **Open: no operating point for the DTC preset deck at ss_hot** (the loop bench's timing part: DTC,
+  reference receiver, detector and bias; "timestep too small" at the detector's ib diode, npn13G2 at
+  125 C), seen in a corner trial of the loop bench. Not mended yet: the loop at the corners is pending.
+- **Alignment across a wrap at ff_cold:** the first step moved the reference by 6.7 ns, across a
+  reference period, where the secant can't be used; the search still converged in four runs.
+
+## DCO tuning bench (benches/dco_tune.sp)
+- **A failed measure voided the run:** the first draft found crossings with `meas ... rise=k` until one
+  failed, and needed 16 ns windows with linear interpolation on the 5 ps grid (37.5 min at ff_cold).
+  Fix: crossings from vector operations with inverse cubic interpolation, 3 ns windows, about 20 min.
+- **Drift figure measured a settling tail:** fine 0 at the start against fine 0 at the end read the slow
+  tail after a full-scale fine move (-50 kHz at 10 ns). Fix: A-B-A triples for the direct one-step checks,
+  and drift taken at one code 16 ns apart.
+- **The fine-step model reads 5% low** (41.0 against a directly measured 43.1 kHz for the top carry), so
+  the largest-step figure rests on the direct carry measurement.
+- **Band 0 unread at ss_hot** (failed_windows = 1, which voids the range figures): the first window,
+  1.5 ns, held under three crossings at 1.68 GHz. Fix: 2.5 ns for that window, after 1.5 ns more for the
+  kicked ring to build up.
+- **The first whole transistor loop did not lock** (tt, 96 cycles in 88 min: the phase error ramped to
+  2.68 ns). Cause: the DCO ran 18.4 MHz (0.64%) below its preset in the whole top. The preset's ring deck
+  loaded all four divider buffers with the divider-input fixture, while the top gives the three replicas
+  only their 6 fF stubs (12.6 MHz: a lighter load lets the replicas' gain, and their Miller capacitance on
+  the ring, rise), and the real divider loads divbuf0 more than the fixture (5.7 MHz). Found by holding
+  the code lines with sources in the whole top (2.8566 GHz) against the ring deck (2.875 GHz), then
+  swapping the loads one at a time. Fix: the ring deck is wired as the top, and one short open-loop run
+  of the whole top measures its own frequency from two reference cycles counted in reset and trims the
+  fine code before the alignment. Open design point: the replicas' outputs should carry the divider's
+  input load, as R8 intends, so that the four stages match.
+- **The code lines sit at 0 until the logic's first clock edge** (about 8 ns: sprig_core's registers are
+  reset synchronously), so the DCO starts at band 0, fine 0. It settles within the next reference cycle
+  and the alignment absorbs the phase; noted, not changed.
