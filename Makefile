@@ -5,7 +5,7 @@
 #   make test       the project's own tests: measurement code, RTL benches, planted bug
 #   make signoff    signoff run, whole, on each configuration in signoff/
 #   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in docs/review.md)
-#   make lock-plot  docs/img/lock_tt.png from the last `make loop` run
+#   make lock-plot  docs/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
 #   make behav-loop the loop with every analog block behavioural (benches/behav), as first closed
 
 PYTHON ?= python3
@@ -13,6 +13,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sprigclk.toml
 REVIEW := benches/review.toml
 CORNER ?= tt
+# the loop run plotted by lock-plot: make loop's by default; the sign-off run's is
+# build/signoff/sprigclk/spec/loop/$(CORNER)
+LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
 .PHONY: setup loop test test-meas test-rtl test-planted signoff review r1 r4 r5 r6 r11 lock-plot behav-loop clean
 
@@ -54,7 +57,7 @@ r6:
 	$(SIGNOFF) sim $(REVIEW) dtc --corner $(CORNER)
 
 lock-plot:
-	$(PYTHON) scripts/plot_lock.py build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)/loop_errors.csv docs/img/lock_$(CORNER).png
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/loop_errors.csv docs/img/lock_$(CORNER).png
 
 behav-loop:
 	LOOP_BEHAV=bias,dco,divbuf,phbuf,div,dtc,bbpd,refbuf $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)

@@ -35,14 +35,14 @@ phase error is the loop's own bang-bang limit cycle and fractional residue, not 
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| closed loop on transistors at typical: peak phase error, last 40 reference cycles (`lock_typical`) | LOOPFILL | 15 ps | schematic, RTL co-simulated | `make loop` |
-| simulated span of that run (review R12) | LOOPSPAN | | schematic | `make loop` |
-| DCO band and fine code for 2.875 GHz at typical | LOOPBAND | | schematic | `make loop` (presets) |
-| DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps | range >= 400 ps | schematic | `make r6` |
+| closed loop on transistors at typical: peak phase error, last 40 reference cycles (`lock_typical`) | 26.8 ps: **not met** (locks; within 10 ps from cycle 72 of 89, pending) | 15 ps | schematic, RTL co-simulated | `signoff run signoff/sprigclk.toml` (CI of this landing), bench loop at tt, the same bench as `make loop` |
+| simulated span of that run (review R12) | 86 active reference cycles (0.89 us); the bench took 86 min, CI 87 min | | schematic | `signoff run signoff/sprigclk.toml` (CI of this landing), bench loop at tt, the same bench as `make loop` |
+| DCO band and fine code for 2.875 GHz at typical | band 34, fine 1084 on the ring deck; the whole top ran at 2.8702 GHz there, trimmed to fine 1218 | | schematic | `signoff run signoff/sprigclk.toml` (CI of this landing), bench loop at tt, the same bench as `make loop` |
+| DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; corners: CI's `signoff run` |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
 | detector: sign changes over -20 to +20 ps, zero (review R5) | 1, at -0.50 ps | | schematic | `make r5` |
 | divider: ck8 pulses per div_out period at p = 0, 12, 13, 14 (review R1) | 2, 3, 3, 3 (N = 16, 28, 29, 30) | | schematic | `make r1` |
-| DCO tuning span at typical, band overlap (`range_low`, `range_high`, `band_overlap`, review R4) | 2.120 to 4.079 GHz over 64 bands, least overlap 0.60 | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic | `make r4` |
+| DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4) | tt 2.120 to 4.079 GHz, overlap 0.60; ss_hot 1.655 to 3.127 GHz, 0.53; ff_cold 2.659 to 5.238 GHz, 0.63: met | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic | `make r4` (tt); CI's `signoff run` (all corners) |
 | DCO largest fine step near 2.875 GHz (review R11) | 43.1 kHz (mean 36.2 kHz, fine range 74.0 MHz in band 34) | | schematic | `make r11` |
 | loop with every analog block behavioural: peak phase error, last 40 cycles | 5.59 ps (settled from cycle 32) | | behavioural stand-ins (benches/behav), RTL co-simulated | `make behav-loop` (exits non-zero: the loop bench prints no model agreement yet) |
 
@@ -52,7 +52,9 @@ its status: `docs/review.md`. Design failures met on the way, with cause and fix
 
 ![lock transient at typical](docs/img/lock_tt.png)
 
-The lock transient at typical (`make loop`, then `make lock-plot`; schematic, noiseless).
+The lock transient at typical (schematic, noiseless): the sign-off run of this landing, drawn by
+`make lock-plot LOOP_RUN=build/signoff/sprigclk/spec/loop/tt` (scripts/plot_lock.py). The first four
+points fall while the logic is in reset; the shaded window is the one `lock_error_ps` judges.
 
 ## Set-up and the two commands
 
@@ -62,7 +64,10 @@ SG13G2 kit under $PDK_ROOT and `signoff` on PATH):
     sh scripts/setup.sh && make loop     # main job: the whole loop on transistors at typical
     sh scripts/setup.sh && make test     # the project's own tests
 
-`make loop` runs `signoff sim signoff/sprigclk.toml loop --corner tt` (about FILL minutes).
+`make loop` runs `signoff sim signoff/sprigclk.toml loop --corner tt` (about 85 minutes, one ngspice
+thread). It prints the loop's figures and judges `lock_typical`, then exits
+non-zero while the row `model_agreement`, which reads the same bench, has no model to compare
+(pending). `make lock-plot` draws its lock transient.
 `make test` runs the measurement code's tests, the DTC fit's tests, every RTL bench, lint and synthesis,
 and the planted-bug test.
 
@@ -73,7 +78,8 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/.
+signoff/. CI takes about 90 minutes, over its 30-minute aim: the whole transistor loop at typical
+alone takes about 85 (review R12 in docs/review.md).
 
 ## Layout of the repository
 

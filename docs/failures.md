@@ -37,6 +37,19 @@ One line or two each, by block, in the order met. Figures are from the schematic
   of the iterations; a 7 ps maximum step against 5 ps moved them by 9 ps (the trapezoidal rule's
   frequency error), so presets and loop runs share one step.
 
+## Swap sequence (behavioural loop to transistors)
+The loop bench (benches/loop.py) was run at tt with stand-ins (benches/behav) for the blocks named, the
+rest transistors, the DCO presets given to the run (band 25, fine 1132 of the stand-in) where the DCO was
+a stand-in. Figures: peak phase error over the last 40 of 96 cycles, and the cycle from which it stays
+within 15 ps. Schematic, noiseless.
+
+| stand-ins | result |
+|---|---|
+| all eight blocks (`make behav-loop`) | locked: 5.59 ps, settled from cycle 32 |
+| DCO and divider (bias, buffers, DTC, detector, receiver on transistors) | locked: 8.80 ps, from cycle 34 (35 min) |
+| DCO only | locked: 13.02 ps, from cycle 39 (76 min) |
+| none | did not lock before the fix below (DCO 18.4 MHz below its preset); after it, the sign-off run (README) |
+
 ## Bias (circuits/bias.sp)
 - **Second operating point in the first core** (vb near 1.70 V, outputs 1.9x): the mirror output drove the
   bandgap-node PMOS directly. Fix: an inverting npn stage into a diode PMOS, so a high node turns the
@@ -131,8 +144,11 @@ One line or two each, by block, in the order met. Figures are from the schematic
 - **Open: no operating point for the DTC preset deck at ss_hot** (the loop bench's timing part: DTC,
   reference receiver, detector and bias; "timestep too small" at the detector's ib diode, npn13G2 at
   125 C), seen in a corner trial of the loop bench. Not mended yet: the loop at the corners is pending.
-- **Alignment across a wrap at ff_cold:** the first step moved the reference by 6.7 ns, across a
-  reference period, where the secant can't be used; the search still converged in four runs.
+- **Open: the alignment search fails at ff_cold** (sign-off run of this landing: -3369, -2853, +4916,
+  -1582, -3253, -4991 ps in six runs). The first error lies near the +-5 ns wrap of the phase error, where
+  one step of the reference delay jumps the error by a whole divider period, and the secant is then
+  rejected. An earlier trial with the old ring deck converged in four runs. Not mended yet: the loop at
+  the corners is pending; a search on the unwrapped phase (counting divider edges) is the likely fix.
 
 ## DCO tuning bench (benches/dco_tune.sp)
 - **A failed measure voided the run:** the first draft found crossings with `meas ... rise=k` until one
@@ -159,3 +175,10 @@ One line or two each, by block, in the order met. Figures are from the schematic
 - **The code lines sit at 0 until the logic's first clock edge** (about 8 ns: sprig_core's registers are
   reset synchronously), so the DCO starts at band 0, fine 0. It settles within the next reference cycle
   and the alignment absorbs the phase; noted, not changed.
+- **lock_typical missed, attempt 1** (`signoff run signoff/sprigclk.toml`, bench loop at tt, 86 active
+  cycles, 86 min for the bench; schematic, noiseless): the loop locks from 50 ps, but the error swings
+  +-25 to 30 ps with an 8-cycle period until cycle 64 and only then settles within 10 ps (cycles 72 to
+  89), so the peak over the last 40 cycles is 26.8 ps against 15 ps. The behavioural loop left this
+  regime by cycle 32 and the swap run with a behavioural DCO by cycle 39. Cause not yet found (the gear
+  steps, counted by sign changes, come later with this swing); the span of 90 cycles was cut from 100 to
+  fit the bench into its time limit. Open: pending `lock_typical`.

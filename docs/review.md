@@ -19,13 +19,13 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | R9 loss of lock blind below half a band | model and logic bench: write 28.85 while locked | waits for the sequencer and the model (plan step 2) |
 | R10 status fields tear across the clock crossing | logic bench reads status across a 511 to 512 step | waits for apb_regs (plan step 2) |
 | R11 fine step below the kit's smallest devices | `make r11` (`signoff sim benches/review.toml dco_tune --corner tt`) | done at typical (schematic): the fine bank attenuates through sixteen identical MIM-coupled nodes of PMOS gate units (circuits/dco.sp); largest fine step in band 34 is 43.1 kHz (the carry 1919 to 1920, measured directly; mean step 36.2 kHz, fine range 74.0 MHz), inside the plan's 50 kHz budget. Whether it is below the locked loop's rms frequency deviation (row fine_step) waits for the model |
-| R12 transistor loop may pass 30 minutes a corner | the loop bench prints span_cycles; CI time read at each landing | FILL |
+| R12 transistor loop may pass 30 minutes a corner | the loop bench prints span_cycles; CI time read at each landing | it does: the sign-off run of this landing spent 86 min on the loop bench at tt for 86 active cycles (presets from the corner's own block decks, a frequency trim of the whole top, acquisition gears on), and CI took 87 min, over the 30-minute aim and under the 120-minute limit. The corners' two-run form is not built (pending `lock`); at ss_hot and ff_cold the bench does not reach its loop run yet |
 
 ## Second review (S1 to S4)
 
 | case | test or run | status |
 |---|---|---|
-| S1 loss-of-lock run of 16 fires on noise about once a millisecond | FILL | FILL |
-| S2 sign-sign LMS gets no gradient near integer FCW | FILL | FILL |
-| S3 gain-calibration dither clips at DTC code 0 at integer FCW | FILL | FILL |
-| S4 cold start from an unlucky divider phase exceeds 10 us | FILL | FILL |
+| S1 loss-of-lock run of 16 fires on noise about once a millisecond | none yet: no loss-of-lock detector exists to simulate | not built yet: the rule (run length and threshold from a stated false-alarm rate under the model's noise, near 128 cycles; checked in the logic bench) is in docs/blocks.md; pending `loss_of_lock` |
+| S2 sign-sign LMS gets no gradient near integer FCW | none yet: the LMS is frozen (G has one reset value and a register write) | not built yet: the rule (correlate e with the residue high-passed by the loop's phase-error response; model check from +-30% at 28 + 2^-10) is in docs/blocks.md; pending `lms` |
+| S3 gain-calibration dither clips at DTC code 0 at integer FCW | `make test` (tests/rtl/tb_sprig_core.sv, held at FCW 29.0: the code stays at D_OFF = 4 in all 300 cycles) | fixed for the code: every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0. The bandwidth over integer and fractional words waits for the calibration and the model; pending `loop_gain_cal` |
+| S4 cold start from an unlucky divider phase exceeds 10 us | none yet: no sequencer or model to run a cold start | not built yet: the rule (divider reset released by a reference edge on entering acquisition; coldstart_us and relock_us printed as the worst over at least eight starting phases) is in docs/blocks.md; pending `div_reset`, `sequencer`, `coldstart` |
