@@ -179,6 +179,11 @@ within 15 ps. Schematic, noiseless.
   cycles, 86 min for the bench; schematic, noiseless): the loop locks from 50 ps, but the error swings
   +-25 to 30 ps with an 8-cycle period until cycle 64 and only then settles within 10 ps (cycles 72 to
   89), so the peak over the last 40 cycles is 26.8 ps against 15 ps. The behavioural loop left this
-  regime by cycle 32 and the swap run with a behavioural DCO by cycle 39. Cause not yet found (the gear
-  steps, counted by sign changes, come later with this swing); the span of 90 cycles was cut from 100 to
-  fit the bench into its time limit. Open: pending `lock_typical`.
+  regime by cycle 32 and the swap run with a behavioural DCO by cycle 39. Likely cause, read from the
+  error's slopes (the gear itself is not recorded by the bench): the loop stayed in the x32 gear for two
+  32-cycle windows. Its swing moves 15 to 24 ps a cycle (the x32 kick) up to cycle 64 and 3 to 5 ps a
+  cycle (the x8 kick) from cycle 65; a limit cycle of about 8 cycles gives 7 or 8 sign changes in a
+  window, against the plan's settled condition of at least 8 in 32. The span of 90 cycles was cut from
+  100 to fit the bench's time limit. Next: a bench that runs until the error has settled and held for 40
+  cycles (as the plan says), bounded by a cycle count, and the gear's settled condition checked against
+  the transistor loop's limit-cycle period. Open: pending `lock_typical`.
