@@ -186,4 +186,6 @@ within 15 ps. Schematic, noiseless.
   window, against the plan's settled condition of at least 8 in 32. The span of 90 cycles was cut from
   100 to fit the bench's time limit. Next: a bench that runs until the error has settled and held for 40
   cycles (as the plan says), bounded by a cycle count, and the gear's settled condition checked against
-  the transistor loop's limit-cycle period. Open: pending `lock_typical`.
+  the transistor loop's limit-cycle period. A development run of the same start with the gear recorded
+  (a trial version of the loop bench, not committed) showed the x32 gear until 648 ns, 60 cycles after
+  the first active cycle, then x8. Open: pending `lock_typical`.
