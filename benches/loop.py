@@ -452,6 +452,24 @@ def first_active(ref_edges, ref_delay):
     return ref_delay + k * T_REF
 
 
+def open_loop_errors(work, blocks, vvp, initial, delay, name, title):
+    """A short run of the whole top to 6 ns after the first active reference edge (its divided edge lies
+    within +-5 ns), and its phase errors as (reference edge time, error) pairs."""
+    text = loop_deck(blocks, vvp, initial, delay, RST_CYCLES + 2.6, title)
+    run_ngspice(work, name, text.replace("loop_waves.txt", f"{name}.txt"))
+    shutil.copy(os.path.join(work, f"{name}.txt"), os.path.join(work, "loop_waves.txt"))
+    ref, fb = edges_of(work)
+    return phase_errors(ref, fb, T_REF)
+
+
+def error_near(pairs, t, what):
+    """The phase error at the reference edge within 1 ns of t."""
+    near = min(pairs, key=lambda pair: abs(pair[0] - t))
+    if abs(near[0] - t) > 1e-9:
+        raise BenchError(f"the {what} has no divided edge paired with the reference edge at {t*1e9:.2f} ns")
+    return near[1]
+
+
 def align(work, blocks, vvp, initial):
     """Reference delay that puts the DTC output PHASE0 behind the reference at the first active cycle.
 
@@ -461,17 +479,9 @@ def align(work, blocks, vvp, initial):
     delay = REF_T0 + 2e-9
     history = []
     for attempt in range(ALIGN_RUNS):
-        # the run ends 6 ns after the first active reference edge: its divided edge lies within +-5 ns
-        text = loop_deck(blocks, vvp, initial, delay, RST_CYCLES + 2.6, f"loop alignment run {attempt}")
-        run_ngspice(work, f"align_{attempt}", text.replace("loop_waves.txt", f"align_{attempt}.txt"))
-        shutil.copy(os.path.join(work, f"align_{attempt}.txt"), os.path.join(work, "loop_waves.txt"))
-        ref, fb = edges_of(work)
-        pairs = phase_errors(ref, fb, T_REF)
-        t_act = first_active(ref, delay)
-        near = min(pairs, key=lambda pair: abs(pair[0] - t_act))
-        if abs(near[0] - t_act) > 1e-9:
-            raise BenchError("the alignment run has no reference edge at the first active cycle")
-        error = near[1]
+        pairs = open_loop_errors(work, blocks, vvp, initial, delay, f"align_{attempt}",
+                                 f"loop alignment run {attempt}")
+        error = error_near(pairs, first_active(None, delay), "alignment run")
         print(f"align run {attempt}: reference delay {delay*1e9:.4f} ns, error {error*1e12:.2f} ps",
               file=sys.stderr)
         if abs(error - PHASE0) < ALIGN_TOL:
@@ -497,20 +507,9 @@ def trim_fine(work, blocks, initial, band, fine, g_code, step, delay):
     top with the loop open gives the frequency from two reference edges whose divider period was counted
     wholly in reset (N = N_RST, DTC code D_OFF): f = N_RST / (T_REF + change of the phase error)."""
     vvp = wrapper_verilog(work, band, fine, g_code, 0, 0, False)
-    text = loop_deck(blocks, vvp, initial, delay, RST_CYCLES + 2.6, "loop frequency trim run")
-    run_ngspice(work, "trim", text.replace("loop_waves.txt", "trim.txt"))
-    shutil.copy(os.path.join(work, "trim.txt"), os.path.join(work, "loop_waves.txt"))
-    ref, fb = edges_of(work)
-    pairs = phase_errors(ref, fb, T_REF)
-
-    def error_at(k):
-        t = delay + k * T_REF
-        near = min(pairs, key=lambda pair: abs(pair[0] - t))
-        if abs(near[0] - t) > 1e-9:
-            raise BenchError(f"the trim run has no reference edge {k} with a divided edge")
-        return near[1]
-
-    change = error_at(RST_CYCLES + 1) - error_at(RST_CYCLES)
+    pairs = open_loop_errors(work, blocks, vvp, initial, delay, "trim", "loop frequency trim run")
+    change = (error_near(pairs, delay + (RST_CYCLES + 1) * T_REF, "trim run")
+              - error_near(pairs, delay + RST_CYCLES * T_REF, "trim run"))
     f_top = N_RST / (T_REF + change)
     trimmed = max(0, min(2047, int(round(fine + (F_TARGET - f_top) / step))))
     return f_top, trimmed
