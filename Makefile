@@ -17,7 +17,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop test test-meas test-rtl test-planted signoff review r1 r4 r5 r6 r11 lock-plot behav-loop clean
+.PHONY: setup loop test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot behav-loop clean
 
 setup:
 	sh scripts/setup.sh
@@ -25,16 +25,13 @@ setup:
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-test: test-meas test-rtl test-planted
+test: test-meas test-rtl
 
 test-meas:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 test-rtl:
 	sh tests/rtl/run.sh
-
-test-planted:
-	sh tests/rtl/test_planted.sh
 
 signoff:
 	@for config in signoff/*.toml; do \

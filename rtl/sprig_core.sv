@@ -1,29 +1,4 @@
 `timescale 1ns/1ps
-// sprig_core: the loop's logic on clk_log (the inverted reference), top for the co-simulation.
-//
-// It holds the fractional accumulator (p, residue r), the DTC code (d = D_OFF + G r), the loop filter
-// with its fine-code decode for the DCO, the coarse band register, and the acquisition gear, a first cut
-// of what the sequencer will do.
-//
-// Formats: fcw unsigned 5.16 (28.0 to 30.0, clamped); g_in unsigned 8.4 codes per unit residue; beta
-// unsigned 5.3 LSB; ki unsigned, 2^-10 LSB; a_sh sets the filter pole a = 2^-a_sh; fine_preset and the
-// fine code are 11-bit integers (ft[14:0] thermometer of fine[10:7], fb[6:0] = fine[6:0]).
-// gear: 2 = x32, 1 = x8, 0 = x1 (tracking).
-//
-// Timing: every output leaves a flip-flop clocked by the rising edge of clk, 5 ns after the reference
-// edge, where bb (held since that edge) is taken. cb is band registered; ft/fb are fine_decode(fine_next)
-// registered, in step with the filter's fine; p comes from frac_acc and d from dtc_ctrl, one cycle after
-// the p whose residue it cancels (docs/blocks.md, 'Logic timing').
-//
-// Reset is synchronous and active low: hold rst_n low for at least two clk edges. It loads the filter
-// with fine_preset and takes acq_en: the gear starts at x32 when acq_en is 1, else at x1. The filter is
-// then held for two cycles, while the first divider periods under p and d pass, and runs from the third.
-//
-// Acquisition gear: counting starts when the filter runs. In a gear above x1, each cycle whose e differs
-// from the previous cycle's is a sign change. A window of 32 cycles starts on entering the gear; the
-// gear steps down (x32 to x8 to x1) in the cycle where the window's count reaches 8. A window that ends
-// below 8 starts a new one; when the eighth window ends unsettled, the gear steps down anyway and
-// gear_timeout is set, sticky until reset.
 module sprig_core (
   input  logic        clk,
   input  logic        rst_n,
@@ -36,7 +11,7 @@ module sprig_core (
   input  logic [7:0]  beta,
   input  logic [7:0]  ki,
   input  logic [1:0]  a_sh,
-  input  logic        acq_en,
+  input  logic [1:0]  gear_init,
   output logic [5:0]  cb,
   output logic [14:0] ft,
   output logic [6:0]  fb,
@@ -47,29 +22,41 @@ module sprig_core (
   output logic        gear_timeout
 );
   localparam logic [1:0] GEAR_X1  = 2'd0;
-  localparam logic [1:0] GEAR_X32 = 2'd2;
+  localparam logic [1:0] GEAR_X8  = 2'd1;
+  localparam logic [5:0] WINDOW   = 6'd63;   // last cycle of a 64-cycle window
+  localparam logic [6:0] TIME_OUT = 7'd95;   // last cycle of a gear: settling from 2 MHz plus one window
 
-  logic [15:0] r;           // residue, frac_acc to dtc_ctrl
-  logic [10:0] fine_next;   // filter's next fine code
+  logic [15:0] r;
+  logic [10:0] fine_next;
   logic [14:0] ft_next;
   logic [6:0]  fb_next;
-  logic        hold;        // filter held after reset
+  logic        hold;
+  logic        shift;
 
-  // Read by the register block that is not built yet; unused here.
+  // read by the register block, which is not built yet
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [20:0] y;           // filter output with its fraction
-  logic [10:0] fine;        // registered fine code (ft/fb carry the same value)
-  logic [11:0] g;           // DTC gain
+  logic [20:0] y;
+  logic [20:0] integ;
+  logic [10:0] fine;
+  logic [11:0] g;
   /* verilator lint_on UNUSEDSIGNAL */
 
-  // Start and gear state.
-  logic [1:0]  start_cnt;   // cycles run since reset, 0 to 2
-  logic        bb_prev;     // e of the previous cycle
-  logic [4:0]  wcnt;        // cycle in the window, 0 to 31
-  logic [2:0]  scnt;        // sign changes in the window so far, 0 to 7
-  logic [2:0]  tcnt;        // windows ended unsettled in this gear, 0 to 7
-  logic [3:0]  nchg;        // count including this cycle
-  logic        acq;         // gear counting active
+  logic [1:0]        start_cnt;
+  logic              bb_prev;
+  logic              chg;
+  logic [2:0]        nchg;       // sign changes seen in the window, 0 to 4
+  logic signed [7:0] esum;       // sum of e from the window's first change
+  logic [6:0]        ecnt;       // cycles in that sum
+  logic [5:0]        wcnt;
+  logic [6:0]        tcnt;
+  logic              acq, fifth, counting, passed, window_end;
+  logic signed [7:0] esum_n;
+  logic [6:0]        ecnt_n;
+  logic [7:0]        esum_abs;
+  logic [11:0]       lhs, rhs;
+  logic [21:0]       ext12, ext34; // integral at the window's sign changes, summed in pairs
+  logic [22:0]       ext_sum;
+  logic [20:0]       i_mean;
 
   frac_acc u_acc (
     .clk(clk), .rst_n(rst_n), .fcw(fcw), .p(p), .r(r)
@@ -80,20 +67,40 @@ module sprig_core (
   );
 
   loop_filter u_lf (
-    .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(1'b0), .fine_preset(fine_preset),
-    .gear(gear), .beta(beta), .ki(ki), .a_sh(a_sh), .y(y), .fine(fine), .fine_next(fine_next)
+    .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(1'b0), .take(shift && passed),
+    .i_take(i_mean), .fine_preset(fine_preset), .gear(gear), .beta(beta), .ki(ki), .a_sh(a_sh),
+    .integ(integ), .y(y), .fine(fine), .fine_next(fine_next)
   );
 
   fine_decode u_dec (
     .fine(fine_next), .ft(ft_next), .fb(fb_next)
   );
 
+  // the filter waits two cycles after reset, while the first periods under p and d pass
   assign hold = (start_cnt != 2'd2);
   assign acq  = !hold && (gear != GEAR_X1);
-  assign nchg = {1'b0, scnt} + {3'b0, bb ^ bb_prev};
 
-  // Lines to the analog blocks, each straight from a flip-flop. The filter's reset loads fine_preset
-  // into fine_next, so the lines also reset to the preset.
+  // Gear shift. The mean of e is taken over whole limit cycles, from the window's first sign change
+  // to its fifth, or to the window's end; the gear steps down when |mean| <= g_next / (2 g). The
+  // integral turns at each sign change, so the mean of its values there, two highs and two lows, is
+  // its mean over the limit cycle; it restarts from that value, so the faster gear's ripple is left
+  // behind. A window with one change has no such pair and never passes. A time-out keeps the integral.
+  always_comb begin
+    chg        = bb ^ bb_prev;
+    fifth      = chg && (nchg == 3'd4);
+    counting   = chg || (nchg != 3'd0);
+    esum_n     = esum + (bb ? -8'sd1 : 8'sd1);
+    ecnt_n     = ecnt + 7'd1;
+    window_end = (wcnt == WINDOW);
+    esum_abs   = (esum < 0) ? 8'(-esum) : 8'(esum);
+    lhs        = {4'b0, esum_abs} << ((gear == GEAR_X8) ? 4 : 3);
+    rhs        = {5'b0, ecnt};
+    passed     = (fifth || (window_end && nchg >= 3'd2)) && (lhs <= rhs);
+    shift      = acq && (passed || tcnt == TIME_OUT);
+    ext_sum    = {1'b0, ext12} + {1'b0, ext34};
+    i_mean     = (nchg == 3'd4) ? 21'(ext_sum >> 2) : 21'(ext12 >> 1);
+  end
+
   always_ff @(posedge clk) begin
     cb <= band;
     ft <= ft_next;
@@ -104,32 +111,57 @@ module sprig_core (
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       start_cnt    <= 2'd0;
-      gear         <= acq_en ? GEAR_X32 : GEAR_X1;
+      gear         <= (gear_init == 2'd3) ? GEAR_X1 : gear_init;
       gear_timeout <= 1'b0;
-      wcnt         <= 5'd0;
-      scnt         <= 3'd0;
-      tcnt         <= 3'd0;
+      nchg         <= 3'd0;
+      esum         <= 8'sd0;
+      ecnt         <= 7'd0;
+      wcnt         <= 6'd0;
+      tcnt         <= 7'd0;
+      ext12        <= 22'd0;
+      ext34        <= 22'd0;
     end else begin
       if (hold) start_cnt <= start_cnt + 2'd1;
       if (acq) begin
-        if (nchg == 4'd8) begin                 // settled: next gear, fresh window
+        if (shift) begin
           gear <= gear - 2'd1;
-          wcnt <= 5'd0;
-          scnt <= 3'd0;
-          tcnt <= 3'd0;
-        end else if (wcnt == 5'd31) begin       // window ended unsettled
-          wcnt <= 5'd0;
-          scnt <= 3'd0;
-          if (tcnt == 3'd7) begin               // eighth window: step down anyway
-            gear         <= gear - 2'd1;
-            gear_timeout <= 1'b1;
-            tcnt         <= 3'd0;
-          end else begin
-            tcnt <= tcnt + 3'd1;
-          end
+          if (!passed) gear_timeout <= 1'b1;
+          nchg <= 3'd0;
+          esum <= 8'sd0;
+          ecnt <= 7'd0;
+          wcnt <= 6'd0;
+          tcnt <= 7'd0;
         end else begin
-          wcnt <= wcnt + 5'd1;
-          scnt <= nchg[2:0];
+          tcnt <= tcnt + 7'd1;
+          if (fifth) begin
+            // the fifth change opens the next window as its first
+            nchg  <= 3'd1;
+            esum  <= bb ? -8'sd1 : 8'sd1;
+            ecnt  <= 7'd1;
+            wcnt  <= 6'd0;
+            ext12 <= {1'b0, integ};
+            ext34 <= 22'd0;
+          end else if (window_end) begin
+            nchg <= 3'd0;
+            esum <= 8'sd0;
+            ecnt <= 7'd0;
+            wcnt <= 6'd0;
+          end else begin
+            wcnt <= wcnt + 6'd1;
+            if (chg) nchg <= nchg + 3'd1;
+            if (chg) begin
+              case (nchg)
+                3'd0:    ext12 <= {1'b0, integ};
+                3'd1:    ext12 <= ext12 + {1'b0, integ};
+                3'd2:    ext34 <= {1'b0, integ};
+                default: ext34 <= ext34 + {1'b0, integ};
+              endcase
+            end
+            if (counting) begin
+              esum <= esum_n;
+              ecnt <= ecnt_n;
+            end
+          end
         end
       end
     end

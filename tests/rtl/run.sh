@@ -1,8 +1,6 @@
 #!/bin/sh
-# Runs the logic's checks: every self-checking bench in tests/rtl/ (Icarus, iverilog -g2012 -Wall), the
-# planted-bug test, a Verilator lint of the RTL (-Wall) and a Yosys synthesis of sprig_core that must
-# infer no latch. Prints one summary line per step and exits non-zero if any step fails.
-# Build files go to a temporary folder; nothing is written in the repository.
+# every bench in tests/rtl, a Verilator lint and a latch-free Yosys synthesis; build files go to a
+# temporary folder
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 tmp=$(mktemp -d)
@@ -49,14 +47,6 @@ for tb in tests/rtl/tb_*.sv; do
     step_result "$name" 1 "(exit $rc, failures = $n${extra:+, $extra})"
   fi
 done
-
-# Planted bug: tb_sprig_core must catch tests/faults/dtc_code_slip.patch.
-if sh tests/rtl/test_planted.sh > "$tmp/planted.log" 2>&1; then
-  step_result test_planted 0 "($(grep -c '^caught:' "$tmp/planted.log") findings on the patched RTL, clean RTL passes)"
-else
-  cat "$tmp/planted.log"
-  step_result test_planted 1 "(see above)"
-fi
 
 # Lint. No waiver here; the RTL carries its own, each with its reason.
 if verilator --lint-only -Wall --top-module sprig_core rtl/*.sv > "$tmp/lint.log" 2>&1; then

@@ -1,30 +1,29 @@
 `timescale 1ns/1ps
-// Bench of loop_filter against a bit-exact reference kept in real arithmetic, in fine-code LSB (every
-// value is a multiple of 2^-10 within 2^12, exact in a double):
-//     I <= clamp(I + ki_g e)   u = beta_g e + I   y <= clamp(y + floor_10((u - y) 2^-a_sh))   fine = round(y)
-// Checked at every edge: y, I (inside the filter), fine, and fine_next before the edge against the fine
-// after it. Cases: random bb, gains, gears, pole, hold and load; the sign (bb = 1 lowers fine); both
-// rails; the gear multipliers of beta and ki; hold; load; reset.
+// reference in fine LSB, exact in doubles: I and y are multiples of 2^-10 below 2^12
 module tb_loop_filter;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        bb = 1'b0;
   logic        hold = 1'b0;
   logic        load = 1'b0;
+  logic        take = 1'b0;
+  logic [20:0] i_take = 21'd0;
   logic [10:0] fine_preset = 11'd1024;
   logic [1:0]  gear = 2'd0;
   logic [7:0]  beta = 8'd16;
   logic [7:0]  ki = 8'd32;
   logic [1:0]  a_sh = 2'd1;
-  logic [20:0] y;
+  logic [20:0] y, integ;
   logic [10:0] fine, fine_next;
   int failures = 0;
   int seed = 5;
 
-  real i_ref, y_ref;    // reference state, LSB
+  real i_ref, y_ref;
 
-  loop_filter dut (.clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .fine_preset(fine_preset),
-    .gear(gear), .beta(beta), .ki(ki), .a_sh(a_sh), .y(y), .fine(fine), .fine_next(fine_next));
+  loop_filter dut (.clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .take(take),
+    .i_take(i_take), .fine_preset(fine_preset),
+    .gear(gear), .beta(beta), .ki(ki), .a_sh(a_sh), .integ(integ), .y(y), .fine(fine),
+    .fine_next(fine_next));
 
   always #5 clk = ~clk;
 
@@ -45,11 +44,12 @@ module tb_loop_filter;
 
   // Next reference state from the present inputs.
   task automatic ref_next(output real i_n, output real y_n);
-    real gm, e, bg, kg, u;
+    real gm, km, e, bg, kg, u;
     gm = (gear == 2'd1) ? 8.0 : (gear == 2'd2) ? 32.0 : 1.0;
+    km = (gear == 2'd1) ? 64.0 : (gear == 2'd2) ? 256.0 : 1.0;
     e  = bb ? -1.0 : 1.0;
     bg = beta / 8.0 * gm;
-    kg = ki / 1024.0 * gm;
+    kg = ki / 1024.0 * km;
     if (!rst_n || load) begin
       i_n = fine_preset;
       y_n = fine_preset;
@@ -58,7 +58,7 @@ module tb_loop_filter;
       y_n = y_ref;
     end else begin
       u   = bg * e + i_ref;
-      i_n = clamp_rail(i_ref + kg * e);
+      i_n = take ? i_take / 1024.0 : clamp_rail(i_ref + kg * e);
       y_n = clamp_rail(y_ref + $floor((u - y_ref) / (2.0 ** a_sh) * 1024.0) / 1024.0);
     end
   endtask
@@ -78,7 +78,7 @@ module tb_loop_filter;
     y_ref = y_n;
     #1;
     if (y !== 21'($rtoi(y_ref * 1024.0)) || dut.i_q !== 21'($rtoi(i_ref * 1024.0)) ||
-        fine !== 11'(round_code(y_ref))) begin
+        fine !== 11'(round_code(y_ref)) || integ !== dut.i_q) begin
       bad++;
       fail($sformatf("gear %0d beta %0d ki %0d a_sh %0d bb %b: y %0.4f I %0.4f fine %0d, reference y %0.4f I %0.4f fine %0d",
                      gear, beta, ki, a_sh, bb, y / 1024.0, dut.i_q / 1024.0, fine, y_ref, i_ref,
@@ -123,6 +123,8 @@ module tb_loop_filter;
         bb   = ($unsigned($random(seed)) % 100) < p_one;
         hold = ($unsigned($random(seed)) % 100) < 5;
         load = ($unsigned($random(seed)) % 1000) < 5;
+        take = ($unsigned($random(seed)) % 100) < 3;
+        i_take = 21'($unsigned($random(seed)) % 2096129);
         if (k % 97 == 0) fine_preset = 11'($random(seed));
         cycle(b);
         bad += b;
@@ -130,7 +132,8 @@ module tb_loop_filter;
     end
     hold = 1'b0;
     load = 1'b0;
-    if (bad == 0) $display("PASS: random bb, gains, gears, pole, hold and load: 60000 cycles bit-exact (y, I, fine, fine_next)");
+    take = 1'b0;
+    if (bad == 0) $display("PASS: random bb, gains, gears, pole, hold, load and take: 60000 cycles bit-exact (y, I, fine, fine_next)");
 
     // Extremes: largest gains at x32, every pole.
     bad = 0;
@@ -201,8 +204,7 @@ module tb_loop_filter;
       if (bad == 0 && sgn == 0) $display("PASS: rail: bb = 0 drives y, I and fine to 2047.0 and holds them there");
     end
 
-    // Gears: one step of beta = 1.0 LSB with a = 1 and ki = 0 moves y by 1, 8, 32; ki = 1/8 LSB moves I
-    // by 1/8, 1, 4.
+    // gears: beta 1.0 LSB moves y by 1, 8, 32 (a = 1, ki = 0); ki 1/8 LSB moves I by 1/8, 8, 32
     bad = 0;
     a_sh = 2'd0;
     for (int gi = 0; gi < 3; gi++) begin
@@ -223,12 +225,16 @@ module tb_loop_filter;
       reset_to(1000, b); bad += b;
       bb = 1'b1;
       cycle(b); bad += b;
-      if (dut.i_q !== 21'($rtoi((1000.0 - gm / 8.0) * 1024.0))) begin
-        bad++;
-        fail($sformatf("gear %0d: ki step gave I %0.4f, expected %0.4f", gi, dut.i_q / 1024.0, 1000.0 - gm / 8.0));
+      begin
+        real km;
+        km = (gi == 0) ? 1.0 : (gi == 1) ? 64.0 : 256.0;
+        if (dut.i_q !== 21'($rtoi((1000.0 - km / 8.0) * 1024.0))) begin
+          bad++;
+          fail($sformatf("gear %0d: ki step gave I %0.4f, expected %0.4f", gi, dut.i_q / 1024.0, 1000.0 - km / 8.0));
+        end
       end
     end
-    if (bad == 0) $display("PASS: gears x1, x8, x32 multiply beta (1, 8, 32 LSB) and ki (1/8, 1, 4 LSB)");
+    if (bad == 0) $display("PASS: gears x1, x8, x32 multiply beta (1, 8, 32 LSB) and ki (1/8, 8, 32 LSB)");
 
     // Hold freezes I, y and fine whatever bb does; the run then goes on from the same state.
     bad = 0;
@@ -258,6 +264,31 @@ module tb_loop_filter;
     end
     for (int k = 0; k < 20; k++) begin bb = 1'b1; cycle(b); bad += b; end
     if (bad == 0) $display("PASS: hold freezes I, y and fine for 50 cycles of random bb, then the run goes on");
+
+    // take: I jumps to i_take in a running cycle, y keeps its own update; hold and load win over it
+    bad = 0;
+    beta = 8'd16;
+    ki = 8'd32;
+    gear = 2'd1;
+    reset_to(1000, b); bad += b;
+    bb = 1'b0;
+    i_take = 21'(1234 * 1024 + 256);
+    take = 1'b1;
+    cycle(b); bad += b;
+    if (dut.i_q !== 21'(1234 * 1024 + 256) || y !== 21'(1008 * 1024)) begin
+      bad++;
+      fail($sformatf("take: I %0.4f (1234.25 expected), y %0.4f (1008 expected)", dut.i_q / 1024.0, y / 1024.0));
+    end
+    hold = 1'b1;
+    i_take = 21'(100 * 1024);
+    cycle(b); bad += b;
+    hold = 1'b0;
+    take = 1'b0;
+    if (dut.i_q !== 21'(1234 * 1024 + 256)) begin
+      bad++;
+      fail($sformatf("take under hold: I %0.4f, held at 1234.25 expected", dut.i_q / 1024.0));
+    end
+    if (bad == 0) $display("PASS: take loads I = 1234.25 with y on its own update (1008), and hold wins over it");
 
     // Load sets I = y = fine_preset at the next edge, over hold too.
     bad = 0;

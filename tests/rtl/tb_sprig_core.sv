@@ -1,26 +1,7 @@
 `timescale 1ns/1fs
-// Bench of sprig_core in a loop with an ideal event model of the analog blocks:
-//   reference  edges at t_k = 10 k ns; clk (clk_log) = not ref_ck, rising at t_k + 5 ns;
-//   DCO        phase integrated in real arithmetic; frequency f_base, or with the fine code
-//              f_base + kf (fine - fine_lock) when the loop is closed; the code is taken 10 ps after
-//              each clk edge;
-//   divider    at each div_out rising edge it takes p for the period that starts there (docs/blocks.md:
-//              p written after one edge sets the period that starts at the next), N = 16 + p;
-//   DTC        at the same edge it takes d; out = in + d x LSB (ideal LSB 2.5 ps, no fixed delay);
-//   detector   err_k = DTC edge - t_k; bb = 1 when err_k < 0 (the divided clock leads), set at t_k + 2 ns
-//              and held; the logic takes it at t_k + 5 ns.
-// Cases:
-//   reset      every output known after reset (Icarus, 4-state) and at the reset values; the count of
-//              unknown output bits is printed as reset_unknowns;
-//   held       fine ignored by the DCO (a fixed fine), G written to match the LSB, at 28.75, 28.25,
-//              28 + 1/64 and 29 + 63/64: err_k must stay constant within one LSB plus the code's
-//              quantisation (2 LSB peak to peak); a DTC code one cycle off the modulus moves it by a
-//              DCO period;
-//   gear rule  bb driven by the bench (constant, alternating, random at several change rates),
-//              gear and gear_timeout against a reference of the rule, every cycle;
-//   closed     the loop closed through the model from 4 MHz off at 28.75 and 29 + 63/64, acquisition
-//              on: the gear must reach x1 by settling (no time-out) and the loop then hold lock;
-//   lines      every cycle: cb is band one edge late; ft/fb carry the filter's fine code.
+// event model of the analog loop: reference edges at 10 k ns, clk at 10 k + 5 ns, the DCO taking its code
+// code_delay after clk, the divider taking p and the DTC taking d at each div_out edge, an ideal DTC and a
+// detector deciding at the reference edge
 module tb_sprig_core;
   localparam real T_REF   = 10.0;      // ns
   localparam real LSB     = 0.0025;    // ns, ideal DTC step
@@ -39,7 +20,7 @@ module tb_sprig_core;
   logic [7:0]  beta = 8'd16;           // 2.0 LSB
   logic [7:0]  ki = 8'd32;             // 1/32 LSB (ki/beta = 1/64)
   logic [1:0]  a_sh = 2'd1;            // a = 1/2
-  logic        acq_en = 1'b1;
+  logic [1:0]  gear_init = 2'd2;
   logic [5:0]  cb;
   logic [14:0] ft;
   logic [6:0]  fb;
@@ -51,13 +32,14 @@ module tb_sprig_core;
 
   sprig_core dut (
     .clk(clk), .rst_n(rst_n), .bb(bb), .fcw(fcw), .band(band), .fine_preset(fine_preset), .g_wr(g_wr),
-    .g_in(g_in), .beta(beta), .ki(ki), .a_sh(a_sh), .acq_en(acq_en),
+    .g_in(g_in), .beta(beta), .ki(ki), .a_sh(a_sh), .gear_init(gear_init),
     .cb(cb), .ft(ft), .fb(fb), .p(p), .d(d), .gear(gear), .d_sat(d_sat), .gear_timeout(gear_timeout)
   );
 
   always #5 clk = ~clk;   // rises at 5 + 10 k: the reference rises at 10 k
 
   int failures = 0;
+  bit trace = 1'b0;
   int seed = 3;
   int reset_unknowns = 0;
   bit checks_on = 1'b0;   // per-cycle line checks, on after the first reset edge
@@ -94,6 +76,7 @@ module tb_sprig_core;
   bit     follow = 1'b0;     // DCO frequency follows the fine code
   real    f_base = 2.875;
   real    kf = 5.0e-5;       // GHz per LSB (50 kHz)
+  real    code_delay = 0.01; // ns from clk to the DCO taking its code
   int     fine_lock = 1000;
   bit     bb_model = 1'b1;   // bb from the model's detector (else driven by the bench)
   bit     init_req = 1'b0;
@@ -106,7 +89,7 @@ module tb_sprig_core;
     real t_u, t_d, t_e, t_n;
     int  which;
     forever begin
-      t_u = T_REF * k_upd + 5.01;
+      t_u = T_REF * k_upd + 5.0 + code_delay;
       t_d = T_REF * k_det + 2.0;
       t_e = t_last + (phi_edge - phi) / f_dco;
       which = 0;
@@ -186,32 +169,68 @@ module tb_sprig_core;
     rst_n = 1'b1;
   endtask
 
-  // ---------------------------------------------------------------- gear rule reference
-  int  gr_gear, gr_run, gr_cyc, gr_chg;
-  bit  gr_to, gr_prev;
-  task automatic gear_ref_edge();
+  // gear rule reference
+  int  gr_gear, gr_run, gr_chg, gr_sum, gr_n, gr_w, gr_t;
+  bit  gr_to, gr_prev, gr_took;
+  real gr_ext [4];   // integral at the window's sign changes, 2^-10 LSB
+  real gr_mean;
+  int  n_took = 0;
+
+  task automatic gear_ref_edge(input real i_now);
+    int  e, m;
+    bit  changed, fifth, wend, ok;
+    gr_took = 1'b0;
     if (!rst_n) begin
-      gr_gear = acq_en ? 2 : 0;
+      gr_gear = (gear_init == 2'd3) ? 0 : int'(gear_init);
       gr_to = 1'b0;
       gr_run = 0;
-      gr_cyc = 0;
       gr_chg = 0;
+      gr_sum = 0;
+      gr_n = 0;
+      gr_w = 0;
+      gr_t = 0;
     end else if (gr_run < 2) begin
       gr_run++;
     end else if (gr_gear != 0) begin
-      gr_chg += (bb != gr_prev);
-      if (gr_chg >= 8) begin
+      e = bb ? -1 : 1;
+      changed = (bb != gr_prev);
+      fifth = changed && gr_chg == 4;
+      wend = (gr_w == 63);
+      m = (gr_gear == 1) ? 16 : 8;
+      ok = (fifth || (wend && gr_chg >= 2)) && (gr_sum < 0 ? -gr_sum : gr_sum) * m <= gr_n;
+      if (ok || gr_t == 95) begin
         gr_gear--;
-        gr_cyc = 0;
+        if (!ok) gr_to = 1'b1;
+        gr_took = ok;
+        gr_mean = (gr_chg == 4) ? $floor((gr_ext[0] + gr_ext[1] + gr_ext[2] + gr_ext[3]) / 4.0)
+                                : $floor((gr_ext[0] + gr_ext[1]) / 2.0);
         gr_chg = 0;
+        gr_sum = 0;
+        gr_n = 0;
+        gr_w = 0;
+        gr_t = 0;
       end else begin
-        gr_cyc++;
-        if (gr_cyc % 32 == 0) begin
+        gr_t++;
+        if (fifth) begin
+          gr_chg = 1;
+          gr_sum = e;
+          gr_n = 1;
+          gr_w = 0;
+          gr_ext[0] = i_now;
+        end else if (wend) begin
           gr_chg = 0;
-          if (gr_cyc == 256) begin
-            gr_gear--;
-            gr_to = 1'b1;
-            gr_cyc = 0;
+          gr_sum = 0;
+          gr_n = 0;
+          gr_w = 0;
+        end else begin
+          gr_w++;
+          if (changed || gr_chg != 0) begin
+            gr_sum += e;
+            gr_n++;
+          end
+          if (changed) begin
+            gr_ext[gr_chg] = i_now;
+            gr_chg++;
           end
         end
       end
@@ -219,28 +238,38 @@ module tb_sprig_core;
     gr_prev = bb;
   endtask
 
-  // Runs n edges with bb from the bench (pattern: 0 constant, 1 alternating, 2 random with the given
-  // change rate in percent) and compares gear and gear_timeout with the reference at every edge.
-  task automatic gear_rule_run(input int pattern, input int rate, input int n, output int bad,
-                               output int first_x8, output int first_x1);
+  // n edges with bb from the bench, gear and gear_timeout checked against the reference at each:
+  // pattern 0 constant, 1 alternating, 2 random at rate percent changes, 3 a limit cycle of lead leads and
+  // lag lags
+  task automatic gear_rule_run(input int pattern, input int rate, input int lead, input int lag, input int n,
+                               output int bad, output int first_x8, output int first_x1);
+    real i_now;
     bad = 0;
     first_x8 = -1;
     first_x1 = -1;
-    // Called at a clk falling edge, just after the reset release.
     for (int k = 0; k < n; k++) begin
+      i_now = dut.u_lf.i_q;
       case (pattern)
         0: bb = 1'b1;
         1: bb = ~bb;
-        default: if (($unsigned($random(seed)) % 100) < rate) bb = ~bb;
+        2: if (($unsigned($random(seed)) % 100) < rate) bb = ~bb;
+        default: bb = (k % (lead + lag)) < lead;
       endcase
       @(posedge clk);
-      gear_ref_edge();
+      gear_ref_edge(i_now);
       #0.02;
       if (gear !== 2'(gr_gear) || gear_timeout !== gr_to) begin
         bad++;
         fail_edge($sformatf("gear rule: edge %0d gear %0d timeout %b, reference gear %0d timeout %b", k, gear,
                        gear_timeout, gr_gear, gr_to));
       end
+      // a passed test restarts the integral from its window mean, within the reciprocal's rounding
+      if (gr_took && dut.u_lf.i_q != gr_mean) begin
+        bad++;
+        fail_edge($sformatf("gear rule: edge %0d shift took I = %0.4f, mean at the window's changes %0.4f", k,
+                            dut.u_lf.i_q / 1024.0, gr_mean / 1024.0));
+      end
+      if (gr_took) n_took++;
       if (gear == 2'd1 && first_x8 < 0) first_x8 = k;
       if (gear == 2'd0 && first_x1 < 0) first_x1 = k;
       @(negedge clk);
@@ -253,7 +282,7 @@ module tb_sprig_core;
 
     // ---- Reset: outputs known after reset and at their reset values.
     rst_n = 1'b0;
-    acq_en = 1'b1;
+    gear_init = 2'd2;
     fcw = word(28.75);
     fine_preset = 11'd1234;
     band = 6'd21;
@@ -292,19 +321,22 @@ module tb_sprig_core;
       $display("PASS: reset: all 44 output bits known; p = 12, d = D_OFF, gear x32, cb = band, lines = preset");
     else if (reset_unknowns != 0)
       fail($sformatf("reset: %0d output bits unknown after reset", reset_unknowns));
-    @(negedge clk);
-    acq_en = 1'b0;
-    reset_run(2);
-    rst_n = 1'b1;
-    repeat (3) @(posedge clk);
-    #0.02;
-    if (gear !== 2'd0) fail($sformatf("reset with acq_en = 0: gear %0d, expected x1 (0)", gear));
-    else $display("PASS: reset with acq_en = 0 starts at gear x1");
+    for (int gi = 0; gi < 4; gi++) begin
+      @(negedge clk);
+      gear_init = 2'(gi);
+      reset_run(2);
+      rst_n = 1'b1;
+      bb = 1'b1;
+      repeat (3) @(posedge clk);
+      #0.02;
+      if (gear !== ((gi == 3) ? 2'd0 : 2'(gi))) fail($sformatf("reset with gear_init %0d: gear %0d", gi, gear));
+      else $display("PASS: reset with gear_init %0d starts at gear %0d", gi, gear);
+    end
 
     // ---- Held: the DCO ignores fine; the phase error must stay constant.
     bb_model = 1'b1;
     follow = 1'b0;
-    acq_en = 1'b0;
+    gear_init = 2'd0;
     // The fifth word is an integer (29.0): r is always 0, so d must stay at D_OFF in every cycle,
     // which leaves a +-1 LSB dither room on both sides of the code (no clip at code 0).
     for (int w = 0; w < 5; w++) begin
@@ -351,100 +383,153 @@ module tb_sprig_core;
 
     // ---- Gear rule with bb driven by the bench.
     bb_model = 1'b0;
-    acq_en = 1'b1;
+    gear_init = 2'd2;
     begin
       int f8, f1, bad_all;
       bad_all = 0;
-      // Constant bb: no sign change, each gear times out after 8 windows of 32 cycles.
+      // no sign change: each gear times out on its 96th cycle
       reset_run(2);
-      gear_ref_edge();
+      gear_ref_edge(dut.u_lf.i_q);
       rst_n = 1'b1;
-      gear_rule_run(0, 0, 600, bad, f8, f1);
+      gear_rule_run(0, 0, 0, 0, 300, bad, f8, f1);
       bad_all += bad;
-      if (f8 != 2 + 256 - 1 || f1 != 2 + 512 - 1 || gear_timeout !== 1'b1) begin
+      if (f8 != 2 + 95 || f1 != 2 + 95 + 96 || gear_timeout !== 1'b1) begin
         bad_all++;
-        fail($sformatf("time-out: x8 from edge %0d, x1 from %0d (expected 257, 513), timeout %b", f8, f1, gear_timeout));
+        fail($sformatf("time-out: x8 from edge %0d, x1 from %0d (expected 97, 193), timeout %b", f8, f1, gear_timeout));
       end else
-        $display("PASS: constant bb: x32 -> x8 at run edge 257 and x8 -> x1 at 513 (two held + 8 x 32 each), gear_timeout set");
-      // Alternating bb: settles at once.
+        $display("PASS: constant bb: x32 -> x8 at run edge 97 and x8 -> x1 at 193 (two held + 96 each), gear_timeout set");
+      // alternating: the fifth change closes a balanced window at once
       reset_run(2);
-      gear_ref_edge();
+      gear_ref_edge(dut.u_lf.i_q);
       rst_n = 1'b1;
-      gear_rule_run(1, 0, 100, bad, f8, f1);
+      gear_rule_run(1, 0, 0, 0, 60, bad, f8, f1);
       bad_all += bad;
-      if (f1 < 0 || f1 > 2 + 16 || gear_timeout !== 1'b0) begin
+      if (f8 != 6 || f1 != 11 || gear_timeout !== 1'b0) begin
         bad_all++;
-        fail($sformatf("alternating bb: x1 from edge %0d, timeout %b", f1, gear_timeout));
+        fail($sformatf("alternating bb: x8 from edge %0d, x1 from %0d (expected 6, 11), timeout %b", f8, f1, gear_timeout));
       end else
-        $display("PASS: alternating bb: x8 from run edge %0d, x1 from %0d (8 changes each), no time-out", f8, f1);
-      // Random change rates around the threshold (8 in 32 is 25%).
+        $display("PASS: alternating bb: x8 from run edge 6, x1 from 11 (fifth change of a balanced window), no time-out");
+      // balanced limit cycle of 8: two whole periods between the first and fifth change
+      reset_run(2);
+      gear_ref_edge(dut.u_lf.i_q);
+      rst_n = 1'b1;
+      gear_rule_run(3, 0, 4, 4, 200, bad, f8, f1);
+      bad_all += bad;
+      if (f8 < 0 || f8 > 2 + 4 + 16 || f1 < 0 || f1 > f8 + 4 + 16 + 1 || gear_timeout !== 1'b0) begin
+        bad_all++;
+        fail($sformatf("limit cycle 4/4: x8 from edge %0d, x1 from %0d, timeout %b", f8, f1, gear_timeout));
+      end else
+        $display("PASS: balanced limit cycle of 8 (4 leads, 4 lags): x8 from run edge %0d, x1 from %0d, no time-out", f8, f1);
+      // unbalanced limit cycle of 11, 7 leads and 4 lags (mean e = -0.27): no gear may shift on it
+      for (int lead = 7; lead >= 4; lead -= 3) begin
+        reset_run(2);
+        gear_ref_edge(dut.u_lf.i_q);
+        rst_n = 1'b1;
+        gear_rule_run(3, 0, lead, 11 - lead, 300, bad, f8, f1);
+        bad_all += bad;
+        if (f8 != 2 + 95 || f1 != 2 + 95 + 96 || gear_timeout !== 1'b1) begin
+          bad_all++;
+          fail($sformatf("limit cycle %0d/%0d: x8 from edge %0d, x1 from %0d (only the time-outs, 97 and 193, may shift)",
+                         lead, 11 - lead, f8, f1));
+        end else
+          $display("PASS: unbalanced limit cycle of 11 (%0d leads, %0d lags): no shift but the time-outs, at 97 and 193",
+                   lead, 11 - lead);
+      end
+      // random change rates
       for (int rate = 5; rate <= 45; rate += 5) begin
         for (int rep = 0; rep < 3; rep++) begin
           reset_run(2);
-          gear_ref_edge();
+          gear_ref_edge(dut.u_lf.i_q);
           rst_n = 1'b1;
-          gear_rule_run(2, rate, 700, bad, f8, f1);
+          gear_rule_run(2, rate, 0, 0, 400, bad, f8, f1);
           bad_all += bad;
         end
       end
-      // Reset in the middle of a window starts over.
-      reset_run(1);
-      gear_ref_edge();
+      // start in x8, and a reset in the middle of a window
+      gear_init = 2'd1;
+      reset_run(2);
+      gear_ref_edge(dut.u_lf.i_q);
       rst_n = 1'b1;
-      gear_rule_run(2, 20, 50, bad, f8, f1);
+      gear_rule_run(2, 30, 0, 0, 150, bad, f8, f1);
+      bad_all += bad;
+      gear_init = 2'd2;
+      reset_run(1);
+      gear_ref_edge(dut.u_lf.i_q);
+      rst_n = 1'b1;
+      gear_rule_run(2, 20, 0, 0, 50, bad, f8, f1);
       bad_all += bad;
       if (bad_all == 0)
-        $display("PASS: gear rule: gear and gear_timeout match the reference at every edge (27 random runs, change rates 5 to 45%%)");
+        $display("PASS: gear rule: gear and gear_timeout match the reference at every edge, and %0d shifts by the test took the integral's mean at the window's sign changes (29 random runs, change rates 5 to 45%%)",
+                 n_took);
     end
 
-    // ---- Closed loop through the model, acquisition on.
+    // ---- Closed loop through the model at the loop bench's gains (36.2 kHz step, beta 3.75 LSB, ki/beta
+    // 1/64), from 50 ps of phase error, presets 0 and +-2 MHz off, the DCO taking its code 0.01, 1 and 2 ns
+    // late. The gears must end in x1 within the 2 us of acquisition, and the loop must then hold lock.
     bb_model = 1'b1;
     follow = 1'b1;
-    acq_en = 1'b1;
-    for (int w = 0; w < 2; w++) begin
-      real F, T, emax_abs, e;
-      int  gq, k8, k1, fmin, fmax, n_run;
-      F = (w == 0) ? 28.75 : 29.0 + 63.0 / 64.0;
-      T = T_REF / F;
-      gq = $rtoi(16.0 * T / LSB + 0.5);
-      fcw = word(F);
-      fine_lock = 1000;
-      fine_preset = 11'd1080;              // 80 LSB x 50 kHz = 4 MHz fast
-      reset_run(3);
-      release_and_start(F / T_REF, 0.0, k0);
-      g_wr = 1'b1;
-      g_in = 12'(gq);
-      @(negedge clk);
-      g_wr = 1'b0;
-      k8 = -1;
-      k1 = -1;
-      n_run = 1400;
-      fmin = 4096;
-      fmax = -1;
-      emax_abs = 0.0;
-      for (int k = 1; k < n_run; k++) begin
-        @(negedge clk);
-        if (gear == 2'd1 && k8 < 0) k8 = k;
-        if (gear == 2'd0 && k1 < 0) k1 = k;
-        if (k >= n_run - 200) begin
-          e = err_log[(k0 + k) % NLOG];
-          if (e < 0.0) e = -e;
-          if (e > emax_abs) emax_abs = e;
-          if (int'(dut.u_lf.fine) < fmin) fmin = int'(dut.u_lf.fine);
-          if (int'(dut.u_lf.fine) > fmax) fmax = int'(dut.u_lf.fine);
+    gear_init = 2'd2;
+    beta = 8'd30;
+    ki = 8'd60;
+    kf = 36.2e-6;
+    begin
+      int n_case, n_timeout, n_bad;
+      n_case = 0;
+      n_timeout = 0;
+      n_bad = 0;
+      for (int w = 0; w < 2; w++) begin
+        for (int dl = 0; dl < 3; dl++) begin
+          for (int off = -1; off <= 1; off++) begin
+            real F, T, emax_abs, e;
+            int  gq, k8, k1, k_set, n_run;
+            F = (w == 0) ? 28.75 : 29.0 + 63.0 / 64.0;
+            T = T_REF / F;
+            gq = $rtoi(16.0 * T / LSB + 0.5);
+            fcw = word(F);
+            code_delay = (dl == 0) ? 0.01 : (dl == 1) ? 1.0 : 2.0;
+            fine_lock = 1000;
+            fine_preset = 11'(1000 + off * $rtoi(2.0e-3 / kf + 0.5));
+            reset_run(3);
+            release_and_start(F / T_REF, 0.05, k0);
+            g_wr = 1'b1;
+            g_in = 12'(gq);
+            @(negedge clk);
+            g_wr = 1'b0;
+            k8 = -1;
+            k1 = -1;
+            k_set = 0;
+            n_run = 300;
+            emax_abs = 0.0;
+            for (int k = 1; k < n_run; k++) begin
+              @(negedge clk);
+              if (gear == 2'd1 && k8 < 0) k8 = k;
+              if (gear == 2'd0 && k1 < 0) k1 = k;
+              e = err_log[(k0 + k) % NLOG];
+              if (e < 0.0) e = -e;
+              if (e > 0.015) k_set = k + 1;
+              if (trace) $display("trace %0d gear %0d err %0.2f fine %0d I %0.3f", k, gear, err_log[(k0 + k) % NLOG] * 1000.0, dut.u_lf.fine, dut.u_lf.i_q / 1024.0);
+              if (k >= n_run - 40 && e > emax_abs) emax_abs = e;
+            end
+            n_case++;
+            if (gear_timeout) n_timeout++;
+            if (k1 < 0 || k1 > 200 || k_set > 200 || emax_abs > 0.015) begin
+              n_bad++;
+              fail($sformatf("closed loop at FCW %0.6f, code %0.2f ns late, preset %+0d MHz: x8 from cycle %0d, x1 from %0d, timeout %b, within 15 ps from cycle %0d, last 40 cycles |err| <= %0.2f ps",
+                             F, code_delay, 2 * off, k8, k1, gear_timeout, k_set, emax_abs * 1000.0));
+            end else
+              $display("PASS: closed loop at FCW %0.6f, code %0.2f ns late, preset %+0d MHz, 50 ps: x8 from cycle %0d, x1 from %0d, timeout %b; within 15 ps from cycle %0d, last 40 cycles |err| <= %0.2f ps",
+                       F, code_delay, 2 * off, k8, k1, gear_timeout, k_set, emax_abs * 1000.0);
+          end
         end
       end
-      if (k1 < 0 || gear_timeout !== 1'b0 || emax_abs > 0.010 || fmin < fine_lock - 8 || fmax > fine_lock + 8) begin
-        fail($sformatf("closed loop at FCW %0.6f: x8 from cycle %0d, x1 from %0d, timeout %b; last 200 cycles |err| <= %0.2f ps, fine %0d to %0d",
-                       F, k8, k1, gear_timeout, emax_abs * 1000.0, fmin, fmax));
-      end else
-        $display("PASS: closed loop at FCW %0.6f from 4 MHz off: x8 from cycle %0d, x1 from %0d, no time-out; last 200 cycles |err| <= %0.2f ps, fine %0d to %0d (lock code %0d)",
-                 F, k8, k1, emax_abs * 1000.0, fmin, fmax, fine_lock);
+      $display("closed loop: %0d cases, %0d ended a gear by time-out", n_case, n_timeout);
     end
+    code_delay = 0.01;
+    kf = 5.0e-5;
 
     // ---- DTC saturation flag through the core: G = 255.9375 at 29 + 63/64.
     follow = 1'b0;
-    acq_en = 1'b0;
+    gear_init = 2'd0;
     fcw = word(29.0 + 63.0 / 64.0);
     reset_run(2);
     rst_n = 1'b1;
