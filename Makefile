@@ -1,29 +1,32 @@
 # sprigclk: eight-phase 2.8 to 3.0 GHz fractional-N bang-bang digital PLL on IHP SG13G2.
 #
 #   make setup      install what the project uses (pip packages; checks the EDA tools on PATH)
-#   make loop       the main job: the whole loop on transistors at typical, RTL co-simulated (signoff sim)
-#   make test       the project's own tests: measurement code, RTL benches, planted bug
+#   make loop       the main job: the closed loop at typical in its two-run form (signoff sim)
+#   make loop-full  the whole loop on transistors at typical, settled and held (hours, outside CI)
+#   make test       the project's own tests: measurement code, RTL benches
 #   make signoff    signoff run, whole, on each configuration in signoff/
 #   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in docs/review.md)
-#   make lock-plot  docs/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
-#   make behav-loop the loop with every analog block behavioural (benches/behav), as first closed
+#   make lock-plot  docs/img/lock_tt.png from the last `make loop-full` run (or LOOP_RUN=folder)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sprigclk.toml
 REVIEW := benches/review.toml
 CORNER ?= tt
-# the loop run plotted by lock-plot: make loop's by default; the sign-off run's is
-# build/signoff/sprigclk/spec/loop/$(CORNER)
-LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
+# the run plotted by lock-plot: make loop-full's; make loop's settling run is
+# build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
+LOOP_RUN ?= build/signoff/review.sim.loop_full/spec/loop_full/$(CORNER)
 
-.PHONY: setup loop test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot behav-loop clean
+.PHONY: setup loop loop-full test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot clean
 
 setup:
 	sh scripts/setup.sh
 
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+loop-full:
+	$(SIGNOFF) sim $(REVIEW) loop_full --corner $(CORNER)
 
 test: test-meas test-rtl
 
@@ -55,9 +58,6 @@ r6:
 
 lock-plot:
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/loop_errors.csv docs/img/lock_$(CORNER).png
-
-behav-loop:
-	LOOP_BEHAV=bias,dco,divbuf,phbuf,div,dtc,bbpd,refbuf $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,37 +1,23 @@
 #!/usr/bin/env python3
-"""Bench `loop`: sprigclk's whole loop on transistors at one corner, the logic co-simulated.
+"""Bench `loop`: the closed loop at one corner in the specification's two-run form.
 
-Run by signoff as a command bench with every block in `cell`: it includes $SIGNOFF_HEADER (the corner's
-models, temperature, vdd and vddh) and $SIGNOFF_NETLIST (the blocks) in its own decks, works in
-$SIGNOFF_DIR and prints its figures as `name = number`.
-
-1. Presets from the block netlists at this corner: the DCO band and fine code nearest 2.875 GHz (the
-   ring with its buffers and loads, codes held by sources, frequency from the ring's zero crossings),
-   and the DTC gain G = T_dco / LSB (the DTC driven by a stand-in for the divider's output stage, into
-   the detector; LSB from codes D_OFF and D_OFF + 128).
-2. Initial conditions: ngspice finds no operating point for the whole top (Newton, gmin and source
-   stepping all fail, though every block converges on its own), so three parts are solved apart (the
-   ring with its buffers; DTC, detector and reference receiver; divider with its clock buffer) and
-   their node voltages start the whole top's transient as .ic values.
-3. Phase alignment: short runs of the whole loop with the loop gains at zero find the reference delay that
-   puts the DTC output 50 ps behind the reference at the first cycle the loop acts on.
-4. The whole loop: every analog block as transistors, the RTL (rtl/*.sv) co-simulated in d_cosim with
-   Icarus, FCW = 28.75, acquisition gear on, for SPAN reference cycles. Prints lock_error_ps, the peak
-   |phase error| at the detector pins over the last 40 reference cycles, and span_cycles (R12).
-
-LOOP_BEHAV (a comma list of block names) swaps those blocks for the behavioural stand-ins of
-benches/behav/, which closed the loop before the transistor blocks existed; the sign-off run leaves it
-unset. Exit status is non-zero when a simulation fails or a figure can't be measured.
+The settling run has the oscillator, its buffers and the divider as stand-ins fitted here to the corner's
+transistor ring and top, with the DTC, detector, reference receiver and bias on transistors and the RTL
+co-simulated; it runs from 50 ps of phase error until the gears have settled and 40 cycles more, and
+prints lock_error_ps. The transistor run has every block on transistors for ten cycles, started in lock
+from the settling run's state with a phase step, and prints count_errors and sign_errors.
 """
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
+from meas.cycles import count_errors, cycle_counts, sign_errors, window_frequency  # noqa: E402
 from meas.edges import (MeasureError, peak_abs_error, phase_errors, read_wrdata,  # noqa: E402
                         rising_edges, settled_cycle)
 
@@ -39,23 +25,26 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 F_TARGET = 2.875e9
 FCW = 28.75
-PHASE0 = 50e-12            # initial phase error: the DTC output 50 ps behind the reference
-LAST = 40                  # cycles over which lock is judged
-SPAN = 90                  # reference cycles of the closed-loop run: about 40 to settle, 40 judged
-RST_CYCLES = 2             # logic reset, in reference cycles, then the filter holds two more
-ALIGN_RUNS = 6             # alignment runs at most (a secant search; three or four suffice)
-ALIGN_TOL = 2e-12          # the first active cycle within 2 ps of PHASE0
-N_RST = int(FCW)            # division ratio in reset: frac_acc holds p at the word's integer part
-ALIGN_SLOPE = 0.75         # first step: the error moved 0.73 ps per ps of delay at tt (0.77 in a swap run)
-D_OFF = 4                  # the DTC code offset of rtl/dtc_ctrl.sv
-BETA = 40                  # 5.0 LSB (unsigned 5.3): f_u about 2 MHz at sigma_t = 3 ps with a 27 kHz step
-KI = 80                    # 0.078 LSB (units of 2^-10): ki / beta = 1/64
-A_SH = 1                   # a = 1/2
-REF_T0 = 2e-9              # first reference edge before alignment
+PHASE0 = 50e-12            # settling run: DTC output 50 ps behind the reference
+STEP = 20e-12              # transistor run: phase step on top of the settled phase
+LAST = 40                  # cycles judged
+TRACK_SETTLE = 16          # tracking cycles before the judged window opens
+SPAN_MAX = 300             # bound of the settling run, reference cycles
+TEN = 10                   # transistor run, judged cycles
+RST_CYCLES = 1
+FIRST = RST_CYCLES + 2     # reference edge of the first decision the filter acts on
+D_OFF = 4
+A_SH = 1
+SIGMA_T = 3e-12            # budgeted rms time error at the detector
+F_U = 2.0e6                # unity-gain frequency the gains are set for
+REF_T0 = 2e-9
+TRAN_STEP = "7p"          # 50 steps a DCO cycle; every run with a ring in it takes the same step
 BLOCKS = ["bias", "dco", "divbuf", "phbuf", "div", "dtc", "bbpd", "refbuf"]
+STANDINS = ["dco", "divbuf", "phbuf", "div"]
 CODE_LINES = (["cb%d" % i for i in range(5, -1, -1)] + ["ft%d" % i for i in range(14, -1, -1)]
               + ["fb%d" % i for i in range(6, -1, -1)] + ["p%d" % i for i in range(3, -1, -1)]
               + ["d%d" % i for i in range(7, -1, -1)])
+LOOP_VECTORS = ["v(ref_ck)", "v(xtop.dtc_out)", "v(bb)"]
 
 
 class BenchError(Exception):
@@ -70,7 +59,6 @@ def need(name):
 
 
 def corner_value(name):
-    """A corner parameter (vdd, vddh): signoff sets $SIGNOFF_<NAME>; else the header's .param line."""
     value = os.environ.get("SIGNOFF_" + name.upper())
     if value:
         return float(value)
@@ -81,33 +69,33 @@ def corner_value(name):
     return float(match.group(1))
 
 
-def fcw_word(fcw):
-    return int(round(fcw * 65536))
+def say(text):
+    print(text, file=sys.stderr, flush=True)
 
 
-# ---------------------------------------------------------------- netlist and decks
+# netlists and decks
 
-def blocks_netlist(work):
-    """The corner's block netlist, with the blocks named in LOOP_BEHAV swapped for stand-ins."""
+def blocks_netlist(work, name, standins=None):
+    """The corner's block netlist, with the blocks named in standins ({block: {param: value}}) swapped
+    for the fitted stand-ins of benches/behav."""
     with open(need("SIGNOFF_NETLIST")) as handle:
         text = handle.read()
-    behav = [b for b in os.environ.get("LOOP_BEHAV", "").split(",") if b]
-    for name in behav:
-        if name not in BLOCKS:
-            raise BenchError(f"LOOP_BEHAV names {name}, which is not a block")
-        pattern = re.compile(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n")
-        text = pattern.sub("", text)
-        with open(os.path.join(ROOT, "benches", "behav", name + ".sp")) as handle:
-            text += "\n" + handle.read()
-    path = os.path.join(work, "blocks.spice")
+    for block, params in (standins or {}).items():
+        text = re.sub(rf"(?ims)^\.subckt\s+{block}\b.*?^\.ends\b[^\n]*\n", "", text)
+        with open(os.path.join(ROOT, "benches", "behav", block + ".sp")) as handle:
+            fixture = handle.read()
+        for key, value in params.items():
+            fixture, n = re.subn(rf"(?<=[\s+]){key}=\S+", f"{key}={value:.9g}", fixture, count=1)
+            if n != 1:
+                raise BenchError(f"the {block} stand-in has no parameter {key}")
+        text += "\n" + fixture
+    path = os.path.join(work, name + ".spice")
     with open(path, "w") as handle:
         handle.write(text)
     return path
 
 
 def supplies(title, blocks, fixtures=("lane_rc",), ramp=False):
-    """Title, corner header, block netlist, top wiring, fixtures and the three supplies (ramped from 0
-    over 1 ns when asked)."""
     lines = [title, f".include {need('SIGNOFF_HEADER')}", f".include {blocks}",
              f".include {os.path.join(ROOT, 'circuits', 'sprigclk_analog.sp')}"]
     lines += [f".include {os.path.join(ROOT, 'benches', name + '.sp')}" for name in fixtures]
@@ -118,23 +106,15 @@ def supplies(title, blocks, fixtures=("lane_rc",), ramp=False):
     return "\n".join(lines) + "\n"
 
 
-def deck_head(title, blocks):
-    """The whole analog top with the lanes' inputs (lane_rc, the linear stand-in of lane_load: the
-    samplers' 104 HBTs would cost more run time than the phase outputs are worth to the loop)."""
-    return (supplies(title, blocks)
-            + "".join(f"xl{k} ph{k}p ph{k}n vddl 0 lane_rc\n" for k in range(8)))
-
-
 TOP = ("xtop ref_in " + " ".join(CODE_LINES) + " bb ref_ck ck8 "
-       + " ".join(f"ph{k}p ph{k}n" for k in range(8)) + " vddh vdd 0 sprigclk_analog\n")
+       + " ".join(f"ph{k}p ph{k}n" for k in range(8)) + " vddh vdd 0 sprigclk_analog\n"
+       + "".join(f"xl{k} ph{k}p ph{k}n vddl 0 lane_rc\n" for k in range(8)))
 
 
 def ref_source(delay):
-    """100 MHz square wave 0 to 0.8 V open-circuit, 100 ps 10-90 edges (125 ps linear ramps), 50 ohm."""
+    """100 MHz square wave 0 to 0.8 V open-circuit, 100 ps 10-90 edges, behind 50 ohm."""
     return (f"Vref refsrc 0 pulse(0 0.8 {delay:.6e} 125p 125p {5e-9 - 125e-12:.6e} {T_REF:.6e})\n"
             "Rref refsrc ref_in 50\n")
-
-
 
 
 def code_map(band, fine, p, d):
@@ -152,28 +132,58 @@ def code_map(band, fine, p, d):
     return codes
 
 
-def run_ngspice(work, name, text):
-    deck = os.path.join(work, name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    log = os.path.join(work, name + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        out = handle.read()
-    fatal = [line for line in out.splitlines()
-             if re.search(r"(?i)\berror\b|singular matrix|timestep too small|simulation interrupted", line)
-             and "warning" not in line.lower()]
-    if result.returncode != 0 or fatal:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}): "
-                         + "; ".join(fatal[:3]) + f" -- see {log}")
-    return out
+def code_sources(codes, lines, ramp=False):
+    high = "pwl(0 0 1n {vdd})" if ramp else "{vdd}"
+    return "".join(f"V{n} {n} 0 {high if codes[n] else 0}\n" for n in lines)
 
 
-# ---------------------------------------------------------------- presets
+class Ngspice:
+    """One ngspice run in the background; finish() waits and fails on any error. stop_on names the
+    `stop when` condition a run may end on."""
+
+    def __init__(self, work, name, text, stop_on=None):
+        self.name, self.stop_on = name, stop_on
+        deck = os.path.join(work, name + ".sp")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        self.log = os.path.join(work, name + ".log")
+        self.handle = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=self.handle,
+                                        stderr=subprocess.STDOUT)
+
+    def finish(self):
+        code = self.process.wait()
+        self.handle.close()
+        with open(self.log) as handle:
+            out = handle.read()
+        stopped = self.stop_on is not None and "condition met" in out
+        fatal = [line for line in out.splitlines()
+                 if re.search(r"(?i)\berror\b|singular matrix|timestep too small|simulation interrupted", line)
+                 and "warning" not in line.lower()
+                 and not (stopped and "simulation interrupted" in line)]
+        if code != 0 or fatal:
+            raise BenchError(f"ngspice failed on {self.name} (exit {code}): "
+                             + "; ".join(fatal[:3]) + f" -- see {self.log}")
+        return out
+
+
+def run_ngspice(work, name, text, stop_on=None):
+    return Ngspice(work, name, text, stop_on).finish()
+
+
+def saved_table(work, name, vectors):
+    """The `wrdata` table a deck left, with the header checked."""
+    return read_wrdata(os.path.join(work, name + ".txt"), vectors)
+
+
+WRITE = "set wr_vecnames\nset wr_singlescale\n"
+# a transient from ramped supplies as the last way to an operating point (ss_hot's detector bias)
+OPTRAN = "optran 1 1 1 1n 3u 1u\n"
+
+
+# the parts of the top, wired and named as circuits/sprigclk_analog.sp wires them
 
 def bias_part():
-    """The bias block with every output it has no block for in this deck ending in a diode."""
     return ("xbias ib_dco ib_div ib_pd ib_db0 ib_db1 ib_db2 ib_db3 ib_b0 ib_b1 ib_b2 ib_b3 ib_b4 ib_b5 ib_b6"
             " ib_b7 vddh vdd 0 bias\n")
 
@@ -182,11 +192,8 @@ def ib_diodes(names):
     return "".join(f"xt_{n} {n} {n} 0 0 npn13G2 Nx=1\n" for n in names)
 
 
-# The parts name their instances and nets as the top does (circuits/sprigclk_analog.sp), so that their
-# operating points can start the top (initial_conditions).
-RING = ("* the DCO as the loop sees it, wired as in the top: bias, ring, the divider buffer into the\n"
-        "* divider's clock input (the divck_load fixture) and its three replicas into their 6 fF stubs,\n"
-        "* the eight phase buffers with the lanes' inputs, the top's route estimates\n"
+RING = ("* the DCO as the loop sees it: bias, ring, the divider buffer into the divider's clock input\n"
+        "* (divck_load) and its replicas into their 6 fF stubs, the phase buffers with the lanes' inputs\n"
         + bias_part() + ib_diodes(["ib_div", "ib_pd"])
         + "xdco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0\n"
         "+ ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0\n"
@@ -206,15 +213,15 @@ DRIVE = ("* the divider's output stage: a TSPC output (0.5u/1u) and the 1u/2u di
          "xop div_out a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
          "Cw_div_out div_out 0 4f\n")
 
-TIMING = ("* DTC, detector and reference receiver, as in the top, the DTC driven by DRIVE\n"
+TIMING = ("* DTC, detector and reference receiver as in the top\n"
           "xdtc dtc_out div_out d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 dtc\nCw_dtc_out dtc_out 0 4f\n"
           "xref ref_ck ref_in vdd 0 refbuf\nCw_ref_ck ref_ck 0 20f\n"
           "xpd bb ref_ck dtc_out ib_pd vddh vdd 0 bbpd\nCw_bb bb 0 20f\n"
           + bias_part() + ib_diodes(["ib_dco", "ib_div"] + [f"ib_db{k}" for k in range(4)]
                                     + [f"ib_b{k}" for k in range(8)]))
 
-DIVIDER = ("* the divider behind its clock buffer, the ring's nodes held at their two levels, the two\n"
-           "* bias currents from fixture sources (the top's bias block starts from the ring part)\n"
+DIVIDER = ("* the divider behind its clock buffer, the ring's nodes held at their two levels, its two\n"
+           "* bias currents from fixture sources\n"
            "Vo0p o0p 0 pwl(0 0 1n {vddh})\nVo0n o0n 0 pwl(0 0 1n {vddh-0.35})\n"
            "Iib_div vddh ib_div pwl(0 0 1n 50u)\nIib_db0 vddh ib_db0 pwl(0 0 1n 25u)\n"
            "xdb0 ckp ckn o0p o0n ib_db0 vddh 0 divbuf\nCw_ckp ckp 0 6f\nCw_ckn ckn 0 6f\n"
@@ -222,74 +229,149 @@ DIVIDER = ("* the divider behind its clock buffer, the ring's nodes held at thei
            "Cw_ck8 ck8 0 30f\n")
 
 
-def code_sources(codes, lines, ramp=False):
-    high = "pwl(0 0 1n {vdd})" if ramp else "{vdd}"
-    return "".join(f"V{n} {n} 0 {high if codes[n] else 0}\n" for n in lines)
+# the ring's tuning near the target
+
+def line_pwl(levels, times):
+    """A code line's source: level k from times[k], 80 ps edges centred on each change."""
+    vdd = corner_value("vdd")
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            points += [(times[k] - 40e-12, levels[k - 1]), (times[k] + 40e-12, levels[k])]
+    return "pwl(" + " ".join(f"{t:.5e} {v * vdd:.4g}" for t, v in points) + ")"
 
 
-def measure_frequency(work, blocks, band, fine, tag):
-    """DCO frequency with its codes held, from o0p - o0n zero crossings: 30 cycles after 5 ns (down to
-    2 GHz within the 21 ns run)."""
-    codes = code_map(band, fine, 12, D_OFF)
-    lines = code_sources(codes, [n for n in CODE_LINES if n[0] in "cf"])
-    text = (supplies(f"loop preset: DCO at band {band} fine {fine}", blocks, ("lane_rc", "divck_load"))
-            + RING + lines
-            + f".ic v(o0p)={corner_value('vddh')} v(o0n)={corner_value('vddh') - 0.4:.4f}\n"   # start-up kick
+def ring_run(work, blocks, name, segments):
+    """One transient of the ring deck through a list of (band, fine, settle, window) segments. Returns
+    the ring's rising crossings and each segment's (start, window start, window end)."""
+    spans, t = [], 0.0
+    for _, _, settle, window in segments:
+        spans.append((t, t + settle, t + settle + window))
+        t += settle + window
+    codes = [code_map(band, fine, 12, D_OFF) for band, fine, _, _ in segments]
+    lines = [n for n in CODE_LINES if n[0] in "cf"]
+    sources = "".join(f"V{n} {n} 0 {line_pwl([c[n] for c in codes], [s[0] for s in spans])}\n"
+                      for n in lines)
+    vddh = corner_value("vddh")
+    text = (supplies(f"loop fit: ring run {name}", blocks, ("lane_rc", "divck_load")) + RING + sources
+            + f".ic v(o0p)={vddh} v(o0n)={vddh - 0.4:.4f}\n"
             + ".options method=trap reltol=1e-4 rshunt=1e12\n"
-            + ".tran 5p 21n\n.control\nrun\n"
-            + "let vd = v(o0p)-v(o0n)\n"
-            + "meas tran ta when vd=0 rise=1 from=5n\n"
-            + "meas tran tb when vd=0 rise=31 from=5n\n"
-            + "let f_ghz = 30/(tb-ta)/1e9\necho \"f_ghz = $&f_ghz\"\n.endc\n.end\n")
-    out = run_ngspice(work, f"preset_f_{tag}", text)
-    match = re.search(r"^f_ghz = (\S+)", out, re.M)
-    if not match or not re.search(r"^tb\s*=", out, re.M):
-        raise BenchError(f"no frequency measured at band {band} fine {fine}: the ring may not oscillate")
-    return float(match.group(1)) * 1e9
+            + f".tran {TRAN_STEP} {t:.6e}\n.control\nrun\n" + WRITE
+            + f"wrdata {name}.txt v(o0p) v(o0n)\n.endc\n.end\n")
+    run_ngspice(work, name, text)
+    waves = saved_table(work, name, ["v(o0p)", "v(o0n)"])
+    times, high = waves["v(o0p)"]
+    low = waves["v(o0n)"][1]
+    crossings = rising_edges(times, [a - b for a, b in zip(high, low)], 0.0, 0.05)
+    return crossings, spans
 
 
-def preset_dco(work, blocks):
-    """Band by binary search at mid fine code, then the fine code by two secant steps."""
-    mid = 1024
-    lo, hi = 0, 63
-    seen = {}
+def band_search(work, blocks):
+    """The band whose fine range holds F_TARGET nearest its middle: 1/f interpolated over five bands at
+    mid code, then the two bands around the estimate at fine 512 and 1536."""
+    bands = [0, 16, 32, 48, 63]
+    # band 0 runs at 1.7 GHz at ss_hot: 3 ns windows hold four periods or more
+    crossings, spans = ring_run(work, blocks, "fit_bands",
+                                [(b, 1024, 4e-9 if b == 0 else 2.5e-9, 3e-9) for b in bands])
+    f_mid = [window_frequency(crossings, w0, w1) for _, w0, w1 in spans]
+    say("fit: bands " + ", ".join(f"{b}: {f / 1e9:.4f} GHz" for b, f in zip(bands, f_mid)))
+    estimate = None
+    for k in range(len(bands) - 1):
+        if f_mid[k] <= F_TARGET <= f_mid[k + 1]:
+            share = (1 / f_mid[k] - 1 / F_TARGET) / (1 / f_mid[k] - 1 / f_mid[k + 1])
+            estimate = bands[k] + share * (bands[k + 1] - bands[k])
+    if estimate is None:
+        raise BenchError(f"no band reaches {F_TARGET / 1e9} GHz at mid code "
+                         f"({f_mid[0] / 1e9:.3f} to {f_mid[-1] / 1e9:.3f} GHz)")
+    pair = sorted({min(62, int(estimate)), min(63, int(estimate) + 1)})
+    segments = [(b, fine, 2.5e-9, 2e-9) for b in pair for fine in (512, 1536)]
+    crossings, spans = ring_run(work, blocks, "fit_pair", segments)
+    f = [window_frequency(crossings, w0, w1) for _, w0, w1 in spans]
+    best = None
+    for k, band in enumerate(pair):
+        f_lo, f_hi = f[2 * k], f[2 * k + 1]
+        fine = 512 + (F_TARGET - f_lo) / (f_hi - f_lo) * 1024
+        say(f"fit: band {band} fine 512 {f_lo / 1e9:.5f} GHz, 1536 {f_hi / 1e9:.5f} GHz, target at fine {fine:.0f}")
+        if 0 <= fine <= 2047 and (best is None or abs(fine - 1024) < abs(best[1] - 1024)):
+            best = (band, fine)
+    if best is None:
+        raise BenchError(f"neither band {pair} holds {F_TARGET / 1e9} GHz in its fine range")
+    return best
 
-    def f_at(band, fine):
-        key = (band, fine)
-        if key not in seen:
-            seen[key] = measure_frequency(work, blocks, band, fine, f"b{band}_f{fine}")
-        return seen[key]
 
-    while lo < hi:                      # highest band whose mid-code frequency is <= target
-        band = (lo + hi + 1) // 2
-        if f_at(band, mid) <= F_TARGET:
-            lo = band
-        else:
-            hi = band - 1
-    candidates = [b for b in (lo, lo + 1) if b <= 63]
-    band = min(candidates, key=lambda b: abs(f_at(b, mid) - F_TARGET))
-    f_lo, f_hi = f_at(band, 512), f_at(band, 1536)
-    if not f_lo < F_TARGET < f_hi:
-        raise BenchError(f"band {band} does not reach {F_TARGET/1e9} GHz within fine 512 to 1536 "
-                         f"({f_lo/1e9:.4f} to {f_hi/1e9:.4f} GHz)")
-    step = (f_hi - f_lo) / 1024
-    fine = int(round(512 + (F_TARGET - f_lo) / step))
-    f_fine = f_at(band, fine)
-    fine = int(round(fine + (F_TARGET - f_fine) / step))
-    fine = max(0, min(2047, fine))
-    return band, fine, f_at(band, fine), step
+def fine_table(work, blocks, band, fine_estimate):
+    """Frequency at six codes over 511 around the estimate, on both sides of its nearest carry, then a
+    step back to the first code, which gives the ring's settling after a code change."""
+    m = min(14, max(2, int(round(fine_estimate / 128))))
+    codes = [128 * (m - 2), 128 * (m - 1), 128 * m - 1, 128 * m, 128 * (m + 1), 128 * (m + 2) - 1]
+    # the ring's frequency still creeps by about 0.4 MHz until 15 ns after its start
+    # a carry moves a thermometer line and the binary node the opposite way, whose settling tails
+    # leave about 0.1 MHz at 4 ns, so every code settles 6 ns
+    segments = [(band, codes[0], 15e-9, 2.5e-9)] + [(band, c, 6e-9, 2.5e-9) for c in codes[1:]]
+    segments.append((band, codes[0], 8e-9, 2.5e-9))
+    crossings, spans = ring_run(work, blocks, "fit_fine", segments)
+    freqs = [window_frequency(crossings, w0, w1) for _, w0, w1 in spans]
+    return codes, freqs[:-1], code_step(crossings, spans[-2], spans[-1]), freqs[-1] - freqs[0]
 
 
-def preset_dtc(work, blocks):
-    """DTC LSB from codes D_OFF and D_OFF + 128: the DTC driven by a stand-in for the divider's output
-    stage (DRIVE) into the detector; delay from the DTC's in to its out at vdd/2, third edge."""
+def code_step(crossings, before, after):
+    """The ring's time constant after the code change between two segments, fitted to the crossings'
+    phase against the line before the change and the frequency after it. The phase also jumps where the
+    lines switch (charge from the fine bank); the fit takes that jump as a free offset."""
+    t_step = after[0]
+
+    def line(t0, t1):
+        points = [(t, k) for k, t in enumerate(crossings) if t0 <= t <= t1]
+        if len(points) < 4:
+            raise BenchError("too few ring crossings around the code step")
+        n = len(points)
+        mean_t = sum(t for t, _ in points) / n
+        mean_k = sum(k for _, k in points) / n
+        slope = sum((t - mean_t) * (k - mean_k) for t, k in points) / sum((t - mean_t) ** 2 for t, _ in points)
+        return slope, mean_k - slope * mean_t
+
+    f_a, k_a = line(before[1], t_step)
+    f_b, _ = line(t_step + 4e-9, after[2])
+    df = f_b - f_a
+    points = [(t - t_step, k - (k_a + f_a * t) - df * (t - t_step))
+              for k, t in enumerate(crossings) if t_step + 0.4e-9 <= t <= after[2]]
+    best = None
+    for j in range(1, 301):
+        tau = j * 1e-11
+        shape = [-df * tau * (1 - math.exp(-x / tau)) for x, _ in points]
+        kick = sum(r - g for (_, r), g in zip(points, shape)) / len(points)
+        cost = sum((r - g - kick) ** 2 for (_, r), g in zip(points, shape))
+        if best is None or cost < best[0]:
+            best = (cost, tau)
+    if best[1] >= 2.99e-9:
+        raise BenchError("the ring's settling after a code change did not fit within 3 ns")
+    return best[1]
+
+
+def table_frequency(codes, freqs, fine):
+    for k in range(len(codes) - 1):
+        if fine <= codes[k + 1] or k == len(codes) - 2:
+            share = (fine - codes[k]) / (codes[k + 1] - codes[k])
+            return freqs[k] + share * (freqs[k + 1] - freqs[k])
+
+
+def table_code(codes, freqs, f):
+    for k in range(len(codes) - 1):
+        if f <= freqs[k + 1] or k == len(codes) - 2:
+            return codes[k] + (f - freqs[k]) / (freqs[k + 1] - freqs[k]) * (codes[k + 1] - codes[k])
+
+
+def preset_dtc(work, blocks, initial):
+    """DTC LSB from codes D_OFF and D_OFF + 128, driven by the divider's output stage into the detector,
+    started from the timing part's operating point (the bias finds none at ss_hot on its own)."""
     vdd = corner_value("vdd")
     delays = {}
     for code in (D_OFF, D_OFF + 128):
         codes = code_map(0, 0, 12, code)
         text = (supplies(f"loop preset: DTC at code {code}", blocks, ()) + DRIVE + TIMING
                 + code_sources(codes, [f"d{i}" for i in range(8)]) + "Vrefin ref_in 0 0\n"
-                + ".options method=trap reltol=1e-4 rshunt=1e12\n.tran 2p 30n 0 5p\n.control\nrun\n"
+                + f".include {initial}\n"
+                + f".options method=trap reltol=1e-4 rshunt=1e12\n.tran 2p 30n 0 5p\n.control\n{OPTRAN}run\n"
                 + f"meas tran ta when v(div_out)={vdd / 2} rise=3\n"
                 + f"meas tran tb when v(dtc_out)={vdd / 2} rise=3\n"
                 + "let dly_ps = (tb-ta)*1e12\necho \"dly_ps = $&dly_ps\"\n.endc\n.end\n")
@@ -300,23 +382,20 @@ def preset_dtc(work, blocks):
         delays[code] = float(match.group(1)) * 1e-12
     lsb = (delays[D_OFF + 128] - delays[D_OFF]) / 128
     if not 0.3e-12 < lsb < 10e-12:
-        raise BenchError(f"DTC LSB of {lsb*1e12:.3f} ps is not credible")
+        raise BenchError(f"DTC LSB of {lsb * 1e12:.3f} ps is not credible")
     return lsb
 
 
-# ---------------------------------------------------------------- initial conditions
+# initial conditions of the whole top
 
 def operating_point(work, name, text, settle=0.0):
-    """Node voltages of a deck's operating point, as {node: volts} (device-internal nodes left out).
-    With settle > 0 the deck's supplies ramp up and the state after `settle` seconds of transient
-    serves instead (for a part whose operating point ngspice does not find)."""
+    """Node voltages of a deck's operating point; with settle > 0 the state after a supply ramp."""
     values = {}
     if settle:
-        table = os.path.join(work, name + ".txt")
         deck = (text + f".options rshunt=1e12\n.tran 10p {settle:.3e} {settle - 20e-12:.4e} 10p\n"
-                f".control\nrun\nset wr_vecnames\nset wr_singlescale\nwrdata {table} all\n.endc\n.end\n")
+                f".control\nrun\nset wr_vecnames\nset wr_singlescale\nwrdata {name}.txt all\n.endc\n.end\n")
         run_ngspice(work, name, deck)
-        with open(table) as handle:
+        with open(os.path.join(work, name + ".txt")) as handle:
             names = handle.readline().split()
             last = None
             for line in handle:
@@ -328,7 +407,7 @@ def operating_point(work, name, text, settle=0.0):
             if "#" not in node and not node.startswith("i("):
                 values[node] = float(number)
     else:
-        out = run_ngspice(work, name, text + ".options rshunt=1e12\n.control\nop\nprint all\n.endc\n.end\n")
+        out = run_ngspice(work, name, text + f".options rshunt=1e12\n.control\n{OPTRAN}op\nprint all\n.endc\n.end\n")
         for line in out.splitlines():
             match = re.match(r"^(\S+) = (\S+)$", line.strip())
             if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "v(")):
@@ -346,213 +425,399 @@ def top_ports():
 
 
 def initial_conditions(work, blocks, band, fine):
-    """The three parts' operating points as .ic lines for the whole top: its inner nets prefixed
-    xtop., its outputs and the lanes' inputs as the loop deck names them; the code lines and supplies
-    are left to their sources."""
+    """ngspice finds no operating point for the whole top, though each part converges: the parts'
+    operating points become .ic lines: one file for the whole top, one for the timing part in the top and
+    one for the timing part on its own."""
     codes = code_map(band, fine, 12, D_OFF)
+    # each part, the bias inputs of its own blocks (the others end in fixtures there)
     parts = [
-        ("op_ring", 0.0, supplies("loop part: ring", blocks, ("lane_rc", "divck_load")) + RING
-         + code_sources(codes, [n for n in CODE_LINES if n[0] in "cf"])),
-        ("op_divider", 15e-9, supplies("loop part: divider", blocks, (), ramp=True) + DIVIDER
-         + code_sources(codes, [f"p{i}" for i in range(4)], ramp=True)),
-        ("op_timing", 0.0, supplies("loop part: DTC, detector, reference receiver", blocks, ()) + DRIVE
-         + TIMING + code_sources(codes, [f"d{i}" for i in range(8)]) + "Vrefin ref_in 0 0\n"),
+        ("ring", 0.0, supplies("loop part: ring", blocks, ("lane_rc", "divck_load")) + RING
+         + code_sources(codes, [n for n in CODE_LINES if n[0] in "cf"]),
+         {"ib_dco"} | {f"ib_db{k}" for k in range(4)} | {f"ib_b{k}" for k in range(8)}),
+        ("divider", 15e-9, supplies("loop part: divider", blocks, (), ramp=True) + DIVIDER
+         + code_sources(codes, [f"p{i}" for i in range(4)], ramp=True), {"ib_div"}),
+        ("timing", 0.0, supplies("loop part: DTC, detector, reference receiver", blocks, ()) + DRIVE
+         + TIMING + code_sources(codes, [f"d{i}" for i in range(8)]) + "Vrefin ref_in 0 0\n", {"ib_pd"}),
     ]
     ports = top_ports()
     driven = set(CODE_LINES) | {"vddh", "vdd", "vss", "0", "ref_in", "vddl", "src", "a"}
-    values, hints = {}, ""
-    for name, settle, text in parts:
-        found = operating_point(work, name, text + (hints if "xbias" in text else ""), settle)
+    hints, top, timing, part = "", {}, {}, {}
+    for name, settle, text, own in parts:
+        found = operating_point(work, "op_" + name, text + (hints if "xbias" in text else ""), settle)
         # the bandgap has a second, zero-current solution: later parts start from the first one's
         hints = hints or "".join(f".nodeset v({n})={v:.6g}\n" for n, v in found.items()
                                  if n.startswith("xbias."))
         for node, volts in found.items():
-            if node in driven or node.startswith(("xdl", "xt_")):
-                continue                      # sources, and the fixtures that stand for the divider
-            deck_level = node in ports or node.startswith("xl")     # top ports and the lanes' inputs
-            values.setdefault(node if deck_level else "xtop." + node, volts)
+            # thermal nodes are left to the top's operating point: a part that settled from a supply
+            # ramp holds them cold, and the whole top then creeps 5 MHz over 300 ns as they heat
+            if node in driven or node.startswith(("xdl", "xt_")) or node.rsplit(".", 1)[-1] in ("t", "dt"):
+                continue
+            key = node if node in ports or node.startswith("xl") else "xtop." + node
+            if name == "timing":
+                timing[key] = volts
+                part[node] = volts
+            if node.startswith("ib_") and node not in own:
+                continue
+            # the divider's own output over the timing part's fixture; the ring's buffer over the divider's
+            if name == "divider" and node == "div_out":
+                top[key] = volts
+            top.setdefault(key, volts)
     vddh = corner_value("vddh")
-    values["xtop.o0p"], values["xtop.o0n"] = vddh, vddh - 0.4      # start-up kick of the ring
-    path = os.path.join(work, "initial.spice")
-    with open(path, "w") as handle:
-        handle.write("* initial conditions of the whole top from its parts' operating points (benches/loop.py)\n")
-        for node, volts in sorted(values.items()):
-            handle.write(f".ic v({node})={volts:.6g}\n")
-    return path
+    top["xtop.o0p"], top["xtop.o0n"] = vddh, vddh - 0.4
+    files = {}
+    for name, values in (("top", top), ("timing", timing), ("timing_part", part)):
+        files[name] = os.path.join(work, f"initial_{name}.spice")
+        with open(files[name], "w") as handle:
+            handle.write("".join(f".ic v({node})={volts:.6g}\n" for node, volts in sorted(values.items())))
+    return files
 
 
-# ---------------------------------------------------------------- closed loop
+# the logic
 
-def wrapper_verilog(work, band, fine, g_code, beta, ki, acq):
+def fcw_word(fcw):
+    return int(round(fcw * 65536))
+
+
+def wrapper_verilog(work, name, fine, g_code, beta, ki, gear_init, fcw, band):
+    """The bench's wrapper around sprig_core: presets held as a register write would, the code lines at
+    their reset values before the first logic edge (so the DCO runs at the preset from time 0), reset for
+    RST_CYCLES cycles, a per-cycle log, and `done` once the gear has tracked for TRACK_SETTLE + LAST."""
+    codes = code_map(band, fine, N_RESET - 16, D_OFF)
+    preset = "".join(str(codes[n]) for n in CODE_LINES)
     text = f"""`timescale 1ns/1ps
-// Generated by benches/loop.py for one run: the bench's wrapper around sprig_core. It holds the
-// presets as a register write would, resets the logic for {RST_CYCLES} reference cycles and then loads G.
-module loop_top(input ref_ck, input bb,
-                output [5:0] cb, output [14:0] ft, output [6:0] fb, output [3:0] p, output [7:0] d);
-  wire clk = ~ref_ck;                       // clk_log = not ref_ck
+// generated by benches/loop.py for run {name}
+module loop_top(input ref_ck, input bb, output [5:0] cb, output [14:0] ft, output [6:0] fb,
+                output [3:0] p, output [7:0] d, output done);
+  wire clk = ~ref_ck;
   reg [4:0] cnt = 5'd0;
-  // count reference cycles; the edge that Icarus sees as the wire settles at time 0 is not one
-  always @(posedge clk) if ($time > 0 && cnt != 5'd31) cnt <= cnt + 5'd1;
-  wire rst_n = (cnt >= 5'd{RST_CYCLES});
-  wire g_wr = (cnt == 5'd{RST_CYCLES});
+  reg started = 1'b0;
+  reg [8:0] tracked = 9'd0;
+  wire [5:0] cb_c;
+  wire [14:0] ft_c;
+  wire [6:0] fb_c;
+  wire [3:0] p_c;
+  wire [7:0] d_c;
   wire [1:0] gear;
   wire d_sat, gear_timeout;
-  sprig_core core(.clk(clk), .rst_n(rst_n), .bb(bb), .fcw(21'd{fcw_word(FCW)}), .band(6'd{band}),
+  integer log;
+  // the wire settling at time 0 is no clock edge
+  always @(posedge clk) if ($time > 0) begin
+    started <= 1'b1;
+    if (cnt != 5'd31) cnt <= cnt + 5'd1;
+    if (gear == 2'd0 && cnt > 5'd{RST_CYCLES + 1} && tracked != 9'd511) tracked <= tracked + 9'd1;
+  end
+  wire rst_n = (cnt >= 5'd{RST_CYCLES});
+  wire g_wr = (cnt == 5'd{RST_CYCLES});
+  sprig_core core(.clk(clk), .rst_n(rst_n), .bb(bb), .fcw(21'd{fcw_word(fcw)}), .band(6'd{band}),
     .fine_preset(11'd{fine}), .g_wr(g_wr), .g_in(12'd{g_code}), .beta(8'd{beta}), .ki(8'd{ki}),
-    .a_sh(2'd{A_SH}), .acq_en(1'b{int(acq)}), .cb(cb), .ft(ft), .fb(fb), .p(p), .d(d), .gear(gear),
-    .d_sat(d_sat), .gear_timeout(gear_timeout));
+    .a_sh(2'd{A_SH}), .gear_init(2'd{gear_init}), .cb(cb_c), .ft(ft_c), .fb(fb_c), .p(p_c), .d(d_c),
+    .gear(gear), .d_sat(d_sat), .gear_timeout(gear_timeout));
+  assign {{cb, ft, fb, p, d}} = started ? {{cb_c, ft_c, fb_c, p_c, d_c}} : {len(CODE_LINES)}'b{preset};
+  assign done = (tracked >= 9'd{TRACK_SETTLE + LAST});
+  initial log = $fopen("{name}_logic.txt", "w");
+  // values after the edge's update, bb as taken at it
+  always @(posedge clk) if ($time > 0)
+    $fstrobe(log, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, cnt, bb, core.u_lf.fine, p_c, d_c, gear,
+             core.integ, gear_timeout);
+  always @(negedge clk) $fflush(log);
 endmodule
 """
-    path = os.path.join(work, "loop_top.v")
+    path = os.path.join(work, name + "_top.v")
     with open(path, "w") as handle:
         handle.write(text)
     rtl_dir = os.path.join(ROOT, "rtl")
     sources = sorted(os.path.join(rtl_dir, f) for f in os.listdir(rtl_dir) if f.endswith(".sv"))
-    vvp = os.path.join(work, "loop_top")
+    vvp = os.path.join(work, name + "_top")
     result = subprocess.run(["iverilog", "-g2012", "-s", "loop_top", "-o", vvp, path] + sources,
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed: " + result.stderr.strip()[:500])
-    return "loop_top"
+    return vvp, codes
 
 
-def loop_deck(blocks, vvp, initial, ref_delay, cycles, title):
-    outs = " ".join(f"dl_{n}" for n in CODE_LINES)
-    return (deck_head(title, blocks) + ref_source(ref_delay) + TOP
-            + "* the logic: RTL in Icarus through d_cosim; bridges with the threshold at vdd/2 both ways\n"
+N_RESET = 28
+OPEN_SPAN = FIRST + 1.6    # open-loop runs of the whole top, reference cycles
+STANDIN_STEP = "50p"       # largest step with no ring node: DTC edges within 0.3 ps of a 5 ps step
+
+
+def read_logic_log(work, name):
+    """Per logic edge, after its update: time (s), count, bb taken, fine, p, d, gear, integral (2^-10 LSB),
+    time-out."""
+    rows = []
+    path = os.path.join(work, name + "_logic.txt")
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if len(fields) != 9:
+                    raise BenchError(f"{path}: line {number} has {len(fields)} fields, expected 9")
+                t = float(fields[0]) * 1e-9
+                rows.append((t,) + tuple(int(x) for x in fields[1:]))
+    except (OSError, ValueError) as err:
+        raise BenchError(f"can't read the logic log {path}: {err}") from err
+    if not rows:
+        raise BenchError(f"{path} is empty")
+    return rows
+
+
+def loop_deck(title, blocks, logic, initial, delay, cycles, vectors, stop=False, max_step=None):
+    vvp, preset = logic
+    vdd = corner_value("vdd")
+    outs = " ".join(f"dl_{n}" for n in CODE_LINES) + " dl_done"
+    bridged = " ".join(f"db_{n}" for n in CODE_LINES) + " done"
+    stop_line = f"stop when v(done) > {vdd / 2:.4f}\n" if stop else ""
+    return (supplies(title, blocks) + ref_source(delay) + TOP
+            + "* the logic: RTL in Icarus through d_cosim, bridges with the threshold at vdd/2 both ways\n"
             + "aadc [ref_ck bb] [dl_ref dl_bb] adcb\n"
             + ".model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12\n"
             + f"alogic [dl_ref dl_bb] [{outs}] logic\n"
             + f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12\n'
-            + f"adac [{outs}] [{' '.join(CODE_LINES)}] dacb\n"
+            + f"adac [{outs}] [{bridged}] dacb\n"
             + ".model dacb dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=80e-12 t_fall=80e-12\n"
-            + f".include {initial}\n"
+            + "* the lines hold the logic's reset values in the operating point, where the bridges give 0\n"
+            + "".join(f"B{n} {n} 0 V = time > 0 ? v(db_{n}) : {vdd * preset[n]:.4g}\n" for n in CODE_LINES)
+            + "Rdone done 0 1meg\n"
+            + "".join(f".include {path}\n" for path in initial)
             + ".options method=trap reltol=1e-4 rshunt=1e12\n"
-            + "* only the three measured nets are kept (the whole top's vectors took 4 GB over 1 us)\n"
-            + ".save v(ref_ck) v(xtop.dtc_out) v(bb)\n"
-            + f".tran 5p {ref_delay + cycles * T_REF:.6e}\n.control\nrun\n"
-            + "wrdata loop_waves.txt v(ref_ck) v(xtop.dtc_out) v(bb)\n.endc\n.end\n")
+            + ".save " + " ".join(vectors) + (" v(done)" if stop else "") + "\n"
+            + f".control\n{OPTRAN}{stop_line}tran {TRAN_STEP} {delay + cycles * T_REF:.6e}"
+            + (f" 0 {max_step}" if max_step else "") + "\n" + WRITE
+            + "wrdata waves.txt " + " ".join(vectors) + "\n.endc\n.end\n")
 
 
-def edges_of(work):
-    waves = read_wrdata(os.path.join(work, "loop_waves.txt"), ["ref_ck", "dtc_out", "bb"])
-    vdd = max(waves["ref_ck"][1])
-    if vdd < 0.9:
-        raise MeasureError(f"ref_ck peaks at {vdd:.3f} V: the reference receiver is not switching")
-    ref = rising_edges(*waves["ref_ck"], vdd / 2, 0.1 * vdd)
-    fb = rising_edges(*waves["dtc_out"], vdd / 2, 0.1 * vdd)
-    return ref, fb
+def start_loop(work, name, deck, stop=False):
+    return Ngspice(work, name, deck.replace("wrdata waves.txt", f"wrdata {name}.txt"),
+                   stop_on="done" if stop else None)
 
 
-def first_active(ref_edges, ref_delay):
-    """Index of the reference edge whose decision the loop filter acts on first: the logic is in reset
-    for RST_CYCLES clk_log edges, holds two more, and acts at the next (clk_log rises 5 ns after a
-    reference edge), so it acts on the decision of reference edge RST_CYCLES + 2 (counting from 0)."""
-    k = RST_CYCLES + 2
-    return ref_delay + k * T_REF
+def run_loop(work, name, deck, vectors, stop=False):
+    start_loop(work, name, deck, stop).finish()
+    return saved_table(work, name, vectors)
 
 
-def open_loop_errors(work, blocks, vvp, initial, delay, name, title):
-    """A short run of the whole top to 6 ns after the first active reference edge (its divided edge lies
-    within +-5 ns), and its phase errors as (reference edge time, error) pairs."""
-    text = loop_deck(blocks, vvp, initial, delay, RST_CYCLES + 2.6, title)
-    run_ngspice(work, name, text.replace("loop_waves.txt", f"{name}.txt"))
-    shutil.copy(os.path.join(work, f"{name}.txt"), os.path.join(work, "loop_waves.txt"))
-    ref, fb = edges_of(work)
-    return phase_errors(ref, fb, T_REF)
+def edges(waves, node):
+    vdd = corner_value("vdd")
+    times, values = waves[node]
+    if max(values) < 0.75 * vdd:
+        raise MeasureError(f"{node} peaks at {max(values):.3f} V: it is not switching")
+    return rising_edges(times, values, vdd / 2, 0.1 * vdd)
 
 
-def error_near(pairs, t, what):
-    """The phase error at the reference edge within 1 ns of t."""
-    near = min(pairs, key=lambda pair: abs(pair[0] - t))
-    if abs(near[0] - t) > 1e-9:
-        raise BenchError(f"the {what} has no divided edge paired with the reference edge at {t*1e9:.2f} ns")
-    return near[1]
+def errors_of(waves, delay, first, count):
+    return phase_errors(edges(waves, "v(ref_ck)"), edges(waves, "v(xtop.dtc_out)"), T_REF,
+                        delay + first * T_REF, count)
 
 
-def align(work, blocks, vvp, initial):
-    """Reference delay that puts the DTC output PHASE0 behind the reference at the first active cycle.
-
-    The error does not follow the delay one for one (the divider's reset periods are fixed in time while
-    the logic's release moves with the reference), so after the first step the next delay comes from the
-    secant of the last two runs, while they lie on one branch (no wrap of the delay between them)."""
-    delay = REF_T0 + 2e-9
-    history = []
-    for attempt in range(ALIGN_RUNS):
-        pairs = open_loop_errors(work, blocks, vvp, initial, delay, f"align_{attempt}",
-                                 f"loop alignment run {attempt}")
-        error = error_near(pairs, first_active(None, delay), "alignment run")
-        print(f"align run {attempt}: reference delay {delay*1e9:.4f} ns, error {error*1e12:.2f} ps",
-              file=sys.stderr)
-        if abs(error - PHASE0) < ALIGN_TOL:
-            return delay, error
-        slope = ALIGN_SLOPE               # d(error)/d(-delay): a later reference, a less late DTC output
-        if history:
-            d_prev, e_prev = history[-1]
-            if abs(delay - d_prev) < T_REF / 2 and abs(delay - d_prev) > 1e-13:
-                secant = -(error - e_prev) / (delay - d_prev)
-                if 0.2 < secant < 2.0:
-                    slope = secant
-        history.append((delay, error))
-        delay += (error - PHASE0) / slope
-        delay = REF_T0 + ((delay - REF_T0) % T_REF)
-    raise BenchError(f"phase alignment did not converge: {error*1e12:.1f} ps at the first active cycle")
+def gains(step_hz):
+    """beta for a proportional kick of df_p = 2 pi sigma_t f f_u / sqrt(2/pi), ki = beta / 64 (L7)."""
+    df_p = 2 * math.pi * SIGMA_T * F_TARGET * F_U / math.sqrt(2 / math.pi)
+    beta = int(round(8 * df_p / step_hz))
+    if not 1 <= beta <= 127:
+        raise BenchError(f"a fine step of {step_hz / 1e3:.1f} kHz needs beta {beta / 8} LSB, out of range")
+    return beta, 2 * beta
 
 
-def trim_fine(work, blocks, initial, band, fine, g_code, step, delay):
-    """The whole top's own frequency at the preset codes, and the fine code corrected to F_TARGET.
-
-    The ring deck of the presets stands the divider's clock input in with a fixture; the real divider
-    loads the ring more (the top ran 6 MHz slower than its ring deck at tt). One short run of the whole
-    top with the loop open gives the frequency from two reference edges whose divider period was counted
-    wholly in reset (N = N_RST, DTC code D_OFF): f = N_RST / (T_REF + change of the phase error)."""
-    vvp = wrapper_verilog(work, band, fine, g_code, 0, 0, False)
-    pairs = open_loop_errors(work, blocks, vvp, initial, delay, "trim", "loop frequency trim run")
-    change = (error_near(pairs, delay + (RST_CYCLES + 1) * T_REF, "trim run")
-              - error_near(pairs, delay + RST_CYCLES * T_REF, "trim run"))
-    f_top = N_RST / (T_REF + change)
-    trimmed = max(0, min(2047, int(round(fine + (F_TARGET - f_top) / step))))
-    return f_top, trimmed
-
+# the runs
 
 def main():
     work = need("SIGNOFF_DIR")
     need("SIGNOFF_HEADER")
     os.makedirs(work, exist_ok=True)
-    blocks = blocks_netlist(work)
-    band, fine, f_preset, step = preset_dco(work, blocks)
-    lsb = preset_dtc(work, blocks)
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    blocks = blocks_netlist(work, "blocks")
+
+    # the band, then the whole top open loop near the target (in the background) while the ring's
+    # fine table, the DTC and the settling run go on
+    band, fine_estimate = band_search(work, blocks)
+    fine_trim = int(round(fine_estimate))
+    initial = initial_conditions(work, blocks, band, fine_trim)
+    all_ic = [initial["top"]]
+    timing_ic = [initial["timing"]]
+    top_vectors = LOOP_VECTORS + ["v(xtop.div_out)"]
+    logic = wrapper_verilog(work, "trim", fine_trim, 0, 0, 0, 0, 28.0, band)
+    trim = start_loop(work, "trim", loop_deck("loop: whole top, open loop", blocks, logic, all_ic, REF_T0,
+                                              OPEN_SPAN + 2, top_vectors))
+
+    with ThreadPoolExecutor(1) as pool:
+        dtc = pool.submit(preset_dtc, work, blocks, initial["timing_part"])
+        codes, freqs, tau, drift = fine_table(work, blocks, band, fine_estimate)
+        lsb = dtc.result()
+    fine0 = int(round(table_code(codes, freqs, F_TARGET)))
+    step = (freqs[-1] - freqs[0]) / (codes[-1] - codes[0])
+    beta, ki = gains(step)
     g = (1 / F_TARGET) / lsb
     g_code = int(round(g * 16))
     if not 0 < g_code < 4096:
         raise BenchError(f"DTC gain {g:.1f} codes per unit residue is outside G's range")
-    print(f"band = {band}\nfine_preset = {fine}\nf_preset_ghz = {f_preset/1e9:.6f}")
-    print(f"fine_step_khz = {step/1e3:.3f}\ndtc_lsb_ps = {lsb*1e12:.4f}\ng_preset = {g:.3f}")
+    print(f"band = {band}\nfine_preset = {fine0}\nfine_step_khz = {step / 1e3:.3f}")
+    print(f"dco_settle_ns = {tau * 1e9:.4f}\nfine_table_drift_khz = {drift / 1e3:.3f}")
+    print(f"beta_lsb = {beta / 8}\nki_lsb = {ki / 1024:.5f}\ndtc_lsb_ps = {lsb * 1e12:.4f}\ng_preset = {g:.3f}")
     sys.stdout.flush()
+    say(f"{corner}: fine table " + ", ".join(f"{c}: {f / 1e9:.6f}" for c, f in zip(codes, freqs)))
 
-    initial = initial_conditions(work, blocks, band, fine)
-    f_top, fine = trim_fine(work, blocks, initial, band, fine, g_code, step, REF_T0 + 2e-9)
-    print(f"f_top_ghz = {f_top/1e9:.6f}\nfine_trimmed = {fine}")
-    sys.stdout.flush()
-    vvp = wrapper_verilog(work, band, fine, g_code, 0, 0, False)
-    delay, error0 = align(work, blocks, vvp, initial)
-    print(f"aligned_error_ps = {error0*1e12:.3f}")
-    vvp = wrapper_verilog(work, band, fine, g_code, BETA, KI, True)
-    run_ngspice(work, "loop", loop_deck(blocks, vvp, initial, delay, SPAN, "sprigclk closed loop"))
-    ref, fb = edges_of(work)
-    pairs = phase_errors(ref, fb, T_REF)
-    t_act = first_active(ref, delay)
-    active = [pair for pair in pairs if pair[0] >= t_act - T_REF / 2]
-    with open(os.path.join(work, "loop_errors.csv"), "w") as handle:
+    def standins(shift=0.0, psi0=0.0, name="standins"):
+        dco = {f"x{j}": c for j, c in enumerate(codes)}
+        dco.update({f"y{j}": (f + shift) / 1e9 for j, f in enumerate(freqs)})
+        dco["tau"] = tau
+        return blocks_netlist(work, name, {"dco": dco, "divbuf": {}, "phbuf": {}, "div": {"psi0": psi0}})
+
+    def open_run(name, blocks_path, fine, delay, fcw, vectors, span):
+        logic = wrapper_verilog(work, name, fine, g_code, 0, 0, 0, fcw, band)
+        return run_loop(work, name, loop_deck(f"loop: {name}", blocks_path, logic, timing_ic, delay, span,
+                                              vectors, max_step=STANDIN_STEP), vectors)
+
+    def align(blocks_path, fine, target, tag):
+        delay = REF_T0
+        for attempt in range(5):
+            waves = open_run(f"align_{tag}_{attempt}", blocks_path, fine, delay, FCW, LOOP_VECTORS, FIRST + 0.6)
+            error = errors_of(waves, delay, FIRST, 1)[0][1]
+            say(f"align {tag} {attempt}: delay {delay * 1e9:.4f} ns, error {error * 1e12:.2f} ps")
+            if abs(error - target) < 0.5e-12:
+                return delay
+            delay = REF_T0 + (delay + error - target - REF_T0) % T_REF
+        raise BenchError(f"alignment {tag} did not converge: {error * 1e12:.2f} ps against {target * 1e12:.1f}")
+
+    def place_on_top():
+        """The stand-ins moved onto the whole top's frequency and divided edges."""
+        trim.finish()
+        # the first two periods of each hold the start from the initial conditions
+        top_dtc = edges(saved_table(work, "trim", top_vectors), "v(xtop.dtc_out)")[2:]
+        if len(top_dtc) < 4:
+            raise BenchError(f"the whole top gave {len(top_dtc) + 2} divided edges in {OPEN_SPAN + 2} cycles")
+        f_top = N_RESET * (len(top_dtc) - 1) / (top_dtc[-1] - top_dtc[0])
+        shift = f_top - table_frequency(codes, freqs, fine_trim)
+        mine = edges(open_run("place", standins(shift, 0.0, "placed"), fine_trim, REF_T0, 28.0, top_vectors,
+                              OPEN_SPAN), "v(xtop.dtc_out)")[2:]
+        if len(mine) < 2:
+            raise BenchError("the stand-ins gave too few divided edges to place them")
+        period = N_RESET / f_top
+        shares = [((t - mine[0]) / period) % 1.0 for t in top_dtc]
+        shares = [x - 1.0 if x > 0.5 else x for x in shares]
+        spread = (max(shares) - min(shares)) * period
+        if spread > 5e-12:
+            raise BenchError("the stand-ins' divided edges do not keep the top's: offsets "
+                             + ", ".join(f"{x * period * 1e12:.1f}" for x in shares) + " ps")
+        offset = sum(shares) / len(shares) * period
+        print(f"f_top_ghz = {f_top / 1e9:.6f}\nstandin_shift_mhz = {shift / 1e6:.4f}\n"
+              f"standin_offset_ps = {offset * 1e12:.3f}\nstandin_spread_ps = {spread * 1e12:.3f}")
+        sys.stdout.flush()
+        return shift, standins(shift, -offset / period, "placed")
+
+    def start_settle(name, blocks_path, ic, fine, delay, max_step):
+        """From the presets and PHASE0 in the x32 gear until the gear has tracked for TRACK_SETTLE + LAST
+        cycles, bounded by SPAN_MAX, in the background."""
+        logic = wrapper_verilog(work, name, fine, g_code, beta, ki, 2, FCW, band)
+        return start_loop(work, name, loop_deck(f"loop: {name} run", blocks_path, logic, ic, delay, SPAN_MAX,
+                                                LOOP_VECTORS, stop=True, max_step=max_step), stop=True)
+
+    def tracking_state(run, name):
+        """The integral once the gear has tracked TRACK_SETTLE cycles, read from the logic's log while the
+        run goes on, so that the transistor run can start beside the judged cycles."""
+        path = os.path.join(work, name + "_logic.txt")
+        while True:
+            rows = []
+            if os.path.exists(path):
+                with open(path) as handle:
+                    rows = [line.split() for line in handle if len(line.split()) == 9]
+            tracked = [row for row in rows if row[6] == "0"]
+            if len(tracked) >= TRACK_SETTLE:
+                return int(tracked[TRACK_SETTLE - 1][7]) / 1024
+            if run.process.poll() is not None:
+                run.finish()
+                raise BenchError(f"the {name} run ended before the gear had tracked {TRACK_SETTLE} cycles")
+            time.sleep(2)
+
+    def finish_settle(run, name, delay, what):
+        run.finish()
+        waves = saved_table(work, name, LOOP_VECTORS)
+        log = read_logic_log(work, name)
+        t_end = waves["v(ref_ck)"][0][-1]
+        judged = int((t_end - delay - FIRST * T_REF - 1e-9) / T_REF) + 1
+        pairs = errors_of(waves, delay, FIRST, judged)
+        done = any(row[6] == 0 for row in log) and t_end < delay + (SPAN_MAX - 0.5) * T_REF
+        x8 = next((i - FIRST for i, row in enumerate(log) if row[6] <= 1), -1)
+        x1 = next((i - FIRST for i, row in enumerate(log) if row[6] == 0), -1)
+        settled = settled_cycle(pairs, 15e-12)
+        with open(os.path.join(work, "loop_errors.csv"), "w") as handle:
+            handle.write("t_ref_s,error_s\n")
+            handle.writelines(f"{t:.12e},{e:.6e}\n" for t, e in pairs)
+        print(f"run {name}: {what}")
+        print(f"{name}_initial_error_ps = {pairs[0][1] * 1e12:.3f}\n{name}_x8_cycle = {x8}\n"
+              f"{name}_x1_cycle = {x1}\n{name}_gear_timeout = {log[-1][8]}\n{name}_stopped = {int(done)}\n"
+              f"settled_cycle = {settled if settled is not None else -1}\nspan_cycles = {len(pairs)}")
+        print(f"lock_error_ps = {peak_abs_error(pairs, LAST) * 1e12:.3f}")
+        sys.stdout.flush()
+        if not done:
+            raise BenchError(f"the {name} run reached its bound of {SPAN_MAX} cycles unsettled")
+        return pairs
+
+    if os.environ.get("LOOP_FULL"):
+        shift, top_standins = place_on_top()
+        fine_top = int(round(table_code(codes, [f + shift for f in freqs], F_TARGET)))
+        delay = align(top_standins, fine_top, PHASE0, "full")
+        run = start_settle("full", blocks, all_ic, fine_top, delay, None)
+        finish_settle(run, "full", delay, "every analog block on transistors, RTL co-simulated, settled and held")
+        return 0
+
+    # settling run on the ring's own tuning; once it tracks, the transistor run starts beside it from its
+    # integral, carried to the code where the whole top runs as the stand-in did there, 20 ps from lock
+    ring_standins = standins()
+    delay = align(ring_standins, fine0, PHASE0, "settling")
+    settling = start_settle("settling", ring_standins, timing_ic, fine0, delay, STANDIN_STEP)
+    integral = tracking_state(settling, "settling")
+    shift, top_standins = place_on_top()
+    fine_t = int(round(table_code(codes, [f + shift for f in freqs], table_frequency(codes, freqs, integral))))
+    delay_t = align(top_standins, fine_t, STEP, "transistor")
+    vectors = top_vectors + ["v(xtop.o0p)", "v(xtop.o0n)"]
+    logic = wrapper_verilog(work, "transistor", fine_t, g_code, beta, ki, 1, FCW, band)
+    transistor = start_loop(work, "transistor", loop_deck("loop: ten cycles on transistors", blocks, logic,
+                                                          all_ic, delay_t, FIRST + TEN + 0.6, vectors))
+    pairs = finish_settle(settling, "settling", delay,
+                          "oscillator, buffers and divider fitted stand-ins; DTC, detector, receiver, bias on "
+                          "transistors; RTL co-simulated")
+    e_lock = sum(e for _, e in pairs[-LAST:]) / LAST
+    transistor.finish()
+    waves = saved_table(work, "transistor", vectors)
+    log = read_logic_log(work, "transistor")
+    pairs = errors_of(waves, delay_t, FIRST, TEN)
+    ring_t, ring_v = waves["v(xtop.o0p)"]
+    ring = rising_edges(ring_t, [a - b for a, b in zip(ring_v, waves["v(xtop.o0n)"][1])], 0.0, 0.05)
+
+    # the modulus of the period a div_out edge starts is the p on the lines at that edge
+    div = edges(waves, "v(xtop.div_out)")
+    moduli, judged_div = [], []
+    for t in div:
+        if delay_t + (FIRST - 0.5) * T_REF <= t <= delay_t + (FIRST + TEN - 0.5) * T_REF:
+            written = [row for row in log if row[0] < t]
+            if not written:
+                raise BenchError(f"no p was written before the divided edge at {t * 1e9:.3f} ns")
+            judged_div.append(t)
+            moduli.append(16 + written[-1][4])
+    following = [t for t in div if t > judged_div[-1]][:1]
+    count_bad = count_errors(cycle_counts(judged_div + following, ring), moduli)
+
+    # each decision against the code change it made, and that change against the ring's frequency
+    records = []
+    for t_ref, error in pairs:
+        i = next(j for j, r in enumerate(log) if abs(r[0] - (t_ref + 5e-9)) < 2e-9)
+        if i == 0:
+            raise BenchError("a judged cycle has no logic edge before it")
+        t_code = log[i][0]
+        f_before = window_frequency(ring, log[i - 1][0] + 2e-9, t_code - 0.2e-9)
+        f_after = window_frequency(ring, t_code + 2e-9, t_code + T_REF - 0.2e-9)
+        records.append({"err_s": error, "bb": log[i][2], "dfine": log[i][3] - log[i - 1][3],
+                        "df_hz": f_after - f_before})
+    sign_bad, reasons = sign_errors(records)
+    for reason in reasons:
+        say(f"transistor run: {reason}")
+    with open(os.path.join(work, "transistor_errors.csv"), "w") as handle:
         handle.write("t_ref_s,error_s\n")
-        for t, e in pairs:
-            handle.write(f"{t:.12e},{e:.6e}\n")
-    lock_error = peak_abs_error(active, LAST)
-    settled = settled_cycle(active, 15e-12)
-    print(f"initial_error_ps = {active[0][1]*1e12:.3f}")
-    print(f"settled_cycle = {settled if settled is not None else -1}")
-    print(f"span_cycles = {len(active)}")
-    print(f"lock_error_ps = {lock_error*1e12:.3f}")
+        handle.writelines(f"{t:.12e},{e:.6e}\n" for t, e in pairs)
+    print("run transistor: every analog block on transistors, RTL co-simulated, started in lock from the"
+          " settling run's state as its judged cycles begin, with a phase step, gear x8")
+    print(f"transistor_fine = {fine_t}\ntransistor_step_ps = {(pairs[0][1] - e_lock) * 1e12:.3f}\n"
+          f"transistor_cycles = {len(pairs)}\ntransistor_last_error_ps = {pairs[-1][1] * 1e12:.3f}")
+    print(f"count_errors = {count_bad}\nsign_errors = {sign_bad}")
     return 0
 
 

@@ -1,13 +1,4 @@
-"""Edge extraction and phase error at the detector, from ngspice waveform tables.
-
-The loop bench writes its waveforms with ngspice's `wrdata`: for each saved vector a pair of columns,
-time and value. These functions turn them into rising-edge times and the per-cycle phase error that the
-bang-bang detector sees:
-
-    e_k = t_dtc,k - t_ref,k      (positive: the DTC output edge lags the reference edge, the DCO is slow)
-
-Every function raises MeasureError on input it can't read or edges it can't pair; nothing is guessed.
-"""
+import bisect
 import math
 
 
@@ -15,49 +6,41 @@ class MeasureError(Exception):
     """A waveform or an edge list that can't give a trustworthy figure."""
 
 
-def read_wrdata(path, names):
-    """Read an ngspice `wrdata` file holding len(names) vectors, as {name: (times, values)}.
+def read_wrdata(path, vectors):
+    """Read an ngspice table written with wr_vecnames and wr_singlescale as {vector: (times, values)}.
 
-    wrdata writes one row per time point with a (time, value) column pair for each vector. A missing
-    file, a short or non-numeric row, a NaN, or time running backwards raises MeasureError.
+    The header must be exactly time followed by `vectors`. A missing file or header, a short or
+    non-numeric row, a NaN or infinity, time running backwards or fewer than two rows raise MeasureError.
     """
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as err:
         raise MeasureError(f"can't read {path}: {err}") from err
-    if lines and not _numeric(lines[0]):
-        lines = lines[1:]  # a header line of vector names
-    if len(lines) < 2:
+    expected = ["time"] + list(vectors)
+    if not lines or lines[0] != expected:
+        found = " ".join(lines[0]) if lines else "nothing"
+        raise MeasureError(f"{path}: header is {found!r}, expected {' '.join(expected)!r}")
+    rows = lines[1:]
+    if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows of data")
-    width = 2 * len(names)
+    width = len(expected)
     columns = [[] for _ in range(width)]
-    for number, row in enumerate(lines, 1):
+    for number, row in enumerate(rows, 2):
         if len(row) != width:
-            raise MeasureError(f"{path}: row {number} has {len(row)} columns, expected {width}")
+            raise MeasureError(f"{path}: line {number} has {len(row)} columns, expected {width}")
         try:
             values = [float(x) for x in row]
         except ValueError as err:
-            raise MeasureError(f"{path}: row {number} is not numeric: {err}") from err
-        if any(math.isnan(v) or math.isinf(v) for v in values):
-            raise MeasureError(f"{path}: row {number} holds a NaN or an infinity")
+            raise MeasureError(f"{path}: line {number} is not numeric: {err}") from err
+        if not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}: line {number} holds a NaN or an infinity")
         for column, value in zip(columns, values):
             column.append(value)
-    waves = {}
-    for index, name in enumerate(names):
-        times, values = columns[2 * index], columns[2 * index + 1]
-        if any(b < a for a, b in zip(times, times[1:])):
-            raise MeasureError(f"{path}: time of {name} runs backwards")
-        waves[name] = (times, values)
-    return waves
-
-
-def _numeric(row):
-    try:
-        [float(x) for x in row]
-    except ValueError:
-        return False
-    return True
+    times = columns[0]
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: (times, columns[index]) for index, name in enumerate(vectors, 1)}
 
 
 def rising_edges(times, values, threshold, hysteresis):
@@ -87,34 +70,55 @@ def rising_edges(times, values, threshold, hysteresis):
     return edges
 
 
-def phase_errors(ref_edges, fb_edges, period):
-    """Pair each reference edge with the feedback (DTC output) edge nearest to it and return
-    [(t_ref, t_fb - t_ref)], one per reference edge that has a partner within half a period.
+def phase_errors(ref_edges, fb_edges, period, first, count):
+    """[(t_ref, t_fb - t_ref)] for the `count` reference edges starting with the one within half a
+    period of `first`. Positive means the feedback (DTC output) edge is late and the DCO slow.
 
-    Reference edges before the first feedback edge's half-period window are skipped; a reference edge
-    inside the run that finds no partner, or two reference edges sharing one feedback edge, raise
-    MeasureError, since a missed or doubled edge would silently shift every later pairing.
+    A missing or extra reference edge, a reference edge without exactly one feedback edge within half
+    a period, a feedback edge shared by two reference edges, and an unpaired feedback edge inside the
+    span raise MeasureError, because any of them would shift every later pairing.
     """
-    if period <= 0:
+    if not period > 0:
         raise MeasureError("period must be positive")
-    if not ref_edges or not fb_edges:
-        raise MeasureError("no edges to pair")
+    if count < 1:
+        raise MeasureError("count must be at least one")
+    for name, edges in (("reference", ref_edges), ("feedback", fb_edges)):
+        if not all(math.isfinite(t) for t in edges):
+            raise MeasureError(f"a {name} edge is not a finite time")
+        if any(b <= a for a, b in zip(edges, edges[1:])):
+            raise MeasureError(f"{name} edges are not in increasing order")
     half = period / 2
-    pairs, used, j = [], set(), 0
-    for t_ref in ref_edges:
-        if t_ref < fb_edges[0] - half or t_ref > fb_edges[-1] + half:
-            continue
-        while j + 1 < len(fb_edges) and abs(fb_edges[j + 1] - t_ref) <= abs(fb_edges[j] - t_ref):
-            j += 1
-        error = fb_edges[j] - t_ref
-        if abs(error) >= half:
-            raise MeasureError(f"reference edge at {t_ref:.6g} s has no feedback edge within half a period")
-        if j in used:
-            raise MeasureError(f"feedback edge at {fb_edges[j]:.6g} s pairs with two reference edges")
-        used.add(j)
-        pairs.append((t_ref, error))
-    if not pairs:
-        raise MeasureError("no reference edge has a feedback edge within half a period")
+
+    # judged reference edges
+    near = [i for i, t in enumerate(ref_edges) if abs(t - first) < half]
+    if len(near) != 1:
+        raise MeasureError(f"{len(near)} reference edges lie within half a period of {first:.6g} s, expected one")
+    judged = ref_edges[near[0]:near[0] + count]
+    if len(judged) < count:
+        raise MeasureError(f"only {len(judged)} reference edges from {first:.6g} s, {count} are needed")
+    for a, b in zip(judged, judged[1:]):
+        if not 0.9 * period <= b - a <= 1.1 * period:
+            raise MeasureError(f"reference edges at {a:.6g} s and {b:.6g} s are {b - a:.4g} s apart, "
+                               "so one is missing or extra")
+
+    # one feedback edge each
+    pairs, used = [], set()
+    for t_ref in judged:
+        lo = bisect.bisect_right(fb_edges, t_ref - half)
+        hi = bisect.bisect_left(fb_edges, t_ref + half)
+        if hi - lo != 1:
+            raise MeasureError(f"reference edge at {t_ref:.6g} s has {hi - lo} feedback edges within half a period")
+        if lo in used:
+            raise MeasureError(f"feedback edge at {fb_edges[lo]:.6g} s pairs with two reference edges")
+        used.add(lo)
+        pairs.append((t_ref, fb_edges[lo] - t_ref))
+
+    # no feedback edge left over in the span
+    lo = bisect.bisect_left(fb_edges, judged[0] - half)
+    hi = bisect.bisect_right(fb_edges, judged[-1] + half)
+    for j in range(lo, hi):
+        if j not in used:
+            raise MeasureError(f"feedback edge at {fb_edges[j]:.6g} s pairs with no reference edge")
     return pairs
 
 

@@ -1,6 +1,3 @@
-"""Tests of meas/edges.py: signals with known answers, both orders where a worst is picked, and
-missing or garbled input, which must fail."""
-import math
 import os
 import sys
 import tempfile
@@ -73,44 +70,82 @@ class RisingEdges(unittest.TestCase):
 
 
 class PhaseErrors(unittest.TestCase):
+    def run_of(self, cycles=100, error=3e-12):
+        ref = [k * T_REF for k in range(cycles)]
+        return ref, [t + error for t in ref]
+
     def test_sign_and_size(self):
         ref = [k * T_REF for k in range(1, 6)]
         late = [t + 10e-12 for t in ref]     # DTC output 10 ps after the reference: +10 ps
         early = [t - 5e-12 for t in ref]     # 5 ps before: -5 ps
-        self.assertTrue(all(abs(e - 10e-12) < 1e-18 for _, e in phase_errors(ref, late, T_REF)))
-        self.assertTrue(all(abs(e + 5e-12) < 1e-18 for _, e in phase_errors(ref, early, T_REF)))
+        self.assertTrue(all(abs(e - 10e-12) < 1e-18 for _, e in phase_errors(ref, late, T_REF, T_REF, 5)))
+        self.assertTrue(all(abs(e + 5e-12) < 1e-18 for _, e in phase_errors(ref, early, T_REF, T_REF, 5)))
 
     def test_factor_of_two(self):
         ref = [k * T_REF for k in range(1, 4)]
         fb = [t + 20e-12 for t in ref]
-        errors = [e for _, e in phase_errors(ref, fb, T_REF)]
+        errors = [e for _, e in phase_errors(ref, fb, T_REF, T_REF, 3)]
         self.assertTrue(all(19.9e-12 < e < 20.1e-12 for e in errors))
 
-    def test_skips_reference_edges_before_the_first_feedback_edge(self):
-        ref = [k * T_REF for k in range(0, 6)]
-        fb = [t + 3e-12 for t in ref[3:]]
-        pairs = phase_errors(ref, fb, T_REF)
-        self.assertEqual(len(pairs), 3)
-        self.assertEqual(pairs[0][0], ref[3])
+    def test_correct_run_gives_count_pairs(self):
+        ref, fb = self.run_of()
+        pairs = phase_errors(ref, fb, T_REF, 5 * T_REF + 2e-9, 90)
+        self.assertEqual(len(pairs), 90)
+        self.assertEqual(pairs[0][0], ref[5])
+        self.assertEqual(pairs[-1][0], ref[94])
+
+    def test_feedback_stopping_part_way_fails(self):
+        ref, fb = self.run_of()
+        fb = fb[:5 + 70]
+        self.assertEqual(len(phase_errors(ref, fb, T_REF, 5 * T_REF, 70)), 70)
+        with self.assertRaisesRegex(MeasureError, "0 feedback edges"):
+            phase_errors(ref, fb, T_REF, 5 * T_REF, 90)
+
+    def test_doubled_feedback_edge_fails(self):
+        ref, fb = self.run_of()
+        fb = sorted(fb + [fb[40] + 3e-9])
+        with self.assertRaisesRegex(MeasureError, "2 feedback edges"):
+            phase_errors(ref, fb, T_REF, 5 * T_REF, 90)
 
     def test_missing_feedback_edge_fails(self):
-        ref = [k * T_REF for k in range(1, 6)]
-        fb = [t + 3e-12 for t in ref]
-        del fb[2]
+        ref, fb = self.run_of(6)
+        del fb[3]
         with self.assertRaises(MeasureError):
-            phase_errors(ref, fb, T_REF)
+            phase_errors(ref, fb, T_REF, T_REF, 5)
 
-    def test_doubled_reference_edge_fails(self):
-        ref = [1 * T_REF, 2 * T_REF, 2 * T_REF + 1e-9, 3 * T_REF]
-        fb = [1 * T_REF, 2 * T_REF, 3 * T_REF]
+    def test_shared_feedback_edge_fails(self):
+        ref = [1 * T_REF, 2 * T_REF, 2.95 * T_REF, 3.95 * T_REF]
+        fb = [1 * T_REF, 2.47 * T_REF, 3.95 * T_REF]
+        with self.assertRaisesRegex(MeasureError, "two reference edges"):
+            phase_errors(ref, fb, T_REF, T_REF, 4)
+
+    def test_feedback_edge_between_windows_fails(self):
+        # reference edges 1.08 periods apart leave a gap that belongs to neither
+        ref = [1 * T_REF, 2.08 * T_REF, 3.08 * T_REF]
+        fb = [1 * T_REF, 1.54 * T_REF, 2.08 * T_REF, 3.08 * T_REF]
+        self.assertEqual(len(phase_errors(ref, fb[:1] + fb[2:], T_REF, T_REF, 3)), 3)
+        with self.assertRaisesRegex(MeasureError, "no reference edge"):
+            phase_errors(ref, fb, T_REF, T_REF, 3)
+
+    def test_missing_or_extra_reference_edge_fails(self):
+        ref, fb = self.run_of()
+        with self.assertRaisesRegex(MeasureError, "missing or extra"):
+            phase_errors(ref[:40] + ref[41:], fb[:40] + fb[41:], T_REF, 5 * T_REF, 90)
+        with self.assertRaisesRegex(MeasureError, "missing or extra"):
+            phase_errors(sorted(ref + [ref[40] + 1e-9]), fb, T_REF, 5 * T_REF, 90)
+
+    def test_span_outside_the_edges_fails(self):
+        ref, fb = self.run_of()
         with self.assertRaises(MeasureError):
-            phase_errors(ref, fb, T_REF)
+            phase_errors(ref, fb, T_REF, -3 * T_REF, 90)
+        with self.assertRaises(MeasureError):
+            phase_errors(ref, fb, T_REF, 20 * T_REF, 90)
 
     def test_no_edges_fails(self):
         with self.assertRaises(MeasureError):
-            phase_errors([], [1e-9], T_REF)
+            phase_errors([], [1e-9], T_REF, 0.0, 1)
         with self.assertRaises(MeasureError):
-            phase_errors([1e-9], [], T_REF)
+            phase_errors([1e-9], [], T_REF, 1e-9, 1)
 
 
 class PeakError(unittest.TestCase):
@@ -140,6 +175,9 @@ class PeakError(unittest.TestCase):
 
 
 class ReadWrdata(unittest.TestCase):
+    VECTORS = ["v(ref_ck)", "v(xtop.dtc_out)", "v(bb)"]
+    HEADER = " time             v(ref_ck)        v(xtop.dtc_out)  v(bb)\n"
+
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
         handle.write(text)
@@ -147,24 +185,39 @@ class ReadWrdata(unittest.TestCase):
         self.addCleanup(os.unlink, handle.name)
         return handle.name
 
-    def test_reads_pairs(self):
-        path = self.write(" 0 0.0 0 1.2\n 1e-12 0.1 1e-12 1.1\n 2e-12 0.2 2e-12 1.0\n")
-        waves = read_wrdata(path, ["a", "b"])
-        self.assertEqual(waves["a"][1], [0.0, 0.1, 0.2])
-        self.assertEqual(waves["b"][1], [1.2, 1.1, 1.0])
+    def test_reads_columns(self):
+        path = self.write(self.HEADER + " 0 0.0 1.2 0\n 1e-12 0.1 1.1 0\n 2e-12 0.2 1.0 1.2\n")
+        waves = read_wrdata(path, self.VECTORS)
+        self.assertEqual(sorted(waves), sorted(self.VECTORS))
+        self.assertEqual(waves["v(ref_ck)"], ([0.0, 1e-12, 2e-12], [0.0, 0.1, 0.2]))
+        self.assertEqual(waves["v(xtop.dtc_out)"][1], [1.2, 1.1, 1.0])
+        self.assertEqual(waves["v(bb)"][1], [0.0, 0.0, 1.2])
 
     def test_missing_file(self):
         with self.assertRaises(MeasureError):
-            read_wrdata("/nonexistent/loop.txt", ["a"])
+            read_wrdata("/nonexistent/loop.txt", self.VECTORS)
+
+    def test_bad_header(self):
+        rows = "0 0.0 1.2 0\n1e-12 0.1 1.1 0\n"
+        for header in ("",                                              # missing
+                       "time v(xtop.dtc_out) v(ref_ck) v(bb)\n",        # reordered
+                       "time v(ref_ck) v(xtop.dtc_ou v(bb)\n",          # garbled
+                       "time v(ref_ck) v(xtop.dtc_out)\n",              # a vector short
+                       "v(ref_ck) v(xtop.dtc_out) v(bb)\n"):            # no scale
+            with self.assertRaises(MeasureError, msg=header):
+                read_wrdata(self.write(header + rows), self.VECTORS)
 
     def test_garbled(self):
-        for text in ("0 0.0 0\n1 0.1 1 0.2\n",          # short row
-                     "0 0.0 0 x\n1 0.1 1 0.2\n",         # not a number
-                     "0 0.0 0 nan\n1 0.1 1 0.2\n",       # NaN
-                     "1 0.0 1 0.0\n0 0.1 0 0.2\n",       # time backwards
-                     "0 0.0 0 0.0\n"):                   # one row
+        for text in ("0 0.0 1.2\n1 0.1 1.1 0\n",          # short row
+                     "0 0.0 0 1.2 0 0\n1 0.1 1 1.1 1 0\n",  # paired columns without wr_singlescale
+                     "0 0.0 1.2 x\n1 0.1 1.1 0\n",        # not a number
+                     "0 0.0 1.2 nan\n1 0.1 1.1 0\n",      # NaN
+                     "0 0.0 inf 0\n1 0.1 1.1 0\n",        # infinity
+                     "1 0.0 1.2 0\n0 0.1 1.1 0\n",        # time backwards
+                     "0 0.0 1.2 0\n",                      # one row
+                     ""):                                  # header only
             with self.assertRaises(MeasureError, msg=text):
-                read_wrdata(self.write(text), ["a", "b"])
+                read_wrdata(self.write(self.HEADER + text), self.VECTORS)
 
 
 if __name__ == "__main__":

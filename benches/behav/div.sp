@@ -1,29 +1,34 @@
-* Behavioural stand-in for circuits/div.sp: a bench fixture, never part of the IP. It needs the
-* behavioural DCO (benches/behav/dco.sp), whose frequency it reads from the global node bh_fghz.
-* psi (divider cycles) integrates f / N; div_out rises at each integer psi. N = 16 + p is latched at the
-* div_out rising edge, so p written during one period sets the next (docs/blocks.md, divider timing).
-* The latch is analog (XSPICE bridges in this feedback path cost 30 Newton iterations a time step).
-* ck8 is f/8 from the DCO phase (right for p = 0 only, as the real ck8 is).
+* div stand-in for the loop's settling run, a bench fixture used with the dco stand-in, whose frequency
+* it reads from bh_fghz. psi, in divider periods, integrates f / N and div_out rises at each whole psi
+* (psi0 places the edges, fitted by benches/loop.py to the transistor top's). N = 16 + p is latched at
+* the div_out rising edge, so p written during one period sets the next, as in the transistor divider.
+* The edge leaves through the transistor divider's own two output inverters, so the DTC sees the same
+* drive. ck8 is held low: nothing in the loop counts it yet.
 .global bh_fghz bh_phi
-.subckt div div_out ck8 ckp ckn p3 p2 p1 p0 ib vddh vdd vss params: psi0=0.25
-* N = 16 + p, latched by an analog master-slave pair: the master tracks p while div_out is low and
-* holds while it is high; the slave takes the master while div_out is high and holds while it is low.
+.subckt div div_out ck8 ckp ckn p3 p2 p1 p0 ib vddh vdd vss params: psi0=0
+* the latch is analog: XSPICE bridges in this path cost 30 Newton iterations a step
 Bpv pv 0 V = 16 + (8*v(p3,vss) + 4*v(p2,vss) + 2*v(p1,vss) + v(p0,vss))/v(vdd,vss)
 Bhi hi 0 V = 0.5*(1 + tanh((v(div_out,vss) - v(vdd,vss)/2)/0.02))
 Bm 0 nm I = 1e-3*(1 - v(hi))*(v(pv) - v(nm))
 Cm nm 0 1f
 Rm nm pv 1e12
-Bs 0 nv I = 1e-3*v(hi)*(v(nm) - v(nv))
+* the slave is transparent in the operating point: held, it would sit at half of N there, between its
+* leak to the master and the decks' 1 Tohm shunt to ground
+Bs 0 nv I = 1e-3*(time > 0 ? v(hi) : 1)*(v(nm) - v(nv))
 Cs nv 0 1f
 Rs nv nm 1e12
 Bpsi 0 psi I = time > 0 ? v(bh_fghz)/v(nv) : 0
 Cpsi psi 0 1n
 Rpsi psi 0 1e12
-Bo ao vss V = v(vdd,vss)/2*(1 + tanh(100*sin(6.283185307*(v(psi) + psi0))))
-Bc ac vss V = v(vdd,vss)/2*(1 + tanh(20*sin(6.283185307*v(bh_phi)/8)))
-* 100 ohm stands for the output stage's impedance
-Ro ao div_out 100
-Rc ac ck8 100
+* high for the first quarter of each period, as div_out is for one ck8 period
+Bo ao vss V = v(vdd,vss)/2*(1 + tanh(100*(sin(6.283185307*(v(psi) + psi0)) - 0.7)))
+Ro ao mb 2k
+Cmb mb vss 2f
+xsn a mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsp a mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xon div_out a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xop div_out a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Rck ck8 vss 10k
 Dib ib vss dbh
 .model dbh d(is=1e-16)
 .ends div

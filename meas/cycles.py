@@ -1,0 +1,138 @@
+import bisect
+import math
+import statistics
+
+from meas.edges import MeasureError
+
+
+def _check_edges(edges, name, least):
+    if len(edges) < least:
+        raise MeasureError(f"{len(edges)} {name} edges given, at least {least} are needed")
+    if not all(math.isfinite(t) for t in edges):
+        raise MeasureError(f"a {name} edge is not a finite time")
+    if any(b <= a for a, b in zip(edges, edges[1:])):
+        raise MeasureError(f"{name} edges are not in increasing order")
+
+
+def _steady_period(edges, name):
+    intervals = [b - a for a, b in zip(edges, edges[1:])]
+    period = statistics.median(intervals)
+    for a, interval in zip(edges, intervals):
+        if not 0.5 * period <= interval <= 1.5 * period:
+            raise MeasureError(f"{name} interval of {interval:.4g} s at {a:.6g} s against a median of "
+                               f"{period:.4g} s: an edge is missing or extra")
+    return period
+
+
+def _wrap(x, period):
+    return (x + period / 2) % period - period / 2
+
+
+def window_frequency(ring_edges, t0, t1):
+    """DCO frequency in Hz over [t0, t1], the least-squares slope of edge index against edge time.
+
+    Fewer than four ring edges in the window, or a ring interval outside 0.5 to 1.5 times the median,
+    raise MeasureError.
+    """
+    if not t1 > t0:
+        raise MeasureError(f"window [{t0:.6g}, {t1:.6g}] s is empty")
+    _check_edges(ring_edges, "ring", 0)
+    times = [t for t in ring_edges if t0 <= t <= t1]
+    if len(times) < 4:
+        raise MeasureError(f"{len(times)} ring edges in [{t0:.6g}, {t1:.6g}] s, at least 4 are needed")
+    _steady_period(times, "ring")
+
+    t_mean = math.fsum(times) / len(times)
+    k_mean = (len(times) - 1) / 2
+    covariance = math.fsum((t - t_mean) * (k - k_mean) for k, t in enumerate(times))
+    variance = math.fsum((t - t_mean) ** 2 for t in times)
+    return covariance / variance
+
+
+def cycle_counts(div_edges, ring_edges):
+    """DCO cycles in each divider period, one count per consecutive pair of div edges.
+
+    Fewer than two div edges, an unsteady ring or div_out delay, and ring edges that do not cover
+    every window raise MeasureError.
+    """
+    _check_edges(div_edges, "div", 2)
+    _check_edges(ring_edges, "ring", 2)
+    period = _steady_period(ring_edges, "ring")
+
+    # lag of each div edge behind the ring
+    lags = []
+    for t in div_edges:
+        before = bisect.bisect_right(ring_edges, t) - 1
+        if before < 0:
+            raise MeasureError(f"div edge at {t:.6g} s has no ring edge before it")
+        lags.append(t - ring_edges[before])
+
+    # a delay near a whole ring period gives lags near both 0 and one period, so each lag is taken
+    # around their circular mean before the median
+    angle = math.atan2(math.fsum(math.sin(2 * math.pi * x / period) for x in lags),
+                       math.fsum(math.cos(2 * math.pi * x / period) for x in lags))
+    centre = angle / (2 * math.pi) * period
+    lags = [centre + _wrap(x - centre, period) for x in lags]
+    lag = statistics.median(lags)
+    for t, other in zip(div_edges, lags):
+        if abs(other - lag) > period / 4:
+            raise MeasureError(f"div edge at {t:.6g} s lags the ring by {other:.4g} s against a median of "
+                               f"{lag:.4g} s, so the divider delay is not steady")
+
+    # windows half a ring period clear of the ring edges
+    shift = lag + period / 2
+    bounds = [t - shift for t in div_edges]
+    if not ring_edges[0] < bounds[0] or not ring_edges[-1] > bounds[-1]:
+        raise MeasureError(f"ring edges span [{ring_edges[0]:.6g}, {ring_edges[-1]:.6g}] s, the windows "
+                           f"[{bounds[0]:.6g}, {bounds[-1]:.6g}] s")
+    return [bisect.bisect_left(ring_edges, b) - bisect.bisect_left(ring_edges, a)
+            for a, b in zip(bounds, bounds[1:])]
+
+
+def count_errors(counts, moduli):
+    """Number of divider periods whose DCO cycle count differs from the modulus set for it."""
+    if len(counts) != len(moduli):
+        raise MeasureError(f"{len(counts)} counts against {len(moduli)} moduli")
+    if not counts:
+        raise MeasureError("no divider periods to judge")
+    return sum(1 for count, modulus in zip(counts, moduli) if count != modulus)
+
+
+def sign_errors(records, min_step=4, offset_s=5e-12):
+    """(count, reasons) over the logic cycles in `records`, a cycle counting once however many rules
+    it breaks. Missing keys, non-finite numbers, a decision other than 0 or 1 or a fractional code
+    change raise MeasureError.
+    """
+    if not records:
+        raise MeasureError("no logic cycles to judge")
+    count, reasons = 0, []
+    for k, record in enumerate(records):
+        try:
+            error, decision, step, shift = (record[key] for key in ("err_s", "bb", "dfine", "df_hz"))
+        except (KeyError, TypeError) as err:
+            raise MeasureError(f"cycle {k}: record {record!r} lacks {err}") from err
+        try:
+            finite = all(math.isfinite(value) for value in (error, decision, step, shift))
+        except TypeError as err:
+            raise MeasureError(f"cycle {k}: record {record!r} is not numeric") from err
+        if not finite:
+            raise MeasureError(f"cycle {k}: record {record!r} holds a NaN or an infinity")
+        if decision not in (0, 1):
+            raise MeasureError(f"cycle {k}: decision {decision!r} is neither 0 nor 1")
+        if step != int(step):
+            raise MeasureError(f"cycle {k}: code change {step!r} is not a whole number of LSB")
+        step = int(step)
+
+        broken = []
+        if abs(error) > offset_s and (decision == 1) != (error < 0):
+            broken.append(f"cycle {k} (a): bb {decision} with error {error * 1e12:+.2f} ps")
+        if (decision == 1 and step > 0) or (decision == 0 and step < 0):
+            broken.append(f"cycle {k} (b): bb {decision} with code change {step:+d}")
+        # steps of 1 to 3 LSB (36 to 110 kHz) are near the window measurement's resolution, so they
+        # are not judged
+        if abs(step) >= min_step and not shift * step > 0:
+            broken.append(f"cycle {k} (c): code change {step:+d} moved the DCO {shift / 1e3:+.1f} kHz")
+        if broken:
+            count += 1
+            reasons.extend(broken)
+    return count, reasons

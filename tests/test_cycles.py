@@ -1,0 +1,190 @@
+import math
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from meas.cycles import count_errors, cycle_counts, sign_errors, window_frequency  # noqa: E402
+from meas.edges import MeasureError  # noqa: E402
+
+F_DCO = 2.875e9
+T_DCO = 1 / F_DCO
+MODULI = [28, 29, 29, 29, 28]
+
+
+def ring(count, start=0.123e-9, period=T_DCO):
+    return [start + k * period for k in range(count)]
+
+
+def divider(ring_edges, moduli, delay, first=5):
+    """div_out edges `delay` DCO periods after every moduli-th ring edge."""
+    indices = [first]
+    for modulus in moduli:
+        indices.append(indices[-1] + modulus)
+    return [ring_edges[i] + delay * T_DCO for i in indices]
+
+
+def record(error, decision, step, shift):
+    return {"err_s": error, "bb": decision, "dfine": step, "df_hz": shift}
+
+
+class WindowFrequency(unittest.TestCase):
+    def test_known_frequency(self):
+        got = window_frequency(ring(200), 20e-9, 40e-9)
+        self.assertAlmostEqual(got / F_DCO, 1, delta=1e-6)
+
+    def test_factor_of_two(self):
+        got = window_frequency(ring(400, period=T_DCO / 2), 20e-9, 40e-9)
+        self.assertAlmostEqual(got / (2 * F_DCO), 1, delta=1e-6)
+
+    def test_window_picks_its_own_edges(self):
+        # 100 kHz step at the 100th edge, phase continuous
+        slow = ring(100)
+        fast = ring(100, start=slow[-1] + 1 / (F_DCO + 100e3), period=1 / (F_DCO + 100e3))
+        edges = slow + fast
+        self.assertAlmostEqual(window_frequency(edges, 2e-9, slow[-1]) / F_DCO, 1, delta=1e-9)
+        self.assertAlmostEqual(window_frequency(edges, fast[0], 68e-9) / (F_DCO + 100e3), 1, delta=1e-9)
+
+    def test_too_few_or_missing_edges_fail(self):
+        edges = ring(200)
+        with self.assertRaises(MeasureError):
+            window_frequency(edges, edges[10] - 1e-12, edges[12] + 1e-12)
+        with self.assertRaises(MeasureError):
+            window_frequency(edges, 40e-9, 20e-9)
+        with self.assertRaises(MeasureError):
+            window_frequency(edges[:80] + edges[81:], 20e-9, 40e-9)
+        with self.assertRaises(MeasureError):
+            window_frequency(edges[:80] + [math.nan] + edges[81:], 20e-9, 40e-9)
+
+
+class CycleCounts(unittest.TestCase):
+    def test_exact_counts_at_any_delay(self):
+        edges = ring(160)
+        for delay in (0.0, 0.1, 0.5, 1.3, 1.9):
+            with self.subTest(delay=delay):
+                counts = cycle_counts(divider(edges, MODULI, delay), edges)
+                self.assertEqual(counts, MODULI)
+                self.assertEqual(count_errors(counts, MODULI), 0)
+
+    def test_delay_wandering_across_a_ring_edge(self):
+        edges = ring(160)
+        div = [t + (-1) ** i * 0.05 * T_DCO for i, t in enumerate(divider(edges, MODULI, 1.0))]
+        self.assertEqual(cycle_counts(div, edges), MODULI)
+
+    def test_planted_count(self):
+        edges = ring(160)
+        counts = cycle_counts(divider(edges, [28, 29, 30, 29, 28], 0.5), edges)
+        self.assertEqual(counts, [28, 29, 30, 29, 28])
+        self.assertEqual(count_errors(counts, MODULI), 1)
+
+    def test_swapped_moduli(self):
+        edges = ring(160)
+        counts = cycle_counts(divider(edges, MODULI, 1.3), edges)
+        self.assertEqual(count_errors(counts, [29, 28, 29, 29, 28]), 2)
+        self.assertEqual(count_errors(counts, [28, 29, 29, 28, 29]), 2)
+
+    def test_ring_twice_as_fast(self):
+        edges = ring(320, period=T_DCO / 2)
+        counts = cycle_counts(divider(ring(160), MODULI, 0.5), edges)
+        self.assertEqual(counts, [2 * m for m in MODULI])
+        self.assertEqual(count_errors(counts, MODULI), 5)
+
+    def test_missing_or_extra_ring_edge_fails(self):
+        edges = ring(160)
+        div = divider(edges, MODULI, 0.5)
+        with self.assertRaises(MeasureError):
+            cycle_counts(div, edges[:70] + edges[71:])
+        with self.assertRaises(MeasureError):
+            cycle_counts(div, sorted(edges + [edges[70] + 0.2 * T_DCO]))
+
+    def test_ring_not_covering_the_windows_fails(self):
+        edges = ring(160)
+        div = divider(edges, MODULI, 0.5)
+        self.assertEqual(cycle_counts(div, edges[4:149]), MODULI)
+        with self.assertRaisesRegex(MeasureError, "span"):
+            cycle_counts(div, edges[:148])
+        with self.assertRaisesRegex(MeasureError, "span"):
+            cycle_counts(div, edges[5:])
+
+    def test_unsteady_divider_delay_fails(self):
+        edges = ring(160)
+        div = divider(edges, MODULI, 0.5)
+        div[3] += 0.4 * T_DCO
+        with self.assertRaises(MeasureError):
+            cycle_counts(div, edges)
+
+    def test_garbled_fails(self):
+        edges = ring(160)
+        div = divider(edges, MODULI, 0.5)
+        with self.assertRaises(MeasureError):
+            cycle_counts(div[:1], edges)
+        with self.assertRaises(MeasureError):
+            cycle_counts(div[::-1], edges)
+        with self.assertRaises(MeasureError):
+            count_errors(MODULI, MODULI[:-1])
+        with self.assertRaises(MeasureError):
+            count_errors([], [])
+
+
+class SignErrors(unittest.TestCase):
+    def correct(self):
+        return [record(8e-12, 0, 4, 150e3),
+                record(-8e-12, 1, -4, -150e3),
+                record(2e-12, 1, -1, 30e3),
+                record(-3e-12, 0, 0, 0.0),
+                record(6e-12, 0, 7, 260e3)]
+
+    def planted(self, bad, index=2):
+        records = self.correct()
+        records[index] = bad
+        return sign_errors(records)
+
+    def assertRules(self, result, rules, index=2):
+        count, reasons = result
+        self.assertEqual(count, 1)
+        self.assertEqual([reason.split(":")[0] for reason in reasons], [f"cycle {index} ({r})" for r in rules])
+
+    def test_correct_sequence(self):
+        self.assertEqual(sign_errors(self.correct()), (0, []))
+
+    def test_decision_against_error(self):
+        self.assertRules(self.planted(record(8e-12, 1, -4, -150e3)), "a")
+        self.assertRules(self.planted(record(-8e-12, 0, 4, 150e3)), "a")
+        self.assertRules(self.planted(record(-8e-12, 0, 4, 150e3), index=4), "a", index=4)
+
+    def test_offset(self):
+        self.assertEqual(self.planted(record(4e-12, 1, -4, -150e3))[0], 0)
+        self.assertRules(self.planted(record(6e-12, 1, -4, -150e3)), "a")
+        self.assertEqual(sign_errors([record(6e-12, 1, -4, -150e3)], offset_s=7e-12)[0], 0)
+
+    def test_code_against_decision(self):
+        self.assertRules(self.planted(record(8e-12, 0, -4, -150e3)), "b")
+        self.assertRules(self.planted(record(-8e-12, 1, 4, 150e3)), "b")
+        self.assertRules(self.planted(record(-8e-12, 1, 1, 30e3)), "b")
+
+    def test_frequency_against_code(self):
+        self.assertRules(self.planted(record(8e-12, 0, 4, -150e3)), "c")
+        self.assertRules(self.planted(record(-8e-12, 1, -4, 150e3)), "c")
+        self.assertRules(self.planted(record(8e-12, 0, 4, 0.0)), "c")
+
+    def test_small_step_not_judged(self):
+        self.assertEqual(self.planted(record(8e-12, 0, 3, -100e3))[0], 0)
+        self.assertEqual(self.planted(record(-8e-12, 1, -3, 100e3))[0], 0)
+        self.assertEqual(sign_errors([record(8e-12, 0, 3, -100e3)], min_step=3)[0], 1)
+
+    def test_cycle_counted_once(self):
+        self.assertRules(self.planted(record(8e-12, 1, 4, -150e3)), "abc")
+
+    def test_garbled_fails(self):
+        missing = record(8e-12, 0, 4, 150e3)
+        del missing["df_hz"]
+        for bad in (missing, None, record(math.nan, 0, 4, 150e3), record(8e-12, 0, 4, math.inf),
+                    record(8e-12, 2, 4, 150e3), record(8e-12, 0, 2.5, 150e3), record("8p", 0, 4, 150e3)):
+            with self.subTest(record=bad), self.assertRaises(MeasureError):
+                self.planted(bad)
+        with self.assertRaises(MeasureError):
+            sign_errors([])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -38,10 +38,11 @@ One line or two each, by block, in the order met. Figures are from the schematic
   frequency error), so presets and loop runs share one step.
 
 ## Swap sequence (behavioural loop to transistors)
-The loop bench (benches/loop.py) was run at tt with stand-ins (benches/behav) for the blocks named, the
-rest transistors, the DCO presets given to the run (band 25, fine 1132 of the stand-in) where the DCO was
-a stand-in. Figures: peak phase error over the last 40 of 96 cycles, and the cycle from which it stays
-within 15 ps. Schematic, noiseless.
+The loop bench of the first landing was run at tt with the stand-ins of that landing for the blocks
+named, the rest transistors, the DCO presets given to the run (band 25, fine 1132 of the stand-in) where
+the DCO was a stand-in. Figures: peak phase error over the last 40 of 96 cycles, and the cycle from
+which it stays within 15 ps. Schematic, noiseless. Those stand-ins and the `make behav-loop` target
+were retired with the two-run form; the table is kept as the record of the swap.
 
 | stand-ins | result |
 |---|---|
@@ -189,3 +190,49 @@ within 15 ps. Schematic, noiseless.
   the transistor loop's limit-cycle period. A development run of the same start with the gear recorded
   (a trial version of the loop bench, not committed) showed the x32 gear until 648 ns, 60 cycles after
   the first active cycle, then x8. Open: pending `lock_typical`.
+
+## Gear rule and the two-run loop bench
+- **The gear rule's settled test measured the loop's delay** (review L1): ">= 8 sign changes in 32" held
+  the x32 gear for two windows on transistors. Fix: the mean of e over the whole limit cycles between a
+  window's first and fifth sign change (or to the window's 64th cycle), a shift when |mean| <= g_next /
+  (2 g), ki/beta raised to 1/8 in the acquisition gears, time-outs of 96 cycles (rtl/sprig_core.sv).
+- **Carrying the integral over unchanged at a shift failed 3 of the 18 closed-loop cases** of
+  tb_sprig_core (code 2 ns late: within 15 ps only from cycle 185 to 268, up to 18.3 ps over the last
+  40 cycles). Cause: with ki/beta = 1/8 the x8 integral ripples by several LSB over its limit cycle, and
+  the shift to x1 took it at a random point of that ripple; x1's integral (0.06 LSB a cycle) then needs
+  over 100 cycles to remove 150 to 300 kHz. Tried: a running mean of the integral (16-cycle time
+  constant), which still carried the x32 gear's history into a short x8 gear (one case settled only at
+  cycle 167); an exact mean over the window by a reciprocal multiply, which worked but took the logic
+  from 2290 to 5871 cells. Fix: the integral turns at each sign change, so it restarts from the mean of
+  its four values there (two highs and two lows): 3085 cells, every case settled by cycle 57.
+- **The divider stand-in's modulus latch raced.** Its output was high for three quarters of a period,
+  so p, written 5 ns after an edge, passed the master-slave pair during the falling transition; the
+  divided edge moved 0.5 ps per ps of reference delay and the phase alignment did not converge. Fix:
+  the output high for the first quarter of the period, as the transistor divider's is.
+- **The ring's frequency creeps 0.36 MHz over the first 15 ns** after its start-up kick (loop bench fit
+  run at tt). Fix: the first window of the fine table opens after 15 ns.
+- **The loop gains came out 5x low** (beta 0.75 LSB) in a trial of the bench: the step was taken from
+  the table segment nearest the preset, which was a one-code carry segment, and a 2.5 ns window resolves
+  a frequency only to about 0.1 MHz at a 7 ps step (carries read 19 to 193 kHz in two runs, against 36
+  kHz a code in the binary segments). Fix: the gains from the table's mean step over its 511 codes; every
+  code settles 6 ns. The carries' own steps are left to dco_tune, whose windows resolve them.
+- **A code change also moves the ring's phase** where the lines switch (charge from the fine bank): a
+  single short period at each change in the per-period frequencies of a characterisation run at tt
+  (steps of 4 to 511 LSB). Its size moved with the time step (a 511-LSB step read 11 ps at a 5 ps step
+  and 27 ps at 7 ps), so it is not quantified here. After it the ring approaches its new frequency with
+  a time constant of about 1 ns, which the DCO stand-in carries; the jump is not in the stand-in, only
+  in the transistor run.
+- **The whole top ran 10 MHz below the ring deck and crept up 5 MHz over 300 ns** (tt, fine 1077:
+  2.8646 GHz after 20 ns, 2.8695 GHz at 290 ns, against 2.8750 GHz for the ring deck). Cause of the creep:
+  the initial conditions carried the HBTs' thermal nodes from the divider part, which settles from a
+  15 ns supply ramp and so held them cold (0.001 K against 1.3 K settled); the whole top then heated
+  over hundreds of ns. Fix: thermal nodes are left to the whole top's operating point; the top's divided
+  edges then keep one period within 0.6 ps over four periods. The offset of the top against the ring deck
+  stays (9.7 MHz at tt, the real divider loading its buffer more than the divck_load fixture among
+  others): the whole top's open-loop run measures it in every run of the bench and moves the stand-in.
+- **The whole top's operating point from the parts' initial conditions costs about a minute** of gmin
+  stepping in every whole-top run; noted, not changed.
+- **Cost of the settling deck:** 6 s a reference cycle at a 5 ps step with no ring node in it; 50 ps
+  keeps the DTC output edges within 0.3 ps of the 5 ps run and takes about 2 s. Runs with a ring take
+  7 ps (50 steps a DCO cycle) in every deck of the bench, so their fits and runs share one numerical
+  frequency error (about 0.1%, 3.4 MHz at tt against 5 ps).

@@ -1,7 +1,8 @@
 # Design review table
 
-Every finding of the plan's design review (R1 to R12) and of its second review (S1 to S4), the test or
-run that answers it, and its status. A run is named by its command; every figure says whether it comes
+Every finding of the plan's design review (R1 to R12), of its second review (S1 to S4), of the review
+of the first closed loop (L1 to L14) and of the revised plan (P1 to P5), the test or run that answers
+it, and its status. A run is named by its command; every figure says whether it comes
 from the schematic, the model or an extracted layout. Runs at typical unless named.
 
 ## First review (R1 to R12)
@@ -19,7 +20,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | R9 loss of lock blind below half a band | model and logic bench: write 28.85 while locked | waits for the sequencer and the model (plan step 2) |
 | R10 status fields tear across the clock crossing | logic bench reads status across a 511 to 512 step | waits for apb_regs (plan step 2) |
 | R11 fine step below the kit's smallest devices | `make r11` (`signoff sim benches/review.toml dco_tune --corner tt`) | done at typical (schematic): the fine bank attenuates through sixteen identical MIM-coupled nodes of PMOS gate units (circuits/dco.sp); largest fine step in band 34 is 43.1 kHz (the carry 1919 to 1920, measured directly; mean step 36.2 kHz, fine range 74.0 MHz), inside the plan's 50 kHz budget. Whether it is below the locked loop's rms frequency deviation (row fine_step) waits for the model |
-| R12 transistor loop may pass 30 minutes a corner | the loop bench prints span_cycles; CI time read at each landing | it does: the sign-off run of this landing spent 86 min on the loop bench at tt for 86 active cycles (presets from the corner's own block decks, a frequency trim of the whole top, acquisition gears on), and CI took 87 min, over the 30-minute aim and under the 120-minute limit. The corners' two-run form is not built (pending `lock`); at ss_hot and ff_cold the bench does not reach its loop run yet |
+| R12 transistor loop may pass 30 minutes a corner | the loop bench prints span_cycles; CI time read at each landing | the whole transistor loop passed 30 minutes (86 min for 86 cycles in the first landing), so the loop bench runs the two-run form (L11); its time at each corner and CI's time are in the README |
 
 ## Second review (S1 to S4)
 
@@ -29,3 +30,27 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | S2 sign-sign LMS gets no gradient near integer FCW | none yet: the LMS is frozen (G has one reset value and a register write) | not built yet: the rule (correlate e with the residue high-passed by the loop's phase-error response; model check from +-30% at 28 + 2^-10) is in docs/blocks.md; pending `lms` |
 | S3 gain-calibration dither clips at DTC code 0 at integer FCW | `make test` (tests/rtl/tb_sprig_core.sv, held at FCW 29.0: the code stays at D_OFF = 4 in all 300 cycles) | fixed for the code: every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0. The bandwidth over integer and fractional words waits for the calibration and the model; pending `loop_gain_cal` |
 | S4 cold start from an unlucky divider phase exceeds 10 us | none yet: no sequencer or model to run a cold start | not built yet: the rule (divider reset released by a reference edge on entering acquisition; coldstart_us and relock_us printed as the worst over at least eight starting phases) is in docs/blocks.md; pending `div_reset`, `sequencer`, `coldstart` |
+
+## Review of the first closed loop (L1 to L14) and of the revised plan (P1 to P5)
+
+| finding | test or run | status |
+|---|---|---|
+| L1 the gear's settled rule measures the loop's delay | `make test` (tests/rtl/tb_sprig_core.sv): closed loop at the loop bench's gains (36.2 kHz step, beta 3.75 LSB), the DCO taking its code 0.01, 1 and 2 ns late, presets 0 and +-2 MHz, FCW 28.75 and 29 + 63/64 | done (RTL, bench model): the mean of e over whole limit cycles decides each shift; all 18 cases reach x1 by shifts, none by time-out, and stay within 15 ps from cycle 57 at the latest, 2.9 ps at most over their last 40 cycles. The settling run of the loop bench at tt shifts at cycles 40 and 90 (README) |
+| L2 the DCO's top-end margin rests on unrouted ring nodes | dco_tune at every corner with wire estimates inside the ring | waits for the corners' work (plan step 3) |
+| L3 the detector's lead window is the divider's duty | detector sweep across a whole reference period | waits for the detector's lead-window stage (plan step 2) |
+| L4 HBTs past their Vce limit at vddh 2.625 V and 125 C | crossing run printing the largest Vce a block | waits for the corners' work (plan step 3) |
+| L5 the DCO moves with the logic's supply | dco_tune printing vdd pushing | waits for the corners' work (plan step 3) |
+| L6 lock_error_ps passes when the divided clock dies | `make test` (tests/test_meas.py): feedback edges that stop at cycle 70 of 90, a doubled feedback edge, a garbled or reordered header | done: the phase errors are taken over a given count of reference edges, each paired with exactly one feedback edge, every feedback edge in the span paired, and the table's header checked; all three cases fail as they must |
+| L7 loop gains from a constant | the loop bench prints fine_step_khz, beta_lsb and ki_lsb | done in the loop bench: beta for a 136 kHz proportional kick (f_u 2.0 MHz at a 3 ps rms time error) from the corner's mean fine step over 511 codes of its fitted table, ki = beta / 64. The model's bandwidth row waits for the model |
+| L8 stand-ins not fitted at the corner | the loop bench's fit runs: band search, fine table, code-step settling, the whole top's open-loop run | done: the DCO stand-in takes the corner's fine table (eight codes around the four carries nearest the preset) and its settling time after a code change; the divider stand-in is placed on the whole top's divided edges and the DCO stand-in moved onto its frequency before the transistor run. Agreement with the transistors (agreement_pct) waits for the model |
+| L9 DTC INL fitted over fewer codes than used | DTC fit over D_OFF - 1 to D_OFF + T_dco(2.8 GHz)/LSB + 1 | waits for the model's block fits (plan step 2) |
+| L10 the project tests signoff's own fault check | | done: tests/rtl/test_planted.sh removed; the [[fault]] entry dtc_code_slip judges the planted bug |
+| L11 CI time | the loop bench in the two-run form; CI's time read at each landing | done: the bench's time at tt and CI's time are in the README |
+| L12 band cells' hold devices leak when hot | | waits for the corners' work (plan step 3) |
+| L13 benches that flatter | phbuf from a ring stage; the divider at the top band at ff_cold as a row | waits for the corners' work (plan step 3) |
+| L14 small untruths in the pending list | | each reason of signoff/pending rewritten with this landing |
+| P1 the 8x gear could not leave before its time-out | the closed-loop cases of L1 | done (RTL, bench model): ki/beta is 1/8 in x32 and x8, the time-out 96 cycles a gear; presets of +-2 MHz leave x8 by its test in every case |
+| P2 a sliding sum shifts on an unbalanced limit cycle | `make test` (tb_sprig_core): limit cycles of 11 with 7 leads and 4 lags, and 4 and 7 | done: neither gear shifts before its time-out (cycles 97 and 193); a balanced cycle of 8 shifts at cycles 20 and 40 |
+| P3 sign_errors measured the stand-in's fit | the loop bench's transistor run | done: each decision is judged against the code change it made and each code change of 4 LSB or more against the ring's frequency change across it (tests/test_cycles.py) |
+| P4 agreement on a 1x step could not tell a good model from a bad one | model_agreement in x8 with a planted 2x kick error | the transistor run is in x8; the model and its agreement wait for plan step 2 |
+| P5 the lead-window stage in one path only | detector sweep at three corners | waits for the detector's lead-window stage (plan step 2) |
