@@ -6,16 +6,17 @@
 #   make test       the project's own tests: measurement code, RTL benches
 #   make signoff    signoff run, whole, on each configuration in signoff/
 #   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in docs/review.md)
-#   make lock-plot  docs/img/lock_tt.png from the last `make loop-full` run (or LOOP_RUN=folder)
+#   make lock-plot  docs/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sprigclk.toml
 REVIEW := benches/review.toml
 CORNER ?= tt
-# the run plotted by lock-plot: make loop-full's; make loop's settling run is
-# build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
-LOOP_RUN ?= build/signoff/review.sim.loop_full/spec/loop_full/$(CORNER)
+# the run plotted by lock-plot: make loop's settling run; make loop-full's is
+# build/signoff/review.sim.loop_full/spec/loop_full/$(CORNER), the sign-off run's
+# build/signoff/sprigclk/spec/loop/$(CORNER)
+LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
 .PHONY: setup loop loop-full test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot clean
 

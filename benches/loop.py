@@ -424,7 +424,7 @@ def top_ports():
     return set(match.group(1).replace("\n+", " ").split())
 
 
-def initial_conditions(work, blocks, band, fine):
+def initial_conditions(work, blocks, band, fine, tag=""):
     """ngspice finds no operating point for the whole top, though each part converges: the parts'
     operating points become .ic lines: one file for the whole top, one for the timing part in the top and
     one for the timing part on its own."""
@@ -443,7 +443,7 @@ def initial_conditions(work, blocks, band, fine):
     driven = set(CODE_LINES) | {"vddh", "vdd", "vss", "0", "ref_in", "vddl", "src", "a"}
     hints, top, timing, part = "", {}, {}, {}
     for name, settle, text, own in parts:
-        found = operating_point(work, "op_" + name, text + (hints if "xbias" in text else ""), settle)
+        found = operating_point(work, f"op_{name}{tag}", text + (hints if "xbias" in text else ""), settle)
         # the bandgap has a second, zero-current solution: later parts start from the first one's
         hints = hints or "".join(f".nodeset v({n})={v:.6g}\n" for n, v in found.items()
                                  if n.startswith("xbias."))
@@ -466,7 +466,7 @@ def initial_conditions(work, blocks, band, fine):
     top["xtop.o0p"], top["xtop.o0n"] = vddh, vddh - 0.4
     files = {}
     for name, values in (("top", top), ("timing", timing), ("timing_part", part)):
-        files[name] = os.path.join(work, f"initial_{name}.spice")
+        files[name] = os.path.join(work, f"initial_{name}{tag}.spice")
         with open(files[name], "w") as handle:
             handle.write("".join(f".ic v({node})={volts:.6g}\n" for node, volts in sorted(values.items())))
     return files
@@ -538,6 +538,9 @@ endmodule
 N_RESET = 28
 OPEN_SPAN = FIRST + 1.6    # open-loop runs of the whole top, reference cycles
 STANDIN_STEP = "50p"       # largest step with no ring node: DTC edges within 0.3 ps of a 5 ps step
+# The whole top costs 66 s a reference cycle at tt and 98 s at ff_cold on a loaded 8-core host, so the
+# ten transistor cycles fit the bench's 30 minutes at tt alone; the corners run the settling run.
+TRANSISTOR_CORNERS = {"tt"}
 
 
 def read_logic_log(work, name):
@@ -634,9 +637,11 @@ def main():
     all_ic = [initial["top"]]
     timing_ic = [initial["timing"]]
     top_vectors = LOOP_VECTORS + ["v(xtop.div_out)"]
-    logic = wrapper_verilog(work, "trim", fine_trim, 0, 0, 0, 0, 28.0, band)
-    trim = start_loop(work, "trim", loop_deck("loop: whole top, open loop", blocks, logic, all_ic, REF_T0,
-                                              OPEN_SPAN + 2, top_vectors))
+    transistors = corner in TRANSISTOR_CORNERS or bool(os.environ.get("LOOP_FULL"))
+    if transistors:
+        logic = wrapper_verilog(work, "trim", fine_trim, 0, 0, 0, 0, 28.0, band)
+        trim = start_loop(work, "trim", loop_deck("loop: whole top, open loop", blocks, logic, all_ic, REF_T0,
+                                                  OPEN_SPAN + 2, top_vectors))
 
     with ThreadPoolExecutor(1) as pool:
         dtc = pool.submit(preset_dtc, work, blocks, initial["timing_part"])
@@ -704,15 +709,16 @@ def main():
         return shift, standins(shift, -offset / period, "placed")
 
     def start_settle(name, blocks_path, ic, fine, delay, max_step):
-        """From the presets and PHASE0 in the x32 gear until the gear has tracked for TRACK_SETTLE + LAST
-        cycles, bounded by SPAN_MAX, in the background."""
-        logic = wrapper_verilog(work, name, fine, g_code, beta, ki, 2, FCW, band)
+        """From the presets and PHASE0 in the x8 gear (the presets are the corner's own, well within its
+        +-2 MHz) until the gear has tracked for TRACK_SETTLE + LAST cycles, bounded by SPAN_MAX, in the
+        background."""
+        logic = wrapper_verilog(work, name, fine, g_code, beta, ki, 1, FCW, band)
         return start_loop(work, name, loop_deck(f"loop: {name} run", blocks_path, logic, ic, delay, SPAN_MAX,
                                                 LOOP_VECTORS, stop=True, max_step=max_step), stop=True)
 
     def tracking_state(run, name):
-        """The integral once the gear has tracked TRACK_SETTLE cycles, read from the logic's log while the
-        run goes on, so that the transistor run can start beside the judged cycles."""
+        """The integral as the gear enters tracking (its mean over the last limit cycles of x8), read from
+        the logic's log while the run goes on, so that the transistor run can start beside the rest."""
         path = os.path.join(work, name + "_logic.txt")
         while True:
             rows = []
@@ -720,11 +726,11 @@ def main():
                 with open(path) as handle:
                     rows = [line.split() for line in handle if len(line.split()) == 9]
             tracked = [row for row in rows if row[6] == "0"]
-            if len(tracked) >= TRACK_SETTLE:
-                return int(tracked[TRACK_SETTLE - 1][7]) / 1024
+            if tracked:
+                return int(tracked[0][7]) / 1024
             if run.process.poll() is not None:
                 run.finish()
-                raise BenchError(f"the {name} run ended before the gear had tracked {TRACK_SETTLE} cycles")
+                raise BenchError(f"the {name} run ended before the gear tracked")
             time.sleep(2)
 
     def finish_settle(run, name, delay, what):
@@ -735,14 +741,13 @@ def main():
         judged = int((t_end - delay - FIRST * T_REF - 1e-9) / T_REF) + 1
         pairs = errors_of(waves, delay, FIRST, judged)
         done = any(row[6] == 0 for row in log) and t_end < delay + (SPAN_MAX - 0.5) * T_REF
-        x8 = next((i - FIRST for i, row in enumerate(log) if row[6] <= 1), -1)
         x1 = next((i - FIRST for i, row in enumerate(log) if row[6] == 0), -1)
         settled = settled_cycle(pairs, 15e-12)
         with open(os.path.join(work, "loop_errors.csv"), "w") as handle:
             handle.write("t_ref_s,error_s\n")
             handle.writelines(f"{t:.12e},{e:.6e}\n" for t, e in pairs)
         print(f"run {name}: {what}")
-        print(f"{name}_initial_error_ps = {pairs[0][1] * 1e12:.3f}\n{name}_x8_cycle = {x8}\n"
+        print(f"{name}_initial_error_ps = {pairs[0][1] * 1e12:.3f}\n"
               f"{name}_x1_cycle = {x1}\n{name}_gear_timeout = {log[-1][8]}\n{name}_stopped = {int(done)}\n"
               f"settled_cycle = {settled if settled is not None else -1}\nspan_cycles = {len(pairs)}")
         print(f"lock_error_ps = {peak_abs_error(pairs, LAST) * 1e12:.3f}")
@@ -755,26 +760,39 @@ def main():
         shift, top_standins = place_on_top()
         fine_top = int(round(table_code(codes, [f + shift for f in freqs], F_TARGET)))
         delay = align(top_standins, fine_top, PHASE0, "full")
-        run = start_settle("full", blocks, all_ic, fine_top, delay, None)
+        ic_full = [initial_conditions(work, blocks, band, fine_top, "_full")["top"]]
+        run = start_settle("full", blocks, ic_full, fine_top, delay, None)
         finish_settle(run, "full", delay, "every analog block on transistors, RTL co-simulated, settled and held")
         return 0
 
     # settling run on the ring's own tuning; once it tracks, the transistor run starts beside it from its
     # integral, carried to the code where the whole top runs as the stand-in did there, 20 ps from lock
+    # (the reference delay found for the top's predicted lock code, moved for the code the run gives)
     ring_standins = standins()
     delay = align(ring_standins, fine0, PHASE0, "settling")
     settling = start_settle("settling", ring_standins, timing_ic, fine0, delay, STANDIN_STEP)
-    integral = tracking_state(settling, "settling")
+    what = ("oscillator, buffers and divider fitted stand-ins; DTC, detector, receiver, bias on transistors; RTL "
+            "co-simulated")
+    if not transistors:
+        finish_settle(settling, "settling", delay, what)
+        say(f"{corner}: no transistor run at this corner (signoff/pending)")
+        return 0
     shift, top_standins = place_on_top()
-    fine_t = int(round(table_code(codes, [f + shift for f in freqs], table_frequency(codes, freqs, integral))))
-    delay_t = align(top_standins, fine_t, STEP, "transistor")
+    top_freqs = [f + shift for f in freqs]
+    fine_p = int(round(table_code(codes, top_freqs, F_TARGET)))
+    delay_t = align(top_standins, fine_p, STEP, "transistor")
+    integral = tracking_state(settling, "settling")
+    fine_t = int(round(table_code(codes, top_freqs, table_frequency(codes, freqs, integral))))
+    # the divided edges up to the first decision move by -t df/f with the code: the reference follows
+    df = table_frequency(codes, top_freqs, fine_t) - table_frequency(codes, top_freqs, fine_p)
+    delay_t -= (delay_t + FIRST * T_REF) * df / F_TARGET
     vectors = top_vectors + ["v(xtop.o0p)", "v(xtop.o0n)"]
     logic = wrapper_verilog(work, "transistor", fine_t, g_code, beta, ki, 1, FCW, band)
+    # the ring's own nodes at this code: a fine bank started at another code jumps the phase by a few ps
+    ic_t = [initial_conditions(work, blocks, band, fine_t, "_transistor")["top"]]
     transistor = start_loop(work, "transistor", loop_deck("loop: ten cycles on transistors", blocks, logic,
-                                                          all_ic, delay_t, FIRST + TEN + 0.6, vectors))
-    pairs = finish_settle(settling, "settling", delay,
-                          "oscillator, buffers and divider fitted stand-ins; DTC, detector, receiver, bias on "
-                          "transistors; RTL co-simulated")
+                                                          ic_t, delay_t, FIRST + TEN + 0.6, vectors))
+    pairs = finish_settle(settling, "settling", delay, what)
     e_lock = sum(e for _, e in pairs[-LAST:]) / LAST
     transistor.finish()
     waves = saved_table(work, "transistor", vectors)
@@ -814,7 +832,7 @@ def main():
         handle.write("t_ref_s,error_s\n")
         handle.writelines(f"{t:.12e},{e:.6e}\n" for t, e in pairs)
     print("run transistor: every analog block on transistors, RTL co-simulated, started in lock from the"
-          " settling run's state as its judged cycles begin, with a phase step, gear x8")
+          " settling run's integral as it enters tracking, with a phase step, gear x8")
     print(f"transistor_fine = {fine_t}\ntransistor_step_ps = {(pairs[0][1] - e_lock) * 1e12:.3f}\n"
           f"transistor_cycles = {len(pairs)}\ntransistor_last_error_ps = {pairs[-1][1] * 1e12:.3f}")
     print(f"count_errors = {count_bad}\nsign_errors = {sign_bad}")

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Plot the lock transient of one loop bench run: the phase error at the detector per reference cycle.
+"""Lock transient of one loop bench run, the phase error at the detector per reference cycle.
 
     python3 scripts/plot_lock.py RUN/loop_errors.csv docs/img/lock_tt.png [title]
 
-loop_errors.csv is written by benches/loop.py (t_ref_s, error_s per reference edge). The figure is
-from the schematic (transistor blocks, RTL co-simulated), noiseless: the error is the loop's own
-bang-bang limit cycle and the residues of the fractional cancellation, not random jitter.
+loop_errors.csv is written by benches/loop.py for its settling run (or the whole transistor loop of
+make loop-full): reference edge time and error from the first decision the filter acts on to the end of
+the judged window.
 """
 import csv
 import sys
@@ -43,4 +43,4 @@ if __name__ == "__main__":
     if len(sys.argv) < 3:
         raise SystemExit(__doc__)
     main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else
-         "sprigclk lock at typical, FCW 28.75 (schematic, noiseless)")
+         "sprigclk settling run at typical, FCW 28.75 (DTC, detector, receiver, bias on transistors; noiseless)")

@@ -9,11 +9,11 @@
 * the latch is analog: XSPICE bridges in this path cost 30 Newton iterations a step
 Bpv pv 0 V = 16 + (8*v(p3,vss) + 4*v(p2,vss) + 2*v(p1,vss) + v(p0,vss))/v(vdd,vss)
 Bhi hi 0 V = 0.5*(1 + tanh((v(div_out,vss) - v(vdd,vss)/2)/0.02))
-Bm 0 nm I = 1e-3*(1 - v(hi))*(v(pv) - v(nm))
+Bm 0 nm I = 1e-3*(time > 0 ? 1 - v(hi) : 1)*(v(pv) - v(nm))
 Cm nm 0 1f
 Rm nm pv 1e12
-* the slave is transparent in the operating point: held, it would sit at half of N there, between its
-* leak to the master and the decks' 1 Tohm shunt to ground
+* both halves are transparent in the operating point: held, a half would sit at half of N there,
+* between its leak and the decks' 1 Tohm shunt to ground
 Bs 0 nv I = 1e-3*(time > 0 ? v(hi) : 1)*(v(nm) - v(nv))
 Cs nv 0 1f
 Rs nv nm 1e12

@@ -120,6 +120,19 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
   logic cycle.
 - Loop sign: e = -1 when bb = 1 (DCO leads: lower the code), e = +1 when bb = 0.
 
+## Acquisition gears
+
+The filter multiplies beta by 32, 8 or 1 and ki by 256, 64 or 1 in the gears x32, x8 and x1 (tracking),
+so ki/beta is 1/8 while acquiring and 1/64 in tracking. `gear_init` sets the gear at reset. A gear
+above x1 steps down when the mean of e, taken over whole limit cycles, is at most g_next / (2 g): 1/8
+from x32 and 1/16 from x8. The mean runs from the first sign change of a window to its fifth, or to
+the window's 64th cycle when a fifth does not come (a window with one change never passes). The
+integral turns at each sign change, so at a passed test it restarts from the mean of its values at
+the window's sign changes, two highs and two lows, and the faster gear's ripple does not carry into
+the next. A gear that has not passed after 96 cycles steps down anyway, keeps its integral and sets
+`gear_timeout`, which holds until reset. The filter holds for two cycles after reset, so the first
+decision it acts on is that of the third reference edge after the reset edge.
+
 ## Logic not built yet: rules it must keep
 
 The start-up sequencer, the loss-of-lock detector, the LMS DTC-gain loop and the background loop-gain

@@ -230,8 +230,30 @@ were retired with the two-run form; the table is kept as the record of the swap.
   edges then keep one period within 0.6 ps over four periods. The offset of the top against the ring deck
   stays (9.7 MHz at tt, the real divider loading its buffer more than the divck_load fixture among
   others): the whole top's open-loop run measures it in every run of the bench and moves the stand-in.
-- **The whole top's operating point from the parts' initial conditions costs about a minute** of gmin
-  stepping in every whole-top run; noted, not changed.
+- **The whole top's operating point took a minute of gmin stepping** in every whole-top run, and the DCO
+  started 20 MHz low. Cause: the bridges from the logic give 0 V in the operating point, so the code
+  lines sat at band 0, fine 0 against initial conditions taken at the preset, and the band cells then
+  recovered over 10 to 20 ns. Fix: each code line holds the logic's reset value in the operating point
+  (a bench source that follows the bridge from then on); the operating point now converges in 13
+  iterations.
+- **The initial conditions of the bias inputs came from fixtures.** Each part ends the bias outputs it
+  has no block for in a diode, and the per-part files wrote those diode voltages over the real pins'
+  (ib_dco started at 0.79 V against 1.09 V), so the whole top's bias, and its DCO, moved for tens of
+  nanoseconds. Fix: one file for the whole top, each bias input from the part that holds its block.
+- **The transistor run started 9 ps short of its step.** Cause: the ring's initial conditions were
+  taken at the open-loop run's code, and the fine bank, started at another code 122 LSB away (across a
+  thermometer line), jumped the phase as it settled. Fix: the ring part's operating point is taken
+  again at the transistor run's own code.
+- **The divider stand-in ran its first period at half its modulus** when placed on the top's edges
+  (the placed run 2 ns off where 4 ns was asked). Cause: its modulus latch holds N on a node whose only
+  path in the operating point is a 1 Tohm leak, against the decks' 1 Tohm shunt to ground (rshunt), so
+  N sat at 14. Fix: both halves of the latch are transparent in the operating point.
+- **The ten transistor cycles are too slow for the corners' benches.** The whole top costs 66 s a
+  reference cycle at tt and 98 s at ff_cold on a loaded 8-core host (5.1 Newton iterations a step and
+  17% of steps rejected at ff_cold, against 4.2 and 6% at tt), so 13.6 cycles and the open-loop run
+  pass the bench's 30 minutes there (a development run at ss_hot took 35 minutes; it counted no period
+  off its modulus and no correction of the wrong sign, but its step was misplaced by 2.3 ns by the latch
+  fault above). Open: the transistor run stays at tt in CI (pending `lock_count`, `lock_sign`).
 - **Cost of the settling deck:** 6 s a reference cycle at a 5 ps step with no ring node in it; 50 ps
   keeps the DTC output edges within 0.3 ps of the 5 ps run and takes about 2 s. Runs with a ring take
   7 ps (50 steps a DCO cycle) in every deck of the bench, so their fits and runs share one numerical
