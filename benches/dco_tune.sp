@@ -49,13 +49,14 @@ dco_tune bench: DCO tuning curves, band overlap and fine step, with every load t
 * largest unit of the code range, at the top of the band) and the binary node's top step
 * (2046 -> 2047, n 2 -> 1). fine_step_max_khz is the largest of the three. The other fourteen
 * carries pair other thermometer nodes (on other ring nodes) with the binary node and are not
-* measured here. A 1-LSB step is 1.2e-5 to 1.5e-5 of the frequency; the cubic crossings resolve a
-* 3 ns window to about 1 kHz, and runs of the same steps with other histories, settle times and
-* windows agreed with these within 3 kHz.
+* measured here. A 1-LSB step is 1.2e-5 to 1.5e-5 of the frequency; at a 5 ps step the cubic
+* crossings resolved a 3 ns window to about 1 kHz, and runs of the same steps with other histories,
+* settle times and windows agreed with these within 3 kHz.
 * A window with fewer than three crossings voids the run (failed_windows; the range figures are then
 * set to fail).
-* The 5 ps step reads every frequency about 0.1% low (trap's phase error; 2.5 ps reads 2.3 MHz higher
-* at 2.76 GHz); steps and overlap shares move by that share only.
+* The 7 ps step reads every frequency about 0.2% low (trap's phase error: 0.12% below a 5 ps step at
+* 2.85 GHz, which reads 2.3 MHz below 2.5 ps at 2.76 GHz); steps and overlap shares move by that share
+* only. 5 ps took over 45 minutes at ff_cold beside the other sign-off benches.
 * Fixtures: the supplies, the code-line sources (1.2 k and the line's 30 fF route: 80 ps edges as the
 * logic's), divck_load on each divbuf output, diode terminations of the unused bias outputs, lane_load.
 .include $ROOT/benches/lane_load.sp
@@ -253,7 +254,7 @@ let nbad = 0
 * ---- start-up at band 0, fine 0 (every line low)
 let tnow = 2.5e-9
 stop when time > $&tnow
-tran 5p 2u 0 5p
+tran 7p 2u 0 7p
 let vhi = v(vdd)[length(v(vdd))-1]
 let nprev = length(time)
 let seg = 0

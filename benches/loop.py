@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the closed loop at one corner in the specification's two-run form.
-
-The settling run has the oscillator, its buffers and the divider as stand-ins fitted here to the corner's
-transistor ring and top, with the DTC, detector, reference receiver and bias on transistors and the RTL
-co-simulated; it runs from 50 ps of phase error until the gears have settled and 40 cycles more, and
-prints lock_error_ps. The transistor run has every block on transistors for ten cycles, started in lock
-from the settling run's state with a phase step, and prints count_errors and sign_errors.
-"""
+"""Bench `loop`: the closed loop at one corner in the two-run form, a command bench run by signoff."""
 import math
 import os
 import re
@@ -140,6 +133,7 @@ def code_sources(codes, lines, ramp=False):
 class Ngspice:
     """One ngspice run in the background; finish() waits and fails on any error. stop_on names the
     `stop when` condition a run may end on."""
+    running = []
 
     def __init__(self, work, name, text, stop_on=None):
         self.name, self.stop_on = name, stop_on
@@ -150,10 +144,12 @@ class Ngspice:
         self.handle = open(self.log, "w")
         self.process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=self.handle,
                                         stderr=subprocess.STDOUT)
+        Ngspice.running.append(self)
 
     def finish(self):
         code = self.process.wait()
         self.handle.close()
+        Ngspice.running.remove(self)
         with open(self.log) as handle:
             out = handle.read()
         stopped = self.stop_on is not None and "condition met" in out
@@ -844,4 +840,6 @@ if __name__ == "__main__":
         sys.exit(main())
     except (BenchError, MeasureError, OSError) as err:
         print(f"loop bench failed: {err}", file=sys.stderr)
+        for run in Ngspice.running:
+            run.process.kill()
         sys.exit(1)

@@ -43,4 +43,4 @@ if __name__ == "__main__":
     if len(sys.argv) < 3:
         raise SystemExit(__doc__)
     main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else
-         "sprigclk settling run at typical, FCW 28.75 (DTC, detector, receiver, bias on transistors; noiseless)")
+         "sprigclk settling run at tt, FCW 28.75 (schematic and stand-ins, noiseless)")

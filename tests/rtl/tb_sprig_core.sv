@@ -276,6 +276,15 @@ module tb_sprig_core;
     end
   endtask
 
+  // reset for reset_edges, release, and a gear_rule_run
+  task automatic gear_case(input int reset_edges, input int pattern, input int rate, input int lead, input int lag,
+                           input int n, output int bad, output int first_x8, output int first_x1);
+    reset_run(reset_edges);
+    gear_ref_edge(dut.u_lf.i_q);
+    rst_n = 1'b1;
+    gear_rule_run(pattern, rate, lead, lag, n, bad, first_x8, first_x1);
+  endtask
+
   // ---------------------------------------------------------------- the cases
   initial begin : cases
     int bad, k0, n_unk;
@@ -388,10 +397,7 @@ module tb_sprig_core;
       int f8, f1, bad_all;
       bad_all = 0;
       // no sign change: each gear times out on its 96th cycle
-      reset_run(2);
-      gear_ref_edge(dut.u_lf.i_q);
-      rst_n = 1'b1;
-      gear_rule_run(0, 0, 0, 0, 300, bad, f8, f1);
+      gear_case(2, 0, 0, 0, 0, 300, bad, f8, f1);
       bad_all += bad;
       if (f8 != 2 + 95 || f1 != 2 + 95 + 96 || gear_timeout !== 1'b1) begin
         bad_all++;
@@ -399,10 +405,7 @@ module tb_sprig_core;
       end else
         $display("PASS: constant bb: x32 -> x8 at run edge 97 and x8 -> x1 at 193 (two held + 96 each), gear_timeout set");
       // alternating: the fifth change closes a balanced window at once
-      reset_run(2);
-      gear_ref_edge(dut.u_lf.i_q);
-      rst_n = 1'b1;
-      gear_rule_run(1, 0, 0, 0, 60, bad, f8, f1);
+      gear_case(2, 1, 0, 0, 0, 60, bad, f8, f1);
       bad_all += bad;
       if (f8 != 6 || f1 != 11 || gear_timeout !== 1'b0) begin
         bad_all++;
@@ -410,10 +413,7 @@ module tb_sprig_core;
       end else
         $display("PASS: alternating bb: x8 from run edge 6, x1 from 11 (fifth change of a balanced window), no time-out");
       // balanced limit cycle of 8: two whole periods between the first and fifth change
-      reset_run(2);
-      gear_ref_edge(dut.u_lf.i_q);
-      rst_n = 1'b1;
-      gear_rule_run(3, 0, 4, 4, 200, bad, f8, f1);
+      gear_case(2, 3, 0, 4, 4, 200, bad, f8, f1);
       bad_all += bad;
       if (f8 < 0 || f8 > 2 + 4 + 16 || f1 < 0 || f1 > f8 + 4 + 16 + 1 || gear_timeout !== 1'b0) begin
         bad_all++;
@@ -422,10 +422,7 @@ module tb_sprig_core;
         $display("PASS: balanced limit cycle of 8 (4 leads, 4 lags): x8 from run edge %0d, x1 from %0d, no time-out", f8, f1);
       // unbalanced limit cycle of 11, 7 leads and 4 lags (mean e = -0.27): no gear may shift on it
       for (int lead = 7; lead >= 4; lead -= 3) begin
-        reset_run(2);
-        gear_ref_edge(dut.u_lf.i_q);
-        rst_n = 1'b1;
-        gear_rule_run(3, 0, lead, 11 - lead, 300, bad, f8, f1);
+        gear_case(2, 3, 0, lead, 11 - lead, 300, bad, f8, f1);
         bad_all += bad;
         if (f8 != 2 + 95 || f1 != 2 + 95 + 96 || gear_timeout !== 1'b1) begin
           bad_all++;
@@ -438,25 +435,16 @@ module tb_sprig_core;
       // random change rates
       for (int rate = 5; rate <= 45; rate += 5) begin
         for (int rep = 0; rep < 3; rep++) begin
-          reset_run(2);
-          gear_ref_edge(dut.u_lf.i_q);
-          rst_n = 1'b1;
-          gear_rule_run(2, rate, 0, 0, 400, bad, f8, f1);
+          gear_case(2, 2, rate, 0, 0, 400, bad, f8, f1);
           bad_all += bad;
         end
       end
       // start in x8, and a reset in the middle of a window
       gear_init = 2'd1;
-      reset_run(2);
-      gear_ref_edge(dut.u_lf.i_q);
-      rst_n = 1'b1;
-      gear_rule_run(2, 30, 0, 0, 150, bad, f8, f1);
+      gear_case(2, 2, 30, 0, 0, 150, bad, f8, f1);
       bad_all += bad;
       gear_init = 2'd2;
-      reset_run(1);
-      gear_ref_edge(dut.u_lf.i_q);
-      rst_n = 1'b1;
-      gear_rule_run(2, 20, 0, 0, 50, bad, f8, f1);
+      gear_case(1, 2, 20, 0, 0, 50, bad, f8, f1);
       bad_all += bad;
       if (bad_all == 0)
         $display("PASS: gear rule: gear and gear_timeout match the reference at every edge, and %0d shifts by the test took the integral's mean at the window's sign changes (29 random runs, change rates 5 to 45%%)",
