@@ -7,6 +7,7 @@
 #   make signoff    signoff run, whole, on each configuration in signoff/
 #   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in docs/review.md)
 #   make lock-plot  docs/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
+#   make tune-plot  docs/img/dco_tune_tt.png from the last `make r4` and `make r11` runs
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -18,7 +19,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot clean
+.PHONY: setup loop loop-full test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -48,8 +49,11 @@ review: r1 r4 r5 r6 r11
 r1:
 	$(SIGNOFF) sim $(REVIEW) div_r1 --corner $(CORNER)
 
-r4 r11:
+r4:
 	$(SIGNOFF) sim $(REVIEW) dco_tune --corner $(CORNER)
+
+r11:
+	$(SIGNOFF) sim $(REVIEW) dco_fine --corner $(CORNER)
 
 r5:
 	$(SIGNOFF) sim $(REVIEW) bbpd_r5 --corner $(CORNER)
@@ -59,6 +63,11 @@ r6:
 
 lock-plot:
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/loop_errors.csv docs/img/lock_$(CORNER).png
+
+tune-plot:
+	$(PYTHON) scripts/plot_tune.py build/signoff/review.sim.dco_tune/spec/dco_tune/$(CORNER)/run.log \
+	  build/signoff/review.sim.dco_fine/spec/dco_fine/$(CORNER)/run.log docs/img/dco_tune_$(CORNER).png \
+	  "DCO tuning at $(CORNER) (schematic): make r4 and make r11 (benches dco_tune, dco_fine)"
 
 clean:
 	rm -rf build

@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
-"""Plot the DCO tuning curves of one dco_tune run: every band at fine 0 and 2047, and the fine codes
-measured in the band used for 2.875 GHz.
+"""Plot the DCO tuning curves of a dco_tune run (every band at fine 0 and 2047) and the fine codes of
+the dco_fine run at the same corner (the band used for 2.875 GHz).
 
-    python3 scripts/plot_tune.py [RUN_LOG] [PNG] [title]
+    python3 scripts/plot_tune.py [TUNE_LOG FINE_LOG] [PNG] [title]
 
-RUN_LOG is the log of `signoff sim benches/review.toml dco_tune --corner CORNER` (benches/dco_tune.sp;
-default build/signoff/review.sim.dco_tune/spec/dco_tune/tt/run.log), or any file holding its lines
-"curve BAND F0_GHZ F1_GHZ", "fine CODE F_GHZ DF_KHZ" and "band_2875 = N". PNG defaults to
-docs/img/dco_tune_tt.png, which is made from the tt run. The figures are from the schematic (the DCO
-with its buffers, loads and bias on transistors); the 5 ps step of the bench reads every frequency
-about 0.1% low.
+The logs are those of `make r4` and `make r11` (signoff sim benches/review.toml dco_tune, dco_fine),
+tt by default; PNG defaults to docs/img/dco_tune_tt.png. Both benches read every frequency about
+0.2% low at their 7 ps step.
 """
 import os
 import re
@@ -20,7 +17,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-RUN_LOG = "build/signoff/review.sim.dco_tune/spec/dco_tune/tt/run.log"
+TUNE_LOG = "build/signoff/review.sim.dco_tune/spec/dco_tune/tt/run.log"
+FINE_LOG = "build/signoff/review.sim.dco_fine/spec/dco_fine/tt/run.log"
 PNG = "docs/img/dco_tune_tt.png"
 NUM = r"([-+0-9.eE]+)"
 
@@ -41,13 +39,24 @@ def read(source):
             m = re.fullmatch(r"(\w+)\s*=\s*" + NUM, line)
             if m:
                 figures[m.group(1)] = float(m.group(2))
-    if len(curve) != 64 or not fine:
-        raise SystemExit(f"{source}: expected 64 curve lines and the fine lines of a dco_tune run")
     return curve, fine, figures
 
 
-def main(source, target, title):
-    curve, fine, figures = read(source)
+def read_both(tune_log, fine_log):
+    curve, _, figures = read(tune_log)
+    _, fine, fine_figures = read(fine_log)
+    if len(curve) != 64:
+        raise SystemExit(f"{tune_log}: expected the 64 curve lines of a dco_tune run")
+    if not fine:
+        raise SystemExit(f"{fine_log}: expected the fine lines of a dco_fine run")
+    if fine_figures.get("band_2875") != figures.get("band_2875"):
+        raise SystemExit(f"{tune_log}, {fine_log}: the two runs used different bands for 2.875 GHz")
+    figures.update(fine_figures)
+    return curve, fine, figures
+
+
+def main(tune_log, fine_log, target, title):
+    curve, fine, figures = read_both(tune_log, fine_log)
     used = int(figures.get("band_2875", -1))
     bands = sorted(curve)
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(7.6, 3.3), dpi=100,
@@ -98,6 +107,7 @@ if __name__ == "__main__":
     args = sys.argv[1:]
     if args and args[0] in ("-h", "--help"):
         raise SystemExit(__doc__)
-    main(args[0] if args else RUN_LOG, args[1] if len(args) > 1 else PNG,
-         args[2] if len(args) > 2 else
-         "DCO tuning at tt (schematic): signoff sim benches/review.toml dco_tune --corner tt")
+    logs = args[:2] if len(args) >= 2 else [TUNE_LOG, FINE_LOG]
+    main(logs[0], logs[1], args[2] if len(args) > 2 else PNG,
+         args[3] if len(args) > 3 else
+         "DCO tuning at tt (schematic): make r4 and make r11 (benches dco_tune, dco_fine)")

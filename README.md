@@ -46,14 +46,14 @@ step, in the x8 gear.
 | settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 4.19 ps | 15 ps | schematic (DTC, detector, receiver, bias), fitted stand-ins (DCO, buffers, divider), RTL co-simulated | CI's `signoff run signoff/sprigclk.toml`, bench loop at tt (`make loop`) |
 | the same at ss_hot and ff_cold (`lock`) | 7.82 ps, 3.89 ps | 15 ps | as above | CI's `signoff run`, bench loop at ss_hot and ff_cold |
 | transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 16.2 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run`, bench loop at tt |
-| loop bench presets at tt | band 34, fine 1169 (1311 on the whole top), mean fine step 16.2KHZ kHz, DCO settling 1.01 ns, DTC LSB 1.880 ps; whole top 5.2 MHz off the ring deck | | schematic | CI's `signoff run`, bench loop at tt |
+| loop bench presets at tt | band 34, fine 1169 (1311 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.880 ps; whole top 5.2 MHz off the ring deck | | schematic | CI's `signoff run`, bench loop at tt |
 | gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; corners: CI's `signoff run` |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
 | detector: sign changes over -20 to +20 ps, zero (review R5) | 1, at -0.50 ps | | schematic | `make r5` |
 | divider: ck8 pulses per div_out period at p = 0, 12, 13, 14 (review R1) | 2, 3, 3, 3 (N = 16, 28, 29, 30) | | schematic | `make r1` |
-| DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4) | tt 2.120 to 4.079 GHz, overlap 0.60; ss_hot 1.655 to 3.127 GHz, 0.53; ff_cold 2.659 to 5.238 GHz, 0.63: met | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic | `make r4` (tt); CI's `signoff run` (all corners) |
-| DCO largest fine step near 2.875 GHz (review R11) | 43.1 kHz at the top carry (mean 36.2 kHz, fine range 74.0 MHz in band 34) | | schematic | `make r11` |
+| DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4) | tt 2.120 to 4.075 GHz, overlap 0.60; ss_hot 1.655 to 3.125 GHz, 0.54; ff_cold 2.659 to 5.225 GHz, 0.63: met | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic, lanes as their linear fit | CI's `signoff run`, bench dco_tune; `make r4 CORNER=...` |
+| DCO largest fine step near 2.875 GHz (review R11) | tt 44.4 kHz (the top carry; mean 36.1 kHz, fine range 73.9 MHz in band 34); ss_hot 43.3 kHz (band 57); ff_cold 42.8 kHz (band 8) | | schematic, lanes as their linear fit | `make r11 CORNER=...` (bench dco_fine) |
 
 Not met yet or not built (the model, the sequencer, the LMS, the transistor run at ss_hot and
 ff_cold, the power and phase-spacing benches, the layout): `signoff/pending`, with each reason. The
@@ -66,6 +66,12 @@ The settling run at typical (the loop bench's first run; DTC, detector, receiver
 transistors, the rest fitted stand-ins; noiseless): CI's run, drawn by `make lock-plot
 LOOP_RUN=build/signoff/sprigclk/spec/loop/tt` (scripts/plot_lock.py). The shaded window is the one
 `lock_error_ps` judges.
+
+![DCO tuning at typical](docs/img/dco_tune_tt.png)
+
+The DCO's tuning curves and the fine codes of band 34 at typical (schematic, the lanes as their linear
+fit): `make r4`, `make r11` and `make tune-plot` (scripts/plot_tune.py). The benches' method is in
+`docs/benches.md`.
 
 ## Set-up and the two commands
 
@@ -97,9 +103,10 @@ runs of this landing, three at once on the 8-core host.
 - `circuits/`: one block a file (hand-written SPICE with the reasons for sizes), and the analog top
   `sprigclk_analog.sp`, which only wires them. Ports, levels, timing and the gear rule: `docs/blocks.md`.
 - `rtl/`: the logic, one module a file. `tests/rtl/`: its self-checking Icarus benches.
-- `benches/`: ngspice decks, the loop bench `loop.py`, bench fixtures (`lane_load.sp`, `lane_rc.sp`,
-  `divck_load.sp`) and the stand-ins of `benches/behav/`, which the loop bench fits for its settling run.
+- `benches/`: ngspice decks, the loop bench `loop.py`, bench fixtures (`dco_rig.sp`, `lane_load.sp`,
+  `lane_rc.sp`, `divck_load.sp`) and the stand-ins of `benches/behav/`, which the loop bench fits for its
+  settling run.
 - `meas/`: the loop bench's edge, phase-error, cycle-count and sign measurements, tested in
   `tests/test_meas.py` and `tests/test_cycles.py`.
 - `docs/`: `review.md` (every review finding, its run and status), `failures.md` (each design failure
-  with cause and fix), `blocks.md` (the block contract).
+  with cause and fix), `blocks.md` (the block contract), `benches.md` (bench methods).

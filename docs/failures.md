@@ -151,7 +151,18 @@ were retired with the two-run form; the table is kept as the record of the swap.
   rejected. An earlier trial with the old ring deck converged in four runs. Not mended yet: the loop at
   the corners is pending; a search on the unwrapped phase (counting divider edges) is the likely fix.
 
-## DCO tuning bench (benches/dco_tune.sp)
+## DCO tuning benches (benches/dco_tune.sp, benches/dco_fine.sp)
+- **dco_tune at ff_cold passed its 45 minutes in CI** (clean clone of 4513f4c: tt 42 min, ss_hot 39, ff_cold
+  cut off at 45 at its 133rd of 152 windows), beside the loop benches, which take a second core for their
+  background runs. The whole CI took 47 minutes and 203 CPU-minutes. First fix: a 7 ps step (50 a DCO
+  cycle at 2.9 GHz), which reads frequencies 0.12% below 5 ps. The next clean-clone CI (34c2fb3) passed,
+  but took 38 minutes wall and about 38 of them at ff_cold for dco_tune, over the 30 minutes a bench may
+  take at one corner. Fix: the bands and the fine steps are two decks on one shared rig
+  (benches/dco_rig.sp) that run side by side, dco_fine finding its band by a six-window search, and
+  the lanes are the linear lane_rc, which halves the run time and moves the ring by 0.1% at tt.
+- **dco_fine's band search voided its run at ff_cold:** its first draft sized each window as 3.15
+  periods of the last band read, as the band sweep does, but the search's band 16 to band 8 move dropped
+  the ring by 7%, and the window held two crossings. Fix: the search's windows are a fixed 2.5 ns.
 - **A failed measure voided the run:** the first draft found crossings with `meas ... rise=k` until one
   failed, and needed 16 ns windows with linear interpolation on the 5 ps grid (37.5 min at ff_cold).
   Fix: crossings from vector operations with inverse cubic interpolation, 3 ns windows, about 20 min.

@@ -12,14 +12,14 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | R1 ck8 is not f/8 while the loop runs | `make r1` (`signoff sim benches/review.toml div_r1 --corner tt`): ck8 pulses per div_out period at p = 0, 12, 13, 14 | done at typical (schematic): 2, 3, 3, 3 ck8 pulses for N = 16.0, 28, 29, 30: ck8 is not f/8 in the loop, and nothing in the design takes it as such (the logic is clocked by the reference). The other corners wait for the corner work |
 | R2 counter and acquisition too coarse for 10 us | model cold start over words and counter phases; freq_count unit test | waits for the counter, the sequencer and the C++ model (plan step 2); pending `coldstart` |
 | R3 bandwidth set by the jitter | model sweep of L(1 MHz) with and without the loop-gain calibration | waits for loop_gain_cal and the model (plan step 2); pending `bandwidth`, `jitter` |
-| R4 tuning span through the kit's corners | `make r4` (`signoff sim benches/review.toml dco_tune --corner tt`) | done at typical (schematic): the 64 bands overlap from 2.120 GHz (band 0, fine 0) to 4.079 GHz (band 63, fine 2047); least overlap 0.60 of the fine range; 2.875 GHz in band 34. In the sign-off run of this landing (`signoff run signoff/sprigclk.toml`) the rows hold at every corner: ss_hot 1.655 to 3.127 GHz, overlap 0.53; ff_cold 2.659 to 5.238 GHz, overlap 0.63 |
+| R4 tuning span through the kit's corners | `make r4` (`signoff sim benches/review.toml dco_tune --corner tt`); CI's `signoff run signoff/sprigclk.toml` at every corner | done (schematic, the lanes as their linear fit lane_rc): at tt the 64 bands overlap from 2.120 GHz (band 0, fine 0) to 4.075 GHz (band 63, fine 2047), least overlap 0.60 of the fine range, 2.875 GHz in band 34; ss_hot 1.655 to 3.125 GHz, overlap 0.54; ff_cold 2.659 to 5.225 GHz, overlap 0.63 |
 | R5 detector latch and 1.2 V inputs | `make r5` (`signoff sim benches/review.toml bbpd_r5 --corner tt`): dtc_out swept -20 to +20 ps in 1 ps steps | done at typical (schematic): the detector takes 1.2 V CMOS inputs through two identical CMOS-to-CML converters; one sign change over the sweep, at -0.50 ps, no wrong or unheld step, bb valid 485 ps after the reference edge, 1.83 mW. Earlier runs of the same bench at ss_hot and ff_cold put the sign change at -2.6 and +2.5 ps (within the 5 ps contract); they are not re-run for this table |
 | R6 DTC INL and the spur row | `make r6` (`signoff sim benches/review.toml dtc --corner tt`, benches/dtc_fit.py): code-to-delay table and INL | table done at typical (schematic): LSB 1.882 ps, INL 0.081 ps, DNL 0.050 ps after a gain-offset fit, range 479.75 ps; the `dtc` bench is also a sign-off bench (row dtc_range at every corner). Each bit is built of identical unit cells. The spur it leaves waits for the model (pending `spur`) |
 | R7 LMS hidden, starved, integrating | model at ss_hot and ff_cold with G at +-30% | waits for the LMS and the model (plan step 2); G has one reset value (rtl/dtc_ctrl.sv) |
 | R8 four buffers outside the power budget | power bench with all 12 buffers, lane loads apart | in part: the divider buffer and its three replicas are built (circuits/divbuf.sp, 0.25 mA tails on vddh, about 0.7 mW each) and the lane loads sit on their own supply in every bench; the power bench that sums the blocks is not built (pending `power`) |
 | R9 loss of lock blind below half a band | model and logic bench: write 28.85 while locked | waits for the sequencer and the model (plan step 2) |
 | R10 status fields tear across the clock crossing | logic bench reads status across a 511 to 512 step | waits for apb_regs (plan step 2) |
-| R11 fine step below the kit's smallest devices | `make r11` (`signoff sim benches/review.toml dco_tune --corner tt`) | done at typical (schematic): the fine bank attenuates through sixteen identical MIM-coupled nodes of PMOS gate units (circuits/dco.sp); largest fine step in band 34 is 43.1 kHz (the carry 1919 to 1920, measured directly; mean step 36.2 kHz, fine range 74.0 MHz), inside the plan's 50 kHz budget. Whether it is below the locked loop's rms frequency deviation (row fine_step) waits for the model |
+| R11 fine step below the kit's smallest devices | `make r11` (`signoff sim benches/review.toml dco_fine --corner tt`), and with CORNER=ss_hot, ff_cold | done (schematic, the lanes as lane_rc): the fine bank attenuates through sixteen identical MIM-coupled nodes of PMOS gate units (circuits/dco.sp); the largest fine step near 2.875 GHz is 44.4 kHz at tt (band 34, the carry 1919 to 1920 measured directly; mean step 36.1 kHz, fine range 73.9 MHz), 43.3 kHz at ss_hot (band 57) and 42.8 kHz at ff_cold (band 8), inside the plan's 50 kHz budget. Whether it is below the locked loop's rms frequency deviation (row fine_step) waits for the model |
 | R12 transistor loop may pass 30 minutes a corner | the loop bench prints span_cycles; CI time read at each landing | the whole transistor loop passed 30 minutes (86 min for 86 cycles in the first landing), so the loop bench runs the two-run form (L11); its time at each corner and CI's time are in the README |
 
 ## Second review (S1 to S4)
