@@ -95,8 +95,18 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. The loop bench took 21 minutes at tt and 12 to 14 at ss_hot and ff_cold in development
-runs of this landing, three at once on the 8-core host.
+signoff/. On a clean clone of 5722bb5 on the 8-core host, CI took 27.4 minutes wall and 124
+CPU-minutes: `make test` half a minute, then the sign-off benches side by side.
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop (the transistor run at tt alone) | 25.9 min, 15.1 of them in the transistor run | 13.8 min | 20.8 min |
+| dco_tune | 12.7 min | 13.5 min | 16.8 min |
+| dtc | 5.0 min | 5.3 min | 5.0 min |
+
+The loop at tt took 24.2 and 20.2 minutes in the two clean-clone CI runs before, so its 30 minutes
+hold with little room. dco_fine is not a sign-off bench (no row reads it yet) and takes 7.5 to
+9.5 minutes a corner through `make r11`.
 
 ## Layout of the repository
 

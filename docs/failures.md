@@ -32,8 +32,8 @@ One line or two each, by block, in the order met. Figures are from the schematic
 - **The whole transistor loop costs 3.4 ms per Newton iteration** (about 3.8 s per ns of a 2.875 GHz
   ring at tt): the DCO (151 MOS) and the divider (128 npn13G2, 58 MOS, 72 rppd) take 1.6 ms each. The
   lanes' samplers (104 npn13G2) would have added 0.6 s per ns: the loop bench loads the phase buffers
-  with lane_rc, a linear fit of lane_load's input admittance (benches/lane_rc.sp), while the block benches
-  keep lane_load. reltol 1e-3 against 1e-4 moved the DTC output edges by 0.6 ps over 15 ns and saved 10%
+  with lane_rc, a linear fit of lane_load's input admittance (benches/lane_rc.sp), as the DCO tuning
+  benches later did too, while the other block benches keep lane_load. reltol 1e-3 against 1e-4 moved the DTC output edges by 0.6 ps over 15 ns and saved 10%
   of the iterations; a 7 ps maximum step against 5 ps moved them by 9 ps (the trapezoidal rule's
   frequency error), so presets and loop runs share one step.
 
