@@ -67,7 +67,7 @@ module tb_sprig_core;
     return 21'($rtoi(f * 65536.0));
   endfunction
 
-  // ---------------------------------------------------------------- event model of the analog loop
+  // event model of the analog loop
   real    phi = 0.0;         // DCO phase, cycles, at t_last
   real    t_last = 0.0;
   real    f_dco = 2.875;     // GHz
@@ -127,7 +127,7 @@ module tb_sprig_core;
     end
   end
 
-  // ---------------------------------------------------------------- per-cycle checks of the lines
+  // per-cycle checks of the lines
   logic [5:0] band_at_edge;
   always @(posedge clk) begin
     band_at_edge = band;
@@ -148,7 +148,7 @@ module tb_sprig_core;
     end
   end
 
-  // ---------------------------------------------------------------- sequencing tasks
+  // sequencing tasks
   // Reset for n clk edges with the present inputs; returns at a reference edge (a clk falling edge), with
   // rst_n still low: the caller releases it there (release_and_start also restarts the model).
   task automatic reset_run(input int n_edges);
@@ -285,7 +285,7 @@ module tb_sprig_core;
     gear_rule_run(pattern, rate, lead, lag, n, bad, first_x8, first_x1);
   endtask
 
-  // ---------------------------------------------------------------- the cases
+  // the cases
   initial begin : cases
     int bad, k0, n_unk;
 
