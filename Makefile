@@ -5,9 +5,9 @@
 #   make loop-full  the whole loop on transistors at typical, settled and held (hours, outside CI)
 #   make test       the project's own tests: measurement code, RTL benches
 #   make signoff    signoff run, whole, on each configuration in signoff/
-#   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in docs/review.md)
-#   make lock-plot  docs/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
-#   make tune-plot  docs/img/dco_tune_tt.png from the last `make r4` and `make r11` runs
+#   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in doc/review.md)
+#   make lock-plot  doc/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
+#   make tune-plot  doc/img/dco_tune_tt.png from the last `make r4` and `make r11` runs
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -62,11 +62,11 @@ r6:
 	$(SIGNOFF) sim $(REVIEW) dtc --corner $(CORNER)
 
 lock-plot:
-	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/loop_errors.csv docs/img/lock_$(CORNER).png
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/loop_errors.csv doc/img/lock_$(CORNER).png
 
 tune-plot:
 	$(PYTHON) scripts/plot_tune.py build/signoff/review.sim.dco_tune/spec/dco_tune/$(CORNER)/run.log \
-	  build/signoff/review.sim.dco_fine/spec/dco_fine/$(CORNER)/run.log docs/img/dco_tune_$(CORNER).png \
+	  build/signoff/review.sim.dco_fine/spec/dco_fine/$(CORNER)/run.log doc/img/dco_tune_$(CORNER).png \
 	  "DCO tuning at $(CORNER) (schematic): make r4 and make r11 (benches dco_tune, dco_fine)"
 
 clean:

@@ -1,5 +1,5 @@
 dco_fine bench: the DCO's fine steps in the band used for 2.875 GHz, with every load the ring sees
-* method and settle times: docs/benches.md
+* method and settle times: doc/benches.md
 .include $ROOT/benches/lane_rc.sp
 .include $ROOT/benches/divck_load.sp
 .include $ROOT/benches/dco_rig.sp

@@ -1,5 +1,5 @@
 dco_tune bench: DCO tuning curves and band overlap, with every load the ring sees
-* method and settle times: docs/benches.md
+* method and settle times: doc/benches.md
 .include $ROOT/benches/lane_rc.sp
 .include $ROOT/benches/divck_load.sp
 .include $ROOT/benches/dco_rig.sp

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Lock transient of one loop bench run, the phase error at the detector per reference cycle.
 
-    python3 scripts/plot_lock.py RUN/loop_errors.csv docs/img/lock_tt.png [title]
+    python3 scripts/plot_lock.py RUN/loop_errors.csv doc/img/lock_tt.png [title]
 
 loop_errors.csv is written by benches/loop.py for its settling run (or the whole transistor loop of
 make loop-full): reference edge time and error from the first decision the filter acts on to the end of

@@ -5,7 +5,7 @@ the dco_fine run at the same corner (the band used for 2.875 GHz).
     python3 scripts/plot_tune.py [TUNE_LOG FINE_LOG] [PNG] [title]
 
 The logs are those of `make r4` and `make r11` (signoff sim benches/review.toml dco_tune, dco_fine),
-tt by default; PNG defaults to docs/img/dco_tune_tt.png. Both benches read every frequency about
+tt by default; PNG defaults to doc/img/dco_tune_tt.png. Both benches read every frequency about
 0.2% low at their 7 ps step.
 """
 import os
@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 TUNE_LOG = "build/signoff/review.sim.dco_tune/spec/dco_tune/tt/run.log"
 FINE_LOG = "build/signoff/review.sim.dco_fine/spec/dco_fine/tt/run.log"
-PNG = "docs/img/dco_tune_tt.png"
+PNG = "doc/img/dco_tune_tt.png"
 NUM = r"([-+0-9.eE]+)"
 
 

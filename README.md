@@ -57,21 +57,21 @@ step, in the x8 gear.
 
 Not met yet or not built (the model, the sequencer, the LMS, the transistor run at ss_hot and
 ff_cold, the power and phase-spacing benches, the layout): `signoff/pending`, with each reason. The
-review findings and their status: `docs/review.md`. Design failures met on the way, with cause and
-fix: `docs/failures.md`.
+review findings and their status: `doc/review.md`. Design failures met on the way, with cause and
+fix: `doc/failures.md`.
 
-![lock transient at typical](docs/img/lock_tt.png)
+![lock transient at typical](doc/img/lock_tt.png)
 
 The settling run at typical (the loop bench's first run; DTC, detector, receiver and bias on
 transistors, the rest fitted stand-ins; noiseless): CI's run, drawn by `make lock-plot
 LOOP_RUN=build/signoff/sprigclk/spec/loop/tt` (scripts/plot_lock.py). The shaded window is the one
 `lock_error_ps` judges.
 
-![DCO tuning at typical](docs/img/dco_tune_tt.png)
+![DCO tuning at typical](doc/img/dco_tune_tt.png)
 
 The DCO's tuning curves and the fine codes of band 34 at typical (schematic, the lanes as their linear
 fit): `make r4`, `make r11` and `make tune-plot` (scripts/plot_tune.py). The benches' method is in
-`docs/benches.md`.
+`doc/benches.md`.
 
 ## Set-up and the two commands
 
@@ -111,12 +111,12 @@ hold with little room. dco_fine is not a sign-off bench (no row reads it yet) an
 ## Layout of the repository
 
 - `circuits/`: one block a file (hand-written SPICE with the reasons for sizes), and the analog top
-  `sprigclk_analog.sp`, which only wires them. Ports, levels, timing and the gear rule: `docs/blocks.md`.
+  `sprigclk_analog.sp`, which only wires them. Ports, levels, timing and the gear rule: `doc/blocks.md`.
 - `rtl/`: the logic, one module a file. `tests/rtl/`: its self-checking Icarus benches.
 - `benches/`: ngspice decks, the loop bench `loop.py`, bench fixtures (`dco_rig.sp`, `lane_load.sp`,
   `lane_rc.sp`, `divck_load.sp`) and the stand-ins of `benches/behav/`, which the loop bench fits for its
   settling run.
 - `meas/`: the loop bench's edge, phase-error, cycle-count and sign measurements, tested in
   `tests/test_meas.py` and `tests/test_cycles.py`.
-- `docs/`: `review.md` (every review finding, its run and status), `failures.md` (each design failure
+- `doc/`: `review.md` (every review finding, its run and status), `failures.md` (each design failure
   with cause and fix), `blocks.md` (the block contract), `benches.md` (bench methods).

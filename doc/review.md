@@ -26,10 +26,10 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 
 | case | test or run | status |
 |---|---|---|
-| S1 loss-of-lock run of 16 fires on noise about once a millisecond | none yet: no loss-of-lock detector exists to simulate | not built yet: the rule (run length and threshold from a stated false-alarm rate under the model's noise, near 128 cycles; checked in the logic bench) is in docs/blocks.md; pending `loss_of_lock` |
-| S2 sign-sign LMS gets no gradient near integer FCW | none yet: the LMS is frozen (G has one reset value and a register write) | not built yet: the rule (correlate e with the residue high-passed by the loop's phase-error response; model check from +-30% at 28 + 2^-10) is in docs/blocks.md; pending `lms` |
+| S1 loss-of-lock run of 16 fires on noise about once a millisecond | none yet: no loss-of-lock detector exists to simulate | not built yet: the rule (run length and threshold from a stated false-alarm rate under the model's noise, near 128 cycles; checked in the logic bench) is in doc/blocks.md; pending `loss_of_lock` |
+| S2 sign-sign LMS gets no gradient near integer FCW | none yet: the LMS is frozen (G has one reset value and a register write) | not built yet: the rule (correlate e with the residue high-passed by the loop's phase-error response; model check from +-30% at 28 + 2^-10) is in doc/blocks.md; pending `lms` |
 | S3 gain-calibration dither clips at DTC code 0 at integer FCW | `make test` (tests/rtl/tb_sprig_core.sv, held at FCW 29.0: the code stays at D_OFF = 4 in all 300 cycles) | fixed for the code: every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0. The bandwidth over integer and fractional words waits for the calibration and the model; pending `loop_gain_cal` |
-| S4 cold start from an unlucky divider phase exceeds 10 us | none yet: no sequencer or model to run a cold start | not built yet: the rule (divider reset released by a reference edge on entering acquisition; coldstart_us and relock_us printed as the worst over at least eight starting phases) is in docs/blocks.md; pending `div_reset`, `sequencer`, `coldstart` |
+| S4 cold start from an unlucky divider phase exceeds 10 us | none yet: no sequencer or model to run a cold start | not built yet: the rule (divider reset released by a reference edge on entering acquisition; coldstart_us and relock_us printed as the worst over at least eight starting phases) is in doc/blocks.md; pending `div_reset`, `sequencer`, `coldstart` |
 
 ## Review of the first closed loop (L1 to L14) and of the revised plan (P1 to P5)
 
