@@ -1,0 +1,495 @@
+`timescale 1ns/1ps
+module sequencer #(
+  parameter logic [11:0] FINE_PER_WORD = 12'd2778,  // 100 MHz / 36 kHz
+  parameter logic [10:0] HOP_FINE      = 11'd1024,  // one band at 50% overlap
+  parameter int          BIAS_CYCLES   = 50,
+  parameter int          LOCK_LIMIT    = 1023,
+  parameter int          RUN_LOCK      = 32,
+  parameter int          SUM_LOCK      = 32,
+  parameter int          RUN_LOL       = 96,
+  parameter int          SUM_LOL       = 128
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        run,
+  input  logic        manual,
+  input  logic [1:0]  gear_sel,
+  input  logic        lol_en,
+  input  logic [20:0] fcw,
+  input  logic        fcw_wr,
+  input  logic [5:0]  band_preset,
+  input  logic [10:0] fine_preset,
+  input  logic        bb,
+  input  logic [20:0] integ,
+  input  logic [10:0] fine,
+  input  logic        d_sat,
+  input  logic [15:0] count,
+  input  logic        count_done,
+  output logic        count_start,
+  output logic [7:0]  count_window,
+  output logic [5:0]  band,
+  output logic [20:0] word,
+  output logic        acc_run,
+  output logic        p_zero,
+  output logic        hold,
+  output logic        load,
+  output logic [10:0] load_fine,
+  output logic        take,
+  output logic [20:0] i_take,
+  output logic [1:0]  gear,
+  output logic        div_rst,
+  output logic        lock,
+  output logic [3:0]  state,
+  output logic        no_band,
+  output logic        gear_timeout,
+  output logic        lol_seen,
+  output logic        fail,
+  output logic [15:0] last_count
+);
+  localparam logic [3:0] IDLE = 4'd0, BIAS = 4'd1, SEARCH = 4'd2, NEAREST = 4'd3, PRESET = 4'd4,
+                         DIVRST = 4'd5, ACQ = 4'd6, TRACK = 4'd7, LOCKED = 4'd8, FAIL = 4'd9;
+  localparam logic [1:0] GEAR_X1 = 2'd0, GEAR_X8 = 2'd1, GEAR_X32 = 2'd2;
+  localparam logic [5:0] WINDOW   = 6'd63;
+  localparam logic [6:0] TIME_OUT = 7'd95;
+  localparam logic [10:0] FINE_MID = 11'd1024;
+  localparam logic [10:0] RAIL_LOW = 11'd8, RAIL_HIGH = 11'd2039;
+
+  logic [1:0] gear_start;
+  assign gear_start = (gear_sel == 2'd3) ? GEAR_X1 : gear_sel;
+
+  logic [3:0]  st;
+  logic [1:0]  start_cnt;
+  logic [20:0] word_q;
+  logic [5:0]  band_q;
+  logic        own_band;
+  logic [10:0] fine_set;
+  logic [10:0] timer;
+  logic        supervise;   // lock time-out and saturation watch on
+  logic        timed_out;   // one acquisition has timed out since the last lock
+  logic        lock_q, no_band_q, lol_q, timeout_q, div_rst_q;
+
+  assign state        = st;
+  assign word         = (st == IDLE) ? fcw : word_q;
+  assign band         = own_band ? band_q : band_preset;
+  assign lock         = lock_q;
+  assign no_band      = no_band_q;
+  assign lol_seen     = lol_q;
+  assign gear_timeout = timeout_q;
+  assign fail         = (st == FAIL);
+  assign div_rst      = div_rst_q;
+
+  // band search
+  logic [2:0]  bit_k;
+  logic [1:0]  settle;
+  logic        counting;
+  logic [1:0]  cand;          // nearest of three: 0 below, 1 at, 2 above
+  logic [5:0]  base_band;
+  logic [5:0]  seen_band;     // band the last binary window measured
+  logic signed [35:0] best_diff;
+  logic [5:0]  best_band;
+  logic [7:0]  window_k;
+  logic signed [35:0] diff;   // fcw x W - count x 2^19: target minus count, 2^-19 counts
+  logic signed [35:0] diff_abs, best_abs;
+  logic [5:0]  cand_band;
+  logic        cand_ok, cand_seen;
+
+  always_comb begin
+    case (bit_k)
+      3'd5, 3'd4: window_k = 8'd16;
+      3'd3:       window_k = 8'd32;
+      3'd2:       window_k = 8'd64;
+      default:    window_k = 8'd128;
+    endcase
+    if (st == NEAREST) window_k = 8'd128;
+    diff      = $signed({15'b0, word_q} * {28'b0, count_window}) - $signed({1'b0, count, 19'b0});
+    diff_abs  = (diff < 0) ? -diff : diff;
+    best_abs  = (best_diff < 0) ? -best_diff : best_diff;
+    cand_band = base_band + 6'(cand) - 6'd1;
+    cand_ok   = !((cand == 2'd0 && base_band == 6'd0) || (cand == 2'd2 && base_band == 6'd63));
+    cand_seen = (cand_band == seen_band);
+  end
+
+  assign count_window = window_k;
+  assign count_start  = (st == SEARCH || st == NEAREST) && !counting && settle == 2'd0 && cand_ok &&
+                        !(st == NEAREST && cand_seen);
+
+  // fine preset from the nominal gain: diff is in 2^-19 counts and a count is 1/16 word
+  logic signed [48:0] est_prod;
+  logic signed [15:0] est_fine;
+  always_comb begin
+    est_prod = best_diff * $signed({1'b0, FINE_PER_WORD});
+    est_fine = $signed(16'(est_prod >>> 23)) + $signed({5'b0, FINE_MID});
+  end
+
+  // a word change moves the fine code by the nominal gain
+  logic signed [22:0] word_step;
+  logic signed [35:0] step_prod;
+  logic signed [15:0] moved_fine;
+  logic [10:0]        fine_from;
+  always_comb begin
+    fine_from  = (st == DIVRST) ? fine_set : fine;
+    word_step  = $signed({2'b0, fcw}) - $signed({2'b0, word_q});
+    step_prod  = word_step * $signed({1'b0, FINE_PER_WORD});
+    moved_fine = $signed(16'(step_prod >>> 16)) + $signed({5'b0, fine_from});
+  end
+
+  // gear shift: the mean of e over whole limit cycles (first to fifth sign change, or the window's end)
+  logic              bb_prev;
+  logic              chg;
+  logic [2:0]        nchg;
+  logic signed [7:0] esum;
+  logic [6:0]        ecnt;
+  logic [5:0]        wcnt;
+  logic [6:0]        tcnt;
+  logic              acq, fifth, counting_e, passed, window_end, shift;
+  logic signed [7:0] esum_n;
+  logic [6:0]        ecnt_n;
+  logic [7:0]        esum_abs;
+  logic [11:0]       lhs, rhs;
+  logic [21:0]       ext12, ext34;
+  logic [22:0]       ext_sum;
+
+  assign hold = !((st == ACQ || st == TRACK || st == LOCKED) && start_cnt == 2'd2);
+  assign acq  = (st == ACQ) && !hold && (gear != GEAR_X1);
+
+  always_comb begin
+    chg        = bb ^ bb_prev;
+    fifth      = chg && (nchg == 3'd4);
+    counting_e = chg || (nchg != 3'd0);
+    esum_n     = esum + (bb ? -8'sd1 : 8'sd1);
+    ecnt_n     = ecnt + 7'd1;
+    window_end = (wcnt == WINDOW);
+    esum_abs   = (esum < 0) ? 8'(-esum) : 8'(esum);
+    lhs        = {4'b0, esum_abs} << ((gear == GEAR_X8) ? 4 : 3);
+    rhs        = {5'b0, ecnt};
+    passed     = (fifth || (window_end && nchg >= 3'd2)) && (lhs <= rhs);
+    shift      = acq && (passed || tcnt == TIME_OUT);
+    ext_sum    = {1'b0, ext12} + {1'b0, ext34};
+    i_take     = (nchg == 3'd4) ? 21'(ext_sum >> 2) : 21'(ext12 >> 1);
+    take       = shift && passed;
+  end
+
+  // lock and loss of lock
+  logic [7:0]          run_len;
+  logic                run_long_lock, run_long_lol;
+  logic signed [10:0]  lsum, lsum_n;
+  logic [9:0]          lcnt;
+  logic                spoiled;
+  logic [7:0]          sat_cnt;
+  logic                rail_low, rail_high, loss;
+
+  always_comb begin
+    run_long_lock = (run_len >= 8'(RUN_LOCK));
+    run_long_lol  = (run_len >= 8'(RUN_LOL));
+    lsum_n        = lsum + (bb ? -11'sd1 : 11'sd1);
+    rail_low      = (fine < RAIL_LOW);
+    rail_high     = (fine > RAIL_HIGH);
+    loss          = run_long_lol || (lsum_n >= 11'(SUM_LOL)) || (lsum_n <= -11'(SUM_LOL));
+  end
+
+  // start of acquisition: from idle in manual, or at the divider reset's release
+  logic start_now;
+  assign start_now = (st == IDLE && run && manual) || (st == DIVRST && timer == 11'd0);
+  assign acc_run   = (st == ACQ || st == TRACK || st == LOCKED) || start_now;
+  assign p_zero    = (st == BIAS || st == SEARCH || st == NEAREST || st == PRESET || st == DIVRST);
+  assign load      = !(st == ACQ || st == TRACK || st == LOCKED || st == FAIL);
+  assign load_fine = (st == IDLE) ? fine_preset : fine_set;
+
+  task automatic begin_search();
+    st         <= SEARCH;
+    own_band   <= 1'b1;
+    band_q     <= 6'd32;
+    bit_k      <= 3'd5;
+    settle     <= 2'd3;
+    counting   <= 1'b0;
+    fine_set   <= FINE_MID;
+    lock_q     <= 1'b0;
+    div_rst_q  <= 1'b0;
+  endtask
+
+  task automatic begin_acquisition(input logic [10:0] f);
+    st       <= DIVRST;
+    fine_set <= f;
+    timer     <= 11'd3;
+    lock_q    <= 1'b0;
+    div_rst_q <= 1'b1;
+  endtask
+
+  always_ff @(posedge clk) begin
+    bb_prev <= bb;
+    if (!rst_n) begin
+      st         <= IDLE;
+      start_cnt  <= 2'd0;
+      word_q     <= fcw;
+      band_q     <= band_preset;
+      own_band   <= 1'b0;
+      fine_set   <= FINE_MID;
+      timer      <= 11'd0;
+      supervise  <= 1'b0;
+      timed_out  <= 1'b0;
+      lock_q     <= 1'b0;
+      no_band_q  <= 1'b0;
+      lol_q      <= 1'b0;
+      timeout_q  <= 1'b0;
+      div_rst_q  <= 1'b0;
+      bit_k      <= 3'd5;
+      settle     <= 2'd0;
+      counting   <= 1'b0;
+      cand       <= 2'd0;
+      base_band  <= 6'd0;
+      seen_band  <= 6'd0;
+      best_diff  <= 36'sd0;
+      best_band  <= 6'd0;
+      last_count <= 16'd0;
+      gear       <= gear_start;
+      nchg       <= 3'd0;
+      esum       <= 8'sd0;
+      ecnt       <= 7'd0;
+      wcnt       <= 6'd0;
+      tcnt       <= 7'd0;
+      ext12      <= 22'd0;
+      ext34      <= 22'd0;
+      run_len    <= 8'd0;
+      lsum       <= 11'sd0;
+      lcnt       <= 10'd0;
+      spoiled    <= 1'b0;
+      sat_cnt    <= 8'd0;
+    end else begin
+      if (count_done) last_count <= count;
+      run_len <= (bb == bb_prev) ? ((run_len == 8'd255) ? run_len : run_len + 8'd1) : 8'd1;
+      if (fcw_wr) word_q <= fcw;
+
+      // start of acquisition
+      if (start_now) begin
+        start_cnt <= 2'd1;
+        gear      <= (st == IDLE) ? gear_start : GEAR_X32;
+        ext12     <= 22'd0;
+        ext34     <= 22'd0;
+        nchg      <= 3'd0;
+        esum      <= 8'sd0;
+        ecnt      <= 7'd0;
+        wcnt      <= 6'd0;
+        tcnt      <= 7'd0;
+        lcnt      <= 10'd0;
+        lsum      <= 11'sd0;
+        spoiled   <= 1'b0;
+        sat_cnt   <= 8'd0;
+        timer     <= 11'd0;
+      end else if (start_cnt != 2'd2 && (st == ACQ || st == TRACK || st == LOCKED)) begin
+        start_cnt <= start_cnt + 2'd1;
+      end
+
+      case (st)
+        IDLE: begin
+          word_q <= fcw;
+          gear   <= gear_start;
+          if (run) begin
+            lol_q     <= 1'b0;
+            no_band_q <= 1'b0;
+            timeout_q <= 1'b0;
+            timed_out <= 1'b0;
+            if (manual) begin
+              st        <= ACQ;
+              own_band  <= 1'b0;
+              supervise <= lol_en;
+            end else begin
+              st        <= BIAS;
+              own_band  <= 1'b1;
+              band_q    <= 6'd32;
+              fine_set  <= FINE_MID;
+              timer     <= 11'(BIAS_CYCLES - 1);
+              supervise <= 1'b1;
+            end
+          end
+        end
+
+        BIAS: begin
+          if (timer == 11'd0) begin_search();
+          else timer <= timer - 11'd1;
+        end
+
+        // binary search: keep a trial bit when the band counts at or under the target
+        SEARCH: begin
+          if (settle != 2'd0) settle <= settle - 2'd1;
+          else if (!counting) counting <= 1'b1;
+          else if (count_done) begin
+            counting  <= 1'b0;
+            settle    <= 2'd3;
+            seen_band <= band_q;
+            if (bit_k == 3'd0) begin
+              base_band <= (diff < 0) ? band_q - 6'd1 : band_q;
+              band_q    <= (diff < 0) ? band_q - 6'd2 : band_q - 6'd1;
+              cand      <= 2'd0;
+              best_diff <= diff;
+              best_band <= band_q;
+              st        <= NEAREST;
+            end else begin
+              band_q <= ((diff < 0) ? (band_q & ~(6'd1 << bit_k)) : band_q) | (6'd1 << (bit_k - 3'd1));
+              bit_k  <= bit_k - 3'd1;
+            end
+          end
+        end
+
+        // nearest of three bands, 128-cycle windows; the last binary window counts for its band
+        NEAREST: begin
+          if (!cand_ok || cand_seen || (counting && count_done)) begin
+            if (counting && diff_abs < best_abs) begin
+              best_diff <= diff;
+              best_band <= cand_band;
+            end
+            counting <= 1'b0;
+            settle   <= 2'd3;
+            cand     <= cand + 2'd1;
+            band_q   <= base_band + 6'(cand);
+            if (cand == 2'd2) st <= PRESET;
+          end else if (settle != 2'd0) settle <= settle - 2'd1;
+          else if (!counting) counting <= 1'b1;
+        end
+
+        PRESET: begin
+          band_q <= best_band;
+          if (est_fine < $signed({5'b0, RAIL_LOW}) || est_fine > $signed({5'b0, RAIL_HIGH})) begin
+            no_band_q <= 1'b1;
+            st        <= FAIL;
+          end else begin_acquisition(11'(est_fine));
+        end
+
+        DIVRST: begin
+          if (timer != 11'd0) timer <= timer - 11'd1;
+          else begin
+            st        <= ACQ;
+            div_rst_q <= 1'b0;
+          end
+        end
+
+        ACQ, TRACK, LOCKED: begin
+          timer <= (timer == 11'h7FF) ? timer : timer + 11'd1;
+
+          // acquisition gears
+          if (acq) begin
+            if (shift) begin
+              gear <= gear - 2'd1;
+              if (!passed) timeout_q <= 1'b1;
+              nchg <= 3'd0;
+              esum <= 8'sd0;
+              ecnt <= 7'd0;
+              wcnt <= 6'd0;
+              tcnt <= 7'd0;
+            end else begin
+              tcnt <= tcnt + 7'd1;
+              if (fifth) begin
+                nchg  <= 3'd1;
+                esum  <= bb ? -8'sd1 : 8'sd1;
+                ecnt  <= 7'd1;
+                wcnt  <= 6'd0;
+                ext12 <= {1'b0, integ};
+                ext34 <= 22'd0;
+              end else if (window_end) begin
+                nchg <= 3'd0;
+                esum <= 8'sd0;
+                ecnt <= 7'd0;
+                wcnt <= 6'd0;
+              end else begin
+                wcnt <= wcnt + 6'd1;
+                if (chg) nchg <= nchg + 3'd1;
+                if (chg) begin
+                  case (nchg)
+                    3'd0:    ext12 <= {1'b0, integ};
+                    3'd1:    ext12 <= ext12 + {1'b0, integ};
+                    3'd2:    ext34 <= {1'b0, integ};
+                    default: ext34 <= ext34 + {1'b0, integ};
+                  endcase
+                end
+                if (counting_e) begin
+                  esum <= esum_n;
+                  ecnt <= ecnt_n;
+                end
+              end
+            end
+          end
+          if (st == ACQ && !hold && (gear == GEAR_X1 || (shift && gear == GEAR_X8))) begin
+            st   <= TRACK;
+            lcnt <= 10'd0;
+            lsum <= 11'sd0;
+            spoiled <= 1'b0;
+          end
+
+          // lock: a whole microsecond balanced
+          if (st == TRACK && !hold) begin
+            if (run_long_lock) spoiled <= 1'b1;
+            if (lcnt == 10'd99) begin
+              lcnt    <= 10'd0;
+              lsum    <= 11'sd0;
+              spoiled <= 1'b0;
+              if (!spoiled && !run_long_lock && lsum_n <= 11'(SUM_LOCK) && lsum_n >= -11'(SUM_LOCK)) begin
+                st        <= LOCKED;
+                lock_q    <= 1'b1;
+                timed_out <= 1'b0;
+              end
+            end else begin
+              lcnt <= lcnt + 10'd1;
+              lsum <= lsum_n;
+            end
+          end
+
+          // loss of lock: a long run, or |sum e| over 1024 cycles; a rail hops one band
+          if (st == LOCKED) begin
+            lcnt <= lcnt + 10'd1;
+            lsum <= (lcnt == 10'd1023) ? 11'sd0 : lsum_n;
+            if (lol_en) begin
+              if (rail_low || rail_high) begin
+                lol_q    <= 1'b1;
+                own_band <= 1'b1;
+                if ((rail_low && band == 6'd0) || (rail_high && band == 6'd63)) begin_search();
+                else begin
+                  band_q <= rail_low ? band - 6'd1 : band + 6'd1;
+                  begin_acquisition(rail_low ? fine + HOP_FINE : fine - HOP_FINE);
+                end
+              end else if (loss) begin
+                lol_q <= 1'b1;
+                begin_acquisition(fine);
+              end
+            end
+          end
+
+          // a calibration that can't succeed ends in fail
+          if (supervise || lol_en) begin
+            if (st != LOCKED && timer == 11'(LOCK_LIMIT)) begin
+              if (timed_out) st <= FAIL;
+              else begin
+                timed_out <= 1'b1;
+                if (own_band) begin_search();
+                else begin
+                  band_q <= band_preset;
+                  begin_acquisition(fine_preset);
+                end
+              end
+            end
+            if (d_sat && sat_cnt != 8'd255) sat_cnt <= sat_cnt + 8'd1;
+            if (sat_cnt >= 8'd128) st <= FAIL;
+            if (lcnt == 10'd1023 && st == LOCKED) sat_cnt <= 8'd0;
+          end
+        end
+
+        default: ;  // FAIL waits for run low or a new word
+      endcase
+
+      // a new word while running: relock from the moved fine code, or search when it leaves the range
+      if (fcw_wr && st != IDLE && st != BIAS) begin
+        lock_q    <= 1'b0;
+        timed_out <= 1'b0;
+        if (st == SEARCH || st == NEAREST || st == PRESET || st == FAIL ||
+            moved_fine < $signed({5'b0, RAIL_LOW}) || moved_fine > $signed({5'b0, RAIL_HIGH})) begin
+          begin_search();
+          own_band <= 1'b1;
+        end else begin_acquisition(11'(moved_fine));
+      end
+
+      if (!run) begin
+        st        <= IDLE;
+        lock_q    <= 1'b0;
+        div_rst_q <= 1'b0;
+      end
+    end
+  end
+endmodule
