@@ -1,50 +1,86 @@
 `timescale 1ns/1ps
-// dtc_ctrl: DTC code from the accumulator residue, d = D_OFF + round(G x r), with its saturation flag.
-//
-// Formats: r is unsigned 0.16 (residue r / 2^16). G is unsigned 8.4, in DTC codes per unit residue
-// (G_RST = 2400 is 150.0). G x r is 8.20 codes; it is rounded half up to an integer code.
-// d is 8 bits; D_OFF (4 codes) keeps room below the code for a later +-1 LSB dither at r = 0.
-// Above 255 the code holds at 255 and d_sat is set for that cycle.
-//
-// Timing: r comes registered from frac_acc, and d is registered from it, so the code written at cycle
-// j + 1 is D_OFF + G r_j: the DTC code lags the modulus p by exactly one logic cycle, as the divider
-// edge it delays ends the period that p_j set. A write of G (g_wr) reaches d one cycle later.
-//
-// The gain adaptation (sign-sign LMS on G) is not built yet: G holds its value between writes.
-//
-// Reset (synchronous, active low): G = G_RST, d = D_OFF, d_sat = 0.
 module dtc_ctrl #(
   parameter logic [7:0]  D_OFF = 8'd4,
-  parameter logic [11:0] G_RST = 12'd2400
+  parameter logic [11:0] G_RST = 12'd2400,
+  parameter logic [11:0] G_MIN = 12'd1024,
+  parameter logic [11:0] G_MAX = 12'd4000,
+  parameter int          HP_SH = 3
 ) (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic [15:0] r,
-  input  logic        g_wr,
-  input  logic [11:0] g_in,
-  output logic [7:0]  d,
-  output logic        d_sat,
-  output logic [11:0] g
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic [15:0]       r,
+  input  logic              frac_zero,
+  input  logic              lms_en,
+  input  logic [3:0]        mu,
+  input  logic              bb,
+  input  logic              dither_en,
+  input  logic signed [1:0] dither,
+  input  logic              g_wr,
+  input  logic [11:0]       g_in,
+  output logic [7:0]        d,
+  output logic              d_sat,
+  output logic [11:0]       g
 );
-  logic [27:0] prod;    // G x r, 8.20 codes
-  logic [8:0]  code;    // round(G x r), 0 to 256
-  logic [9:0]  sum;     // D_OFF + code, 0 to 511
+  localparam logic [23:0] ACC_MIN = {G_MIN, 12'd0};
+  localparam logic [23:0] ACC_MAX = {G_MAX, 12'd0};
 
+  logic [23:0]        acc;       // G in 2^-16 codes
+  logic [27:0]        prod;
+  logic [8:0]         code;
+  logic signed [10:0] sum;
+  logic               clip, clip_q, at_rail;
+
+  logic [15:0]        r_q;       // residue behind the code in d
+  logic signed [21:0] hp;        // r high-passed, 2^-20
+  logic signed [21:0] hp_n;
+  logic signed [16:0] dr;
+  logic signed [21:0] step;
+  logic signed [25:0] acc_n;
+
+  assign g = acc[23:12];
+
+  // code
   always_comb begin
     prod = g * r;
-    code = 9'(({1'b0, prod} + 29'h0080000) >> 20);  // + 1/2 code (a carry bit), drop 20 fraction bits
-    sum  = {2'b0, D_OFF} + {1'b0, code};
+    code = 9'(({1'b0, prod} + 29'h0080000) >> 20);
+    sum  = $signed({3'b0, D_OFF}) + $signed({2'b0, code}) + (dither_en ? {{9{dither[1]}}, dither} : 11'sd0);
+    clip = (sum < 0) || (sum > 11'sd255);
   end
+
+  // the loop's own phase-error response: first order, corner near the 2 MHz unity gain
+  always_comb begin
+    dr   = $signed({1'b0, r}) - $signed({1'b0, r_q});
+    hp_n = hp - (hp >>> HP_SH) + ({{5{dr[16]}}, dr} <<< 4);
+  end
+
+  // lms: e = -1 when bb, G falls when e and hp agree
+  always_comb begin
+    step    = hp >>> ({1'b0, mu} + 5'd4);
+    acc_n   = bb ? $signed({2'b0, acc}) + {{4{step[21]}}, step} : $signed({2'b0, acc}) - {{4{step[21]}}, step};
+    at_rail = (g <= G_MIN) || (g >= G_MAX);
+  end
+
+  assign d_sat = clip_q || (lms_en && at_rail);
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      g     <= G_RST;
-      d     <= D_OFF;
-      d_sat <= 1'b0;
+      acc    <= {G_RST, 12'd0};
+      d      <= D_OFF;
+      clip_q <= 1'b0;
+      r_q    <= 16'd0;
+      hp     <= 22'sd0;
     end else begin
-      if (g_wr) g <= g_in;
-      d     <= (sum > 10'd255) ? 8'd255 : sum[7:0];
-      d_sat <= (sum > 10'd255);
+      d      <= (sum < 0) ? 8'd0 : (sum > 11'sd255) ? 8'd255 : sum[7:0];
+      clip_q <= clip;
+      r_q    <= r;
+      hp     <= frac_zero ? 22'sd0 : hp_n;
+
+      // bb judges the code in d, made from r_q, whose high-pass is hp
+      if (g_wr)
+        acc <= {g_in, 12'd0};
+      else if (lms_en && !frac_zero && !clip_q)
+        acc <= (acc_n < $signed({2'b0, ACC_MIN})) ? ACC_MIN :
+               (acc_n > $signed({2'b0, ACC_MAX})) ? ACC_MAX : acc_n[23:0];
     end
   end
 endmodule
