@@ -193,7 +193,7 @@ module sequencer #(
   assign acc_run   = (st == ACQ || st == TRACK || st == LOCKED) || start_now;
   assign p_zero    = (st == BIAS || st == SEARCH || st == NEAREST || st == PRESET || st == DIVRST);
   assign load      = !(st == ACQ || st == TRACK || st == LOCKED || st == FAIL);
-  assign load_fine = (st == IDLE) ? fine_preset : fine_set;
+  assign load_fine = (st == IDLE || !rst_n) ? fine_preset : fine_set;
 
   task automatic begin_search();
     st         <= SEARCH;

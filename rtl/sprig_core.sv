@@ -1,74 +1,143 @@
 `timescale 1ns/1ps
-module sprig_core (
+module sprig_core #(
+  parameter logic [7:0]  CTRL_RST = 8'h01,
+  parameter logic [20:0] FCW_RST  = 21'h1CC000,
+  parameter logic [7:0]  BETA_RST = 8'd30,
+  parameter logic [7:0]  KI_RST   = 8'd60,
+  parameter logic [1:0]  A_RST    = 2'd1,
+  parameter logic [3:0]  MU_RST   = 4'd6,
+  parameter logic [11:0] G_RST    = 12'd2400,
+  parameter logic [5:0]  BAND_RST = 6'd32,
+  parameter logic [10:0] FINE_RST = 11'd1024
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        bb,
-  input  logic [20:0] fcw,
-  input  logic [5:0]  band,
-  input  logic [10:0] fine_preset,
-  input  logic        g_wr,
-  input  logic [11:0] g_in,
-  input  logic [7:0]  beta,
-  input  logic [7:0]  ki,
-  input  logic [1:0]  a_sh,
-  input  logic [1:0]  gear_init,
+  input  logic        ck8,
+  input  logic        pclk,
+  input  logic        presetn,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
   output logic [5:0]  cb,
   output logic [14:0] ft,
   output logic [6:0]  fb,
   output logic [3:0]  p,
   output logic [7:0]  d,
-  output logic [1:0]  gear,
-  output logic        d_sat,
-  output logic        gear_timeout
+  output logic        div_rst,
+  output logic        lock
 );
-  localparam logic [1:0] GEAR_X1  = 2'd0;
-  localparam logic [1:0] GEAR_X8  = 2'd1;
-  localparam logic [5:0] WINDOW   = 6'd63;   // last cycle of a 64-cycle window
-  localparam logic [6:0] TIME_OUT = 7'd95;   // last cycle of a gear: settling from 2 MHz plus one window
+  localparam logic [20:0] FCW_MIN = 21'h1C0000;
+  localparam logic [20:0] FCW_MAX = 21'h1E0000;
 
+  // registers
+  logic [7:0]  ctrl;
+  logic [20:0] fcw;
+  logic        fcw_wr;
+  logic [7:0]  beta, ki;
+  logic [1:0]  a_sh;
+  logic [3:0]  mu;
+  logic        g_wr;
+  logic [11:0] g_in;
+  logic [5:0]  band_preset;
+  logic [10:0] fine_preset;
+
+  // loop
+  logic [20:0] word;
   logic [15:0] r;
-  logic [10:0] fine_next;
+  logic [3:0]  p_acc;
+  logic        acc_run, p_zero, frac_zero, tracking;
+  logic        hold, load, take;
+  logic [10:0] load_fine;
+  logic [20:0] i_take;
+  logic [1:0]  gear;
+  logic [20:0] integ;
+  logic [10:0] fine, fine_next;
   logic [14:0] ft_next;
   logic [6:0]  fb_next;
-  logic        hold;
-  logic        shift;
+  logic [5:0]  band;
+  logic [7:0]  beta_eff, ki_eff;
+  logic [9:0]  beta_prod, ki_prod;
+  logic        d_sat;
+  logic [11:0] g;
+  logic signed [1:0] dither;
+  logic [7:0]  gain;
+  logic        cal_range;
 
-  // read by the register block, which is not built yet
+  // sequencer and counter
+  logic        count_start, count_done;
+  logic [7:0]  count_window;
+  logic [15:0] count, last_count;
+  logic [3:0]  state;
+  logic        no_band, gear_timeout, lol_seen, fail;
+
+  // read through the filter's ports by benches
   /* verilator lint_off UNUSEDSIGNAL */
   logic [20:0] y;
-  logic [20:0] integ;
-  logic [10:0] fine;
-  logic [11:0] g;
   /* verilator lint_on UNUSEDSIGNAL */
 
-  logic [1:0]        start_cnt;
-  logic              bb_prev;
-  logic              chg;
-  logic [2:0]        nchg;       // sign changes seen in the window, 0 to 4
-  logic signed [7:0] esum;       // sum of e from the window's first change
-  logic [6:0]        ecnt;       // cycles in that sum
-  logic [5:0]        wcnt;
-  logic [6:0]        tcnt;
-  logic              acq, fifth, counting, passed, window_end;
-  logic signed [7:0] esum_n;
-  logic [6:0]        ecnt_n;
-  logic [7:0]        esum_abs;
-  logic [11:0]       lhs, rhs;
-  logic [21:0]       ext12, ext34; // integral at the window's sign changes, summed in pairs
-  logic [22:0]       ext_sum;
-  logic [20:0]       i_mean;
+  apb_regs #(
+    .CTRL_RST(CTRL_RST), .FCW_RST(FCW_RST), .BETA_RST(BETA_RST), .KI_RST(KI_RST), .A_RST(A_RST),
+    .MU_RST(MU_RST), .G_RST(G_RST), .BAND_RST(BAND_RST), .FINE_RST(FINE_RST)
+  ) u_regs (
+    .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
+    .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
+    .clk(clk), .rst_n(rst_n), .ctrl(ctrl), .fcw(fcw), .fcw_wr(fcw_wr), .beta(beta), .ki(ki), .a_sh(a_sh),
+    .mu(mu), .g_wr(g_wr), .g_in(g_in), .band_preset(band_preset), .fine_preset(fine_preset),
+    .lock(lock), .state(state), .band(cb), .fine(fine), .gear(gear), .no_band(no_band), .d_sat(d_sat),
+    .cal_range(cal_range), .gear_timeout(gear_timeout), .lol_seen(lol_seen), .fail(fail), .g(g),
+    .gain(gain), .count(last_count)
+  );
+
+  sequencer u_seq (
+    .clk(clk), .rst_n(rst_n), .run(ctrl[0]), .manual(ctrl[1]), .gear_sel(ctrl[3:2]), .lol_en(ctrl[7]),
+    .fcw(fcw), .fcw_wr(fcw_wr), .band_preset(band_preset), .fine_preset(fine_preset), .bb(bb),
+    .integ(integ), .fine(fine), .d_sat(d_sat), .count(count), .count_done(count_done),
+    .count_start(count_start), .count_window(count_window), .band(band), .word(word), .acc_run(acc_run),
+    .p_zero(p_zero), .hold(hold), .load(load), .load_fine(load_fine), .take(take), .i_take(i_take),
+    .gear(gear), .div_rst(div_rst), .lock(lock), .state(state), .no_band(no_band),
+    .gear_timeout(gear_timeout), .lol_seen(lol_seen), .fail(fail), .last_count(last_count)
+  );
+
+  freq_count u_count (
+    .clk(clk), .rst_n(rst_n), .ck8(ck8), .start(count_start), .window(count_window), .count(count),
+    .done(count_done)
+  );
 
   frac_acc u_acc (
-    .clk(clk), .rst_n(rst_n), .fcw(fcw), .p(p), .r(r)
+    .clk(clk), .rst_n(rst_n && acc_run), .fcw(word), .p(p_acc), .r(r)
   );
 
-  dtc_ctrl u_dtc (
-    .clk(clk), .rst_n(rst_n), .r(r), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
+  // a word of 30.0 or outside 28.0 to 30.0 runs as an integer
+  assign frac_zero = (word[15:0] == 16'd0) || (word >= FCW_MAX) || (word < FCW_MIN);
+  assign tracking  = (state == 4'd7) || (state == 4'd8);
+
+  dtc_ctrl #(.G_RST(G_RST)) u_dtc (
+    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(ctrl[4] && tracking), .mu(mu), .bb(bb),
+    .dither_en(ctrl[6]), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
   );
+
+  loop_gain_cal u_cal (
+    .clk(clk), .rst_n(rst_n), .en(ctrl[5] && tracking), .bb(bb), .d_sat(d_sat), .g(g), .dither(dither),
+    .gain(gain), .cal_range(cal_range)
+  );
+
+  // gains scaled by the calibration, 64 = 1.0
+  always_comb begin
+    beta_prod = 10'(({8'b0, beta} * {8'b0, gain}) >> 6);
+    ki_prod   = 10'(({8'b0, ki} * {8'b0, gain}) >> 6);
+    beta_eff  = (beta_prod > 10'd255) ? 8'd255 : 8'(beta_prod);
+    ki_eff    = (ki_prod > 10'd255) ? 8'd255 : 8'(ki_prod);
+  end
 
   loop_filter u_lf (
-    .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(1'b0), .take(shift && passed),
-    .i_take(i_mean), .fine_preset(fine_preset), .gear(gear), .beta(beta), .ki(ki), .a_sh(a_sh),
+    .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .take(take), .i_take(i_take),
+    .fine_preset(load_fine), .gear(gear), .beta(beta_eff), .ki(ki_eff), .a_sh(a_sh),
     .integ(integ), .y(y), .fine(fine), .fine_next(fine_next)
   );
 
@@ -76,94 +145,12 @@ module sprig_core (
     .fine(fine_next), .ft(ft_next), .fb(fb_next)
   );
 
-  // the filter waits two cycles after reset, while the first periods under p and d pass
-  assign hold = (start_cnt != 2'd2);
-  assign acq  = !hold && (gear != GEAR_X1);
-
-  // Gear shift. The mean of e is taken over whole limit cycles, from the window's first sign change
-  // to its fifth, or to the window's end; the gear steps down when |mean| <= g_next / (2 g). The
-  // integral turns at each sign change, so the mean of its values there, two highs and two lows, is
-  // its mean over the limit cycle; it restarts from that value, so the faster gear's ripple is left
-  // behind. A window with one change has no such pair and never passes. A time-out keeps the integral.
-  always_comb begin
-    chg        = bb ^ bb_prev;
-    fifth      = chg && (nchg == 3'd4);
-    counting   = chg || (nchg != 3'd0);
-    esum_n     = esum + (bb ? -8'sd1 : 8'sd1);
-    ecnt_n     = ecnt + 7'd1;
-    window_end = (wcnt == WINDOW);
-    esum_abs   = (esum < 0) ? 8'(-esum) : 8'(esum);
-    lhs        = {4'b0, esum_abs} << ((gear == GEAR_X8) ? 4 : 3);
-    rhs        = {5'b0, ecnt};
-    passed     = (fifth || (window_end && nchg >= 3'd2)) && (lhs <= rhs);
-    shift      = acq && (passed || tcnt == TIME_OUT);
-    ext_sum    = {1'b0, ext12} + {1'b0, ext34};
-    i_mean     = (nchg == 3'd4) ? 21'(ext_sum >> 2) : 21'(ext12 >> 1);
-  end
-
+  // code lines
   always_ff @(posedge clk) begin
     cb <= band;
     ft <= ft_next;
     fb <= fb_next;
-    bb_prev <= bb;
   end
 
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
-      start_cnt    <= 2'd0;
-      gear         <= (gear_init == 2'd3) ? GEAR_X1 : gear_init;
-      gear_timeout <= 1'b0;
-      nchg         <= 3'd0;
-      esum         <= 8'sd0;
-      ecnt         <= 7'd0;
-      wcnt         <= 6'd0;
-      tcnt         <= 7'd0;
-      ext12        <= 22'd0;
-      ext34        <= 22'd0;
-    end else begin
-      if (hold) start_cnt <= start_cnt + 2'd1;
-      if (acq) begin
-        if (shift) begin
-          gear <= gear - 2'd1;
-          if (!passed) gear_timeout <= 1'b1;
-          nchg <= 3'd0;
-          esum <= 8'sd0;
-          ecnt <= 7'd0;
-          wcnt <= 6'd0;
-          tcnt <= 7'd0;
-        end else begin
-          tcnt <= tcnt + 7'd1;
-          if (fifth) begin
-            // the fifth change opens the next window as its first
-            nchg  <= 3'd1;
-            esum  <= bb ? -8'sd1 : 8'sd1;
-            ecnt  <= 7'd1;
-            wcnt  <= 6'd0;
-            ext12 <= {1'b0, integ};
-            ext34 <= 22'd0;
-          end else if (window_end) begin
-            nchg <= 3'd0;
-            esum <= 8'sd0;
-            ecnt <= 7'd0;
-            wcnt <= 6'd0;
-          end else begin
-            wcnt <= wcnt + 6'd1;
-            if (chg) nchg <= nchg + 3'd1;
-            if (chg) begin
-              case (nchg)
-                3'd0:    ext12 <= {1'b0, integ};
-                3'd1:    ext12 <= ext12 + {1'b0, integ};
-                3'd2:    ext34 <= {1'b0, integ};
-                default: ext34 <= ext34 + {1'b0, integ};
-              endcase
-            end
-            if (counting) begin
-              esum <= esum_n;
-              ecnt <= ecnt_n;
-            end
-          end
-        end
-      end
-    end
-  end
+  assign p = p_zero ? 4'd0 : p_acc;
 endmodule
