@@ -7,7 +7,7 @@ module sequencer #(
   parameter int          RUN_LOCK      = 32,
   parameter int          SUM_LOCK      = 32,
   parameter int          RUN_LOL       = 96,
-  parameter int          SUM_LOL       = 128
+  parameter int          SUM_LOL       = 256
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -84,14 +84,21 @@ module sequencer #(
   logic        counting;
   logic [1:0]  cand;          // nearest of three: 0 below, 1 at, 2 above
   logic [5:0]  base_band;
-  logic [5:0]  seen_band;     // band the last binary window measured
+  logic [5:0]  seen_band0, seen_band1;   // bands of the last two binary windows, 128 cycles each
+  logic signed [35:0] seen_diff0, seen_diff1;
   logic signed [35:0] best_diff;
+  logic        stepping;
+  logic [1:0]  steps;
+  logic signed [35:0] mid_diff;
+  logic signed [37:0] gap_cand, gap_best;
+  logic        beyond_cand, beyond_best;
   logic [5:0]  best_band;
   logic [7:0]  window_k;
   logic signed [35:0] diff;   // fcw x W - count x 2^19: target minus count, 2^-19 counts
-  logic signed [35:0] diff_abs, best_abs;
+  logic signed [35:0] best_abs;
   logic [5:0]  cand_band;
-  logic        cand_ok, cand_seen;
+  logic        cand_ok, cand_seen, seen_pick;
+  logic signed [35:0] cand_diff, cand_abs;
 
   always_comb begin
     case (bit_k)
@@ -102,16 +109,25 @@ module sequencer #(
     endcase
     if (st == NEAREST) window_k = 8'd128;
     diff      = $signed({15'b0, word_q} * {28'b0, count_window}) - $signed({1'b0, count, 19'b0});
-    diff_abs  = (diff < 0) ? -diff : diff;
     best_abs  = (best_diff < 0) ? -best_diff : best_diff;
     cand_band = base_band + 6'(cand) - 6'd1;
     cand_ok   = !((cand == 2'd0 && base_band == 6'd0) || (cand == 2'd2 && base_band == 6'd63));
-    cand_seen = (cand_band == seen_band);
+    seen_pick = (cand_band == seen_band1);
+    cand_seen = (cand_band == seen_band0) || seen_pick;
+    cand_diff = !cand_seen ? diff : seen_pick ? seen_diff1 : seen_diff0;
+    cand_abs  = (cand_diff < 0) ? -cand_diff : cand_diff;
+    // a band beyond an end can be nearer only when the end is over half a band step from the target
+    gap_cand    = 38'(cand_diff) - 38'(stepping ? best_diff : mid_diff);
+    gap_best    = 38'(best_diff) - 38'(mid_diff);
+    if (gap_cand < 0) gap_cand = -gap_cand;
+    if (gap_best < 0) gap_best = -gap_best;
+    beyond_cand = (38'({cand_abs, 1'b0}) > gap_cand);
+    beyond_best = (38'({best_abs, 1'b0}) > gap_best);
   end
 
   assign count_window = window_k;
-  assign count_start  = (st == SEARCH || st == NEAREST) && !counting && settle == 2'd0 && cand_ok &&
-                        !(st == NEAREST && cand_seen);
+  assign count_start  = !counting && settle == 2'd0 &&
+                        (st == SEARCH || (st == NEAREST && cand_ok && !cand_seen));
 
   // fine preset from the nominal gain: diff is in 2^-19 counts and a count is 1/16 word
   logic signed [48:0] est_prod;
@@ -237,8 +253,14 @@ module sequencer #(
       counting   <= 1'b0;
       cand       <= 2'd0;
       base_band  <= 6'd0;
-      seen_band  <= 6'd0;
+      seen_band0 <= 6'd0;
+      seen_band1 <= 6'd0;
+      seen_diff0 <= 36'sd0;
+      seen_diff1 <= 36'sd0;
       best_diff  <= 36'sd0;
+      stepping   <= 1'b0;
+      steps      <= 2'd0;
+      mid_diff   <= 36'sd0;
       best_band  <= 6'd0;
       last_count <= 16'd0;
       gear       <= gear_start;
@@ -315,13 +337,20 @@ module sequencer #(
           else if (count_done) begin
             counting  <= 1'b0;
             settle    <= 2'd3;
-            seen_band <= band_q;
+            if (bit_k == 3'd1) begin
+              seen_band1 <= band_q;
+              seen_diff1 <= diff;
+            end
+            seen_band0 <= band_q;
+            seen_diff0 <= diff;
             if (bit_k == 3'd0) begin
               base_band <= (diff < 0) ? band_q - 6'd1 : band_q;
               band_q    <= (diff < 0) ? band_q - 6'd2 : band_q - 6'd1;
               cand      <= 2'd0;
-              best_diff <= diff;
+              best_diff <= {1'b0, {35{1'b1}}};
               best_band <= band_q;
+              stepping  <= 1'b0;
+              steps     <= 2'd2;
               st        <= NEAREST;
             end else begin
               band_q <= ((diff < 0) ? (band_q & ~(6'd1 << bit_k)) : band_q) | (6'd1 << (bit_k - 3'd1));
@@ -330,18 +359,37 @@ module sequencer #(
           end
         end
 
-        // nearest of three bands, 128-cycle windows; the last binary window counts for its band
+        // nearest of three bands, 128-cycle windows, the last two binary windows reused; when the nearest
+        // is an end band, the three move on by one, at most twice
         NEAREST: begin
           if (!cand_ok || cand_seen || (counting && count_done)) begin
-            if (counting && diff_abs < best_abs) begin
-              best_diff <= diff;
+            if (cand_ok && cand_abs < best_abs) begin
+              best_diff <= cand_diff;
               best_band <= cand_band;
             end
             counting <= 1'b0;
             settle   <= 2'd3;
-            cand     <= cand + 2'd1;
-            band_q   <= base_band + 6'(cand);
-            if (cand == 2'd2) st <= PRESET;
+            if (cand == 2'd1) mid_diff <= cand_diff;
+            if (cand == 2'd2 || stepping) begin
+              if (cand_ok && cand_abs < best_abs && cand != 2'd1 && steps != 2'd0 && cand_band != 6'd0 &&
+                  cand_band != 6'd63 && beyond_cand) begin
+                base_band <= cand_band;
+                stepping  <= 1'b1;
+                steps     <= steps - 2'd1;
+                cand      <= cand;
+                band_q    <= (cand == 2'd0) ? cand_band - 6'd1 : cand_band + 6'd1;
+              end else if (!stepping && !(cand_ok && cand_abs < best_abs) && best_band != base_band &&
+                           steps != 2'd0 && best_band != 6'd0 && best_band != 6'd63 && beyond_best) begin
+                base_band <= best_band;
+                stepping  <= 1'b1;
+                steps     <= steps - 2'd1;
+                cand      <= (best_band < base_band) ? 2'd0 : 2'd2;
+                band_q    <= (best_band < base_band) ? best_band - 6'd1 : best_band + 6'd1;
+              end else st <= PRESET;
+            end else begin
+              cand   <= cand + 2'd1;
+              band_q <= base_band + 6'(cand);
+            end
           end else if (settle != 2'd0) settle <= settle - 2'd1;
           else if (!counting) counting <= 1'b1;
         end
