@@ -40,25 +40,19 @@ module dtc_ctrl #(
   assign g = acc[23:12];
 
   // code
-  always_comb begin
-    prod = g * r;
-    code = 9'(({1'b0, prod} + 29'h0080000) >> 20);
-    sum  = $signed({3'b0, D_OFF}) + $signed({2'b0, code}) + (dither_en ? {{9{dither[1]}}, dither} : 11'sd0);
-    clip = (sum < 0) || (sum > 11'sd255);
-  end
+  assign prod = g * r;
+  assign code = 9'(({1'b0, prod} + 29'h0080000) >> 20);
+  assign sum  = $signed({3'b0, D_OFF}) + $signed({2'b0, code}) + (dither_en ? $signed({{9{dither[1]}}, dither}) : 11'sd0);
+  assign clip = (sum < 0) || (sum > 11'sd255);
 
   // the loop's own phase-error response: first order, corner near the 2 MHz unity gain
-  always_comb begin
-    dr   = $signed({1'b0, r}) - $signed({1'b0, r_q});
-    hp_n = hp - (hp >>> HP_SH) + ({{5{dr[16]}}, dr} <<< 4);
-  end
+  assign dr   = $signed({1'b0, r}) - $signed({1'b0, r_q});
+  assign hp_n = hp - (hp >>> HP_SH) + ($signed({{5{dr[16]}}, dr}) <<< 4);
 
   // lms: e = -1 when bb, G falls when e and hp agree
-  always_comb begin
-    step    = hp >>> ({1'b0, mu} + 5'd4);
-    acc_n   = bb ? $signed({2'b0, acc}) + {{4{step[21]}}, step} : $signed({2'b0, acc}) - {{4{step[21]}}, step};
-    at_rail = (g <= G_MIN) || (g >= G_MAX);
-  end
+  assign step    = hp >>> ({1'b0, mu} + 5'd4);
+  assign acc_n   = bb ? $signed({2'b0, acc}) + $signed({{4{step[21]}}, step}) : $signed({2'b0, acc}) - $signed({{4{step[21]}}, step});
+  assign at_rail = (g <= G_MIN) || (g >= G_MAX);
 
   assign d_sat = clip_q || (lms_en && at_rail);
 

@@ -18,10 +18,27 @@ module loop_gain_cal #(
   localparam logic [29:0] NUM = {KT_TARGET, 18'd0};
 
   // loop gain per unit correlation, (2/sqrt(pi)) a (3/4 + exp(-a^2)/4) with a = erfinv(m), 1.12
-  localparam logic [12:0] CORR [17] = '{
-    13'd0,    13'd256,  13'd513,  13'd770,  13'd1028, 13'd1289, 13'd1552, 13'd1820, 13'd2092,
-    13'd2372, 13'd2664, 13'd2971, 13'd3305, 13'd3682, 13'd4147, 13'd4834, 13'd6925
-  };
+  function automatic logic [12:0] corr_at(input logic [4:0] i);
+    case (i)
+      5'd0: corr_at = 13'd0;
+      5'd1: corr_at = 13'd256;
+      5'd2: corr_at = 13'd513;
+      5'd3: corr_at = 13'd770;
+      5'd4: corr_at = 13'd1028;
+      5'd5: corr_at = 13'd1289;
+      5'd6: corr_at = 13'd1552;
+      5'd7: corr_at = 13'd1820;
+      5'd8: corr_at = 13'd2092;
+      5'd9: corr_at = 13'd2372;
+      5'd10: corr_at = 13'd2664;
+      5'd11: corr_at = 13'd2971;
+      5'd12: corr_at = 13'd3305;
+      5'd13: corr_at = 13'd3682;
+      5'd14: corr_at = 13'd4147;
+      5'd15: corr_at = 13'd4834;
+      default: corr_at = 13'd6925;
+    endcase
+  endfunction
 
   logic [14:0]              lfsr;
   logic signed [1:0]        x_q;
@@ -32,6 +49,10 @@ module loop_gain_cal #(
   logic [3:0]               bit_n;
 
   logic [4:0]               idx;
+  logic [3:0]               m_top;
+  logic [WIN_SH-5:0]        m_frac;
+  logic                     m_one;
+  logic [7:0]               target_lo;
   logic [WIN_SH-5:0]        frac;
   logic [12:0]              lo_v, hi_v;
   logic [12:0]              step;
@@ -56,20 +77,25 @@ module loop_gain_cal #(
   assign last = take && (cnt == {1'b0, {WIN_SH{1'b1}}});
   assign ex   = (bb ^ x_q[1]) ? -1 : 1;
 
+  assign m_top     = m_q[WIN_SH-1 -: 4];
+  assign m_frac    = m_q[WIN_SH-5:0];
+  assign m_one     = m_q[WIN_SH];
+  assign target_lo = target[7:0];
+
   // correction of the measured correlation
   always_comb begin
     if (m_q <= 0) begin
       idx  = 5'd0;
       frac = '0;
-    end else if (m_q[WIN_SH]) begin
+    end else if (m_one) begin
       idx  = 5'd16;
       frac = '0;
     end else begin
-      idx  = {1'b0, m_q[WIN_SH-1 -: 4]};
-      frac = m_q[WIN_SH-5:0];
+      idx  = {1'b0, m_top};
+      frac = m_frac;
     end
-    lo_v  = CORR[idx];
-    hi_v  = (idx == 5'd16) ? CORR[16] : CORR[idx + 5'd1];
+    lo_v  = corr_at(idx);
+    hi_v  = corr_at((idx == 5'd16) ? idx : idx + 5'd1);
     step  = hi_v - lo_v;
     slope = step * frac;
     corr  = lo_v + 13'(slope >> (WIN_SH - 4));
@@ -82,7 +108,7 @@ module loop_gain_cal #(
     target       = over ? 9'd511 : quot;
     out_of_range = (m_q <= 0) || (target > 9'd255) || (target < {1'b0, GAIN_MIN});
     clamped      = (m_q <= 0 || target > 9'd255) ? 8'd255 :
-                   (target < {1'b0, GAIN_MIN}) ? GAIN_MIN : target[7:0];
+                   (target < {1'b0, GAIN_MIN}) ? GAIN_MIN : target_lo;
     avg          = 8'(({1'b0, gain} + {1'b0, clamped} + 9'd1) >> 1);
   end
 
