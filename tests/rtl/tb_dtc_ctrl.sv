@@ -1,46 +1,53 @@
 `timescale 1ns/1ps
-// Bench of dtc_ctrl against a reference in real arithmetic (G r / 2^20 is exact in a double):
-// reset values, rounding (every residue at three gains), saturation and its flag at the boundary,
-// G writes, and the lag: d after edge j + 1 is D_OFF + round(G r_j), where r_j is the residue that
-// frac_acc wrote with p_j at edge j (a frac_acc feeds another dtc_ctrl for that check).
+// dtc_ctrl against a reference in integer arithmetic, and frac_acc feeding it for the lag
 module tb_dtc_ctrl;
   localparam int D_OFF = 4;
+  localparam int G_MIN = 1024;
+  localparam int G_MAX = 4000;
 
-  logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
-  logic [15:0] r = '0;
-  logic        g_wr = 1'b0;
-  logic [11:0] g_in = '0;
-  logic [7:0]  d;
-  logic        d_sat;
-  logic [11:0] g;
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic [15:0]       r = '0;
+  logic              frac_zero = 1'b0;
+  logic              lms_en = 1'b0;
+  logic [3:0]        mu = 4'd3;
+  logic              bb = 1'b0;
+  logic              dither_en = 1'b0;
+  logic signed [1:0] dither = 2'sd0;
+  logic              g_wr = 1'b0;
+  logic [11:0]       g_in = '0;
+  logic [7:0]        d;
+  logic              d_sat;
+  logic [11:0]       g;
   int failures = 0;
   int seed = 11;
 
-  // Reference state.
-  int  g_ref;
-  int  d_ref;
-  bit  sat_ref;
+  dtc_ctrl dut (
+    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .bb(bb),
+    .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
+  );
 
-  dtc_ctrl dut (.clk(clk), .rst_n(rst_n), .r(r), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g));
-
-  // A second DUT with other parameters.
+  // parameters overridden
   logic [7:0]  d2;
   logic        d2_sat;
   logic [11:0] g2;
-  dtc_ctrl #(.D_OFF(8'd0), .G_RST(12'd16)) dut2 (.clk(clk), .rst_n(rst_n), .r(r), .g_wr(1'b0),
-    .g_in(12'd0), .d(d2), .d_sat(d2_sat), .g(g2));
+  dtc_ctrl #(.D_OFF(8'd0), .G_RST(12'd16)) dut2 (
+    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .bb(1'b0),
+    .dither_en(dither_en), .dither(dither), .g_wr(1'b0), .g_in(12'd0), .d(d2), .d_sat(d2_sat), .g(g2)
+  );
 
-  // frac_acc feeding dtc_ctrl, as in sprig_core.
-  logic [20:0] fcw = 21'h1CC000;  // 28.75
+  // frac_acc feeding dtc_ctrl, as in sprig_core
+  logic [20:0] fcw = 21'h1CC000;
   logic [3:0]  pa;
   logic [15:0] ra;
   logic [7:0]  da;
   logic        da_sat;
   logic [11:0] ga;
   frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .p(pa), .r(ra));
-  dtc_ctrl u_dtca (.clk(clk), .rst_n(rst_n), .r(ra), .g_wr(1'b0), .g_in(12'd0), .d(da),
-    .d_sat(da_sat), .g(ga));
+  dtc_ctrl u_dtca (
+    .clk(clk), .rst_n(rst_n), .r(ra), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .bb(1'b0),
+    .dither_en(1'b0), .dither(2'sd0), .g_wr(1'b0), .g_in(12'd0), .d(da), .d_sat(da_sat), .g(ga)
+  );
 
   always #5 clk = ~clk;
 
@@ -49,37 +56,63 @@ module tb_dtc_ctrl;
     if (failures <= 30) $display("FAIL: %s", msg);
   endtask
 
-  // D_OFF + round(G r) before saturation; G in 8.4, r in 0.16.
-  function automatic int raw_code(input int gv, input int rv, input int off);
+  // reference state: G in 2^-16 codes, high-pass in 2^-20
+  longint acc_ref, hp_ref;
+  int     rq_ref, d_ref;
+  bit     clip_ref;
+
+  function automatic int raw_code(input int gv, input int rv, input int off, input int dv);
     real x;
     x = (gv / 16.0) * (rv / 65536.0);
-    return off + $rtoi($floor(x + 0.5));
+    return off + $rtoi($floor(x + 0.5)) + dv;
   endfunction
 
   function automatic int code_of(input int gv, input int rv, input int off);
     int c;
-    c = raw_code(gv, rv, off);
+    c = raw_code(gv, rv, off, 0);
     return (c > 255) ? 255 : c;
   endfunction
 
-  // One edge: reference from the inputs before it, compare after it.
+  function automatic bit sat_ref();
+    int gv;
+    gv = int'(acc_ref >>> 12);
+    return clip_ref || (lms_en && (gv <= G_MIN || gv >= G_MAX));
+  endfunction
+
+  // one edge: reference from the inputs before it, compare after it
   task automatic cycle(output int bad);
+    int     gv, c, dv;
+    longint step, acc_n;
     @(posedge clk);
     if (!rst_n) begin
-      g_ref = 2400;
+      acc_ref = 64'(2400) <<< 12;
+      hp_ref = 0;
+      rq_ref = 0;
       d_ref = D_OFF;
-      sat_ref = 0;
+      clip_ref = 0;
     end else begin
-      d_ref = code_of(g_ref, r, D_OFF);
-      sat_ref = (raw_code(g_ref, r, D_OFF) > 255);
-      if (g_wr) g_ref = g_in;
+      gv = int'(acc_ref >>> 12);
+      dv = dither_en ? int'(dither) : 0;
+      c = raw_code(gv, r, D_OFF, dv);
+      step = hp_ref >>> (mu + 4);
+      acc_n = bb ? acc_ref + step : acc_ref - step;
+      if (g_wr) acc_ref = 64'(g_in) <<< 12;
+      else if (lms_en && !frac_zero && !clip_ref) begin
+        if (acc_n < (64'(G_MIN) <<< 12)) acc_n = 64'(G_MIN) <<< 12;
+        if (acc_n > (64'(G_MAX) <<< 12)) acc_n = 64'(G_MAX) <<< 12;
+        acc_ref = acc_n;
+      end
+      hp_ref = frac_zero ? 0 : hp_ref - (hp_ref >>> 3) + 16 * (longint'(r) - rq_ref);
+      rq_ref = r;
+      d_ref = (c < 0) ? 0 : (c > 255) ? 255 : c;
+      clip_ref = (c < 0) || (c > 255);
     end
     #1;
     bad = 0;
-    if (d !== 8'(d_ref) || d_sat !== sat_ref || g !== 12'(g_ref)) begin
+    if (d !== 8'(d_ref) || d_sat !== sat_ref() || g !== 12'(acc_ref >>> 12)) begin
       bad = 1;
-      fail($sformatf("r %0d: d %0d sat %b g %0d, reference d %0d sat %b g %0d", r, d, d_sat, g,
-                     d_ref, sat_ref, g_ref));
+      fail($sformatf("r %0d: d %0d sat %b g %0d, reference d %0d sat %b g %0d", r, d, d_sat, g, d_ref,
+                     sat_ref(), acc_ref >>> 12));
     end
     @(negedge clk);
   endtask
@@ -95,7 +128,7 @@ module tb_dtc_ctrl;
   initial begin
     int bad, b, first_sat, last_unsat;
 
-    // Reset values.
+    // reset values
     @(negedge clk);
     rst_n = 1'b0;
     r = 16'hFFFF;
@@ -112,53 +145,43 @@ module tb_dtc_ctrl;
     if (bad == 0) $display("PASS: reset: G = 2400 (150.0), d = D_OFF = 4, d_sat = 0; parameters override");
     rst_n = 1'b1;
 
-    // Rounding: every residue at G = 150.0 (reset value), 128.0 and 1.0.
+    // rounding: every residue at G = 150.0, 128.0 and 1.0
     bad = 0;
     for (int gi = 0; gi < 3; gi++) begin
-      int gv;
-      gv = (gi == 0) ? 2400 : (gi == 1) ? 2048 : 16;
-      write_g(gv);
+      write_g((gi == 0) ? 2400 : (gi == 1) ? 2048 : 16);
       for (int rv = 0; rv < 65536; rv++) begin
         r = 16'(rv);
         cycle(b);
         bad += b;
       end
     end
-    // Exact halves round up: at G = 128.0, r = 512 k + 256 is k + 1/2 code.
     write_g(2048);
     r = 16'd256;  cycle(b); bad += b;
     if (d !== 8'(D_OFF + 1)) begin bad++; fail($sformatf("G 128 r 256 (0.5 code): d %0d", d)); end
     r = 16'd255;  cycle(b); bad += b;
     if (d !== 8'(D_OFF + 0)) begin bad++; fail($sformatf("G 128 r 255 (0.498 code): d %0d", d)); end
-    r = 16'd767;  cycle(b); bad += b;
-    if (d !== 8'(D_OFF + 1)) begin bad++; fail($sformatf("G 128 r 767 (1.498 code): d %0d", d)); end
     r = 16'd768;  cycle(b); bad += b;
     if (d !== 8'(D_OFF + 2)) begin bad++; fail($sformatf("G 128 r 768 (1.5 code): d %0d", d)); end
     if (bad == 0)
       $display("PASS: rounding: all 65536 residues at G = 150.0, 128.0 and 1.0; halves round up");
 
-    // Saturation: every residue at G = 255.9375 (4095) and G = 252.0, and the boundary.
+    // saturation: every residue at G = 255.9375 and the boundary
     bad = 0;
     first_sat = -1;
     last_unsat = -1;
-    for (int gi = 0; gi < 2; gi++) begin
-      write_g(gi == 0 ? 4095 : 4032);
-      for (int rv = 0; rv < 65536; rv++) begin
-        r = 16'(rv);
-        cycle(b);
-        bad += b;
-        if (gi == 0) begin
-          if (d_sat && first_sat < 0) first_sat = rv;
-          if (!d_sat) last_unsat = rv;
-        end
-      end
-    end
-    // At G = 255.9375: code + 4 > 255 first where round(G r) = 252.
+    write_g(4095);
     for (int rv = 0; rv < 65536; rv++) begin
-      if (raw_code(4095, rv, D_OFF) > 255) begin
+      r = 16'(rv);
+      cycle(b);
+      bad += b;
+      if (d_sat && first_sat < 0) first_sat = rv;
+      if (!d_sat) last_unsat = rv;
+    end
+    for (int rv = 0; rv < 65536; rv++) begin
+      if (raw_code(4095, rv, D_OFF, 0) > 255) begin
         if (first_sat != rv || last_unsat != rv - 1) begin
           bad++;
-          fail($sformatf("saturation boundary at r %0d / last unsaturated %0d, reference %0d", first_sat,
+          fail($sformatf("saturation boundary at r %0d, last unsaturated %0d, reference %0d", first_sat,
                          last_unsat, rv));
         end
         break;
@@ -168,43 +191,125 @@ module tb_dtc_ctrl;
       $display("PASS: saturation: d = 255 with d_sat from r = %0d at G = 255.9375 (code 252 + 4), not before",
                first_sat);
 
-    // G writes: the new G shows at g after the edge, and reaches d one edge later.
+    // dither: +-1 around D_OFF at r = 0, none when disabled, clipped at the top with the flag
     bad = 0;
-    r = 16'h8000;
     write_g(2400);
-    cycle(b); bad += b;
-    g_wr = 1'b1;
-    g_in = 12'd800;            // 50.0
-    cycle(b); bad += b;
-    g_wr = 1'b0;
-    if (g !== 12'd800 || d !== 8'(D_OFF + 75)) begin
+    r = 16'd0;
+    dither_en = 1'b1;
+    dither = 2'sd1;  cycle(b); bad += b;
+    if (d !== 8'(D_OFF + 1)) begin bad++; fail($sformatf("dither +1 at r 0: d %0d", d)); end
+    dither = -2'sd1; cycle(b); bad += b;
+    if (d !== 8'(D_OFF - 1) || d2 !== 8'd0 || !d2_sat) begin
       bad++;
-      fail($sformatf("G write: after the write edge g %0d d %0d, expected g 800 d %0d", g, d, D_OFF + 75));
+      fail($sformatf("dither -1 at r 0: d %0d, with D_OFF 0: d %0d sat %b", d, d2, d2_sat));
     end
+    dither = 2'sd0;  cycle(b); bad += b;
+    if (d !== 8'(D_OFF)) begin bad++; fail($sformatf("dither 0 at r 0: d %0d", d)); end
+    dither_en = 1'b0;
+    dither = 2'sd1;  cycle(b); bad += b;
+    if (d !== 8'(D_OFF)) begin bad++; fail($sformatf("dither disabled: d %0d", d)); end
+    write_g(4000);
+    dither_en = 1'b1;
+    r = 16'hFFFF;
     cycle(b); bad += b;
-    if (d !== 8'(D_OFF + 25)) begin bad++; fail($sformatf("G write: next edge d %0d, expected %0d", d, D_OFF + 25)); end
-    repeat (5) begin cycle(b); bad += b; end
-    if (g !== 12'd800) begin bad++; fail("G write: g did not hold"); end
-    // Random residues with random G writes.
-    for (int k = 0; k < 20000; k++) begin
+    if (d !== 8'd255 || d_sat) begin bad++; fail($sformatf("G 250.0 r max dither +1: d %0d sat %b", d, d_sat)); end
+    write_g(4016);
+    cycle(b); bad += b;
+    if (d !== 8'd255 || !d_sat) begin bad++; fail($sformatf("G 251.0 r max dither +1: d %0d sat %b", d, d_sat)); end
+    dither_en = 1'b0;
+    if (bad == 0)
+      $display("PASS: dither: D_OFF +- 1 at r = 0, nothing when disabled; G = 250.0 keeps the top code unclipped");
+
+    // lms, directed: a rising residue with bb low lowers G, with bb high raises it
+    bad = 0;
+    for (int sgn = 0; sgn < 2; sgn++) begin
+      int g0;
+      write_g(2400);
+      r = 16'd0;
+      frac_zero = 1'b1;
+      cycle(b); bad += b;
+      frac_zero = 1'b0;
+      g0 = g;
+      lms_en = 1'b1;
+      bb = sgn[0];
+      r = 16'h8000;
+      repeat (4) begin cycle(b); bad += b; end
+      if ((sgn == 0 && g >= g0) || (sgn == 1 && g <= g0)) begin
+        bad++;
+        fail($sformatf("lms sign: residue step up, bb %b: G %0d from %0d", bb, g, g0));
+      end
+      lms_en = 1'b0;
+    end
+    if (bad == 0) $display("PASS: lms sign: residue stepped up, e = +1 lowers G, e = -1 raises it");
+
+    // lms, random: every input random against the reference, rails included
+    bad = 0;
+    write_g(2400);
+    for (int k = 0; k < 100000; k++) begin
       r = 16'($random(seed));
-      g_wr = (($unsigned($random(seed)) % 16) == 0);
+      bb = $random(seed);
+      lms_en = ($unsigned($random(seed)) % 8) != 0;
+      frac_zero = ($unsigned($random(seed)) % 16) == 0;
+      mu = ((k / 5000) % 2 == 0) ? 4'($unsigned($random(seed)) % 16) : 4'd0;
+      dither_en = $random(seed);
+      dither = 2'($unsigned($random(seed)) % 3) - 2'sd1;
+      g_wr = ($unsigned($random(seed)) % 2000) == 0;
       g_in = 12'($random(seed));
       cycle(b);
       bad += b;
     end
     g_wr = 1'b0;
-    if (bad == 0) $display("PASS: G writes: g follows g_in after the edge, d one edge later; 20000 random cycles match");
+    lms_en = 1'b0;
+    frac_zero = 1'b0;
+    dither_en = 1'b0;
+    if (bad == 0) $display("PASS: lms: 100000 random cycles (r, bb, lms_en, frac_zero, mu, dither, writes) match");
 
-    // Reset restores G.
+    // lms held: frac_zero or lms_en low keep G whatever bb and r do
+    bad = 0;
+    write_g(2400);
+    for (int k = 0; k < 4000; k++) begin
+      r = 16'($random(seed));
+      bb = $random(seed);
+      lms_en = (k < 2000);
+      frac_zero = (k < 2000);
+      cycle(b);
+      bad += b;
+    end
+    if (g !== 12'd2400) begin bad++; fail($sformatf("lms held: G moved to %0d", g)); end
+    frac_zero = 1'b0;
+    if (bad == 0) $display("PASS: lms held: G stays at 150.0 over 2000 cycles with frac_zero and 2000 with lms_en low");
+
+    // rails: G driven into each limit (bb from the sign of the high-pass) stays there with d_sat, and d_sat falls with lms_en
+    bad = 0;
+    for (int side = 0; side < 2; side++) begin
+      write_g(side ? 3990 : 1030);
+      lms_en = 1'b1;
+      mu = 4'd0;
+      for (int k = 0; k < 400; k++) begin
+        r = 16'(k * 9000);
+        bb = side ? (dut.hp >= 0) : (dut.hp < 0);
+        cycle(b);
+        bad += b;
+      end
+      if (g !== 12'(side ? G_MAX : G_MIN) || !d_sat) begin
+        bad++;
+        fail($sformatf("rail %s: G %0d d_sat %b", side ? "high" : "low", g, d_sat));
+      end
+      lms_en = 1'b0;
+      #1;
+      if (d_sat) begin bad++; fail("rail: d_sat stays with lms_en low"); end
+    end
+    mu = 4'd3;
+    if (bad == 0) $display("PASS: rails: G held at 64.0 and 250.0 with d_sat, which falls with lms_en");
+
+    // reset restores G
     rst_n = 1'b0;
     cycle(b); bad = b;
     rst_n = 1'b1;
     if (g !== 12'd2400) begin bad++; fail("reset after writes: G not 2400"); end
     if (bad == 0) $display("PASS: reset after writes restores G = 150.0");
 
-    // Lag against the modulus: frac_acc at 28.75 feeding a dtc_ctrl (G = 150.0). After edge j the
-    // accumulator holds (p_j, r_j); after edge j + 1 the code must be D_OFF + round(G r_j).
+    // lag: after edge j + 1 the code must be D_OFF + round(G r_j), r_j written beside p_j
     bad = 0;
     rst_n = 1'b0;
     repeat (2) cycle(b);
@@ -218,14 +323,13 @@ module tb_dtc_ctrl;
         #1;
         if (da !== 8'(code_of(2400, r_prev, D_OFF))) begin
           bad++;
-          fail($sformatf("lag: cycle %0d d %0d, expected D_OFF + G r_(j-1) = %0d (r_j gives %0d)", j, da,
-                         code_of(2400, r_prev, D_OFF), code_of(2400, ra, D_OFF)));
+          fail($sformatf("lag: cycle %0d d %0d, expected D_OFF + G r_(j-1) = %0d", j, da,
+                         code_of(2400, r_prev, D_OFF)));
         end
         if (da === 8'(code_of(2400, ra, D_OFF))) hits_now++;
         r_prev = ra;
         @(negedge clk);
       end
-      // r at 28.75 changes every cycle, so d must never match the residue of its own edge.
       if (hits_now != 0) begin
         bad++;
         fail($sformatf("lag: d matched the same-edge residue in %0d of 64 cycles", hits_now));

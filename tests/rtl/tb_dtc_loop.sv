@@ -4,7 +4,6 @@
 // with seeded gaussian noise deciding at the reference edge
 module tb_dtc_loop;
   localparam real T_REF  = 10.0;         // ns
-  localparam real KF     = 3.62e-5;      // GHz per fine LSB
   localparam real L0_SET = 0.125664;     // 2 pi 2 MHz / 100 MHz
   localparam int  D_OFF  = 4;
 
@@ -69,6 +68,7 @@ module tb_dtc_loop;
 
   // model state
   real lsb = 0.00232;       // ns, DTC step
+  real kf = 3.62e-5;        // GHz per fine LSB
   real sigma = 0.003;       // ns, detector noise
   real f0 = 2.875;          // GHz at fine 1024
   real drift = 0.0;         // GHz per ns
@@ -108,12 +108,12 @@ module tb_dtc_loop;
       phi = 0.0;
       t_ph = tk;
       t_start = tk;
-      f = f0 + KF * (int'(fine) - 1024);
+      f = f0 + kf * (int'(fine) - 1024);
       phi_edge = f * (5.0 - d * lsb);
     end
     phi = phi + f * (tk - t_ph);
     t_ph = tk;
-    f = f0 + drift * (tk - t_start) + KF * (int'(fine) - 1024);
+    f = f0 + drift * (tk - t_start) + kf * (int'(fine) - 1024);
 
     // the next div_out edge, about 5 ns ahead, takes d and p
     te = tk + (phi_edge - phi) / f;
@@ -131,7 +131,7 @@ module tb_dtc_loop;
       n_meas++;
       s_err2 += err * err;
       s_kbb += kb;
-      s_l0 += kb * T_REF * (beta_eff / 8.0) * KF / f;
+      s_l0 += kb * T_REF * (beta_eff / 8.0) * kf / f;
     end
 
     // this decision is taken at the next edge; residues written 1, 2 and 3 edges before it
@@ -224,6 +224,41 @@ module tb_dtc_loop;
     lms_en = 1'b0;
   endtask
 
+  // gain calibration with the LMS running: detector noise sigma_ps, DTC step lsb_ps, G from 150.0
+  task automatic cal_case(input string name, input real sigma_ps, input real lsb_ps, input int cycles,
+                          input bit expect_range, input real kf_scale = 1.0);
+    real l0, sig_t, kbb;
+    kf = 3.62e-5 * kf_scale;
+    start(21'h1CC000, lsb_ps, sigma_ps, 150.0);
+    lms_en = 1'b1;
+    dither_en = 1'b1;
+    cal_en = 1'b1;
+    repeat (cycles) @(negedge clk);
+    meas_clear();
+    meas_on = 1'b1;
+    repeat (20000) @(negedge clk);
+    meas_on = 1'b0;
+    l0 = s_l0 / n_meas;
+    kbb = s_kbb / n_meas;
+    sig_t = $sqrt(s_err2 / n_meas + sigma * sigma);
+    $display("cal %s: gain %0d, beta_eff %0.3f LSB, G %0.2f (true %0.2f), sigma_t %0.2f ps, K_bb %0.4f/ps (sqrt(2/pi)/sigma_t %0.4f), K_bb x beta_eff / target %0.3f, cal_range %b",
+             name, gain, beta_eff / 8.0, g / 16.0, g_true_of(21'h1CC000, lsb_ps), sig_t * 1.0e3, kbb * 1.0e-3,
+             0.797885 / (sig_t * 1.0e3), l0 / L0_SET, cal_range);
+    if (expect_range) begin
+      if (!cal_range) fail($sformatf("cal %s: cal_range low", name));
+      else $display("PASS: cal %s: cal_range set, gain held at %0d", name, gain);
+    end else begin
+      if (cal_range || l0 / L0_SET > 1.15 || l0 / L0_SET < 0.85)
+        fail($sformatf("cal %s: loop gain %0.3f of its target, cal_range %b", name, l0 / L0_SET, cal_range));
+      else
+        $display("PASS: cal %s: loop gain within 15%% of its target", name);
+    end
+    lms_en = 1'b0;
+    dither_en = 1'b0;
+    cal_en = 1'b0;
+    kf = 3.62e-5;
+  endtask
+
   initial begin
     real gt, gm, sig_t, kbb, l0;
     trace = $test$plusargs("trace");
@@ -285,6 +320,13 @@ module tb_dtc_loop;
     if (g !== 12'd1024 || !d_sat) fail("range low: G not held at 64.0 with d_sat");
     else $display("PASS: range low: G held at 64.0, d_sat set");
     lms_en = 1'b0;
+
+    // loop gain calibration
+    cal_case("noise 3 ps, step 2.32 ps", 3.0, 2.32, 60000, 1'b0);
+    cal_case("noise 2 ps, step 1.75 ps", 2.0, 1.75, 60000, 1'b0);
+    cal_case("noise 6 ps, step 3.5 ps", 6.0, 3.5, 60000, 1'b0);
+    cal_case("noise 3 ps, fine step 10% large", 3.0, 2.32, 60000, 1'b0, 1.1);
+    cal_case("noise 40 ps", 40.0, 2.32, 40000, 1'b1);
 
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "failures = %0d", failures);
