@@ -75,6 +75,7 @@ module apb_regs #(
   logic [15:0] lms_p;
   logic [16:0] preset_p;
   logic [65:0] snap_p;
+  logic [31:0] word [8];
 
   // clk side
   logic        req_1, req_2, req_3, ack_t, strobe;
@@ -88,19 +89,15 @@ module apb_regs #(
   assign pready    = !handshake || done;
   assign pslverr   = access && (!known || (pwrite && !writable));
 
-  always_comb begin
-    case (index)
-      A_CTRL:    prdata = {24'd0, ctrl_p};
-      A_FCW:     prdata = {11'd0, fcw_p};
-      A_GAIN:    prdata = {14'd0, gain_p};
-      A_LMS:     prdata = {4'd0, lms_p[15:4], 12'd0, lms_p[3:0]};
-      A_PRESET:  prdata = {5'd0, preset_p[16:6], 10'd0, preset_p[5:0]};
-      A_STATUS:  prdata = {2'd0, snap_p[29:0]};
-      A_STATUS2: prdata = {8'd0, snap_p[49:42], 4'd0, snap_p[41:30]};
-      A_COUNT:   prdata = {16'd0, snap_p[65:50]};
-      default:   prdata = 32'd0;
-    endcase
-  end
+  assign word[A_CTRL]    = {24'd0, ctrl_p};
+  assign word[A_FCW]     = {11'd0, fcw_p};
+  assign word[A_GAIN]    = {14'd0, gain_p};
+  assign word[A_LMS]     = {4'd0, lms_p[15:4], 12'd0, lms_p[3:0]};
+  assign word[A_PRESET]  = {5'd0, preset_p[16:6], 10'd0, preset_p[5:0]};
+  assign word[A_STATUS]  = {2'd0, snap_p[29:0]};
+  assign word[A_STATUS2] = {8'd0, snap_p[49:42], 4'd0, snap_p[41:30]};
+  assign word[A_COUNT]   = {16'd0, snap_p[65:50]};
+  assign prdata          = word[index];
 
   // one transfer at a time: launch, wait for the echo, complete
   always_ff @(posedge pclk) begin
