@@ -493,8 +493,7 @@ module loop_top(input ref_ck, input bb, output [5:0] cb, output [14:0] ft, outpu
   wire [6:0] fb_c;
   wire [3:0] p_c;
   wire [7:0] d_c;
-  wire [1:0] gear;
-  wire d_sat, gear_timeout;
+  wire [1:0] gear = core.gear;
   integer log;
   // the wire settling at time 0 is no clock edge
   always @(posedge clk) if ($time > 0) begin
@@ -503,18 +502,19 @@ module loop_top(input ref_ck, input bb, output [5:0] cb, output [14:0] ft, outpu
     if (gear == 2'd0 && cnt > 5'd{RST_CYCLES + 1} && tracked != 9'd511) tracked <= tracked + 9'd1;
   end
   wire rst_n = (cnt >= 5'd{RST_CYCLES});
-  wire g_wr = (cnt == 5'd{RST_CYCLES});
-  sprig_core core(.clk(clk), .rst_n(rst_n), .bb(bb), .fcw(21'd{fcw_word(fcw)}), .band(6'd{band}),
-    .fine_preset(11'd{fine}), .g_wr(g_wr), .g_in(12'd{g_code}), .beta(8'd{beta}), .ki(8'd{ki}),
-    .a_sh(2'd{A_SH}), .gear_init(2'd{gear_init}), .cb(cb_c), .ft(ft_c), .fb(fb_c), .p(p_c), .d(d_c),
-    .gear(gear), .d_sat(d_sat), .gear_timeout(gear_timeout));
+  // presets as the registers' reset values: run, manual, the gear; no search, no divider reset
+  sprig_core #(.CTRL_RST(8'd{3 + 4 * gear_init}), .FCW_RST(21'd{fcw_word(fcw)}), .BETA_RST(8'd{beta}),
+    .KI_RST(8'd{ki}), .A_RST(2'd{A_SH}), .G_RST(12'd{g_code}), .BAND_RST(6'd{band}), .FINE_RST(11'd{fine}))
+  core(.clk(clk), .rst_n(rst_n), .bb(bb), .ck8(1'b0), .pclk(1'b0), .presetn(1'b0), .psel(1'b0),
+    .penable(1'b0), .pwrite(1'b0), .paddr(6'd0), .pwdata(32'd0), .prdata(), .pready(), .pslverr(),
+    .cb(cb_c), .ft(ft_c), .fb(fb_c), .p(p_c), .d(d_c), .div_rst(), .lock());
   assign {{cb, ft, fb, p, d}} = started ? {{cb_c, ft_c, fb_c, p_c, d_c}} : {len(CODE_LINES)}'b{preset};
   assign done = (tracked >= 9'd{TRACK_SETTLE + LAST});
   initial log = $fopen("{name}_logic.txt", "w");
   // values after the edge's update, bb as taken at it
   always @(posedge clk) if ($time > 0)
     $fstrobe(log, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, cnt, bb, core.u_lf.fine, p_c, d_c, gear,
-             core.integ, gear_timeout);
+             core.integ, core.gear_timeout);
   always @(negedge clk) $fflush(log);
 endmodule
 """

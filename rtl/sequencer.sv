@@ -69,8 +69,8 @@ module sequencer #(
   logic        lock_q, no_band_q, lol_q, timeout_q, div_rst_q;
 
   assign state        = st;
-  assign word         = (st == IDLE) ? fcw : word_q;
-  assign band         = own_band ? band_q : band_preset;
+  assign word         = (st == IDLE || !rst_n) ? fcw : word_q;
+  assign band         = (own_band && rst_n) ? band_q : band_preset;
   assign lock         = lock_q;
   assign no_band      = no_band_q;
   assign lol_seen     = lol_q;

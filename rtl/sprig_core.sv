@@ -36,16 +36,16 @@ module sprig_core #(
   localparam logic [20:0] FCW_MAX = 21'h1E0000;
 
   // registers
-  logic [7:0]  ctrl;
-  logic [20:0] fcw;
+  logic [7:0]  ctrl, ctrl_reg;
+  logic [20:0] fcw, fcw_reg;
   logic        fcw_wr;
   logic [7:0]  beta, ki;
   logic [1:0]  a_sh;
   logic [3:0]  mu;
   logic        g_wr;
   logic [11:0] g_in;
-  logic [5:0]  band_preset;
-  logic [10:0] fine_preset;
+  logic [5:0]  band_preset, band_reg;
+  logic [10:0] fine_preset, fine_reg;
 
   // loop
   logic [20:0] word;
@@ -87,12 +87,19 @@ module sprig_core #(
   ) u_regs (
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
     .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
-    .clk(clk), .rst_n(rst_n), .ctrl(ctrl), .fcw(fcw), .fcw_wr(fcw_wr), .beta(beta), .ki(ki), .a_sh(a_sh),
-    .mu(mu), .g_wr(g_wr), .g_in(g_in), .band_preset(band_preset), .fine_preset(fine_preset),
+    .clk(clk), .rst_n(rst_n), .ctrl(ctrl_reg), .fcw(fcw_reg), .fcw_wr(fcw_wr), .beta(beta), .ki(ki),
+    .a_sh(a_sh), .mu(mu), .g_wr(g_wr), .g_in(g_in), .band_preset(band_reg), .fine_preset(fine_reg),
     .lock(lock), .state(state), .band(cb), .fine(fine), .gear(gear), .no_band(no_band), .d_sat(d_sat),
     .cal_range(cal_range), .gear_timeout(gear_timeout), .lol_seen(lol_seen), .fail(fail), .g(g),
     .gain(gain), .count(last_count)
   );
+
+  // The register block's outputs are unknown until its own first reset edge, so the core takes the reset
+  // values directly while in reset: one reset edge then starts it, as before.
+  assign ctrl        = rst_n ? ctrl_reg : CTRL_RST;
+  assign fcw         = rst_n ? fcw_reg : FCW_RST;
+  assign band_preset = rst_n ? band_reg : BAND_RST;
+  assign fine_preset = rst_n ? fine_reg : FINE_RST;
 
   sequencer u_seq (
     .clk(clk), .rst_n(rst_n), .run(ctrl[0]), .manual(ctrl[1]), .gear_sel(ctrl[3:2]), .lol_en(ctrl[7]),

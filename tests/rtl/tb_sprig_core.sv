@@ -699,10 +699,9 @@ module tb_sprig_core;
     // ---- Reset: outputs known after reset and at the parameters' values.
     bb_model = 1'b0;
     bb = 1'b0;
-    // the first reset edge loads the registers, which the lines take at the second
-    repeat (2) @(posedge clk);
-    checks_on = 1'b1;
     @(posedge clk);
+    checks_on = 1'b1;
+    repeat (2) @(posedge clk);
     #0.02;
     n_unk = unknown_bits();
     reset_unknowns = n_unk;
