@@ -77,7 +77,6 @@ module tb_dtc_loop;
   bit  model_on = 1'b0;
   bit  model_init = 1'b0;
   int  seed = 7;
-  bit  trace = 1'b0;
 
   // statistics
   bit  meas_on = 1'b0;
@@ -123,7 +122,6 @@ module tb_dtc_loop;
     nz = sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
     bb = (err + nz) < 0.0;
     err_last = err;
-    if (trace && cyc < 400) $display("trace %0d: fine %0d p %0d d %0d r %0d err %0.4f bb %b g %0d", cyc, fine, p, d, r, err, bb, g);
 
     if (meas_on) begin
       // small-signal detector gain given the noise: 2 pdf(err) per ns
@@ -261,7 +259,6 @@ module tb_dtc_loop;
 
   initial begin
     real gt, gm, sig_t, kbb, l0;
-    trace = $test$plusargs("trace");
 
     // latency: LMS off, G 30% low, 28.75: e must correlate with the residue written two edges before
     // the decision, the one dtc_ctrl pairs with bb
@@ -284,10 +281,10 @@ module tb_dtc_loop;
     end
 
     // lms convergence from +-30%
-    lms_case("28 + 2^-10 from -30%", 21'h1C0040, 0.7, 120000, 100000);
-    lms_case("28 + 2^-10 from +30%", 21'h1C0040, 1.3, 120000, 100000);
-    lms_case("28.75 from -30%", 21'h1CC000, 0.7, 20000, 12000);
-    lms_case("28.75 from +30%", 21'h1CC000, 1.3, 20000, 12000);
+    lms_case("28 + 2^-10 from -30%", 21'h1C0040, 0.7, 100000, 70000);
+    lms_case("28 + 2^-10 from +30%", 21'h1C0040, 1.3, 100000, 70000);
+    lms_case("28.75 from -30%", 21'h1CC000, 0.7, 12000, 3000);
+    lms_case("28.75 from +30%", 21'h1CC000, 1.3, 12000, 3000);
 
     // integer word under drift: frozen, and with the freeze lifted the gradient is still zero
     for (int force_on = 0; force_on < 2; force_on++) begin

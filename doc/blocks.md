@@ -133,11 +133,126 @@ the next. A gear that has not passed after 96 cycles steps down anyway, keeps it
 `gear_timeout`, which holds until reset. The filter holds for two cycles after reset, so the first
 decision it acts on is that of the third reference edge after the reset edge.
 
+## DTC code and the gain loop
+
+`dtc_ctrl` writes d = D_OFF + round(G r) + x on every logic edge, with D_OFF = 4, r the residue (0.16),
+G the gain in codes per unit residue (8.4, 12 bits, reset value G_RST = 150.0) and x the calibration
+dither (-1, 0 or +1, added only with dither_en). Halves round up. A code above 255 or below 0 is held at
+the rail and sets d_sat for the cycle it is held. The offset keeps room for the dither at r = 0, so at an
+integer word the code stays at D_OFF, or D_OFF +- 1 with the dither, in every cycle (review S3).
+
+The code, the edge it delays and the decision that judges it are three logic edges apart:
+
+| logic edge | event |
+|---|---|
+| j | frac_acc writes p_j and r_j |
+| j + 1 | dtc_ctrl writes d = D_OFF + round(G r_j) + x, x being the dither held since edge j |
+| reference edge j + 2 | the divided edge that ends the period p_j set, delayed by d, meets the reference |
+| j + 2 | the logic takes bb of that edge; the LMS pairs it with r_j and the calibration with x |
+
+G adapts by sign-data LMS. On each edge with lms_en high, frac_zero low and the judged code not
+clipped, G moves by -2^-mu e h codes, where h is the judged residue high-passed as the loop's own
+phase-error response passes it, h_k = (7/8) h_(k-1) + r_k - r_(k-1) (one pole at 2.1 MHz, near the
+loop's 2.0 MHz unity gain). G falls when the code was late (e = +1) on a rising h. Near an integer word
+the loop tracks the slow ramp of the residue's error, so e carries the gradient only for the few cycles
+after each wrap, where h is large; over the ramp h is small and its mean over a period is zero, so a
+bias of e (a drifting DCO) moves G by nothing. The step is mu = 3 (1/8 code per unit h) after reset.
+The LMS holds G when frac_zero is high (r is then 0 and h is cleared) and when lms_en is low. G is kept
+within 64.0 to 250.0, so D_OFF + G + 1 never passes 255; with lms_en high, G at either limit sets d_sat.
+A write (g_wr) loads G over the LMS.
+
+`tests/rtl/tb_dtc_loop.sv` (RTL in a behavioural bang-bang loop: 36.2 kHz fine step, beta 3.75 LSB,
+ki/beta 1/64, a = 1/2, an ideal DTC of a set step, gaussian detector noise from a fixed seed) gives:
+
+| case | result |
+|---|---|
+| bb against residues, LMS off, G 30% low, 28.75 | covariance of e_k with r of edge k - 1, k - 2, k - 3: +0.000, -0.248, +0.004 |
+| 28 + 2^-10, G from -30% | within 1% after 48128 cycles, final error -0.01% |
+| 28 + 2^-10, G from +30% | within 1% after 47111 cycles, final error -0.07% |
+| 28.75, G from -30% | within 1% after 1504 cycles, final error -0.05% |
+| 28.75, G from +30% | within 1% after 1488 cycles, final error -0.01% |
+| 28.0, 20 MHz/ms drift for 0.4 ms, LMS on | G unchanged, with frac_zero and with the freeze lifted |
+| true G 290 or 58 | G held at 250.0 or 64.0, d_sat set |
+
+The bench's noise is 3 ps rms and the DTC step 2.32 ps (G = 150 at 2.875 GHz). The model must repeat
+the +-30% cases at ss_hot and ff_cold with the corner's DTC table.
+
+## Loop-gain calibration
+
+`loop_gain_cal` measures the detector's gain and scales the loop filter's beta and ki by gain/64, so the
+filter uses min(255, beta x gain / 64). Its dither is nonzero one cycle in four with a random sign,
+from a 15-bit LFSR (x^15 + x^14 + 1, seed 0x2B5D), so it costs LSB_t/2 rms at the detector. Over 2048
+dithered cycles (about 8200 logic cycles) it sums e x, leaving out cycles whose judged code was clipped
+(d_sat), and takes the mean m.
+
+For a gaussian time error of rms sigma_0 at the detector, m = erf(a) with a = LSB_t / (sqrt(2) sigma_0),
+while the loop's small-signal gain with the dither present is K_bb = c / LSB_t, c = (2/sqrt(pi)) a
+(3/4 + exp(-a^2)/4). A 17-point table maps m to c (c/m is 1.00 at small m and 1.08 at m = 0.75).
+Because G = T_dco / LSB_t, K_bb T_dco = c G, and the DTC's step cancels. The new gain is the mean of
+the old and 64 KT / (c G), where KT = 92.6 is the K_bb T_dco that gives f_u = K_bb T_dco beta Delta_f /
+(2 pi) = 2.0 MHz at beta = 3.75 LSB and the 36.2 kHz fine step of typical. A value above 255, below 16,
+or m <= 0 (no correlation, or cal_en without dither_en) holds the gain at the limit and sets cal_range
+until a later window falls in range.
+
+Two errors remain. The fine step's own spread over the corners (about +-10%) is not measured and passes
+to f_u almost in full. G's error passes in full: at an integer word the LMS is frozen and G keeps its
+reset or written value, so the calibration is only as good as the G learnt at a fractional word. T_dco
+cancels exactly. The model prints the worst bandwidth over integer and fractional words (28.0, 29.0 and
+30.0 among them).
+
+From `tests/rtl/tb_dtc_loop.sv` at 28.75 with the LMS running from G = 150.0 (K_bb measured as the
+mean over the run of the detector's slope, 2 pdf(time error), given its noise):
+
+| detector noise | DTC step | G (true) | gain | sigma_t | K_bb x beta_eff / target |
+|---|---|---|---|---|---|
+| 3 ps | 2.32 ps | 150.2 (149.9) | 70 | 3.47 ps | 0.963 |
+| 2 ps | 1.75 ps | 198.8 (198.8) | 49 | 2.38 ps | 0.957 |
+| 6 ps | 3.5 ps | 99.2 (99.4) | 146 | 6.74 ps | 1.023 |
+| 3 ps, fine step +10% | 2.32 ps | 150.2 (149.9) | 74 | 3.50 ps | 1.047 |
+| 40 ps | 2.32 ps | 149.4 (149.9) | 254 | 40.8 ps | 0.288, cal_range set |
+
+## Register map
+
+The APB registers (`apb_regs`) sit on pclk. The reset value of each field is the core's parameter of
+the same name.
+
+| address | name | access | fields |
+|---|---|---|---|
+| 0x00 | CTRL | rw | [0] run, [1] manual (no search, start at PRESET, no divider reset), [3:2] gear_start (0 x1, 1 x8, 2 x32), [4] lms_en, [5] cal_en, [6] dither_en, [7] lol_en |
+| 0x04 | FCW | rw | [20:0] word, 5.16 (28.0 = 0x1C0000) |
+| 0x08 | GAIN | rw | [7:0] beta (1/8 LSB), [15:8] ki (2^-10 LSB), [17:16] a_sh |
+| 0x0C | LMS | rw | [3:0] mu, [27:16] G (a write loads G) |
+| 0x10 | PRESET | rw | [5:0] band, [26:16] fine |
+| 0x14 | STATUS | ro | [0] lock, [4:1] state, [10:5] band, [21:11] fine, [23:22] gear, [24] no_band, [25] d_sat, [26] cal_range, [27] gear_timeout, [28] lol_seen, [29] fail |
+| 0x18 | STATUS2 | ro | [11:0] G, [23:16] gain |
+| 0x1C | COUNT | ro | [15:0] the last ck8 count of the band search |
+
+Reset values with the default parameters: CTRL 0x01, FCW 0x1CC000, GAIN 0x13C1E, LMS 0x0960_0003,
+PRESET 0x0400_0020. STATUS2 and COUNT read 0 until the first read of STATUS.
+
+Every write and every read of STATUS crosses to clk through one handshake. The pclk side holds the
+operation, address and data and toggles a request; clk synchronises it in two flip-flops, acts on the
+edge (a write updates its clk-side register, with one-cycle fcw_wr or g_wr pulses for FCW and LMS; a
+STATUS read captures every status field on one clk edge) and echoes the request, which pclk synchronises
+back. pready stays low until the echo returns (at most 8 pclk cycles in the bench, pclk at 50 to
+137 MHz against a 100 MHz clk), so one transfer is in flight at a time. STATUS2 and COUNT return the same snapshot
+without a handshake. Reads of CTRL to PRESET return the pclk-side copy. An unaligned address, an address
+above 0x1C and a write to a read-only register complete at once with pslverr and change nothing.
+presetn and rst_n must be asserted together: a reset of one side alone can lose or repeat the transfer
+in flight.
+
+`tests/rtl/tb_apb_regs.sv` reads STATUS 200 times at each of 50, 100 and 137 MHz with pclk's phase moved
+before every read, while every status field flips all its bits on each clk edge (fine 511 to 512) and
+the status bits reach the block with 0.1 to 1.4 ns of skew: no read is torn, and each COUNT value lies
+within its STATUS transfer. Every register's reset value reads back; each of 120 writes lands in clk's
+domain exactly once, before its transfer completes.
+
 ## Logic not built yet: rules it must keep
 
-The start-up sequencer, the loss-of-lock detector, the LMS DTC-gain loop and the background loop-gain
-calibration are not built yet (listed in `signoff/pending`). The second review of the plan found four
-ways the plan's own rules would fail; the parts must be built to these rules, each with its check.
+The start-up sequencer and the loss-of-lock detector are not built yet (listed in `signoff/pending`).
+The second review of the plan found four ways the plan's own rules would fail. The DTC code and its gain
+loop keep two of them (S2, S3, above); the parts still to be built must keep the other two, each with
+its check.
 
 - **Loss of lock** (review S1). The run length of equal detector signs and the |sum e| threshold are
   derived from a stated false-alarm rate under the model's noise (the detector's 3 ps rms input
@@ -145,16 +260,6 @@ ways the plan's own rules would fail; the parts must be built to these rules, ea
   reference cycles between false alarms, which puts the run near 128 cycles, not 16 (a fair-coin run
   of 17 starts about once in 2^17 cycles, 1.3 ms). The logic bench checks the false-alarm rate on a
   locked model run with noise, and that a real loss (the word moved by 0.1 while locked) is still seen.
-- **LMS gradient** (review S2). The DTC-gain LMS correlates e_k with the residue r_k high-passed by the
-  loop's own phase-error response, not with sign(r_k - 1/2): near an integer word (FCW = 28 + 2^-10)
-  the integral path returns to the same value within each half-ramp of r, the mean of e_k over each
-  half is zero and sign(r - 1/2) gives G no gradient. The model checks that G converges from +-30% at
-  ss_hot and ff_cold at FCW = 28 + 2^-10 and at 28.75.
-- **Dither room at code 0** (review S3). Every DTC code carries the offset D_OFF = 4
-  (`rtl/dtc_ctrl.sv`), so a +-1 LSB calibration dither has room on both sides at r = 0 and never clips
-  or wraps; tests/rtl/tb_sprig_core.sv holds an integer word (29.0) and checks that the code stays at
-  D_OFF in every cycle. The model prints the worst bandwidth over integer and fractional words (28.0,
-  29.0, 30.0 among them).
 - **Divider phase at cold start** (review S4). The divider gets a reset released by a reference edge on
   entering acquisition, so the divided edge starts a known time from the reference whatever the phase
   the band search left it in. The model prints coldstart_us and relock_us as the worst over starting
