@@ -269,3 +269,13 @@ were retired with the two-run form; the table is kept as the record of the swap.
   keeps the DTC output edges within 0.3 ps of the 5 ps run and takes about 2 s. Runs with a ring take
   7 ps (50 steps a DCO cycle) in every deck of the bench, so their fits and runs share one numerical
   frequency error (about 0.1%, 3.4 MHz at tt against 5 ps).
+
+## DTC gain loop, gain calibration and registers (RTL)
+- **G walked to a rail at 28 + 2^-10** (from -30% to 64.0, from +30% to 250.0) while 28.75 converged.
+  Cause: a sign-extending concatenation in the high-pass is unsigned, so the whole expression was, and
+  `hp >>> 3` shifted a negative h logically; h reached -2 at each wrap and wrapped positive. Fix: the
+  concatenations in dtc_ctrl under `$signed`; tb_dtc_ctrl checks every cycle against an integer reference.
+- **A per-bit synchroniser of the status passed the snapshot bench.** Cause: in zero-delay simulation
+  every status bit changes on the same instant, so no pclk edge falls between them. Fix: the bench gives
+  bit i of the status bus 0.1 + 0.02 i ns of delay; a two-flop per-bit crossing then tears in every
+  pclk rate (fine read as 512 with band 39, and so on) while apb_regs does not.
