@@ -1,11 +1,4 @@
 `timescale 1ns/1ps
-// fine_decode: splits the 11-bit DCO fine code into the DCO's lines (combinational).
-//
-// Format: fine is an unsigned integer code, 0 to 2047. Its upper four bits become 15 thermometer lines,
-// each worth 128 LSB: ft[i] = 1 when fine[10:7] > i, so a rising code only ever adds lines (no major
-// carry). Its lower seven bits pass on as binary lines fb[6:0].
-//
-// Timing: none of its own; sprig_core decodes fine_next and registers the lines.
 module fine_decode (
   input  logic [10:0] fine,
   output logic [14:0] ft,

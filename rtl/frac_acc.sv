@@ -1,16 +1,4 @@
 `timescale 1ns/1ps
-// frac_acc: first-order fractional accumulator that sets the divider modulus.
-//
-// Formats: fcw is unsigned 5.16 (28.0 = 21'h1C0000, 30.0 = 21'h1E0000); a word outside 28.0 to 30.0
-// is clamped to the nearer end. r is the residue, unsigned 0.16 (r / 2^16 in [0, 1)). p = N - 16,
-// with N = floor(fcw) + carry in {28, 29, 30} (30.0 has no fraction, so it gives N = 30 always).
-//
-// Timing: one update per clk (clk_log) rising edge: {c, r} <= r + fcw[15:0]; p <= floor(fcw) + c - 16.
-// p and r leave from flip-flops. p_j sets the divider period that ends two reference edges later;
-// r_j is the residue after the accumulation that gave p_j, and dtc_ctrl turns it into the DTC code one
-// cycle later. The accumulator is r itself.
-//
-// Reset (synchronous, active low): r = 0, p = floor(fcw) - 16.
 module frac_acc (
   input  logic        clk,
   input  logic        rst_n,

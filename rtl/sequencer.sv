@@ -131,22 +131,22 @@ module sequencer #(
 
   // fine preset from the nominal gain: diff is in 2^-19 counts and a count is 1/16 word
   logic signed [48:0] est_prod;
-  logic signed [15:0] est_fine;
+  logic signed [23:0] est_fine;
   always_comb begin
     est_prod = best_diff * $signed({1'b0, FINE_PER_WORD});
-    est_fine = $signed(16'(est_prod >>> 23)) + $signed({5'b0, FINE_MID});
+    est_fine = $signed(24'(est_prod >>> 23)) + $signed({13'b0, FINE_MID});
   end
 
   // a word change moves the fine code by the nominal gain
   logic signed [22:0] word_step;
   logic signed [35:0] step_prod;
-  logic signed [15:0] moved_fine;
+  logic signed [23:0] moved_fine;
   logic [10:0]        fine_from;
   always_comb begin
     fine_from  = (st == DIVRST) ? fine_set : fine;
     word_step  = $signed({2'b0, fcw}) - $signed({2'b0, word_q});
     step_prod  = word_step * $signed({1'b0, FINE_PER_WORD});
-    moved_fine = $signed(16'(step_prod >>> 16)) + $signed({5'b0, fine_from});
+    moved_fine = $signed(24'(step_prod >>> 16)) + $signed({13'b0, fine_from});
   end
 
   // gear shift: the mean of e over whole limit cycles (first to fifth sign change, or the window's end)
@@ -396,7 +396,7 @@ module sequencer #(
 
         PRESET: begin
           band_q <= best_band;
-          if (est_fine < $signed({5'b0, RAIL_LOW}) || est_fine > $signed({5'b0, RAIL_HIGH})) begin
+          if (est_fine < $signed({13'b0, RAIL_LOW}) || est_fine > $signed({13'b0, RAIL_HIGH})) begin
             no_band_q <= 1'b1;
             st        <= FAIL;
           end else begin_acquisition(11'(est_fine));
@@ -527,7 +527,7 @@ module sequencer #(
         lock_q    <= 1'b0;
         timed_out <= 1'b0;
         if (st == SEARCH || st == NEAREST || st == PRESET || st == FAIL ||
-            moved_fine < $signed({5'b0, RAIL_LOW}) || moved_fine > $signed({5'b0, RAIL_HIGH})) begin
+            moved_fine < $signed({13'b0, RAIL_LOW}) || moved_fine > $signed({13'b0, RAIL_HIGH})) begin
           begin_search();
           own_band <= 1'b1;
         end else begin_acquisition(11'(moved_fine));

@@ -48,7 +48,16 @@ module tb_sprig_core;
   );
 
   always #5 clk = ~clk;   // rises at 5 + 10 k: the reference rises at 10 k
-  always #(T_PCLK / 2.0) pclk = ~pclk;
+  // pclk's first edge comes before clk's, so both sides have seen a reset edge by the first check
+  initial begin
+    #1;
+    forever begin
+      pclk = 1'b1;
+      #(T_PCLK / 2.0);
+      pclk = 1'b0;
+      #(T_PCLK / 2.0);
+    end
+  end
 
   logic [1:0] gear_init = 2'd2;
   int failures = 0;
@@ -581,12 +590,18 @@ module tb_sprig_core;
                  fine0, b0, dut.band, k_hop * T_REF / 1000.0, (k_back - k_hop) * T_REF / 1000.0);
     end
 
-    // a word no band reaches: fail with no_band, never a hang
-    cold_start(20.0, 0, RUN | LOL_EN, 2000, k_lock, band_end, emax_abs, state_end);
-    if (state_end != S_FAIL || dut.no_band !== 1'b1 || lock !== 1'b0)
-      fail($sformatf("word 20.0 (2.0 GHz, under band 0): state %0d, no_band %b, lock %b", state_end, dut.no_band, lock));
-    else
-      $display("PASS: word 20.0 (2.0 GHz, under band 0): fail state with no_band after the search, band %0d, lock low", band_end);
+    // words no band reaches: fail with no_band, never a hang
+    for (int w = 0; w < 2; w++) begin
+      real F;
+      F = (w == 0) ? 20.0 : 4.0;
+      cold_start(F, 0, RUN | LOL_EN, 2000, k_lock, band_end, emax_abs, state_end);
+      if (state_end != S_FAIL || dut.no_band !== 1'b1 || lock !== 1'b0)
+        fail($sformatf("word %0.1f (%0.1f GHz, under band 0): state %0d, no_band %b, lock %b", F, F / T_REF, state_end,
+                       dut.no_band, lock));
+      else
+        $display("PASS: word %0.1f (%0.1f GHz, under band 0): fail state with no_band after the search, band %0d, lock low",
+                 F, F / T_REF, band_end);
+    end
 
     // a detector stuck at lag: loss of lock, acquisition timed out twice (with a search between): fail
     cold_start(28.75, 2, RUN | LOL_EN, 2000, k_lock, band_end, emax_abs, state_end);

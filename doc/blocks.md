@@ -119,19 +119,27 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
   written one logic cycle later, just before that edge: the DTC code lags the modulus by exactly one
   logic cycle.
 - Loop sign: e = -1 when bb = 1 (DCO leads: lower the code), e = +1 when bb = 0.
+- The accumulator (`frac_acc`) adds fcw[15:0] to the residue r (0.16) on each edge and writes
+  p = floor(fcw) + carry - 16. A word outside 28.0 to 30.0 is clamped to the nearer end, so 30.0 gives
+  N = 30 always. Reset (and every state of the sequencer before acquisition) holds r = 0 and
+  p = floor(fcw) - 16.
+- The lines cb, ft and fb leave flip-flops: the core decodes the filter's next code (`fine_decode`) and
+  registers the lines on the edge that updates the filter. p is the accumulator's register, forced to 0
+  from the bias wait to the divider reset.
 
 ## Acquisition gears
 
 The filter multiplies beta by 32, 8 or 1 and ki by 256, 64 or 1 in the gears x32, x8 and x1 (tracking),
-so ki/beta is 1/8 while acquiring and 1/64 in tracking. `gear_init` sets the gear at reset. A gear
-above x1 steps down when the mean of e, taken over whole limit cycles, is at most g_next / (2 g): 1/8
-from x32 and 1/16 from x8. The mean runs from the first sign change of a window to its fifth, or to
+so ki/beta is 1/8 while acquiring and 1/64 in tracking. The sequencer sets the first gear when
+acquisition starts: CTRL gear_start for a manual start, x32 after a search, a relock or a band hop. A
+gear above x1 steps down when the mean of e, taken over whole limit cycles, is at most g_next / (2 g):
+1/8 from x32 and 1/16 from x8. The mean runs from the first sign change of a window to its fifth, or to
 the window's 64th cycle when a fifth does not come (a window with one change never passes). The
 integral turns at each sign change, so at a passed test it restarts from the mean of its values at
 the window's sign changes, two highs and two lows, and the faster gear's ripple does not carry into
 the next. A gear that has not passed after 96 cycles steps down anyway, keeps its integral and sets
-`gear_timeout`, which holds until reset. The filter holds for two cycles after reset, so the first
-decision it acts on is that of the third reference edge after the reset edge.
+`gear_timeout`, which holds until the next start. The filter holds for two cycles after acquisition
+starts, so the first decision it acts on is that of the third reference edge after the start edge.
 
 ## DTC code and the gain loop
 
@@ -247,20 +255,152 @@ the status bits reach the block with 0.1 to 1.4 ns of skew: no read is torn, and
 within its STATUS transfer. Every register's reset value reads back; each of 120 writes lands in clk's
 domain exactly once, before its transfer completes.
 
-## Logic not built yet: rules it must keep
+## Frequency counter
 
-The start-up sequencer and the loss-of-lock detector are not built yet (listed in `signoff/pending`).
-The second review of the plan found four ways the plan's own rules would fail. The DTC code and its gain
-loop keep two of them (S2, S3, above); the parts still to be built must keep the other two, each with
-its check.
+`freq_count` counts ck8 rising edges in a 12-bit binary counter on ck8, registered as Gray code, and
+clk reads it through two flip-flops and turns it back to binary. A window of W clk cycles (up to 255)
+takes the value at its first edge and at its W-th and returns the difference modulo 4096, with a done
+pulse. Both samples are two clk edges late by the same amount, so the window is exactly W reference
+periods. ck8's side is reset asynchronously from a registered copy of rst_n and released on ck8, so a
+stopped ck8 leaves the counter known at 0.
 
-- **Loss of lock** (review S1). The run length of equal detector signs and the |sum e| threshold are
-  derived from a stated false-alarm rate under the model's noise (the detector's 3 ps rms input
-  noise and the DCO's wander), not chosen: a locked loop at typical must go at least one second of
-  reference cycles between false alarms, which puts the run near 128 cycles, not 16 (a fair-coin run
-  of 17 starts about once in 2^17 cycles, 1.3 ms). The logic bench checks the false-alarm rate on a
-  locked model run with noise, and that a real loss (the word moved by 0.1 while locked) is still seen.
-- **Divider phase at cold start** (review S4). The divider gets a reset released by a reference edge on
-  entering acquisition, so the divided edge starts a known time from the reference whatever the phase
-  the band search left it in. The model prints coldstart_us and relock_us as the worst over starting
-  phases spread across a reference period (at least eight), not from one favourable phase.
+`tests/rtl/tb_freq_count.sv` compares every window with the bench's own count of ck8 edges: at 459.5 and
+460.5 counts a window of 128 (half a count either side of the 28.75 target), eight phases each, every
+count is one of the two neighbours and equals the edges in its window, with means 459.56 and 460.47; at
+one and a half counts either side the decision count > 460 is right at every phase. It also runs
+16-cycle windows at 640 MHz, 120 windows at a period with no simple ratio to clk, 80 windows across the
+counter's wrap, and a stopped ck8.
+
+## Start-up sequencer
+
+`sequencer` runs the start, supervises lock and owns the gear rule. Its state is STATUS[4:1].
+
+| state | name | action | leaves |
+|---|---|---|---|
+| 0 | idle | accumulator cleared, filter loaded with PRESET's fine, lines at PRESET | run |
+| 1 | bias wait | p = 0, band 32, fine 1024 | after 0.5 us (50 cycles) |
+| 2 | search | binary search of the band at p = 0 | after six windows |
+| 3 | nearest of three | 128-cycle windows around the result | nearest band chosen |
+| 4 | fine preset | fine from the nearest band's count | at once, or to fail with no_band |
+| 5 | divider reset | div_rst high 4 cycles, filter loaded with the preset | released on a clk edge |
+| 6 | acquisition | gears x32 and x8 | gear x1 |
+| 7 | tracking | gear x1, lock test | 1 us balanced |
+| 8 | locked | lock high, loss-of-lock test | loss, rail, word write |
+| 9 | fail | filter and accumulator held, fail high | run low or a word write |
+
+With CTRL manual set, idle goes straight to acquisition at PRESET's band and fine with gear_start and
+no divider reset. The first run edge is then the accumulator's first edge and the filter holds for two
+cycles, exactly as the core did before the sequencer. Clearing run returns every state to idle; setting
+it again clears lol_seen, no_band and gear_timeout. While in reset the core takes the parameters'
+values in place of the register block's outputs, so one reset edge is enough.
+
+**Band search.** With p = 0 (N = 16), ck8 is f/8 and a window of W reference cycles counts
+FCW x W / 8 at the target. Bit k of the band is tried from bit 5 down, with windows of 16, 16, 32, 64,
+128 and 128 cycles, and kept when count x 2^19 <= fcw x W (the DCO is not faster than the target). Each
+window starts four edges after the band register changes: one for the code line, two for the
+synchroniser and one of margin for the DCO to settle. A 16-cycle window resolves one count, 50 MHz, so
+near a band's centre the first two decisions can fall either way; the search then ends next to the
+band where the wrong decision was made, up to two bands from the nearest.
+
+**Nearest of three.** The bands below, at and above the result are compared by |count - target| over
+128-cycle windows; the two 128-cycle windows of the binary search count again for their bands, so one
+or two new windows are needed. When the nearest is an end band and is more than half a band step from
+the target (twice its error larger than the step to its neighbour), a band beyond it can be nearer:
+the three move on by one band, at most twice, measuring one band each time.
+
+**Fine preset.** fine = 1024 + (target - count) x 2778 / 16, with 2778 fine codes a unit of word
+(100 MHz / 36 kHz, the design's nominal step) and a count of a 128-cycle window worth 1/16 word. A
+preset outside 8 to 2039 means no band reaches the word: no_band is set and the sequencer fails.
+
+**Divider reset.** div_rst is a register, high for four cycles and released on the clk edge that starts
+acquisition. The accumulator's first edge and the filter's load are that same edge, so the first divided
+edge comes a fixed time after a known reference edge (the divider's own fixed count of DCO cycles after
+the release), whatever phase the search left the divider in.
+
+**Lock.** In tracking, the signs are taken in 100-cycle windows (1 us). A window with |sum e| <= 32
+and no run of 32 equal signs sets lock. A locked loop at typical has |sum e| about 15 rms over such a
+window and runs of 32 about 4.5 in 10^5 cycles (`benches/lol_rate.c`, below), so about one window in
+fifty is refused and the next is taken.
+
+## Loss of lock
+
+With CTRL lol_en set, a locked loop loses lock on either of:
+
+- a run of 96 equal detector signs;
+- |sum e| >= 256 within a block of 1024 cycles (the sum restarts every 1024 cycles).
+
+Either drops lock, sets lol_seen (sticky until the next start) and re-enters acquisition through the
+divider reset at the present fine code, without a search. A fine code within 8 LSB of a rail (below
+8 or above 2039) instead hops one band (up at the top rail, down at the bottom) with the fine code moved
+by 1024, the band step at 50% overlap, and re-enters acquisition the same way. At band 0 or 63 it
+searches.
+
+The thresholds come from a false-alarm rate of one in a second (10^8 reference cycles) at typical. The
+locked loop was run for 10^9 reference cycles (`cc -O2 benches/lol_rate.c -lm -o lol_rate &&
+./lol_rate 1e9`, a model of the linearised loop, not of the schematic): 36.2 kHz fine step, beta 3.75
+LSB, ki = beta/64, a = 1/2, the code taken half a period late, 3 ps rms gaussian noise at the detector
+and the DCO's white FM at the budget, -92 dBc/Hz at 1 MHz, a walk of 0.87 ps rms a reference cycle.
+The signs are far from a fair coin, because the DCO's walk moves the phase over several cycles:
+
+| figure (10^9 cycles, no drift) | value |
+|---|---|
+| runs of at least 40 equal signs | 8.1 x 10^-6 a cycle |
+| runs of at least 66 | 1.0 x 10^-8 a cycle (one a second) |
+| longest run | 73 |
+| tail of the run length | a factor e every 3.6 cycles |
+| |sum e| over 1024 cycles | 15.3 rms, at least 68 in 1.1 x 10^-5 of the blocks (one a second), largest 76 |
+
+A run threshold of 66 meets the rate. 96 adds 30 cycles, a factor of about 4000 on the tail, to cover
+the corners' larger walk, and a real loss (a frequency error the integral cannot follow) still trips it
+within 1 us. The sum must also hold under drift: at 20 MHz/ms the integral follows with a mean e of
+about 0.1, and the sum over 1024 cycles is 98 rms with a largest value of 156 in 2 x 10^7 cycles
+(`./lol_rate 2e7 2e10`). A threshold of 128 would fire in 2.4% of those blocks, so it is 256, a mean
+of 1/4, more than 20 noise rms above the locked loop and 100 above the drift.
+
+## Word writes, supervision and the fail state
+
+A write of FCW while idle or in the bias wait only changes the word. During the search it restarts the
+search. From the divider reset, acquisition, tracking or lock it drops lock and re-enters acquisition
+through the divider reset with the fine code moved by the nominal gain (2778 codes a unit of word); if
+that code leaves 8 to 2039 it searches instead. In the fail state a word write starts a search.
+
+Acquisition is supervised after a search, and after a manual start when lol_en is set: lock must come
+within 1023 cycles of the start of acquisition. The first time-out searches again (a manual start
+re-enters acquisition at PRESET), the second fails. While supervised, d_sat in 128 cycles of a
+1024-cycle block of lock (or of one acquisition) also fails. A search that finds no band fails with
+no_band. The fail state holds the filter and the accumulator, keeps lock low and waits for run to clear
+or for a word write. A manual start with lol_en clear is never supervised, so it behaves as the core did
+before the sequencer.
+
+## Core checks
+
+`tests/rtl/tb_sprig_core.sv` closes the loop around its own event model (ideal DTC of 2.5 ps, the DCO
+taking its code 0.01 to 2 ns after clk, a detector deciding at the reference edge). It drives the core
+through APB writes of every register and a start by CTRL, checks every output bit for unknowns at
+every edge from the first reset edge, and holds the manual cases: reset values, the four gear_start
+codes, five held words, the gear rule against a reference at every edge (constant, alternating,
+limit cycles of 8 and of 11 with 7 and 4 leads, 30 random runs), the 18 closed-loop cases at 28.75 and
+29 + 63/64 with presets 0 and +-2 MHz, d_sat at G = 255.9375, and the band preset written while running.
+
+For cold starts the model's DCO has 64 bands from 2.1 GHz (band 0, fine 0) to 4.1 GHz (band 63,
+fine 2047) in equal ratios with a 0.2% ripple, about 30 MHz a band at 2.9 GHz against a fine range of
+74 MHz (60% overlap), a fine step of 36 kHz, the code taken 1 ns after clk, ck8 at f/8 with p = 0 and
+2 + p3 pulses a divider period otherwise, and a divider that stops while div_rst is high and gives its
+first edge 12 DCO cycles after the release. Figures from that bench (event model, RTL in Icarus):
+
+| case | result |
+|---|---|
+| cold start, 28.0, 28.75, 29 + 63/64, eight divider and ck8 phases each | COLD_FIGURES |
+| word 28.75 to 28.85 while locked | LOCK_WRITE |
+| DCO 10 MHz faster while locked | LOCK_JUMP |
+| locked, 3 ps detector noise and the DCO's walk, 30000 cycles | LOCK_NOISE |
+| drift of -0.03 MHz/us from fine 1900 at band 30 | LOCK_DRIFT |
+| word 20.0 (2.0 GHz, under band 0) | fail with no_band after the search |
+| detector stuck at lag after lock | LOCK_STUCK |
+
+The manual start was also compared with the core as it stood before the sequencer (its git version in
+a temporary folder, outside the repository): six sets of presets and gains, 40014 cycles each with
+the same random bb (change rates 10 to 50%, steady biases and a 7/4 limit cycle) and 23 resets of one
+to three edges; every line, gear, gear_timeout and d_sat matched on every cycle, from the first reset
+edge, and div_rst stayed low. The same comparison with the gear time-out moved by one cycle differed in
+78435 cycles.
