@@ -490,6 +490,31 @@ module tb_sprig_core;
       $display("cold start: %0d of 24 locked, %0.2f to %0.2f us, mean %0.2f us (bias wait, search, acquisition and 1 us balanced)",
                n_lock, k_min * T_REF / 1000.0, k_max * T_REF / 1000.0, k_sum * T_REF / 1000.0 / n_lock);
 
+    // 24 words 4 MHz apart across bands 31 to 34, where the first 16-cycle window can decide either way
+    n_bad = 0;
+    k_max = 0;
+    k_min = 1 << 30;
+    k_sum = 0;
+    for (int w = 0; w < 24; w++) begin
+      real F;
+      int  nb;
+      F = 29.08 + 0.04 * w;
+      cold_start(F, w % 8, RUN | LOL_EN, 2000, k_lock, band_end, emax_abs, state_end);
+      nb = nearest_band(F / T_REF);
+      if (k_lock > k_max) k_max = k_lock;
+      if (k_lock >= 0 && k_lock < k_min) k_min = k_lock;
+      k_sum += k_lock;
+      if (k_lock < 0 || k_lock > 1000 || state_end != S_LOCKED || emax_abs > 0.015 ||
+          (band_end - nb) * (band_end - nb) > 1) begin
+        n_bad++;
+        fail($sformatf("cold start at FCW %0.2f, phase %0d: lock at cycle %0d (limit 1000), state %0d, band %0d (nearest %0d), last 100 cycles |err| <= %0.2f ps",
+                       F, w % 8, k_lock, state_end, band_end, nb, emax_abs * 1000.0));
+      end
+    end
+    if (n_bad == 0)
+      $display("PASS: cold start at 24 words from 29.08 to 30.0, 4 MHz apart: every one locked at a band within one of the nearest, in %0.2f to %0.2f us, mean %0.2f us",
+               k_min * T_REF / 1000.0, k_max * T_REF / 1000.0, k_sum * T_REF / 1000.0 / 24);
+
     // a word written while locked: lock falls, the loop re-acquires without a search
     cold_start(28.75, 3, RUN | LOL_EN, 2000, k_lock, band_end, emax_abs, state_end);
     begin

@@ -286,13 +286,15 @@ counter's wrap, and a stopped ck8.
 | 6 | acquisition | gears x32 and x8 | gear x1 |
 | 7 | tracking | gear x1, lock test | 1 us balanced |
 | 8 | locked | lock high, loss-of-lock test | loss, rail, word write |
-| 9 | fail | filter and accumulator held, fail high | run low or a word write |
+| 9 | fail | filter held, accumulator cleared, fail high | run low or a word write |
 
 With CTRL manual set, idle goes straight to acquisition at PRESET's band and fine with gear_start and
 no divider reset. The first run edge is then the accumulator's first edge and the filter holds for two
 cycles, exactly as the core did before the sequencer. Clearing run returns every state to idle; setting
 it again clears lol_seen, no_band and gear_timeout. While in reset the core takes the parameters'
-values in place of the register block's outputs, so one reset edge is enough.
+values in place of the register block's outputs, so one reset edge is enough. The core passes CTRL
+lms_en and cal_en to the DTC gain loop and the loop-gain calibration only in tracking and lock, so
+neither adapts on the errors of a search or an acquisition.
 
 **Band search.** With p = 0 (N = 16), ck8 is f/8 and a window of W reference cycles counts
 FCW x W / 8 at the target. Bit k of the band is tried from bit 5 down, with windows of 16, 16, 32, 64,
@@ -368,7 +370,7 @@ Acquisition is supervised after a search, and after a manual start when lol_en i
 within 1023 cycles of the start of acquisition. The first time-out searches again (a manual start
 re-enters acquisition at PRESET), the second fails. While supervised, d_sat in 128 cycles of a
 1024-cycle block of lock (or of one acquisition) also fails. A search that finds no band fails with
-no_band. The fail state holds the filter and the accumulator, keeps lock low and waits for run to clear
+no_band. The fail state holds the filter, clears the accumulator, keeps lock low and waits for run to clear
 or for a word write. A manual start with lol_en clear is never supervised, so it behaves as the core did
 before the sequencer.
 
@@ -390,13 +392,14 @@ first edge 12 DCO cycles after the release. Figures from that bench (event model
 
 | case | result |
 |---|---|
-| cold start, 28.0, 28.75, 29 + 63/64, eight divider and ck8 phases each | COLD_FIGURES |
-| word 28.75 to 28.85 while locked | LOCK_WRITE |
-| DCO 10 MHz faster while locked | LOCK_JUMP |
-| locked, 3 ps detector noise and the DCO's walk, 30000 cycles | LOCK_NOISE |
-| drift of -0.03 MHz/us from fine 1900 at band 30 | LOCK_DRIFT |
-| word 20.0 (2.0 GHz, under band 0) | fail with no_band after the search |
-| detector stuck at lag after lock | LOCK_STUCK |
+| cold start, 28.0, 28.75, 29 + 63/64, eight divider and ck8 phases each | all 24 lock 7.68 to 8.60 us after run (mean 8.01), each at the nearest band, within 2.3 ps over the last 100 cycles |
+| cold start, 24 words from 29.08 to 30.0, 4 MHz apart (bands 31 to 34), phases 0 to 7 in turn | all lock 7.66 to 9.90 us after run (mean 8.36), each within one band of the nearest |
+| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 1.98 us later, no search |
+| DCO 10 MHz faster while locked | loss of lock after 97 cycles, lol_seen set, lock again 3.14 us later |
+| locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 34 |
+| drift of -0.03 MHz/us from fine 1900 at band 30 (manual start) | band 30 to 31 after 163.6 us, lock again 2.30 us later, no search |
+| words 20.0 and 4.0 (under band 0) | fail with no_band after the search |
+| detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 27.0 us later, held |
 
 The manual start was also compared with the core as it stood before the sequencer (its git version in
 a temporary folder, outside the repository): six sets of presets and gains, 40014 cycles each with

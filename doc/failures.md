@@ -279,3 +279,22 @@ were retired with the two-run form; the table is kept as the record of the swap.
   every status bit changes on the same instant, so no pclk edge falls between them. Fix: the bench gives
   bit i of the status bus 0.1 + 0.02 i ns of delay; a two-flop per-bit crossing then tears in every
   pclk rate (fine read as 512 with band 39, and so on) while apb_regs does not.
+
+## Sequencer, counter and core top (RTL)
+- **The band search hung in its first window.** Cause: the counter's start was gated by the nearest-of-
+  three candidate test, whose reset values (band 0, the band below) said "no candidate", so the search
+  waited for a window that never started. Fix: the candidate test gates only the nearest-of-three state.
+- **Cold start at 29 + 63/64 ended in the fail state from two of eight phases.** Cause: a 16-cycle
+  window resolves one count, 50 MHz or 1.7 bands, so the first decision went the wrong way near band
+  32's centre and the search ended at band 31, two bands from the nearest (33), with a fine preset out of
+  range. Fix: the nearest of three moves on by one band while an end band is nearest.
+- **That fix took 10.3 us at two phases.** Cause: it moved on a second time and measured band 34 only to
+  refuse it. Fix: it moves on only when the end band is more than half a band step from the target
+  (twice its error above the step to its neighbour); the 24 cases then locked within 8.6 us.
+- **One reset edge left the filter unknown.** Cause: the presets now come from the register block,
+  whose outputs are unknown until its own first reset edge, so the filter loaded an unknown preset on the
+  only reset edge the loop bench gives. Fix: the core takes the parameters' values directly while rst_n
+  is low.
+- **A sum threshold of 128 over 1024 cycles would drop lock under drift.** At 20 MHz/ms the locked
+  loop's sum is 98 rms with values to 156 (benches/lol_rate.c), so 2.4% of blocks would pass 128. Fix:
+  256.
