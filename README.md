@@ -48,6 +48,7 @@ step, in the x8 gear.
 | transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 16.2 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run`, bench loop at tt |
 | loop bench presets at tt | band 34, fine 1169 (1311 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.880 ps; whole top 5.2 MHz off the ring deck | | schematic | CI's `signoff run`, bench loop at tt |
 | gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
+| cold start and loss of lock (review R2, R9, S1, S4) | 3 words at 8 divider phases lock 7.68 to 8.60 us after run, 24 words across bands 31 to 34 7.66 to 9.90 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a write of 28.85 at 28.75 relocks in 1.98 us without a search | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv) |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; corners: CI's `signoff run` |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
 | detector: sign changes over -20 to +20 ps, zero (review R5) | 1, at -0.50 ps | | schematic | `make r5` |
@@ -55,7 +56,7 @@ step, in the x8 gear.
 | DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4) | tt 2.120 to 4.075 GHz, overlap 0.60; ss_hot 1.655 to 3.125 GHz, 0.54; ff_cold 2.659 to 5.225 GHz, 0.63: met | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic, lanes as their linear fit | CI's `signoff run`, bench dco_tune; `make r4 CORNER=...` |
 | DCO largest fine step near 2.875 GHz (review R11) | tt 44.4 kHz (the top carry; mean 36.1 kHz, fine range 73.9 MHz in band 34); ss_hot 43.3 kHz (band 57); ff_cold 42.8 kHz (band 8) | | schematic, lanes as their linear fit | `make r11 CORNER=...` (bench dco_fine) |
 
-Not met yet or not built (the model, the sequencer, the LMS, the transistor run at ss_hot and
+Not met yet or not built (the model, the LMS, the transistor run at ss_hot and
 ff_cold, the power and phase-spacing benches, the layout): `signoff/pending`, with each reason. The
 review findings and their status: `doc/review.md`. Design failures met on the way, with cause and
 fix: `doc/failures.md`.

@@ -10,7 +10,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | finding | test or run | status |
 |---|---|---|
 | R1 ck8 is not f/8 while the loop runs | `make r1` (`signoff sim benches/review.toml div_r1 --corner tt`): ck8 pulses per div_out period at p = 0, 12, 13, 14 | done at typical (schematic): 2, 3, 3, 3 ck8 pulses for N = 16.0, 28, 29, 30: ck8 is not f/8 in the loop, and nothing in the design takes it as such (the logic is clocked by the reference). The other corners wait for the corner work |
-| R2 counter and acquisition too coarse for 10 us | model cold start over words and counter phases; `make test` (tests/rtl/tb_freq_count.sv, tests/rtl/tb_sprig_core.sv) | counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window; at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model (not the C++ model): 3 words at 8 phases lock in 7.68 to 8.60 us, 24 words across bands 31 to 34 all lock at a band within one of the nearest. The model's coldstart_us waits; pending `coldstart` |
+| R2 counter and acquisition too coarse for 10 us | model cold start over words and counter phases; `make test` (tests/rtl/tb_freq_count.sv, tests/rtl/tb_sprig_core.sv) | counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window; at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model (not the C++ model): 3 words at 8 phases lock in 7.68 to 8.60 us, 24 words across bands 31 to 34 all lock within one band of the nearest in 7.66 to 9.90 us. The model's coldstart_us waits; pending `coldstart` |
 | R3 bandwidth set by the jitter | model sweep of L(1 MHz) with and without the loop-gain calibration | waits for loop_gain_cal and the model (plan step 2); pending `bandwidth`, `jitter` |
 | R4 tuning span through the kit's corners | `make r4` (`signoff sim benches/review.toml dco_tune --corner tt`); CI's `signoff run signoff/sprigclk.toml` at every corner | done (schematic, the lanes as their linear fit lane_rc): at tt the 64 bands overlap from 2.120 GHz (band 0, fine 0) to 4.075 GHz (band 63, fine 2047), least overlap 0.60 of the fine range, 2.875 GHz in band 34; ss_hot 1.655 to 3.125 GHz, overlap 0.54; ff_cold 2.659 to 5.225 GHz, overlap 0.63 |
 | R5 detector latch and 1.2 V inputs | `make r5` (`signoff sim benches/review.toml bbpd_r5 --corner tt`): dtc_out swept -20 to +20 ps in 1 ps steps | done at typical (schematic): the detector takes 1.2 V CMOS inputs through two identical CMOS-to-CML converters; one sign change over the sweep, at -0.50 ps, no wrong or unheld step, bb valid 485 ps after the reference edge, 1.83 mW. Earlier runs of the same bench at ss_hot and ff_cold put the sign change at -2.6 and +2.5 ps (within the 5 ps contract); they are not re-run for this table |
