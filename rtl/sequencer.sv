@@ -224,8 +224,8 @@ module sequencer #(
   endtask
 
   task automatic begin_acquisition(input logic [10:0] f);
-    st       <= DIVRST;
-    fine_set <= f;
+    st        <= DIVRST;
+    fine_set  <= f;
     timer     <= 11'd3;
     lock_q    <= 1'b0;
     div_rst_q <= 1'b1;
@@ -376,7 +376,6 @@ module sequencer #(
                 base_band <= cand_band;
                 stepping  <= 1'b1;
                 steps     <= steps - 2'd1;
-                cand      <= cand;
                 band_q    <= (cand == 2'd0) ? cand_band - 6'd1 : cand_band + 6'd1;
               end else if (!stepping && !(cand_ok && cand_abs < best_abs) && best_band != base_band &&
                            steps != 2'd0 && best_band != 6'd0 && best_band != 6'd63 && beyond_best) begin

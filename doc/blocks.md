@@ -290,7 +290,7 @@ counter's wrap, and a stopped ck8.
 
 With CTRL manual set, idle goes straight to acquisition at PRESET's band and fine with gear_start and
 no divider reset. The first run edge is then the accumulator's first edge and the filter holds for two
-cycles, exactly as the core did before the sequencer. Clearing run returns every state to idle; setting
+cycles, exactly as the core did before the sequencer. Clearing run returns every state to idle, and setting
 it again clears lol_seen, no_band and gear_timeout. While in reset the core takes the parameters'
 values in place of the register block's outputs, so one reset edge is enough. The core passes CTRL
 lms_en and cal_en to the DTC gain loop and the loop-gain calibration only in tracking and lock, so
@@ -302,7 +302,8 @@ FCW x W / 8 at the target. Bit k of the band is tried from bit 5 down, with wind
 window starts four edges after the band register changes: one for the code line, two for the
 synchroniser and one of margin for the DCO to settle. A 16-cycle window resolves one count, 50 MHz, so
 near a band's centre the first two decisions can fall either way; the search then ends next to the
-band where the wrong decision was made, up to two bands from the nearest.
+band where the wrong decision was made, up to two bands from the nearest. The bias wait and the binary
+search take 4.6 us, and each further window 1.3 us.
 
 **Nearest of three.** The bands below, at and above the result are compared by |count - target| over
 128-cycle windows; the two 128-cycle windows of the binary search count again for their bands, so one
@@ -310,9 +311,10 @@ or two new windows are needed. When the nearest is an end band and is more than 
 the target (twice its error larger than the step to its neighbour), a band beyond it can be nearer:
 the three move on by one band, at most twice, measuring one band each time.
 
-**Fine preset.** fine = 1024 + (target - count) x 2778 / 16, with 2778 fine codes a unit of word
+**Fine preset.** fine = 1024 + (target - count) x 2778 / 16, rounded down, with 2778 fine codes a unit of word
 (100 MHz / 36 kHz, the design's nominal step) and a count of a 128-cycle window worth 1/16 word. A
-preset outside 8 to 2039 means no band reaches the word: no_band is set and the sequencer fails.
+preset outside 8 to 2039 means that no band reaches the word, so no_band is set and the sequencer
+fails.
 
 **Divider reset.** div_rst is a register, high for four cycles and released on the clk edge that starts
 acquisition. The accumulator's first edge and the filter's load are that same edge, so the first divided
@@ -350,7 +352,7 @@ The signs are far from a fair coin, because the DCO's walk moves the phase over 
 | runs of at least 66 | 1.0 x 10^-8 a cycle (one a second) |
 | longest run | 73 |
 | tail of the run length | a factor e every 3.6 cycles |
-| |sum e| over 1024 cycles | 15.3 rms, at least 68 in 1.1 x 10^-5 of the blocks (one a second), largest 76 |
+| sum of e over 1024 cycles, magnitude | 15.3 rms, at least 68 in 1.1 x 10^-5 of the blocks (one a second), largest 76 |
 
 A run threshold of 66 meets the rate. 96 adds 30 cycles, a factor of about 4000 on the tail, to cover
 the corners' larger walk, and a real loss (a frequency error the integral cannot follow) still trips it
@@ -370,9 +372,9 @@ Acquisition is supervised after a search, and after a manual start when lol_en i
 within 1023 cycles of the start of acquisition. The first time-out searches again (a manual start
 re-enters acquisition at PRESET), the second fails. While supervised, d_sat in 128 cycles of a
 1024-cycle block of lock (or of one acquisition) also fails. A search that finds no band fails with
-no_band. The fail state holds the filter, clears the accumulator, keeps lock low and waits for run to clear
-or for a word write. A manual start with lol_en clear is never supervised, so it behaves as the core did
-before the sequencer.
+no_band. The fail state holds the filter, clears the accumulator, keeps lock low and waits for run to
+clear or for a word write. A manual start with lol_en clear is never supervised, so it behaves as the
+core did before the sequencer.
 
 ## Core checks
 

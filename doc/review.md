@@ -26,7 +26,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 
 | case | test or run | status |
 |---|---|---|
-| S1 loss-of-lock run of 16 fires on noise about once a millisecond | `benches/lol_rate.c` (10^9 cycles of the linearised locked loop with 3 ps detector noise and the DCO's walk at -92 dBc/Hz); `make test` (tb_sprig_core, 30000 locked cycles with the same noise) | done (RTL): a run of 96 equal signs or |sum e| >= 256 over 1024 cycles, derived in doc/blocks.md (one false alarm a second needs a run of 66; 256 clears a 20 MHz/ms drift); the logic bench sees no loss in 30000 noisy cycles (longest run 34) and a 10 MHz jump after 97 cycles |
+| S1 loss-of-lock run of 16 fires on noise about once a millisecond | `benches/lol_rate.c` (10^9 cycles of the linearised locked loop with 3 ps detector noise and the DCO's walk at -92 dBc/Hz); `make test` (tb_sprig_core, 30000 locked cycles with the same noise) | done (RTL): a run of 96 equal signs or a sum of e of 256 or more in magnitude over 1024 cycles, derived in doc/blocks.md (one false alarm a second needs a run of 66; 256 clears a 20 MHz/ms drift); the logic bench sees no loss in 30000 noisy cycles (longest run 34) and a 10 MHz jump after 97 cycles |
 | S2 sign-sign LMS gets no gradient near integer FCW | none yet: the LMS is frozen (G has one reset value and a register write) | not built yet: the rule (correlate e with the residue high-passed by the loop's phase-error response; model check from +-30% at 28 + 2^-10) is in doc/blocks.md; pending `lms` |
 | S3 gain-calibration dither clips at DTC code 0 at integer FCW | `make test` (tests/rtl/tb_sprig_core.sv, held at FCW 29.0: the code stays at D_OFF = 4 in all 300 cycles) | fixed for the code: every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0. The bandwidth over integer and fractional words waits for the calibration and the model; pending `loop_gain_cal` |
 | S4 cold start from an unlucky divider phase exceeds 10 us | `make test` (tb_sprig_core): cold start at eight divider and ck8 phases for 28.0, 28.75 and 29 + 63/64 | done in the logic: div_rst is released on the clk edge that starts acquisition; the 24 cold starts lock in 7.68 to 8.60 us in the bench's event model. coldstart_us and relock_us over phases wait for the model; the divider's reset input waits; pending `div_reset`, `coldstart` |
