@@ -513,7 +513,10 @@ module sequencer #(
               end
             end
             if (d_sat && sat_cnt != 8'd255) sat_cnt <= sat_cnt + 8'd1;
-            if (sat_cnt >= 8'd128) st <= FAIL;
+            if (sat_cnt >= 8'd128) begin
+              st     <= FAIL;
+              lock_q <= 1'b0;
+            end
             if (lcnt == 10'd1023 && st == LOCKED) sat_cnt <= 8'd0;
           end
         end

@@ -205,6 +205,7 @@ module tb_sprig_core;
   real    f_shift = 0.0;     // GHz added to a cold DCO (a jump or a drift)
   real    f_drift = 0.0;     // GHz a reference cycle
   real    kf = 5.0e-5;       // GHz per LSB (50 kHz)
+  real    dtc_lsb = LSB;     // ns, the model DTC's step
   real    code_delay = 0.01; // ns from clk to the DCO taking its code
   int     fine_lock = 1000;
   bit     bb_model = 1'b1;   // bb from the model's detector (else driven by the bench)
@@ -281,7 +282,7 @@ module tb_sprig_core;
           phi = phi_edge;
           t_last = t_n;
           phi_edge = phi + 16 + p;
-          t_dtc = t_n + d * LSB;
+          t_dtc = t_n + d * dtc_lsb;
           div_edges++;
         end
         default: begin   // ck8 rising edge: f/8 at p = 0, else 2 + p3 pulses a divider period
@@ -650,6 +651,26 @@ module tb_sprig_core;
                  k_fail * T_REF / 1000.0);
       bb_model = 1'b1;
     end
+    // a DTC too fine for G's range (1.2 ps: G would be 290, above 250): the LMS holds G at its limit with
+    // d_sat set, and the sequencer fails
+    dtc_lsb = 0.0012;
+    cold_start(28.75, 1, RUN | LOL_EN | 16, 2000, k_lock, band_end, emax_abs, state_end);
+    begin
+      int k_fail;
+      k_fail = -1;
+      for (int k = 0; k < 20000 && k_fail < 0; k++) begin
+        @(negedge clk);
+        if (dut.state == 4'(S_FAIL)) k_fail = k;
+      end
+      if (k_lock < 0 || k_fail < 0 || dut.u_dtc.g < 12'd4000 || lock !== 1'b0)
+        fail($sformatf("DTC step 1.2 ps with the LMS on: lock at %0d, fail at %0d, G %0.2f, lock %b", k_lock, k_fail,
+                       dut.u_dtc.g / 16.0, lock));
+      else
+        $display("PASS: DTC step 1.2 ps with the LMS on: locked at %0.2f us, G held at %0.2f with d_sat, fail state %0.2f us later",
+                 k_lock * T_REF / 1000.0, dut.u_dtc.g / 16.0, k_fail * T_REF / 1000.0);
+    end
+    dtc_lsb = LSB;
+
     apb_write(A_CTRL, 32'(0));
     cold = 1'b0;
   endtask

@@ -401,6 +401,7 @@ first edge 12 DCO cycles after the release. Figures from that bench (event model
 | locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 34 |
 | drift of -0.03 MHz/us from fine 1900 at band 30 (manual start) | band 30 to 31 after 163.6 us, lock again 2.30 us later, no search |
 | words 20.0 and 4.0 (under band 0) | fail with no_band after the search |
+| DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 10.52 us, G held at 250.0 with d_sat, fail 1.76 us later |
 | detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 27.0 us later, held |
 
 The manual start was also compared with the core as it stood before the sequencer (its git version in
