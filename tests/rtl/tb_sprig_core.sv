@@ -587,7 +587,7 @@ module tb_sprig_core;
       int b0, k0, k_hop, k_back, ctrl_v, fine0;
       real F;
       b0 = 30;
-      fine0 = 1900;
+      fine0 = 1990;
       F = (band_f0[b0] + kf * fine0) * T_REF;
       ctrl_v = RUN | MANUAL | (2 << 2) | LOL_EN;
       configure(F, b0, fine0, 30, 60, 1, $rtoi(16.0 * (T_REF / F) / LSB + 0.5), ctrl_v);

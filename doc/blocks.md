@@ -396,10 +396,10 @@ first edge 12 DCO cycles after the release. Figures from that bench (event model
 |---|---|
 | cold start, 28.0, 28.75, 29 + 63/64, eight divider and ck8 phases each | all 24 lock 7.68 to 8.60 us after run (mean 8.01), each at the nearest band, within 2.3 ps over the last 100 cycles |
 | cold start, 24 words from 29.08 to 30.0, 4 MHz apart (bands 31 to 34), phases 0 to 7 in turn | all lock 7.66 to 9.90 us after run (mean 8.36), each within one band of the nearest |
-| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 1.98 us later, no search |
-| DCO 10 MHz faster while locked | loss of lock after 97 cycles, lol_seen set, lock again 3.14 us later |
-| locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 34 |
-| drift of -0.03 MHz/us from fine 1900 at band 30 (manual start) | band 30 to 31 after 163.6 us, lock again 2.30 us later, no search |
+| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 2.03 us later, no search |
+| DCO 10 MHz faster while locked | loss of lock after 94 cycles, lol_seen set, lock again 3.11 us later |
+| locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 36 |
+| drift of -0.03 MHz/us from fine 1990 at band 30 (manual start) | band 30 to 31 after 56.1 us, lock again 2.06 us later, no search |
 | words 20.0 and 4.0 (under band 0) | fail with no_band after the search |
 | DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 10.52 us, G held at 250.0 with d_sat, fail 1.76 us later |
 | detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 27.0 us later, held |

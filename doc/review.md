@@ -17,7 +17,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | R6 DTC INL and the spur row | `make r6` (`signoff sim benches/review.toml dtc --corner tt`, benches/dtc_fit.py): code-to-delay table and INL | table done at typical (schematic): LSB 1.882 ps, INL 0.081 ps, DNL 0.050 ps after a gain-offset fit, range 479.75 ps; the `dtc` bench is also a sign-off bench (row dtc_range at every corner). Each bit is built of identical unit cells. The spur it leaves waits for the model (pending `spur`) |
 | R7 LMS hidden, starved, integrating | model at ss_hot and ff_cold with G at +-30% | waits for the LMS and the model (plan step 2); G has one reset value (rtl/dtc_ctrl.sv) |
 | R8 four buffers outside the power budget | power bench with all 12 buffers, lane loads apart | in part: the divider buffer and its three replicas are built (circuits/divbuf.sp, 0.25 mA tails on vddh, about 0.7 mW each) and the lane loads sit on their own supply in every bench; the power bench that sums the blocks is not built (pending `power`) |
-| R9 loss of lock blind below half a band | model and logic bench: write 28.85 while locked | logic done (RTL, tb_sprig_core's event model): a write goes through the sequencer, lock falls on the edge it arrives, the loop relocks in 1.98 us without a search; a 10 MHz jump of the DCO is seen after 97 cycles. The model's run waits |
+| R9 loss of lock blind below half a band | model and logic bench: write 28.85 while locked | logic done (RTL, tb_sprig_core's event model): a write goes through the sequencer, lock falls on the edge it arrives, the loop relocks in 2.03 us without a search; a 10 MHz jump of the DCO is seen after 94 cycles. The model's run waits |
 | R10 status fields tear across the clock crossing | logic bench reads status across a 511 to 512 step | waits for apb_regs (plan step 2) |
 | R11 fine step below the kit's smallest devices | `make r11` (`signoff sim benches/review.toml dco_fine --corner tt`), and with CORNER=ss_hot, ff_cold | done (schematic, the lanes as lane_rc): the fine bank attenuates through sixteen identical MIM-coupled nodes of PMOS gate units (circuits/dco.sp); the largest fine step near 2.875 GHz is 44.4 kHz at tt (band 34, the carry 1919 to 1920 measured directly; mean step 36.1 kHz, fine range 73.9 MHz), 43.3 kHz at ss_hot (band 57) and 42.8 kHz at ff_cold (band 8), inside the plan's 50 kHz budget. Whether it is below the locked loop's rms frequency deviation (row fine_step) waits for the model |
 | R12 transistor loop may pass 30 minutes a corner | the loop bench prints span_cycles; CI time read at each landing | the whole transistor loop passed 30 minutes (86 min for 86 cycles in the first landing), so the loop bench runs the two-run form (L11); its time at each corner and CI's time are in the README |
@@ -26,7 +26,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 
 | case | test or run | status |
 |---|---|---|
-| S1 loss-of-lock run of 16 fires on noise about once a millisecond | `benches/lol_rate.c` (10^9 cycles of the linearised locked loop with 3 ps detector noise and the DCO's walk at -92 dBc/Hz); `make test` (tb_sprig_core, 30000 locked cycles with the same noise) | done (RTL): a run of 96 equal signs or a sum of e of 256 or more in magnitude over 1024 cycles, derived in doc/blocks.md (one false alarm a second needs a run of 66; 256 clears a 20 MHz/ms drift); the logic bench sees no loss in 30000 noisy cycles (longest run 34) and a 10 MHz jump after 97 cycles |
+| S1 loss-of-lock run of 16 fires on noise about once a millisecond | `benches/lol_rate.c` (10^9 cycles of the linearised locked loop with 3 ps detector noise and the DCO's walk at -92 dBc/Hz); `make test` (tb_sprig_core, 30000 locked cycles with the same noise) | done (RTL): a run of 96 equal signs or a sum of e of 256 or more in magnitude over 1024 cycles, derived in doc/blocks.md (one false alarm a second needs a run of 66; 256 clears a 20 MHz/ms drift); the logic bench sees no loss in 30000 noisy cycles (longest run 36) and a 10 MHz jump after 94 cycles |
 | S2 sign-sign LMS gets no gradient near integer FCW | none yet: the LMS is frozen (G has one reset value and a register write) | not built yet: the rule (correlate e with the residue high-passed by the loop's phase-error response; model check from +-30% at 28 + 2^-10) is in doc/blocks.md; pending `lms` |
 | S3 gain-calibration dither clips at DTC code 0 at integer FCW | `make test` (tests/rtl/tb_sprig_core.sv, held at FCW 29.0: the code stays at D_OFF = 4 in all 300 cycles) | fixed for the code: every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0. The bandwidth over integer and fractional words waits for the calibration and the model; pending `loop_gain_cal` |
 | S4 cold start from an unlucky divider phase exceeds 10 us | `make test` (tb_sprig_core): cold start at eight divider and ck8 phases for 28.0, 28.75 and 29 + 63/64 | done in the logic: div_rst is released on the clk edge that starts acquisition; the 24 cold starts lock in 7.68 to 8.60 us in the bench's event model. coldstart_us and relock_us over phases wait for the model; the divider's reset input waits; pending `div_reset`, `coldstart` |
