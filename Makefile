@@ -3,7 +3,9 @@
 #   make setup      install what the project uses (pip packages; checks the EDA tools on PATH)
 #   make loop       the main job: the closed loop at typical in its two-run form (signoff sim)
 #   make loop-full  the whole loop on transistors at typical, settled and held (hours, outside CI)
-#   make test       the project's own tests: measurement code, RTL benches
+#   make test       the project's own tests: measurement code, RTL benches, the loop model's tests
+#   make model      the C++ loop model around the Verilated logic (build/model/sprigmodel)
+#   make model-bench  reference cycles the model simulates a second (MODEL_PARAMS=file)
 #   make signoff    signoff run, whole, on each configuration in signoff/
 #   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in doc/review.md)
 #   make lock-plot  doc/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
@@ -19,7 +21,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
+.PHONY: setup loop loop-full test test-meas test-rtl test-model model model-bench signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -30,13 +32,49 @@ loop:
 loop-full:
 	$(SIGNOFF) sim $(REVIEW) loop_full --corner $(CORNER)
 
-test: test-meas test-rtl
+test: test-meas test-rtl test-model
 
 test-meas:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 test-rtl:
 	sh tests/rtl/run.sh
+
+# the loop model: Verilator 5 on rtl/, the model's sources, no -march
+CXX ?= g++
+CXXFLAGS_MODEL := -std=c++17 -O2 -Wall -Wextra
+VERILATOR ?= verilator
+VROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+MODEL_DIR := build/model
+MODEL_PARAMS ?= tests/cases/model_nominal.json
+MODEL_SRC := $(filter-out model/main.cpp,$(wildcard model/*.cpp))
+MODEL_HDR := $(wildcard model/*.h)
+MEASURE_SRC := model/spectrum.cpp model/linear.cpp model/json.cpp model/params.cpp
+CORE_BUS := $(shell grep -q pclk rtl/sprig_core.sv && echo -DSPRIG_APB)
+
+model: $(MODEL_DIR)/sprigmodel
+
+$(MODEL_DIR)/vl/libVsprig_core.a: $(wildcard rtl/*.sv)
+	rm -rf $(MODEL_DIR)/vl
+	$(VERILATOR) --cc --build -O3 --x-assign fast --x-initial fast --public-flat-rw -Wno-fatal \
+	  --top-module sprig_core -Mdir $(MODEL_DIR)/vl -CFLAGS -O2 rtl/*.sv > $(MODEL_DIR)/verilator.log 2>&1 \
+	  || { tail -20 $(MODEL_DIR)/verilator.log; exit 1; }
+
+$(MODEL_DIR)/sprigmodel: $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_SRC) model/main.cpp $(MODEL_HDR)
+	$(CXX) $(CXXFLAGS_MODEL) $(CORE_BUS) -I$(MODEL_DIR)/vl -I$(VROOT)/include -I$(VROOT)/include/vltstd \
+	  $(MODEL_SRC) model/main.cpp $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_DIR)/vl/libverilated.a \
+	  -lpthread -o $@
+
+$(MODEL_DIR)/test_measure: $(MEASURE_SRC) tests/model/test_measure.cpp $(MODEL_HDR)
+	@mkdir -p $(MODEL_DIR)
+	$(CXX) $(CXXFLAGS_MODEL) -Imodel $(MEASURE_SRC) tests/model/test_measure.cpp -o $@
+
+model-bench: $(MODEL_DIR)/sprigmodel
+	$(MODEL_DIR)/sprigmodel --rate $(MODEL_PARAMS)
+
+test-model: $(MODEL_DIR)/test_measure $(MODEL_DIR)/sprigmodel
+	$(MODEL_DIR)/test_measure
+	sh tests/model/run.sh
 
 signoff:
 	@for config in signoff/*.toml; do \

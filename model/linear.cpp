@@ -1,0 +1,65 @@
+#include "linear.h"
+
+#include <cmath>
+
+using cplx = std::complex<double>;
+
+double LinearLoop::kbb() const { return std::sqrt(2 / M_PI) / sigma_t; }
+
+cplx LinearLoop::filter(double f) const {
+  cplx s(0, 2 * M_PI * f);
+  cplx h = beta + ki * f_ref / s;
+  if (a > 0) h /= 1.0 + s / (-std::log(1 - a) * f_ref);
+  return h;
+}
+
+cplx LinearLoop::open(double f) const {
+  cplx s(0, 2 * M_PI * f);
+  return kbb() * filter(f) * k_dco * std::exp(-s * delay) / (f_dco * s);
+}
+
+double LinearLoop::unity() const {
+  double low = 1e3, high = f_ref;
+  for (int i = 0; i < 200; i++) {
+    double mid = std::sqrt(low * high);
+    (std::abs(open(mid)) > 1 ? low : high) = mid;
+  }
+  return std::sqrt(low * high);
+}
+
+double LinearLoop::phase_margin() const {
+  return 180 + std::arg(open(unity())) * 180 / M_PI;
+}
+
+double LinearLoop::bandwidth() const {
+  double f = 1e3;
+  while (f < f_ref) {
+    cplx l = open(f);
+    if (std::abs(l / (1.0 + l)) < 1 / std::sqrt(2.0)) break;
+    f *= 1.001;
+  }
+  return f;
+}
+
+double LinearLoop::s_df(double f) const {
+  cplx l = open(f);
+  double g = std::norm(k_dco * filter(f) / (1.0 + l));
+  double period = 1 / f_ref;
+  double sign = 2 * (1 - 2 / M_PI) * period;
+  double white = 2 * time_noise * time_noise * period;
+  double dco = s_dco * (1 + f_corner / f) / (f_dco * f_dco * 4 * M_PI * M_PI * f * f);
+  return g * (sign + kbb() * kbb() * (white + dco));
+}
+
+double LinearLoop::sigma_df(double f_max) const {
+  const int points = 20000;
+  double low = 1e3, ratio = std::pow(f_max / low, 1.0 / points), sum = 0;
+  double f = low, before = s_df(f);
+  for (int i = 0; i < points; i++) {
+    double next = f * ratio, after = s_df(next);
+    sum += 0.5 * (before + after) * (next - f);
+    f = next;
+    before = after;
+  }
+  return std::sqrt(sum);
+}

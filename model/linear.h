@@ -1,0 +1,28 @@
+#pragma once
+#include <complex>
+
+// the linearised loop in continuous time: detector K_bb = sqrt(2/pi) / sigma_t, filter
+// (beta + ki / (s T)) / (1 + s / w_p) with w_p = -ln(1 - a) / T (a = 0: plain PI), DCO K_dco / s on
+// the time error, and the loop's delay
+struct LinearLoop {
+  double f_ref = 100e6;
+  double sigma_t = 3e-12;
+  double beta = 3.75, ki = 3.75 / 64;  // fine LSB
+  double a = 0.5;
+  double k_dco = 36e3;                  // Hz per fine LSB
+  double f_dco = 2.875e9;
+  double delay = 10e-9;                 // detector edge to frequency change, hold included
+
+  // noise at the detector: the sign's own (1 - 2/pi a decision) and white time noise
+  double time_noise = 0;                // rms, s, a decision
+  double s_dco = 0, f_corner = 0;       // DCO's white FM density (Hz^2/Hz) and flicker corner
+
+  double kbb() const;
+  std::complex<double> filter(double f) const;
+  std::complex<double> open(double f) const;
+  double unity() const;                 // |L| = 1
+  double phase_margin() const;          // degrees
+  double bandwidth() const;             // closed loop, reference to output phase, -3 dB
+  double s_df(double f) const;          // density of K_dco y, Hz^2/Hz
+  double sigma_df(double f_max) const;  // from 1 kHz
+};

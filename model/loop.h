@@ -1,0 +1,93 @@
+#pragma once
+#include <cstdint>
+#include <deque>
+#include <functional>
+#include <vector>
+
+#include "core.h"
+#include "dco.h"
+#include "divider.h"
+#include "noise.h"
+#include "params.h"
+
+struct LoopOptions {
+  bool noise = true;
+  bool quantised = true;    // false: the DCO follows the filter's y with its fraction
+  uint64_t seed = 1;
+  double start_phase = 0;   // first divider edge delayed by this share of a reference period
+};
+
+// one reference cycle, taken at its edge
+struct Cycle {
+  long k = 0;
+  double phase_error = 0;   // DCO phase at the ideal edge less that of FCW x f_ref, seconds
+  double time_error = 0;    // dtc_out less ref at the detector, its noise and offset in, seconds
+  bool edge = false;        // a dtc_out edge within a period of the reference edge
+  bool bb = false;
+  double y = 0, f_ctrl = 0;
+  int band = 0, fine = 0, d = 0;
+  bool lock = false;
+};
+
+class Loop {
+ public:
+  Loop(const Params& params, const Tuning& tuning, LoopOptions options);
+
+  void write(int addr, uint32_t data);
+  uint32_t read(int addr);
+  void run(long cycles, const std::function<void(const Cycle&)>& each = nullptr);
+  bool run_until(long cycles, const std::function<bool(const Cycle&)>& done);
+
+  double now() const { return dco_.now(); }
+  long cycle() const { return k_; }
+  double fcw() const { return fcw_; }
+  Core& core() { return core_; }
+  long cycles_simulated() const { return k_; }
+
+ private:
+  struct Bus {
+    int addr;
+    uint32_t data;
+    bool write;
+  };
+
+  void step_reference();
+  void step_divider(double t);
+  void decide();
+  void clock_rise();
+  void retune_now();
+  void bus_edge();
+  double ref_time(long k) const { return k * period_ + ref_jitter_.at(k & 1); }
+
+  const Params& params_;
+  const Tuning& tuning_;
+  LoopOptions options_;
+  Core core_;
+  Dco dco_;
+  Divider divider_;
+  Gauss gauss_;
+  FmNoise fm_;
+
+  double period_;
+  double fcw_ = 28.75;
+  long k_ = 0;                          // reference edges passed
+  double ref_jitter_next_ = 0;
+  std::vector<double> ref_jitter_{0, 0};
+  double f_target_ = 0;
+  std::deque<std::pair<double, double>> retunes_;  // time the DCO moves, frequency
+  double next_edge_ = 0;                // DCO phase of the divider's next event
+  int next_events_ = 0;
+  bool div_held_ = false;
+  double div_release_ = -1;
+  std::deque<double> dtc_edges_;
+  bool bb_ = false;
+  Cycle last_;
+  long reset_cycles_ = 2;
+
+  std::deque<Bus> bus_;
+  int bus_phase_ = 0;
+  uint32_t bus_read_ = 0;
+  bool bus_done_ = false;
+  double pclk_next_ = -1;
+  bool pclk_level_ = false;
+};
