@@ -49,7 +49,8 @@ MODEL_DIR := build/model
 MODEL_PARAMS ?= tests/cases/model_nominal.json
 MODEL_SRC := $(filter-out model/main.cpp,$(wildcard model/*.cpp))
 MODEL_HDR := $(wildcard model/*.h)
-MEASURE_SRC := model/spectrum.cpp model/linear.cpp model/json.cpp model/params.cpp
+TEST_SRC := model/spectrum.cpp model/linear.cpp model/json.cpp model/params.cpp model/dco.cpp \
+  model/divider.cpp model/noise.cpp
 CORE_BUS := $(shell grep -q pclk rtl/sprig_core.sv && echo -DSPRIG_APB)
 
 model: $(MODEL_DIR)/sprigmodel
@@ -61,19 +62,19 @@ $(MODEL_DIR)/vl/libVsprig_core.a: $(wildcard rtl/*.sv)
 	  || { tail -20 $(MODEL_DIR)/verilator.log; exit 1; }
 
 $(MODEL_DIR)/sprigmodel: $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_SRC) model/main.cpp $(MODEL_HDR)
-	$(CXX) $(CXXFLAGS_MODEL) $(CORE_BUS) -I$(MODEL_DIR)/vl -I$(VROOT)/include -I$(VROOT)/include/vltstd \
+	$(CXX) $(CXXFLAGS_MODEL) $(CORE_BUS) -I$(MODEL_DIR)/vl -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd \
 	  $(MODEL_SRC) model/main.cpp $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_DIR)/vl/libverilated.a \
 	  -lpthread -o $@
 
-$(MODEL_DIR)/test_measure: $(MEASURE_SRC) tests/model/test_measure.cpp $(MODEL_HDR)
+$(MODEL_DIR)/test_model: $(TEST_SRC) tests/model/test_model.cpp $(MODEL_HDR)
 	@mkdir -p $(MODEL_DIR)
-	$(CXX) $(CXXFLAGS_MODEL) -Imodel $(MEASURE_SRC) tests/model/test_measure.cpp -o $@
+	$(CXX) $(CXXFLAGS_MODEL) -Imodel $(TEST_SRC) tests/model/test_model.cpp -o $@
 
 model-bench: $(MODEL_DIR)/sprigmodel
 	$(MODEL_DIR)/sprigmodel --rate $(MODEL_PARAMS)
 
-test-model: $(MODEL_DIR)/test_measure $(MODEL_DIR)/sprigmodel
-	$(MODEL_DIR)/test_measure
+test-model: $(MODEL_DIR)/test_model $(MODEL_DIR)/sprigmodel
+	$(MODEL_DIR)/test_model .
 	sh tests/model/run.sh
 
 signoff:

@@ -128,7 +128,7 @@ void Core::set_bb(bool bb) { s_->top.bb = bb; }
 void Core::clk(bool level) {
   s_->top.clk = level;
 #ifndef SPRIG_APB
-  if (!level && s_->g_write) {
+  if (!level && s_->g_write && s_->top.rst_n) {
     s_->top.g_wr = 1;
   } else if (level && s_->top.g_wr) {
     s_->top.eval();

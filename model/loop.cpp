@@ -15,17 +15,24 @@ Loop::Loop(const Params& params, const Tuning& tuning, LoopOptions options)
           1 / params.f_ref, options.seed * 104729 + 3),
       period_(1 / params.f_ref) {
   core_.reset(true);
-  core_.clk(0);
-  core_.clk(1);
-  core_.clk(0);
+  core_.clk(false);
+}
+
+// The ring starts at the codes on the core's lines, and the first divider edge out of reset is placed
+// start_phase of a period after the first reference edge, the divider and DTC delays taken off.
+void Loop::start() {
+  core_.clk(true);
+  core_.clk(false);
   f_target_ = tuning_.freq(core_.band(), core_.fine());
-  double phi = -options_.start_phase * period_ * f_target_;
-  dco_.start(-period_ / 2, phi - f_target_ * period_ / 2, f_target_);
+  const int first = 9;  // DCO edges from the cells' reset state to M of cell 4
+  double t_first = period_ * (1 + options_.start_phase) - params_.div_delay - params_.dtc_delay[core_.d()];
+  dco_.start(0, first - f_target_ * t_first, f_target_);
   divider_.reset();
   divider_.latch(core_.p());
-  next_edge_ = std::floor(dco_.phase());
+  next_edge_ = 0;
   next_events_ = 0;
-  step_divider(dco_.now());
+  step_divider(0);
+  started_ = true;
 }
 
 void Loop::write(int addr, uint32_t data) {
@@ -144,6 +151,8 @@ void Loop::step_reference() {
       }
     }
   };
+
+  if (!started_) start();
 
   // reference edge: clk falls, the DCO's noise for this period, the output phase
   long k = k_;

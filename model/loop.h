@@ -51,13 +51,13 @@ class Loop {
     bool write;
   };
 
+  void start();
   void step_reference();
   void step_divider(double t);
   void decide();
   void clock_rise();
   void retune_now();
   void bus_edge();
-  double ref_time(long k) const { return k * period_ + ref_jitter_.at(k & 1); }
 
   const Params& params_;
   const Tuning& tuning_;
@@ -71,8 +71,7 @@ class Loop {
   double period_;
   double fcw_ = 28.75;
   long k_ = 0;                          // reference edges passed
-  double ref_jitter_next_ = 0;
-  std::vector<double> ref_jitter_{0, 0};
+  bool started_ = false;
   double f_target_ = 0;
   std::deque<std::pair<double, double>> retunes_;  // time the DCO moves, frequency
   double next_edge_ = 0;                // DCO phase of the divider's next event

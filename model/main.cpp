@@ -1,0 +1,371 @@
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <functional>
+#include <limits>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "linear.h"
+#include "loop.h"
+#include "params.h"
+#include "spectrum.h"
+
+namespace {
+
+const double NaN = std::numeric_limits<double>::quiet_NaN();
+
+// design targets the gains are set from, with the corner's own fine step
+constexpr double SIGMA_T_BUDGET = 3e-12;
+constexpr double F_U = 2.0e6;
+constexpr uint32_t G_RESET = 2400;
+
+// cycle counts
+constexpr long SETTLE = 6000;
+constexpr long RECORD = 1 << 17;
+constexpr size_t SEGMENT = 1 << 14;
+constexpr long LMS_SETTLE = 1 << 16;
+constexpr long SPUR_RECORD = 1 << 16;
+constexpr long START_LIMIT = 2000;   // 20 us
+constexpr int PHASES = 8;
+
+const std::vector<double> LOOP_WORDS = {28.0, 28.0 + 1.0 / 1024, 28.75, 29.0, 29.75, 30.0};
+const std::vector<double> SPUR_WORDS = {28.0 + 1.0 / 1024, 28.0 + 1.0 / 64, 28.25, 28.5, 29.75, 29.0 + 63.0 / 64};
+
+void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
+
+struct Setup {
+  int band = 0, fine = 0;
+  int beta = 0, ki = 0;
+  double step_mean = 0, step_max = 0;
+};
+
+Setup setup_for(const Tuning& tuning, double word, double f_ref) {
+  Setup s;
+  double f = word * f_ref;
+  s.band = tuning.band_for(f);
+  s.fine = static_cast<int>(std::lround(tuning.code_for(s.band, f)));
+  s.step_mean = tuning.step_mean(s.band);
+  s.step_max = tuning.step_max(s.band);
+  double kick = 2 * M_PI * SIGMA_T_BUDGET * f * F_U / std::sqrt(2 / M_PI);
+  s.beta = static_cast<int>(std::lround(8 * kick / s.step_mean));
+  if (s.beta < 1 || s.beta > 127) throw std::runtime_error("a fine step of " + std::to_string(s.step_mean) +
+                                                           " Hz needs beta out of range");
+  s.ki = 2 * s.beta;
+  return s;
+}
+
+uint32_t gain_word(const Setup& s) { return s.beta | (s.ki << 8) | (1u << 16); }
+
+// G for a DTC that spans one DCO period at the word, from the table's end-to-end slope; used only
+// where the core has no LMS to find it
+uint32_t g_from_table(const Params& params, double word) {
+  double lsb = (params.dtc_delay[255] - params.dtc_delay[0]) / 255;
+  return static_cast<uint32_t>(std::lround(16 / (word * params.f_ref * lsb)));
+}
+
+// a loop started in manual from the presets of its word, x8 gear; g = 0 leaves G at its reset value
+std::unique_ptr<Loop> manual_loop(const Params& params, const Tuning& tuning, double word, LoopOptions options,
+                                  uint32_t g = 0) {
+  Setup s = setup_for(tuning, word, params.f_ref);
+  auto loop = std::make_unique<Loop>(params, tuning, options);
+  loop->write(FCW, fcw_word(word));
+  loop->write(GAIN, gain_word(s));
+  loop->write(PRESET, s.band | (s.fine << 16));
+  if (g != 0) loop->write(LMS, g << 16);
+  uint32_t ctrl = RUN | MANUAL | GEAR_X8;
+  if (Core::has_lms) ctrl |= LMS_EN | CAL_EN | DITHER_EN;
+  loop->write(CTRL, ctrl);
+  return loop;
+}
+
+struct Locked {
+  double word;
+  int band;
+  double sigma_df = 0, sigma_t = 0, jitter = 0, jitter_unq = 0, step_max = 0;
+  double beta_eff = 0, ki_eff = 0, step_mean = 0;
+  bool locked = true;
+};
+
+struct Record {
+  std::vector<double> f_ctrl, time_error, phase_error;
+  long missing = 0;
+};
+
+Record record(Loop& loop, long cycles) {
+  Record r;
+  loop.run(cycles, [&](const Cycle& c) {
+    r.f_ctrl.push_back(c.f_ctrl);
+    r.phase_error.push_back(c.phase_error);
+    if (c.edge) r.time_error.push_back(c.time_error);
+    else r.missing++;
+  });
+  return r;
+}
+
+double rms_about_zero(const std::vector<double>& x) {
+  double sum = 0;
+  for (double v : x) sum += v * v;
+  return x.empty() ? NaN : std::sqrt(sum / x.size());
+}
+
+Locked locked_run(const Params& params, const Tuning& tuning, double word, uint64_t seed) {
+  Locked out;
+  out.word = word;
+  Setup s = setup_for(tuning, word, params.f_ref);
+  out.band = s.band;
+  out.step_max = s.step_max;
+  out.step_mean = s.step_mean;
+
+  for (bool quantised : {false, true}) {
+    LoopOptions o;
+    o.seed = seed;
+    o.quantised = quantised;
+    auto loop = manual_loop(params, tuning, word, o, Core::has_lms ? 0 : g_from_table(params, word));
+    loop->run(SETTLE);
+    Record r = record(*loop, RECORD);
+    if (r.missing > 0) out.locked = false;
+    double jitter = integrated_rms(r.phase_error, params.f_ref, SEGMENT, 1e4, 5e7);
+    if (!quantised) {
+      out.sigma_df = rms(r.f_ctrl);
+      out.jitter_unq = jitter;
+    } else {
+      out.sigma_t = rms_about_zero(r.time_error);
+      out.jitter = jitter;
+      uint32_t gain = (loop->read(STATUS2) >> 16) & 0xFF;
+      out.beta_eff = std::min(255u, s.beta * gain / 64) / 8.0;
+      out.ki_eff = std::min(255u, s.ki * gain / 64) / 1024.0;
+    }
+  }
+  return out;
+}
+
+LinearLoop linear_for(const Params& params, const Locked& l) {
+  LinearLoop m;
+  m.f_ref = params.f_ref;
+  m.sigma_t = l.sigma_t;
+  m.beta = l.beta_eff;
+  m.ki = l.ki_eff;
+  m.a = 0.5;
+  m.k_dco = l.step_mean;
+  m.f_dco = l.word * params.f_ref;
+  m.delay = 1 / params.f_ref + params.settle_delay + params.settle_tau;
+  m.time_noise = std::sqrt(params.ref_jitter * params.ref_jitter + params.dtc_noise * params.dtc_noise +
+                           params.pd_noise * params.pd_noise);
+  m.s_dco = white_fm_density(params.l1mhz_dbc);
+  m.f_corner = params.flicker_corner;
+  return m;
+}
+
+int period_of(double word) {
+  long frac = std::lround((word - std::floor(word)) * 65536);
+  long period = 65536;
+  while (frac % 2 == 0 && period > 1 && frac > 0) frac /= 2, period /= 2;
+  return static_cast<int>(period);
+}
+
+double spur_run(const Params& params, const Tuning& tuning, double word, uint32_t g, uint64_t seed,
+                uint32_t* g_final) {
+  LoopOptions o;
+  o.seed = seed;
+  auto loop = manual_loop(params, tuning, word, o, g);
+  loop->run(SETTLE + LMS_SETTLE);
+  Record r = record(*loop, SPUR_RECORD);
+  *g_final = loop->read(STATUS2) & 0xFFF;
+  std::vector<double> phase(r.phase_error.size());
+  double f_out = word * params.f_ref;
+  for (size_t i = 0; i < phase.size(); i++) phase[i] = 2 * M_PI * f_out * r.phase_error[i];
+  return worst_spur(phase, period_of(word)).dbc;
+}
+
+// from reset with CTRL = run (search on) to the lock flag
+double start_run(const Params& params, const Tuning& tuning, double word, double start_phase, uint64_t seed) {
+  LoopOptions o;
+  o.seed = seed;
+  o.start_phase = start_phase;
+  Loop loop(params, tuning, o);
+  Setup s = setup_for(tuning, word, params.f_ref);
+  loop.write(FCW, fcw_word(word));
+  loop.write(GAIN, gain_word(s));
+  loop.write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
+  bool locked = loop.run_until(START_LIMIT, [](const Cycle& c) { return c.lock; });
+  return locked ? loop.now() * 1e6 : NaN;
+}
+
+// locked at 28.75, a write of 28.85: lock must fall within 1 us; the time until it returns
+double relock_run(const Params& params, const Tuning& tuning, double start_phase, uint64_t seed, bool* fell) {
+  LoopOptions o;
+  o.seed = seed;
+  o.start_phase = start_phase;
+  Loop loop(params, tuning, o);
+  Setup s = setup_for(tuning, 28.75, params.f_ref);
+  loop.write(FCW, fcw_word(28.75));
+  loop.write(GAIN, gain_word(s));
+  loop.write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
+  if (!loop.run_until(START_LIMIT, [](const Cycle& c) { return c.lock; })) return NaN;
+  loop.run(500);
+  loop.write(FCW, fcw_word(28.85));
+  double t_write = loop.now();
+  *fell = loop.run_until(100, [](const Cycle& c) { return !c.lock; });
+  if (!*fell) return NaN;
+  bool back = loop.run_until(START_LIMIT, [](const Cycle& c) { return c.lock; });
+  return back ? (loop.now() - t_write) * 1e6 : NaN;
+}
+
+int rate(const Params& params) {
+  Tuning tuning(params);
+  LoopOptions o;
+  auto loop = manual_loop(params, tuning, 28.75, o, Core::has_lms ? 0 : g_from_table(params, 28.75));
+  loop->run(2000);
+  const long cycles = 200000;
+  auto start = std::chrono::steady_clock::now();
+  loop->run(cycles);
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  print("rate", cycles / seconds);
+  return 0;
+}
+
+// per-cycle record of a manual start at one word
+int trace(const Params& params, double word, long cycles, uint64_t seed) {
+  Tuning tuning(params);
+  LoopOptions o;
+  o.seed = seed;
+  auto loop = manual_loop(params, tuning, word, o, Core::has_lms ? 0 : g_from_table(params, word));
+  std::printf("cycle bb band fine y time_error_ps phase_error_ps d lock\n");
+  loop->run(cycles, [](const Cycle& c) {
+    std::printf("%ld %d %d %d %.3f %.3f %.3f %d %d\n", c.k, c.bb, c.band, c.fine, c.y, c.time_error * 1e12,
+                c.phase_error * 1e12, c.d, c.lock);
+  });
+  return 0;
+}
+
+int figures(const Params& params, uint64_t seed) {
+  Tuning tuning(params);
+  std::printf("note: model figures from %s (corner %s, source %s), seed %llu\n", params.path.c_str(),
+              params.corner.c_str(), params.source.c_str(), static_cast<unsigned long long>(seed));
+
+  // locked runs: unquantised for sigma_df, quantised for sigma_t and the jitter
+  std::vector<Locked> runs;
+  for (double word : LOOP_WORDS) runs.push_back(locked_run(params, tuning, word, seed));
+  std::vector<double> fine_ratio, quant_ratio, jitter, bandwidth_distance, margin;
+  double bandwidth_worst = NaN;
+  for (const Locked& l : runs) {
+    LinearLoop m = linear_for(params, l);
+    double bw = m.bandwidth(), pm = m.phase_margin();
+    std::printf("word %.6f: band %d, sigma_t %.3f ps, sigma_df %.2f kHz, largest step %.2f kHz, jitter %.3f ps "
+                "(unquantised %.3f), beta %.3f, ki %.5f, bandwidth %.3f MHz, margin %.1f deg%s\n",
+                l.word, l.band, l.sigma_t * 1e12, l.sigma_df / 1e3, l.step_max / 1e3, l.jitter * 1e12,
+                l.jitter_unq * 1e12, l.beta_eff, l.ki_eff, bw / 1e6, pm, l.locked ? "" : ", edges missing");
+    fine_ratio.push_back(l.locked ? l.step_max / l.sigma_df : NaN);
+    quant_ratio.push_back(l.jitter / l.jitter_unq);
+    jitter.push_back(l.locked ? l.jitter : NaN);
+    bandwidth_distance.push_back(std::fabs(std::log(bw / 3e6)));
+    if (bandwidth_distance.back() == worst(bandwidth_distance)) bandwidth_worst = bw;
+    margin.push_back(-pm);
+  }
+  double quant_worst = quant_ratio[0];
+  for (double q : quant_ratio)
+    if (std::fabs(q - 1) > std::fabs(quant_worst - 1)) quant_worst = q;
+
+  const Locked& nominal = runs[2];
+  LinearLoop pole = linear_for(params, nominal), plain = pole;
+  plain.a = 0;
+  double growth_pole = pole.sigma_df(8 * params.f_ref) / pole.sigma_df(params.f_ref / 2);
+  double growth_pi = plain.sigma_df(8 * params.f_ref) / plain.sigma_df(params.f_ref / 2);
+
+  LinearLoop sign_only = plain;
+  sign_only.time_noise = sign_only.s_dco = 0;
+  double growth_sign = sign_only.sigma_df(8 * params.f_ref) / sign_only.sigma_df(params.f_ref / 2);
+
+  print("fine_step_ratio", worst(fine_ratio));
+  print("quant_ratio", quant_worst);
+  print("sdf_growth_pi", growth_pi);
+  print("sdf_growth_pole", growth_pole);
+  print("sdf_growth_pi_sign_only", growth_sign);
+  print("sigma_t_ps", nominal.sigma_t * 1e12);
+  print("sigma_df_khz", nominal.sigma_df / 1e3);
+  print("sigma_df_linear_khz", pole.sigma_df(params.f_ref / 2) / 1e3);
+  print("fine_step_max_khz", nominal.step_max / 1e3);
+  print("bandwidth_mhz", bandwidth_worst / 1e6);
+  print("phase_margin_deg", -worst(margin));
+  print("jitter_ps", worst(jitter) * 1e12);
+  std::printf("note: jitter_ps is an estimate: DCO phase noise from its .noise figure and ISF (L(1 MHz) "
+              "%.1f dBc/Hz, flicker corner %.0f kHz), reference, DTC and detector time noise, through the "
+              "model's loop; 10 kHz to 50 MHz, phase sampled at the reference edges\n",
+              params.l1mhz_dbc, params.flicker_corner / 1e3);
+
+  // cold start and relock need the sequencer's lock flag
+  if (Core::has_sequencer) {
+    std::vector<double> starts, relocks;
+    Setup s = setup_for(tuning, 28.75, params.f_ref);
+    double band_step = tuning.freq(s.band + 1, 0) - tuning.freq(s.band, 0);
+    for (int i = 0; i < PHASES; i++) {
+      double word = 28.75 + (i - PHASES / 2) * band_step / PHASES / params.f_ref;
+      starts.push_back(start_run(params, tuning, word, double(i) / PHASES, seed + i));
+      bool fell = false;
+      double t = relock_run(params, tuning, double(i) / PHASES, seed + i, &fell);
+      relocks.push_back(fell ? t : NaN);
+    }
+    print("coldstart_us", worst(starts));
+    print("relock_us", worst(relocks));
+  } else {
+    std::printf("note: coldstart_us and relock_us need the sequencer's lock flag, which this sprig_core lacks\n");
+    print("coldstart_us", NaN);
+    print("relock_us", NaN);
+  }
+
+  // spurs from G's reset value and from +-30%
+  std::vector<double> spurs;
+  for (double word : SPUR_WORDS) {
+    for (double share : {1.0, 1.3, 0.7}) {
+      uint32_t g = static_cast<uint32_t>(std::lround(G_RESET * share)), g_final = 0;
+      double dbc = spur_run(params, tuning, word, g, seed, &g_final);
+      std::printf("spur word %.6f, G from %u: %.2f dBc, G %u\n", word, g, dbc, g_final);
+      spurs.push_back(dbc);
+    }
+  }
+  if (Core::has_lms) {
+    print("spur_dbc", worst(spurs));
+  } else {
+    std::printf("note: this sprig_core has no LMS on G, so no spur after convergence is measured\n");
+    print("spur_fixed_g_dbc", worst(spurs));
+    print("spur_dbc", NaN);
+  }
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  std::string path;
+  bool want_rate = false;
+  long trace_cycles = 0;
+  double trace_word = 28.75;
+  uint64_t seed = 1;
+  for (int i = 1; i < argc; i++) {
+    if (!std::strcmp(argv[i], "--rate")) want_rate = true;
+    else if (!std::strcmp(argv[i], "--seed") && i + 1 < argc) seed = std::stoull(argv[++i]);
+    else if (!std::strcmp(argv[i], "--trace") && i + 2 < argc) {
+      trace_word = std::stod(argv[++i]);
+      trace_cycles = std::stol(argv[++i]);
+    }
+    else if (argv[i][0] == '-') {
+      std::fprintf(stderr, "sprigmodel: unknown option %s\n", argv[i]);
+      return 2;
+    } else path = argv[i];
+  }
+  if (path.empty()) {
+    std::fprintf(stderr, "usage: sprigmodel [--rate | --trace WORD CYCLES] PARAMS.json [--seed N]\n");
+    return 2;
+  }
+  try {
+    Params params = Params::load(path);
+    if (trace_cycles > 0) return trace(params, trace_word, trace_cycles, seed);
+    return want_rate ? rate(params) : figures(params, seed);
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "sprigmodel: %s\n", e.what());
+    return 1;
+  }
+}

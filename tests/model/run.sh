@@ -1,0 +1,48 @@
+#!/bin/sh
+# the model's command line: a missing or garbled parameter file must fail, and a run at the nominal
+# parameters must print every figure of bench model
+set -u
+root=$(cd "$(dirname "$0")/../.." && pwd)
+model=$root/build/model/sprigmodel
+nominal=$root/tests/cases/model_nominal.json
+tmp=$(mktemp -d)
+trap 'rm -rf "$tmp"' EXIT INT TERM
+failed=0
+
+expect_fail() {   # name, arguments
+  name=$1
+  shift
+  if "$model" "$@" > "$tmp/out" 2>&1; then
+    echo "FAIL  sprigmodel $name: exit 0"
+    failed=$((failed + 1))
+  else
+    echo "PASS  sprigmodel $name: $(tail -1 "$tmp/out")"
+  fi
+}
+
+expect_fail "on a missing file" "$tmp/none.json"
+head -c 3000 "$nominal" > "$tmp/cut.json"
+expect_fail "on a cut file" "$tmp/cut.json"
+sed 's/"lead_window_s"/"lead_windw_s"/' "$nominal" > "$tmp/key.json"
+expect_fail "on a misspelt key" "$tmp/key.json"
+expect_fail "--rate on a cut file" --rate "$tmp/cut.json"
+expect_fail "without a file"
+
+if "$model" "$nominal" > "$tmp/figures" 2> "$tmp/err"; then
+  for name in fine_step_ratio quant_ratio sdf_growth_pi sdf_growth_pole coldstart_us relock_us \
+              bandwidth_mhz phase_margin_deg jitter_ps spur_dbc sigma_t_ps sigma_df_khz; do
+    if grep -Eq "^$name = " "$tmp/figures"; then
+      echo "PASS  sprigmodel prints $name: $(grep -E "^$name = " "$tmp/figures" | sed 's/.* = //')"
+    else
+      echo "FAIL  sprigmodel prints no $name"
+      failed=$((failed + 1))
+    fi
+  done
+else
+  cat "$tmp/err"
+  echo "FAIL  sprigmodel on the nominal parameters"
+  failed=$((failed + 1))
+fi
+
+echo "failures = $failed"
+[ "$failed" -eq 0 ]
