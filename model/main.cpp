@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -30,6 +31,7 @@ constexpr long LMS_SETTLE = 1 << 16;
 constexpr long SPUR_RECORD = 1 << 16;
 constexpr long START_LIMIT = 2000;   // 20 us
 constexpr int PHASES = 8;
+constexpr int WORDS_ACROSS = 8;
 
 const std::vector<double> LOOP_WORDS = {28.0, 28.0 + 1.0 / 1024, 28.75, 29.0, 29.75, 30.0};
 const std::vector<double> SPUR_WORDS = {28.0 + 1.0 / 1024, 28.0 + 1.0 / 64, 28.25, 28.5, 29.75, 29.0 + 63.0 / 64};
@@ -66,18 +68,25 @@ uint32_t g_from_table(const Params& params, double word) {
   return static_cast<uint32_t>(std::lround(16 / (word * params.f_ref * lsb)));
 }
 
-// a loop started in manual from the presets of its word, x8 gear; g = 0 leaves G at its reset value
-std::unique_ptr<Loop> manual_loop(const Params& params, const Tuning& tuning, double word, LoopOptions options,
+// A loop at its word: on a core with the sequencer, from reset with CTRL = run (search, x32, LMS,
+// calibration, dither and loss of lock on) until its lock flag, or null if it never locks; on a core
+// without one, started at the word's presets in x8 with the first divided edge on a reference edge.
+// g = 0 leaves G at its reset value.
+std::unique_ptr<Loop> locked_loop(const Params& params, const Tuning& tuning, double word, LoopOptions options,
                                   uint32_t g = 0) {
   Setup s = setup_for(tuning, word, params.f_ref);
   auto loop = std::make_unique<Loop>(params, tuning, options);
   loop->write(FCW, fcw_word(word));
   loop->write(GAIN, gain_word(s));
-  loop->write(PRESET, s.band | (s.fine << 16));
-  if (g != 0) loop->write(LMS, g << 16);
-  uint32_t ctrl = RUN | MANUAL | GEAR_X8;
-  if (Core::has_lms) ctrl |= LMS_EN | CAL_EN | DITHER_EN;
-  loop->write(CTRL, ctrl);
+  if (!Core::has_sequencer) {
+    loop->write(PRESET, s.band | (s.fine << 16));
+    loop->write(LMS, (g ? g : g_from_table(params, word)) << 16);
+    loop->write(CTRL, RUN | MANUAL | GEAR_X8);
+    return loop;
+  }
+  if (g != 0) loop->write(LMS, (loop->read(LMS) & 0xF) | (g << 16));
+  loop->write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
+  if (!loop->run_until(START_LIMIT, [](const Cycle& c) { return c.lock; })) return nullptr;
   return loop;
 }
 
@@ -86,17 +95,21 @@ struct Locked {
   int band;
   double sigma_df = 0, sigma_t = 0, jitter = 0, jitter_unq = 0, step_max = 0;
   double beta_eff = 0, ki_eff = 0, step_mean = 0;
+  long lock_losses = 0;
   bool locked = true;
 };
 
 struct Record {
   std::vector<double> f_ctrl, time_error, phase_error;
-  long missing = 0;
+  long missing = 0, lock_losses = 0;
 };
 
 Record record(Loop& loop, long cycles) {
   Record r;
+  bool locked = loop.core().lock();
   loop.run(cycles, [&](const Cycle& c) {
+    if (locked && !c.lock) r.lock_losses++;
+    locked = c.lock;
     r.f_ctrl.push_back(c.f_ctrl);
     r.phase_error.push_back(c.phase_error);
     if (c.edge) r.time_error.push_back(c.time_error);
@@ -123,10 +136,15 @@ Locked locked_run(const Params& params, const Tuning& tuning, double word, uint6
     LoopOptions o;
     o.seed = seed;
     o.quantised = quantised;
-    auto loop = manual_loop(params, tuning, word, o, Core::has_lms ? 0 : g_from_table(params, word));
+    auto loop = locked_loop(params, tuning, word, o);
+    if (!loop) {
+      out.locked = false;
+      return out;
+    }
     loop->run(SETTLE);
     Record r = record(*loop, RECORD);
-    if (r.missing > 0) out.locked = false;
+    if (r.missing > 0 || r.lock_losses > 0) out.locked = false;
+    out.lock_losses += r.lock_losses;
     double jitter = integrated_rms(r.phase_error, params.f_ref, SEGMENT, 1e4, 5e7);
     if (!quantised) {
       out.sigma_df = rms(r.f_ctrl);
@@ -170,7 +188,8 @@ double spur_run(const Params& params, const Tuning& tuning, double word, uint32_
                 uint32_t* g_final) {
   LoopOptions o;
   o.seed = seed;
-  auto loop = manual_loop(params, tuning, word, o, g);
+  auto loop = locked_loop(params, tuning, word, o, g);
+  if (!loop) return NaN;
   loop->run(SETTLE + LMS_SETTLE);
   Record r = record(*loop, SPUR_RECORD);
   *g_final = loop->read(STATUS2) & 0xFFF;
@@ -194,30 +213,28 @@ double start_run(const Params& params, const Tuning& tuning, double word, double
   return locked ? loop.now() * 1e6 : NaN;
 }
 
-// locked at 28.75, a write of 28.85: lock must fall within 1 us; the time until it returns
-double relock_run(const Params& params, const Tuning& tuning, double start_phase, uint64_t seed, bool* fell) {
+// locked at 28.75, a write of 28.85: lock must fall within 1 us (fall, us); the time from the write
+// until lock returns
+double relock_run(const Params& params, const Tuning& tuning, double start_phase, uint64_t seed, double* fall) {
   LoopOptions o;
   o.seed = seed;
   o.start_phase = start_phase;
-  Loop loop(params, tuning, o);
-  Setup s = setup_for(tuning, 28.75, params.f_ref);
-  loop.write(FCW, fcw_word(28.75));
-  loop.write(GAIN, gain_word(s));
-  loop.write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
-  if (!loop.run_until(START_LIMIT, [](const Cycle& c) { return c.lock; })) return NaN;
-  loop.run(500);
-  loop.write(FCW, fcw_word(28.85));
-  double t_write = loop.now();
-  *fell = loop.run_until(100, [](const Cycle& c) { return !c.lock; });
-  if (!*fell) return NaN;
-  bool back = loop.run_until(START_LIMIT, [](const Cycle& c) { return c.lock; });
-  return back ? (loop.now() - t_write) * 1e6 : NaN;
+  auto loop = locked_loop(params, tuning, 28.75, o);
+  if (!loop) return NaN;
+  loop->run(500);
+  loop->write(FCW, fcw_word(28.85));
+  double t_write = loop->now();
+  if (!loop->run_until(100, [](const Cycle& c) { return !c.lock; })) return NaN;
+  *fall = (loop->now() - t_write) * 1e6;
+  bool back = loop->run_until(START_LIMIT, [](const Cycle& c) { return c.lock; });
+  return back ? (loop->now() - t_write) * 1e6 : NaN;
 }
 
 int rate(const Params& params) {
   Tuning tuning(params);
   LoopOptions o;
-  auto loop = manual_loop(params, tuning, 28.75, o, Core::has_lms ? 0 : g_from_table(params, 28.75));
+  auto loop = locked_loop(params, tuning, 28.75, o);
+  if (!loop) throw std::runtime_error("the loop never locked at 28.75");
   loop->run(2000);
   const long cycles = 200000;
   auto start = std::chrono::steady_clock::now();
@@ -232,7 +249,17 @@ int trace(const Params& params, double word, long cycles, uint64_t seed) {
   Tuning tuning(params);
   LoopOptions o;
   o.seed = seed;
-  auto loop = manual_loop(params, tuning, word, o, Core::has_lms ? 0 : g_from_table(params, word));
+  Setup s = setup_for(tuning, word, params.f_ref);
+  auto loop = std::make_unique<Loop>(params, tuning, o);
+  loop->write(FCW, fcw_word(word));
+  loop->write(GAIN, gain_word(s));
+  if (Core::has_sequencer) {
+    loop->write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
+  } else {
+    loop->write(PRESET, s.band | (s.fine << 16));
+    loop->write(LMS, g_from_table(params, word) << 16);
+    loop->write(CTRL, RUN | MANUAL | GEAR_X8);
+  }
   std::printf("cycle bb band fine y time_error_ps phase_error_ps d lock\n");
   loop->run(cycles, [](const Cycle& c) {
     std::printf("%ld %d %d %d %.3f %.3f %.3f %d %d\n", c.k, c.bb, c.band, c.fine, c.y, c.time_error * 1e12,
@@ -296,20 +323,29 @@ int figures(const Params& params, uint64_t seed) {
               "model's loop; 10 kHz to 50 MHz, phase sampled at the reference edges\n",
               params.l1mhz_dbc, params.flicker_corner / 1e3);
 
-  // cold start and relock need the sequencer's lock flag
+  // cold start over eight divider phases at each of eight words across one band step; relock over
+  // eight phases
   if (Core::has_sequencer) {
-    std::vector<double> starts, relocks;
+    std::vector<double> starts, relocks, falls;
     Setup s = setup_for(tuning, 28.75, params.f_ref);
     double band_step = tuning.freq(s.band + 1, 0) - tuning.freq(s.band, 0);
-    for (int i = 0; i < PHASES; i++) {
-      double word = 28.75 + (i - PHASES / 2) * band_step / PHASES / params.f_ref;
-      starts.push_back(start_run(params, tuning, word, double(i) / PHASES, seed + i));
-      bool fell = false;
-      double t = relock_run(params, tuning, double(i) / PHASES, seed + i, &fell);
-      relocks.push_back(fell ? t : NaN);
+    for (int w = 0; w < WORDS_ACROSS; w++) {
+      double word = 28.75 + (w - WORDS_ACROSS / 2) * band_step / WORDS_ACROSS / params.f_ref;
+      for (int i = 0; i < PHASES; i++)
+        starts.push_back(start_run(params, tuning, word, double(i) / PHASES, seed + 31 * w + i));
     }
+    for (int i = 0; i < PHASES; i++) {
+      double fall = NaN;
+      relocks.push_back(relock_run(params, tuning, double(i) / PHASES, seed + i, &fall));
+      falls.push_back(fall);
+    }
+    std::vector<double> sorted = starts;
+    std::sort(sorted.begin(), sorted.end());
     print("coldstart_us", worst(starts));
+    print("coldstart_median_us", sorted[sorted.size() / 2]);
+    print("coldstart_runs", starts.size());
     print("relock_us", worst(relocks));
+    print("unlock_us", worst(falls));
   } else {
     std::printf("note: coldstart_us and relock_us need the sequencer's lock flag, which this sprig_core lacks\n");
     print("coldstart_us", NaN);
