@@ -45,20 +45,21 @@ CXX ?= g++
 CXXFLAGS_MODEL := -std=c++17 -O2 -Wall -Wextra
 VERILATOR ?= verilator
 VROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
-MODEL_DIR := build/model
+MODEL_DIR ?= build/model
+RTL_SRC ?= $(wildcard rtl/*.sv)
 MODEL_PARAMS ?= tests/cases/model_nominal.json
 MODEL_SRC := $(filter-out model/main.cpp,$(wildcard model/*.cpp))
 MODEL_HDR := $(wildcard model/*.h)
 TEST_SRC := model/spectrum.cpp model/linear.cpp model/json.cpp model/params.cpp model/dco.cpp \
   model/divider.cpp model/noise.cpp
-CORE_BUS := $(shell grep -q pclk rtl/sprig_core.sv && echo -DSPRIG_APB)
+CORE_BUS := $(shell grep -q pclk $(filter %/sprig_core.sv,$(RTL_SRC)) && echo -DSPRIG_APB)
 
 model: $(MODEL_DIR)/sprigmodel
 
-$(MODEL_DIR)/vl/libVsprig_core.a: $(wildcard rtl/*.sv)
-	rm -rf $(MODEL_DIR)/vl
+$(MODEL_DIR)/vl/libVsprig_core.a: $(RTL_SRC)
+	rm -rf $(MODEL_DIR)/vl && mkdir -p $(MODEL_DIR)
 	$(VERILATOR) --cc --build -O3 --x-assign fast --x-initial fast --public-flat-rw -Wno-fatal \
-	  --top-module sprig_core -Mdir $(MODEL_DIR)/vl -CFLAGS -O2 rtl/*.sv > $(MODEL_DIR)/verilator.log 2>&1 \
+	  --top-module sprig_core -Mdir $(MODEL_DIR)/vl -CFLAGS -O2 $(RTL_SRC) > $(MODEL_DIR)/verilator.log 2>&1 \
 	  || { tail -20 $(MODEL_DIR)/verilator.log; exit 1; }
 
 $(MODEL_DIR)/sprigmodel: $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_SRC) model/main.cpp $(MODEL_HDR)

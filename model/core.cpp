@@ -53,6 +53,7 @@ int Core::band() const { return s_->top.cb; }
 double Core::y() const { return s_->top.rootp->sprig_core__DOT__u_lf__DOT__y / 1024.0; }
 bool Core::div_rst() const { return s_->top.div_rst; }
 bool Core::lock() const { return s_->top.lock; }
+int Core::state() const { return s_->top.rootp->sprig_core__DOT__state; }
 void Core::bus_drive(bool sel, bool enable, bool write, int addr, uint32_t data) {
   s_->top.psel = sel;
   s_->top.penable = enable;
@@ -80,6 +81,7 @@ int Core::band() const { return s_->top.cb; }
 double Core::y() const { return s_->top.rootp->sprig_core__DOT__u_lf__DOT__y / 1024.0; }
 bool Core::div_rst() const { return false; }
 bool Core::lock() const { return false; }
+int Core::state() const { return -1; }
 void Core::bus_drive(bool, bool, bool, int, uint32_t) {}
 bool Core::bus_ready() const { return true; }
 uint32_t Core::bus_rdata() const { return 0; }

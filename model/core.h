@@ -33,6 +33,7 @@ class Core {
   int d() const;
   bool div_rst() const;
   bool lock() const;
+  int state() const;                // sequencer state, -1 without one
 
   // bus pins (cores with the bus), or the emulated registers (cores without)
   void bus_drive(bool sel, bool enable, bool write, int addr, uint32_t data);

@@ -207,6 +207,7 @@ void Loop::step_reference() {
   c.band = core_.band();
   c.d = core_.d();
   c.lock = core_.lock();
+  c.state = core_.state();
   c.f_ctrl = f_target_;
   last_ = c;
   k_ = k + 1;

@@ -27,6 +27,7 @@ struct Cycle {
   double y = 0, f_ctrl = 0;
   int band = 0, fine = 0, d = 0;
   bool lock = false;
+  int state = -1;
 };
 
 class Loop {

@@ -260,10 +260,10 @@ int trace(const Params& params, double word, long cycles, uint64_t seed) {
     loop->write(LMS, g_from_table(params, word) << 16);
     loop->write(CTRL, RUN | MANUAL | GEAR_X8);
   }
-  std::printf("cycle bb band fine y time_error_ps phase_error_ps d lock\n");
+  std::printf("cycle bb band fine y time_error_ps phase_error_ps d lock state\n");
   loop->run(cycles, [](const Cycle& c) {
-    std::printf("%ld %d %d %d %.3f %.3f %.3f %d %d\n", c.k, c.bb, c.band, c.fine, c.y, c.time_error * 1e12,
-                c.phase_error * 1e12, c.d, c.lock);
+    std::printf("%ld %d %d %d %.3f %.3f %.3f %d %d %d\n", c.k, c.bb, c.band, c.fine, c.y, c.time_error * 1e12,
+                c.phase_error * 1e12, c.d, c.lock, c.state);
   });
   return 0;
 }
