@@ -1,0 +1,118 @@
+# sprigclk loop model
+
+The loop model is an event-driven simulation of the analog blocks around the Verilated `sprig_core`.
+The events are reference edges, logic clock edges, the DCO edges at which the divider's cells change a
+visible output, and register-bus clock edges. Between events the DCO phase is integrated in closed form,
+so a run costs a few evaluations of the logic per reference cycle and no time step. The model is built
+from source by `make model` (Verilator 5, `-O2`, no `-march`) into `build/model/sprigmodel`, and
+reads one parameter file a corner, written by `benches/model.py` from the block benches.
+
+```
+build/model/sprigmodel PARAMS.json [--seed N]      every figure of bench model
+build/model/sprigmodel --rate PARAMS.json          reference cycles simulated a second
+build/model/sprigmodel --trace WORD CYCLES PARAMS.json   one start at WORD, a line a cycle
+```
+
+It exits non-zero on a missing, cut or garbled parameter file, or on a value out of its range.
+
+## Blocks
+
+| block | file | model |
+|---|---|---|
+| reference | loop.cpp | edges at k T plus white time noise of `ref_jitter_rms_s` |
+| detector | loop.cpp | decides 1 ns after the reference edge: lead (bb = 1) when a dtc_out edge, with the detector's Gaussian noise, leads by more than `offset_s` and less than `lead_window_s`; lag otherwise |
+| logic | core.cpp | the Verilated `sprig_core`; clk rises 5 ns after each reference edge and takes bb; registers through its APB port, whose clock runs at 80 MHz while an access is pending |
+| DCO | dco.cpp | frequency of (band, fine) from the tuning fit; a new code moves the frequency `settle_delay_s` after the clk edge, then as a first-order step of `settle_tau_s`; edges by Newton on the closed-form phase |
+| DCO noise | noise.cpp | frequency noise held for a reference period: white FM of density 2 x 10^(L/10) x (1 MHz)^2 from `dco_l1mhz_dbc`, and flicker FM of that density times f_c / f, made of first-order processes two a decade from 100 Hz to 5 MHz |
+| divider | divider.cpp | the four 2/3 cells stepped a DCO edge at a time by their own equations; ck8 is F of cell 3 and div_out is M of cell 4; p is taken at each div_out rising edge; div_rst holds every cell, and the first div_out edge comes nine DCO edges after release; div_out rises `delay_s` after its DCO edge |
+| DTC | loop.cpp | `delay_s[d]` with the code d present at the div_out edge, plus white time noise of `dtc_noise_rms_s` |
+
+The tuning fit gives f = f0 + sum of the thermometer lines on + sum of the binary bits on, for each
+band listed in `dco.fine`. Other bands take `band_f0_hz` and the steps of the nearest listed band,
+scaled by the square of the ratio of the bands' mid frequencies. A run can be unquantised: the DCO then
+follows the filter's y with its ten fractional bits, straight between the codes on either side.
+
+Without a sequencer in the core (the first logic landing), every run starts at its word's presets in
+the x8 gear, with the first divided edge placed on a reference edge, G is written from the DTC table's
+end-to-end slope, and the cold-start, relock and spur figures print nan. With the sequencer, every run
+starts from reset with CTRL = run, x32, LMS, calibration, dither and loss of lock on, and the figures are
+taken once the lock flag rises.
+
+## Gains
+
+beta is set from the corner's own mean fine step of the band used: the proportional kick
+df_p = 2 pi sigma_t f f_u / sqrt(2/pi) for sigma_t = 3 ps and f_u = 2.0 MHz, beta = df_p / step in
+1/8 LSB, ki = beta / 64 in 2^-10 LSB units, a = 1/2. The loop-gain calibration then scales both, and
+the figures use beta and ki as STATUS2's gain leaves them.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| fine_step_ratio | largest fine step of the band used over sigma_df, the rms of LSB_Hz x y sampled once a reference cycle in an unquantised locked run with noise; the worst word |
+| quant_ratio | rms jitter of the quantised run over that of the unquantised run, same seed; the word farthest from 1 |
+| sdf_growth_pi, sdf_growth_pole | sigma_df of the linearised loop integrated to 8 f_ref over that to f_ref/2 (continuous-time integrand, from 1 kHz), plain PI and PI with the pole at a = 1/2 |
+| sdf_growth_pi_sign_only | the plain PI ratio with the detector's sign noise alone |
+| coldstart_us | reset to the lock flag, the worst of eight divider phases at each of eight words across one band step about 28.75 |
+| relock_us, unlock_us | locked at 28.75, a write of 28.85: the time from the write until lock returns, and until it falls (which must be within 1 us); the worst of eight phases |
+| bandwidth_mhz, phase_margin_deg | closed-loop -3 dB bandwidth and margin of the linearised loop, K_bb = sqrt(2/pi) / sigma_t with sigma_t measured in that word's locked noisy run; the bandwidth farthest from 3 MHz and the least margin |
+| jitter_ps | rms output phase error from 10 kHz to 50 MHz, sampled at the reference edges, of the quantised locked run with noise; the worst word. An estimate from the DCO's .noise and ISF figures, not a transistor transient |
+| spur_dbc | the worst fractional sideband over the six spur words, after LMS, from G's reset value and from it +-30% |
+| sigma_t_ps, sigma_df_khz, sigma_df_linear_khz, fine_step_max_khz | at 28.75 |
+
+The loop words are 28.0, 28 + 2^-10, 28.75, 29.0, 29.75 and 30.0. The spur words are 28 + 2^-10,
+28 + 1/64, 28.25, 28.5, 29.75 and 29 + 63/64.
+
+The linearised loop has the detector K_bb, the filter (beta + ki / (s T)) / (1 + s / w_p) with
+w_p = -ln(1 - a) f_ref (no pole for plain PI), the DCO K_dco / s on the edge time, and a delay of
+T + settle_delay + settle_tau (the hold's half period, the logic's half period, the DCO's move). Its
+noise is the sign's own (1 - 2/pi a decision), the white time noise of reference, DTC and detector, and
+the DCO's frequency noise.
+
+The jitter is a Welch estimate (Hann, 2^14-sample segments, half overlap). A spur is read from the
+phase record averaged over whole periods of the fractional pattern: a harmonic of amplitude A (rad)
+gives two sidebands of A/2 each.
+
+## Run lengths
+
+| run | reference cycles |
+|---|---|
+| locked run, each word, quantised and unquantised | 6000 to settle, 2^17 recorded |
+| spur run, each word and G start | 6000 + 2^16 to settle, 2^16 recorded |
+| cold start | to lock, at most 2000 |
+| relock | to lock, 500 held, then to relock, at most 2000 |
+
+## Results at the nominal parameters
+
+These are from the model at the nominal parameters of `tests/cases/model_nominal.json` (the plan's
+figures at typical, not a measured corner), seed 1, with the present `rtl/sprig_core.sv`, which has
+no sequencer, LMS or gain calibration: `build/model/sprigmodel tests/cases/model_nominal.json`, run
+time 9 s.
+
+| figure | value | limit |
+|---|---|---|
+| fine_step_ratio | 0.406 | <= 1 |
+| quant_ratio | 1.004 | 0.9 to 1.1 |
+| sdf_growth_pi | 2.63 (3.76 with the sign noise alone) | >= 3.0 |
+| sdf_growth_pole | 1.012 | <= 1.2 |
+| sigma_t_ps, sigma_df_khz at 28.75 | 2.20 ps, 115.6 kHz (115.8 kHz from the linearised loop) | |
+| bandwidth_mhz | 5.50 (at 30.0; 4.5 to 5.5 over the words) | 2 to 4 |
+| phase_margin_deg | 59.0 | >= 50 |
+| jitter_ps | 2.20 (estimate) | <= 10 |
+| coldstart_us, relock_us, spur_dbc | nan: no sequencer or LMS in this core | |
+| rate | 3.4 x 10^5 reference cycles a second | |
+
+sdf_growth_pi misses its row at these figures because the DCO's own frequency noise, which y tracks
+inside the loop bandwidth, makes up most of sigma_df up to f_ref/2. The bandwidth is high because
+sigma_t is 2.2 ps, not the 3 ps the gains assume, and this core has no loop-gain calibration.
+
+## Tests
+
+`make test-model` (part of `make test`) runs `tests/model/test_model.cpp`: the spur reading of a known
+tone, of twice that tone, of two unequal tones in both orders and of a tone at f_ref/2; white noise
+integrating to its variance; a 1 ps sine reading 0.707 ps rms in band and nothing out of it; the worst
+of a list in every order and a nan failing it; the linearised loop's unity gain, margin and sigma_df
+growth; the divider's modulus and ck8 pulse count at p = 0, 12, 13 and 14; the DCO phase through a
+code change; the noise generators' densities; the parameter file cut, garbled, short or with a number
+as text; and the tuning fit. `tests/model/run.sh` checks that the command fails on bad files and prints
+every figure of bench model.
