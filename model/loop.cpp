@@ -1,5 +1,6 @@
 #include "loop.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -16,6 +17,7 @@ Loop::Loop(const Params& params, const Tuning& tuning, LoopOptions options)
       period_(1 / params.f_ref) {
   core_.reset(true);
   core_.clk(false);
+  if (Core::has_bus) pclk_next_ = PCLK_HALF;
 }
 
 // The ring starts at the codes on the core's lines, and the first divider edge out of reset is placed
@@ -42,16 +44,24 @@ void Loop::write(int addr, uint32_t data) {
     return;
   }
   bus_.push_back({addr, data, true});
-  if (pclk_next_ < 0) pclk_next_ = now() + PCLK_HALF;
+  if (pclk_next_ < 0) pclk_next_ = bus_start();
+}
+
+double Loop::bus_start() const { return now() + PCLK_HALF; }
+
+// The bus clock runs through reset, so that the register block takes its reset values, and then
+// while an access is pending. No access starts before the core leaves reset.
+bool Loop::bus_idle() const {
+  return bus_.empty() && bus_phase_ == 0 && now() > (reset_cycles_ + 1) * period_;
 }
 
 uint32_t Loop::read(int addr) {
   if (!Core::has_bus) return core_.direct_read(addr);
   bus_.push_back({addr, 0, false});
-  if (pclk_next_ < 0) pclk_next_ = now() + PCLK_HALF;
-  bus_done_ = false;
-  for (int i = 0; i < 1000 && !bus_done_; i++) step_reference();
-  if (!bus_done_) throw std::runtime_error("register read of " + std::to_string(addr) + " never completed");
+  if (pclk_next_ < 0) pclk_next_ = bus_start();
+  long mine = bus_completed_ + static_cast<long>(bus_.size());
+  for (int i = 0; i < 1000 && bus_completed_ < mine; i++) step_reference();
+  if (bus_completed_ < mine) throw std::runtime_error("register read of " + std::to_string(addr) + " never completed");
   return bus_read_;
 }
 
@@ -106,7 +116,7 @@ void Loop::bus_edge() {
     bool ready = core_.bus_ready();
     uint32_t rdata = core_.bus_rdata();
     core_.pclk(true);
-    if (!bus_.empty()) {
+    if (!bus_.empty() && k_ > reset_cycles_) {
       const Bus& b = bus_.front();
       if (bus_phase_ == 0) {
         core_.bus_drive(true, false, b.write, b.addr, b.data);
@@ -116,14 +126,14 @@ void Loop::bus_edge() {
         bus_phase_ = 2;
       } else if (ready) {
         if (!b.write) bus_read_ = rdata;
-        bus_done_ = true;
+        bus_completed_++;
         bus_.pop_front();
         core_.bus_drive(false, false, false, 0, 0);
         bus_phase_ = 0;
       }
     }
   }
-  pclk_next_ = bus_.empty() && bus_phase_ == 0 && !pclk_level_ ? -1 : now() + PCLK_HALF;
+  pclk_next_ = bus_idle() && !pclk_level_ ? -1 : now() + PCLK_HALF;
 }
 
 void Loop::step_reference() {

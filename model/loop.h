@@ -59,6 +59,8 @@ class Loop {
   void clock_rise();
   void retune_now();
   void bus_edge();
+  double bus_start() const;
+  bool bus_idle() const;
 
   const Params& params_;
   const Tuning& tuning_;
@@ -87,7 +89,7 @@ class Loop {
   std::deque<Bus> bus_;
   int bus_phase_ = 0;
   uint32_t bus_read_ = 0;
-  bool bus_done_ = false;
+  long bus_completed_ = 0;
   double pclk_next_ = -1;
   bool pclk_level_ = false;
 };
