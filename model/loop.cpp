@@ -208,7 +208,7 @@ void Loop::step_reference() {
   } else if (!held && div_held_) {
     div_held_ = false;
     divider_.latch(core_.p());
-    next_edge_ = std::floor(dco_.phase());
+    next_edge_ = std::floor(dco_.phase_at(now() + params_.div_release));
     next_events_ = 0;
     step_divider(now());
   }

@@ -25,9 +25,11 @@ constexpr uint32_t G_RESET = 2400;
 
 // cycle counts
 constexpr long SETTLE = 6000;
+constexpr long CHUNK = 8192;         // G is read after each chunk until it holds within HOLD codes
+constexpr uint32_t HOLD = 3;
+constexpr long SETTLE_LIMIT = 1 << 18;
 constexpr long RECORD = 1 << 17;
 constexpr size_t SEGMENT = 1 << 14;
-constexpr long LMS_SETTLE = 1 << 16;
 constexpr long SPUR_RECORD = 1 << 16;
 constexpr long START_LIMIT = 2000;   // 20 us
 constexpr int PHASES = 8;
@@ -90,12 +92,34 @@ std::unique_ptr<Loop> locked_loop(const Params& params, const Tuning& tuning, do
   return loop;
 }
 
+// STATUS2 returns the snapshot that the last STATUS read took
+uint32_t status2(Loop& loop) {
+  loop.read(STATUS);
+  return loop.read(STATUS2);
+}
+
+// after lock, until the LMS has brought G to rest; the cycles it took, or -1 if it never did
+long converge(Loop& loop) {
+  long start = loop.cycle();
+  loop.run(SETTLE);
+  if (!Core::has_lms) return loop.cycle() - start;
+  uint32_t before = status2(loop) & 0xFFF;
+  while (loop.cycle() - start < SETTLE_LIMIT) {
+    loop.run(CHUNK);
+    uint32_t g = status2(loop) & 0xFFF;
+    if (loop.core().lock() && (g > before ? g - before : before - g) <= HOLD) return loop.cycle() - start;
+    before = g;
+  }
+  return -1;
+}
+
 struct Locked {
   double word;
   int band;
   double sigma_df = 0, sigma_t = 0, jitter = 0, jitter_unq = 0, step_max = 0;
   double beta_eff = 0, ki_eff = 0, step_mean = 0;
-  long lock_losses = 0;
+  long lock_losses = 0, settle = 0;
+  uint32_t gain = 64;
   bool locked = true;
 };
 
@@ -141,7 +165,8 @@ Locked locked_run(const Params& params, const Tuning& tuning, double word, uint6
       out.locked = false;
       return out;
     }
-    loop->run(SETTLE);
+    out.settle = converge(*loop);
+    if (out.settle < 0) out.locked = false;
     Record r = record(*loop, RECORD);
     if (r.missing > 0 || r.lock_losses > 0) out.locked = false;
     out.lock_losses += r.lock_losses;
@@ -152,7 +177,8 @@ Locked locked_run(const Params& params, const Tuning& tuning, double word, uint6
     } else {
       out.sigma_t = rms_about_zero(r.time_error);
       out.jitter = jitter;
-      uint32_t gain = (loop->read(STATUS2) >> 16) & 0xFF;
+      uint32_t gain = (status2(*loop) >> 16) & 0xFF;
+      out.gain = gain;
       out.beta_eff = std::min(255u, s.beta * gain / 64) / 8.0;
       out.ki_eff = std::min(255u, s.ki * gain / 64) / 1024.0;
     }
@@ -184,19 +210,28 @@ int period_of(double word) {
   return static_cast<int>(period);
 }
 
-double spur_run(const Params& params, const Tuning& tuning, double word, uint32_t g, uint64_t seed,
-                uint32_t* g_final) {
+struct SpurRun {
+  double dbc = NaN;
+  uint32_t g = 0;
+  long settle = -1, lock_losses = 0;
+};
+
+SpurRun spur_run(const Params& params, const Tuning& tuning, double word, uint32_t g, uint64_t seed) {
+  SpurRun out;
   LoopOptions o;
   o.seed = seed;
   auto loop = locked_loop(params, tuning, word, o, g);
-  if (!loop) return NaN;
-  loop->run(SETTLE + LMS_SETTLE);
+  if (!loop) return out;
+  out.settle = converge(*loop);
   Record r = record(*loop, SPUR_RECORD);
-  *g_final = loop->read(STATUS2) & 0xFFF;
+  out.g = status2(*loop) & 0xFFF;
+  out.lock_losses = r.lock_losses;
+  if (out.settle < 0 || r.lock_losses > 0 || r.missing > 0) return out;
   std::vector<double> phase(r.phase_error.size());
   double f_out = word * params.f_ref;
   for (size_t i = 0; i < phase.size(); i++) phase[i] = 2 * M_PI * f_out * r.phase_error[i];
-  return worst_spur(phase, period_of(word)).dbc;
+  out.dbc = worst_spur(phase, period_of(word)).dbc;
+  return out;
 }
 
 // from reset with CTRL = run (search on) to the lock flag
@@ -245,10 +280,11 @@ int rate(const Params& params) {
 }
 
 // per-cycle record of a manual start at one word
-int trace(const Params& params, double word, long cycles, uint64_t seed) {
+int trace(const Params& params, double word, long cycles, uint64_t seed, double phase) {
   Tuning tuning(params);
   LoopOptions o;
   o.seed = seed;
+  o.start_phase = phase;
   Setup s = setup_for(tuning, word, params.f_ref);
   auto loop = std::make_unique<Loop>(params, tuning, o);
   loop->write(FCW, fcw_word(word));
@@ -282,9 +318,11 @@ int figures(const Params& params, uint64_t seed) {
     LinearLoop m = linear_for(params, l);
     double bw = m.bandwidth(), pm = m.phase_margin();
     std::printf("word %.6f: band %d, sigma_t %.3f ps, sigma_df %.2f kHz, largest step %.2f kHz, jitter %.3f ps "
-                "(unquantised %.3f), beta %.3f, ki %.5f, bandwidth %.3f MHz, margin %.1f deg%s\n",
+                "(unquantised %.3f), beta %.3f, ki %.5f, bandwidth %.3f MHz, margin %.1f deg, settled in %ld "
+                "cycles, %ld losses of lock%s\n",
                 l.word, l.band, l.sigma_t * 1e12, l.sigma_df / 1e3, l.step_max / 1e3, l.jitter * 1e12,
-                l.jitter_unq * 1e12, l.beta_eff, l.ki_eff, bw / 1e6, pm, l.locked ? "" : ", edges missing");
+                l.jitter_unq * 1e12, l.beta_eff, l.ki_eff, bw / 1e6, pm, l.settle, l.lock_losses,
+                l.locked ? "" : ", not locked throughout");
     fine_ratio.push_back(l.locked ? l.step_max / l.sigma_df : NaN);
     quant_ratio.push_back(l.jitter / l.jitter_unq);
     jitter.push_back(l.locked ? l.jitter : NaN);
@@ -331,19 +369,26 @@ int figures(const Params& params, uint64_t seed) {
     double band_step = tuning.freq(s.band + 1, 0) - tuning.freq(s.band, 0);
     for (int w = 0; w < WORDS_ACROSS; w++) {
       double word = 28.75 + (w - WORDS_ACROSS / 2) * band_step / WORDS_ACROSS / params.f_ref;
-      for (int i = 0; i < PHASES; i++)
+      for (int i = 0; i < PHASES; i++) {
         starts.push_back(start_run(params, tuning, word, double(i) / PHASES, seed + 31 * w + i));
+        std::printf("cold start %.9f, phase %d/%d, seed %llu: %.3f us\n", word, i, PHASES,
+                    static_cast<unsigned long long>(seed + 31 * w + i), starts.back());
+      }
     }
     for (int i = 0; i < PHASES; i++) {
       double fall = NaN;
       relocks.push_back(relock_run(params, tuning, double(i) / PHASES, seed + i, &fall));
       falls.push_back(fall);
+      std::printf("relock, phase %d/%d: lock fell %.3f us and returned %.3f us after the write\n", i, PHASES,
+                  fall, relocks.back());
     }
     std::vector<double> sorted = starts;
     std::sort(sorted.begin(), sorted.end());
+    long misses = std::count_if(starts.begin(), starts.end(), [](double t) { return std::isnan(t); });
     print("coldstart_us", worst(starts));
     print("coldstart_median_us", sorted[sorted.size() / 2]);
     print("coldstart_runs", starts.size());
+    print("coldstart_misses", misses);
     print("relock_us", worst(relocks));
     print("unlock_us", worst(falls));
   } else {
@@ -356,10 +401,11 @@ int figures(const Params& params, uint64_t seed) {
   std::vector<double> spurs;
   for (double word : SPUR_WORDS) {
     for (double share : {1.0, 1.3, 0.7}) {
-      uint32_t g = static_cast<uint32_t>(std::lround(G_RESET * share)), g_final = 0;
-      double dbc = spur_run(params, tuning, word, g, seed, &g_final);
-      std::printf("spur word %.6f, G from %u: %.2f dBc, G %u\n", word, g, dbc, g_final);
-      spurs.push_back(dbc);
+      uint32_t g = static_cast<uint32_t>(std::lround(G_RESET * share));
+      SpurRun run = spur_run(params, tuning, word, g, seed);
+      std::printf("spur word %.6f, G from %u: %.2f dBc, G %u, settled in %ld cycles, %ld losses of lock\n", word,
+                  g, run.dbc, run.g, run.settle, run.lock_losses);
+      spurs.push_back(run.dbc);
     }
   }
   if (Core::has_lms) {
@@ -378,11 +424,13 @@ int main(int argc, char** argv) {
   std::string path;
   bool want_rate = false;
   long trace_cycles = 0;
+  double phase = 0;
   double trace_word = 28.75;
   uint64_t seed = 1;
   for (int i = 1; i < argc; i++) {
     if (!std::strcmp(argv[i], "--rate")) want_rate = true;
     else if (!std::strcmp(argv[i], "--seed") && i + 1 < argc) seed = std::stoull(argv[++i]);
+    else if (!std::strcmp(argv[i], "--phase") && i + 1 < argc) phase = std::stod(argv[++i]);
     else if (!std::strcmp(argv[i], "--trace") && i + 2 < argc) {
       trace_word = std::stod(argv[++i]);
       trace_cycles = std::stol(argv[++i]);
@@ -393,12 +441,12 @@ int main(int argc, char** argv) {
     } else path = argv[i];
   }
   if (path.empty()) {
-    std::fprintf(stderr, "usage: sprigmodel [--rate | --trace WORD CYCLES] PARAMS.json [--seed N]\n");
+    std::fprintf(stderr, "usage: sprigmodel [--rate | --trace WORD CYCLES [--phase SHARE]] PARAMS.json [--seed N]\n");
     return 2;
   }
   try {
     Params params = Params::load(path);
-    if (trace_cycles > 0) return trace(params, trace_word, trace_cycles, seed);
+    if (trace_cycles > 0) return trace(params, trace_word, trace_cycles, seed, phase);
     return want_rate ? rate(params) : figures(params, seed);
   } catch (const std::exception& e) {
     std::fprintf(stderr, "sprigmodel: %s\n", e.what());

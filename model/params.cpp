@@ -64,6 +64,8 @@ Params Params::load(const std::string& path) {
     p.div_high = j["div"]["high_s"].num();
     within(p.div_delay, 0, 5e-9, "div.delay_s");
     within(p.div_high, 1e-10, 2e-8, "div.high_s");
+    if (j["div"].has("release_s")) p.div_release = j["div"]["release_s"].num();
+    within(p.div_release, 0, 5e-9, "div.release_s");
 
     p.dtc_delay = sized(j["dtc"], "delay_s", 256);
     for (double x : p.dtc_delay) within(x, 0, 5e-9, "dtc.delay_s");

@@ -24,7 +24,7 @@ struct Params {
   std::vector<FineTable> fine;
   double settle_delay = 0, settle_tau = 0;
 
-  double div_delay = 0, div_high = 0;
+  double div_delay = 0, div_high = 0, div_release = 0;
   std::vector<double> dtc_delay;
 
   double pd_offset = 0, pd_noise = 0, pd_window = 0;

@@ -24,7 +24,7 @@ def fine_table(b):
 
 def main():
     fine_range = [RANGE_34 * (band_f0(b) / band_f0(34)) ** 2 for b in range(64)]
-    lsb, fixed = 1.88e-12, 150e-12
+    lsb, fixed = 1.88e-12, 682e-12
     dtc = [fixed + lsb * c + 0.08e-12 * math.sin(math.pi * c / 255) + (0.03e-12 if c & 64 else 0.0)
            for c in range(256)]
     params = {
@@ -36,7 +36,7 @@ def main():
             "fine": [fine_table(b) for b in (33, 34, 35)],
             "settle_delay_s": 0.3e-9, "settle_tau_s": 0.35e-9,
         },
-        "div": {"delay_s": 80e-12, "high_s": 2.8e-9},
+        "div": {"delay_s": 80e-12, "high_s": 2.8e-9, "release_s": 1.2e-9},
         "dtc": {"delay_s": dtc},
         "bbpd": {"offset_s": 0.5e-12, "noise_rms_s": 0.3e-12, "lead_window_s": 5e-9},
         "noise": {"dco_l1mhz_dbc": -92.0, "dco_flicker_corner_hz": 300e3,
@@ -47,7 +47,9 @@ def main():
             "dco": "bands f = 2.12 GHz / (1 - 0.00746 b) (2.12 to 4.0 GHz), fine range 73.9 MHz at band 34 "
                    "scaling with f^2, thermometer lines 4.62 MHz, binary weights near 36 kHz a code, "
                    "largest step 44 kHz at the carries",
-            "dtc": "150 ps fixed, 1.88 ps a code, 0.08 ps bow and a 0.03 ps step at bit 6",
+            "div": "80 ps from the DCO edge to div_out; the releasing DCO edge 1.2 ns after div_rst falls "
+                   "(the reset's RC of about 0.9 ns, then retimed on the input clock)",
+            "dtc": "682 ps fixed, 1.88 ps a code (the dtc bench at tt), 0.08 ps bow and a 0.03 ps step at bit 6",
             "bbpd": "offset 0.5 ps, 0.3 ps rms, lead window half a reference period",
             "noise": "L(1 MHz) -92 dBc/Hz white FM with a 300 kHz flicker corner; reference and DTC 0.3 ps rms",
         },
