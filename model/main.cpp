@@ -31,7 +31,8 @@ constexpr long SETTLE_LIMIT = 1 << 18;
 constexpr long RECORD = 1 << 17;
 constexpr size_t SEGMENT = 1 << 14;
 constexpr long SPUR_RECORD = 1 << 16;
-constexpr long START_LIMIT = 2000;   // 20 us
+constexpr long START_LIMIT = 2000;   // 20 us, cold start and relock
+constexpr long LOCK_WAIT = 1 << 15;  // the other runs, before their figures
 constexpr int PHASES = 8;
 constexpr int WORDS_ACROSS = 8;
 
@@ -88,7 +89,11 @@ std::unique_ptr<Loop> locked_loop(const Params& params, const Tuning& tuning, do
   }
   if (g != 0) loop->write(LMS, (loop->read(LMS) & 0xF) | (g << 16));
   loop->write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
-  if (!loop->run_until(START_LIMIT, [](const Cycle& c) { return c.lock; })) return nullptr;
+  if (!loop->run_until(LOCK_WAIT, [](const Cycle& c) { return c.lock; })) {
+    std::printf("word %.6f, G from %u, seed %llu: no lock in %ld cycles, sequencer state %d\n", word,
+                g ? g : G_RESET, static_cast<unsigned long long>(options.seed), LOCK_WAIT, loop->core().state());
+    return nullptr;
+  }
   return loop;
 }
 
@@ -214,6 +219,7 @@ struct SpurRun {
   double dbc = NaN;
   uint32_t g = 0;
   long settle = -1, lock_losses = 0;
+  bool locked = false;
 };
 
 SpurRun spur_run(const Params& params, const Tuning& tuning, double word, uint32_t g, uint64_t seed) {
@@ -222,6 +228,7 @@ SpurRun spur_run(const Params& params, const Tuning& tuning, double word, uint32
   o.seed = seed;
   auto loop = locked_loop(params, tuning, word, o, g);
   if (!loop) return out;
+  out.locked = true;
   out.settle = converge(*loop);
   Record r = record(*loop, SPUR_RECORD);
   out.g = status2(*loop) & 0xFFF;
@@ -312,8 +319,7 @@ int figures(const Params& params, uint64_t seed) {
   // locked runs: unquantised for sigma_df, quantised for sigma_t and the jitter
   std::vector<Locked> runs;
   for (double word : LOOP_WORDS) runs.push_back(locked_run(params, tuning, word, seed));
-  std::vector<double> fine_ratio, quant_ratio, jitter, bandwidth_distance, margin;
-  double bandwidth_worst = NaN;
+  std::vector<double> fine_ratio, quant_ratio, jitter, bandwidth, margin;
   for (const Locked& l : runs) {
     LinearLoop m = linear_for(params, l);
     double bw = m.bandwidth(), pm = m.phase_margin();
@@ -324,15 +330,11 @@ int figures(const Params& params, uint64_t seed) {
                 l.jitter_unq * 1e12, l.beta_eff, l.ki_eff, bw / 1e6, pm, l.settle, l.lock_losses,
                 l.locked ? "" : ", not locked throughout");
     fine_ratio.push_back(l.locked ? l.step_max / l.sigma_df : NaN);
-    quant_ratio.push_back(l.jitter / l.jitter_unq);
+    quant_ratio.push_back(l.locked ? l.jitter / l.jitter_unq : NaN);
     jitter.push_back(l.locked ? l.jitter : NaN);
-    bandwidth_distance.push_back(std::fabs(std::log(bw / 3e6)));
-    if (bandwidth_distance.back() == worst(bandwidth_distance)) bandwidth_worst = bw;
-    margin.push_back(-pm);
+    bandwidth.push_back(l.locked ? bw : NaN);
+    margin.push_back(l.locked ? -pm : NaN);
   }
-  double quant_worst = quant_ratio[0];
-  for (double q : quant_ratio)
-    if (std::fabs(q - 1) > std::fabs(quant_worst - 1)) quant_worst = q;
 
   const Locked& nominal = runs[2];
   LinearLoop pole = linear_for(params, nominal), plain = pole;
@@ -345,7 +347,7 @@ int figures(const Params& params, uint64_t seed) {
   double growth_sign = sign_only.sigma_df(8 * params.f_ref) / sign_only.sigma_df(params.f_ref / 2);
 
   print("fine_step_ratio", worst(fine_ratio));
-  print("quant_ratio", quant_worst);
+  print("quant_ratio", farthest(quant_ratio, 1.0));
   print("sdf_growth_pi", growth_pi);
   print("sdf_growth_pole", growth_pole);
   print("sdf_growth_pi_sign_only", growth_sign);
@@ -353,7 +355,7 @@ int figures(const Params& params, uint64_t seed) {
   print("sigma_df_khz", nominal.sigma_df / 1e3);
   print("sigma_df_linear_khz", pole.sigma_df(params.f_ref / 2) / 1e3);
   print("fine_step_max_khz", nominal.step_max / 1e3);
-  print("bandwidth_mhz", bandwidth_worst / 1e6);
+  print("bandwidth_mhz", farthest(bandwidth, 3e6) / 1e6);
   print("phase_margin_deg", -worst(margin));
   print("jitter_ps", worst(jitter) * 1e12);
   std::printf("note: jitter_ps is an estimate: DCO phase noise from its .noise figure and ISF (L(1 MHz) "
@@ -403,8 +405,11 @@ int figures(const Params& params, uint64_t seed) {
     for (double share : {1.0, 1.3, 0.7}) {
       uint32_t g = static_cast<uint32_t>(std::lround(G_RESET * share));
       SpurRun run = spur_run(params, tuning, word, g, seed);
-      std::printf("spur word %.6f, G from %u: %.2f dBc, G %u, settled in %ld cycles, %ld losses of lock\n", word,
-                  g, run.dbc, run.g, run.settle, run.lock_losses);
+      if (!run.locked)
+        std::printf("spur word %.6f, G from %u: never locked in %ld cycles\n", word, g, LOCK_WAIT);
+      else
+        std::printf("spur word %.6f, G from %u: %.2f dBc, G %u, settled in %ld cycles, %ld losses of lock\n", word,
+                    g, run.dbc, run.g, run.settle, run.lock_losses);
       spurs.push_back(run.dbc);
     }
   }

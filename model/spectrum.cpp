@@ -27,6 +27,16 @@ double worst(const std::vector<double>& values) {
   return w;
 }
 
+double farthest(const std::vector<double>& values, double centre) {
+  if (values.empty()) return std::numeric_limits<double>::quiet_NaN();
+  double pick = values[0];
+  for (double v : values) {
+    if (std::isnan(v) || !(v > 0)) return std::numeric_limits<double>::quiet_NaN();
+    if (std::fabs(std::log(v / centre)) > std::fabs(std::log(pick / centre))) pick = v;
+  }
+  return pick;
+}
+
 void fft(std::vector<std::complex<double>>& x) {
   size_t n = x.size();
   if (n == 0 || (n & (n - 1))) throw std::invalid_argument("fft length is not a power of two");

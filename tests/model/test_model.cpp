@@ -117,6 +117,12 @@ void worst_tests() {
   check(worst({1, 3, 2}) == 3 && worst({3, 1, 2}) == 3 && worst({2, 1, 3}) == 3, "worst: the largest in every order");
   check(std::isnan(worst({1, NAN, 2})), "worst: a value that could not be measured fails the whole");
   check(std::isnan(worst({})), "worst: nothing measured fails");
+  check(farthest({0.95, 1.08, 1.02}, 1) == 1.08 && farthest({1.08, 0.95, 1.02}, 1) == 1.08,
+        "farthest: the ratio farthest from the centre in both orders");
+  check(farthest({2.1e6, 3.9e6}, 3e6) == 2.1e6 && farthest({3.9e6, 2.1e6}, 3e6) == 2.1e6,
+        "farthest: measured by ratio, so 2.1 is farther from 3 than 3.9 is");
+  check(std::isnan(farthest({1.0, NAN, 1.2}, 1)) && std::isnan(farthest({1.0, 0.0}, 1)),
+        "farthest: a value not measured fails the whole");
 }
 
 void linear_tests() {
