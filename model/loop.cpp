@@ -15,6 +15,9 @@ Loop::Loop(const Params& params, const Tuning& tuning, LoopOptions options)
       fm_(options.noise ? white_fm_density(params.l1mhz_dbc) : 0.0, params.flicker_corner,
           1 / params.f_ref, options.seed * 104729 + 3),
       period_(1 / params.f_ref) {
+  dtc_.delay = params.dtc_delay;
+  detector_.offset = params.pd_offset;
+  detector_.window = params.pd_window;
   core_.reset(true);
   core_.clk(false);
   if (Core::has_bus) pclk_next_ = PCLK_HALF;
@@ -27,7 +30,7 @@ void Loop::start() {
   core_.clk(false);
   f_target_ = tuning_.freq(core_.band(), core_.fine());
   const int first = 9;  // DCO edges from the cells' reset state to M of cell 4
-  double t_first = period_ * (1 + options_.start_phase) - params_.div_delay - params_.dtc_delay[core_.d()];
+  double t_first = period_ * (1 + options_.start_phase) - params_.div_delay - dtc_.delay.at(core_.d());
   dco_.start(0, first - f_target_ * t_first, f_target_);
   divider_.reset();
   divider_.latch(core_.p());
@@ -86,7 +89,7 @@ void Loop::step_divider(double t) {
     divider_.latch(core_.p());
     double out = t + params_.div_delay;
     double noise = options_.noise ? gauss_(params_.dtc_noise) : 0.0;
-    dtc_edges_.push_back(out + params_.dtc_delay[core_.d()] + noise);
+    dtc_edges_.push_back(dtc_.out(out, core_.d(), noise));
   }
   if (next_events_ & (Divider::ck8_rise | Divider::ck8_fall)) core_.set_ck8(next_events_ & Divider::ck8_rise);
 
@@ -183,12 +186,14 @@ void Loop::step_reference() {
   while (!dtc_edges_.empty() && dtc_edges_.front() < t_ref - period_) dtc_edges_.pop_front();
   while (!dtc_edges_.empty() && dtc_edges_.front() <= t_ref + DECIDE) {
     double lead_by = t_ref - dtc_edges_.front() + noise;
-    if (lead_by > params_.pd_offset && lead_by < params_.pd_window) lead = true;
-    if (std::fabs(params_.pd_offset - lead_by) < std::fabs(nearest)) nearest = params_.pd_offset - lead_by;
+    if (detector_.lead(lead_by)) lead = true;
+    if (std::fabs(detector_.time_error(lead_by)) < std::fabs(nearest)) nearest = detector_.time_error(lead_by);
     dtc_edges_.pop_front();
   }
-  if (!dtc_edges_.empty() && std::fabs(dtc_edges_.front() - t_ref) < std::fabs(nearest))
-    nearest = dtc_edges_.front() - t_ref - noise + params_.pd_offset;
+  if (!dtc_edges_.empty()) {
+    double later = detector_.time_error(t_ref - dtc_edges_.front() + noise);
+    if (std::fabs(later) < std::fabs(nearest)) nearest = later;
+  }
   c.edge = std::fabs(nearest) < period_;
   c.time_error = c.edge ? nearest : 0.0;
   bb_ = lead;

@@ -4,9 +4,11 @@
 #include <functional>
 #include <vector>
 
+#include "bbpd.h"
 #include "core.h"
 #include "dco.h"
 #include "divider.h"
+#include "dtc.h"
 #include "noise.h"
 #include "params.h"
 
@@ -68,6 +70,8 @@ class Loop {
   Core core_;
   Dco dco_;
   Divider divider_;
+  Dtc dtc_;
+  Detector detector_;
   Gauss gauss_;
   FmNoise fm_;
 

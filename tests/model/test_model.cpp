@@ -6,8 +6,10 @@
 #include <string>
 #include <vector>
 
+#include "bbpd.h"
 #include "dco.h"
 #include "divider.h"
+#include "dtc.h"
 #include "linear.h"
 #include "noise.h"
 #include "params.h"
@@ -180,6 +182,17 @@ void divider_tests() {
   }
 }
 
+void detector_tests() {
+  Detector pd{0.5e-12, 5e-9};
+  check(pd.lead(1e-12) && !pd.lead(0.3e-12) && !pd.lead(-1e-12), "detector: lead only past its offset");
+  check(pd.lead(4.9e-9) && !pd.lead(5.1e-9), "detector: lead only within its window, half a period");
+  check(pd.time_error(1e-12) < 0 && pd.time_error(-1e-12) > 0 && pd.time_error(0.5e-12) == 0,
+        "detector: a leading edge is a negative time error, zero at the offset");
+  Dtc dtc{{1e-10, 1.02e-10, 1.05e-10}};
+  check(near(dtc.out(1e-9, 2, 0), 1.105e-9, 1e-18), "dtc: the code's delay from the table");
+  check(throws([&] { dtc.out(0, 3, 0); }), "dtc: a code beyond the table fails");
+}
+
 void dco_tests() {
   Dco dco(0.3e-9, 0.35e-9);
   dco.start(0, 0, 2.8e9);
@@ -254,6 +267,7 @@ int main(int argc, char** argv) {
   worst_tests();
   linear_tests();
   divider_tests();
+  detector_tests();
   dco_tests();
   noise_tests();
   param_tests();
