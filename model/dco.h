@@ -28,6 +28,7 @@ class Dco {
   void start(double t, double phi, double f);
   void retune(double f_new);              // at the present time
   void set_noise(double df) { noise_ = df; }
+  double noise() const { return noise_; }
   double delay() const { return delay_; }
 
   double now() const { return t_; }

@@ -29,15 +29,23 @@ void Loop::start() {
   core_.clk(true);
   core_.clk(false);
   f_target_ = tuning_.freq(core_.band(), core_.fine());
+  dco_.start(0, 0, f_target_);
+  place_first_edge(period_ * (1 + options_.start_phase));
+  started_ = true;
+}
+
+// Restart the cells from reset now, with the ring's phase set so that the first dtc_out edge comes at
+// t_edge. A bench's set-up, as an initial condition: the ring's frequency is taken as it is now.
+void Loop::place_first_edge(double t_edge) {
   const int first = 9;  // DCO edges from the cells' reset state to M of cell 4
-  double t_first = period_ * (1 + options_.start_phase) - params_.div_delay - dtc_.delay.at(core_.d());
-  dco_.start(0, first - f_target_ * t_first, f_target_);
+  double t_first = t_edge - params_.div_delay - dtc_.delay.at(core_.d());
+  double f = dco_.freq_at(now());
+  dco_.start(now(), first - f * (t_first - now()), f - dco_.noise());
   divider_.reset();
   divider_.latch(core_.p());
   next_edge_ = 0;
   next_events_ = 0;
-  step_divider(0);
-  started_ = true;
+  step_divider(now());
 }
 
 void Loop::write(int addr, uint32_t data) {
@@ -216,6 +224,10 @@ void Loop::step_reference() {
     next_edge_ = std::floor(dco_.phase_at(now() + params_.div_release));
     next_events_ = 0;
     step_divider(now());
+  }
+  if (options_.place_on_acquire && !placed_ && core_.state() == 6) {
+    placed_ = true;
+    place_first_edge((k + 1 + options_.start_phase) * period_);
   }
   c.y = core_.y();
   c.fine = core_.fine();

@@ -17,6 +17,7 @@ struct LoopOptions {
   bool quantised = true;    // false: the DCO follows the filter's y with its fraction
   uint64_t seed = 1;
   double start_phase = 0;   // first divider edge delayed by this share of a reference period
+  bool place_on_acquire = false;  // on entering acquisition, the first edge placed start_phase late
 };
 
 // one reference cycle, taken at its edge
@@ -55,6 +56,7 @@ class Loop {
   };
 
   void start();
+  void place_first_edge(double t_edge);
   void step_reference();
   void step_divider(double t);
   void decide();
@@ -79,6 +81,7 @@ class Loop {
   double fcw_ = 28.75;
   long k_ = 0;                          // reference edges passed
   bool started_ = false;
+  bool placed_ = false;
   double f_target_ = 0;
   std::deque<std::pair<double, double>> retunes_;  // time the DCO moves, frequency
   double next_edge_ = 0;                // DCO phase of the divider's next event

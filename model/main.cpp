@@ -311,6 +311,37 @@ int trace(const Params& params, double word, long cycles, uint64_t seed, double 
   return 0;
 }
 
+// A noiseless manual start in x8 at given codes and G, the first divided edge placed step late on a
+// reference edge: the model's side of a phase-step comparison. LMS, calibration and loss of lock off.
+int step_response(const Params& params, double word, int band, int fine, uint32_t g, double step, long cycles) {
+  if (!Core::has_sequencer) throw std::runtime_error("--step needs a core with the sequencer's manual start");
+  Tuning tuning(params);
+  LoopOptions o;
+  o.noise = false;
+  o.start_phase = step * params.f_ref;
+  o.place_on_acquire = true;
+  Setup s = setup_for(tuning, word, params.f_ref);
+  Loop loop(params, tuning, o);
+  loop.write(FCW, fcw_word(word));
+  loop.write(GAIN, gain_word(s));
+  loop.write(PRESET, band | (fine << 16));
+  loop.write(LMS, (loop.read(LMS) & 0xF) | (g << 16));
+  loop.write(CTRL, RUN | MANUAL | GEAR_X8);
+  bool started = false;
+  std::printf("cycle time_error_ps bb fine\n");
+  long printed = 0;
+  for (long i = 0; printed < cycles && i < cycles + 1000; i++) {
+    loop.run(1, [&](const Cycle& c) {
+      if (!started && c.state == 6) started = true;
+      else if (started && c.edge) {
+        std::printf("%ld %.4f %d %d\n", printed, c.time_error * 1e12, c.bb, c.fine);
+        printed++;
+      }
+    });
+  }
+  return printed == cycles ? 0 : 1;
+}
+
 int figures(const Params& params, uint64_t seed) {
   Tuning tuning(params);
   std::printf("note: model figures from %s (corner %s, source %s), seed %llu\n", params.path.c_str(),
@@ -428,7 +459,10 @@ int figures(const Params& params, uint64_t seed) {
 int main(int argc, char** argv) {
   std::string path;
   bool want_rate = false;
-  long trace_cycles = 0;
+  long trace_cycles = 0, step_cycles = 0;
+  double step_word = 0, step_ps = 0;
+  int step_band = 0, step_fine = 0;
+  uint32_t step_g = 0;
   double phase = 0;
   double trace_word = 28.75;
   uint64_t seed = 1;
@@ -436,6 +470,14 @@ int main(int argc, char** argv) {
     if (!std::strcmp(argv[i], "--rate")) want_rate = true;
     else if (!std::strcmp(argv[i], "--seed") && i + 1 < argc) seed = std::stoull(argv[++i]);
     else if (!std::strcmp(argv[i], "--phase") && i + 1 < argc) phase = std::stod(argv[++i]);
+    else if (!std::strcmp(argv[i], "--step") && i + 6 < argc) {
+      step_word = std::stod(argv[++i]);
+      step_band = std::stoi(argv[++i]);
+      step_fine = std::stoi(argv[++i]);
+      step_g = std::stoul(argv[++i]);
+      step_ps = std::stod(argv[++i]);
+      step_cycles = std::stol(argv[++i]);
+    }
     else if (!std::strcmp(argv[i], "--trace") && i + 2 < argc) {
       trace_word = std::stod(argv[++i]);
       trace_cycles = std::stol(argv[++i]);
@@ -446,12 +488,14 @@ int main(int argc, char** argv) {
     } else path = argv[i];
   }
   if (path.empty()) {
-    std::fprintf(stderr, "usage: sprigmodel [--rate | --trace WORD CYCLES [--phase SHARE]] PARAMS.json [--seed N]\n");
+    std::fprintf(stderr, "usage: sprigmodel [--rate | --trace WORD CYCLES [--phase SHARE] | --step WORD BAND FINE G STEP_PS CYCLES] PARAMS.json [--seed N]\n");
     return 2;
   }
   try {
     Params params = Params::load(path);
     if (trace_cycles > 0) return trace(params, trace_word, trace_cycles, seed, phase);
+    if (step_cycles > 0)
+      return step_response(params, step_word, step_band, step_fine, step_g, step_ps * 1e-12, step_cycles);
     return want_rate ? rate(params) : figures(params, seed);
   } catch (const std::exception& e) {
     std::fprintf(stderr, "sprigmodel: %s\n", e.what());
