@@ -28,6 +28,7 @@ class Dco {
   void start(double t, double phi, double f);
   void retune(double f_new);              // at the present time
   void set_noise(double df) { noise_ = df; }
+  void set_phase(double phi) { phi_ = phi; }
   double noise() const { return noise_; }
   double delay() const { return delay_; }
 

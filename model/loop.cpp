@@ -35,12 +35,18 @@ void Loop::start() {
 }
 
 // Restart the cells from reset now, with the ring's phase set so that the first dtc_out edge comes at
-// t_edge. A bench's set-up, as an initial condition: the ring's frequency is taken as it is now.
+// t_edge, through the code changes already on their way. A bench's set-up, as an initial condition.
 void Loop::place_first_edge(double t_edge) {
   const int first = 9;  // DCO edges from the cells' reset state to M of cell 4
   double t_first = t_edge - params_.div_delay - dtc_.delay.at(core_.d());
-  double f = dco_.freq_at(now());
-  dco_.start(now(), first - f * (t_first - now()), f - dco_.noise());
+  Dco ahead = dco_;
+  ahead.set_phase(0);
+  for (const auto& [t, f] : retunes_) {
+    if (t >= t_first) break;
+    ahead.advance(t);
+    ahead.retune(f);
+  }
+  dco_.set_phase(first - ahead.phase_at(t_first));
   divider_.reset();
   divider_.latch(core_.p());
   next_edge_ = 0;
@@ -225,7 +231,9 @@ void Loop::step_reference() {
     next_events_ = 0;
     step_divider(now());
   }
-  if (options_.place_on_acquire && !placed_ && core_.state() == 6) {
+  // placed on the second cycle of acquisition, once a manual start's band has reached the lines
+  acquiring_ = core_.state() == 6 ? acquiring_ + 1 : 0;
+  if (options_.place_on_acquire && !placed_ && acquiring_ == 2) {
     placed_ = true;
     place_first_edge((k + 1 + options_.start_phase) * period_);
   }

@@ -82,6 +82,7 @@ class Loop {
   long k_ = 0;                          // reference edges passed
   bool started_ = false;
   bool placed_ = false;
+  int acquiring_ = 0;
   double f_target_ = 0;
   std::deque<std::pair<double, double>> retunes_;  // time the DCO moves, frequency
   double next_edge_ = 0;                // DCO phase of the divider's next event

@@ -322,18 +322,19 @@ int step_response(const Params& params, double word, int band, int fine, uint32_
   o.place_on_acquire = true;
   Setup s = setup_for(tuning, word, params.f_ref);
   Loop loop(params, tuning, o);
+  loop.write(CTRL, 0);
   loop.write(FCW, fcw_word(word));
   loop.write(GAIN, gain_word(s));
   loop.write(PRESET, band | (fine << 16));
   loop.write(LMS, (loop.read(LMS) & 0xF) | (g << 16));
   loop.write(CTRL, RUN | MANUAL | GEAR_X8);
-  bool started = false;
+  int acquiring = 0;
   std::printf("cycle time_error_ps bb fine\n");
   long printed = 0;
   for (long i = 0; printed < cycles && i < cycles + 1000; i++) {
     loop.run(1, [&](const Cycle& c) {
-      if (!started && c.state == 6) started = true;
-      else if (started && c.edge) {
+      acquiring = c.state == 6 ? acquiring + 1 : acquiring;
+      if (acquiring >= 3 && c.edge) {
         std::printf("%ld %.4f %d %d\n", printed, c.time_error * 1e12, c.bb, c.fine);
         printed++;
       }
