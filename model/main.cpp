@@ -390,6 +390,9 @@ int figures(const Params& params, uint64_t seed) {
   print("bandwidth_mhz", farthest(bandwidth, 3e6) / 1e6);
   print("phase_margin_deg", -worst(margin));
   print("jitter_ps", worst(jitter) * 1e12);
+  long losses = 0;
+  for (const Locked& l : runs) losses += l.lock_losses;
+  print("lock_losses_locked_runs", losses);
   std::printf("note: jitter_ps is an estimate: DCO phase noise from its .noise figure and ISF (L(1 MHz) "
               "%.1f dBc/Hz, flicker corner %.0f kHz), reference, DTC and detector time noise, through the "
               "model's loop; 10 kHz to 50 MHz, phase sampled at the reference edges\n",

@@ -44,5 +44,19 @@ else
   failed=$((failed + 1))
 fi
 
+# the loop itself: locked at an integer and a fractional word, the time error at the detector stays
+# small (a swapped sign runs away, a DTC code a cycle late leaves a 90 ps sawtooth)
+for word in 28.0 28.25; do
+  if "$model" --trace "$word" 4000 "$nominal" > "$tmp/trace" 2> "$tmp/err"; then
+    verdict=$(awk 'NR > 3001 { n++; s += $6 * $6 } END { if (n == 1000 && sqrt(s / n) < 30) printf "PASS %.2f", sqrt(s / n); else printf "FAIL %s", (n ? sqrt(s / n) : "no lines") }' "$tmp/trace")
+    echo "${verdict%% *}  loop at $word: rms time error over cycles 3000 to 4000 ${verdict#* } ps (under 30 ps)"
+    [ "${verdict%% *}" = PASS ] || failed=$((failed + 1))
+  else
+    cat "$tmp/err"
+    echo "FAIL  loop at $word: the trace did not run"
+    failed=$((failed + 1))
+  fi
+done
+
 echo "failures = $failed"
 [ "$failed" -eq 0 ]
