@@ -388,7 +388,8 @@ int figures(const Params& params, uint64_t seed) {
   print("sigma_df_linear_khz", pole.sigma_df(params.f_ref / 2) / 1e3);
   print("fine_step_max_khz", nominal.step_max / 1e3);
   print("bandwidth_mhz", farthest(bandwidth, 3e6) / 1e6);
-  print("phase_margin_deg", -worst(margin));
+  double margin_least = worst(margin);
+  print("phase_margin_deg", std::isnan(margin_least) ? NaN : -margin_least);
   print("jitter_ps", worst(jitter) * 1e12);
   long losses = 0;
   for (const Locked& l : runs) losses += l.lock_losses;

@@ -86,7 +86,8 @@ one core with a second one for its background runs). It prints the loop's figure
 `lock_typical`, `lock`, `lock_count` and `lock_sign`, then exits non-zero while the row
 `model_agreement`, which reads the same bench, has no model to compare (pending). `make loop-full`
 runs the whole loop on transistors at typical, settled and held, outside CI (hours). `make test` runs
-the measurement code's tests, the DTC fit's tests, every RTL bench, lint and synthesis.
+the measurement code's tests, the DTC fit's tests, every RTL bench, lint and synthesis,
+and the loop model's tests.
 
 ## Sign-off
 
@@ -116,6 +117,8 @@ hold with little room. dco_fine is not a sign-off bench (no row reads it yet) an
 - `benches/`: ngspice decks, the loop bench `loop.py`, bench fixtures (`dco_rig.sp`, `lane_load.sp`,
   `lane_rc.sp`, `divck_load.sp`) and the stand-ins of `benches/behav/`, which the loop bench fits for its
   settling run.
+- `model/`: the C++ loop model around the Verilated logic (`make model`, `make model-bench`), its
+  parameters, figures and tests in `doc/model.md`; `tests/model/` holds its tests (`make test-model`).
 - `meas/`: the loop bench's edge, phase-error, cycle-count and sign measurements, tested in
   `tests/test_meas.py` and `tests/test_cycles.py`.
 - `doc/`: `review.md` (every review finding, its run and status), `failures.md` (each design failure
