@@ -10,8 +10,17 @@ reads one parameter file a corner, written by `benches/model.py` from the block 
 ```
 build/model/sprigmodel PARAMS.json [--seed N]      every figure of bench model
 build/model/sprigmodel --rate PARAMS.json          reference cycles simulated a second
-build/model/sprigmodel --trace WORD CYCLES PARAMS.json   one start at WORD, a line a cycle
+build/model/sprigmodel --trace WORD CYCLES [--phase SHARE] PARAMS.json
+                                                   one start at WORD, a line a cycle
+build/model/sprigmodel --step WORD BAND FINE G STEP_PS CYCLES PARAMS.json
+                                                   phase-step response from a manual start
 ```
+
+`--step` needs the sequencer: the core goes to idle, takes the word, the presets and G, and starts in
+manual at x8 with LMS, calibration and loss of lock off, and no noise. On its second cycle of
+acquisition the divider is restarted and the ring's phase set, as an initial condition, so that the
+first dtc_out edge comes STEP_PS after a reference edge. It prints the detector time error of that
+edge and the next CYCLES - 1.
 
 It exits non-zero on a missing, cut or garbled parameter file, or on a value out of its range.
 
@@ -20,12 +29,16 @@ It exits non-zero on a missing, cut or garbled parameter file, or on a value out
 | block | file | model |
 |---|---|---|
 | reference | loop.cpp | edges at k T plus white time noise of `ref_jitter_rms_s` |
-| detector | loop.cpp | decides 1 ns after the reference edge: lead (bb = 1) when a dtc_out edge, with the detector's Gaussian noise, leads by more than `offset_s` and less than `lead_window_s`; lag otherwise |
+| detector | bbpd.h | decides 1 ns after the reference edge: lead (bb = 1) when a dtc_out edge, with the detector's Gaussian noise, leads by more than `offset_s` and less than `lead_window_s`; lag otherwise |
 | logic | core.cpp | the Verilated `sprig_core`; clk rises 5 ns after each reference edge and takes bb; registers through its APB port, whose clock runs at 80 MHz while an access is pending |
 | DCO | dco.cpp | frequency of (band, fine) from the tuning fit; a new code moves the frequency `settle_delay_s` after the clk edge, then as a first-order step of `settle_tau_s`; edges by Newton on the closed-form phase |
 | DCO noise | noise.cpp | frequency noise held for a reference period: white FM of density 2 x 10^(L/10) x (1 MHz)^2 from `dco_l1mhz_dbc`, and flicker FM of that density times f_c / f, made of first-order processes two a decade from 100 Hz to 5 MHz |
-| divider | divider.cpp | the four 2/3 cells stepped a DCO edge at a time by their own equations; ck8 is F of cell 3 and div_out is M of cell 4; p is taken at each div_out rising edge; div_rst holds every cell, and the first div_out edge comes nine DCO edges after release; div_out rises `delay_s` after its DCO edge |
-| DTC | loop.cpp | `delay_s[d]` with the code d present at the div_out edge, plus white time noise of `dtc_noise_rms_s` |
+| divider | divider.cpp | the four 2/3 cells stepped a DCO edge at a time by their own equations; ck8 is F of cell 3 and div_out is M of cell 4; p is taken at each div_out rising edge; div_rst holds every cell, the cells restart on the first DCO edge `release_s` after div_rst falls, and the first div_out edge comes nine DCO edges later; div_out rises `delay_s` after its DCO edge |
+| DTC | dtc.h | `delay_s[d]` with the code d present at the div_out edge, plus white time noise of `dtc_noise_rms_s` |
+
+`div.release_s` is optional (0 when absent). `div.high_s` is read and checked, but nothing in the loop
+takes div_out's falling edge, because the detector samples edge flags. The ck8 edges drive the core's
+counter whenever the core has one.
 
 The tuning fit gives f = f0 + sum of the thermometer lines on + sum of the binary bits on, for each
 band listed in `dco.fine`. Other bands take `band_f0_hz` and the steps of the nearest listed band,
@@ -59,6 +72,8 @@ the figures use beta and ki as STATUS2's gain leaves them.
 | jitter_ps | rms output phase error from 10 kHz to 50 MHz, sampled at the reference edges, of the quantised locked run with noise; the worst word. An estimate from the DCO's .noise and ISF figures, not a transistor transient |
 | spur_dbc | the worst fractional sideband over the six spur words, after LMS, from G's reset value and from it +-30% |
 | sigma_t_ps, sigma_df_khz, sigma_df_linear_khz, fine_step_max_khz | at 28.75 |
+| coldstart_median_us, coldstart_runs, coldstart_misses | the cold starts' median, their number, and those without lock in 20 us |
+| lock_losses_locked_runs | falls of the lock flag while the locked runs were recorded |
 
 The loop words are 28.0, 28 + 2^-10, 28.75, 29.0, 29.75 and 30.0. The spur words are 28 + 2^-10,
 28 + 1/64, 28.25, 28.5, 29.75 and 29 + 63/64.
@@ -84,27 +99,40 @@ gives two sidebands of A/2 each.
 
 ## Results at the nominal parameters
 
-These are from the model at the nominal parameters of `tests/cases/model_nominal.json` (the plan's
-figures at typical, not a measured corner), seed 1, with the present `rtl/sprig_core.sv`, which has
-no sequencer, LMS or gain calibration: `build/model/sprigmodel tests/cases/model_nominal.json`, run
-time 9 s.
+Every figure here is from the model at the nominal parameters of `tests/cases/model_nominal.json` (the
+plan's figures at typical, not a measured corner), seed 1. The first column is the logic at commit
+79eadce, with the sequencer, the register block, LMS on G and the loop-gain calibration (27 s of run
+time). The second is the first logic landing (rtl/sprig_core.sv before the register block), which has
+none of these, so its runs start at presets with G written from the DTC table (9 s).
 
-| figure | value | limit |
-|---|---|---|
-| fine_step_ratio | 0.406 | <= 1 |
-| quant_ratio | 1.004 | 0.9 to 1.1 |
-| sdf_growth_pi | 2.63 (3.76 with the sign noise alone) | >= 3.0 |
-| sdf_growth_pole | 1.012 | <= 1.2 |
-| sigma_t_ps, sigma_df_khz at 28.75 | 2.20 ps, 115.6 kHz (115.8 kHz from the linearised loop) | |
-| bandwidth_mhz | 5.50 (at 30.0; 4.5 to 5.5 over the words) | 2 to 4 |
-| phase_margin_deg | 59.0 | >= 50 |
-| jitter_ps | 2.20 (estimate) | <= 10 |
-| coldstart_us, relock_us, spur_dbc | nan: no sequencer or LMS in this core | |
-| rate | 3.4 x 10^5 reference cycles a second | |
+| figure | with sequencer and LMS | first landing | limit |
+|---|---|---|---|
+| fine_step_ratio | nan (28 + 2^-10 lost lock twice; 0.38 to 0.45 at the other words) | 0.404 | <= 1 |
+| quant_ratio | nan (the same run; 0.99 to 1.01 at the other words) | 1.007 | 0.9 to 1.1 |
+| sdf_growth_pi | 2.61 (3.83 with the sign noise alone) | 2.63 (3.76) | >= 3.0 |
+| sdf_growth_pole | 1.012 | 1.012 | <= 1.2 |
+| sigma_t_ps, sigma_df_khz at 28.75 | 2.73 ps, 103.0 kHz (100.3 kHz linearised) | 2.20 ps, 116.0 kHz (115.7) | |
+| bandwidth_mhz | nan (the same run; 3.04 to 4.08 at the other words) | 5.48 (4.50 to 5.48) | 2 to 4 |
+| phase_margin_deg | nan (the same run; 63.0 to 65.5 at the other words) | 59.1 | >= 50 |
+| jitter_ps (estimate) | nan (the same run; 2.16 to 2.48 at the other words) | 2.21 | <= 10 |
+| coldstart_us | nan: 2 of 64 starts without lock in 20 us; the rest 7.4 to 13.6 us, median 9.5 | nan (no sequencer) | <= 10 |
+| relock_us | 4.26 (lock fell 0.07 us after the write in all eight) | nan | <= 10 |
+| spur_dbc | nan: no lock in 327 us at 28 + 1/64 from G 2400 and 1680, and at 29 + 63/64 from 1680 (sequencer in fail); a loss of lock at 28 + 2^-10 from 1680; -53.5 dBc worst of the other 14 | nan (no LMS) | <= -35 |
+| rate | 1.85 x 10^5 reference cycles a second | 4.0 x 10^5 | |
 
 sdf_growth_pi misses its row at these figures because the DCO's own frequency noise, which y tracks
-inside the loop bandwidth, makes up most of sigma_df up to f_ref/2. The bandwidth is high because
-sigma_t is 2.2 ps, not the 3 ps the gains assume, and this core has no loop-gain calibration.
+inside the loop bandwidth, makes up most of sigma_df up to f_ref/2: the linearised loop agrees with
+the time-domain runs there (100.3 against 103.0 kHz), and with the sign noise alone the ratio is 3.8,
+near the plan's 4. The first landing's bandwidth is high because sigma_t is 2.2 ps against the 3 ps
+the gains assume, and it has no loop-gain calibration.
+
+With the sequencer, a cold start spends 5.5 us in the band search (414 cycles of search and 135 of
+the nearest of three), and its acquisition can end with the integral still 1 MHz off, after which
+tracking slews at the x1 gain for several microseconds. After the divider's reset, the first divided
+edge reaches the detector about 0.1 ns after the reference edge at these figures (release 1.2 ns,
+nine DCO cycles, divider 80 ps, DTC 0.69 ns). G starts 19% low (2400 against about 3000 for a 1.88 ps
+step at 2.875 GHz), and the fractional pattern this leaves before the LMS has converged holds lock
+off. From 1680, G takes about 0.95 ms to converge at 28 + 2^-10, with losses of lock on the way.
 
 ## Tests
 
