@@ -119,6 +119,7 @@ uint32_t Core::direct_read(int addr) const {
     case STATUS: return (t.cb << 5) | (static_cast<uint32_t>(fine()) << 11) | (t.gear << 22) |
                         (t.d_sat << 25) | (t.gear_timeout << 27);
     case STATUS2: return t.rootp->sprig_core__DOT__g | (64u << 16);
+    case LMS: return static_cast<uint32_t>(t.rootp->sprig_core__DOT__g) << 16;
     default: return addr <= PRESET ? s_->reg[addr / 4] : 0;
   }
 }

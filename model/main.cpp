@@ -21,7 +21,6 @@ const double NaN = std::numeric_limits<double>::quiet_NaN();
 // design targets the gains are set from, with the corner's own fine step
 constexpr double SIGMA_T_BUDGET = 3e-12;
 constexpr double F_U = 2.0e6;
-constexpr uint32_t G_RESET = 2400;
 
 // cycle counts
 constexpr long SETTLE = 6000;
@@ -90,11 +89,19 @@ std::unique_ptr<Loop> locked_loop(const Params& params, const Tuning& tuning, do
   if (g != 0) loop->write(LMS, (loop->read(LMS) & 0xF) | (g << 16));
   loop->write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
   if (!loop->run_until(LOCK_WAIT, [](const Cycle& c) { return c.lock; })) {
-    std::printf("word %.6f, G from %u, seed %llu: no lock in %ld cycles, sequencer state %d\n", word,
-                g ? g : G_RESET, static_cast<unsigned long long>(options.seed), LOCK_WAIT, loop->core().state());
+    std::printf("word %.6f, G from %s, seed %llu: no lock in %ld cycles, sequencer state %d\n", word,
+                g ? std::to_string(g).c_str() : "reset", static_cast<unsigned long long>(options.seed), LOCK_WAIT,
+                loop->core().state());
     return nullptr;
   }
   return loop;
+}
+
+// G as the core leaves reset
+uint32_t g_reset(const Params& params, const Tuning& tuning) {
+  Loop loop(params, tuning, LoopOptions{});
+  loop.run(4);
+  return (loop.read(LMS) >> 16) & 0xFFF;
 }
 
 // STATUS2 returns the snapshot that the last STATUS read took
@@ -437,10 +444,11 @@ int figures(const Params& params, uint64_t seed) {
 
   // spurs from G's reset value and from +-30%
   std::vector<double> spurs;
+  const uint32_t g0 = g_reset(params, tuning);
   for (double word : SPUR_WORDS) {
     for (double share : {1.0, 1.3, 0.7}) {
-      uint32_t g = static_cast<uint32_t>(std::lround(G_RESET * share));
-      SpurRun run = spur_run(params, tuning, word, g, seed);
+      uint32_t g = static_cast<uint32_t>(std::lround(g0 * share));
+      SpurRun run = spur_run(params, tuning, word, share == 1.0 && Core::has_lms ? 0 : g, seed);
       if (!run.locked)
         std::printf("spur word %.6f, G from %u: never locked in %ld cycles\n", word, g, LOCK_WAIT);
       else

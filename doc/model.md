@@ -132,7 +132,10 @@ tracking slews at the x1 gain for several microseconds. After the divider's rese
 edge reaches the detector about 0.1 ns after the reference edge at these figures (release 1.2 ns,
 nine DCO cycles, divider 80 ps, DTC 0.69 ns). G starts 19% low (2400 against about 3000 for a 1.88 ps
 step at 2.875 GHz), and the fractional pattern this leaves before the LMS has converged holds lock
-off. From 1680, G takes about 0.95 ms to converge at 28 + 2^-10, with losses of lock on the way.
+off. From 1680, G takes about 0.95 ms to converge at 28 + 2^-10, with losses of lock on the way. At
+28 + 1/64 from the reset value, tracking ran twice without a lock flag (the 1.56 MHz fractional pattern
+still in the loop while G climbed from 2400 to 2832), a search followed each, and the sequencer
+stopped in its fail state at cycle 3472 with gear_timeout set (seed 1).
 
 ## Tests
 
