@@ -29,6 +29,7 @@ class Dco {
   void retune(double f_new);              // at the present time
   void set_noise(double df) { noise_ = df; }
   void set_phase(double phi) { phi_ = phi; }
+  void set_drift(double rate);
   double noise() const { return noise_; }
   double delay() const { return delay_; }
 
@@ -44,4 +45,5 @@ class Dco {
   double t_ = 0, phi_ = 0;
   double f_from_ = 0, f_to_ = 0, t_move_ = 0;
   double noise_ = 0;
+  double drift_ = 0, t_drift_ = 0;
 };

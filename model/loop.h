@@ -39,6 +39,7 @@ class Loop {
 
   void write(int addr, uint32_t data);
   uint32_t read(int addr);
+  void set_drift(double rate) { dco_.set_drift(rate); }
   void run(long cycles, const std::function<void(const Cycle&)>& each = nullptr);
   bool run_until(long cycles, const std::function<bool(const Cycle&)>& done);
 

@@ -33,6 +33,8 @@ constexpr long SPUR_RECORD = 1 << 16;
 constexpr long START_LIMIT = 2000;   // 20 us, cold start and relock
 constexpr long LOCK_WAIT = 1 << 15;  // the other runs, before their figures
 constexpr int PHASES = 8;
+constexpr double DRIFT = 20e6 / 1e-3;   // Hz/s
+constexpr long DRIFT_CYCLES = 100000;   // 1 ms
 constexpr int WORDS_ACROSS = 8;
 
 const std::vector<double> LOOP_WORDS = {28.0, 28.0 + 1.0 / 1024, 28.75, 29.0, 29.75, 30.0};
@@ -440,6 +442,45 @@ int figures(const Params& params, uint64_t seed) {
     std::printf("note: coldstart_us and relock_us need the sequencer's lock flag, which this sprig_core lacks\n");
     print("coldstart_us", NaN);
     print("relock_us", NaN);
+  }
+
+  // locked at 28.0, the ring drifting 20 MHz in 1 ms either way: lock held, band hops allowed, no DTC
+  // saturation (the LMS is frozen at an integer word)
+  if (Core::has_sequencer) {
+    std::vector<double> losses, unlocked, hops, saturated;
+    for (double sign : {1.0, -1.0}) {
+      LoopOptions o;
+      o.seed = seed;
+      auto loop = locked_loop(params, tuning, 28.0, o);
+      if (!loop) {
+        for (auto* v : {&losses, &unlocked, &hops, &saturated}) v->push_back(NaN);
+        continue;
+      }
+      loop->run(2000);
+      loop->set_drift(sign * DRIFT);
+      long falls = 0, off = 0, band_changes = 0;
+      bool was = true;
+      int band = loop->core().band(), fine = loop->core().fine();
+      loop->run(DRIFT_CYCLES, [&](const Cycle& c) {
+        falls += was && !c.lock;
+        off += !c.lock;
+        band_changes += c.band != band;
+        was = c.lock;
+        band = c.band;
+      });
+      uint32_t status = loop->read(STATUS);
+      std::printf("drift %+.0f MHz/ms at 28.0: fine %d to %d, %ld losses of lock, %.2f us unlocked, %ld band "
+                  "changes, d_sat %u\n", sign * DRIFT * 1e-9, fine, loop->core().fine(), falls,
+                  off / params.f_ref * 1e6, band_changes, (status >> 25) & 1);
+      losses.push_back(falls);
+      unlocked.push_back(off / params.f_ref * 1e6);
+      hops.push_back(band_changes);
+      saturated.push_back((status >> 25) & 1);
+    }
+    print("drift_lock_losses", worst(losses));
+    print("drift_unlocked_us", worst(unlocked));
+    print("drift_band_changes", worst(hops));
+    print("drift_d_sat", worst(saturated));
   }
 
   // spurs from G's reset value and from +-30%

@@ -204,6 +204,18 @@ void dco_tests() {
   double t = dco.time_of(dco.phase() + 7);
   check(near(dco.phase_at(t), dco.phase() + 7, 1e-9), "dco: time of a phase inverts the phase");
   check(near(dco.freq_at(t1 + 20e-9), 2.9e9, 1), "dco: settles to the new frequency");
+
+  Dco drifting(0, 0);
+  drifting.start(0, 0, 2.8e9);
+  drifting.advance(1e-6);
+  drifting.set_drift(20e6 / 1e-3);
+  double before = drifting.phase();
+  drifting.advance(1e-6 + 1e-4);
+  check(near(drifting.phase() - before, 2.8e9 * 1e-4 + 0.5 * 2e10 * 1e-8, 1e-3),
+        "dco: a 20 MHz/ms drift adds half the rate times the time squared");
+  check(near(drifting.freq_at(drifting.now()), 2.8e9 + 2e6, 1e-3), "dco: and 2 MHz after 0.1 ms");
+  drifting.retune(2.9e9);
+  check(near(drifting.freq_at(drifting.now() + 1e-6), 2.9e9 + 2e6 + 2e4, 1e-3), "dco: a new code keeps the drift");
 }
 
 void noise_tests() {
