@@ -6,6 +6,7 @@
 #   make test       the project's own tests: measurement code, RTL benches, the loop model's tests
 #   make model      the C++ loop model around the Verilated logic (build/model/sprigmodel)
 #   make model-bench  reference cycles the model simulates a second (MODEL_PARAMS=file)
+#   make model-r3   the model's locked runs at three DCO noise levels, calibration on and off
 #   make signoff    signoff run, whole, on each configuration in signoff/
 #   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in doc/review.md)
 #   make lock-plot  doc/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
@@ -21,7 +22,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full test test-meas test-rtl test-model model model-bench signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
+.PHONY: setup loop loop-full test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -73,6 +74,13 @@ $(MODEL_DIR)/test_model: $(TEST_SRC) tests/model/test_model.cpp $(MODEL_HDR)
 
 model-bench: $(MODEL_DIR)/sprigmodel
 	$(MODEL_DIR)/sprigmodel --rate $(MODEL_PARAMS)
+
+# review R3: the locked runs at three DCO noise levels, with and without the loop-gain calibration
+model-r3: $(MODEL_DIR)/sprigmodel
+	@for level in -100 -92 -85; do for cal in "" --no-cal; do \
+	  $(MODEL_DIR)/sprigmodel --locked-only --l1mhz $$level $$cal $(MODEL_PARAMS) \
+	    | grep -E '^(note: model|sigma_t_ps|bandwidth_mhz|jitter_ps|fine_step_ratio) ' || exit 1; \
+	done; done
 
 test-model: $(MODEL_DIR)/test_model $(MODEL_DIR)/sprigmodel
 	$(MODEL_DIR)/test_model .

@@ -40,6 +40,9 @@ constexpr int WORDS_ACROSS = 8;
 const std::vector<double> LOOP_WORDS = {28.0, 28.0 + 1.0 / 1024, 28.75, 29.0, 29.75, 30.0};
 const std::vector<double> SPUR_WORDS = {28.0 + 1.0 / 1024, 28.0 + 1.0 / 64, 28.25, 28.5, 29.75, 29.0 + 63.0 / 64};
 
+// CTRL for a start from reset; the loop-gain calibration and its dither can be left off (review R3)
+uint32_t run_ctrl = RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN;
+
 void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
 
 struct Setup {
@@ -89,7 +92,7 @@ std::unique_ptr<Loop> locked_loop(const Params& params, const Tuning& tuning, do
     return loop;
   }
   if (g != 0) loop->write(LMS, (loop->read(LMS) & 0xF) | (g << 16));
-  loop->write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
+  loop->write(CTRL, run_ctrl);
   if (!loop->run_until(LOCK_WAIT, [](const Cycle& c) { return c.lock; })) {
     std::printf("word %.6f, G from %s, seed %llu: no lock in %ld cycles, sequencer state %d\n", word,
                 g ? std::to_string(g).c_str() : "reset", static_cast<unsigned long long>(options.seed), LOCK_WAIT,
@@ -259,7 +262,7 @@ double start_run(const Params& params, const Tuning& tuning, double word, double
   Setup s = setup_for(tuning, word, params.f_ref);
   loop.write(FCW, fcw_word(word));
   loop.write(GAIN, gain_word(s));
-  loop.write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
+  loop.write(CTRL, run_ctrl);
   bool locked = loop.run_until(START_LIMIT, [](const Cycle& c) { return c.lock; });
   return locked ? loop.now() * 1e6 : NaN;
 }
@@ -306,7 +309,7 @@ int trace(const Params& params, double word, long cycles, uint64_t seed, double 
   loop->write(FCW, fcw_word(word));
   loop->write(GAIN, gain_word(s));
   if (Core::has_sequencer) {
-    loop->write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
+    loop->write(CTRL, run_ctrl);
   } else {
     loop->write(PRESET, s.band | (s.fine << 16));
     loop->write(LMS, g_from_table(params, word) << 16);
@@ -352,10 +355,11 @@ int step_response(const Params& params, double word, int band, int fine, uint32_
   return printed == cycles ? 0 : 1;
 }
 
-int figures(const Params& params, uint64_t seed) {
+int figures(const Params& params, uint64_t seed, bool locked_only) {
   Tuning tuning(params);
-  std::printf("note: model figures from %s (corner %s, source %s), seed %llu\n", params.path.c_str(),
-              params.corner.c_str(), params.source.c_str(), static_cast<unsigned long long>(seed));
+  std::printf("note: model figures from %s (corner %s, source %s), seed %llu, L(1 MHz) %.1f dBc/Hz, loop-gain "
+              "calibration %s\n", params.path.c_str(), params.corner.c_str(), params.source.c_str(),
+              static_cast<unsigned long long>(seed), params.l1mhz_dbc, run_ctrl & CAL_EN ? "on" : "off");
 
   // locked runs: unquantised for sigma_df, quantised for sigma_t and the jitter
   std::vector<Locked> runs;
@@ -407,6 +411,7 @@ int figures(const Params& params, uint64_t seed) {
               "%.1f dBc/Hz, flicker corner %.0f kHz), reference, DTC and detector time noise, through the "
               "model's loop; 10 kHz to 50 MHz, phase sampled at the reference edges\n",
               params.l1mhz_dbc, params.flicker_corner / 1e3);
+  if (locked_only) return 0;
 
   // cold start over eight divider phases at each of eight words across one band step; relock over
   // eight phases
@@ -514,6 +519,8 @@ int main(int argc, char** argv) {
   std::string path;
   bool want_rate = false;
   long trace_cycles = 0, step_cycles = 0;
+  bool locked_only = false;
+  double l1mhz = NaN;
   double step_word = 0, step_ps = 0;
   int step_band = 0, step_fine = 0;
   uint32_t step_g = 0;
@@ -524,6 +531,9 @@ int main(int argc, char** argv) {
     if (!std::strcmp(argv[i], "--rate")) want_rate = true;
     else if (!std::strcmp(argv[i], "--seed") && i + 1 < argc) seed = std::stoull(argv[++i]);
     else if (!std::strcmp(argv[i], "--phase") && i + 1 < argc) phase = std::stod(argv[++i]);
+    else if (!std::strcmp(argv[i], "--l1mhz") && i + 1 < argc) l1mhz = std::stod(argv[++i]);
+    else if (!std::strcmp(argv[i], "--no-cal")) run_ctrl &= ~(CAL_EN | DITHER_EN);
+    else if (!std::strcmp(argv[i], "--locked-only")) locked_only = true;
     else if (!std::strcmp(argv[i], "--step") && i + 6 < argc) {
       step_word = std::stod(argv[++i]);
       step_band = std::stoi(argv[++i]);
@@ -542,7 +552,8 @@ int main(int argc, char** argv) {
     } else path = argv[i];
   }
   if (path.empty()) {
-    std::fprintf(stderr, "usage: sprigmodel [--rate | --trace WORD CYCLES [--phase SHARE] | --step WORD BAND FINE G STEP_PS CYCLES] PARAMS.json [--seed N]\n");
+    std::fprintf(stderr, "usage: sprigmodel [--rate | --trace WORD CYCLES [--phase SHARE] | --step WORD BAND FINE G STEP_PS CYCLES]\n"
+                         "                  [--locked-only] [--l1mhz DBC] [--no-cal] PARAMS.json [--seed N]\n");
     return 2;
   }
   try {
@@ -550,7 +561,8 @@ int main(int argc, char** argv) {
     if (trace_cycles > 0) return trace(params, trace_word, trace_cycles, seed, phase);
     if (step_cycles > 0)
       return step_response(params, step_word, step_band, step_fine, step_g, step_ps * 1e-12, step_cycles);
-    return want_rate ? rate(params) : figures(params, seed);
+    if (!std::isnan(l1mhz)) params.l1mhz_dbc = l1mhz;
+    return want_rate ? rate(params) : figures(params, seed, locked_only);
   } catch (const std::exception& e) {
     std::fprintf(stderr, "sprigmodel: %s\n", e.what());
     return 1;

@@ -14,7 +14,13 @@ build/model/sprigmodel --trace WORD CYCLES [--phase SHARE] PARAMS.json
                                                    one start at WORD, a line a cycle
 build/model/sprigmodel --step WORD BAND FINE G STEP_PS CYCLES PARAMS.json
                                                    phase-step response from a manual start
+build/model/sprigmodel --locked-only [--l1mhz DBC] [--no-cal] PARAMS.json
+                                                   the locked runs alone, at another DCO noise
+                                                   level or without the loop-gain calibration
 ```
+
+`make model-r3` runs the locked runs at L(1 MHz) of -100, -92 and -85 dBc/Hz, each with the loop-gain
+calibration on and off.
 
 `--step` needs the sequencer: the core goes to idle, takes the word, the presets and G, and starts in
 manual at x8 with LMS, calibration and loss of lock off, and no noise. On its second cycle of
@@ -74,6 +80,7 @@ the figures use beta and ki as STATUS2's gain leaves them.
 | sigma_t_ps, sigma_df_khz, sigma_df_linear_khz, fine_step_max_khz | at 28.75 |
 | coldstart_median_us, coldstart_runs, coldstart_misses | the cold starts' median, their number, and those without lock in 20 us |
 | lock_losses_locked_runs | falls of the lock flag while the locked runs were recorded |
+| drift_lock_losses, drift_unlocked_us, drift_band_changes, drift_d_sat | locked at 28.0, the ring drifting 20 MHz in 1 ms each way: the worst direction's losses of lock, time without lock, band changes and DTC saturation flag |
 
 The loop words are 28.0, 28 + 2^-10, 28.75, 29.0, 29.75 and 30.0. The spur words are 28 + 2^-10,
 28 + 1/64, 28.25, 28.5, 29.75 and 29 + 63/64.
@@ -96,6 +103,7 @@ gives two sidebands of A/2 each.
 | spur run, each word and G start | 6000 + 2^16 to settle, 2^16 recorded |
 | cold start | to lock, at most 2000 |
 | relock | to lock, 500 held, then to relock, at most 2000 |
+| drift, each direction | to lock, 2000 held, 100000 drifting |
 
 ## Results at the nominal parameters
 
@@ -117,6 +125,7 @@ none of these, so its runs start at presets with G written from the DTC table (9
 | jitter_ps (estimate) | nan (the same run; 2.16 to 2.48 at the other words) | 2.21 | <= 10 |
 | coldstart_us | nan: 2 of 64 starts without lock in 20 us; the rest 7.4 to 13.6 us, median 9.5 | nan (no sequencer) | <= 10 |
 | relock_us | 4.26 (lock fell 0.07 us after the write in all eight) | nan | <= 10 |
+| drift at 28.0, 20 MHz/ms each way for 1 ms | fine 1236 to 658 and to 1834, no loss of lock, no band change, d_sat 0 | | |
 | spur_dbc | nan: no lock in 327 us at 28 + 1/64 from G 2400 and 1680, and at 29 + 63/64 from 1680 (sequencer in fail); a loss of lock at 28 + 2^-10 from 1680; -53.5 dBc worst of the other 14 | nan (no LMS) | <= -35 |
 | rate | 1.85 x 10^5 reference cycles a second | 4.0 x 10^5 | |
 
@@ -136,6 +145,21 @@ off. From 1680, G takes about 0.95 ms to converge at 28 + 2^-10, with losses of 
 28 + 1/64 from the reset value, tracking ran twice without a lock flag (the 1.56 MHz fractional pattern
 still in the loop while G climbed from 2400 to 2832), a search followed each, and the sequencer
 stopped in its fail state at cycle 3472 with gear_timeout set (seed 1).
+
+The locked runs at three DCO noise levels (`make model-r3`, with the sequencer and LMS, nominal
+parameters otherwise, seed 1):
+
+| L(1 MHz) | calibration | sigma_t at 28.75 | bandwidth_mhz | jitter_ps | fine_step_ratio |
+|---|---|---|---|---|---|
+| -100 dBc/Hz | on | 1.57 ps | 3.85 | 1.12 | 0.93 |
+| -100 dBc/Hz | off | 1.10 ps | 11.2 | 0.86 | 0.53 |
+| -92 dBc/Hz | on | 2.73 ps | nan (28 + 2^-10 lost lock) | nan | nan |
+| -92 dBc/Hz | off | 2.21 ps | 5.46 | 2.26 | 0.40 |
+| -85 dBc/Hz | on or off | lock not held | nan | nan | nan |
+
+At -85 dBc/Hz every word loses lock 15 to 95 times in 1.3 ms and goes back to the band search: the
+ring's phase wanders about 2 ps a reference cycle, four times the 0.47 ps that a tracking-gain kick
+corrects.
 
 ## Tests
 
