@@ -109,29 +109,30 @@ gives two sidebands of A/2 each.
 
 Every figure here is from the model at the nominal parameters of `tests/cases/model_nominal.json` (the
 plan's figures at typical, not a measured corner), seed 1. The first column is the logic at commit
-79eadce, with the sequencer, the register block, LMS on G and the loop-gain calibration (27 s of run
+5717a04, with the sequencer, the register block, LMS on G and the loop-gain calibration (34 s of run
 time). The second is the first logic landing (rtl/sprig_core.sv before the register block), which has
 none of these, so its runs start at presets with G written from the DTC table (9 s).
 
 | figure | with sequencer and LMS | first landing | limit |
 |---|---|---|---|
-| fine_step_ratio | nan (28 + 2^-10 lost lock twice; 0.38 to 0.45 at the other words) | 0.404 | <= 1 |
-| quant_ratio | nan (the same run; 0.99 to 1.01 at the other words) | 1.007 | 0.9 to 1.1 |
+| fine_step_ratio | 0.448 (at 28.75) | 0.404 | <= 1 |
+| quant_ratio | 0.996 | 1.007 | 0.9 to 1.1 |
 | sdf_growth_pi | 2.61 (3.83 with the sign noise alone) | 2.63 (3.76) | >= 3.0 |
 | sdf_growth_pole | 1.012 | 1.012 | <= 1.2 |
-| sigma_t_ps, sigma_df_khz at 28.75 | 2.73 ps, 103.0 kHz (100.3 kHz linearised) | 2.20 ps, 116.0 kHz (115.7) | |
-| bandwidth_mhz | nan (the same run; 3.04 to 4.08 at the other words) | 5.48 (4.50 to 5.48) | 2 to 4 |
-| phase_margin_deg | nan (the same run; 63.0 to 65.5 at the other words) | 59.1 | >= 50 |
-| jitter_ps (estimate) | nan (the same run; 2.16 to 2.48 at the other words) | 2.21 | <= 10 |
-| coldstart_us | nan: 2 of 64 starts without lock in 20 us; the rest 7.4 to 13.6 us, median 9.5 | nan (no sequencer) | <= 10 |
-| relock_us | 4.26 (lock fell 0.07 us after the write in all eight) | nan | <= 10 |
-| drift at 28.0, 20 MHz/ms each way for 1 ms | fine 1236 to 658 and to 1834, no loss of lock, no band change, d_sat 0 | | |
-| spur_dbc | nan: no lock in 327 us at 28 + 1/64 from G 2400 and 1680, and at 29 + 63/64 from 1680 (sequencer in fail); a loss of lock at 28 + 2^-10 from 1680; -53.5 dBc worst of the other 14 | nan (no LMS) | <= -35 |
-| rate | 1.85 x 10^5 reference cycles a second | 4.0 x 10^5 | |
+| sigma_t_ps, sigma_df_khz at 28.75 | 2.75 ps, 102.6 kHz (100.1 kHz linearised) | 2.20 ps, 116.0 kHz (115.7) | |
+| bandwidth_mhz | 4.05 (at 29.0; 2.77 to 4.05 over the six words) | 5.48 (4.50 to 5.48) | 2 to 4 |
+| phase_margin_deg | 63.0 | 59.1 | >= 50 |
+| jitter_ps (estimate) | 2.65 (at 28 + 2^-10) | 2.21 | <= 10 |
+| lock_losses_locked_runs | 0 | | |
+| coldstart_us | nan: 1 of 64 starts without lock in 20 us; the rest 7.4 to 14.4 us, median 9.5, 21 over 10 us | nan (no sequencer) | <= 10 |
+| relock_us | 6.33 (2.4 to 6.3; lock fell 0.07 us after the write in all eight) | nan | <= 10 |
+| drift at 28.0, 20 MHz/ms each way for 1 ms | fine 1242 to 659 and to 1835, no loss of lock, no band change, d_sat 0 | | |
+| spur_dbc | nan: no lock in 327 us at 28 + 1/64 and at 29 + 63/64 from G 1680 (the sequencer in its fail state); -53.0 dBc worst of the other 16 (28 + 2^-10 from 3120) | nan (no LMS) | <= -35 |
+| rate | 1.6 x 10^5 reference cycles a second | 4.0 x 10^5 | |
 
 sdf_growth_pi misses its row at these figures because the DCO's own frequency noise, which y tracks
 inside the loop bandwidth, makes up most of sigma_df up to f_ref/2: the linearised loop agrees with
-the time-domain runs there (100.3 against 103.0 kHz), and with the sign noise alone the ratio is 3.8,
+the time-domain runs there (100.1 against 102.6 kHz), and with the sign noise alone the ratio is 3.8,
 near the plan's 4. The first landing's bandwidth is high because sigma_t is 2.2 ps against the 3 ps
 the gains assume, and it has no loop-gain calibration.
 
@@ -141,12 +142,10 @@ tracking slews at the x1 gain for several microseconds. After the divider's rese
 edge reaches the detector about 0.1 ns after the reference edge at these figures (release 1.2 ns,
 nine DCO cycles, divider 80 ps, DTC 0.69 ns). G starts 19% low (2400 against about 3000 for a 1.88 ps
 step at 2.875 GHz), and the fractional pattern this leaves before the LMS has converged holds lock
-off. From 1680, G takes about 0.95 ms to converge at 28 + 2^-10, with losses of lock on the way. At
-28 + 1/64 from the reset value, tracking ran twice without a lock flag (the 1.56 MHz fractional pattern
-still in the loop while G climbed from 2400 to 2832), a search followed each, and the sequencer
-stopped in its fail state at cycle 3472 with gear_timeout set (seed 1).
+off. At 28 + 1/64 from G 1680, tracking runs without a lock flag while G climbs, a search follows each
+time-out, and the sequencer stops in its fail state with gear_timeout set.
 
-The locked runs at three DCO noise levels (`make model-r3`, with the sequencer and LMS, nominal
+The locked runs at three DCO noise levels (`make model-r3`, with the logic at commit 79eadce, nominal
 parameters otherwise, seed 1):
 
 | L(1 MHz) | calibration | sigma_t at 28.75 | bandwidth_mhz | jitter_ps | fine_step_ratio |
