@@ -269,3 +269,18 @@ were retired with the two-run form; the table is kept as the record of the swap.
   keeps the DTC output edges within 0.3 ps of the 5 ps run and takes about 2 s. Runs with a ring take
   7 ps (50 steps a DCO cycle) in every deck of the bench, so their fits and runs share one numerical
   frequency error (about 0.1%, 3.4 MHz at tt against 5 ps).
+
+## Loop model
+- **A manual start sat 1.5 ns off and one word never settled in x1** (model, first landing's logic).
+  Cause: the ring started at the codes on the core's lines before the register writes had reached
+  them, so it ran at band 0 through reset. Fix: the ring starts on the first reference cycle, at the
+  codes then on the lines, with the first divided edge placed on a reference edge.
+- **The register block read back zero.** Cause: the model's bus clock started only after reset, so the
+  registers never took their reset values. Fix: the bus clock runs through reset and after it only
+  while an access is pending.
+- **Gain read as zero, so the bandwidth came out at 1 kHz.** Cause: STATUS2 returns the snapshot of the
+  last STATUS read. Fix: STATUS is read first.
+- **A phase step of +20 ps read +148 ps one cycle later** (`--step`). Cause: a manual start's band
+  reaches the lines one cycle after acquisition begins, and the first edge was placed at the old
+  frequency. Fix: the edge is placed on the second cycle of acquisition, through the code changes
+  already on their way.

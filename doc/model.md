@@ -115,7 +115,7 @@ none of these, so its runs start at presets with G written from the DTC table (9
 
 | figure | with sequencer and LMS | first landing | limit |
 |---|---|---|---|
-| fine_step_ratio | 0.448 (at 28.75) | 0.404 | <= 1 |
+| fine_step_ratio | 0.448 (at 29.75) | 0.404 | <= 1 |
 | quant_ratio | 0.996 | 1.007 | 0.9 to 1.1 |
 | sdf_growth_pi | 2.61 (3.83 with the sign noise alone) | 2.63 (3.76) | >= 3.0 |
 | sdf_growth_pole | 1.012 | 1.012 | <= 1.2 |
