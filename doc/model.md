@@ -145,20 +145,19 @@ step at 2.875 GHz), and the fractional pattern this leaves before the LMS has co
 off. At 28 + 1/64 from G 1680, tracking runs without a lock flag while G climbs, a search follows each
 time-out, and the sequencer stops in its fail state with gear_timeout set.
 
-The locked runs at three DCO noise levels (`make model-r3`, with the logic at commit 79eadce, nominal
+The locked runs at three DCO noise levels (`make model-r3`, with the logic at commit 5717a04, nominal
 parameters otherwise, seed 1):
 
 | L(1 MHz) | calibration | sigma_t at 28.75 | bandwidth_mhz | jitter_ps | fine_step_ratio |
 |---|---|---|---|---|---|
-| -100 dBc/Hz | on | 1.57 ps | 3.85 | 1.12 | 0.93 |
-| -100 dBc/Hz | off | 1.10 ps | 11.2 | 0.86 | 0.53 |
-| -92 dBc/Hz | on | 2.73 ps | nan (28 + 2^-10 lost lock) | nan | nan |
-| -92 dBc/Hz | off | 2.21 ps | 5.46 | 2.26 | 0.40 |
+| -100 dBc/Hz | on | 1.57 ps | 3.55 | 1.13 | 0.94 |
+| -100 dBc/Hz | off | 1.11 ps | 11.2 | 0.85 | 0.53 |
+| -92 dBc/Hz | on | 2.75 ps | 4.05 | 2.65 | 0.45 |
+| -92 dBc/Hz | off | 2.21 ps | 5.47 | 2.25 | 0.40 |
 | -85 dBc/Hz | on or off | lock not held | nan | nan | nan |
 
-At -85 dBc/Hz every word loses lock 15 to 95 times in 1.3 ms and goes back to the band search: the
-ring's phase wanders about 2 ps a reference cycle, four times the 0.47 ps that a tracking-gain kick
-corrects.
+At -85 dBc/Hz every word loses lock many times in 1.3 ms and goes back to the band search: the ring's
+phase wanders about 2 ps a reference cycle, four times the 0.47 ps that a tracking-gain kick corrects.
 
 ## Tests
 
