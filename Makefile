@@ -79,7 +79,7 @@ model-bench: $(MODEL_DIR)/sprigmodel
 model-r3: $(MODEL_DIR)/sprigmodel
 	@for level in -100 -92 -85; do for cal in "" --no-cal; do \
 	  $(MODEL_DIR)/sprigmodel --locked-only --l1mhz $$level $$cal $(MODEL_PARAMS) \
-	    | grep -E '^(note: model|sigma_t_ps|bandwidth_mhz|jitter_ps|fine_step_ratio) ' || exit 1; \
+	    | grep -E '^(note: model|sigma_t_ps|bandwidth_mhz|jitter_ps|fine_step_ratio|sdf_growth_pi) ' || exit 1; \
 	done; done
 
 test-model: $(MODEL_DIR)/test_model $(MODEL_DIR)/sprigmodel

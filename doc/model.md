@@ -132,8 +132,9 @@ none of these, so its runs start at presets with G written from the DTC table (9
 
 sdf_growth_pi misses its row at these figures because the DCO's own frequency noise, which y tracks
 inside the loop bandwidth, makes up most of sigma_df up to f_ref/2: the linearised loop agrees with
-the time-domain runs there (100.1 against 102.6 kHz), and with the sign noise alone the ratio is 3.8,
-near the plan's 4. The first landing's bandwidth is high because sigma_t is 2.2 ps against the 3 ps
+the time-domain runs there (100.1 against 102.6 kHz). Without the flicker part (thermal noise alone,
+the letter's own case) the ratio is 2.93, with the sign noise alone 3.8, near the plan's 4, and at
+L(1 MHz) = -100 dBc/Hz it is 3.11 (`make model-r3`). The first landing's bandwidth is high because sigma_t is 2.2 ps against the 3 ps
 the gains assume, and it has no loop-gain calibration.
 
 With the sequencer, a cold start spends 5.5 us in the band search (414 cycles of search and 135 of
