@@ -35,11 +35,11 @@ It exits non-zero on a missing, cut or garbled parameter file, or on a value out
 | block | file | model |
 |---|---|---|
 | reference | loop.cpp | edges at k T plus white time noise of `ref_jitter_rms_s` |
-| detector | bbpd.h | decides 1 ns after the reference edge: lead (bb = 1) when a dtc_out edge, with the detector's Gaussian noise, leads by more than `offset_s` and less than `lead_window_s`; lag otherwise |
-| logic | core.cpp | the Verilated `sprig_core`; clk rises 5 ns after each reference edge and takes bb; registers through its APB port, whose clock runs at 80 MHz while an access is pending |
-| DCO | dco.cpp | frequency of (band, fine) from the tuning fit; a new code moves the frequency `settle_delay_s` after the clk edge, then as a first-order step of `settle_tau_s`; edges by Newton on the closed-form phase |
-| DCO noise | noise.cpp | frequency noise held for a reference period: white FM of density 2 x 10^(L/10) x (1 MHz)^2 from `dco_l1mhz_dbc`, and flicker FM of that density times f_c / f, made of first-order processes two a decade from 100 Hz to 5 MHz |
-| divider | divider.cpp | the four 2/3 cells stepped a DCO edge at a time by their own equations; ck8 is F of cell 3 and div_out is M of cell 4; p is taken at each div_out rising edge; div_rst holds every cell, the cells restart on the first DCO edge `release_s` after div_rst falls, and the first div_out edge comes nine DCO edges later; div_out rises `delay_s` after its DCO edge |
+| detector | bbpd.h | decides 1 ns after the reference edge. It reads lead (bb = 1) when a dtc_out edge, with the detector's Gaussian noise, leads by more than `offset_s` and less than `lead_window_s`, and lag otherwise |
+| logic | core.cpp | the Verilated `sprig_core`. clk rises 5 ns after each reference edge and takes bb. Registers go through its APB port, whose clock runs at 80 MHz while an access is pending |
+| DCO | dco.cpp | frequency of (band, fine) from the tuning fit. A new code moves the frequency `settle_delay_s` after the clk edge, as a first-order step of `settle_tau_s`. Edges are found by Newton on the closed-form phase |
+| DCO noise | noise.cpp | frequency noise held for a reference period, white FM of density 2 x 10^(L/10) x (1 MHz)^2 from `dco_l1mhz_dbc` and flicker FM of that density times f_c / f, made of first-order processes two a decade from 100 Hz to 5 MHz |
+| divider | divider.cpp | the four 2/3 cells stepped a DCO edge at a time by their own equations, with ck8 = F of cell 3 and div_out = M of cell 4. p is taken at each div_out rising edge. div_rst holds every cell, the cells restart on the first DCO edge `release_s` after div_rst falls, and the first div_out edge comes nine DCO edges later. div_out rises `delay_s` after its DCO edge |
 | DTC | dtc.h | `delay_s[d]` with the code d present at the div_out edge, plus white time noise of `dtc_noise_rms_s` |
 
 `div.release_s` is optional (0 when absent). `div.high_s` is read and checked, but nothing in the loop
@@ -99,8 +99,8 @@ gives two sidebands of A/2 each.
 
 | run | reference cycles |
 |---|---|
-| locked run, each word, quantised and unquantised | 6000 to settle, 2^17 recorded |
-| spur run, each word and G start | 6000 + 2^16 to settle, 2^16 recorded |
+| locked run, each word, quantised and unquantised | to lock (at most 2^15), 6000, then 8192 at a time until G holds within 3 codes (at most 2^18 in all), then 2^17 recorded |
+| spur run, each word and G start | the same, then 2^16 recorded |
 | cold start | to lock, at most 2000 |
 | relock | to lock, 500 held, then to relock, at most 2000 |
 | drift, each direction | to lock, 2000 held, 100000 drifting |
@@ -132,10 +132,11 @@ none of these, so its runs start at presets with G written from the DTC table (9
 
 sdf_growth_pi misses its row at these figures because the DCO's own frequency noise, which y tracks
 inside the loop bandwidth, makes up most of sigma_df up to f_ref/2: the linearised loop agrees with
-the time-domain runs there (100.1 against 102.6 kHz). Without the flicker part (thermal noise alone,
-the letter's own case) the ratio is 2.93, with the sign noise alone 3.8, near the plan's 4, and at
-L(1 MHz) = -100 dBc/Hz it is 3.11 (`make model-r3`). The first landing's bandwidth is high because sigma_t is 2.2 ps against the 3 ps
-the gains assume, and it has no loop-gain calibration.
+the time-domain runs there (100.1 against 102.6 kHz). Without the flicker part, with thermal noise
+alone as in the phase-domain section of the letter on DCO resolution from quantisation theory, the
+ratio is 2.93. With the sign noise alone it is 3.8, near the 4 expected for plain PI, and at
+L(1 MHz) = -100 dBc/Hz it is 3.11 (`make model-r3`). The first landing's bandwidth is high because
+sigma_t is 2.2 ps against the 3 ps the gains assume, and it has no loop-gain calibration.
 
 With the sequencer, a cold start spends 5.5 us in the band search (414 cycles of search and 135 of
 the nearest of three), and its acquisition can end with the integral still 1 MHz off, after which
@@ -166,7 +167,10 @@ phase wanders about 2 ps a reference cycle, four times the 0.47 ps that a tracki
 tone, of twice that tone, of two unequal tones in both orders and of a tone at f_ref/2; white noise
 integrating to its variance; a 1 ps sine reading 0.707 ps rms in band and nothing out of it; the worst
 of a list in every order and a nan failing it; the linearised loop's unity gain, margin and sigma_df
-growth; the divider's modulus and ck8 pulse count at p = 0, 12, 13 and 14; the DCO phase through a
-code change; the noise generators' densities; the parameter file cut, garbled, short or with a number
-as text; and the tuning fit. `tests/model/run.sh` checks that the command fails on bad files and prints
-every figure of bench model.
+growth; the divider's modulus and ck8 pulse count at p = 0, 12, 13 and 14; the detector's lead window
+and sign, and the DTC table; the DCO phase through a code change and under drift; the noise
+generators' densities; the parameter file cut, garbled, short or with a number as text; and the tuning
+fit. `tests/model/run.sh` checks that the command fails on bad files, that it prints every figure of
+bench model, and that the loop locked at 28.0 and 28.25 holds its detector time error under 30 ps rms
+(with the one-cycle code slip of tests/faults/dtc_code_slip.patch applied to the first landing's logic,
+28.25 reads 176 ps).
