@@ -40,7 +40,7 @@ constexpr int WORDS_ACROSS = 8;
 const std::vector<double> LOOP_WORDS = {28.0, 28.0 + 1.0 / 1024, 28.75, 29.0, 29.75, 30.0};
 const std::vector<double> SPUR_WORDS = {28.0 + 1.0 / 1024, 28.0 + 1.0 / 64, 28.25, 28.5, 29.75, 29.0 + 63.0 / 64};
 
-// CTRL for a start from reset; the loop-gain calibration and its dither can be left off (review R3)
+// CTRL for a start from reset; the loop-gain calibration and its dither can be left off
 uint32_t run_ctrl = RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN;
 
 void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
