@@ -1,0 +1,176 @@
+# sprigclk loop model
+
+The loop model is an event-driven simulation of the analog blocks around the Verilated `sprig_core`.
+The events are reference edges, logic clock edges, the DCO edges at which the divider's cells change a
+visible output, and register-bus clock edges. Between events the DCO phase is integrated in closed form,
+so a run costs a few evaluations of the logic per reference cycle and no time step. The model is built
+from source by `make model` (Verilator 5, `-O2`, no `-march`) into `build/model/sprigmodel`, and
+reads one parameter file a corner, written by `benches/model.py` from the block benches.
+
+```
+build/model/sprigmodel PARAMS.json [--seed N]      every figure of bench model
+build/model/sprigmodel --rate PARAMS.json          reference cycles simulated a second
+build/model/sprigmodel --trace WORD CYCLES [--phase SHARE] PARAMS.json
+                                                   one start at WORD, a line a cycle
+build/model/sprigmodel --step WORD BAND FINE G STEP_PS CYCLES PARAMS.json
+                                                   phase-step response from a manual start
+build/model/sprigmodel --locked-only [--l1mhz DBC] [--no-cal] PARAMS.json
+                                                   the locked runs alone, at another DCO noise
+                                                   level or without the loop-gain calibration
+```
+
+`make model-r3` runs the locked runs at L(1 MHz) of -100, -92 and -85 dBc/Hz, each with the loop-gain
+calibration on and off.
+
+`--step` needs the sequencer: the core goes to idle, takes the word, the presets and G, and starts in
+manual at x8 with LMS, calibration and loss of lock off, and no noise. On its second cycle of
+acquisition the divider is restarted and the ring's phase set, as an initial condition, so that the
+first dtc_out edge comes STEP_PS after a reference edge. It prints the detector time error of that
+edge and the next CYCLES - 1.
+
+It exits non-zero on a missing, cut or garbled parameter file, or on a value out of its range.
+
+## Blocks
+
+| block | file | model |
+|---|---|---|
+| reference | loop.cpp | edges at k T plus white time noise of `ref_jitter_rms_s` |
+| detector | bbpd.h | decides 1 ns after the reference edge. It reads lead (bb = 1) when a dtc_out edge, with the detector's Gaussian noise, leads by more than `offset_s` and less than `lead_window_s`, and lag otherwise |
+| logic | core.cpp | the Verilated `sprig_core`. clk rises 5 ns after each reference edge and takes bb. Registers go through its APB port, whose clock runs at 80 MHz while an access is pending |
+| DCO | dco.cpp | frequency of (band, fine) from the tuning fit. A new code moves the frequency `settle_delay_s` after the clk edge, as a first-order step of `settle_tau_s`. Edges are found by Newton on the closed-form phase |
+| DCO noise | noise.cpp | frequency noise held for a reference period, white FM of density 2 x 10^(L/10) x (1 MHz)^2 from `dco_l1mhz_dbc` and flicker FM of that density times f_c / f, made of first-order processes two a decade from 100 Hz to 5 MHz |
+| divider | divider.cpp | the four 2/3 cells stepped a DCO edge at a time by their own equations, with ck8 = F of cell 3 and div_out = M of cell 4. p is taken at each div_out rising edge. div_rst holds every cell, the cells restart on the first DCO edge `release_s` after div_rst falls, and the first div_out edge comes nine DCO edges later. div_out rises `delay_s` after its DCO edge |
+| DTC | dtc.h | `delay_s[d]` with the code d present at the div_out edge, plus white time noise of `dtc_noise_rms_s` |
+
+`div.release_s` is optional (0 when absent). `div.high_s` is read and checked, but nothing in the loop
+takes div_out's falling edge, because the detector samples edge flags. The ck8 edges drive the core's
+counter whenever the core has one.
+
+The tuning fit gives f = f0 + sum of the thermometer lines on + sum of the binary bits on, for each
+band listed in `dco.fine`. Other bands take `band_f0_hz` and the steps of the nearest listed band,
+scaled by the square of the ratio of the bands' mid frequencies. A run can be unquantised: the DCO then
+follows the filter's y with its ten fractional bits, straight between the codes on either side.
+
+Without a sequencer in the core (the first logic landing), every run starts at its word's presets in
+the x8 gear, with the first divided edge placed on a reference edge, G is written from the DTC table's
+end-to-end slope, and the cold-start, relock and spur figures print nan. With the sequencer, every run
+starts from reset with CTRL = run, x32, LMS, calibration, dither and loss of lock on, and the figures are
+taken once the lock flag rises.
+
+## Gains
+
+beta is set from the corner's own mean fine step of the band used: the proportional kick
+df_p = 2 pi sigma_t f f_u / sqrt(2/pi) for sigma_t = 3 ps and f_u = 2.0 MHz, beta = df_p / step in
+1/8 LSB, ki = beta / 64 in 2^-10 LSB units, a = 1/2. The loop-gain calibration then scales both, and
+the figures use beta and ki as STATUS2's gain leaves them.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| fine_step_ratio | largest fine step of the band used over sigma_df, the rms of LSB_Hz x y sampled once a reference cycle in an unquantised locked run with noise; the worst word |
+| quant_ratio | rms jitter of the quantised run over that of the unquantised run, same seed; the word farthest from 1 |
+| sdf_growth_pi, sdf_growth_pole | sigma_df of the linearised loop integrated to 8 f_ref over that to f_ref/2 (continuous-time integrand, from 1 kHz), plain PI and PI with the pole at a = 1/2 |
+| sdf_growth_pi_sign_only | the plain PI ratio with the detector's sign noise alone |
+| coldstart_us | reset to the lock flag, the worst of eight divider phases at each of eight words across one band step about 28.75 |
+| relock_us, unlock_us | locked at 28.75, a write of 28.85: the time from the write until lock returns, and until it falls (which must be within 1 us); the worst of eight phases |
+| bandwidth_mhz, phase_margin_deg | closed-loop -3 dB bandwidth and margin of the linearised loop, K_bb = sqrt(2/pi) / sigma_t with sigma_t measured in that word's locked noisy run; the bandwidth farthest from 3 MHz and the least margin |
+| jitter_ps | rms output phase error from 10 kHz to 50 MHz, sampled at the reference edges, of the quantised locked run with noise; the worst word. An estimate from the DCO's .noise and ISF figures, not a transistor transient |
+| spur_dbc | the worst fractional sideband over the six spur words, after LMS, from G's reset value and from it +-30% |
+| sigma_t_ps, sigma_df_khz, sigma_df_linear_khz, fine_step_max_khz | at 28.75 |
+| coldstart_median_us, coldstart_runs, coldstart_misses | the cold starts' median, their number, and those without lock in 20 us |
+| lock_losses_locked_runs | falls of the lock flag while the locked runs were recorded |
+| drift_lock_losses, drift_unlocked_us, drift_band_changes, drift_d_sat | locked at 28.0, the ring drifting 20 MHz in 1 ms each way: the worst direction's losses of lock, time without lock, band changes and DTC saturation flag |
+
+The loop words are 28.0, 28 + 2^-10, 28.75, 29.0, 29.75 and 30.0. The spur words are 28 + 2^-10,
+28 + 1/64, 28.25, 28.5, 29.75 and 29 + 63/64.
+
+The linearised loop has the detector K_bb, the filter (beta + ki / (s T)) / (1 + s / w_p) with
+w_p = -ln(1 - a) f_ref (no pole for plain PI), the DCO K_dco / s on the edge time, and a delay of
+T + settle_delay + settle_tau (the hold's half period, the logic's half period, the DCO's move). Its
+noise is the sign's own (1 - 2/pi a decision), the white time noise of reference, DTC and detector, and
+the DCO's frequency noise.
+
+The jitter is a Welch estimate (Hann, 2^14-sample segments, half overlap). A spur is read from the
+phase record averaged over whole periods of the fractional pattern: a harmonic of amplitude A (rad)
+gives two sidebands of A/2 each.
+
+## Run lengths
+
+| run | reference cycles |
+|---|---|
+| locked run, each word, quantised and unquantised | to lock (at most 2^15), 6000, then 8192 at a time until G holds within 3 codes (at most 2^18 in all), then 2^17 recorded |
+| spur run, each word and G start | the same, then 2^16 recorded |
+| cold start | to lock, at most 2000 |
+| relock | to lock, 500 held, then to relock, at most 2000 |
+| drift, each direction | to lock, 2000 held, 100000 drifting |
+
+## Results at the nominal parameters
+
+Every figure here is from the model at the nominal parameters of `tests/cases/model_nominal.json` (the
+plan's figures at typical, not a measured corner), seed 1. The first column is the logic at commit
+5717a04, with the sequencer, the register block, LMS on G and the loop-gain calibration (34 s of run
+time). The second is the first logic landing (rtl/sprig_core.sv before the register block), which has
+none of these, so its runs start at presets with G written from the DTC table (9 s).
+
+| figure | with sequencer and LMS | first landing | limit |
+|---|---|---|---|
+| fine_step_ratio | 0.448 (at 29.75) | 0.404 | <= 1 |
+| quant_ratio | 0.996 | 1.007 | 0.9 to 1.1 |
+| sdf_growth_pi | 2.61 (3.83 with the sign noise alone) | 2.63 (3.76) | >= 3.0 |
+| sdf_growth_pole | 1.012 | 1.012 | <= 1.2 |
+| sigma_t_ps, sigma_df_khz at 28.75 | 2.75 ps, 102.6 kHz (100.1 kHz linearised) | 2.20 ps, 116.0 kHz (115.7) | |
+| bandwidth_mhz | 4.05 (at 29.0; 2.77 to 4.05 over the six words) | 5.48 (4.50 to 5.48) | 2 to 4 |
+| phase_margin_deg | 63.0 | 59.1 | >= 50 |
+| jitter_ps (estimate) | 2.65 (at 28 + 2^-10) | 2.21 | <= 10 |
+| lock_losses_locked_runs | 0 | | |
+| coldstart_us | nan: 1 of 64 starts without lock in 20 us; the rest 7.4 to 14.4 us, median 9.5, 21 over 10 us | nan (no sequencer) | <= 10 |
+| relock_us | 6.33 (2.4 to 6.3; lock fell 0.07 us after the write in all eight) | nan | <= 10 |
+| drift at 28.0, 20 MHz/ms each way for 1 ms | fine 1242 to 659 and to 1835, no loss of lock, no band change, d_sat 0 | | |
+| spur_dbc | nan: no lock in 327 us at 28 + 1/64 and at 29 + 63/64 from G 1680 (the sequencer in its fail state); -53.0 dBc worst of the other 16 (28 + 2^-10 from 3120) | nan (no LMS) | <= -35 |
+| rate | 1.6 x 10^5 reference cycles a second | 4.0 x 10^5 | |
+
+sdf_growth_pi misses its row at these figures because the DCO's own frequency noise, which y tracks
+inside the loop bandwidth, makes up most of sigma_df up to f_ref/2: the linearised loop agrees with
+the time-domain runs there (100.1 against 102.6 kHz). Without the flicker part, with thermal noise
+alone as in the phase-domain section of the letter on DCO resolution from quantisation theory, the
+ratio is 2.93. With the sign noise alone it is 3.8, near the 4 expected for plain PI, and at
+L(1 MHz) = -100 dBc/Hz it is 3.11 (`make model-r3`). The first landing's bandwidth is high because
+sigma_t is 2.2 ps against the 3 ps the gains assume, and it has no loop-gain calibration.
+
+With the sequencer, a cold start spends 5.5 us in the band search (414 cycles of search and 135 of
+the nearest of three), and its acquisition can end with the integral still 1 MHz off, after which
+tracking slews at the x1 gain for several microseconds. After the divider's reset, the first divided
+edge reaches the detector about 0.1 ns after the reference edge at these figures (release 1.2 ns,
+nine DCO cycles, divider 80 ps, DTC 0.69 ns). G starts 19% low (2400 against about 3000 for a 1.88 ps
+step at 2.875 GHz), and the fractional pattern this leaves before the LMS has converged holds lock
+off. At 28 + 1/64 from G 1680, tracking runs without a lock flag while G climbs, a search follows each
+time-out, and the sequencer stops in its fail state with gear_timeout set.
+
+The locked runs at three DCO noise levels (`make model-r3`, with the logic at commit 5717a04, nominal
+parameters otherwise, seed 1):
+
+| L(1 MHz) | calibration | sigma_t at 28.75 | bandwidth_mhz | jitter_ps | fine_step_ratio |
+|---|---|---|---|---|---|
+| -100 dBc/Hz | on | 1.57 ps | 3.55 | 1.13 | 0.94 |
+| -100 dBc/Hz | off | 1.11 ps | 11.2 | 0.85 | 0.53 |
+| -92 dBc/Hz | on | 2.75 ps | 4.05 | 2.65 | 0.45 |
+| -92 dBc/Hz | off | 2.21 ps | 5.47 | 2.25 | 0.40 |
+| -85 dBc/Hz | on or off | lock not held | nan | nan | nan |
+
+At -85 dBc/Hz every word loses lock many times in 1.3 ms and goes back to the band search: the ring's
+phase wanders about 2 ps a reference cycle, four times the 0.47 ps that a tracking-gain kick corrects.
+
+## Tests
+
+`make test-model` (part of `make test`) runs `tests/model/test_model.cpp`: the spur reading of a known
+tone, of twice that tone, of two unequal tones in both orders and of a tone at f_ref/2; white noise
+integrating to its variance; a 1 ps sine reading 0.707 ps rms in band and nothing out of it; the worst
+of a list in every order and a nan failing it; the linearised loop's unity gain, margin and sigma_df
+growth; the divider's modulus and ck8 pulse count at p = 0, 12, 13 and 14; the detector's lead window
+and sign, and the DTC table; the DCO phase through a code change and under drift; the noise
+generators' densities; the parameter file cut, garbled, short or with a number as text; and the tuning
+fit. `tests/model/run.sh` checks that the command fails on bad files, that it prints every figure of
+bench model, and that the loop locked at 28.0 and 28.25 holds its detector time error under 30 ps rms
+(with the one-cycle code slip of tests/faults/dtc_code_slip.patch applied to the first landing's logic,
+28.25 reads 176 ps).
