@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""The noise figures of bench `model`: the DCO's phase noise from its ISF and device noise, and the time
+noise of the reference receiver, the DTC and the detector. Every figure is an estimate from sensitivities
+and device noise (ngspice's devices are silent in a transient)."""
+import json
+import math
+import os
+import re
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop  # noqa: E402
+from loop import BenchError  # noqa: E402
+from meas.edges import MeasureError, read_wrdata  # noqa: E402
+from meas.noise import (crossings_of, flicker_coefficient, flicker_corner, isf_at, isf_stats,  # noqa: E402
+                        kick_shifts, phase_noise_dbc, read_table, read_values, ring_flicker, ring_white,
+                        time_noise)
+
+RING_NODES = ["o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n"]
+KICKS = 24                 # charge kicks on o0p, one run
+KICK_CYCLES = 4            # cycles between kicks (the phase settles within one)
+KICK_CHARGE = 2e-15        # about 6% of the node's charge swing; signs alternate
+KICK_WIDTH = 5e-12         # half width of the triangular pulse
+KICK_START = 4e-9          # the kicked ring's amplitude has settled by then
+SKIP = 1                   # crossings left out of the fit after each kick
+PHASES = 16                # bias points over one cycle
+F_FLICKER = (1e3, 1e5)     # the two frequencies that separate 1/f from white noise
+OFFSET = 1e6               # L(f) is given at 1 MHz
+BAND = (1e4, 50e6)         # time noise band of the jitter figure
+F_TOP = 1e11               # upper end of the integrals: past every node's own pole
+TIMING_CODE = 128          # DTC code of the timing runs (mid range)
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def ring_codes(band, fine):
+    codes = loop.code_map(band, fine, 12, loop.D_OFF)
+    return loop.code_sources(codes, [n for n in loop.CODE_LINES if n[0] in "cf"])
+
+
+# the ring's ISF
+
+def ring_isf(work, blocks, band, fine, f_guess):
+    """Two transients of the loaded ring from the same start: one with KICKS charge kicks on o0p, one
+    with the same source at zero (the same time points), so the crossings' differences hold the kicks'
+    shifts alone, free of the ring's slow creep and of the step's own phase error. The kicks' signs
+    alternate. Returns the ISF points [(x, rad per coulomb)], the period, the reference crossings and
+    the reference run's waves."""
+    period = 1 / f_guess
+    kicks = [KICK_START + k * (KICK_CYCLES * period + period / KICKS) for k in range(KICKS)]
+    stop = kicks[-1] + (KICK_CYCLES + 0.5) * period
+    peak = KICK_CHARGE / KICK_WIDTH
+    vddh = loop.corner_value("vddh")
+    vectors = [f"v({n})" for n in RING_NODES]
+    runs = {}
+    for name, size in (("ring_kicks", peak), ("ring_reference", 0.0)):
+        points = " ".join(f"{t - KICK_WIDTH:.6e} 0 {t:.6e} {size * (-1) ** k:.6g} {t + KICK_WIDTH:.6e} 0"
+                          for k, t in enumerate(kicks))
+        text = (loop.supplies("noise: ring kicks", blocks, ("lane_rc", "divck_load")) + loop.RING
+                + ring_codes(band, fine) + f"Ikick 0 o0p pwl(0 0 {points})\n"
+                + f".ic v(o0p)={vddh} v(o0n)={vddh - 0.4:.4f}\n"
+                + ".options method=trap reltol=1e-4 rshunt=1e12\n"
+                + f".tran {loop.TRAN_STEP} {stop:.6e}\n.control\nsave {' '.join(RING_NODES)}\nrun\n"
+                + loop.WRITE + f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
+        loop.run_ngspice(work, name, text)
+        waves = read_wrdata(os.path.join(work, name + ".txt"), vectors)
+        times = np.array(waves["v(o0p)"][0])
+        values = {n: np.array(waves[f"v({n})"][1]) for n in RING_NODES}
+        # the kicked-off ring's amplitude is still growing before then
+        found = [t for t in crossings_of(times, values["o0p"] - values["o0n"]) if t > KICK_START / 2]
+        runs[name] = (found, times, values)
+    kicked, reference = runs["ring_kicks"][0], runs["ring_reference"][0]
+    count = min(len(kicked), len(reference))
+    shifts, period = kick_shifts(kicked[:count], kicks, SKIP, reference=reference[:count])
+    isf = [(x, (-1) ** k * dphi / KICK_CHARGE) for k, (x, dphi) in enumerate(shifts)]
+    return isf, period, reference, runs["ring_reference"][1], runs["ring_reference"][2]
+
+
+def bias_cycle(crossings, times, values, period):
+    """The eight ring nodes at PHASES even points of the last whole cycle before the first kick, the
+    phase taken from the o0 rising crossing."""
+    starts = [t for t in crossings if t + period < KICK_START - 0.2 * period]
+    if not starts:
+        raise MeasureError("no whole ring cycle before the first kick")
+    start = starts[-1]
+    cycle = []
+    for j in range(PHASES):
+        t = start + period * j / PHASES
+        cycle.append({n: float(np.interp(t, times, values[n])) for n in RING_NODES})
+    return cycle
+
+
+# the ring's device noise at the cycle's bias points
+
+def pinned_deck(title, blocks, band, fine, cycle):
+    pins = "".join(f"Vpin_{n} {n} 0 dc {cycle[0][n]:.6f}{' ac 1' if n == 'o0p' else ''}\n"
+                   f"Hs_{n} s_{n} 0 Vpin_{n} 1\n" for n in RING_NODES)
+    return (loop.supplies(title, blocks, ("lane_rc", "divck_load")) + loop.RING + ring_codes(band, fine)
+            + "* ring nodes held at a bias point of the cycle; each H source reads its pin's current\n"
+            + pins + "Vdum dum 0 dc 0 ac 1\nRdum dum 0 1k\n.options rshunt=1e12\n")
+
+
+def ring_noise(work, blocks, band, fine, cycle, f0):
+    """Short-circuit noise currents into o0p and o0n and their difference, at f0 (white) and at the two
+    flicker frequencies, at each bias point; and o0p's capacitance at the first. The operating point is
+    solved once and the rest start from it (an op from scratch takes gmin stepping each time)."""
+    base = pinned_deck("noise: ring bias point", blocks, band, fine, cycle)
+    out = loop.run_ngspice(work, "ring_op", base + ".control\nop\nprint all\n.endc\n.end\n")
+    nodes = {}
+    for line in out.splitlines():
+        match = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "v(")):
+            nodes[match.group(1)] = match.group(2)
+    if len(nodes) < 50:
+        raise BenchError("the ring's bias point gave no node voltages")
+    hints = "".join(f".nodeset v({n})={v}\n" for n, v in nodes.items()
+                    if n not in RING_NODES and not n.startswith("s_"))
+
+    outputs = {"p": "v(s_o0p)", "n": "v(s_o0n)", "d": "v(s_o0p,s_o0n)"}
+    lines = [f"ac lin 1 {f0:.6e} {f0:.6e}", "let cnode = abs(imag(i(vpin_o0p)))/(2*pi*real(frequency[0]))",
+             'echo "cnode = $&cnode"']
+    for j, point in enumerate(cycle):
+        lines += [f"alter Vpin_{n} dc = {point[n]:.6f}" for n in RING_NODES]
+        for key, vector in outputs.items():
+            lines += ["destroy all", f"noise {vector} Vdum dec 2 {F_FLICKER[0]:.3g} {F_FLICKER[1]:.3g}",
+                      "setplot noise1", "let lo = onoise_spectrum[0]",
+                      "let hi = onoise_spectrum[length(onoise_spectrum)-1]",
+                      f'echo "n{j}{key}lo = $&lo"', f'echo "n{j}{key}hi = $&hi"',
+                      "destroy all", f"noise {vector} Vdum lin 1 {f0:.6e} {f0:.6e}",
+                      "let w = onoise_spectrum[0]", f'echo "n{j}{key}w = $&w"']
+    out = loop.run_ngspice(work, "ring_noise", base + hints + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    names = ["cnode"] + [f"n{j}{k}{f}" for j in range(len(cycle)) for k in outputs for f in ("lo", "hi", "w")]
+    values = read_values(out, names)
+    table = {k: {f: np.array([values[f"n{j}{k}{f}"] ** 2 for j in range(len(cycle))]) for f in ("lo", "hi", "w")}
+             for k in outputs}
+    return table, values["cnode"]
+
+
+def dco_phase_noise(isf, table, stages=4):
+    """White density of the phase's rate and the flicker coefficient from stage 0's node pair; the
+    other stages are the same circuit an eighth of the cycle apart, so they add equal parts."""
+    x = np.arange(PHASES) * 2 * math.pi / PHASES
+    h_p = isf_at(isf, x)
+    h_n = isf_at(isf, x - math.pi)
+    s_p, s_n, s_d = table["p"]["w"], table["n"]["w"], table["d"]["w"]
+    white = stages * ring_white(h_p, h_n, s_p, s_n, (s_p + s_n - s_d) / 2)
+
+    def flicker(lo, hi):
+        return np.array([flicker_coefficient(F_FLICKER[0], a, F_FLICKER[1], b) for a, b in zip(lo, hi)])
+
+    k_p = flicker(table["p"]["lo"], table["p"]["hi"])
+    k_n = flicker(table["n"]["lo"], table["n"]["hi"])
+    k_d = flicker(table["d"]["lo"], table["d"]["hi"])
+    flick = stages * ring_flicker(h_p, h_n, k_p, k_n, (k_p + k_n - k_d) / 2)
+    return white, flick, float(np.mean(k_p)), float(np.mean(k_n))
+
+
+# time noise of the reference receiver, the DTC and the detector
+
+def spectrum(work, name, label):
+    """The noise and gain table a deck wrote as NAME.txt: frequency, noise density (V/rtHz) and the
+    gain's magnitude."""
+    data = read_table(os.path.join(work, name + ".txt"), ["onoise", "gain"])
+    return data[data_key(data)], data["onoise"] ** 2, data["gain"]
+
+
+def data_key(data):
+    return next(iter(data))
+
+
+NOISE_WRITE = ("ac dec 10 {lo:.3g} {hi:.3g}\nlet g = abs({out})/abs({node})\n"
+               "noise {out} {src} dec 10 {lo:.3g} {hi:.3g}\nsetplot noise1\n"
+               "let onoise = onoise_spectrum\nlet gain = ac1.g\n" + loop.WRITE
+               + "wrdata {name}.txt onoise gain\n")
+
+
+def noise_control(name, out, node, src):
+    """Control lines that write NAME.txt: the output's noise and the gain from the timing node (one ac
+    and one noise run in the deck, so their plots are ac1 and noise1)."""
+    return NOISE_WRITE.format(out=out, node=node, src=src, lo=BAND[0], hi=F_TOP, name=name)
+
+
+def timing_sigma(work, name, slew):
+    """(folded, in band) rms time noise of one deck's table: the output noise integrated from 10 kHz up
+    to past the output node's own pole, and from 10 kHz to 50 MHz, over the low-frequency gain from the
+    timing node and that node's slew."""
+    freqs, density, gain = spectrum(work, name, name)
+    g0 = float(gain[0])
+    if not g0 > 0:
+        raise MeasureError(f"{name}: no gain from the timing node to the output")
+    flat = np.full(len(freqs), g0)
+    return (time_noise(freqs, density, flat, slew, BAND[0], F_TOP),
+            time_noise(freqs, density, flat, slew, BAND[0], BAND[1]), g0)
+
+
+def refbuf_noise(work, blocks):
+    """The receiver at its self-biased point: inv1's input a sits at the replica's threshold. Noise at
+    inv1's output x1 over the gain from a."""
+    text = (loop.supplies("noise: reference receiver", blocks, ())
+            + "Vref refsrc 0 dc 0\nRref refsrc ref_in 50\nxref ref_ck ref_in vdd 0 refbuf\nCw_ref_ck ref_ck 0 20f\n"
+            + "* a probe current into a: the gain from a to x1\nIinj 0 xref.a dc 0 ac 1\n"
+            + ".options rshunt=1e12\n.control\nop\nlet va = v(xref.a)\nlet vx = v(xref.x1)\n"
+            + 'echo "vth_a = $&va"\necho "v_x1 = $&vx"\n'
+            + noise_control("refbuf_noise", "v(xref.x1)", "v(xref.a)", "Iinj") + ".endc\n.end\n")
+    out = loop.run_ngspice(work, "refbuf_noise", text)
+    values = read_values(out, ["vth_a", "v_x1"])
+    vdd = loop.corner_value("vdd")
+    if not 0.2 * vdd < values["v_x1"] < 0.8 * vdd:
+        raise BenchError(f"the receiver's first inverter rests at {values['v_x1']:.3f} V, off its linear region")
+    return values["vth_a"]
+
+
+def dtc_noise(work, blocks):
+    """The DTC during its ramp: div_out high (pull-down on), ns held at the comparator's threshold by a
+    noiseless current that stands for the ramp's current. Noise at the comparator's output nc over the
+    gain from ns."""
+    vdd = loop.corner_value("vdd")
+    codes = loop.code_map(0, 0, 0, TIMING_CODE)
+    text = (loop.supplies("noise: DTC ramp", blocks, ())
+            + f"Vin div_out 0 dc {vdd}\n" + loop.code_sources(codes, [f"d{i}" for i in range(8)])
+            + "xdtc dtc_out div_out d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 dtc\nCw_dtc_out dtc_out 0 24f\n"
+            + "Ins 0 xdtc.ns dc 0 ac 1\n.options rshunt=1e12\n.control\n"
+            + f"dc Ins 0 3m 5u\nmeas dc ith when v(xdtc.nc)={vdd / 2:.4f} fall=1\n"
+            + 'echo "i_ramp = $&ith"\nalter @ins[dc] = ith\nop\nlet vth = v(xdtc.ns)\nlet vnc = v(xdtc.nc)\n'
+            + 'echo "vth_ns = $&vth"\necho "v_nc = $&vnc"\n'
+            + noise_control("dtc_noise", "v(xdtc.nc)", "v(xdtc.ns)", "Ins") + ".endc\n.end\n")
+    out = loop.run_ngspice(work, "dtc_noise", text)
+    values = read_values(out, ["vth_ns", "v_nc", "i_ramp"])
+    if abs(values["v_nc"] - vdd / 2) > 0.05 * vdd:
+        raise BenchError(f"the DTC comparator rests at {values['v_nc']:.3f} V, not at its threshold")
+    return values["vth_ns"]
+
+
+def bbpd_noise(work, blocks):
+    """The detector at its decision point: both pins at vdd/2, so both converters and the master latch
+    are balanced. Data path: noise between the master latch's outputs over the gain from dtc_out. Clock
+    path: noise between the master's clock lines over the gain from ref_ck."""
+    vdd = loop.corner_value("vdd")
+    fixture = (loop.bias_part() + loop.ib_diodes(["ib_dco", "ib_div"] + [f"ib_db{k}" for k in range(4)]
+                                                  + [f"ib_b{k}" for k in range(8)])
+               + "xpd bb ref_ck dtc_out ib_pd vddh vdd 0 bbpd\nCw_bb bb 0 20f\n")
+    for name, src, other, out in (("bbpd_data", "Vdtc", "Vrck", "v(xpd.mp,xpd.mn)"),
+                                  ("bbpd_clock", "Vrck", "Vdtc", "v(xpd.ckp,xpd.ckn)")):
+        node = "v(dtc_out)" if src == "Vdtc" else "v(ref_ck)"
+        text = (loop.supplies(f"noise: detector, {name}", blocks, ()) + fixture
+                + f"{src} {node[2:-1]} 0 dc {vdd / 2:.4f} ac 1\n{other} {'ref_ck' if src == 'Vdtc' else 'dtc_out'} 0 dc {vdd / 2:.4f}\n"
+                + ".options rshunt=1e12\n.control\n" + loop.OPTRAN + "op\n"
+                + noise_control(name, out, node, src) + ".endc\n.end\n")
+        loop.run_ngspice(work, name, text)
+
+
+def timing_slews(work, blocks, vth_a, vth_ns):
+    """Slews at the timing points from one transient of the DTC (driven by the divider's output stage),
+    the receiver and the detector: a at inv1's threshold, ns at the comparator's, ref_ck and dtc_out at
+    vdd/2, each on its second rising (ns: falling) edge."""
+    vdd = loop.corner_value("vdd")
+    codes = loop.code_map(0, 0, 0, TIMING_CODE)
+    vectors = ["v(xref.a)", "v(xdtc.ns)", "v(ref_ck)", "v(dtc_out)"]
+    text = (loop.supplies("noise: timing slews", blocks, ()) + loop.DRIVE + loop.TIMING
+            + loop.code_sources(codes, [f"d{i}" for i in range(8)]) + loop.ref_source(2e-9)
+            + ".options method=trap reltol=1e-4 rshunt=1e12\n.tran 2p 14n 0 5p\n.control\n" + loop.OPTRAN
+            + "run\n" + loop.WRITE + f"wrdata timing.txt {' '.join(vectors)}\n.endc\n.end\n")
+    loop.run_ngspice(work, "timing", text)
+    waves = read_wrdata(os.path.join(work, "timing.txt"), vectors)
+
+    def slew(vector, level, rising):
+        times, values = waves[vector]
+        t = np.array(times)
+        v = np.array(values) * (1 if rising else -1)
+        level = level * (1 if rising else -1)
+        hits = [i for i in range(1, len(v)) if v[i - 1] < level <= v[i] and t[i] > 10e-9]
+        if not hits:
+            raise MeasureError(f"{vector} does not cross {abs(level):.3f} V after 10 ns")
+        i = hits[0]
+        return float((v[i] - v[i - 1]) / (t[i] - t[i - 1]))
+
+    return {"a": slew("v(xref.a)", vth_a, True), "ns": slew("v(xdtc.ns)", vth_ns, False),
+            "ref_ck": slew("v(ref_ck)", vdd / 2, True), "dtc_out": slew("v(dtc_out)", vdd / 2, True)}
+
+
+# the bench
+
+def measure(work, band=None, fine=None):
+    """The noise block of the model's parameters at the corner signoff set: {"noise": {...},
+    "bbpd_noise_rms_s": ..., "notes": {...}}. band and fine default to a search for 2.875 GHz."""
+    clock = {}
+    started = time.time()
+    blocks = loop.blocks_netlist(work, "noise_blocks")
+    if band is None or fine is None:
+        band, fine = loop.band_search(work, blocks)
+        clock["band_search_s"] = time.time() - started
+    fine = int(round(fine))
+
+    mark = time.time()
+    isf, period, crossings, times, values = ring_isf(work, blocks, band, fine, loop.F_TARGET)
+    clock["ring_kicks_s"] = time.time() - mark
+    f0 = 1 / period
+    cycle = bias_cycle(crossings, times, values, period)
+    mark = time.time()
+    table, c_node = ring_noise(work, blocks, band, fine, cycle, f0)
+    clock["ring_noise_s"] = time.time() - mark
+    white, flick, k_p, k_n = dco_phase_noise(isf, table)
+    l_1mhz = phase_noise_dbc(white, OFFSET)
+    corner = flicker_corner(flick, white)
+    h_rms, h_dc = isf_stats(isf)
+    swing = max(max(cycle[j]["o0p"] for j in range(PHASES)) - min(cycle[j]["o0p"] for j in range(PHASES)), 1e-3)
+    q_max = c_node * swing / 2
+
+    mark = time.time()
+    vth_a = refbuf_noise(work, blocks)
+    vth_ns = dtc_noise(work, blocks)
+    bbpd_noise(work, blocks)
+    slews = timing_slews(work, blocks, vth_a, vth_ns)
+    ref_full, ref_band, g_ref = timing_sigma(work, "refbuf_noise", slews["a"])
+    dtc_full, dtc_band, g_dtc = timing_sigma(work, "dtc_noise", abs(slews["ns"]))
+    data_full, data_band, g_data = timing_sigma(work, "bbpd_data", slews["dtc_out"])
+    clock_full, clock_band, g_clock = timing_sigma(work, "bbpd_clock", slews["ref_ck"])
+    clock["timing_s"] = time.time() - mark
+    bbpd_full = math.hypot(data_full, clock_full)
+    bbpd_band = math.hypot(data_band, clock_band)
+    clock["total_s"] = time.time() - started
+
+    details = {
+        "band": band, "fine": fine, "f_ghz": f0 / 1e9, "isf_rms_rad_per_fc": h_rms * 1e-15,
+        "isf_dc_rad_per_fc": h_dc * 1e-15, "gamma_rms": h_rms * q_max, "gamma_dc": h_dc * q_max,
+        "c_node_ff": c_node * 1e15, "q_max_fc": q_max * 1e15, "dco_white_rate": white,
+        "dco_flicker_rate": flick, "l1mhz_dbc": l_1mhz, "flicker_corner_hz": corner,
+        "ref_fs": ref_full * 1e15, "ref_band_fs": ref_band * 1e15, "dtc_fs": dtc_full * 1e15,
+        "dtc_band_fs": dtc_band * 1e15, "bbpd_fs": bbpd_full * 1e15, "bbpd_band_fs": bbpd_band * 1e15,
+        "bbpd_data_fs": data_full * 1e15, "bbpd_clock_fs": clock_full * 1e15,
+        "slew_a_v_per_ns": slews["a"] * 1e-9, "slew_ns_v_per_ns": slews["ns"] * 1e-9,
+        "slew_ref_ck_v_per_ns": slews["ref_ck"] * 1e-9, "slew_dtc_out_v_per_ns": slews["dtc_out"] * 1e-9,
+        "gain_refbuf": g_ref, "gain_dtc": g_dtc, "gain_bbpd_data": g_data, "gain_bbpd_clock": g_clock,
+        "seconds": clock,
+    }
+    notes = {
+        "method": "estimates from sensitivities and device noise (schematic): ngspice has no periodic noise "
+                  "analysis and its devices are silent in a transient",
+        "dco_l1mhz_dbc": (f"white part of L(1 MHz) at {f0 / 1e9:.4f} GHz (band {band}, fine {fine}, lanes as "
+                          "lane_rc): ISF of o0p from 24 alternating 2 fC kicks in one transient (rms "
+                          f"{h_rms * 1e-15:.4g}, dc {h_dc * 1e-15:.3g} rad/fC; Gamma_rms {h_rms * q_max:.3f} with "
+                          f"q_max {q_max * 1e15:.1f} fC), times the short-circuit noise currents into o0p and o0n "
+                          f"(.noise at {f0 / 1e9:.3f} GHz, with their cross density) at 16 bias points of the "
+                          "cycle, the ring nodes held there; four equal stages; L = S_phi/2"),
+        "dco_flicker_corner_hz": ("offset where the 1/f^3 part meets the white part: the 1/f coefficients of the "
+                                  "currents into o0p and o0n (.noise at 1 kHz and 100 kHz, bias points as above), "
+                                  "each node's taken as one slow process sized by the bias along the cycle and "
+                                  "weighted by the ISF's mean, the two correlated by their cross coefficient"),
+        "ref_jitter_rms_s": ("refbuf: noise at inv1's output (self-biased point) integrated 10 kHz to 100 GHz "
+                             "(every edge samples it, so it folds into 0 to 50 MHz) over the gain from a and a's "
+                             f"slew; 10 kHz to 50 MHz unfolded: {ref_band * 1e15:.1f} fs. The later inverters, "
+                             "and the reference source's own noise, are left out"),
+        "dtc_noise_rms_s": ("DTC at code 128: noise at the comparator output with ns held at its threshold by the "
+                            "ramp's current, integrated 10 kHz to 100 GHz over the gain from ns and the ramp's "
+                            f"slew; 10 kHz to 50 MHz unfolded: {dtc_band * 1e15:.1f} fs. Input and output buffers "
+                            "are left out"),
+        "bbpd_noise_rms_s": ("detector input-referred: data path (converter D and master latch, balanced, at "
+                             "the latch outputs) over dtc_out's slew, and clock path (converter R, clock buffer, "
+                             "followers) over ref_ck's slew, root-sum-square; 10 kHz to 100 GHz folded; "
+                             f"10 kHz to 50 MHz unfolded: {bbpd_band * 1e15:.1f} fs"),
+    }
+    return {"noise": {"dco_l1mhz_dbc": l_1mhz, "dco_flicker_corner_hz": corner,
+                      "ref_jitter_rms_s": ref_full, "dtc_noise_rms_s": dtc_full},
+            "bbpd_noise_rms_s": bbpd_full, "notes": notes, "details": details}
+
+
+def main():
+    try:
+        work = loop.need("SIGNOFF_DIR")
+        result = measure(work)
+    except (BenchError, MeasureError) as err:
+        print(f"noise: {err}", file=sys.stderr)
+        return 1
+    with open(os.path.join(work, "noise.json"), "w") as handle:
+        json.dump(result, handle, indent=1)
+    d = result["details"]
+    figures = {
+        "dco_l1mhz_dbc": result["noise"]["dco_l1mhz_dbc"],
+        "dco_flicker_corner_khz": result["noise"]["dco_flicker_corner_hz"] / 1e3,
+        "ref_jitter_fs": result["noise"]["ref_jitter_rms_s"] * 1e15,
+        "dtc_noise_fs": result["noise"]["dtc_noise_rms_s"] * 1e15,
+        "bbpd_noise_fs": result["bbpd_noise_rms_s"] * 1e15,
+        "ref_band_fs": d["ref_band_fs"], "dtc_band_fs": d["dtc_band_fs"], "bbpd_band_fs": d["bbpd_band_fs"],
+        "bbpd_data_fs": d["bbpd_data_fs"], "bbpd_clock_fs": d["bbpd_clock_fs"],
+        "f_ghz": d["f_ghz"], "band": d["band"], "fine": d["fine"],
+        "isf_rms_rad_per_fc": d["isf_rms_rad_per_fc"], "isf_dc_rad_per_fc": d["isf_dc_rad_per_fc"],
+        "gamma_rms": d["gamma_rms"], "gamma_dc": d["gamma_dc"], "q_max_fc": d["q_max_fc"],
+    }
+    figures.update({key: value for key, value in d["seconds"].items()})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
