@@ -124,7 +124,7 @@ def ring_noise(work, blocks, band, fine, cycle, f0):
                     if n not in RING_NODES and not n.startswith("s_"))
 
     outputs = {"p": "v(s_o0p)", "n": "v(s_o0n)", "d": "v(s_o0p,s_o0n)"}
-    lines = [f"ac lin 1 {f0:.6e} {f0:.6e}", "let cnode = abs(imag(i(vpin_o0p)))/(2*pi*real(frequency[0]))",
+    lines = [f"ac lin 1 {f0:.6e} {f0:.6e}", "let cnode = abs(imag(i(vpin_o0p)))/(2*pi*real(frequency))",
              'echo "cnode = $&cnode"']
     for j, point in enumerate(cycle):
         lines += [f"alter Vpin_{n} dc = {point[n]:.6f}" for n in RING_NODES]
@@ -134,7 +134,7 @@ def ring_noise(work, blocks, band, fine, cycle, f0):
                       "let hi = onoise_spectrum[length(onoise_spectrum)-1]",
                       f'echo "n{j}{key}lo = $&lo"', f'echo "n{j}{key}hi = $&hi"',
                       "destroy all", f"noise {vector} Vdum lin 1 {f0:.6e} {f0:.6e}",
-                      "let w = onoise_spectrum[0]", f'echo "n{j}{key}w = $&w"']
+                      "let w = onoise_spectrum", f'echo "n{j}{key}w = $&w"']
     out = loop.run_ngspice(work, "ring_noise", base + hints + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     names = ["cnode"] + [f"n{j}{k}{f}" for j in range(len(cycle)) for k in outputs for f in ("lo", "hi", "w")]
     values = read_values(out, names)
