@@ -8,6 +8,7 @@
 #   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in doc/review.md)
 #   make lock-plot  doc/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
 #   make tune-plot  doc/img/dco_tune_tt.png from the last `make r4` and `make r11` runs
+#   make noise      the noise figures of bench model on their own (benches/model_noise.py)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -19,7 +20,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
+.PHONY: setup loop loop-full test test-meas test-rtl signoff review r1 r4 r5 r6 r11 noise lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -60,6 +61,9 @@ r5:
 
 r6:
 	$(SIGNOFF) sim $(REVIEW) dtc --corner $(CORNER)
+
+noise:
+	$(SIGNOFF) sim $(REVIEW) noise --corner $(CORNER)
 
 lock-plot:
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/loop_errors.csv doc/img/lock_$(CORNER).png

@@ -29,7 +29,6 @@ KICK_WIDTH = 5e-12         # half width of the triangular pulse
 KICK_START = 4e-9          # the kicked ring's amplitude has settled by then
 SKIP = 1                   # crossings left out of the fit after each kick
 PHASES = 16                # bias points over one cycle
-F_FLICKER = (1e3, 1e5)     # the two frequencies that separate 1/f from white noise
 OFFSET = 1e6               # L(f) is given at 1 MHz
 BAND = (1e4, 50e6)         # time noise band of the jitter figure
 F_TOP = 1e11               # upper end of the integrals: past every node's own pole
@@ -108,9 +107,12 @@ def pinned_deck(title, blocks, band, fine, cycle):
 
 
 def ring_noise(work, blocks, band, fine, cycle, f0):
-    """Short-circuit noise currents into o0p and o0n and their difference, at f0 (white) and at the two
-    flicker frequencies, at each bias point; and o0p's capacitance at the first. The operating point is
-    solved once and the rest start from it (an op from scratch takes gmin stepping each time)."""
+    """Short-circuit noise currents into o0p, and into o0p less o0n, at each bias point: one .noise sweep
+    a decade a point from f0/1e6 to f0, so f0 (white) and f0/1e6, f0/1e4 (flicker) come from one
+    operating point. By the stage's symmetry o0n at phase x is o0p at x + pi, and the difference repeats
+    every half cycle, so the difference runs over half the points. Also o0p's capacitance at the first
+    point. The rest start from the first operating point's node voltages where that solves without gmin
+    stepping (an op from scratch takes gmin stepping each time; at ss_hot the node sets make it worse)."""
     base = pinned_deck("noise: ring bias point", blocks, band, fine, cycle)
     out = loop.run_ngspice(work, "ring_op", base + ".control\nop\nprint all\n.endc\n.end\n")
     nodes = {}
@@ -120,30 +122,37 @@ def ring_noise(work, blocks, band, fine, cycle, f0):
             nodes[match.group(1)] = match.group(2)
     if len(nodes) < 50:
         raise BenchError("the ring's bias point gave no node voltages")
-    hints = "".join(f".nodeset v({n})={v}\n" for n, v in nodes.items()
-                    if n not in RING_NODES and not n.startswith("s_"))
+    hints = ""
+    if "gmin stepping" not in out:
+        hints = "".join(f".nodeset v({n})={v}\n" for n, v in nodes.items()
+                        if n not in RING_NODES and not n.startswith("s_"))
 
-    outputs = {"p": "v(s_o0p)", "n": "v(s_o0n)", "d": "v(s_o0p,s_o0n)"}
+    half = len(cycle) // 2
     lines = [f"ac lin 1 {f0:.6e} {f0:.6e}", "let cnode = abs(imag(i(vpin_o0p)))/(2*pi*real(frequency))",
              'echo "cnode = $&cnode"']
     for j, point in enumerate(cycle):
         lines += [f"alter Vpin_{n} dc = {point[n]:.6f}" for n in RING_NODES]
-        for key, vector in outputs.items():
-            lines += ["destroy all", f"noise {vector} Vdum dec 2 {F_FLICKER[0]:.3g} {F_FLICKER[1]:.3g}",
-                      "setplot noise1", "let lo = onoise_spectrum[0]",
-                      "let hi = onoise_spectrum[length(onoise_spectrum)-1]",
-                      f'echo "n{j}{key}lo = $&lo"', f'echo "n{j}{key}hi = $&hi"',
-                      "destroy all", f"noise {vector} Vdum lin 1 {f0:.6e} {f0:.6e}",
-                      "let w = onoise_spectrum", f'echo "n{j}{key}w = $&w"']
+        for key, vector in (("p", "v(s_o0p)"), ("d", "v(s_o0p,s_o0n)")):
+            if key == "d" and j >= half:
+                continue
+            lines += ["destroy all", f"noise {vector} Vdum dec 1 {f0 / 1e6:.6e} {f0:.6e}", "setplot noise1"]
+            for name, index in (("lo", 0), ("hi", 2), ("w", 6)):
+                lines += [f"let x = onoise_spectrum[{index}]", f'echo "n{j}{key}{name} = $&x"']
     out = loop.run_ngspice(work, "ring_noise", base + hints + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    names = ["cnode"] + [f"n{j}{k}{f}" for j in range(len(cycle)) for k in outputs for f in ("lo", "hi", "w")]
+    names = ["cnode"] + [f"n{j}{k}{f}" for j in range(len(cycle)) for k in "pd" for f in ("lo", "hi", "w")
+                         if k == "p" or j < half]
     values = read_values(out, names)
-    table = {k: {f: np.array([values[f"n{j}{k}{f}"] ** 2 for j in range(len(cycle))]) for f in ("lo", "hi", "w")}
-             for k in outputs}
+    table = {}
+    for f in ("lo", "hi", "w"):
+        s_p = np.array([values[f"n{j}p{f}"] ** 2 for j in range(len(cycle))])
+        s_d = np.array([values[f"n{j % half}d{f}"] ** 2 for j in range(len(cycle))])
+        table.setdefault("p", {})[f] = s_p
+        table.setdefault("n", {})[f] = np.roll(s_p, -half)
+        table.setdefault("d", {})[f] = s_d
     return table, values["cnode"]
 
 
-def dco_phase_noise(isf, table, stages=4):
+def dco_phase_noise(isf, table, f0, stages=4):
     """White density of the phase's rate and the flicker coefficient from stage 0's node pair; the
     other stages are the same circuit an eighth of the cycle apart, so they add equal parts."""
     x = np.arange(PHASES) * 2 * math.pi / PHASES
@@ -153,7 +162,7 @@ def dco_phase_noise(isf, table, stages=4):
     white = stages * ring_white(h_p, h_n, s_p, s_n, (s_p + s_n - s_d) / 2)
 
     def flicker(lo, hi):
-        return np.array([flicker_coefficient(F_FLICKER[0], a, F_FLICKER[1], b) for a, b in zip(lo, hi)])
+        return np.array([flicker_coefficient(f0 / 1e6, a, f0 / 1e4, b) for a, b in zip(lo, hi)])
 
     k_p = flicker(table["p"]["lo"], table["p"]["hi"])
     k_n = flicker(table["n"]["lo"], table["n"]["hi"])
@@ -306,7 +315,7 @@ def measure(work, band=None, fine=None):
     mark = time.time()
     table, c_node = ring_noise(work, blocks, band, fine, cycle, f0)
     clock["ring_noise_s"] = time.time() - mark
-    white, flick, k_p, k_n = dco_phase_noise(isf, table)
+    white, flick, k_p, k_n = dco_phase_noise(isf, table, f0)
     l_1mhz = phase_noise_dbc(white, OFFSET)
     corner = flicker_corner(flick, white)
     h_rms, h_dc = isf_stats(isf)
@@ -344,13 +353,14 @@ def measure(work, band=None, fine=None):
         "method": "estimates from sensitivities and device noise (schematic): ngspice has no periodic noise "
                   "analysis and its devices are silent in a transient",
         "dco_l1mhz_dbc": (f"white part of L(1 MHz) at {f0 / 1e9:.4f} GHz (band {band}, fine {fine}, lanes as "
-                          "lane_rc): ISF of o0p from 24 alternating 2 fC kicks in one transient (rms "
+                          "lane_rc): ISF of o0p from 24 alternating 2 fC kicks against an unkicked run (rms "
                           f"{h_rms * 1e-15:.4g}, dc {h_dc * 1e-15:.3g} rad/fC; Gamma_rms {h_rms * q_max:.3f} with "
                           f"q_max {q_max * 1e15:.1f} fC), times the short-circuit noise currents into o0p and o0n "
                           f"(.noise at {f0 / 1e9:.3f} GHz, with their cross density) at 16 bias points of the "
-                          "cycle, the ring nodes held there; four equal stages; L = S_phi/2"),
+                          "cycle, the ring nodes held there, o0n's from o0p's half a cycle on; four equal "
+                          "stages; L = S_phi/2"),
         "dco_flicker_corner_hz": ("offset where the 1/f^3 part meets the white part: the 1/f coefficients of the "
-                                  "currents into o0p and o0n (.noise at 1 kHz and 100 kHz, bias points as above), "
+                                  "currents into o0p and o0n (.noise at f0/1e6 and f0/1e4, bias points as above), "
                                   "each node's taken as one slow process sized by the bias along the cycle and "
                                   "weighted by the ISF's mean, the two correlated by their cross coefficient"),
         "ref_jitter_rms_s": ("refbuf: noise at inv1's output (self-biased point) integrated 10 kHz to 100 GHz "

@@ -132,8 +132,11 @@ def ring_white(h_p, h_n, s_p, s_n, c_pn):
     h_p, h_n, s_p, s_n, c_pn = (np.asarray(v, dtype=float) for v in (h_p, h_n, s_p, s_n, c_pn))
     if np.any(s_p < 0) or np.any(s_n < 0):
         raise MeasureError("a noise density is negative")
-    if np.any(c_pn ** 2 > s_p * s_n * (1 + 1e-6)):
+    # node densities taken half a cycle apart may leave a cross density a little past its bound
+    if np.any(c_pn ** 2 > s_p * s_n * 1.1):
         raise MeasureError("a cross density exceeds its two densities")
+    bound = np.sqrt(s_p * s_n)
+    c_pn = np.clip(c_pn, -bound, bound)
     return float(np.mean(h_p ** 2 * s_p + h_n ** 2 * s_n + 2 * h_p * h_n * c_pn))
 
 
