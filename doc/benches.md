@@ -92,3 +92,75 @@ the same steps with other histories, settle times and windows agreed within 3 kH
 
 It also prints `curve band f0_ghz f1_ghz` for the four candidate bands and `fine code f_ghz df_khz`
 lines, with df from the fine-0 window so that 1-LSB steps show.
+
+## Noise (noise, and the noise part of model)
+
+`benches/model_noise.py` gives the noise parameters of the model's parameter file (the `noise` block
+and the detector's `noise_rms_s`). Bench `model` calls its `measure`, and `make noise` runs it alone at
+one corner (bench `noise` of `benches/review.toml`, which no row reads). Every figure is an estimate
+from sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent
+in a transient. Each run writes `noise.json` with the figures, the intermediate values and a note on
+each figure.
+
+### DCO
+
+The ring runs with every load the loop bench gives it (bias, the divider buffer and its replicas, the
+phase buffers into `lane_rc`) at the band and fine code that hold 2.875 GHz. Bench `model` passes its
+own; run alone, the bench takes them from the loop bench's band search.
+
+The impulse sensitivity function (ISF) of o0p comes from two transients that start from the same kick.
+One carries 24 triangular charge kicks of 2 fC (10 ps wide) into o0p, 4 cycles and 1/24 of a cycle
+apart, with alternating signs; the other has the same source at zero, so both runs take the same time
+points. The differences of their o0 rising crossings then hold only the kicks' shifts, free of the
+ring's slow frequency creep after its start and of the 7 ps step's own phase error. A least-squares
+staircase through the differences, leaving out the first crossing after each kick, gives each kick's
+phase shift, and the shift over the kick's charge is the ISF in rad/C. Gamma is that times q_max, the
+node's capacitance at f0 times half its swing.
+
+The noise sources come from `.noise` at 16 bias points of one cycle of the unkicked run. The eight ring
+nodes are held at their voltages of that point by ideal sources, and an H source reads each source's
+current, which is the short-circuit noise current into the node from every device on it. One sweep a
+decade a point from f0/1e6 to f0 gives the white density at f0 and the 1/f coefficient from f0/1e6 and
+f0/1e4. Because the stage is symmetric, o0n at phase x is o0p at x + pi, and the density of the
+difference repeats every half cycle.
+
+| quantity | formula (h: ISF in rad/C at the bias points, h_n(x) = h_p(x - pi)) |
+|---|---|
+| white density of the phase's rate W | 4 x mean over the cycle of h_p^2 S_p + h_n^2 S_n + 2 h_p h_n C_pn (four stages, an eighth of the cycle apart) |
+| L(f), white part | W / (2 (2 pi f)^2) |
+| flicker coefficient F | 4 x (A_p^2 + A_n^2 + 2 rho A_p A_n), A = mean of h sqrt(K) over the cycle, rho the two nodes' 1/f correlation |
+| 1/f^3 corner | F / W |
+
+For one node these reduce to Hajimiri and Lee's white part and corner f_1/f (Gamma_dc / Gamma_rms)^2.
+Each node's 1/f current is taken as one slow process sized by its bias along the cycle. Left out: the
+bias line's noise is common to the four tails but is added as if uncorrelated, the 1/f noise that
+modulates the band and fine capacitances (their gates and vxb) is not a current that `.noise` reports,
+and the white density near DC and the harmonics is taken as at f0. Gamma_dc is a fraction of a percent
+of Gamma_rms, near the resolution of the kicks, so the corner is known to a factor of about two.
+
+### Reference receiver, DTC and detector
+
+Each time noise is the output noise of a static point with the timing node at its threshold, over the
+low-frequency gain from the timing node and over that node's slew in a transient of the DTC (driven by
+the divider's output stage, code 128), the receiver and the detector. The output noise is integrated
+from 10 kHz to 100 GHz, past every node's own pole: every edge samples it, so all of it folds into 0 to
+50 MHz. The 10 kHz to 50 MHz part of the unfolded spectrum is printed beside each figure.
+
+| figure | timing node and threshold | output | static point |
+|---|---|---|---|
+| ref_jitter_rms_s | refbuf a, inv1's threshold | x1 | self-biased |
+| dtc_noise_rms_s | DTC ns, the comparator's threshold | nc | div_out high; ns held at the threshold by a noiseless current equal to the ramp's |
+| bbpd noise_rms_s, data | dtc_out, vdd/2 | master latch, mp - mn | both pins at vdd/2 |
+| bbpd noise_rms_s, clock | ref_ck, vdd/2 | master clock, ckp - ckn | both pins at vdd/2 |
+
+The detector's figure is the root-sum-square of its data and clock paths. The receiver's later
+inverters, the DTC's input and output buffers and the reference source's own noise are left out.
+
+### Checks
+
+`tests/test_noise.py` holds the reduction to known answers: shifts from crossings with a known ISF
+(with and without the unkicked run, both signs), L(f) of a parallel LC tank against the textbook
+kT / (C^2 A^2 R (2 pi f)^2), the corner of one node against f_1/f (Gamma_dc / Gamma_rms)^2, time noise
+of flat and 1/f spectra, and garbled logs and tables, which fail. It also runs an LC oscillator (tanh
+negative conductance) through ngspice with 20 kicks, whose ISF is cos(x) / (C A): the measured Gamma_rms
+is 0.701 against 0.707, Gamma_dc -0.0001, and each point lies within 0.01 of cos(x).

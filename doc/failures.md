@@ -269,3 +269,21 @@ were retired with the two-run form; the table is kept as the record of the swap.
   keeps the DTC output edges within 0.3 ps of the 5 ps run and takes about 2 s. Runs with a ring take
   7 ps (50 steps a DCO cycle) in every deck of the bench, so their fits and runs share one numerical
   frequency error (about 0.1%, 3.4 MHz at tt against 5 ps).
+
+## Noise bench (benches/model_noise.py)
+- **ISF from one kicked run scattered 55 fs a crossing.** Cause: the ring's frequency still creeps
+  after its start, and each kick's breakpoints shorten the steps for a while, which moves the 7 ps step's
+  own phase error; a polynomial creep took some of the kicks' mean shift with it (Gamma_dc moved 8x with
+  the degree). Fix: a second run with the kick source at zero, the same time points, and the crossings'
+  differences; kick signs alternate.
+- **A crossing just before a kick's centre was counted as unkicked** (one segment off by 0.46 ps). Fix:
+  the unkicked run's crossings order the kicks, and a crossing within 5% of a period before a kick counts
+  as the first after it.
+- **Every `.noise` at a ring bias point took 1.5 s** of gmin stepping. Fix: the first operating point's
+  node voltages as node sets (0.25 s each at tt). At ss_hot the node sets made it worse (the first
+  Newton meets a NaN in the HBTs' temperature limiting, and true gmin stepping took 20 s); there the bench
+  leaves them out, and one sweep a point with the symmetric half of the outputs keeps the count of
+  operating points at 24.
+- **Timing transient: "timestep too small" at 22 ns** with a 2 ps maximum step. Fix: 5 ps.
+- **LC check oscillator started at 1e11 V.** Cause: `.ic` without `uic` shorts the set voltage through
+  the inductor in the operating point. Fix: `uic`.
