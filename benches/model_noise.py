@@ -149,7 +149,8 @@ def ring_noise(work, blocks, band, fine, cycle, f0):
         table.setdefault("p", {})[f] = s_p
         table.setdefault("n", {})[f] = np.roll(s_p, -half)
         table.setdefault("d", {})[f] = s_d
-    return table, values["cnode"]
+    bias = "".join(f".nodeset v({n})={v}\n" for n, v in nodes.items() if n.startswith("xbias."))
+    return table, values["cnode"], bias
 
 
 def dco_phase_noise(isf, table, f0, stages=4):
@@ -247,7 +248,7 @@ def dtc_noise(work, blocks):
     return values["vth_ns"]
 
 
-def bbpd_noise(work, blocks):
+def bbpd_noise(work, blocks, bias):
     """The detector at its decision point: both pins at vdd/2, so both converters and the master latch
     are balanced. Data path: noise between the master latch's outputs over the gain from dtc_out. Clock
     path: noise between the master's clock lines over the gain from ref_ck."""
@@ -260,20 +261,29 @@ def bbpd_noise(work, blocks):
         node = "v(dtc_out)" if src == "Vdtc" else "v(ref_ck)"
         text = (loop.supplies(f"noise: detector, {name}", blocks, ()) + fixture
                 + f"{src} {node[2:-1]} 0 dc {vdd / 2:.4f} ac 1\n{other} {'ref_ck' if src == 'Vdtc' else 'dtc_out'} 0 dc {vdd / 2:.4f}\n"
-                + ".options rshunt=1e12\n.control\n" + loop.OPTRAN + "op\n"
+                + bias + ".options rshunt=1e12\n.control\n" + loop.OPTRAN + "op\n"
                 + noise_control(name, out, node, src) + ".endc\n.end\n")
         loop.run_ngspice(work, name, text)
 
 
-def timing_slews(work, blocks, vth_a, vth_ns):
+def timing_slews(work, blocks, vth_a, vth_ns, bias):
     """Slews at the timing points from one transient of the DTC (driven by the divider's output stage),
     the receiver and the detector: a at inv1's threshold, ns at the comparator's, ref_ck and dtc_out at
-    vdd/2, each on its second rising (ns: falling) edge."""
+    vdd/2, each on its second rising (ns: falling) edge. The transient starts from the part's operating
+    point, found with the ring's bias voltages as node sets (its own op fails at ss_hot)."""
     vdd = loop.corner_value("vdd")
     codes = loop.code_map(0, 0, 0, TIMING_CODE)
+    lines = loop.code_sources(codes, [f"d{i}" for i in range(8)])
+    part = loop.supplies("noise: timing operating point", blocks, ()) + loop.DRIVE + loop.TIMING + lines
+    found = loop.operating_point(work, "timing_op", part + "Vrefin ref_in 0 0\n" + bias)
+    driven = {"vddh", "vdd", "vddl", "ref_in", "src", "refsrc"} | {f"d{i}" for i in range(8)}
+    initial = os.path.join(work, "timing_initial.spice")
+    with open(initial, "w") as handle:
+        handle.write("".join(f".ic v({n})={v:.6g}\n" for n, v in sorted(found.items())
+                             if n not in driven and n.rsplit(".", 1)[-1] not in ("t", "dt")))
     vectors = ["v(xref.a)", "v(xdtc.ns)", "v(ref_ck)", "v(dtc_out)"]
-    text = (loop.supplies("noise: timing slews", blocks, ()) + loop.DRIVE + loop.TIMING
-            + loop.code_sources(codes, [f"d{i}" for i in range(8)]) + loop.ref_source(2e-9)
+    text = (loop.supplies("noise: timing slews", blocks, ()) + loop.DRIVE + loop.TIMING + lines
+            + loop.ref_source(2e-9) + f".include {initial}\n"
             + ".options method=trap reltol=1e-4 rshunt=1e12\n.tran 2p 14n 0 5p\n.control\n" + loop.OPTRAN
             + "run\n" + loop.WRITE + f"wrdata timing.txt {' '.join(vectors)}\n.endc\n.end\n")
     loop.run_ngspice(work, "timing", text)
@@ -313,7 +323,7 @@ def measure(work, band=None, fine=None):
     f0 = 1 / period
     cycle = bias_cycle(crossings, times, values, period)
     mark = time.time()
-    table, c_node = ring_noise(work, blocks, band, fine, cycle, f0)
+    table, c_node, bias = ring_noise(work, blocks, band, fine, cycle, f0)
     clock["ring_noise_s"] = time.time() - mark
     white, flick, k_p, k_n = dco_phase_noise(isf, table, f0)
     l_1mhz = phase_noise_dbc(white, OFFSET)
@@ -325,8 +335,8 @@ def measure(work, band=None, fine=None):
     mark = time.time()
     vth_a = refbuf_noise(work, blocks)
     vth_ns = dtc_noise(work, blocks)
-    bbpd_noise(work, blocks)
-    slews = timing_slews(work, blocks, vth_a, vth_ns)
+    bbpd_noise(work, blocks, bias)
+    slews = timing_slews(work, blocks, vth_a, vth_ns, bias)
     ref_full, ref_band, g_ref = timing_sigma(work, "refbuf_noise", slews["a"])
     dtc_full, dtc_band, g_dtc = timing_sigma(work, "dtc_noise", abs(slews["ns"]))
     data_full, data_band, g_data = timing_sigma(work, "bbpd_data", slews["dtc_out"])

@@ -283,7 +283,9 @@ were retired with the two-run form; the table is kept as the record of the swap.
   node voltages as node sets (0.25 s each at tt). At ss_hot the node sets made it worse (the first
   Newton meets a NaN in the HBTs' temperature limiting, and true gmin stepping took 20 s); there the bench
   leaves them out, and one sweep a point with the symmetric half of the outputs keeps the count of
-  operating points at 24.
+  operating points at 25.
 - **Timing transient: "timestep too small" at 22 ns** with a 2 ps maximum step. Fix: 5 ps.
+- **No operating point for the timing transient at ss_hot** (transient op failed at the bandgap's q1).
+  Fix: as in the loop bench, the part's op with the ring's bias voltages as node sets, then `.ic`.
 - **LC check oscillator started at 1e11 V.** Cause: `.ic` without `uic` shorts the set voltage through
   the inductor in the operating point. Fix: `uic`.
