@@ -174,17 +174,6 @@ def dco_phase_noise(isf, table, f0, stages=4):
 
 # time noise of the reference receiver, the DTC and the detector
 
-def spectrum(work, name, label):
-    """The noise and gain table a deck wrote as NAME.txt: frequency, noise density (V/rtHz) and the
-    gain's magnitude."""
-    data = read_table(os.path.join(work, name + ".txt"), ["onoise", "gain"])
-    return data[data_key(data)], data["onoise"] ** 2, data["gain"]
-
-
-def data_key(data):
-    return next(iter(data))
-
-
 NOISE_WRITE = ("ac dec 10 {lo:.3g} {hi:.3g}\nlet g = abs({out})/abs({node})\n"
                "noise {out} {src} dec 10 {lo:.3g} {hi:.3g}\nsetplot noise1\n"
                "let onoise = onoise_spectrum\nlet gain = ac1.g\n" + loop.WRITE
@@ -201,8 +190,9 @@ def timing_sigma(work, name, slew):
     """(folded, in band) rms time noise of one deck's table: the output noise integrated from 10 kHz up
     to past the output node's own pole, and from 10 kHz to 50 MHz, over the low-frequency gain from the
     timing node and that node's slew."""
-    freqs, density, gain = spectrum(work, name, name)
-    g0 = float(gain[0])
+    data = read_table(os.path.join(work, name + ".txt"), ["onoise", "gain"])
+    freqs, density = data["frequency"], data["onoise"] ** 2
+    g0 = float(data["gain"][0])
     if not g0 > 0:
         raise MeasureError(f"{name}: no gain from the timing node to the output")
     flat = np.full(len(freqs), g0)
