@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 
@@ -39,6 +40,28 @@ def say(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def run_deck(work, name, text):
+    """ngspice on one deck with its printed values (stdout, NAME.log) apart from its notes (stderr,
+    NAME.notes), so that a note can't split a value's line; returns the values, then the notes. A
+    non-zero exit or any error fails."""
+    deck = os.path.join(work, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    paths = [os.path.join(work, name + ext) for ext in (".log", ".notes")]
+    with open(paths[0], "w") as out, open(paths[1], "w") as err:
+        code = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=err).returncode
+    texts = []
+    for path in paths:
+        with open(path) as handle:
+            texts.append(handle.read())
+    fatal = [line for line in "\n".join(texts).splitlines()
+             if re.search(r"(?i)\berror\b|singular matrix|timestep too small|simulation interrupted", line)
+             and "warning" not in line.lower()]
+    if code != 0 or fatal:
+        raise BenchError(f"ngspice failed on {name} (exit {code}): " + "; ".join(fatal[:3]) + f" -- see {paths[0]}")
+    return texts[0] + "\n" + texts[1]
+
+
 def ring_codes(band, fine):
     codes = loop.code_map(band, fine, 12, loop.D_OFF)
     return loop.code_sources(codes, [n for n in loop.CODE_LINES if n[0] in "cf"])
@@ -68,7 +91,7 @@ def ring_isf(work, blocks, band, fine, f_guess):
                 + ".options method=trap reltol=1e-4 rshunt=1e12\n"
                 + f".tran {loop.TRAN_STEP} {stop:.6e}\n.control\nsave {' '.join(RING_NODES)}\nrun\n"
                 + loop.WRITE + f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
-        loop.run_ngspice(work, name, text)
+        run_deck(work, name, text)
         waves = read_wrdata(os.path.join(work, name + ".txt"), vectors)
         times = np.array(waves["v(o0p)"][0])
         values = {n: np.array(waves[f"v({n})"][1]) for n in RING_NODES}
@@ -114,7 +137,7 @@ def ring_noise(work, blocks, band, fine, cycle, f0):
     point. The rest start from the first operating point's node voltages where that solves without gmin
     stepping (an op from scratch takes gmin stepping each time; at ss_hot the node sets make it worse)."""
     base = pinned_deck("noise: ring bias point", blocks, band, fine, cycle)
-    out = loop.run_ngspice(work, "ring_op", base + ".control\nop\nprint all\n.endc\n.end\n")
+    out = run_deck(work, "ring_op", base + ".control\nop\nprint all\n.endc\n.end\n")
     nodes = {}
     for line in out.splitlines():
         match = re.match(r"^(\S+) = (\S+)$", line.strip())
@@ -138,7 +161,7 @@ def ring_noise(work, blocks, band, fine, cycle, f0):
             lines += ["destroy all", f"noise {vector} Vdum dec 1 {f0 / 1e6:.6e} {f0:.6e}", "setplot noise1"]
             for name, index in (("lo", 0), ("hi", 2), ("w", 6)):
                 lines += [f"let x = onoise_spectrum[{index}]", f'echo "n{j}{key}{name} = $&x"']
-    out = loop.run_ngspice(work, "ring_noise", base + hints + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    out = run_deck(work, "ring_noise", base + hints + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     names = ["cnode"] + [f"n{j}{k}{f}" for j in range(len(cycle)) for k in "pd" for f in ("lo", "hi", "w")
                          if k == "p" or j < half]
     values = read_values(out, names)
@@ -209,7 +232,7 @@ def refbuf_noise(work, blocks):
             + ".options rshunt=1e12\n.control\nop\nlet va = v(xref.a)\nlet vx = v(xref.x1)\n"
             + 'echo "vth_a = $&va"\necho "v_x1 = $&vx"\n'
             + noise_control("refbuf_noise", "v(xref.x1)", "v(xref.a)", "Iinj") + ".endc\n.end\n")
-    out = loop.run_ngspice(work, "refbuf_noise", text)
+    out = run_deck(work, "refbuf_noise", text)
     values = read_values(out, ["vth_a", "v_x1"])
     vdd = loop.corner_value("vdd")
     if not 0.2 * vdd < values["v_x1"] < 0.8 * vdd:
@@ -231,7 +254,7 @@ def dtc_noise(work, blocks):
             + 'echo "i_ramp = $&ith"\nalter @ins[dc] = ith\nop\nlet vth = v(xdtc.ns)\nlet vnc = v(xdtc.nc)\n'
             + 'echo "vth_ns = $&vth"\necho "v_nc = $&vnc"\n'
             + noise_control("dtc_noise", "v(xdtc.nc)", "v(xdtc.ns)", "Ins") + ".endc\n.end\n")
-    out = loop.run_ngspice(work, "dtc_noise", text)
+    out = run_deck(work, "dtc_noise", text)
     values = read_values(out, ["vth_ns", "v_nc", "i_ramp"])
     if abs(values["v_nc"] - vdd / 2) > 0.05 * vdd:
         raise BenchError(f"the DTC comparator rests at {values['v_nc']:.3f} V, not at its threshold")
@@ -253,7 +276,7 @@ def bbpd_noise(work, blocks, bias):
                 + f"{src} {node[2:-1]} 0 dc {vdd / 2:.4f} ac 1\n{other} {'ref_ck' if src == 'Vdtc' else 'dtc_out'} 0 dc {vdd / 2:.4f}\n"
                 + bias + ".options rshunt=1e12\n.control\n" + loop.OPTRAN + "op\n"
                 + noise_control(name, out, node, src) + ".endc\n.end\n")
-        loop.run_ngspice(work, name, text)
+        run_deck(work, name, text)
 
 
 def timing_slews(work, blocks, vth_a, vth_ns, bias):
@@ -276,7 +299,7 @@ def timing_slews(work, blocks, vth_a, vth_ns, bias):
             + loop.ref_source(2e-9) + f".include {initial}\n"
             + ".options method=trap reltol=1e-4 rshunt=1e12\n.tran 2p 14n 0 5p\n.control\n" + loop.OPTRAN
             + "run\n" + loop.WRITE + f"wrdata timing.txt {' '.join(vectors)}\n.endc\n.end\n")
-    loop.run_ngspice(work, "timing", text)
+    run_deck(work, "timing", text)
     waves = read_wrdata(os.path.join(work, "timing.txt"), vectors)
 
     def slew(vector, level, rising):
