@@ -24,7 +24,7 @@ from meas.noise import (crossings_of, flicker_coefficient, flicker_corner, isf_a
 
 RING_NODES = ["o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n"]
 KICKS = 24                 # charge kicks on o0p, one run
-KICK_CYCLES = 4            # cycles between kicks (the phase settles within one)
+KICK_CYCLES = 3            # cycles between kicks (the phase settles within one)
 KICK_CHARGE = 2e-15        # about 6% of the node's charge swing; signs alternate
 KICK_WIDTH = 5e-12         # half width of the triangular pulse
 KICK_START = 4e-9          # the kicked ring's amplitude has settled by then

@@ -109,7 +109,7 @@ phase buffers into `lane_rc`) at the band and fine code that hold 2.875 GHz. Ben
 own; run alone, the bench takes them from the loop bench's band search.
 
 The impulse sensitivity function (ISF) of o0p comes from two transients that start from the same kick.
-One carries 24 triangular charge kicks of 2 fC (10 ps wide) into o0p, 4 cycles and 1/24 of a cycle
+One carries 24 triangular charge kicks of 2 fC (10 ps wide) into o0p, 3 cycles and 1/24 of a cycle
 apart, with alternating signs; the other has the same source at zero, so both runs take the same time
 points. The differences of their o0 rising crossings then hold only the kicks' shifts, free of the
 ring's slow frequency creep after its start and of the 7 ps step's own phase error. A least-squares
