@@ -321,7 +321,16 @@ def timing_slews(work, blocks, vth_a, vth_ns, bias):
 
 def measure(work, band=None, fine=None):
     """The noise block of the model's parameters at the corner signoff set: {"noise": {...},
-    "bbpd_noise_rms_s": ..., "notes": {...}}. band and fine default to a search for 2.875 GHz."""
+    "bbpd_noise_rms_s": ..., "notes": {...}}. band and fine default to a search for 2.875 GHz. The
+    intermediate figures go to noise_details.json in work."""
+    result, details = noise_figures(work, band, fine)
+    with open(os.path.join(work, "noise_details.json"), "w") as handle:
+        json.dump(details, handle, indent=1)
+    return result
+
+
+def noise_figures(work, band, fine):
+    """(the model's noise block, the intermediate figures)."""
     clock = {}
     started = time.time()
     blocks = loop.blocks_netlist(work, "noise_blocks")
@@ -399,21 +408,20 @@ def measure(work, band=None, fine=None):
                              "followers) over ref_ck's slew, root-sum-square; 10 kHz to 100 GHz folded; "
                              f"10 kHz to 50 MHz unfolded: {bbpd_band * 1e15:.1f} fs"),
     }
-    return {"noise": {"dco_l1mhz_dbc": l_1mhz, "dco_flicker_corner_hz": corner,
-                      "ref_jitter_rms_s": ref_full, "dtc_noise_rms_s": dtc_full},
-            "bbpd_noise_rms_s": bbpd_full, "notes": notes, "details": details}
+    return ({"noise": {"dco_l1mhz_dbc": l_1mhz, "dco_flicker_corner_hz": corner,
+                       "ref_jitter_rms_s": ref_full, "dtc_noise_rms_s": dtc_full},
+             "bbpd_noise_rms_s": bbpd_full, "notes": notes}, details)
 
 
 def main():
     try:
         work = loop.need("SIGNOFF_DIR")
-        result = measure(work)
+        result, d = noise_figures(work, None, None)
     except (BenchError, MeasureError) as err:
         print(f"noise: {err}", file=sys.stderr)
         return 1
     with open(os.path.join(work, "noise.json"), "w") as handle:
-        json.dump(result, handle, indent=1)
-    d = result["details"]
+        json.dump({**result, "details": d}, handle, indent=1)
     figures = {
         "dco_l1mhz_dbc": result["noise"]["dco_l1mhz_dbc"],
         "dco_flicker_corner_khz": result["noise"]["dco_flicker_corner_hz"] / 1e3,

@@ -99,8 +99,9 @@ lines, with df from the fine-0 window so that 1-LSB steps show.
 and the detector's `noise_rms_s`). Bench `model` calls its `measure`, and `make noise` runs it alone at
 one corner (bench `noise` of `benches/review.toml`, which no row reads). Every figure is an estimate
 from sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent
-in a transient. Each run writes `noise.json` with the figures, the intermediate values and a note on
-each figure.
+in a transient. `measure` returns the `noise` block, the detector's figure and a note on each figure,
+and writes the intermediate values to `noise_details.json`; run alone, the bench writes all of them to
+`noise.json` and prints them.
 
 ### DCO
 
