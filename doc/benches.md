@@ -165,3 +165,25 @@ kT / (C^2 A^2 R (2 pi f)^2), the corner of one node against f_1/f (Gamma_dc / Ga
 of flat and 1/f spectra, and garbled logs and tables, which fail. It also runs an LC oscillator (tanh
 negative conductance) through ngspice with 20 kicks, whose ISF is cos(x) / (C A): the measured Gamma_rms
 is 0.701 against 0.707, Gamma_dc -0.0001, and each point lies within 0.01 of cos(x).
+
+### Results
+
+From `make noise` at each corner (`signoff sim benches/review.toml noise --corner CORNER`), schematic,
+the lanes as `lane_rc`. Every figure is an estimate from sensitivities and device noise. Time noise is
+given folded (10 kHz to 100 GHz), with the unfolded 10 kHz to 50 MHz part in parentheses.
+
+| corner | f0, band, fine | L(1 MHz) | 1/f^3 corner | Gamma_rms, Gamma_dc | reference | DTC | detector |
+|---|---|---|---|---|---|---|---|
+| tt | 2.8756 GHz, 34, 1190 | -87.4 dBc/Hz | 0.8 kHz | 0.212, -0.0020 | 64 fs (41) | 187 fs (178) | 126 fs (15) |
+| ss_hot | 2.8735 GHz, 58, 856 | -85.1 dBc/Hz | 14 kHz | 0.208, -0.0018 | 73 fs (46) | 265 fs (255) | 213 fs (30) |
+| ff_cold | 2.8746 GHz, 8, 1340 | -88.7 dBc/Hz | 0.09 kHz | 0.222, -0.0009 | 59 fs (38) | 157 fs (146) | 75 fs (8) |
+
+The DCO's white phase noise is 4.6 to 6.9 dB above the plan's -92 dBc/Hz at 1 MHz at every corner. The
+DTC's figure is mostly the 1/f noise of its comparator. Halving the bias points to 8 moved L(1 MHz) at
+tt by 1 dB, so the 16-point figure carries about half a dB of quadrature error.
+
+The bench took 255 s at tt alone on one core (105 s of it the band search, which bench `model` skips by
+passing its own band and fine code), and 366 s at ss_hot and 391 s at ff_cold with the two corners side
+by side on a shared machine (band search 108 and 145 s). At ss_hot and ff_cold each bias point's
+operating point takes gmin stepping (about 3.5 s), so the ring's noise takes 85 s there against 10 s
+at tt.
