@@ -136,8 +136,8 @@ For one node these reduce to Hajimiri and Lee's white part and corner f_1/f (Gam
 Each node's 1/f current is taken as one slow process sized by its bias along the cycle. Left out: the
 bias line's noise is common to the four tails but is added as if uncorrelated, the 1/f noise that
 modulates the band and fine capacitances (their gates and vxb) is not a current that `.noise` reports,
-and the white density near DC and the harmonics is taken as at f0. Gamma_dc is a fraction of a percent
-of Gamma_rms, near the resolution of the kicks, so the corner is known to a factor of about two.
+and the white density near DC and the harmonics is taken as at f0. Gamma_dc is about one percent
+of Gamma_rms or less, near the resolution of the kicks, so the corner is known to a factor of about two.
 
 ### Reference receiver, DTC and detector
 
