@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""The noise figures of bench `model`: the DCO's phase noise from its ISF and device noise, and the time
-noise of the reference receiver, the DTC and the detector. Every figure is an estimate from sensitivities
-and device noise (ngspice's devices are silent in a transient)."""
+"""Bench `model`'s noise figures, also run alone as bench `noise`: estimates from sensitivities and device noise."""
 import json
 import math
 import os
