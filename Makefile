@@ -49,13 +49,13 @@ VROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 MODEL_DIR ?= build/model
 RTL_SRC ?= $(wildcard rtl/*.sv)
 MODEL_PARAMS ?= tests/cases/model_nominal.json
-MODEL_SRC := $(filter-out model/main.cpp,$(wildcard model/*.cpp))
+MODEL_SRC := $(filter-out model/main.cpp model/logicbench.cpp,$(wildcard model/*.cpp))
 MODEL_HDR := $(wildcard model/*.h)
 TEST_SRC := model/spectrum.cpp model/linear.cpp model/json.cpp model/params.cpp model/dco.cpp \
   model/divider.cpp model/noise.cpp
 CORE_BUS := $(shell grep -q pclk $(filter %/sprig_core.sv,$(RTL_SRC)) && echo -DSPRIG_APB)
 
-model: $(MODEL_DIR)/sprigmodel
+model: $(MODEL_DIR)/sprigmodel $(MODEL_DIR)/logicbench
 
 $(MODEL_DIR)/vl/libVsprig_core.a: $(RTL_SRC)
 	rm -rf $(MODEL_DIR)/vl && mkdir -p $(MODEL_DIR)
@@ -66,6 +66,11 @@ $(MODEL_DIR)/vl/libVsprig_core.a: $(RTL_SRC)
 $(MODEL_DIR)/sprigmodel: $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_SRC) model/main.cpp $(MODEL_HDR)
 	$(CXX) $(CXXFLAGS_MODEL) $(CORE_BUS) -I$(MODEL_DIR)/vl -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd \
 	  $(MODEL_SRC) model/main.cpp $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_DIR)/vl/libverilated.a \
+	  -lpthread -o $@
+
+$(MODEL_DIR)/logicbench: $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_SRC) model/logicbench.cpp $(MODEL_HDR)
+	$(CXX) $(CXXFLAGS_MODEL) $(CORE_BUS) -I$(MODEL_DIR)/vl -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd \
+	  $(MODEL_SRC) model/logicbench.cpp $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_DIR)/vl/libverilated.a \
 	  -lpthread -o $@
 
 $(MODEL_DIR)/test_model: $(TEST_SRC) tests/model/test_model.cpp $(MODEL_HDR)

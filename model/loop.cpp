@@ -14,7 +14,7 @@ Loop::Loop(const Params& params, const Tuning& tuning, LoopOptions options)
       dco_(params.settle_delay, params.settle_tau), gauss_(options.seed * 7919 + 17),
       fm_(options.noise ? white_fm_density(params.l1mhz_dbc) : 0.0, params.flicker_corner,
           1 / params.f_ref, options.seed * 104729 + 3),
-      period_(1 / params.f_ref) {
+      period_(1 / params.f_ref), pclk_half_(PCLK_HALF), pclk_delay_(PCLK_HALF) {
   dtc_.delay = params.dtc_delay;
   detector_.offset = params.pd_offset;
   detector_.window = params.pd_window;
@@ -64,7 +64,13 @@ void Loop::write(int addr, uint32_t data) {
   if (pclk_next_ < 0) pclk_next_ = bus_start();
 }
 
-double Loop::bus_start() const { return now() + PCLK_HALF; }
+double Loop::bus_start() const { return now() + pclk_delay_; }
+
+void Loop::set_bus_clock(double half_period, double delay) {
+  if (!(half_period > 0) || !(delay >= 0)) throw std::invalid_argument("bus clock needs a positive half period");
+  pclk_half_ = half_period;
+  pclk_delay_ = delay;
+}
 
 // The bus clock runs through reset, so that the register block takes its reset values, and then
 // while an access is pending. No access starts before the core leaves reset.
@@ -72,12 +78,15 @@ bool Loop::bus_idle() const {
   return bus_.empty() && bus_phase_ == 0 && now() > (reset_cycles_ + 1) * period_;
 }
 
-uint32_t Loop::read(int addr) {
+uint32_t Loop::read(int addr, const std::function<void(const Cycle&)>& each) {
   if (!Core::has_bus) return core_.direct_read(addr);
   bus_.push_back({addr, 0, false});
   if (pclk_next_ < 0) pclk_next_ = bus_start();
   long mine = bus_completed_ + static_cast<long>(bus_.size());
-  for (int i = 0; i < 1000 && bus_completed_ < mine; i++) step_reference();
+  for (int i = 0; i < 1000 && bus_completed_ < mine; i++) {
+    step_reference();
+    if (each) each(last_);
+  }
   if (bus_completed_ < mine) throw std::runtime_error("register read of " + std::to_string(addr) + " never completed");
   return bus_read_;
 }
@@ -144,13 +153,14 @@ void Loop::bus_edge() {
       } else if (ready) {
         if (!b.write) bus_read_ = rdata;
         bus_completed_++;
+        bus_done_ = now();
         bus_.pop_front();
         core_.bus_drive(false, false, false, 0, 0);
         bus_phase_ = 0;
       }
     }
   }
-  pclk_next_ = bus_idle() && !pclk_level_ ? -1 : now() + PCLK_HALF;
+  pclk_next_ = bus_idle() && !pclk_level_ ? -1 : now() + pclk_half_;
 }
 
 void Loop::step_reference() {

@@ -38,8 +38,12 @@ class Loop {
   Loop(const Params& params, const Tuning& tuning, LoopOptions options);
 
   void write(int addr, uint32_t data);
-  uint32_t read(int addr);
+  uint32_t read(int addr, const std::function<void(const Cycle&)>& each = nullptr);
   void set_drift(double rate) { dco_.set_drift(rate); }
+  // the register bus's half period, and the delay from the call of an access to its first pclk edge
+  // when the bus is stopped; 6.25 ns and 6.25 ns unless set
+  void set_bus_clock(double half_period, double delay);
+  double bus_done() const { return bus_done_; }   // pclk edge that completed the last transfer
   void run(long cycles, const std::function<void(const Cycle&)>& each = nullptr);
   bool run_until(long cycles, const std::function<bool(const Cycle&)>& done);
 
@@ -101,4 +105,7 @@ class Loop {
   long bus_completed_ = 0;
   double pclk_next_ = -1;
   bool pclk_level_ = false;
+  double pclk_half_;
+  double pclk_delay_;
+  double bus_done_ = -1;
 };

@@ -12,15 +12,12 @@
 #include "linear.h"
 #include "loop.h"
 #include "params.h"
+#include "setup.h"
 #include "spectrum.h"
 
 namespace {
 
 const double NaN = std::numeric_limits<double>::quiet_NaN();
-
-// design targets the gains are set from, with the corner's own fine step
-constexpr double SIGMA_T_BUDGET = 3e-12;
-constexpr double F_U = 2.0e6;
 
 // cycle counts
 constexpr long SETTLE = 6000;
@@ -44,29 +41,6 @@ const std::vector<double> SPUR_WORDS = {28.0 + 1.0 / 1024, 28.0 + 1.0 / 64, 28.2
 uint32_t run_ctrl = RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN;
 
 void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
-
-struct Setup {
-  int band = 0, fine = 0;
-  int beta = 0, ki = 0;
-  double step_mean = 0, step_max = 0;
-};
-
-Setup setup_for(const Tuning& tuning, double word, double f_ref) {
-  Setup s;
-  double f = word * f_ref;
-  s.band = tuning.band_for(f);
-  s.fine = static_cast<int>(std::lround(tuning.code_for(s.band, f)));
-  s.step_mean = tuning.step_mean(s.band);
-  s.step_max = tuning.step_max(s.band);
-  double kick = 2 * M_PI * SIGMA_T_BUDGET * f * F_U / std::sqrt(2 / M_PI);
-  s.beta = static_cast<int>(std::lround(8 * kick / s.step_mean));
-  if (s.beta < 1 || s.beta > 127) throw std::runtime_error("a fine step of " + std::to_string(s.step_mean) +
-                                                           " Hz needs beta out of range");
-  s.ki = 2 * s.beta;
-  return s;
-}
-
-uint32_t gain_word(const Setup& s) { return s.beta | (s.ki << 8) | (1u << 16); }
 
 // G for a DTC that spans one DCO period at the word, from the table's end-to-end slope; used only
 // where the core has no LMS to find it

@@ -1,0 +1,28 @@
+#include "setup.h"
+
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+namespace {
+// design targets the gains are set from, with the corner's own fine step
+constexpr double SIGMA_T_BUDGET = 3e-12;
+constexpr double F_U = 2.0e6;
+}
+
+Setup setup_for(const Tuning& tuning, double word, double f_ref) {
+  Setup s;
+  double f = word * f_ref;
+  s.band = tuning.band_for(f);
+  s.fine = static_cast<int>(std::lround(tuning.code_for(s.band, f)));
+  s.step_mean = tuning.step_mean(s.band);
+  s.step_max = tuning.step_max(s.band);
+  double kick = 2 * M_PI * SIGMA_T_BUDGET * f * F_U / std::sqrt(2 / M_PI);
+  s.beta = static_cast<int>(std::lround(8 * kick / s.step_mean));
+  if (s.beta < 1 || s.beta > 127) throw std::runtime_error("a fine step of " + std::to_string(s.step_mean) +
+                                                           " Hz needs beta out of range");
+  s.ki = 2 * s.beta;
+  return s;
+}
+
+uint32_t gain_word(const Setup& s) { return s.beta | (s.ki << 8) | (1u << 16); }
