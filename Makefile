@@ -4,7 +4,8 @@
 #   make loop       the main job: the closed loop at typical in its two-run form (signoff sim)
 #   make loop-full  the whole loop on transistors at typical, settled and held (hours, outside CI)
 #   make test       the project's own tests: measurement code, RTL benches, the loop model's tests
-#   make model      the C++ loop model around the Verilated logic (build/model/sprigmodel)
+#   make model      the C++ loop model around the Verilated logic (build/model/sprigmodel, logicbench)
+#   make logic      the logic's sign-off bench at typical: logicbench and the reset test (signoff sim)
 #   make model-bench  reference cycles the model simulates a second (MODEL_PARAMS=file)
 #   make model-r3   the model's locked runs at three DCO noise levels, calibration on and off
 #   make signoff    signoff run, whole, on each configuration in signoff/
@@ -22,7 +23,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
+.PHONY: setup loop loop-full logic test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -32,6 +33,9 @@ loop:
 
 loop-full:
 	$(SIGNOFF) sim $(REVIEW) loop_full --corner $(CORNER)
+
+logic: model
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 test: test-meas test-rtl test-model
 
@@ -77,6 +81,11 @@ $(MODEL_DIR)/test_model: $(TEST_SRC) tests/model/test_model.cpp $(MODEL_HDR)
 	@mkdir -p $(MODEL_DIR)
 	$(CXX) $(CXXFLAGS_MODEL) -Imodel $(TEST_SRC) tests/model/test_model.cpp -o $@
 
+$(MODEL_DIR)/test_loop: $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_SRC) tests/model/test_loop.cpp $(MODEL_HDR)
+	$(CXX) $(CXXFLAGS_MODEL) $(CORE_BUS) -Imodel -I$(MODEL_DIR)/vl -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd \
+	  $(MODEL_SRC) tests/model/test_loop.cpp $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_DIR)/vl/libverilated.a \
+	  -lpthread -o $@
+
 model-bench: $(MODEL_DIR)/sprigmodel
 	$(MODEL_DIR)/sprigmodel --rate $(MODEL_PARAMS)
 
@@ -87,8 +96,9 @@ model-r3: $(MODEL_DIR)/sprigmodel
 	    | grep -E '^(note: model|sigma_t_ps|bandwidth_mhz|jitter_ps|fine_step_ratio|sdf_growth_pi) ' || exit 1; \
 	done; done
 
-test-model: $(MODEL_DIR)/test_model $(MODEL_DIR)/sprigmodel
+test-model: $(MODEL_DIR)/test_model $(MODEL_DIR)/test_loop $(MODEL_DIR)/sprigmodel $(MODEL_DIR)/logicbench
 	$(MODEL_DIR)/test_model .
+	$(MODEL_DIR)/test_loop .
 	sh tests/model/run.sh
 
 signoff:

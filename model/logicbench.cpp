@@ -353,19 +353,16 @@ int main(int argc, char** argv) {
     Params params = Params::load(path);
     Tuning tuning(params);
     if (!Core::has_sequencer) throw std::runtime_error("this sprig_core has no sequencer or register bus");
-    std::printf("note: logic bench on %s (corner %s, source %s), seed %llu\n", params.path.c_str(),
-                params.corner.c_str(), params.source.c_str(), static_cast<unsigned long long>(seed));
-    Bench b{params, tuning};
     const std::pair<const char*, void (*)(const Bench&)> checks[] = {
         {"cold", cold_starts}, {"relock", relock}, {"drift", drift}, {"status", status_tear},
         {"alarms", false_alarms}, {"fail", cannot_calibrate}};
-    bool known = only.empty();
-    for (const auto& [name, check] : checks) {
-      if (!only.empty() && only != name) continue;
-      known = true;
-      check(b);
-    }
-    if (!known) throw std::runtime_error("no check named " + only);
+    if (!only.empty() && std::none_of(std::begin(checks), std::end(checks), [&](const auto& c) { return only == c.first; }))
+      throw std::runtime_error("no check named " + only);
+    std::printf("note: logic bench on %s (corner %s, source %s), seed %llu\n", params.path.c_str(),
+                params.corner.c_str(), params.source.c_str(), static_cast<unsigned long long>(seed));
+    Bench b{params, tuning};
+    for (const auto& [name, check] : checks)
+      if (only.empty() || only == name) check(b);
   } catch (const std::exception& e) {
     std::fprintf(stderr, "logicbench: %s\n", e.what());
     return 2;

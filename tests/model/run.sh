@@ -28,6 +28,23 @@ expect_fail "on a misspelt key" "$tmp/key.json"
 expect_fail "--rate on a cut file" --rate "$tmp/cut.json"
 expect_fail "without a file"
 
+# the logic bench refuses the same files, and an unknown check, before it runs a check
+bench_fails() {   # name, arguments
+  name=$1
+  shift
+  if "$root/build/model/logicbench" "$@" > "$tmp/out" 2>&1 || grep -q '^failures = ' "$tmp/out"; then
+    echo "FAIL  logicbench $name: exit 0 or a failures figure"
+    failed=$((failed + 1))
+  else
+    echo "PASS  logicbench $name: $(tail -1 "$tmp/out")"
+  fi
+}
+
+bench_fails "on a missing file" "$tmp/none.json"
+bench_fails "on a cut file" "$tmp/cut.json"
+bench_fails "on a misspelt key" "$tmp/key.json"
+bench_fails "on an unknown check" "$nominal" --only none
+
 if "$model" "$nominal" > "$tmp/figures" 2> "$tmp/err"; then
   for name in fine_step_ratio quant_ratio sdf_growth_pi sdf_growth_pole coldstart_us relock_us \
               bandwidth_mhz phase_margin_deg jitter_ps spur_dbc sigma_t_ps sigma_df_khz; do
