@@ -92,3 +92,85 @@ the same steps with other histories, settle times and windows agreed within 3 kH
 
 It also prints `curve band f0_ghz f1_ghz` for the four candidate bands and `fine code f_ghz df_khz`
 lines, with df from the fine-0 window so that 1-LSB steps show.
+
+## Logic (logic)
+
+`benches/logic.sh` runs the logic bench on the model and the reset test in Icarus, and prints
+`failures` (the failed checks of both) and `reset_unknowns`. It exits non-zero only when a simulation
+can't run: the model does not build, a program stops before its verdict, or the reset test does not
+compile. The parameter file is `tests/cases/model_nominal.json` (the plan's nominal figures at typical,
+not a measured corner) until `benches/model.py` writes one at tt; `LOGIC_PARAMS` names another.
+
+### Logic bench
+
+`build/model/logicbench PARAMS.json [--seed N] [--only cold|relock|drift|status|alarms|fail]` is built
+by `make model` from the model's own sources. It drives the Verilated `sprig_core` only through the
+register bus, as bring-up code would: FCW, GAIN (the model's gains for the word) and CTRL = run with
+x32, LMS, calibration, dither and loss of lock on, then STATUS reads. Lock, the band lines and the
+sequencer state are also watched on every reference cycle. It prints a PASS or FAIL line a check and
+`failures = N`.
+
+| check | passes when |
+|---|---|
+| cold start, 28.0, 28.75 and 29 + 63/64 at divider phases 0, 1/4, 1/2 and 3/4 (12) | lock within 20 us, then STATUS reads lock in state 8 without fail or no_band, the band within one of the nearest, and the code within 1 MHz of the word |
+| relock, four phases (4) | locked at 28.75 and held 5 us, a write of 28.85: lock falls within 1 us and returns within 10 us of the write, and STATUS reads lock within 1 MHz of the new word |
+| drift at 28.0 and 28.75, 20 MHz in 1 ms either way (4) | every fall of lock lies within four cycles of a band change and ends within 10 us, with no search or fail, and lock without d_sat at the end |
+| status across fine 511/512 (1) | every snapshot holds a fine code that the lines carried during its transfer, band 34 and a state of 6 to 8 |
+| false alarms at 28.0 and 28.75 (2) | no fall of lock and no lol_seen over 2 x 10^6 locked cycles with noise |
+| calibration that can't succeed (2) | word 20.0: fail with no_band within 30 us, held, and a later write of 28.75 locks within 20 us. DTC step of 1.2 ps: fail within 300 us, d_sat seen in a STATUS read before it, held |
+
+The status check starts in manual at band 34 with PRESET fine 511 and the word at the model's
+frequency for fine 511.5, so the code crosses 511/512 (every bit but the top one changes) on most
+cycles. A manual start has no divider reset, so the ring's phase is set on entering acquisition, as an
+initial condition. STATUS is read 200 times at each of 50, 80 and 137 MHz with the bus clock's first
+edge moved before every read. At least a tenth of the reads must span the crossing, and at least 20
+must return each of 511 and 512, or the check fails. With a copy of `apb_regs` whose snapshot took the
+low nine bits of fine one clk edge after the top two (a planted fault outside the repository), 114 of
+the 600 reads were torn, the first reading 2 against codes 508 to 515.
+
+The false-alarm rate of the loss-of-lock tests is one in 10^8 reference cycles at typical. Over the
+2 x 10^6 cycles of each word that rate expects 0.02 false alarms, so none is allowed: one would be 50
+times the rate.
+
+The DTC of the second failing case is the parameter file's table with its slope scaled by 0.64 (1.88
+to 1.2 ps a code), so G would need 289, above its limit of 250.0. Word 20.0 is 2.0 GHz, under band 0
+(2.12 GHz at fine 0). The no_band bit stays set after the word write until the next run.
+
+### Reset test
+
+`tests/rtl/tb_core_reset.sv` (also in `make test`) drives every input of `sprig_core` from time 0:
+paddr and pwdata carry known junk between transfers, bb a new random sign each cycle, and pclk (80 MHz)
+and ck8 (360 MHz) are unrelated to clk. All 76 output bits (prdata, pready, pslverr, cb, ft, fb, p, d,
+div_rst and lock) are sampled half way through every period of clk and of pclk, from the second edge of
+each clock in the first reset to the end, and `reset_unknowns` is the number of unknown bits over all
+samples. Both resets are asserted together for four clk cycles, four times: at power-up, in the band
+search during a STATUS transfer, in a manual run with the gain loops and loss of lock on (state 6), and
+during a write. After each, CTRL to COUNT read their reset values, 0x20 and 0x06 answer with pslverr,
+and div_rst and lock are low. A `dtc_ctrl` without the reset of d gave 32 unknown bits, and an
+`apb_regs` without the reset of its snapshot gave 804 and a stale STATUS2 (copies outside the
+repository).
+
+### Results
+
+From `signoff sim signoff/sprigclk.toml logic --corner tt --out build/signoff/lbench` with the logic
+of commit 433d006, the model on `tests/cases/model_nominal.json`, seed 1: 41 s on one core, the model
+already built (a build from clean adds about 80 s).
+
+| check | result |
+|---|---|
+| cold start, 28.0 | lock at 8.03 to 9.19 us, band 31 |
+| cold start, 28.75 | lock at 7.49 to 9.87 us, band 34 |
+| cold start, 29 + 63/64 | missed: lock at 16.00 us at phase 1/2, and no lock in 20 us at the other three, which are in a second search then |
+| relock 28.75 to 28.85 | lock fell 0.07 us and returned 2.13 to 4.47 us after the write |
+| drift | fine 1244 to 658 and 1838 at 28.0, 953 to 406 and 1513 at 28.75, no band hop and no loss of lock |
+| status across 511/512 | 600 reads, 511 spanning the crossing, none torn |
+| false alarms, 28.0 | none in 2 x 10^6 cycles |
+| false alarms, 28.75 | missed: 9 falls of lock in 2 x 10^6 cycles, each on a run of 96 equal signs |
+| word 20.0 | fail with no_band at 6.12 us, held; locked 7.30 us after a write of 28.75 |
+| DTC step 1.2 ps | fail at 41.61 us with G at 250.0, d_sat seen, held |
+| reset test | every check passed, reset_unknowns = 0 over 5294 samples |
+
+`failures = 4`, `reset_unknowns = 0`. At 28.75 the calibration leaves the loop gain at 54/64 with G
+converged, and the runs of equal signs there are longer than those of `benches/lol_rate.c`, whose
+linearised loop has the DCO's white FM alone. At 28.0 the LMS is frozen at G's reset value, the
+calibration's gain stays higher, and no run reached 96.

@@ -19,6 +19,9 @@ build/model/sprigmodel --locked-only [--l1mhz DBC] [--no-cal] PARAMS.json
                                                    level or without the loop-gain calibration
 ```
 
+`make model` also builds `build/model/logicbench`, the logic's own bench on the same model (bench `logic`,
+described in doc/benches.md).
+
 `make model-r3` runs the locked runs at L(1 MHz) of -100, -92 and -85 dBc/Hz, each with the loop-gain
 calibration on and off.
 
@@ -36,7 +39,7 @@ It exits non-zero on a missing, cut or garbled parameter file, or on a value out
 |---|---|---|
 | reference | loop.cpp | edges at k T plus white time noise of `ref_jitter_rms_s` |
 | detector | bbpd.h | decides 1 ns after the reference edge. It reads lead (bb = 1) when a dtc_out edge, with the detector's Gaussian noise, leads by more than `offset_s` and less than `lead_window_s`, and lag otherwise |
-| logic | core.cpp | the Verilated `sprig_core`. clk rises 5 ns after each reference edge and takes bb. Registers go through its APB port, whose clock runs at 80 MHz while an access is pending |
+| logic | core.cpp | the Verilated `sprig_core`. clk rises 5 ns after each reference edge and takes bb. Registers go through its APB port, whose clock runs while an access is pending, at 80 MHz with its first edge 6.25 ns after the access is called unless a bench sets another rate and delay |
 | DCO | dco.cpp | frequency of (band, fine) from the tuning fit. A new code moves the frequency `settle_delay_s` after the clk edge, as a first-order step of `settle_tau_s`. Edges are found by Newton on the closed-form phase |
 | DCO noise | noise.cpp | frequency noise held for a reference period, white FM of density 2 x 10^(L/10) x (1 MHz)^2 from `dco_l1mhz_dbc` and flicker FM of that density times f_c / f, made of first-order processes two a decade from 100 Hz to 5 MHz |
 | divider | divider.cpp | the four 2/3 cells stepped a DCO edge at a time by their own equations, with ck8 = F of cell 3 and div_out = M of cell 4. p is taken at each div_out rising edge. div_rst holds every cell, the cells restart on the first DCO edge `release_s` after div_rst falls, and the first div_out edge comes nine DCO edges later. div_out rises `delay_s` after its DCO edge |
@@ -170,7 +173,10 @@ of a list in every order and a nan failing it; the linearised loop's unity gain,
 growth; the divider's modulus and ck8 pulse count at p = 0, 12, 13 and 14; the detector's lead window
 and sign, and the DTC table; the DCO phase through a code change and under drift; the noise
 generators' densities; the parameter file cut, garbled, short or with a number as text; and the tuning
-fit. `tests/model/run.sh` checks that the command fails on bad files, that it prints every figure of
+fit. `tests/model/test_loop.cpp` times register reads on the Verilated core: a read completes four half
+periods of the bus clock after its first edge, at 80, 137 and 50 MHz and with the half period and the
+delay swapped, a STATUS read waits through the handshake, and a half period of 0 is refused.
+`tests/model/run.sh` checks that the command and the logic bench fail on bad files, that it prints every figure of
 bench model, and that the loop locked at 28.0 and 28.25 holds its detector time error under 30 ps rms
 (with the one-cycle code slip of tests/faults/dtc_code_slip.patch applied to the first landing's logic,
 28.25 reads 176 ps).
