@@ -120,6 +120,8 @@ hold with little room. dco_fine is not a sign-off bench (no row reads it yet) an
   settling run.
 - `model/`: the C++ loop model around the Verilated logic (`make model`, `make model-bench`), its
   parameters, figures and tests in `doc/model.md`; `tests/model/` holds its tests (`make test-model`).
+  `model/logicbench.cpp` is the logic's own bench on the model, run with the reset test by
+  `benches/logic.sh` (bench `logic`, `make logic`, described in `doc/benches.md`).
 - `meas/`: the loop bench's edge, phase-error, cycle-count and sign measurements, tested in
   `tests/test_meas.py` and `tests/test_cycles.py`.
 - `doc/`: `review.md` (every review finding, its run and status), `failures.md` (each design failure
