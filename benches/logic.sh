@@ -5,7 +5,7 @@
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/logic}
-params=${LOGIC_PARAMS:-tests/cases/model_nominal.json}
+params=${LOGIC_PARAMS:-tests/cases/model_tt.json}
 mkdir -p "$work"
 cd "$root" || exit 2
 

@@ -98,8 +98,8 @@ lines, with df from the fine-0 window so that 1-LSB steps show.
 `benches/logic.sh` runs the logic bench on the model and the reset test in Icarus, and prints
 `failures` (the failed checks of both) and `reset_unknowns`. It exits non-zero only when a simulation
 can't run: the model does not build, a program stops before its verdict, or the reset test does not
-compile. The parameter file is `tests/cases/model_nominal.json` (the plan's nominal figures at typical,
-not a measured corner) until `benches/model.py` writes one at tt; `LOGIC_PARAMS` names another.
+compile. The parameter file is `tests/cases/model_tt.json`, written by `benches/model.py` at tt from
+the schematic (its notes give the run); `LOGIC_PARAMS` names another.
 
 ### Logic bench
 
@@ -134,7 +134,7 @@ times the rate.
 
 The DTC of the second failing case is the parameter file's table with its slope scaled by 0.64 (1.88
 to 1.2 ps a code), so G would need 289, above its limit of 250.0. Word 20.0 is 2.0 GHz, under band 0
-(2.12 GHz at fine 0). The no_band bit stays set after the word write until the next run.
+(2.11 GHz at fine 0 at tt). The no_band bit stays set after the word write until the next run.
 
 ### Reset test
 
@@ -153,24 +153,27 @@ repository).
 ### Results
 
 From `signoff sim signoff/sprigclk.toml logic --corner tt --out build/signoff/lbench` with the logic
-of commit 433d006, the model on `tests/cases/model_nominal.json`, seed 1: 41 s on one core, the model
-already built (a build from clean adds about 80 s).
+of commit 433d006, the model on `tests/cases/model_tt.json` (schematic, tt), seed 1: 28 s on one core
+with the model already built (a build from clean adds about 80 s).
 
 | check | result |
 |---|---|
-| cold start, 28.0 | lock at 8.03 to 9.19 us, band 31 |
-| cold start, 28.75 | lock at 7.49 to 9.87 us, band 34 |
-| cold start, 29 + 63/64 | missed: lock at 16.00 us at phase 1/2, and no lock in 20 us at the other three, which are in a second search then |
-| relock 28.75 to 28.85 | lock fell 0.07 us and returned 2.13 to 4.47 us after the write |
-| drift | fine 1244 to 658 and 1838 at 28.0, 953 to 406 and 1513 at 28.75, no band hop and no loss of lock |
-| status across 511/512 | 600 reads, 511 spanning the crossing, none torn |
+| cold start, 28.0 | lock at 10.73 to 14.87 us, band 31 |
+| cold start, 28.75 | lock at 8.21 to 10.49 us, band 34 |
+| cold start, 29 + 63/64 | missed: lock at 14.99 and 11.68 us at phases 1/4 and 3/4, no lock in 20 us at 0 and 1/2, which are then in a second search |
+| relock 28.75 to 28.85 | lock fell 0.07 us and returned 3.04 to 7.04 us after the write |
+| drift, 28.0 | missed: +20 MHz/ms loses lock once (a run of 96 equal signs) without a band hop, back 3.97 us later; -20 MHz/ms holds lock, fine 1396 to 1989 |
+| drift, 28.75 | fine 1173 to 609 and to 1729, no band hop and no loss of lock |
+| status across 511/512 | 600 reads, 427 spanning the crossing, none torn |
 | false alarms, 28.0 | none in 2 x 10^6 cycles |
-| false alarms, 28.75 | missed: 9 falls of lock in 2 x 10^6 cycles, each on a run of 96 equal signs |
-| word 20.0 | fail with no_band at 6.12 us, held; locked 7.30 us after a write of 28.75 |
-| DTC step 1.2 ps | fail at 41.61 us with G at 250.0, d_sat seen, held |
+| false alarms, 28.75 | missed: 4 falls of lock in 2 x 10^6 cycles, each on a run of 96 equal signs |
+| word 20.0 | fail with no_band at 6.12 us, held; locked 7.70 us after a write of 28.75 |
+| DTC step 1.2 ps | fail at 48.54 us with G at 250.0, d_sat seen, held |
 | reset test | every check passed, reset_unknowns = 0 over 5294 samples |
 
-`failures = 4`, `reset_unknowns = 0`. At 28.75 the calibration leaves the loop gain at 54/64 with G
-converged, and the runs of equal signs there are longer than those of `benches/lol_rate.c`, whose
-linearised loop has the DCO's white FM alone. At 28.0 the LMS is frozen at G's reset value, the
-calibration's gain stays higher, and no run reached 96.
+`failures = 4`, `reset_unknowns = 0`. On `tests/cases/model_nominal.json` the same run gives
+`failures = 4` too: three of the four cold starts at 29 + 63/64 and the false alarms at 28.75 (9 in
+2 x 10^6 cycles) miss, and both drifts hold lock. Every fall of lock in these misses comes from the
+run test. Its threshold of 96 was set on `benches/lol_rate.c`, a linearised loop with white FM at the
+budget of -92 dBc/Hz and no flicker. The nominal file adds flicker FM with a 300 kHz corner, and the
+tt file has white FM at -87.5 dBc/Hz.
