@@ -114,7 +114,7 @@ void cold_starts(const Bench& b) {
   }
 }
 
-// R9: locked at 28.75, a write of 28.85
+// locked at 28.75, a write of 28.85
 void relock(const Bench& b) {
   for (int i = 0; i < 4; i++) {
     Loop loop(b.params, b.tuning, b.options(i / 4.0, 101 + i));
@@ -145,8 +145,8 @@ void relock(const Bench& b) {
   }
 }
 
-// R9: the ring drifting 20 MHz in 1 ms; a fall of lock is allowed only with a band hop, and lock must
-// come back within 10 us of it
+// The ring drifts 20 MHz in 1 ms. A fall of lock is allowed only with a band hop, and lock must come
+// back within 10 us of it.
 void drift(const Bench& b) {
   for (double word : {28.0, 28.75}) {
     for (double sign : {1.0, -1.0}) {
@@ -186,7 +186,7 @@ void drift(const Bench& b) {
   }
 }
 
-// R10: the fine code crossing 511 to 512 (every bit but the top one flips) while STATUS is read with
+// The fine code crosses 511 to 512 (every bit but the top one flips) while STATUS is read with
 // the bus clock's rate and phase moved before every read. Each snapshot must hold a fine code that the
 // lines carried during its transfer, and whole fields beside it.
 void status_tear(const Bench& b) {
@@ -243,7 +243,7 @@ void status_tear(const Bench& b) {
                      wrong_band, wrong_state));
 }
 
-// S1: a locked loop with the model's noise must go 10^8 reference cycles between false alarms. Over
+// A locked loop with the model's noise must go 10^8 reference cycles between false alarms. Over
 // 2 x 10^6 cycles a word that rate expects 0.02, so the count allowed is 0: one false alarm here
 // would be 50 times the stated rate.
 void false_alarms(const Bench& b) {
@@ -272,7 +272,7 @@ void false_alarms(const Bench& b) {
   }
 }
 
-// Polls STATUS as a driver would until fail or the limit; true if it failed.
+// STATUS polled as a driver would, until fail or the limit
 bool poll_until_fail(Loop& loop, long limit, Status& last, bool& saw_d_sat, long& at) {
   saw_d_sat = false;
   long start = loop.cycle();
