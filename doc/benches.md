@@ -153,8 +153,8 @@ repository).
 ### Results
 
 From `signoff sim signoff/sprigclk.toml logic --corner tt --out build/signoff/lbench` with the logic
-of commit 433d006, the model on `tests/cases/model_tt.json` (schematic, tt), seed 1: 28 s on one core
-with the model already built (a build from clean adds about 80 s).
+of commit 433d006, the model on `tests/cases/model_tt.json` (schematic, tt), seed 1: 28 to 34 s on one core
+with the model already built, and 85 s with its build from clean.
 
 | check | result |
 |---|---|
