@@ -61,7 +61,8 @@ Cwp0 p0 0 30f
 * the divider on its own supplies (counted); div_out into the DTC input's 15 fF, ck8 into 30 fF
 Vh vh 0 PWL(0 0 2n {vddh})
 Vd vd 0 PWL(0 0 2n {vdd})
-Xdiv div_out ck8 ckp ckn p3 p2 p1 p0 ib vh vd 0 div
+* rst held low: the divider runs from its supply ramp
+Xdiv div_out ck8 ckp ckn p3 p2 p1 p0 0 ib vh vd 0 div
 Cdo div_out 0 15f
 Cck8 ck8 0 30f
 

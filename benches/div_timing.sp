@@ -1,4 +1,4 @@
-div_timing: divider, the modulus timing contract, p changed 3 ns and 7 ns after a div_out edge
+div_timing: divider, the modulus timing contract (p changed 3 ns and 7 ns after a div_out edge) and the reset release
 * The contract: the logic changes p 3 to 7 ns after a div_out rising edge; the new value sets the
 * length of the period that starts at the next div_out rising edge, and the period in progress
 * keeps its length. So the period that starts at a div_out rising edge lasts 16 + p input cycles,
@@ -10,9 +10,20 @@ div_timing: divider, the modulus timing contract, p changed 3 ns and 7 ns after 
 * the value of p at the edge that starts it (p_a1 .. p_b11), timing_errors = the number of periods,
 * over both cases, whose length is not 16 + p (0 expected), and edge_dev_ps = the largest
 * |length - 16 - p| in ps: how far a div_out edge moves with the recent values of p.
+* Reset: rst is high from the start and falls at 20 ns (case a) and 20 ns + a quarter input period
+* (case b), rises again at 150 ns and falls at 160 ns + a half (a) and three quarters (b) of an
+* input period after the first release's phase: four releases, a quarter period apart. For each
+* (rel_a1, rel_b1, rel_a2, rel_b2) it prints rel_edge_ps_X (rst falling at vdd/2 to the releasing
+* edge: the input rising edge at which the retimed reset inside falls), first_cycles_X (releasing
+* edge to the first div_out rising edge, in input cycles), first_len_X and next_len_X (the two
+* periods after that edge, in input cycles, with first_p_X and next_p_X, the p that starts each).
+* reset_errors counts releases whose first_cycles is off the first release's by more than 0.1
+* cycle, or whose periods are not 16 + p; held_high counts div_out or ck8 above vdd/2 while rst
+* is high (both 0 expected).
 * Each divider sees what it sees in the design: divbuf on a ring node, the 6 fF clock route, a
 * 50 uA reference from the bias block (case a on ib_div, case b on ib_pd, which carries the same
-* 50 uA), div_out into 15 fF (the DTC input), ck8 into 30 fF.
+* 50 uA), div_out into 15 fF (the DTC input), ck8 into 30 fF, rst from the logic (80 ps edges on
+* 30 fF of route).
 .options method=trap
 * Start: the supplies of the ring fixture, the divbuf and the divider rise from 0 in 2 ns and the
 * ring current starts after that (ngspice finds no dependable operating point for the divider's
@@ -60,8 +71,13 @@ Cwnb cknb 0 6f
 * the dividers, on their own supplies
 Vh vh 0 PWL(0 0 2n {vddh})
 Vd vd 0 PWL(0 0 2n {vdd})
-Xdiva doa ck8a ckpa ckna p3a p2a p1a p0a iba vh vd 0 div
-Xdivb dob ck8b ckpb cknb p3b p2b p1b p0b ibb vh vd 0 div
+Xdiva doa ck8a ckpa ckna p3a p2a p1a p0a rsa iba vh vd 0 div
+Xdivb dob ck8b ckpb cknb p3b p2b p1b p0b rsb ibb vh vd 0 div
+* rst: high with the supply from time 0; releases a quarter input period (86.957 ps) apart
+Vrsa rsa 0 PWL(0 0 2n {vdd} 19.96n {vdd} 20.04n 0 149.96n 0 150.04n {vdd} 160.134n {vdd} 160.214n 0)
+Vrsb rsb 0 PWL(0 0 2n {vdd} 20.047n {vdd} 20.127n 0 149.96n 0 150.04n {vdd} 160.221n {vdd} 160.301n 0)
+Cwrsa rsa 0 30f
+Cwrsb rsb 0 30f
 Cdoa doa 0 15f
 Cdob dob 0 15f
 Cck8a ck8a 0 30f
@@ -108,8 +124,8 @@ Cwp0a p0a 0 30f
 Cwp1b p1b 0 30f
 Cwp0b p0b 0 30f
 
-* 160 ns, 5 ps steps (70 an input period); periods measured from the first edge after 25 ns
-.tran 5p 160n 0 5p
+* 190 ns, 5 ps steps (70 an input period); periods measured from the first edge after 25 ns
+.tran 5p 190n 0 5p
 
 .control
 run
@@ -141,5 +157,71 @@ foreach c $cases
   end
 end
 print timing_errors edge_dev_ps
+
+* reset: the releasing edge is the input rising edge (ckp - ckn through 0) before the retimed
+* reset rs1 falls (rs1 - rs1b through 0), which comes about 0.1 input period after it
+let reset_errors = 0
+let held_high = 0
+let first_ref = -1
+let tper = 1/fin
+let rel = vector(4)
+let rel[0] = 20n
+let rel[1] = 20.087n
+let rel[2] = 160.174n
+let rel[3] = 160.261n
+let k = 0
+foreach c a b a b
+  let kk = k
+  let run = 1 + floor(k/2)
+  let tr0 = rel[kk] - 1n
+  * a failed search keeps the old value: each starts from -1 and a miss counts as an error
+  let trel = -1
+  let trs = -1
+  let te = -1
+  let td1 = -1
+  let td2 = -1
+  let td3 = -1
+  meas tran trel when v(rs$c)=$&vth fall=1 td=$&tr0
+  meas tran trs when v(xdiv$c.rs1)=v(xdiv$c.rs1b) fall=1 td=$&trel
+  let tw = trs - tper
+  meas tran te when v(ckp$c)=v(ckn$c) rise=last from=$&tw to=$&trs
+  meas tran td1 when v(do$c)=$&vth rise=1 td=$&trel
+  meas tran td2 when v(do$c)=$&vth rise=2 td=$&trel
+  meas tran td3 when v(do$c)=$&vth rise=3 td=$&trel
+  let reset_errors = reset_errors + (trel lt 0) + (trs lt trel) + (te lt 0) + (td1 lt trel) + (td2 lt 0) + (td3 lt 0)
+  meas tran v3 find v(p3$c) at=$&td1
+  meas tran v2 find v(p2$c) at=$&td1
+  meas tran v1 find v(p1$c) at=$&td1
+  meas tran v0 find v(p0$c) at=$&td1
+  let pv1 = 8*(v3 gt vth) + 4*(v2 gt vth) + 2*(v1 gt vth) + (v0 gt vth)
+  meas tran v3 find v(p3$c) at=$&td2
+  meas tran v2 find v(p2$c) at=$&td2
+  meas tran v1 find v(p1$c) at=$&td2
+  meas tran v0 find v(p0$c) at=$&td2
+  let pv2 = 8*(v3 gt vth) + 4*(v2 gt vth) + 2*(v1 gt vth) + (v0 gt vth)
+  let rel_edge_ps_$c$&run = (te - trel)*1e12
+  let first_cycles_$c$&run = (td1 - te)*fin
+  let first_len_$c$&run = (td2 - td1)*fin
+  let next_len_$c$&run = (td3 - td2)*fin
+  let first_p_$c$&run = pv1
+  let next_p_$c$&run = pv2
+  if first_ref < 0
+    let first_ref = (td1 - te)*fin
+  end
+  let reset_errors = reset_errors + (abs((td1 - te)*fin - first_ref) gt 0.1)
+  let reset_errors = reset_errors + (abs((td2 - td1)*fin - 16 - pv1) gt 0.5)
+  let reset_errors = reset_errors + (abs((td3 - td2)*fin - 16 - pv2) gt 0.5)
+  print rel_edge_ps_$c$&run first_cycles_$c$&run first_len_$c$&run first_p_$c$&run next_len_$c$&run next_p_$c$&run
+  let k = k + 1
+end
+* held: from 5 ns (the supplies and the bias settled) to the first release, and through the second
+foreach c a b
+  meas tran dmax1 max v(do$c) from=5n to=19.9n
+  meas tran cmax1 max v(ck8$c) from=5n to=19.9n
+  meas tran dmax2 max v(do$c) from=152n to=160n
+  meas tran cmax2 max v(ck8$c) from=152n to=160n
+  let held_high = held_high + (dmax1 gt vth) + (cmax1 gt vth) + (dmax2 gt vth) + (cmax2 gt vth)
+end
+print reset_errors held_high
 .endc
 .end

@@ -99,8 +99,10 @@ def supplies(title, blocks, fixtures=("lane_rc",), ramp=False):
     return "\n".join(lines) + "\n"
 
 
-TOP = ("xtop ref_in " + " ".join(CODE_LINES) + " bb ref_ck ck8 "
+TOP = ("xtop ref_in " + " ".join(CODE_LINES) + " bb ref_ck ck8 div_rst "
        + " ".join(f"ph{k}p ph{k}n" for k in range(8)) + " vddh vdd 0 sprigclk_analog\n"
+       + "* the divider's reset held low: the runs start from the divider's running state\n"
+       + "Vdiv_rst div_rst 0 0\n"
        + "".join(f"xl{k} ph{k}p ph{k}n vddl 0 lane_rc\n" for k in range(8)))
 
 
@@ -221,7 +223,7 @@ DIVIDER = ("* the divider behind its clock buffer, the ring's nodes held at thei
            "Vo0p o0p 0 pwl(0 0 1n {vddh})\nVo0n o0n 0 pwl(0 0 1n {vddh-0.35})\n"
            "Iib_div vddh ib_div pwl(0 0 1n 50u)\nIib_db0 vddh ib_db0 pwl(0 0 1n 25u)\n"
            "xdb0 ckp ckn o0p o0n ib_db0 vddh 0 divbuf\nCw_ckp ckp 0 6f\nCw_ckn ckn 0 6f\n"
-           "xdiv div_out ck8 ckp ckn p3 p2 p1 p0 ib_div vddh vdd 0 div\nCw_div_out div_out 0 4f\n"
+           "xdiv div_out ck8 ckp ckn p3 p2 p1 p0 0 ib_div vddh vdd 0 div\nCw_div_out div_out 0 4f\n"
            "Cw_ck8 ck8 0 30f\n")
 
 

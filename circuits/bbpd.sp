@@ -3,27 +3,74 @@
 * bb = 1 when the rising edge of dtc_out came before the rising edge of ref_ck (the divided clock
 * leads). bb changes only after a ref_ck rising edge (about 0.5 ns later) and holds until the next.
 *
-*   ref_ck  -> converter R -> clock buffer (a copy of the master's track stage) -> followers -> clocks
-*   dtc_out -> converter D -> master latch (tracks while ref_ck is low, holds from its rising edge)
-*           -> slave latch (passes the master while ref_ck is high) -> CML to CMOS -> bb
+*   dtc_out -> edge flag D -> converter D -> master latch (tracks while ref_ck is low, holds from its
+*              rising edge) -> slave latch (passes the master while ref_ck is high) -> CML to CMOS -> bb
+*   ref_ck  -> edge flag R -> converter R -> clock buffer (a copy of the master's track stage)
+*              -> followers -> clocks
 *
-* Converters R and D are the same circuit, so their delays track and cancel: an LV nMOS pair compares
-* the pin with vref = vdd/2 (the pins' timing point) and steers current through npn13G2 cascodes into
-* rppd loads on vddh. The pair has an rppd tail: a MOS current source has no headroom under a gate at
-* vdd/2 (Vgs is 0.45 to 0.55 V), so the pair works as a comparator whose crossing is where the pin
-* passes vdd/2 exactly. The converter outputs hang from vddh, 0.22 V down on the conducting side.
+* The master samples a flag, not the level of dtc_out. A NAND latch is set by a short pulse at the
+* rising edge of its pin and cleared by a pulse at the falling edge of ref_ck, 5 ns after the
+* sampling edge, so the flag reads lead exactly when dtc_out rose in the half period before ref_ck,
+* whatever the divider's duty (dtc_out is high 2.7 to 4.5 ns). Flag R is the same circuit on ref_ck:
+* its output rises with ref_ck and falls at the same reset, so the two set paths, and the converters'
+* input waveforms near lock, match and their delays cancel.
+*
+* Converters R and D are the same circuit: an LV nMOS pair compares the flag with vref = vdd/2 and
+* steers current through npn13G2 cascodes into rppd loads on vddh. The pair has an rppd tail: a MOS
+* current source has no headroom under a gate at vdd/2 (Vgs is 0.45 to 0.55 V), so the pair works
+* as a comparator whose crossing is where its input passes vdd/2. The converter outputs hang from
+* vddh, 0.22 V down on the conducting side.
 * The clock path has one stage that the data path lacks (the emitter followers that shift the clock
 * down to the lower pair of the latches); the master's track stage is the data path's counterpart of
-* the clock buffer. What is left (the followers and the latch's aperture) is centred by a 6.8 fF MIM
-* on converter D's outputs: an rppd x MIM delay that grows at ss_hot as the remaining clock lag does.
+* the clock buffer. What is left (the followers and the latch's aperture) is centred by a MIM on
+* converter D's outputs: an rppd x MIM delay that grows at ss_hot as the remaining clock lag does.
 *
 * ib: 50 uA from bias into a diode-connected npn13G2 with 3 kohm of rppd degeneration (0.15 V), so
 * the pin sits about 0.9 V above vss. Every tail and sink mirrors it: m parallel units with the
 * degeneration divided by m; a smaller current I takes R = (0.15 V + VT ln(50 uA / I)) / I.
 * selft=0 on every npn13G2: at 0.3 mW a device or less the self-heating is about 3 K or less, and
 * its thermal node sent the operating point into NaN at 125 C.
-* Every MOS is one finger: as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u).
+* Every MOS is one finger: as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u); series stacks share
+* W x 0.38u inner diffusions.
 * No LV device sees more than 1.32 V: the nMOS drains sit on cascode emitters (0.78 to 1.16 V).
+
+* edge flag: q rises at the pin's rising edge and falls when rb pulses low. fb pulses low at the
+* pin's falling edge (used on the ref_ck copy only; the other copy carries it as a load so that both
+* chains are equal).
+.subckt bbpd_flag q fb pin rb vdd vss
+* chain: L = 0.5 um makes each stage about 40 ps at tt, so both pulses are about 120 ps wide, long
+* enough to flip the latch at ss_hot and short against the 5 ns half period
+xn1 d1 pin vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp1 d1 pin vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn2 d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp2 d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn3 d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp3 d3 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn4 d4 d3 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp4 d4 d3 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* set pulse sb = nand(pin, d3); the pin on the device next to the output, so the timing edge sees
+* a precharged stack
+xns1 sb pin ns vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.34p ps=0.76u pd=2.68u
+xns2 ns d3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.38p ps=2.68u pd=0.76u
+xps1 sb pin vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xps2 sb d3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* fall pulse fb = nand(d1, d4)
+xnf1 fb d1 nf vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.34p ps=0.76u pd=2.68u
+xnf2 nf d4 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.38p ps=2.68u pd=0.76u
+xpf1 fb d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpf2 fb d4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* latch q = nand(sb, qn), qn = nand(rb, q); q's pMOS 2 um: q drives the converter's 2 um gate and
+* its rising edge is the timing edge
+xnq1 q sb nq vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.34p ps=0.76u pd=2.68u
+xnq2 nq qn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.38p ps=2.68u pd=0.76u
+xpq1 q sb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpq2 q qn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnr1 qn rb nr vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.34p ps=0.76u pd=2.68u
+xnr2 nr q vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.38p ps=2.68u pd=0.76u
+xpr1 qn rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpr2 qn q vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends bbpd_flag
+
 .subckt bbpd bb ref_ck dtc_out ib vddh vdd vss
 
 * ---- bias ----
@@ -45,10 +92,14 @@ Xrr2 vref vss vss rppd w=0.5u l=155u
 * 150 fF: a converter's switching kicks vref by under 2 mV (0.1 ps at the pins' slope).
 Xcr vref vss cap_cmim w=10u l=10u
 
-* ---- converter R (ref_ck); converter D below is the same circuit ----
+* ---- edge flags: R on ref_ck, whose fall pulse clears both; D on dtc_out ----
+xfR qR rbR ref_ck rbR vdd vss bbpd_flag
+xfD qD rbD dtc_out rbR vdd vss bbpd_flag
+
+* ---- converter R (flag R); converter D below is the same circuit ----
 * nMOS pair 2u/0.13u: 2.4 fF of switching charge at the pin (a small load for the refbuf and the
 * DTC) with 90 uA through one side when its gate is at vdd.
-XmR1 cR1 ref_ck sR vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XmR1 cR1 qR sR vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmR2 cR2 vref sR vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * tail 5 kohm: 90 uA with the pin high, about 17 uA through the vref side with the pin low.
 XrtR sR vss vss rppd w=1u l=19.07u
@@ -74,8 +125,8 @@ XretR etR vss vss rppd w=1u l=3.6u
 XrbR1 vddh bRn vss rppd w=1u l=4.89u
 XrbR2 vddh bRp vss rppd w=1u l=4.89u
 
-* ---- converter D (dtc_out) ----
-XmD1 cD1 dtc_out sD vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- converter D (flag D) ----
+XmD1 cD1 qD sD vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmD2 cD2 vref sD vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XrtD sD vss vss rppd w=1u l=19.07u
 XqD1 oDn vcas cD1 vss npn13G2 Nx=1 selft=0

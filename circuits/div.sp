@@ -45,6 +45,22 @@ xqt t vb et vss npn13G2 Nx=1 m={m}
 xre et vss vss rppd w=0.5u l=5.63u m={m}
 .ends div_mlat
 
+* the same with a third input r: cell 1's F master, whose r is the retimed reset
+.subckt div_mlat3 nor or a b r vref ckt ckh vb vddh vss rl=6.61u m=1
+xrn vddh nor vss rppd w=0.5u l={rl}
+xro vddh or vss rppd w=0.5u l={rl}
+xqa nor a e1 vss npn13G2 Nx=1
+xqb nor b e1 vss npn13G2 Nx=1
+xqs nor r e1 vss npn13G2 Nx=1
+xqr or vref e1 vss npn13G2 Nx=1
+xqh1 or nor e2 vss npn13G2 Nx=1
+xqh2 nor or e2 vss npn13G2 Nx=1
+xqc1 e1 ckt t vss npn13G2 Nx=1
+xqc2 e2 ckh t vss npn13G2 Nx=1
+xqt t vb et vss npn13G2 Nx=1 m={m}
+xre et vss vss rppd w=0.5u l=5.63u m={m}
+.ends div_mlat3
+
 * CML latch with one single-ended level-A input against vref: transparent while ckt is high.
 * nor = not a, or = a.
 .subckt div_lat1 nor or a vref ckt ckh vb vddh vss rl=13.5u m=1
@@ -74,6 +90,23 @@ xqt t vb et vss npn13G2 Nx=1 m={m}
 xre et vss vss rppd w=0.5u l=5.63u m={m}
 .ends div_slat
 
+* the slave with a reset: r (about 2.0 V, half a volt above the clock's high level) takes the whole
+* tail current from the clock pair through its own device and pulls q low, whatever the clock. In
+* use r sits near 0.9 V, under the tail node, and the device is off.
+.subckt div_slatr q qb d db ckt ckh r vb vddh vss rl=6.61u m=1
+xrq vddh q vss rppd w=0.5u l={rl}
+xrqb vddh qb vss rppd w=0.5u l={rl}
+xqd1 qb d e1 vss npn13G2 Nx=1
+xqd2 q db e1 vss npn13G2 Nx=1
+xqh1 qb q e2 vss npn13G2 Nx=1
+xqh2 q qb e2 vss npn13G2 Nx=1
+xqc1 e1 ckt t vss npn13G2 Nx=1
+xqc2 e2 ckh t vss npn13G2 Nx=1
+xqs q r t vss npn13G2 Nx=1
+xqt t vb et vss npn13G2 Nx=1 m={m}
+xre et vss vss rppd w=0.5u l=5.63u m={m}
+.ends div_slatr
+
 * CML AND, single-ended output: o = mp and pp. mp/mn level A on top, pp/pn level B below.
 * Only o has a load: it feeds one base.
 .subckt div_and o mp mn pp pn vb vddh vss rl=13.5u m=1
@@ -99,16 +132,28 @@ xrsn esn vss vss rppd w=0.5u l=5.63u m={m}
 * CML 2/3 cell. ckp/ckn level B. fp/fn: F (level A); mn: not M (level A) to the previous cell;
 * mi_n: not mod_in (level A) from the next cell; pp/pn: p_k (level B). Rising-edge flip-flops:
 * masters transparent while the clock is low.
-.subckt div_cml23 fp fn mn mi_n ckp ckn pp pn vref vb vddh vss rl=6.61u m=1 rla=13.5u ma=1
-* F flip-flop: D = NOR(F, M and p)
-xfm dfn dfo fp mpk vref ckn ckp vb vddh vss div_mlat rl={rl} m={m}
+* Cell 1 (div_cml23s) is reset through a third input of its F master, rs (level A, retimed on the
+* input clock), so F and then M clear on the input clock. Cells 2 and 3 (div_cml23r) stand still
+* in reset, their clock being F of the cell before, so r clears both slaves directly; their masters
+* are transparent while the clock is low and follow.
+.subckt div_cml23s fp fn mn mi_n ckp ckn pp pn rs vref vb vddh vss rl=6.61u m=1 rla=13.5u ma=1
+* F flip-flop: D = NOR(F, M and p, rs)
+xfm dfn dfo fp mpk rs vref ckn ckp vb vddh vss div_mlat3 rl={rl} m={m}
 xfs fp fn dfn dfo ckp ckn vb vddh vss div_slat rl={rl} m={m}
 * M flip-flop: D = NOR(not F, not mod_in) = F and mod_in
 xmm dmn dmo fn mi_n vref ckn ckp vb vddh vss div_mlat rl={rl} m={m}
 xms mq mn dmn dmo ckp ckn vb vddh vss div_slat rl={rl} m={m}
 * M and p_k for the swallow
 xand mpk mq mn pp pn vb vddh vss div_and rl={rla} m={ma}
-.ends div_cml23
+.ends div_cml23s
+
+.subckt div_cml23r fp fn mn mi_n ckp ckn pp pn r vref vb vddh vss rl=6.61u m=1 rla=13.5u ma=1
+xfm dfn dfo fp mpk vref ckn ckp vb vddh vss div_mlat rl={rl} m={m}
+xfs fp fn dfn dfo ckp ckn r vb vddh vss div_slatr rl={rl} m={m}
+xmm dmn dmo fn mi_n vref ckn ckp vb vddh vss div_mlat rl={rl} m={m}
+xms mq mn dmn dmo ckp ckn r vb vddh vss div_slatr rl={rl} m={m}
+xand mpk mq mn pp pn vb vddh vss div_and rl={rla} m={ma}
+.ends div_cml23r
 
 * TSPC rising-edge flip-flop (9 MOS), inverting: qb <= not d. w3 = width of the output stage's
 * NMOS (the PMOS is twice that); w2 = width of the second stage's NMOS, which must discharge y
@@ -133,7 +178,7 @@ xn y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn
 .ends div_inv
 
 * ---------------------------------------------------------------------------------------------
-.subckt div div_out ck8 ckp ckn p3 p2 p1 p0 ib vddh vdd vss
+.subckt div div_out ck8 ckp ckn p3 p2 p1 p0 rst ib vddh vdd vss
 
 * ---- bias: ib (50 uA) into a diode with 3 k rppd degeneration (0.15 V, so the tails' unit
 * resistors set the ratios); ib is the mirror line of every tail.
@@ -155,17 +200,41 @@ xcvr vref vddh cap_cmim w=8u l=8u
 * bases are a light load on divbuf.
 xefi c1p c1n ckp ckn ib vddh vss div_ef m=2
 
+* ---- reset: rst enters through an inverter on vdd. rstb switches two vddh dividers through
+* thick-oxide devices:
+* rr, the reset of cells 2 and 3: 20 k from vddh and 80 k to vss (2.0 V, 0.8 vddh, in reset), 13 k
+* more through a 4 um switch when running (0.9 V at tt, under the slaves' tail nodes at every corner;
+* 80 uA). 2.0 V keeps the slaves' tails under 1.6 V of Vce in reset, and about 40 fF of bases and
+* route settle in 0.3 ns at release.
+* rsa, the reset of cell 1 at level A against vref, as f4n below (7 k from vddh, 36 k through a
+* switch). 150 fF on it (about 0.9 ns) makes rsa cross vref after rr has settled, so cells 2 and 3
+* are running before F1 first rises.
+* rs1 = rsa retimed on the input clock by a master-slave pair (50 uA each, 7 k loads: the input is
+* settled and the output has a whole input cycle to reach cell 1's master): the input edge at which
+* rs1 falls is the releasing edge. F1 first rises one input cycle after it, and div_out after nine.
+xirst rstb rst vdd vss div_inv
+xrr1 vddh rr vss rppd w=0.5u l=39.1u
+xrr2 rr vss vss rppd w=0.5u l=157.2u
+xrr3 rr srr vss rppd w=0.5u l=25.3u
+xsrr srr rstb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrsa1 vddh rsa vss rppd w=0.5u l=13.5u
+xrsa2 rsa ssa vss rppd w=0.5u l=70.6u
+xssa ssa rstb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcsa rsa vss cap_cmim w=10u l=10u
+xsm rsm rsmo rsa vref c1n c1p ib vddh vss div_lat1 rl=13.5u m=1
+xss rs1 rs1b rsmo rsm c1p c1n ib vddh vss div_slat rl=13.5u m=1
+
 * ---- cell 1 (up to 5.1 GHz): 150 uA latches, 2.33 k loads (tau about 25 ps with 10 fF); at
 * ss_hot it still divides at 5.5 GHz, against the 3.3 GHz needed there
-xc1 f1p f1n m1n m2n c1p c1n pb0 pbr vref ib vddh vss div_cml23 rl=4.32u m=3 rla=13.5u ma=1
+xc1 f1p f1n m1n m2n c1p c1n pb0 pbr rs1 vref ib vddh vss div_cml23s rl=4.32u m=3 rla=13.5u ma=1
 xef1 c2p c2n f1p f1n ib vddh vss div_ef m=1
 * ---- cell 2 (up to 2.55 GHz): 100 uA latches, 3.5 k loads
-xc2 f2p f2n m2n m3n c2p c2n pb1 pbr vref ib vddh vss div_cml23 rl=6.61u m=2 rla=13.5u ma=1
+xc2 f2p f2n m2n m3n c2p c2n pb1 pbr rr vref ib vddh vss div_cml23r rl=6.61u m=2 rla=13.5u ma=1
 xef2 c3p c3n f2p f2n ib vddh vss div_ef m=1
 * ---- cell 3 (up to 1.3 GHz): 100 uA latches, 3.5 k loads. At 50 uA (7 k) its nodes (about 20 fF)
 * took 170 ps a time constant at ss_hot, and at 6 GHz in the M flip-flop's master missed its
 * half period: no swallow in cells 1 and 2.
-xc3 f3p f3n m3n m4n c3p c3n pb2 pbr vref ib vddh vss div_cml23 rl=6.61u m=2 rla=13.5u ma=1
+xc3 f3p f3n m3n m4n c3p c3n pb2 pbr rr vref ib vddh vss div_cml23r rl=6.61u m=2 rla=13.5u ma=1
 
 * ---- ck8: F3 made CMOS. Emitter followers to level B (about 1.65 V high at every corner: vddh
 * and Vbe move together), then a divider to level C: 14 k to lc, 21 k to vss, so lc = 0.6 of
@@ -223,6 +292,10 @@ xifs fs f4 vdd vss div_inv wn=0.3u wp=0.6u
 * its output stage drives div_out's inverter (0.6 um, for the timing edge); its second stage
 * (1.2 um) keeps the dip on mb at the ck8 edges that leave it high small
 xm4 mb f4 cki vdd vss div_tspc w3=0.6u w2=1.2u
+* reset: F and M of cell 4 cleared (fb, mb high, so div_out is low). cki is low in reset (F3 is
+* held at 0), so both output stages float and these pull-ups do not fight them.
+xrf4 fb rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrm4 mb rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * div_out = M: one inverter sized for the DTC input, 15 fF and the route
 xido div_out mb vdd vss div_inv wn=1u wp=2u
 * mod_in of cell 3 (= M of cell 4 while cell 3 samples it): F of cell 4 at level A, held by a CML

@@ -3,14 +3,14 @@
 * Wire loads are estimates at 0.2 fF per um of route, written beside each net (Cw_*); they stand for
 * routing until a layout exists, and are the only elements here that are not block instances.
 *
-* Code lines (cb, ft, fb, p, d) come from the logic; bb, ref_ck and ck8 go to it.
+* Code lines (cb, ft, fb, p, d) and div_rst come from the logic; bb, ref_ck and ck8 go to it.
 * The eight phases ph0..ph7 (45 degrees apart, in order) go to the lanes' CML samplers.
 .subckt sprigclk_analog ref_in
 + cb5 cb4 cb3 cb2 cb1 cb0
 + ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
 + fb6 fb5 fb4 fb3 fb2 fb1 fb0
 + p3 p2 p1 p0 d7 d6 d5 d4 d3 d2 d1 d0
-+ bb ref_ck ck8
++ bb ref_ck ck8 div_rst
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
 + vddh vdd vss
 
@@ -100,12 +100,13 @@ xpb5 ph5p ph5n o1n o1p ib_b5 vddh vss phbuf
 xpb6 ph6p ph6n o2n o2p ib_b6 vddh vss phbuf
 xpb7 ph7p ph7n o3n o3p ib_b7 vddh vss phbuf
 
-* ---- divider; p lines from the logic (about 150 um: 30 fF) ----
-xdiv div_out ck8 ckp ckn p3 p2 p1 p0 ib_div vddh vdd vss div
+* ---- divider; p lines and div_rst from the logic (about 150 um: 30 fF) ----
+xdiv div_out ck8 ckp ckn p3 p2 p1 p0 div_rst ib_div vddh vdd vss div
 Cw_p3 p3 vss 30f
 Cw_p2 p2 vss 30f
 Cw_p1 p1 vss 30f
 Cw_p0 p0 vss 30f
+Cw_div_rst div_rst vss 30f
 * div_out to the DTC beside it (about 20 um: 4 fF); ck8 to the logic's counter (about 150 um: 30 fF)
 Cw_div_out div_out vss 4f
 Cw_ck8 ck8 vss 30f

@@ -3,9 +3,10 @@
 * (psi0 places the edges, fitted by benches/loop.py to the transistor top's). N = 16 + p is latched at
 * the div_out rising edge, so p written during one period sets the next, as in the transistor divider.
 * The edge leaves through the transistor divider's own two output inverters, so the DTC sees the same
-* drive. ck8 is held low: nothing in the loop counts it yet.
+* drive. ck8 is held low: nothing in the loop counts it yet. rst is not modelled: the loop bench
+* holds it low.
 .global bh_fghz bh_phi
-.subckt div div_out ck8 ckp ckn p3 p2 p1 p0 ib vddh vdd vss params: psi0=0
+.subckt div div_out ck8 ckp ckn p3 p2 p1 p0 rst ib vddh vdd vss params: psi0=0
 * the latch is analog: XSPICE bridges in this path cost 30 Newton iterations a step
 Bpv pv 0 V = 16 + (8*v(p3,vss) + 4*v(p2,vss) + 2*v(p1,vss) + v(p0,vss))/v(vdd,vss)
 Bhi hi 0 V = 0.5*(1 + tanh((v(div_out,vss) - v(vdd,vss)/2)/0.02))
