@@ -16,6 +16,7 @@ bbpd lead window: dtc_out's rising edge swept across a whole reference period, s
 *                   the lead window runs from the first to the second
 *   wrong_steps     steps whose bb disagrees with phase < 5 ns, the 100 ps either side of 0 and
 *                   5 ns not counted
+*   ref_high_ns     ref_ck's high time at vdd/2 (the window's far end is its falling edge)
 
 .param tref = 10n
 .param tslip = 100p
@@ -157,8 +158,21 @@ while k < nstep_cs
   let phprev = ph
   let k = k + 1
 end
+let t1 = tsrc_cs + kfirst_cs*tref_cs - 2n
+let trr = -1
+let trf = -1
+meas tran trr when v(ref_ck)=vh rise=1 td=$&t1
+meas tran trf when v(ref_ck)=vh fall=1 td=$&t1
+if trr <= 0
+  let nbad = nbad + 1
+end
+if trf <= trr
+  let nbad = nbad + 1
+end
+let refhi = (trf - trr)*1e9
 echo "failed_meas = $&nbad"
 if nbad = 0
+  echo "ref_high_ns = $&refhi"
   let share = 100*nlead/nstep_cs
   echo "lead_share_pct = $&share"
   echo "sign_changes = $&nchg"

@@ -11,8 +11,8 @@ div_timing: divider, the modulus timing contract (p changed 3 ns and 7 ns after 
 * over both cases, whose length is not 16 + p (0 expected), and edge_dev_ps = the largest
 * |length - 16 - p| in ps: how far a div_out edge moves with the recent values of p.
 * Reset: rst is high from the start and falls at 20 ns (case a) and 20 ns + a quarter input period
-* (case b), rises again at 150 ns and falls at 160 ns + a half (a) and three quarters (b) of an
-* input period after the first release's phase: four releases, a quarter period apart. For each
+* (case b), rises again at 150 ns and falls at 160 ns (a) and 160 ns + a quarter period (b), half a
+* period on from the first two: four releases, a quarter period apart. For each
 * (rel_a1, rel_b1, rel_a2, rel_b2) it prints rel_edge_ps_X (rst falling at vdd/2 to the releasing
 * edge: the input rising edge at which the retimed reset inside falls), first_cycles_X (releasing
 * edge to the first div_out rising edge, in input cycles), first_len_X and next_len_X (the two
@@ -73,9 +73,10 @@ Vh vh 0 PWL(0 0 2n {vddh})
 Vd vd 0 PWL(0 0 2n {vdd})
 Xdiva doa ck8a ckpa ckna p3a p2a p1a p0a rsa iba vh vd 0 div
 Xdivb dob ck8b ckpb cknb p3b p2b p1b p0b rsb ibb vh vd 0 div
-* rst: high with the supply from time 0; releases a quarter input period (86.957 ps) apart
-Vrsa rsa 0 PWL(0 0 2n {vdd} 19.96n {vdd} 20.04n 0 149.96n 0 150.04n {vdd} 160.134n {vdd} 160.214n 0)
-Vrsb rsb 0 PWL(0 0 2n {vdd} 20.047n {vdd} 20.127n 0 149.96n 0 150.04n {vdd} 160.221n {vdd} 160.301n 0)
+* rst: high with the supply from time 0; releases a quarter input period (86.957 ps) apart: 140 ns
+* is 402.5 input periods
+Vrsa rsa 0 PWL(0 0 2n {vdd} 19.96n {vdd} 20.04n 0 149.96n 0 150.04n {vdd} 159.96n {vdd} 160.04n 0)
+Vrsb rsb 0 PWL(0 0 2n {vdd} 20.047n {vdd} 20.127n 0 149.96n 0 150.04n {vdd} 160.047n {vdd} 160.127n 0)
 Cwrsa rsa 0 30f
 Cwrsb rsb 0 30f
 Cdoa doa 0 15f
@@ -160,6 +161,8 @@ print timing_errors edge_dev_ps
 
 * reset: the releasing edge is the input rising edge (ckp - ckn through 0) before the retimed
 * reset rs1 falls (rs1 - rs1b through 0), which comes about 0.1 input period after it
+let rsda = v(xdiva.rs1) - v(xdiva.rs1b)
+let rsdb = v(xdivb.rs1) - v(xdivb.rs1b)
 let reset_errors = 0
 let held_high = 0
 let first_ref = -1
@@ -167,8 +170,8 @@ let tper = 1/fin
 let rel = vector(4)
 let rel[0] = 20n
 let rel[1] = 20.087n
-let rel[2] = 160.174n
-let rel[3] = 160.261n
+let rel[2] = 160n
+let rel[3] = 160.087n
 let k = 0
 foreach c a b a b
   let kk = k
@@ -182,7 +185,7 @@ foreach c a b a b
   let td2 = -1
   let td3 = -1
   meas tran trel when v(rs$c)=$&vth fall=1 td=$&tr0
-  meas tran trs when v(xdiv$c.rs1)=v(xdiv$c.rs1b) fall=1 td=$&trel
+  meas tran trs when rsd$c=0 fall=1 td=$&trel
   let tw = trs - tper
   meas tran te when v(ckp$c)=v(ckn$c) rise=last from=$&tw to=$&trs
   meas tran td1 when v(do$c)=$&vth rise=1 td=$&trel

@@ -9,8 +9,8 @@
 *              -> followers -> clocks
 *
 * The master samples a flag, not the level of dtc_out. A NAND latch is set by a short pulse at the
-* rising edge of its pin and cleared by a pulse at the falling edge of ref_ck, 5 ns after the
-* sampling edge, so the flag reads lead exactly when dtc_out rose in the half period before ref_ck,
+* rising edge of its pin and cleared by a pulse at the falling edge of ref_ck, half a period from
+* the sampling edge, so the flag reads lead exactly when dtc_out rose in the half period before ref_ck,
 * whatever the divider's duty (dtc_out is high 2.7 to 4.5 ns). Flag R is the same circuit on ref_ck:
 * its output rises with ref_ck and falls at the same reset, so the two set paths, and the converters'
 * input waveforms near lock, match and their delays cancel.
@@ -34,31 +34,29 @@
 * W x 0.38u inner diffusions.
 * No LV device sees more than 1.32 V: the nMOS drains sit on cascode emitters (0.78 to 1.16 V).
 
-* edge flag: q rises at the pin's rising edge and falls when rb pulses low. fb pulses low at the
-* pin's falling edge (used on the ref_ck copy only; the other copy carries it as a load so that both
-* chains are equal).
-.subckt bbpd_flag q fb pin rb vdd vss
-* chain: L = 0.5 um makes each stage about 40 ps at tt, so both pulses are about 120 ps wide, long
-* enough to flip the latch at ss_hot and short against the 5 ns half period
+* edge pulse: sb is low for three chain delays after the pin rises. The chain's L = 0.5 um makes
+* each stage about 150 ps at tt, so the pulse (about 0.45 ns) flips the latch at ss_hot and stays
+* short against the 5 ns half period.
+.subckt bbpd_pulse sb pin vdd vss
 xn1 d1 pin vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp1 d1 pin vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xn2 d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp2 d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xn3 d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp3 d3 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn4 d4 d3 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp4 d4 d3 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* set pulse sb = nand(pin, d3); the pin on the device next to the output, so the timing edge sees
-* a precharged stack
+* sb = nand(pin, d3); the pin on the device next to the output, so the timing edge sees a
+* precharged stack
 xns1 sb pin ns vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.34p ps=0.76u pd=2.68u
 xns2 ns d3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.38p ps=2.68u pd=0.76u
 xps1 sb pin vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xps2 sb d3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* fall pulse fb = nand(d1, d4)
-xnf1 fb d1 nf vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.34p ps=0.76u pd=2.68u
-xnf2 nf d4 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.38p ps=2.68u pd=0.76u
-xpf1 fb d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpf2 fb d4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends bbpd_pulse
+
+* edge flag: q rises at the pin's rising edge and falls when rb pulses low. A set and a reset that
+* overlap end in the state of the later pulse's end: both pulses have the same chain, so the flag
+* reads a dtc_out edge as lead from the reset's own start (ref_ck falling and one fast inverter) on.
+.subckt bbpd_flag q pin rb vdd vss
+xsp sb pin vdd vss bbpd_pulse
 * latch q = nand(sb, qn), qn = nand(rb, q); q's pMOS 2 um: q drives the converter's 2 um gate and
 * its rising edge is the timing edge
 xnq1 q sb nq vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.34p ps=0.76u pd=2.68u
@@ -92,9 +90,13 @@ Xrr2 vref vss vss rppd w=0.5u l=155u
 * 150 fF: a converter's switching kicks vref by under 2 mV (0.1 ps at the pins' slope).
 Xcr vref vss cap_cmim w=10u l=10u
 
-* ---- edge flags: R on ref_ck, whose fall pulse clears both; D on dtc_out ----
-xfR qR rbR ref_ck rbR vdd vss bbpd_flag
-xfD qD rbD dtc_out rbR vdd vss bbpd_flag
+* ---- edge flags R (ref_ck) and D (dtc_out), cleared by a pulse at ref_ck's falling edge: an
+* inverter (0.5u/1u, about 20 ps) and the flags' own pulse circuit ----
+xflR qR ref_ck rb vdd vss bbpd_flag
+xflD qD dtc_out rb vdd vss bbpd_flag
+xinR refb ref_ck vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xipR refb ref_ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrst rb refb vdd vss bbpd_pulse
 
 * ---- converter R (flag R); converter D below is the same circuit ----
 * nMOS pair 2u/0.13u: 2.4 fF of switching charge at the pin (a small load for the refbuf and the
