@@ -16,7 +16,10 @@ div_timing: divider, the modulus timing contract (p changed 3 ns and 7 ns after 
 * (rel_a1, rel_b1, rel_a2, rel_b2) it prints rel_edge_ps_X (rst falling at vdd/2 to the releasing
 * edge: the input rising edge at which the retimed reset inside falls), first_cycles_X (releasing
 * edge to the first div_out rising edge, in input cycles), first_len_X and next_len_X (the two
-* periods after that edge, in input cycles, with first_p_X and next_p_X, the p that starts each).
+* periods after that edge, in input cycles, with first_p_X and next_p_X, the p that starts each),
+* and how the first edge is made: ck8_first_cycles_X (releasing edge to the first ck8 rising edge,
+* launched by the next input edge), ck8_gap_cycles_X (8 input cycles to the second ck8 rising edge)
+* and ck8_to_div_ps_X (that ck8 edge to div_out through cell 4).
 * reset_errors counts releases whose first_cycles is off the first release's by more than 0.1
 * cycle, or whose periods are not 16 + p; held_high counts div_out or ck8 above vdd/2 while rst
 * is high (both 0 expected).
@@ -189,6 +192,14 @@ foreach c a b a b
   let tw = trs - tper
   meas tran te when v(ckp$c)=v(ckn$c) rise=last from=$&tw to=$&trs
   meas tran td1 when v(do$c)=$&vth rise=1 td=$&trel
+  let tk1 = -1
+  let tk2 = -1
+  meas tran tk1 when v(ck8$c)=$&vth rise=1 td=$&trel
+  meas tran tk2 when v(ck8$c)=$&vth rise=2 td=$&trel
+  let reset_errors = reset_errors + (tk1 lt trel) + (tk2 lt trel)
+  let ck8_first_cycles_$c$&run = (tk1 - te)*fin
+  let ck8_gap_cycles_$c$&run = (tk2 - tk1)*fin
+  let ck8_to_div_ps_$c$&run = (td1 - tk2)*1e12
   meas tran td2 when v(do$c)=$&vth rise=2 td=$&trel
   meas tran td3 when v(do$c)=$&vth rise=3 td=$&trel
   let reset_errors = reset_errors + (trel lt 0) + (trs lt trel) + (te lt 0) + (td1 lt trel) + (td2 lt 0) + (td3 lt 0)
@@ -215,6 +226,7 @@ foreach c a b a b
   let reset_errors = reset_errors + (abs((td2 - td1)*fin - 16 - pv1) gt 0.5)
   let reset_errors = reset_errors + (abs((td3 - td2)*fin - 16 - pv2) gt 0.5)
   print rel_edge_ps_$c$&run first_cycles_$c$&run first_len_$c$&run first_p_$c$&run next_len_$c$&run next_p_$c$&run
+  print ck8_first_cycles_$c$&run ck8_gap_cycles_$c$&run ck8_to_div_ps_$c$&run
   let k = k + 1
 end
 * held: from 5 ns (the supplies and the bias settled) to the first release, and through the second

@@ -12,11 +12,11 @@ by quantisation theory, at or below the locked loop's rms frequency deviation.
 ```
  ref_in (100 MHz, 50 ohm) -> [refbuf] -> ref_ck ----------------------+------> clk_log = not ref_ck
                                                                       |
-            +--> [dtc] -- dtc_out --> [bbpd: 2 CMOS-to-CML inputs, CML latch, latch, CML-to-CMOS] -- bb
+            +--> [dtc] -- dtc_out --> [bbpd: 2 edge flags, CMOS-to-CML, CML latch, latch, to CMOS] -- bb
             |     ^ d[7:0]                                                             |
          div_out  |                                         +--------------------------v---------+
             |     +-----------------------------------------| logic (rtl/, 1.2 V): loop_filter,  |
-         [div] <- p[3:0] (N = 16 + p) ----------------------| gears, frac_acc, dtc_ctrl,         |
+         [div] <- p[3:0] (N = 16 + p), rst -----------------| gears, frac_acc, dtc_ctrl,         |
   3 x CML 2/3 + TSPC 2/3, ck8 ----------------------------->| fine_decode (sprig_core)           |
             ^                                               +--------------+---------------------+
          [divbuf] on stage 0, biased replicas on stages 1-3                |  cb[5:0], ft[14:0], fb[6:0]

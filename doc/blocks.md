@@ -53,7 +53,7 @@ Bias output compliance: the current holds within 2% for pin voltages from 0.6 to
 +              fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib vddh vdd vss
 .subckt divbuf outp outn inp inn ib vddh vss
 .subckt phbuf  outp outn inp inn ib vddh vss
-.subckt div    div_out ck8 ckp ckn p3 p2 p1 p0 ib vddh vdd vss
+.subckt div    div_out ck8 ckp ckn p3 p2 p1 p0 rst ib vddh vdd vss
 .subckt dtc    out in d7 d6 d5 d4 d3 d2 d1 d0 vdd vss
 .subckt bbpd   bb ref_ck dtc_out ib vddh vdd vss
 .subckt refbuf ref_ck ref_in vdd vss
@@ -89,6 +89,12 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
 - Timing: the logic changes p 3 to 7 ns after a `div_out` rising edge. The new value sets the length of
   the period that starts at the next `div_out` rising edge; the period in progress keeps its length.
   (p is retimed inside on the divider's own clock.)
+- Reset: `rst` (CMOS, from the logic's `div_rst`, through an inverter of the divider's own) holds every
+  cell with F and M at 0 while it is high, so `div_out` and `ck8` are low. After `rst` falls, the reset
+  inside is retimed on the divider's input clock and falls at one input rising edge, the releasing
+  edge, which comes RELEDGE after `rst` falls at typical. The first `div_out` rising edge comes 9 input
+  cycles plus the divider's own delay after the releasing edge, whatever p, and the period that it
+  starts lasts 16 + p as every period does.
 
 ## DTC
 
@@ -104,6 +110,10 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
   leads: the DCO is too fast). `bb` is valid within 1 ns after the `ref_ck` rising edge and held until
   the next; the logic samples it 5 ns after that edge.
 - Offset (the `dtc_out` lead at which bb is equally likely 0 or 1) within 5 ps.
+- Lead window: a `dtc_out` rising edge reads lead (bb = 1) when it comes after the falling edge of `ref_ck`
+  that precedes the sampling edge, and lag when it comes after the sampling edge, so the window is
+  half a reference period whatever the duty of `div_out`. A loop slipping cycles reads leads and lags
+  in equal shares.
 
 ## Reference receiver
 
