@@ -5,7 +5,7 @@
 #   make loop-full  the whole loop on transistors at typical, settled and held (hours, outside CI)
 #   make test       the project's own tests: measurement code, RTL benches
 #   make signoff    signoff run, whole, on each configuration in signoff/
-#   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in doc/review.md)
+#   make review     the review runs R1, R4, R5, L3, R6 and R11 at typical (results in doc/review.md)
 #   make lock-plot  doc/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
 #   make tune-plot  doc/img/dco_tune_tt.png from the last `make r4` and `make r11` runs
 
@@ -19,7 +19,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
+.PHONY: setup loop loop-full test test-meas test-rtl signoff review r1 r4 r5 l3 r6 r11 lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -44,7 +44,7 @@ signoff:
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; \
 	done
 
-review: r1 r4 r5 r6 r11
+review: r1 r4 r5 l3 r6 r11
 
 r1:
 	$(SIGNOFF) sim $(REVIEW) div_r1 --corner $(CORNER)
@@ -57,6 +57,9 @@ r11:
 
 r5:
 	$(SIGNOFF) sim $(REVIEW) bbpd_r5 --corner $(CORNER)
+
+l3:
+	$(SIGNOFF) sim $(REVIEW) bbpd_lead --corner $(CORNER)
 
 r6:
 	$(SIGNOFF) sim $(REVIEW) dtc --corner $(CORNER)

@@ -92,9 +92,10 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
 - Reset: `rst` (CMOS, from the logic's `div_rst`, through an inverter of the divider's own) holds every
   cell with F and M at 0 while it is high, so `div_out` and `ck8` are low. After `rst` falls, the reset
   inside is retimed on the divider's input clock and falls at one input rising edge, the releasing
-  edge, which comes RELEDGE after `rst` falls at typical. The first `div_out` rising edge comes 9 input
-  cycles plus the divider's own delay after the releasing edge, whatever p, and the period that it
-  starts lasts 16 + p as every period does.
+  edge, which comes 1.0 to 1.3 ns after `rst` falls at typical. The first `div_out` rising edge comes
+  9 input cycles plus the divider's own delay after the releasing edge (10.80 input cycles at typical,
+  `benches/div_timing.sp`), whatever p, and the period that it starts lasts 16 + p as every period
+  does.
 
 ## DTC
 

@@ -95,6 +95,21 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **1 um thick-oxide switch saturated at ss_hot.** Fix: 4 um (2 um for the p dividers).
 - **Cell 3 at 50 uA too slow at ss_hot, 6 GHz.** Fix: 100 uA.
 - **First cut had 99 MOS (1.5 ms per Newton iteration).** Fix: latches instead of TSPC retiming, 58 MOS.
+- **No known state to start from** (review S4): the cells had no reset, so the first divided edge after
+  the band search came at any phase. A reset through a cell's master alone does not hold cells 2 to 4,
+  whose clock (F of the cell before) stops in reset with their slaves holding whatever they held. Fix:
+  cell 1 is cleared through a third input of its F master from a reset retimed on the input clock,
+  cells 2 and 3 by a device on each slave's tail that takes its current and pulls q low whatever the
+  clock, cell 4 by pull-ups on its two TSPC outputs (its clock is low in reset). Cells 2 and 3 are
+  released first (a vddh divider, about 0.3 ns), cell 1 about 1 ns later (150 fF on its level-A reset),
+  so F1's first rising edge finds them running. Settled at 0.8 vddh in reset, that device's line keeps
+  the slaves' tails under 1.6 V of Vce.
+- **The first periods after a release are about 1.2 ps short** (div_timing at tt: 27.9961 and 27.9967
+  input cycles against 0.2 ps later on). The first edges after a release run from rest; noted, not
+  changed, since the loop acquires for many cycles after a release.
+- **Bench: the second pair of releases repeated the first pair's phases** (160 ns was 402.5 input periods
+  after 20 ns, and a half period more was added), and `xdiv$c.rs1` read `$c.rs1` as one variable, so no
+  releasing edge was found. Fix: 160 ns and 160.087 ns, and the differences taken as vectors first.
 
 ## DTC (circuits/dtc.sp)
 - **Switch above the resistor:** body effect took half the gate drive; high codes never tripped. Fix:
@@ -124,6 +139,17 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **No operating point at ss_hot with refbuf, bbpd, bias and DTC in one deck.** Fix: the benches carry
   `optran 1 1 1 1n 3u 1u` as the last fallback (a shorter one found the bias in its zero state).
 - **Power 2.02 mW at tt:** a Vbe term's sign in the small mirrors. Fix: resized, 1.83 mW.
+- **Lead window was the divider's duty** (review L3): the master sampled the level of dtc_out, which is
+  high for one ck8 period, so a slipping loop read lag 55 to 73% of the time. Fix: the master samples a
+  NAND-latch flag that dtc_out's rising edge sets and a pulse from ref_ck's falling edge clears; the
+  reference path carries the same flag (review P5), so the two set paths cancel.
+- **Lead window 4.84 ns, 49% leads** (first cut, bbpd_lead at tt): the clearing pulse came from the ref
+  flag's own chain and ended one stage (about 150 ps) after the set pulse would have, and a set and a
+  clear that overlap end in the state of the later end. Fix: the clearing pulse is made by a copy of
+  the set-pulse circuit behind one fast inverter on ref_ck, so both ends are three equal stages after
+  their edges: window 0.04 to 4.94 ns against a 5.00 ns ref_ck high time, 50% leads.
+- **"Timestep too small" at a reference ramp** in the lead bench with a 10 ps maximum step (65.5 ns, at
+  the start of a falling ramp of the source). Fix: 5 ps.
 
 ## DCO (circuits/dco.sp) and divider buffer (circuits/divbuf.sp)
 - **Tails starved 20% at ss_hot:** a 5 kohm filter on the tail mirror line dropped 50 mV of the tails'

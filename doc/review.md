@@ -29,7 +29,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | S1 loss-of-lock run of 16 fires on noise about once a millisecond | none yet: no loss-of-lock detector exists to simulate | not built yet: the rule (run length and threshold from a stated false-alarm rate under the model's noise, near 128 cycles; checked in the logic bench) is in doc/blocks.md; pending `loss_of_lock` |
 | S2 sign-sign LMS gets no gradient near integer FCW | none yet: the LMS is frozen (G has one reset value and a register write) | not built yet: the rule (correlate e with the residue high-passed by the loop's phase-error response; model check from +-30% at 28 + 2^-10) is in doc/blocks.md; pending `lms` |
 | S3 gain-calibration dither clips at DTC code 0 at integer FCW | `make test` (tests/rtl/tb_sprig_core.sv, held at FCW 29.0: the code stays at D_OFF = 4 in all 300 cycles) | fixed for the code: every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0. The bandwidth over integer and fractional words waits for the calibration and the model; pending `loop_gain_cal` |
-| S4 cold start from an unlucky divider phase exceeds 10 us | none yet: no sequencer or model to run a cold start | not built yet: the rule (divider reset released by a reference edge on entering acquisition; coldstart_us and relock_us printed as the worst over at least eight starting phases) is in doc/blocks.md; pending `div_reset`, `sequencer`, `coldstart` |
+| S4 cold start from an unlucky divider phase exceeds 10 us | `signoff sim benches/review.toml div_timing --corner tt`: four releases of the divider's reset a quarter input period apart | the divider's part done at typical (schematic): rst holds every cell with div_out and ck8 low (none above vdd/2 in reset); the releasing edge comes 1.02 to 1.28 ns after rst falls, and the first div_out rising edge 10.80 input cycles after it at all four phases (9 cycles and the divider's 1.80-cycle delay: the first ck8 edge 2.51 cycles after the releasing edge, the second 7.95 later, div_out 118 ps after that); the two periods after it last 16 + p (reset_errors 0; 20 min). The sequencer that releases div_rst on a reference edge, and the worst cold start over starting phases, are not built; pending `div_reset`, `sequencer`, `coldstart` |
 
 ## Review of the first closed loop (L1 to L14) and of the revised plan (P1 to P5)
 
@@ -37,7 +37,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 |---|---|---|
 | L1 the gear's settled rule measures the loop's delay | `make test` (tests/rtl/tb_sprig_core.sv): closed loop at the loop bench's gains (36.2 kHz step, beta 3.75 LSB), the DCO taking its code 0.01, 1 and 2 ns late, presets 0 and +-2 MHz, FCW 28.75 and 29 + 63/64 | done (RTL, bench model): the mean of e over whole limit cycles decides each shift; all 18 cases reach x1 by shifts, none by time-out, and stay within 15 ps from cycle 57 at the latest, 2.9 ps at most over their last 40 cycles. The settling run of the loop bench at tt shifts at cycles 40 and 90 (README) |
 | L2 the DCO's top-end margin rests on unrouted ring nodes | dco_tune at every corner with wire estimates inside the ring | waits for the corners' work (plan step 3) |
-| L3 the detector's lead window is the divider's duty | detector sweep across a whole reference period | waits for the detector's lead-window stage (plan step 2) |
+| L3 the detector's lead window is the divider's duty | `make l3` (`signoff sim benches/review.toml bbpd_lead --corner tt`): dtc_out (high 3 ns) slipping 100 ps a cycle against the reference, 100 steps across a whole reference period | done at typical (schematic): the master samples an edge flag set by dtc_out's rising edge and cleared from ref_ck's falling edge (circuits/bbpd.sp); 50% leads, the lead window from 0.04 to 4.94 ns before the reference edge against a ref_ck high time of 5.00 ns, two sign changes and no wrong step (14 min). The model's cold start and relock from +-1% wait for the model |
 | L4 HBTs past their Vce limit at vddh 2.625 V and 125 C | crossing run printing the largest Vce a block | waits for the corners' work (plan step 3) |
 | L5 the DCO moves with the logic's supply | dco_tune printing vdd pushing | waits for the corners' work (plan step 3) |
 | L6 lock_error_ps passes when the divided clock dies | `make test` (tests/test_meas.py): feedback edges that stop at cycle 70 of 90, a doubled feedback edge, a garbled or reordered header | done: the phase errors are taken over a given count of reference edges, each paired with exactly one feedback edge, every feedback edge in the span paired, and the table's header checked; all three cases fail as they must |
