@@ -44,8 +44,8 @@ xn2 d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.2
 xp2 d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xn3 d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp3 d3 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* sb = nand(pin, d3); the pin on the device next to the output, so the timing edge sees a
-* precharged stack
+* sb = nand(pin, d3); the pin on the device next to the output: when it rises, d3 is high and the
+* stack's inner node already sits at vss
 xns1 sb pin ns vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.34p ps=0.76u pd=2.68u
 xns2 ns d3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.38p ps=2.68u pd=0.76u
 xps1 sb pin vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

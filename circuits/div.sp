@@ -203,15 +203,16 @@ xefi c1p c1n ckp ckn ib vddh vss div_ef m=2
 * ---- reset: rst enters through an inverter on vdd. rstb switches two vddh dividers through
 * thick-oxide devices:
 * rr, the reset of cells 2 and 3: 20 k from vddh and 80 k to vss (2.0 V, 0.8 vddh, in reset), 13 k
-* more through a 4 um switch when running (0.9 V at tt, under the slaves' tail nodes at every corner;
-* 80 uA). 2.0 V keeps the slaves' tails under 1.6 V of Vce in reset, and about 40 fF of bases and
+* more through a 4 um switch when running (about 0.95 V, under the slaves' tail nodes at every
+* corner; 80 uA). 2.0 V keeps the slaves' tails under 1.6 V of Vce in reset, and about 40 fF of bases and
 * route settle in 0.3 ns at release.
 * rsa, the reset of cell 1 at level A against vref, as f4n below (7 k from vddh, 36 k through a
 * switch). 150 fF on it (about 0.9 ns) makes rsa cross vref after rr has settled, so cells 2 and 3
 * are running before F1 first rises.
 * rs1 = rsa retimed on the input clock by a master-slave pair (50 uA each, 7 k loads: the input is
 * settled and the output has a whole input cycle to reach cell 1's master): the input edge at which
-* rs1 falls is the releasing edge. F1 first rises one input cycle after it, and div_out after nine.
+* rs1 falls is the releasing edge. F1 first rises one input cycle after it, and div_out nine input
+* cycles and the divider's own delay after it (no swallow can come before M4 first rises).
 xirst rstb rst vdd vss div_inv
 xrr1 vddh rr vss rppd w=0.5u l=39.1u
 xrr2 rr vss vss rppd w=0.5u l=157.2u
