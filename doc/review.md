@@ -13,7 +13,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | R2 counter and acquisition too coarse for 10 us | model cold start over words and counter phases; freq_count unit test | waits for the counter, the sequencer and the C++ model (plan step 2); pending `coldstart` |
 | R3 bandwidth set by the jitter | model sweep of L(1 MHz) with and without the loop-gain calibration | waits for loop_gain_cal and the model (plan step 2); pending `bandwidth`, `jitter` |
 | R4 tuning span through the kit's corners | `make r4` (`signoff sim benches/review.toml dco_tune --corner tt`); CI's `signoff run signoff/sprigclk.toml` at every corner | done (schematic, the lanes as their linear fit lane_rc): at tt the 64 bands overlap from 2.120 GHz (band 0, fine 0) to 4.075 GHz (band 63, fine 2047), least overlap 0.60 of the fine range, 2.875 GHz in band 34; ss_hot 1.655 to 3.125 GHz, overlap 0.54; ff_cold 2.659 to 5.225 GHz, overlap 0.63 |
-| R5 detector latch and 1.2 V inputs | `make r5` (`signoff sim benches/review.toml bbpd_r5 --corner tt`): dtc_out swept -20 to +20 ps in 1 ps steps | done at typical (schematic): the detector takes 1.2 V CMOS inputs through two identical CMOS-to-CML converters; one sign change over the sweep, at -0.50 ps, no wrong or unheld step, bb valid 485 ps after the reference edge, 1.83 mW. Earlier runs of the same bench at ss_hot and ff_cold put the sign change at -2.6 and +2.5 ps (within the 5 ps contract); they are not re-run for this table |
+| R5 detector latch and 1.2 V inputs | `make r5` (`signoff sim benches/review.toml bbpd_r5 --corner tt`), and with CORNER=ss_hot, ff_cold: dtc_out swept -20 to +20 ps in 1 ps steps | done at three corners (schematic), with the lead-window flags of L3 in both paths: one sign change over the sweep at every corner, at -1.52 ps at tt, -4.60 ps at ss_hot and +1.49 ps at ff_cold (within 5 ps; no wrong step beyond 5 ps, no unheld step); bb valid 557, 782 and 438 ps after the reference edge; the detector's power 1.89 mW at tt (1.58 at ss_hot, 2.26 at ff_cold). 21 to 22 minutes a corner |
 | R6 DTC INL and the spur row | `make r6` (`signoff sim benches/review.toml dtc --corner tt`, benches/dtc_fit.py): code-to-delay table and INL | table done at typical (schematic): LSB 1.882 ps, INL 0.081 ps, DNL 0.050 ps after a gain-offset fit, range 479.75 ps; the `dtc` bench is also a sign-off bench (row dtc_range at every corner). Each bit is built of identical unit cells. The spur it leaves waits for the model (pending `spur`) |
 | R7 LMS hidden, starved, integrating | model at ss_hot and ff_cold with G at +-30% | waits for the LMS and the model (plan step 2); G has one reset value (rtl/dtc_ctrl.sv) |
 | R8 four buffers outside the power budget | power bench with all 12 buffers, lane loads apart | in part: the divider buffer and its three replicas are built (circuits/divbuf.sp, 0.25 mA tails on vddh, about 0.7 mW each) and the lane loads sit on their own supply in every bench; the power bench that sums the blocks is not built (pending `power`) |
@@ -53,4 +53,4 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | P2 a sliding sum shifts on an unbalanced limit cycle | `make test` (tb_sprig_core): limit cycles of 11 with 7 leads and 4 lags, and 4 and 7 | done: neither gear shifts before its time-out (cycles 97 and 193); a balanced cycle of 8 shifts at cycles 20 and 40 |
 | P3 sign_errors measured the stand-in's fit | the loop bench's transistor run | done: each decision is judged against the code change it made and each code change of 4 LSB or more against the ring's frequency change across it (tests/test_cycles.py) |
 | P4 agreement on a 1x step could not tell a good model from a bad one | model_agreement in x8 with a planted 2x kick error | the transistor run is in x8; the model and its agreement wait for plan step 2 |
-| P5 the lead-window stage in one path only | detector sweep at three corners | waits for the detector's lead-window stage (plan step 2) |
+| P5 the lead-window stage in one path only | detector sweep (R5) at three corners | done (schematic): the reference path carries the same edge flag as dtc_out (circuits/bbpd.sp), and the offset stays within 5 ps at every corner: -1.52 ps at tt, -4.60 at ss_hot, +1.49 at ff_cold (`make r5`, R5 above). Before the flags the same bench gave -0.50, -2.6 and +2.5 ps; the trim capacitor on converter D was not re-centred for the flags, and its 6.1 ps spread now sits 1.5 ps low |
