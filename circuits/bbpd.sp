@@ -141,7 +141,7 @@ XrlD1 vddh oDn vss rppd w=1u l=9.4u
 XrlD2 vddh oDp vss rppd w=1u l=9.4u
 * offset trim: 6.8 fF on each output (17 ps of RC with the 2.5 kohm load) delays the data by a
 * few ps against the clock path's followers: offset -1.5 ps at tt, -4.6 at ss_hot, +1.5 at ff_cold
-* (bbpd_r5.sp; chosen before the edge flags, it could move about 1.5 ps up).
+* (bbpd_r5.sp).
 XctD1 oDn vss cap_cmim w=2.07u l=2.07u
 XctD2 oDp vss cap_cmim w=2.07u l=2.07u
 

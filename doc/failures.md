@@ -148,6 +148,9 @@ were retired with the two-run form; the table is kept as the record of the swap.
   clear that overlap end in the state of the later end. Fix: the clearing pulse is made by a copy of
   the set-pulse circuit behind one fast inverter on ref_ck, so both ends are three equal stages after
   their edges: window 0.04 to 4.94 ns against a 5.00 ns ref_ck high time, 50% leads.
+- **Offset 1.5 ps low with the flags** (R5: -1.52 ps at tt, -4.60 at ss_hot, +1.49 at ff_cold, against
+  -0.50, -2.6 and +2.5 before them): within 5 ps, but ss_hot keeps only 0.4 ps of margin. The trim
+  capacitor on converter D, sized before the flags, was not re-centred; open.
 - **"Timestep too small" at a reference ramp** in the lead bench with a 10 ps maximum step (65.5 ns, at
   the start of a falling ramp of the source). Fix: 5 ps.
 
