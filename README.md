@@ -45,7 +45,7 @@ step, in the x8 gear.
 |---|---|---|---|---|
 | settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 6.44 ps (settled from cycle 16, x1 from cycle 78) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), fitted stand-ins (DCO, buffers, divider), RTL co-simulated | `make loop` (`signoff sim signoff/sprigclk.toml loop --corner tt`, 25.7 min); CI's run before the edge flags gave 4.19 ps |
 | the same at ss_hot and ff_cold (`lock`) | 7.82 ps, 3.89 ps, before the edge flags | 15 ps | as above | CI's `signoff run`, bench loop at ss_hot and ff_cold |
-| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.2 ps, last error -11.1 ps | 0, 0 | schematic, every block, RTL co-simulated | `make loop`, the run above |
+| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.2 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | `make loop`, the run above |
 | loop bench presets at tt | band 34, fine 1169 (1311 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.880 ps; whole top 5.2 MHz off the ring deck | | schematic | CI's `signoff run`, bench loop at tt |
 | gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; corners: CI's `signoff run` |
