@@ -29,7 +29,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | S1 loss-of-lock run of 16 fires on noise about once a millisecond | none yet: no loss-of-lock detector exists to simulate | not built yet: the rule (run length and threshold from a stated false-alarm rate under the model's noise, near 128 cycles; checked in the logic bench) is in doc/blocks.md; pending `loss_of_lock` |
 | S2 sign-sign LMS gets no gradient near integer FCW | none yet: the LMS is frozen (G has one reset value and a register write) | not built yet: the rule (correlate e with the residue high-passed by the loop's phase-error response; model check from +-30% at 28 + 2^-10) is in doc/blocks.md; pending `lms` |
 | S3 gain-calibration dither clips at DTC code 0 at integer FCW | `make test` (tests/rtl/tb_sprig_core.sv, held at FCW 29.0: the code stays at D_OFF = 4 in all 300 cycles) | fixed for the code: every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0. The bandwidth over integer and fractional words waits for the calibration and the model; pending `loop_gain_cal` |
-| S4 cold start from an unlucky divider phase exceeds 10 us | `signoff sim benches/review.toml div_timing --corner tt`: four releases of the divider's reset a quarter input period apart | the divider's part done at typical (schematic): rst holds every cell with div_out and ck8 low (none above vdd/2 in reset); the releasing edge comes 1.02 to 1.28 ns after rst falls, and the first div_out rising edge 10.80 input cycles after it at all four phases (9 cycles and the divider's 1.80-cycle delay: the first ck8 edge 2.51 cycles after the releasing edge, the second 7.95 later, div_out 118 ps after that); the two periods after it last 16 + p (reset_errors 0; 20 min). The sequencer that releases div_rst on a reference edge, and the worst cold start over starting phases, are not built; pending `div_reset`, `sequencer`, `coldstart` |
+| S4 cold start from an unlucky divider phase exceeds 10 us | `signoff sim benches/review.toml div_timing --corner tt`: four releases of the divider's reset a quarter input period apart | the divider's part done at typical (schematic): rst holds every cell with div_out and ck8 low (none above vdd/2 in reset); the releasing edge comes 1.02 to 1.28 ns after rst falls, and the first div_out rising edge 10.80 input cycles after it at all four phases (9 cycles and the divider's 1.80-cycle delay: the first ck8 edge 2.51 cycles after the releasing edge, the second 7.95 later, div_out 118 ps after that); the two periods after it last 16 + p (reset_errors 0; 20 min). With the reset held low, `make r1` still gives 2, 3, 3, 3 ck8 pulses for N = 16.0, 28, 29, 30, and the divider takes 6.32 mW of its 7 mW with the reset's dividers and retiming pair (10 min). The sequencer that releases div_rst on a reference edge, and the worst cold start over starting phases, are not built; pending `div_reset`, `sequencer`, `coldstart` |
 
 ## Review of the first closed loop (L1 to L14) and of the revised plan (P1 to P5)
 
