@@ -37,7 +37,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 |---|---|---|
 | L1 the gear's settled rule measures the loop's delay | `make test` (tests/rtl/tb_sprig_core.sv): closed loop at the loop bench's gains (36.2 kHz step, beta 3.75 LSB), the DCO taking its code 0.01, 1 and 2 ns late, presets 0 and +-2 MHz, FCW 28.75 and 29 + 63/64 | done (RTL, bench model): the mean of e over whole limit cycles decides each shift; all 18 cases reach x1 by shifts, none by time-out, and stay within 15 ps from cycle 57 at the latest, 2.9 ps at most over their last 40 cycles. The settling run of the loop bench at tt shifts at cycles 40 and 90 (README) |
 | L2 the DCO's top-end margin rests on unrouted ring nodes | dco_tune at every corner with wire estimates inside the ring | waits for the corners' work (plan step 3) |
-| L3 the detector's lead window is the divider's duty | `make l3` (`signoff sim benches/review.toml bbpd_lead --corner tt`): dtc_out (high 3 ns) slipping 100 ps a cycle against the reference, 100 steps across a whole reference period | done at typical (schematic): the master samples an edge flag set by dtc_out's rising edge and cleared from ref_ck's falling edge (circuits/bbpd.sp); 50% leads, the lead window from 0.04 to 4.94 ns before the reference edge against a ref_ck high time of 5.00 ns, two sign changes and no wrong step (14 min). The model's cold start and relock from +-1% wait for the model |
+| L3 the detector's lead window is the divider's duty | `make l3` (`signoff sim benches/review.toml bbpd_lead --corner tt`): dtc_out (high 3 ns) slipping 100 ps a cycle against the reference, 100 steps across a whole reference period | done at typical (schematic): the master samples an edge flag set by dtc_out's rising edge and cleared from ref_ck's falling edge (circuits/bbpd.sp); 50% leads, the lead window from 0.04 to 4.94 ns before the reference edge against a ref_ck high time of 5.00 ns, two sign changes and no wrong step (14 min); at ss_hot (`make l3 CORNER=ss_hot`) 51%, window -0.05 to 4.95 ns, ref_ck high 5.00 ns, no wrong step (14 min). The steps are 100 ps, 1% of the period, so 51% is one step. The model's cold start and relock from +-1% wait for the model |
 | L4 HBTs past their Vce limit at vddh 2.625 V and 125 C | crossing run printing the largest Vce a block | waits for the corners' work (plan step 3) |
 | L5 the DCO moves with the logic's supply | dco_tune printing vdd pushing | waits for the corners' work (plan step 3) |
 | L6 lock_error_ps passes when the divided clock dies | `make test` (tests/test_meas.py): feedback edges that stop at cycle 70 of 90, a doubled feedback edge, a garbled or reordered header | done: the phase errors are taken over a given count of reference edges, each paired with exactly one feedback edge, every feedback edge in the span paired, and the table's header checked; all three cases fail as they must |
