@@ -12,11 +12,11 @@ by quantisation theory, at or below the locked loop's rms frequency deviation.
 ```
  ref_in (100 MHz, 50 ohm) -> [refbuf] -> ref_ck ----------------------+------> clk_log = not ref_ck
                                                                       |
-            +--> [dtc] -- dtc_out --> [bbpd: 2 CMOS-to-CML inputs, CML latch, latch, CML-to-CMOS] -- bb
+            +--> [dtc] -- dtc_out --> [bbpd: 2 edge flags, CMOS-to-CML, CML latch, latch, to CMOS] -- bb
             |     ^ d[7:0]                                                             |
          div_out  |                                         +--------------------------v---------+
             |     +-----------------------------------------| logic (rtl/, 1.2 V): loop_filter,  |
-         [div] <- p[3:0] (N = 16 + p) ----------------------| gears, frac_acc, dtc_ctrl,         |
+         [div] <- p[3:0] (N = 16 + p), rst -----------------| gears, frac_acc, dtc_ctrl,         |
   3 x CML 2/3 + TSPC 2/3, ck8 ----------------------------->| fine_decode (sprig_core)           |
             ^                                               +--------------+---------------------+
          [divbuf] on stage 0, biased replicas on stages 1-3                |  cb[5:0], ft[14:0], fb[6:0]
@@ -43,15 +43,17 @@ step, in the x8 gear.
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 4.19 ps | 15 ps | schematic (DTC, detector, receiver, bias), fitted stand-ins (DCO, buffers, divider), RTL co-simulated | CI's `signoff run signoff/sprigclk.toml`, bench loop at tt (`make loop`) |
-| the same at ss_hot and ff_cold (`lock`) | 7.82 ps, 3.89 ps | 15 ps | as above | CI's `signoff run`, bench loop at ss_hot and ff_cold |
-| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 16.2 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run`, bench loop at tt |
+| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 6.44 ps (settled from cycle 16, x1 from cycle 78) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), fitted stand-ins (DCO, buffers, divider), RTL co-simulated | `make loop` (`signoff sim signoff/sprigclk.toml loop --corner tt`, 25.7 min); CI's run before the edge flags gave 4.19 ps |
+| the same at ss_hot and ff_cold (`lock`) | 7.82 ps, 3.89 ps, before the edge flags | 15 ps | as above | CI's `signoff run`, bench loop at ss_hot and ff_cold |
+| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.2 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | `make loop`, the run above |
 | loop bench presets at tt | band 34, fine 1169 (1311 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.880 ps; whole top 5.2 MHz off the ring deck | | schematic | CI's `signoff run`, bench loop at tt |
 | gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
 | cold start and loss of lock (review R2, R9, S1, S4) | 3 words at 8 divider phases lock 7.68 to 8.60 us after run, 24 words across bands 31 to 34 7.66 to 9.90 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a write of 28.85 at 28.75 relocks in 2.03 us without a search | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv) |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; corners: CI's `signoff run` |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
-| detector: sign changes over -20 to +20 ps, zero (review R5) | 1, at -0.50 ps | | schematic | `make r5` |
+| detector: sign changes over -20 to +20 ps, zero (review R5, P5) | 1, at -1.52 ps (ss_hot -4.60 ps, ff_cold +1.49 ps) | within 5 ps | schematic | `make r5 CORNER=...` |
+| detector: leads over a whole reference period slipped in 100 ps steps (review L3) | 50%, window 0.04 to 4.94 ns before the reference edge (ss_hot 51%, -0.05 to 4.95 ns) | 50% +- 2% | schematic | `make l3 CORNER=...` |
+| divider reset: releasing edge to the first div_out edge, four phases (review S4) | 10.80 input cycles at each (9 and the divider's delay), then periods of 16 + p | | schematic | `signoff sim benches/review.toml div_timing --corner tt` |
 | divider: ck8 pulses per div_out period at p = 0, 12, 13, 14 (review R1) | 2, 3, 3, 3 (N = 16, 28, 29, 30) | | schematic | `make r1` |
 | DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4) | tt 2.120 to 4.075 GHz, overlap 0.60; ss_hot 1.655 to 3.125 GHz, 0.54; ff_cold 2.659 to 5.225 GHz, 0.63: met | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic, lanes as their linear fit | CI's `signoff run`, bench dco_tune; `make r4 CORNER=...` |
 | DCO largest fine step near 2.875 GHz (review R11) | tt 44.4 kHz (the top carry; mean 36.1 kHz, fine range 73.9 MHz in band 34); ss_hot 43.3 kHz (band 57); ff_cold 42.8 kHz (band 8) | | schematic, lanes as their linear fit | `make r11 CORNER=...` (bench dco_fine) |

@@ -13,7 +13,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | R2 counter and acquisition too coarse for 10 us | model cold start over words and counter phases; `make test` (tests/rtl/tb_freq_count.sv, tests/rtl/tb_sprig_core.sv) | counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window; at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model (not the C++ model): 3 words at 8 phases lock in 7.68 to 8.60 us, 24 words across bands 31 to 34 all lock within one band of the nearest in 7.66 to 9.90 us. The model's coldstart_us waits; pending `coldstart` |
 | R3 bandwidth set by the jitter | model sweep of L(1 MHz) with and without the loop-gain calibration | waits for loop_gain_cal and the model (plan step 2); pending `bandwidth`, `jitter` |
 | R4 tuning span through the kit's corners | `make r4` (`signoff sim benches/review.toml dco_tune --corner tt`); CI's `signoff run signoff/sprigclk.toml` at every corner | done (schematic, the lanes as their linear fit lane_rc): at tt the 64 bands overlap from 2.120 GHz (band 0, fine 0) to 4.075 GHz (band 63, fine 2047), least overlap 0.60 of the fine range, 2.875 GHz in band 34; ss_hot 1.655 to 3.125 GHz, overlap 0.54; ff_cold 2.659 to 5.225 GHz, overlap 0.63 |
-| R5 detector latch and 1.2 V inputs | `make r5` (`signoff sim benches/review.toml bbpd_r5 --corner tt`): dtc_out swept -20 to +20 ps in 1 ps steps | done at typical (schematic): the detector takes 1.2 V CMOS inputs through two identical CMOS-to-CML converters; one sign change over the sweep, at -0.50 ps, no wrong or unheld step, bb valid 485 ps after the reference edge, 1.83 mW. Earlier runs of the same bench at ss_hot and ff_cold put the sign change at -2.6 and +2.5 ps (within the 5 ps contract); they are not re-run for this table |
+| R5 detector latch and 1.2 V inputs | `make r5` (`signoff sim benches/review.toml bbpd_r5 --corner tt`), and with CORNER=ss_hot, ff_cold: dtc_out swept -20 to +20 ps in 1 ps steps | done at three corners (schematic), with the lead-window flags of L3 in both paths: one sign change over the sweep at every corner, at -1.52 ps at tt, -4.60 ps at ss_hot and +1.49 ps at ff_cold (within 5 ps; no wrong step beyond 5 ps, no unheld step); bb valid 557, 782 and 438 ps after the reference edge; the detector's power 1.89 mW at tt (1.58 at ss_hot, 2.26 at ff_cold). 21 to 22 minutes a corner |
 | R6 DTC INL and the spur row | `make r6` (`signoff sim benches/review.toml dtc --corner tt`, benches/dtc_fit.py): code-to-delay table and INL | table done at typical (schematic): LSB 1.882 ps, INL 0.081 ps, DNL 0.050 ps after a gain-offset fit, range 479.75 ps; the `dtc` bench is also a sign-off bench (row dtc_range at every corner). Each bit is built of identical unit cells. The spur it leaves waits for the model (pending `spur`) |
 | R7 LMS hidden, starved, integrating | model at ss_hot and ff_cold with G at +-30% | waits for the LMS and the model (plan step 2); G has one reset value (rtl/dtc_ctrl.sv) |
 | R8 four buffers outside the power budget | power bench with all 12 buffers, lane loads apart | in part: the divider buffer and its three replicas are built (circuits/divbuf.sp, 0.25 mA tails on vddh, about 0.7 mW each) and the lane loads sit on their own supply in every bench; the power bench that sums the blocks is not built (pending `power`) |
@@ -29,7 +29,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | S1 loss-of-lock run of 16 fires on noise about once a millisecond | `benches/lol_rate.c` (10^9 cycles of the linearised locked loop with 3 ps detector noise and the DCO's walk at -92 dBc/Hz); `make test` (tb_sprig_core, 30000 locked cycles with the same noise) | done (RTL): a run of 96 equal signs or a sum of e of 256 or more in magnitude over 1024 cycles, derived in doc/blocks.md (one false alarm a second needs a run of 66; 256 clears a 20 MHz/ms drift); the logic bench sees no loss in 30000 noisy cycles (longest run 36) and a 10 MHz jump after 94 cycles |
 | S2 sign-sign LMS gets no gradient near integer FCW | none yet: the LMS is frozen (G has one reset value and a register write) | not built yet: the rule (correlate e with the residue high-passed by the loop's phase-error response; model check from +-30% at 28 + 2^-10) is in doc/blocks.md; pending `lms` |
 | S3 gain-calibration dither clips at DTC code 0 at integer FCW | `make test` (tests/rtl/tb_sprig_core.sv, held at FCW 29.0: the code stays at D_OFF = 4 in all 300 cycles) | fixed for the code: every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0. The bandwidth over integer and fractional words waits for the calibration and the model; pending `loop_gain_cal` |
-| S4 cold start from an unlucky divider phase exceeds 10 us | `make test` (tb_sprig_core): cold start at eight divider and ck8 phases for 28.0, 28.75 and 29 + 63/64 | done in the logic: div_rst is released on the clk edge that starts acquisition; the 24 cold starts lock in 7.68 to 8.60 us in the bench's event model. coldstart_us and relock_us over phases wait for the model; the divider's reset input waits; pending `div_reset`, `coldstart` |
+| S4 cold start from an unlucky divider phase exceeds 10 us | `make test` (tb_sprig_core): cold start at eight divider and ck8 phases for 28.0, 28.75 and 29 + 63/64; `signoff sim benches/review.toml div_timing --corner tt`: four releases of the divider's reset a quarter input period apart | done in the logic and the divider: div_rst is released on the clk edge that starts acquisition (the 24 cold starts of tb_sprig_core's event model lock in 7.68 to 8.60 us). At typical (schematic) rst holds every cell with div_out and ck8 low; the releasing edge comes 1.02 to 1.28 ns after rst falls, and the first div_out rising edge 10.80 input cycles after it at all four phases (9 cycles and the divider's 1.80-cycle delay); the two periods after it last 16 + p (reset_errors 0; 20 min). With the reset held low, `make r1` still gives 2, 3, 3, 3 ck8 pulses for N = 16.0, 28, 29, 30, and the divider takes 6.32 mW of its 7 mW (10 min). coldstart_us over starting phases comes from the model bench; pending `coldstart` |
 
 ## Review of the first closed loop (L1 to L14) and of the revised plan (P1 to P5)
 
@@ -37,7 +37,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 |---|---|---|
 | L1 the gear's settled rule measures the loop's delay | `make test` (tests/rtl/tb_sprig_core.sv): closed loop at the loop bench's gains (36.2 kHz step, beta 3.75 LSB), the DCO taking its code 0.01, 1 and 2 ns late, presets 0 and +-2 MHz, FCW 28.75 and 29 + 63/64 | done (RTL, bench model): the mean of e over whole limit cycles decides each shift; all 18 cases reach x1 by shifts, none by time-out, and stay within 15 ps from cycle 57 at the latest, 2.9 ps at most over their last 40 cycles. The settling run of the loop bench at tt shifts at cycles 40 and 90 (README) |
 | L2 the DCO's top-end margin rests on unrouted ring nodes | dco_tune at every corner with wire estimates inside the ring | waits for the corners' work (plan step 3) |
-| L3 the detector's lead window is the divider's duty | detector sweep across a whole reference period | waits for the detector's lead-window stage (plan step 2) |
+| L3 the detector's lead window is the divider's duty | `make l3` (`signoff sim benches/review.toml bbpd_lead --corner tt`): dtc_out (high 3 ns) slipping 100 ps a cycle against the reference, 100 steps across a whole reference period | done at typical (schematic): the master samples an edge flag set by dtc_out's rising edge and cleared from ref_ck's falling edge (circuits/bbpd.sp); 50% leads, the lead window from 0.04 to 4.94 ns before the reference edge against a ref_ck high time of 5.00 ns, two sign changes and no wrong step (14 min); at ss_hot (`make l3 CORNER=ss_hot`) 51%, window -0.05 to 4.95 ns, ref_ck high 5.00 ns, no wrong step (14 min). The steps are 100 ps, 1% of the period, so 51% is one step. The model's cold start and relock from +-1% wait for the model |
 | L4 HBTs past their Vce limit at vddh 2.625 V and 125 C | crossing run printing the largest Vce a block | waits for the corners' work (plan step 3) |
 | L5 the DCO moves with the logic's supply | dco_tune printing vdd pushing | waits for the corners' work (plan step 3) |
 | L6 lock_error_ps passes when the divided clock dies | `make test` (tests/test_meas.py): feedback edges that stop at cycle 70 of 90, a doubled feedback edge, a garbled or reordered header | done: the phase errors are taken over a given count of reference edges, each paired with exactly one feedback edge, every feedback edge in the span paired, and the table's header checked; all three cases fail as they must |
@@ -53,4 +53,4 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | P2 a sliding sum shifts on an unbalanced limit cycle | `make test` (tb_sprig_core): limit cycles of 11 with 7 leads and 4 lags, and 4 and 7 | done: neither gear shifts before its time-out (cycles 97 and 193); a balanced cycle of 8 shifts at cycles 20 and 40 |
 | P3 sign_errors measured the stand-in's fit | the loop bench's transistor run | done: each decision is judged against the code change it made and each code change of 4 LSB or more against the ring's frequency change across it (tests/test_cycles.py) |
 | P4 agreement on a 1x step could not tell a good model from a bad one | model_agreement in x8 with a planted 2x kick error | the transistor run is in x8; the model and its agreement wait for plan step 2 |
-| P5 the lead-window stage in one path only | detector sweep at three corners | waits for the detector's lead-window stage (plan step 2) |
+| P5 the lead-window stage in one path only | detector sweep (R5) at three corners | done (schematic): the reference path carries the same edge flag as dtc_out (circuits/bbpd.sp), and the offset stays within 5 ps at every corner: -1.52 ps at tt, -4.60 at ss_hot, +1.49 at ff_cold (`make r5`, R5 above). Before the flags the same bench gave -0.50, -2.6 and +2.5 ps; the trim capacitor on converter D was not re-centred for the flags, and its 6.1 ps spread now sits 1.5 ps low |
