@@ -1,0 +1,443 @@
+#!/usr/bin/env python3
+"""Bench `model`: every block measured at one corner, the loop model's parameter file written from
+the results, and the C++ model run on it. A command bench run by signoff."""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop  # noqa: E402
+from loop import BenchError, corner_value, need, run_ngspice, say, supplies  # noqa: E402
+from meas import fits  # noqa: E402
+from meas.cycles import window_frequency  # noqa: E402
+from meas.edges import MeasureError, read_wrdata, rising_edges  # noqa: E402
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+F_LOW, F_MID, F_HIGH = 2.8e9, 2.875e9, 3.0e9
+D_OFF = loop.D_OFF
+COARSE_BANDS = [0, 16, 32, 48, 63]
+THERM_LOW = [128 * k for k in range(8)]
+BITS = [896 + (1 << (j + 1)) - 1 for j in range(7)]
+THERM_HIGH = [1023 + 128 * k for k in range(1, 9)]
+FINE_CODES = THERM_LOW + BITS + THERM_HIGH
+STEP_TO = 1024
+MODEL = os.path.join(ROOT, "build", "model", "sprigmodel")
+MODEL_FIGURES = ["fine_step_ratio", "quant_ratio", "sdf_growth_pi", "sdf_growth_pole", "coldstart_us",
+                 "relock_us", "bandwidth_mhz", "phase_margin_deg", "jitter_ps", "spur_dbc"]
+
+
+def figure(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+# instances by port name, so a block that gains a port keeps its wiring
+
+def subckt_ports(netlist, cell):
+    with open(netlist) as handle:
+        text = handle.read()
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+((?:.*\n\+.*)*.*)$", text)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    words = match.group(1).replace("\n+", " ").split()
+    return [w for w in words if "=" not in w and w.lower() != "params:"]
+
+
+def instance(netlist, name, cell, nets):
+    """An instance line of cell with nets given by port name; a port the bench does not know fails,
+    except a divider's reset, which is held low."""
+    wires = []
+    for port in subckt_ports(netlist, cell):
+        if port in nets:
+            wires.append(nets[port])
+        elif cell == "div" and port == "rst":
+            wires.append("0")
+        else:
+            raise BenchError(f"the bench does not wire port {port} of {cell}")
+    return f"{name} {' '.join(wires)} {cell}\n"
+
+
+# the ring
+
+def ring_crossings(work, blocks, name, segments):
+    """The ring deck of the loop bench through (band, fine, duration) segments; the ring's rising
+    crossings (cubic) and each segment's start."""
+    loop.ring_run(work, blocks, name, [(b, f, d, 0.0) for b, f, d in segments])
+    waves = read_wrdata(os.path.join(work, name + ".txt"), ["v(o0p)", "v(o0n)"])
+    times, high = waves["v(o0p)"]
+    low = waves["v(o0n)"][1]
+    crossings = fits.rising_crossings(times, [a - b for a, b in zip(high, low)])
+    starts, t = [], 0.0
+    for _, _, duration in segments:
+        starts.append(t)
+        t += duration
+    return crossings, starts
+
+
+def coarse_bands(work, blocks):
+    """The bands of COARSE_BANDS at fine 0 (up) and 2047 (down); each frequency is the slope of the
+    crossings over the last part of its segment."""
+    segments, windows = [], []
+    # band 0 runs at 1.65 GHz at ss_hot: its windows hold four crossings
+    for band in COARSE_BANDS:
+        first = band == COARSE_BANDS[0]
+        segments.append((band, 0, 10.6e-9 if first else 4.5e-9))
+        windows.append(2.6e-9 if first else 2e-9)
+    for k, band in enumerate(reversed(COARSE_BANDS)):
+        # every fine node switches at once: its bias takes several ns to recover
+        segments.append((band, 2047, 8e-9 if k == 0 else (5.1e-9 if band == 0 else 4.5e-9)))
+        windows.append(2.6e-9 if band == 0 else 2e-9)
+    crossings, starts = ring_crossings(work, blocks, "coarse", segments)
+    low, high = {}, {}
+    for (band, fine, duration), start, window in zip(segments, starts, windows):
+        f = window_frequency(crossings, start + duration - window, start + duration)
+        (low if fine == 0 else high)[band] = f
+    return low, high
+
+
+def fine_segments(bands, middle):
+    """A staircase a band: thermometer lines 0 to 6, a pause, the binary bits one by one, thermometer
+    lines 7 to 14; in the middle band a step from 2047 to STEP_TO follows."""
+    segments = []
+    for k, band in enumerate(bands):
+        for code in FINE_CODES:
+            duration = 2e-9
+            if code == 0:
+                duration = 10e-9 if k == 0 else 6e-9
+            elif code == THERM_LOW[-1]:
+                # the bits follow: the thermometer steps' slow tails leave them first
+                duration = 6e-9
+            elif code == 2047 and band == middle:
+                duration = 5e-9
+            segments.append((band, code, duration))
+        if band == middle:
+            segments.append((band, STEP_TO, 5e-9))
+    return segments
+
+
+def fine_tables(work, blocks, bands, middle):
+    segments = fine_segments(bands, middle)
+    crossings, starts = ring_crossings(work, blocks, "fine", segments)
+    tables, settle, step_at = {}, None, None
+    index = 0
+    for band in bands:
+        count = len(FINE_CODES)
+        begin = starts[index]
+        changes = starts[index + 1:index + count]
+        end = starts[index + count - 1] + segments[index + count - 1][2]
+        # the band change settles over the first 4 ns of the segment at fine 0
+        freqs, tau_s, rms = fits.staircase_fit(crossings, changes, begin + (6e-9 if index == 0 else 3.5e-9), end)
+        say(f"fine staircase band {band}: slow settling {tau_s * 1e12:.0f} ps, rms {rms:.2e} cycles")
+        f0, therm, bins = fits.fine_weights(FINE_CODES, freqs)
+        tables[band] = {"band": band, "f0_hz": f0, "therm_hz": therm, "bin_hz": bins,
+                        "f2047_hz": freqs[-1], "codes": FINE_CODES, "freqs": freqs}
+        index += count
+        if band == middle:
+            step_at = starts[index]
+            settle = fits.step_settling(crossings, step_at, step_at - 3e-9, step_at + 5e-9)
+            index += 1
+    return tables, settle
+
+
+# the DTC
+
+def dtc_table(work, blocks, netlist):
+    """Delay of each code 0 to 255 from the DTC's input to its output (vdd/2 to vdd/2), driven by the
+    divider's output stage and loaded as in the top: the method of benches/dtc.sp, one code a reference
+    period, the code written 7 ns after the previous edge. Steps of 20 ps at most (10 in dtc.sp): the
+    table moved 0.17 ps at most at 25 ps, at half the run time."""
+    vdd = corner_value("vdd")
+    t0, tcode = 25e-9, 7e-9
+    lines = "".join(f"vd{k} d{k} 0 pulse(0 {{vdd}} {t0 + ((1 << k) - 1) * T_REF + tcode + k * 1e-12:.6e} 80p 80p "
+                    f"{(1 << k) * T_REF - 80e-12:.6e} {(2 << k) * T_REF:.6e})\n" for k in range(8))
+    text = (f"model: DTC table\n.include {need('SIGNOFF_HEADER')}\n.include {blocks}\n"
+            "vdd vdd 0 {vdd}\n"
+            f"vsrc src 0 pulse(0 {{vdd}} {t0 - 2 * T_REF:.6e} 100p 100p 2.67n {T_REF:.6e})\n"
+            "xf1n f1 src 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+            "xf1p f1 src vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
+            "xf2n in f1 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
+            "xf2p in f1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
+            "cwin in 0 5f\n" + lines
+            + instance(netlist, "xdtc", "dtc", {"out": "out", "in": "in", "vdd": "vdd", "vss": "0",
+                                                 **{f"d{k}": f"d{k}" for k in range(8)}})
+            + "cload out 0 20f\n"
+            + f".options method=trap reltol=1e-4\n.tran 1p {t0 + 256.5 * T_REF:.6e} 0 20p\n.control\nrun\n"
+            + loop.WRITE + "wrdata dtc.txt v(in) v(out)\n.endc\n.end\n")
+    run_ngspice(work, "dtc", text)
+    waves = read_wrdata(os.path.join(work, "dtc.txt"), ["v(in)", "v(out)"])
+    ins = rising_edges(*waves["v(in)"], vdd / 2, 0.1 * vdd)
+    outs = rising_edges(*waves["v(out)"], vdd / 2, 0.1 * vdd)
+    return fits.code_delays(ins, outs, t0, T_REF, 256)
+
+
+# the divider
+
+def divider_timing(work, blocks, netlist):
+    """Two dividers at N = 28, on fixture ring nodes at 2.875 and 2.5 GHz: the delay from the ring
+    edge to div_out rising (the whole cycles of it from the two frequencies) and div_out's high time."""
+    cases = {"a": 1 / F_MID, "b": 1 / 2.5e9}
+    body = ""
+    for case, period in cases.items():
+        half = period / 2
+        body += (f"* ring node pair {case}: a DCO stage's loads switched with 0.85 mA, 100 ps ramps\n"
+                 f"XRrp{case} vring rp{case} 0 rppd w=2u l=2.76u\nXRrn{case} vring rn{case} 0 rppd w=2u l=2.76u\n"
+                 f"Iswp{case} rp{case} 0 pulse(0 0.85m 2n 100p 100p {half - 100e-12:.6e} {period:.6e})\n"
+                 f"Iswn{case} rn{case} 0 pulse(0 0.85m {2e-9 + half:.6e} 100p 100p {half - 100e-12:.6e} {period:.6e})\n"
+                 + instance(netlist, f"xdb{case}", "divbuf", {"outp": f"ckp{case}", "outn": f"ckn{case}",
+                                                                  "inp": f"rp{case}", "inn": f"rn{case}",
+                                                                  "ib": f"ibdb{case}", "vddh": "vh", "vss": "0"})
+                 + f"Cwp{case} ckp{case} 0 6f\nCwn{case} ckn{case} 0 6f\n"
+                 + instance(netlist, f"xdiv{case}", "div", {"div_out": f"do{case}", "ck8": f"ck8{case}",
+                                                              "ckp": f"ckp{case}", "ckn": f"ckn{case}",
+                                                              "p3": "vd", "p2": "vd", "p1": "0", "p0": "0",
+                                                              "ib": f"ibdiv{case}", "vddh": "vh", "vdd": "vd",
+                                                              "vss": "0"})
+                 + f"Cdo{case} do{case} 0 15f\nCck8{case} ck8{case} 0 30f\n")
+    text = (f"model: divider delay\n.include {need('SIGNOFF_HEADER')}\n.include {blocks}\n"
+            "* every supply but the bias's rises from 0: the latches and TSPC nodes need the ramp\n"
+            "Vring vring 0 pwl(0 0 2n {vddh})\nVh vh 0 pwl(0 0 2n {vddh})\nVd vd 0 pwl(0 0 2n {vdd})\n"
+            "Vbh vbh 0 {vddh}\nVbd vbd 0 {vdd}\n"
+            + instance(netlist, "xbias", "bias", {
+                "ib_dco": "u0", "ib_div": "ibdiva", "ib_pd": "ibdivb", "ib_divbuf0": "ibdba",
+                "ib_divbuf1": "ibdbb", "ib_divbuf2": "u1", "ib_divbuf3": "u2",
+                **{f"ib_buf{k}": f"u{k + 3}" for k in range(8)}, "vddh": "vbh", "vdd": "vbd", "vss": "0"})
+            + loop.ib_diodes([f"u{k}" for k in range(11)]) + body
+            + f".options method=trap reltol=1e-4\n.tran 5p 62n 0 5p\n.control\nrun\n" + loop.WRITE
+            + "wrdata div.txt v(rpa) v(rna) v(doa) v(rpb) v(rnb) v(dob)\n.endc\n.end\n")
+    run_ngspice(work, "div", text)
+    names = ["v(rpa)", "v(rna)", "v(doa)", "v(rpb)", "v(rnb)", "v(dob)"]
+    waves = read_wrdata(os.path.join(work, "div.txt"), names)
+    vdd = corner_value("vdd")
+    results = {}
+    for case, period in cases.items():
+        times, p = waves[f"v(rp{case})"]
+        n = waves[f"v(rn{case})"][1]
+        ring = rising_edges(times, [a - b for a, b in zip(p, n)], 0.0, 0.05)
+        div_t, div_v = waves[f"v(do{case})"]
+        rises = [t for t in rising_edges(div_t, div_v, vdd / 2, 0.1 * vdd) if t > 20e-9]
+        falls = [t for t in rising_edges(div_t, [-v for v in div_v], -vdd / 2, 0.1 * vdd) if t > 20e-9]
+        results[case] = fits.divider_edges(ring, rises, falls, period, 28)
+    delay = fits.whole_delay(results["a"]["residue"], cases["a"], results["b"]["residue"], cases["b"])
+    return delay, results["a"]["high"], results
+
+
+# the detector
+
+def detector_deck(blocks, netlist, pulses, high, cycles, code):
+    """Reference receiver and detector with the DTC at `code` driven by the divider's output stage,
+    whose input rises at each of `pulses` and stays high for `high`."""
+    vdd = corner_value("vdd")
+    points = ["0 0"]
+    for t in pulses:
+        points += [f"{t - 25e-12:.6e} 0", f"{t + 25e-12:.6e} {vdd:.4g}",
+                   f"{t + high - 25e-12:.6e} {vdd:.4g}", f"{t + high + 25e-12:.6e} 0"]
+    codes = loop.code_map(0, 0, 12, code)
+    return (f"model: detector sweep\n.include {need('SIGNOFF_HEADER')}\n.include {blocks}\n"
+            "Vh vddh 0 {vddh}\nVd vdd 0 {vdd}\n" + loop.ref_source(0.5e-9)
+            + instance(netlist, "xref", "refbuf", {"ref_ck": "ref_ck", "ref_in": "ref_in", "vdd": "vdd", "vss": "0"})
+            + "Cw_ref_ck ref_ck 0 20f\n"
+            + "Vsrc src 0 pwl(" + " ".join(points) + ")\n"
+            + "xsn a src 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+            "xsp a src vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
+            "xon div_out a 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
+            "xop div_out a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
+            "Cw_div_out div_out 0 4f\n"
+            + loop.code_sources(codes, [f"d{i}" for i in range(8)])
+            + instance(netlist, "xdtc", "dtc", {"out": "dtc_out", "in": "div_out", "vdd": "vdd", "vss": "0",
+                                                 **{f"d{k}": f"d{k}" for k in range(8)}})
+            + "Cw_dtc_out dtc_out 0 4f\n"
+            + instance(netlist, "xpd", "bbpd", {"bb": "bb", "ref_ck": "ref_ck", "dtc_out": "dtc_out", "ib": "ib_pd",
+                                                 "vddh": "vddh", "vdd": "vdd", "vss": "0"})
+            + "Cw_bb bb 0 22f\n"
+            + instance(netlist, "xbias", "bias", {
+                "ib_dco": "u0", "ib_div": "u1", "ib_pd": "ib_pd", **{f"ib_divbuf{k}": f"u{k + 2}" for k in range(4)},
+                **{f"ib_buf{k}": f"u{k + 6}" for k in range(8)}, "vddh": "vddh", "vdd": "vdd", "vss": "0"})
+            + loop.ib_diodes([f"u{k}" for k in range(14)])
+            + ".options method=trap reltol=1e-4 rshunt=1e12\n"
+            + f".control\n{loop.OPTRAN}tran 2p {0.5e-9 + (cycles + 0.5) * T_REF:.6e} 0 20p\n" + loop.WRITE
+            + "wrdata pd.txt v(ref_ck) v(dtc_out) v(bb)\n.endc\n.end\n")
+
+
+def detector_run(work, blocks, netlist, name, leads, high, shift, warm=6):
+    """One run: warm-up cycles, then cycle k (k >= warm) planned with the dtc_out lead leads[k - warm]
+    (shift: the pins' lead less the planned one, from an earlier run). Returns [(lead, bb)] as read at
+    the pins, bb taken 2 ns after each reference edge."""
+    vdd = corner_value("vdd")
+    # the source's edge reaches dtc_out about the DTC's delay later; the receiver's own is in shift
+    base = 0.5e-9 + 62.5e-12
+    plan = [2e-9] * warm + list(leads)
+    pulses = [base + (k + 1) * T_REF - lead - shift for k, lead in enumerate(plan)]
+    for a, b in zip(pulses, pulses[1:]):
+        if b - a < high + 0.5e-9:
+            raise BenchError("the detector sweep's pulses overlap")
+    text = detector_deck(blocks, netlist, pulses, high, len(plan) + 1, D_OFF)
+    run_ngspice(work, name, text)
+    waves = read_wrdata(os.path.join(work, "pd.txt"), ["v(ref_ck)", "v(dtc_out)", "v(bb)"])
+    os.replace(os.path.join(work, "pd.txt"), os.path.join(work, name + ".txt"))
+    ref = rising_edges(*waves["v(ref_ck)"], vdd / 2, 0.1 * vdd)
+    dtc = rising_edges(*waves["v(dtc_out)"], vdd / 2, 0.1 * vdd)
+    times, bb = waves["v(bb)"]
+    targets = [base + (k + 1) * T_REF for k in range(warm, len(plan))]
+    return fits.detector_decisions(targets, leads, ref, dtc, times, bb, vdd / 2, 2e-9, T_REF)
+
+
+def detector(work, blocks, netlist, high, dtc_delay):
+    """Offset (the lead at which bb changes from 0 to 1) and lead window (the largest lead still read as
+    a lead). A coarse run over the whole period, then a fine run around both changes."""
+    shift = dtc_delay
+    coarse = [0.25e-9 + 0.5e-9 * k for k in range(19)]
+    pairs = detector_run(work, blocks, netlist, "pd_coarse", coarse, high, shift)
+    # the pins' lead against the plan: the receiver's delay, the stage's and the DTC's
+    shift -= sum(lead - plan for (lead, _), plan in zip(pairs, coarse)) / len(coarse)
+    edge = fits.lead_window([lead for lead, _ in pairs], [bit for _, bit in pairs])
+    zero = [1e-12 * k for k in range(-12, 13)]
+    window = [edge + 25e-12 * k for k in range(-12, 13)]
+    pairs = detector_run(work, blocks, netlist, "pd_fine", zero + window, high, shift)
+    near = pairs[:len(zero)]
+    far = pairs[len(zero):]
+    offset = fits.detector_offset([lead for lead, _ in near], [bit for _, bit in near])
+    window = fits.lead_window([lead for lead, _ in far], [bit for _, bit in far])
+    return offset, window
+
+
+# noise and the model
+
+def noise(work):
+    path = os.path.join(ROOT, "benches", "model_noise.py")
+    if not os.path.exists(path):
+        raise BenchError("benches/model_noise.py is missing: the DCO, reference, DTC and detector noise are "
+                         "not measured, so no parameter file is written")
+    import model_noise
+    return model_noise.measure(work)
+
+
+def run_model(params):
+    if not os.access(MODEL, os.X_OK):
+        raise BenchError(f"{os.path.relpath(MODEL, ROOT)} is missing: build it with `make model`")
+    result = subprocess.run([MODEL, params, "--seed", "1"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"the model failed (exit {result.returncode}): {result.stderr.strip()[:500]}")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            say(f"model: {line}")
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError as err:
+            raise BenchError(f"the model printed {line!r}") from err
+    missing = [name for name in MODEL_FIGURES if name not in values]
+    if missing:
+        raise BenchError("the model printed no " + ", ".join(missing))
+    return values
+
+
+def main():
+    began = time.time()
+    work = need("SIGNOFF_DIR")
+    netlist = need("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    os.makedirs(work, exist_ok=True)
+    blocks = loop.blocks_netlist(work, "blocks")
+    notes = {}
+
+    # DCO bands: a few measured, the curve between them, then the staircases of the bands in use
+    low, high = coarse_bands(work, blocks)
+    curve_low, curve_high = fits.band_curve(low), fits.band_curve(high)
+    used = [fits.band_for(curve_low, curve_high, f) for f in (F_LOW, F_MID, F_HIGH)]
+    middle = used[1]
+    bands = sorted(set(used))
+    say(f"{corner}: coarse " + ", ".join(f"{b}: {low[b] / 1e9:.4f}/{high[b] / 1e9:.4f}" for b in COARSE_BANDS)
+        + f" GHz; staircases in bands {bands}, {middle} for {F_MID / 1e9} GHz")
+    tables, settle = fine_tables(work, blocks, bands, middle)
+    for band, table in tables.items():
+        low[band], high[band] = table["freqs"][0], table["f2047_hz"]
+    curve_low, curve_high = fits.band_curve(low), fits.band_curve(high)
+    delay, tau, step_hz, _ = settle
+    mid = tables[middle]
+    figure("band_2875", middle)
+    figure("fine_range_mhz", (mid["f2047_hz"] - mid["freqs"][0]) / 1e6)
+    figure("therm_step_mhz", sum(mid["therm_hz"]) / 15 / 1e6)
+    figure("fine_step_max_khz", fits.largest_step(mid["therm_hz"], mid["bin_hz"]) / 1e3)
+    figure("dco_settle_delay_ps", delay * 1e12)
+    figure("dco_settle_tau_ps", tau * 1e12)
+    notes["dco"] = (f"ring deck of the loop bench (every load the ring sees), trap at {loop.TRAN_STEP}, crossings "
+                    f"by inverse cubic; bands {COARSE_BANDS} at fine 0 and 2047 and the staircase bands measured, "
+                    "1/f cubic in band between them; fine weights from one staircase a band (thermometer lines, "
+                    "binary bits one by one, 2 ns a code) fitted over its whole phase record with a jump, a step "
+                    "and a slow part a change; settling from a step of fine 2047 to 1024 in band "
+                    f"{middle} ({step_hz / 1e6:.1f} MHz), a delay then first order with a free phase jump")
+
+    # DTC, divider, detector
+    delays = dtc_table(work, blocks, netlist)
+    inl, lsb, first, last = fits.dtc_inl(delays, D_OFF, F_LOW)
+    figure("dtc_lsb_ps", lsb * 1e12)
+    figure("dtc_range_ps", (delays[255] - delays[0]) * 1e12)
+    figure("dtc_inl_ps", inl * 1e12)
+    figure("dtc_inl_last_code", last)
+    notes["dtc"] = ("benches/dtc.sp's method: the divider's output stage drives the DTC, 20 fF load, one code a "
+                    f"reference period; dtc_inl_ps is the gain-offset fit's largest error over codes {first} to {last}")
+
+    div_delay, div_high, _ = divider_timing(work, blocks, netlist)
+    figure("div_delay_ps", div_delay * 1e12)
+    figure("div_high_ns", div_high * 1e9)
+    notes["div"] = ("two dividers at N = 28 on fixture ring nodes (a DCO stage's loads, 0.85 mA switched) at 2.875 "
+                    "and 2.5 GHz: the delay from the ring node crossing to div_out rising, its whole cycles fixed by "
+                    "the two frequencies; the high time at 2.875 GHz")
+
+    offset, window = detector(work, blocks, netlist, div_high, delays[D_OFF])
+    figure("bbpd_offset_ps", offset * 1e12)
+    figure("bbpd_lead_window_ns", window * 1e9)
+    notes["bbpd"] = ("reference receiver, the divider's output stage at div_out's high time, the DTC at code "
+                     f"{D_OFF} and the detector: dtc_out's lead swept in 1 ps steps through zero (offset: the lead "
+                     "where bb turns 1) and across the period (lead window: the largest lead still read as one)")
+    figure("blocks_minutes", (time.time() - began) / 60, 3)
+
+    params = {
+        "corner": corner, "source": "schematic", "f_ref_hz": F_REF,
+        "dco": {
+            "band_f0_hz": curve_low, "band_f2047_hz": curve_high,
+            "band_measured": sorted(low),
+            "fine": [{k: tables[b][k] for k in ("band", "f0_hz", "therm_hz", "bin_hz")} for b in bands],
+            "settle_delay_s": delay, "settle_tau_s": tau,
+        },
+        "div": {"delay_s": div_delay, "high_s": div_high},
+        "dtc": {"delay_s": delays},
+        "bbpd": {"offset_s": offset, "noise_rms_s": None, "lead_window_s": window},
+        "noise": None,
+        "notes": notes,
+    }
+    partial = os.path.join(work, "model_params.partial.json")
+    with open(partial, "w") as handle:
+        json.dump(params, handle, indent=1)
+    measured = noise(work)
+    params["bbpd"]["noise_rms_s"] = measured["bbpd_noise_rms_s"]
+    params["noise"] = {k: measured["noise"][k] for k in ("dco_l1mhz_dbc", "dco_flicker_corner_hz",
+                                                          "ref_jitter_rms_s", "dtc_noise_rms_s")}
+    notes.update({f"noise {k}": v for k, v in measured.get("notes", {}).items()})
+    path = os.path.join(work, "model_params.json")
+    with open(path, "w") as handle:
+        json.dump(params, handle, indent=1)
+    os.remove(partial)
+    figure("measure_minutes", (time.time() - began) / 60, 3)
+
+    for name, value in run_model(path).items():
+        figure(name, value, 8)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, OSError, KeyError) as err:
+        print(f"model bench failed: {err}", file=sys.stderr)
+        for running in loop.Ngspice.running:
+            running.process.kill()
+        sys.exit(1)

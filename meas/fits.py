@@ -1,0 +1,342 @@
+import math
+import re
+
+import numpy as np
+
+from meas.edges import MeasureError
+
+BANDS = 64
+THERM = 15
+BITS = 7
+
+
+def band_curve(measured, bands=BANDS):
+    """Frequency of every band from the bands measured ({band: Hz}): a cubic in band fitted to 1/f,
+    with its residuals at the measured bands interpolated between them, so each measured band keeps its
+    own value. Fewer than four bands, a frequency that is not positive and finite, or one that does not
+    rise with the band raise MeasureError."""
+    if len(measured) < 4:
+        raise MeasureError(f"{len(measured)} bands measured, the band curve needs four or more")
+    order = sorted(measured)
+    if order[0] < 0 or order[-1] >= bands:
+        raise MeasureError(f"band {order[0] if order[0] < 0 else order[-1]} is outside 0 to {bands - 1}")
+    freqs = [measured[b] for b in order]
+    if not all(math.isfinite(f) and f > 0 for f in freqs):
+        raise MeasureError("a band frequency is not a positive finite number")
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise MeasureError("the measured band frequencies do not rise with the band")
+    x = np.array(order, dtype=float)
+    y = 1 / np.array(freqs)
+    poly = np.polyfit(x, y, 3)
+    every = np.arange(bands, dtype=float)
+    inverse = np.polyval(poly, every) + np.interp(every, x, y - np.polyval(poly, x))
+    curve = 1 / inverse
+    if np.any(np.diff(curve) <= 0):
+        raise MeasureError("the fitted band curve does not rise with the band")
+    return [float(f) for f in curve]
+
+
+def band_for(low, high, target):
+    """The band whose fine range (low[b] to high[b]) holds target with the most room on both sides."""
+    if len(low) != len(high) or not low:
+        raise MeasureError("band tables of unequal or zero length")
+    best, room = None, None
+    for band, (f0, f1) in enumerate(zip(low, high)):
+        margin = min(target - f0, f1 - target)
+        if margin >= 0 and (room is None or margin > room):
+            best, room = band, margin
+    if best is None:
+        raise MeasureError(f"no band's fine range holds {target / 1e9:.4f} GHz")
+    return best
+
+
+def fine_columns(fine):
+    if not 0 <= fine <= 2047 or int(fine) != fine:
+        raise MeasureError(f"fine code {fine} is outside 0 to 2047")
+    return [1.0] + [float((fine >> 7) > i) for i in range(THERM)] + [float((fine >> j) & 1) for j in range(BITS)]
+
+
+def fine_weights(codes, freqs):
+    """f0, the 15 thermometer weights and the 7 binary weights (Hz) of the linear fine model
+    f = f0 + sum therm_i [fine >> 7 > i] + sum bin_j bit_j(fine), solved from the codes measured.
+    Codes that leave a weight undetermined raise MeasureError."""
+    if len(codes) != len(freqs) or not codes:
+        raise MeasureError("fine codes and frequencies of unequal or zero length")
+    if not all(math.isfinite(f) and f > 0 for f in freqs):
+        raise MeasureError("a fine frequency is not a positive finite number")
+    matrix = np.array([fine_columns(c) for c in codes])
+    if np.linalg.matrix_rank(matrix) < 1 + THERM + BITS:
+        raise MeasureError("the fine codes measured leave a line's weight undetermined")
+    solution, *_ = np.linalg.lstsq(matrix, np.array(freqs, dtype=float), rcond=None)
+    return float(solution[0]), [float(w) for w in solution[1:1 + THERM]], [float(w) for w in solution[1 + THERM:]]
+
+
+def _ramp(x, tau):
+    """Phase (in units of the frequency step times seconds) gained by a first-order step at x >= 0."""
+    x = np.maximum(x, 0.0)
+    return x - tau * (1 - np.exp(-x / tau))
+
+
+def _increasing(changes):
+    if not len(changes) or any(b <= a for a, b in zip(changes, changes[1:])):
+        raise MeasureError("code changes must be given in increasing order")
+
+
+def staircase_fit(crossings, changes, start, end, taus=None, skip=0.6e-9):
+    """Settled frequencies of a ring between code changes, from its phase over the whole staircase.
+
+    crossings are the ring's rising crossings (the phase counts one cycle at each), changes the times
+    at which the code lines switch, [start, end] the span fitted (start before the first change).
+    After a change at t_k the phase jumps (charge from the switched lines, over the first skip
+    seconds, which are left out) and the frequency moves by its step less a part that decays with
+    tau_s (the fine nodes' bias recovering). Every step has its own jump, step and slow part; tau_s is
+    one for the staircase, chosen on a grid for the least residual.
+
+    Returns (freqs, tau_s, rms): the settled frequency before the first change and after each (Hz),
+    and the rms phase residual in cycles. A segment with fewer than 3 crossings fitted, or a best
+    tau_s on the grid's edge, raises MeasureError."""
+    taus = np.geomspace(0.2e-9, 5e-9, 33) if taus is None else np.asarray(taus)
+    _increasing(changes)
+    if not start < changes[0] or not changes[-1] < end:
+        raise MeasureError("the code changes must lie inside the span fitted")
+    every = np.array([t for t in crossings if start <= t <= end])
+    if np.any(np.diff(every) <= 0):
+        raise MeasureError("ring crossings are not in increasing order")
+    phase_all = np.arange(len(every), dtype=float)
+    keep = np.ones(len(every), dtype=bool)
+    for t in changes:
+        keep &= ~((every >= t) & (every < t + skip))
+    times, phase = every[keep], phase_all[keep]
+    bounds = [start] + list(changes) + [end]
+    for a, b in zip(bounds, bounds[1:]):
+        if np.count_nonzero((times >= a) & (times < b)) < 3:
+            raise MeasureError(f"fewer than 3 ring crossings fitted between {a:.4g} and {b:.4g} s")
+    # nanoseconds keep the columns of one scale
+    local = (times - start) * 1e9
+    base = [np.ones_like(local), local]
+    base += [np.where(times >= t, 1.0, 0.0) for t in changes]
+    base += [np.maximum(times - t, 0.0) * 1e9 for t in changes]
+    best = None
+    for tau in taus:
+        slow = [np.where(times >= t, tau * (1 - np.exp(-np.maximum(times - t, 0.0) / tau)), 0.0) * 1e9
+                for t in changes]
+        matrix = np.column_stack(base + slow)
+        solution, *_ = np.linalg.lstsq(matrix, phase, rcond=None)
+        cost = float(np.sum((matrix @ solution - phase) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, tau, solution)
+    cost, tau, solution = best
+    if len(taus) > 1 and tau in (taus[0], taus[-1]):
+        raise MeasureError(f"the staircase's slow settling ended on its grid's edge ({tau * 1e12:.0f} ps)")
+    n = len(changes)
+    steps = solution[2 + n:2 + 2 * n]
+    freqs = np.cumsum(np.concatenate([[solution[1]], steps])) * 1e9
+    return [float(f) for f in freqs], float(tau), math.sqrt(cost / len(times))
+
+
+def step_settling(crossings, change, start, end, delays=None, taus=None):
+    """The ring's settling after one code change at `change`, as a delay and then a first-order
+    approach with tau, fitted to the phase over [start, end] with a free phase jump at the change.
+    Returns (delay, tau, step_hz, rms). A best pair on the grid's edge raises MeasureError."""
+    delays = np.arange(0, 401e-12, 10e-12) if delays is None else np.asarray(delays)
+    taus = np.geomspace(10e-12, 4e-9, 53) if taus is None else np.asarray(taus)
+    times = np.array([t for t in crossings if start <= t <= end])
+    if not start < change < end:
+        raise MeasureError("the code change must lie inside the span fitted")
+    if np.count_nonzero(times < change) < 5 or np.count_nonzero(times >= change) < 8:
+        raise MeasureError("too few ring crossings around the code change")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("ring crossings are not in increasing order")
+    phase = np.arange(len(times), dtype=float)
+    local = (times - start) * 1e9
+    jump = np.where(times >= change, 1.0, 0.0)
+    best = None
+    for delay in delays:
+        for tau in taus:
+            matrix = np.column_stack([np.ones_like(local), local, jump, _ramp(times - change - delay, tau) * 1e9])
+            solution, *_ = np.linalg.lstsq(matrix, phase, rcond=None)
+            cost = float(np.sum((matrix @ solution - phase) ** 2))
+            if best is None or cost < best[0]:
+                best = (cost, delay, tau, solution)
+    cost, delay, tau, solution = best
+    if (delay == delays[-1] and len(delays) > 1) or (len(taus) > 1 and tau in (taus[0], taus[-1])):
+        raise MeasureError(f"the settling fit ended on its grid's edge (delay {delay * 1e12:.0f} ps, "
+                           f"tau {tau * 1e12:.0f} ps)")
+    return float(delay), float(tau), float(solution[3] * 1e9), math.sqrt(cost / len(times))
+
+
+def rising_crossings(times, values, hysteresis=0.05):
+    """Times at which a differential waveform rises through zero, each placed by the cubic through the
+    two points on either side of it (the inverse cubic of the tuning decks). A crossing counts once
+    the waveform has been below -hysteresis since the last one. Unequal or short lists raise
+    MeasureError."""
+    if len(times) != len(values) or len(times) < 4:
+        raise MeasureError("a waveform needs equal time and value lists of four points or more")
+    t = np.asarray(times, dtype=float)
+    v = np.asarray(values, dtype=float)
+    out = []
+    armed = v[0] < -hysteresis
+    for i in range(1, len(v) - 2):
+        if not armed:
+            armed = v[i] < -hysteresis
+            continue
+        if v[i] < 0 <= v[i + 1] and i >= 1:
+            xs = t[i - 1:i + 3]
+            ys = v[i - 1:i + 3]
+            if len(set(ys.tolist())) < 4:
+                root = t[i] + (0 - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+            else:
+                # Lagrange form of t as a cubic in v, taken at v = 0
+                root = 0.0
+                for j in range(4):
+                    weight = 1.0
+                    for m in range(4):
+                        if m != j:
+                            weight *= (0 - ys[m]) / (ys[j] - ys[m])
+                    root += weight * xs[j]
+                if not t[i] <= root <= t[i + 1]:
+                    root = t[i] + (0 - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+            out.append(float(root))
+            armed = False
+    return out
+
+
+def largest_step(therm, bins):
+    """The largest 1-LSB step (Hz) of the linear fine model over codes 0 to 2047."""
+    if len(therm) != THERM or len(bins) != BITS:
+        raise MeasureError(f"the fine model needs {THERM} thermometer and {BITS} binary weights")
+    freqs = [sum(therm[:code >> 7]) + sum(w for j, w in enumerate(bins) if (code >> j) & 1) for code in range(2048)]
+    return max(b - a for a, b in zip(freqs, freqs[1:]))
+
+
+def code_delays(ins, outs, first, period, count):
+    """Delay of each of `count` codes: code j's input edge is the one within a quarter period of
+    first + j x period, its output edge the first after it and within half a period. A missing edge
+    raises MeasureError."""
+    delays = []
+    for j in range(count):
+        target = first + j * period
+        near = [t for t in ins if abs(t - target) < period / 4]
+        if len(near) != 1:
+            raise MeasureError(f"code {j}: {len(near)} input edges near {target:.6g} s, expected 1")
+        after = [t for t in outs if near[0] < t < near[0] + period / 2]
+        if not after:
+            raise MeasureError(f"code {j}: no output edge within half a period of its input edge")
+        delays.append(after[0] - near[0])
+    return delays
+
+
+def dtc_inl(delays, d_off, f_low):
+    """Gain-offset fit of the DTC table over the codes the loop uses, d_off - 1 to d_off + T(f_low) /
+    LSB + 1 (the LSB from the fit itself, repeated until the range stops moving). Returns (largest
+    |error|, LSB, first code, last code)."""
+    if len(delays) != 256 or not all(math.isfinite(d) for d in delays):
+        raise MeasureError("the DTC table needs 256 finite delays")
+    lsb = (delays[255] - delays[0]) / 255
+    if not lsb > 0:
+        raise MeasureError("the DTC's delay does not rise with the code")
+    first = max(0, d_off - 1)
+    last = None
+    for _ in range(20):
+        new = min(255, d_off + math.ceil(1 / f_low / lsb) + 1)
+        if new == last:
+            break
+        last = new
+        codes = np.arange(first, last + 1)
+        lsb, offset = np.polyfit(codes, np.array(delays[first:last + 1]), 1)
+        if not lsb > 0:
+            raise MeasureError("the DTC's delay does not rise with the code over the codes used")
+    error = np.array(delays[first:last + 1]) - (offset + lsb * codes)
+    return float(np.max(np.abs(error))), float(lsb), first, last
+
+
+def divider_edges(ring, rises, falls, period, modulus):
+    """div_out against the ring edges that clock it: the delay of each rising edge after the latest
+    ring edge before it (the residue, under one ring period) and the high time. Periods other than
+    modulus ring periods, or residues that spread, raise MeasureError."""
+    if len(rises) < 3:
+        raise MeasureError(f"{len(rises)} div_out rising edges, at least 3 are needed")
+    for a, b in zip(rises, rises[1:]):
+        if abs((b - a) / period - modulus) > 0.1:
+            raise MeasureError(f"a divider period of {(b - a) / period:.2f} ring periods, expected {modulus}")
+    residues = []
+    for t in rises:
+        before = [r for r in ring if r < t]
+        if not before or t - before[-1] > 1.5 * period:
+            raise MeasureError("a div_out edge has no ring edge within a period before it")
+        residues.append(t - before[-1])
+    if max(residues) - min(residues) > 0.1 * period:
+        raise MeasureError("the divider's delay after the ring edge moves from edge to edge")
+    highs = []
+    for t in rises:
+        after = [f for f in falls if f > t]
+        if after and after[0] - t < modulus * period:
+            highs.append(after[0] - t)
+    if not highs:
+        raise MeasureError("no falling edge of div_out follows a rising one within a period")
+    return {"residue": sum(residues) / len(residues), "high": sum(highs) / len(highs)}
+
+
+def whole_delay(residue_a, period_a, residue_b, period_b, most=6):
+    """The delay D = residue + m x period that two ring periods agree on (the divider's delay does not
+    depend on the ring's period, its residue after the latest ring edge does). No m within a quarter of
+    the periods' difference raises MeasureError."""
+    if period_a == period_b:
+        raise MeasureError("two unequal ring periods are needed")
+    mismatch = [(abs((residue_a + m * period_a) - (residue_b + m * period_b)), m) for m in range(most)]
+    error, m = min(mismatch)
+    if error > abs(period_a - period_b) / 4:
+        raise MeasureError(f"no whole number of ring cycles makes the two delays agree (best {error * 1e12:.1f} ps)")
+    return (residue_a + m * period_a + residue_b + m * period_b) / 2
+
+
+def detector_decisions(targets, plans, ref, dtc, times, bb, threshold, after, period):
+    """[(lead, bit)] a planned cycle: the reference edge within a quarter period of its target, the
+    dtc_out edge nearest that edge less the planned lead, lead = t_ref - t_dtc (> 0: dtc_out first),
+    bit = bb above threshold `after` seconds past the reference edge. A missing edge raises MeasureError."""
+    pairs = []
+    for target, plan in zip(targets, plans):
+        near = [t for t in ref if abs(t - target) < period / 4]
+        if len(near) != 1:
+            raise MeasureError(f"{len(near)} reference edges near {target:.6g} s, expected 1")
+        t_ref = near[0]
+        if not dtc:
+            raise MeasureError("dtc_out has no rising edge")
+        t_dtc = min(dtc, key=lambda t: abs(t - (t_ref - plan)))
+        if abs(t_dtc - (t_ref - plan)) > period / 4:
+            raise MeasureError(f"no dtc_out edge near its plan at {t_ref - plan:.6g} s")
+        level = float(np.interp(t_ref + after, times, bb))
+        pairs.append((t_ref - t_dtc, int(level > threshold)))
+    return pairs
+
+
+def _sorted_bits(leads, bits):
+    if len(leads) != len(bits) or len(leads) < 2:
+        raise MeasureError("a detector sweep needs equal lists of two decisions or more")
+    if any(b not in (0, 1) for b in bits):
+        raise MeasureError("detector decisions must be 0 or 1")
+    order = sorted(range(len(leads)), key=lambda k: leads[k])
+    return [leads[k] for k in order], [bits[k] for k in order]
+
+
+def detector_offset(leads, bits):
+    """The lead at which bb turns from 0 (lag) to 1 (lead), the mean of the two leads around the one
+    change. A sweep whose decisions change more than once, or not from 0 to 1, raises MeasureError."""
+    leads, bits = _sorted_bits(leads, bits)
+    changes = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    if len(changes) != 1 or bits[0] != 0:
+        raise MeasureError(f"the detector's decisions over the sweep near zero change {len(changes)} times"
+                           + ("" if bits[0] == 0 else ", starting from 1 at the largest lag"))
+    k = changes[0]
+    return (leads[k - 1] + leads[k]) / 2
+
+
+def lead_window(leads, bits):
+    """The largest lead still read as a lead: the mean of the last lead with bb = 1 and the first after
+    it with bb = 0. Decisions that are not zeros, ones, zeros in order of lead raise MeasureError."""
+    leads, bits = _sorted_bits(leads, bits)
+    text = "".join(str(b) for b in bits)
+    if not re.fullmatch(r"0*1+0+", text):
+        raise MeasureError(f"the detector's decisions over the lead sweep read {text}")
+    k = text.rindex("1")
+    return (leads[k] + leads[k + 1]) / 2

@@ -1,0 +1,243 @@
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from meas import fits  # noqa: E402
+from meas.edges import MeasureError  # noqa: E402
+
+FINE_CODES = [128 * k for k in range(8)] + [896 + (1 << (j + 1)) - 1 for j in range(7)] \
+    + [1023 + 128 * k for k in range(1, 9)]
+
+
+def band_law(band):
+    return 1 / (0.47e-9 - 3.6e-12 * band + 8e-15 * band ** 2 - 4e-17 * band ** 3)
+
+
+def phase_crossings(freq_of, t_end, step=1e-13):
+    """Rising crossings of a ring whose frequency is freq_of(t), from its integrated phase."""
+    times = np.arange(0, t_end, step)
+    phase = np.cumsum(freq_of(times)) * step
+    whole = np.floor(phase)
+    crossings = []
+    for k in np.nonzero(np.diff(whole) > 0)[0]:
+        share = (whole[k + 1] - phase[k]) / (phase[k + 1] - phase[k])
+        crossings.append(times[k] + share * step)
+    return crossings
+
+
+class BandCurve(unittest.TestCase):
+    def test_cubic_in_period(self):
+        measured = {b: band_law(b) for b in (0, 16, 32, 48, 63)}
+        curve = fits.band_curve(measured)
+        self.assertEqual(len(curve), 64)
+        for band in range(64):
+            self.assertAlmostEqual(curve[band] / band_law(band), 1, delta=1e-9)
+
+    def test_measured_bands_kept(self):
+        measured = {b: band_law(b) for b in (0, 16, 32, 48, 63)}
+        measured[33] = band_law(33) * 1.001
+        curve = fits.band_curve(measured)
+        self.assertEqual(curve[33], measured[33])
+        self.assertAlmostEqual(curve[0], measured[0], delta=1)
+
+    def test_bad_input(self):
+        with self.assertRaises(MeasureError):
+            fits.band_curve({0: 2e9, 32: 2.8e9, 63: 3.6e9})
+        with self.assertRaises(MeasureError):
+            fits.band_curve({0: 2e9, 16: 2.4e9, 32: 2.3e9, 63: 3.6e9})
+        with self.assertRaises(MeasureError):
+            fits.band_curve({0: 2e9, 16: float("nan"), 32: 2.8e9, 63: 3.6e9})
+        with self.assertRaises(MeasureError):
+            fits.band_curve({0: 2e9, 16: 2.4e9, 32: 2.8e9, 64: 3.6e9})
+
+    def test_band_for_most_room(self):
+        low, high = [2.80e9, 2.84e9], [2.89e9, 2.93e9]
+        self.assertEqual(fits.band_for(low, high, 2.875e9), 1)
+        self.assertEqual(fits.band_for(low[::-1], high[::-1], 2.875e9), 0)
+        self.assertEqual(fits.band_for(low, high, 2.83e9), 0)
+        with self.assertRaises(MeasureError):
+            fits.band_for(low, high, 3.0e9)
+
+
+class FineWeights(unittest.TestCase):
+    therm = [4.6e6 + 10e3 * i for i in range(15)]
+    bins = [36e3 * 2 ** j * (1 + 0.01 * j) for j in range(7)]
+
+    def model(self, code):
+        return (2.85e9 + sum(self.therm[:code >> 7])
+                + sum(w for j, w in enumerate(self.bins) if (code >> j) & 1))
+
+    def test_known_weights(self):
+        f0, therm, bins = fits.fine_weights(FINE_CODES, [self.model(c) for c in FINE_CODES])
+        self.assertAlmostEqual(f0, 2.85e9, delta=1e-3)
+        for got, want in zip(therm + bins, self.therm + self.bins):
+            self.assertAlmostEqual(got, want, delta=1e-3)
+
+    def test_undetermined(self):
+        codes = [c for c in FINE_CODES if c != 899]
+        with self.assertRaises(MeasureError):
+            fits.fine_weights(codes, [self.model(c) for c in codes])
+        with self.assertRaises(MeasureError):
+            fits.fine_weights(FINE_CODES[:-1], [self.model(c) for c in FINE_CODES])
+
+    def test_largest_step_is_the_carry(self):
+        therm = [4.6e6] * 15
+        bins = [36e3 * 2 ** j for j in range(7)]
+        therm[9] = sum(bins) + 90e3
+        self.assertAlmostEqual(fits.largest_step(therm, bins), 90e3, delta=1e-6)
+        therm[9] = sum(bins) + 20e3
+        self.assertAlmostEqual(fits.largest_step(therm, bins), 36e3, delta=1e-6)
+
+
+class Crossings(unittest.TestCase):
+    def test_sine(self):
+        f, t0 = 2.9e9, 13e-12
+        times = np.arange(0, 3e-9, 7e-12)
+        values = 0.3 * np.sin(2 * np.pi * f * (times - t0))
+        got = fits.rising_crossings(times, values)
+        want = [t0 + k / f for k in range(len(got))]
+        self.assertGreater(len(got), 7)
+        for a, b in zip(got, want):
+            self.assertAlmostEqual(a, b, delta=2e-15)
+        falling = fits.rising_crossings(times, -values)
+        self.assertAlmostEqual(falling[0], t0 + 0.5 / f, delta=2e-15)
+
+    def test_short(self):
+        with self.assertRaises(MeasureError):
+            fits.rising_crossings([0, 1, 2], [-1, 0, 1])
+
+
+class Staircase(unittest.TestCase):
+    def test_settled_frequencies(self):
+        changes = [4e-9, 6e-9, 8e-9]
+        levels = [2.850e9, 2.8546e9, 2.85464e9, 2.8592e9]
+        tau = 0.9e-9
+
+        def freq(t):
+            f = np.full_like(t, levels[0])
+            for k, c in enumerate(changes):
+                step = levels[k + 1] - levels[k]
+                x = t - c
+                # 40% of each step comes late
+                f += np.where(x >= 0, step * (1 - 0.4 * np.exp(-np.maximum(x, 0) / tau)), 0)
+            return f
+
+        crossings = phase_crossings(freq, 10.5e-9)
+        got, tau_s, rms = fits.staircase_fit(crossings, changes, 1e-9, 10.5e-9)
+        for a, b in zip(got, levels):
+            self.assertAlmostEqual(a, b, delta=2e3)
+        self.assertAlmostEqual(tau_s / tau, 1, delta=0.1)
+        self.assertLess(rms, 1e-5)
+
+    def test_bad_changes(self):
+        crossings = [k / 2.85e9 for k in range(40)]
+        with self.assertRaises(MeasureError):
+            fits.staircase_fit(crossings, [6e-9, 4e-9], 1e-9, 10e-9)
+        with self.assertRaises(MeasureError):
+            fits.staircase_fit(crossings, [4e-9], 5e-9, 10e-9)
+
+    def test_step_settling(self):
+        change, delay, tau, step = 3e-9, 60e-12, 150e-12, -37e6
+
+        def freq(t):
+            x = t - change - delay
+            return 2.87e9 + np.where(x >= 0, step * (1 - np.exp(-np.maximum(x, 0) / tau)), 0)
+
+        crossings = phase_crossings(freq, 8e-9)
+        got_delay, got_tau, got_step, _ = fits.step_settling(crossings, change, 0.5e-9, 8e-9)
+        self.assertAlmostEqual(got_delay, delay, delta=10e-12)
+        self.assertAlmostEqual(got_tau, tau, delta=20e-12)
+        self.assertAlmostEqual(got_step, step, delta=0.2e6)
+
+
+class DtcTable(unittest.TestCase):
+    def test_delays(self):
+        ins = [10e-9 * j + 25e-9 for j in range(-2, 4)]
+        outs = [t + 600e-12 + 2e-12 * j for j, t in enumerate(ins[2:])]
+        self.assertEqual([round(d * 1e12, 6) for d in fits.code_delays(ins, outs, 25e-9, 10e-9, 4)],
+                         [600, 602, 604, 606])
+        with self.assertRaises(MeasureError):
+            fits.code_delays(ins, outs[:3], 25e-9, 10e-9, 4)
+
+    def test_inl_range(self):
+        delays = [600e-12 + 2e-12 * c for c in range(256)]
+        delays[100] += 1e-12
+        delays[250] += 5e-12
+        inl, lsb, first, last = fits.dtc_inl(delays, 4, 2.8e9)
+        self.assertEqual((first, last), (3, 4 + 179 + 1))
+        self.assertAlmostEqual(lsb, 2e-12, delta=0.01e-12)
+        self.assertAlmostEqual(inl, 1e-12, delta=0.02e-12)
+        with self.assertRaises(MeasureError):
+            fits.dtc_inl(delays[:255], 4, 2.8e9)
+        with self.assertRaises(MeasureError):
+            fits.dtc_inl(delays[::-1], 4, 2.8e9)
+
+
+class Divider(unittest.TestCase):
+    def case(self, period, delay=450e-12, modulus=28):
+        ring = [k * period for k in range(400)]
+        rises = [(20 + modulus * k) * period + delay for k in range(4)]
+        falls = [t + 8 * period for t in rises]
+        return fits.divider_edges(ring, rises, falls, period, modulus)
+
+    def test_whole_cycles(self):
+        a, b = self.case(1 / 2.875e9), self.case(1 / 2.5e9)
+        self.assertAlmostEqual(a["high"], 8 / 2.875e9, delta=1e-15)
+        self.assertAlmostEqual(fits.whole_delay(a["residue"], 1 / 2.875e9, b["residue"], 1 / 2.5e9), 450e-12,
+                               delta=1e-15)
+        self.assertAlmostEqual(fits.whole_delay(b["residue"], 1 / 2.5e9, a["residue"], 1 / 2.875e9), 450e-12,
+                               delta=1e-15)
+
+    def test_disagreement(self):
+        a, b = self.case(1 / 2.875e9), self.case(1 / 2.5e9, delay=470e-12)
+        with self.assertRaises(MeasureError):
+            fits.whole_delay(a["residue"], 1 / 2.875e9, b["residue"], 1 / 2.5e9)
+
+    def test_wrong_modulus(self):
+        with self.assertRaises(MeasureError):
+            self.case(1 / 2.875e9, modulus=29) and fits.divider_edges(
+                [k / 2.875e9 for k in range(400)], [(20 + 29 * k) / 2.875e9 for k in range(4)], [], 1 / 2.875e9, 28)
+
+
+class Detector(unittest.TestCase):
+    def test_offset_sign(self):
+        leads = [k * 1e-12 for k in range(-5, 6)]
+        self.assertAlmostEqual(fits.detector_offset(leads, [int(x > 2.2e-12) for x in leads]), 2.5e-12, delta=1e-18)
+        self.assertAlmostEqual(fits.detector_offset(leads[::-1], [int(x > -2.2e-12) for x in leads[::-1]]),
+                               -2.5e-12, delta=1e-18)
+        with self.assertRaises(MeasureError):
+            fits.detector_offset(leads, [int(x < 0) for x in leads])
+        with self.assertRaises(MeasureError):
+            fits.detector_offset(leads, [int(abs(x) > 2e-12) for x in leads])
+
+    def test_window(self):
+        leads = [0.25e-9 + 0.5e-9 * k for k in range(19)]
+        self.assertAlmostEqual(fits.lead_window(leads, [int(x < 5e-9) for x in leads]), 5e-9, delta=1e-18)
+        self.assertAlmostEqual(fits.lead_window(leads, [int(x < 2.7e-9) for x in leads]), 2.5e-9, delta=1e-18)
+        with self.assertRaises(MeasureError):
+            fits.lead_window(leads, [1] * 19)
+        with self.assertRaises(MeasureError):
+            fits.lead_window(leads, [int(1e-9 < x < 2e-9 or 3e-9 < x < 4e-9) for x in leads])
+        with self.assertRaises(MeasureError):
+            fits.lead_window(leads, [2] + [0] * 18)
+
+    def test_decisions(self):
+        times = np.linspace(0, 40e-9, 4001)
+        bb = np.where((times > 12e-9) & (times < 21e-9), 1.2, 0.0)
+        ref = [10e-9, 20e-9, 30e-9]
+        dtc = [10e-9 + 3e-12, 20e-9 - 4e-12, 30e-9 - 6e-9]
+        pairs = fits.detector_decisions([10e-9, 20e-9, 30e-9], [0, 0, 6e-9], ref, dtc, times, bb, 0.6, 2e-9, 10e-9)
+        self.assertEqual([b for _, b in pairs], [1, 0, 0])
+        self.assertAlmostEqual(pairs[0][0], -3e-12, delta=1e-18)
+        self.assertAlmostEqual(pairs[1][0], 4e-12, delta=1e-18)
+        self.assertAlmostEqual(pairs[2][0], 6e-9, delta=1e-18)
+        with self.assertRaises(MeasureError):
+            fits.detector_decisions([10e-9], [0], [], dtc, times, bb, 0.6, 2e-9, 10e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
