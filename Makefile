@@ -3,6 +3,7 @@
 #   make setup      install what the project uses (pip packages; checks the EDA tools on PATH)
 #   make loop       the main job: the closed loop at typical in its two-run form (signoff sim)
 #   make loop-full  the whole loop on transistors at typical, settled and held (hours, outside CI)
+#   make model-fit  the model bench at CORNER: every block measured, the parameter file, the model's figures
 #   make test       the project's own tests: measurement code, RTL benches
 #   make signoff    signoff run, whole, on each configuration in signoff/
 #   make review     the review runs R1, R4, R5, R6 and R11 at typical (results in doc/review.md)
@@ -19,7 +20,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
+.PHONY: setup loop loop-full model-fit test test-meas test-rtl signoff review r1 r4 r5 r6 r11 lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -29,6 +30,9 @@ loop:
 
 loop-full:
 	$(SIGNOFF) sim $(REVIEW) loop_full --corner $(CORNER)
+
+model-fit:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 test: test-meas test-rtl
 

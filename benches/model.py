@@ -22,12 +22,14 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 F_LOW, F_MID, F_HIGH = 2.8e9, 2.875e9, 3.0e9
 D_OFF = loop.D_OFF
-COARSE_BANDS = [0, 16, 32, 48, 63]
-THERM_LOW = [128 * k for k in range(8)]
-BITS = [896 + (1 << (j + 1)) - 1 for j in range(7)]
-THERM_HIGH = [1023 + 128 * k for k in range(1, 9)]
-FINE_CODES = THERM_LOW + BITS + THERM_HIGH
+COARSE_BANDS = [0, 21, 42, 63]
+THERM = [128 * k for k in range(16)]
+BITS = [1920 + (1 << (j + 1)) - 1 for j in range(7)]
+FINE_CODES = THERM + BITS
 STEP_TO = 1024
+# every code of a staircase settles 2 ns and is read over 1.5 ns (four crossings at 2.75 GHz); the
+# lines' slow tails are alike, so successive windows differ by each line's weight
+SETTLE, WINDOW = 2.0e-9, 1.5e-9
 MODEL = os.path.join(ROOT, "build", "model", "sprigmodel")
 MODEL_FIGURES = ["fine_step_ratio", "quant_ratio", "sdf_growth_pi", "sdf_growth_pole", "coldstart_us",
                  "relock_us", "bandwidth_mhz", "phase_margin_deg", "jitter_ps", "spur_dbc"]
@@ -102,46 +104,45 @@ def coarse_bands(work, blocks):
 
 
 def fine_segments(bands, middle):
-    """A staircase a band: thermometer lines 0 to 6, a pause, the binary bits one by one, thermometer
-    lines 7 to 14; in the middle band a step from 2047 to STEP_TO follows."""
+    """(band, code, duration, settle) a code: in each band the thermometer lines up from fine 0 (the
+    binary bits low), a pause, then the binary bits added one at a time; in the middle band a step
+    from 2047 to STEP_TO follows."""
     segments = []
     for k, band in enumerate(bands):
         for code in FINE_CODES:
-            duration = 2e-9
+            settle = SETTLE
             if code == 0:
-                duration = 10e-9 if k == 0 else 6e-9
-            elif code == THERM_LOW[-1]:
-                # the bits follow: the thermometer steps' slow tails leave them first
-                duration = 6e-9
-            elif code == 2047 and band == middle:
-                duration = 5e-9
-            segments.append((band, code, duration))
+                settle = 8.5e-9 if k == 0 else 5.5e-9
+            elif code == BITS[0]:
+                # the bits are small: the thermometer steps' slow tails go first
+                settle = SETTLE + 4e-9
+            segments.append((band, code, settle + WINDOW, settle))
         if band == middle:
-            segments.append((band, STEP_TO, 5e-9))
+            segments.append((band, STEP_TO, 5e-9, 0.0))
     return segments
 
 
 def fine_tables(work, blocks, bands, middle):
+    """Each band's fine model from the frequencies at the ends of its segments, and the settling after
+    the step in the middle band."""
     segments = fine_segments(bands, middle)
-    crossings, starts = ring_crossings(work, blocks, "fine", segments)
-    tables, settle, step_at = {}, None, None
-    index = 0
+    crossings, starts = ring_crossings(work, blocks, "fine", [(b, c, d) for b, c, d, _ in segments])
+    tables, settle = {}, None
     for band in bands:
-        count = len(FINE_CODES)
-        begin = starts[index]
-        changes = starts[index + 1:index + count]
-        end = starts[index + count - 1] + segments[index + count - 1][2]
-        # the band change settles over the first 4 ns of the segment at fine 0
-        freqs, tau_s, rms = fits.staircase_fit(crossings, changes, begin + (6e-9 if index == 0 else 3.5e-9), end)
-        say(f"fine staircase band {band}: slow settling {tau_s * 1e12:.0f} ps, rms {rms:.2e} cycles")
-        f0, therm, bins = fits.fine_weights(FINE_CODES, freqs)
+        codes, freqs = [], []
+        for (b, code, duration, wait), start in zip(segments, starts):
+            if b != band:
+                continue
+            if code == STEP_TO and band == middle and codes == FINE_CODES:
+                settle = fits.step_settling(crossings, start, start - WINDOW - 1e-9, start + duration)
+                continue
+            codes.append(code)
+            freqs.append(window_frequency(crossings, start + wait, start + duration))
+        f0, therm, bins = fits.fine_weights(codes, freqs)
         tables[band] = {"band": band, "f0_hz": f0, "therm_hz": therm, "bin_hz": bins,
-                        "f2047_hz": freqs[-1], "codes": FINE_CODES, "freqs": freqs}
-        index += count
-        if band == middle:
-            step_at = starts[index]
-            settle = fits.step_settling(crossings, step_at, step_at - 3e-9, step_at + 5e-9)
-            index += 1
+                        "f0_measured_hz": freqs[codes.index(0)], "f2047_hz": freqs[codes.index(2047)]}
+    if settle is None:
+        raise BenchError("the settling step was not run")
     return tables, settle
 
 
@@ -178,53 +179,63 @@ def dtc_table(work, blocks, netlist):
 
 # the divider
 
+def ring_current(name, node, edges, half, amps=0.85e-3, ramp=100e-12):
+    """A fixture ring node's switched current: on for the half period from each of `edges`."""
+    points = ["0 0"]
+    for t, h in zip(edges, half):
+        points += [f"{t:.6e} 0", f"{t + ramp:.6e} {amps:.4g}", f"{t + h:.6e} {amps:.4g}", f"{t + h + ramp:.6e} 0"]
+    return f"{name} {node} 0 pwl(" + " ".join(points) + ")\n"
+
+
 def divider_timing(work, blocks, netlist):
-    """Two dividers at N = 28, on fixture ring nodes at 2.875 and 2.5 GHz: the delay from the ring
-    edge to div_out rising (the whole cycles of it from the two frequencies) and div_out's high time."""
-    cases = {"a": 1 / F_MID, "b": 1 / 2.5e9}
-    body = ""
-    for case, period in cases.items():
-        half = period / 2
-        body += (f"* ring node pair {case}: a DCO stage's loads switched with 0.85 mA, 100 ps ramps\n"
-                 f"XRrp{case} vring rp{case} 0 rppd w=2u l=2.76u\nXRrn{case} vring rn{case} 0 rppd w=2u l=2.76u\n"
-                 f"Iswp{case} rp{case} 0 pulse(0 0.85m 2n 100p 100p {half - 100e-12:.6e} {period:.6e})\n"
-                 f"Iswn{case} rn{case} 0 pulse(0 0.85m {2e-9 + half:.6e} 100p 100p {half - 100e-12:.6e} {period:.6e})\n"
-                 + instance(netlist, f"xdb{case}", "divbuf", {"outp": f"ckp{case}", "outn": f"ckn{case}",
-                                                                  "inp": f"rp{case}", "inn": f"rn{case}",
-                                                                  "ib": f"ibdb{case}", "vddh": "vh", "vss": "0"})
-                 + f"Cwp{case} ckp{case} 0 6f\nCwn{case} ckn{case} 0 6f\n"
-                 + instance(netlist, f"xdiv{case}", "div", {"div_out": f"do{case}", "ck8": f"ck8{case}",
-                                                              "ckp": f"ckp{case}", "ckn": f"ckn{case}",
-                                                              "p3": "vd", "p2": "vd", "p1": "0", "p0": "0",
-                                                              "ib": f"ibdiv{case}", "vddh": "vh", "vdd": "vd",
-                                                              "vss": "0"})
-                 + f"Cdo{case} do{case} 0 15f\nCck8{case} ck8{case} 0 30f\n")
+    """The divider at N = 28 on fixture ring nodes, first at 2.875 GHz, then at 2.5 GHz: the delay from
+    the ring's edge to div_out rising (its whole cycles fixed by the two frequencies, since the
+    delay after the latest ring edge moves with the period) and div_out's high time at 2.875 GHz."""
+    periods = (1 / F_MID, 1 / 2.5e9)
+    switch, end = 33e-9, 58e-9
+    starts, t = [], 2e-9
+    while t < end:
+        period = periods[0] if t < switch else periods[1]
+        starts.append((t, period))
+        t += period
+    p_edges = [t for t, _ in starts]
+    n_edges = [t + period / 2 for t, period in starts]
+    halves = [period / 2 for _, period in starts]
     text = (f"model: divider delay\n.include {need('SIGNOFF_HEADER')}\n.include {blocks}\n"
             "* every supply but the bias's rises from 0: the latches and TSPC nodes need the ramp\n"
             "Vring vring 0 pwl(0 0 2n {vddh})\nVh vh 0 pwl(0 0 2n {vddh})\nVd vd 0 pwl(0 0 2n {vdd})\n"
             "Vbh vbh 0 {vddh}\nVbd vbd 0 {vdd}\n"
             + instance(netlist, "xbias", "bias", {
-                "ib_dco": "u0", "ib_div": "ibdiva", "ib_pd": "ibdivb", "ib_divbuf0": "ibdba",
-                "ib_divbuf1": "ibdbb", "ib_divbuf2": "u1", "ib_divbuf3": "u2",
-                **{f"ib_buf{k}": f"u{k + 3}" for k in range(8)}, "vddh": "vbh", "vdd": "vbd", "vss": "0"})
-            + loop.ib_diodes([f"u{k}" for k in range(11)]) + body
-            + f".options method=trap reltol=1e-4\n.tran 5p 62n 0 5p\n.control\nrun\n" + loop.WRITE
-            + "wrdata div.txt v(rpa) v(rna) v(doa) v(rpb) v(rnb) v(dob)\n.endc\n.end\n")
+                "ib_dco": "u0", "ib_div": "ibdiv", "ib_pd": "u1", "ib_divbuf0": "ibdb",
+                **{f"ib_divbuf{k}": f"u{k + 1}" for k in range(1, 4)},
+                **{f"ib_buf{k}": f"u{k + 5}" for k in range(8)}, "vddh": "vbh", "vdd": "vbd", "vss": "0"})
+            + loop.ib_diodes([f"u{k}" for k in range(13)])
+            + "* a ring node pair: a DCO stage's loads, 0.85 mA switched with 100 ps ramps\n"
+            + "XRrp vring rp 0 rppd w=2u l=2.76u\nXRrn vring rn 0 rppd w=2u l=2.76u\n"
+            + ring_current("Iswp", "rp", p_edges, halves) + ring_current("Iswn", "rn", n_edges, halves)
+            + instance(netlist, "xdb", "divbuf", {"outp": "ckp", "outn": "ckn", "inp": "rp", "inn": "rn",
+                                                  "ib": "ibdb", "vddh": "vh", "vss": "0"})
+            + "Cwp ckp 0 6f\nCwn ckn 0 6f\n"
+            + instance(netlist, "xdiv", "div", {"div_out": "do", "ck8": "ck8", "ckp": "ckp", "ckn": "ckn",
+                                                 "p3": "vd", "p2": "vd", "p1": "0", "p0": "0", "ib": "ibdiv",
+                                                 "vddh": "vh", "vdd": "vd", "vss": "0"})
+            + "Cdo do 0 15f\nCck8 ck8 0 30f\n"
+            + f".options method=trap reltol=1e-4\n.tran 5p {end:.6e} 0 7p\n.control\nrun\n" + loop.WRITE
+            + "wrdata div.txt v(rp) v(rn) v(do)\n.endc\n.end\n")
     run_ngspice(work, "div", text)
-    names = ["v(rpa)", "v(rna)", "v(doa)", "v(rpb)", "v(rnb)", "v(dob)"]
-    waves = read_wrdata(os.path.join(work, "div.txt"), names)
+    waves = read_wrdata(os.path.join(work, "div.txt"), ["v(rp)", "v(rn)", "v(do)"])
     vdd = corner_value("vdd")
-    results = {}
-    for case, period in cases.items():
-        times, p = waves[f"v(rp{case})"]
-        n = waves[f"v(rn{case})"][1]
-        ring = rising_edges(times, [a - b for a, b in zip(p, n)], 0.0, 0.05)
-        div_t, div_v = waves[f"v(do{case})"]
-        rises = [t for t in rising_edges(div_t, div_v, vdd / 2, 0.1 * vdd) if t > 20e-9]
-        falls = [t for t in rising_edges(div_t, [-v for v in div_v], -vdd / 2, 0.1 * vdd) if t > 20e-9]
-        results[case] = fits.divider_edges(ring, rises, falls, period, 28)
-    delay = fits.whole_delay(results["a"]["residue"], cases["a"], results["b"]["residue"], cases["b"])
-    return delay, results["a"]["high"], results
+    times, p = waves["v(rp)"]
+    ring = rising_edges(times, [a - b for a, b in zip(p, waves["v(rn)"][1])], 0.0, 0.05)
+    div_t, div_v = waves["v(do)"]
+    rises = rising_edges(div_t, div_v, vdd / 2, 0.1 * vdd)
+    falls = rising_edges(div_t, [-v for v in div_v], -vdd / 2, 0.1 * vdd)
+    results = []
+    for (t0, t1), period in zip(((12e-9, switch), (switch + 3e-9, end)), periods):
+        results.append(fits.divider_edges(ring, [t for t in rises if t0 < t < t1],
+                                          [t for t in falls if t0 < t < t1 + 5e-9], period, 28))
+    delay = fits.whole_delay(results[0]["residue"], periods[0], results[1]["residue"], periods[1])
+    return delay, results[0]["high"], results
 
 
 # the detector
@@ -358,21 +369,21 @@ def main():
         + f" GHz; staircases in bands {bands}, {middle} for {F_MID / 1e9} GHz")
     tables, settle = fine_tables(work, blocks, bands, middle)
     for band, table in tables.items():
-        low[band], high[band] = table["freqs"][0], table["f2047_hz"]
+        low[band], high[band] = table["f0_measured_hz"], table["f2047_hz"]
     curve_low, curve_high = fits.band_curve(low), fits.band_curve(high)
     delay, tau, step_hz, _ = settle
     mid = tables[middle]
     figure("band_2875", middle)
-    figure("fine_range_mhz", (mid["f2047_hz"] - mid["freqs"][0]) / 1e6)
+    figure("fine_range_mhz", (mid["f2047_hz"] - mid["f0_measured_hz"]) / 1e6)
     figure("therm_step_mhz", sum(mid["therm_hz"]) / 15 / 1e6)
     figure("fine_step_max_khz", fits.largest_step(mid["therm_hz"], mid["bin_hz"]) / 1e3)
     figure("dco_settle_delay_ps", delay * 1e12)
     figure("dco_settle_tau_ps", tau * 1e12)
     notes["dco"] = (f"ring deck of the loop bench (every load the ring sees), trap at {loop.TRAN_STEP}, crossings "
                     f"by inverse cubic; bands {COARSE_BANDS} at fine 0 and 2047 and the staircase bands measured, "
-                    "1/f cubic in band between them; fine weights from one staircase a band (thermometer lines, "
-                    "binary bits one by one, 2 ns a code) fitted over its whole phase record with a jump, a step "
-                    "and a slow part a change; settling from a step of fine 2047 to 1024 in band "
+                    "the period a cubic in band between them; in each staircase band the thermometer lines up from "
+                    f"fine 0, then the binary bits one at a time from 1920, {SETTLE * 1e9:g} ns settling and "
+                    f"{WINDOW * 1e9:g} ns window a code; settling from a step of fine 2047 to {STEP_TO} in band "
                     f"{middle} ({step_hz / 1e6:.1f} MHz), a delay then first order with a free phase jump")
 
     # DTC, divider, detector

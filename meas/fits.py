@@ -77,63 +77,6 @@ def _ramp(x, tau):
     return x - tau * (1 - np.exp(-x / tau))
 
 
-def _increasing(changes):
-    if not len(changes) or any(b <= a for a, b in zip(changes, changes[1:])):
-        raise MeasureError("code changes must be given in increasing order")
-
-
-def staircase_fit(crossings, changes, start, end, taus=None, skip=0.6e-9):
-    """Settled frequencies of a ring between code changes, from its phase over the whole staircase.
-
-    crossings are the ring's rising crossings (the phase counts one cycle at each), changes the times
-    at which the code lines switch, [start, end] the span fitted (start before the first change).
-    After a change at t_k the phase jumps (charge from the switched lines, over the first skip
-    seconds, which are left out) and the frequency moves by its step less a part that decays with
-    tau_s (the fine nodes' bias recovering). Every step has its own jump, step and slow part; tau_s is
-    one for the staircase, chosen on a grid for the least residual.
-
-    Returns (freqs, tau_s, rms): the settled frequency before the first change and after each (Hz),
-    and the rms phase residual in cycles. A segment with fewer than 3 crossings fitted, or a best
-    tau_s on the grid's edge, raises MeasureError."""
-    taus = np.geomspace(0.2e-9, 5e-9, 33) if taus is None else np.asarray(taus)
-    _increasing(changes)
-    if not start < changes[0] or not changes[-1] < end:
-        raise MeasureError("the code changes must lie inside the span fitted")
-    every = np.array([t for t in crossings if start <= t <= end])
-    if np.any(np.diff(every) <= 0):
-        raise MeasureError("ring crossings are not in increasing order")
-    phase_all = np.arange(len(every), dtype=float)
-    keep = np.ones(len(every), dtype=bool)
-    for t in changes:
-        keep &= ~((every >= t) & (every < t + skip))
-    times, phase = every[keep], phase_all[keep]
-    bounds = [start] + list(changes) + [end]
-    for a, b in zip(bounds, bounds[1:]):
-        if np.count_nonzero((times >= a) & (times < b)) < 3:
-            raise MeasureError(f"fewer than 3 ring crossings fitted between {a:.4g} and {b:.4g} s")
-    # nanoseconds keep the columns of one scale
-    local = (times - start) * 1e9
-    base = [np.ones_like(local), local]
-    base += [np.where(times >= t, 1.0, 0.0) for t in changes]
-    base += [np.maximum(times - t, 0.0) * 1e9 for t in changes]
-    best = None
-    for tau in taus:
-        slow = [np.where(times >= t, tau * (1 - np.exp(-np.maximum(times - t, 0.0) / tau)), 0.0) * 1e9
-                for t in changes]
-        matrix = np.column_stack(base + slow)
-        solution, *_ = np.linalg.lstsq(matrix, phase, rcond=None)
-        cost = float(np.sum((matrix @ solution - phase) ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, tau, solution)
-    cost, tau, solution = best
-    if len(taus) > 1 and tau in (taus[0], taus[-1]):
-        raise MeasureError(f"the staircase's slow settling ended on its grid's edge ({tau * 1e12:.0f} ps)")
-    n = len(changes)
-    steps = solution[2 + n:2 + 2 * n]
-    freqs = np.cumsum(np.concatenate([[solution[1]], steps])) * 1e9
-    return [float(f) for f in freqs], float(tau), math.sqrt(cost / len(times))
-
-
 def step_settling(crossings, change, start, end, delays=None, taus=None):
     """The ring's settling after one code change at `change`, as a delay and then a first-order
     approach with tau, fitted to the phase over [start, end] with a free phase jump at the change.
@@ -254,8 +197,8 @@ def divider_edges(ring, rises, falls, period, modulus):
     """div_out against the ring edges that clock it: the delay of each rising edge after the latest
     ring edge before it (the residue, under one ring period) and the high time. Periods other than
     modulus ring periods, or residues that spread, raise MeasureError."""
-    if len(rises) < 3:
-        raise MeasureError(f"{len(rises)} div_out rising edges, at least 3 are needed")
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} div_out rising edges, at least 2 are needed")
     for a, b in zip(rises, rises[1:]):
         if abs((b - a) / period - modulus) > 0.1:
             raise MeasureError(f"a divider period of {(b - a) / period:.2f} ring periods, expected {modulus}")

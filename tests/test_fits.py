@@ -9,8 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from meas import fits  # noqa: E402
 from meas.edges import MeasureError  # noqa: E402
 
-FINE_CODES = [128 * k for k in range(8)] + [896 + (1 << (j + 1)) - 1 for j in range(7)] \
-    + [1023 + 128 * k for k in range(1, 9)]
+FINE_CODES = [128 * k for k in range(16)] + [1920 + (1 << (j + 1)) - 1 for j in range(7)]
 
 
 def band_law(band):
@@ -78,7 +77,7 @@ class FineWeights(unittest.TestCase):
             self.assertAlmostEqual(got, want, delta=1e-3)
 
     def test_undetermined(self):
-        codes = [c for c in FINE_CODES if c != 899]
+        codes = [c for c in FINE_CODES if c != 1923]
         with self.assertRaises(MeasureError):
             fits.fine_weights(codes, [self.model(c) for c in codes])
         with self.assertRaises(MeasureError):
@@ -111,35 +110,7 @@ class Crossings(unittest.TestCase):
             fits.rising_crossings([0, 1, 2], [-1, 0, 1])
 
 
-class Staircase(unittest.TestCase):
-    def test_settled_frequencies(self):
-        changes = [4e-9, 6e-9, 8e-9]
-        levels = [2.850e9, 2.8546e9, 2.85464e9, 2.8592e9]
-        tau = 0.9e-9
-
-        def freq(t):
-            f = np.full_like(t, levels[0])
-            for k, c in enumerate(changes):
-                step = levels[k + 1] - levels[k]
-                x = t - c
-                # 40% of each step comes late
-                f += np.where(x >= 0, step * (1 - 0.4 * np.exp(-np.maximum(x, 0) / tau)), 0)
-            return f
-
-        crossings = phase_crossings(freq, 10.5e-9)
-        got, tau_s, rms = fits.staircase_fit(crossings, changes, 1e-9, 10.5e-9)
-        for a, b in zip(got, levels):
-            self.assertAlmostEqual(a, b, delta=2e3)
-        self.assertAlmostEqual(tau_s / tau, 1, delta=0.1)
-        self.assertLess(rms, 1e-5)
-
-    def test_bad_changes(self):
-        crossings = [k / 2.85e9 for k in range(40)]
-        with self.assertRaises(MeasureError):
-            fits.staircase_fit(crossings, [6e-9, 4e-9], 1e-9, 10e-9)
-        with self.assertRaises(MeasureError):
-            fits.staircase_fit(crossings, [4e-9], 5e-9, 10e-9)
-
+class Settling(unittest.TestCase):
     def test_step_settling(self):
         change, delay, tau, step = 3e-9, 60e-12, 150e-12, -37e6
 

@@ -92,3 +92,49 @@ the same steps with other histories, settle times and windows agreed within 3 kH
 
 It also prints `curve band f0_ghz f1_ghz` for the four candidate bands and `fine code f_ghz df_khz`
 lines, with df from the fine-0 window so that 1-LSB steps show.
+
+## Model bench (model)
+
+`benches/model.py` is a command bench with every block in its cell list. It measures the blocks at
+the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes the loop model's parameter file
+`model_params.json` into its run folder and runs `build/model/sprigmodel` on it, whose figures it prints.
+The fits are in `meas/fits.py`, tested in `tests/test_fits.py`. Every run is serial, on one core.
+
+The DCO runs in the loop bench's ring deck (every load the ring sees, trap at a 7 ps step), and each
+crossing of o0p - o0n is placed by the inverse cubic through the four points around it. A first run
+measures bands 0, 16, 32, 48 and 63 at fine 0 and then at 2047. The period of each band is a cubic in
+the band through these, and the bands for 2.8, 2.875 and 3.0 GHz are chosen from that curve. A second
+run takes each of the three through a staircase of 23 fine codes, 2 ns a code: the thermometer lines
+0 to 6 one at a time, a 6 ns pause, the binary bits added one at a time (897, 899, ..., 1023), then
+the thermometer lines 7 to 14. A line's switching kicks the phase, and part of its step comes late
+because its attenuation node and the bias vxb recover over about a nanosecond. The whole phase record
+of a staircase is therefore fitted at once, each change with its own jump, step and slow part (one
+time constant a staircase), and the first 0.6 ns after each change is left out. The settled
+frequencies give the linear fine model of the parameter file (f0, 15 thermometer and 7 binary
+weights). In the middle band a step from fine 2047 to 1024 follows, fitted as a delay and then a first
+order approach with a free phase jump. The staircase bands' ends join the band curve as measured bands.
+
+| figure | meaning |
+|---|---|
+| band_2875 | band used for 2.875 GHz |
+| fine_range_mhz, therm_step_mhz | its fine range and mean thermometer step |
+| fine_step_max_khz | largest 1-LSB step of its linear fine model |
+| dco_settle_delay_ps, dco_settle_tau_ps | the settling after a code change |
+| dtc_lsb_ps, dtc_range_ps, dtc_inl_ps, dtc_inl_last_code | the DTC's fit over codes D_OFF - 1 to D_OFF + T(2.8 GHz) / LSB + 1 |
+| div_delay_ps, div_high_ns | ring edge to div_out rising, and div_out's high time at N = 28 |
+| bbpd_offset_ps, bbpd_lead_window_ns | the lead at which bb turns 1, and the largest lead still read as one |
+| blocks_minutes, measure_minutes | time spent up to the detector, and up to the written parameter file |
+
+The DTC table follows `benches/dtc.sp` (one code a reference period, the code written 7 ns after the
+previous edge) at a 20 ps largest step, which moved the table by 0.17 ps at most against 25 ps and
+halves the run time of 10 ps. The divider runs on a fixture ring node pair (a DCO stage's loads with
+0.85 mA switched) at N = 28, at 2.875 GHz and then at 2.5 GHz. The delay after the latest ring edge
+moves with the period while the divider's own delay does not, so the two periods fix its whole ring
+cycles. The detector is driven by the reference receiver and, through the DTC at code D_OFF, by the
+divider's output stage with div_out's measured high time. A coarse run places dtc_out's lead every
+0.5 ns across the period, and a fine run sweeps it in 1 ps steps from -12 to +12 ps and in 25 ps steps
+across the end of the lead window, the leads being read at the pins. The offset is where bb turns from
+0 to 1, and the lead window is the largest lead that still reads 1.
+
+The noise section and the detector's noise come from `benches/model_noise.py`. Without it the bench
+writes `model_params.partial.json` and fails.
