@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
@@ -23,14 +24,16 @@ T_REF = 1 / F_REF
 F_LOW, F_MID, F_HIGH = 2.8e9, 2.875e9, 3.0e9
 D_OFF = loop.D_OFF
 COARSE_BANDS = [0, 21, 42, 63]
-THERM = [128 * k for k in range(16)]
-BITS = [1920 + (1 << (j + 1)) - 1 for j in range(7)]
-FINE_CODES = THERM + BITS
+THERM_LOW = [128 * k for k in range(8)]
+BITS = [896 + (1 << (j + 1)) - 1 for j in range(7)]
+THERM_HIGH = [1023 + 128 * k for k in range(1, 9)]
+FINE_CODES = THERM_LOW + BITS + THERM_HIGH
 STEP_TO = 1024
-# every code of a staircase settles 2 ns and is read over 1.5 ns (four crossings at 2.75 GHz); the
-# lines' slow tails are alike, so successive windows differ by each line's weight
-SETTLE, WINDOW = 2.0e-9, 1.5e-9
+# a code is read over 1.5 ns (four crossings at 2.75 GHz) from 2.5 ns after its change; a run's first
+# code again 4 ns later, and the bits after a 10 ns pause
+SETTLE, WINDOW, LATE, PAUSE = 2.5e-9, 1.5e-9, 4e-9, 10e-9
 MODEL = os.path.join(ROOT, "build", "model", "sprigmodel")
+POOL = ThreadPoolExecutor(1)
 MODEL_FIGURES = ["fine_step_ratio", "quant_ratio", "sdf_growth_pi", "sdf_growth_pole", "coldstart_us",
                  "relock_us", "bandwidth_mhz", "phase_margin_deg", "jitter_ps", "spur_dbc"]
 
@@ -104,43 +107,57 @@ def coarse_bands(work, blocks):
 
 
 def fine_segments(bands, middle):
-    """(band, code, duration, settle) a code: in each band the thermometer lines up from fine 0 (the
-    binary bits low), a pause, then the binary bits added one at a time; in the middle band a step
-    from 2047 to STEP_TO follows."""
+    """(band, code, duration, windows) a code. In each band: fine 0 after the band change, the
+    thermometer lines 0 to 6 one at a time, a pause, the binary bits added one at a time from 896,
+    then the lines 7 to 14; in the middle band a step from 2047 to STEP_TO follows. The first code of
+    each thermometer run is read early and late: the difference gives the share of a step still to
+    come at the early window."""
+    early = (SETTLE, SETTLE + WINDOW)
+    late = (SETTLE + LATE, SETTLE + LATE + WINDOW)
     segments = []
     for k, band in enumerate(bands):
         for code in FINE_CODES:
-            settle = SETTLE
+            windows = [early]
             if code == 0:
-                settle = 8.5e-9 if k == 0 else 5.5e-9
-            elif code == BITS[0]:
+                start = 10e-9 if k == 0 else 8e-9
+                windows = [(start, start + WINDOW)]
+            elif code in (THERM_LOW[1], THERM_HIGH[0]):
+                windows = [early, late]
+            elif code == THERM_LOW[-1]:
                 # the bits are small: the thermometer steps' slow tails go first
-                settle = SETTLE + 4e-9
-            segments.append((band, code, settle + WINDOW, settle))
+                windows = [(PAUSE, PAUSE + WINDOW)]
+            segments.append((band, code, windows[-1][1], windows))
         if band == middle:
-            segments.append((band, STEP_TO, 5e-9, 0.0))
+            segments.append((band, STEP_TO, 5e-9, []))
     return segments
 
 
 def fine_tables(work, blocks, bands, middle):
-    """Each band's fine model from the frequencies at the ends of its segments, and the settling after
-    the step in the middle band."""
+    """Each band's fine model from its staircase's windows, and the settling after the step in the
+    middle band."""
     segments = fine_segments(bands, middle)
     crossings, starts = ring_crossings(work, blocks, "fine", [(b, c, d) for b, c, d, _ in segments])
     tables, settle = {}, None
     for band in bands:
-        codes, freqs = [], []
-        for (b, code, duration, wait), start in zip(segments, starts):
+        read = {}
+        for (b, code, duration, windows), start in zip(segments, starts):
             if b != band:
                 continue
-            if code == STEP_TO and band == middle and codes == FINE_CODES:
+            if not windows:
                 settle = fits.step_settling(crossings, start, start - WINDOW - 1e-9, start + duration)
                 continue
-            codes.append(code)
-            freqs.append(window_frequency(crossings, start + wait, start + duration))
+            read[code] = [window_frequency(crossings, start + w0, start + w1) for w0, w1 in windows]
+        low = [read[c][0] for c in THERM_LOW[1:]]
+        f_low, share = fits.settled_run(read[0][0], low, read[THERM_LOW[1]][1])
+        f_bits, _ = fits.settled_run(read[THERM_LOW[-1]][0], [read[c][0] for c in BITS], None, share)
+        f_high, late_share = fits.settled_run(f_bits[-1], [read[c][0] for c in THERM_HIGH], read[THERM_HIGH[0]][1])
+        say(f"fine band {band}: share of a step after {SETTLE * 1e9:g} ns {share:.4f} and {late_share:.4f}, "
+            f"pause against the run {(read[THERM_LOW[-1]][0] - f_low[-1]) / 1e3:.1f} kHz")
+        codes = [0] + THERM_LOW[1:] + BITS + THERM_HIGH
+        freqs = [read[0][0]] + f_low + f_bits + f_high
         f0, therm, bins = fits.fine_weights(codes, freqs)
         tables[band] = {"band": band, "f0_hz": f0, "therm_hz": therm, "bin_hz": bins,
-                        "f0_measured_hz": freqs[codes.index(0)], "f2047_hz": freqs[codes.index(2047)]}
+                        "f0_measured_hz": freqs[0], "f2047_hz": freqs[-1]}
     if settle is None:
         raise BenchError("the settling step was not run")
     return tables, settle
@@ -270,7 +287,8 @@ def detector_deck(blocks, netlist, pulses, high, cycles, code):
                 "ib_dco": "u0", "ib_div": "u1", "ib_pd": "ib_pd", **{f"ib_divbuf{k}": f"u{k + 2}" for k in range(4)},
                 **{f"ib_buf{k}": f"u{k + 6}" for k in range(8)}, "vddh": "vddh", "vdd": "vdd", "vss": "0"})
             + loop.ib_diodes([f"u{k}" for k in range(14)])
-            + ".options method=trap reltol=1e-4 rshunt=1e12\n"
+            + "* the default reltol: at 1e-4 a latch deciding on a dtc_out edge stalled the step\n"
+            + ".options method=trap rshunt=1e12\n"
             + f".control\n{loop.OPTRAN}tran 2p {0.5e-9 + (cycles + 0.5) * T_REF:.6e} 0 20p\n" + loop.WRITE
             + "wrdata pd.txt v(ref_ck) v(dtc_out) v(bb)\n.endc\n.end\n")
 
@@ -367,7 +385,33 @@ def main():
     bands = sorted(set(used))
     say(f"{corner}: coarse " + ", ".join(f"{b}: {low[b] / 1e9:.4f}/{high[b] / 1e9:.4f}" for b in COARSE_BANDS)
         + f" GHz; staircases in bands {bands}, {middle} for {F_MID / 1e9} GHz")
-    tables, settle = fine_tables(work, blocks, bands, middle)
+    # the staircases in the background while the DTC, the divider and the detector run
+    ring = POOL.submit(fine_tables, work, blocks, bands, middle)
+
+    delays = dtc_table(work, blocks, netlist)
+    inl, lsb, first, last = fits.dtc_inl(delays, D_OFF, F_LOW)
+    figure("dtc_lsb_ps", lsb * 1e12)
+    figure("dtc_range_ps", (delays[255] - delays[0]) * 1e12)
+    figure("dtc_inl_ps", inl * 1e12)
+    figure("dtc_inl_last_code", last)
+    notes["dtc"] = ("benches/dtc.sp's method: the divider's output stage drives the DTC, 20 fF load, one code a "
+                    f"reference period; dtc_inl_ps is the gain-offset fit's largest error over codes {first} to {last}")
+
+    div_delay, div_high, _ = divider_timing(work, blocks, netlist)
+    figure("div_delay_ps", div_delay * 1e12)
+    figure("div_high_ns", div_high * 1e9)
+    notes["div"] = ("the divider at N = 28 on a fixture ring node pair (a DCO stage's loads, 0.85 mA switched), at "
+                    "2.875 GHz and then at 2.5 GHz: the delay from the ring's crossing to div_out rising, its whole "
+                    "cycles fixed by the two periods; the high time at 2.875 GHz")
+
+    offset, window = detector(work, blocks, netlist, div_high, delays[D_OFF])
+    figure("bbpd_offset_ps", offset * 1e12)
+    figure("bbpd_lead_window_ns", window * 1e9)
+    notes["bbpd"] = ("reference receiver, the divider's output stage at div_out's high time, the DTC at code "
+                     f"{D_OFF} and the detector: dtc_out's lead swept in 1 ps steps through zero (offset: the lead "
+                     "where bb turns 1) and across the period (lead window: the largest lead still read as one)")
+
+    tables, settle = ring.result()
     for band, table in tables.items():
         low[band], high[band] = table["f0_measured_hz"], table["f2047_hz"]
     curve_low, curve_high = fits.band_curve(low), fits.band_curve(high)
@@ -381,34 +425,13 @@ def main():
     figure("dco_settle_tau_ps", tau * 1e12)
     notes["dco"] = (f"ring deck of the loop bench (every load the ring sees), trap at {loop.TRAN_STEP}, crossings "
                     f"by inverse cubic; bands {COARSE_BANDS} at fine 0 and 2047 and the staircase bands measured, "
-                    "the period a cubic in band between them; in each staircase band the thermometer lines up from "
-                    f"fine 0, then the binary bits one at a time from 1920, {SETTLE * 1e9:g} ns settling and "
-                    f"{WINDOW * 1e9:g} ns window a code; settling from a step of fine 2047 to {STEP_TO} in band "
-                    f"{middle} ({step_hz / 1e6:.1f} MHz), a delay then first order with a free phase jump")
+                    "the period a cubic in band between them; in each staircase band the thermometer lines 0 to 6 "
+                    "up from fine 0, the binary bits one at a time from 896 after a pause, the lines 7 to 14, "
+                    f"each read over {WINDOW * 1e9:g} ns from {SETTLE * 1e9:g} ns after its change and corrected for "
+                    f"the share of a step still to come there (from a second window {LATE * 1e9:g} ns later on the "
+                    "first line of a run); the binary weights are measured at fine 896 to 1023; settling from a step "
+                    f"of fine 2047 to {STEP_TO} in band {middle} ({step_hz / 1e6:.1f} MHz), a delay then first order with a free phase jump")
 
-    # DTC, divider, detector
-    delays = dtc_table(work, blocks, netlist)
-    inl, lsb, first, last = fits.dtc_inl(delays, D_OFF, F_LOW)
-    figure("dtc_lsb_ps", lsb * 1e12)
-    figure("dtc_range_ps", (delays[255] - delays[0]) * 1e12)
-    figure("dtc_inl_ps", inl * 1e12)
-    figure("dtc_inl_last_code", last)
-    notes["dtc"] = ("benches/dtc.sp's method: the divider's output stage drives the DTC, 20 fF load, one code a "
-                    f"reference period; dtc_inl_ps is the gain-offset fit's largest error over codes {first} to {last}")
-
-    div_delay, div_high, _ = divider_timing(work, blocks, netlist)
-    figure("div_delay_ps", div_delay * 1e12)
-    figure("div_high_ns", div_high * 1e9)
-    notes["div"] = ("two dividers at N = 28 on fixture ring nodes (a DCO stage's loads, 0.85 mA switched) at 2.875 "
-                    "and 2.5 GHz: the delay from the ring node crossing to div_out rising, its whole cycles fixed by "
-                    "the two frequencies; the high time at 2.875 GHz")
-
-    offset, window = detector(work, blocks, netlist, div_high, delays[D_OFF])
-    figure("bbpd_offset_ps", offset * 1e12)
-    figure("bbpd_lead_window_ns", window * 1e9)
-    notes["bbpd"] = ("reference receiver, the divider's output stage at div_out's high time, the DTC at code "
-                     f"{D_OFF} and the detector: dtc_out's lead swept in 1 ps steps through zero (offset: the lead "
-                     "where bb turns 1) and across the period (lead window: the largest lead still read as one)")
     figure("blocks_minutes", (time.time() - began) / 60, 3)
 
     params = {
@@ -449,6 +472,7 @@ if __name__ == "__main__":
         sys.exit(main())
     except (BenchError, MeasureError, OSError, KeyError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
-        for running in loop.Ngspice.running:
+        for running in list(loop.Ngspice.running):
             running.process.kill()
+        POOL.shutdown(wait=False)
         sys.exit(1)

@@ -92,6 +92,40 @@ class FineWeights(unittest.TestCase):
         self.assertAlmostEqual(fits.largest_step(therm, bins), 36e3, delta=1e-6)
 
 
+class SettledRun(unittest.TestCase):
+    steps = [4.6e6, 4.5e6, 4.7e6, 4.4e6]
+
+    def readings(self, share, before=2.85e9):
+        settled = list(before + np.cumsum(self.steps))
+        return [f - share * d for f, d in zip(settled, self.steps)], settled
+
+    def test_late_window(self):
+        early, settled = self.readings(0.03)
+        got, share = fits.settled_run(2.85e9, early, settled[0])
+        self.assertAlmostEqual(share, 0.03, delta=1e-9)
+        for a, b in zip(got, settled):
+            self.assertAlmostEqual(a, b, delta=1e-3)
+
+    def test_given_share(self):
+        early, settled = self.readings(0.05)
+        got, _ = fits.settled_run(2.85e9, early, None, 0.05)
+        for a, b in zip(got, settled):
+            self.assertAlmostEqual(a, b, delta=1e-3)
+        # no correction leaves the first step 5% short
+        plain, _ = fits.settled_run(2.85e9, early, None, 0.0)
+        self.assertAlmostEqual(plain[0] - 2.85e9, 0.95 * self.steps[0], delta=1e-3)
+
+    def test_bad(self):
+        with self.assertRaises(MeasureError):
+            fits.settled_run(2.85e9, [], 2.86e9)
+        with self.assertRaises(MeasureError):
+            fits.settled_run(2.85e9, [2.86e9], None, None)
+        with self.assertRaises(MeasureError):
+            fits.settled_run(2.85e9, [2.86e9], 2.85e9)
+        with self.assertRaises(MeasureError):
+            fits.settled_run(2.85e9, [float("nan")], 2.86e9)
+
+
 class Crossings(unittest.TestCase):
     def test_sine(self):
         f, t0 = 2.9e9, 13e-12
@@ -212,3 +246,32 @@ class Detector(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Instances(unittest.TestCase):
+    def setUp(self):
+        import tempfile
+        sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+        import model
+        self.model = model
+        handle = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
+        handle.write(".subckt div div_out ck8 ckp ckn p3 p2 p1 p0\n+ rst ib vddh vdd vss\n.ends\n"
+                     ".subckt old div_out ck8 ckp ckn p3 p2 p1 p0 ib vddh vdd vss\n.ends\n"
+                     ".subckt dtc out in d7 d6 d5 d4 d3 d2 d1 d0 vdd vss params: w=1\n.ends\n")
+        handle.close()
+        self.path = handle.name
+
+    def tearDown(self):
+        os.remove(self.path)
+
+    def test_port_order(self):
+        nets = {p: p.upper() for p in ["div_out", "ck8", "ckp", "ckn", "p3", "p2", "p1", "p0", "ib", "vddh", "vdd", "vss"]}
+        self.assertEqual(self.model.instance(self.path, "x1", "div", nets),
+                         "x1 DIV_OUT CK8 CKP CKN P3 P2 P1 P0 0 IB VDDH VDD VSS div\n")
+        self.assertEqual(self.model.subckt_ports(self.path, "dtc")[-2:], ["vdd", "vss"])
+
+    def test_unknown_port(self):
+        with self.assertRaises(Exception):
+            self.model.instance(self.path, "x1", "dtc", {"out": "a"})
+        with self.assertRaises(Exception):
+            self.model.instance(self.path, "x1", "nothing", {})
