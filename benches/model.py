@@ -337,13 +337,14 @@ def detector(work, blocks, netlist, high, dtc_delay):
 
 # noise and the model
 
-def noise(work):
+def noise(work, band, fine):
+    """The noise section of benches/model_noise.py at the band and fine code used for 2.875 GHz."""
     path = os.path.join(ROOT, "benches", "model_noise.py")
     if not os.path.exists(path):
         raise BenchError("benches/model_noise.py is missing: the DCO, reference, DTC and detector noise are "
                          "not measured, so no parameter file is written")
     import model_noise
-    return model_noise.measure(work)
+    return model_noise.measure(work, band, fine)
 
 
 def run_model(params):
@@ -411,6 +412,15 @@ def main():
                      f"{D_OFF} and the detector: dtc_out's lead swept in 1 ps steps through zero (offset: the lead "
                      "where bb turns 1) and across the period (lead window: the largest lead still read as one)")
 
+    share = (F_MID - curve_low[middle]) / (curve_high[middle] - curve_low[middle])
+    missing = None
+    try:
+        measured = noise(work, middle, int(round(2047 * share)))
+    except BenchError as err:
+        if os.path.exists(os.path.join(ROOT, "benches", "model_noise.py")):
+            raise
+        missing = err
+
     tables, settle = ring.result()
     for band, table in tables.items():
         low[band], high[band] = table["f0_measured_hz"], table["f2047_hz"]
@@ -430,9 +440,8 @@ def main():
                     f"each read over {WINDOW * 1e9:g} ns from {SETTLE * 1e9:g} ns after its change and corrected for "
                     f"the share of a step still to come there (from a second window {LATE * 1e9:g} ns later on the "
                     "first line of a run); the binary weights are measured at fine 896 to 1023; settling from a step "
-                    f"of fine 2047 to {STEP_TO} in band {middle} ({step_hz / 1e6:.1f} MHz), a delay then first order with a free phase jump")
-
-    figure("blocks_minutes", (time.time() - began) / 60, 3)
+                    f"of fine 2047 to {STEP_TO} in band {middle} ({step_hz / 1e6:.1f} MHz), a delay then first order "
+                    "with a free phase jump")
 
     params = {
         "corner": corner, "source": "schematic", "f_ref_hz": F_REF,
@@ -451,7 +460,8 @@ def main():
     partial = os.path.join(work, "model_params.partial.json")
     with open(partial, "w") as handle:
         json.dump(params, handle, indent=1)
-    measured = noise(work)
+    if missing:
+        raise missing
     params["bbpd"]["noise_rms_s"] = measured["bbpd_noise_rms_s"]
     params["noise"] = {k: measured["noise"][k] for k in ("dco_l1mhz_dbc", "dco_flicker_corner_hz",
                                                           "ref_jitter_rms_s", "dtc_noise_rms_s")}

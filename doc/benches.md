@@ -98,21 +98,26 @@ lines, with df from the fine-0 window so that 1-LSB steps show.
 `benches/model.py` is a command bench with every block in its cell list. It measures the blocks at
 the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes the loop model's parameter file
 `model_params.json` into its run folder and runs `build/model/sprigmodel` on it, whose figures it prints.
-The fits are in `meas/fits.py`, tested in `tests/test_fits.py`. Every run is serial, on one core.
+The fits are in `meas/fits.py`, tested in `tests/test_fits.py`. The staircase run goes in the background
+while the DTC, divider, detector and noise runs follow one another, so two ngspice processes run at once.
 
 The DCO runs in the loop bench's ring deck (every load the ring sees, trap at a 7 ps step), and each
 crossing of o0p - o0n is placed by the inverse cubic through the four points around it. A first run
 measures bands 0, 16, 32, 48 and 63 at fine 0 and then at 2047. The period of each band is a cubic in
 the band through these, and the bands for 2.8, 2.875 and 3.0 GHz are chosen from that curve. A second
-run takes each of the three through a staircase of 23 fine codes, 2 ns a code: the thermometer lines
-0 to 6 one at a time, a 6 ns pause, the binary bits added one at a time (897, 899, ..., 1023), then
-the thermometer lines 7 to 14. A line's switching kicks the phase, and part of its step comes late
-because its attenuation node and the bias vxb recover over about a nanosecond. The whole phase record
-of a staircase is therefore fitted at once, each change with its own jump, step and slow part (one
-time constant a staircase), and the first 0.6 ns after each change is left out. The settled
-frequencies give the linear fine model of the parameter file (f0, 15 thermometer and 7 binary
-weights). In the middle band a step from fine 2047 to 1024 follows, fitted as a delay and then a first
-order approach with a free phase jump. The staircase bands' ends join the band curve as measured bands.
+run takes each of the three through a staircase of 23 fine codes: fine 0, the thermometer lines 0 to 6
+one at a time, a 10 ns pause, the binary bits added one at a time (897, 899, ..., 1023), then the lines
+7 to 14. Each code is read over 1.5 ns from 2.5 ns after its change. A line's switching kicks the phase,
+and part of its step comes late because its attenuation node and the bias vxb recover over a few
+nanoseconds, so each reading still lacks a share of its own step and holds the same share of the step
+before it. The first line of each thermometer run is read again 4 ns later, which gives that share,
+and every step of the run is corrected for it (the bits take the share of the run before them). The
+settled frequencies give the linear fine model of the parameter file (f0, 15 thermometer and 7 binary
+weights), the binary weights being those at fine 896 to 1023. In the middle band a step from fine
+2047 to 1024 follows, fitted as a delay and then a first order approach with a free phase jump. The
+staircase bands' ends join the band curve as measured bands. A fit of the whole phase record with a
+jump, a step and one slow part a change did not hold: the lines' slow parts differ from line to line
+(lines on o0, where the crossings are read, also move the crossing's own phase as their nodes recover).
 
 | figure | meaning |
 |---|---|
@@ -123,7 +128,7 @@ order approach with a free phase jump. The staircase bands' ends join the band c
 | dtc_lsb_ps, dtc_range_ps, dtc_inl_ps, dtc_inl_last_code | the DTC's fit over codes D_OFF - 1 to D_OFF + T(2.8 GHz) / LSB + 1 |
 | div_delay_ps, div_high_ns | ring edge to div_out rising, and div_out's high time at N = 28 |
 | bbpd_offset_ps, bbpd_lead_window_ns | the lead at which bb turns 1, and the largest lead still read as one |
-| blocks_minutes, measure_minutes | time spent up to the detector, and up to the written parameter file |
+| measure_minutes | time spent up to the written parameter file |
 
 The DTC table follows `benches/dtc.sp` (one code a reference period, the code written 7 ns after the
 previous edge) at a 20 ps largest step, which moved the table by 0.17 ps at most against 25 ps and
@@ -136,5 +141,6 @@ divider's output stage with div_out's measured high time. A coarse run places dt
 across the end of the lead window, the leads being read at the pins. The offset is where bb turns from
 0 to 1, and the lead window is the largest lead that still reads 1.
 
-The noise section and the detector's noise come from `benches/model_noise.py`. Without it the bench
-writes `model_params.partial.json` and fails.
+The noise section and the detector's noise come from `benches/model_noise.py`, run at the band used for
+2.875 GHz and the fine code the band curve gives for it. Without that file the bench writes
+`model_params.partial.json` and fails.
