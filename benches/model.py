@@ -196,6 +196,11 @@ def dtc_table(work, blocks, netlist):
 
 # the divider
 
+# the divider's reset falls here (its 50% point); the first div_out edge after it comes nine ring
+# edges after the edge that restarts the cells
+RELEASE, RELEASE_EDGES = 6.1e-9, 9
+
+
 def ring_current(name, node, edges, half, amps=0.85e-3, ramp=100e-12):
     """A fixture ring node's switched current: on for the half period from each of `edges`."""
     points = ["0 0"]
@@ -215,6 +220,7 @@ def divider_timing(work, blocks, netlist):
         period = periods[0] if t < switch else periods[1]
         starts.append((t, period))
         t += period
+    reset = "rst" in subckt_ports(netlist, "div")
     p_edges = [t for t, _ in starts]
     n_edges = [t + period / 2 for t, period in starts]
     halves = [period / 2 for _, period in starts]
@@ -235,7 +241,10 @@ def divider_timing(work, blocks, netlist):
             + "Cwp ckp 0 6f\nCwn ckn 0 6f\n"
             + instance(netlist, "xdiv", "div", {"div_out": "do", "ck8": "ck8", "ckp": "ckp", "ckn": "ckn",
                                                  "p3": "vd", "p2": "vd", "p1": "0", "p0": "0", "ib": "ibdiv",
-                                                 "vddh": "vh", "vdd": "vd", "vss": "0"})
+                                                 "rst": "rst", "vddh": "vh", "vdd": "vd", "vss": "0"})
+            + (f"* reset held through the supply ramp, released between two ring edges\n"
+               f"Vrst rst 0 pwl(0 0 2n {{vdd}} {RELEASE - 40e-12:.6e} {{vdd}} {RELEASE + 40e-12:.6e} 0)\n"
+               if reset else "")
             + "Cdo do 0 15f\nCck8 ck8 0 30f\n"
             + f".options method=trap reltol=1e-4\n.tran 5p {end:.6e} 0 7p\n.control\nrun\n" + loop.WRITE
             + "wrdata div.txt v(rp) v(rn) v(do)\n.endc\n.end\n")
@@ -252,7 +261,8 @@ def divider_timing(work, blocks, netlist):
         results.append(fits.divider_edges(ring, [t for t in rises if t0 < t < t1],
                                           [t for t in falls if t0 < t < t1 + 5e-9], period, 28))
     delay = fits.whole_delay(results[0]["residue"], periods[0], results[1]["residue"], periods[1])
-    return delay, results[0]["high"], results
+    release = fits.release_time(ring, rises, RELEASE, delay, periods[0], RELEASE_EDGES) if reset else None
+    return delay, results[0]["high"], release
 
 
 # the detector
@@ -381,8 +391,15 @@ def main():
     # DCO bands: a few measured, the curve between them, then the staircases of the bands in use
     low, high = coarse_bands(work, blocks)
     curve_low, curve_high = fits.band_curve(low), fits.band_curve(high)
-    used = [fits.band_for(curve_low, curve_high, f) for f in (F_LOW, F_MID, F_HIGH)]
-    middle = used[1]
+    middle = fits.band_for(curve_low, curve_high, F_MID)
+    used = [middle]
+    for f, end in ((F_LOW, 0), (F_HIGH, 63)):
+        try:
+            used.append(fits.band_for(curve_low, curve_high, f))
+        except MeasureError:
+            # the band curve misses this end of the range: the staircase goes to the last band there
+            say(f"{corner}: no band holds {f / 1e9:g} GHz, band {end} is measured in its place")
+            used.append(end)
     bands = sorted(set(used))
     say(f"{corner}: coarse " + ", ".join(f"{b}: {low[b] / 1e9:.4f}/{high[b] / 1e9:.4f}" for b in COARSE_BANDS)
         + f" GHz; staircases in bands {bands}, {middle} for {F_MID / 1e9} GHz")
@@ -398,12 +415,16 @@ def main():
     notes["dtc"] = ("benches/dtc.sp's method: the divider's output stage drives the DTC, 20 fF load, one code a "
                     f"reference period; dtc_inl_ps is the gain-offset fit's largest error over codes {first} to {last}")
 
-    div_delay, div_high, _ = divider_timing(work, blocks, netlist)
+    div_delay, div_high, div_release = divider_timing(work, blocks, netlist)
     figure("div_delay_ps", div_delay * 1e12)
     figure("div_high_ns", div_high * 1e9)
+    if div_release is not None:
+        figure("div_release_ps", div_release * 1e12)
     notes["div"] = ("the divider at N = 28 on a fixture ring node pair (a DCO stage's loads, 0.85 mA switched), at "
                     "2.875 GHz and then at 2.5 GHz: the delay from the ring's crossing to div_out rising, its whole "
-                    "cycles fixed by the two periods; the high time at 2.875 GHz")
+                    "cycles fixed by the two periods; the high time at 2.875 GHz; with a reset port, the release: "
+                    f"from the reset's fall to the middle of the ring period that ends at the edge {RELEASE_EDGES} "
+                    "ring edges before the one that the first div_out edge follows")
 
     offset, window = detector(work, blocks, netlist, div_high, delays[D_OFF])
     figure("bbpd_offset_ps", offset * 1e12)
@@ -451,7 +472,8 @@ def main():
             "fine": [{k: tables[b][k] for k in ("band", "f0_hz", "therm_hz", "bin_hz")} for b in bands],
             "settle_delay_s": delay, "settle_tau_s": tau,
         },
-        "div": {"delay_s": div_delay, "high_s": div_high},
+        "div": {"delay_s": div_delay, "high_s": div_high,
+                **({"release_s": div_release} if div_release is not None else {})},
         "dtc": {"delay_s": delays},
         "bbpd": {"offset_s": offset, "noise_rms_s": None, "lead_window_s": window},
         "noise": None,

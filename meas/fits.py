@@ -312,3 +312,20 @@ def settled_run(before, early, late=None, share=None):
         else:
             steps.append((gained - share * steps[-1]) / (1 - share))
     return [float(f) for f in before + np.cumsum(steps)], float(share)
+
+
+def release_time(ring, rises, released, delay, period, edges):
+    """Time from the reset's fall to the restart of the divider's cells: the first div_out rising edge
+    after `released` follows its ring edge by `delay`, and the cells restarted `edges` ring edges
+    before that one, on the first edge at least the release time after the fall. The middle of the
+    ring period ending at that edge is taken. A first edge too early or none raises MeasureError."""
+    after = [t for t in rises if t > released]
+    if not after:
+        raise MeasureError("no div_out edge follows the reset's release")
+    cause = min(range(len(ring)), key=lambda k: abs(ring[k] - (after[0] - delay)))
+    if abs(ring[cause] - (after[0] - delay)) > 0.25 * period:
+        raise MeasureError("the first div_out edge after the release sits off the ring's edges")
+    restart = cause - edges
+    if restart < 1 or ring[restart] <= released:
+        raise MeasureError("the first div_out edge after the release came too early")
+    return ring[restart] - period / 2 - released

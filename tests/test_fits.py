@@ -208,6 +208,20 @@ class Divider(unittest.TestCase):
                 [k / 2.875e9 for k in range(400)], [(20 + 29 * k) / 2.875e9 for k in range(4)], [], 1 / 2.875e9, 28)
 
 
+class Release(unittest.TestCase):
+    def test_release(self):
+        period = 1 / 2.875e9
+        ring = [k * period for k in range(100)]
+        # released at 6.1 ns, cells restart on the 19th edge (6.26 ns), div_out nine edges and 624 ps on
+        rises = [3e-9, ring[19 + 9] + 624e-12]
+        got = fits.release_time(ring, rises, 6.1e-9, 624e-12, period, 9)
+        self.assertAlmostEqual(got, ring[19] - period / 2 - 6.1e-9, delta=1e-15)
+        with self.assertRaises(MeasureError):
+            fits.release_time(ring, [ring[20] + 624e-12], 6.1e-9, 624e-12, period, 9)
+        with self.assertRaises(MeasureError):
+            fits.release_time(ring, [2e-9], 6.1e-9, 624e-12, period, 9)
+
+
 class Detector(unittest.TestCase):
     def test_offset_sign(self):
         leads = [k * 1e-12 for k in range(-5, 6)]
