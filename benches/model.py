@@ -340,9 +340,9 @@ def detector(work, blocks, netlist, high, dtc_delay):
     pairs = detector_run(work, blocks, netlist, "pd_fine", zero + window, high, shift)
     near = pairs[:len(zero)]
     far = pairs[len(zero):]
-    offset = fits.detector_offset([lead for lead, _ in near], [bit for _, bit in near])
+    offset, mixed = fits.detector_offset([lead for lead, _ in near], [bit for _, bit in near])
     window = fits.lead_window([lead for lead, _ in far], [bit for _, bit in far])
-    return offset, window
+    return offset, mixed, window
 
 
 # noise and the model
@@ -426,12 +426,14 @@ def main():
                     f"from the reset's fall to the middle of the ring period that ends at the edge {RELEASE_EDGES} "
                     "ring edges before the one that the first div_out edge follows")
 
-    offset, window = detector(work, blocks, netlist, div_high, delays[D_OFF])
+    offset, mixed, window = detector(work, blocks, netlist, div_high, delays[D_OFF])
     figure("bbpd_offset_ps", offset * 1e12)
+    figure("bbpd_mixed_ps", mixed * 1e12)
     figure("bbpd_lead_window_ns", window * 1e9)
     notes["bbpd"] = ("reference receiver, the divider's output stage at div_out's high time, the DTC at code "
                      f"{D_OFF} and the detector: dtc_out's lead swept in 1 ps steps through zero (offset: the lead "
-                     "where bb turns 1) and across the period (lead window: the largest lead still read as one)")
+                     "where bb turns 1, the middle of the span where it reads either way with the previous decision) and "
+                     "across the period (lead window: the largest lead still read as one)")
 
     share = (F_MID - curve_low[middle]) / (curve_high[middle] - curve_low[middle])
     missing = None

@@ -262,16 +262,25 @@ def _sorted_bits(leads, bits):
     return [leads[k] for k in order], [bits[k] for k in order]
 
 
-def detector_offset(leads, bits):
-    """The lead at which bb turns from 0 (lag) to 1 (lead), the mean of the two leads around the one
-    change. A sweep whose decisions change more than once, or not from 0 to 1, raises MeasureError."""
+def detector_offset(leads, bits, widest=10e-12):
+    """The lead at which bb turns from 0 (lag) to 1 (lead), and the width over which it is mixed. Near
+    the turn a noise-free latch can read either way with the previous decision, so the offset is the
+    middle of the span from the smallest lead read as 1 to the largest read as 0 (the mean of the two
+    leads around the turn when there is one change). A sweep whose largest lag reads 1, whose largest
+    lead reads 0, or whose mixed span is wider than `widest`, raises MeasureError. Returns (offset,
+    width)."""
     leads, bits = _sorted_bits(leads, bits)
-    changes = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
-    if len(changes) != 1 or bits[0] != 0:
-        raise MeasureError(f"the detector's decisions over the sweep near zero change {len(changes)} times"
-                           + ("" if bits[0] == 0 else ", starting from 1 at the largest lag"))
-    k = changes[0]
-    return (leads[k - 1] + leads[k]) / 2
+    if bits[0] != 0 or bits[-1] != 1:
+        raise MeasureError("the detector's sweep near zero does not read 0 at its largest lag and 1 at its "
+                           "largest lead")
+    first_one = min(lead for lead, bit in zip(leads, bits) if bit)
+    last_zero = max(lead for lead, bit in zip(leads, bits) if not bit)
+    if last_zero < first_one:
+        k = bits.index(1)
+        return (leads[k - 1] + leads[k]) / 2, 0.0
+    if last_zero - first_one > widest:
+        raise MeasureError(f"the detector's decisions are mixed over {(last_zero - first_one) * 1e12:.1f} ps")
+    return (first_one + last_zero) / 2, last_zero - first_one
 
 
 def lead_window(leads, bits):

@@ -225,13 +225,24 @@ class Release(unittest.TestCase):
 class Detector(unittest.TestCase):
     def test_offset_sign(self):
         leads = [k * 1e-12 for k in range(-5, 6)]
-        self.assertAlmostEqual(fits.detector_offset(leads, [int(x > 2.2e-12) for x in leads]), 2.5e-12, delta=1e-18)
-        self.assertAlmostEqual(fits.detector_offset(leads[::-1], [int(x > -2.2e-12) for x in leads[::-1]]),
-                               -2.5e-12, delta=1e-18)
+        offset, width = fits.detector_offset(leads, [int(x > 2.2e-12) for x in leads])
+        self.assertAlmostEqual(offset, 2.5e-12, delta=1e-18)
+        self.assertEqual(width, 0.0)
+        got = fits.detector_offset(leads[::-1], [int(x > -2.2e-12) for x in leads[::-1]])
+        self.assertAlmostEqual(got[0], -2.5e-12, delta=1e-18)
         with self.assertRaises(MeasureError):
             fits.detector_offset(leads, [int(x < 0) for x in leads])
         with self.assertRaises(MeasureError):
             fits.detector_offset(leads, [int(abs(x) > 2e-12) for x in leads])
+
+    def test_mixed_turn(self):
+        leads = [k * 1e-12 for k in range(-4, 5)]
+        bits = [0, 0, 0, 1, 0, 0, 1, 1, 1]
+        offset, width = fits.detector_offset(leads, bits)
+        self.assertAlmostEqual(offset, 0.0, delta=1e-18)
+        self.assertAlmostEqual(width, 2e-12, delta=1e-18)
+        with self.assertRaises(MeasureError):
+            fits.detector_offset(leads, bits, widest=1.5e-12)
 
     def test_window(self):
         leads = [0.25e-9 + 0.5e-9 * k for k in range(19)]

@@ -127,7 +127,9 @@ jump, a step and one slow part a change did not hold: the lines' slow parts diff
 | dco_settle_delay_ps, dco_settle_tau_ps | the settling after a code change |
 | dtc_lsb_ps, dtc_range_ps, dtc_inl_ps, dtc_inl_last_code | the DTC's fit over codes D_OFF - 1 to D_OFF + T(2.8 GHz) / LSB + 1 |
 | div_delay_ps, div_high_ns | ring edge to div_out rising, and div_out's high time at N = 28 |
-| bbpd_offset_ps, bbpd_lead_window_ns | the lead at which bb turns 1, and the largest lead still read as one |
+| div_release_ps | reset's fall to the restart of the cells (a divider with a reset port only) |
+| bbpd_offset_ps, bbpd_mixed_ps | the lead at which bb turns 1, and the span over which it reads either way |
+| bbpd_lead_window_ns | the largest lead still read as one |
 | measure_minutes | time spent up to the written parameter file |
 
 The DTC table follows `benches/dtc.sp` (one code a reference period, the code written 7 ns after the
@@ -138,8 +140,13 @@ moves with the period while the divider's own delay does not, so the two periods
 cycles. The detector is driven by the reference receiver and, through the DTC at code D_OFF, by the
 divider's output stage with div_out's measured high time. A coarse run places dtc_out's lead every
 0.5 ns across the period, and a fine run sweeps it in 1 ps steps from -12 to +12 ps and in 25 ps steps
-across the end of the lead window, the leads being read at the pins. The offset is where bb turns from
-0 to 1, and the lead window is the largest lead that still reads 1.
+across the end of the lead window, the leads being read at the pins. Near zero the noise-free latch can
+read a lead of a few ps either way, depending on its previous decision (at tt, from -0.2 to +1.8 ps),
+so the offset is the middle of the span from the smallest lead read as 1 to the largest read as 0. The
+lead window is the largest lead that still reads 1. With a reset port, the divider is held in reset
+through the supply ramp and released at 6.1 ns. The first div_out edge comes nine ring edges after the
+edge that restarts the cells, and the release time is taken to the middle of the ring period ending at
+that edge.
 
 The noise section and the detector's noise come from `benches/model_noise.py`, run at the band used for
 2.875 GHz and the fine code the band curve gives for it. Without that file the bench writes
