@@ -2,7 +2,6 @@
 """Bench `model`: every block measured at one corner, the loop model's parameter file written from
 the results, and the C++ model run on it. A command bench run by signoff."""
 import json
-import math
 import os
 import re
 import subprocess
@@ -14,7 +13,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop  # noqa: E402
-from loop import BenchError, corner_value, need, run_ngspice, say, supplies  # noqa: E402
+from loop import BenchError, corner_value, need, run_ngspice, say  # noqa: E402
 from meas import fits  # noqa: E402
 from meas.cycles import window_frequency  # noqa: E402
 from meas.edges import MeasureError, read_wrdata, rising_edges  # noqa: E402
@@ -432,8 +431,8 @@ def main():
     figure("bbpd_lead_window_ns", window * 1e9)
     notes["bbpd"] = ("reference receiver, the divider's output stage at div_out's high time, the DTC at code "
                      f"{D_OFF} and the detector: dtc_out's lead swept in 1 ps steps through zero (offset: the lead "
-                     "where bb turns 1, the middle of the span where it reads either way with the previous decision) and "
-                     "across the period (lead window: the largest lead still read as one)")
+                     "where bb turns 1, the middle of the span where it reads either way with the previous "
+                     "decision) and across the period (lead window: the largest lead still read as one)")
 
     share = (F_MID - curve_low[middle]) / (curve_high[middle] - curve_low[middle])
     missing = None

@@ -290,7 +290,8 @@ class Instances(unittest.TestCase):
         os.remove(self.path)
 
     def test_port_order(self):
-        nets = {p: p.upper() for p in ["div_out", "ck8", "ckp", "ckn", "p3", "p2", "p1", "p0", "ib", "vddh", "vdd", "vss"]}
+        ports = ["div_out", "ck8", "ckp", "ckn", "p3", "p2", "p1", "p0", "ib", "vddh", "vdd", "vss"]
+        nets = {p: p.upper() for p in ports}
         self.assertEqual(self.model.instance(self.path, "x1", "div", nets),
                          "x1 DIV_OUT CK8 CKP CKN P3 P2 P1 P0 0 IB VDDH VDD VSS div\n")
         self.assertEqual(self.model.subckt_ports(self.path, "dtc")[-2:], ["vdd", "vss"])
