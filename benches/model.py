@@ -28,8 +28,8 @@ BITS = [896 + (1 << (j + 1)) - 1 for j in range(7)]
 THERM_HIGH = [1023 + 128 * k for k in range(1, 9)]
 FINE_CODES = THERM_LOW + BITS + THERM_HIGH
 STEP_TO = 1024
-# a code is read over 1.5 ns (four crossings at 2.75 GHz) from 2.5 ns after its change; a run's first
-# code again 4 ns later, and the bits after a 10 ns pause
+# a code is read over 1.5 ns (four crossings at 2.75 GHz) from 2.5 ns after its change, a run's last
+# code again 4 ns later, and the bits follow a 10 ns pause
 SETTLE, WINDOW, LATE, PAUSE = 2.5e-9, 1.5e-9, 4e-9, 10e-9
 MODEL = os.path.join(ROOT, "build", "model", "sprigmodel")
 POOL = ThreadPoolExecutor(1)
@@ -108,9 +108,9 @@ def coarse_bands(work, blocks):
 def fine_segments(bands, middle):
     """(band, code, duration, windows) a code. In each band: fine 0 after the band change, the
     thermometer lines 0 to 6 one at a time, a pause, the binary bits added one at a time from 896,
-    then the lines 7 to 14; in the middle band a step from 2047 to STEP_TO follows. The first code of
-    each thermometer run is read early and late: the difference gives the share of a step still to
-    come at the early window."""
+    then the lines 7 to 14; in the middle band a step from 2047 to STEP_TO follows. Every code is read
+    early; the last code of each run is read again once settled, which gives the share of a step still
+    to come at the early window."""
     early = (SETTLE, SETTLE + WINDOW)
     late = (SETTLE + LATE, SETTLE + LATE + WINDOW)
     segments = []
@@ -120,11 +120,11 @@ def fine_segments(bands, middle):
             if code == 0:
                 start = 10e-9 if k == 0 else 8e-9
                 windows = [(start, start + WINDOW)]
-            elif code in (THERM_LOW[1], THERM_HIGH[0]):
-                windows = [early, late]
             elif code == THERM_LOW[-1]:
                 # the bits are small: the thermometer steps' slow tails go first
-                windows = [(PAUSE, PAUSE + WINDOW)]
+                windows = [early, (PAUSE, PAUSE + WINDOW)]
+            elif code in (BITS[-1], THERM_HIGH[-1]):
+                windows = [early, late]
             segments.append((band, code, windows[-1][1], windows))
         if band == middle:
             segments.append((band, STEP_TO, 5e-9, []))
@@ -146,14 +146,14 @@ def fine_tables(work, blocks, bands, middle):
                 settle = fits.step_settling(crossings, start, start - WINDOW - 1e-9, start + duration)
                 continue
             read[code] = [window_frequency(crossings, start + w0, start + w1) for w0, w1 in windows]
-        low = [read[c][0] for c in THERM_LOW[1:]]
-        f_low, share = fits.settled_run(read[0][0], low, read[THERM_LOW[1]][1])
-        f_bits, _ = fits.settled_run(read[THERM_LOW[-1]][0], [read[c][0] for c in BITS], None, share)
-        f_high, late_share = fits.settled_run(f_bits[-1], [read[c][0] for c in THERM_HIGH], read[THERM_HIGH[0]][1])
-        say(f"fine band {band}: share of a step after {SETTLE * 1e9:g} ns {share:.4f} and {late_share:.4f}, "
-            f"pause against the run {(read[THERM_LOW[-1]][0] - f_low[-1]) / 1e3:.1f} kHz")
+        runs = []
+        for before, codes in ((read[0][0], THERM_LOW[1:]), (None, BITS), (None, THERM_HIGH)):
+            before = runs[-1][0][-1] if before is None else before
+            runs.append(fits.settled_run(before, [read[c][0] for c in codes], read[codes[-1]][-1]))
+        say(f"fine band {band}: share of a step still to come after {SETTLE * 1e9:g} ns: "
+            + ", ".join(f"{share:.4f}" for _, share in runs) + " (thermometer, bits, thermometer)")
         codes = [0] + THERM_LOW[1:] + BITS + THERM_HIGH
-        freqs = [read[0][0]] + f_low + f_bits + f_high
+        freqs = [read[0][0]] + [f for run, _ in runs for f in run]
         f0, therm, bins = fits.fine_weights(codes, freqs)
         tables[band] = {"band": band, "f0_hz": f0, "therm_hz": therm, "bin_hz": bins,
                         "f0_measured_hz": freqs[0], "f2047_hz": freqs[-1]}
@@ -460,8 +460,8 @@ def main():
                     "the period a cubic in band between them; in each staircase band the thermometer lines 0 to 6 "
                     "up from fine 0, the binary bits one at a time from 896 after a pause, the lines 7 to 14, "
                     f"each read over {WINDOW * 1e9:g} ns from {SETTLE * 1e9:g} ns after its change and corrected for "
-                    f"the share of a step still to come there (from a second window {LATE * 1e9:g} ns later on the "
-                    "first line of a run); the binary weights are measured at fine 896 to 1023; settling from a step "
+                    "the share of a step still to come there (the share that brings each run to a settled reading "
+                    "of its last code); the binary weights are measured at fine 896 to 1023; settling from a step "
                     f"of fine 2047 to {STEP_TO} in band {middle} ({step_hz / 1e6:.1f} MHz), a delay then first order "
                     "with a free phase jump")
 

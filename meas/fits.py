@@ -294,32 +294,34 @@ def lead_window(leads, bits):
     return (leads[k] + leads[k + 1]) / 2
 
 
-def settled_run(before, early, late=None, share=None):
-    """Settled frequencies of a run of code steps read at the same time after each change, when a
-    share of each step is still to come. before is the settled frequency ahead of the run, early the
-    run's readings; late, a reading of the run's first code once settled, gives the share (else it
-    is given). Each reading is the new step less its share, plus the share of the step before it:
-    e_i - e_(i-1) = d_i (1 - share) + d_(i-1) share. Returns (frequencies, share)."""
+def settled_run(before, early, end):
+    """Settled frequencies of a run of code steps, each read at the same time after its change, when a
+    share of each step is still to come there. before is the settled frequency ahead of the run,
+    early the run's readings and end a settled reading of its last code. Each reading lacks the share
+    of its own step and still holds the share of the step before it:
+    e_i - e_(i-1) = d_i (1 - share) + d_(i-1) share, and the share is the one that brings the run to
+    end (e_n = end - share d_n). Returns (frequencies, share)."""
     if not early:
         raise MeasureError("a run needs one reading or more")
-    values = [before] + list(early) + ([] if late is None else [late])
+    values = [before, end] + list(early)
     if not all(math.isfinite(v) and v > 0 for v in values):
         raise MeasureError("a reading is not a positive finite frequency")
-    if late is not None:
-        full = late - before
-        if full == 0:
-            raise MeasureError("the run's first step is zero")
-        share = (late - early[0]) / full
-    if share is None or not -0.2 < share < 0.5:
-        raise MeasureError(f"a share of {share} of the step still to come is not credible")
-    steps = [late - before if late is not None else (early[0] - before) / (1 - share)]
-    previous = late if late is not None else early[0]
-    for k in range(1, len(early)):
-        gained = early[k] - (previous if k == 1 else early[k - 1])
-        if k == 1 and late is not None:
-            steps.append(gained / (1 - share))
-        else:
-            steps.append((gained - share * steps[-1]) / (1 - share))
+    share = 0.0
+    for _ in range(50):
+        steps = []
+        for k, reading in enumerate(early):
+            gained = reading - (before if k == 0 else early[k - 1])
+            steps.append((gained - share * (steps[-1] if steps else 0.0)) / (1 - share))
+        if steps[-1] == 0:
+            raise MeasureError("the run's last step is zero")
+        new = (end - early[-1]) / steps[-1]
+        if not -0.3 < new < 0.6:
+            raise MeasureError(f"a share of {new:.3f} of the step still to come is not credible")
+        if abs(new - share) < 1e-9:
+            break
+        share = new
+    else:
+        raise MeasureError("the share of a step still to come did not settle")
     return [float(f) for f in before + np.cumsum(steps)], float(share)
 
 

@@ -99,29 +99,30 @@ class SettledRun(unittest.TestCase):
         settled = list(before + np.cumsum(self.steps))
         return [f - share * d for f, d in zip(settled, self.steps)], settled
 
-    def test_late_window(self):
-        early, settled = self.readings(0.03)
-        got, share = fits.settled_run(2.85e9, early, settled[0])
-        self.assertAlmostEqual(share, 0.03, delta=1e-9)
-        for a, b in zip(got, settled):
-            self.assertAlmostEqual(a, b, delta=1e-3)
+    def test_share_from_the_end(self):
+        for share in (0.03, -0.02, 0.2):
+            early, settled = self.readings(share)
+            got, found = fits.settled_run(2.85e9, early, settled[-1])
+            self.assertAlmostEqual(found, share, delta=1e-6)
+            for a, b in zip(got, settled):
+                self.assertAlmostEqual(a, b, delta=1.0)
 
-    def test_given_share(self):
-        early, settled = self.readings(0.05)
-        got, _ = fits.settled_run(2.85e9, early, None, 0.05)
-        for a, b in zip(got, settled):
-            self.assertAlmostEqual(a, b, delta=1e-3)
-        # no correction leaves the first step 5% short
-        plain, _ = fits.settled_run(2.85e9, early, None, 0.0)
-        self.assertAlmostEqual(plain[0] - 2.85e9, 0.95 * self.steps[0], delta=1e-3)
+    def test_geometric_steps(self):
+        steps = [36e3 * 2 ** j for j in range(7)]
+        settled = list(2.85e9 + np.cumsum(steps))
+        early = [f - 0.08 * d for f, d in zip(settled, steps)]
+        got, found = fits.settled_run(2.85e9, early, settled[-1])
+        self.assertAlmostEqual(found, 0.08, delta=1e-6)
+        for a, b, d in zip(got, settled, steps):
+            self.assertAlmostEqual(a, b, delta=1.0)
+        # read without the share, the largest bit comes out 8% short
+        self.assertAlmostEqual(early[-1] - early[-2], steps[-1] * 0.92 + steps[-2] * 0.08, delta=1.0)
 
     def test_bad(self):
         with self.assertRaises(MeasureError):
             fits.settled_run(2.85e9, [], 2.86e9)
         with self.assertRaises(MeasureError):
-            fits.settled_run(2.85e9, [2.86e9], None, None)
-        with self.assertRaises(MeasureError):
-            fits.settled_run(2.85e9, [2.86e9], 2.85e9)
+            fits.settled_run(2.85e9, [2.86e9], 2.87e9)
         with self.assertRaises(MeasureError):
             fits.settled_run(2.85e9, [float("nan")], 2.86e9)
 
