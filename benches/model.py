@@ -31,6 +31,9 @@ STEP_TO = 1024
 # a code is read over 1.5 ns (four crossings at 2.75 GHz) from 2.5 ns after its change, a run's last
 # code again 4 ns later, and the bits follow a 10 ns pause
 SETTLE, WINDOW, LATE, PAUSE = 2.5e-9, 1.5e-9, 4e-9, 10e-9
+# a window ends this long before the next change: the lines' 80 ps edges start 40 ps before it, and
+# their kick moved the last crossing of a window by up to about 0.1 ps
+GUARD = 0.2e-9
 MODEL = os.path.join(ROOT, "build", "model", "sprigmodel")
 POOL = ThreadPoolExecutor(1)
 MODEL_FIGURES = ["fine_step_ratio", "quant_ratio", "sdf_growth_pi", "sdf_growth_pole", "coldstart_us",
@@ -100,7 +103,7 @@ def coarse_bands(work, blocks):
     crossings, starts = ring_crossings(work, blocks, "coarse", segments)
     low, high = {}, {}
     for (band, fine, duration), start, window in zip(segments, starts, windows):
-        f = window_frequency(crossings, start + duration - window, start + duration)
+        f = window_frequency(crossings, start + duration - window - GUARD, start + duration - GUARD)
         (low if fine == 0 else high)[band] = f
     return low, high
 
@@ -125,7 +128,7 @@ def fine_segments(bands, middle):
                 windows = [early, (PAUSE, PAUSE + WINDOW)]
             elif code in (BITS[-1], THERM_HIGH[-1]):
                 windows = [early, late]
-            segments.append((band, code, windows[-1][1], windows))
+            segments.append((band, code, windows[-1][1] + GUARD, windows))
         if band == middle:
             segments.append((band, STEP_TO, 5e-9, []))
     return segments
