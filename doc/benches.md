@@ -103,21 +103,27 @@ while the DTC, divider, detector and noise runs follow one another, so two ngspi
 
 The DCO runs in the loop bench's ring deck (every load the ring sees, trap at a 7 ps step), and each
 crossing of o0p - o0n is placed by the inverse cubic through the four points around it. A first run
-measures bands 0, 16, 32, 48 and 63 at fine 0 and then at 2047. The period of each band is a cubic in
-the band through these, and the bands for 2.8, 2.875 and 3.0 GHz are chosen from that curve. A second
-run takes each of the three through a staircase of 23 fine codes: fine 0, the thermometer lines 0 to 6
-one at a time, a 10 ns pause, the binary bits added one at a time (897, 899, ..., 1023), then the lines
-7 to 14. Each code is read over 1.5 ns from 2.5 ns after its change. A line's switching kicks the phase,
-and part of its step comes late because its attenuation node and the bias vxb recover over a few
-nanoseconds, so each reading still lacks a share of its own step and holds the same share of the step
-before it. The first line of each thermometer run is read again 4 ns later, which gives that share,
-and every step of the run is corrected for it (the bits take the share of the run before them). The
-settled frequencies give the linear fine model of the parameter file (f0, 15 thermometer and 7 binary
-weights), the binary weights being those at fine 896 to 1023. In the middle band a step from fine
-2047 to 1024 follows, fitted as a delay and then a first order approach with a free phase jump. The
-staircase bands' ends join the band curve as measured bands. A fit of the whole phase record with a
-jump, a step and one slow part a change did not hold: the lines' slow parts differ from line to line
-(lines on o0, where the crossings are read, also move the crossing's own phase as their nodes recover).
+measures bands 0, 21, 42 and 63 at fine 0 and then at 2047. The period of each band is a cubic in the
+band through these (within 0.1% of dco_tune's 64 bands at every corner), and the bands for 2.8, 2.875
+and 3.0 GHz are chosen from that curve. A second run takes each of the three through a staircase of 23
+fine codes: fine 0, the thermometer lines 0 to 6 one at a time, a 10 ns pause, the binary bits added
+one at a time (897, 899, ..., 1023), then the lines 7 to 14. Each code is read over 1.5 ns from 2.5 ns
+after its change, and every window ends 0.2 ns before the next change, whose line edges start 40 ps
+early and kick the ring's phase. Part of each step comes late because the line's attenuation node and
+the bias vxb recover over a few nanoseconds, so each reading still lacks a share of its own step and
+holds the same share of the step before it. The last code of each run (896 after the pause, 1023 and
+2047) is read again once settled, and the share is the one that brings the run's corrected steps to
+that reading (3.4 to 4.3% at tt, alike for the thermometer lines and the bits).
+
+The settled frequencies give the linear fine model of the parameter file (f0, 15 thermometer and 7
+binary weights), the binary weights being those at fine 896 to 1023. A line's weight grows with the
+square of the frequency, about 5% across a band, while the model holds the binary weights at one
+value, so its carry steps (a thermometer weight less the binary span) grow from the bottom of a band
+to its top. In the middle band a step from fine 2047 to 1024 follows, fitted as a delay and then a
+first order approach with a free phase jump. The staircase bands' ends join the band curve as measured
+bands. A fit of the whole phase record with a jump, a step and one slow part a change did not hold: the
+lines' slow parts differ from line to line (lines on o0, where the crossings are read, also move the
+crossing's own phase as their nodes recover).
 
 | figure | meaning |
 |---|---|
