@@ -104,8 +104,8 @@ while the DTC, divider, detector and noise runs follow one another, so two ngspi
 The DCO runs in the loop bench's ring deck (every load the ring sees, trap at a 7 ps step), and each
 crossing of o0p - o0n is placed by the inverse cubic through the four points around it. A first run
 measures bands 0, 21, 42 and 63 at fine 0 and then at 2047. The period of each band is a cubic in the
-band through these (within 0.1% of dco_tune's 64 bands at every corner), and the bands for 2.8, 2.875
-and 3.0 GHz are chosen from that curve. A second run takes each of the three through a staircase of 23
+band through these (through the same four of dco_tune's bands, the cubic meets the other 60 within 0.1%
+at every corner), and the bands for 2.8, 2.875 and 3.0 GHz are chosen from that curve. A second run takes each of the three through a staircase of 23
 fine codes: fine 0, the thermometer lines 0 to 6 one at a time, a 10 ns pause, the binary bits added
 one at a time (897, 899, ..., 1023), then the lines 7 to 14. Each code is read over 1.5 ns from 2.5 ns
 after its change, and every window ends 0.2 ns before the next change, whose line edges start 40 ps
