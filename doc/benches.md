@@ -113,7 +113,8 @@ early and kick the ring's phase. Part of each step comes late because the line's
 the bias vxb recover over a few nanoseconds, so each reading still lacks a share of its own step and
 holds the same share of the step before it. The last code of each run (896 after the pause, 1023 and
 2047) is read again once settled, and the share is the one that brings the run's corrected steps to
-that reading (3.4 to 4.3% at tt, alike for the thermometer lines and the bits).
+that reading (3.1 to 4.4% at tt and 6.9 to 9.6% at ss_hot in `make model-fit` runs on the schematic, alike
+for the thermometer lines and the bits).
 
 The settled frequencies give the linear fine model of the parameter file (f0, 15 thermometer and 7
 binary weights), the binary weights being those at fine 896 to 1023. A line's weight grows with the
@@ -147,7 +148,8 @@ cycles. The detector is driven by the reference receiver and, through the DTC at
 divider's output stage with div_out's measured high time. A coarse run places dtc_out's lead every
 0.5 ns across the period, and a fine run sweeps it in 1 ps steps from -12 to +12 ps and in 25 ps steps
 across the end of the lead window, the leads being read at the pins. Near zero the noise-free latch can
-read a lead of a few ps either way, depending on its previous decision (at tt, from -0.2 to +1.8 ps),
+read a lead of a few ps either way, depending on its previous decision (from -0.2 to +1.8 ps in a
+`make model-fit` run at tt on the schematic),
 so the offset is the middle of the span from the smallest lead read as 1 to the largest read as 0. The
 lead window is the largest lead that still reads 1. With a reset port, the divider is held in reset
 through the supply ramp and released at 6.1 ns. The first div_out edge comes nine ring edges after the
