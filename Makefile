@@ -3,6 +3,7 @@
 #   make setup      install what the project uses (pip packages; checks the EDA tools on PATH)
 #   make loop       the main job: the closed loop at typical in its two-run form (signoff sim)
 #   make loop-full  the whole loop on transistors at typical, settled and held (hours, outside CI)
+#   make model-fit  the model bench at CORNER: every block measured, the parameter file, the model's figures
 #   make test       the project's own tests: measurement code, RTL benches, the loop model's tests
 #   make model      the C++ loop model around the Verilated logic (build/model/sprigmodel, logicbench)
 #   make logic      the logic's sign-off bench at typical: logicbench and the reset test (signoff sim)
@@ -24,7 +25,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full logic test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 noise lock-plot tune-plot clean
+.PHONY: setup loop loop-full logic model-fit test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 noise lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -37,6 +38,9 @@ loop-full:
 
 logic: model
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+model-fit: model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 test: test-meas test-rtl test-model
 

@@ -272,3 +272,70 @@ with the model already built, and 85 s with its build from clean.
 run test. Its threshold of 96 was set on `benches/lol_rate.c`, a linearised loop with white FM at the
 budget of -92 dBc/Hz and no flicker. The nominal file adds flicker FM with a 300 kHz corner, and the
 tt file has white FM at -87.5 dBc/Hz.
+
+## Model bench (model)
+
+`benches/model.py` is a command bench with every block in its cell list. It measures the blocks at
+the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes the loop model's parameter file
+`model_params.json` into its run folder and runs `build/model/sprigmodel` on it, whose figures it prints.
+The fits are in `meas/fits.py`, tested in `tests/test_fits.py`. The staircase run goes in the background
+while the DTC, divider, detector and noise runs follow one another, so two ngspice processes run at once.
+
+The DCO runs in the loop bench's ring deck (every load the ring sees, trap at a 7 ps step), and each
+crossing of o0p - o0n is placed by the inverse cubic through the four points around it. A first run
+measures bands 0, 21, 42 and 63 at fine 0 and then at 2047. The period of each band is a cubic in the
+band through these (through the same four of dco_tune's bands, the cubic meets the other 60 within 0.1%
+at every corner), and the bands for 2.8, 2.875 and 3.0 GHz are chosen from that curve. A second run takes each of the three through a staircase of 23
+fine codes: fine 0, the thermometer lines 0 to 6 one at a time, a 10 ns pause, the binary bits added
+one at a time (897, 899, ..., 1023), then the lines 7 to 14. Each code is read over 1.5 ns from 2.5 ns
+after its change, and every window ends 0.2 ns before the next change, whose line edges start 40 ps
+early and kick the ring's phase. Part of each step comes late because the line's attenuation node and
+the bias vxb recover over a few nanoseconds, so each reading still lacks a share of its own step and
+holds the same share of the step before it. The last code of each run (896 after the pause, 1023 and
+2047) is read again once settled, and the share is the one that brings the run's corrected steps to
+that reading (3.1 to 4.4% at tt and 6.9 to 9.6% at ss_hot in `make model-fit` runs on the schematic, alike
+for the thermometer lines and the bits).
+
+The settled frequencies give the linear fine model of the parameter file (f0, 15 thermometer and 7
+binary weights), the binary weights being those at fine 896 to 1023. A line's weight grows with the
+square of the frequency, about 5% across a band, while the model holds the binary weights at one
+value, so its carry steps (a thermometer weight less the binary span) grow from the bottom of a band
+to its top. In the middle band a step from fine 2047 to 1024 follows, fitted as a delay and then a
+first order approach with a free phase jump. The staircase bands' ends join the band curve as measured
+bands. A fit of the whole phase record with a jump, a step and one slow part a change did not hold: the
+lines' slow parts differ from line to line (lines on o0, where the crossings are read, also move the
+crossing's own phase as their nodes recover).
+
+| figure | meaning |
+|---|---|
+| band_2875 | band used for 2.875 GHz |
+| fine_range_mhz, therm_step_mhz | its fine range and mean thermometer step |
+| fine_step_max_khz | largest 1-LSB step of its linear fine model |
+| dco_settle_delay_ps, dco_settle_tau_ps | the settling after a code change |
+| dtc_lsb_ps, dtc_range_ps, dtc_inl_ps, dtc_inl_last_code | the DTC's fit over codes D_OFF - 1 to D_OFF + T(2.8 GHz) / LSB + 1 |
+| div_delay_ps, div_high_ns | ring edge to div_out rising, and div_out's high time at N = 28 |
+| div_release_ps | reset's fall to the restart of the cells (a divider with a reset port only) |
+| bbpd_offset_ps, bbpd_mixed_ps | the lead at which bb turns 1, and the span over which it reads either way |
+| bbpd_lead_window_ns | the largest lead still read as one |
+| measure_minutes | time spent up to the written parameter file |
+
+The DTC table follows `benches/dtc.sp` (one code a reference period, the code written 7 ns after the
+previous edge) at a 20 ps largest step, which moved the table by 0.17 ps at most against 25 ps and
+halves the run time of 10 ps. The divider runs on a fixture ring node pair (a DCO stage's loads with
+0.85 mA switched) at N = 28, at 2.875 GHz and then at 2.5 GHz. The delay after the latest ring edge
+moves with the period while the divider's own delay does not, so the two periods fix its whole ring
+cycles. The detector is driven by the reference receiver and, through the DTC at code D_OFF, by the
+divider's output stage with div_out's measured high time. A coarse run places dtc_out's lead every
+0.5 ns across the period, and a fine run sweeps it in 1 ps steps from -12 to +12 ps and in 25 ps steps
+across the end of the lead window, the leads being read at the pins. Near zero the noise-free latch can
+read a lead of a few ps either way, depending on its previous decision (from -0.2 to +1.8 ps in a
+`make model-fit` run at tt on the schematic),
+so the offset is the middle of the span from the smallest lead read as 1 to the largest read as 0. The
+lead window is the largest lead that still reads 1. With a reset port, the divider is held in reset
+through the supply ramp and released at 6.1 ns. The first div_out edge comes nine ring edges after the
+edge that restarts the cells, and the release time is taken to the middle of the ring period ending at
+that edge.
+
+The noise section and the detector's noise come from `benches/model_noise.py`, run at the band used for
+2.875 GHz and the fine code the band curve gives for it. Without that file the bench writes
+`model_params.partial.json` and fails.
