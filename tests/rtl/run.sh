@@ -20,11 +20,19 @@ step_result() {   # name, status (0 = pass), detail
 }
 
 # Benches. Each prints PASS/FAIL lines and 'failures = N' and exits non-zero on a failure; a compile
-# warning also fails its bench.
+# warning also fails its bench. They run four at a time and are judged in name order.
+export tmp
+ls tests/rtl/tb_*.sv | xargs -n 1 basename | sed 's/\.sv$//' | xargs -P "${RTL_JOBS:-4}" -I NAME sh -c '
+  if iverilog -g2012 -Wall -s NAME -o "$tmp/NAME.vvp" rtl/*.sv tests/rtl/NAME.sv > "$tmp/NAME.cc" 2>&1 \
+      && [ ! -s "$tmp/NAME.cc" ]; then
+    vvp -n "$tmp/NAME.vvp" > "$tmp/NAME.log" 2>&1
+    echo $? > "$tmp/NAME.rc"
+  fi'
+
 for tb in tests/rtl/tb_*.sv; do
   name=$(basename "$tb" .sv)
   log="$tmp/$name.log"
-  if ! iverilog -g2012 -Wall -s "$name" -o "$tmp/$name.vvp" rtl/*.sv "$tb" > "$tmp/$name.cc" 2>&1; then
+  if [ ! -f "$tmp/$name.vvp" ]; then
     cat "$tmp/$name.cc"
     step_result "$name" 1 "(does not compile)"
     continue
@@ -34,8 +42,8 @@ for tb in tests/rtl/tb_*.sv; do
     step_result "$name" 1 "(compile warnings)"
     continue
   fi
-  vvp -n "$tmp/$name.vvp" > "$log" 2>&1
-  rc=$?
+  rc=$(cat "$tmp/$name.rc" 2>/dev/null)
+  [ -n "$rc" ] || rc=99
   grep -E '^(FAIL|FATAL)' "$log" | head -20
   n=$(grep -E '^failures = [0-9]+$' "$log" | tail -1 | sed 's/^failures = //')
   [ -n "$n" ] || n=unknown
