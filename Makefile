@@ -42,7 +42,9 @@ logic: model
 model-fit: model
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
-test: test-meas test-rtl test-model
+# the three groups side by side
+test:
+	$(MAKE) -j3 test-meas test-rtl test-model
 
 test-meas:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
