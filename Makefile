@@ -10,7 +10,7 @@
 #   make model-bench  reference cycles the model simulates a second (MODEL_PARAMS=file)
 #   make model-r3   the model's locked runs at three DCO noise levels, calibration on and off
 #   make signoff    signoff run, whole, on each configuration in signoff/
-#   make review     the review runs R1, R4, R5, L3, R6 and R11 at typical (results in doc/review.md)
+#   make review     the review runs R1, R4, R5, L3, R6 and R11 at typical (results in doc/design_review.rst)
 #   make lock-plot  doc/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
 #   make tune-plot  doc/img/dco_tune_tt.png from the last `make r4` and `make r11` runs
 #   make noise      the noise figures of bench model on their own (benches/model_noise.py)

@@ -60,8 +60,8 @@ step, in the x8 gear.
 
 Not met yet or not built (the model, the LMS, the transistor run at ss_hot and
 ff_cold, the power and phase-spacing benches, the layout): `signoff/pending`, with each reason. The
-review findings and their status: `doc/review.md`. Design failures met on the way, with cause and
-fix: `doc/failures.md`.
+review findings and their status: `doc/design_review.rst`. Design failures met on the way, with cause
+and fix: `doc/failures.md`.
 
 ![lock transient at typical](doc/img/lock_tt.png)
 
@@ -126,5 +126,6 @@ hold with little room. dco_fine is not a sign-off bench (no row reads it yet) an
   `benches/logic.sh` (bench `logic`, `make logic`, described in `doc/benches.md`).
 - `meas/`: the loop bench's edge, phase-error, cycle-count and sign measurements, tested in
   `tests/test_meas.py` and `tests/test_cycles.py`.
-- `doc/`: `review.md` (every review finding, its run and status), `failures.md` (each design failure
-  with cause and fix), `blocks.md` (the block contract), `benches.md` (bench methods).
+- `doc/`: `design_review.rst` (every review finding with its severity, fix, run and status),
+  `failures.md` (each design failure with cause and fix), `blocks.md` (the block contract), `benches.md`
+  (bench methods).
