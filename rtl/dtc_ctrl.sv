@@ -12,6 +12,7 @@ module dtc_ctrl #(
   input  logic              frac_zero,
   input  logic              lms_en,
   input  logic [3:0]        mu,
+  input  logic [1:0]        fast,
   input  logic              bb,
   input  logic              dither_en,
   input  logic signed [1:0] dither,
@@ -36,6 +37,7 @@ module dtc_ctrl #(
   logic signed [16:0] dr;
   logic signed [21:0] step;
   logic signed [25:0] acc_n;
+  logic               small_h, learn;
 
   assign g = acc[23:12];
 
@@ -50,7 +52,9 @@ module dtc_ctrl #(
   assign hp_n = hp - (hp >>> HP_SH) + ($signed({{5{dr[16]}}, dr}) <<< 4);
 
   // lms: e = -1 when bb, G falls when e and hp agree
-  assign step    = hp >>> ({1'b0, mu} + 5'd4);
+  assign step    = (fast == 2'd0) ? hp >>> ({1'b0, mu} + 5'd4) : hp >>> (5'd5 - {3'b0, fast});
+  assign small_h = (hp < 22'sd262144) && (hp > -22'sd262144);
+  assign learn   = lms_en && !frac_zero && !clip_q && !(fast != 2'd0 && small_h);
   assign acc_n   = bb ? $signed({2'b0, acc}) + $signed({{4{step[21]}}, step}) : $signed({2'b0, acc}) - $signed({{4{step[21]}}, step});
   assign at_rail = (g <= G_MIN) || (g >= G_MAX);
 
@@ -72,7 +76,7 @@ module dtc_ctrl #(
       // bb judges the code in d, made from r_q, whose high-pass is hp
       if (g_wr)
         acc <= {g_in, 12'd0};
-      else if (lms_en && !frac_zero && !clip_q)
+      else if (learn)
         acc <= (acc_n < $signed({2'b0, ACC_MIN})) ? ACC_MIN :
                (acc_n > $signed({2'b0, ACC_MAX})) ? ACC_MAX : acc_n[23:0];
     end

@@ -33,11 +33,12 @@ module loop_filter (
     else                return 21'(v);
   endfunction
 
-  // gears: beta x1, x8, x32; ki x1, x64, x256, so ki/beta is 8 times larger while acquiring
+  // gears: beta x1, x8, x32, x2; ki x1, x64, x256, x8, so ki/beta is 1/8 in x32 and x8 and 1/16 in x2
   always_comb begin
     case (gear)
       2'd1:    begin beta_sh = 3'd3; ki_sh = 4'd6; end
       2'd2:    begin beta_sh = 3'd5; ki_sh = 4'd8; end
+      2'd3:    begin beta_sh = 3'd1; ki_sh = 4'd3; end
       default: begin beta_sh = 3'd0; ki_sh = 4'd0; end
     endcase
     beta_g = {5'b0, beta, 7'b0} << beta_sh;

@@ -4,9 +4,10 @@ module sequencer #(
   parameter logic [10:0] HOP_FINE      = 11'd1024,  // one band at 50% overlap
   parameter int          BIAS_CYCLES   = 50,
   parameter int          LOCK_LIMIT    = 1023,
-  parameter int          RUN_LOCK      = 32,
-  parameter int          SUM_LOCK      = 32,
-  parameter int          RUN_LOL       = 96,
+  parameter int          RUN_LOCK      = 48,
+  parameter int          SUM_LOCK      = 48,
+  parameter int          QUARTER       = 25,
+  parameter int          RUN_LOL       = 160,
   parameter int          SUM_LOL       = 256
 ) (
   input  logic        clk,
@@ -48,9 +49,12 @@ module sequencer #(
 );
   localparam logic [3:0] IDLE = 4'd0, BIAS = 4'd1, SEARCH = 4'd2, NEAREST = 4'd3, PRESET = 4'd4,
                          DIVRST = 4'd5, ACQ = 4'd6, TRACK = 4'd7, LOCKED = 4'd8, FAIL = 4'd9;
-  localparam logic [1:0] GEAR_X1 = 2'd0, GEAR_X8 = 2'd1, GEAR_X32 = 2'd2;
+  localparam logic [1:0] GEAR_X1 = 2'd0, GEAR_X8 = 2'd1, GEAR_X32 = 2'd2, GEAR_X2 = 2'd3;
   localparam logic [5:0] WINDOW   = 6'd63;
   localparam logic [6:0] TIME_OUT = 7'd95;
+  localparam logic [6:0] LONG     = 7'd32;
+  localparam bit         USE_X2   = 1'b1;
+  localparam logic [6:0] LONG_32  = 7'd16;
   localparam logic [10:0] FINE_MID = 11'd1024;
   localparam logic [10:0] RAIL_LOW = 11'd8, RAIL_HIGH = 11'd2039;
 
@@ -82,23 +86,24 @@ module sequencer #(
   logic [2:0]  bit_k;
   logic [1:0]  settle;
   logic        counting;
-  logic [1:0]  cand;          // nearest of three: 0 below, 1 at, 2 above
-  logic [5:0]  base_band;
-  logic [5:0]  seen_band0, seen_band1;   // bands of the last two binary windows, 128 cycles each
-  logic signed [35:0] seen_diff0, seen_diff1;
-  logic signed [35:0] best_diff;
-  logic        stepping;
+  logic [5:0]  edge_band;
+  logic signed [35:0] edge_diff, edge_abs;
+  logic        walk_up;
   logic [1:0]  steps;
-  logic signed [35:0] mid_diff;
-  logic signed [37:0] gap_cand, gap_best;
-  logic        beyond_cand, beyond_best;
+  logic        first;
+  logic signed [35:0] step_abs;    // one band step near the result, from the last two windows
+  logic signed [36:0] step_n;
+  logic [1:0]  jump;
+  logic [5:0]  jump_band;
+  logic        adjacent;
+  logic signed [35:0] seen_diff1;  // the bit-1 window, 128 cycles, at the band next to the bit-0 window
+  logic signed [35:0] best_diff;
   logic [5:0]  best_band;
   logic [7:0]  window_k;
   logic signed [35:0] diff;   // fcw x W - count x 2^19: target minus count, 2^-19 counts
-  logic signed [35:0] best_abs;
-  logic [5:0]  cand_band;
-  logic        cand_ok, cand_seen, seen_pick;
-  logic signed [35:0] cand_diff, cand_abs;
+  logic signed [35:0] diff_abs, seen_abs;
+  logic [5:0]  seen_band1;
+  logic        walk_end;
 
   always_comb begin
     case (bit_k)
@@ -109,25 +114,24 @@ module sequencer #(
     endcase
     if (st == NEAREST) window_k = 8'd128;
     diff      = $signed({15'b0, word_q} * {28'b0, count_window}) - $signed({1'b0, count, 19'b0});
-    best_abs  = (best_diff < 0) ? -best_diff : best_diff;
-    cand_band = base_band + 6'(cand) - 6'd1;
-    cand_ok   = !((cand == 2'd0 && base_band == 6'd0) || (cand == 2'd2 && base_band == 6'd63));
-    seen_pick = (cand_band == seen_band1);
-    cand_seen = (cand_band == seen_band0) || seen_pick;
-    cand_diff = !cand_seen ? diff : seen_pick ? seen_diff1 : seen_diff0;
-    cand_abs  = (cand_diff < 0) ? -cand_diff : cand_diff;
-    // a band beyond an end can be nearer only when the end is over half a band step from the target
-    gap_cand    = 38'(cand_diff) - 38'(stepping ? best_diff : mid_diff);
-    gap_best    = 38'(best_diff) - 38'(mid_diff);
-    if (gap_cand < 0) gap_cand = -gap_cand;
-    if (gap_best < 0) gap_best = -gap_best;
-    beyond_cand = (38'({cand_abs, 1'b0}) > gap_cand);
-    beyond_best = (38'({best_abs, 1'b0}) > gap_best);
+    diff_abs  = (diff < 0) ? -diff : diff;
+    seen_abs  = (seen_diff1 < 0) ? -seen_diff1 : seen_diff1;
+    edge_abs  = (edge_diff < 0) ? -edge_diff : edge_diff;
+    walk_end  = (steps == 2'd0) || ((diff >= 0) ? band_q == 6'd63 : band_q == 6'd0);
+    adjacent  = (band_q == edge_band + 6'd1) || (band_q == edge_band - 6'd1);
+    // the band the counts point at: the target is about diff / step bands on
+    step_n    = 37'(diff) - 37'(seen_diff1);
+    if (step_n < 0) step_n = -step_n;
+    if ({diff_abs, 1'b0} >= 37'(step_n) * 5) jump = 2'd3;
+    else if ({diff_abs, 1'b0} >= 37'(step_n) * 3) jump = 2'd2;
+    else jump = 2'd1;
+    if (diff >= 0) jump_band = (7'(band_q) + 7'(jump) > 7'd63) ? 6'd63 : band_q + 6'(jump);
+    else           jump_band = (band_q < 6'(jump)) ? 6'd0 : band_q - 6'(jump);
   end
 
   assign count_window = window_k;
   assign count_start  = !counting && settle == 2'd0 &&
-                        (st == SEARCH || (st == NEAREST && cand_ok && !cand_seen));
+                        (st == SEARCH || st == NEAREST);
 
   // fine preset from the nominal gain: diff is in 2^-19 counts and a count is 1/16 word
   logic signed [48:0] est_prod;
@@ -164,6 +168,12 @@ module sequencer #(
   logic [11:0]       lhs, rhs;
   logic [21:0]       ext12, ext34;
   logic [22:0]       ext_sum;
+  logic              long_q;      // a sequencer's start: each test spans at least LONG cycles
+  logic              end_long, window_done;
+  logic [1:0]        gear_next;
+  logic [6:0]        long_n;
+  logic [25:0]       isum;        // the integral over the window's first LONG cycles
+  logic              summing;
 
   assign hold = !((st == ACQ || st == TRACK || st == LOCKED) && start_cnt == 2'd2);
   assign acq  = (st == ACQ) && !hold && (gear != GEAR_X1);
@@ -176,12 +186,22 @@ module sequencer #(
     ecnt_n     = ecnt + 7'd1;
     window_end = (wcnt == WINDOW);
     esum_abs   = (esum < 0) ? 8'(-esum) : 8'(esum);
-    lhs        = {4'b0, esum_abs} << ((gear == GEAR_X8) ? 4 : 3);
+    case (gear)
+      GEAR_X8: lhs = {4'b0, esum_abs} << (long_q ? 3 : 4);
+      GEAR_X2: lhs = {4'b0, esum_abs} << 2;
+      default: lhs = {4'b0, esum_abs} << 3;
+    endcase
+    gear_next  = (gear == GEAR_X32) ? GEAR_X8 : (gear == GEAR_X8 && long_q && USE_X2) ? GEAR_X2 : GEAR_X1;
+    long_n     = (gear == GEAR_X32) ? LONG_32 : LONG;
     rhs        = {5'b0, ecnt};
-    passed     = (fifth || (window_end && nchg >= 3'd2)) && (lhs <= rhs);
+    end_long    = chg && (nchg == 3'd4 || nchg == 3'd6) && (ecnt >= long_n);
+    summing     = (ecnt < long_n);
+    window_done = long_q ? end_long : fifth;
+    passed     = (window_done || (window_end && nchg >= 3'd2)) && (lhs <= rhs);
     shift      = acq && (passed || tcnt == TIME_OUT);
     ext_sum    = {1'b0, ext12} + {1'b0, ext34};
-    i_take     = (nchg == 3'd4) ? 21'(ext_sum >> 2) : 21'(ext12 >> 1);
+    if (long_q) i_take = (gear == GEAR_X32) ? 21'(isum >> 4) : 21'(isum >> 5);
+    else        i_take = (nchg == 3'd4) ? 21'(ext_sum >> 2) : 21'(ext12 >> 1);
     take       = shift && passed;
   end
 
@@ -193,6 +213,10 @@ module sequencer #(
   logic                spoiled;
   logic [7:0]          sat_cnt;
   logic                rail_low, rail_high, loss;
+  logic [6:0]          qsum0, qsum1, qsum2;   // sums of the last three quarters
+  logic [2:0]          qbad;         // a run of RUN_LOCK seen in each
+  logic [1:0]          quarters;
+  logic signed [10:0]  lsum_last;
 
   always_comb begin
     run_long_lock = (run_len >= 8'(RUN_LOCK));
@@ -200,6 +224,7 @@ module sequencer #(
     lsum_n        = lsum + (bb ? -11'sd1 : 11'sd1);
     rail_low      = (fine < RAIL_LOW);
     rail_high     = (fine > RAIL_HIGH);
+    lsum_last     = lsum_n + 11'($signed(qsum0)) + 11'($signed(qsum1)) + 11'($signed(qsum2));
     loss          = run_long_lol || (lsum_n >= 11'(SUM_LOL)) || (lsum_n <= -11'(SUM_LOL));
   end
 
@@ -251,16 +276,15 @@ module sequencer #(
       bit_k      <= 3'd5;
       settle     <= 2'd0;
       counting   <= 1'b0;
-      cand       <= 2'd0;
-      base_band  <= 6'd0;
-      seen_band0 <= 6'd0;
+      edge_band  <= 6'd0;
+      edge_diff  <= 36'sd0;
+      walk_up    <= 1'b0;
+      steps      <= 2'd0;
+      first      <= 1'b0;
+      step_abs   <= 36'sd0;
       seen_band1 <= 6'd0;
-      seen_diff0 <= 36'sd0;
       seen_diff1 <= 36'sd0;
       best_diff  <= 36'sd0;
-      stepping   <= 1'b0;
-      steps      <= 2'd0;
-      mid_diff   <= 36'sd0;
       best_band  <= 6'd0;
       last_count <= 16'd0;
       gear       <= gear_start;
@@ -271,6 +295,8 @@ module sequencer #(
       tcnt       <= 7'd0;
       ext12      <= 22'd0;
       ext34      <= 22'd0;
+      long_q     <= 1'b0;
+      isum       <= 26'd0;
       run_len    <= 8'd0;
       lsum       <= 11'sd0;
       lcnt       <= 10'd0;
@@ -287,6 +313,7 @@ module sequencer #(
         gear      <= (st == IDLE) ? gear_start : GEAR_X32;
         ext12     <= 22'd0;
         ext34     <= 22'd0;
+        long_q    <= (st != IDLE);
         nchg      <= 3'd0;
         esum      <= 8'sd0;
         ecnt      <= 7'd0;
@@ -335,23 +362,32 @@ module sequencer #(
           if (settle != 2'd0) settle <= settle - 2'd1;
           else if (!counting) counting <= 1'b1;
           else if (count_done) begin
-            counting  <= 1'b0;
-            settle    <= 2'd3;
+            counting <= 1'b0;
+            settle   <= 2'd3;
             if (bit_k == 3'd1) begin
               seen_band1 <= band_q;
               seen_diff1 <= diff;
             end
-            seen_band0 <= band_q;
-            seen_diff0 <= diff;
             if (bit_k == 3'd0) begin
-              base_band <= (diff < 0) ? band_q - 6'd1 : band_q;
-              band_q    <= (diff < 0) ? band_q - 6'd2 : band_q - 6'd1;
-              cand      <= 2'd0;
-              best_diff <= {1'b0, {35{1'b1}}};
-              best_band <= band_q;
-              stepping  <= 1'b0;
-              steps     <= 2'd2;
-              st        <= NEAREST;
+              // the last two windows are neighbours: on either side of the target, the nearer is chosen
+              if ((diff < 0) != (seen_diff1 < 0)) begin
+                best_band <= (diff_abs <= seen_abs) ? band_q : seen_band1;
+                best_diff <= (diff_abs <= seen_abs) ? diff : seen_diff1;
+                st        <= PRESET;
+              end else if (diff < 0 ? band_q == 6'd0 : band_q == 6'd63) begin
+                best_band <= band_q;
+                best_diff <= diff;
+                st        <= PRESET;
+              end else begin
+                edge_band <= band_q;
+                edge_diff <= diff;
+                walk_up   <= (diff >= 0);
+                steps     <= 2'd2;
+                first     <= 1'b1;
+                step_abs  <= 36'(step_n);
+                band_q    <= jump_band;
+                st        <= NEAREST;
+              end
             end else begin
               band_q <= ((diff < 0) ? (band_q & ~(6'd1 << bit_k)) : band_q) | (6'd1 << (bit_k - 3'd1));
               bit_k  <= bit_k - 3'd1;
@@ -359,38 +395,32 @@ module sequencer #(
           end
         end
 
-        // nearest of three bands, 128-cycle windows, the last two binary windows reused; when the nearest
-        // is an end band, the three move on by one, at most twice
+        // both on one side: one window at the band the counts point at, taken when it is within half a step
+        // of the target; otherwise a step at a time towards the target until a band on the far side of it
+        // (the nearer of the two is chosen), three windows at most
         NEAREST: begin
-          if (!cand_ok || cand_seen || (counting && count_done)) begin
-            if (cand_ok && cand_abs < best_abs) begin
-              best_diff <= cand_diff;
-              best_band <= cand_band;
-            end
+          if (settle != 2'd0) settle <= settle - 2'd1;
+          else if (!counting) counting <= 1'b1;
+          else if (count_done) begin
             counting <= 1'b0;
             settle   <= 2'd3;
-            if (cand == 2'd1) mid_diff <= cand_diff;
-            if (cand == 2'd2 || stepping) begin
-              if (cand_ok && cand_abs < best_abs && cand != 2'd1 && steps != 2'd0 && cand_band != 6'd0 &&
-                  cand_band != 6'd63 && beyond_cand) begin
-                base_band <= cand_band;
-                stepping  <= 1'b1;
-                steps     <= steps - 2'd1;
-                band_q    <= (cand == 2'd0) ? cand_band - 6'd1 : cand_band + 6'd1;
-              end else if (!stepping && !(cand_ok && cand_abs < best_abs) && best_band != base_band &&
-                           steps != 2'd0 && best_band != 6'd0 && best_band != 6'd63 && beyond_best) begin
-                base_band <= best_band;
-                stepping  <= 1'b1;
-                steps     <= steps - 2'd1;
-                cand      <= (best_band < base_band) ? 2'd0 : 2'd2;
-                band_q    <= (best_band < base_band) ? best_band - 6'd1 : best_band + 6'd1;
-              end else st <= PRESET;
+            first    <= 1'b0;
+            if (first && {diff_abs, 1'b0} <= 37'(step_abs)) begin
+              best_band <= band_q;
+              best_diff <= diff;
+              st        <= PRESET;
+            end else if (((diff >= 0) != walk_up && adjacent) || walk_end) begin
+              best_band <= (diff_abs < edge_abs) ? band_q : edge_band;
+              best_diff <= (diff_abs < edge_abs) ? diff : edge_diff;
+              st        <= PRESET;
             end else begin
-              cand   <= cand + 2'd1;
-              band_q <= base_band + 6'(cand);
+              edge_band <= band_q;
+              edge_diff <= diff;
+              walk_up   <= (diff >= 0);
+              steps     <= steps - 2'd1;
+              band_q    <= (diff >= 0) ? band_q + 6'd1 : band_q - 6'd1;
             end
-          end else if (settle != 2'd0) settle <= settle - 2'd1;
-          else if (!counting) counting <= 1'b1;
+          end
         end
 
         PRESET: begin
@@ -415,7 +445,7 @@ module sequencer #(
           // acquisition gears
           if (acq) begin
             if (shift) begin
-              gear <= gear - 2'd1;
+              gear <= gear_next;
               if (!passed) timeout_q <= 1'b1;
               nchg <= 3'd0;
               esum <= 8'sd0;
@@ -424,18 +454,28 @@ module sequencer #(
               tcnt <= 7'd0;
             end else begin
               tcnt <= tcnt + 7'd1;
-              if (fifth) begin
+              if (window_done) begin
                 nchg  <= 3'd1;
                 esum  <= bb ? -8'sd1 : 8'sd1;
                 ecnt  <= 7'd1;
                 wcnt  <= 6'd0;
                 ext12 <= {1'b0, integ};
                 ext34 <= 22'd0;
+                isum  <= {5'd0, integ};
               end else if (window_end) begin
-                nchg <= 3'd0;
-                esum <= 8'sd0;
-                ecnt <= 7'd0;
-                wcnt <= 6'd0;
+                nchg  <= 3'd0;
+                esum  <= 8'sd0;
+                ecnt  <= 7'd0;
+                wcnt  <= 6'd0;
+              end else if (long_q) begin
+                wcnt <= wcnt + 6'd1;
+                if (chg) nchg <= (nchg == 3'd6) ? 3'd5 : nchg + 3'd1;
+                if (counting_e) begin
+                  esum <= esum_n;
+                  ecnt <= ecnt_n;
+                  if (ecnt == 7'd0) isum <= {5'd0, integ};
+                  else if (summing) isum <= isum + {5'd0, integ};
+                end
               end else begin
                 wcnt <= wcnt + 6'd1;
                 if (chg) nchg <= nchg + 3'd1;
@@ -454,21 +494,29 @@ module sequencer #(
               end
             end
           end
-          if (st == ACQ && !hold && (gear == GEAR_X1 || (shift && gear == GEAR_X8))) begin
-            st   <= TRACK;
-            lcnt <= 10'd0;
-            lsum <= 11'sd0;
-            spoiled <= 1'b0;
+          if (st == ACQ && !hold && (gear == GEAR_X1 || (shift && gear_next == GEAR_X1))) begin
+            st       <= TRACK;
+            lcnt     <= 10'd0;
+            lsum     <= 11'sd0;
+            spoiled  <= 1'b0;
+            quarters <= 2'd0;
+            qbad     <= 3'd0;
           end
 
-          // lock: a whole microsecond balanced
+          // lock: the last microsecond balanced, judged every quarter
           if (st == TRACK && !hold) begin
             if (run_long_lock) spoiled <= 1'b1;
-            if (lcnt == 10'd99) begin
+            if (lcnt == 10'(QUARTER - 1)) begin
               lcnt    <= 10'd0;
               lsum    <= 11'sd0;
               spoiled <= 1'b0;
-              if (!spoiled && !run_long_lock && lsum_n <= 11'(SUM_LOCK) && lsum_n >= -11'(SUM_LOCK)) begin
+              qsum0   <= 7'(lsum_n);
+              qsum1   <= qsum0;
+              qsum2   <= qsum1;
+              qbad    <= {qbad[1:0], spoiled || run_long_lock};
+              quarters <= (quarters == 2'd3) ? quarters : quarters + 2'd1;
+              if (quarters == 2'd3 && !spoiled && !run_long_lock && qbad == 3'd0 &&
+                  lsum_last <= 11'(SUM_LOCK) && lsum_last >= -11'(SUM_LOCK)) begin
                 st        <= LOCKED;
                 lock_q    <= 1'b1;
                 timed_out <= 1'b0;

@@ -42,6 +42,7 @@ module sprig_core #(
   logic [7:0]  beta, ki;
   logic [1:0]  a_sh;
   logic [3:0]  mu;
+  logic [1:0]  fast;
   logic        g_wr;
   logic [11:0] g_in;
   logic [5:0]  band_preset, band_reg;
@@ -123,9 +124,10 @@ module sprig_core #(
   // a word of 30.0 or outside 28.0 to 30.0 runs as an integer
   assign frac_zero = (word[15:0] == 16'd0) || (word >= FCW_MAX) || (word < FCW_MIN);
   assign tracking  = (state == 4'd7) || (state == 4'd8);
+  assign fast = (state == 4'd8) ? 2'd0 : (state != 4'd6) ? 2'd1 : (gear == 2'd2) ? 2'd3 : (gear == 2'd1) ? 2'd2 : 2'd1;
 
   dtc_ctrl #(.G_RST(G_RST)) u_dtc (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(ctrl[4] && tracking), .mu(mu), .bb(bb),
+    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(ctrl[4] && (tracking || state == 4'd6)), .mu(mu), .fast(fast), .bb(bb),
     .dither_en(ctrl[6]), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
   );
 

@@ -23,7 +23,7 @@ module tb_dtc_ctrl;
   int seed = 11;
 
   dtc_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .bb(bb),
+    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(2'd0), .bb(bb),
     .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
   );
 
@@ -32,7 +32,7 @@ module tb_dtc_ctrl;
   logic        d2_sat;
   logic [11:0] g2;
   dtc_ctrl #(.D_OFF(8'd0), .G_RST(12'd16)) dut2 (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .bb(1'b0),
+    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .fast(2'd0), .bb(1'b0),
     .dither_en(dither_en), .dither(dither), .g_wr(1'b0), .g_in(12'd0), .d(d2), .d_sat(d2_sat), .g(g2)
   );
 
@@ -45,7 +45,7 @@ module tb_dtc_ctrl;
   logic [11:0] ga;
   frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .p(pa), .r(ra));
   dtc_ctrl u_dtca (
-    .clk(clk), .rst_n(rst_n), .r(ra), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .bb(1'b0),
+    .clk(clk), .rst_n(rst_n), .r(ra), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .fast(2'd0), .bb(1'b0),
     .dither_en(1'b0), .dither(2'sd0), .g_wr(1'b0), .g_in(12'd0), .d(da), .d_sat(da_sat), .g(ga)
   );
 

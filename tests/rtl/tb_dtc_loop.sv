@@ -43,7 +43,7 @@ module tb_dtc_loop;
   frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .p(p), .r(r));
 
   dtc_ctrl u_dtc (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .bb(bb),
+    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(2'd0), .bb(bb),
     .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
   );
 

@@ -45,8 +45,8 @@ module tb_loop_filter;
   // Next reference state from the present inputs.
   task automatic ref_next(output real i_n, output real y_n);
     real gm, km, e, bg, kg, u;
-    gm = (gear == 2'd1) ? 8.0 : (gear == 2'd2) ? 32.0 : 1.0;
-    km = (gear == 2'd1) ? 64.0 : (gear == 2'd2) ? 256.0 : 1.0;
+    gm = (gear == 2'd1) ? 8.0 : (gear == 2'd2) ? 32.0 : (gear == 2'd3) ? 2.0 : 1.0;
+    km = (gear == 2'd1) ? 64.0 : (gear == 2'd2) ? 256.0 : (gear == 2'd3) ? 8.0 : 1.0;
     e  = bb ? -1.0 : 1.0;
     bg = beta / 8.0 * gm;
     kg = ki / 1024.0 * km;
@@ -204,12 +204,12 @@ module tb_loop_filter;
       if (bad == 0 && sgn == 0) $display("PASS: rail: bb = 0 drives y, I and fine to 2047.0 and holds them there");
     end
 
-    // gears: beta 1.0 LSB moves y by 1, 8, 32 (a = 1, ki = 0); ki 1/8 LSB moves I by 1/8, 8, 32
+    // gears: beta 1.0 LSB moves y by 1, 8, 32, 2 (a = 1, ki = 0); ki 1/8 LSB moves I by 1/8, 8, 32, 1
     bad = 0;
     a_sh = 2'd0;
-    for (int gi = 0; gi < 3; gi++) begin
+    for (int gi = 0; gi < 4; gi++) begin
       real gm;
-      gm = (gi == 0) ? 1.0 : (gi == 1) ? 8.0 : 32.0;
+      gm = (gi == 0) ? 1.0 : (gi == 1) ? 8.0 : (gi == 2) ? 32.0 : 2.0;
       gear = 2'(gi);
       beta = 8'd8;
       ki = 8'd0;
@@ -227,14 +227,14 @@ module tb_loop_filter;
       cycle(b); bad += b;
       begin
         real km;
-        km = (gi == 0) ? 1.0 : (gi == 1) ? 64.0 : 256.0;
+        km = (gi == 0) ? 1.0 : (gi == 1) ? 64.0 : (gi == 2) ? 256.0 : 8.0;
         if (dut.i_q !== 21'($rtoi((1000.0 - km / 8.0) * 1024.0))) begin
           bad++;
           fail($sformatf("gear %0d: ki step gave I %0.4f, expected %0.4f", gi, dut.i_q / 1024.0, 1000.0 - km / 8.0));
         end
       end
     end
-    if (bad == 0) $display("PASS: gears x1, x8, x32 multiply beta (1, 8, 32 LSB) and ki (1/8, 8, 32 LSB)");
+    if (bad == 0) $display("PASS: gears x1, x8, x32, x2 multiply beta (1, 8, 32, 2 LSB) and ki (1/8, 8, 32, 1 LSB)");
 
     // Hold freezes I, y and fine whatever bb does; the run then goes on from the same state.
     bad = 0;

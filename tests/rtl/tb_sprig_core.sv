@@ -576,7 +576,7 @@ module tb_sprig_core;
         fail($sformatf("locked with noise: lock at %0d, %0d losses of lock in 30000 cycles, longest run %0d",
                        k_lock, lock_falls - falls0, run_max));
       else
-        $display("PASS: locked with 3 ps detector noise and the DCO's walk: lock at %0.2f us, no loss of lock in 30000 cycles, longest run of equal signs %0d (threshold 96)",
+        $display("PASS: locked with 3 ps detector noise and the DCO's walk: lock at %0.2f us, no loss of lock in 30000 cycles, longest run of equal signs %0d (threshold 160)",
                  k_lock * T_REF / 1000.0, run_max);
       sigma_det = 0.0;
       sigma_walk = 0.0;
