@@ -16,6 +16,7 @@ module sequencer #(
   input  logic        manual,
   input  logic [1:0]  gear_sel,
   input  logic        lol_en,
+  input  logic        lms_on,
   input  logic [20:0] fcw,
   input  logic        fcw_wr,
   input  logic [5:0]  band_preset,
@@ -70,6 +71,7 @@ module sequencer #(
   logic [10:0] timer;
   logic        supervise;   // lock time-out and saturation watch on
   logic        timed_out;   // one acquisition has timed out since the last lock
+  logic [2:0]  relocks;
   logic        lock_q, no_band_q, lol_q, timeout_q, div_rst_q;
 
   assign state        = st;
@@ -268,6 +270,7 @@ module sequencer #(
       timer      <= 11'd0;
       supervise  <= 1'b0;
       timed_out  <= 1'b0;
+      relocks    <= 3'd0;
       lock_q     <= 1'b0;
       no_band_q  <= 1'b0;
       lol_q      <= 1'b0;
@@ -337,6 +340,7 @@ module sequencer #(
             no_band_q <= 1'b0;
             timeout_q <= 1'b0;
             timed_out <= 1'b0;
+            relocks   <= 3'd0;
             if (manual) begin
               st        <= ACQ;
               own_band  <= 1'b0;
@@ -520,6 +524,7 @@ module sequencer #(
                 st        <= LOCKED;
                 lock_q    <= 1'b1;
                 timed_out <= 1'b0;
+                relocks   <= 3'd0;
               end
             end else begin
               lcnt <= lcnt + 10'd1;
@@ -549,7 +554,12 @@ module sequencer #(
 
           // a calibration that can't succeed ends in fail
           if (supervise || lol_en) begin
-            if (st != LOCKED && timer == 11'(LOCK_LIMIT)) begin
+            // Tracking without lock while the LMS runs is G still being learnt at a slow residue pattern:
+            // acquisition again from the present code, whose gears learn G fastest, up to seven times.
+            if (st == TRACK && timer == 11'(LOCK_LIMIT) && lms_on && relocks != 3'd7) begin
+              relocks <= relocks + 3'd1;
+              begin_acquisition(fine);
+            end else if (st != LOCKED && timer == 11'(LOCK_LIMIT)) begin
               if (timed_out) st <= FAIL;
               else begin
                 timed_out <= 1'b1;

@@ -43,6 +43,9 @@ module sprig_core #(
   logic [1:0]  a_sh;
   logic [3:0]  mu;
   logic [1:0]  fast;
+  logic [14:0] probe_lfsr;
+  logic        probe_on, probe_late;
+  logic signed [1:0] nudge;
   logic        g_wr;
   logic [11:0] g_in;
   logic [5:0]  band_preset, band_reg;
@@ -103,7 +106,7 @@ module sprig_core #(
   assign fine_preset = rst_n ? fine_reg : FINE_RST;
 
   sequencer u_seq (
-    .clk(clk), .rst_n(rst_n), .run(ctrl[0]), .manual(ctrl[1]), .gear_sel(ctrl[3:2]), .lol_en(ctrl[7]),
+    .clk(clk), .rst_n(rst_n), .run(ctrl[0]), .manual(ctrl[1]), .gear_sel(ctrl[3:2]), .lol_en(ctrl[7]), .lms_on(ctrl[4]),
     .fcw(fcw), .fcw_wr(fcw_wr), .band_preset(band_preset), .fine_preset(fine_preset), .bb(bb),
     .integ(integ), .fine(fine), .d_sat(d_sat), .count(count), .count_done(count_done),
     .count_start(count_start), .count_window(count_window), .band(band), .word(word), .acc_run(acc_run),
@@ -118,16 +121,33 @@ module sprig_core #(
   );
 
   frac_acc u_acc (
-    .clk(clk), .rst_n(rst_n && acc_run), .fcw(word), .p(p_acc), .r(r)
+    .clk(clk), .rst_n(rst_n && acc_run), .fcw(word), .nudge(nudge), .p(p_acc), .r(r)
   );
 
   // a word of 30.0 or outside 28.0 to 30.0 runs as an integer
   assign frac_zero = (word[15:0] == 16'd0) || (word >= FCW_MAX) || (word < FCW_MIN);
   assign tracking  = (state == 4'd7) || (state == 4'd8);
-  assign fast = (state == 4'd8) ? 2'd0 : (state != 4'd6) ? 2'd1 : (gear == 2'd2) ? 2'd3 : (gear == 2'd1) ? 2'd2 : 2'd1;
+  // At an integer word the residue is 0 and the LMS could not learn G, which the loop-gain calibration
+  // needs. While locked there, an edge now and then is made one DCO period early (word less one residue
+  // LSB) and the next one period late (word plus one LSB): the average word is exact, and the early edge
+  // is delayed by G r codes, r = 1 - 2^-16, so the LMS learns G from it as at a fractional word.
+  assign probe_on = ctrl[4] && frac_zero && (state == 4'd8);
+  assign nudge    = probe_late ? 2'sd1 : (probe_on && probe_lfsr[2:0] == 3'd0) ? -2'sd1 : 2'sd0;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      probe_lfsr <= 15'h4C31;
+      probe_late <= 1'b0;
+    end else begin
+      probe_lfsr <= {probe_lfsr[13:0], probe_lfsr[14] ^ probe_lfsr[13]};
+      probe_late <= (nudge == -2'sd1);
+    end
+  end
+
+  assign fast = (state != 4'd6) ? 2'd0 : (gear == 2'd2) ? 2'd3 : (gear == 2'd1) ? 2'd2 : 2'd1;
 
   dtc_ctrl #(.G_RST(G_RST)) u_dtc (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(ctrl[4] && (tracking || state == 4'd6)), .mu(mu), .fast(fast), .bb(bb),
+    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero && !probe_on), .lms_en(ctrl[4] && (tracking || state == 4'd6)), .mu(mu), .fast(fast), .bb(bb),
     .dither_en(ctrl[6]), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
   );
 

@@ -11,6 +11,7 @@ module tb_dtc_ctrl;
   logic              frac_zero = 1'b0;
   logic              lms_en = 1'b0;
   logic [3:0]        mu = 4'd3;
+  logic [1:0]        fast = 2'd0;
   logic              bb = 1'b0;
   logic              dither_en = 1'b0;
   logic signed [1:0] dither = 2'sd0;
@@ -23,7 +24,7 @@ module tb_dtc_ctrl;
   int seed = 11;
 
   dtc_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(2'd0), .bb(bb),
+    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(fast), .bb(bb),
     .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
   );
 
@@ -43,7 +44,7 @@ module tb_dtc_ctrl;
   logic [7:0]  da;
   logic        da_sat;
   logic [11:0] ga;
-  frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .p(pa), .r(ra));
+  frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(2'sd0), .p(pa), .r(ra));
   dtc_ctrl u_dtca (
     .clk(clk), .rst_n(rst_n), .r(ra), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .fast(2'd0), .bb(1'b0),
     .dither_en(1'b0), .dither(2'sd0), .g_wr(1'b0), .g_in(12'd0), .d(da), .d_sat(da_sat), .g(ga)
@@ -94,10 +95,10 @@ module tb_dtc_ctrl;
       gv = int'(acc_ref >>> 12);
       dv = dither_en ? int'(dither) : 0;
       c = raw_code(gv, r, D_OFF, dv);
-      step = hp_ref >>> (mu + 4);
+      step = (fast == 0) ? hp_ref >>> (mu + 4) : hp_ref >>> (5 - fast);
       acc_n = bb ? acc_ref + step : acc_ref - step;
       if (g_wr) acc_ref = 64'(g_in) <<< 12;
-      else if (lms_en && !frac_zero && !clip_ref) begin
+      else if (lms_en && !frac_zero && !clip_ref && !(fast != 0 && hp_ref < 262144 && hp_ref > -262144)) begin
         if (acc_n < (64'(G_MIN) <<< 12)) acc_n = 64'(G_MIN) <<< 12;
         if (acc_n > (64'(G_MAX) <<< 12)) acc_n = 64'(G_MAX) <<< 12;
         acc_ref = acc_n;
@@ -251,6 +252,7 @@ module tb_dtc_ctrl;
       lms_en = ($unsigned($random(seed)) % 8) != 0;
       frac_zero = ($unsigned($random(seed)) % 16) == 0;
       mu = ((k / 5000) % 2 == 0) ? 4'($unsigned($random(seed)) % 16) : 4'd0;
+      fast = ((k / 5000) % 3 == 2) ? 2'($unsigned($random(seed)) % 4) : 2'd0;
       dither_en = $random(seed);
       dither = 2'($unsigned($random(seed)) % 3) - 2'sd1;
       g_wr = ($unsigned($random(seed)) % 2000) == 0;
@@ -262,7 +264,8 @@ module tb_dtc_ctrl;
     lms_en = 1'b0;
     frac_zero = 1'b0;
     dither_en = 1'b0;
-    if (bad == 0) $display("PASS: lms: 100000 random cycles (r, bb, lms_en, frac_zero, mu, dither, writes) match");
+    fast = 2'd0;
+    if (bad == 0) $display("PASS: lms: 100000 random cycles (r, bb, lms_en, frac_zero, mu, the acquisition steps with their dead zone, dither, writes) match");
 
     // lms held: frac_zero or lms_en low keep G whatever bb and r do
     bad = 0;

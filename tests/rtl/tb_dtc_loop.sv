@@ -40,7 +40,7 @@ module tb_dtc_loop;
   assign beta_eff  = ((16'(beta) * 16'(gain)) >> 6) > 16'd255 ? 8'd255 : 8'((16'(beta) * 16'(gain)) >> 6);
   assign ki_eff    = ((16'(ki) * 16'(gain)) >> 6) > 16'd255 ? 8'd255 : 8'((16'(ki) * 16'(gain)) >> 6);
 
-  frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .p(p), .r(r));
+  frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(2'sd0), .p(p), .r(r));
 
   dtc_ctrl u_dtc (
     .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(2'd0), .bb(bb),

@@ -9,6 +9,7 @@ module tb_frac_acc;
   logic [20:0] fcw = 21'h1C0000;
   logic [3:0]  p;
   logic [15:0] r;
+  logic signed [1:0] nudge = 2'sd0;
   int failures = 0;
   int seed = 7;
 
@@ -16,7 +17,7 @@ module tb_frac_acc;
   real r_ref;
   int  p_ref;
 
-  frac_acc dut (.clk(clk), .rst_n(rst_n), .fcw(fcw), .p(p), .r(r));
+  frac_acc dut (.clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(nudge), .p(p), .r(r));
 
   always #5 clk = ~clk;
 
@@ -36,6 +37,7 @@ module tb_frac_acc;
     f = fcw / 65536.0;
     if (f < 28.0) f = 28.0;
     if (f > 30.0) f = 30.0;
+    f    = f + nudge / 65536.0;
     n    = $rtoi(f);            // floor: f > 0
     frac = f - n;
     if (!rst_n) begin
@@ -162,6 +164,43 @@ module tb_frac_acc;
       bad += b;
     end
     if (bad == 0) $display("PASS: random words 27.5 to 30.5, changed every 37 cycles: 4000 cycles match");
+
+    // nudged at 28.0 and 30.0: one edge a DCO period early (N - 1, r = 1 - 2^-16), the next one late
+    // (N + 1, r = 0), so the average word is kept
+    for (int i = 0; i < 2; i++) begin
+      int n0;
+      n0 = (i == 0) ? 12 : 14;
+      restart(word(i == 0 ? 28.0 : 30.0), bad);
+      repeat (5) begin cycle(b); bad += b; end
+      nudge = -2'sd1;
+      cycle(b); bad += b;
+      if (p != 4'(n0 - 1) || r != 16'hFFFF) begin
+        bad++;
+        fail($sformatf("nudge -1 at N = %0d: p %0d r %0d", n0 + 16, p, r));
+      end
+      nudge = 2'sd1;
+      cycle(b); bad += b;
+      if (p != 4'(n0 + 1) || r != 16'd0) begin
+        bad++;
+        fail($sformatf("nudge +1 at N = %0d: p %0d r %0d", n0 + 16, p, r));
+      end
+      nudge = 2'sd0;
+      repeat (5) begin cycle(b); bad += b; end
+      if (p != 4'(n0) || r != 16'd0) bad++;
+    end
+    if (bad == 0) $display("PASS: nudges at 28.0 and 30.0: N - 1 with r = 1 - 2^-16, then N + 1 with r = 0, then N");
+
+    // random nudge pairs at random words
+    restart(word(28.75), bad);
+    for (int k = 0; k < 4000; k++) begin
+      if (k % 41 == 0) fcw = 21'(word(27.5) + ($unsigned($random(seed)) % (3 * 65536)));
+      if (nudge == -2'sd1) nudge = 2'sd1;
+      else nudge = ($unsigned($random(seed)) % 8 == 0) ? -2'sd1 : 2'sd0;
+      cycle(b);
+      bad += b;
+    end
+    nudge = 2'sd0;
+    if (bad == 0) $display("PASS: random words with random nudge pairs: 4000 cycles match");
 
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "failures = %0d", failures);

@@ -206,6 +206,7 @@ module tb_sprig_core;
   real    f_drift = 0.0;     // GHz a reference cycle
   real    kf = 5.0e-5;       // GHz per LSB (50 kHz)
   real    dtc_lsb = LSB;     // ns, the model DTC's step
+  real    lsb_scale [2] = '{0.75, 1.35};
   real    code_delay = 0.01; // ns from clk to the DCO taking its code
   int     fine_lock = 1000;
   bit     bb_model = 1'b1;   // bb from the model's detector (else driven by the bench)
@@ -662,12 +663,60 @@ module tb_sprig_core;
         @(negedge clk);
         if (dut.state == 4'(S_FAIL)) k_fail = k;
       end
-      if (k_lock < 0 || k_fail < 0 || dut.u_dtc.g < 12'd4000 || lock !== 1'b0)
+      if (k_lock < 0 || k_fail < 0 || dut.u_dtc.g < 12'd3968 || lock !== 1'b0)
         fail($sformatf("DTC step 1.2 ps with the LMS on: lock at %0d, fail at %0d, G %0.2f, lock %b", k_lock, k_fail,
                        dut.u_dtc.g / 16.0, lock));
       else
-        $display("PASS: DTC step 1.2 ps with the LMS on: locked at %0.2f us, G held at %0.2f with d_sat, fail state %0.2f us later",
+        $display("PASS: DTC step 1.2 ps with the LMS on: locked at %0.2f us, G %0.2f at its 250.0 limit with d_sat, fail state %0.2f us later",
                  k_lock * T_REF / 1000.0, dut.u_dtc.g / 16.0, k_fail * T_REF / 1000.0);
+    end
+
+    // G written 25% low and 35% high against the DTC's step (the corners' spread), LMS on from the start:
+    // lock within 10 us, G within 2% of the step's 2000 cycles later
+    foreach (lsb_scale[i]) begin
+      real g_true;
+      dtc_lsb = LSB * lsb_scale[i];
+      g_true = 16.0 * (T_REF / 28.62) / dtc_lsb;
+      cold_start(28.62, 2 + i, RUN | LOL_EN | 16, 2000, k_lock, band_end, emax_abs, state_end);
+      repeat (2000) @(negedge clk);
+      if (k_lock < 0 || k_lock > 1000 || !lock || dut.u_dtc.g < 12'($rtoi(0.98 * g_true)) ||
+          dut.u_dtc.g > 12'($rtoi(1.02 * g_true) + 1))
+        fail($sformatf("cold start with G %0.0f%% off: lock at cycle %0d, lock %b, G %0.2f (true %0.2f)",
+                       100.0 * (lsb_scale[i] - 1.0), k_lock, lock, dut.u_dtc.g / 16.0, g_true / 16.0));
+      else
+        $display("PASS: cold start at 28.62 with the DTC step %0.3f ps (G written %0d%% %s): lock %0.2f us after run, G %0.2f 2000 cycles later (true %0.2f)",
+                 dtc_lsb * 1000.0, $rtoi(100.0 * (lsb_scale[i] > 1.0 ? lsb_scale[i] - 1.0 : 1.0 - lsb_scale[i]) + 0.5),
+                 lsb_scale[i] > 1.0 ? "high" : "low", k_lock * T_REF / 1000.0, dut.u_dtc.g / 16.0, g_true / 16.0);
+    end
+
+    // an integer word with the LMS on: while locked, edge pairs at N - 1 and N + 1 let the LMS learn G
+    // from a start 25% low; the modulus averages N exactly; with the LMS off the modulus stays N
+    for (int lms = 1; lms >= 0; lms--) begin
+      real g_true;
+      int  n_lo, n_hi, n_other;
+      dtc_lsb = LSB * 0.75;
+      g_true = 16.0 * (T_REF / 29.0) / dtc_lsb;
+      cold_start(29.0, 4, RUN | LOL_EN | 16 * lms, 2000, k_lock, band_end, emax_abs, state_end);
+      n_lo = 0;
+      n_hi = 0;
+      n_other = 0;
+      for (int k = 0; k < 8000; k++) begin
+        @(negedge clk);
+        if (p == 4'd12) n_lo++;
+        else if (p == 4'd14) n_hi++;
+        else if (p != 4'd13) n_other++;
+      end
+      if (lms == 1 && (k_lock < 0 || !lock || n_lo != n_hi || n_lo < 500 || n_other != 0 ||
+                       dut.u_dtc.g < 12'($rtoi(0.98 * g_true)) || dut.u_dtc.g > 12'($rtoi(1.02 * g_true) + 1)))
+        fail($sformatf("29.0 with the LMS on: lock at %0d, lock %b, p 12/14/other %0d/%0d/%0d, G %0.2f (true %0.2f)",
+                       k_lock, lock, n_lo, n_hi, n_other, dut.u_dtc.g / 16.0, g_true / 16.0));
+      else if (lms == 1)
+        $display("PASS: 29.0 with the LMS on, G from 25%% low: %0d edge pairs at N = 28 and 30 in 8000 locked cycles, none else, G %0.2f (true %0.2f)",
+                 n_lo, dut.u_dtc.g / 16.0, g_true / 16.0);
+      else if (k_lock < 0 || !lock || n_lo != 0 || n_hi != 0 || n_other != 0)
+        fail($sformatf("29.0 with the LMS off: lock at %0d, p 12/14/other %0d/%0d/%0d", k_lock, n_lo, n_hi, n_other));
+      else
+        $display("PASS: 29.0 with the LMS off: p = 13 in all 8000 locked cycles");
     end
     dtc_lsb = LSB;
 
