@@ -141,13 +141,23 @@ the next. A gear that has not passed after 96 cycles steps down anyway, keeps it
 `gear_timeout`, which holds until the next start. The filter holds for two cycles after acquisition
 starts, so the first decision it acts on is that of the third reference edge after the start edge.
 
+That rule holds for a manual start, which behaves exactly as the core did before the sequencer. A start
+by the sequencer (after a search, a loss of lock, a band hop or a word write) has to work against the
+DTC's residue pattern while G is still wrong, which changes the sign every cycle or two and would end a
+window of five sign changes within six cycles. Its gears are therefore x32, x8, x2 (beta x2, ki x8, gear
+code 3) and x1, and each test spans at least 16 cycles in x32 and 32 in x8 and x2 from the window's first
+sign change, ending at the first later change in the same direction as that one. A gear passes when the
+mean of e is at most 1/8 (x32 and x8) or 1/4 (x2), and the integral restarts from its mean over the
+first 16 or 32 cycles of the passing window. The time-outs are those of the manual rule.
+
 ## DTC code and the gain loop
 
 `dtc_ctrl` writes d = D_OFF + round(G r) + x on every logic edge, with D_OFF = 4, r the residue (0.16),
 G the gain in codes per unit residue (8.4, 12 bits, reset value G_RST = 150.0) and x the calibration
 dither (-1, 0 or +1, added only with dither_en). Halves round up. A code above 255 or below 0 is held at
 the rail and sets d_sat for the cycle it is held. The offset keeps room for the dither at r = 0, so at an
-integer word the code stays at D_OFF, or D_OFF +- 1 with the dither, in every cycle (review S3).
+integer word the code stays at D_OFF, or D_OFF +- 1 with the dither, in every cycle but those of the
+edge pairs described below (review S3).
 
 The code, the edge it delays and the decision that judges it are three logic edges apart:
 
@@ -168,6 +178,20 @@ bias of e (a drifting DCO) moves G by nothing. The step is mu = 3 (1/8 code per 
 The LMS holds G when frac_zero is high (r is then 0 and h is cleared) and when lms_en is low. G is kept
 within 64.0 to 250.0, so D_OFF + G + 1 never passes 255; with lms_en high, G at either limit sets d_sat.
 A write (g_wr) loads G over the LMS.
+
+The core runs the LMS in acquisition as well as in tracking and lock (CTRL lms_en). In the acquisition
+gears the step is 4h, 2h and h codes a cycle (x32, x8, x2; input `fast` of dtc_ctrl), taken only where
+|h| >= 1/4, so that a slewing loop's biased e, met over part of a slow residue ramp where h is small and
+of one sign, moves G by nothing. From the start of tracking the step is 2^-mu h again on every edge.
+
+At an integer word (frac_zero) the residue is 0 and G could not be learnt, yet the loop-gain
+calibration needs it. While locked there with lms_en set, one edge in about eight (a 15-bit LFSR,
+x^15 + x^14 + 1, seed 0x4C31) is made one DCO period early and the next one period late: the
+accumulator takes the word less one residue LSB and then the word plus one (`nudge` of frac_acc), so N
+is N - 1 then N + 1 (27 and 29 at 28.0, 29 and 31 at 30.0) and r is 1 - 2^-16 between them. The DTC
+delays the early edge by G codes, the average word is exact, and the LMS learns G from the pair as it
+does at a fractional word. frac_zero is then withheld from dtc_ctrl. With lms_en clear the modulus
+stays N.
 
 `tests/rtl/tb_dtc_loop.sv` (RTL in a behavioural bang-bang loop: 36.2 kHz fine step, beta 3.75 LSB,
 ki/beta 1/64, a = 1/2, an ideal DTC of a set step, gaussian detector noise from a fixed seed) gives:
@@ -203,9 +227,10 @@ or m <= 0 (no correlation, or cal_en without dither_en) holds the gain at the li
 until a later window falls in range.
 
 Two errors remain. The fine step's own spread over the corners (about +-10%) is not measured and passes
-to f_u almost in full. G's error passes in full: at an integer word the LMS is frozen and G keeps its
-reset or written value, so the calibration is only as good as the G learnt at a fractional word. T_dco
-cancels exactly. The model prints the worst bandwidth over integer and fractional words (28.0, 29.0 and
+to f_u almost in full. G's error passes in full, so G must be learnt at every word: at an integer word
+the edge pairs above give the LMS a DCO period to compare with the DTC, which a reset value of G at the
+middle of the corners' range could not (the DTC's step moves about 2x over them, so such a value is
+still about 40% off at the extremes). T_dco cancels exactly. The model prints the worst bandwidth over integer and fractional words (28.0, 29.0 and
 30.0 among them).
 
 From `tests/rtl/tb_dtc_loop.sv` at 28.75 with the LMS running from G = 150.0 (K_bb measured as the
@@ -231,7 +256,7 @@ the same name.
 | 0x08 | GAIN | rw | [7:0] beta (1/8 LSB), [15:8] ki (2^-10 LSB), [17:16] a_sh |
 | 0x0C | LMS | rw | [3:0] mu, [27:16] G (a write loads G) |
 | 0x10 | PRESET | rw | [5:0] band, [26:16] fine |
-| 0x14 | STATUS | ro | [0] lock, [4:1] state, [10:5] band, [21:11] fine, [23:22] gear, [24] no_band, [25] d_sat, [26] cal_range, [27] gear_timeout, [28] lol_seen, [29] fail |
+| 0x14 | STATUS | ro | [0] lock, [4:1] state, [10:5] band, [21:11] fine, [23:22] gear (0 x1, 1 x8, 2 x32, 3 x2), [24] no_band, [25] d_sat, [26] cal_range, [27] gear_timeout, [28] lol_seen, [29] fail |
 | 0x18 | STATUS2 | ro | [11:0] G, [23:16] gain |
 | 0x1C | COUNT | ro | [15:0] the last ck8 count of the band search |
 
@@ -283,7 +308,7 @@ counter's wrap, and a stopped ck8.
 | 3 | nearest of three | 128-cycle windows around the result | nearest band chosen |
 | 4 | fine preset | fine from the nearest band's count | at once, or to fail with no_band |
 | 5 | divider reset | div_rst high 4 cycles, filter loaded with the preset | released on a clk edge |
-| 6 | acquisition | gears x32 and x8 | gear x1 |
+| 6 | acquisition | gears x32, x8 and (after the sequencer's own start) x2 | gear x1 |
 | 7 | tracking | gear x1, lock test | 1 us balanced |
 | 8 | locked | lock high, loss-of-lock test | loss, rail, word write |
 | 9 | fail | filter held, accumulator cleared, fail high | run low or a word write |
@@ -305,11 +330,14 @@ near a band's centre the first two decisions can fall either way; the search the
 band where the wrong decision was made, up to two bands from the nearest. The bias wait and the binary
 search take 4.6 us, and each further window 1.3 us.
 
-**Nearest of three.** The bands below, at and above the result are compared by |count - target| over
-128-cycle windows; the two 128-cycle windows of the binary search count again for their bands, so one
-or two new windows are needed. When the nearest is an end band and is more than half a band step from
-the target (twice its error larger than the step to its neighbour), a band beyond it can be nearer:
-the three move on by one band, at most twice, measuring one band each time.
+**Nearest of three.** The last two windows of the binary search (128 cycles each) count two neighbouring
+bands. When they lie on either side of the target the nearer of the two is taken, because the band
+beyond either is farther, and no further window is needed. When both lie on one side, their difference
+gives the band step near the result, and one 128-cycle window is taken at the band the counts point at
+(one, two or three bands on, by whether the error of the nearer one exceeds 1.5 or 2.5 steps). That band
+is taken when it is within half a step of the target. Otherwise the search steps one band at a time
+towards the target until a band on the far side of it is found, and takes the nearer of the last two,
+three windows at most.
 
 **Fine preset.** fine = 1024 + (target - count) x 2778 / 16, rounded down, with 2778 fine codes a unit of word
 (100 MHz / 36 kHz, the design's nominal step) and a count of a 128-cycle window worth 1/16 word. A
@@ -321,16 +349,20 @@ acquisition. The accumulator's first edge and the filter's load are that same ed
 edge comes a fixed time after a known reference edge (the divider's own fixed count of DCO cycles after
 the release), whatever phase the search left the divider in.
 
-**Lock.** In tracking, the signs are taken in 100-cycle windows (1 us). A window with |sum e| <= 32
-and no run of 32 equal signs sets lock. A locked loop at typical has |sum e| about 15 rms over such a
-window and runs of 32 about 4.5 in 10^5 cycles (`benches/lol_rate.c`, below), so about one window in
-fifty is refused and the next is taken.
+**Lock.** In tracking, the signs are taken in blocks of 25 cycles, and after each block the last four
+(1 us) are judged. Lock is set when |sum e| <= 48 over them and none held a run of 48 equal signs. In the
+model at the nominal parameters (flicker corner 300 kHz) a locked loop fails 2 to 4% of such windows at
+these thresholds, against 18 to 23% at 32 and 32.
+
+Tracking is supervised with the acquisition (below). When tracking times out with the LMS on, G is
+still being learnt at a slow residue pattern, which a search cannot mend, so acquisition starts again
+from the present fine code through the divider reset, up to seven times before the usual rule applies.
 
 ## Loss of lock
 
 With CTRL lol_en set, a locked loop loses lock on either of:
 
-- a run of 96 equal detector signs;
+- a run of 160 equal detector signs;
 - |sum e| >= 256 within a block of 1024 cycles (the sum restarts every 1024 cycles).
 
 Either drops lock, sets lol_seen (sticky until the next start) and re-enters acquisition through the
@@ -354,9 +386,12 @@ The signs are far from a fair coin, because the DCO's walk moves the phase over 
 | tail of the run length | a factor e every 3.6 cycles |
 | sum of e over 1024 cycles, magnitude | 15.3 rms, at least 68 in 1.1 x 10^-5 of the blocks (one a second), largest 76 |
 
-A run threshold of 66 meets the rate. 96 adds 30 cycles, a factor of about 4000 on the tail, to cover
-the corners' larger walk, and a real loss (a frequency error the integral cannot follow) still trips it
-within 1 us. The sum must also hold under drift: at 20 MHz/ms the integral follows with a mean e of
+A run threshold of 66 meets the rate with white FM alone. The model's DCO noise at the nominal
+parameters has a flicker part as well (corner 300 kHz), and there the tail is longer: over 1.6 x 10^6
+locked cycles at 28.0, 28.75 and 29 + 63/64 (model, nominal parameters), runs of 40, 64 and 96 came
+5.2 x 10^-4, 4.1 x 10^-5 and 1.9 x 10^-6 a cycle, a factor e every 9 to 10 cycles, so 96 fired about
+every 5 ms. 160 is about 10^-8 a cycle by that tail. A real loss (a frequency error the integral cannot
+follow) trips it within 1.6 us, and the sum test within 2.6 us. The sum must also hold under drift: at 20 MHz/ms the integral follows with a mean e of
 about 0.1, and the sum over 1024 cycles is 98 rms with a largest value of 156 in 2 x 10^7 cycles
 (`./lol_rate 2e7 2e10`). A threshold of 128 would fire in 2.4% of those blocks, so it is 256, a mean
 of 1/4, more than 20 noise rms above the locked loop and 100 above the drift.
@@ -394,19 +429,27 @@ first edge 12 DCO cycles after the release. Figures from that bench (event model
 
 | case | result |
 |---|---|
-| cold start, 28.0, 28.75, 29 + 63/64, eight divider and ck8 phases each | all 24 lock 7.68 to 8.60 us after run (mean 8.01), each at the nearest band, within 2.3 ps over the last 100 cycles |
-| cold start, 24 words from 29.08 to 30.0, 4 MHz apart (bands 31 to 34), phases 0 to 7 in turn | all lock 7.66 to 9.90 us after run (mean 8.36), each within one band of the nearest |
-| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 2.03 us later, no search |
-| DCO 10 MHz faster while locked | loss of lock after 94 cycles, lol_seen set, lock again 3.11 us later |
-| locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 36 |
-| drift of -0.03 MHz/us from fine 1990 at band 30 (manual start) | band 30 to 31 after 56.1 us, lock again 2.06 us later, no search |
+| cold start, 28.0, 28.75, 29 + 63/64, eight divider and ck8 phases each | all 24 lock 6.78 to 7.63 us after run (mean 7.29), each at the nearest band, within 2.3 ps over the last 100 cycles |
+| cold start, 24 words from 29.08 to 30.0, 4 MHz apart (bands 31 to 34), phases 0 to 7 in turn | all lock 6.73 to 8.68 us after run (mean 7.80), each within one band of the nearest |
+| cold start at 28.62 with the DTC step 1.875 and 3.375 ps (G written 25% low and 35% high), LMS on | lock at 8.09 and 8.37 us, G within 0.8% of the step's 2000 cycles later |
+| 29.0 with the LMS on, G from 25% low | 650 edge pairs at N = 28 and 30 in 8000 locked cycles and no other modulus, G 183.56 against 183.91 |
+| 29.0 with the LMS off | N = 29 in all 8000 locked cycles |
+| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 2.41 us later, no search |
+| DCO 10 MHz faster while locked | loss of lock after 160 cycles, lol_seen set, lock again 4.43 us later |
+| locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 34 |
+| drift of -0.03 MHz/us from fine 1990 at band 30 (manual start) | band 30 to 31 after 56.1 us, lock again 2.50 us later, no search |
 | words 20.0 and 4.0 (under band 0) | fail with no_band after the search |
-| DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 10.52 us, G held at 250.0 with d_sat, fail 1.76 us later |
-| detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 27.0 us later, held |
+| DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 6.75 us, G 249.8 at its limit with d_sat, fail 2.22 us later |
+| detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 26.3 us later, held |
 
 The manual start was also compared with the core as it stood before the sequencer (its git version in
 a temporary folder, outside the repository): six sets of presets and gains, 40014 cycles each with
 the same random bb (change rates 10 to 50%, steady biases and a 7/4 limit cycle) and 23 resets of one
 to three edges; every line, gear, gear_timeout and d_sat matched on every cycle, from the first reset
 edge, and div_rst stayed low. The same comparison with the gear time-out moved by one cycle differed in
-78435 cycles.
+78435 cycles. It was repeated against the core of commit 433d006 for the sequencer's own starts, the x2
+gear, the quarter lock test, the fast LMS and the integer-word edge pairs (six sets, 40037 to 40042
+cycles each, 20 resets of one to three edges, CTRL gear_start x1, x8 and x32, words 28.0 to 29 + 63/64):
+every line, p, d, gear, gear_timeout and d_sat matched and div_rst stayed low. The lock flag is not
+compared, because its test changed. With the sequencer's gear rule forced on for the manual start the
+same comparison differed in 36605 cycles, and with the time-out moved by one in 26642.

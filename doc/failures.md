@@ -299,6 +299,54 @@ were retired with the two-run form; the table is kept as the record of the swap.
   loop's sum is 98 rms with values to 156 (benches/lol_rate.c), so 2.4% of blocks would pass 128. Fix:
   256.
 
+## Acquisition, lock and G against the loop model (RTL, nominal parameters)
+- **The nearest of three measured a band the search had already ruled out** on all 64 cold starts of
+  the model (135 cycles each). Cause: when the last two 128-cycle windows lie on either side of the
+  target, the band beyond them cannot be nearer, but the third band was measured anyway. Fix: such a
+  search ends at the nearer of the two. When both lie on one side, one window is taken at the band the
+  counts point at (the step between the two windows gives the band step), and it is accepted within half
+  a step of the target.
+- **The gear test passed with the integral 1 to 1.7 MHz off** (model, 28.75 and 28.71 from reset).
+  Cause: with G 19% low the residue pattern at the detector is about 35 ps either way, which changes the
+  sign every cycle or two, so a window from the first to the fifth sign change spanned six cycles and
+  judged the pattern, not the loop. Tracking then slewed at 0.06 LSB a cycle for up to 7 us, and one
+  start timed out twice. Fix: after a search the test spans at least 16 (x32) or 32 (x8, x2) cycles and
+  ends at a change in the direction of the first, and the integral restarts from its mean over the first
+  16 or 32 cycles of that window.
+- **The x8 to x1 hand-over still left 5 to 10 LSB.** Tried: x1 with ki raised four times for 63 cycles
+  (it overshot and then took 100 cycles at the plain x1 rate to return). Fix: an x2 gear (beta x2, ki x8)
+  between x8 and x1 after a search, leaving at a mean of e within 1/4.
+- **A locked loop failed 18 to 23% of the lock windows** (model at 28.75, 10^4 cycles after lock,
+  nominal noise with its 300 kHz flicker corner). Cause: the lock thresholds (|sum e| <= 32, no run of
+  32) came from a model of white FM only. Fix: 48 and 48, refused in 2 to 4% of windows; the test is also
+  judged every 25 cycles over the last 100, not once a microsecond.
+- **G was learnt only after lock, so the pattern of a wrong G set the lock time.** Fix: the LMS also
+  runs in acquisition, at 4, 2 and 1 times h a cycle in x32, x8 and x2, where |h| >= 1/4.
+- **That rule walked G to 1597 at 28 + 2^-10 from G 1680, with 54 losses of lock.** Cause: without the
+  dead zone, the slow residue ramp gives h a steady 8 x 2^-10, and a slewing loop's biased e then
+  integrates into G. With the dead zone the same bias walked G the wrong way in tracking at 28 + 1/64,
+  where only the negative h after each wrap passes. Fix: the dead zone and the fast steps in the
+  acquisition gears only; tracking and lock use mu.
+- **The second supervision time-out failed the start at 28 + 1/64 from G 1680**, while G was still
+  being learnt (1830 after the first acquisition). A search cannot mend G. Fix: a time-out in tracking
+  with the LMS on re-enters acquisition from the present code, up to seven times; the fast gears move G
+  further each time (locked at 26 us in that run).
+- **A run of 96 equal signs dropped lock about every 5 ms in a locked loop** (model, 1.6 x 10^6 locked
+  cycles at 28.0, 28.75 and 29 + 63/64, nominal noise; the first landing's logic gave the same rate).
+  Cause: the flicker part of the DCO's noise lengthens the runs, whose tail falls by e every 9 to 10
+  cycles, not 3.6 as with white FM alone. Fix: a run of 160 (about 10^-8 a cycle by that tail).
+- **At integer words G kept its reset value, and the loop-gain calibration with it** (bandwidth 4.05 MHz
+  at 29.0, 3.8 to 4.0 at the three integer words). Cause: with r = 0 the LMS has no residue to learn
+  from. Fix: while locked with the LMS on, an edge now and then (one in eight, from an LFSR) is made one
+  DCO period early and the next one period late, the early one delayed by G codes; the word averages
+  exactly, and the LMS learns G as at a fractional word (2.80 to 2.95 MHz at the integer words).
+- **Open: cold start at the real corners** (model with the schematic parameter files of tt and ff_cold).
+  The first divided edge after the divider's reset arrives 0.5 to 1.1 ns early (no release delay in
+  those files, shorter divider and DTC delays), and the x32 gear rings through several hundred ps for
+  80 cycles, so every gear ends by its time-out. tt: all 64 lock, up to 18.5 us; ff_cold: 18 of 64 do not
+  lock in 20 us. Holding the integral until the first sign change did not help (2 misses at tt, 3 at
+  ff_cold).
+
 ## Loop model
 - **A manual start sat 1.5 ns off and one word never settled in x1** (model, first landing's logic).
   Cause: the ring started at the codes on the core's lines before the register writes had reached
