@@ -54,7 +54,6 @@ module sequencer #(
   localparam logic [5:0] WINDOW   = 6'd63;
   localparam logic [6:0] TIME_OUT = 7'd95;
   localparam logic [6:0] LONG     = 7'd32;
-  localparam bit         USE_X2   = 1'b1;
   localparam logic [6:0] LONG_32  = 7'd16;
   localparam logic [10:0] FINE_MID = 11'd1024;
   localparam logic [10:0] RAIL_LOW = 11'd8, RAIL_HIGH = 11'd2039;
@@ -193,7 +192,7 @@ module sequencer #(
       GEAR_X2: lhs = {4'b0, esum_abs} << 2;
       default: lhs = {4'b0, esum_abs} << 3;
     endcase
-    gear_next  = (gear == GEAR_X32) ? GEAR_X8 : (gear == GEAR_X8 && long_q && USE_X2) ? GEAR_X2 : GEAR_X1;
+    gear_next  = (gear == GEAR_X32) ? GEAR_X8 : (gear == GEAR_X8 && long_q) ? GEAR_X2 : GEAR_X1;
     long_n     = (gear == GEAR_X32) ? LONG_32 : LONG;
     rhs        = {5'b0, ecnt};
     end_long    = chg && (nchg == 3'd4 || nchg == 3'd6) && (ecnt >= long_n);
