@@ -9,6 +9,7 @@ module loop_filter (
   input  logic [20:0] i_take,
   input  logic [10:0] fine_preset,
   input  logic [1:0]  gear,
+  input  logic        pull,
   input  logic [7:0]  beta,
   input  logic [7:0]  ki,
   input  logic [1:0]  a_sh,
@@ -60,7 +61,7 @@ module loop_filter (
       i_n = i_q;
       y_n = y;
     end else begin
-      i_n = take ? i_take : sat_rail(i_sum);
+      i_n = take ? i_take : pull ? i_q : sat_rail(i_sum);
       y_n = sat_rail(y_sum);
     end
   end

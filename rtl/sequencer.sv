@@ -39,6 +39,7 @@ module sequencer #(
   output logic        take,
   output logic [20:0] i_take,
   output logic [1:0]  gear,
+  output logic        pull,
   output logic        div_rst,
   output logic        lock,
   output logic [3:0]  state,
@@ -169,6 +170,10 @@ module sequencer #(
   logic [11:0]       lhs, rhs;
   logic [21:0]       ext12, ext34;
   logic [22:0]       ext_sum;
+  logic              pulled;      // after a search, the integral waits for the first sign change
+  logic              from_search;
+  logic              slip;        // a run of 24 in the window: the loop slips, however balanced
+  logic [7:0]        run_len;
   logic              long_q;      // a sequencer's start: each test spans at least LONG cycles
   logic              end_long, window_done;
   logic [1:0]        gear_next;
@@ -176,6 +181,7 @@ module sequencer #(
   logic [25:0]       isum;        // the integral over the window's first LONG cycles
   logic              summing;
 
+  assign pull = from_search && long_q && acq && (gear == GEAR_X32) && !pulled;
   assign hold = !((st == ACQ || st == TRACK || st == LOCKED) && start_cnt == 2'd2);
   assign acq  = (st == ACQ) && !hold && (gear != GEAR_X1);
 
@@ -198,7 +204,7 @@ module sequencer #(
     end_long    = chg && (nchg == 3'd4 || nchg == 3'd6) && (ecnt >= long_n);
     summing     = (ecnt < long_n);
     window_done = long_q ? end_long : fifth;
-    passed     = (window_done || (window_end && nchg >= 3'd2)) && (lhs <= rhs);
+    passed     = (window_done || (window_end && nchg >= 3'd2)) && (lhs <= rhs) && !(long_q && (slip || run_len >= 8'd24));
     shift      = acq && (passed || tcnt == TIME_OUT);
     ext_sum    = {1'b0, ext12} + {1'b0, ext34};
     if (long_q) i_take = (gear == GEAR_X32) ? 21'(isum >> 4) : 21'(isum >> 5);
@@ -207,7 +213,6 @@ module sequencer #(
   end
 
   // lock and loss of lock
-  logic [7:0]          run_len;
   logic                run_long_lock, run_long_lol;
   logic signed [10:0]  lsum, lsum_n;
   logic [9:0]          lcnt;
@@ -251,6 +256,7 @@ module sequencer #(
 
   task automatic begin_acquisition(input logic [10:0] f);
     st        <= DIVRST;
+    from_search <= 1'b0;
     fine_set  <= f;
     timer     <= 11'd3;
     lock_q    <= 1'b0;
@@ -298,6 +304,9 @@ module sequencer #(
       ext12      <= 22'd0;
       ext34      <= 22'd0;
       long_q     <= 1'b0;
+      from_search <= 1'b0;
+      slip       <= 1'b0;
+      pulled     <= 1'b0;
       isum       <= 26'd0;
       run_len    <= 8'd0;
       lsum       <= 11'sd0;
@@ -316,6 +325,8 @@ module sequencer #(
         ext12     <= 22'd0;
         ext34     <= 22'd0;
         long_q    <= (st != IDLE);
+        slip      <= 1'b0;
+        pulled    <= 1'b0;
         nchg      <= 3'd0;
         esum      <= 8'sd0;
         ecnt      <= 7'd0;
@@ -431,7 +442,10 @@ module sequencer #(
           if (est_fine < $signed({13'b0, RAIL_LOW}) || est_fine > $signed({13'b0, RAIL_HIGH})) begin
             no_band_q <= 1'b1;
             st        <= FAIL;
-          end else begin_acquisition(11'(est_fine));
+          end else begin
+            begin_acquisition(11'(est_fine));
+            from_search <= 1'b1;
+          end
         end
 
         DIVRST: begin
@@ -446,6 +460,7 @@ module sequencer #(
           timer <= (timer == 11'h7FF) ? timer : timer + 11'd1;
 
           // acquisition gears
+          if (acq && (chg || timer >= 11'd96)) pulled <= 1'b1;
           if (acq) begin
             if (shift) begin
               gear <= gear_next;
@@ -455,8 +470,10 @@ module sequencer #(
               ecnt <= 7'd0;
               wcnt <= 6'd0;
               tcnt <= 7'd0;
+              slip <= 1'b0;
             end else begin
-              tcnt <= tcnt + 7'd1;
+              tcnt <= pull ? 7'd0 : tcnt + 7'd1;
+              if (counting_e && run_len >= 8'd24) slip <= 1'b1;
               if (window_done) begin
                 nchg  <= 3'd1;
                 esum  <= bb ? -8'sd1 : 8'sd1;
@@ -465,7 +482,9 @@ module sequencer #(
                 ext12 <= {1'b0, integ};
                 ext34 <= 22'd0;
                 isum  <= {5'd0, integ};
+                slip  <= 1'b0;
               end else if (window_end) begin
+                slip  <= 1'b0;
                 nchg  <= 3'd0;
                 esum  <= 8'sd0;
                 ecnt  <= 7'd0;

@@ -43,6 +43,7 @@ module sprig_core #(
   logic [1:0]  a_sh;
   logic [3:0]  mu;
   logic [1:0]  fast;
+  logic        pull;
   logic [14:0] probe_lfsr;
   logic        probe_on, probe_late;
   logic signed [1:0] nudge;
@@ -111,7 +112,7 @@ module sprig_core #(
     .integ(integ), .fine(fine), .d_sat(d_sat), .count(count), .count_done(count_done),
     .count_start(count_start), .count_window(count_window), .band(band), .word(word), .acc_run(acc_run),
     .p_zero(p_zero), .hold(hold), .load(load), .load_fine(load_fine), .take(take), .i_take(i_take),
-    .gear(gear), .div_rst(div_rst), .lock(lock), .state(state), .no_band(no_band),
+    .gear(gear), .pull(pull), .div_rst(div_rst), .lock(lock), .state(state), .no_band(no_band),
     .gear_timeout(gear_timeout), .lol_seen(lol_seen), .fail(fail), .last_count(last_count)
   );
 
@@ -166,7 +167,7 @@ module sprig_core #(
 
   loop_filter u_lf (
     .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .take(take), .i_take(i_take),
-    .fine_preset(load_fine), .gear(gear), .beta(beta_eff), .ki(ki_eff), .a_sh(a_sh),
+    .fine_preset(load_fine), .gear(gear), .pull(pull), .beta(beta_eff), .ki(ki_eff), .a_sh(a_sh),
     .integ(integ), .y(y), .fine(fine), .fine_next(fine_next)
   );
 

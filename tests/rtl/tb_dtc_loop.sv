@@ -54,7 +54,7 @@ module tb_dtc_loop;
 
   loop_filter u_lf (
     .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(1'b0), .take(1'b0), .i_take(21'd0),
-    .fine_preset(11'd1024), .gear(2'd0), .beta(beta_eff), .ki(ki_eff), .a_sh(2'd1),
+    .fine_preset(11'd1024), .gear(2'd0), .pull(1'b0), .beta(beta_eff), .ki(ki_eff), .a_sh(2'd1),
     .integ(integ), .y(y), .fine(fine), .fine_next(fine_next)
   );
 

@@ -22,7 +22,7 @@ module tb_loop_filter;
 
   loop_filter dut (.clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .take(take),
     .i_take(i_take), .fine_preset(fine_preset),
-    .gear(gear), .beta(beta), .ki(ki), .a_sh(a_sh), .integ(integ), .y(y), .fine(fine),
+    .gear(gear), .pull(1'b0), .beta(beta), .ki(ki), .a_sh(a_sh), .integ(integ), .y(y), .fine(fine),
     .fine_next(fine_next));
 
   always #5 clk = ~clk;

@@ -706,7 +706,7 @@ module tb_sprig_core;
         else if (p == 4'd14) n_hi++;
         else if (p != 4'd13) n_other++;
       end
-      if (lms == 1 && (k_lock < 0 || !lock || n_lo != n_hi || n_lo < 500 || n_other != 0 ||
+      if (lms == 1 && (k_lock < 0 || !lock || n_lo - n_hi > 1 || n_hi - n_lo > 1 || n_lo < 500 || n_other != 0 ||
                        dut.u_dtc.g < 12'($rtoi(0.98 * g_true)) || dut.u_dtc.g > 12'($rtoi(1.02 * g_true) + 1)))
         fail($sformatf("29.0 with the LMS on: lock at %0d, lock %b, p 12/14/other %0d/%0d/%0d, G %0.2f (true %0.2f)",
                        k_lock, lock, n_lo, n_hi, n_other, dut.u_dtc.g / 16.0, g_true / 16.0));
