@@ -48,7 +48,7 @@ step, in the x8 gear.
 | transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 16.2 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run`, bench loop at tt |
 | loop bench presets at tt | band 34, fine 1169 (1311 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.880 ps; whole top 5.2 MHz off the ring deck | | schematic | CI's `signoff run`, bench loop at tt |
 | gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
-| cold start and loss of lock (review R2, R9, S1, S4) | 3 words at 8 divider phases lock 6.78 to 7.63 us after run, 24 words across bands 31 to 34 6.73 to 8.68 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a write of 28.85 at 28.75 relocks in 2.41 us without a search | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv) |
+| cold start and loss of lock (review R2, R9, S1, S4) | 3 words at 8 divider phases lock 7.05 to 7.39 us after run, 24 words across bands 31 to 34 6.81 to 8.75 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a write of 28.85 at 28.75 relocks in 2.81 us without a search | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv) |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; corners: CI's `signoff run` |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
 | detector: sign changes over -20 to +20 ps, zero (review R5) | 1, at -0.50 ps | | schematic | `make r5` |

@@ -148,7 +148,11 @@ window of five sign changes within six cycles. Its gears are therefore x32, x8, 
 code 3) and x1, and each test spans at least 16 cycles in x32 and 32 in x8 and x2 from the window's first
 sign change, ending at the first later change in the same direction as that one. A gear passes when the
 mean of e is at most 1/8 (x32 and x8) or 1/4 (x2), and the integral restarts from its mean over the
-first 16 or 32 cycles of the passing window. The time-outs are those of the manual rule.
+first 16 or 32 cycles of the passing window. The time-outs are those of the manual rule. A window that holds a run of 24
+equal signs does not pass, because a slipping loop reads as many leads as lags. After a search the
+integral is also held in x32 until the first sign change (at most 96 cycles), so that the first divided
+edge's offset from the reference (0.5 to 1.1 ns with the schematic tt and ff_cold parameter files) is
+pulled in by the proportional path alone, without an integral that overshoots by several MHz.
 
 ## DTC code and the gain loop
 
@@ -429,17 +433,17 @@ first edge 12 DCO cycles after the release. Figures from that bench (event model
 
 | case | result |
 |---|---|
-| cold start, 28.0, 28.75, 29 + 63/64, eight divider and ck8 phases each | all 24 lock 6.78 to 7.63 us after run (mean 7.29), each at the nearest band, within 2.3 ps over the last 100 cycles |
-| cold start, 24 words from 29.08 to 30.0, 4 MHz apart (bands 31 to 34), phases 0 to 7 in turn | all lock 6.73 to 8.68 us after run (mean 7.80), each within one band of the nearest |
-| cold start at 28.62 with the DTC step 1.875 and 3.375 ps (G written 25% low and 35% high), LMS on | lock at 8.09 and 8.37 us, G within 0.8% of the step's 2000 cycles later |
-| 29.0 with the LMS on, G from 25% low | 650 edge pairs at N = 28 and 30 in 8000 locked cycles and no other modulus, G 183.56 against 183.91 |
+| cold start, 28.0, 28.75, 29 + 63/64, eight divider and ck8 phases each | all 24 lock 7.05 to 7.39 us after run (mean 7.18), each at the nearest band, within 2.3 ps over the last 100 cycles |
+| cold start, 24 words from 29.08 to 30.0, 4 MHz apart (bands 31 to 34), phases 0 to 7 in turn | all lock 6.81 to 8.75 us after run (mean 7.90), each within one band of the nearest |
+| cold start at 28.62 with the DTC step 1.875 and 3.375 ps (G written 25% low and 35% high), LMS on | lock at 8.09 and 9.76 us, G within 0.5% of the step's 2000 cycles later |
+| 29.0 with the LMS on, G from 25% low | 649 edge pairs at N = 28 and 30 in 8000 locked cycles and no other modulus, G 183.12 against 183.91 |
 | 29.0 with the LMS off | N = 29 in all 8000 locked cycles |
-| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 2.41 us later, no search |
+| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 2.81 us later, no search |
 | DCO 10 MHz faster while locked | loss of lock after 160 cycles, lol_seen set, lock again 4.43 us later |
 | locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 34 |
 | drift of -0.03 MHz/us from fine 1990 at band 30 (manual start) | band 30 to 31 after 56.1 us, lock again 2.50 us later, no search |
 | words 20.0 and 4.0 (under band 0) | fail with no_band after the search |
-| DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 6.75 us, G 249.8 at its limit with d_sat, fail 2.22 us later |
+| DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 7.03 us, G 250.0 at its limit with d_sat, fail 1.98 us later |
 | detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 26.3 us later, held |
 
 The manual start was also compared with the core as it stood before the sequencer (its git version in

@@ -109,38 +109,38 @@ gives two sidebands of A/2 each.
 
 Every figure here is from the model at the nominal parameters of `tests/cases/model_nominal.json` (the
 plan's figures at typical, not a measured corner), seed 1. The first column is the logic at commit
-20fe299, with the search's end on the two last windows, the x2 gear, the quarter lock test, the LMS in
+3abc10c, with the search's end on the two last windows, the x2 gear, the quarter lock test, the LMS in
 acquisition and the integer-word edge pairs (about 40 s of run time). The second is the logic at commit
 5717a04, the first with the sequencer, the register block, LMS on G and the loop-gain calibration (34 s).
 The third is the first landing (rtl/sprig_core.sv before the register block), which has none of these,
 so its runs start at presets with G written from the DTC table (9 s).
 
-| figure | 20fe299 | 5717a04 | first landing | limit |
+| figure | 3abc10c | 5717a04 | first landing | limit |
 |---|---|---|---|---|
-| fine_step_ratio | 0.456 (at 29.75) | 0.448 (at 29.75) | 0.404 | <= 1 |
-| quant_ratio | 1.009 | 0.996 | 1.007 | 0.9 to 1.1 |
+| fine_step_ratio | 0.460 (at 29.75) | 0.448 (at 29.75) | 0.404 | <= 1 |
+| quant_ratio | 0.993 | 0.996 | 1.007 | 0.9 to 1.1 |
 | sdf_growth_pi | 2.61 (3.83 with the sign noise alone) | 2.61 (3.83) | 2.63 (3.76) | >= 3.0 |
 | sdf_growth_pole | 1.012 | 1.012 | 1.012 | <= 1.2 |
-| sigma_t_ps, sigma_df_khz at 28.75 | 2.76 ps, 102.4 kHz (99.9 kHz linearised) | 2.75 ps, 102.6 kHz (100.1 kHz) | 2.20 ps, 116.0 kHz (115.7) | |
-| bandwidth_mhz | 2.64 (at 28 + 2^-10; 2.64 to 3.13 over the six words, 2.80 to 2.95 at the integer words) | 4.05 (at 29.0; 2.77 to 4.05) | 5.48 (4.50 to 5.48) | 2 to 4 |
-| phase_margin_deg | 65.3 | 63.0 | 59.1 | >= 50 |
-| jitter_ps (estimate) | 2.67 (at 28 + 2^-10) | 2.65 (at 28 + 2^-10) | 2.21 | <= 10 |
+| sigma_t_ps, sigma_df_khz at 28.75 | 2.75 ps, 102.2 kHz (100.1 kHz linearised) | 2.75 ps, 102.6 kHz (100.1 kHz) | 2.20 ps, 116.0 kHz (115.7) | |
+| bandwidth_mhz | 2.77 (at 28 + 2^-10; 2.77 to 3.14 over the six words, 2.82 to 3.14 at the integer words) | 4.05 (at 29.0; 2.77 to 4.05) | 5.48 (4.50 to 5.48) | 2 to 4 |
+| phase_margin_deg | 65.2 | 63.0 | 59.1 | >= 50 |
+| jitter_ps (estimate) | 2.66 (at 28 + 2^-10) | 2.65 (at 28 + 2^-10) | 2.21 | <= 10 |
 | lock_losses_locked_runs | 0 | 0 | | |
-| coldstart_us | 9.08: all 64 lock, 6.70 to 9.08 us, median 7.30, one over 9 us | nan: 1 of 64 without lock in 20 us; the rest 7.4 to 14.4 us, median 9.5, 21 over 10 us | nan (no sequencer) | <= 10 |
-| relock_us | 3.06 (2.5 to 3.1; lock fell 0.07 us after the write in all eight) | 6.33 (2.4 to 6.3) | nan | <= 10 |
-| drift at 28.0, 20 MHz/ms each way for 1 ms | fine 1241 to 659 and to 1835, no loss of lock, no band change, d_sat 0 | fine 1242 to 659 and to 1835, the same | | |
-| spur_dbc | -52.0 (28 + 2^-10 from G 3120); every one of the 18 runs locked and settled | nan: no lock at 28 + 1/64 and at 29 + 63/64 from G 1680 (the fail state); -53.0 dBc worst of the other 16 | nan (no LMS) | <= -35 |
+| coldstart_us | 8.44: all 64 lock, 6.85 to 8.44 us, median 7.35 | nan: 1 of 64 without lock in 20 us; the rest 7.4 to 14.4 us, median 9.5, 21 over 10 us | nan (no sequencer) | <= 10 |
+| relock_us | 2.95 (2.2 to 3.0; lock fell 0.07 us after the write in all eight) | 6.33 (2.4 to 6.3) | nan | <= 10 |
+| drift at 28.0, 20 MHz/ms each way for 1 ms | fine 1236 to 652 and to 1828, no loss of lock, no band change, d_sat 0 | fine 1242 to 659 and to 1835, the same | | |
+| spur_dbc | -52.2 (28 + 2^-10 from G 3120); every one of the 18 runs locked and settled | nan: no lock at 28 + 1/64 and at 29 + 63/64 from G 1680 (the fail state); -53.0 dBc worst of the other 16 | nan (no LMS) | <= -35 |
 | rate | about 1.6 x 10^5 reference cycles a second | 1.6 x 10^5 | 4.0 x 10^5 | |
 
 sdf_growth_pi misses its row at these figures because the DCO's own frequency noise, which y tracks
 inside the loop bandwidth, makes up most of sigma_df up to f_ref/2: the linearised loop agrees with
-the time-domain runs there (99.9 against 102.4 kHz). Without the flicker part, with thermal noise
+the time-domain runs there (100.1 against 102.2 kHz). Without the flicker part, with thermal noise
 alone as in the phase-domain section of the letter on DCO resolution from quantisation theory, the
 ratio is 2.93. With the sign noise alone it is 3.8, near the 4 expected for plain PI, and at
 L(1 MHz) = -100 dBc/Hz it is 3.11 (`make model-r3`). The first landing's bandwidth is high because
 sigma_t is 2.2 ps against the 3 ps the gains assume, and it has no loop-gain calibration.
 
-At commit 20fe299 a cold start spends 4.7 us in the bias wait and the band search when the last two
+At commit 3abc10c a cold start spends 4.7 us in the bias wait and the band search when the last two
 windows lie on either side of the target (every one of the 64 starts here), and 1.3 us more when they
 do not. Acquisition through x32, x8 and x2 takes 1.3 to 2.4 us and tracking the 1 us of the lock test,
 rarely more. G starts 19% low (2400 against about 3000 for a 1.88 ps step at 2.875 GHz) and the LMS
@@ -153,20 +153,21 @@ these figures (release 1.2 ns, nine DCO cycles, divider 80 ps, DTC 0.69 ns).
 The same logic against parameter files that benches/model.py wrote from the schematic block benches at
 tt and ff_cold (a development run of that script, not yet in the project; seed 1):
 
-| figure | tt, 20fe299 | tt, 433d006 | ff_cold, 20fe299 | ff_cold, 433d006 |
+| figure | tt, 3abc10c | tt, 433d006 | ff_cold, 3abc10c | ff_cold, 433d006 |
 |---|---|---|---|---|
-| coldstart_us | 18.5: all 64 lock, 7.4 to 18.5 us, median 8.1 | nan: 14 of 64 without lock, median 10.6 | nan: 18 of 64 without lock, 9.1 to 20.0 us | nan: 36 of 64 without lock, median 14.9 |
-| relock_us | 4.73 | 18.82 | 14.09 | nan |
-| bandwidth_mhz | 3.43 (2.79 to 3.43) | nan (2 losses of lock) | 2.76 (2.76 to 3.15) | nan |
-| spur_dbc | -53.6 | nan | -54.8 | nan |
-| jitter_ps (estimate) | 4.22 | nan | 3.58 | nan |
-| fine_step_ratio | 2.40 | nan | 3.08 | nan |
+| coldstart_us | 11.1: all 64 lock, 7.3 to 11.1 us, median 8.2, 2 over 10 us | nan: 14 of 64 without lock, median 10.6 | 12.0: all 64 lock, 8.5 to 12.0 us, median 9.5, 15 over 10 us | nan: 36 of 64 without lock, median 14.9 |
+| relock_us | 4.48 | 18.82 | 19.53 (3.4 to 4.8 in six of eight) | nan |
+| bandwidth_mhz | 2.70 (2.70 to 3.31) | nan (2 losses of lock) | 2.71 (2.71 to 3.16) | nan |
+| spur_dbc | -53.4 | nan | -53.0 | nan |
+| jitter_ps (estimate) | 4.22 | nan | 3.52 | nan |
+| fine_step_ratio | 2.40 | nan | 3.10 | nan |
 
 Commit 433d006 holds the same logic as 5717a04. At these corners the first divided edge after the
 divider's reset comes 0.5 ns (tt) to 1.1 ns (ff_cold) early, since those files carry no release delay
-and shorter divider and DTC delays, and the x32 gear rings through several hundred ps for about 80
-cycles, so each gear ends by its time-out; that is why the cold start misses there (doc/failures.md).
-The fine step ratio is the DCO's largest step at those corners (280 to 350 kHz), not the logic.
+and shorter divider and DTC delays. After a search the x32 gear now pulls that in with its integral held,
+and every start locks, but the slowest still pass 10 us, and a relock (which does not hold the integral)
+took 9.0 and 19.5 us at two of the eight phases at ff_cold (doc/failures.md). The fine step ratio is the
+DCO's largest step at those corners (280 to 350 kHz), not the logic.
 
 The locked runs at three DCO noise levels (`make model-r3`, with the logic at commit 5717a04, nominal
 parameters otherwise, seed 1):

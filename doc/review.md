@@ -10,12 +10,12 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 | finding | test or run | status |
 |---|---|---|
 | R1 ck8 is not f/8 while the loop runs | `make r1` (`signoff sim benches/review.toml div_r1 --corner tt`): ck8 pulses per div_out period at p = 0, 12, 13, 14 | done at typical (schematic): 2, 3, 3, 3 ck8 pulses for N = 16.0, 28, 29, 30: ck8 is not f/8 in the loop, and nothing in the design takes it as such (the logic is clocked by the reference). The other corners wait for the corner work |
-| R2 counter and acquisition too coarse for 10 us | model cold start over words and counter phases; `make test` (tests/rtl/tb_freq_count.sv, tests/rtl/tb_sprig_core.sv) | counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window; at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model (not the C++ model): 3 words at 8 phases lock in 6.78 to 7.63 us, 24 words across bands 31 to 34 all lock within one band of the nearest in 6.73 to 8.68 us. The C++ model at the nominal parameters (logic at 20fe299): all 64 starts lock in 6.70 to 9.08 us, median 7.30 (doc/model.md); at the schematic corner files of tt and ff_cold the early first edge after the divider's reset still costs up to 18.5 us at tt and 18 misses at ff_cold (open, doc/failures.md); pending `coldstart` |
+| R2 counter and acquisition too coarse for 10 us | model cold start over words and counter phases; `make test` (tests/rtl/tb_freq_count.sv, tests/rtl/tb_sprig_core.sv) | counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window; at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model (not the C++ model): 3 words at 8 phases lock in 7.05 to 7.39 us, 24 words across bands 31 to 34 all lock within one band of the nearest in 6.81 to 8.75 us. The C++ model at the nominal parameters (logic at 3abc10c): all 64 starts lock in 6.85 to 8.44 us, median 7.35 (doc/model.md); with the schematic corner files of tt and ff_cold all 64 lock but the slowest take 11.1 and 12.0 us (2 and 15 over 10 us; open, doc/failures.md); pending `coldstart` |
 | R3 bandwidth set by the jitter | model sweep of L(1 MHz) with and without the loop-gain calibration | waits for loop_gain_cal and the model (plan step 2); pending `bandwidth`, `jitter` |
 | R4 tuning span through the kit's corners | `make r4` (`signoff sim benches/review.toml dco_tune --corner tt`); CI's `signoff run signoff/sprigclk.toml` at every corner | done (schematic, the lanes as their linear fit lane_rc): at tt the 64 bands overlap from 2.120 GHz (band 0, fine 0) to 4.075 GHz (band 63, fine 2047), least overlap 0.60 of the fine range, 2.875 GHz in band 34; ss_hot 1.655 to 3.125 GHz, overlap 0.54; ff_cold 2.659 to 5.225 GHz, overlap 0.63 |
 | R5 detector latch and 1.2 V inputs | `make r5` (`signoff sim benches/review.toml bbpd_r5 --corner tt`): dtc_out swept -20 to +20 ps in 1 ps steps | done at typical (schematic): the detector takes 1.2 V CMOS inputs through two identical CMOS-to-CML converters; one sign change over the sweep, at -0.50 ps, no wrong or unheld step, bb valid 485 ps after the reference edge, 1.83 mW. Earlier runs of the same bench at ss_hot and ff_cold put the sign change at -2.6 and +2.5 ps (within the 5 ps contract); they are not re-run for this table |
 | R6 DTC INL and the spur row | `make r6` (`signoff sim benches/review.toml dtc --corner tt`, benches/dtc_fit.py): code-to-delay table and INL | table done at typical (schematic): LSB 1.882 ps, INL 0.081 ps, DNL 0.050 ps after a gain-offset fit, range 479.75 ps; the `dtc` bench is also a sign-off bench (row dtc_range at every corner). Each bit is built of identical unit cells. The spur it leaves waits for the model (pending `spur`) |
-| R7 LMS hidden, starved, integrating | model at ss_hot and ff_cold with G at +-30% | G has one reset value (rtl/dtc_ctrl.sv). Model (logic at 20fe299) from G's reset value and +-30% at the six spur words: every run locks and settles, worst -52.0 dBc at the nominal parameters, -53.6 and -54.8 dBc with the schematic tt and ff_cold files; ss_hot waits for its file |
+| R7 LMS hidden, starved, integrating | model at ss_hot and ff_cold with G at +-30% | G has one reset value (rtl/dtc_ctrl.sv). Model (logic at 3abc10c) from G's reset value and +-30% at the six spur words: every run locks and settles, worst -52.2 dBc at the nominal parameters, -53.4 and -53.0 dBc with the schematic tt and ff_cold files; ss_hot waits for its file |
 | R8 four buffers outside the power budget | power bench with all 12 buffers, lane loads apart | in part: the divider buffer and its three replicas are built (circuits/divbuf.sp, 0.25 mA tails on vddh, about 0.7 mW each) and the lane loads sit on their own supply in every bench; the power bench that sums the blocks is not built (pending `power`) |
 | R9 loss of lock blind below half a band | model and logic bench: write 28.85 while locked | logic done (RTL, tb_sprig_core's event model): a write goes through the sequencer, lock falls on the edge it arrives, the loop relocks in 2.03 us without a search; a 10 MHz jump of the DCO is seen after 94 cycles. The model's run waits |
 | R10 status fields tear across the clock crossing | logic bench reads status across a 511 to 512 step | waits for apb_regs (plan step 2) |
@@ -28,7 +28,7 @@ from the schematic, the model or an extracted layout. Runs at typical unless nam
 |---|---|---|
 | S1 loss-of-lock run of 16 fires on noise about once a millisecond | `benches/lol_rate.c` (10^9 cycles of the linearised locked loop with 3 ps detector noise and the DCO's walk at -92 dBc/Hz); `make test` (tb_sprig_core, 30000 locked cycles with the same noise) | done (RTL): a run of 160 equal signs or a sum of e of 256 or more in magnitude over 1024 cycles, derived in doc/blocks.md (one false alarm a second needs a run of 66 with white FM alone and about 150 with the model's flicker noise, where 96 fired every 5 ms; 256 clears a 20 MHz/ms drift); the logic bench sees no loss in 30000 noisy cycles (longest run 34) and a 10 MHz jump after 160 cycles |
 | S2 sign-sign LMS gets no gradient near integer FCW | none yet: the LMS is frozen (G has one reset value and a register write) | not built yet: the rule (correlate e with the residue high-passed by the loop's phase-error response; model check from +-30% at 28 + 2^-10) is in doc/blocks.md; pending `lms` |
-| S3 gain-calibration dither clips at DTC code 0 at integer FCW | `make test` (tests/rtl/tb_sprig_core.sv, held at FCW 29.0: the code stays at D_OFF = 4 in all 300 cycles) | fixed for the code: every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0. The bandwidth over integer and fractional words waits for the calibration and the model; pending `loop_gain_cal`. At integer words G is learnt while locked from edge pairs at N - 1 and N + 1 (logic at 20fe299): model at the nominal parameters 2.80 to 2.95 MHz at 28.0, 29.0 and 30.0 (2.64 to 3.13 over the six words); at the schematic tt and ff_cold files 2.79 to 3.43 and 2.76 to 3.15 MHz |
+| S3 gain-calibration dither clips at DTC code 0 at integer FCW | `make test` (tests/rtl/tb_sprig_core.sv, held at FCW 29.0: the code stays at D_OFF = 4 in all 300 cycles) | fixed for the code: every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0. The bandwidth over integer and fractional words waits for the calibration and the model; pending `loop_gain_cal`. At integer words G is learnt while locked from edge pairs at N - 1 and N + 1 (logic at 3abc10c): model at the nominal parameters 2.82 to 3.14 MHz at 28.0, 29.0 and 30.0 (2.77 to 3.14 over the six words); at the schematic tt and ff_cold files 2.70 to 3.31 and 2.71 to 3.16 MHz |
 | S4 cold start from an unlucky divider phase exceeds 10 us | `make test` (tb_sprig_core): cold start at eight divider and ck8 phases for 28.0, 28.75 and 29 + 63/64 | done in the logic: div_rst is released on the clk edge that starts acquisition; the 24 cold starts lock in 7.68 to 8.60 us in the bench's event model. coldstart_us and relock_us over phases wait for the model; the divider's reset input waits; pending `div_reset`, `coldstart` |
 
 ## Review of the first closed loop (L1 to L14) and of the revised plan (P1 to P5)
