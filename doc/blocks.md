@@ -452,7 +452,8 @@ the same random bb (change rates 10 to 50%, steady biases and a 7/4 limit cycle)
 to three edges; every line, gear, gear_timeout and d_sat matched on every cycle, from the first reset
 edge, and div_rst stayed low. The same comparison with the gear time-out moved by one cycle differed in
 78435 cycles. It was repeated against the core of commit 433d006 for the sequencer's own starts, the x2
-gear, the quarter lock test, the fast LMS and the integer-word edge pairs (six sets, 40037 to 40042
+gear, the quarter lock test, the fast LMS, the integral's hold after a search, the slip test and the
+integer-word edge pairs (logic at 3abc10c; six sets, 40037 to 40042
 cycles each, 20 resets of one to three edges, CTRL gear_start x1, x8 and x32, words 28.0 to 29 + 63/64):
 every line, p, d, gear, gear_timeout and d_sat matched and div_rst stayed low. The lock flag is not
 compared, because its test changed. With the sequencer's gear rule forced on for the manual start the
