@@ -40,10 +40,10 @@ module tb_dtc_loop;
   assign beta_eff  = ((16'(beta) * 16'(gain)) >> 6) > 16'd255 ? 8'd255 : 8'((16'(beta) * 16'(gain)) >> 6);
   assign ki_eff    = ((16'(ki) * 16'(gain)) >> 6) > 16'd255 ? 8'd255 : 8'((16'(ki) * 16'(gain)) >> 6);
 
-  frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .p(p), .r(r));
+  frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(2'sd0), .p(p), .r(r));
 
   dtc_ctrl u_dtc (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .bb(bb),
+    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(2'd0), .bb(bb),
     .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
   );
 
@@ -54,7 +54,7 @@ module tb_dtc_loop;
 
   loop_filter u_lf (
     .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(1'b0), .take(1'b0), .i_take(21'd0),
-    .fine_preset(11'd1024), .gear(2'd0), .beta(beta_eff), .ki(ki_eff), .a_sh(2'd1),
+    .fine_preset(11'd1024), .gear(2'd0), .pull(1'b0), .beta(beta_eff), .ki(ki_eff), .a_sh(2'd1),
     .integ(integ), .y(y), .fine(fine), .fine_next(fine_next)
   );
 
