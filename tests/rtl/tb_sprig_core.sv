@@ -663,7 +663,7 @@ module tb_sprig_core;
         @(negedge clk);
         if (dut.state == 4'(S_FAIL)) k_fail = k;
       end
-      if (k_lock < 0 || k_fail < 0 || dut.u_dtc.g < 12'd3968 || lock !== 1'b0)
+      if (k_lock < 0 || k_fail < 0 || dut.u_dtc.g < 12'd4000 || lock !== 1'b0)
         fail($sformatf("DTC step 1.2 ps with the LMS on: lock at %0d, fail at %0d, G %0.2f, lock %b", k_lock, k_fail,
                        dut.u_dtc.g / 16.0, lock));
       else
