@@ -4,6 +4,7 @@ the results, and the C++ model run on it. A command bench run by signoff."""
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -24,10 +25,19 @@ F_LOW, F_MID, F_HIGH = 2.8e9, 2.875e9, 3.0e9
 D_OFF = loop.D_OFF
 COARSE_BANDS = [0, 21, 42, 63]
 THERM_LOW = [128 * k for k in range(8)]
-BITS = [896 + (1 << (j + 1)) - 1 for j in range(7)]
+# the binary node at seven lines in: units in 0 to 127 share one node, so its frequency is read against
+# the count of units and not bit by bit
+LINES_IN = 7
+COUNTS = [0, 16, 32, 48, 63, 64, 80, 96, 112, 127]
+BINARY = [128 * LINES_IN + u for u in COUNTS[1:]]
 THERM_HIGH = [1023 + 128 * k for k in range(1, 9)]
-FINE_CODES = THERM_LOW + BITS + THERM_HIGH
+FINE_CODES = THERM_LOW + BINARY + THERM_HIGH
 STEP_TO = 1024
+# single steps read directly against the fitted table: the largest carry, the binary node's middle
+# at eight lines, the lines' carry and the node's middle at none; each pair lo, hi, lo, hi
+CHECK_STEPS = [(1919, 1920), (1087, 1088), (1023, 1024), (63, 64)]
+CHECK_SETTLE, CHECK_WINDOW = 6e-9, 3e-9
+CHECK_CORNERS = ("tt",)
 # a code is read over 1.5 ns (four crossings at 2.75 GHz) from 2.5 ns after its change, a run's last
 # code again 4 ns later, and the bits follow a 10 ns pause
 SETTLE, WINDOW, LATE, PAUSE = 2.5e-9, 1.5e-9, 4e-9, 10e-9
@@ -38,6 +48,21 @@ MODEL = os.path.join(ROOT, "build", "model", "sprigmodel")
 POOL = ThreadPoolExecutor(1)
 MODEL_FIGURES = ["fine_step_ratio", "quant_ratio", "sdf_growth_pi", "sdf_growth_pole", "coldstart_us",
                  "relock_us", "bandwidth_mhz", "phase_margin_deg", "jitter_ps", "spur_dbc"]
+
+
+LAPS = [time.time(), 0.0]
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def lap(stage):
+    """Wall and CPU time (this process and its finished ngspice runs) since the last lap."""
+    now, cpu = time.time(), cpu_seconds()
+    say(f"time: {stage}: {now - LAPS[0]:.0f} s wall, {cpu - LAPS[1]:.0f} s CPU of finished runs")
+    LAPS[:] = [now, cpu]
 
 
 def figure(name, value, digits=6):
@@ -108,12 +133,12 @@ def coarse_bands(work, blocks):
     return low, high
 
 
-def fine_segments(bands, middle):
+def fine_segments(bands, middle, check):
     """(band, code, duration, windows) a code. In each band: fine 0 after the band change, the
-    thermometer lines 0 to 6 one at a time, a pause, the binary bits added one at a time from 896,
-    then the lines 7 to 14; in the middle band a step from 2047 to STEP_TO follows. Every code is read
-    early; the last code of each run is read again once settled, which gives the share of a step still
-    to come at the early window."""
+    thermometer lines 0 to 6 one at a time, a pause, the binary units added from 896 by COUNTS, then
+    the lines 7 to 14; in the middle band a step from 2047 to STEP_TO follows, and with check the pairs
+    of CHECK_STEPS. Every staircase code is read early; the last code of each run is read again once
+    settled, which gives the share of a step still to come at the early window."""
     early = (SETTLE, SETTLE + WINDOW)
     late = (SETTLE + LATE, SETTLE + LATE + WINDOW)
     segments = []
@@ -126,43 +151,54 @@ def fine_segments(bands, middle):
             elif code == THERM_LOW[-1]:
                 # the bits are small: the thermometer steps' slow tails go first
                 windows = [early, (PAUSE, PAUSE + WINDOW)]
-            elif code in (BITS[-1], THERM_HIGH[-1]):
+            elif code in (BINARY[-1], THERM_HIGH[-1]):
                 windows = [early, late]
             segments.append((band, code, windows[-1][1] + GUARD, windows))
         if band == middle:
             segments.append((band, STEP_TO, 5e-9, []))
+            for pair in CHECK_STEPS if check else []:
+                for code in pair + pair:
+                    segments.append((band, code, CHECK_SETTLE + CHECK_WINDOW + GUARD,
+                                     [(CHECK_SETTLE, CHECK_SETTLE + CHECK_WINDOW)]))
     return segments
 
 
-def fine_tables(work, blocks, bands, middle):
-    """Each band's fine model from its staircase's windows, and the settling after the step in the
-    middle band."""
-    segments = fine_segments(bands, middle)
+def fine_tables(work, blocks, bands, middle, check):
+    """Each band's fine table from its staircase's windows, the settling after the step in the middle
+    band and, with check, the steps of CHECK_STEPS read directly there ({(lo, hi): Hz})."""
+    segments = fine_segments(bands, middle, check)
     crossings, starts = ring_crossings(work, blocks, "fine", [(b, c, d) for b, c, d, _ in segments])
-    tables, settle = {}, None
+    tables, settle, direct = {}, None, {}
     for band in bands:
-        read = {}
+        read, checks = {}, []
         for (b, code, duration, windows), start in zip(segments, starts):
             if b != band:
                 continue
             if not windows:
                 settle = fits.step_settling(crossings, start, start - WINDOW - 1e-9, start + duration)
                 continue
-            read[code] = [window_frequency(crossings, start + w0, start + w1) for w0, w1 in windows]
+            readings = [window_frequency(crossings, start + w0, start + w1) for w0, w1 in windows]
+            if settle is not None and band == middle:
+                checks.append(readings[0])
+                continue
+            read[code] = readings
+        for k, pair in enumerate(CHECK_STEPS if band == middle and check else []):
+            low1, high1, low2, high2 = checks[4 * k:4 * k + 4]
+            # up, down, up: a reading's lag and a slow drift cancel in the weighted mean
+            direct[pair] = ((high1 - low1) + 2 * (high1 - low2) + (high2 - low2)) / 4
         runs = []
-        for before, codes in ((read[0][0], THERM_LOW[1:]), (None, BITS), (None, THERM_HIGH)):
+        for before, codes in ((read[0][0], THERM_LOW[1:]), (None, BINARY), (None, THERM_HIGH)):
             before = runs[-1][0][-1] if before is None else before
             runs.append(fits.settled_run(before, [read[c][0] for c in codes], read[codes[-1]][-1]))
         say(f"fine band {band}: share of a step still to come after {SETTLE * 1e9:g} ns: "
-            + ", ".join(f"{share:.4f}" for _, share in runs) + " (thermometer, bits, thermometer)")
-        codes = [0] + THERM_LOW[1:] + BITS + THERM_HIGH
+            + ", ".join(f"{share:.4f}" for _, share in runs) + " (thermometer, binary, thermometer)")
+        codes = [0] + THERM_LOW[1:] + BINARY + THERM_HIGH
         freqs = [read[0][0]] + [f for run, _ in runs for f in run]
-        f0, therm, bins = fits.fine_weights(codes, freqs)
-        tables[band] = {"band": band, "f0_hz": f0, "therm_hz": therm, "bin_hz": bins,
+        tables[band] = {"band": band, **fits.fine_table(codes, freqs, LINES_IN),
                         "f0_measured_hz": freqs[0], "f2047_hz": freqs[-1]}
     if settle is None:
         raise BenchError("the settling step was not run")
-    return tables, settle
+    return tables, settle, direct
 
 
 # the DTC
@@ -391,7 +427,9 @@ def main():
     notes = {}
 
     # DCO bands: a few measured, the curve between them, then the staircases of the bands in use
+    LAPS[:] = [time.time(), cpu_seconds()]
     low, high = coarse_bands(work, blocks)
+    lap("coarse bands")
     curve_low, curve_high = fits.band_curve(low), fits.band_curve(high)
     middle = fits.band_for(curve_low, curve_high, F_MID)
     used = [middle]
@@ -406,9 +444,11 @@ def main():
     say(f"{corner}: coarse " + ", ".join(f"{b}: {low[b] / 1e9:.4f}/{high[b] / 1e9:.4f}" for b in COARSE_BANDS)
         + f" GHz; staircases in bands {bands}, {middle} for {F_MID / 1e9} GHz")
     # the staircases in the background while the DTC, the divider and the detector run
-    ring = POOL.submit(fine_tables, work, blocks, bands, middle)
+    check = corner in CHECK_CORNERS
+    ring = POOL.submit(fine_tables, work, blocks, bands, middle, check)
 
     delays = dtc_table(work, blocks, netlist)
+    lap("dtc table")
     inl, lsb, first, last = fits.dtc_inl(delays, D_OFF, F_LOW)
     figure("dtc_lsb_ps", lsb * 1e12)
     figure("dtc_range_ps", (delays[255] - delays[0]) * 1e12)
@@ -418,6 +458,7 @@ def main():
                     f"reference period; dtc_inl_ps is the gain-offset fit's largest error over codes {first} to {last}")
 
     div_delay, div_high, div_release = divider_timing(work, blocks, netlist)
+    lap("divider")
     figure("div_delay_ps", div_delay * 1e12)
     figure("div_high_ns", div_high * 1e9)
     if div_release is not None:
@@ -429,6 +470,7 @@ def main():
                     "ring edges before the one that the first div_out edge follows")
 
     offset, mixed, window = detector(work, blocks, netlist, div_high, delays[D_OFF])
+    lap("detector")
     figure("bbpd_offset_ps", offset * 1e12)
     figure("bbpd_mixed_ps", mixed * 1e12)
     figure("bbpd_lead_window_ns", window * 1e9)
@@ -445,8 +487,10 @@ def main():
         if os.path.exists(os.path.join(ROOT, "benches", "model_noise.py")):
             raise
         missing = err
+    lap("noise")
 
-    tables, settle = ring.result()
+    tables, settle, direct = ring.result()
+    lap("staircases (background)")
     for band, table in tables.items():
         low[band], high[band] = table["f0_measured_hz"], table["f2047_hz"]
     curve_low, curve_high = fits.band_curve(low), fits.band_curve(high)
@@ -455,7 +499,16 @@ def main():
     figure("band_2875", middle)
     figure("fine_range_mhz", (mid["f2047_hz"] - mid["f0_measured_hz"]) / 1e6)
     figure("therm_step_mhz", sum(mid["therm_hz"]) / 15 / 1e6)
-    figure("fine_step_max_khz", fits.largest_step(mid["therm_hz"], mid["bin_hz"]) / 1e3)
+    figure("fine_step_max_khz", fits.largest_step(mid) / 1e3)
+    curve = fits.fine_curve(mid)
+    errors = []
+    for low_code, high_code in CHECK_STEPS if check else []:
+        fitted = curve[high_code] - curve[low_code]
+        errors.append(abs(fitted - direct[(low_code, high_code)]))
+        figure(f"fine_step_{low_code}_khz", direct[(low_code, high_code)] / 1e3)
+        figure(f"fine_step_{low_code}_fit_khz", fitted / 1e3)
+    if errors:
+        figure("fine_check_error_khz", max(errors) / 1e3)
     figure("dco_settle_delay_ps", delay * 1e12)
     figure("dco_settle_tau_ps", tau * 1e12)
     notes["dco"] = (f"ring deck of the loop bench (every load the ring sees), trap at {loop.TRAN_STEP}, crossings "
@@ -464,7 +517,9 @@ def main():
                     "up from fine 0, the binary bits one at a time from 896 after a pause, the lines 7 to 14, "
                     f"each read over {WINDOW * 1e9:g} ns from {SETTLE * 1e9:g} ns after its change and corrected for "
                     "the share of a step still to come there (the share that brings each run to a settled reading "
-                    "of its last code); the binary weights are measured at fine 896 to 1023; settling from a step "
+                    f"of its last code); the binary node read at {LINES_IN} lines in at {COUNTS} units, a "
+                    f"polynomial of degree {fits.DEGREE} in the units, scaled by (f / f_measured)^2 at other "
+                    "lines; the lines above it read at 127 units less the binary span's growth; settling from a step "
                     f"of fine 2047 to {STEP_TO} in band {middle} ({step_hz / 1e6:.1f} MHz), a delay then first order "
                     "with a free phase jump")
 
@@ -473,7 +528,7 @@ def main():
         "dco": {
             "band_f0_hz": curve_low, "band_f2047_hz": curve_high,
             "band_measured": sorted(low),
-            "fine": [{k: tables[b][k] for k in ("band", "f0_hz", "therm_hz", "bin_hz")} for b in bands],
+            "fine": [{k: tables[b][k] for k in ("band", "f0_hz", "therm_hz", "binary")} for b in bands],
             "settle_delay_s": delay, "settle_tau_s": tau,
         },
         "div": {"delay_s": div_delay, "high_s": div_high,
@@ -497,6 +552,7 @@ def main():
         json.dump(params, handle, indent=1)
     os.remove(partial)
     figure("measure_minutes", (time.time() - began) / 60, 3)
+    figure("measure_cpu_minutes", cpu_seconds() / 60, 3)
 
     for name, value in run_model(path).items():
         figure(name, value, 8)

@@ -177,7 +177,8 @@ def ring_noise(work, blocks, band, fine, cycle, f0):
 def dco_phase_noise(isf, table, f0, stages=4):
     """White density of the phase's rate and the flicker coefficient from stage 0's node pair; the
     other stages are the same circuit an eighth of the cycle apart, so they add equal parts."""
-    x = np.arange(PHASES) * 2 * math.pi / PHASES
+    points = len(table["p"]["w"])
+    x = np.arange(points) * 2 * math.pi / points
     h_p = isf_at(isf, x)
     h_n = isf_at(isf, x - math.pi)
     s_p, s_n, s_d = table["p"]["w"], table["n"]["w"], table["d"]["w"]
@@ -346,6 +347,9 @@ def noise_figures(work, band, fine):
     table, c_node, bias = ring_noise(work, blocks, band, fine, cycle, f0)
     clock["ring_noise_s"] = time.time() - mark
     white, flick, k_p, k_n = dco_phase_noise(isf, table, f0)
+    # the same figures from every other bias point, the cost of a sweep of half the points
+    half_table = {k: {f: v[::2] for f, v in parts.items()} for k, parts in table.items()}
+    white_half, flick_half, _, _ = dco_phase_noise(isf, half_table, f0)
     l_1mhz = phase_noise_dbc(white, OFFSET)
     corner = flicker_corner(flick, white)
     h_rms, h_dc = isf_stats(isf)
@@ -377,7 +381,9 @@ def noise_figures(work, band, fine):
         "slew_a_v_per_ns": slews["a"] * 1e-9, "slew_ns_v_per_ns": slews["ns"] * 1e-9,
         "slew_ref_ck_v_per_ns": slews["ref_ck"] * 1e-9, "slew_dtc_out_v_per_ns": slews["dtc_out"] * 1e-9,
         "gain_refbuf": g_ref, "gain_dtc": g_dtc, "gain_bbpd_data": g_data, "gain_bbpd_clock": g_clock,
-        "seconds": clock,
+        "seconds": clock, "points": len(cycle),
+        "l1mhz_dbc_half_points": phase_noise_dbc(white_half, OFFSET),
+        "flicker_corner_hz_half_points": flicker_corner(flick_half, white_half),
     }
     notes = {
         "method": "estimates from sensitivities and device noise (schematic): ngspice has no periodic noise "
@@ -386,7 +392,7 @@ def noise_figures(work, band, fine):
                           "lane_rc): ISF of o0p from 24 alternating 2 fC kicks against an unkicked run (rms "
                           f"{h_rms * 1e-15:.4g}, dc {h_dc * 1e-15:.3g} rad/fC; Gamma_rms {h_rms * q_max:.3f} with "
                           f"q_max {q_max * 1e15:.1f} fC), times the short-circuit noise currents into o0p and o0n "
-                          f"(.noise at {f0 / 1e9:.3f} GHz, with their cross density) at 16 bias points of the "
+                          f"(.noise at {f0 / 1e9:.3f} GHz, with their cross density) at {PHASES} bias points of the "
                           "cycle, the ring nodes held there, o0n's from o0p's half a cycle on; four equal "
                           "stages; L = S_phi/2"),
         "dco_flicker_corner_hz": ("offset where the 1/f^3 part meets the white part: the 1/f coefficients of the "

@@ -50,25 +50,76 @@ def band_for(low, high, target):
     return best
 
 
-def fine_columns(fine):
-    if not 0 <= fine <= 2047 or int(fine) != fine:
-        raise MeasureError(f"fine code {fine} is outside 0 to 2047")
-    return [1.0] + [float((fine >> 7) > i) for i in range(THERM)] + [float((fine >> j) & 1) for j in range(BITS)]
+UNITS = 127
+DEGREE = 2
 
 
-def fine_weights(codes, freqs):
-    """f0, the 15 thermometer weights and the 7 binary weights (Hz) of the linear fine model
-    f = f0 + sum therm_i [fine >> 7 > i] + sum bin_j bit_j(fine), solved from the codes measured.
-    Codes that leave a weight undetermined raise MeasureError."""
+def binary_curve(units, df):
+    """The binary node's frequency against units in: a polynomial of DEGREE in the units fitted to the
+    measured counts, less its value at 0 units, at every count 0 to UNITS. Fewer counts than the
+    polynomial needs, a count outside 0 to UNITS or a value that is not finite raise MeasureError."""
+    if len(units) != len(df) or len(set(units)) <= DEGREE:
+        raise MeasureError(f"the binary node needs {DEGREE + 1} or more distinct counts")
+    if any(not 0 <= u <= UNITS or int(u) != u for u in units):
+        raise MeasureError(f"a binary count is outside 0 to {UNITS}")
+    if not all(math.isfinite(v) for v in df):
+        raise MeasureError("a binary node reading is not finite")
+    poly = np.polyfit(np.array(units, dtype=float), np.array(df, dtype=float), DEGREE)
+    curve = np.polyval(poly, np.arange(UNITS + 1, dtype=float))
+    return [float(v) for v in curve - curve[0]]
+
+
+def fine_curve(table):
+    """Frequency at every fine code of a band's fine table: f0, the thermometer weights summed over
+    the lines in, and the binary node's curve scaled by (f / f_measured)^2, f being the frequency at
+    the code's lines with no binary unit in and f_measured the same at the table's lines_in."""
+    therm, binary = table["therm_hz"], table["binary"]
+    if len(therm) != THERM:
+        raise MeasureError(f"the fine table needs {THERM} thermometer weights")
+    curve = binary_curve(binary["units"], binary["df_hz"])
+    lines_in = binary["lines_in"]
+    if not 0 <= lines_in <= THERM:
+        raise MeasureError(f"lines_in {lines_in} is outside 0 to {THERM}")
+    base = [table["f0_hz"] + sum(therm[:lines]) for lines in range(THERM + 1)]
+    return [base[code >> 7] + curve[code & UNITS] * (base[code >> 7] / base[lines_in]) ** 2
+            for code in range(2048)]
+
+
+def fine_table(codes, freqs, lines_in):
+    """A band's fine table from settled frequencies of its staircase: fine 0, the lines 1 to lines_in
+    at no binary unit (f0 and the lower thermometer weights), binary counts at lines_in lines (the
+    node's curve, which must include 0 and UNITS units), and the higher lines at UNITS units, whose
+    weights are the steps less the binary span's own growth with the frequency."""
     if len(codes) != len(freqs) or not codes:
         raise MeasureError("fine codes and frequencies of unequal or zero length")
     if not all(math.isfinite(f) and f > 0 for f in freqs):
         raise MeasureError("a fine frequency is not a positive finite number")
-    matrix = np.array([fine_columns(c) for c in codes])
-    if np.linalg.matrix_rank(matrix) < 1 + THERM + BITS:
-        raise MeasureError("the fine codes measured leave a line's weight undetermined")
-    solution, *_ = np.linalg.lstsq(matrix, np.array(freqs, dtype=float), rcond=None)
-    return float(solution[0]), [float(w) for w in solution[1:1 + THERM]], [float(w) for w in solution[1 + THERM:]]
+    read = dict(zip(codes, freqs))
+    low = [lines << 7 for lines in range(lines_in + 1)]
+    high = [(lines << 7) + UNITS for lines in range(lines_in, THERM + 1)]
+    counts = sorted(c - (lines_in << 7) for c in codes if c >> 7 == lines_in)
+    missing = [c for c in low + high if c not in read]
+    if missing or 0 not in counts or UNITS not in counts:
+        raise MeasureError(f"the staircase misses fine codes {missing or 'at the binary ends'}")
+    f0 = read[0]
+    therm = [read[b] - read[a] for a, b in zip(low, low[1:])]
+    units = counts
+    df = [read[(lines_in << 7) + u] - read[lines_in << 7] for u in units]
+    span = binary_curve(units, df)[UNITS]
+    for lines in range(lines_in, THERM):
+        below = f0 + sum(therm)
+        guess = read[high[lines - lines_in + 1]] - read[high[lines - lines_in]]
+        base_in = f0 + sum(therm[:lines_in])
+        for _ in range(20):
+            above = below + guess
+            weight = read[high[lines - lines_in + 1]] - read[high[lines - lines_in]] \
+                - span * ((above / base_in) ** 2 - (below / base_in) ** 2)
+            if abs(weight - guess) < 1e-6:
+                break
+            guess = weight
+        therm.append(float(guess))
+    return {"f0_hz": float(f0), "therm_hz": [float(w) for w in therm],
+            "binary": {"lines_in": lines_in, "units": units, "df_hz": [float(v) for v in df]}}
 
 
 def _ramp(x, tau):
@@ -144,11 +195,9 @@ def rising_crossings(times, values, hysteresis=0.05):
     return out
 
 
-def largest_step(therm, bins):
-    """The largest 1-LSB step (Hz) of the linear fine model over codes 0 to 2047."""
-    if len(therm) != THERM or len(bins) != BITS:
-        raise MeasureError(f"the fine model needs {THERM} thermometer and {BITS} binary weights")
-    freqs = [sum(therm[:code >> 7]) + sum(w for j, w in enumerate(bins) if (code >> j) & 1) for code in range(2048)]
+def largest_step(table):
+    """The largest 1-LSB step (Hz) of a band's fine table over codes 0 to 2047."""
+    freqs = fine_curve(table)
     return max(b - a for a, b in zip(freqs, freqs[1:]))
 
 

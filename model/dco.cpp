@@ -22,8 +22,19 @@ double Tuning::freq(int band, int fine) const {
   double df = 0;
   for (int i = 0; i < 15; i++)
     if ((fine >> 7) > i) df += t.therm[i];
-  for (int j = 0; j < 7; j++)
-    if (fine & (1 << j)) df += t.bin[j];
+  if (t.node) {
+    // the binary node's pull grows with the square of the frequency at its lines
+    double at = t.f0, measured = t.f0;
+    for (int i = 0; i < 15; i++) {
+      if ((fine >> 7) > i) at += t.therm[i];
+      if (t.lines_in > i) measured += t.therm[i];
+    }
+    double ratio = at / measured;
+    df += t.curve[fine & 127] * ratio * ratio;
+  } else {
+    for (int j = 0; j < 7; j++)
+      if (fine & (1 << j)) df += t.bin[j];
+  }
   double f0 = t.band == band ? t.f0 : params_.band_f0[band];
   return f0 + scale_[band] * df;
 }

@@ -22,6 +22,36 @@ void within(double x, double low, double high, const char* key) {
   if (!(x >= low && x <= high)) throw ParamError(std::string(key) + " = " + std::to_string(x) + " is out of range");
 }
 
+// least-squares quadratic in the units, less its value at none
+std::array<double, 128> binary_curve(const std::vector<double>& units, const std::vector<double>& df) {
+  if (units.size() != df.size() || units.size() < 3) throw ParamError("binary: three or more counts needed");
+  double a[3][4] = {};
+  for (size_t k = 0; k < units.size(); k++) {
+    within(units[k], 0, 127, "binary units");
+    if (!std::isfinite(df[k])) throw ParamError("binary df_hz holds a value that is not finite");
+    double x = units[k] / 127, row[3] = {1, x, x * x};
+    for (int i = 0; i < 3; i++) {
+      for (int j = 0; j < 3; j++) a[i][j] += row[i] * row[j];
+      a[i][3] += row[i] * df[k];
+    }
+  }
+  for (int i = 0; i < 3; i++) {
+    if (std::fabs(a[i][i]) < 1e-12) throw ParamError("binary counts leave the curve undetermined");
+    for (int r = 0; r < 3; r++) {
+      if (r == i) continue;
+      double m = a[r][i] / a[i][i];
+      for (int c = i; c < 4; c++) a[r][c] -= m * a[i][c];
+    }
+  }
+  std::array<double, 128> curve{};
+  for (int u = 0; u < 128; u++) {
+    double x = u / 127.0;
+    curve[u] = a[1][3] / a[1][1] * x + a[2][3] / a[2][2] * x * x;
+  }
+  if (!(curve[127] > 0)) throw ParamError("the binary node's frequency does not rise with its units");
+  return curve;
+}
+
 }  // namespace
 
 Params Params::load(const std::string& path) {
@@ -47,11 +77,23 @@ Params Params::load(const std::string& path) {
       within(t.band, 0, 63, "fine band");
       t.f0 = f["f0_hz"].num();
       within(t.f0, 1e8, 2e10, "fine f0_hz");
-      std::vector<double> therm = sized(f, "therm_hz", 15), bin = sized(f, "bin_hz", 7);
+      std::vector<double> therm = sized(f, "therm_hz", 15);
       positive(therm, "therm_hz");
-      positive(bin, "bin_hz");
       std::copy(therm.begin(), therm.end(), t.therm.begin());
-      std::copy(bin.begin(), bin.end(), t.bin.begin());
+      if (f.has("binary")) {
+        const Json& node = f["binary"];
+        t.node = true;
+        t.lines_in = node["lines_in"].integer();
+        within(t.lines_in, 0, 15, "binary lines_in");
+        std::vector<double> units, df;
+        for (const Json& u : node["units"].items) units.push_back(u.integer());
+        for (const Json& v : node["df_hz"].items) df.push_back(v.num());
+        t.curve = binary_curve(units, df);
+      } else {
+        std::vector<double> bin = sized(f, "bin_hz", 7);
+        positive(bin, "bin_hz");
+        std::copy(bin.begin(), bin.end(), t.bin.begin());
+      }
       p.fine.push_back(t);
     }
     if (p.fine.empty()) throw ParamError("dco.fine lists no band");

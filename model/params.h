@@ -12,7 +12,10 @@ struct FineTable {
   int band = 0;
   double f0 = 0;
   std::array<double, 15> therm{};
-  std::array<double, 7> bin{};
+  std::array<double, 7> bin{};             // old files: each bit's own weight
+  bool node = false;                       // binary node measured against units in
+  int lines_in = 0;
+  std::array<double, 128> curve{};         // binary node at lines_in lines, 0 at no unit
 };
 
 struct Params {

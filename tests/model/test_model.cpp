@@ -268,6 +268,35 @@ void param_tests() {
   check(near(ratio, (mid20 / mid33) * (mid20 / mid33), 1e-9), "tuning: an unlisted band scales by (f / f_listed)^2");
   int band = tuning.band_for(2.875e9);
   check(tuning.freq(band, 0) < 2.875e9 && tuning.freq(band, 2047) > 2.875e9, "tuning: the band chosen holds the frequency");
+
+  // band 34's binary node as a curve: 32 kHz a unit growing by 0.1% a unit, read at seven lines
+  std::string node = good;
+  size_t from = node.find("\"bin_hz\"", node.find("\"band\": 34"));
+  size_t to = node.find(']', from) + 1;
+  std::string counts = "\"binary\": {\"lines_in\": 7, \"units\": [0, 16, 32, 48, 63, 64, 80, 96, 112, 127], \"df_hz\": [";
+  for (int u : {0, 16, 32, 48, 63, 64, 80, 96, 112, 127})
+    counts += std::to_string(32e3 * u * (1 + 0.0005 * u)) + (u == 127 ? "]}" : ", ");
+  node.replace(from, to - from, counts);
+  Params q = Params::load(write_file("node.json", node));
+  Tuning curve(q);
+  const FineTable& t = q.fine[1];
+  double at7 = t.f0, at0 = t.f0;
+  for (int i = 0; i < 7; i++) at7 += t.therm[i];
+  double at8 = at7 + t.therm[7];
+  check(near(curve.freq(34, 896 + 64) - curve.freq(34, 896 + 63), 32e3 * (1 + 0.0005 * 127), 1),
+        "tuning: the binary node's step at 63 to 64 is its slope there, with no jump");
+  check(near(curve.freq(34, 1024 + 127) - curve.freq(34, 1024), 32e3 * 127 * (1 + 0.0005 * 127) * (at8 / at7) * (at8 / at7), 1),
+        "tuning: the binary span at eight lines scales by (f / f_measured)^2");
+  check(near(curve.freq(34, 127) - curve.freq(34, 0), 32e3 * 127 * (1 + 0.0005 * 127) * (at0 / at7) * (at0 / at7), 1),
+        "tuning: the binary span at no line scales the other way");
+  check(near(curve.freq(34, 1024) - curve.freq(34, 1023), t.therm[7] - 32e3 * 127 * (1 + 0.0005 * 127), 1),
+        "tuning: a carry is the line less the binary span");
+  std::string few = node;
+  size_t units = few.find("[0, 16, 32, 48, 63, 64, 80, 96, 112, 127]");
+  few.replace(units, 41, "[0, 127]");
+  size_t values = few.find('[', few.find("\"df_hz\"", units));
+  few.replace(values, few.find(']', values) - values + 1, "[0, 4000000]");
+  check(throws([&] { Params::load(write_file("few.json", few)); }), "params: a binary node of two counts fails");
 }
 
 }  // namespace
