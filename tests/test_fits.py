@@ -9,8 +9,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from meas import fits  # noqa: E402
 from meas.edges import MeasureError  # noqa: E402
 
-FINE_CODES = [128 * k for k in range(16)] + [1920 + (1 << (j + 1)) - 1 for j in range(7)]
-
 
 def band_law(band):
     return 1 / (0.47e-9 - 3.6e-12 * band + 8e-15 * band ** 2 - 4e-17 * band ** 3)
@@ -62,34 +60,71 @@ class BandCurve(unittest.TestCase):
             fits.band_for(low, high, 3.0e9)
 
 
-class FineWeights(unittest.TestCase):
+class FineTable(unittest.TestCase):
     therm = [4.6e6 + 10e3 * i for i in range(15)]
-    bins = [36e3 * 2 ** j * (1 + 0.01 * j) for j in range(7)]
+    counts = [0, 16, 32, 48, 63, 64, 80, 96, 112, 127]
+    codes = [128 * k for k in range(8)] + [896 + u for u in counts[1:]] + [1023 + 128 * k for k in range(1, 9)]
+
+    def node(self, units):
+        return 32e3 * units * (1 + 0.001 * units)
 
     def model(self, code):
-        return (2.85e9 + sum(self.therm[:code >> 7])
-                + sum(w for j, w in enumerate(self.bins) if (code >> j) & 1))
+        """A band built as the fitted table describes it: lines, then the node scaled by (f / f7)^2."""
+        base = [2.85e9 + sum(self.therm[:lines]) for lines in range(16)]
+        return base[code >> 7] + self.node(code & 127) * (base[code >> 7] / base[7]) ** 2
 
-    def test_known_weights(self):
-        f0, therm, bins = fits.fine_weights(FINE_CODES, [self.model(c) for c in FINE_CODES])
-        self.assertAlmostEqual(f0, 2.85e9, delta=1e-3)
-        for got, want in zip(therm + bins, self.therm + self.bins):
-            self.assertAlmostEqual(got, want, delta=1e-3)
+    def test_known_table(self):
+        table = fits.fine_table(self.codes, [self.model(c) for c in self.codes], 7)
+        self.assertAlmostEqual(table["f0_hz"], 2.85e9, delta=1e-3)
+        for got, want in zip(table["therm_hz"], self.therm):
+            self.assertAlmostEqual(got, want, delta=1e-2)
+        curve = fits.fine_curve(table)
+        for code in (0, 63, 64, 500, 1023, 1024, 1087, 1088, 1919, 1920, 2047):
+            self.assertAlmostEqual(curve[code], self.model(code), delta=1e-2)
 
-    def test_undetermined(self):
-        codes = [c for c in FINE_CODES if c != 1923]
+    def test_no_jump_at_bit_six(self):
+        table = fits.fine_table(self.codes, [self.model(c) for c in self.codes], 7)
+        curve = fits.fine_curve(table)
+        self.assertAlmostEqual(curve[960] - curve[959], self.node(64) - self.node(63), delta=1e-3)
+        self.assertLess(curve[960] - curve[959], 37e3)
+
+    def test_missing_codes(self):
+        freqs = [self.model(c) for c in self.codes]
         with self.assertRaises(MeasureError):
-            fits.fine_weights(codes, [self.model(c) for c in codes])
+            fits.fine_table([c for c in self.codes if c != 1023], [f for c, f in zip(self.codes, freqs) if c != 1023], 7)
         with self.assertRaises(MeasureError):
-            fits.fine_weights(FINE_CODES[:-1], [self.model(c) for c in FINE_CODES])
+            fits.fine_table([c for c in self.codes if c != 1151], [f for c, f in zip(self.codes, freqs) if c != 1151], 7)
+        with self.assertRaises(MeasureError):
+            fits.fine_table(self.codes[:-1], freqs, 7)
+        with self.assertRaises(MeasureError):
+            fits.binary_curve([0, 127], [0.0, 4e6])
+        with self.assertRaises(MeasureError):
+            fits.binary_curve([0, 64, 128], [0.0, 2e6, 4e6])
 
     def test_largest_step_is_the_carry(self):
-        therm = [4.6e6] * 15
-        bins = [36e3 * 2 ** j for j in range(7)]
-        therm[9] = sum(bins) + 90e3
-        self.assertAlmostEqual(fits.largest_step(therm, bins), 90e3, delta=1e-6)
-        therm[9] = sum(bins) + 20e3
-        self.assertAlmostEqual(fits.largest_step(therm, bins), 36e3, delta=1e-6)
+        def table(extra):
+            therm, f = [], 2.85e9
+            for lines in range(15):
+                # each carry 30 kHz, line 9's as given
+                therm.append(127 * 36e3 * (f / 2.88e9) ** 2 + (extra if lines == 9 else 30e3))
+                f += therm[-1]
+            node = {"lines_in": 7, "units": [0, 64, 127], "df_hz": [0.0, 64 * 36e3, 127 * 36e3]}
+            return {"f0_hz": 2.85e9, "therm_hz": therm, "binary": node}
+
+        def carry_free(t):
+            base = [t["f0_hz"] + sum(t["therm_hz"][:k]) for k in range(16)]
+            return base, 36e3 * (base[15] / base[7]) ** 2
+
+        t = table(90e3)
+        base, unit = carry_free(t)
+        self.assertLess(unit, 40e3)
+        carry = t["therm_hz"][9] - 127 * 36e3 * (base[9] / base[7]) ** 2
+        self.assertAlmostEqual(fits.largest_step(t), max(carry, unit), delta=1e-3)
+        self.assertGreater(carry, 60e3)
+        t = table(-50e3)
+        base, unit = carry_free(t)
+        self.assertAlmostEqual(fits.largest_step(t), max(unit, max(
+            t["therm_hz"][k] - 127 * 36e3 * (base[k] / base[7]) ** 2 for k in range(15))), delta=1e-3)
 
 
 class SettledRun(unittest.TestCase):
