@@ -134,71 +134,76 @@ def coarse_bands(work, blocks):
 
 
 def fine_segments(bands, middle, check):
-    """(band, code, duration, windows) a code. In each band: fine 0 after the band change, the
-    thermometer lines 0 to 6 one at a time, a pause, the binary units added from 896 by COUNTS, then
-    the lines 7 to 14; in the middle band a step from 2047 to STEP_TO follows, and with check the pairs
-    of CHECK_STEPS. Every staircase code is read early; the last code of each run is read again once
-    settled, which gives the share of a step still to come at the early window."""
+    """(band, code, duration, windows) a code. The bands other than the middle one at fine 0 and 2047
+    (their ends), then the middle band's staircase: fine 0 after the band change, the thermometer lines
+    0 to 6 one at a time, a pause, the binary units added from 896 by COUNTS, then the lines 7 to 14,
+    a step from 2047 to STEP_TO and, with check, the pairs of CHECK_STEPS. Every staircase code is read
+    early; the last code of each run is read again once settled, which gives the share of a step still
+    to come at the early window."""
     early = (SETTLE, SETTLE + WINDOW)
     late = (SETTLE + LATE, SETTLE + LATE + WINDOW)
     segments = []
-    for k, band in enumerate(bands):
-        for code in FINE_CODES:
-            windows = [early]
-            if code == 0:
-                start = 10e-9 if k == 0 else 8e-9
-                windows = [(start, start + WINDOW)]
-            elif code == THERM_LOW[-1]:
-                # the bits are small: the thermometer steps' slow tails go first
-                windows = [early, (PAUSE, PAUSE + WINDOW)]
-            elif code in (BINARY[-1], THERM_HIGH[-1]):
-                windows = [early, late]
-            segments.append((band, code, windows[-1][1] + GUARD, windows))
-        if band == middle:
-            segments.append((band, STEP_TO, 5e-9, []))
-            for pair in CHECK_STEPS if check else []:
-                for code in pair + pair:
-                    segments.append((band, code, CHECK_SETTLE + CHECK_WINDOW + GUARD,
-                                     [(CHECK_SETTLE, CHECK_SETTLE + CHECK_WINDOW)]))
+    ends = [band for band in bands if band != middle]
+    for k, band in enumerate(ends):
+        # the ring starts in the first; fine 2047 moves every node at once, whose bias recovers slowly
+        start = 10e-9 if k == 0 else 2.5e-9
+        segments.append((band, 0, start + 2e-9 + GUARD, [(start, start + 2e-9)]))
+        segments.append((band, 2047, 8e-9, [(5.8e-9, 7.8e-9)]))
+    for code in FINE_CODES:
+        windows = [early]
+        if code == 0:
+            start = 8e-9 if ends else 10e-9
+            windows = [(start, start + WINDOW)]
+        elif code == THERM_LOW[-1]:
+            # the binary steps are small: the thermometer steps' slow tails go first
+            windows = [early, (PAUSE, PAUSE + WINDOW)]
+        elif code in (BINARY[-1], THERM_HIGH[-1]):
+            windows = [early, late]
+        segments.append((middle, code, windows[-1][1] + GUARD, windows))
+    segments.append((middle, STEP_TO, 5e-9, []))
+    for pair in CHECK_STEPS if check else []:
+        for code in pair + pair:
+            segments.append((middle, code, CHECK_SETTLE + CHECK_WINDOW + GUARD,
+                             [(CHECK_SETTLE, CHECK_SETTLE + CHECK_WINDOW)]))
     return segments
 
 
 def fine_tables(work, blocks, bands, middle, check):
-    """Each band's fine table from its staircase's windows, the settling after the step in the middle
-    band and, with check, the steps of CHECK_STEPS read directly there ({(lo, hi): Hz})."""
+    """The middle band's fine table from its staircase, the other bands' ends ({band: (fine 0, fine
+    2047)}), the settling after the step and, with check, the steps of CHECK_STEPS read directly
+    ({(lo, hi): Hz})."""
     segments = fine_segments(bands, middle, check)
     crossings, starts = ring_crossings(work, blocks, "fine", [(b, c, d) for b, c, d, _ in segments])
-    tables, settle, direct = {}, None, {}
-    for band in bands:
-        read, checks = {}, []
-        for (b, code, duration, windows), start in zip(segments, starts):
-            if b != band:
-                continue
-            if not windows:
-                settle = fits.step_settling(crossings, start, start - WINDOW - 1e-9, start + duration)
-                continue
-            readings = [window_frequency(crossings, start + w0, start + w1) for w0, w1 in windows]
-            if settle is not None and band == middle:
-                checks.append(readings[0])
-                continue
+    read, checks, ends, settle, direct = {}, [], {}, None, {}
+    for (band, code, duration, windows), start in zip(segments, starts):
+        if not windows:
+            settle = fits.step_settling(crossings, start, start - WINDOW - 1e-9, start + duration)
+            continue
+        readings = [window_frequency(crossings, start + w0, start + w1) for w0, w1 in windows]
+        if band != middle:
+            ends.setdefault(band, {})[code] = readings[0]
+        elif settle is not None:
+            checks.append(readings[0])
+        else:
             read[code] = readings
-        for k, pair in enumerate(CHECK_STEPS if band == middle and check else []):
-            low1, high1, low2, high2 = checks[4 * k:4 * k + 4]
-            # up, down, up: a reading's lag and a slow drift cancel in the weighted mean
-            direct[pair] = ((high1 - low1) + 2 * (high1 - low2) + (high2 - low2)) / 4
-        runs = []
-        for before, codes in ((read[0][0], THERM_LOW[1:]), (None, BINARY), (None, THERM_HIGH)):
-            before = runs[-1][0][-1] if before is None else before
-            runs.append(fits.settled_run(before, [read[c][0] for c in codes], read[codes[-1]][-1]))
-        say(f"fine band {band}: share of a step still to come after {SETTLE * 1e9:g} ns: "
-            + ", ".join(f"{share:.4f}" for _, share in runs) + " (thermometer, binary, thermometer)")
-        codes = [0] + THERM_LOW[1:] + BINARY + THERM_HIGH
-        freqs = [read[0][0]] + [f for run, _ in runs for f in run]
-        tables[band] = {"band": band, **fits.fine_table(codes, freqs, LINES_IN),
-                        "f0_measured_hz": freqs[0], "f2047_hz": freqs[-1]}
+    for k, pair in enumerate(CHECK_STEPS if check else []):
+        low1, high1, low2, high2 = checks[4 * k:4 * k + 4]
+        # up, down, up: a reading's lag and a slow drift cancel in the weighted mean
+        direct[pair] = ((high1 - low1) + 2 * (high1 - low2) + (high2 - low2)) / 4
+    runs = []
+    for before, codes in ((read[0][0], THERM_LOW[1:]), (None, BINARY), (None, THERM_HIGH)):
+        before = runs[-1][0][-1] if before is None else before
+        runs.append(fits.settled_run(before, [read[c][0] for c in codes], read[codes[-1]][-1]))
+    say(f"fine band {middle}: share of a step still to come after {SETTLE * 1e9:g} ns: "
+        + ", ".join(f"{share:.4f}" for _, share in runs) + " (thermometer, binary, thermometer)")
+    codes = [0] + THERM_LOW[1:] + BINARY + THERM_HIGH
+    freqs = [read[0][0]] + [f for run, _ in runs for f in run]
+    table = {"band": middle, **fits.fine_table(codes, freqs, LINES_IN),
+             "f0_measured_hz": freqs[0], "f2047_hz": freqs[-1]}
+    ends = {band: (pair[0], pair[2047]) for band, pair in ends.items()}
     if settle is None:
         raise BenchError("the settling step was not run")
-    return tables, settle, direct
+    return table, ends, settle, direct
 
 
 # the DTC
@@ -426,7 +431,7 @@ def main():
     blocks = loop.blocks_netlist(work, "blocks")
     notes = {}
 
-    # DCO bands: a few measured, the curve between them, then the staircases of the bands in use
+    # DCO bands: a few measured, the curve between them, then the bands in use and the middle one's staircase
     LAPS[:] = [time.time(), cpu_seconds()]
     low, high = coarse_bands(work, blocks)
     lap("coarse bands")
@@ -437,13 +442,13 @@ def main():
         try:
             used.append(fits.band_for(curve_low, curve_high, f))
         except MeasureError:
-            # the band curve misses this end of the range: the staircase goes to the last band there
+            # the band curve misses this end of the range: the last band there is measured
             say(f"{corner}: no band holds {f / 1e9:g} GHz, band {end} is measured in its place")
             used.append(end)
     bands = sorted(set(used))
     say(f"{corner}: coarse " + ", ".join(f"{b}: {low[b] / 1e9:.4f}/{high[b] / 1e9:.4f}" for b in COARSE_BANDS)
-        + f" GHz; staircases in bands {bands}, {middle} for {F_MID / 1e9} GHz")
-    # the staircases in the background while the DTC, the divider and the detector run
+        + f" GHz; bands {bands} measured, the staircase in {middle} for {F_MID / 1e9} GHz")
+    # the fine run in the background while the DTC, the divider, the detector and the noise run
     check = corner in CHECK_CORNERS
     ring = POOL.submit(fine_tables, work, blocks, bands, middle, check)
 
@@ -489,13 +494,13 @@ def main():
         missing = err
     lap("noise")
 
-    tables, settle, direct = ring.result()
-    lap("staircases (background)")
-    for band, table in tables.items():
-        low[band], high[band] = table["f0_measured_hz"], table["f2047_hz"]
+    mid, ends, settle, direct = ring.result()
+    lap("fine run (background)")
+    ends[middle] = (mid["f0_measured_hz"], mid["f2047_hz"])
+    for band, (f0, f2047) in ends.items():
+        low[band], high[band] = f0, f2047
     curve_low, curve_high = fits.band_curve(low), fits.band_curve(high)
     delay, tau, step_hz, _ = settle
-    mid = tables[middle]
     figure("band_2875", middle)
     figure("fine_range_mhz", (mid["f2047_hz"] - mid["f0_measured_hz"]) / 1e6)
     figure("therm_step_mhz", sum(mid["therm_hz"]) / 15 / 1e6)
@@ -512,14 +517,15 @@ def main():
     figure("dco_settle_delay_ps", delay * 1e12)
     figure("dco_settle_tau_ps", tau * 1e12)
     notes["dco"] = (f"ring deck of the loop bench (every load the ring sees), trap at {loop.TRAN_STEP}, crossings "
-                    f"by inverse cubic; bands {COARSE_BANDS} at fine 0 and 2047 and the staircase bands measured, "
-                    "the period a cubic in band between them; in each staircase band the thermometer lines 0 to 6 "
-                    "up from fine 0, the binary bits one at a time from 896 after a pause, the lines 7 to 14, "
+                    f"by inverse cubic; bands {COARSE_BANDS} and {bands} at fine 0 and 2047 measured, "
+                    f"the period a cubic in band between them; in band {middle} the thermometer lines 0 to 6 "
+                    "up from fine 0, the binary units added from 896 after a pause, the lines 7 to 14, "
                     f"each read over {WINDOW * 1e9:g} ns from {SETTLE * 1e9:g} ns after its change and corrected for "
                     "the share of a step still to come there (the share that brings each run to a settled reading "
                     f"of its last code); the binary node read at {LINES_IN} lines in at {COUNTS} units, a "
                     f"polynomial of degree {fits.DEGREE} in the units, scaled by (f / f_measured)^2 at other "
-                    "lines; the lines above it read at 127 units less the binary span's growth; settling from a step "
+                    "lines; the lines above it read at 127 units less the binary span's growth; other bands scaled from it; "
+                    "settling from a step "
                     f"of fine 2047 to {STEP_TO} in band {middle} ({step_hz / 1e6:.1f} MHz), a delay then first order "
                     "with a free phase jump")
 
@@ -528,7 +534,7 @@ def main():
         "dco": {
             "band_f0_hz": curve_low, "band_f2047_hz": curve_high,
             "band_measured": sorted(low),
-            "fine": [{k: tables[b][k] for k in ("band", "f0_hz", "therm_hz", "binary")} for b in bands],
+            "fine": [{k: mid[k] for k in ("band", "f0_hz", "therm_hz", "binary")}],
             "settle_delay_s": delay, "settle_tau_s": tau,
         },
         "div": {"delay_s": div_delay, "high_s": div_high,

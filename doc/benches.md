@@ -285,39 +285,53 @@ The DCO runs in the loop bench's ring deck (every load the ring sees, trap at a 
 crossing of o0p - o0n is placed by the inverse cubic through the four points around it. A first run
 measures bands 0, 21, 42 and 63 at fine 0 and then at 2047. The period of each band is a cubic in the
 band through these (through the same four of dco_tune's bands, the cubic meets the other 60 within 0.1%
-at every corner), and the bands for 2.8, 2.875 and 3.0 GHz are chosen from that curve. A second run takes each of the three through a staircase of 23
-fine codes: fine 0, the thermometer lines 0 to 6 one at a time, a 10 ns pause, the binary bits added
-one at a time (897, 899, ..., 1023), then the lines 7 to 14. Each code is read over 1.5 ns from 2.5 ns
-after its change, and every window ends 0.2 ns before the next change, whose line edges start 40 ps
-early and kick the ring's phase. Part of each step comes late because the line's attenuation node and
-the bias vxb recover over a few nanoseconds, so each reading still lacks a share of its own step and
-holds the same share of the step before it. The last code of each run (896 after the pause, 1023 and
-2047) is read again once settled, and the share is the one that brings the run's corrected steps to
-that reading (3.1 to 4.4% at tt and 6.9 to 9.6% at ss_hot in `make model-fit` runs on the schematic, alike
-for the thermometer lines and the bits).
+at every corner), and the bands for 2.8, 2.875 and 3.0 GHz are chosen from that curve. A second run
+reads the bands for 2.8 and 3.0 GHz at fine 0 and 2047, and then takes the band for 2.875 GHz through
+a staircase of 25 fine codes: fine 0, the thermometer lines 0 to 6 one at a time, a 10 ns pause, the
+binary units added at seven lines (896 plus 16, 32, 48, 63, 64, 80, 96, 112 and 127 units), then the
+lines 7 to 14. Each code is read over 1.5 ns from 2.5 ns after its change, and every window ends 0.2 ns
+before the next change, whose line edges start 40 ps early and kick the ring's phase. Part of each step
+comes late because the line's attenuation node and the bias vxb recover over a few nanoseconds, so
+each reading still lacks a share of its own step and holds the same share of the step before it. The
+last code of each run (896 after the pause, 1023 and 2047) is read again once settled, and the share is
+the one that brings the run's corrected steps to that reading.
 
-The settled frequencies give the linear fine model of the parameter file (f0, 15 thermometer and 7
-binary weights), the binary weights being those at fine 896 to 1023. A line's weight grows with the
-square of the frequency, about 5% across a band, while the model holds the binary weights at one
-value, so its carry steps (a thermometer weight less the binary span) grow from the bottom of a band
-to its top. In the middle band a step from fine 2047 to 1024 follows, fitted as a delay and then a
-first order approach with a free phase jump. The staircase bands' ends join the band curve as measured
-bands. A fit of the whole phase record with a jump, a step and one slow part a change did not hold: the
-lines' slow parts differ from line to line (lines on o0, where the crossings are read, also move the
-crossing's own phase as their nodes recover).
+The seven binary lines share one attenuation node (x15) with 127 switched units and one always in, so
+the frequency there depends on the number of units in and not on which bits are set, and the node's
+sensitivity grows about 12% over its span. The parameter file therefore gives, for the staircase band,
+the thermometer weights and the binary node as frequency against units in at seven lines. The model
+fits a quadratic in the units and scales it by (f / f_measured)^2 at other line counts (doc/model.md).
+The lines 7 to 14 are read at 127 units, so their weights are the steps less the growth of the binary
+span between the two line counts. Other bands are scaled from the staircase band by the square of the
+ratio of their mid frequencies, with their own ends from the band curve. In the middle band a step from
+fine 2047 to 1024 follows, fitted as a delay and then a first order approach with a free phase jump.
+The measured bands' ends join the band curve as measured bands.
+
+At tt the same run then steps between 1919 and 1920 (the largest carry), 1087 and 1088 (the binary
+node's middle at eight lines), 1023 and 1024 (the carry into line 7) and 63 and 64 (the node's middle at
+no line), each pair as low, high, low, high with 6 ns of settling and a 3 ns window. The step is the
+mean of the up, down and up differences weighted 1, 2, 1, which cancels a reading's lag and a slow
+drift. Each is printed beside the fitted table's step, and fine_check_error_khz is the largest
+difference, which must stay within 10 kHz.
+
+A fit of the whole phase record with a jump, a step and one slow part a change did not hold: the lines'
+slow parts differ from line to line (lines on o0, where the crossings are read, also move the crossing's
+own phase as their nodes recover).
 
 | figure | meaning |
 |---|---|
 | band_2875 | band used for 2.875 GHz |
 | fine_range_mhz, therm_step_mhz | its fine range and mean thermometer step |
-| fine_step_max_khz | largest 1-LSB step of its linear fine model |
+| fine_step_max_khz | largest 1-LSB step of its fitted fine table |
+| fine_step_C_khz, fine_step_C_fit_khz | at tt, the step from code C to C + 1 read directly, and the table's |
+| fine_check_error_khz | at tt, the largest difference of the two |
 | dco_settle_delay_ps, dco_settle_tau_ps | the settling after a code change |
 | dtc_lsb_ps, dtc_range_ps, dtc_inl_ps, dtc_inl_last_code | the DTC's fit over codes D_OFF - 1 to D_OFF + T(2.8 GHz) / LSB + 1 |
 | div_delay_ps, div_high_ns | ring edge to div_out rising, and div_out's high time at N = 28 |
 | div_release_ps | reset's fall to the restart of the cells (a divider with a reset port only) |
 | bbpd_offset_ps, bbpd_mixed_ps | the lead at which bb turns 1, and the span over which it reads either way |
 | bbpd_lead_window_ns | the largest lead still read as one |
-| measure_minutes | time spent up to the written parameter file |
+| measure_minutes, measure_cpu_minutes | wall and CPU time spent up to the written parameter file |
 
 The DTC table follows `benches/dtc.sp` (one code a reference period, the code written 7 ns after the
 previous edge) at a 20 ps largest step, which moved the table by 0.17 ps at most against 25 ps and

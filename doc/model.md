@@ -49,9 +49,17 @@ It exits non-zero on a missing, cut or garbled parameter file, or on a value out
 takes div_out's falling edge, because the detector samples edge flags. The ck8 edges drive the core's
 counter whenever the core has one.
 
-The tuning fit gives f = f0 + sum of the thermometer lines on + sum of the binary bits on, for each
-band listed in `dco.fine`. Other bands take `band_f0_hz` and the steps of the nearest listed band,
-scaled by the square of the ratio of the bands' mid frequencies. A run can be unquantised: the DCO then
+For each band listed in `dco.fine`, the frequency is f0 plus the weights of the thermometer lines on,
+plus the binary node's pull at the number of units in (fine[6:0], 0 to 127). The seven binary lines
+share one attenuation node, so the node's pull depends on the count of units and not on which bits are
+set, and a bit measured alone does not add up (bit 6 alone reads more than bits 0 to 5 together). The
+file gives the node as a table of frequency against units in (`binary.units`, `binary.df_hz`) at
+`binary.lines_in` thermometer lines. The model fits a quadratic in the units to it by least squares,
+takes the curve less its value at no unit, and scales it by (f / f_measured)^2, where f is the
+frequency at the code's lines with no unit in and f_measured the same at `lines_in`. A file with the
+older `bin_hz` (seven weights, one a bit) is still read as a sum of bits. Other bands take
+`band_f0_hz` and the steps of the nearest listed band, scaled by the square of the ratio of the bands'
+mid frequencies. A run can be unquantised: the DCO then
 follows the filter's y with its ten fractional bits, straight between the codes on either side.
 
 Without a sequencer in the core (the first logic landing), every run starts at its word's presets in
