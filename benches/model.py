@@ -359,7 +359,14 @@ def detector_run(work, blocks, netlist, name, leads, high, shift, warm=6):
         if b - a < high + 0.5e-9:
             raise BenchError("the detector sweep's pulses overlap")
     text = detector_deck(blocks, netlist, pulses, high, len(plan) + 1, D_OFF)
-    run_ngspice(work, name, text)
+    try:
+        run_ngspice(work, name, text)
+    except BenchError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+        # trap stalled on a latch's decision at tt (pd_fine, 10.8 ns): the same deck again with gear
+        say(f"{name}: {err}; run again with method=gear")
+        run_ngspice(work, name, text.replace(".options method=trap rshunt=1e12", ".options method=gear rshunt=1e12"))
     waves = read_wrdata(os.path.join(work, "pd.txt"), ["v(ref_ck)", "v(dtc_out)", "v(bb)"])
     os.replace(os.path.join(work, "pd.txt"), os.path.join(work, name + ".txt"))
     ref = rising_edges(*waves["v(ref_ck)"], vdd / 2, 0.1 * vdd)
@@ -378,8 +385,8 @@ def detector(work, blocks, netlist, high, dtc_delay):
     # the pins' lead against the plan: the receiver's delay, the stage's and the DTC's
     shift -= sum(lead - plan for (lead, _), plan in zip(pairs, coarse)) / len(coarse)
     edge = fits.lead_window([lead for lead, _ in pairs], [bit for _, bit in pairs])
-    zero = [1e-12 * k for k in range(-12, 13)]
-    window = [edge + 25e-12 * k for k in range(-12, 13)]
+    zero = [1e-12 * k for k in range(-8, 9)]
+    window = [edge + 40e-12 * k for k in range(-7, 8)]
     pairs = detector_run(work, blocks, netlist, "pd_fine", zero + window, high, shift)
     near = pairs[:len(zero)]
     far = pairs[len(zero):]
@@ -431,8 +438,10 @@ def main():
     blocks = loop.blocks_netlist(work, "blocks")
     notes = {}
 
-    # DCO bands: a few measured, the curve between them, then the bands in use and the middle one's staircase
+    # two runs at once in a fixed order: the DTC table and then the fine run in the background, the
+    # coarse bands, the divider, the detector and the noise in front
     LAPS[:] = [time.time(), cpu_seconds()]
+    table = POOL.submit(dtc_table, work, blocks, netlist)
     low, high = coarse_bands(work, blocks)
     lap("coarse bands")
     curve_low, curve_high = fits.band_curve(low), fits.band_curve(high)
@@ -448,12 +457,13 @@ def main():
     bands = sorted(set(used))
     say(f"{corner}: coarse " + ", ".join(f"{b}: {low[b] / 1e9:.4f}/{high[b] / 1e9:.4f}" for b in COARSE_BANDS)
         + f" GHz; bands {bands} measured, the staircase in {middle} for {F_MID / 1e9} GHz")
-    # the fine run in the background while the DTC, the divider, the detector and the noise run
     check = corner in CHECK_CORNERS
     ring = POOL.submit(fine_tables, work, blocks, bands, middle, check)
 
-    delays = dtc_table(work, blocks, netlist)
-    lap("dtc table")
+    div_delay, div_high, div_release = divider_timing(work, blocks, netlist)
+    lap("divider")
+    delays = table.result()
+    lap("dtc table (background)")
     inl, lsb, first, last = fits.dtc_inl(delays, D_OFF, F_LOW)
     figure("dtc_lsb_ps", lsb * 1e12)
     figure("dtc_range_ps", (delays[255] - delays[0]) * 1e12)
@@ -462,8 +472,6 @@ def main():
     notes["dtc"] = ("benches/dtc.sp's method: the divider's output stage drives the DTC, 20 fF load, one code a "
                     f"reference period; dtc_inl_ps is the gain-offset fit's largest error over codes {first} to {last}")
 
-    div_delay, div_high, div_release = divider_timing(work, blocks, netlist)
-    lap("divider")
     figure("div_delay_ps", div_delay * 1e12)
     figure("div_high_ns", div_high * 1e9)
     if div_release is not None:
