@@ -522,6 +522,15 @@ def main():
         figure(f"fine_step_{low_code}_fit_khz", fitted / 1e3)
     if errors:
         figure("fine_check_error_khz", max(errors) / 1e3)
+    # other bands take the middle band's steps scaled by the square of the mid frequencies
+    spans = []
+    for band, (f0, f2047) in ends.items():
+        if band == middle:
+            continue
+        ratio = (f0 + f2047) / (curve[0] + curve[2047])
+        spans.append((ratio ** 2 * (curve[2047] - curve[0])) / (f2047 - f0) - 1)
+    if spans:
+        figure("fine_span_scaled_error_pct", 100 * max(spans, key=abs))
     figure("dco_settle_delay_ps", delay * 1e12)
     figure("dco_settle_tau_ps", tau * 1e12)
     notes["dco"] = (f"ring deck of the loop bench (every load the ring sees), trap at {loop.TRAN_STEP}, crossings "

@@ -278,8 +278,10 @@ tt file has white FM at -87.5 dBc/Hz.
 `benches/model.py` is a command bench with every block in its cell list. It measures the blocks at
 the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes the loop model's parameter file
 `model_params.json` into its run folder and runs `build/model/sprigmodel` on it, whose figures it prints.
-The fits are in `meas/fits.py`, tested in `tests/test_fits.py`. The staircase run goes in the background
-while the DTC, divider, detector and noise runs follow one another, so two ngspice processes run at once.
+The fits are in `meas/fits.py`, tested in `tests/test_fits.py`. Two ngspice processes run at once in a
+fixed order: the DTC table and then the fine run go in the background, while the coarse bands, the
+divider, the detector and the noise runs follow one another in front. The bench prints each stage's
+wall and CPU time to its log.
 
 The DCO runs in the loop bench's ring deck (every load the ring sees, trap at a 7 ps step), and each
 crossing of o0p - o0n is placed by the inverse cubic through the four points around it. A first run
@@ -325,6 +327,7 @@ own phase as their nodes recover).
 | fine_step_max_khz | largest 1-LSB step of its fitted fine table |
 | fine_step_C_khz, fine_step_C_fit_khz | at tt, the step from code C to C + 1 read directly, and the table's |
 | fine_check_error_khz | at tt, the largest difference of the two |
+| fine_span_scaled_error_pct | the fine range of the other measured bands as the model scales it from the middle band, against their own (largest error) |
 | dco_settle_delay_ps, dco_settle_tau_ps | the settling after a code change |
 | dtc_lsb_ps, dtc_range_ps, dtc_inl_ps, dtc_inl_last_code | the DTC's fit over codes D_OFF - 1 to D_OFF + T(2.8 GHz) / LSB + 1 |
 | div_delay_ps, div_high_ns | ring edge to div_out rising, and div_out's high time at N = 28 |
@@ -340,8 +343,12 @@ halves the run time of 10 ps. The divider runs on a fixture ring node pair (a DC
 moves with the period while the divider's own delay does not, so the two periods fix its whole ring
 cycles. The detector is driven by the reference receiver and, through the DTC at code D_OFF, by the
 divider's output stage with div_out's measured high time. A coarse run places dtc_out's lead every
-0.5 ns across the period, and a fine run sweeps it in 1 ps steps from -12 to +12 ps and in 25 ps steps
-across the end of the lead window, the leads being read at the pins. Near zero the noise-free latch can
+0.5 ns across the period, and a fine run sweeps it in 1 ps steps from -8 to +8 ps and in 40 ps steps
+over 280 ps either side of the end of the lead window, the leads being read at the pins. The fine run
+had 25 steps of 1 ps and 25 of 25 ps before, so the offset must now fall within 8 ps (it ranged from
+-4.6 to +1.5 ps over the corners in R5) and the lead window is placed within 20 ps instead of 12.5 ps.
+When trap stalls on a latch's decision (timestep too small, seen in the fine run at tt), the same deck
+runs again with gear. Near zero the noise-free latch can
 read a lead of a few ps either way, depending on its previous decision (from -0.2 to +1.8 ps in a
 `make model-fit` run at tt on the schematic),
 so the offset is the middle of the span from the smallest lead read as 1 to the largest read as 0. The
