@@ -336,6 +336,8 @@ def detector_deck(blocks, netlist, pulses, high, cycles, code):
             + instance(netlist, "xpd", "bbpd", {"bb": "bb", "ref_ck": "ref_ck", "dtc_out": "dtc_out", "ib": "ib_pd",
                                                  "vddh": "vddh", "vdd": "vdd", "vss": "0"})
             + "Cw_bb bb 0 22f\n"
+            + "* ib_pd's wiring as in the top and in R5: without it the detector's bias diode stalled trap at tt\n"
+            + "Cw_ib_pd ib_pd 0 40f\n"
             + instance(netlist, "xbias", "bias", {
                 "ib_dco": "u0", "ib_div": "u1", "ib_pd": "ib_pd", **{f"ib_divbuf{k}": f"u{k + 2}" for k in range(4)},
                 **{f"ib_buf{k}": f"u{k + 6}" for k in range(8)}, "vddh": "vddh", "vdd": "vdd", "vss": "0"})
