@@ -362,3 +362,18 @@ were retired with the two-run form; the table is kept as the record of the swap.
   Fix: as in the loop bench, the part's op with the ring's bias voltages as node sets, then `.ic`.
 - **LC check oscillator started at 1e11 V.** Cause: `.ic` without `uic` shorts the set voltage through
   the inductor in the operating point. Fix: `uic`.
+- **The fine model read bit 6 as 305 kHz more than bits 0 to 5 together.** Cause: the seven binary lines
+  share one attenuation node, so a bit measured alone is not its share of the node's pull, and the sum of
+  bits stepped 305 kHz at 63 to 64 where the circuit does not. Fix: the node is read against units in
+  (0 to 127) at seven lines and fitted by a quadratic, scaled by (f / f_measured)^2 at other lines.
+- **The model bench's detector fine run stalled at tt** ("timestep too small" in the detector's bias
+  diode at 10.8 ns, again at 50.8 ns with gear). Cause: ib_pd had no capacitance of its own in the
+  bench's deck. Fix: its 40 fF of wiring, as in the top and in R5.
+- **The fitted fine table missed the direct steps at tt by up to 79 kHz** (run fit2_tt, schematic:
+  1023 to 1024 fitted 119.0 kHz, read 39.7). Cause: a carry is a 4.6 MHz line less the binary span,
+  and each line's step read over 1.5 ns with its settling share corrected is not known to 10 kHz;
+  the direct readings also follow steps of several hundred codes whose slow tails last past 6 ns. Open.
+- **The detector's noise came out as 2.5e5 s in the model bench** (run fit2_tt), so the model refuses
+  the parameter file. Cause: the noise deck reads the master latch's outputs and clock lines
+  (xpd.mp, xpd.mn, xpd.ckp, xpd.ckn), which the edge-flag detector no longer has, so the gains are
+  about 5e-19. Open.
