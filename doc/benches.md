@@ -357,6 +357,25 @@ through the supply ramp and released at 6.1 ns. The first div_out edge comes nin
 edge that restarts the cells, and the release time is taken to the middle of the ring period ending at
 that edge.
 
+The run time was cut in four places, each with its cost. The staircase is taken in the band for
+2.875 GHz alone, and the bands for 2.8 and 3.0 GHz are read only at their ends, so the model scales
+their steps from the middle band. In run fit2_tt (schematic) the fine range scaled so differs from the
+measured one by -0.6% in band 31 and +7.0% in band 38. The ring's device noise is taken at 8 bias
+points over the cycle instead of 16. From the 16 points of run fit2_tt, every other one gives
+L(1 MHz) -86.5 against -87.5 dBc/Hz and a flicker corner of 869 against 939 Hz, so the white part is
+about 1 dB pessimistic. The detector's fine sweep is shorter (above), and the DTC table runs in the
+background beside the divider and the detector. Every DTC code is still measured, so the INL covers
+L9's range. Run fit2_tt had every cut but the 8 noise points, and its stages took the following wall times
+with two runs at once on a loaded host (28.8 CPU-minutes, 17.4 minutes to the parameter file).
+
+| stage | wall time at tt |
+|---|---|
+| coarse bands (beside the DTC table) | 134 s |
+| divider | 180 s |
+| detector | 257 s |
+| noise (ISF kicks 187 s, device noise at 16 points 15 s, timing 32 s) | 234 s |
+| fine run with the direct steps (773 CPU-s), after the rest | 240 s |
+
 The noise section and the detector's noise come from `benches/model_noise.py`, run at the band used for
 2.875 GHz and the fine code the band curve gives for it. Without that file the bench writes
 `model_params.partial.json` and fails.
