@@ -296,7 +296,8 @@ before the next change, whose line edges start 40 ps early and kick the ring's p
 comes late because the line's attenuation node and the bias vxb recover over a few nanoseconds, so
 each reading still lacks a share of its own step and holds the same share of the step before it. The
 last code of each run (896 after the pause, 1023 and 2047) is read again once settled, and the share is
-the one that brings the run's corrected steps to that reading.
+the one that brings the run's corrected steps to that reading (3.3 to 3.9% in run fit2_tt on the
+schematic, alike for the lines and the binary units).
 
 The seven binary lines share one attenuation node (x15) with 127 switched units and one always in, so
 the frequency there depends on the number of units in and not on which bits are set, and the node's
@@ -314,7 +315,9 @@ node's middle at eight lines), 1023 and 1024 (the carry into line 7) and 63 and 
 no line), each pair as low, high, low, high with 6 ns of settling and a 3 ns window. The step is the
 mean of the up, down and up differences weighted 1, 2, 1, which cancels a reading's lag and a slow
 drift. Each is printed beside the fitted table's step, and fine_check_error_khz is the largest
-difference, which must stay within 10 kHz.
+difference, which must stay within 10 kHz. In run fit2_tt (schematic) it did not: the table gave
+20.5, 35.5, 119.0 and 34.6 kHz against 49.8, 30.4, 39.7 and 28.6 kHz read directly, and its largest
+step (fine_step_max_khz) was 171.8 kHz, at a carry (doc/failures.md).
 
 A fit of the whole phase record with a jump, a step and one slow part a change did not hold: the lines'
 slow parts differ from line to line (lines on o0, where the crossings are read, also move the crossing's
