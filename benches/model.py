@@ -187,9 +187,10 @@ def fine_tables(work, blocks, bands, middle, check):
         else:
             read[code] = readings
     for k, pair in enumerate(CHECK_STEPS if check else []):
-        low1, high1, low2, high2 = checks[4 * k:4 * k + 4]
-        # up, down, up: a reading's lag and a slow drift cancel in the weighted mean
-        direct[pair] = ((high1 - low1) + 2 * (high1 - low2) + (high2 - low2)) / 4
+        _, high1, low2, high2 = checks[4 * k:4 * k + 4]
+        # the first reading still holds the tail of the large step before the pair (up to 40 kHz at
+        # tt); the mean of the down and up steps after it cancels a reading's lag
+        direct[pair] = ((high1 - low2) + (high2 - low2)) / 2
     runs = []
     for before, codes in ((read[0][0], THERM_LOW[1:]), (None, BINARY), (None, THERM_HIGH)):
         before = runs[-1][0][-1] if before is None else before

@@ -313,11 +313,15 @@ The measured bands' ends join the band curve as measured bands.
 At tt the same run then steps between 1919 and 1920 (the largest carry), 1087 and 1088 (the binary
 node's middle at eight lines), 1023 and 1024 (the carry into line 7) and 63 and 64 (the node's middle at
 no line), each pair as low, high, low, high with 6 ns of settling and a 3 ns window. The step is the
-mean of the up, down and up differences weighted 1, 2, 1, which cancels a reading's lag and a slow
-drift. Each is printed beside the fitted table's step, and fine_check_error_khz is the largest
-difference, which must stay within 10 kHz. In run fit2_tt (schematic) it did not: the table gave
-20.5, 35.5, 119.0 and 34.6 kHz against 49.8, 30.4, 39.7 and 28.6 kHz read directly, and its largest
-step (fine_step_max_khz) was 171.8 kHz, at a carry (doc/failures.md).
+mean of the down and up differences after the first high reading, which cancels a reading's lag. The
+first up step is left out because the first low reading still holds the tail of the large step before
+the pair (it read 77.6 kHz at 1919 in run fit2_tt, against 39.5 and 42.5 for the next two). Each is printed beside the fitted table's step, and fine_check_error_khz is the largest
+difference, which must stay within 10 kHz. In run fit2_tt (schematic, the check's readings taken again
+from its stored waveform with this estimator) it did not. The binary node's steps agree (1087 to 1088:
+35.5 kHz fitted, 35.6 read; 63 to 64: 34.6 and 35.1), but the carries do not (1919 to 1920: 20.5 and
+41.0; 1023 to 1024: 119.0 and 40.1), so fine_check_error_khz is 78.9. The table's largest step
+(fine_step_max_khz) is 171.8 kHz, at a carry, so the thermometer weights and not the binary node are
+now the limit (doc/failures.md).
 
 A fit of the whole phase record with a jump, a step and one slow part a change did not hold: the lines'
 slow parts differ from line to line (lines on o0, where the crossings are read, also move the crossing's

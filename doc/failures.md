@@ -369,10 +369,11 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **The model bench's detector fine run stalled at tt** ("timestep too small" in the detector's bias
   diode at 10.8 ns, again at 50.8 ns with gear). Cause: ib_pd had no capacitance of its own in the
   bench's deck. Fix: its 40 fF of wiring, as in the top and in R5.
-- **The fitted fine table missed the direct steps at tt by up to 79 kHz** (run fit2_tt, schematic:
-  1023 to 1024 fitted 119.0 kHz, read 39.7). Cause: a carry is a 4.6 MHz line less the binary span,
-  and each line's step read over 1.5 ns with its settling share corrected is not known to 10 kHz;
-  the direct readings also follow steps of several hundred codes whose slow tails last past 6 ns. Open.
+- **The fitted fine table missed the direct carries at tt by up to 79 kHz** (run fit2_tt, schematic:
+  1023 to 1024 fitted 119.0 kHz, read 40.1; the binary node's own steps agree within 0.6 kHz). Cause:
+  a carry is a 4.6 MHz line less the binary span, and a line's step read over 1.5 ns with its settling
+  share corrected is not known to 10 kHz. Open. The direct check's first step of each pair also held
+  the tail of the large step before it (77.6 kHz at 1919). Fix: that step is left out.
 - **The detector's noise came out as 2.5e5 s in the model bench** (run fit2_tt), so the model refuses
   the parameter file. Cause: the noise deck reads the master latch's outputs and clock lines
   (xpd.mp, xpd.mn, xpd.ckp, xpd.ckn), which the edge-flag detector no longer has, so the gains are
