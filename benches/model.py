@@ -337,6 +337,8 @@ def detector_deck(blocks, netlist, pulses, high, cycles, code):
             + instance(netlist, "xpd", "bbpd", {"bb": "bb", "ref_ck": "ref_ck", "dtc_out": "dtc_out", "ib": "ib_pd",
                                                  "vddh": "vddh", "vdd": "vdd", "vss": "0"})
             + "Cw_bb bb 0 22f\n"
+            + "* ib_pd's wiring as in the top and in R5: without it the bias diode stalled trap at tt\n"
+            + "Cw_ib_pd ib_pd 0 40f\n"
 
             + instance(netlist, "xbias", "bias", {
                 "ib_dco": "u0", "ib_div": "u1", "ib_pd": "ib_pd", **{f"ib_divbuf{k}": f"u{k + 2}" for k in range(4)},
@@ -361,16 +363,7 @@ def detector_run(work, blocks, netlist, name, leads, high, shift, warm=6):
         if b - a < high + 0.5e-9:
             raise BenchError("the detector sweep's pulses overlap")
     text = detector_deck(blocks, netlist, pulses, high, len(plan) + 1, D_OFF)
-    try:
-        run_ngspice(work, name, text)
-    except BenchError as err:
-        if "timestep too small" not in str(err).lower():
-            raise
-        # trap stalled in the detector's bias diode at tt (pd_fine, 10.8 ns), and ib_pd's 40 fF of
-        # wiring cures it there, but at ss_hot the same capacitance fails the transient op: the deck
-        # again with it
-        say(f"{name}: {err}; run again with ib_pd's wiring capacitance")
-        run_ngspice(work, name, text.replace("Cw_bb bb 0 22f\n", "Cw_bb bb 0 22f\nCw_ib_pd ib_pd 0 40f\n"))
+    run_ngspice(work, name, text)
     waves = read_wrdata(os.path.join(work, "pd.txt"), ["v(ref_ck)", "v(dtc_out)", "v(bb)"])
     os.replace(os.path.join(work, "pd.txt"), os.path.join(work, name + ".txt"))
     ref = rising_edges(*waves["v(ref_ck)"], vdd / 2, 0.1 * vdd)

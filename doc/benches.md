@@ -354,9 +354,8 @@ divider's output stage with div_out's measured high time. A coarse run places dt
 over 280 ps either side of the end of the lead window, the leads being read at the pins. The fine run
 had 25 steps of 1 ps and 25 of 25 ps before, so the offset must now fall within 8 ps (it ranged from
 -4.6 to +1.5 ps over the corners in R5) and the lead window is placed within 20 ps instead of 12.5 ps.
-When trap stalls in the detector's bias diode (timestep too small, seen in the fine run at tt), the
-same deck runs again with ib_pd's 40 fF of wiring, which cures it at tt. The capacitance is not in the
-first run because at ss_hot it fails the transient operating point. Near zero the noise-free latch can
+ib_pd carries its 40 fF of wiring, as in the top and in R5: without it trap stalled in the
+detector's bias diode in the fine run at tt. Near zero the noise-free latch can
 read a lead of a few ps either way, depending on its previous decision (from -0.2 to +1.8 ps in a
 `make model-fit` run at tt on the schematic),
 so the offset is the middle of the span from the smallest lead read as 1 to the largest read as 0. The

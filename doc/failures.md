@@ -368,8 +368,9 @@ were retired with the two-run form; the table is kept as the record of the swap.
   (0 to 127) at seven lines and fitted by a quadratic, scaled by (f / f_measured)^2 at other lines.
 - **The model bench's detector fine run stalled at tt** ("timestep too small" in the detector's bias
   diode at 10.8 ns, again at 50.8 ns with gear). Cause: ib_pd had no capacitance of its own in the
-  bench's deck. Fix: its 40 fF of wiring, as in the top and in R5, in a second run after such a stall,
-  because with it the transient operating point failed at ss_hot (run fit2_ss_hot_1).
+  bench's deck. Fix: its 40 fF of wiring, as in the top and in R5.
+- **The model bench's detector coarse run finds no transient operating point at ss_hot** (trouble in
+  the same bias diode xqib, with or without ib_pd's wiring; runs fit2_ss_hot_1 and fit2_ss_hot). Open.
 - **The fitted fine table missed the direct carries at tt by up to 79 kHz** (run fit2_tt, schematic:
   1023 to 1024 fitted 119.0 kHz, read 40.1; the binary node's own steps agree within 0.6 kHz). Cause:
   a carry is a 4.6 MHz line less the binary span, and a line's step read over 1.5 ns with its settling
