@@ -278,46 +278,70 @@ tt file has white FM at -87.5 dBc/Hz.
 `benches/model.py` is a command bench with every block in its cell list. It measures the blocks at
 the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes the loop model's parameter file
 `model_params.json` into its run folder and runs `build/model/sprigmodel` on it, whose figures it prints.
-The fits are in `meas/fits.py`, tested in `tests/test_fits.py`. The staircase run goes in the background
-while the DTC, divider, detector and noise runs follow one another, so two ngspice processes run at once.
+The fits are in `meas/fits.py`, tested in `tests/test_fits.py`. Two ngspice processes run at once in a
+fixed order: the DTC table and then the fine run go in the background, while the coarse bands, the
+divider, the detector and the noise runs follow one another in front. The bench prints each stage's
+wall and CPU time to its log.
 
 The DCO runs in the loop bench's ring deck (every load the ring sees, trap at a 7 ps step), and each
 crossing of o0p - o0n is placed by the inverse cubic through the four points around it. A first run
 measures bands 0, 21, 42 and 63 at fine 0 and then at 2047. The period of each band is a cubic in the
 band through these (through the same four of dco_tune's bands, the cubic meets the other 60 within 0.1%
-at every corner), and the bands for 2.8, 2.875 and 3.0 GHz are chosen from that curve. A second run takes each of the three through a staircase of 23
-fine codes: fine 0, the thermometer lines 0 to 6 one at a time, a 10 ns pause, the binary bits added
-one at a time (897, 899, ..., 1023), then the lines 7 to 14. Each code is read over 1.5 ns from 2.5 ns
-after its change, and every window ends 0.2 ns before the next change, whose line edges start 40 ps
-early and kick the ring's phase. Part of each step comes late because the line's attenuation node and
-the bias vxb recover over a few nanoseconds, so each reading still lacks a share of its own step and
-holds the same share of the step before it. The last code of each run (896 after the pause, 1023 and
-2047) is read again once settled, and the share is the one that brings the run's corrected steps to
-that reading (3.1 to 4.4% at tt and 6.9 to 9.6% at ss_hot in `make model-fit` runs on the schematic, alike
-for the thermometer lines and the bits).
+at every corner), and the bands for 2.8, 2.875 and 3.0 GHz are chosen from that curve. A second run
+reads the bands for 2.8 and 3.0 GHz at fine 0 and 2047, and then takes the band for 2.875 GHz through
+a staircase of 25 fine codes: fine 0, the thermometer lines 0 to 6 one at a time, a 10 ns pause, the
+binary units added at seven lines (896 plus 16, 32, 48, 63, 64, 80, 96, 112 and 127 units), then the
+lines 7 to 14. Each code is read over 1.5 ns from 2.5 ns after its change, and every window ends 0.2 ns
+before the next change, whose line edges start 40 ps early and kick the ring's phase. Part of each step
+comes late because the line's attenuation node and the bias vxb recover over a few nanoseconds, so
+each reading still lacks a share of its own step and holds the same share of the step before it. The
+last code of each run (896 after the pause, 1023 and 2047) is read again once settled, and the share is
+the one that brings the run's corrected steps to that reading (3.3 to 3.9% in run fit2_tt on the
+schematic, alike for the lines and the binary units).
 
-The settled frequencies give the linear fine model of the parameter file (f0, 15 thermometer and 7
-binary weights), the binary weights being those at fine 896 to 1023. A line's weight grows with the
-square of the frequency, about 5% across a band, while the model holds the binary weights at one
-value, so its carry steps (a thermometer weight less the binary span) grow from the bottom of a band
-to its top. In the middle band a step from fine 2047 to 1024 follows, fitted as a delay and then a
-first order approach with a free phase jump. The staircase bands' ends join the band curve as measured
-bands. A fit of the whole phase record with a jump, a step and one slow part a change did not hold: the
-lines' slow parts differ from line to line (lines on o0, where the crossings are read, also move the
-crossing's own phase as their nodes recover).
+The seven binary lines share one attenuation node (x15) with 127 switched units and one always in, so
+the frequency there depends on the number of units in and not on which bits are set, and the node's
+sensitivity grows about 12% over its span. The parameter file therefore gives, for the staircase band,
+the thermometer weights and the binary node as frequency against units in at seven lines. The model
+fits a quadratic in the units and scales it by (f / f_measured)^2 at other line counts (doc/model.md).
+The lines 7 to 14 are read at 127 units, so their weights are the steps less the growth of the binary
+span between the two line counts. Other bands are scaled from the staircase band by the square of the
+ratio of their mid frequencies, with their own ends from the band curve. In the middle band a step from
+fine 2047 to 1024 follows, fitted as a delay and then a first order approach with a free phase jump.
+The measured bands' ends join the band curve as measured bands.
+
+At tt the same run then steps between 1919 and 1920 (the largest carry), 1087 and 1088 (the binary
+node's middle at eight lines), 1023 and 1024 (the carry into line 7) and 63 and 64 (the node's middle at
+no line), each pair as low, high, low, high with 6 ns of settling and a 3 ns window. The step is the
+mean of the down and up differences after the first high reading, which cancels a reading's lag. The
+first up step is left out because the first low reading still holds the tail of the large step before
+the pair (it read 77.6 kHz at 1919 in run fit2_tt, against 39.5 and 42.5 for the next two). Each is printed beside the fitted table's step, and fine_check_error_khz is the largest
+difference, which must stay within 10 kHz. In run fit2_tt (schematic, the check's readings taken again
+from its stored waveform with this estimator) it did not. The binary node's steps agree (1087 to 1088:
+35.5 kHz fitted, 35.6 read; 63 to 64: 34.6 and 35.1), but the carries do not (1919 to 1920: 20.5 and
+41.0; 1023 to 1024: 119.0 and 40.1), so fine_check_error_khz is 78.9. The table's largest step
+(fine_step_max_khz) is 171.8 kHz, at a carry, so the thermometer weights and not the binary node are
+now the limit (doc/failures.md).
+
+A fit of the whole phase record with a jump, a step and one slow part a change did not hold: the lines'
+slow parts differ from line to line (lines on o0, where the crossings are read, also move the crossing's
+own phase as their nodes recover).
 
 | figure | meaning |
 |---|---|
 | band_2875 | band used for 2.875 GHz |
 | fine_range_mhz, therm_step_mhz | its fine range and mean thermometer step |
-| fine_step_max_khz | largest 1-LSB step of its linear fine model |
+| fine_step_max_khz | largest 1-LSB step of its fitted fine table |
+| fine_step_C_khz, fine_step_C_fit_khz | at tt, the step from code C to C + 1 read directly, and the table's |
+| fine_check_error_khz | at tt, the largest difference of the two |
+| fine_span_scaled_error_pct | the fine range of the other measured bands as the model scales it from the middle band, against their own (largest error) |
 | dco_settle_delay_ps, dco_settle_tau_ps | the settling after a code change |
 | dtc_lsb_ps, dtc_range_ps, dtc_inl_ps, dtc_inl_last_code | the DTC's fit over codes D_OFF - 1 to D_OFF + T(2.8 GHz) / LSB + 1 |
 | div_delay_ps, div_high_ns | ring edge to div_out rising, and div_out's high time at N = 28 |
 | div_release_ps | reset's fall to the restart of the cells (a divider with a reset port only) |
 | bbpd_offset_ps, bbpd_mixed_ps | the lead at which bb turns 1, and the span over which it reads either way |
 | bbpd_lead_window_ns | the largest lead still read as one |
-| measure_minutes | time spent up to the written parameter file |
+| measure_minutes, measure_cpu_minutes | wall and CPU time spent up to the written parameter file |
 
 The DTC table follows `benches/dtc.sp` (one code a reference period, the code written 7 ns after the
 previous edge) at a 20 ps largest step, which moved the table by 0.17 ps at most against 25 ps and
@@ -326,8 +350,12 @@ halves the run time of 10 ps. The divider runs on a fixture ring node pair (a DC
 moves with the period while the divider's own delay does not, so the two periods fix its whole ring
 cycles. The detector is driven by the reference receiver and, through the DTC at code D_OFF, by the
 divider's output stage with div_out's measured high time. A coarse run places dtc_out's lead every
-0.5 ns across the period, and a fine run sweeps it in 1 ps steps from -12 to +12 ps and in 25 ps steps
-across the end of the lead window, the leads being read at the pins. Near zero the noise-free latch can
+0.5 ns across the period, and a fine run sweeps it in 1 ps steps from -8 to +8 ps and in 40 ps steps
+over 280 ps either side of the end of the lead window, the leads being read at the pins. The fine run
+had 25 steps of 1 ps and 25 of 25 ps before, so the offset must now fall within 8 ps (it ranged from
+-4.6 to +1.5 ps over the corners in R5) and the lead window is placed within 20 ps instead of 12.5 ps.
+ib_pd carries its 40 fF of wiring, as in the top and in R5: without it trap stalled in the
+detector's bias diode in the fine run at tt. Near zero the noise-free latch can
 read a lead of a few ps either way, depending on its previous decision (from -0.2 to +1.8 ps in a
 `make model-fit` run at tt on the schematic),
 so the offset is the middle of the span from the smallest lead read as 1 to the largest read as 0. The
@@ -335,6 +363,25 @@ lead window is the largest lead that still reads 1. With a reset port, the divid
 through the supply ramp and released at 6.1 ns. The first div_out edge comes nine ring edges after the
 edge that restarts the cells, and the release time is taken to the middle of the ring period ending at
 that edge.
+
+The run time was cut in four places, each with its cost. The staircase is taken in the band for
+2.875 GHz alone, and the bands for 2.8 and 3.0 GHz are read only at their ends, so the model scales
+their steps from the middle band. In run fit2_tt (schematic) the fine range scaled so differs from the
+measured one by -0.6% in band 31 and +7.0% in band 38. The ring's device noise is taken at 8 bias
+points over the cycle instead of 16. From the 16 points of run fit2_tt, every other one gives
+L(1 MHz) -86.5 against -87.5 dBc/Hz and a flicker corner of 869 against 939 Hz, so the white part is
+about 1 dB pessimistic. The detector's fine sweep is shorter (above), and the DTC table runs in the
+background beside the divider and the detector. Every DTC code is still measured, so the INL covers
+L9's range. Run fit2_tt had every cut but the 8 noise points, and its stages took the following wall times
+with two runs at once on a loaded host (28.8 CPU-minutes, 17.4 minutes to the parameter file).
+
+| stage | wall time at tt |
+|---|---|
+| coarse bands (beside the DTC table) | 134 s |
+| divider | 180 s |
+| detector | 257 s |
+| noise (ISF kicks 187 s, device noise at 16 points 15 s, timing 32 s) | 234 s |
+| fine run with the direct steps (773 CPU-s), after the rest | 240 s |
 
 The noise section and the detector's noise come from `benches/model_noise.py`, run at the band used for
 2.875 GHz and the fine code the band curve gives for it. Without that file the bench writes
