@@ -40,7 +40,7 @@ logic: model
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 model-fit: model
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	$(SIGNOFF) sim $(REVIEW) model --corner $(CORNER)
 
 # the three groups side by side
 test:

@@ -29,12 +29,12 @@ Plan (R1 to R12)
      - high
      - Final windows of 128 cycles, bands overlapping by at least 50%, a nearest-of-three end and gears x32, x8 and x1 shifted on a settled test with a time-out.
      - Model cold start over words and counter phases. ``make test`` (tests/rtl/tb_freq_count.sv, tests/rtl/tb_sprig_core.sv)
-     - Counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window, and at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model (not the C++ model): 3 words at 8 phases lock in 7.68 to 8.60 us, and 24 words across bands 31 to 34 all lock within one band of the nearest in 7.66 to 9.90 us. The model's coldstart_us waits (pending ``coldstart``).
+     - Counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window, and at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model: 3 words at 8 phases lock in 7.05 to 7.39 us, 24 words across bands 31 to 34 in 6.81 to 8.75 us. In the C++ model (64 starts, 8 divider phases at 8 words across one band step): 6.85 to 8.44 us at the nominal parameters; on the model on tests/cases/model_tt.json, the tt parameter file of bench model before the edge-flag detector and the divider's reset, logic at 3abc10c, all 64 lock, median 8.2 us, worst 11.1 us, because that file has no divider release delay (0.6 ns of it removes every miss). Not met in a sign-off run: bench model is not in CI yet (pending ``coldstart``).
    * - R3 the jitter sets the bandwidth, about 1.5 MHz with the DCO at -82 dBc/Hz
      - high
      - A background loop-gain calibration scales beta and ki to hold f_u at 2.0 MHz, and the DCO is budgeted at -92 dBc/Hz at 1 MHz.
      - Model sweep of L(1 MHz) with and without the loop-gain calibration
-     - Waits for loop_gain_cal and the model (plan step 2). Pending ``bandwidth`` and ``jitter``.
+     - Calibration built (rtl/loop_gain_cal.sv, tb_loop_gain_cal: the loop's K_bb x beta_eff within 0.96 to 1.05 of its target at 2 and 6 ps of detector noise). ``make model-r3`` on the nominal parameters: at -100 dBc/Hz 3.55 MHz with the calibration and 11.2 MHz without; at -85 dBc/Hz the first logic did not hold lock. The DCO's estimate is -87.4 dBc/Hz at tt, -85.1 at ss_hot and -88.7 at ff_cold (schematic, ``make noise``), above the -92 budget. Pending ``bandwidth`` and ``jitter`` until bench model runs in CI.
    * - R4 tuning span lost at ss_hot (bands off) and ff_cold (bands on)
      - high
      - A span of at least 2.15 to 3.9 GHz at typical on 6 coarse bits, with the divider and counter good to 5.1 GHz and 640 MHz at ff_cold.
@@ -54,7 +54,7 @@ Plan (R1 to R12)
      - high
      - G starts from one reset value as in silicon and is tested from +-30%, and the LMS is frozen when the fractional word is 0.
      - Model at ss_hot and ff_cold with G at +-30%
-     - Waits for the LMS and the model (plan step 2). G has one reset value (rtl/dtc_ctrl.sv).
+     - G has one reset value (rtl/dtc_ctrl.sv); the LMS is frozen at integer words except for its own edge pairs. tb_dtc_loop: G converges from +-30% at 28 + 2^-10 and 28.75 and holds at 28.0 under drift. Model from G's reset value and +-30% at the six spur words: every run locks and settles, worst -52.2 dBc at the nominal parameters, -53.4 and -53.0 dBc on the schematic tt and ff_cold files. ss_hot waits for its file.
    * - R8 four buffers outside the power budget (46.5 mW analog at typical)
      - high
      - The divider buffer and three biased replicas at 0.75 mW each (41.5 mW in all), and the lane loads on their own supply.
@@ -64,12 +64,12 @@ Plan (R1 to R12)
      - high
      - Loss of lock judged from the phase, with a return to acquisition, a hop of one band at a rail and word writes through the sequencer.
      - Model and logic bench, 28.85 written while locked
-     - Logic done (RTL, tb_sprig_core's event model): a write goes through the sequencer, lock falls on the edge it arrives and the loop relocks in 2.03 us without a search. A 10 MHz jump of the DCO is seen after 94 cycles. The model's run waits.
+     - Done in the logic. Model on the model on tests/cases/model_tt.json, the tt parameter file of bench model before the edge-flag detector and the divider's reset, logic at 3abc10c: lock falls 0.07 us after the write and returns within 4.48 us at eight phases (19.5 us at two phases on the ff_cold file). Logic bench (``make logic``, CI's bench logic): lock falls within 1 us and returns within 10 us at four phases.
    * - R10 status fields tear across the clock crossing (fine 511 to 512 reads as 1023 or 0)
      - medium
      - The status is read as one snapshot through the held-data handshake.
      - Logic bench reads status across a 511 to 512 step
-     - Waits for apb_regs (plan step 2).
+     - Done: apb_regs takes every status field as one snapshot through the held-data handshake. tb_apb_regs reads status at 50, 100 and 137 MHz pclk with skewed status bits and never tears (a per-bit synchroniser tears in the same bench), and the logic bench reads STATUS 600 times across fine 511 to 512 at moved pclk phases with no torn read.
    * - R11 a 50 kHz fine step needs 2 to 4 aF, below the kit's smallest devices
      - high
      - An attenuating fine bank, with its fixed load, power and step linearity inside the DCO's budget.
@@ -97,17 +97,17 @@ Second review of the plan (S1 to S4)
      - high
      - Loss of lock needs a run of 96 equal signs or a sum of e of 256 or more in magnitude over a 1024-cycle block, thresholds set for one false alarm a second.
      - ``benches/lol_rate.c`` (10^9 cycles of the linearised locked loop, 3 ps detector noise, the DCO's walk at -92 dBc/Hz), and ``make test`` (tb_sprig_core, 30000 locked cycles with the same noise)
-     - Done (RTL): the run of 96 and the sum of 256 over 1024 cycles are derived in doc/blocks.md (one false alarm a second needs a run of 66, and 256 clears a 20 MHz/ms drift). The logic bench sees no loss in 30000 noisy cycles (longest run 36) and a 10 MHz jump after 94 cycles.
+     - Done (RTL): a run of 160 equal signs or a sum of e of 256 or more over 1024 cycles, derived in doc/blocks.md (one false alarm a second needs a run of 66 with white FM alone and about 150 with the model's flicker noise, where 96 fired every 5 ms). The logic bench sees no false loss in 2 x 10^6 noisy locked cycles at 28.0 and at 28.75.
    * - S2 sign-sign LMS gets no gradient near integer words
      - high
      - The LMS correlates e with the residue high-passed by the loop's phase-error response, and holds G at integer words.
-     - None yet, the LMS is frozen (G has one reset value and a register write)
-     - Not built yet. The rule and its model check from +-30% at 28 + 2^-10 are in doc/blocks.md (pending ``lms``).
+     - ``make test`` (tests/rtl/tb_dtc_loop.sv, a behavioural bang-bang loop with 3 ps detector noise); the model's spur runs from G +-30%
+     - Done (RTL): dtc_ctrl correlates e with the residue high-passed by the loop's response. In tb_dtc_loop G settles within 1% from -30% and +30% in 48128 and 47111 cycles at 28 + 2^-10 and in about 1500 at 28.75. The model's spur runs from G +-30% all settle (row R7).
    * - S3 the gain-calibration dither clips at DTC code 0 at integer words
      - high
      - Every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0.
      - ``make test`` (tests/rtl/tb_sprig_core.sv held at FCW 29.0, the code stays at D_OFF = 4 in all 300 cycles)
-     - Fixed for the code. The bandwidth over integer and fractional words waits for the calibration and the model (pending ``loop_gain_cal``).
+     - Fixed for the code: every DTC code carries D_OFF = 4, so a +-1 LSB dither has room at r = 0. At integer words G is learnt while locked from edge pairs at N - 1 and N + 1, so the calibration does not lean on G's reset value: the model gives 2.82 to 3.14 MHz at 28.0, 29.0 and 30.0 at the nominal parameters, and 2.70 to 3.31 and 2.71 to 3.16 MHz over six words on the schematic tt and ff_cold files. The edge pairs use N = 27 and 31 at the ends of the range, which no divider bench has run yet.
    * - S4 a cold start from an unlucky divider phase exceeds 10 us
      - high
      - div_rst holds the divider and is released on the clk edge that starts acquisition, so the first divided edge comes a fixed time after a known reference edge.
@@ -160,7 +160,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - medium
      - Gains come from the corner's measured fine step in every bench and in the model, then from the loop-gain calibration.
      - The loop bench prints fine_step_khz, beta_lsb and ki_lsb
-     - Done in the loop bench: beta for a 136 kHz proportional kick (f_u 2.0 MHz at a 3 ps rms time error) from the corner's mean fine step over 511 codes of its fitted table, ki = beta / 64. The model's bandwidth row waits for the model.
+     - Done in the loop bench: beta for a 136 kHz proportional kick from the corner's mean fine step over 511 codes of its fitted table, ki = beta / 64. The model sets beta from the parameter file's fine step, and the loop-gain calibration scales both; its bandwidth is in row R3.
    * - L8 stand-ins not fitted at the corner (a 27 kHz step, linear bands, an instant response)
      - low
      - The stand-ins are fitted in the same command to the corner's DCO tuning near the preset, its settling after a code change and the divider's delay.
@@ -170,7 +170,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - low
      - The fit covers every code the loop uses, with one spare at each end.
      - DTC fit over D_OFF - 1 to D_OFF + T_dco(2.8 GHz)/LSB + 1
-     - Waits for the model's block fits (plan step 2).
+     - Done in bench model: the DTC table covers codes 0 to 255 and dtc_inl_ps is fitted over D_OFF - 1 to D_OFF + T_dco(2.8 GHz)/LSB + 1, 0.169 ps over codes 3 to 195 at tt, 0.171 ps (3 to 163) at ss_hot and 0.218 ps (3 to 208) at ff_cold (schematic, ``make model-fit``, runs fit2_tt, fit2_ss_hot and fit2_ff_cold).
    * - L10 the project tests signoff's own fault check
      - low
      - The planted bug is judged by its [[fault]] entry alone.
@@ -215,7 +215,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - low
      - The ten cycles run in x8 and are scored on the per-cycle phase after the frequency offset is removed.
      - model_agreement in x8 with a planted 2x kick error
-     - The transistor run is in x8. The model and its agreement wait for plan step 2.
+     - The transistor run is in x8, and the model gives its own side (``sprigmodel --step``). The loop bench does not run it yet, so no agreement_pct is printed, and the planted 2x kick error is not built (pending ``model_agreement``).
    * - P5 the lead-window stage in one detector path only (16 to 32 ps, moving 20% over the corners)
      - medium
      - A matched copy of the stage in the reference path.

@@ -4,9 +4,11 @@ sprigclk is an eight-phase 2.8 to 3.0 GHz receive clock for a quad-lane serial r
 a fractional-N bang-bang digital PLL from a 100 MHz reference. A four-stage HBT CML ring DCO with 6-bit
 MIM bands and an 11-bit attenuated fine bank gives eight phases 45 degrees apart through CML buffers;
 a CML/TSPC 2/3-chain divider swings between 28 and 30 under a first-order accumulator; a DTC cancels
-the fractional phase before a CML bang-bang detector; the loop filter (proportional-integral with one
-extra pole and three acquisition gears), the accumulator and the DTC code are synthesisable
-SystemVerilog, co-simulated with the transistors in ngspice. Its technique: the DCO fine step is chosen
+the fractional phase before a CML bang-bang detector. The logic is synthesisable SystemVerilog: the
+loop filter (proportional-integral with one extra pole and acquisition gears), the accumulator, the DTC
+code with its LMS gain loop and loop-gain calibration, a start-up sequencer with a frequency-counter
+band search, lock and loss-of-lock detection, and an APB register block. It is co-simulated with the
+transistors in ngspice, and a C++ event-driven loop model runs around the Verilated logic. Its technique: the DCO fine step is chosen
 by quantisation theory, at or below the locked loop's rms frequency deviation.
 
 ```
@@ -49,6 +51,9 @@ step, in the x8 gear.
 | loop bench presets at tt | band 34, fine 1169 (1311 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.880 ps; whole top 5.2 MHz off the ring deck | | schematic | CI's `signoff run`, bench loop at tt |
 | gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
 | cold start and loss of lock (review R2, R9, S1, S4) | 3 words at 8 divider phases lock 7.05 to 7.39 us after run, 24 words across bands 31 to 34 6.81 to 8.75 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a write of 28.85 at 28.75 relocks in 2.81 us without a search | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv) |
+| logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 25 checks: cold start at three words, relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt before the edge-flag detector), RTL | CI's `signoff run`, bench logic (`make logic`) |
+| model figures on the tt parameter file (model rows, not yet in CI) | quant_ratio 0.971, sdf_growth_pi 2.72 (3.83 with the sign noise alone), sdf_growth_pole 1.014, bandwidth 2.70 to 3.31 MHz over six words, phase margin 64.7 degrees, jitter 4.22 ps (estimate from .noise and the ring's ISF), relock 4.48 us, spur -53.4 dBc; coldstart 11.1 us worst of 64 (release delay 0 in that file); fine_step_ratio 2.40 from a fine model that reads the carries wrong | rows of the specification | model on tests/cases/model_tt.json | `build/model/sprigmodel tests/cases/model_tt.json` (doc/model.md) |
+| DCO phase noise estimate (`make noise`) | L(1 MHz) -87.4 dBc/Hz at tt, -85.1 at ss_hot, -88.7 at ff_cold (plan budget -92); 1/f^3 corner 0.8, 14 and 0.09 kHz | | schematic, an estimate from the ring's ISF (charge kicks) and .noise at its bias points | `signoff sim benches/review.toml noise --corner C` |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; corners: CI's `signoff run` |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
 | detector: sign changes over -20 to +20 ps, zero (review R5, P5) | 1, at -1.52 ps (ss_hot -4.60 ps, ff_cold +1.49 ps) | within 5 ps | schematic | `make r5 CORNER=...` |
@@ -56,9 +61,9 @@ step, in the x8 gear.
 | divider reset: releasing edge to the first div_out edge, four phases (review S4) | 10.80 input cycles at each (9 and the divider's delay), then periods of 16 + p | | schematic | `signoff sim benches/review.toml div_timing --corner tt` |
 | divider: ck8 pulses per div_out period at p = 0, 12, 13, 14 (review R1) | 2, 3, 3, 3 (N = 16, 28, 29, 30) | | schematic | `make r1` |
 | DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4) | tt 2.120 to 4.075 GHz, overlap 0.60; ss_hot 1.655 to 3.125 GHz, 0.54; ff_cold 2.659 to 5.225 GHz, 0.63: met | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic, lanes as their linear fit | CI's `signoff run`, bench dco_tune; `make r4 CORNER=...` |
-| DCO largest fine step near 2.875 GHz (review R11) | tt 44.4 kHz (the top carry; mean 36.1 kHz, fine range 73.9 MHz in band 34); ss_hot 43.3 kHz (band 57); ff_cold 42.8 kHz (band 8) | | schematic, lanes as their linear fit | `make r11 CORNER=...` (bench dco_fine) |
+| DCO largest fine step near 2.875 GHz (review R11) | tt 44.4 kHz (the top carry; mean 36.1 kHz, fine range 73.9 MHz in band 34); ss_hot 43.3 kHz (band 57); ff_cold 42.8 kHz (band 8). These are the largest of the steps measured, the thermometer carries and the top codes; the binary carries were measured at tt alone by the model bench's direct check (63 to 64: 35.1 kHz, 1087 to 1088: 35.6 kHz; 1023 to 1024: 40.1 kHz; `make model-fit`, run fit2_tt) | | schematic, lanes as their linear fit | `make r11 CORNER=...` (bench dco_fine) |
 
-Not met yet or not built (the model, the LMS, the transistor run at ss_hot and
+Not met yet or not built (the model's rows in CI, the transistor run at ss_hot and
 ff_cold, the power and phase-spacing benches, the layout): `signoff/pending`, with each reason. The
 review findings and their status: `doc/design_review.rst`. Design failures met on the way, with cause
 and fix: `doc/failures.md`.
