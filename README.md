@@ -113,9 +113,13 @@ CPU-minutes: `make test` half a minute, then the sign-off benches side by side.
 | dco_tune | 12.7 min | 13.5 min | 16.8 min |
 | dtc | 5.0 min | 5.3 min | 5.0 min |
 
-The loop at tt took 24.2 and 20.2 minutes in the two clean-clone CI runs before, so its 30 minutes
-hold with little room. dco_fine is not a sign-off bench (no row reads it yet) and takes 7.5 to
-9.5 minutes a corner through `make r11`.
+CI does not pass at present. On clean clones of 59a2f28 and 4066083 the loop bench at tt passed its
+30 minutes, so `lock_typical` and the transistor rows gave no value and the run ends `SIGNOFF FAIL`:
+on that host every ngspice process ran 30 to 45% slower than in the runs above, and the bench's fixed
+work before its transistor run (fits, open-loop trim, placement, operating points) took 17 to 20
+minutes (doc/failures.md, "CI time"). `make test` now takes about 3 minutes (the RTL benches, the
+model's tests and its build). dco_fine is not a sign-off bench (no row reads it yet) and takes 7.5 to
+9.5 minutes a corner through `make r11`; bench model (`make model-fit`) is not in CI either.
 
 ## Layout of the repository
 

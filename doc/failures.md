@@ -434,3 +434,14 @@ were retired with the two-run form; the table is kept as the record of the swap.
   the parameter file. Cause: the noise deck reads the master latch's outputs and clock lines
   (xpd.mp, xpd.mn, xpd.ckp, xpd.ckn), which the edge-flag detector no longer has, so the gains are
   about 5e-19. Open.
+
+## CI time
+
+- **The loop bench at tt passed its 30 minutes in CI** (clean clones of 59a2f28 and 4066083). Cause:
+  this host ran every ngspice process about 30 to 45% slower than in the earlier CI runs (about 72% of a
+  core each with eight running), so the whole top's open-loop trim took 12.5 to 15 minutes against 8.4,
+  and the transistor run could not finish its 13.6 cycles in time; the bench had 4 minutes of margin
+  before. A higher scheduling priority for the bench at tt (4066083) did not help, because no more
+  processes ran than there are cores. Open: the bench's fixed work before the transistor run (fits,
+  trim, placement, operating points, 17 to 20 minutes here) must shrink.
+
