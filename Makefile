@@ -84,11 +84,11 @@ $(MODEL_DIR)/logicbench: $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_SRC) model/log
 	  $(MODEL_SRC) model/logicbench.cpp $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_DIR)/vl/libverilated.a \
 	  -lpthread -o $@
 
-$(MODEL_DIR)/test_model: $(TEST_SRC) tests/model/test_model.cpp $(MODEL_HDR)
+$(MODEL_DIR)/test_model: $(TEST_SRC) tests/model/test_model.cpp $(MODEL_HDR) tests/model/check.h
 	@mkdir -p $(MODEL_DIR)
 	$(CXX) $(CXXFLAGS_MODEL) -Imodel $(TEST_SRC) tests/model/test_model.cpp -o $@
 
-$(MODEL_DIR)/test_loop: $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_SRC) tests/model/test_loop.cpp $(MODEL_HDR)
+$(MODEL_DIR)/test_loop: $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_SRC) tests/model/test_loop.cpp $(MODEL_HDR) tests/model/check.h
 	$(CXX) $(CXXFLAGS_MODEL) $(CORE_BUS) -Imodel -I$(MODEL_DIR)/vl -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd \
 	  $(MODEL_SRC) tests/model/test_loop.cpp $(MODEL_DIR)/vl/libVsprig_core.a $(MODEL_DIR)/vl/libverilated.a \
 	  -lpthread -o $@

@@ -2,18 +2,10 @@
 #include <cstdio>
 #include <string>
 
+#include "check.h"
 #include "loop.h"
 
 namespace {
-
-int failures = 0;
-
-void check(bool ok, const std::string& what) {
-  std::printf("%s  %s\n", ok ? "PASS" : "FAIL", what.c_str());
-  if (!ok) failures++;
-}
-
-bool near(double x, double want, double tolerance) { return std::fabs(x - want) <= tolerance; }
 
 // time from the call of a read to the pclk edge that completed it, ns
 double read_time(Loop& loop, int addr, uint32_t* data = nullptr) {

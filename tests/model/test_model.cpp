@@ -4,6 +4,8 @@
 #include <functional>
 #include <random>
 #include <string>
+
+#include "check.h"
 #include <vector>
 
 #include "bbpd.h"
@@ -16,15 +18,6 @@
 #include "spectrum.h"
 
 namespace {
-
-int failures = 0;
-
-void check(bool ok, const std::string& what) {
-  std::printf("%s  %s\n", ok ? "PASS" : "FAIL", what.c_str());
-  if (!ok) failures++;
-}
-
-bool near(double x, double want, double tolerance) { return std::fabs(x - want) <= tolerance; }
 
 bool throws(const std::function<void()>& f) {
   try {
