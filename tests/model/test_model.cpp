@@ -4,11 +4,10 @@
 #include <functional>
 #include <random>
 #include <string>
-
-#include "check.h"
 #include <vector>
 
 #include "bbpd.h"
+#include "check.h"
 #include "dco.h"
 #include "divider.h"
 #include "dtc.h"
