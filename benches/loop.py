@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.getcwd()
@@ -561,7 +560,9 @@ def read_logic_log(work, name):
     return rows
 
 
-def loop_deck(title, blocks, logic, initial, delay, cycles, vectors, stop=False, max_step=None):
+def loop_deck(title, blocks, logic, initial, delay, cycles, vectors, stop=False, max_step=None, klu=False):
+    """klu for the whole top: its matrix load and solve take about 27% less than with the default solver
+    (no gain on the stand-in decks)."""
     vvp, preset = logic
     vdd = corner_value("vdd")
     outs = " ".join(f"dl_{n}" for n in CODE_LINES) + " dl_done"
@@ -579,7 +580,7 @@ def loop_deck(title, blocks, logic, initial, delay, cycles, vectors, stop=False,
             + "".join(f"B{n} {n} 0 V = time > 0 ? v(db_{n}) : {vdd * preset[n]:.4g}\n" for n in CODE_LINES)
             + "Rdone done 0 1meg\n"
             + "".join(f".include {path}\n" for path in initial)
-            + ".options method=trap reltol=1e-4 rshunt=1e12\n"
+            + f".options {'klu ' if klu else ''}method=trap reltol=1e-4 rshunt=1e12\n"
             + ".save " + " ".join(vectors) + (" v(done)" if stop else "") + "\n"
             + f".control\n{OPTRAN}{stop_line}tran {TRAN_STEP} {delay + cycles * T_REF:.6e}"
             + (f" 0 {max_step}" if max_step else "") + "\n" + WRITE
@@ -643,11 +644,12 @@ def main():
     all_ic = [initial["top"]]
     timing_ic = [initial["timing"]]
     top_vectors = LOOP_VECTORS + ["v(xtop.div_out)"]
+    ring_vectors = ["v(xtop.o0p)", "v(xtop.o0n)"]
     transistors = corner in TRANSISTOR_CORNERS or bool(os.environ.get("LOOP_FULL"))
     if transistors:
         logic = wrapper_verilog(work, "trim", fine_trim, 0, 0, 0, 0, 28.0, band)
         trim = start_loop(work, "trim", loop_deck("loop: whole top, open loop", blocks, logic, all_ic, REF_T0,
-                                                  OPEN_SPAN + 2, top_vectors))
+                                                  OPEN_SPAN, top_vectors + ring_vectors, klu=True))
 
     with ThreadPoolExecutor(1) as pool:
         dtc = pool.submit(preset_dtc, work, blocks, initial["timing_part"])
@@ -689,13 +691,16 @@ def main():
         raise BenchError(f"alignment {tag} did not converge: {error * 1e12:.2f} ps against {target * 1e12:.1f}")
 
     def place_on_top():
-        """The stand-ins moved onto the whole top's frequency and divided edges."""
+        """The stand-ins moved onto the whole top's frequency (its ring's edges) and divided edges."""
         trim.finish()
+        waves = saved_table(work, "trim", top_vectors + ring_vectors)
         # the first two periods of each hold the start from the initial conditions
-        top_dtc = edges(saved_table(work, "trim", top_vectors), "v(xtop.dtc_out)")[2:]
-        if len(top_dtc) < 4:
-            raise BenchError(f"the whole top gave {len(top_dtc) + 2} divided edges in {OPEN_SPAN + 2} cycles")
-        f_top = N_RESET * (len(top_dtc) - 1) / (top_dtc[-1] - top_dtc[0])
+        top_dtc = edges(waves, "v(xtop.dtc_out)")[2:]
+        if len(top_dtc) < 2:
+            raise BenchError(f"the whole top gave {len(top_dtc) + 2} divided edges in {OPEN_SPAN} cycles")
+        ring_t, ring_p = waves["v(xtop.o0p)"]
+        ring = rising_edges(ring_t, [a - b for a, b in zip(ring_p, waves["v(xtop.o0n)"][1])], 0.0, 0.05)
+        f_top = window_frequency(ring, REF_T0 + 2 * T_REF, ring_t[-1])
         shift = f_top - table_frequency(codes, freqs, fine_trim)
         mine = edges(open_run("place", standins(shift, 0.0, "placed"), fine_trim, REF_T0, 28.0, top_vectors,
                               OPEN_SPAN), "v(xtop.dtc_out)")[2:]
@@ -714,30 +719,13 @@ def main():
         sys.stdout.flush()
         return shift, standins(shift, -offset / period, "placed")
 
-    def start_settle(name, blocks_path, ic, fine, delay, max_step):
+    def start_settle(name, blocks_path, ic, fine, delay, max_step, klu=False):
         """From the presets and PHASE0 in the x8 gear (the presets are the corner's own, well within its
         +-2 MHz) until the gear has tracked for TRACK_SETTLE + LAST cycles, bounded by SPAN_MAX, in the
         background."""
         logic = wrapper_verilog(work, name, fine, g_code, beta, ki, 1, FCW, band)
         return start_loop(work, name, loop_deck(f"loop: {name} run", blocks_path, logic, ic, delay, SPAN_MAX,
-                                                LOOP_VECTORS, stop=True, max_step=max_step), stop=True)
-
-    def tracking_state(run, name):
-        """The integral as the gear enters tracking (its mean over the last limit cycles of x8), read from
-        the logic's log while the run goes on, so that the transistor run can start beside the rest."""
-        path = os.path.join(work, name + "_logic.txt")
-        while True:
-            rows = []
-            if os.path.exists(path):
-                with open(path) as handle:
-                    rows = [line.split() for line in handle if len(line.split()) == 9]
-            tracked = [row for row in rows if row[6] == "0"]
-            if tracked:
-                return int(tracked[0][7]) / 1024
-            if run.process.poll() is not None:
-                run.finish()
-                raise BenchError(f"the {name} run ended before the gear tracked")
-            time.sleep(2)
+                                                LOOP_VECTORS, stop=True, max_step=max_step, klu=klu), stop=True)
 
     def finish_settle(run, name, delay, what):
         run.finish()
@@ -767,13 +755,13 @@ def main():
         fine_top = int(round(table_code(codes, [f + shift for f in freqs], F_TARGET)))
         delay = align(top_standins, fine_top, PHASE0, "full")
         ic_full = [initial_conditions(work, blocks, band, fine_top, "_full")["top"]]
-        run = start_settle("full", blocks, ic_full, fine_top, delay, None)
+        run = start_settle("full", blocks, ic_full, fine_top, delay, None, klu=True)
         finish_settle(run, "full", delay, "every analog block on transistors, RTL co-simulated, settled and held")
         return 0
 
-    # settling run on the ring's own tuning; once it tracks, the transistor run starts beside it from its
-    # integral, carried to the code where the whole top runs as the stand-in did there, 20 ps from lock
-    # (the reference delay found for the top's predicted lock code, moved for the code the run gives)
+    # settling run on the ring's own tuning; beside it the transistor run, started in lock at the code
+    # where the whole top runs at the target as the placed stand-ins do (the settling run's integral
+    # settles within a code of it), 20 ps from lock
     ring_standins = standins()
     delay = align(ring_standins, fine0, PHASE0, "settling")
     settling = start_settle("settling", ring_standins, timing_ic, fine0, delay, STANDIN_STEP)
@@ -785,19 +773,17 @@ def main():
         return 0
     shift, top_standins = place_on_top()
     top_freqs = [f + shift for f in freqs]
-    fine_p = int(round(table_code(codes, top_freqs, F_TARGET)))
-    delay_t = align(top_standins, fine_p, STEP, "transistor")
-    integral = tracking_state(settling, "settling")
-    fine_t = int(round(table_code(codes, top_freqs, table_frequency(codes, freqs, integral))))
-    # the divided edges up to the first decision move by -t df/f with the code: the reference follows
-    df = table_frequency(codes, top_freqs, fine_t) - table_frequency(codes, top_freqs, fine_p)
-    delay_t -= (delay_t + FIRST * T_REF) * df / F_TARGET
-    vectors = top_vectors + ["v(xtop.o0p)", "v(xtop.o0n)"]
+    fine_t = int(round(table_code(codes, top_freqs, F_TARGET)))
+    vectors = top_vectors + ring_vectors
     logic = wrapper_verilog(work, "transistor", fine_t, g_code, beta, ki, 1, FCW, band)
-    # the ring's own nodes at this code: a fine bank started at another code jumps the phase by a few ps
-    ic_t = [initial_conditions(work, blocks, band, fine_t, "_transistor")["top"]]
+    # the ring's own nodes at this code (a fine bank started at another code jumps the phase by a few
+    # ps), found beside the alignment
+    with ThreadPoolExecutor(1) as pool:
+        ic_job = pool.submit(initial_conditions, work, blocks, band, fine_t, "_transistor")
+        delay_t = align(top_standins, fine_t, STEP, "transistor")
+        ic_t = [ic_job.result()["top"]]
     transistor = start_loop(work, "transistor", loop_deck("loop: ten cycles on transistors", blocks, logic,
-                                                          ic_t, delay_t, FIRST + TEN + 0.6, vectors))
+                                                          ic_t, delay_t, FIRST + TEN + 0.6, vectors, klu=True))
     pairs = finish_settle(settling, "settling", delay, what)
     e_lock = sum(e for _, e in pairs[-LAST:]) / LAST
     transistor.finish()
@@ -837,8 +823,8 @@ def main():
     with open(os.path.join(work, "transistor_errors.csv"), "w") as handle:
         handle.write("t_ref_s,error_s\n")
         handle.writelines(f"{t:.12e},{e:.6e}\n" for t, e in pairs)
-    print("run transistor: every analog block on transistors, RTL co-simulated, started in lock from the"
-          " settling run's integral as it enters tracking, with a phase step, gear x8")
+    print("run transistor: every analog block on transistors, RTL co-simulated, started in lock at the code"
+          " the placed stand-ins give for the target, with a phase step, gear x8")
     print(f"transistor_fine = {fine_t}\ntransistor_step_ps = {(pairs[0][1] - e_lock) * 1e12:.3f}\n"
           f"transistor_cycles = {len(pairs)}\ntransistor_last_error_ps = {pairs[-1][1] * 1e12:.3f}")
     print(f"count_errors = {count_bad}\nsign_errors = {sign_bad}")

@@ -40,15 +40,17 @@ buffers and the divider as stand-ins (benches/behav) fitted in the same bench to
 transistor ring and whole top, with the DTC, detector, reference receiver and bias on transistors and
 the RTL co-simulated; it starts 50 ps from lock in the x8 gear and runs until the gear has tracked 16
 cycles, then 40 more, which are judged. The transistor run has every analog block on transistors for
-ten reference cycles, started from the settling run's integral as it enters tracking with a phase
-step, in the x8 gear.
+ten reference cycles, started in lock with a phase step in the x8 gear, at the code that the
+stand-ins, moved onto the whole top's frequency and divided edges by a short open-loop run of the top,
+give for 2.875 GHz (the settling run's integral settles within a code of the same prediction on the
+ring's table); it runs beside the settling run.
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
 | settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 6.44 ps (settled from cycle 16, x1 from cycle 78) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), fitted stand-ins (DCO, buffers, divider), RTL co-simulated | `make loop` (`signoff sim signoff/sprigclk.toml loop --corner tt`, 25.7 min); CI's run before the edge flags gave 4.19 ps |
 | the same at ss_hot and ff_cold (`lock`) | 7.82 ps, 3.89 ps, before the edge flags | 15 ps | as above | CI's `signoff run`, bench loop at ss_hot and ff_cold |
-| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.2 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | `make loop`, the run above |
-| loop bench presets at tt | band 34, fine 1169 (1311 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.880 ps; whole top 5.2 MHz off the ring deck | | schematic | CI's `signoff run`, bench loop at tt |
+| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.5 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | bench loop at tt alone (run lt1, 18.7 min on an idle host) |
+| loop bench presets at tt | band 34, fine 1169 (1306 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.881 ps; whole top 4.96 MHz below the ring deck (its divider's load: the ring deck with the real divider in place of divck_load reads within 0.03 MHz of the top) | | schematic | bench loop at tt alone (run lt1) |
 | gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
 | cold start and loss of lock (review R2, R9, S1, S4) | 3 words at 8 divider phases lock 7.05 to 7.39 us after run, 24 words across bands 31 to 34 6.81 to 8.75 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a write of 28.85 at 28.75 relocks in 2.81 us without a search | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv) |
 | logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 25 checks: cold start at three words, relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt before the edge-flag detector), RTL | CI's `signoff run`, bench logic (`make logic`) |

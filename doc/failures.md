@@ -442,6 +442,23 @@ were retired with the two-run form; the table is kept as the record of the swap.
   core each with eight running), so the whole top's open-loop trim took 12.5 to 15 minutes against 8.4,
   and the transistor run could not finish its 13.6 cycles in time; the bench had 4 minutes of margin
   before. A higher scheduling priority for the bench at tt (4066083) did not help, because no more
-  processes ran than there are cores. Open: the bench's fixed work before the transistor run (fits,
-  trim, placement, operating points, 17 to 20 minutes here) must shrink.
+  processes ran than there are cores. Fix, in four parts: the whole-top decks take ngspice's KLU solver
+  (130 s against 178 s for two cycles of the trim deck, the matrix load being 83% of it); the open-loop
+  trim runs 4.6 cycles instead of 6.6 and reads the top's frequency from its ring's edges; the
+  transistor run no longer waits for the settling run to track (4 minutes in CI) and starts at the code
+  the placed stand-ins give for 2.875 GHz, with its operating points found beside the alignment; and
+  CI starts the loop at all three corners at once (signoff took its runs in the rows' order, one a
+  core, so the ff_cold loop waited 8 minutes for a slot) with `make test` beside the sign-off. The
+  bench at tt alone on an idle host: 18.7 minutes, 33 CPU-minutes, the transistor run 11.5 of them
+  (run lt1: lock_error_ps 6.44, count_errors 0, sign_errors 0, step 15.5 ps).
+- **A larger time step for the whole top was slower** (two cycles of the trim deck): at a 10 ps limit
+  ngspice rejected 1503 of 5761 steps against 449 of 5366 at 7 ps, and took 154 s against 137 s.
+- **A larger time step for the DTC bench moved its table** by up to 0.40 ps at 25 ps (0.52 ps at 50 ps)
+  against the 10 ps limit, more than the INL it reads; the bench keeps 10 ps.
 
+- **divck_load under-loads the divider buffer.** The ring deck reads 2.87561 GHz at band 34, fine 1190,
+  tt, with divck_load on the divider buffer, and 2.87077 GHz with circuits/div.sp in its place; the
+  whole top reads 2.87081 GHz (runs ra, rb and lt1, schematic). The fixture stands for an older
+  divider input. The loop bench measures the top's own frequency, so its runs are not affected; dco_tune
+  and dco_fine read about 0.17% high (range_high keeps 4% of margin at ss_hot). Open: the fixture is to
+  follow the divider's input stage.
