@@ -24,18 +24,18 @@ T_REF = 1 / F_REF
 F_LOW, F_MID, F_HIGH = 2.8e9, 2.875e9, 3.0e9
 D_OFF = loop.D_OFF
 COARSE_BANDS = [0, 21, 42, 63]
-THERM_LOW = [128 * k for k in range(8)]
 # the binary node at seven lines in: units in 0 to 127 share one node, so its frequency is read against
 # the count of units and not bit by bit
 LINES_IN = 7
 COUNTS = [0, 16, 32, 48, 63, 64, 80, 96, 112, 127]
 BINARY = [128 * LINES_IN + u for u in COUNTS[1:]]
-THERM_HIGH = [1023 + 128 * k for k in range(1, 9)]
-FINE_CODES = THERM_LOW + BINARY + THERM_HIGH
+FINE_CODES = [0, 128 * LINES_IN] + BINARY + [2047]
 STEP_TO = 1024
-# single steps read directly against the fitted table: the largest carry, the binary node's middle
-# at eight lines, the lines' carry and the node's middle at none; each pair lo, hi, lo, hi
-CHECK_STEPS = [(1919, 1920), (1087, 1088), (1023, 1024), (63, 64)]
+# the lines' weights come from carries read directly (a line's 4.6 MHz step read over a short window
+# missed its 40 kHz carry by up to 79 kHz): the lowest, middle and highest line, each pair lo, hi, lo, hi
+CARRY_LINES = (1, 8, 15)
+# read at tt against the table: two more lines' carries and the binary node's middle at no line
+CHECK_STEPS = [(511, 512), (1535, 1536), (63, 64)]
 CHECK_SETTLE, CHECK_WINDOW = 6e-9, 3e-9
 CHECK_CORNERS = ("tt",)
 # a code is read over 1.5 ns (four crossings at 2.75 GHz) from 2.5 ns after its change, a run's last
@@ -133,13 +133,24 @@ def coarse_bands(work, blocks):
     return low, high
 
 
+def pair_segments(band, pair):
+    return [(band, code, CHECK_SETTLE + CHECK_WINDOW + GUARD, [(CHECK_SETTLE, CHECK_SETTLE + CHECK_WINDOW)])
+            for code in pair + pair]
+
+
+def pair_step(readings):
+    """A step read as lo, hi, lo, hi: the first reading still holds the tail of the step before the
+    pair, and the mean of the down and up steps after it cancels a reading's lag."""
+    _, high1, low2, high2 = readings
+    return ((high1 - low2) + (high2 - low2)) / 2
+
+
 def fine_segments(bands, middle, check):
     """(band, code, duration, windows) a code. The bands other than the middle one at fine 0 and 2047
-    (their ends), then the middle band's staircase: fine 0 after the band change, the thermometer lines
-    0 to 6 one at a time, a pause, the binary units added from 896 by COUNTS, then the lines 7 to 14,
-    a step from 2047 to STEP_TO and, with check, the pairs of CHECK_STEPS. Every staircase code is read
-    early; the last code of each run is read again once settled, which gives the share of a step still
-    to come at the early window."""
+    (their ends), then the middle band: fine 0 after the band change, seven lines, a pause, the binary
+    units added by COUNTS (each read early, the last again once settled, which gives the share of a
+    step still to come at the early window), fine 2047 and its step to STEP_TO (the settling), then the
+    carries of CARRY_LINES and, with check, the pairs of CHECK_STEPS."""
     early = (SETTLE, SETTLE + WINDOW)
     late = (SETTLE + LATE, SETTLE + LATE + WINDOW)
     segments = []
@@ -154,27 +165,29 @@ def fine_segments(bands, middle, check):
         if code == 0:
             start = 8e-9 if ends else 10e-9
             windows = [(start, start + WINDOW)]
-        elif code == THERM_LOW[-1]:
-            # the binary steps are small: the thermometer steps' slow tails go first
-            windows = [early, (PAUSE, PAUSE + WINDOW)]
-        elif code in (BINARY[-1], THERM_HIGH[-1]):
+        elif code == 128 * LINES_IN:
+            # the binary steps are small: the lines' slow tails go first
+            windows = [(PAUSE, PAUSE + WINDOW)]
+        elif code == BINARY[-1]:
             windows = [early, late]
+        elif code == 2047:
+            windows = [(5.8e-9, 7.8e-9)]
         segments.append((middle, code, windows[-1][1] + GUARD, windows))
     segments.append((middle, STEP_TO, 5e-9, []))
+    for k in CARRY_LINES:
+        segments += pair_segments(middle, (128 * k - 1, 128 * k))
     for pair in CHECK_STEPS if check else []:
-        for code in pair + pair:
-            segments.append((middle, code, CHECK_SETTLE + CHECK_WINDOW + GUARD,
-                             [(CHECK_SETTLE, CHECK_SETTLE + CHECK_WINDOW)]))
+        segments += pair_segments(middle, pair)
     return segments
 
 
 def fine_tables(work, blocks, bands, middle, check):
-    """The middle band's fine table from its staircase, the other bands' ends ({band: (fine 0, fine
-    2047)}), the settling after the step and, with check, the steps of CHECK_STEPS read directly
-    ({(lo, hi): Hz})."""
+    """The middle band's fine table from its binary node and carries, the other bands' ends ({band:
+    (fine 0, fine 2047)}), the settling after the step and, with check, the steps of CHECK_STEPS read
+    directly ({(lo, hi): Hz})."""
     segments = fine_segments(bands, middle, check)
     crossings, starts = ring_crossings(work, blocks, "fine", [(b, c, d) for b, c, d, _ in segments])
-    read, checks, ends, settle, direct = {}, [], {}, None, {}
+    read, pairs, ends, settle = {}, [], {}, None
     for (band, code, duration, windows), start in zip(segments, starts):
         if not windows:
             settle = fits.step_settling(crossings, start, start - WINDOW - 1e-9, start + duration)
@@ -183,27 +196,22 @@ def fine_tables(work, blocks, bands, middle, check):
         if band != middle:
             ends.setdefault(band, {})[code] = readings[0]
         elif settle is not None:
-            checks.append(readings[0])
+            pairs.append(readings[0])
         else:
             read[code] = readings
-    for k, pair in enumerate(CHECK_STEPS if check else []):
-        _, high1, low2, high2 = checks[4 * k:4 * k + 4]
-        # the first reading still holds the tail of the large step before the pair (up to 40 kHz at
-        # tt); the mean of the down and up steps after it cancels a reading's lag
-        direct[pair] = ((high1 - low2) + (high2 - low2)) / 2
-    runs = []
-    for before, codes in ((read[0][0], THERM_LOW[1:]), (None, BINARY), (None, THERM_HIGH)):
-        before = runs[-1][0][-1] if before is None else before
-        runs.append(fits.settled_run(before, [read[c][0] for c in codes], read[codes[-1]][-1]))
-    say(f"fine band {middle}: share of a step still to come after {SETTLE * 1e9:g} ns: "
-        + ", ".join(f"{share:.4f}" for _, share in runs) + " (thermometer, binary, thermometer)")
-    codes = [0] + THERM_LOW[1:] + BINARY + THERM_HIGH
-    freqs = [read[0][0]] + [f for run, _ in runs for f in run]
-    table = {"band": middle, **fits.fine_table(codes, freqs, LINES_IN),
-             "f0_measured_hz": freqs[0], "f2047_hz": freqs[-1]}
-    ends = {band: (pair[0], pair[2047]) for band, pair in ends.items()}
     if settle is None:
         raise BenchError("the settling step was not run")
+    steps = [pair_step(pairs[4 * k:4 * k + 4]) for k in range(len(pairs) // 4)]
+    carries = dict(zip(CARRY_LINES, steps))
+    direct = dict(zip(CHECK_STEPS if check else [], steps[len(CARRY_LINES):]))
+    f_in = read[128 * LINES_IN][-1]
+    run, share = fits.settled_run(f_in, [read[c][0] for c in BINARY], read[BINARY[-1]][-1])
+    say(f"fine band {middle}: share of a binary step still to come after {SETTLE * 1e9:g} ns: {share:.4f}; "
+        "carries " + ", ".join(f"line {k}: {c / 1e3:.1f} kHz" for k, c in carries.items()))
+    df = [0.0] + [f - f_in for f in run]
+    table = {"band": middle, **fits.carry_table(f_in, LINES_IN, COUNTS, df, carries),
+             "f0_measured_hz": read[0][0], "f2047_hz": read[2047][0]}
+    ends = {band: (pair[0], pair[2047]) for band, pair in ends.items()}
     return table, ends, settle, direct
 
 
@@ -311,9 +319,10 @@ def divider_timing(work, blocks, netlist):
 
 # the detector
 
-def detector_deck(blocks, netlist, pulses, high, cycles, code):
+def detector_deck(blocks, netlist, pulses, high, cycles, code, initial):
     """Reference receiver and detector with the DTC at `code` driven by the divider's output stage,
-    whose input rises at each of `pulses` and stays high for `high`."""
+    whose input rises at each of `pulses` and stays high for `high`, started from `initial` (the loop
+    bench's operating point of the same part: at ss_hot the deck finds none on its own)."""
     vdd = corner_value("vdd")
     points = ["0 0"]
     for t in pulses:
@@ -344,13 +353,14 @@ def detector_deck(blocks, netlist, pulses, high, cycles, code):
                 "ib_dco": "u0", "ib_div": "u1", "ib_pd": "ib_pd", **{f"ib_divbuf{k}": f"u{k + 2}" for k in range(4)},
                 **{f"ib_buf{k}": f"u{k + 6}" for k in range(8)}, "vddh": "vddh", "vdd": "vdd", "vss": "0"})
             + loop.ib_diodes([f"u{k}" for k in range(14)])
+            + f".include {initial}\n"
             + "* the default reltol: at 1e-4 a latch deciding on a dtc_out edge stalled the step\n"
             + ".options method=trap rshunt=1e12\n"
             + f".control\n{loop.OPTRAN}tran 2p {0.5e-9 + (cycles + 0.5) * T_REF:.6e} 0 20p\n" + loop.WRITE
             + "wrdata pd.txt v(ref_ck) v(dtc_out) v(bb)\n.endc\n.end\n")
 
 
-def detector_run(work, blocks, netlist, name, leads, high, shift, warm=6):
+def detector_run(work, blocks, netlist, name, leads, high, shift, initial, warm=6):
     """One run: warm-up cycles, then cycle k (k >= warm) planned with the dtc_out lead leads[k - warm]
     (shift: the pins' lead less the planned one, from an earlier run). Returns [(lead, bb)] as read at
     the pins, bb taken 2 ns after each reference edge."""
@@ -362,7 +372,7 @@ def detector_run(work, blocks, netlist, name, leads, high, shift, warm=6):
     for a, b in zip(pulses, pulses[1:]):
         if b - a < high + 0.5e-9:
             raise BenchError("the detector sweep's pulses overlap")
-    text = detector_deck(blocks, netlist, pulses, high, len(plan) + 1, D_OFF)
+    text = detector_deck(blocks, netlist, pulses, high, len(plan) + 1, D_OFF, initial)
     run_ngspice(work, name, text)
     waves = read_wrdata(os.path.join(work, "pd.txt"), ["v(ref_ck)", "v(dtc_out)", "v(bb)"])
     os.replace(os.path.join(work, "pd.txt"), os.path.join(work, name + ".txt"))
@@ -373,18 +383,18 @@ def detector_run(work, blocks, netlist, name, leads, high, shift, warm=6):
     return fits.detector_decisions(targets, leads, ref, dtc, times, bb, vdd / 2, 2e-9, T_REF)
 
 
-def detector(work, blocks, netlist, high, dtc_delay):
+def detector(work, blocks, netlist, high, dtc_delay, initial):
     """Offset (the lead at which bb changes from 0 to 1) and lead window (the largest lead still read as
     a lead). A coarse run over the whole period, then a fine run around both changes."""
     shift = dtc_delay
     coarse = [0.25e-9 + 0.5e-9 * k for k in range(19)]
-    pairs = detector_run(work, blocks, netlist, "pd_coarse", coarse, high, shift)
+    pairs = detector_run(work, blocks, netlist, "pd_coarse", coarse, high, shift, initial)
     # the pins' lead against the plan: the receiver's delay, the stage's and the DTC's
     shift -= sum(lead - plan for (lead, _), plan in zip(pairs, coarse)) / len(coarse)
     edge = fits.lead_window([lead for lead, _ in pairs], [bit for _, bit in pairs])
     zero = [1e-12 * k for k in range(-8, 9)]
     window = [edge + 40e-12 * k for k in range(-7, 8)]
-    pairs = detector_run(work, blocks, netlist, "pd_fine", zero + window, high, shift)
+    pairs = detector_run(work, blocks, netlist, "pd_fine", zero + window, high, shift, initial)
     near = pairs[:len(zero)]
     far = pairs[len(zero):]
     offset, mixed = fits.detector_offset([lead for lead, _ in near], [bit for _, bit in near])
@@ -479,7 +489,9 @@ def main():
                     f"from the reset's fall to the middle of the ring period that ends at the edge {RELEASE_EDGES} "
                     "ring edges before the one that the first div_out edge follows")
 
-    offset, mixed, window = detector(work, blocks, netlist, div_high, delays[D_OFF])
+    share = (F_MID - curve_low[middle]) / (curve_high[middle] - curve_low[middle])
+    initial = loop.initial_conditions(work, blocks, middle, int(round(2047 * share)))["timing_part"]
+    offset, mixed, window = detector(work, blocks, netlist, div_high, delays[D_OFF], initial)
     lap("detector")
     figure("bbpd_offset_ps", offset * 1e12)
     figure("bbpd_mixed_ps", mixed * 1e12)
@@ -489,7 +501,6 @@ def main():
                      "where bb turns 1, the middle of the span where it reads either way with the previous "
                      "decision) and across the period (lead window: the largest lead still read as one)")
 
-    share = (F_MID - curve_low[middle]) / (curve_high[middle] - curve_low[middle])
     missing = None
     try:
         measured = noise(work, middle, int(round(2047 * share)))
@@ -511,6 +522,11 @@ def main():
     figure("therm_step_mhz", sum(mid["therm_hz"]) / 15 / 1e6)
     figure("fine_step_max_khz", fits.largest_step(mid) / 1e3)
     curve = fits.fine_curve(mid)
+    for k in CARRY_LINES:
+        figure(f"fine_carry_{k}_khz", (curve[128 * k] - curve[128 * k - 1]) / 1e3)
+    # the table's ends, built from the binary node and the carries, against the ends read
+    figure("fine_f0_error_khz", (curve[0] - mid["f0_measured_hz"]) / 1e3)
+    figure("fine_f2047_error_khz", (curve[2047] - mid["f2047_hz"]) / 1e3)
     errors = []
     for low_code, high_code in CHECK_STEPS if check else []:
         fitted = curve[high_code] - curve[low_code]
@@ -532,14 +548,15 @@ def main():
     figure("dco_settle_tau_ps", tau * 1e12)
     notes["dco"] = (f"ring deck of the loop bench (every load the ring sees), trap at {loop.TRAN_STEP}, crossings "
                     f"by inverse cubic; bands {COARSE_BANDS} and {bands} at fine 0 and 2047 measured, "
-                    f"the period a cubic in band between them; in band {middle} the thermometer lines 0 to 6 "
-                    "up from fine 0, the binary units added from 896 after a pause, the lines 7 to 14, "
-                    f"each read over {WINDOW * 1e9:g} ns from {SETTLE * 1e9:g} ns after its change and corrected for "
-                    "the share of a step still to come there (the share that brings each run to a settled reading "
-                    f"of its last code); the binary node read at {LINES_IN} lines in at {COUNTS} units, a "
-                    f"polynomial of degree {fits.DEGREE} in the units, scaled by (f / f_measured)^2 at other "
-                    "lines; the lines above it read at 127 units less the binary span's growth; other bands scaled from it; "
-                    "settling from a step "
+                    f"the period a cubic in band between them; in band {middle} the binary node read at "
+                    f"{LINES_IN} lines in at {COUNTS} units after a pause, each read over {WINDOW * 1e9:g} ns from "
+                    f"{SETTLE * 1e9:g} ns after its change and corrected for the share of a step still to come there "
+                    "(the share that brings the run to a settled reading of its last code), a polynomial of degree "
+                    f"{fits.DEGREE} in the units, scaled by (f / f_measured)^2 at other lines; the carries from "
+                    f"127 x k to 128 x k at lines {list(CARRY_LINES)} read directly (lo, hi, lo, hi, "
+                    f"{CHECK_WINDOW * 1e9:g} ns windows from {CHECK_SETTLE * 1e9:g} ns), a quadratic in the line, "
+                    "every line's weight its carry plus the binary span below it (every line is the same cell); "
+                    "other bands scaled from it; settling from a step "
                     f"of fine 2047 to {STEP_TO} in band {middle} ({step_hz / 1e6:.1f} MHz), a delay then first order "
                     "with a free phase jump")
 

@@ -196,10 +196,12 @@ def dco_phase_noise(isf, table, f0, stages=4):
 
 # time noise of the reference receiver, the DTC and the detector
 
-NOISE_WRITE = ("ac dec 10 {lo:.3g} {hi:.3g}\nlet g = abs({out})/abs({node})\n"
-               "noise {out} {src} dec 10 {lo:.3g} {hi:.3g}\nsetplot noise1\n"
-               "let onoise = onoise_spectrum\nlet gain = ac1.g\n" + loop.WRITE
-               + "wrdata {name}.txt onoise gain\n")
+# two tables, as ngspice numbers its plots across analyses (after two dc sweeps and an op the ac plot
+# is ac2); after a noise analysis its spectra are the plot before the current one
+NOISE_WRITE = ("ac dec 10 {lo:.3g} {hi:.3g}\nlet gain = abs({out})/abs({node})\n" + loop.WRITE
+               + "wrdata {name}_gain.txt gain\n"
+               "noise {out} {src} dec 10 {lo:.3g} {hi:.3g}\nsetplot previous\n"
+               "let onoise = onoise_spectrum\nwrdata {name}.txt onoise\n")
 
 
 def noise_control(name, out, node, src):
@@ -212,9 +214,12 @@ def timing_sigma(work, name, slew):
     """(folded, in band) rms time noise of one deck's table: the output noise integrated from 10 kHz up
     to past the output node's own pole, and from 10 kHz to 50 MHz, over the low-frequency gain from the
     timing node and that node's slew."""
-    data = read_table(os.path.join(work, name + ".txt"), ["onoise", "gain"])
+    data = read_table(os.path.join(work, name + ".txt"), ["onoise"])
+    gain = read_table(os.path.join(work, name + "_gain.txt"), ["gain"])
+    if not np.allclose(gain["frequency"], data["frequency"], rtol=1e-6):
+        raise MeasureError(f"{name}: the gain and noise tables are not on the same frequencies")
     freqs, density = data["frequency"], data["onoise"] ** 2
-    g0 = float(data["gain"][0])
+    g0 = float(gain["gain"][0])
     if not g0 > 0:
         raise MeasureError(f"{name}: no gain from the timing node to the output")
     flat = np.full(len(freqs), g0)
@@ -260,28 +265,83 @@ def dtc_noise(work, blocks):
     return values["vth_ns"]
 
 
+def flags_set(text):
+    """The netlist with the detector's edge flags held at their set: in a copy of each flag the pulse's
+    nand sees its delayed input high (d3, as when the pin has just risen) and the latch's set gate sees
+    qn high (the flag clear), so pin, sb and q form a chain of two gates that a small signal passes."""
+    def subckt(name):
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n", text)
+        if not match:
+            raise BenchError(f"the netlist has no subcircuit {name}")
+        return match.group(0)
+
+    def gate(body, device, old, new):
+        pattern = rf"(?im)^({device}\s+\S+\s+){old}(?=\s)"
+        body, n = re.subn(pattern, rf"\g<1>{new}", body)
+        if n != 1:
+            raise BenchError(f"the detector's {device} has no gate {old}")
+        return body
+
+    pulse = re.sub(r"(?i)^(\.subckt\s+)bbpd_pulse\b", r"\g<1>bbpd_pulse_set", subckt("bbpd_pulse"))
+    for device in ("xns2", "xps2"):
+        pulse = gate(pulse, device, "d3", "vdd")
+    flag = re.sub(r"(?i)^(\.subckt\s+)bbpd_flag\b", r"\g<1>bbpd_flag_set", subckt("bbpd_flag"))
+    flag, n = re.subn(r"(?im)^(xsp\s.*\s)bbpd_pulse\s*$", r"\g<1>bbpd_pulse_set", flag)
+    if n != 1:
+        raise BenchError("the detector's flag has no pulse instance xsp")
+    for device in ("xnq2", "xpq2"):
+        flag = gate(flag, device, "qn", "vdd")
+    top = subckt("bbpd")
+    held, n = re.subn(r"(?im)^(xfl[rd]\s.*\s)bbpd_flag\s*$", r"\g<1>bbpd_flag_set", top)
+    if n != 2:
+        raise BenchError(f"the detector has {n} edge flags, not 2")
+    return text.replace(top, held) + "\n" + pulse + flag
+
+
 def bbpd_noise(work, blocks, bias):
-    """The detector at its decision point: both pins at vdd/2, so both converters and the master latch
-    are balanced. Data path: noise between the master latch's outputs over the gain from dtc_out. Clock
-    path: noise between the master's clock lines over the gain from ref_ck."""
+    """The detector at its decision point with both edge flags held at their set (flags_set): both pins
+    at the level that puts the flags' outputs at the converters' vref = vdd/2 (the two flags are one
+    circuit; a sweep of both pins, then a finer one around the crossing), so both converters and the
+    master latch are balanced. Data path: noise between the master latch's outputs over the gain from
+    dtc_out; clock path: noise between the master's clock lines over the gain from ref_ck. Returns the
+    pins' level."""
     vdd = loop.corner_value("vdd")
+    with open(blocks) as handle:
+        held = flags_set(handle.read())
+    held_blocks = os.path.join(work, "noise_blocks_flags_set.spice")
+    with open(held_blocks, "w") as handle:
+        handle.write(held)
     fixture = (loop.bias_part() + loop.ib_diodes(["ib_dco", "ib_div"] + [f"ib_db{k}" for k in range(4)]
                                                   + [f"ib_b{k}" for k in range(8)])
                + "xpd bb ref_ck dtc_out ib_pd vddh vdd 0 bbpd\nCw_bb bb 0 20f\n")
-    for name, src, other, out in (("bbpd_data", "Vdtc", "Vrck", "v(xpd.mp,xpd.mn)"),
-                                  ("bbpd_clock", "Vrck", "Vdtc", "v(xpd.ckp,xpd.ckn)")):
-        node = "v(dtc_out)" if src == "Vdtc" else "v(ref_ck)"
-        text = (loop.supplies(f"noise: detector, {name}", blocks, ()) + fixture
-                + f"{src} {node[2:-1]} 0 dc {vdd / 2:.4f} ac 1\n{other} {'ref_ck' if src == 'Vdtc' else 'dtc_out'} 0 dc {vdd / 2:.4f}\n"
-                + bias + ".options rshunt=1e12\n.control\n" + loop.OPTRAN + "op\n"
-                + noise_control(name, out, node, src) + ".endc\n.end\n")
-        run_deck(work, name, text)
+    find = (f"dc Vp 0 {vdd:.4f} 2m\nmeas dc v1 when v(xpd.qd)={vdd / 2:.4f} rise=1\n"
+            f"let lo = v1 - 3m\nlet hi = v1 + 3m\ndc Vp $&lo $&hi 10u\n"
+            f"meas dc vth when v(xpd.qd)={vdd / 2:.4f} rise=1\nalter Vp dc = vth\nset vth_s = \"$&vth\"\nop\n"
+            "let v_qd = v(xpd.qd)\nlet v_qr = v(xpd.qr)\necho \"vth_pins = $vth_s\"\n"
+            + "".join(f'echo "{v} = $&{v}"\n' for v in ("v_qd", "v_qr")))
+    level = None
+    for name, driven, out in (("bbpd_data", "dtc_out", "v(xpd.mp,xpd.mn)"),
+                              ("bbpd_clock", "ref_ck", "v(xpd.ckp,xpd.ckn)")):
+        pins = "".join(f"E_{pin} a_{pin} 0 p 0 1\nVac_{pin} {pin} a_{pin} dc 0 ac {1 if pin == driven else 0}\n"
+                       for pin in ("dtc_out", "ref_ck"))
+        text = (loop.supplies(f"noise: detector, {name}", held_blocks, ()) + fixture
+                + f"* both pins from one level\nVp p 0 dc {vdd / 2:.4f}\n" + pins
+                + bias + ".options rshunt=1e12\n.control\n" + loop.OPTRAN + find
+                + noise_control(name, out, f"v({driven})", f"Vac_{driven}") + ".endc\n.end\n")
+        values = read_values(run_deck(work, name, text), ["vth_pins", "v_qd", "v_qr"])
+        for key in ("v_qd", "v_qr"):
+            if abs(values[key] - vdd / 2) > 0.05 * vdd:
+                raise BenchError(f"{name}: the flag's output {key[2:]} rests at {values[key]:.3f} V, off vdd/2")
+        if not 0.2 * vdd < values["vth_pins"] < 0.8 * vdd:
+            raise BenchError(f"{name}: the flags switch at {values['vth_pins']:.3f} V, outside the supply's middle")
+        level = values["vth_pins"]
+    return {"dtc_out": level, "ref_ck": level}
 
 
-def timing_slews(work, blocks, vth_a, vth_ns, bias):
+def timing_slews(work, blocks, vth_a, vth_ns, vth_pins, bias):
     """Slews at the timing points from one transient of the DTC (driven by the divider's output stage),
     the receiver and the detector: a at inv1's threshold, ns at the comparator's, ref_ck and dtc_out at
-    vdd/2, each on its second rising (ns: falling) edge. The transient starts from the part's operating
+    the levels where their edge flags switch, each on its second rising (ns: falling) edge. The transient starts from the part's operating
     point, found with the ring's bias voltages as node sets (its own op fails at ss_hot)."""
     vdd = loop.corner_value("vdd")
     codes = loop.code_map(0, 0, 0, TIMING_CODE)
@@ -313,7 +373,8 @@ def timing_slews(work, blocks, vth_a, vth_ns, bias):
         return float((v[i] - v[i - 1]) / (t[i] - t[i - 1]))
 
     return {"a": slew("v(xref.a)", vth_a, True), "ns": slew("v(xdtc.ns)", vth_ns, False),
-            "ref_ck": slew("v(ref_ck)", vdd / 2, True), "dtc_out": slew("v(dtc_out)", vdd / 2, True)}
+            "ref_ck": slew("v(ref_ck)", vth_pins["ref_ck"], True),
+            "dtc_out": slew("v(dtc_out)", vth_pins["dtc_out"], True)}
 
 
 # the bench
@@ -359,8 +420,8 @@ def noise_figures(work, band, fine):
     mark = time.time()
     vth_a = refbuf_noise(work, blocks)
     vth_ns = dtc_noise(work, blocks)
-    bbpd_noise(work, blocks, bias)
-    slews = timing_slews(work, blocks, vth_a, vth_ns, bias)
+    vth_pins = bbpd_noise(work, blocks, bias)
+    slews = timing_slews(work, blocks, vth_a, vth_ns, vth_pins, bias)
     ref_full, ref_band, g_ref = timing_sigma(work, "refbuf_noise", slews["a"])
     dtc_full, dtc_band, g_dtc = timing_sigma(work, "dtc_noise", abs(slews["ns"]))
     data_full, data_band, g_data = timing_sigma(work, "bbpd_data", slews["dtc_out"])
@@ -407,9 +468,13 @@ def noise_figures(work, band, fine):
                             "ramp's current, integrated 10 kHz to 100 GHz over the gain from ns and the ramp's "
                             f"slew; 10 kHz to 50 MHz unfolded: {dtc_band * 1e15:.1f} fs. Input and output buffers "
                             "are left out"),
-        "bbpd_noise_rms_s": ("detector input-referred: data path (converter D and master latch, balanced, at "
-                             "the latch outputs) over dtc_out's slew, and clock path (converter R, clock buffer, "
-                             "followers) over ref_ck's slew, root-sum-square; 10 kHz to 100 GHz folded; "
+        "bbpd_noise_rms_s": ("detector input-referred, the edge flags held at their set and each pin servoed "
+                             "to put its flag's output at vdd/2: data path (flag D, converter D and master latch, "
+                             "balanced, at the latch outputs) over dtc_out's slew, and clock path (flag R, "
+                             "converter R, clock buffer, followers) over ref_ck's slew, both slews at the flags' "
+                             "switching level, root-sum-square; the chain's low-frequency gain refers its "
+                             "output noise to the pin, so a stage's own noise above the chain's bandwidth is "
+                             "left out; 10 kHz to 100 GHz folded; "
                              f"10 kHz to 50 MHz unfolded: {bbpd_band * 1e15:.1f} fs"),
     }
     return ({"noise": {"dco_l1mhz_dbc": l_1mhz, "dco_flicker_corner_hz": corner,

@@ -122,6 +122,41 @@ def fine_table(codes, freqs, lines_in):
             "binary": {"lines_in": lines_in, "units": units, "df_hz": [float(v) for v in df]}}
 
 
+def carry_table(f_in, lines_in, units, df, carries):
+    """A band's fine table from the binary node read at lines_in lines (units, df: as binary_curve; f_in
+    its frequency at 0 units) and carries read directly ({k: Hz}, the step from 128 k - 1 to 128 k, at
+    three or more lines k of 1 to THERM). Every line is the same cell, so the carry is taken as a
+    quadratic in k (a line through two), and line k's weight as its carry plus the binary span in the
+    lines below it, scaled by (f / f_in)^2 as fine_curve does. Lines below lines_in come down from f_in,
+    the others go up from it. Returns the table of fine_table."""
+    if len(carries) < 2 or any(k != int(k) or not 1 <= k <= THERM for k in carries):
+        raise MeasureError(f"the carries need two or more lines of 1 to {THERM}")
+    if not all(math.isfinite(v) for v in list(carries.values()) + [f_in]) or not f_in > 0:
+        raise MeasureError("a carry or the binary node's frequency is not finite")
+    if not 0 <= lines_in <= THERM:
+        raise MeasureError(f"lines_in {lines_in} is outside 0 to {THERM}")
+    lines = sorted(carries)
+    poly = np.polyfit(np.array(lines, dtype=float), np.array([carries[k] for k in lines]), min(2, len(lines) - 1))
+    carry = {k: float(np.polyval(poly, k)) for k in range(1, THERM + 1)}
+    span = binary_curve(units, df)[UNITS]
+    base = {lines_in: f_in}
+    for k in range(lines_in + 1, THERM + 1):
+        base[k] = base[k - 1] + carry[k] + span * (base[k - 1] / f_in) ** 2
+    for k in range(lines_in, 0, -1):
+        # base[k - 1] + span (base[k - 1] / f_in)^2 = base[k] - carry[k]
+        guess = base[k] - carry[k] - span
+        for _ in range(50):
+            new = base[k] - carry[k] - span * (guess / f_in) ** 2
+            if abs(new - guess) < 1e-6:
+                break
+            guess = new
+        else:
+            raise MeasureError("a line below the binary node's did not solve")
+        base[k - 1] = guess
+    return {"f0_hz": float(base[0]), "therm_hz": [float(base[k] - base[k - 1]) for k in range(1, THERM + 1)],
+            "binary": {"lines_in": lines_in, "units": list(units), "df_hz": [float(v) for v in df]}}
+
+
 def _ramp(x, tau):
     """Phase (in units of the frequency step times seconds) gained by a first-order step at x >= 0."""
     x = np.maximum(x, 0.0)

@@ -337,3 +337,55 @@ class Instances(unittest.TestCase):
             self.model.instance(self.path, "x1", "dtc", {"out": "a"})
         with self.assertRaises(Exception):
             self.model.instance(self.path, "x1", "nothing", {})
+
+
+class CarryTable(unittest.TestCase):
+    counts = [0, 16, 32, 48, 63, 64, 80, 96, 112, 127]
+
+    def node(self, units):
+        return 35e3 * units * (1 + 0.002 * units)
+
+    def band(self, carry):
+        """Line bases of a band whose line k carries carry(k) over the binary span below it, the span
+        scaled by (f / f7)^2 with f7 the band's own base at seven lines (found by iterating)."""
+        span, f_in = self.node(127), 2.88e9
+        for _ in range(30):
+            base = [2.85e9]
+            for k in range(1, 16):
+                base.append(base[-1] + carry(k) + span * (base[-1] / f_in) ** 2)
+            f_in = base[7]
+        return base
+
+    def table(self, carry, lines):
+        base = self.band(carry)
+        df = [self.node(u) for u in self.counts]
+        return fits.carry_table(base[7], 7, self.counts, df, {k: carry(k) for k in lines}), base
+
+    def test_known_band(self):
+        carry = lambda k: 40e3 + 1e3 * k - 50 * k * k  # noqa: E731
+        table, base = self.table(carry, (1, 8, 15))
+        self.assertAlmostEqual(table["f0_hz"], base[0], delta=1.0)
+        curve = fits.fine_curve(table)
+        for k in range(1, 16):
+            self.assertAlmostEqual(curve[128 * k] - curve[128 * k - 1], carry(k), delta=1.0)
+        self.assertAlmostEqual(curve[2047], base[15] + self.node(127) * (base[15] / base[7]) ** 2, delta=1.0)
+        self.assertAlmostEqual(fits.largest_step(table), max(max(map(carry, range(1, 16))),
+                               max(curve[c + 1] - curve[c] for c in range(2047) if (c + 1) % 128)), delta=1.0)
+
+    def test_swapped_lines_and_two_lines(self):
+        carry = lambda k: 30e3 + 2e3 * k  # noqa: E731
+        table, base = self.table(carry, (15, 1))
+        curve = fits.fine_curve(table)
+        self.assertAlmostEqual(curve[1024] - curve[1023], carry(8), delta=1.0)
+        self.assertAlmostEqual(curve[0], base[0], delta=1.0)
+        # a carry read twice as large moves the largest step by the same
+        doubled, _ = self.table(lambda k: 2 * carry(k), (1, 15))
+        self.assertAlmostEqual(fits.largest_step(doubled), 2 * carry(15), delta=1.0)
+
+    def test_bad_input(self):
+        df = [self.node(u) for u in self.counts]
+        for carries in ({8: 40e3}, {0: 40e3, 8: 40e3}, {1: 40e3, 16: 40e3}, {1: 40e3, 8: float("nan")}):
+            with self.assertRaises(MeasureError):
+                fits.carry_table(2.88e9, 7, self.counts, df, carries)
+        with self.assertRaises(MeasureError):
+            fits.carry_table(2.88e9, 7, [0, 127], [0.0, 4e6], {1: 40e3, 15: 50e3})

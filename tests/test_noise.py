@@ -305,3 +305,41 @@ class LcOscillator(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FlagsSet(unittest.TestCase):
+    """The detector's noise decks hold its edge flags at their set (benches/model_noise.py)."""
+
+    def setUp(self):
+        sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+        import model_noise
+        self.mn = model_noise
+        with open(os.path.join(os.path.dirname(__file__), "..", "circuits", "bbpd.sp")) as handle:
+            self.text = handle.read()
+
+    def device(self, text, cell, name):
+        body = text[text.lower().index(f".subckt {cell} "):]
+        body = body[:body.lower().index(".ends")]
+        line = next(line for line in body.splitlines() if line.lower().startswith(name.lower() + " "))
+        return line.split()
+
+    def test_gates_held(self):
+        held = self.mn.flags_set(self.text)
+        self.assertEqual(self.device(held, "bbpd_pulse_set", "xns2")[2], "vdd")
+        self.assertEqual(self.device(held, "bbpd_pulse_set", "xps2")[2], "vdd")
+        self.assertEqual(self.device(held, "bbpd_flag_set", "xnq2")[2], "vdd")
+        self.assertEqual(self.device(held, "bbpd_flag_set", "xpq2")[2], "vdd")
+        self.assertEqual(self.device(held, "bbpd_flag_set", "xsp")[-1], "bbpd_pulse_set")
+        self.assertEqual(self.device(held, "bbpd", "xflR")[-1], "bbpd_flag_set")
+        self.assertEqual(self.device(held, "bbpd", "xflD")[-1], "bbpd_flag_set")
+        # the pulse that clears the flags, and the flags' own cells, are left as drawn
+        self.assertEqual(self.device(held, "bbpd", "xrst")[-1], "bbpd_pulse")
+        self.assertEqual(self.device(held, "bbpd_pulse", "xns2")[2], "d3")
+        self.assertEqual(self.device(held, "bbpd_flag", "xnq2")[2], "qn")
+
+    def test_missing_device_fails(self):
+        for old, new in (("xns2 ns d3", "xns2 ns d2"), ("xnq2 nq qn", "xnq2 nq q"),
+                         ("xflD qD dtc_out rb vdd vss bbpd_flag", "")):
+            self.assertIn(old, self.text)
+            with self.assertRaises(self.mn.BenchError):
+                self.mn.flags_set(self.text.replace(old, new))

@@ -106,22 +106,21 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. On a clean clone of 5722bb5 on the 8-core host, CI took 27.4 minutes wall and 124
-CPU-minutes: `make test` half a minute, then the sign-off benches side by side.
+signoff/. On a clean clone of 46cf6f4 on the 8-core host, CI took 26.7 minutes wall and 138
+CPU-minutes and ended `SIGNOFF OPEN` with exit 0: the model's build, then `make test` beside the
+sign-off benches, which start together (the sign-off itself 21.7 minutes).
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop (the transistor run at tt alone) | 25.9 min, 15.1 of them in the transistor run | 13.8 min | 20.8 min |
-| dco_tune | 12.7 min | 13.5 min | 16.8 min |
-| dtc | 5.0 min | 5.3 min | 5.0 min |
+| loop (the transistor run at tt alone) | 21.0 min | 18.7 min | 21.6 min |
+| dco_tune | 13.8 min | 14.5 min | 17.1 min |
+| dtc | 7.5 min | 7.8 min | 7.7 min |
 
-CI does not pass at present. On clean clones of 59a2f28 and 4066083 the loop bench at tt passed its
-30 minutes, so `lock_typical` and the transistor rows gave no value and the run ends `SIGNOFF FAIL`:
-on that host every ngspice process ran 30 to 45% slower than in the runs above, and the bench's fixed
-work before its transistor run (fits, open-loop trim, placement, operating points) took 17 to 20
-minutes (doc/failures.md, "CI time"). `make test` now takes about 3 minutes (the RTL benches, the
-model's tests and its build). dco_fine is not a sign-off bench (no row reads it yet) and takes 7.5 to
-9.5 minutes a corner through `make r11`; bench model (`make model-fit`) is not in CI either.
+The loop bench at tt runs its open-loop trim, placement and alignment beside the fine table and the
+settling run, and then its transistor run (13.6 cycles of the whole top) beside the settling run; alone
+on an idle host it takes 18.7 minutes, 11.5 of them in the transistor run (doc/failures.md, "CI time").
+dco_fine is not a sign-off bench (no row reads it yet) and takes 7.5 to 9.5 minutes a corner through
+`make r11`; bench model (`make model-fit`) is not in CI either.
 
 ## Layout of the repository
 

@@ -431,9 +431,14 @@ were retired with the two-run form; the table is kept as the record of the swap.
   share corrected is not known to 10 kHz. Open. The direct check's first step of each pair also held
   the tail of the large step before it (77.6 kHz at 1919). Fix: that step is left out.
 - **The detector's noise came out as 2.5e5 s in the model bench** (run fit2_tt), so the model refuses
-  the parameter file. Cause: the noise deck reads the master latch's outputs and clock lines
-  (xpd.mp, xpd.mn, xpd.ckp, xpd.ckn), which the edge-flag detector no longer has, so the gains are
-  about 5e-19. Open.
+  the parameter file. Cause: the noise deck held both pins at vdd/2, the balance point of the detector
+  before its edge flags; the flags are latches, so at DC the pins no longer reach the converters and
+  the gains from the pins to the master latch's outputs and clock lines were about 5e-19. Fix: the
+  noise decks hold each flag at its set (the pulse's delayed input and the latch's clear side high, so
+  pin, sb and q pass a small signal) and put both pins where the flags' outputs sit at vdd/2 (0.557 V
+  at tt); the slews are read at that level. At tt: 7.3 fs through the data path and 7.2 fs through the
+  clock path (folded to 100 GHz; run bn, schematic), against 64 fs for the receiver and 187 fs for
+  the DTC.
 
 ## CI time
 
@@ -450,7 +455,9 @@ were retired with the two-run form; the table is kept as the record of the swap.
   CI starts the loop at all three corners at once (signoff took its runs in the rows' order, one a
   core, so the ff_cold loop waited 8 minutes for a slot) with `make test` beside the sign-off. The
   bench at tt alone on an idle host: 18.7 minutes, 33 CPU-minutes, the transistor run 11.5 of them
-  (run lt1: lock_error_ps 6.44, count_errors 0, sign_errors 0, step 15.5 ps).
+  (run lt1: lock_error_ps 6.44, count_errors 0, sign_errors 0, step 15.5 ps). CI on a clean clone of
+  46cf6f4: 26.7 minutes wall, 138 CPU-minutes, SIGNOFF OPEN; the loop bench 21.0, 18.7 and 21.6 minutes
+  at tt, ss_hot and ff_cold.
 - **A larger time step for the whole top was slower** (two cycles of the trim deck): at a 10 ps limit
   ngspice rejected 1503 of 5761 steps against 449 of 5366 at 7 ps, and took 154 s against 137 s.
 - **A larger time step for the DTC bench moved its table** by up to 0.40 ps at 25 ps (0.52 ps at 50 ps)
