@@ -354,8 +354,9 @@ def detector_deck(blocks, netlist, pulses, high, cycles, code, initial):
                 **{f"ib_buf{k}": f"u{k + 6}" for k in range(8)}, "vddh": "vddh", "vdd": "vdd", "vss": "0"})
             + loop.ib_diodes([f"u{k}" for k in range(14)])
             + f".include {initial}\n"
-            + "* the default reltol: at 1e-4 a latch deciding on a dtc_out edge stalled the step\n"
-            + ".options method=trap rshunt=1e12\n"
+            + "* 0.01 fF on every node: without it a latch deciding on a dtc_out edge stalled the step (tt at\n"
+            + "* reltol 1e-4, ss_hot at the default reltol from the part's operating point)\n"
+            + ".options method=trap rshunt=1e12 cshunt=1e-17 reltol=1e-4\n"
             + f".control\n{loop.OPTRAN}tran 2p {0.5e-9 + (cycles + 0.5) * T_REF:.6e} 0 20p\n" + loop.WRITE
             + "wrdata pd.txt v(ref_ck) v(dtc_out) v(bb)\n.endc\n.end\n")
 
