@@ -11,6 +11,7 @@
 #   make model-r3   the model's locked runs at three DCO noise levels, calibration on and off
 #   make signoff    signoff run, whole, on each configuration in signoff/
 #   make review     the review runs R1, R4, R5, L3, R6 and R11 at typical (results in doc/design_review.rst)
+#   make r2 r7 r9 s1 s2 s3 s4 l1  the review runs of the logic and the model (REVIEW_PARAMS=file)
 #   make lock-plot  doc/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
 #   make tune-plot  doc/img/dco_tune_tt.png from the last `make r4` and `make r11` runs
 #   make noise      the noise figures of bench model on their own (benches/model_noise.py)
@@ -25,7 +26,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full logic model-fit test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 noise lock-plot tune-plot clean
+.PHONY: setup loop loop-full logic model-fit test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 r2 r7 r9 s1 s2 s3 s4 l1 noise lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -102,6 +103,39 @@ model-r3: $(MODEL_DIR)/sprigmodel
 	  $(MODEL_DIR)/sprigmodel --locked-only --l1mhz $$level $$cal $(MODEL_PARAMS) \
 	    | grep -E '^(note: model|sigma_t_ps|bandwidth_mhz|jitter_ps|fine_step_ratio|sdf_growth_pi) ' || exit 1; \
 	done; done
+
+# review runs of the logic and the model (doc/design_review.rst); REVIEW_PARAMS is a parameter file of
+# bench model
+REVIEW_PARAMS ?= tests/cases/model_tt.json
+
+r2: model
+	sh tests/rtl/run.sh tb_freq_count tb_sprig_core
+	$(MODEL_DIR)/logicbench $(REVIEW_PARAMS) --only cold
+
+r7: model
+	$(MODEL_DIR)/sprigmodel $(REVIEW_PARAMS) | grep -E '^(note: model|spur|spur_dbc)'
+
+r9: model
+	$(MODEL_DIR)/logicbench $(REVIEW_PARAMS) --only relock
+
+s1: model
+	$(CC) -O2 benches/lol_rate.c -lm -o $(MODEL_DIR)/lol_rate
+	$(MODEL_DIR)/lol_rate 1e9
+	$(MODEL_DIR)/logicbench $(REVIEW_PARAMS) --only alarms
+
+s2:
+	sh tests/rtl/run.sh tb_dtc_loop
+
+s3: model
+	sh tests/rtl/run.sh tb_sprig_core
+	$(MODEL_DIR)/sprigmodel --locked-only $(REVIEW_PARAMS) | grep -E '^(note: model|word|bandwidth_mhz)'
+
+s4:
+	sh tests/rtl/run.sh tb_sprig_core
+	$(SIGNOFF) sim $(REVIEW) div_timing --corner $(CORNER)
+
+l1:
+	sh tests/rtl/run.sh tb_sprig_core
 
 test-model: $(MODEL_DIR)/test_model $(MODEL_DIR)/test_loop $(MODEL_DIR)/sprigmodel $(MODEL_DIR)/logicbench
 	$(MODEL_DIR)/test_model .

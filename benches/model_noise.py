@@ -301,8 +301,7 @@ def flags_set(text):
 def bbpd_noise(work, blocks, bias):
     """The detector at its decision point with both edge flags held at their set (flags_set): both pins
     at the level that puts the flags' outputs at the converters' vref = vdd/2 (the two flags are one
-    circuit; a sweep of both pins, then a finer one around the crossing), so both converters and the
-    master latch are balanced. Data path: noise between the master latch's outputs over the gain from
+    circuit), so both converters and the master latch are balanced. Data path: noise between the master latch's outputs over the gain from
     dtc_out; clock path: noise between the master's clock lines over the gain from ref_ck. Returns the
     pins' level."""
     vdd = loop.corner_value("vdd")
@@ -314,9 +313,12 @@ def bbpd_noise(work, blocks, bias):
     fixture = (loop.bias_part() + loop.ib_diodes(["ib_dco", "ib_div"] + [f"ib_db{k}" for k in range(4)]
                                                   + [f"ib_b{k}" for k in range(8)])
                + "xpd bb ref_ck dtc_out ib_pd vddh vdd 0 bbpd\nCw_bb bb 0 20f\n")
-    find = (f"dc Vp 0 {vdd:.4f} 2m\nmeas dc v1 when v(xpd.qd)={vdd / 2:.4f} rise=1\n"
-            f"let lo = v1 - 3m\nlet hi = v1 + 3m\ndc Vp $&lo $&hi 10u\n"
-            f"meas dc vth when v(xpd.qd)={vdd / 2:.4f} rise=1\nalter Vp dc = vth\nset vth_s = \"$&vth\"\nop\n"
+    # the level by bisection of operating points (a dc sweep lost the bias's solution at ss_hot): the
+    # flags rise with the pins, and 26 halvings of 0.6 vdd leave under 0.1 mV at q
+    find = (f"set lo = {0.2 * vdd:.4f}\nset hi = {0.8 * vdd:.4f}\nrepeat 26\n"
+            "let mid = ($lo + $hi) / 2\nalter Vp dc = $&mid\nop\nlet q = v(xpd.qd)\n"
+            f"if q > {vdd / 2:.4f}\nset hi = \"$&mid\"\nelse\nset lo = \"$&mid\"\nend\nend\n"
+            "let vth = ($lo + $hi) / 2\nalter Vp dc = $&vth\nset vth_s = \"$&vth\"\nop\n"
             "let v_qd = v(xpd.qd)\nlet v_qr = v(xpd.qr)\necho \"vth_pins = $vth_s\"\n"
             + "".join(f'echo "{v} = $&{v}"\n' for v in ("v_qd", "v_qr")))
     level = None
@@ -341,14 +343,18 @@ def bbpd_noise(work, blocks, bias):
 def timing_slews(work, blocks, vth_a, vth_ns, vth_pins, bias):
     """Slews at the timing points from one transient of the DTC (driven by the divider's output stage),
     the receiver and the detector: a at inv1's threshold, ns at the comparator's, ref_ck and dtc_out at
-    the levels where their edge flags switch, each on its second rising (ns: falling) edge. The transient starts from the part's operating
-    point, found with the ring's bias voltages as node sets (its own op fails at ss_hot)."""
+    the levels where their edge flags switch, each on its second rising (ns: falling) edge. The transient
+    starts from the part's operating point, found with the ring's bias voltages as node sets (its own
+    op fails at ss_hot) and, at ss_hot's code TIMING_CODE, from the part's point at code D_OFF."""
     vdd = loop.corner_value("vdd")
-    codes = loop.code_map(0, 0, 0, TIMING_CODE)
-    lines = loop.code_sources(codes, [f"d{i}" for i in range(8)])
-    part = loop.supplies("noise: timing operating point", blocks, ()) + loop.DRIVE + loop.TIMING + lines
-    found = loop.operating_point(work, "timing_op", part + "Vrefin ref_in 0 0\n" + bias)
     driven = {"vddh", "vdd", "vddl", "ref_in", "src", "refsrc"} | {f"d{i}" for i in range(8)}
+    hints = bias
+    for name, code in (("timing_op_low", loop.D_OFF), ("timing_op", TIMING_CODE)):
+        lines = loop.code_sources(loop.code_map(0, 0, 0, code), [f"d{i}" for i in range(8)])
+        part = loop.supplies("noise: timing operating point", blocks, ()) + loop.DRIVE + loop.TIMING + lines
+        found = loop.operating_point(work, name, part + "Vrefin ref_in 0 0\n" + hints)
+        hints = "".join(f".nodeset v({n})={v:.6g}\n" for n, v in sorted(found.items())
+                        if n not in driven and n.rsplit(".", 1)[-1] not in ("t", "dt"))
     initial = os.path.join(work, "timing_initial.spice")
     with open(initial, "w") as handle:
         handle.write("".join(f".ic v({n})={v:.6g}\n" for n, v in sorted(found.items())

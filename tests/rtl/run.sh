@@ -1,6 +1,6 @@
 #!/bin/sh
 # every bench in tests/rtl, a Verilator lint and a latch-free Yosys synthesis; build files go to a
-# temporary folder
+# temporary folder. With bench names (tb_...) as arguments, those benches alone.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 tmp=$(mktemp -d)
@@ -22,15 +22,22 @@ step_result() {   # name, status (0 = pass), detail
 # Benches. Each prints PASS/FAIL lines and 'failures = N' and exits non-zero on a failure; a compile
 # warning also fails its bench. They run four at a time and are judged in name order.
 export tmp
-ls tests/rtl/tb_*.sv | xargs -n 1 basename | sed 's/\.sv$//' | xargs -P "${RTL_JOBS:-4}" -I NAME sh -c '
+if [ $# -gt 0 ]; then
+  names="$*"
+  for name in $names; do
+    [ -f "tests/rtl/$name.sv" ] || { echo "run.sh: no bench tests/rtl/$name.sv"; exit 2; }
+  done
+else
+  names=$(ls tests/rtl/tb_*.sv | xargs -n 1 basename | sed 's/\.sv$//')
+fi
+printf '%s\n' $names | xargs -P "${RTL_JOBS:-4}" -I NAME sh -c '
   if iverilog -g2012 -Wall -s NAME -o "$tmp/NAME.vvp" rtl/*.sv tests/rtl/NAME.sv > "$tmp/NAME.cc" 2>&1 \
       && [ ! -s "$tmp/NAME.cc" ]; then
     vvp -n "$tmp/NAME.vvp" > "$tmp/NAME.log" 2>&1
     echo $? > "$tmp/NAME.rc"
   fi'
 
-for tb in tests/rtl/tb_*.sv; do
-  name=$(basename "$tb" .sv)
+for name in $names; do
   log="$tmp/$name.log"
   if [ ! -f "$tmp/$name.vvp" ]; then
     cat "$tmp/$name.cc"
@@ -55,6 +62,12 @@ for tb in tests/rtl/tb_*.sv; do
     step_result "$name" 1 "(exit $rc, failures = $n${extra:+, $extra})"
   fi
 done
+
+if [ $# -gt 0 ]; then
+  echo "run.sh: $failed of $steps steps failed"
+  [ "$failed" -eq 0 ]
+  exit
+fi
 
 # Lint. No waiver here; the RTL carries its own, each with its reason.
 if verilator --lint-only -Wall --top-module sprig_core rtl/*.sv > "$tmp/lint.log" 2>&1; then
