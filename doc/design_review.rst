@@ -28,8 +28,8 @@ Plan (R1 to R12)
    * - R2 counter and acquisition too coarse for a 10 us cold start (a word midway between band centres)
      - high
      - Final windows of 128 cycles, bands overlapping by at least 50%, a nearest-of-three end and gears x32, x8 and x1 shifted on a settled test with a time-out.
-     - Model cold start over words and counter phases. ``make test`` (tests/rtl/tb_freq_count.sv, tests/rtl/tb_sprig_core.sv)
-     - Counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window, and at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model: 3 words at 8 phases lock in 7.05 to 7.39 us, 24 words across bands 31 to 34 in 6.81 to 8.75 us. In the C++ model (64 starts, 8 divider phases at 8 words across one band step): 6.85 to 8.44 us at the nominal parameters; on the model on tests/cases/model_tt.json, the tt parameter file of bench model before the edge-flag detector and the divider's reset, logic at 3abc10c, all 64 lock, median 8.2 us, worst 11.1 us, because that file has no divider release delay (0.6 ns of it removes every miss). Not met in a sign-off run: bench model is not in CI yet (pending ``coldstart``).
+     - ``make r2``: tests/rtl/tb_freq_count.sv, tests/rtl/tb_sprig_core.sv, and the logic bench's cold starts (``logicbench REVIEW_PARAMS --only cold``); bench model's coldstart_us (``make model-fit``)
+     - Counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window, and at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model: 3 words at 8 phases lock in 7.05 to 7.39 us, 24 words across bands 31 to 34 in 6.81 to 8.75 us. In the C++ model (64 starts, 8 divider phases at 8 words across one band step): 6.85 to 8.44 us at the nominal parameters; in bench model (``make model-fit``, clean clones of d40479e, the model on the schematic's parameters with the divider's measured release) all 64 lock at each corner, worst 10.3, 10.9 and 11.9 us at tt, ss_hot and ff_cold (medians 7.3, 8.7 and 9.2 us): the slow starts take one more nearest-of-three window and 2 to 3 us of tracking before the lock test passes. ``make r2`` on tests/cases/model_tt.json: 7.1 to 9.5 us at three words and four phases. Not met: bench model is not in CI, and the worst start misses 10 us at every corner (pending ``coldstart``).
    * - R3 the jitter sets the bandwidth, about 1.5 MHz with the DCO at -82 dBc/Hz
      - high
      - A background loop-gain calibration scales beta and ki to hold f_u at 2.0 MHz, and the DCO is budgeted at -92 dBc/Hz at 1 MHz.
@@ -53,7 +53,7 @@ Plan (R1 to R12)
    * - R7 LMS hidden by a converged preset, starved near integer words and integrating at integer words
      - high
      - G starts from one reset value as in silicon and is tested from +-30%, and the LMS is frozen when the fractional word is 0.
-     - Model at ss_hot and ff_cold with G at +-30%
+     - ``make r7`` (the model's spur runs from G's reset value and +-30% on REVIEW_PARAMS); bench model at ss_hot and ff_cold (``make model-fit CORNER=...``)
      - G has one reset value (rtl/dtc_ctrl.sv); the LMS is frozen at integer words except for its own edge pairs. tb_dtc_loop: G converges from +-30% at 28 + 2^-10 and 28.75 and holds at 28.0 under drift. Model from G's reset value and +-30% at the six spur words: every run locks and settles, worst -52.2 dBc at the nominal parameters, -53.4 and -53.0 dBc on the schematic tt and ff_cold files. ss_hot waits for its file.
    * - R8 four buffers outside the power budget (46.5 mW analog at typical)
      - high
@@ -63,8 +63,8 @@ Plan (R1 to R12)
    * - R9 loss of lock blind below half a band (28.85 written while locked at 28.75)
      - high
      - Loss of lock judged from the phase, with a return to acquisition, a hop of one band at a rail and word writes through the sequencer.
-     - Model and logic bench, 28.85 written while locked
-     - Done in the logic. Model on the model on tests/cases/model_tt.json, the tt parameter file of bench model before the edge-flag detector and the divider's reset, logic at 3abc10c: lock falls 0.07 us after the write and returns within 4.48 us at eight phases (19.5 us at two phases on the ff_cold file). Logic bench (``make logic``, CI's bench logic): lock falls within 1 us and returns within 10 us at four phases.
+     - ``make r9`` (the logic bench's relock check on REVIEW_PARAMS: 28.85 written while locked at 28.75, four divider phases)
+     - Done in the logic at tt and ff_cold; open at ss_hot. Bench model (``make model-fit``, clean clones of d40479e, the model on the schematic's parameters): lock falls 0.07 us after the write and returns within 4.79 us at eight divider phases at tt and ff_cold, and within 13.36 us at ss_hot, where two of eight phases return after 13.1 and 13.4 us (the relock row stays pending). ``make r9`` on tests/cases/model_tt.json (bench model at tt, d40479e): returns after 2.77 to 3.36 us at four phases; CI's bench logic holds it within 1 and 10 us.
    * - R10 status fields tear across the clock crossing (fine 511 to 512 reads as 1023 or 0)
      - medium
      - The status is read as one snapshot through the held-data handshake.
@@ -96,22 +96,22 @@ Second review of the plan (S1 to S4)
    * - S1 the loss-of-lock run of 16 fires on noise about once a millisecond
      - high
      - Loss of lock needs a run of 96 equal signs or a sum of e of 256 or more in magnitude over a 1024-cycle block, thresholds set for one false alarm a second.
-     - ``benches/lol_rate.c`` (10^9 cycles of the linearised locked loop, 3 ps detector noise, the DCO's walk at -92 dBc/Hz), and ``make test`` (tb_sprig_core, 30000 locked cycles with the same noise)
+     - ``make s1``: ``benches/lol_rate.c`` (10^9 cycles of the linearised locked loop, 3 ps detector noise, the DCO's walk at -92 dBc/Hz) and the logic bench's false alarms (2 x 10^6 locked cycles at two words with noise); ``make test`` (tb_sprig_core, 30000 locked cycles with the same noise)
      - Done (RTL): a run of 160 equal signs or a sum of e of 256 or more over 1024 cycles, derived in doc/blocks.md (one false alarm a second needs a run of 66 with white FM alone and about 150 with the model's flicker noise, where 96 fired every 5 ms). The logic bench sees no false loss in 2 x 10^6 noisy locked cycles at 28.0 and at 28.75.
    * - S2 sign-sign LMS gets no gradient near integer words
      - high
      - The LMS correlates e with the residue high-passed by the loop's phase-error response, and holds G at integer words.
-     - ``make test`` (tests/rtl/tb_dtc_loop.sv, a behavioural bang-bang loop with 3 ps detector noise); the model's spur runs from G +-30%
+     - ``make s2`` (tests/rtl/tb_dtc_loop.sv, a behavioural bang-bang loop with 3 ps detector noise); the model's spur runs from G +-30% (``make r7``)
      - Done (RTL): dtc_ctrl correlates e with the residue high-passed by the loop's response. In tb_dtc_loop G settles within 1% from -30% and +30% in 48128 and 47111 cycles at 28 + 2^-10 and in about 1500 at 28.75. The model's spur runs from G +-30% all settle (row R7).
    * - S3 the gain-calibration dither clips at DTC code 0 at integer words
      - high
      - Every DTC code carries the offset D_OFF = 4 (rtl/dtc_ctrl.sv), so a +-1 LSB dither has room at r = 0.
-     - ``make test`` (tests/rtl/tb_sprig_core.sv held at FCW 29.0, the code stays at D_OFF = 4 in all 300 cycles)
+     - ``make s3``: tests/rtl/tb_sprig_core.sv held at FCW 29.0 (the code stays at D_OFF = 4 in all 300 cycles), and the model's bandwidth at six words, integer and fractional, on REVIEW_PARAMS
      - Fixed for the code: every DTC code carries D_OFF = 4, so a +-1 LSB dither has room at r = 0. At integer words G is learnt while locked from edge pairs at N - 1 and N + 1, so the calibration does not lean on G's reset value: the model gives 2.82 to 3.14 MHz at 28.0, 29.0 and 30.0 at the nominal parameters, and 2.70 to 3.31 and 2.71 to 3.16 MHz over six words on the schematic tt and ff_cold files. The edge pairs use N = 27 and 31 at the ends of the range, which no divider bench has run yet.
    * - S4 a cold start from an unlucky divider phase exceeds 10 us
      - high
      - div_rst holds the divider and is released on the clk edge that starts acquisition, so the first divided edge comes a fixed time after a known reference edge.
-     - ``make test`` (tb_sprig_core), cold start at eight divider and ck8 phases for 28.0, 28.75 and 29 + 63/64. ``signoff sim benches/review.toml div_timing --corner tt``, four releases of the divider's reset a quarter input period apart
+     - ``make s4``: tb_sprig_core, cold start at eight divider and ck8 phases for 28.0, 28.75 and 29 + 63/64, and ``signoff sim benches/review.toml div_timing --corner tt``, four releases of the divider's reset a quarter input period apart
      - Done in the logic and the divider. The 24 cold starts of tb_sprig_core's event model lock in 7.68 to 8.60 us. At typical (schematic) rst holds every cell with div_out and ck8 low, the releasing edge comes 1.02 to 1.28 ns after rst falls, and the first div_out rising edge comes 10.80 input cycles after it at all four phases (9 cycles and the divider's 1.80-cycle delay). The two periods after it last 16 + p (reset_errors 0, 20 min). With the reset held low, ``make r1`` still gives 2, 3, 3, 3 ck8 pulses for N = 16.0, 28, 29, 30, and the divider takes 6.32 mW of its 7 mW (10 min). coldstart_us over starting phases comes from the model bench (pending ``coldstart``).
 
 First closed loop and revised plan (L1 to L14, P1 to P5)
@@ -129,7 +129,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
    * - L1 the gear's settled test measures the loop's delay (26.8 ps over the last 40 cycles at tt)
      - high
      - The settled test takes e over a short window (since P2 its mean over whole limit cycles), with a time-out of 96 cycles a gear.
-     - ``make test`` (tests/rtl/tb_sprig_core.sv), closed loop at the loop bench's gains (36.2 kHz step, beta 3.75 LSB), the DCO taking its code 0.01, 1 and 2 ns late, presets 0 and +-2 MHz, FCW 28.75 and 29 + 63/64
+     - ``make l1`` (tests/rtl/tb_sprig_core.sv, also in ``make test``), closed loop at the loop bench's gains (36.2 kHz step, beta 3.75 LSB), the DCO taking its code 0.01, 1 and 2 ns late, presets 0 and +-2 MHz, FCW 28.75 and 29 + 63/64
      - Done (RTL, bench model): the mean of e over whole limit cycles decides each shift. All 18 cases reach x1 by shifts, none by time-out, and stay within 15 ps from cycle 57 at the latest, 2.9 ps at most over their last 40 cycles. The settling run of the loop bench at tt shifts at cycles 40 and 90 (README).
    * - L2 the DCO's top-end margin rests on unrouted ring nodes (2.733 GHz at ss_hot with 20 fF more a node)
      - high

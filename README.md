@@ -53,9 +53,9 @@ ring's table); it runs beside the settling run.
 | loop bench presets at tt | band 34, fine 1169 (1306 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.881 ps; whole top 4.96 MHz below the ring deck (its divider's load: the ring deck with the real divider in place of divck_load reads within 0.03 MHz of the top) | | schematic | bench loop at tt alone (run lt1) |
 | gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
 | cold start and loss of lock (review R2, R9, S1, S4) | 3 words at 8 divider phases lock 7.05 to 7.39 us after run, 24 words across bands 31 to 34 6.81 to 8.75 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a write of 28.85 at 28.75 relocks in 2.81 us without a search | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv) |
-| logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 25 checks: cold start at three words, relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt before the edge-flag detector), RTL | CI's `signoff run`, bench logic (`make logic`) |
-| model figures on the tt parameter file (model rows, not yet in CI) | quant_ratio 0.971, sdf_growth_pi 2.72 (3.83 with the sign noise alone), sdf_growth_pole 1.014, bandwidth 2.70 to 3.31 MHz over six words, phase margin 64.7 degrees, jitter 4.22 ps (estimate from .noise and the ring's ISF), relock 4.48 us, spur -53.4 dBc; coldstart 11.1 us worst of 64 (release delay 0 in that file); fine_step_ratio 2.40 from a fine model that reads the carries wrong | rows of the specification | model on tests/cases/model_tt.json | `build/model/sprigmodel tests/cases/model_tt.json` (doc/model.md) |
-| DCO phase noise estimate (`make noise`) | L(1 MHz) -87.4 dBc/Hz at tt, -85.1 at ss_hot, -88.7 at ff_cold (plan budget -92); 1/f^3 corner 0.8, 14 and 0.09 kHz | | schematic, an estimate from the ring's ISF (charge kicks) and .noise at its bias points | `signoff sim benches/review.toml noise --corner C` |
+| logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 25 checks: cold start at three words, relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, clean clone of d40479e), RTL | CI's `signoff run`, bench logic (`make logic`) |
+| model rows at tt, ss_hot and ff_cold (not yet in CI) | fine_step_ratio 0.293, 0.325, 0.318; quant_ratio 0.990, 1.016, 1.037; sdf_growth_pi 2.72, 2.69, 2.64 (missed, limit 3); sdf_growth_pole 1.013, 1.013, 1.012; coldstart 10.3, 10.9, 11.9 us (missed, worst of 64); relock 4.79, 13.36, 4.79 us (missed at ss_hot); bandwidth 2.70 to 3.11, 2.68 to 3.53, 2.64 to 3.27 MHz over six words; phase margin 65.0, 64.0, 65.1 degrees; jitter 4.44, 5.63, 4.35 ps (estimate from .noise and the ring's ISF); spur -52.6, -46.9, -51.8 dBc | rows of the specification | the model on bench model's parameters (schematic), 22.5 to 26.1 CPU-minutes a corner | `make model-fit CORNER=...` on clean clones of d40479e |
+| DCO phase noise estimate (bench model's noise part) | L(1 MHz) -86.5 dBc/Hz at tt, -84.9 at ss_hot, -87.1 at ff_cold (plan budget -92); 1/f^3 corner 0.87, 12.6 and 0.016 kHz; detector 10.3, 18.0 and 6.4 fs with its edge flags | | schematic, an estimate from the ring's ISF (charge kicks) and .noise at its bias points (8 points) | `make model-fit CORNER=...` on clean clones of d40479e |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; corners: CI's `signoff run` |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
 | detector: sign changes over -20 to +20 ps, zero (review R5, P5) | 1, at -1.52 ps (ss_hot -4.60 ps, ff_cold +1.49 ps) | within 5 ps | schematic | `make r5 CORNER=...` |

@@ -151,10 +151,17 @@ from 10 kHz to 100 GHz, past every node's own pole: every edge samples it, so al
 |---|---|---|---|
 | ref_jitter_rms_s | refbuf a, inv1's threshold | x1 | self-biased |
 | dtc_noise_rms_s | DTC ns, the comparator's threshold | nc | div_out high; ns held at the threshold by a noiseless current equal to the ramp's |
-| bbpd noise_rms_s, data | dtc_out, vdd/2 | master latch, mp - mn | both pins at vdd/2 |
-| bbpd noise_rms_s, clock | ref_ck, vdd/2 | master clock, ckp - ckn | both pins at vdd/2 |
+| bbpd noise_rms_s, data | dtc_out, where flag D's output sits at vdd/2 | master latch, mp - mn | both edge flags held at their set, both pins at that level |
+| bbpd noise_rms_s, clock | ref_ck, where flag R's output sits at vdd/2 | master clock, ckp - ckn | as above |
 
-The detector's figure is the root-sum-square of its data and clock paths. The receiver's later
+The detector's figure is the root-sum-square of its data and clock paths. Its edge flags are latches, so
+at a static point the pins reach the converters only with each flag held at its set: in a copy of the
+flag the pulse's delayed input and the latch's clear side are tied high, and pin, sb and q form a chain
+of two gates (`flags_set`, tested in `tests/test_noise.py`). The pins' level is found by bisection of
+operating points (0.557 V at tt, 0.525 V at ss_hot). The chain's low-frequency gain refers its output
+noise to the pin, so a stage's own noise above the chain's bandwidth is left out. The table below was
+taken before the edge flags; with them the detector reads 7.3 fs (data) and 7.2 fs (clock) at tt and
+13.0 and 12.4 fs at ss_hot, folded (runs bn and ss, schematic). The receiver's later
 inverters, the DTC's input and output buffers and the reference source's own noise are left out.
 
 ### Checks
@@ -288,40 +295,39 @@ crossing of o0p - o0n is placed by the inverse cubic through the four points aro
 measures bands 0, 21, 42 and 63 at fine 0 and then at 2047. The period of each band is a cubic in the
 band through these (through the same four of dco_tune's bands, the cubic meets the other 60 within 0.1%
 at every corner), and the bands for 2.8, 2.875 and 3.0 GHz are chosen from that curve. A second run
-reads the bands for 2.8 and 3.0 GHz at fine 0 and 2047, and then takes the band for 2.875 GHz through
-a staircase of 25 fine codes: fine 0, the thermometer lines 0 to 6 one at a time, a 10 ns pause, the
-binary units added at seven lines (896 plus 16, 32, 48, 63, 64, 80, 96, 112 and 127 units), then the
-lines 7 to 14. Each code is read over 1.5 ns from 2.5 ns after its change, and every window ends 0.2 ns
-before the next change, whose line edges start 40 ps early and kick the ring's phase. Part of each step
-comes late because the line's attenuation node and the bias vxb recover over a few nanoseconds, so
-each reading still lacks a share of its own step and holds the same share of the step before it. The
-last code of each run (896 after the pause, 1023 and 2047) is read again once settled, and the share is
-the one that brings the run's corrected steps to that reading (3.3 to 3.9% in run fit2_tt on the
-schematic, alike for the lines and the binary units).
+reads the bands for 2.8 and 3.0 GHz at fine 0 and 2047, and then the band for 2.875 GHz: fine 0, seven
+lines in (896) after a 10 ns pause, the binary units added at seven lines (896 plus 16, 32, 48, 63, 64,
+80, 96, 112 and 127 units), fine 2047, a step to 1024, and the carries. Each binary code is read over
+1.5 ns from 2.5 ns after its change, and every window ends 0.2 ns before the next change, whose line
+edges start 40 ps early and kick the ring's phase. Part of each step comes late because the line's
+attenuation node and the bias vxb recover over a few nanoseconds, so each reading still lacks a share
+of its own step and holds the same share of the step before it. The last binary code is read again
+once settled, and the share is the one that brings the run's corrected steps to that reading.
 
 The seven binary lines share one attenuation node (x15) with 127 switched units and one always in, so
 the frequency there depends on the number of units in and not on which bits are set, and the node's
-sensitivity grows about 12% over its span. The parameter file therefore gives, for the staircase band,
-the thermometer weights and the binary node as frequency against units in at seven lines. The model
-fits a quadratic in the units and scales it by (f / f_measured)^2 at other line counts (doc/model.md).
-The lines 7 to 14 are read at 127 units, so their weights are the steps less the growth of the binary
-span between the two line counts. Other bands are scaled from the staircase band by the square of the
-ratio of their mid frequencies, with their own ends from the band curve. In the middle band a step from
-fine 2047 to 1024 follows, fitted as a delay and then a first order approach with a free phase jump.
-The measured bands' ends join the band curve as measured bands.
+sensitivity grows about 12% over its span. The parameter file therefore gives, for the middle band, the
+thermometer weights and the binary node as frequency against units in at seven lines. The model fits a
+quadratic in the units and scales it by (f / f_measured)^2 at other line counts (doc/model.md).
 
-At tt the same run then steps between 1919 and 1920 (the largest carry), 1087 and 1088 (the binary
-node's middle at eight lines), 1023 and 1024 (the carry into line 7) and 63 and 64 (the node's middle at
-no line), each pair as low, high, low, high with 6 ns of settling and a 3 ns window. The step is the
-mean of the down and up differences after the first high reading, which cancels a reading's lag. The
-first up step is left out because the first low reading still holds the tail of the large step before
-the pair (it read 77.6 kHz at 1919 in run fit2_tt, against 39.5 and 42.5 for the next two). Each is printed beside the fitted table's step, and fine_check_error_khz is the largest
-difference, which must stay within 10 kHz. In run fit2_tt (schematic, the check's readings taken again
-from its stored waveform with this estimator) it did not. The binary node's steps agree (1087 to 1088:
-35.5 kHz fitted, 35.6 read; 63 to 64: 34.6 and 35.1), but the carries do not (1919 to 1920: 20.5 and
-41.0; 1023 to 1024: 119.0 and 40.1), so fine_check_error_khz is 78.9. The table's largest step
-(fine_step_max_khz) is 171.8 kHz, at a carry, so the thermometer weights and not the binary node are
-now the limit (doc/failures.md).
+A thermometer line's step (about 4.5 MHz) read over a short window could not resolve the 40 kHz by
+which it exceeds the binary span: the lines read one at a time missed the direct carries by up to
+79 kHz (run fit2_tt). The lines' weights now come from the carries. The carries into lines 1, 8 and 15
+(127 to 128, 1023 to 1024, 1919 to 1920) are each read as low, high, low, high with 6 ns of settling
+and a 3 ns window; the step is the mean of the down and up differences after the first high reading,
+which cancels a reading's lag (the first low reading still holds the tail of the large step before the
+pair). Every line is the same cell, so the carry is taken as a quadratic in the line, and line k's
+weight is its carry plus the binary span in the lines below it, scaled as the model scales it. The
+lines below seven come down from the frequency at 896, the others go up from it. The table's ends
+against the ends read (fine_f0_error_khz, fine_f2047_error_khz) show how well the binary span's
+(f / f_measured)^2 scaling holds over the band. Other bands are scaled from the middle band by the
+square of the ratio of their mid frequencies, with their own ends from the band curve. In the middle
+band the step from fine 2047 to 1024 is fitted as a delay and then a first order approach with a free
+phase jump. The measured bands' ends join the band curve as measured bands.
+
+At tt the same run then reads the carries into lines 4 and 12 (511 to 512, 1535 to 1536) and the
+binary node's middle at no line (63 to 64) the same way. Each is printed beside the table's step, and
+fine_check_error_khz is the largest difference, which must stay within 10 kHz.
 
 A fit of the whole phase record with a jump, a step and one slow part a change did not hold: the lines'
 slow parts differ from line to line (lines on o0, where the crossings are read, also move the crossing's
@@ -355,7 +361,10 @@ over 280 ps either side of the end of the lead window, the leads being read at t
 had 25 steps of 1 ps and 25 of 25 ps before, so the offset must now fall within 8 ps (it ranged from
 -4.6 to +1.5 ps over the corners in R5) and the lead window is placed within 20 ps instead of 12.5 ps.
 ib_pd carries its 40 fF of wiring, as in the top and in R5: without it trap stalled in the
-detector's bias diode in the fine run at tt. Near zero the noise-free latch can
+detector's bias diode in the fine run at tt. Both runs start from the loop bench's operating point of
+the same part (its `initial_conditions`, at the band and code for 2.875 GHz): at ss_hot the deck finds
+none of its own. With that start the fine run stalled again near zero lead (a latch deciding on a
+dtc_out edge) at tt and ss_hot, so every node carries 0.01 fF (cshunt) at reltol 1e-4. Near zero the noise-free latch can
 read a lead of a few ps either way, depending on its previous decision (from -0.2 to +1.8 ps in a
 `make model-fit` run at tt on the schematic),
 so the offset is the middle of the span from the smallest lead read as 1 to the largest read as 0. The

@@ -424,11 +424,22 @@ were retired with the two-run form; the table is kept as the record of the swap.
   diode at 10.8 ns, again at 50.8 ns with gear). Cause: ib_pd had no capacitance of its own in the
   bench's deck. Fix: its 40 fF of wiring, as in the top and in R5.
 - **The model bench's detector coarse run finds no transient operating point at ss_hot** (trouble in
-  the same bias diode xqib, with or without ib_pd's wiring; runs fit2_ss_hot_1 and fit2_ss_hot). Open.
+  the same bias diode xqib, with or without ib_pd's wiring; runs fit2_ss_hot_1 and fit2_ss_hot). Fix:
+  both detector runs start from the loop bench's operating point of the same part (the bias found first
+  in the ring's part, as the loop bench does). With that start the fine run then stalled near zero lead
+  at tt (181 ns) and at ss_hot (131 ns; "timestep too small" in a bias diode as a latch decided on a
+  dtc_out edge). Fix: 0.01 fF on every node (cshunt) at reltol 1e-4; gear, or 0.1 fF at the default
+  reltol, also ran (runs mf-tt and mf-ss_hot, schematic).
 - **The fitted fine table missed the direct carries at tt by up to 79 kHz** (run fit2_tt, schematic:
   1023 to 1024 fitted 119.0 kHz, read 40.1; the binary node's own steps agree within 0.6 kHz). Cause:
   a carry is a 4.6 MHz line less the binary span, and a line's step read over 1.5 ns with its settling
-  share corrected is not known to 10 kHz. Open. The direct check's first step of each pair also held
+  share corrected is not known to 10 kHz. Fix: the carries into lines 1, 8 and 15 are read directly
+  (low, high, low, high over 3 ns windows), taken as a quadratic in the line, and each line's weight is
+  its carry plus the binary span below it. At tt the carries into lines 4 and 12 and the binary step 63
+  to 64, read the same way, agree with the table within 2.8 kHz, and fine_step_ratio reads 0.293, 0.325
+  and 0.318 at tt, ss_hot and ff_cold (make model-fit on clean clones of d40479e, schematic). The
+  table's ends miss the ends read by up to 0.64 MHz at ss_hot (0.33 at tt), which is where the binary
+  span's (f / f_measured)^2 scaling over the band shows; the steps are not affected. The direct check's first step of each pair also held
   the tail of the large step before it (77.6 kHz at 1919). Fix: that step is left out.
 - **The detector's noise came out as 2.5e5 s in the model bench** (run fit2_tt), so the model refuses
   the parameter file. Cause: the noise deck held both pins at vdd/2, the balance point of the detector
@@ -439,6 +450,16 @@ were retired with the two-run form; the table is kept as the record of the swap.
   at tt); the slews are read at that level. At tt: 7.3 fs through the data path and 7.2 fs through the
   clock path (folded to 100 GHz; run bn, schematic), against 64 fs for the receiver and 187 fs for
   the DTC.
+
+- **The detector's noise deck lost the bias's solution at ss_hot** when it swept both pins from 0 V (a
+  dc sweep; "timestep too small" in the bandgap at 4 mV, and again from 0.29 V). Fix: the pins' level is
+  found by bisection of operating points, each from the ring's bias node sets.
+- **The timing part's operating point failed at ss_hot with the DTC at code 128** and solved at code 4.
+  Fix: the point at code D_OFF gives the node sets for the point at code 128 (run ss, schematic).
+- **A locked run at 28 + 2^-10 read "not locked throughout" at ff_cold** (run mf-ff_cold, the model), so
+  five model rows had no value there: the LMS had not held G within 3 codes over 8192 cycles within the
+  2^18 cycles the model waits (other seeds held it after 113k and 170k cycles). Fix: the model waits
+  2^19 cycles for G to hold; the row limits are unchanged.
 
 ## CI time
 
