@@ -761,7 +761,7 @@ def main():
 
     # settling run on the ring's own tuning; beside it the transistor run, started in lock at the code
     # where the whole top runs at the target as the placed stand-ins do (the settling run's integral
-    # settles within a code of it), 20 ps from lock
+    # settles within a code of the same prediction on the ring's table), 20 ps from lock
     ring_standins = standins()
     delay = align(ring_standins, fine0, PHASE0, "settling")
     settling = start_settle("settling", ring_standins, timing_ic, fine0, delay, STANDIN_STEP)

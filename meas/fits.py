@@ -85,50 +85,13 @@ def fine_curve(table):
             for code in range(2048)]
 
 
-def fine_table(codes, freqs, lines_in):
-    """A band's fine table from settled frequencies of its staircase: fine 0, the lines 1 to lines_in
-    at no binary unit (f0 and the lower thermometer weights), binary counts at lines_in lines (the
-    node's curve, which must include 0 and UNITS units), and the higher lines at UNITS units, whose
-    weights are the steps less the binary span's own growth with the frequency."""
-    if len(codes) != len(freqs) or not codes:
-        raise MeasureError("fine codes and frequencies of unequal or zero length")
-    if not all(math.isfinite(f) and f > 0 for f in freqs):
-        raise MeasureError("a fine frequency is not a positive finite number")
-    read = dict(zip(codes, freqs))
-    low = [lines << 7 for lines in range(lines_in + 1)]
-    high = [(lines << 7) + UNITS for lines in range(lines_in, THERM + 1)]
-    counts = sorted(c - (lines_in << 7) for c in codes if c >> 7 == lines_in)
-    missing = [c for c in low + high if c not in read]
-    if missing or 0 not in counts or UNITS not in counts:
-        raise MeasureError(f"the staircase misses fine codes {missing or 'at the binary ends'}")
-    f0 = read[0]
-    therm = [read[b] - read[a] for a, b in zip(low, low[1:])]
-    units = counts
-    df = [read[(lines_in << 7) + u] - read[lines_in << 7] for u in units]
-    span = binary_curve(units, df)[UNITS]
-    for lines in range(lines_in, THERM):
-        below = f0 + sum(therm)
-        guess = read[high[lines - lines_in + 1]] - read[high[lines - lines_in]]
-        base_in = f0 + sum(therm[:lines_in])
-        for _ in range(20):
-            above = below + guess
-            weight = read[high[lines - lines_in + 1]] - read[high[lines - lines_in]] \
-                - span * ((above / base_in) ** 2 - (below / base_in) ** 2)
-            if abs(weight - guess) < 1e-6:
-                break
-            guess = weight
-        therm.append(float(guess))
-    return {"f0_hz": float(f0), "therm_hz": [float(w) for w in therm],
-            "binary": {"lines_in": lines_in, "units": units, "df_hz": [float(v) for v in df]}}
-
-
 def carry_table(f_in, lines_in, units, df, carries):
     """A band's fine table from the binary node read at lines_in lines (units, df: as binary_curve; f_in
     its frequency at 0 units) and carries read directly ({k: Hz}, the step from 128 k - 1 to 128 k, at
     three or more lines k of 1 to THERM). Every line is the same cell, so the carry is taken as a
     quadratic in k (a line through two), and line k's weight as its carry plus the binary span in the
     lines below it, scaled by (f / f_in)^2 as fine_curve does. Lines below lines_in come down from f_in,
-    the others go up from it. Returns the table of fine_table."""
+    the others go up from it. Returns the table that fine_curve reads."""
     if len(carries) < 2 or any(k != int(k) or not 1 <= k <= THERM for k in carries):
         raise MeasureError(f"the carries need two or more lines of 1 to {THERM}")
     if not all(math.isfinite(v) for v in list(carries.values()) + [f_in]) or not f_in > 0:

@@ -63,7 +63,6 @@ class BandCurve(unittest.TestCase):
 class FineTable(unittest.TestCase):
     therm = [4.6e6 + 10e3 * i for i in range(15)]
     counts = [0, 16, 32, 48, 63, 64, 80, 96, 112, 127]
-    codes = [128 * k for k in range(8)] + [896 + u for u in counts[1:]] + [1023 + 128 * k for k in range(1, 9)]
 
     def node(self, units):
         return 32e3 * units * (1 + 0.001 * units)
@@ -73,29 +72,29 @@ class FineTable(unittest.TestCase):
         base = [2.85e9 + sum(self.therm[:lines]) for lines in range(16)]
         return base[code >> 7] + self.node(code & 127) * (base[code >> 7] / base[7]) ** 2
 
+    def table(self):
+        return {"f0_hz": 2.85e9, "therm_hz": list(self.therm),
+                "binary": {"lines_in": 7, "units": self.counts, "df_hz": [self.node(u) for u in self.counts]}}
+
     def test_known_table(self):
-        table = fits.fine_table(self.codes, [self.model(c) for c in self.codes], 7)
-        self.assertAlmostEqual(table["f0_hz"], 2.85e9, delta=1e-3)
-        for got, want in zip(table["therm_hz"], self.therm):
-            self.assertAlmostEqual(got, want, delta=1e-2)
-        curve = fits.fine_curve(table)
+        curve = fits.fine_curve(self.table())
         for code in (0, 63, 64, 500, 1023, 1024, 1087, 1088, 1919, 1920, 2047):
             self.assertAlmostEqual(curve[code], self.model(code), delta=1e-2)
 
     def test_no_jump_at_bit_six(self):
-        table = fits.fine_table(self.codes, [self.model(c) for c in self.codes], 7)
-        curve = fits.fine_curve(table)
+        curve = fits.fine_curve(self.table())
         self.assertAlmostEqual(curve[960] - curve[959], self.node(64) - self.node(63), delta=1e-3)
         self.assertLess(curve[960] - curve[959], 37e3)
 
-    def test_missing_codes(self):
-        freqs = [self.model(c) for c in self.codes]
+    def test_bad_tables(self):
+        short = self.table()
+        short["therm_hz"] = short["therm_hz"][:-1]
         with self.assertRaises(MeasureError):
-            fits.fine_table([c for c in self.codes if c != 1023], [f for c, f in zip(self.codes, freqs) if c != 1023], 7)
+            fits.fine_curve(short)
+        high = self.table()
+        high["binary"]["lines_in"] = 16
         with self.assertRaises(MeasureError):
-            fits.fine_table([c for c in self.codes if c != 1151], [f for c, f in zip(self.codes, freqs) if c != 1151], 7)
-        with self.assertRaises(MeasureError):
-            fits.fine_table(self.codes[:-1], freqs, 7)
+            fits.fine_curve(high)
         with self.assertRaises(MeasureError):
             fits.binary_curve([0, 127], [0.0, 4e6])
         with self.assertRaises(MeasureError):
