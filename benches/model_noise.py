@@ -301,9 +301,9 @@ def flags_set(text):
 def bbpd_noise(work, blocks, bias):
     """The detector at its decision point with both edge flags held at their set (flags_set): both pins
     at the level that puts the flags' outputs at the converters' vref = vdd/2 (the two flags are one
-    circuit), so both converters and the master latch are balanced. Data path: noise between the master latch's outputs over the gain from
-    dtc_out; clock path: noise between the master's clock lines over the gain from ref_ck. Returns the
-    pins' level."""
+    circuit), so both converters and the master latch are balanced. Data path: noise between the master
+    latch's outputs over the gain from dtc_out; clock path: noise between the master's clock lines over
+    the gain from ref_ck. Returns the pins' level."""
     vdd = loop.corner_value("vdd")
     with open(blocks) as handle:
         held = flags_set(handle.read())
