@@ -461,6 +461,15 @@ were retired with the two-run form; the table is kept as the record of the swap.
   2^18 cycles the model waits (other seeds held it after 113k and 170k cycles). Fix: the model waits
   2^19 cycles for G to hold; the row limits are unchanged.
 
+- **Cold start misses 10 us at every corner** in bench model (worst of 64 starts 10.3, 10.9 and 11.9 us
+  at tt, ss_hot and ff_cold; clean clones of d40479e, the model). A model trace of the worst start at
+  ff_cold (28.7203, divider phase 1/8) spends 4.1 us in the search, 2.7 us in the nearest-of-three
+  windows (two of them), 1.5 us in acquisition and 3.0 us in tracking before the 1 us lock test passes,
+  against 1.3 and 1.0 us at 28.75. Tried: the search's last two windows and the nearest-of-three windows
+  at 64 cycles instead of 128 (a copy of rtl/sequencer.sv outside the repository, the model on the same
+  three parameter files): the medians fell to 6.9, 7.3 and 7.5 us, but the worst start at tt rose to
+  17.7 us and one start at ss_hot did not lock, since the fine preset's error doubles. Not taken; open.
+
 ## CI time
 
 - **The loop bench at tt passed its 30 minutes in CI** (clean clones of 59a2f28 and 4066083). Cause:
