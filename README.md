@@ -37,7 +37,7 @@ cycle and fractional residue, not random jitter.
 
 The closed loop is signed off in the specification's two-run form. The settling run has the DCO, its
 buffers and the divider as stand-ins (benches/behav) fitted in the same bench to the corner's
-transistor ring and whole top, with the DTC, detector, reference receiver and bias on transistors and
+transistor ring deck, with the DTC, detector, reference receiver and bias on transistors and
 the RTL co-simulated; it starts 50 ps from lock in the x8 gear and runs until the gear has tracked 16
 cycles, then 40 more, which are judged. The transistor run has every analog block on transistors for
 ten reference cycles, started in lock with a phase step in the x8 gear, at the code that the
