@@ -47,8 +47,8 @@ ring's table); it runs beside the settling run.
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 6.44 ps (settled from cycle 16, x1 from cycle 78) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), fitted stand-ins (DCO, buffers, divider), RTL co-simulated | `make loop` (`signoff sim signoff/sprigclk.toml loop --corner tt`, 25.7 min); CI's run before the edge flags gave 4.19 ps |
-| the same at ss_hot and ff_cold (`lock`) | 7.82 ps, 3.89 ps, before the edge flags | 15 ps | as above | CI's `signoff run`, bench loop at ss_hot and ff_cold |
+| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 6.44 ps (settled from cycle 16, x1 from cycle 78) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), fitted stand-ins (DCO, buffers, divider), RTL co-simulated | CI's `signoff run` on a clean clone of 46cf6f4, bench loop at tt (21.0 min) |
+| the same at ss_hot and ff_cold (`lock`) | 9.58 ps (settled from cycle 57, x1 from 61), 5.75 ps (from 23, x1 from 69) | 15 ps | as above | CI's `signoff run` on a clean clone of 46cf6f4, bench loop at ss_hot and ff_cold |
 | transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.5 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | bench loop at tt alone (run lt1, 18.7 min on an idle host) |
 | loop bench presets at tt | band 34, fine 1169 (1306 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.881 ps; whole top 4.96 MHz below the ring deck (its divider's load: the ring deck with the real divider in place of divck_load reads within 0.03 MHz of the top) | | schematic | bench loop at tt alone (run lt1) |
 | gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
