@@ -106,15 +106,16 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. On a clean clone of 46cf6f4 on the 8-core host, CI took 26.7 minutes wall and 138
+signoff/. On a clean clone of d488d2c on the 8-core host, CI took 24.9 minutes wall and 139
 CPU-minutes and ended `SIGNOFF OPEN` with exit 0: the model's build, then `make test` beside the
-sign-off benches, which start together (the sign-off itself 21.7 minutes).
+sign-off benches, which start together (the sign-off itself 21.1 minutes; 46cf6f4 took 26.7 minutes
+and 138 CPU-minutes).
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop (the transistor run at tt alone) | 21.0 min | 18.7 min | 21.6 min |
-| dco_tune | 13.8 min | 14.5 min | 17.1 min |
-| dtc | 7.5 min | 7.8 min | 7.7 min |
+| loop (the transistor run at tt alone) | 21.1 min | 18.3 min | 20.9 min |
+| dco_tune | 15.0 min | 15.5 min | 17.7 min |
+| dtc | 7.2 min | 7.8 min | 7.3 min |
 
 The loop bench at tt runs its open-loop trim, placement and alignment beside the fine table and the
 settling run, and then its transistor run (13.6 cycles of the whole top) beside the settling run; alone
