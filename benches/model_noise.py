@@ -196,8 +196,8 @@ def dco_phase_noise(isf, table, f0, stages=4):
 
 # time noise of the reference receiver, the DTC and the detector
 
-# two tables, as ngspice numbers its plots across analyses (after two dc sweeps and an op the ac plot
-# is ac2); after a noise analysis its spectra are the plot before the current one
+# two tables, as ngspice numbers its plots across analyses (after other analyses the ac plot is not
+# ac1); after a noise analysis its spectra are the plot before the current one
 NOISE_WRITE = ("ac dec 10 {lo:.3g} {hi:.3g}\nlet gain = abs({out})/abs({node})\n" + loop.WRITE
                + "wrdata {name}_gain.txt gain\n"
                "noise {out} {src} dec 10 {lo:.3g} {hi:.3g}\nsetplot previous\n"
@@ -344,8 +344,9 @@ def timing_slews(work, blocks, vth_a, vth_ns, vth_pins, bias):
     """Slews at the timing points from one transient of the DTC (driven by the divider's output stage),
     the receiver and the detector: a at inv1's threshold, ns at the comparator's, ref_ck and dtc_out at
     the levels where their edge flags switch, each on its second rising (ns: falling) edge. The transient
-    starts from the part's operating point, found with the ring's bias voltages as node sets (its own
-    op fails at ss_hot) and, at ss_hot's code TIMING_CODE, from the part's point at code D_OFF."""
+    starts from the part's operating point at code TIMING_CODE, found from the part's point at code
+    D_OFF, itself found with the ring's bias voltages as node sets (at ss_hot neither point solves on its
+    own)."""
     vdd = loop.corner_value("vdd")
     driven = {"vddh", "vdd", "vddl", "ref_in", "src", "refsrc"} | {f"d{i}" for i in range(8)}
     hints = bias
@@ -474,8 +475,8 @@ def noise_figures(work, band, fine):
                             "ramp's current, integrated 10 kHz to 100 GHz over the gain from ns and the ramp's "
                             f"slew; 10 kHz to 50 MHz unfolded: {dtc_band * 1e15:.1f} fs. Input and output buffers "
                             "are left out"),
-        "bbpd_noise_rms_s": ("detector input-referred, the edge flags held at their set and each pin servoed "
-                             "to put its flag's output at vdd/2: data path (flag D, converter D and master latch, "
+        "bbpd_noise_rms_s": ("detector input-referred, the edge flags held at their set and both pins at the "
+                             "level, found by bisection, that puts the flags' outputs at vdd/2: data path (flag D, converter D and master latch, "
                              "balanced, at the latch outputs) over dtc_out's slew, and clock path (flag R, "
                              "converter R, clock buffer, followers) over ref_ck's slew, both slews at the flags' "
                              "switching level, root-sum-square; the chain's low-frequency gain refers its "

@@ -88,7 +88,7 @@ def fine_curve(table):
 def carry_table(f_in, lines_in, units, df, carries):
     """A band's fine table from the binary node read at lines_in lines (units, df: as binary_curve; f_in
     its frequency at 0 units) and carries read directly ({k: Hz}, the step from 128 k - 1 to 128 k, at
-    three or more lines k of 1 to THERM). Every line is the same cell, so the carry is taken as a
+    two or more lines k of 1 to THERM). Every line is the same cell, so the carry is taken as a
     quadratic in k (a line through two), and line k's weight as its carry plus the binary span in the
     lines below it, scaled by (f / f_in)^2 as fine_curve does. Lines below lines_in come down from f_in,
     the others go up from it. Returns the table that fine_curve reads."""
