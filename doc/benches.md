@@ -93,6 +93,19 @@ the same steps with other histories, settle times and windows agreed within 3 kH
 It also prints `curve band f0_ghz f1_ghz` for the four candidate bands and `fine code f_ghz df_khz`
 lines, with df from the fine-0 window so that 1-LSB steps show.
 
+## DTC (dtc)
+
+`benches/dtc.sp` drives the DTC from a stand-in for the divider's CMOS output stage, loads it with the
+detector's input and 10 fF of wire, and writes one code a reference period, 7 ns after the previous
+rising edge. It holds the whole table (`make r6`, with the gain-offset fit of `benches/dtc_fit.py`).
+The sign-off bench `dtc` reads only what row dtc_range needs, in `benches/dtc_range.sp`: the same
+fixture, loads and code timing through codes 0, 0, 255, 255 and 0, with range_ps the delay at the second
+255 less that at the second 0, and settle_ps the last 0 against the second. At tt, ss_hot and ff_cold
+it gives 479.75, 579.68 and 448.78 ps, as the whole table does (`signoff sim signoff/sprigclk.toml dtc`
+at each corner, schematic), in 5 s a corner, where the whole table took 7.2 to 7.8 minutes in CI
+(clean clone of d488d2c). The table that the loop model reads, and
+its INL over the codes used, come from bench model.
+
 ## Noise (noise, and the noise part of model)
 
 `benches/model_noise.py` gives the noise parameters of the model's parameter file (the `noise` block
@@ -391,6 +404,10 @@ with two runs at once on a loaded host (28.8 CPU-minutes, 17.4 minutes to the pa
 | detector | 257 s |
 | noise (ISF kicks 187 s, device noise at 16 points 15 s, timing 32 s) | 234 s |
 | fine run with the direct steps (773 CPU-s), after the rest | 240 s |
+
+The same bench at tt alone on an idle 8-core host (`make model-fit`, run model_tt, commit 2dc94b8, with
+8 noise points) took 7.2 minutes and 13.0 CPU-minutes: coarse bands 57 s, divider 80 s, detector
+128 s, noise 86 s, and 62 s more for the fine run after the rest.
 
 The noise section and the detector's noise come from `benches/model_noise.py`, run at the band used for
 2.875 GHz and the fine code the band curve gives for it. Without that file the bench writes
