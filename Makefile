@@ -4,6 +4,7 @@
 #   make loop       the main job: the closed loop at typical in its two-run form (signoff sim)
 #   make loop-full  the whole loop on transistors at typical, settled and held (hours, outside CI)
 #   make model-fit  the model bench at CORNER: every block measured, the parameter file, the model's figures
+#   make noise-plot doc/img/phase_noise_tt.png: output phase noise by source from the model (REVIEW_PARAMS)
 #   make test       the project's own tests: measurement code, RTL benches, the loop model's tests
 #   make model      the C++ loop model around the Verilated logic (build/model/sprigmodel, logicbench)
 #   make logic      the logic's sign-off bench at typical: logicbench and the reset test (signoff sim)
@@ -26,7 +27,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full logic model-fit test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 r2 r7 r9 s1 s2 s3 s4 l1 noise lock-plot tune-plot clean
+.PHONY: setup loop loop-full logic model-fit noise-plot test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 r2 r7 r9 s1 s2 s3 s4 l1 noise lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -41,7 +42,7 @@ logic: model
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 model-fit: model
-	$(SIGNOFF) sim $(REVIEW) model --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # the three groups side by side
 test:
@@ -170,6 +171,10 @@ r6:
 
 noise:
 	$(SIGNOFF) sim $(REVIEW) noise --corner $(CORNER)
+
+noise-plot: $(MODEL_DIR)/sprigmodel
+	$(MODEL_DIR)/sprigmodel --sources $(REVIEW_PARAMS) > $(MODEL_DIR)/sources.txt
+	$(PYTHON) scripts/plot_noise.py $(MODEL_DIR)/sources.txt doc/img/phase_noise_tt.png
 
 lock-plot:
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/loop_errors.csv doc/img/lock_$(CORNER).png

@@ -44,12 +44,20 @@ double LinearLoop::bandwidth() const {
 double LinearLoop::s_df(double f) const {
   cplx l = open(f);
   double g = std::norm(k_dco * filter(f) / (1.0 + l));
-  double period = 1 / f_ref;
-  double sign = 2 * (1 - 2 / M_PI) * period;
-  double white = 2 * time_noise * time_noise * period;
-  double dco = s_dco * (1 + f_corner / f) / (f_dco * f_dco * 4 * M_PI * M_PI * f * f);
-  return g * (sign + kbb() * kbb() * (white + dco));
+  double white = 2 * time_noise * time_noise / f_ref;
+  return g * kbb() * kbb() * (sign_time() + white + dco_time(f));
 }
+
+cplx LinearLoop::closed(double f) const {
+  cplx l = open(f);
+  return l / (1.0 + l);
+}
+
+double LinearLoop::dco_time(double f) const {
+  return s_dco * (1 + f_corner / f) / (f_dco * f_dco * 4 * M_PI * M_PI * f * f);
+}
+
+double LinearLoop::sign_time() const { return 2 * (1 - 2 / M_PI) / f_ref / (kbb() * kbb()); }
 
 double LinearLoop::sigma_df(double f_max) const {
   const int points = 20000;

@@ -24,5 +24,8 @@ struct LinearLoop {
   double phase_margin() const;          // degrees
   double bandwidth() const;             // closed loop, reference to output phase, -3 dB
   double s_df(double f) const;          // density of K_dco y, Hz^2/Hz
+  std::complex<double> closed(double f) const;  // L / (1 + L): detector input to output edge
+  double dco_time(double f) const;      // free-running DCO's edge time density, s^2/Hz
+  double sign_time() const;             // the sign's own noise referred to the detector input, s^2/Hz
   double sigma_df(double f_max) const;  // from 1 kHz
 };

@@ -139,7 +139,9 @@ double rms_about_zero(const std::vector<double>& x) {
   return x.empty() ? NaN : std::sqrt(sum / x.size());
 }
 
-Locked locked_run(const Params& params, const Tuning& tuning, double word, uint64_t seed) {
+// phase, if given, receives the quantised run's phase record
+Locked locked_run(const Params& params, const Tuning& tuning, double word, uint64_t seed,
+                  std::vector<double>* phase = nullptr) {
   Locked out;
   out.word = word;
   Setup s = setup_for(tuning, word, params.f_ref);
@@ -168,6 +170,7 @@ Locked locked_run(const Params& params, const Tuning& tuning, double word, uint6
     } else {
       out.sigma_t = rms_about_zero(r.time_error);
       out.jitter = jitter;
+      if (phase) *phase = r.phase_error;
       uint32_t gain = (status2(*loop) >> 16) & 0xFF;
       out.gain = gain;
       out.beta_eff = std::min(255u, s.beta * gain / 64) / 8.0;
@@ -192,6 +195,40 @@ LinearLoop linear_for(const Params& params, const Locked& l) {
   m.s_dco = white_fm_density(params.l1mhz_dbc);
   m.f_corner = params.flicker_corner;
   return m;
+}
+
+// output phase noise at 28.75 by source, from the linearised loop at the locked run's sigma_t, gains
+// and step, beside the event-driven model's own spectrum of that run
+int sources(const Params& params, uint64_t seed) {
+  Tuning tuning(params);
+  std::vector<double> phase;
+  Locked l = locked_run(params, tuning, 28.75, seed, &phase);
+  if (!l.locked) throw std::runtime_error("the loop did not hold lock at 28.75");
+  LinearLoop m = linear_for(params, l);
+  const double w0 = 2 * M_PI * m.f_dco, per_edge = 2 / params.f_ref;
+  auto dbc = [&](double s_t) { return 10 * std::log10(w0 * w0 * s_t / 2); };
+  std::vector<double> density = psd(phase, params.f_ref, SEGMENT);
+  const double bin = params.f_ref / SEGMENT, half_step = std::pow(10.0, 1.0 / 40);
+  std::printf("note: word 28.75, band %d, sigma_t %.3f ps, beta %.3f, ki %.5f, mean step %.2f kHz, L(1 MHz) "
+              "%.1f dBc/Hz, seed %llu; an estimate from .noise and the ring's ISF\n", l.band, l.sigma_t * 1e12,
+              l.beta_eff, l.ki_eff, l.step_mean / 1e3, params.l1mhz_dbc, static_cast<unsigned long long>(seed));
+  std::printf("f_hz dco sign reference dtc detector linear model\n");
+  for (double f = 1e4; f <= params.f_ref / 2 * 1.001; f *= std::pow(10.0, 1.0 / 20)) {
+    double track = std::norm(m.closed(f)), rest = std::norm(1.0 - m.closed(f));
+    double terms[] = {rest * m.dco_time(f), track * m.sign_time(),
+                      track * params.ref_jitter * params.ref_jitter * per_edge,
+                      track * params.dtc_noise * params.dtc_noise * per_edge,
+                      track * params.pd_noise * params.pd_noise * per_edge};
+    double sum = 0, model = 0;
+    int bins = 0;
+    for (double t : terms) sum += t;
+    for (size_t i = 1; i < density.size(); i++)
+      if (i * bin >= f / half_step && i * bin < f * half_step) model += density[i], bins++;
+    std::printf("%.6g", f);
+    for (double t : terms) std::printf(" %.2f", dbc(t));
+    std::printf(" %.2f %s\n", dbc(sum), bins ? std::to_string(dbc(model / bins)).c_str() : "nan");
+  }
+  return 0;
 }
 
 int period_of(double word) {
@@ -491,7 +528,7 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
 
 int main(int argc, char** argv) {
   std::string path;
-  bool want_rate = false;
+  bool want_rate = false, want_sources = false;
   long trace_cycles = 0, step_cycles = 0;
   bool locked_only = false;
   double l1mhz = NaN;
@@ -503,6 +540,7 @@ int main(int argc, char** argv) {
   uint64_t seed = 1;
   for (int i = 1; i < argc; i++) {
     if (!std::strcmp(argv[i], "--rate")) want_rate = true;
+    else if (!std::strcmp(argv[i], "--sources")) want_sources = true;
     else if (!std::strcmp(argv[i], "--seed") && i + 1 < argc) seed = std::stoull(argv[++i]);
     else if (!std::strcmp(argv[i], "--phase") && i + 1 < argc) phase = std::stod(argv[++i]);
     else if (!std::strcmp(argv[i], "--l1mhz") && i + 1 < argc) l1mhz = std::stod(argv[++i]);
@@ -526,7 +564,7 @@ int main(int argc, char** argv) {
     } else path = argv[i];
   }
   if (path.empty()) {
-    std::fprintf(stderr, "usage: sprigmodel [--rate | --trace WORD CYCLES [--phase SHARE] | --step WORD BAND FINE G STEP_PS CYCLES]\n"
+    std::fprintf(stderr, "usage: sprigmodel [--rate | --sources | --trace WORD CYCLES [--phase SHARE] | --step WORD BAND FINE G STEP_PS CYCLES]\n"
                          "                  [--locked-only] [--l1mhz DBC] [--no-cal] PARAMS.json [--seed N]\n");
     return 2;
   }
@@ -536,6 +574,7 @@ int main(int argc, char** argv) {
     if (step_cycles > 0)
       return step_response(params, step_word, step_band, step_fine, step_g, step_ps * 1e-12, step_cycles);
     if (!std::isnan(l1mhz)) params.l1mhz_dbc = l1mhz;
+    if (want_sources) return sources(params, seed);
     return want_rate ? rate(params) : figures(params, seed, locked_only);
   } catch (const std::exception& e) {
     std::fprintf(stderr, "sprigmodel: %s\n", e.what());

@@ -61,6 +61,21 @@ else
   failed=$((failed + 1))
 fi
 
+# noise by source: the linearised sum against the event-driven run's own spectrum from 2 to 20 MHz, where
+# the DCO's term leads (a factor of 2 in a density is 3 dB)
+expect_fail "--sources on a cut file" --sources "$tmp/cut.json"
+if "$model" --sources "$nominal" > "$tmp/sources" 2> "$tmp/err"; then
+  verdict=$(awk '$1 == "f_hz" { header = ($2 == "dco" && $7 == "linear" && $8 == "model") }
+                 $1 + 0 >= 2e6 && $1 + 0 <= 2e7 { n++; d = $8 - $7; if (d < 0) d = -d; if (d > worst) worst = d }
+                 END { if (header && n >= 18 && worst < 1.5) printf "PASS %.2f", worst; else printf "FAIL %s", (n ? worst : "no rows") }' "$tmp/sources")
+  echo "${verdict%% *}  sources: linearised sum against the model's spectrum, 2 to 20 MHz, ${verdict#* } dB apart at most (under 1.5)"
+  [ "${verdict%% *}" = PASS ] || failed=$((failed + 1))
+else
+  cat "$tmp/err"
+  echo "FAIL  sources on the nominal parameters"
+  failed=$((failed + 1))
+fi
+
 # the loop itself: locked at an integer and a fractional word, the time error at the detector stays
 # small (a swapped sign runs away, a DTC code a cycle late leaves a 90 ps sawtooth)
 for word in 28.0 28.25; do

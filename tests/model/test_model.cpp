@@ -149,6 +149,20 @@ void linear_tests() {
   double open_loop = m.beta * m.k_dco * std::sqrt((1 - 2 / M_PI) / 3);
   check(m.sigma_df(m.f_ref / 2) < 1.1 * open_loop && m.sigma_df(m.f_ref / 2) > 0.7 * open_loop,
         "linear: sigma_df from the sign noise near beta sqrt((1 - 2/pi) / 3) LSB");
+
+  // output noise by source
+  check(near(std::abs(m.closed(1e4)), 1, 0.01) && std::abs(m.closed(40e6)) < 0.1,
+        "linear: the detector's input reaches the output in band and not far above it");
+  double sign_ps2 = m.sign_time() * m.f_ref / 2 * 1e24;
+  check(near(sign_ps2, (M_PI / 2 - 1) * 9, 1e-6), "linear: the sign's noise is (pi/2 - 1) sigma_t^2 over f_ref / 2 (" +
+                                                      std::to_string(sign_ps2) + " ps^2)");
+  LinearLoop noisy = m;
+  noisy.s_dco = white_fm_density(-90);
+  double l_free = 10 * std::log10(std::pow(2 * M_PI * noisy.f_dco, 2) * noisy.dco_time(1e6) / 2);
+  check(near(l_free, -90, 0.01), "linear: the free DCO's edge time reads its own L(1 MHz) (" + std::to_string(l_free) + ")");
+  check(near(noisy.dco_time(1e5) / noisy.dco_time(1e6), 100, 1e-9), "linear: white FM falls 20 dB a decade");
+  noisy.f_corner = 1e5;
+  check(near(noisy.dco_time(1e5) / noisy.dco_time(1e6), 200 / 1.1, 1e-6), "linear: flicker FM adds its 1/f^3 part");
 }
 
 void divider_tests() {

@@ -17,6 +17,7 @@ build/model/sprigmodel --step WORD BAND FINE G STEP_PS CYCLES PARAMS.json
 build/model/sprigmodel --locked-only [--l1mhz DBC] [--no-cal] PARAMS.json
                                                    the locked runs alone, at another DCO noise
                                                    level or without the loop-gain calibration
+build/model/sprigmodel --sources PARAMS.json       output phase noise at 28.75 by source
 ```
 
 `make model` also builds `build/model/logicbench`, the logic's own bench on the same model (bench `logic`,
@@ -24,6 +25,12 @@ described in doc/benches.md).
 
 `make model-r3` runs the locked runs at L(1 MHz) of -100, -92 and -85 dBc/Hz, each with the loop-gain
 calibration on and off.
+
+`--sources` runs the locked run at 28.75 and prints L(f) from 10 kHz to 50 MHz, 20 points a decade:
+the linearised loop's terms at that run's sigma_t, gains and mean step (the DCO through 1 / (1 + L),
+the sign, reference, DTC and detector through L / (1 + L)), their sum, and the event-driven run's own
+spectrum averaged over each point's twentieth of a decade (nan where no Welch bin falls). `make
+noise-plot` draws it into doc/img/phase_noise_tt.png (scripts/plot_noise.py) from REVIEW_PARAMS.
 
 `--step` needs the sequencer: the core goes to idle, takes the word, the presets and G, and starts in
 manual at x8 with LMS, calibration and loss of lock off, and no noise. On its second cycle of
