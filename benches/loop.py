@@ -421,10 +421,10 @@ def top_ports():
     return set(match.group(1).replace("\n+", " ").split())
 
 
-def initial_conditions(work, blocks, band, fine, tag=""):
+def initial_conditions(work, blocks, band, fine, tag="", divider=True):
     """ngspice finds no operating point for the whole top, though each part converges: the parts'
     operating points become .ic lines: one file for the whole top, one for the timing part in the top and
-    one for the timing part on its own."""
+    one for the timing part on its own. Without the divider's part the top's file lacks its nodes."""
     codes = code_map(band, fine, 12, D_OFF)
     # each part, the bias inputs of its own blocks (the others end in fixtures there)
     parts = [
@@ -432,14 +432,14 @@ def initial_conditions(work, blocks, band, fine, tag=""):
          + code_sources(codes, [n for n in CODE_LINES if n[0] in "cf"]),
          {"ib_dco"} | {f"ib_db{k}" for k in range(4)} | {f"ib_b{k}" for k in range(8)}),
         ("divider", 15e-9, supplies("loop part: divider", blocks, (), ramp=True) + DIVIDER
-         + code_sources(codes, [f"p{i}" for i in range(4)], ramp=True), {"ib_div"}),
+         + code_sources(codes, [f"p{i}" for i in range(4)], ramp=True), {"ib_div"}) if divider else None,
         ("timing", 0.0, supplies("loop part: DTC, detector, reference receiver", blocks, ()) + DRIVE
          + TIMING + code_sources(codes, [f"d{i}" for i in range(8)]) + "Vrefin ref_in 0 0\n", {"ib_pd"}),
     ]
     ports = top_ports()
     driven = set(CODE_LINES) | {"vddh", "vdd", "vss", "0", "ref_in", "vddl", "src", "a"}
     hints, top, timing, part = "", {}, {}, {}
-    for name, settle, text, own in parts:
+    for name, settle, text, own in filter(None, parts):
         found = operating_point(work, f"op_{name}{tag}", text + (hints if "xbias" in text else ""), settle)
         # the bandgap has a second, zero-current solution: later parts start from the first one's
         hints = hints or "".join(f".nodeset v({n})={v:.6g}\n" for n, v in found.items()

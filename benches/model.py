@@ -491,7 +491,9 @@ def main():
                     "ring edges before the one that the first div_out edge follows")
 
     share = (F_MID - curve_low[middle]) / (curve_high[middle] - curve_low[middle])
-    initial = loop.initial_conditions(work, blocks, middle, int(round(2047 * share)))["timing_part"]
+    # the detector's start needs the timing part alone
+    fine = int(round(2047 * share))
+    initial = loop.initial_conditions(work, blocks, middle, fine, divider=False)["timing_part"]
     offset, mixed, window = detector(work, blocks, netlist, div_high, delays[D_OFF], initial)
     lap("detector")
     figure("bbpd_offset_ps", offset * 1e12)
@@ -504,7 +506,7 @@ def main():
 
     missing = None
     try:
-        measured = noise(work, middle, int(round(2047 * share)))
+        measured = noise(work, middle, fine)
     except BenchError as err:
         if os.path.exists(os.path.join(ROOT, "benches", "model_noise.py")):
             raise
