@@ -29,12 +29,12 @@ Plan (R1 to R12)
      - high
      - Final windows of 128 cycles, bands overlapping by at least 50%, a nearest-of-three end and gears x32, x8 and x1 shifted on a settled test with a time-out.
      - ``make r2``: tests/rtl/tb_freq_count.sv, tests/rtl/tb_sprig_core.sv, and the logic bench's cold starts (``logicbench REVIEW_PARAMS --only cold``); bench model's coldstart_us (``make model-fit``)
-     - Counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window, and at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model: 3 words at 8 phases lock in 7.05 to 7.39 us, 24 words across bands 31 to 34 in 6.81 to 8.75 us. In the C++ model (64 starts, 8 divider phases at 8 words across one band step): 6.85 to 8.44 us at the nominal parameters; in bench model (``make model-fit``, clean clones of d40479e, the model on the schematic's parameters with the divider's measured release) all 64 lock at each corner, worst 10.3, 10.9 and 11.9 us at tt, ss_hot and ff_cold (medians 7.3, 8.7 and 9.2 us): the slow starts take one more nearest-of-three window and 2 to 3 us of tracking before the lock test passes. ``make r2`` on tests/cases/model_tt.json: 7.1 to 9.5 us at three words and four phases. Not met: bench model is not in CI, and the worst start misses 10 us at every corner (pending ``coldstart``).
+     - Counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window, and at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model: 3 words at 8 phases lock in 7.05 to 7.39 us, 24 words across bands 31 to 34 in 6.81 to 8.75 us. In the C++ model (64 starts, 8 divider phases at 8 words across one band step): 6.85 to 8.44 us at the nominal parameters; in bench model (``make model-fit``, clean clones of d40479e, the model on the schematic's parameters with the divider's measured release) all 64 lock at each corner, worst 10.3, 10.9 and 11.9 us at tt, ss_hot and ff_cold (medians 7.3, 8.7 and 9.2 us): the slow starts take one more nearest-of-three window and 2 to 3 us of tracking before the lock test passes. ``make r2`` on tests/cases/model_tt.json: 7.1 to 9.5 us at three words and four phases. CI's sign-off (bench model at every corner, clean clone of d7d3890) gives the same figures, so the worst start misses 10 us at every corner (pending ``coldstart``).
    * - R3 the jitter sets the bandwidth, about 1.5 MHz with the DCO at -82 dBc/Hz
      - high
      - A background loop-gain calibration scales beta and ki to hold f_u at 2.0 MHz, and the DCO is budgeted at -92 dBc/Hz at 1 MHz.
      - Model sweep of L(1 MHz) with and without the loop-gain calibration
-     - Calibration built (rtl/loop_gain_cal.sv, tb_loop_gain_cal: the loop's K_bb x beta_eff within 0.96 to 1.05 of its target at 2 and 6 ps of detector noise). ``make model-r3`` on the nominal parameters: at -100 dBc/Hz 3.55 MHz with the calibration and 11.2 MHz without; at -85 dBc/Hz the first logic did not hold lock. The DCO's estimate is -87.4 dBc/Hz at tt, -85.1 at ss_hot and -88.7 at ff_cold (schematic, ``make noise``), above the -92 budget. Pending ``bandwidth`` and ``jitter`` until bench model runs in CI.
+     - Calibration built (rtl/loop_gain_cal.sv, tb_loop_gain_cal: the loop's K_bb x beta_eff within 0.96 to 1.05 of its target at 2 and 6 ps of detector noise). ``make model-r3`` on the nominal parameters: at -100 dBc/Hz 3.55 MHz with the calibration and 11.2 MHz without; at -85 dBc/Hz the first logic did not hold lock. The DCO's estimate is -87.4 dBc/Hz at tt, -85.1 at ss_hot and -88.7 at ff_cold (schematic, ``make noise``), above the -92 budget. In CI's sign-off (bench model at every corner, clean clone of d7d3890, the model on the schematic's parameters with the calibration on) bandwidth is 2.70, 3.53 and 2.64 MHz at tt, ss_hot and ff_cold (the word farthest from 3 MHz) and jitter 4.44, 5.63 and 4.35 ps (an estimate from .noise and the ring's ISF): both rows met with the DCO 5 to 7 dB above its budget.
    * - R4 tuning span lost at ss_hot (bands off) and ff_cold (bands on)
      - high
      - A span of at least 2.15 to 3.9 GHz at typical on 6 coarse bits, with the divider and counter good to 5.1 GHz and 640 MHz at ff_cold.
@@ -54,7 +54,7 @@ Plan (R1 to R12)
      - high
      - G starts from one reset value as in silicon and is tested from +-30%, and the LMS is frozen when the fractional word is 0.
      - ``make r7`` (the model's spur runs from G's reset value and +-30% on REVIEW_PARAMS); bench model at ss_hot and ff_cold (``make model-fit CORNER=...``)
-     - G has one reset value (rtl/dtc_ctrl.sv); the LMS is frozen at integer words except for its own edge pairs. tb_dtc_loop: G converges from +-30% at 28 + 2^-10 and 28.75 and holds at 28.0 under drift. Model from G's reset value and +-30% at the six spur words: every run locks and settles, worst -52.2 dBc at the nominal parameters, -53.4 and -53.0 dBc on the schematic tt and ff_cold files. ss_hot waits for its file.
+     - G has one reset value (rtl/dtc_ctrl.sv); the LMS is frozen at integer words except for its own edge pairs. tb_dtc_loop: G converges from +-30% at 28 + 2^-10 and 28.75 and holds at 28.0 under drift. Model from G's reset value and +-30% at the six spur words: every run locks and settles, worst -52.2 dBc at the nominal parameters, -53.4 and -53.0 dBc on the schematic tt and ff_cold files. CI's sign-off (bench model at every corner, clean clone of d7d3890): -52.6, -46.9 and -51.8 dBc at tt, ss_hot and ff_cold, the worst of the six words from G's reset value and +-30% (row spur met).
    * - R8 four buffers outside the power budget (46.5 mW analog at typical)
      - high
      - The divider buffer and three biased replicas at 0.75 mW each (41.5 mW in all), and the lane loads on their own supply.
@@ -64,7 +64,7 @@ Plan (R1 to R12)
      - high
      - Loss of lock judged from the phase, with a return to acquisition, a hop of one band at a rail and word writes through the sequencer.
      - ``make r9`` (the logic bench's relock check on REVIEW_PARAMS: 28.85 written while locked at 28.75, four divider phases)
-     - Done in the logic at tt and ff_cold; open at ss_hot. Bench model (``make model-fit``, clean clones of d40479e, the model on the schematic's parameters): lock falls 0.07 us after the write and returns within 4.79 us at eight divider phases at tt and ff_cold, and within 13.36 us at ss_hot, where two of eight phases return after 13.1 and 13.4 us (the relock row stays pending). ``make r9`` on tests/cases/model_tt.json (bench model at tt, d40479e): returns after 2.77 to 3.36 us at four phases; CI's bench logic holds it within 1 and 10 us.
+     - Done in the logic at tt and ff_cold; open at ss_hot. Bench model (``make model-fit``, clean clones of d40479e, the model on the schematic's parameters): lock falls 0.07 us after the write and returns within 4.79 us at eight divider phases at tt and ff_cold, and within 13.36 us at ss_hot, where two of eight phases return after 13.1 and 13.4 us; CI's sign-off (bench model, clean clone of d7d3890) gives the same, and the relock row stays pending. ``make r9`` on tests/cases/model_tt.json (bench model at tt, d40479e): returns after 2.77 to 3.36 us at four phases; CI's bench logic holds it within 1 and 10 us.
    * - R10 status fields tear across the clock crossing (fine 511 to 512 reads as 1023 or 0)
      - medium
      - The status is read as one snapshot through the held-data handshake.
@@ -74,7 +74,7 @@ Plan (R1 to R12)
      - high
      - An attenuating fine bank, with its fixed load, power and step linearity inside the DCO's budget.
      - ``make r11`` (``signoff sim benches/review.toml dco_fine --corner tt``), also with CORNER=ss_hot and ff_cold
-     - Done (schematic, the lanes as lane_rc): the fine bank attenuates through sixteen identical MIM-coupled nodes of PMOS gate units (circuits/dco.sp). The largest fine step near 2.875 GHz is 44.4 kHz at tt (band 34, the carry 1919 to 1920 measured directly, mean step 36.1 kHz, fine range 73.9 MHz), 43.3 kHz at ss_hot (band 57) and 42.8 kHz at ff_cold (band 8), inside the plan's 50 kHz budget. Whether it is below the locked loop's rms frequency deviation (row fine_step) waits for the model.
+     - Done (schematic, the lanes as lane_rc): the fine bank attenuates through sixteen identical MIM-coupled nodes of PMOS gate units (circuits/dco.sp). The largest fine step near 2.875 GHz is 44.4 kHz at tt (band 34, the carry 1919 to 1920 measured directly, mean step 36.1 kHz, fine range 73.9 MHz), 43.3 kHz at ss_hot (band 57) and 42.8 kHz at ff_cold (band 8), inside the plan's 50 kHz budget. Row fine_step is met in CI's sign-off (bench model at every corner, clean clone of d7d3890): 0.293, 0.325 and 0.318 at tt, ss_hot and ff_cold. At ss_hot bench model's fitted table takes 57.1 kHz as its largest step, the carry it reads into line 1 against 27.4 and 33.1 kHz at lines 8 and 15, so that figure is pessimistic (doc/failures.md, "Loop model").
    * - R12 the transistor loop may pass 30 minutes a corner (a preset error over 200 kHz)
      - medium
      - Presets from the corner's own benches, the acquisition gear on in the run, and the two-run form ready.
@@ -170,7 +170,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - low
      - The fit covers every code the loop uses, with one spare at each end.
      - DTC fit over D_OFF - 1 to D_OFF + T_dco(2.8 GHz)/LSB + 1
-     - Done in bench model: the DTC table covers codes 0 to 255 and dtc_inl_ps is fitted over D_OFF - 1 to D_OFF + T_dco(2.8 GHz)/LSB + 1, 0.169 ps over codes 3 to 195 at tt, 0.171 ps (3 to 163) at ss_hot and 0.218 ps (3 to 208) at ff_cold (schematic, ``make model-fit``, runs fit2_tt, fit2_ss_hot and fit2_ff_cold).
+     - Done in bench model: the DTC table covers codes 0 to 255 and dtc_inl_ps is fitted over D_OFF - 1 to D_OFF + T_dco(2.8 GHz)/LSB + 1, 0.169 ps over codes 3 to 195 at tt, 0.171 ps (3 to 163) at ss_hot and 0.218 ps (3 to 208) at ff_cold (schematic, ``make model-fit``, runs fit2_tt, fit2_ss_hot and fit2_ff_cold; the same in CI's sign-off on a clean clone of d7d3890).
    * - L10 the project tests signoff's own fault check
      - low
      - The planted bug is judged by its [[fault]] entry alone.

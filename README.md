@@ -47,16 +47,16 @@ ring's table); it runs beside the settling run.
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 6.44 ps (settled from cycle 16, x1 from cycle 78) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), fitted stand-ins (DCO, buffers, divider), RTL co-simulated | CI's `signoff run` on a clean clone of 46cf6f4, bench loop at tt (21.0 min) |
-| the same at ss_hot and ff_cold (`lock`) | 9.58 ps (settled from cycle 57, x1 from 61), 5.75 ps (from 23, x1 from 69) | 15 ps | as above | CI's `signoff run` on a clean clone of 46cf6f4, bench loop at ss_hot and ff_cold |
-| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.5 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | bench loop at tt alone (run lt1, 18.7 min on an idle host) |
+| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 6.44 ps (settled from cycle 16, x1 from cycle 78) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), fitted stand-ins (DCO, buffers, divider), RTL co-simulated | CI's `signoff run` on a clean clone of d7d3890, bench loop at tt (10.0 min) |
+| the same at ss_hot and ff_cold (`lock`) | 9.58 ps (settled from cycle 57, x1 from 61), 5.75 ps (from 23, x1 from 69) | 15 ps | as above | CI's `signoff run` on a clean clone of d7d3890, bench loop at ss_hot and ff_cold |
+| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.5 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run` on a clean clone of d7d3890, bench loop at tt |
 | loop bench presets at tt | band 34, fine 1169 (1306 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.881 ps; whole top 4.96 MHz below the ring deck (its divider's load: the ring deck with the real divider in place of divck_load reads within 0.03 MHz of the top) | | schematic | bench loop at tt alone (run lt1) |
 | gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
 | cold start and loss of lock (review R2, R9, S1, S4) | 3 words at 8 divider phases lock 7.05 to 7.39 us after run, 24 words across bands 31 to 34 6.81 to 8.75 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a write of 28.85 at 28.75 relocks in 2.81 us without a search | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv) |
-| logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 25 checks: cold start at three words, relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, clean clone of d40479e), RTL | CI's `signoff run`, bench logic (`make logic`) |
-| model rows at tt, ss_hot and ff_cold (not yet in CI) | fine_step_ratio 0.293, 0.325, 0.318; quant_ratio 0.990, 1.016, 1.037; sdf_growth_pi 2.72, 2.69, 2.64 (missed, limit 3); sdf_growth_pole 1.013, 1.013, 1.012; coldstart 10.3, 10.9, 11.9 us (missed, worst of 64); relock 4.79, 13.36, 4.79 us (missed at ss_hot); bandwidth 2.70 to 3.11, 2.68 to 3.53, 2.64 to 3.27 MHz over six words; phase margin 65.0, 64.0, 65.1 degrees; jitter 4.44, 5.63, 4.35 ps (estimate from .noise and the ring's ISF); spur -52.6, -46.9, -51.8 dBc | rows of the specification | the model on bench model's parameters (schematic), 22.5 to 26.1 CPU-minutes a corner | `make model-fit CORNER=...` on clean clones of d40479e |
-| DCO phase noise estimate (bench model's noise part) | L(1 MHz) -86.5 dBc/Hz at tt, -84.9 at ss_hot, -87.1 at ff_cold (plan budget -92); 1/f^3 corner 0.87, 12.6 and 0.016 kHz; detector 10.3, 18.0 and 6.4 fs with its edge flags | | schematic, an estimate from the ring's ISF (charge kicks) and .noise at its bias points (8 points) | `make model-fit CORNER=...` on clean clones of d40479e |
-| DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; corners: CI's `signoff run` |
+| logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 25 checks: cold start at three words, relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | CI's `signoff run` on a clean clone of d7d3890, bench logic (`make logic`) |
+| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.293, 0.325, 0.318; quant_ratio 0.990, 1.016, 1.037; sdf_growth_pi 2.72, 2.69, 2.64 (missed); sdf_growth_pole 1.013, 1.013, 1.012; coldstart 10.3, 10.9, 11.9 us (missed, worst of 64 starts; medians 7.3, 8.7, 9.2 us); relock 4.79, 13.36, 4.79 us (missed at ss_hot); bandwidth 2.70, 3.53, 2.64 MHz (the word farthest from 3 MHz; 2.70 to 3.11, 2.68 to 3.53 and 2.64 to 3.27 MHz over six words); phase margin 65.0, 64.0, 65.1 degrees; jitter 4.44, 5.63, 4.35 ps (an estimate from .noise and the ring's ISF); spur -52.6, -46.9, -51.8 dBc | rows of the specification | the model on the parameters bench model measures at that corner (schematic) | CI's `signoff run` on a clean clone of d7d3890, bench model |
+| DCO phase noise estimate (bench model's noise part) | L(1 MHz) -86.5 dBc/Hz at tt, -84.9 at ss_hot, -87.1 at ff_cold (plan budgets -91.5, -90 and -92); 1/f^3 corner 0.87, 12.6 and 0.016 kHz; detector 10.3, 18.0 and 6.4 fs with its edge flags | | schematic, an estimate from the ring's ISF (charge kicks) and .noise at its bias points (8 points) | CI's `signoff run` on a clean clone of d7d3890, bench model |
+| DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; range at every corner: CI's `signoff run` on a clean clone of d7d3890, bench dtc |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
 | detector: sign changes over -20 to +20 ps, zero (review R5, P5) | 1, at -1.52 ps (ss_hot -4.60 ps, ff_cold +1.49 ps) | within 5 ps | schematic | `make r5 CORNER=...` |
 | detector: leads over a whole reference period slipped in 100 ps steps (review L3) | 50%, window 0.04 to 4.94 ns before the reference edge (ss_hot 51%, -0.05 to 4.95 ns) | 50% +- 2% | schematic | `make l3 CORNER=...` |
@@ -65,8 +65,8 @@ ring's table); it runs beside the settling run.
 | DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4) | tt 2.120 to 4.075 GHz, overlap 0.60; ss_hot 1.655 to 3.125 GHz, 0.54; ff_cold 2.659 to 5.225 GHz, 0.63: met | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic, lanes as their linear fit | CI's `signoff run`, bench dco_tune; `make r4 CORNER=...` |
 | DCO largest fine step near 2.875 GHz (review R11) | tt 44.4 kHz (the top carry; mean 36.1 kHz, fine range 73.9 MHz in band 34); ss_hot 43.3 kHz (band 57); ff_cold 42.8 kHz (band 8). These are the largest of the steps measured, the thermometer carries and the top codes; the binary carries were measured at tt alone by the model bench's direct check (63 to 64: 35.1 kHz, 1087 to 1088: 35.6 kHz; 1023 to 1024: 40.1 kHz; `make model-fit`, run fit2_tt) | | schematic, lanes as their linear fit | `make r11 CORNER=...` (bench dco_fine) |
 
-Not met yet or not built (the model's rows in CI, the transistor run at ss_hot and
-ff_cold, the power and phase-spacing benches, the layout): `signoff/pending`, with each reason. The
+Not met yet or not built (sdf_growth_pi, coldstart and relock on the model, the transistor run at
+ss_hot and ff_cold, the model's agreement, the power and phase-spacing benches, the flow, the layout): `signoff/pending`, with each reason. The
 review findings and their status: `doc/design_review.rst`. Design failures met on the way, with cause
 and fix: `doc/failures.md`.
 
@@ -76,6 +76,15 @@ The settling run at typical (the loop bench's first run; DTC, detector, receiver
 transistors, the rest fitted stand-ins; noiseless): CI's run, drawn by `make lock-plot
 LOOP_RUN=build/signoff/sprigclk/spec/loop/tt` (scripts/plot_lock.py). The shaded window is the one
 `lock_error_ps` judges.
+
+![output phase noise by source at typical](doc/img/phase_noise_tt.png)
+
+Output phase noise at typical, FCW 28.75, by source: the linearised loop's terms at the locked run's
+sigma_t (4.54 ps), gains and mean fine step, and the event-driven model's own spectrum of that run
+(`make noise-plot`, `sprigmodel --sources` on tests/cases/model_tt.json, bench model's tt file; model,
+an estimate from .noise and the ring's ISF). The DCO leads above about 60 kHz. Below about 1 MHz the
+event-driven run reads 2 to 10 dB above the linearised sum, which takes the sign's error as white;
+that difference is not resolved.
 
 ![DCO tuning at typical](doc/img/dco_tune_tt.png)
 
@@ -106,22 +115,26 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. On a clean clone of d488d2c on the 8-core host, CI took 24.9 minutes wall and 139
-CPU-minutes and ended `SIGNOFF OPEN` with exit 0: the model's build, then `make test` beside the
-sign-off benches, which start together (the sign-off itself 21.1 minutes; 46cf6f4 took 26.7 minutes
-and 138 CPU-minutes).
+signoff/. On a clean clone of d7d3890 on the 8-core host, CI took 14.3 minutes wall and 88
+CPU-minutes (77% of the cores) and ended `SIGNOFF OPEN` with exit 0: the model's build, then `make
+test` beside the sign-off benches, which start together, two slots more than cores (the sign-off
+itself 12.3 minutes, and 1.4 minutes more for the fault). This host ran faster than the one of the
+last landing, where a clean clone of d488d2c took 24.9 minutes and 139 CPU-minutes without bench model
+and with the whole DTC table at every corner (7.2 to 7.8 minutes a corner).
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop (the transistor run at tt alone) | 21.1 min | 18.3 min | 20.9 min |
-| dco_tune | 15.0 min | 15.5 min | 17.7 min |
-| dtc | 7.2 min | 7.8 min | 7.3 min |
+| loop (the transistor run at tt alone) | 10.0 min | 10.6 min | 11.4 min |
+| model (to the parameter file: wall, CPU) | 9.8 min, 10.9 CPU-min | 12.1 min, 12.3 CPU-min | 10.1 min, 11.2 CPU-min |
+| dco_tune | 8.6 min | 9.2 min | 10.4 min |
+| dtc | 9 s | 12 s | 11 s |
+| logic (no corner) | 2.0 min | | |
 
-The loop bench at tt runs its open-loop trim, placement and alignment beside the fine table and the
-settling run, and then its transistor run (13.6 cycles of the whole top) beside the settling run; alone
-on an idle host it takes 18.7 minutes, 11.5 of them in the transistor run (doc/failures.md, "CI time").
-dco_fine is not a sign-off bench (no row reads it yet) and takes 7.5 to 9.5 minutes a corner through
-`make r11`; bench model (`make model-fit`) is not in CI either.
+The bench times are each run folder's first to last file, with every bench sharing the host. The loop
+bench at tt runs its open-loop trim, placement and alignment beside the fine table and the settling
+run, and then its transistor run (13.6 cycles of the whole top) beside the settling run
+(doc/failures.md, "CI time"). dco_fine is not a sign-off bench (no row reads it yet) and takes 7.5 to
+9.5 minutes a corner through `make r11`.
 
 ## Layout of the repository
 

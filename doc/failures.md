@@ -396,6 +396,14 @@ were retired with the two-run form; the table is kept as the record of the swap.
   reaches the lines one cycle after acquisition begins, and the first edge was placed at the old
   frequency. Fix: the edge is placed on the second cycle of acquisition, through the code changes
   already on their way.
+- **Bench model's fine table at ss_hot misses its own ends** (CI on a clean clone of d7d3890,
+  schematic). The carries it reads into lines 1, 8 and 15 of band 58 are 57.1, 27.4 and 33.1 kHz, where
+  tt and ff_cold read rising carries (35.4 to 40.4 and 30.0 to 40.3 kHz), and the table built from them
+  misses the ends read at fine 0 and 2047 by -581 and +636 kHz (tt +330 and -107 kHz). dco_fine read the
+  largest step at ss_hot as 43.3 kHz in band 57. A binary step there still has 6.9% of itself to come
+  2.5 ns after its change, against 2.3% at tt: the ring's slower settling there is the likely cause,
+  not yet tried with longer settling. Open: the row fine_step is met with the 57.1 kHz figure, which
+  errs high, but the model's tuning in that band is about 0.6 MHz off at its ends.
 
 ## Noise bench (benches/model_noise.py)
 - **ISF from one kicked run scattered 55 fs a crossing.** Cause: the ring's frequency still creeps
@@ -490,6 +498,14 @@ were retired with the two-run form; the table is kept as the record of the swap.
   at tt, ss_hot and ff_cold.
 - **A larger time step for the whole top was slower** (two cycles of the trim deck): at a 10 ps limit
   ngspice rejected 1503 of 5761 steps against 449 of 5366 at 7 ps, and took 154 s against 137 s.
+- **Bench model could not join CI** (M13): three corners of it (22.5 to 26.1 CPU-minutes each on the
+  host of d488d2c) would have taken CI past its CPU budget, and signoff starts its runs in the rows'
+  order, so the model's runs would hold the loop back. Fix: bench dtc reads only codes 0 and 255, the
+  range its row reads (benches/dtc_range.sp: 479.75, 579.68 and 448.78 ps, as the whole table gives
+  them, in about 10 s against 7.2 to 7.8 minutes a corner), the whole table staying `make r6`'s and
+  bench model's; CI runs two slots more than cores, so the loop at tt starts with the first runs and
+  the other two when the dtc runs end. CI on a clean clone of d7d3890: 14.3 minutes, 88 CPU-minutes,
+  SIGNOFF OPEN.
 - **A larger time step for the DTC bench moved its table** by up to 0.40 ps at 25 ps (0.52 ps at 50 ps)
   against the 10 ps limit, more than the INL it reads; the bench keeps 10 ps.
 
