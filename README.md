@@ -63,7 +63,7 @@ ring's table); it runs beside the settling run.
 | divider reset: releasing edge to the first div_out edge, four phases (review S4) | 10.80 input cycles at each (9 and the divider's delay), then periods of 16 + p | | schematic | `signoff sim benches/review.toml div_timing --corner tt` |
 | divider: ck8 pulses per div_out period at p = 0, 12, 13, 14 (review R1) | 2, 3, 3, 3 (N = 16, 28, 29, 30) | | schematic | `make r1` |
 | DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4) | tt 2.120 to 4.075 GHz, overlap 0.60; ss_hot 1.655 to 3.125 GHz, 0.54; ff_cold 2.659 to 5.225 GHz, 0.63: met | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic, lanes as their linear fit | CI's `signoff run`, bench dco_tune; `make r4 CORNER=...` |
-| DCO largest fine step near 2.875 GHz (review R11) | tt 44.4 kHz (the top carry; mean 36.1 kHz, fine range 73.9 MHz in band 34); ss_hot 43.3 kHz (band 57); ff_cold 42.8 kHz (band 8). These are the largest of the steps measured, the thermometer carries and the top codes; the binary carries were measured at tt alone by the model bench's direct check (63 to 64: 35.1 kHz, 1087 to 1088: 35.6 kHz; 1023 to 1024: 40.1 kHz; `make model-fit`, run fit2_tt) | | schematic, lanes as their linear fit | `make r11 CORNER=...` (bench dco_fine) |
+| DCO largest fine step near 2.875 GHz (review R11) | tt 44.4 kHz (the top carry; mean 36.1 kHz, fine range 73.9 MHz in band 34); ss_hot 43.3 kHz (band 57; bench model's fitted table for band 58 takes 57.1 kHz, doc/failures.md); ff_cold 42.8 kHz (band 8). These are the largest of the steps measured, the thermometer carries and the top codes; the binary carries were measured at tt alone by the model bench's direct check (63 to 64: 35.1 kHz, 1087 to 1088: 35.6 kHz; 1023 to 1024: 40.1 kHz; `make model-fit`, run fit2_tt) | | schematic, lanes as their linear fit | `make r11 CORNER=...` (bench dco_fine) |
 
 Not met yet or not built (sdf_growth_pi, coldstart and relock on the model, the transistor run at
 ss_hot and ff_cold, the model's agreement, the power and phase-spacing benches, the flow, the layout): `signoff/pending`, with each reason. The
@@ -115,20 +115,23 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. On a clean clone of d7d3890 on the 8-core host, CI took 14.3 minutes wall and 88
-CPU-minutes (77% of the cores) and ended `SIGNOFF OPEN` with exit 0: the model's build, then `make
+signoff/. On a clean clone of a9e0dc4 on the 8-core host, CI took 16.2 minutes wall and 101
+CPU-minutes (78% of the cores) and ended `SIGNOFF OPEN` with exit 0: the model's build, then `make
 test` beside the sign-off benches, which start together, two slots more than cores (the sign-off
-itself 12.3 minutes, and 1.4 minutes more for the fault). This host ran faster than the one of the
-last landing, where a clean clone of d488d2c took 24.9 minutes and 139 CPU-minutes without bench model
-and with the whole DTC table at every corner (7.2 to 7.8 minutes a corner).
+itself 14.1 minutes, and 1.7 minutes more for the fault). Every figure matched the run on d7d3890
+(14.3 minutes, 88 CPU-minutes on the same host earlier). The host of the last landing was slower: a
+clean clone of d488d2c took 24.9 minutes and 139 CPU-minutes there, without bench model and with the
+whole DTC table at every corner (7.2 to 7.8 minutes a corner). Bench model took 22.5 to 26.1
+CPU-minutes a corner on that host against 13.0 to 14.2 here, so this CI would take about 180
+CPU-minutes and 29 minutes there: an estimate by that ratio, not a run.
 
-| bench | tt | ss_hot | ff_cold |
+| bench (a9e0dc4) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop (the transistor run at tt alone) | 10.0 min | 10.6 min | 11.4 min |
-| model (to the parameter file: wall, CPU) | 9.8 min, 10.9 CPU-min | 12.1 min, 12.3 CPU-min | 10.1 min, 11.2 CPU-min |
-| dco_tune | 8.6 min | 9.2 min | 10.4 min |
-| dtc | 9 s | 12 s | 11 s |
-| logic (no corner) | 2.0 min | | |
+| loop (the transistor run at tt alone) | 11.4 min | 12.0 min | 13.2 min |
+| model (to the parameter file: wall, CPU) | 11.7 min, 13.0 CPU-min | 13.9 min, 14.2 CPU-min | 11.5 min, 13.1 CPU-min |
+| dco_tune | 10.3 min | 10.8 min | 12.1 min |
+| dtc | 8 s | 6 s | 7 s |
+| logic (no corner) | 2.2 min | | |
 
 The bench times are each run folder's first to last file, with every bench sharing the host. The loop
 bench at tt runs its open-loop trim, placement and alignment beside the fine table and the settling
