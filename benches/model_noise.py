@@ -476,8 +476,9 @@ def noise_figures(work, band, fine):
                             f"slew; 10 kHz to 50 MHz unfolded: {dtc_band * 1e15:.1f} fs. Input and output buffers "
                             "are left out"),
         "bbpd_noise_rms_s": ("detector input-referred, the edge flags held at their set and both pins at the "
-                             "level, found by bisection, that puts the flags' outputs at vdd/2: data path (flag D, converter D and master latch, "
-                             "balanced, at the latch outputs) over dtc_out's slew, and clock path (flag R, "
+                             "level, found by bisection, that puts the flags' outputs at vdd/2: data path (flag D, "
+                             "converter D and master latch, balanced, at the latch outputs) over dtc_out's slew, and "
+                             "clock path (flag R, "
                              "converter R, clock buffer, followers) over ref_ck's slew, both slews at the flags' "
                              "switching level, root-sum-square; the chain's low-frequency gain refers its "
                              "output noise to the pin, so a stage's own noise above the chain's bandwidth is "

@@ -214,7 +214,8 @@ int sources(const Params& params, uint64_t seed) {
               l.beta_eff, l.ki_eff, l.step_mean / 1e3, params.l1mhz_dbc, static_cast<unsigned long long>(seed));
   std::printf("f_hz dco sign reference dtc detector linear model\n");
   for (double f = 1e4; f <= params.f_ref / 2 * 1.001; f *= std::pow(10.0, 1.0 / 20)) {
-    double track = std::norm(m.closed(f)), rest = std::norm(1.0 - m.closed(f));
+    std::complex<double> h = m.closed(f);
+    double track = std::norm(h), rest = std::norm(1.0 - h);
     double terms[] = {rest * m.dco_time(f), track * m.sign_time(),
                       track * params.ref_jitter * params.ref_jitter * per_edge,
                       track * params.dtc_noise * params.dtc_noise * per_edge,
