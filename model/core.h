@@ -4,7 +4,7 @@
 
 // register map
 enum Register : int { CTRL = 0x00, FCW = 0x04, GAIN = 0x08, LMS = 0x0C, PRESET = 0x10,
-                      STATUS = 0x14, STATUS2 = 0x18, COUNT = 0x1C };
+                      STATUS = 0x14, STATUS2 = 0x18, COUNT = 0x1C, TUNE = 0x20 };
 enum Control : uint32_t { RUN = 1, MANUAL = 2, GEAR_X1 = 0 << 2, GEAR_X8 = 1 << 2, GEAR_X32 = 2 << 2,
                           LMS_EN = 1 << 4, CAL_EN = 1 << 5, DITHER_EN = 1 << 6, LOL_EN = 1 << 7 };
 

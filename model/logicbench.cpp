@@ -86,6 +86,7 @@ struct Bench {
     Setup s = setup_for(tuning, word, params.f_ref);
     loop.write(FCW, fcw_word(word));
     loop.write(GAIN, gain_word(s));
+    loop.write(TUNE, tune_word(s));
     loop.write(CTRL, ctrl);
   }
 
@@ -201,6 +202,7 @@ void status_tear(const Bench& b) {
   loop.write(CTRL, 0);
   loop.write(FCW, fcw_word(word));
   loop.write(GAIN, gain_word(s));
+  loop.write(TUNE, tune_word(s));
   loop.write(PRESET, band | (511u << 16));
   loop.write(CTRL, RUN | MANUAL | GEAR_X8 | LMS_EN);
   loop.run(3000);

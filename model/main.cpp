@@ -59,6 +59,7 @@ std::unique_ptr<Loop> locked_loop(const Params& params, const Tuning& tuning, do
   auto loop = std::make_unique<Loop>(params, tuning, options);
   loop->write(FCW, fcw_word(word));
   loop->write(GAIN, gain_word(s));
+  loop->write(TUNE, tune_word(s));
   if (!Core::has_sequencer) {
     loop->write(PRESET, s.band | (s.fine << 16));
     loop->write(LMS, (g ? g : g_from_table(params, word)) << 16);
@@ -274,6 +275,7 @@ double start_run(const Params& params, const Tuning& tuning, double word, double
   Setup s = setup_for(tuning, word, params.f_ref);
   loop.write(FCW, fcw_word(word));
   loop.write(GAIN, gain_word(s));
+  loop.write(TUNE, tune_word(s));
   loop.write(CTRL, run_ctrl);
   bool locked = loop.run_until(START_LIMIT, [](const Cycle& c) { return c.lock; });
   return locked ? loop.now() * 1e6 : NaN;
@@ -320,6 +322,7 @@ int trace(const Params& params, double word, long cycles, uint64_t seed, double 
   auto loop = std::make_unique<Loop>(params, tuning, o);
   loop->write(FCW, fcw_word(word));
   loop->write(GAIN, gain_word(s));
+  loop->write(TUNE, tune_word(s));
   if (Core::has_sequencer) {
     loop->write(CTRL, run_ctrl);
   } else {
@@ -349,6 +352,7 @@ int step_response(const Params& params, double word, int band, int fine, uint32_
   loop.write(CTRL, 0);
   loop.write(FCW, fcw_word(word));
   loop.write(GAIN, gain_word(s));
+  loop.write(TUNE, tune_word(s));
   loop.write(PRESET, band | (fine << 16));
   loop.write(LMS, (loop.read(LMS) & 0xF) | (g << 16));
   loop.write(CTRL, RUN | MANUAL | GEAR_X8);

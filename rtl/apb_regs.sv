@@ -8,7 +8,9 @@ module apb_regs #(
   parameter logic [3:0]  MU_RST   = 4'd3,
   parameter logic [11:0] G_RST    = 12'd2400,
   parameter logic [5:0]  BAND_RST = 6'd32,
-  parameter logic [10:0] FINE_RST = 11'd1024
+  parameter logic [10:0] FINE_RST = 11'd1024,
+  parameter logic [10:0] HOP_RST  = 11'd1024,
+  parameter logic [12:0] FPW_RST  = 13'd2778
 ) (
   input  logic        pclk,
   input  logic        presetn,
@@ -37,6 +39,8 @@ module apb_regs #(
   output logic [11:0] g_in,
   output logic [5:0]  band_preset,
   output logic [10:0] fine_preset,
+  output logic [10:0] hop_fine,
+  output logic [12:0] fine_per_word,
 
   input  logic        lock,
   input  logic [3:0]  state,
@@ -53,38 +57,40 @@ module apb_regs #(
   input  logic [7:0]  gain,
   input  logic [15:0] count
 );
-  localparam logic [2:0] A_CTRL    = 3'd0;
-  localparam logic [2:0] A_FCW     = 3'd1;
-  localparam logic [2:0] A_GAIN    = 3'd2;
-  localparam logic [2:0] A_LMS     = 3'd3;
-  localparam logic [2:0] A_PRESET  = 3'd4;
-  localparam logic [2:0] A_STATUS  = 3'd5;
-  localparam logic [2:0] A_STATUS2 = 3'd6;
-  localparam logic [2:0] A_COUNT   = 3'd7;
+  localparam logic [3:0] A_CTRL    = 4'd0;
+  localparam logic [3:0] A_FCW     = 4'd1;
+  localparam logic [3:0] A_GAIN    = 4'd2;
+  localparam logic [3:0] A_LMS     = 4'd3;
+  localparam logic [3:0] A_PRESET  = 4'd4;
+  localparam logic [3:0] A_STATUS  = 4'd5;
+  localparam logic [3:0] A_STATUS2 = 4'd6;
+  localparam logic [3:0] A_COUNT   = 4'd7;
+  localparam logic [3:0] A_TUNE    = 4'd8;
 
   // pclk side
-  logic [2:0]  index;
+  logic [3:0]  index;
   logic        known, access, writable, handshake;
   logic        busy, done, req_t, ack_1, ack_2;
   logic        op_write;
-  logic [2:0]  op_index;
+  logic [3:0]  op_index;
   logic [27:0] op_data;
   logic [7:0]  ctrl_p;
   logic [20:0] fcw_p;
   logic [17:0] gain_p;
   logic [15:0] lms_p;
   logic [16:0] preset_p;
+  logic [23:0] tune_p;
   logic [65:0] snap_p;
-  logic [31:0] word [8];
+  logic [31:0] word [9];
 
   // clk side
   logic        req_1, req_2, req_3, ack_t, strobe;
   logic [65:0] snap_c;
 
-  assign index     = paddr[4:2];
-  assign known     = (paddr[1:0] == 2'b00) && !paddr[5];
+  assign index     = paddr[5:2];
+  assign known     = (paddr[1:0] == 2'b00) && index <= A_TUNE;
   assign access    = psel && penable;
-  assign writable  = index <= A_PRESET;
+  assign writable  = index <= A_PRESET || index == A_TUNE;
   assign handshake = access && known && (pwrite ? writable : (index == A_STATUS));
   assign pready    = !handshake || done;
   assign pslverr   = access && (!known || (pwrite && !writable));
@@ -97,7 +103,8 @@ module apb_regs #(
   assign word[A_STATUS]  = {2'd0, snap_p[29:0]};
   assign word[A_STATUS2] = {8'd0, snap_p[49:42], 4'd0, snap_p[41:30]};
   assign word[A_COUNT]   = {16'd0, snap_p[65:50]};
-  assign prdata          = word[index];
+  assign word[A_TUNE]    = {5'd0, tune_p[23:13], 3'd0, tune_p[12:0]};
+  assign prdata          = known ? word[index] : 32'd0;
 
   // one transfer at a time: launch, wait for the echo, complete
   always_ff @(posedge pclk) begin
@@ -115,6 +122,7 @@ module apb_regs #(
       gain_p   <= {A_RST, KI_RST, BETA_RST};
       lms_p    <= {G_RST, MU_RST};
       preset_p <= {FINE_RST, BAND_RST};
+      tune_p   <= {HOP_RST, FPW_RST};
       snap_p   <= 66'd0;
     end else begin
       ack_1 <= ack_t;
@@ -139,6 +147,7 @@ module apb_regs #(
             A_FCW:    fcw_p    <= pwdata[20:0];
             A_GAIN:   gain_p   <= pwdata[17:0];
             A_LMS:    lms_p    <= {pwdata[27:16], pwdata[3:0]};
+            A_TUNE:   tune_p   <= {pwdata[26:16], pwdata[12:0]};
             default:  preset_p <= {pwdata[26:16], pwdata[5:0]};
           endcase
         end
@@ -164,9 +173,11 @@ module apb_regs #(
       a_sh        <= A_RST;
       mu          <= MU_RST;
       g_in        <= G_RST;
-      band_preset <= BAND_RST;
-      fine_preset <= FINE_RST;
-      snap_c      <= 66'd0;
+      band_preset   <= BAND_RST;
+      fine_preset   <= FINE_RST;
+      hop_fine      <= HOP_RST;
+      fine_per_word <= FPW_RST;
+      snap_c        <= 66'd0;
     end else begin
       req_1  <= req_t;
       req_2  <= req_1;
@@ -186,6 +197,10 @@ module apb_regs #(
           A_LMS: begin
             mu   <= op_data[3:0];
             g_in <= op_data[27:16];
+          end
+          A_TUNE: begin
+            hop_fine      <= op_data[26:16];
+            fine_per_word <= op_data[12:0];
           end
           default: begin
             band_preset <= op_data[5:0];

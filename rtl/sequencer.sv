@@ -1,7 +1,5 @@
 `timescale 1ns/1ps
 module sequencer #(
-  parameter logic [11:0] FINE_PER_WORD = 12'd2778,  // 100 MHz / 36 kHz
-  parameter logic [10:0] HOP_FINE      = 11'd1024,  // one band at 50% overlap
   parameter int          BIAS_CYCLES   = 50,
   parameter int          LOCK_LIMIT    = 1023,
   parameter int          RUN_LOCK      = 48,
@@ -21,6 +19,8 @@ module sequencer #(
   input  logic        fcw_wr,
   input  logic [5:0]  band_preset,
   input  logic [10:0] fine_preset,
+  input  logic [10:0] hop_fine,
+  input  logic [12:0] fine_per_word,
   input  logic        bb,
   input  logic [20:0] integ,
   input  logic [10:0] fine,
@@ -136,22 +136,22 @@ module sequencer #(
                         (st == SEARCH || st == NEAREST);
 
   // fine preset from the nominal gain: diff is in 2^-19 counts and a count is 1/16 word
-  logic signed [48:0] est_prod;
+  logic signed [49:0] est_prod;
   logic signed [23:0] est_fine;
   always_comb begin
-    est_prod = best_diff * $signed({1'b0, FINE_PER_WORD});
+    est_prod = best_diff * $signed({1'b0, fine_per_word});
     est_fine = $signed(24'(est_prod >>> 23)) + $signed({13'b0, FINE_MID});
   end
 
   // a word change moves the fine code by the nominal gain
   logic signed [22:0] word_step;
-  logic signed [35:0] step_prod;
+  logic signed [36:0] step_prod;
   logic signed [23:0] moved_fine;
   logic [10:0]        fine_from;
   always_comb begin
     fine_from  = (st == DIVRST) ? fine_set : fine;
     word_step  = $signed({2'b0, fcw}) - $signed({2'b0, word_q});
-    step_prod  = word_step * $signed({1'b0, FINE_PER_WORD});
+    step_prod  = word_step * $signed({1'b0, fine_per_word});
     moved_fine = $signed(24'(step_prod >>> 16)) + $signed({13'b0, fine_from});
   end
 
@@ -561,7 +561,7 @@ module sequencer #(
                 if ((rail_low && band == 6'd0) || (rail_high && band == 6'd63)) begin_search();
                 else begin
                   band_q <= rail_low ? band - 6'd1 : band + 6'd1;
-                  begin_acquisition(rail_low ? fine + HOP_FINE : fine - HOP_FINE);
+                  begin_acquisition(rail_low ? fine + hop_fine : fine - hop_fine);
                 end
               end else if (loss) begin
                 lol_q <= 1'b1;

@@ -51,6 +51,8 @@ module sprig_core #(
   logic [11:0] g_in;
   logic [5:0]  band_preset, band_reg;
   logic [10:0] fine_preset, fine_reg;
+  logic [10:0] hop_fine;
+  logic [12:0] fine_per_word;
 
   // loop
   logic [20:0] word;
@@ -94,6 +96,7 @@ module sprig_core #(
     .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .clk(clk), .rst_n(rst_n), .ctrl(ctrl_reg), .fcw(fcw_reg), .fcw_wr(fcw_wr), .beta(beta), .ki(ki),
     .a_sh(a_sh), .mu(mu), .g_wr(g_wr), .g_in(g_in), .band_preset(band_reg), .fine_preset(fine_reg),
+    .hop_fine(hop_fine), .fine_per_word(fine_per_word),
     .lock(lock), .state(state), .band(cb), .fine(fine), .gear(gear), .no_band(no_band), .d_sat(d_sat),
     .cal_range(cal_range), .gear_timeout(gear_timeout), .lol_seen(lol_seen), .fail(fail), .g(g),
     .gain(gain), .count(last_count)
@@ -108,7 +111,8 @@ module sprig_core #(
 
   sequencer u_seq (
     .clk(clk), .rst_n(rst_n), .run(ctrl[0]), .manual(ctrl[1]), .gear_sel(ctrl[3:2]), .lol_en(ctrl[7]), .lms_on(ctrl[4]),
-    .fcw(fcw), .fcw_wr(fcw_wr), .band_preset(band_preset), .fine_preset(fine_preset), .bb(bb),
+    .fcw(fcw), .fcw_wr(fcw_wr), .band_preset(band_preset), .fine_preset(fine_preset),
+    .hop_fine(hop_fine), .fine_per_word(fine_per_word), .bb(bb),
     .integ(integ), .fine(fine), .d_sat(d_sat), .count(count), .count_done(count_done),
     .count_start(count_start), .count_window(count_window), .band(band), .word(word), .acc_run(acc_run),
     .p_zero(p_zero), .hold(hold), .load(load), .load_fine(load_fine), .take(take), .i_take(i_take),

@@ -28,6 +28,8 @@ module tb_apb_regs;
   logic [11:0] g_in;
   logic [5:0]  band_preset;
   logic [10:0] fine_preset;
+  logic [10:0] hop_fine;
+  logic [12:0] fine_per_word;
 
   // status source
   int          n = 32700;
@@ -49,6 +51,7 @@ module tb_apb_regs;
     .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .clk(clk), .rst_n(rst_n), .ctrl(ctrl), .fcw(fcw), .fcw_wr(fcw_wr), .beta(beta), .ki(ki), .a_sh(a_sh),
     .mu(mu), .g_wr(g_wr), .g_in(g_in), .band_preset(band_preset), .fine_preset(fine_preset),
+    .hop_fine(hop_fine), .fine_per_word(fine_per_word),
     .lock(status_wire[0]), .state(status_wire[4:1]), .band(status_wire[10:5]), .fine(status_wire[21:11]),
     .gear(status_wire[23:22]), .no_band(status_wire[24]), .d_sat(status_wire[25]),
     .cal_range(status_wire[26]), .gear_timeout(status_wire[27]), .lol_seen(status_wire[28]),
@@ -88,12 +91,13 @@ module tb_apb_regs;
   endfunction
 
   // clk-side monitor: changes of each register group and the write pulses
-  int ch_ctrl, ch_fcw, ch_gain, ch_lms, ch_preset, n_fcw_wr, n_g_wr;
+  int ch_ctrl, ch_fcw, ch_gain, ch_lms, ch_preset, ch_tune, n_fcw_wr, n_g_wr;
   logic [7:0]  m_ctrl;
   logic [20:0] m_fcw;
   logic [17:0] m_gain;
   logic [15:0] m_lms;
   logic [16:0] m_preset;
+  logic [23:0] m_tune;
   bit monitor_on = 1'b0;
   always @(posedge clk) begin
     #0.1;
@@ -103,6 +107,7 @@ module tb_apb_regs;
       if ({a_sh, ki, beta} !== m_gain) ch_gain++;
       if ({g_in, mu} !== m_lms) ch_lms++;
       if ({fine_preset, band_preset} !== m_preset) ch_preset++;
+      if ({fine_per_word, hop_fine} !== m_tune) ch_tune++;
       if (fcw_wr) begin
         n_fcw_wr++;
         if (fcw !== m_fcw && ch_fcw == 0) fail("fcw_wr without its data");
@@ -114,6 +119,7 @@ module tb_apb_regs;
     m_gain = {a_sh, ki, beta};
     m_lms = {g_in, mu};
     m_preset = {fine_preset, band_preset};
+    m_tune = {fine_per_word, hop_fine};
   end
 
   task automatic monitor_clear();
@@ -122,6 +128,7 @@ module tb_apb_regs;
     ch_gain = 0;
     ch_lms = 0;
     ch_preset = 0;
+    ch_tune = 0;
     n_fcw_wr = 0;
     n_g_wr = 0;
   endtask
@@ -160,9 +167,12 @@ module tb_apb_regs;
     p_half = 500.0 / mhz;
   endtask
 
-  logic [31:0] RST_VALUE [0:4] = '{32'h01, 32'h1CC000, {14'd0, 2'd1, 8'd60, 8'd30},
-                                   {4'd0, 12'd2400, 12'd0, 4'd3}, {5'd0, 11'd1024, 10'd0, 6'd32}};
-  logic [31:0] MASK [0:4] = '{32'hFF, 32'h1FFFFF, 32'h3FFFF, 32'h0FFF000F, 32'h07FF003F};
+  // the writable registers: CTRL, FCW, GAIN, LMS, PRESET and TUNE
+  logic [5:0]  ADDR [0:5] = '{6'h00, 6'h04, 6'h08, 6'h0C, 6'h10, 6'h20};
+  logic [31:0] RST_VALUE [0:5] = '{32'h01, 32'h1CC000, {14'd0, 2'd1, 8'd60, 8'd30},
+                                   {4'd0, 12'd2400, 12'd0, 4'd3}, {5'd0, 11'd1024, 10'd0, 6'd32},
+                                   {5'd0, 11'd1024, 3'd0, 13'd2778}};
+  logic [31:0] MASK [0:5] = '{32'hFF, 32'h1FFFFF, 32'h3FFFF, 32'h0FFF000F, 32'h07FF003F, 32'h07FF1FFF};
 
   initial begin
     logic [31:0] rd, rd2, rd3;
@@ -180,15 +190,15 @@ module tb_apb_regs;
     bad = 0;
     if (ctrl !== 8'h01 || fcw !== 21'h1CC000 || beta !== 8'd30 || ki !== 8'd60 || a_sh !== 2'd1 ||
         mu !== 4'd3 || g_in !== 12'd2400 || band_preset !== 6'd32 || fine_preset !== 11'd1024 ||
-        fcw_wr !== 1'b0 || g_wr !== 1'b0) begin
+        hop_fine !== 11'd1024 || fine_per_word !== 13'd2778 || fcw_wr !== 1'b0 || g_wr !== 1'b0) begin
       bad++;
       fail("reset: clk-side outputs are not the parameters");
     end
-    for (int i = 0; i < 5; i++) begin
-      apb(1'b0, 6'(4 * i), 32'd0, rd, err);
+    for (int i = 0; i < 6; i++) begin
+      apb(1'b0, ADDR[i], 32'd0, rd, err);
       if (rd !== RST_VALUE[i] || err) begin
         bad++;
-        fail($sformatf("reset: address 0x%02h reads 0x%08h, expected 0x%08h", 4 * i, rd, RST_VALUE[i]));
+        fail($sformatf("reset: address 0x%02h reads 0x%08h, expected 0x%08h", ADDR[i], rd, RST_VALUE[i]));
       end
     end
     apb(1'b0, 6'h18, 32'd0, rd, err);
@@ -198,7 +208,7 @@ module tb_apb_regs;
       fail($sformatf("reset: STATUS2 0x%08h COUNT 0x%08h before any snapshot", rd, rd2));
     end
     if (bad == 0)
-      $display("PASS: reset: CTRL 0x01, FCW 0x1CC000, GAIN 0x13C1E, LMS 0x0960_0003, PRESET 0x0400_0020, STATUS2 and COUNT 0; clk side likewise");
+      $display("PASS: reset: CTRL 0x01, FCW 0x1CC000, GAIN 0x13C1E, LMS 0x0960_0003, PRESET 0x0400_0020, TUNE 0x0400_0ADA, STATUS2 and COUNT 0; clk side likewise");
 
     // status snapshots at three pclk rates, phase moved before every read
     worst_wait = 0;
@@ -255,41 +265,42 @@ module tb_apb_regs;
       set_pclk(mhz[fi]);
       bad = 0;
       for (int k = 0; k < 8; k++) begin
-        for (int i = 0; i < 5; i++) begin
+        for (int i = 0; i < 6; i++) begin
           logic [31:0] v;
-          int changes [0:4];
+          int changes [0:5];
           v = $urandom() & MASK[i];
           if (i == 1) v = 32'h1C0000 | (v & 32'hFFFF);
           v = v ^ ((k[0] ? 32'h5 : 32'hA) & MASK[i]);
-          p_shift = 0.05 + ((k * 5 + i) * 1.13) - 10.0 * $floor((k * 5 + i) * 1.13 / 10.0);
+          p_shift = 0.05 + ((k * 6 + i) * 1.13) - 10.0 * $floor((k * 6 + i) * 1.13 / 10.0);
           monitor_on = 1'b1;
           monitor_clear();
-          apb(1'b1, 6'(4 * i), v, rd, err);
+          apb(1'b1, ADDR[i], v, rd, err);
           // landed before completion
           case (i)
             0: if (ctrl !== v[7:0]) begin bad++; fail($sformatf("CTRL 0x%02h not landed at completion", v[7:0])); end
             1: if (fcw !== v[20:0]) begin bad++; fail("FCW not landed at completion"); end
             2: if ({a_sh, ki, beta} !== v[17:0]) begin bad++; fail("GAIN not landed at completion"); end
             3: if ({g_in, mu} !== {v[27:16], v[3:0]}) begin bad++; fail("LMS not landed at completion"); end
+            5: if ({hop_fine, fine_per_word} !== {v[26:16], v[12:0]}) begin bad++; fail("TUNE not landed at completion"); end
             default: if ({fine_preset, band_preset} !== {v[26:16], v[5:0]}) begin bad++; fail("PRESET not landed at completion"); end
           endcase
           repeat (10) @(posedge clk);
-          changes = '{ch_ctrl, ch_fcw, ch_gain, ch_lms, ch_preset};
-          for (int j = 0; j < 5; j++) begin
+          changes = '{ch_ctrl, ch_fcw, ch_gain, ch_lms, ch_preset, ch_tune};
+          for (int j = 0; j < 6; j++) begin
             if (changes[j] > 1 || (j != i && changes[j] != 0)) begin
               bad++;
-              fail($sformatf("write 0x%02h: register %0d changed %0d times", 4 * i, j, changes[j]));
+              fail($sformatf("write 0x%02h: register %0d changed %0d times", ADDR[i], j, changes[j]));
             end
           end
           if (n_fcw_wr != (i == 1) || n_g_wr != (i == 3)) begin
             bad++;
-            fail($sformatf("write 0x%02h: fcw_wr %0d pulses, g_wr %0d", 4 * i, n_fcw_wr, n_g_wr));
+            fail($sformatf("write 0x%02h: fcw_wr %0d pulses, g_wr %0d", ADDR[i], n_fcw_wr, n_g_wr));
           end
-          if (err) begin bad++; fail($sformatf("write 0x%02h: pslverr", 4 * i)); end
-          apb(1'b0, 6'(4 * i), 32'd0, rd, err);
+          if (err) begin bad++; fail($sformatf("write 0x%02h: pslverr", ADDR[i])); end
+          apb(1'b0, ADDR[i], 32'd0, rd, err);
           if (rd !== v) begin
             bad++;
-            fail($sformatf("write 0x%02h: reads 0x%08h, wrote 0x%08h", 4 * i, rd, v));
+            fail($sformatf("write 0x%02h: reads 0x%08h, wrote 0x%08h", ADDR[i], rd, v));
           end
         end
       end
@@ -301,7 +312,7 @@ module tb_apb_regs;
       if (n_fcw_wr != 2) begin bad++; fail($sformatf("FCW written twice: %0d pulses", n_fcw_wr)); end
       monitor_on = 1'b0;
       if (bad == 0)
-        $display("PASS: %0.0f MHz pclk: 40 writes, each landed once before completion, one fcw_wr or g_wr pulse where due, read back",
+        $display("PASS: %0.0f MHz pclk: 48 writes, each landed once before completion, one fcw_wr or g_wr pulse where due, read back",
                  mhz[fi]);
     end
 
@@ -313,7 +324,7 @@ module tb_apb_regs;
     begin
       logic [5:0] bad_addr [0:6];
       logic [5:0] ro_addr [0:2];
-      bad_addr = '{6'h20, 6'h24, 6'h3C, 6'h01, 6'h02, 6'h07, 6'h15};
+      bad_addr = '{6'h24, 6'h28, 6'h3C, 6'h01, 6'h02, 6'h07, 6'h21};
       ro_addr = '{6'h14, 6'h18, 6'h1C};
       for (int i = 0; i < 7; i++) begin
         apb(1'b0, bad_addr[i], 32'd0, rd, err);
@@ -327,13 +338,13 @@ module tb_apb_regs;
       end
     end
     repeat (10) @(posedge clk);
-    if (ch_ctrl + ch_fcw + ch_gain + ch_lms + ch_preset + n_fcw_wr + n_g_wr != 0) begin
+    if (ch_ctrl + ch_fcw + ch_gain + ch_lms + ch_preset + ch_tune + n_fcw_wr + n_g_wr != 0) begin
       bad++;
       fail("errored transfers reached the clk side");
     end
     monitor_on = 1'b0;
     if (bad == 0)
-      $display("PASS: pslverr at 0x20, 0x24, 0x3C, 0x01, 0x02, 0x07, 0x15 and on writes to 0x14, 0x18, 0x1C, without wait states or effect");
+      $display("PASS: pslverr at 0x24, 0x28, 0x3C, 0x01, 0x02, 0x07, 0x21 and on writes to 0x14, 0x18, 0x1C, without wait states or effect");
 
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "failures = %0d", failures);

@@ -121,13 +121,14 @@ module tb_core_reset;
 
   // every register and two addresses outside the map read back their reset values
   task automatic read_back(input string when);
-    logic [31:0] want [8];
+    logic [31:0] want [9];
     logic [31:0] got;
     bit error;
     int bad;
-    want = '{32'h0000_0001, 32'h001C_C000, 32'h0001_3C1E, 32'h0960_0003, 32'h0400_0020, 32'h0, 32'h0, 32'h0};
+    want = '{32'h0000_0001, 32'h001C_C000, 32'h0001_3C1E, 32'h0960_0003, 32'h0400_0020, 32'h0, 32'h0, 32'h0,
+            32'h0400_0ADA};
     bad = 0;
-    for (int i = 0; i < 8; i++) begin
+    for (int i = 0; i < 9; i++) begin
       if (i == 5) continue;   // STATUS moves with the search already under way
       apb(1'b0, 6'(4 * i), 32'h0, got, error);
       if (got !== want[i] || error !== 1'b0) begin
@@ -135,7 +136,7 @@ module tb_core_reset;
         $display("note: %s: address %h read %h (error %b), reset value %h", when, 4 * i, got, error, want[i]);
       end
     end
-    apb(1'b0, 6'h20, 32'h0, got, error);
+    apb(1'b0, 6'h24, 32'h0, got, error);
     if (error !== 1'b1 || $isunknown(got)) bad++;
     apb(1'b0, 6'h06, 32'h0, got, error);
     if (error !== 1'b1 || $isunknown(got)) bad++;
@@ -144,7 +145,7 @@ module tb_core_reset;
       bad++;
       $display("note: %s: STATUS read %h (error %b)", when, got, error);
     end
-    verdict(bad == 0, $sformatf("%s: CTRL to COUNT read back their reset values, STATUS known, 0x20 and 0x06 answer with pslverr", when));
+    verdict(bad == 0, $sformatf("%s: CTRL to TUNE read back their reset values, STATUS known, 0x24 and 0x06 answer with pslverr", when));
   endtask
 
   // both resets together, at a time unrelated to either clock, held HOLD clk cycles
