@@ -54,8 +54,8 @@ xref ref_ck ref_in vdd 0 refbuf
 cwref ref_ck 0 20f
 
 * ---- divider output stand-in: a 0.5u/1u then a 1u/2u inverter (div.sp's output inverter), fed by
-* a pulse with 50 ps ramps, high 3 ns (div_out is high 2.7 to 4.5 ns). Its first edge comes at
-* cycle 10 (warm-up), about 0.6 ns before the reference edge: the DTC's delay at code 0.
+* a pulse with 50 ps ramps, high 3 ns (div_out is high 3.9 to 5.0 ns at N = 28 to 30). Its first
+* edge comes at cycle 10 (warm-up), about 0.6 ns before the reference edge: the DTC's delay at code 0.
 vdiv src 0 pulse(0 {vdd} {tsrc + 10*tref - 10*1p - 0.6n + dcal} 50p 50p 3n {tdiv})
 xf1n f1 src 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xf1p f1 src vfix vfix sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -11,9 +11,9 @@
 * The master samples a flag, not the level of dtc_out. A NAND latch is set by a short pulse at the
 * rising edge of its pin and cleared by a pulse at the falling edge of ref_ck, half a period from
 * the sampling edge, so the flag reads lead exactly when dtc_out rose in the half period before ref_ck,
-* whatever the divider's duty (dtc_out is high 2.7 to 4.5 ns). Flag R is the same circuit on ref_ck:
-* its output rises with ref_ck and falls at the same reset, so the two set paths, and the converters'
-* input waveforms near lock, match and their delays cancel.
+* whatever the divider's duty (dtc_out is high 3.9 to 5.0 ns at N = 28 to 30). Flag R is the same
+* circuit on ref_ck: its output rises with ref_ck and falls at the same reset, so the two set paths,
+* and the converters' input waveforms near lock, match and their delays cancel.
 *
 * Converters R and D are the same circuit: an LV nMOS pair compares the flag with vref = vdd/2 and
 * steers current through npn13G2 cascodes into rppd loads on vddh. The pair has an rppd tail: a MOS

@@ -220,4 +220,4 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - medium
      - A matched copy of the stage in the reference path.
      - Detector sweep (R5) at three corners
-     - Done (schematic): the reference path carries the same edge flag as dtc_out (circuits/bbpd.sp), and the offset stays within 5 ps at every corner, -1.52 ps at tt, -4.60 at ss_hot and +1.49 at ff_cold (``make r5``, R5 above). Before the flags the same bench gave -0.50, -2.6 and +2.5 ps. The trim capacitor on converter D was not re-centred for the flags, and its 6.1 ps spread now sits 1.5 ps low.
+     - Fixed for nominal devices (schematic): the reference path carries the same edge flag as dtc_out (circuits/bbpd.sp), and the offset stays within 5 ps at every corner without mismatch, -1.52 ps at tt, -4.60 at ss_hot and +1.49 at ff_cold (``make r5``, R5 above). No mismatch run of the detector has been made, so the offset's spread over devices is not known and ss_hot's -4.60 ps leaves 0.4 ps to the 5 ps budget. Before the flags the same bench gave -0.50, -2.6 and +2.5 ps. The trim capacitor on converter D was not re-centred for the flags, and its 6.1 ps spread now sits 1.5 ps low.
