@@ -1,14 +1,16 @@
 #!/bin/sh
 # Set-up for sprigclk on a fresh machine: installs what the project uses and checks the EDA tools.
 #   sh scripts/setup.sh
-# Debian packages: make, patch (planted-bug test). Python packages: numpy (benches' fits), matplotlib
-# (plots). The EDA tools (ngspice 45 with d_cosim, Icarus Verilog 13, Verilator, Yosys, signoff) and the
-# IHP SG13G2 kit come with the machine; a missing one is an error, never a skip.
+# Debian packages: make, patch (planted-bug test), nlohmann-json3-dev (the model's parameter files).
+# Python packages: numpy (benches' fits), matplotlib (plots). The EDA tools (ngspice 45 with d_cosim,
+# Icarus Verilog 13, Verilator, Yosys, signoff) and the IHP SG13G2 kit come with the machine; a missing
+# one is an error, never a skip.
 set -eu
 missing=""
 for pkg in make patch; do
   command -v "$pkg" >/dev/null 2>&1 || missing="$missing $pkg"
 done
+[ -e /usr/include/nlohmann/json.hpp ] || missing="$missing nlohmann-json3-dev"
 if [ -n "$missing" ]; then
   apt-get update -qq && apt-get install -y -qq $missing
 fi

@@ -20,13 +20,35 @@ expect_fail() {   # name, arguments
   fi
 }
 
-expect_fail "on a missing file" "$tmp/none.json"
+refuses() {   # name, text the message must hold, file
+  if "$model" "$3" > "$tmp/out" 2>&1; then
+    echo "FAIL  sprigmodel $1: exit 0"
+    failed=$((failed + 1))
+  elif grep -qF -- "$2" "$tmp/out"; then
+    echo "PASS  sprigmodel $1: $(tail -1 "$tmp/out")"
+  else
+    echo "FAIL  sprigmodel $1: no \"$2\" in: $(tail -1 "$tmp/out")"
+    failed=$((failed + 1))
+  fi
+}
+
+refuses "on a missing file" "none.json: cannot be opened" "$tmp/none.json"
 head -c 3000 "$nominal" > "$tmp/cut.json"
-expect_fail "on a cut file" "$tmp/cut.json"
+refuses "on a cut file" "cut.json: parse error at line 138" "$tmp/cut.json"
 sed 's/"lead_window_s"/"lead_windw_s"/' "$nominal" > "$tmp/key.json"
-expect_fail "on a misspelt key" "$tmp/key.json"
+refuses "on a misspelt key" "key.json: bbpd.lead_windw_s is not a known key" "$tmp/key.json"
 expect_fail "--rate on a cut file" --rate "$tmp/cut.json"
 expect_fail "without a file"
+printf 'corner tt\n' > "$tmp/garbled.json"
+refuses "on a file that is not JSON" "garbled.json: parse error at line 1" "$tmp/garbled.json"
+sed 's/"noise_rms_s": [^,]*,/"noise_rms_s": "0.3 ps",/' "$nominal" > "$tmp/text.json"
+refuses "on a number given as text" 'bbpd.noise_rms_s is "0.3 ps", not a number' "$tmp/text.json"
+sed '/"delay_s": \[/{n;d}' "$nominal" > "$tmp/short.json"
+refuses "on a DTC table of 255 codes" "dtc.delay_s has 255 entries, not 256" "$tmp/short.json"
+sed 's/"noise_rms_s": [^,]*,/"noise_rms_s": null,/' "$nominal" > "$tmp/null.json"
+refuses "on a null number" "bbpd.noise_rms_s is null, not a number" "$tmp/null.json"
+sed 's/"noise_rms_s": [^,]*,/"noise_rms_s": NaN,/' "$nominal" > "$tmp/nan.json"
+refuses "on a NaN" "last read: '\"noise_rms_s\": N'" "$tmp/nan.json"
 
 # the logic bench refuses the same files, and an unknown check, before it runs a check
 bench_fails() {   # name, arguments
@@ -43,6 +65,8 @@ bench_fails() {   # name, arguments
 bench_fails "on a missing file" "$tmp/none.json"
 bench_fails "on a cut file" "$tmp/cut.json"
 bench_fails "on a misspelt key" "$tmp/key.json"
+bench_fails "on a file that is not JSON" "$tmp/garbled.json"
+bench_fails "on a null number" "$tmp/null.json"
 bench_fails "on an unknown check" "$nominal" --only none
 
 if "$model" "$nominal" > "$tmp/figures" 2> "$tmp/err"; then

@@ -243,24 +243,72 @@ void noise_tests() {
             std::to_string(at_300k / want_300k) + ")");
 }
 
+std::string refusal(const std::string& path) {
+  try {
+    Params::load(path);
+  } catch (const std::exception& e) {
+    return e.what();
+  }
+  return "";
+}
+
+// the load must fail, and its message must name the file and the problem
+void refused(const std::string& name, const std::string& text, const std::string& word, const std::string& what) {
+  std::string message = refusal(write_file(name, text));
+  check(message.find(name) != std::string::npos && message.find(word) != std::string::npos,
+        "params: " + what + " fails (" + (message.empty() ? "loaded" : message) + ")");
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  size_t at = text.find(from);
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  return text;
+}
+
 void param_tests() {
   std::string good = nominal_text();
   check(!good.empty(), "params: the nominal file is readable");
   check(!throws([&] { Params::load(write_file("good.json", good)); }), "params: the nominal file loads");
-  check(throws([] { Params::load("build/model/no_such_file.json"); }), "params: a missing file fails");
-  check(throws([&] { Params::load(write_file("cut.json", good.substr(0, good.size() / 2))); }), "params: a cut file fails");
-  std::string garbled = good;
-  garbled.replace(garbled.find("\"dtc\""), 5, "\"dtx\"");
-  check(throws([&] { Params::load(write_file("garbled.json", garbled)); }), "params: a missing block fails");
+  std::string missing = refusal("build/model/no_such_file.json");
+  check(missing.find("no_such_file.json: cannot be opened") != std::string::npos, "params: a missing file fails (" + missing + ")");
+  refused("cut.json", good.substr(0, good.size() / 2), "parse error at line", "a cut file");
+  refused("garbled.json", replaced(good, "\"dtc\"", "\"dtx\""), "dtx is not a known key", "a misspelt block");
+  std::string gone = good;
+  size_t block = gone.find(",\n \"dtc\"");
+  gone.erase(block, gone.find(']', block) + 4 - block);
+  refused("gone.json", gone, "dtc is missing", "a missing block");
   std::string short_table = good;
   size_t at = short_table.find("\"delay_s\": [") + 12;
   short_table.erase(at, short_table.find(',', at) - at + 1);
-  check(throws([&] { Params::load(write_file("short.json", short_table)); }), "params: a DTC table of 255 codes fails");
+  refused("short.json", short_table, "dtc.delay_s has 255 entries, not 256", "a DTC table of 255 codes");
+  std::string therm = good;
+  at = therm.find("\"therm_hz\": [", therm.find("\"band\": 34")) + 13;
+  therm.erase(at, therm.find(',', at) - at + 1);
+  refused("therm.json", therm, "dco.fine[1].therm_hz has 14 entries, not 15", "a fine table of 14 lines");
   std::string text = good;
   at = text.find("\"noise_rms_s\": ") + 15;
   text.replace(at, text.find(',', at) - at, "\"0.3 ps\"");
-  check(throws([&] { Params::load(write_file("text.json", text)); }), "params: a number given as text fails");
-  check(throws([&] { Params::load(write_file("trailing.json", good + "}")); }), "params: trailing text fails");
+  refused("text.json", text, "bbpd.noise_rms_s is \"0.3 ps\", not a number", "a number given as text");
+  refused("null.json", replaced(text, "\"0.3 ps\"", "null"), "bbpd.noise_rms_s is null, not a number", "a null number");
+  refused("nan.json", replaced(text, "\"0.3 ps\"", "NaN"), "last read: '\"noise_rms_s\": N'", "a NaN");
+  refused("huge.json", replaced(text, "\"0.3 ps\"", "1e999"), "number overflow parsing '1e999'", "a number beyond a double");
+  refused("trailing.json", good + "}", "expected end of input", "trailing text");
+  refused("not_json.json", "sprigclk tt\n", "parse error at line 1", "a file that is not JSON");
+  refused("array.json", "[" + good + "]", "the file is an array, not an object", "a file holding an array");
+  refused("lead.json", replaced(good, "\"lead_window_s\"", "\"lead_windw_s\""), "bbpd.lead_windw_s is not a known key",
+          "a misspelt key");
+  std::string offset = good;
+  at = offset.find("\"offset_s\": ");
+  offset.erase(at, offset.find(',', at) + 1 - at);
+  refused("offset.json", offset, "bbpd.offset_s is missing", "a missing key");
+  refused("release.json", replaced(good, "\"release_s\"", "\"relase_s\""), "div.relase_s is not a known key",
+          "a misspelt optional key");
+  refused("band.json", replaced(good, "\"band\": 34", "\"band\": 34.5"), "dco.fine[1].band = 34.5 is not an integer",
+          "a band that is not an integer");
+  refused("twice.json", replaced(good, "\"band\": 34", "\"band\": 35, \"band\": 34"), "dco.fine[1].band is given twice",
+          "a repeated key");
+  refused("range.json", replaced(good, "\"f_ref_hz\": ", "\"f_ref_hz\": -"), "f_ref_hz = -1e+08 is outside 1e+06 to 1e+09",
+          "a negative reference");
 
   Params p = Params::load(root + "tests/cases/model_nominal.json");
   Tuning tuning(p);
@@ -302,7 +350,7 @@ void param_tests() {
   few.replace(units, 41, "[0, 127]");
   size_t values = few.find('[', few.find("\"df_hz\"", units));
   few.replace(values, few.find(']', values) - values + 1, "[0, 4000000]");
-  check(throws([&] { Params::load(write_file("few.json", few)); }), "params: a binary node of two counts fails");
+  refused("few.json", few, "dco.fine[1].binary: three or more counts needed", "a binary node of two counts");
 }
 
 }  // namespace

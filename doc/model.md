@@ -38,7 +38,10 @@ acquisition the divider is restarted and the ring's phase set, as an initial con
 first dtc_out edge comes STEP_PS after a reference edge. It prints the detector time error of that
 edge and the next CYCLES - 1.
 
-It exits non-zero on a missing, cut or garbled parameter file, or on a value out of its range.
+The parameter file is read with nlohmann-json (Debian's nlohmann-json3-dev). The model exits non-zero
+on a missing, cut or garbled file, a missing, unknown or repeated key (the `notes` block is free text),
+a value of the wrong type, a table of the wrong length, or a value out of its range, and the message
+names the file and the key or the parse position.
 
 ## Blocks
 
@@ -209,11 +212,13 @@ integrating to its variance; a 1 ps sine reading 0.707 ps rms in band and nothin
 of a list in every order and a nan failing it; the linearised loop's unity gain, margin and sigma_df
 growth; the divider's modulus and ck8 pulse count at p = 0, 12, 13 and 14; the detector's lead window
 and sign, and the DTC table; the DCO phase through a code change and under drift; the noise
-generators' densities; the parameter file cut, garbled, short or with a number as text; and the tuning
-fit. `tests/model/test_loop.cpp` times register reads on the Verilated core: a read completes four half
-periods of the bus clock after its first edge, at 80, 137 and 50 MHz and with the half period and the
-delay swapped, a STATUS read waits through the handshake, and a half period of 0 is refused.
-`tests/model/run.sh` checks that the command and the logic bench fail on bad files, that it prints every figure of
-bench model, and that the loop locked at 28.0 and 28.25 holds its detector time error under 30 ps rms
+generators' densities; the parameter file cut, not JSON, short, with a key missing, misspelt or
+repeated, or with a number given as text, null, NaN or beyond a double, each refused with a message
+that names the problem; and the tuning fit. `tests/model/test_loop.cpp` times register reads on the
+Verilated core: a read completes four half periods of the bus clock after its first edge, at 80, 137
+and 50 MHz and with the half period and the delay swapped, a STATUS read waits through the handshake,
+and a half period of 0 is refused. `tests/model/run.sh` checks that the command and the logic bench
+fail on bad files (the command with the message expected), that it prints every figure of bench
+model, and that the loop locked at 28.0 and 28.25 holds its detector time error under 30 ps rms
 (with the one-cycle code slip of tests/faults/dtc_code_slip.patch applied to the first landing's logic,
 28.25 reads 176 ps).
