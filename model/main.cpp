@@ -32,7 +32,7 @@ constexpr long LOCK_WAIT = 1 << 15;  // the other runs, before their figures
 constexpr int PHASES = 8;
 constexpr double DRIFT = 20e6 / 1e-3;   // Hz/s
 constexpr long DRIFT_CYCLES = 100000;   // 1 ms
-constexpr int WORDS_ACROSS = 8;
+constexpr int COLD_WORDS = 17;      // 28.0 to 30.0 in steps of 0.125
 
 const std::vector<double> LOOP_WORDS = {28.0, 28.0 + 1.0 / 1024, 28.75, 29.0, 29.75, 30.0};
 const std::vector<double> SPUR_WORDS = {28.0 + 1.0 / 1024, 28.0 + 1.0 / 64, 28.25, 28.5, 29.75, 29.0 + 63.0 / 64};
@@ -267,7 +267,13 @@ SpurRun spur_run(const Params& params, const Tuning& tuning, double word, uint32
 }
 
 // from reset with CTRL = run (search on) to the lock flag
-double start_run(const Params& params, const Tuning& tuning, double word, double start_phase, uint64_t seed) {
+struct Start {
+  double us = NaN, search_us = NaN, acquire_us = NaN;
+  int band = -1, preset = -1, fine = -1;
+  double preset_mhz = NaN;   // preset less the word
+};
+
+Start start_run(const Params& params, const Tuning& tuning, double word, double start_phase, uint64_t seed) {
   LoopOptions o;
   o.seed = seed;
   o.start_phase = start_phase;
@@ -277,8 +283,32 @@ double start_run(const Params& params, const Tuning& tuning, double word, double
   loop.write(GAIN, gain_word(s));
   loop.write(TUNE, tune_word(s));
   loop.write(CTRL, run_ctrl);
-  bool locked = loop.run_until(START_LIMIT, [](const Cycle& c) { return c.lock; });
-  return locked ? loop.now() * 1e6 : NaN;
+  Start out;
+  long searching = -1, acquiring = -1;
+  int state = -1;
+  bool acquired = false;
+  bool locked = loop.run_until(START_LIMIT, [&](const Cycle& c) {
+    if (c.state == 2 && searching < 0) searching = c.k;
+    // the filter is loaded with the preset during the divider reset
+    if (c.state == 5 && !acquired) {
+      if (out.preset < 0) out.search_us = (c.k - searching) / params.f_ref * 1e6;
+      out.band = c.band;
+      out.preset = c.fine;
+    }
+    acquired |= c.state == 6;
+    // acquisition: the longest from the gears' start to tracking
+    if (c.state == 6 && state != 6) acquiring = c.k;
+    if (c.state == 7 && state == 6) {
+      double t = (c.k - acquiring) / params.f_ref * 1e6;
+      out.acquire_us = std::isnan(out.acquire_us) ? t : std::max(out.acquire_us, t);
+    }
+    state = c.state;
+    return c.lock;
+  });
+  if (out.preset >= 0) out.preset_mhz = (tuning.freq(out.band, out.preset) - word * params.f_ref) / 1e6;
+  out.fine = loop.core().fine();
+  if (locked) out.us = loop.now() * 1e6;
+  return out;
 }
 
 // locked at 28.75, a write of 28.85: lock must fall within 1 us (fall, us); the time from the write
@@ -429,18 +459,23 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
               params.l1mhz_dbc, params.flicker_corner / 1e3);
   if (locked_only) return 0;
 
-  // cold start over eight divider phases at each of eight words across one band step; relock over
-  // eight phases
+  // cold start at words across the range, eight divider phases each; relock over eight phases
   if (Core::has_sequencer) {
-    std::vector<double> starts, relocks, falls;
-    Setup s = setup_for(tuning, 28.75, params.f_ref);
-    double band_step = tuning.freq(s.band + 1, 0) - tuning.freq(s.band, 0);
-    for (int w = 0; w < WORDS_ACROSS; w++) {
-      double word = 28.75 + (w - WORDS_ACROSS / 2) * band_step / WORDS_ACROSS / params.f_ref;
+    std::vector<double> starts, searches, acquisitions, presets, words, relocks, falls;
+    for (int w = 0; w < COLD_WORDS; w++) {
+      double word = 28.0 + 2.0 * w / (COLD_WORDS - 1);
       for (int i = 0; i < PHASES; i++) {
-        starts.push_back(start_run(params, tuning, word, double(i) / PHASES, seed + 31 * w + i));
-        std::printf("cold start %.9f, phase %d/%d, seed %llu: %.3f us\n", word, i, PHASES,
-                    static_cast<unsigned long long>(seed + 31 * w + i), starts.back());
+        uint64_t run_seed = seed + 31 * w + i;
+        Start s = start_run(params, tuning, word, double(i) / PHASES, run_seed);
+        starts.push_back(s.us);
+        searches.push_back(s.search_us);
+        acquisitions.push_back(s.acquire_us);
+        presets.push_back(std::fabs(s.preset_mhz));
+        words.push_back(word);
+        std::printf("cold start %.6f, phase %d/%d, seed %llu: %.3f us, search %.2f us, band %d, preset %d (%+.2f MHz "
+                    "from the word), acquisition %.2f us, fine %d at lock\n", word, i, PHASES,
+                    static_cast<unsigned long long>(run_seed), s.us, s.search_us, s.band, s.preset, s.preset_mhz,
+                    s.acquire_us, s.fine);
       }
     }
     for (int i = 0; i < PHASES; i++) {
@@ -450,11 +485,19 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
       std::printf("relock, phase %d/%d: lock fell %.3f us and returned %.3f us after the write\n", i, PHASES,
                   fall, relocks.back());
     }
+    // a start without lock sorts last
     std::vector<double> sorted = starts;
+    for (double& t : sorted) t = std::isnan(t) ? INFINITY : t;
+    size_t slowest = std::max_element(sorted.begin(), sorted.end()) - sorted.begin();
+    double worst_word = words[slowest];
     std::sort(sorted.begin(), sorted.end());
     long misses = std::count_if(starts.begin(), starts.end(), [](double t) { return std::isnan(t); });
     print("coldstart_us", worst(starts));
     print("coldstart_median_us", sorted[sorted.size() / 2]);
+    print("coldstart_worst_word", worst_word);
+    print("coldstart_search_us", worst(searches));
+    print("coldstart_preset_mhz", worst(presets));
+    print("coldstart_acquire_us", worst(acquisitions));
     print("coldstart_runs", starts.size());
     print("coldstart_misses", misses);
     print("relock_us", worst(relocks));

@@ -24,7 +24,7 @@ module loop_filter (
   logic [20:0]        i_q, i_n, y_n;
   logic [2:0]         beta_sh;
   logic [3:0]         ki_sh;
-  logic [19:0]        beta_g;
+  logic [21:0]        beta_g;
   logic [15:0]        ki_g;
   logic signed [23:0] i_s, y_s, bg_s, kg_s, i_sum, u, diff, step, y_sum;
 
@@ -34,19 +34,20 @@ module loop_filter (
     else                return 21'(v);
   endfunction
 
-  // gears: beta x1, x8, x32, x2; ki x1, x64, x256, x8, so ki/beta is 1/8 in x32 and x8 and 1/16 in x2
+  // gears: beta x1, x8, x32, x2; ki x1, x64, x256, x8, so ki/beta is 1/8 in x32 and x8 and 1/16 in x2;
+  // beta x64 in x32 while pull is high
   always_comb begin
     case (gear)
       2'd1:    begin beta_sh = 3'd3; ki_sh = 4'd6; end
-      2'd2:    begin beta_sh = 3'd5; ki_sh = 4'd8; end
+      2'd2:    begin beta_sh = pull ? 3'd6 : 3'd5; ki_sh = 4'd8; end
       2'd3:    begin beta_sh = 3'd1; ki_sh = 4'd3; end
       default: begin beta_sh = 3'd0; ki_sh = 4'd0; end
     endcase
-    beta_g = {5'b0, beta, 7'b0} << beta_sh;
+    beta_g = {7'b0, beta, 7'b0} << beta_sh;
     ki_g   = {8'b0, ki} << ki_sh;
     i_s    = {3'b0, i_q};
     y_s    = {3'b0, y};
-    bg_s   = {4'b0, beta_g};
+    bg_s   = {2'b0, beta_g};
     kg_s   = {8'b0, ki_g};
     i_sum  = bb ? i_s - kg_s : i_s + kg_s;
     u      = bb ? i_s - bg_s : i_s + bg_s;
@@ -61,7 +62,7 @@ module loop_filter (
       i_n = i_q;
       y_n = y;
     end else begin
-      i_n = take ? i_take : pull ? i_q : sat_rail(i_sum);
+      i_n = take ? i_take : sat_rail(i_sum);
       y_n = sat_rail(y_sum);
     end
   end

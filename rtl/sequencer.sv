@@ -49,11 +49,12 @@ module sequencer #(
   output logic        fail,
   output logic [15:0] last_count
 );
-  localparam logic [3:0] IDLE = 4'd0, BIAS = 4'd1, SEARCH = 4'd2, NEAREST = 4'd3, PRESET = 4'd4,
+  localparam logic [3:0] IDLE = 4'd0, BIAS = 4'd1, SEARCH = 4'd2, VERIFY = 4'd3, PRESET = 4'd4,
                          DIVRST = 4'd5, ACQ = 4'd6, TRACK = 4'd7, LOCKED = 4'd8, FAIL = 4'd9;
   localparam logic [1:0] GEAR_X1 = 2'd0, GEAR_X8 = 2'd1, GEAR_X32 = 2'd2, GEAR_X2 = 2'd3;
   localparam logic [5:0] WINDOW   = 6'd63;
   localparam logic [6:0] TIME_OUT = 7'd95;
+  localparam logic [6:0] TIME_OUT_SEARCH = 7'd79;
   localparam logic [6:0] LONG     = 7'd32;
   localparam logic [6:0] LONG_32  = 7'd16;
   localparam logic [10:0] FINE_MID = 11'd1024;
@@ -85,62 +86,53 @@ module sequencer #(
   assign div_rst      = div_rst_q;
 
   // band search
-  logic [2:0]  bit_k;
+  // The first window, at band 32, only predicts the band: 32 cycles read it to +-25 MHz, under one band
+  // step, and the curve's bend adds up to 0.6 of a band, so the prediction lands within two bands. The
+  // verify windows are 64 cycles (+-12.5 MHz): the band they settle on holds the word within half a band
+  // step and 12.5 MHz of its midrange, inside the fine range (half of it 33 to 40 MHz), and the preset
+  // taken from them is within 12.5 MHz.
   logic [1:0]  settle;
   logic        counting;
-  logic [5:0]  edge_band;
-  logic signed [35:0] edge_diff, edge_abs;
-  logic        walk_up;
-  logic [1:0]  steps;
-  logic        first;
-  logic signed [35:0] step_abs;    // one band step near the result, from the last two windows
-  logic signed [36:0] step_n;
-  logic [1:0]  jump;
-  logic [5:0]  jump_band;
-  logic        adjacent;
-  logic signed [35:0] seen_diff1;  // the bit-1 window, 128 cycles, at the band next to the bit-0 window
-  logic signed [35:0] best_diff;
-  logic [5:0]  best_band;
+  logic        moved;          // a verify count has moved the band once
+  logic [3:0]  qstep;          // divider steps left
   logic [7:0]  window_k;
-  logic signed [35:0] diff;   // fcw x W - count x 2^19: target minus count, 2^-19 counts
-  logic signed [35:0] diff_abs, seen_abs;
-  logic [5:0]  seen_band1;
-  logic        walk_end;
+  logic signed [26:0] word_err;   // word less the count's word, 2^-16
+  logic signed [40:0] off_prod, off_sh;
+  logic signed [19:0] off_now, off_q;   // fine codes from the band's midrange to the word
+  logic [18:0] off_abs;
+  logic [31:0] num_q;          // |off| x word, remainder of the division
+  logic [25:0] den_q;          // hop x measured word
+  logic [31:0] trial;
+  logic [6:0]  quot;           // twice the band offset, rounded down
+  logic [6:0]  hop_bands;
+  logic [5:0]  next_band;
 
+  // A count of W cycles is the word in units of 8/W, so the band offset is the fine offset over hop_fine
+  // scaled by target over count: the DCO period is close to linear in the band code.
   always_comb begin
-    case (bit_k)
-      3'd5, 3'd4: window_k = 8'd16;
-      3'd3:       window_k = 8'd32;
-      3'd2:       window_k = 8'd64;
-      default:    window_k = 8'd128;
-    endcase
-    if (st == NEAREST) window_k = 8'd128;
-    diff      = $signed({15'b0, word_q} * {28'b0, count_window}) - $signed({1'b0, count, 19'b0});
-    diff_abs  = (diff < 0) ? -diff : diff;
-    seen_abs  = (seen_diff1 < 0) ? -seen_diff1 : seen_diff1;
-    edge_abs  = (edge_diff < 0) ? -edge_diff : edge_diff;
-    walk_end  = (steps == 2'd0) || ((diff >= 0) ? band_q == 6'd63 : band_q == 6'd0);
-    adjacent  = (band_q == edge_band + 6'd1) || (band_q == edge_band - 6'd1);
-    // the band the counts point at: the target is about diff / step bands on
-    step_n    = 37'(diff) - 37'(seen_diff1);
-    if (step_n < 0) step_n = -step_n;
-    if ({diff_abs, 1'b0} >= 37'(step_n) * 5) jump = 2'd3;
-    else if ({diff_abs, 1'b0} >= 37'(step_n) * 3) jump = 2'd2;
-    else jump = 2'd1;
-    if (diff >= 0) jump_band = (7'(band_q) + 7'(jump) > 7'd63) ? 6'd63 : band_q + 6'(jump);
-    else           jump_band = (band_q < 6'(jump)) ? 6'd0 : band_q - 6'(jump);
+    window_k  = (st == SEARCH) ? 8'd32 : 8'd64;
+    word_err  = $signed({6'b0, word_q}) - $signed({11'b0, last_count} << ((st == SEARCH) ? 14 : 13));
+    off_prod  = word_err * $signed({1'b0, fine_per_word});
+    off_sh    = off_prod >>> 16;
+    if (off_sh > 41'sd524287)       off_now = 20'sd524287;
+    else if (off_sh < -41'sd524287) off_now = -20'sd524287;
+    else                            off_now = 20'(off_sh);
+    off_abs   = (off_q < 0) ? 19'(-off_q) : 19'(off_q);
+    trial     = {6'b0, den_q} << (qstep - 4'd2);
+    hop_bands = 7'(({1'b0, quot} + 8'd1) >> 1);
+    if (off_q >= 0) next_band = (7'(band_q) + hop_bands > 7'd63) ? 6'd63 : band_q + 6'(hop_bands);
+    else            next_band = (7'(band_q) < hop_bands) ? 6'd0 : band_q - 6'(hop_bands);
   end
 
   assign count_window = window_k;
-  assign count_start  = !counting && settle == 2'd0 &&
-                        (st == SEARCH || st == NEAREST);
+  assign count_start  = !counting && settle == 2'd0 && qstep == 4'd0 && (st == SEARCH || st == VERIFY);
 
-  // fine preset from the nominal gain: diff is in 2^-19 counts and a count is 1/16 word
-  logic signed [49:0] est_prod;
-  logic signed [23:0] est_fine;
+  // fine preset from the last count; beyond the fine range by more than a count, no band reaches the word
+  logic signed [20:0] est_fine;
+  logic               out_of_range;
   always_comb begin
-    est_prod = best_diff * $signed({1'b0, fine_per_word});
-    est_fine = $signed(24'(est_prod >>> 23)) + $signed({13'b0, FINE_MID});
+    est_fine     = 21'(off_q) + 21'sd1024;
+    out_of_range = {1'b0, off_abs} > 20'd1024 + 20'(fine_per_word >> 3);
   end
 
   // a word change moves the fine code by the nominal gain
@@ -170,8 +162,7 @@ module sequencer #(
   logic [11:0]       lhs, rhs;
   logic [21:0]       ext12, ext34;
   logic [22:0]       ext_sum;
-  logic              pulled;      // after a search, the integral waits for the first sign change
-  logic              from_search;
+  logic              from_search;   // acquisition after a search or a word write
   logic              slip;        // a run of 24 in the window: the loop slips, however balanced
   logic [7:0]        run_len;
   logic              long_q;      // a sequencer's start: each test spans at least LONG cycles
@@ -181,7 +172,11 @@ module sequencer #(
   logic [25:0]       isum;        // the integral over the window's first LONG cycles
   logic              summing;
 
-  assign pull = from_search && long_q && acq && (gear == GEAR_X32) && !pulled;
+  // After a search the preset can be 12.5 MHz out, and after the divider reset the first divided edge
+  // is up to about 1 ns off, both beyond x32's proportional step. After a search or a word write x32 runs
+  // its proportional at x64, so the phase is caught at once while the integral removes the frequency
+  // error, and each gear times out after 80 cycles, so the three stay within 2.4 us.
+  assign pull = from_search && long_q && acq && (gear == GEAR_X32);
   assign hold = !((st == ACQ || st == TRACK || st == LOCKED) && start_cnt == 2'd2);
   assign acq  = (st == ACQ) && !hold && (gear != GEAR_X1);
 
@@ -205,7 +200,7 @@ module sequencer #(
     summing     = (ecnt < long_n);
     window_done = long_q ? end_long : fifth;
     passed     = (window_done || (window_end && nchg >= 3'd2)) && (lhs <= rhs) && !(long_q && (slip || run_len >= 8'd24));
-    shift      = acq && (passed || tcnt == TIME_OUT);
+    shift      = acq && (passed || tcnt == (from_search ? TIME_OUT_SEARCH : TIME_OUT));
     ext_sum    = {1'b0, ext12} + {1'b0, ext34};
     if (long_q) i_take = (gear == GEAR_X32) ? 21'(isum >> 4) : 21'(isum >> 5);
     else        i_take = (nchg == 3'd4) ? 21'(ext_sum >> 2) : 21'(ext12 >> 1);
@@ -238,7 +233,7 @@ module sequencer #(
   logic start_now;
   assign start_now = (st == IDLE && run && manual) || (st == DIVRST && timer == 11'd0);
   assign acc_run   = (st == ACQ || st == TRACK || st == LOCKED) || start_now;
-  assign p_zero    = (st == BIAS || st == SEARCH || st == NEAREST || st == PRESET || st == DIVRST);
+  assign p_zero    = (st == BIAS || st == SEARCH || st == VERIFY || st == PRESET || st == DIVRST);
   assign load      = !(st == ACQ || st == TRACK || st == LOCKED || st == FAIL);
   assign load_fine = (st == IDLE || !rst_n) ? fine_preset : fine_set;
 
@@ -246,9 +241,10 @@ module sequencer #(
     st         <= SEARCH;
     own_band   <= 1'b1;
     band_q     <= 6'd32;
-    bit_k      <= 3'd5;
     settle     <= 2'd3;
     counting   <= 1'b0;
+    moved      <= 1'b0;
+    qstep      <= 4'd0;
     fine_set   <= FINE_MID;
     lock_q     <= 1'b0;
     div_rst_q  <= 1'b0;
@@ -281,19 +277,14 @@ module sequencer #(
       lol_q      <= 1'b0;
       timeout_q  <= 1'b0;
       div_rst_q  <= 1'b0;
-      bit_k      <= 3'd5;
       settle     <= 2'd0;
       counting   <= 1'b0;
-      edge_band  <= 6'd0;
-      edge_diff  <= 36'sd0;
-      walk_up    <= 1'b0;
-      steps      <= 2'd0;
-      first      <= 1'b0;
-      step_abs   <= 36'sd0;
-      seen_band1 <= 6'd0;
-      seen_diff1 <= 36'sd0;
-      best_diff  <= 36'sd0;
-      best_band  <= 6'd0;
+      moved      <= 1'b0;
+      qstep      <= 4'd0;
+      off_q      <= 20'sd0;
+      num_q      <= 32'd0;
+      den_q      <= 26'd0;
+      quot       <= 7'd0;
       last_count <= 16'd0;
       gear       <= gear_start;
       nchg       <= 3'd0;
@@ -306,7 +297,6 @@ module sequencer #(
       long_q     <= 1'b0;
       from_search <= 1'b0;
       slip       <= 1'b0;
-      pulled     <= 1'b0;
       isum       <= 26'd0;
       run_len    <= 8'd0;
       lsum       <= 11'sd0;
@@ -326,7 +316,6 @@ module sequencer #(
         ext34     <= 22'd0;
         long_q    <= (st != IDLE);
         slip      <= 1'b0;
-        pulled    <= 1'b0;
         nchg      <= 3'd0;
         esum      <= 8'sd0;
         ecnt      <= 7'd0;
@@ -371,79 +360,57 @@ module sequencer #(
           else timer <= timer - 11'd1;
         end
 
-        // binary search: keep a trial bit when the band counts at or under the target
-        SEARCH: begin
+        // count, then divide: the first count predicts the band, the next verifies it and moves once
+        // if the word lies nearer another band, and the last count sets the preset
+        SEARCH, VERIFY: begin
           if (settle != 2'd0) settle <= settle - 2'd1;
-          else if (!counting) counting <= 1'b1;
+          else if (!counting && qstep == 4'd0) counting <= 1'b1;
           else if (count_done) begin
             counting <= 1'b0;
-            settle   <= 2'd3;
-            if (bit_k == 3'd1) begin
-              seen_band1 <= band_q;
-              seen_diff1 <= diff;
+            qstep    <= 4'd11;
+          end else if (qstep == 4'd11) begin
+            off_q <= off_now;
+            qstep <= qstep - 4'd1;
+          end else if (qstep == 4'd10) begin
+            num_q <= {12'b0, off_abs, 1'b0} * {22'b0, word_q[20:11]};
+            den_q <= ({15'b0, hop_fine} * {14'b0, last_count[11:0]}) << ((st == SEARCH) ? 3 : 2);
+            quot  <= 7'd0;
+            qstep <= qstep - 4'd1;
+          end else if (qstep == 4'd9) begin
+            // an offset of 64 bands or more, or nothing counted: the far end of the range
+            if ({1'b0, num_q} >= {den_q, 7'b0} || den_q == 26'd0) begin
+              quot  <= 7'd127;
+              qstep <= 4'd1;
+            end else qstep <= qstep - 4'd1;
+          end else if (qstep > 4'd1) begin
+            if (num_q >= trial) begin
+              num_q <= num_q - trial;
+              quot  <= quot | 7'(1 << (qstep - 4'd2));
             end
-            if (bit_k == 3'd0) begin
-              // the last two windows are neighbours: on either side of the target, the nearer is chosen
-              if ((diff < 0) != (seen_diff1 < 0)) begin
-                best_band <= (diff_abs <= seen_abs) ? band_q : seen_band1;
-                best_diff <= (diff_abs <= seen_abs) ? diff : seen_diff1;
-                st        <= PRESET;
-              end else if (diff < 0 ? band_q == 6'd0 : band_q == 6'd63) begin
-                best_band <= band_q;
-                best_diff <= diff;
-                st        <= PRESET;
-              end else begin
-                edge_band <= band_q;
-                edge_diff <= diff;
-                walk_up   <= (diff >= 0);
-                steps     <= 2'd2;
-                first     <= 1'b1;
-                step_abs  <= 36'(step_n);
-                band_q    <= jump_band;
-                st        <= NEAREST;
-              end
+            qstep <= qstep - 4'd1;
+          end else if (qstep == 4'd1) begin
+            qstep  <= 4'd0;
+            settle <= 2'd3;
+            if (st == SEARCH) begin
+              band_q <= next_band;
+              st     <= VERIFY;
+            end else if (next_band == band_q || moved) begin
+              st <= PRESET;
             end else begin
-              band_q <= ((diff < 0) ? (band_q & ~(6'd1 << bit_k)) : band_q) | (6'd1 << (bit_k - 3'd1));
-              bit_k  <= bit_k - 3'd1;
-            end
-          end
-        end
-
-        // both on one side: one window at the band the counts point at, taken when it is within half a step
-        // of the target; otherwise a step at a time towards the target until a band on the far side of it
-        // (the nearer of the two is chosen), three windows at most
-        NEAREST: begin
-          if (settle != 2'd0) settle <= settle - 2'd1;
-          else if (!counting) counting <= 1'b1;
-          else if (count_done) begin
-            counting <= 1'b0;
-            settle   <= 2'd3;
-            first    <= 1'b0;
-            if (first && {diff_abs, 1'b0} <= 37'(step_abs)) begin
-              best_band <= band_q;
-              best_diff <= diff;
-              st        <= PRESET;
-            end else if (((diff >= 0) != walk_up && adjacent) || walk_end) begin
-              best_band <= (diff_abs < edge_abs) ? band_q : edge_band;
-              best_diff <= (diff_abs < edge_abs) ? diff : edge_diff;
-              st        <= PRESET;
-            end else begin
-              edge_band <= band_q;
-              edge_diff <= diff;
-              walk_up   <= (diff >= 0);
-              steps     <= steps - 2'd1;
-              band_q    <= (diff >= 0) ? band_q + 6'd1 : band_q - 6'd1;
+              band_q <= next_band;
+              moved  <= 1'b1;
             end
           end
         end
 
         PRESET: begin
-          band_q <= best_band;
-          if (est_fine < $signed({13'b0, RAIL_LOW}) || est_fine > $signed({13'b0, RAIL_HIGH})) begin
+          if (out_of_range) begin
             no_band_q <= 1'b1;
             st        <= FAIL;
           end else begin
-            begin_acquisition(11'(est_fine));
+            if (est_fine < $signed({10'b0, RAIL_LOW}))       begin_acquisition(RAIL_LOW);
+            else if (est_fine > $signed({10'b0, RAIL_HIGH})) begin_acquisition(RAIL_HIGH);
+            else                                             begin_acquisition(11'(est_fine));
             from_search <= 1'b1;
           end
         end
@@ -460,7 +427,6 @@ module sequencer #(
           timer <= (timer == 11'h7FF) ? timer : timer + 11'd1;
 
           // acquisition gears
-          if (acq && (chg || timer >= 11'd96)) pulled <= 1'b1;
           if (acq) begin
             if (shift) begin
               gear <= gear_next;
@@ -472,7 +438,7 @@ module sequencer #(
               tcnt <= 7'd0;
               slip <= 1'b0;
             end else begin
-              tcnt <= pull ? 7'd0 : tcnt + 7'd1;
+              tcnt <= tcnt + 7'd1;
               if (counting_e && run_len >= 8'd24) slip <= 1'b1;
               if (window_done) begin
                 nchg  <= 3'd1;
@@ -604,11 +570,14 @@ module sequencer #(
       if (fcw_wr && st != IDLE && st != BIAS) begin
         lock_q    <= 1'b0;
         timed_out <= 1'b0;
-        if (st == SEARCH || st == NEAREST || st == PRESET || st == FAIL ||
+        if (st == SEARCH || st == VERIFY || st == PRESET || st == FAIL ||
             moved_fine < $signed({13'b0, RAIL_LOW}) || moved_fine > $signed({13'b0, RAIL_HIGH})) begin
           begin_search();
           own_band <= 1'b1;
-        end else begin_acquisition(11'(moved_fine));
+        end else begin
+          begin_acquisition(11'(moved_fine));
+          from_search <= 1'b1;
+        end
       end
 
       if (!run) begin

@@ -11,9 +11,9 @@ module tb_sprig_core;
   localparam int  M_RST   = 12;        // DCO cycles from the divider reset's release to its first edge
 
   localparam logic [5:0] A_CTRL = 6'h00, A_FCW = 6'h04, A_GAIN = 6'h08, A_LMS = 6'h0C, A_PRESET = 6'h10,
-                         A_STATUS = 6'h14;
+                         A_STATUS = 6'h14, A_TUNE = 6'h20;
   localparam int RUN = 1, MANUAL = 2, LOL_EN = 128;
-  localparam int S_SEARCH = 2, S_TRACK = 7, S_LOCKED = 8, S_FAIL = 9;
+  localparam int S_SEARCH = 2, S_VERIFY = 3, S_PRESET = 4, S_TRACK = 7, S_LOCKED = 8, S_FAIL = 9;
 
   // DUT ports
   logic        clk = 1'b0;
@@ -439,6 +439,7 @@ module tb_sprig_core;
 
   // cold starts, relock, loss of lock, band hop and the fail state, on the DCO of 64 bands
   int run_len = 0, run_max = 0, lock_falls = 0;
+  int predicted = -1, k_search = -1;   // the last cold start's band after the first count, and its search
   logic bb_last = 1'b0, lock_last = 1'b0;
   always @(posedge clk) begin
     if (bb == bb_last) run_len++;
@@ -450,23 +451,27 @@ module tb_sprig_core;
   end
 
   task automatic cold_cases();
-    real words [3];
+    real words [4];
     int  k_lock, band_end, state_end, n_bad, k_sum, k_min, k_max, n_lock, seen_search;
     real emax_abs;
     words[0] = 28.0;
     words[1] = 28.75;
     words[2] = 29.0 + 63.0 / 64.0;
+    words[3] = 30.0;
     bb_model = 1'b1;
     kf = 36.0e-6;
     code_delay = 1.0;
 
-    // three words, eight starting phases of the divider and ck8
+    // four words from end to end of the range, eight starting phases of the divider and ck8: the band
+    // predicted from band 32 must lie on the word's side within two bands of the nearest, the search must
+    // end within 300 cycles at a band whose fine range holds the word 5 MHz (139 codes) from either end,
+    // and lock must come within 800 cycles
     n_bad = 0;
     k_sum = 0;
     k_min = 1 << 30;
     k_max = 0;
     n_lock = 0;
-    for (int w = 0; w < 3; w++) begin
+    for (int w = 0; w < 4; w++) begin
       for (int ph = 0; ph < 8; ph++) begin
         int nb, fine_end;
         cold_start(words[w], ph, RUN | LOL_EN, 2000, k_lock, band_end, emax_abs, state_end);
@@ -478,18 +483,20 @@ module tb_sprig_core;
           if (k_lock < k_min) k_min = k_lock;
           if (k_lock > k_max) k_max = k_lock;
         end
-        if (k_lock < 0 || k_lock > 1000 || state_end != S_LOCKED || emax_abs > 0.015 ||
-            (band_end - nb) * (band_end - nb) > 1) begin
+        if (k_lock < 0 || k_lock > 800 || state_end != S_LOCKED || emax_abs > 0.015 ||
+            (band_end - nb) * (band_end - nb) > 1 || fine_end < 139 || fine_end > 1908 ||
+            (predicted - nb) * (predicted - nb) > 4 || k_search > 300) begin
           n_bad++;
-          fail($sformatf("cold start at FCW %0.6f, phase %0d: lock at cycle %0d (limit 1000), state %0d, band %0d (nearest %0d), fine %0d, last 100 cycles |err| <= %0.2f ps",
-                         words[w], ph, k_lock, state_end, band_end, nb, fine_end, emax_abs * 1000.0));
+          fail($sformatf("cold start at FCW %0.6f, phase %0d: lock at cycle %0d (limit 800), state %0d, predicted band %0d, band %0d (nearest %0d), fine %0d (139 to 1908), search %0d cycles (limit 300), last 100 cycles |err| <= %0.2f ps",
+                         words[w], ph, k_lock, state_end, predicted, band_end, nb, fine_end, k_search, emax_abs * 1000.0));
         end else
-          $display("PASS: cold start at FCW %0.6f, phase %0d: lock %0.2f us after run, band %0d (nearest %0d), fine %0d, last 100 cycles |err| <= %0.2f ps",
-                   words[w], ph, k_lock * T_REF / 1000.0, band_end, nb, fine_end, emax_abs * 1000.0);
+          $display("PASS: cold start at FCW %0.6f, phase %0d: lock %0.2f us after run, predicted band %0d, band %0d (nearest %0d), fine %0d, search %0.2f us, last 100 cycles |err| <= %0.2f ps",
+                   words[w], ph, k_lock * T_REF / 1000.0, predicted, band_end, nb, fine_end, k_search * T_REF / 1000.0,
+                   emax_abs * 1000.0);
       end
     end
     if (n_lock > 0)
-      $display("cold start: %0d of 24 locked, %0.2f to %0.2f us, mean %0.2f us (bias wait, search, acquisition and 1 us balanced)",
+      $display("cold start: %0d of 32 locked, %0.2f to %0.2f us, mean %0.2f us (bias wait, search, acquisition and 1 us balanced)",
                n_lock, k_min * T_REF / 1000.0, k_max * T_REF / 1000.0, k_sum * T_REF / 1000.0 / n_lock);
 
     // 24 words 4 MHz apart across bands 31 to 34, where the first 16-cycle window can decide either way
@@ -506,11 +513,11 @@ module tb_sprig_core;
       if (k_lock > k_max) k_max = k_lock;
       if (k_lock >= 0 && k_lock < k_min) k_min = k_lock;
       k_sum += k_lock;
-      if (k_lock < 0 || k_lock > 1000 || state_end != S_LOCKED || emax_abs > 0.015 ||
-          (band_end - nb) * (band_end - nb) > 1) begin
+      if (k_lock < 0 || k_lock > 800 || state_end != S_LOCKED || emax_abs > 0.015 ||
+          (band_end - nb) * (band_end - nb) > 1 || k_search > 300) begin
         n_bad++;
-        fail($sformatf("cold start at FCW %0.2f, phase %0d: lock at cycle %0d (limit 1000), state %0d, band %0d (nearest %0d), last 100 cycles |err| <= %0.2f ps",
-                       F, w % 8, k_lock, state_end, band_end, nb, emax_abs * 1000.0));
+        fail($sformatf("cold start at FCW %0.2f, phase %0d: lock at cycle %0d (limit 800), state %0d, band %0d (nearest %0d), search %0d cycles, last 100 cycles |err| <= %0.2f ps",
+                       F, w % 8, k_lock, state_end, band_end, nb, k_search, emax_abs * 1000.0));
       end
     end
     if (n_bad == 0)
@@ -753,10 +760,16 @@ module tb_sprig_core;
   // n_max), with the sequencer's band, the largest |error| over the last 100 cycles and the state
   task automatic cold_start(input real F, input int phase, input int ctrl_v, input int n_max, output int k_lock,
                             output int band_end, output real emax_abs, output int state_end);
-    int  k0, gq;
+    int  k0, gq, nb, hop, k_enter;
     real e;
     gq = $rtoi(16.0 * (T_REF / F) / LSB + 0.5);
     configure(F, 32, 1024, 30, 60, 1, gq, ctrl_v);
+    // TUNE as bring-up writes it: the band spacing and the step at the word's band
+    nb = nearest_band(F / T_REF);
+    if (nb < 1) nb = 1;
+    if (nb > 62) nb = 62;
+    hop = $rtoi((band_f0[nb + 1] - band_f0[nb - 1]) / 2.0 / kf + 0.5);
+    apb_write(A_TUNE, 32'((hop << 16) | $rtoi(0.1 / kf + 0.5)));
     cold = 1'b1;
     follow = 1'b1;
     f_shift = 0.0;
@@ -768,8 +781,14 @@ module tb_sprig_core;
     k0 = $rtoi($realtime / T_REF + 0.5);
     k_lock = -1;
     emax_abs = 0.0;
+    predicted = -1;
+    k_search = -1;
+    k_enter = -1;
     for (int k = 0; k < n_max; k++) begin
       @(negedge clk);
+      if (dut.state == 4'(S_SEARCH) && k_enter < 0) k_enter = k;
+      if (dut.state == 4'(S_VERIFY) && predicted < 0) predicted = int'(dut.band);
+      if (dut.state == 4'(S_PRESET) && k_search < 0) k_search = k - k_enter;
       if (lock && k_lock < 0) k_lock = k;
       if (dut.state == S_FAIL) break;
       if (k_lock >= 0 && k >= k_lock + 100) break;
@@ -973,7 +992,7 @@ module tb_sprig_core;
             gq = $rtoi(16.0 * T / LSB + 0.5);
             code_delay = (dl == 0) ? 0.01 : (dl == 1) ? 1.0 : 2.0;
             fine_lock = 1000;
-            configure(F, 21, 1000 + off * $rtoi(2.0e-3 / kf + 0.5), 30, 60, 1, gq, manual_ctrl(gear_init));
+            configure(F, 21, 1000 + off * $rtoi(15.0e-3 / kf + 0.5), 30, 60, 1, gq, manual_ctrl(gear_init));
             start(manual_ctrl(gear_init));
             model_start(F / T_REF, 0.05, k0);
             @(negedge clk);
@@ -997,10 +1016,10 @@ module tb_sprig_core;
             if (k1 < 0 || k1 > 200 || k_set > 200 || emax_abs > 0.015) begin
               n_bad++;
               fail($sformatf("closed loop at FCW %0.6f, code %0.2f ns late, preset %+0d MHz: x8 from cycle %0d, x1 from %0d, timeout %b, within 15 ps from cycle %0d, last 40 cycles |err| <= %0.2f ps",
-                             F, code_delay, 2 * off, k8, k1, dut.gear_timeout, k_set, emax_abs * 1000.0));
+                             F, code_delay, 15 * off, k8, k1, dut.gear_timeout, k_set, emax_abs * 1000.0));
             end else
               $display("PASS: closed loop at FCW %0.6f, code %0.2f ns late, preset %+0d MHz, 50 ps: x8 from cycle %0d, x1 from %0d, timeout %b; within 15 ps from cycle %0d, last 40 cycles |err| <= %0.2f ps",
-                       F, code_delay, 2 * off, k8, k1, dut.gear_timeout, k_set, emax_abs * 1000.0);
+                       F, code_delay, 15 * off, k8, k1, dut.gear_timeout, k_set, emax_abs * 1000.0);
           end
         end
       end
