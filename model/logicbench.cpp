@@ -15,6 +15,9 @@
 namespace {
 
 constexpr long START_LIMIT = 2000;      // 20 us
+constexpr double COLD_LIMIT = 8.0;      // us, cold start
+constexpr long SEARCH_LIMIT = 300;      // 3 us
+constexpr double FINE_MARGIN = 5e6;     // Hz, the word inside the band's fine range
 constexpr long FALL_LIMIT = 100;        // 1 us
 constexpr long RELOCK_LIMIT = 1000;     // 10 us
 constexpr long HELD = 500;
@@ -28,7 +31,7 @@ constexpr double DTC_SHRINK = 0.64;     // 1.88 ps to 1.2 ps, so G would need ab
 
 const uint32_t ALL_ON = RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN;
 
-enum State { IDLE = 0, SEARCH = 2, ACQUIRE = 6, TRACK = 7, LOCKED = 8, FAIL = 9 };
+enum State { IDLE = 0, SEARCH = 2, FINE_PRESET = 4, ACQUIRE = 6, TRACK = 7, LOCKED = 8, FAIL = 9 };
 
 int failures = 0;
 uint64_t seed = 1;
@@ -95,22 +98,31 @@ struct Bench {
   }
 };
 
-// from reset to the lock flag, then the status as a driver reads it
+// From reset to the lock flag, then the status as a driver reads it. The search must end within 3 us at a
+// band whose fine range holds the word 5 MHz from either end, and lock must come within 8 us.
 void cold_starts(const Bench& b) {
-  for (double word : {28.0, 28.75, 29.0 + 63.0 / 64}) {
+  for (double word : {28.0, 28.75, 29.0 + 63.0 / 64, 30.0}) {
     for (int i = 0; i < 4; i++) {
       Loop loop(b.params, b.tuning, b.options(i / 4.0, 11 * i));
       b.start(loop, word);
-      bool locked = loop.run_until(START_LIMIT, [](const Cycle& c) { return c.lock; });
+      long searching = -1, search = -1;
+      bool locked = loop.run_until(START_LIMIT, [&](const Cycle& c) {
+        if (c.state == SEARCH && searching < 0) searching = c.k;
+        if (c.state == FINE_PRESET && search < 0) search = c.k - searching;
+        return c.lock;
+      });
       double t = loop.now() * 1e6;
       Status s = decode(loop.read(STATUS));
       int nearest = setup_for(b.tuning, word, b.params.f_ref).band;
       double off = b.offset_mhz(s, word);
-      bool ok = locked && s.lock && s.state == LOCKED && !s.fail && !s.no_band && std::abs(s.band - nearest) <= 1 &&
-                std::fabs(off) < 1.0;
-      verdict(ok, format("cold start at %.6f, divider phase %d/4: %s %.2f us, STATUS lock %d state %d band %d "
-                         "(nearest %d) fine %d, %.2f MHz from the word", word, i, locked ? "lock at" : "no lock in",
-                         t, s.lock, s.state, s.band, nearest, s.fine, off));
+      int margin = static_cast<int>(std::ceil(FINE_MARGIN / b.tuning.step_mean(s.band)));
+      bool ok = locked && t <= COLD_LIMIT && search >= 0 && search <= SEARCH_LIMIT && s.lock && s.state == LOCKED &&
+                !s.fail && !s.no_band && std::abs(s.band - nearest) <= 1 && s.fine >= margin &&
+                s.fine <= 2047 - margin && std::fabs(off) < 1.0;
+      verdict(ok, format("cold start at %.6f, divider phase %d/4: %s %.2f us (limit 8), search %.2f us (limit 3), "
+                         "STATUS lock %d state %d band %d (nearest %d) fine %d (%d to %d), %.2f MHz from the word",
+                         word, i, locked ? "lock at" : "no lock in", t, search / 100.0, s.lock, s.state, s.band,
+                         nearest, s.fine, margin, 2047 - margin, off));
     }
   }
 }

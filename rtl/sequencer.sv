@@ -93,7 +93,7 @@ module sequencer #(
   // taken from them is within 12.5 MHz.
   logic [1:0]  settle;
   logic        counting;
-  logic        moved;          // a verify count has moved the band once
+  logic [1:0]  moves;          // band moves after verify counts
   logic [3:0]  qstep;          // divider steps left
   logic [7:0]  window_k;
   logic signed [26:0] word_err;   // word less the count's word, 2^-16
@@ -170,12 +170,15 @@ module sequencer #(
   logic [1:0]        gear_next;
   logic [6:0]        long_n;
   logic [25:0]       isum;        // the integral over the window's first LONG cycles
+  logic [25:0]       iavg;        // the integral's running mean over about 32 cycles, 2^-5
   logic              summing;
 
   // After a search the preset can be 12.5 MHz out, and after the divider reset the first divided edge
   // is up to about 1 ns off, both beyond x32's proportional step. After a search or a word write x32 runs
   // its proportional at x64, so the phase is caught at once while the integral removes the frequency
-  // error, and each gear times out after 80 cycles, so the three stay within 2.4 us.
+  // error. Each gear then times out after 80 cycles, so the three stay within 2.4 us, and a gear that
+  // times out hands on the integral's mean over about the last 32 cycles, not a value left at the end
+  // of a one-sided ramp.
   assign pull = from_search && long_q && acq && (gear == GEAR_X32);
   assign hold = !((st == ACQ || st == TRACK || st == LOCKED) && start_cnt == 2'd2);
   assign acq  = (st == ACQ) && !hold && (gear != GEAR_X1);
@@ -202,9 +205,10 @@ module sequencer #(
     passed     = (window_done || (window_end && nchg >= 3'd2)) && (lhs <= rhs) && !(long_q && (slip || run_len >= 8'd24));
     shift      = acq && (passed || tcnt == (from_search ? TIME_OUT_SEARCH : TIME_OUT));
     ext_sum    = {1'b0, ext12} + {1'b0, ext34};
-    if (long_q) i_take = (gear == GEAR_X32) ? 21'(isum >> 4) : 21'(isum >> 5);
+    if (long_q && !passed) i_take = 21'(iavg >> 5);
+    else if (long_q) i_take = (gear == GEAR_X32) ? 21'(isum >> 4) : 21'(isum >> 5);
     else        i_take = (nchg == 3'd4) ? 21'(ext_sum >> 2) : 21'(ext12 >> 1);
-    take       = shift && passed;
+    take       = shift && (passed || (long_q && from_search));
   end
 
   // lock and loss of lock
@@ -243,7 +247,7 @@ module sequencer #(
     band_q     <= 6'd32;
     settle     <= 2'd3;
     counting   <= 1'b0;
-    moved      <= 1'b0;
+    moves      <= 2'd0;
     qstep      <= 4'd0;
     fine_set   <= FINE_MID;
     lock_q     <= 1'b0;
@@ -279,7 +283,7 @@ module sequencer #(
       div_rst_q  <= 1'b0;
       settle     <= 2'd0;
       counting   <= 1'b0;
-      moved      <= 1'b0;
+      moves      <= 2'd0;
       qstep      <= 4'd0;
       off_q      <= 20'sd0;
       num_q      <= 32'd0;
@@ -298,6 +302,7 @@ module sequencer #(
       from_search <= 1'b0;
       slip       <= 1'b0;
       isum       <= 26'd0;
+      iavg       <= 26'd0;
       run_len    <= 8'd0;
       lsum       <= 11'sd0;
       lcnt       <= 10'd0;
@@ -306,6 +311,9 @@ module sequencer #(
     end else begin
       if (count_done) last_count <= count;
       run_len <= (bb == bb_prev) ? ((run_len == 8'd255) ? run_len : run_len + 8'd1) : 8'd1;
+      if (start_now)  iavg <= {fine_set, 15'b0};
+      else if (take)  iavg <= {i_take, 5'b0};
+      else            iavg <= iavg + {5'b0, integ} - (iavg >> 5);
       if (fcw_wr) word_q <= fcw;
 
       // start of acquisition
@@ -360,8 +368,10 @@ module sequencer #(
           else timer <= timer - 11'd1;
         end
 
-        // count, then divide: the first count predicts the band, the next verifies it and moves once
-        // if the word lies nearer another band, and the last count sets the preset
+        // count, then divide: the first count predicts the band, the next verifies it and moves once if
+        // the word lies nearer another band, and the last count sets the preset. Further moves, up to
+        // three, come only when the word lies beyond the band's fine range, as with a TUNE written for
+        // another word.
         SEARCH, VERIFY: begin
           if (settle != 2'd0) settle <= settle - 2'd1;
           else if (!counting && qstep == 4'd0) counting <= 1'b1;
@@ -394,11 +404,11 @@ module sequencer #(
             if (st == SEARCH) begin
               band_q <= next_band;
               st     <= VERIFY;
-            end else if (next_band == band_q || moved) begin
+            end else if (next_band == band_q || moves == 2'd3 || (moves != 2'd0 && !out_of_range)) begin
               st <= PRESET;
             end else begin
               band_q <= next_band;
-              moved  <= 1'b1;
+              moves  <= moves + 2'd1;
             end
           end
         end

@@ -190,12 +190,13 @@ module tb_core_reset;
     check_after("power-up reset", mark);
 
     // search under way, then a reset in the middle of a STATUS transfer
+    write_reg(A_CTRL, 32'h0000_0000);
     write_reg(A_FCW, 32'h001D_0000);
     write_reg(A_GAIN, 32'h0001_4020);
     write_reg(A_LMS, 32'h0B00_0005);
     write_reg(A_PRESET, 32'h0300_0011);
     write_reg(A_CTRL, 32'h0000_00F9);
-    repeat (300) @(posedge clk);
+    repeat (100) @(posedge clk);
     fork
       apb(1'b0, A_STATUS, 32'h0, got, error);
     join_none
