@@ -10,6 +10,7 @@ module tb_loop_filter;
   logic [20:0] i_take = 21'd0;
   logic [10:0] fine_preset = 11'd1024;
   logic [1:0]  gear = 2'd0;
+  logic        pull = 1'b0;
   logic [7:0]  beta = 8'd16;
   logic [7:0]  ki = 8'd32;
   logic [1:0]  a_sh = 2'd1;
@@ -22,7 +23,7 @@ module tb_loop_filter;
 
   loop_filter dut (.clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .take(take),
     .i_take(i_take), .fine_preset(fine_preset),
-    .gear(gear), .pull(1'b0), .beta(beta), .ki(ki), .a_sh(a_sh), .integ(integ), .y(y), .fine(fine),
+    .gear(gear), .pull(pull), .beta(beta), .ki(ki), .a_sh(a_sh), .integ(integ), .y(y), .fine(fine),
     .fine_next(fine_next));
 
   always #5 clk = ~clk;
@@ -45,7 +46,7 @@ module tb_loop_filter;
   // Next reference state from the present inputs.
   task automatic ref_next(output real i_n, output real y_n);
     real gm, km, e, bg, kg, u;
-    gm = (gear == 2'd1) ? 8.0 : (gear == 2'd2) ? 32.0 : (gear == 2'd3) ? 2.0 : 1.0;
+    gm = (gear == 2'd1) ? 8.0 : (gear == 2'd2) ? (pull ? 64.0 : 32.0) : (gear == 2'd3) ? 2.0 : 1.0;
     km = (gear == 2'd1) ? 64.0 : (gear == 2'd2) ? 256.0 : (gear == 2'd3) ? 8.0 : 1.0;
     e  = bb ? -1.0 : 1.0;
     bg = beta / 8.0 * gm;
@@ -124,6 +125,7 @@ module tb_loop_filter;
         hold = ($unsigned($random(seed)) % 100) < 5;
         load = ($unsigned($random(seed)) % 1000) < 5;
         take = ($unsigned($random(seed)) % 100) < 3;
+        pull = ($unsigned($random(seed)) % 100) < 20;
         i_take = 21'($unsigned($random(seed)) % 2096129);
         if (k % 97 == 0) fine_preset = 11'($random(seed));
         cycle(b);
@@ -133,7 +135,8 @@ module tb_loop_filter;
     hold = 1'b0;
     load = 1'b0;
     take = 1'b0;
-    if (bad == 0) $display("PASS: random bb, gains, gears, pole, hold, load and take: 60000 cycles bit-exact (y, I, fine, fine_next)");
+    pull = 1'b0;
+    if (bad == 0) $display("PASS: random bb, gains, gears, pull, pole, hold, load and take: 60000 cycles bit-exact (y, I, fine, fine_next)");
 
     // Extremes: largest gains at x32, every pole.
     bad = 0;
@@ -204,13 +207,15 @@ module tb_loop_filter;
       if (bad == 0 && sgn == 0) $display("PASS: rail: bb = 0 drives y, I and fine to 2047.0 and holds them there");
     end
 
-    // gears: beta 1.0 LSB moves y by 1, 8, 32, 2 (a = 1, ki = 0); ki 1/8 LSB moves I by 1/8, 8, 32, 1
+    // gears: beta 1.0 LSB moves y by 1, 8, 32, 2 and 64 in x32 with pull (a = 1, ki = 0); ki 1/8 LSB
+    // moves I by 1/8, 8, 32, 1 and 32
     bad = 0;
     a_sh = 2'd0;
-    for (int gi = 0; gi < 4; gi++) begin
+    for (int gi = 0; gi < 5; gi++) begin
       real gm;
-      gm = (gi == 0) ? 1.0 : (gi == 1) ? 8.0 : (gi == 2) ? 32.0 : 2.0;
-      gear = 2'(gi);
+      gm = (gi == 0) ? 1.0 : (gi == 1) ? 8.0 : (gi == 2) ? 32.0 : (gi == 3) ? 2.0 : 64.0;
+      gear = (gi == 4) ? 2'd2 : 2'(gi);
+      pull = (gi == 4);
       beta = 8'd8;
       ki = 8'd0;
       reset_to(1000, b); bad += b;
@@ -227,14 +232,15 @@ module tb_loop_filter;
       cycle(b); bad += b;
       begin
         real km;
-        km = (gi == 0) ? 1.0 : (gi == 1) ? 64.0 : (gi == 2) ? 256.0 : 8.0;
+        km = (gi == 0) ? 1.0 : (gi == 1) ? 64.0 : (gi == 2 || gi == 4) ? 256.0 : 8.0;
         if (dut.i_q !== 21'($rtoi((1000.0 - km / 8.0) * 1024.0))) begin
           bad++;
           fail($sformatf("gear %0d: ki step gave I %0.4f, expected %0.4f", gi, dut.i_q / 1024.0, 1000.0 - km / 8.0));
         end
       end
     end
-    if (bad == 0) $display("PASS: gears x1, x8, x32, x2 multiply beta (1, 8, 32, 2 LSB) and ki (1/8, 8, 32, 1 LSB)");
+    pull = 1'b0;
+    if (bad == 0) $display("PASS: gears x1, x8, x32, x2 and x32 with pull multiply beta (1, 8, 32, 2, 64 LSB) and ki (1/8, 8, 32, 1, 32 LSB)");
 
     // Hold freezes I, y and fine whatever bb does; the run then goes on from the same state.
     bad = 0;

@@ -159,11 +159,17 @@ window of five sign changes within six cycles. Its gears are therefore x32, x8, 
 code 3) and x1, and each test spans at least 16 cycles in x32 and 32 in x8 and x2 from the window's first
 sign change, ending at the first later change in the same direction as that one. A gear passes when the
 mean of e is at most 1/8 (x32 and x8) or 1/4 (x2), and the integral restarts from its mean over the
-first 16 or 32 cycles of the passing window. The time-outs are those of the manual rule. A window that holds a run of 24
-equal signs does not pass, because a slipping loop reads as many leads as lags. After a search the
-integral is also held in x32 until the first sign change (at most 96 cycles), so that the first divided
-edge's offset from the reference (0.5 to 1.1 ns with the schematic tt and ff_cold parameter files) is
-pulled in by the proportional path alone, without an integral that overshoots by several MHz.
+first 16 or 32 cycles of the passing window. A window that holds a run of 24 equal signs does not
+pass, because a slipping loop reads as many leads as lags.
+
+After a search or a word write the preset can be 12.5 MHz off, and the first divided edge after the
+divider reset comes up to about 1 ns from the reference (0.5 to 1.1 ns with the schematic tt and ff_cold
+parameter files). Both are beyond x32's proportional step (about 4.3 MHz), so x32 then runs beta x64
+(the filter's pull input): the phase is caught within a few cycles while the integral removes the
+frequency error at its x32 rate. Each gear of such a start times out after 80 cycles, the integral's
+settling from 15 MHz and one window, so the three gears take at most 2.4 us. A gear that times out
+restarts the integral from its running mean over about 32 cycles (the mean gains (I - mean) / 32 a
+cycle), not from the end of a one-sided ramp. Other sequencer starts keep the manual rule's time-outs.
 
 ## DTC code and the gain loop
 
@@ -319,9 +325,9 @@ counter's wrap, and a stopped ck8.
 |---|---|---|---|
 | 0 | idle | accumulator cleared, filter loaded with PRESET's fine, lines at PRESET | run |
 | 1 | bias wait | p = 0, band 32, fine 1024 | after 0.5 us (50 cycles) |
-| 2 | search | binary search of the band at p = 0 | after six windows |
-| 3 | nearest of three | 128-cycle windows around the result | nearest band chosen |
-| 4 | fine preset | fine from the nearest band's count | at once, or to fail with no_band |
+| 2 | search | a 32-cycle count at band 32 predicts the band, p = 0 | after one window |
+| 3 | verify | 64-cycle counts at the predicted band, one move | at a band whose fine range holds the word |
+| 4 | fine preset | fine from the last count | at once, or to fail with no_band |
 | 5 | divider reset | div_rst high 4 cycles, filter loaded with the preset | released on a clk edge |
 | 6 | acquisition | gears x32, x8 and (after the sequencer's own start) x2 | gear x1 |
 | 7 | tracking | gear x1, lock test | 1 us balanced |
@@ -336,28 +342,30 @@ values in place of the register block's outputs, so one reset edge is enough. Th
 lms_en and cal_en to the DTC gain loop and the loop-gain calibration only in tracking and lock, so
 neither adapts on the errors of a search or an acquisition.
 
-**Band search.** With p = 0 (N = 16), ck8 is f/8 and a window of W reference cycles counts
-FCW x W / 8 at the target. Bit k of the band is tried from bit 5 down, with windows of 16, 16, 32, 64,
-128 and 128 cycles, and kept when count x 2^19 <= fcw x W (the DCO is not faster than the target). Each
-window starts four edges after the band register changes: one for the code line, two for the
-synchroniser and one of margin for the DCO to settle. A 16-cycle window resolves one count, 50 MHz, so
-near a band's centre the first two decisions can fall either way; the search then ends next to the
-band where the wrong decision was made, up to two bands from the nearest. The bias wait and the binary
-search take 4.6 us, and each further window 1.3 us.
+**Band search.** With p = 0 (N = 16), ck8 is f/8, so a window of W reference cycles counts FCW x W / 8
+at the target and reads the frequency to one count, 800/W MHz. The DCO period is close to a straight
+line in the band code (at most 0.6 of a band off it in the three corner files), so one count at band 32
+gives the band offset: the fine offset (FCW - 8 count / W) x fine_per_word, over hop_fine, scaled by
+the target count over the count. A restoring divider forms the quotient in seven clk cycles, it is
+rounded to a whole band, and the band moves by it within 0 to 63. This first window is 32 cycles,
+because its 25 MHz is under one band step and the prediction only has to land within two bands of the
+word.
 
-**Nearest of three.** The last two windows of the binary search (128 cycles each) count two neighbouring
-bands. When they lie on either side of the target the nearer of the two is taken, because the band
-beyond either is farther, and no further window is needed. When both lie on one side, their difference
-gives the band step near the result, and one 128-cycle window is taken at the band the counts point at
-(one, two or three bands on, by whether the error of the nearer one exceeds 1.5 or 2.5 steps). That band
-is taken when it is within half a step of the target. Otherwise the search steps one band at a time
-towards the target until a band on the far side of it is found, and takes the nearer of the last two,
-three windows at most.
+The predicted band is then counted for 64 cycles (12.5 MHz). The bands overlap by about half their fine
+range, so the search does not need the nearest band, only one whose fine range holds the word with
+margin. When the count puts the word within half a band step of the band's midrange the band is kept.
+Otherwise the band moves once by the rounded offset this count gives and is counted again. The band
+kept then holds the word within half a step plus 12.5 MHz of its midrange, which is inside its fine
+range (half of it is 33 to 40 MHz near the target) at every corner. A further move, three at most,
+comes only when the last count puts the word beyond the band's fine range by more than a count, as
+with a TUNE written for another word. Each window starts four edges after the band register changes:
+one for the code line, two for the synchroniser and one of margin for the DCO to settle. The search
+takes 1.3 us when the predicted band is kept and 2.1 us with a move.
 
-**Fine preset.** fine = 1024 + (target - count) x 2778 / 16, rounded down, with 2778 fine codes a unit of word
-(100 MHz / 36 kHz, the design's nominal step) and a count of a 128-cycle window worth 1/16 word. A
-preset outside 8 to 2039 means that no band reaches the word, so no_band is set and the sequencer
-fails.
+**Fine preset.** fine = 1024 + (FCW - count / 8) x fine_per_word from the last 64-cycle count, limited
+to 8 to 2039, so its error is within 12.5 MHz. A count that puts the word more than a count beyond the
+fine range (an offset above 1024 + fine_per_word / 8 codes) means that no band reaches the word, so
+no_band is set and the sequencer fails.
 
 **Divider reset.** div_rst is a register, high for four cycles and released on the clk edge that starts
 acquisition. The accumulator's first edge and the filter's load are that same edge, so the first divided
@@ -415,8 +423,8 @@ of 1/4, more than 20 noise rms above the locked loop and 100 above the drift.
 
 A write of FCW while idle or in the bias wait only changes the word. During the search it restarts the
 search. From the divider reset, acquisition, tracking or lock it drops lock and re-enters acquisition
-through the divider reset with the fine code moved by the nominal gain (2778 codes a unit of word); if
-that code leaves 8 to 2039 it searches instead. In the fail state a word write starts a search.
+through the divider reset with the fine code moved by fine_per_word codes a unit of word, and its gears
+run as after a search; if that code leaves 8 to 2039 it searches instead. In the fail state a word write starts a search.
 
 Acquisition is supervised after a search, and after a manual start when lol_en is set: lock must come
 within 1023 cycles of the start of acquisition. The first time-out searches again (a manual start
@@ -434,28 +442,34 @@ through APB writes of every register and a start by CTRL, checks every output bi
 every edge from the first reset edge, and holds the manual cases: reset values, the four gear_start
 codes, five held words, the gear rule against a reference at every edge (constant, alternating,
 limit cycles of 8 and of 11 with 7 and 4 leads, 30 random runs), the 18 closed-loop cases at 28.75 and
-29 + 63/64 with presets 0 and +-2 MHz, d_sat at G = 255.9375, and the band preset written while running.
+29 + 63/64 with presets 0 and +-15 MHz (x1 within 160 cycles in each, the +-15 MHz cases through the x32
+time-out), d_sat at G = 255.9375, and the band preset written while running.
 
 For cold starts the model's DCO has 64 bands from 2.1 GHz (band 0, fine 0) to 4.1 GHz (band 63,
 fine 2047) in equal ratios with a 0.2% ripple, about 30 MHz a band at 2.9 GHz against a fine range of
 74 MHz (60% overlap), a fine step of 36 kHz, the code taken 1 ns after clk, ck8 at f/8 with p = 0 and
 2 + p3 pulses a divider period otherwise, and a divider that stops while div_rst is high and gives its
-first edge 12 DCO cycles after the release. Figures from that bench (event model, RTL in Icarus):
+first edge 12 DCO cycles after the release. TUNE is written from that DCO's band spacing at the word
+and its step. Each cold start is checked for the band after the first count (within two of the nearest),
+the search (within 300 cycles), the band it keeps (within one of the nearest, the word 5 MHz inside its
+fine range) and lock within 800 cycles. A search whose band move has the wrong sign ends in the fail
+state at 28.0, and one that keeps a band it should leave locks after 16 us. Figures from that bench
+(event model, RTL in Icarus):
 
 | case | result |
 |---|---|
-| cold start, 28.0, 28.75, 29 + 63/64, eight divider and ck8 phases each | all 24 lock 7.05 to 7.39 us after run (mean 7.18), each at the nearest band, within 2.3 ps over the last 100 cycles |
-| cold start, 24 words from 29.08 to 30.0, 4 MHz apart (bands 31 to 34), phases 0 to 7 in turn | all lock 6.81 to 8.75 us after run (mean 7.90), each within one band of the nearest |
-| cold start at 28.62 with the DTC step 1.875 and 3.375 ps (G written 25% low and 35% high), LMS on | lock at 8.09 and 9.76 us, G within 0.5% of the step's 2000 cycles later |
-| 29.0 with the LMS on, G from 25% low | 649 edge pairs at N = 28 and 30 in 8000 locked cycles and no other modulus, G 183.12 against 183.91 |
+| cold start, 28.0, 28.75, 29 + 63/64 and 30.0, eight divider and ck8 phases each | all 32 lock 4.15 to 5.35 us after run (mean 4.61), searches of 1.28 or 2.08 us, within 2.7 ps over the last 100 cycles |
+| cold start, 24 words from 29.08 to 30.0, 4 MHz apart (bands 31 to 34), phases 0 to 7 in turn | all lock 3.90 to 5.39 us after run (mean 4.61), each within one band of the nearest |
+| cold start at 28.62 with the DTC step 1.875 and 3.375 ps (G written 25% low and 35% high), LMS on | lock at 4.45 and 4.58 us, G within 0.5% of the step's 2000 cycles later |
+| 29.0 with the LMS on, G from 25% low | 722 edge pairs at N = 28 and 30 in 8000 locked cycles and no other modulus, G 183.94 against 183.91 |
 | 29.0 with the LMS off | N = 29 in all 8000 locked cycles |
-| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 2.81 us later, no search |
+| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 2.34 us later, no search |
 | DCO 10 MHz faster while locked | loss of lock after 160 cycles, lol_seen set, lock again 4.43 us later |
-| locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 34 |
-| drift of -0.03 MHz/us from fine 1990 at band 30 (manual start) | band 30 to 31 after 56.1 us, lock again 2.50 us later, no search |
+| locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 35 |
+| drift of -0.03 MHz/us from fine 1990 at band 30 (manual start) | band 30 to 31 after 56.1 us, lock again 2.30 us later, no search |
 | words 20.0 and 4.0 (under band 0) | fail with no_band after the search |
-| DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 7.03 us, G 250.0 at its limit with d_sat, fail 1.98 us later |
-| detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 26.3 us later, held |
+| DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 4.65 us, G 250.0 at its limit with d_sat, fail 2.96 us later |
+| detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 24.2 us later, held |
 
 The manual start was also compared with the core as it stood before the sequencer (its git version in
 a temporary folder, outside the repository): six sets of presets and gains, 40014 cycles each with

@@ -381,6 +381,28 @@ were retired with the two-run form; the table is kept as the record of the swap.
   change, and a gear window with a run of 24 does not pass. Holding the integral after a band hop as well
   sent the drift case of tb_sprig_core to a search (the hop's frequency error exceeds the x32 kick, so
   the sign did not change), so the hold follows a search only.
+- **The predicted-band search left the loop unable to acquire** (model: 20 of 136 starts over 8 us at
+  tt, to 17 us, and 42 at ss_hot, 15 of them without lock in 20 us). Cause: its 64-cycle counts leave the preset up to 12.5 MHz
+  off, beyond x32's proportional step of about 4.3 MHz, so with the integral held until the first sign
+  change (up to 96 cycles) the phase ran 1.7 ns away before the integral moved. Tried: the hold cut to
+  16 to 64 cycles, or dropped (tt then met 8 us, but ss_hot, whose first divided edge is 1.1 ns off,
+  rang in x32 through all three time-outs at 38 to 55 of 136 starts). Fix: after a search x32 runs beta
+  x64 with its integral free, which holds the phase from the first cycles while the integral removes the
+  frequency error.
+- **Acquisition then took up to 2.9 us**, the three 96-cycle time-outs, against 2.5 us. Time-outs of 80
+  cycles met it, but a gear that timed out handed on the integral at the end of a one-sided ramp, up to
+  17 LSB past the word, and x1 took 3 to 6 us to unwind it at ss_hot (worst 11.8 us). Tried: time-outs
+  of 48, 80 and 112 or 64, 64 and 112 (worse at every corner), the mean over 16 or 64 cycles (64 missed
+  33 starts at ss_hot), and the running mean at passed tests as well (worse at tt). Fix: a gear that
+  times out after a search restarts the integral from its running mean over about 32 cycles.
+- **A word written after the fail state (20.0, then 28.75) failed again with no_band** in the logic
+  bench. Cause: TUNE still held the values for 20.0 (fine_per_word 5085 against 2816), so the band
+  move overshot and the one move left the word beyond the band's range. Fix: further moves, up to three,
+  while the count puts the word beyond the band's fine range; with TUNE written for the word none
+  occurs.
+- **tb_core_reset's reset in the band search came in lock.** Cause: the search now ends within 2.1 us,
+  and the bench's word write, made while the power-up CTRL already had run set, went to acquisition.
+  Fix: the bench clears run before the word and resets 1 us after the start.
 
 ## Loop model
 - **A manual start sat 1.5 ns off and one word never settled in x1** (model, first landing's logic).

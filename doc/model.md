@@ -90,13 +90,14 @@ the figures use beta and ki as STATUS2's gain leaves them.
 | quant_ratio | rms jitter of the quantised run over that of the unquantised run, same seed; the word farthest from 1 |
 | sdf_growth_pi, sdf_growth_pole | sigma_df of the linearised loop integrated to 8 f_ref over that to f_ref/2 (continuous-time integrand, from 1 kHz), plain PI and PI with the pole at a = 1/2 |
 | sdf_growth_pi_sign_only | the plain PI ratio with the detector's sign noise alone |
-| coldstart_us | reset to the lock flag, the worst of eight divider phases at each of eight words across one band step about 28.75 |
+| coldstart_us | reset to the lock flag, the worst of eight divider phases at each of 17 words from 28.0 to 30.0 in steps of 0.125 |
 | relock_us, unlock_us | locked at 28.75, a write of 28.85: the time from the write until lock returns, and until it falls (which must be within 1 us); the worst of eight phases |
 | bandwidth_mhz, phase_margin_deg | closed-loop -3 dB bandwidth and margin of the linearised loop, K_bb = sqrt(2/pi) / sigma_t with sigma_t measured in that word's locked noisy run; the bandwidth farthest from 3 MHz and the least margin |
 | jitter_ps | rms output phase error from 10 kHz to 50 MHz, sampled at the reference edges, of the quantised locked run with noise; the worst word. An estimate from the DCO's .noise and ISF figures, not a transistor transient |
 | spur_dbc | the worst fractional sideband over the six spur words, after LMS, from G's reset value and from it +-30% |
 | sigma_t_ps, sigma_df_khz, sigma_df_linear_khz, fine_step_max_khz | at 28.75 |
 | coldstart_median_us, coldstart_runs, coldstart_misses | the cold starts' median, their number, and those without lock in 20 us |
+| coldstart_worst_word, coldstart_search_us, coldstart_acquire_us, coldstart_preset_mhz | the word of the slowest start; over the starts, the longest search (the first count to the divider reset), the longest acquisition (its start to tracking) and the largest fine preset error against the word |
 | lock_losses_locked_runs | falls of the lock flag while the locked runs were recorded |
 | drift_lock_losses, drift_unlocked_us, drift_band_changes, drift_d_sat | locked at 28.0, the ring drifting 20 MHz in 1 ms each way: the worst direction's losses of lock, time without lock, band changes and DTC saturation flag |
 
@@ -186,6 +187,27 @@ and shorter divider and DTC delays. After a search the x32 gear now pulls that i
 and every start locks, but the slowest still pass 10 us, and a relock (which does not hold the integral)
 took 9.0 and 19.5 us at two of the eight phases at ff_cold (doc/failures.md). The fine step ratio is the
 DCO's largest step at those corners (280 to 350 kHz), not the logic.
+
+The cold start with the predicted band (one 32-cycle count at band 32, 64-cycle counts to verify it),
+x32 at beta x64 after a search and 80-cycle time-outs, against the binary search with the nearest of
+three that it replaced, both measured over the 17 words and eight phases (the parameter files of the
+landed schematic, seed 1):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| coldstart_us, new | 6.77 (at 29.625) | 8.27 (at 28.625) | 7.13 (at 29.375) |
+| coldstart_median_us, new | 4.64 | 5.74 | 5.35 |
+| coldstart_us, binary search | 11.03 | nan: 2 of 136 without lock, the rest to 19.9 | 11.98 |
+| coldstart_median_us, binary search | 8.50 | 9.47 | 8.84 |
+| coldstart_search_us, new and binary search | 2.09 and 6.81 | 2.09 and 8.14 | 2.09 and 8.14 |
+| coldstart_acquire_us, new | 2.13 | 2.41 | 2.41 |
+| coldstart_preset_mhz, new | 11.4 | 11.8 | 11.8 |
+| relock_us, new and binary search | 3.52 and 5.08 | 4.19 and 5.75 | 4.06 and 3.99 |
+
+The search takes 1.28 us when the predicted band is kept and 2.09 us with one move. Every start
+locks, but one start at ss_hot misses the 8 us budget: its acquisition took 2.36 us and tracking needed
+3.3 us before a balanced microsecond, as the ring's noise at ss_hot (-85 dBc/Hz at 1 MHz, 7 dB over its
+budget) lengthens the runs of equal signs in x1.
 
 The locked runs at three DCO noise levels (`make model-r3`, with the logic at commit 5717a04, nominal
 parameters otherwise, seed 1):
