@@ -54,6 +54,7 @@ double Core::y() const { return s_->top.rootp->sprig_core__DOT__u_lf__DOT__y / 1
 bool Core::div_rst() const { return s_->top.div_rst; }
 bool Core::lock() const { return s_->top.lock; }
 int Core::state() const { return s_->top.rootp->sprig_core__DOT__state; }
+bool Core::lol_seen() const { return s_->top.rootp->sprig_core__DOT__lol_seen; }
 void Core::bus_drive(bool sel, bool enable, bool write, int addr, uint32_t data) {
   s_->top.psel = sel;
   s_->top.penable = enable;
@@ -82,6 +83,7 @@ double Core::y() const { return s_->top.rootp->sprig_core__DOT__u_lf__DOT__y / 1
 bool Core::div_rst() const { return false; }
 bool Core::lock() const { return false; }
 int Core::state() const { return -1; }
+bool Core::lol_seen() const { return false; }
 void Core::bus_drive(bool, bool, bool, int, uint32_t) {}
 bool Core::bus_ready() const { return true; }
 uint32_t Core::bus_rdata() const { return 0; }

@@ -34,6 +34,7 @@ class Core {
   bool div_rst() const;
   bool lock() const;
   int state() const;                // sequencer state, -1 without one
+  bool lol_seen() const;
 
   // bus pins (cores with the bus), or the emulated registers (cores without)
   void bus_drive(bool sel, bool enable, bool write, int addr, uint32_t data);

@@ -88,12 +88,12 @@ double Dco::freq_at(double t) const {
   if (t < t_move_) f = f_from_;
   else if (tau_ <= 0) f = f_to_;
   else f = f_to_ + (f_from_ - f_to_) * std::exp(-(t - t_move_) / tau_);
-  return f + noise_ + drift_ * (t - t_drift_);
+  return f + noise_ + offset_ + drift_ * (t - t_drift_);
 }
 
 // the move starts delay after the code change; retune is called at that moment by the loop
 void Dco::retune(double f_new) {
-  f_from_ = freq_at(t_) - noise_ - drift_ * (t_ - t_drift_);
+  f_from_ = freq_at(t_) - noise_ - offset_ - drift_ * (t_ - t_drift_);
   f_to_ = f_new;
   t_move_ = t_;
 }
@@ -108,7 +108,7 @@ void Dco::set_drift(double rate) {
 
 double Dco::phase_at(double t) const {
   double span = t - t_;
-  double phi = phi_ + (f_to_ + noise_) * span + 0.5 * drift_ * span * (t + t_ - 2 * t_drift_);
+  double phi = phi_ + (f_to_ + noise_ + offset_) * span + 0.5 * drift_ * span * (t + t_ - 2 * t_drift_);
   if (tau_ > 0)
     phi += (f_from_ - f_to_) * tau_ * (std::exp(-(t_ - t_move_) / tau_) - std::exp(-(t - t_move_) / tau_));
   return phi;

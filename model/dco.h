@@ -30,6 +30,7 @@ class Dco {
   void set_noise(double df) { noise_ = df; }
   void set_phase(double phi) { phi_ = phi; }
   void set_drift(double rate);
+  void set_offset(double df) { offset_ = df; }   // from now on
   double noise() const { return noise_; }
   double delay() const { return delay_; }
 
@@ -46,4 +47,5 @@ class Dco {
   double f_from_ = 0, f_to_ = 0, t_move_ = 0;
   double noise_ = 0;
   double drift_ = 0, t_drift_ = 0;
+  double offset_ = 0;
 };

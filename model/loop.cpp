@@ -194,13 +194,13 @@ void Loop::step_reference() {
   // reference edge: clk falls, the DCO's noise for this period, the output phase
   long k = k_;
   double jitter = options_.noise ? gauss_(params_.ref_jitter) : 0.0;
-  double t_ref = k * period_ + jitter;
+  double t_ref = k * period_ + ref_shift_ + jitter;
   advance_to(t_ref);
   core_.clk(false);
   if (options_.noise) dco_.set_noise(fm_.next());
   Cycle c;
   c.k = k;
-  c.phase_error = (dco_.phase() - dco_.freq_at(t_ref) * jitter) / (fcw_ * params_.f_ref) - k * period_;
+  c.phase_error = (dco_.phase() - dco_.freq_at(t_ref) * jitter) / (fcw_ * params_.f_ref) - (t_ref - jitter);
 
   // detector
   advance_to(t_ref + DECIDE);
@@ -252,6 +252,7 @@ void Loop::step_reference() {
   c.band = core_.band();
   c.d = core_.d();
   c.lock = core_.lock();
+  c.lol_seen = core_.lol_seen();
   c.state = core_.state();
   c.f_ctrl = f_target_;
   last_ = c;

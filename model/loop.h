@@ -30,6 +30,7 @@ struct Cycle {
   double y = 0, f_ctrl = 0;
   int band = 0, fine = 0, d = 0;
   bool lock = false;
+  bool lol_seen = false;
   int state = -1;
 };
 
@@ -40,6 +41,10 @@ class Loop {
   void write(int addr, uint32_t data);
   uint32_t read(int addr, const std::function<void(const Cycle&)>& each = nullptr);
   void set_drift(double rate) { dco_.set_drift(rate); }
+  // disturbances that reach the logic only through the detector: the ring df off its code from now
+  // on, and every later reference edge moved by share of a period
+  void set_dco_offset(double df) { dco_.set_offset(df); }
+  void jump_reference(double share) { ref_shift_ += share * period_; }
   // the register bus's half period, and the delay from the call of an access to its first pclk edge
   // when the bus is stopped; 6.25 ns and 6.25 ns unless set
   void set_bus_clock(double half_period, double delay);
@@ -85,6 +90,7 @@ class Loop {
   double period_;
   double fcw_ = 28.75;
   long k_ = 0;                          // reference edges passed
+  double ref_shift_ = 0;
   bool started_ = false;
   bool placed_ = false;
   int acquiring_ = 0;

@@ -1,9 +1,11 @@
 #include <cmath>
 #include <cstdio>
+#include <memory>
 #include <string>
 
 #include "check.h"
 #include "loop.h"
+#include "setup.h"
 
 namespace {
 
@@ -16,12 +18,51 @@ double read_time(Loop& loop, int addr, uint32_t* data = nullptr) {
   return (loop.bus_done() - t) * 1e9;
 }
 
-}  // namespace
+// A loop locked at 28.75 without noise, from reset with the sequencer's own start
+std::unique_ptr<Loop> locked(const Params& params, const Tuning& tuning) {
+  LoopOptions options;
+  options.noise = false;
+  Setup s = setup_for(tuning, 28.75, params.f_ref);
+  auto loop = std::make_unique<Loop>(params, tuning, options);
+  loop->write(FCW, fcw_word(28.75));
+  loop->write(GAIN, gain_word(s));
+  loop->write(TUNE, tune_word(s));
+  loop->write(CTRL, RUN | GEAR_X32 | LMS_EN | LOL_EN);
+  if (!loop->run_until(4000, [](const Cycle& c) { return c.lock; })) return nullptr;
+  loop->run(300);
+  return loop;
+}
 
-int main(int argc, char** argv) {
-  std::string root = argc > 1 ? std::string(argv[1]) + "/" : "";
-  Params params = Params::load(root + "tests/cases/model_nominal.json");
-  Tuning tuning(params);
+void disturbance_tests(const Params& params, const Tuning& tuning) {
+  auto loop = locked(params, tuning);
+  check(loop != nullptr, "disturbance: a noiseless loop locks at 28.75 within 4000 cycles");
+  if (!loop) return;
+
+  // a quarter-period jump: the reference 2.5 ns later, so dtc_out leads by 2.5 ns more
+  Cycle before, after;
+  loop->run(1, [&](const Cycle& c) { before = c; });
+  loop->jump_reference(0.25);
+  loop->run(1, [&](const Cycle& c) { after = c; });
+  check(near(after.time_error - before.time_error, -2.5e-9, 0.2e-9),
+        "disturbance: a quarter-period reference jump moves the detector's time error by -2.5 ns (" +
+            std::to_string((after.time_error - before.time_error) * 1e9) + " ns)");
+
+  // a further quarter: half a period in all, which the detector sees and the loop relocks from
+  bool seen_before = after.lol_seen;
+  loop->jump_reference(0.25);
+  long seen = -1, back = -1, start = loop->cycle();
+  loop->run_until(3000, [&](const Cycle& c) {
+    if (seen < 0 && c.lol_seen) seen = c.k - start;
+    if (seen >= 0 && c.lock) back = c.k - start;
+    return back >= 0;
+  });
+  check(!seen_before && seen > 0 && seen <= 400 && back > seen && back - seen <= 1000,
+        "disturbance: after a half-period jump lol_seen rises within 400 cycles and lock returns within 1000 more "
+        "(" + std::to_string(seen) + " and " + std::to_string(back - seen) + ")");
+}
+
+// the bus clock's rate and phase
+void bus_tests(const Params& params, const Tuning& tuning) {
   LoopOptions options;
   options.noise = false;
   Loop loop(params, tuning, options);
@@ -69,7 +110,18 @@ int main(int argc, char** argv) {
     refused = true;
   }
   check(refused, "bus clock: a half period of 0 is refused");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  std::string root = argc > 1 ? std::string(argv[1]) + "/" : "";
+  Params params = Params::load(root + "tests/cases/model_nominal.json");
+  Tuning tuning(params);
+  bus_tests(params, tuning);
+  disturbance_tests(params, tuning);
 
   std::printf("failures = %d\n", failures);
   return failures ? 1 : 0;
 }
+

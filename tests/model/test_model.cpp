@@ -222,6 +222,16 @@ void dco_tests() {
   check(near(drifting.freq_at(drifting.now()), 2.8e9 + 2e6, 1e-3), "dco: and 2 MHz after 0.1 ms");
   drifting.retune(2.9e9);
   check(near(drifting.freq_at(drifting.now() + 1e-6), 2.9e9 + 2e6 + 2e4, 1e-3), "dco: a new code keeps the drift");
+
+  Dco stepped(0.3e-9, 0.35e-9);
+  stepped.start(0, 0, 2.8e9);
+  stepped.advance(1e-6);
+  stepped.set_offset(-42e6);
+  before = stepped.phase();
+  stepped.advance(2e-6);
+  check(near(stepped.phase() - before, (2.8e9 - 42e6) * 1e-6, 1e-3), "dco: a -42 MHz step lowers the phase's slope");
+  stepped.retune(2.9e9);
+  check(near(stepped.freq_at(stepped.now() + 20e-9), 2.9e9 - 42e6, 1), "dco: a new code keeps the step");
 }
 
 void noise_tests() {
