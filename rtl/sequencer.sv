@@ -6,7 +6,9 @@ module sequencer #(
   parameter int          SUM_LOCK      = 48,
   parameter int          QUARTER       = 25,
   parameter int          RUN_LOL       = 160,
-  parameter int          SUM_LOL       = 256
+  parameter int          SUM_LOL       = 256,
+  parameter int          SLIP_WINDOW   = 255,
+  parameter int          SLIP_COUNTS   = 2
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -131,9 +133,45 @@ module sequencer #(
     else           jump_band = (band_q < 6'(jump)) ? 6'd0 : band_q - 6'(jump);
   end
 
-  assign count_window = window_k;
-  assign count_start  = !counting && settle == 2'd0 &&
-                        (st == SEARCH || st == NEAREST);
+  // Slip check in lock. A locked divider gives 2 + p3 ck8 pulses a reference period (3 for words 24 to
+  // 31.x), so a window's count is exact but for one edge at either end. The bang-bang signs of a loop
+  // slipping more than about 9 MHz average out, and neither the run nor the sum test sees it, so two
+  // windows in a row at least SLIP_COUNTS off with one sign mean a frequency error. A half-period
+  // reference jump moves one window by at most 3. The second window's count gives the fine code.
+  logic               slip_start, checking, slipped;
+  logic               was_high, was_low;   // the last window's verdict
+  logic               word_p3;
+  logic [6:0]         word_n;        // N in quarters
+  logic [9:0]         slip_expect;
+  logic [11:0]        slip_recip;
+  logic               slip_high, slip_low;
+  logic signed [16:0] slip_diff;
+  logic signed [49:0] slip_prod;
+  logic signed [23:0] slip_fine, slip_up, slip_down;
+  logic               hopped;        // a hop since the last lock: the next rail searches
+
+  assign slip_start = (st == LOCKED) && lol_en && !checking;
+  assign word_p3    = word_q[19];
+  assign word_n     = word_q[20:14];
+
+  always_comb begin
+    slip_expect = word_p3 ? 10'(3 * SLIP_WINDOW) : 10'(2 * SLIP_WINDOW);
+    slip_recip  = word_p3 ? 12'd1371 : 12'd2056;   // 2^20 / 765 and 2^20 / 510
+    slip_diff   = $signed({1'b0, count}) - $signed({7'b0, slip_expect});
+    slip_high   = slip_diff >= 17'(SLIP_COUNTS);
+    slip_low    = slip_diff <= -17'(SLIP_COUNTS);
+    slipped     = checking && count_done && ((slip_high && was_high) || (slip_low && was_low));
+    // excess ck8 pulses / ((2 + p3) W) divider periods a period, times N and the codes per word
+    slip_prod   = slip_diff * $signed({1'b0, word_n}) * $signed({1'b0, fine_per_word}) *
+                  $signed({1'b0, slip_recip});
+    slip_fine   = $signed({13'b0, fine}) - 24'(slip_prod >>> 22);
+    slip_up     = slip_fine - $signed({13'b0, hop_fine});
+    slip_down   = slip_fine + $signed({13'b0, hop_fine});
+  end
+
+  assign count_window = (st == LOCKED) ? 8'(SLIP_WINDOW) : window_k;
+  assign count_start  = (!counting && settle == 2'd0 &&
+                         (st == SEARCH || st == NEAREST)) || slip_start;
 
   // fine preset from the nominal gain: diff is in 2^-19 counts and a count is 1/16 word
   logic signed [49:0] est_prod;
@@ -170,7 +208,7 @@ module sequencer #(
   logic [11:0]       lhs, rhs;
   logic [21:0]       ext12, ext34;
   logic [22:0]       ext_sum;
-  logic              pulled;      // after a search, the integral waits for the first sign change
+  logic              pulled;      // after a search or a loss of lock, the integral waits for the first sign change
   logic              from_search;
   logic              slip;        // a run of 24 in the window: the loop slips, however balanced
   logic [7:0]        run_len;
@@ -254,6 +292,26 @@ module sequencer #(
     div_rst_q  <= 1'b0;
   endtask
 
+  // One band up or down, acquisition at f. A second rail before lock, or a rail at band 0 or 63,
+  // counts as a time-out: a search the first time, fail the second.
+  task automatic hop_band(input logic up, input logic [10:0] f);
+    own_band <= 1'b1;
+    if (hopped || (up ? band == 6'd63 : band == 6'd0)) begin
+      hopped <= 1'b0;
+      if (timed_out) begin
+        st     <= FAIL;
+        lock_q <= 1'b0;
+      end else begin
+        timed_out <= 1'b1;
+        begin_search();
+      end
+    end else begin
+      hopped <= 1'b1;
+      band_q <= up ? band + 6'd1 : band - 6'd1;
+      begin_acquisition(f);
+    end
+  endtask
+
   task automatic begin_acquisition(input logic [10:0] f);
     st        <= DIVRST;
     from_search <= 1'b0;
@@ -313,6 +371,10 @@ module sequencer #(
       lcnt       <= 10'd0;
       spoiled    <= 1'b0;
       sat_cnt    <= 8'd0;
+      checking   <= 1'b0;
+      was_high   <= 1'b0;
+      was_low    <= 1'b0;
+      hopped     <= 1'b0;
     end else begin
       if (count_done) last_count <= count;
       run_len <= (bb == bb_prev) ? ((run_len == 8'd255) ? run_len : run_len + 8'd1) : 8'd1;
@@ -543,6 +605,10 @@ module sequencer #(
                 lock_q    <= 1'b1;
                 timed_out <= 1'b0;
                 relocks   <= 3'd0;
+                hopped    <= 1'b0;
+                checking  <= 1'b0;
+                was_high  <= 1'b0;
+                was_low   <= 1'b0;
               end
             end else begin
               lcnt <= lcnt + 10'd1;
@@ -550,25 +616,41 @@ module sequencer #(
             end
           end
 
-          // loss of lock: a long run, or |sum e| over 1024 cycles; a rail hops one band
+          // loss of lock: a long run, |sum e| over 1024 cycles or a slip; a rail hops one band
           if (st == LOCKED) begin
             lcnt <= lcnt + 10'd1;
             lsum <= (lcnt == 10'd1023) ? 11'sd0 : lsum_n;
+            if (slip_start) checking <= 1'b1;
+            else if (count_done) begin
+              checking  <= 1'b0;
+              was_high  <= slip_high;
+              was_low   <= slip_low;
+            end
             if (lol_en) begin
               if (rail_low || rail_high) begin
-                lol_q    <= 1'b1;
-                own_band <= 1'b1;
-                if ((rail_low && band == 6'd0) || (rail_high && band == 6'd63)) begin_search();
-                else begin
-                  band_q <= rail_low ? band - 6'd1 : band + 6'd1;
-                  begin_acquisition(rail_low ? fine + hop_fine : fine - hop_fine);
-                end
+                lol_q <= 1'b1;
+                hop_band(rail_high, rail_low ? fine + hop_fine : fine - hop_fine);
+              end else if (slipped) begin
+                lol_q <= 1'b1;
+                if (slip_fine < $signed({13'b0, RAIL_LOW})) begin
+                  if (slip_down < $signed({13'b0, RAIL_LOW})) begin_search();
+                  else hop_band(1'b0, (slip_down > $signed({13'b0, RAIL_HIGH})) ? RAIL_HIGH : 11'(slip_down));
+                end else if (slip_fine > $signed({13'b0, RAIL_HIGH})) begin
+                  if (slip_up > $signed({13'b0, RAIL_HIGH})) begin_search();
+                  else hop_band(1'b1, (slip_up < $signed({13'b0, RAIL_LOW})) ? RAIL_LOW : 11'(slip_up));
+                end else begin_acquisition(11'(slip_fine));
+                from_search <= 1'b1;
               end else if (loss) begin
                 lol_q <= 1'b1;
                 begin_acquisition(fine);
+                from_search <= 1'b1;
               end
             end
           end
+
+          // a rail in tracking hops as in lock; a rail passed in the acquisition gears never does
+          if (st == TRACK && !hold && lol_en && (rail_low || rail_high) && timer != 11'(LOCK_LIMIT))
+            hop_band(rail_high, rail_low ? fine + hop_fine : fine - hop_fine);
 
           // a calibration that can't succeed ends in fail
           if (supervise || lol_en) begin
@@ -604,6 +686,7 @@ module sequencer #(
       if (fcw_wr && st != IDLE && st != BIAS) begin
         lock_q    <= 1'b0;
         timed_out <= 1'b0;
+        hopped    <= 1'b0;
         if (st == SEARCH || st == NEAREST || st == PRESET || st == FAIL ||
             moved_fine < $signed({13'b0, RAIL_LOW}) || moved_fine > $signed({13'b0, RAIL_HIGH})) begin
           begin_search();

@@ -218,7 +218,9 @@ module tb_core_reset;
     write_reg(A_PRESET, 32'h0200_0022);
     write_reg(A_LMS, 32'h0C80_0002);
     write_reg(A_CTRL, 32'h0000_00F7);
-    repeat (1500) @(posedge clk);
+    // The word is written before the slip check's second count window in lock ends, because this ck8 is
+    // unrelated to the loop and the check would leave lock for a search.
+    repeat (400) @(posedge clk);
     write_reg(A_FCW, 32'h001C_4CCD);
     repeat (37) @(posedge clk);
     mark = reset_unknowns;

@@ -11,9 +11,9 @@ module tb_sprig_core;
   localparam int  M_RST   = 12;        // DCO cycles from the divider reset's release to its first edge
 
   localparam logic [5:0] A_CTRL = 6'h00, A_FCW = 6'h04, A_GAIN = 6'h08, A_LMS = 6'h0C, A_PRESET = 6'h10,
-                         A_STATUS = 6'h14;
+                         A_STATUS = 6'h14, A_TUNE = 6'h20;
   localparam int RUN = 1, MANUAL = 2, LOL_EN = 128;
-  localparam int S_SEARCH = 2, S_TRACK = 7, S_LOCKED = 8, S_FAIL = 9;
+  localparam int S_SEARCH = 2, S_ACQ = 6, S_TRACK = 7, S_LOCKED = 8, S_FAIL = 9;
 
   // DUT ports
   logic        clk = 1'b0;
@@ -259,7 +259,7 @@ module tb_sprig_core;
             phi = 0.0;
             f_dco = dco_ghz();
             phi_edge = f_dco * (t_first - t_n);
-            phi_ck8 = 1.0e30;
+            phi_ck8 = cold ? phi_edge + 1.0 : 1.0e30;
           end else begin
             f_dco = dco_ghz();
             if (cold && div_rst === 1'b1) begin
@@ -615,6 +615,147 @@ module tb_sprig_core;
       else
         $display("PASS: drift at -0.03 MHz/us from fine %0d: band %0d -> %0d after %0.1f us at the rail, lock again %0.2f us later, no search",
                  fine0, b0, dut.band, k_hop * T_REF / 1000.0, (k_back - k_hop) * T_REF / 1000.0);
+    end
+
+    // TUNE as the bring-up code writes it for this DCO: the band spacing at band 30 and 2778 codes a word
+    begin
+      int hop, n;
+      hop = $rtoi((band_f0[31] - band_f0[30]) / kf + 0.5);
+      apb_write(A_TUNE, 32'((hop << 16) | 2778));
+      n = 0;
+      while (dut.hop_fine !== 11'(hop) && n < 200) begin
+        @(negedge clk);
+        n++;
+      end
+      if (n == 200) fail("TUNE: hop_fine did not reach clk within 200 cycles");
+    end
+
+    // a word past either end of band 30's fine range: the acquisition gears run out against the rail, and
+    // the rail reached in tracking hops one band towards the word (up at the top, down at the bottom)
+    for (int up = 1; up >= 0; up--) begin
+      int b0, k0, k_hop, k_back, ctrl_v, fine0, st_hop, want;
+      real F;
+      bit locked_first;
+      b0 = 30;
+      fine0 = up ? 2000 : 47;
+      F = (up ? band_f0[b0] + kf * 2047 + 0.004 : band_f0[b0] - 0.004) * T_REF;
+      want = up ? b0 + 1 : b0 - 1;
+      ctrl_v = RUN | MANUAL | (2 << 2) | LOL_EN;
+      configure(F, b0, fine0, 30, 60, 1, $rtoi(16.0 * (T_REF / F) / LSB + 0.5), ctrl_v);
+      cold = 1'b1;
+      f_shift = 0.0;
+      f_drift = 0.0;
+      start(ctrl_v);
+      model_start(F / T_REF, 0.05, k0);
+      k_hop = -1;
+      k_back = -1;
+      st_hop = -1;
+      seen_search = 0;
+      locked_first = 1'b0;
+      for (int k = 0; k < 3000 && k_back < 0; k++) begin
+        int st_before;
+        st_before = int'(dut.state);
+        @(negedge clk);
+        if (k_hop < 0 && lock) locked_first = 1'b1;
+        if (int'(dut.band) != b0 && k_hop < 0) begin
+          k_hop = k;
+          st_hop = st_before;
+        end
+        if (k_hop >= 0 && lock) k_back = k;
+        if (dut.state == 4'(S_SEARCH)) seen_search = 1;
+      end
+      if (k_hop < 0 || int'(dut.band) != want || st_hop != S_TRACK || locked_first || k_back < 0 ||
+          k_back - k_hop > 1000 || seen_search)
+        fail($sformatf("rail in tracking, %0s: band %0d -> %0d (want %0d) at cycle %0d from state %0d, locked before %0d, lock again at %0d, search %0d",
+                       up ? "top" : "bottom", b0, dut.band, want, k_hop, st_hop, locked_first, k_back, seen_search));
+      else
+        $display("PASS: rail in tracking, %0s: word %0.1f MHz %0s band %0d, hop to band %0d from tracking after %0.2f us, lock %0.2f us later, no search",
+                 up ? "top" : "bottom", 4.0, up ? "above" : "below", b0, want, k_hop * T_REF / 1000.0,
+                 (k_back - k_hop) * T_REF / 1000.0);
+    end
+
+    // a word inside band 30 near its top, started 3 ns off: the x32 gear's swing reaches the rail, which
+    // must not hop, because the rail was not reached in tracking
+    begin
+      int b0, k0, k_lock, ctrl_v, fine_max, n_hop;
+      real F;
+      b0 = 30;
+      F = (band_f0[b0] + kf * 1985) * T_REF;
+      ctrl_v = RUN | MANUAL | (2 << 2) | LOL_EN;
+      configure(F, b0, 1940, 30, 60, 1, $rtoi(16.0 * (T_REF / F) / LSB + 0.5), ctrl_v);
+      cold = 1'b1;
+      f_shift = 0.0;
+      f_drift = 0.0;
+      start(ctrl_v);
+      model_start(F / T_REF, 3.0, k0);
+      k_lock = -1;
+      fine_max = 0;
+      n_hop = 0;
+      seen_search = 0;
+      for (int k = 0; k < 2000 && k_lock < 0; k++) begin
+        @(negedge clk);
+        if (dut.state == 4'(S_ACQ) && int'(dut.u_lf.fine) > fine_max) fine_max = int'(dut.u_lf.fine);
+        if (int'(dut.band) != b0) n_hop++;
+        if (lock) k_lock = k;
+        if (dut.state == 4'(S_SEARCH)) seen_search = 1;
+      end
+      if (fine_max <= 2039 || n_hop != 0 || k_lock < 0 || seen_search)
+        fail($sformatf("rail passed in acquisition: largest fine in acquisition %0d (must pass 2039), %0d cycles off band %0d, lock at %0d, search %0d",
+                       fine_max, n_hop, b0, k_lock, seen_search));
+      else
+        $display("PASS: rail passed in acquisition: fine up to %0d in the x32 swing, no hop, lock at band %0d after %0.2f us",
+                 fine_max, b0, k_lock * T_REF / 1000.0);
+    end
+
+    // A half-period jump of the reference against the divider while locked (every later divider and ck8
+    // edge 5 ns earlier): loss of lock, the divider reset released on a clk edge (the reference's own edge,
+    // clk being its inverse) with acquisition starting on it, and lock again within 800 cycles of lol_seen.
+    cold_start(28.75, 6, RUN | LOL_EN, 2000, k_lock, band_end, emax_abs, state_end);
+    begin
+      int k_seen, k_back, k_rise, k_fall, high_edges, st_fall, b0;
+      real t_fall, at_edge;
+      b0 = int'(dut.band);
+      repeat (300) @(negedge clk);
+      phi = phi + 0.5 * T_REF * f_dco;
+      k_seen = -1;
+      k_back = -1;
+      k_rise = -1;
+      k_fall = -1;
+      high_edges = 0;
+      st_fall = -1;
+      t_fall = 0.0;
+      seen_search = 0;
+      for (int k = 0; k < 3000 && k_back < 0; k++) begin
+        @(posedge clk);
+        #0.01;
+        if (div_rst === 1'b1 && k_fall < 0) begin
+          high_edges++;
+          if (k_rise < 0) k_rise = k;
+        end
+        if (div_rst === 1'b0 && k_rise >= 0 && k_fall < 0) begin
+          k_fall = k;
+          t_fall = $realtime - 0.01;
+          st_fall = int'(dut.state);
+        end
+        @(negedge clk);
+        if (dut.lol_seen === 1'b1 && k_seen < 0) k_seen = k;
+        if (k_seen >= 0 && lock) k_back = k;
+        if (dut.state == 4'(S_SEARCH)) seen_search = 1;
+      end
+      at_edge = t_fall - T_REF * $floor(t_fall / T_REF);
+      if (k_lock < 0 || k_seen < 0 || k_seen > 400 || k_rise < k_seen || high_edges != 4 || at_edge < 4.99 ||
+          at_edge > 5.01 || st_fall != S_ACQ)
+        fail($sformatf("half-period jump, divider reset: lol_seen at %0d, div_rst high from %0d for %0d edges, released %0.3f ns after a reference edge in state %0d",
+                       k_seen, k_rise, high_edges, at_edge, st_fall));
+      else
+        $display("PASS: half-period jump, divider reset: lol_seen after %0d cycles, div_rst high for 4 clk edges and released on the clk edge %0.2f ns after a reference edge, acquisition from that edge",
+                 k_seen, at_edge);
+      if (k_seen < 0 || k_back < 0 || k_back - k_seen > 800 || seen_search || int'(dut.band) != b0)
+        fail($sformatf("half-period jump, relock: lol_seen at %0d, lock again at %0d (limit 800 after lol_seen), band %0d -> %0d, search %0d",
+                       k_seen, k_back, b0, dut.band, seen_search));
+      else
+        $display("PASS: half-period jump, relock: lock again %0d cycles after lol_seen (limit 800), band %0d, no search",
+                 k_back - k_seen, b0);
     end
 
     // words no band reaches: fail with no_band, never a hang
