@@ -30,17 +30,31 @@ constexpr long SPUR_RECORD = 1 << 16;
 constexpr long START_LIMIT = 2000;   // 20 us, cold start and relock
 constexpr long LOCK_WAIT = 1 << 15;  // the other runs, before their figures
 constexpr int PHASES = 8;
+constexpr long LOL_LIMIT = 2000;     // disturbance to lol_seen
 constexpr double DRIFT = 20e6 / 1e-3;   // Hz/s
-constexpr long DRIFT_CYCLES = 100000;   // 1 ms
+constexpr long DRIFT_LIMIT = 300000;    // 3 ms: 60 MHz, so a rail either way from any code
+constexpr long DRIFT_HELD = 2000;       // lock held this long after the hop ends a drift run
 constexpr int WORDS_ACROSS = 8;
 
 const std::vector<double> LOOP_WORDS = {28.0, 28.0 + 1.0 / 1024, 28.75, 29.0, 29.75, 30.0};
+const std::vector<double> RELOCK_WORDS = {28.0 + 1.0 / 1024, 28.75, 29.0 + 63.0 / 64};
 const std::vector<double> SPUR_WORDS = {28.0 + 1.0 / 1024, 28.0 + 1.0 / 64, 28.25, 28.5, 29.75, 29.0 + 63.0 / 64};
 
 // CTRL for a start from reset; the loop-gain calibration and its dither can be left off
 uint32_t run_ctrl = RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN;
 
 void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
+
+// smallest; NaN if any is NaN or none given
+double least(const std::vector<double>& values) {
+  if (values.empty()) return NaN;
+  double low = values.front();
+  for (double v : values) {
+    if (std::isnan(v)) return NaN;
+    low = std::min(low, v);
+  }
+  return low;
+}
 
 // G for a DTC that spans one DCO period at the word, from the table's end-to-end slope; used only
 // where the core has no LMS to find it
@@ -283,7 +297,8 @@ double start_run(const Params& params, const Tuning& tuning, double word, double
 
 // locked at 28.75, a write of 28.85: lock must fall within 1 us (fall, us); the time from the write
 // until lock returns
-double relock_run(const Params& params, const Tuning& tuning, double start_phase, uint64_t seed, double* fall) {
+double relock_write_run(const Params& params, const Tuning& tuning, double start_phase, uint64_t seed,
+                        double* fall) {
   LoopOptions o;
   o.seed = seed;
   o.start_phase = start_phase;
@@ -296,6 +311,50 @@ double relock_run(const Params& params, const Tuning& tuning, double start_phase
   *fall = (loop->now() - t_write) * 1e6;
   bool back = loop->run_until(START_LIMIT, [](const Cycle& c) { return c.lock; });
   return back ? (loop->now() - t_write) * 1e6 : NaN;
+}
+
+struct Relock {
+  double seen_us = NaN, lock_us = NaN;   // lol_seen's rise after the disturbance, lock after lol_seen
+  double step_mhz = 0;
+  int band = -1, fine = -1, band_after = -1;
+  bool searched = false;
+  bool false_alarm = false;               // lol_seen already set before the disturbance
+};
+
+// Locked at the word, then a disturbance that only the detector sees: with step, the ring 1.5 band
+// steps off its code, in the sign that takes the fine code past its nearer rail; otherwise the
+// reference edges half a period later.
+Relock relock_run(const Params& params, const Tuning& tuning, double word, bool step, double start_phase,
+                  uint64_t seed) {
+  Relock out;
+  LoopOptions o;
+  o.seed = seed;
+  o.start_phase = start_phase;
+  auto loop = locked_loop(params, tuning, word, o);
+  if (!loop) return out;
+  loop->run(500);
+  out.band = loop->core().band();
+  out.fine = loop->core().fine();
+  if (loop->core().lol_seen()) {
+    out.false_alarm = true;
+    return out;
+  }
+  if (step) {
+    double spacing = tuning.freq(out.band + 1, 1024) - tuning.freq(out.band, 1024);
+    out.step_mhz = (out.fine >= 1024 ? -1.5 : 1.5) * spacing / 1e6;
+    loop->set_dco_offset(out.step_mhz * 1e6);
+  } else {
+    loop->jump_reference(0.5);
+  }
+  double t0 = loop->now();
+  auto watch = [&](const Cycle& c) { out.searched |= c.state == 2; };
+  if (!loop->run_until(LOL_LIMIT, [&](const Cycle& c) { watch(c); return c.lol_seen; })) return out;
+  double t_seen = loop->now();
+  out.seen_us = (t_seen - t0) * 1e6;
+  if (loop->run_until(START_LIMIT, [&](const Cycle& c) { watch(c); return c.lock; }))
+    out.lock_us = (loop->now() - t_seen) * 1e6;
+  out.band_after = loop->core().band();
+  return out;
 }
 
 int rate(const Params& params) {
@@ -429,10 +488,10 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
               params.l1mhz_dbc, params.flicker_corner / 1e3);
   if (locked_only) return 0;
 
-  // cold start over eight divider phases at each of eight words across one band step; relock over
-  // eight phases
+  // cold start over eight divider phases at each of eight words across one band step; relock after a
+  // write over eight phases, and after a disturbance over eight phases, three words and both kinds
   if (Core::has_sequencer) {
-    std::vector<double> starts, relocks, falls;
+    std::vector<double> starts, relocks, from_disturbance, writes, falls;
     Setup s = setup_for(tuning, 28.75, params.f_ref);
     double band_step = tuning.freq(s.band + 1, 0) - tuning.freq(s.band, 0);
     for (int w = 0; w < WORDS_ACROSS; w++) {
@@ -445,10 +504,29 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
     }
     for (int i = 0; i < PHASES; i++) {
       double fall = NaN;
-      relocks.push_back(relock_run(params, tuning, double(i) / PHASES, seed + i, &fall));
+      writes.push_back(relock_write_run(params, tuning, double(i) / PHASES, seed + i, &fall));
       falls.push_back(fall);
-      std::printf("relock, phase %d/%d: lock fell %.3f us and returned %.3f us after the write\n", i, PHASES,
-                  fall, relocks.back());
+      std::printf("relock after a write, phase %d/%d: lock fell %.3f us and returned %.3f us after the write\n", i,
+                  PHASES, fall, writes.back());
+    }
+    for (bool step : {true, false}) {
+      for (size_t w = 0; w < RELOCK_WORDS.size(); w++) {
+        for (int i = 0; i < PHASES; i++) {
+          uint64_t run_seed = seed + 31 * w + i;
+          Relock r = relock_run(params, tuning, RELOCK_WORDS[w], step, double(i) / PHASES, run_seed);
+          relocks.push_back(r.lock_us);
+          from_disturbance.push_back(r.seen_us + r.lock_us);
+          char what[64];
+          if (step) std::snprintf(what, sizeof what, "a DCO step of %+.1f MHz", r.step_mhz);
+          else std::snprintf(what, sizeof what, "a half-period reference jump");
+          std::printf("relock after %s at %.6f, phase %d/%d, seed %llu: band %d fine %d, lol_seen %.3f us after "
+                      "it, lock %.3f us after lol_seen (%.3f us after the disturbance), band %d%s%s\n",
+                      what, RELOCK_WORDS[w], i, PHASES, static_cast<unsigned long long>(run_seed), r.band,
+                      r.fine, r.seen_us, r.lock_us, r.seen_us + r.lock_us, r.band_after,
+                      r.searched ? ", through a search" : "",
+                      r.false_alarm ? ", lol_seen already set before the disturbance" : "");
+        }
+      }
     }
     std::vector<double> sorted = starts;
     std::sort(sorted.begin(), sorted.end());
@@ -458,49 +536,69 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
     print("coldstart_runs", starts.size());
     print("coldstart_misses", misses);
     print("relock_us", worst(relocks));
+    print("relock_from_disturbance_us", worst(from_disturbance));
+    print("relock_write_us", worst(writes));
     print("unlock_us", worst(falls));
   } else {
     std::printf("note: coldstart_us and relock_us need the sequencer's lock flag, which this sprig_core lacks\n");
     print("coldstart_us", NaN);
     print("relock_us", NaN);
+    print("relock_from_disturbance_us", NaN);
+    print("relock_write_us", NaN);
   }
 
-  // locked at 28.0, the ring drifting 20 MHz in 1 ms either way: lock held, band hops allowed, no DTC
-  // saturation (the LMS is frozen at an integer word)
+  // locked at 28.0, the ring drifting 20 MHz/ms either way until it has hopped a band at a rail and held
+  // lock again for DRIFT_HELD cycles; every fall of lock must come with a hop
   if (Core::has_sequencer) {
-    std::vector<double> losses, unlocked, hops, saturated;
+    std::vector<double> losses, unlocked, hops, bare, saturated;
     for (double sign : {1.0, -1.0}) {
       LoopOptions o;
       o.seed = seed;
       auto loop = locked_loop(params, tuning, 28.0, o);
       if (!loop) {
-        for (auto* v : {&losses, &unlocked, &hops, &saturated}) v->push_back(NaN);
+        for (auto* v : {&losses, &unlocked, &hops, &bare, &saturated}) v->push_back(NaN);
         continue;
       }
       loop->run(2000);
       loop->set_drift(sign * DRIFT);
-      long falls = 0, off = 0, band_changes = 0;
-      bool was = true;
-      int band = loop->core().band(), fine = loop->core().fine();
-      loop->run(DRIFT_CYCLES, [&](const Cycle& c) {
-        falls += was && !c.lock;
-        off += !c.lock;
-        band_changes += c.band != band;
+      long k_start = loop->cycle();
+      std::vector<long> fall_at, hop_at;
+      long off = 0, longest = 0, held = 0;
+      bool was = true, searched = false;
+      int band = loop->core().band(), fine = loop->core().fine(), band0 = band;
+      int nearest_rail = fine;   // fine code nearest the rail before the first hop
+      bool done = loop->run_until(DRIFT_LIMIT, [&](const Cycle& c) {
+        if (was && !c.lock) fall_at.push_back(c.k);
+        if (c.band != band) hop_at.push_back(c.k);
+        if (hop_at.empty()) nearest_rail = sign > 0 ? std::min(nearest_rail, c.fine) : std::max(nearest_rail, c.fine);
+        off = c.lock ? 0 : off + 1;
+        longest = std::max(longest, off);
+        held = c.lock && !hop_at.empty() ? held + 1 : 0;
+        searched |= c.state == 2;
         was = c.lock;
         band = c.band;
+        return held >= DRIFT_HELD;
       });
+      long without_hop = 0;
+      for (long k : fall_at)
+        without_hop += std::none_of(hop_at.begin(), hop_at.end(), [&](long h) { return std::labs(h - k) <= 4; });
       uint32_t status = loop->read(STATUS);
-      std::printf("drift %+.0f MHz/ms at 28.0: fine %d to %d, %ld losses of lock, %.2f us unlocked, %ld band "
-                  "changes, d_sat %u\n", sign * DRIFT * 1e-9, fine, loop->core().fine(), falls,
-                  off / params.f_ref * 1e6, band_changes, (status >> 25) & 1);
-      losses.push_back(falls);
-      unlocked.push_back(off / params.f_ref * 1e6);
-      hops.push_back(band_changes);
+      double t_hop = hop_at.empty() ? NaN : (hop_at.front() - k_start) / params.f_ref * 1e3;
+      std::printf("drift %+.0f MHz/ms at 28.0: fine %d to %d, band %d to %d after %.3f ms, %s, %ld band "
+                  "changes, %ld losses of lock (%ld without a hop), longest unlocked %.2f us, d_sat %u%s\n",
+                  sign * DRIFT * 1e-9, fine, nearest_rail, band0, loop->core().band(), t_hop, done ? "lock held after the hop" : "no hop with lock after it within the run",
+                  static_cast<long>(hop_at.size()), static_cast<long>(fall_at.size()), without_hop,
+                  longest / params.f_ref * 1e6, (status >> 25) & 1, searched ? ", searched" : "");
+      losses.push_back(fall_at.size());
+      unlocked.push_back(longest / params.f_ref * 1e6);
+      hops.push_back(done ? hop_at.size() : NaN);
+      bare.push_back(without_hop);
       saturated.push_back((status >> 25) & 1);
     }
     print("drift_lock_losses", worst(losses));
+    print("drift_lock_losses_without_hop", worst(bare));
     print("drift_unlocked_us", worst(unlocked));
-    print("drift_band_changes", worst(hops));
+    print("drift_band_changes", least(hops));
     print("drift_d_sat", worst(saturated));
   }
 
