@@ -324,8 +324,8 @@ counter's wrap, and a stopped ck8.
 | 4 | fine preset | fine from the nearest band's count | at once, or to fail with no_band |
 | 5 | divider reset | div_rst high 4 cycles, filter loaded with the preset | released on a clk edge |
 | 6 | acquisition | gears x32, x8 and (after the sequencer's own start) x2 | gear x1 |
-| 7 | tracking | gear x1, lock test | 1 us balanced |
-| 8 | locked | lock high, loss-of-lock test | loss, rail, word write |
+| 7 | tracking | gear x1, lock test | 1 us balanced, or a rail |
+| 8 | locked | lock high, loss-of-lock test and slip check | loss, slip, rail, word write |
 | 9 | fail | filter held, accumulator cleared, fail high | run low or a word write |
 
 With CTRL manual set, idle goes straight to acquisition at PRESET's band and fine with gear_start and
@@ -375,16 +375,32 @@ from the present fine code through the divider reset, up to seven times before t
 
 ## Loss of lock
 
-With CTRL lol_en set, a locked loop loses lock on either of:
+With CTRL lol_en set, a locked loop loses lock on any of:
 
 - a run of 160 equal detector signs;
-- |sum e| >= 256 within a block of 1024 cycles (the sum restarts every 1024 cycles).
+- |sum e| >= 256 within a block of 1024 cycles (the sum restarts every 1024 cycles);
+- a slip: two count windows in a row each at least 2 ck8 pulses off the lock count, with one sign;
+- a fine code within 8 LSB of a rail (below 8 or above 2039).
 
-Either drops lock, sets lol_seen (sticky until the next start) and re-enters acquisition through the
-divider reset at the present fine code, without a search. A fine code within 8 LSB of a rail (below
-8 or above 2039) instead hops one band (up at the top rail, down at the bottom) with the fine code moved
-by 1024, the band step at 50% overlap, and re-enters acquisition the same way. At band 0 or 63 it
-searches.
+Each drops lock, sets lol_seen (sticky until the next start) and re-enters acquisition through the
+divider reset, so the divider is realigned to the reference (the reset is released on a clk edge, the
+inverse of the reference) whatever phase the disturbance left it in. After a run or a sum the
+acquisition starts at the present fine code, and the integral is held in x32 until the first sign
+change, as after a search. A rail hops one band (up at the top rail, down at the bottom) with the fine
+code moved by TUNE hop_fine, which the bring-up code writes from the band spacing it measures. A fine
+code that reaches a rail in tracking hops the same way, but a rail passed in the x32, x8 or x2 gears
+never does. A second rail before lock returns, or a rail at band 0 or 63, counts as an acquisition
+time-out: the first searches and the second fails.
+
+**Slip check.** A loop that slips by more than about 9 MHz reads as many leads as lags, so neither the
+run nor the sum sees it. In lock the frequency counter therefore counts ck8 over back-to-back windows
+of 255 cycles. A locked divider gives 2 + p3 ck8 pulses a reference period (3 for words 24 to 31), so a
+window's count is 765 but for one edge at either end, and a half-period reference jump moves one
+window by at most 3. Two windows in a row at 2 or more off with one sign are a slip, which catches a
+frequency error from about 11 MHz. The second window's count also gives the fine code the loop needs,
+fine - (count - 765) x N x fine_per_word / 765, and acquisition starts there with the integral held.
+When that code lies past a rail the band hops with it (moved by hop_fine), and when it lies more than a
+band past, the sequencer searches. COUNT then reads the last window's count.
 
 The thresholds come from a false-alarm rate of one in a second (10^8 reference cycles) at typical. The
 locked loop was run for 10^9 reference cycles (`cc -O2 benches/lol_rate.c -lm -o lol_rate &&
@@ -453,6 +469,9 @@ first edge 12 DCO cycles after the release. Figures from that bench (event model
 | DCO 10 MHz faster while locked | loss of lock after 160 cycles, lol_seen set, lock again 4.43 us later |
 | locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 34 |
 | drift of -0.03 MHz/us from fine 1990 at band 30 (manual start) | band 30 to 31 after 56.1 us, lock again 2.50 us later, no search |
+| word 4 MHz above and below band 30 (manual start, TUNE from this DCO) | rail reached in tracking, band 31 and 29, lock 2.33 and 2.92 us after the hop, no search |
+| word at fine 1985 of band 30, started 3 ns off | the x32 swing reaches fine 2047, no hop, lock at band 30 |
+| divider and ck8 edges 5 ns earlier while locked (a half-period reference jump) | lol_seen after 161 cycles, div_rst high 4 clk edges and released on a clk edge, lock 269 cycles after lol_seen |
 | words 20.0 and 4.0 (under band 0) | fail with no_band after the search |
 | DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 7.03 us, G 250.0 at its limit with d_sat, fail 1.98 us later |
 | detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 26.3 us later, held |

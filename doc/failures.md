@@ -327,6 +327,26 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **A sum threshold of 128 over 1024 cycles would drop lock under drift.** At 20 MHz/ms the locked
   loop's sum is 98 rms with values to 156 (benches/lol_rate.c), so 2.4% of blocks would pass 128. Fix:
   256.
+- **A DCO step of 1.5 band steps was never detected.** In the model (41 to 57 MHz at the three corners,
+  24 locked runs each) lol_seen stayed low for 2000 cycles while the loop slipped, with the lock flag
+  high. Cause: a slipping loop's signs are leads for half of each slip and lags for the other half (the
+  lead window is half a period), so runs stay near half the slip period (35 cycles at 42 MHz) and the sum
+  stays near 0. The integral does not move either, so the fine code never reaches a rail to hop. Fix:
+  the slip check, which counts ck8 in lock and takes the fine code and any hop from the count.
+- **A relock after a half-period reference jump took up to 20 us at ss_hot**, and one did not lock in
+  20 us. Cause: the divider reset leaves the first divided edge 0.5 to 1 ns from the reference, and the
+  x32 integral pulled that offset in with a swing of about 400 codes (23 MHz), after which tracking
+  timed out. Fix: after a run, a sum or a slip the integral is held in x32 until the first sign change,
+  as after a search; the worst relock from lol_seen fell to 6.9 us.
+- **The same hold after a rail's hop slowed the testbench's drift case** to 18 us through a search. Cause:
+  with hop_fine at its reset value (1024 against 830 codes a band there) the fine code started 7 MHz
+  off, the held integral waited the whole 96 cycles and then swung by 700 codes. Fix: a hop from a rail
+  does not hold the integral.
+- **A detector stuck at lag after lock never reached the fail state** once tracking could hop. Cause:
+  every rail in tracking hopped or searched and restarted the lock timer, so no acquisition timed out.
+  Fix: a second rail before lock counts as an acquisition time-out.
+- **tb_core_reset's manual run searched before its reset.** Its ck8 is unrelated to the loop, so the
+  slip check left lock two windows in. Fix: the word is written 400 cycles after the start, inside lock.
 
 ## Acquisition, lock and G against the loop model (RTL, nominal parameters)
 - **The nearest of three measured a band the search had already ruled out** on all 64 cold starts of

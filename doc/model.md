@@ -91,14 +91,16 @@ the figures use beta and ki as STATUS2's gain leaves them.
 | sdf_growth_pi, sdf_growth_pole | sigma_df of the linearised loop integrated to 8 f_ref over that to f_ref/2 (continuous-time integrand, from 1 kHz), plain PI and PI with the pole at a = 1/2 |
 | sdf_growth_pi_sign_only | the plain PI ratio with the detector's sign noise alone |
 | coldstart_us | reset to the lock flag, the worst of eight divider phases at each of eight words across one band step about 28.75 |
-| relock_us, unlock_us | locked at 28.75, a write of 28.85: the time from the write until lock returns, and until it falls (which must be within 1 us); the worst of eight phases |
+| relock_us | locked, then a disturbance that reaches the logic only through the detector: the time from lol_seen's rise until lock returns, the worst of eight divider phases at 28 + 2^-10, 28.75 and 29 + 63/64 for each of two disturbances. One is a DCO step of 1.5 band steps (the spacing of the locked band and the next at fine 1024), down when the locked fine code is below 1024 and up otherwise, so that the code the loop needs lies past the nearer rail. The other moves every later reference edge half a period late |
+| relock_from_disturbance_us | the same runs, from the disturbance until lock returns |
+| relock_write_us, unlock_us | locked at 28.75, a write of 28.85: the time from the write until lock returns, and until it falls (which must be within 1 us); the worst of eight phases |
 | bandwidth_mhz, phase_margin_deg | closed-loop -3 dB bandwidth and margin of the linearised loop, K_bb = sqrt(2/pi) / sigma_t with sigma_t measured in that word's locked noisy run; the bandwidth farthest from 3 MHz and the least margin |
 | jitter_ps | rms output phase error from 10 kHz to 50 MHz, sampled at the reference edges, of the quantised locked run with noise; the worst word. An estimate from the DCO's .noise and ISF figures, not a transistor transient |
 | spur_dbc | the worst fractional sideband over the six spur words, after LMS, from G's reset value and from it +-30% |
 | sigma_t_ps, sigma_df_khz, sigma_df_linear_khz, fine_step_max_khz | at 28.75 |
 | coldstart_median_us, coldstart_runs, coldstart_misses | the cold starts' median, their number, and those without lock in 20 us |
 | lock_losses_locked_runs | falls of the lock flag while the locked runs were recorded |
-| drift_lock_losses, drift_unlocked_us, drift_band_changes, drift_d_sat | locked at 28.0, the ring drifting 20 MHz in 1 ms each way: the worst direction's losses of lock, time without lock, band changes and DTC saturation flag |
+| drift_lock_losses, drift_lock_losses_without_hop, drift_unlocked_us, drift_band_changes, drift_d_sat | locked at 28.0, the ring drifting 20 MHz/ms each way until it has hopped a band at a rail and held lock for 2000 cycles after the hop: the worst direction's losses of lock, losses not within 4 cycles of a band change, longest time without lock and DTC saturation flag, and the fewer band changes of the two (nan if either direction ends without a hop and lock after it) |
 
 The loop words are 28.0, 28 + 2^-10, 28.75, 29.0, 29.75 and 30.0. The spur words are 28 + 2^-10,
 28 + 1/64, 28.25, 28.5, 29.75 and 29 + 63/64.
@@ -120,8 +122,9 @@ gives two sidebands of A/2 each.
 | locked run, each word, quantised and unquantised | to lock (at most 2^15), 6000, then 8192 at a time until G holds within 3 codes (at most 2^18 in all), then 2^17 recorded |
 | spur run, each word and G start | the same, then 2^16 recorded |
 | cold start | to lock, at most 2000 |
-| relock | to lock, 500 held, then to relock, at most 2000 |
-| drift, each direction | to lock, 2000 held, 100000 drifting |
+| relock after a write | to lock, 500 held, then to relock, at most 2000 |
+| relock after a disturbance | to lock, 500 held, to lol_seen at most 2000, then to lock at most 2000 |
+| drift, each direction | to lock, 2000 held, then drifting until 2000 locked cycles after a hop, at most 300000 |
 
 ## Results at the nominal parameters
 
