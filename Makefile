@@ -65,7 +65,7 @@ MODEL_PARAMS ?= tests/cases/model_nominal.json
 MODEL_SRC := $(filter-out model/main.cpp model/logicbench.cpp,$(wildcard model/*.cpp))
 MODEL_HDR := $(wildcard model/*.h)
 TEST_SRC := model/spectrum.cpp model/linear.cpp model/json.cpp model/params.cpp model/dco.cpp \
-  model/divider.cpp model/noise.cpp
+  model/divider.cpp model/noise.cpp model/tone.cpp
 CORE_BUS := $(shell grep -q pclk $(filter %/sprig_core.sv,$(RTL_SRC)) && echo -DSPRIG_APB)
 
 model: $(MODEL_DIR)/sprigmodel $(MODEL_DIR)/logicbench

@@ -15,6 +15,7 @@ Loop::Loop(const Params& params, const Tuning& tuning, LoopOptions options)
       fm_(options.noise ? white_fm_density(params.l1mhz_dbc) : 0.0, params.flicker_corner,
           1 / params.f_ref, options.seed * 104729 + 3),
       period_(1 / params.f_ref), pclk_half_(PCLK_HALF), pclk_delay_(PCLK_HALF) {
+  set_tone(options.tone, options.tone_hz);
   dtc_.delay = params.dtc_delay;
   detector_.offset = params.pd_offset;
   detector_.window = params.pd_window;
@@ -52,6 +53,13 @@ void Loop::place_first_edge(double t_edge) {
   next_edge_ = 0;
   next_events_ = 0;
   step_divider(now());
+}
+
+void Loop::set_tone(double amplitude, double frequency) {
+  if (!std::isfinite(amplitude) || (amplitude != 0 && !(frequency > 0 && frequency < params_.f_ref / 2)))
+    throw std::invalid_argument("a reference tone needs a finite amplitude and 0 < f < f_ref / 2");
+  options_.tone = amplitude;
+  options_.tone_hz = frequency;
 }
 
 void Loop::write(int addr, uint32_t data) {
@@ -193,14 +201,15 @@ void Loop::step_reference() {
 
   // reference edge: clk falls, the DCO's noise for this period, the output phase
   long k = k_;
-  double jitter = options_.noise ? gauss_(params_.ref_jitter) : 0.0;
-  double t_ref = k * period_ + jitter;
+  double shift = options_.noise ? gauss_(params_.ref_jitter) : 0.0;
+  if (options_.tone != 0) shift += options_.tone * std::sin(2 * M_PI * options_.tone_hz * k * period_);
+  double t_ref = k * period_ + shift;
   advance_to(t_ref);
   core_.clk(false);
   if (options_.noise) dco_.set_noise(fm_.next());
   Cycle c;
   c.k = k;
-  c.phase_error = (dco_.phase() - dco_.freq_at(t_ref) * jitter) / (fcw_ * params_.f_ref) - k * period_;
+  c.phase_error = (dco_.phase() - dco_.freq_at(t_ref) * shift) / (fcw_ * params_.f_ref) - k * period_;
 
   // detector
   advance_to(t_ref + DECIDE);

@@ -18,6 +18,8 @@ struct LoopOptions {
   uint64_t seed = 1;
   double start_phase = 0;   // first divider edge delayed by this share of a reference period
   bool place_on_acquire = false;  // on entering acquisition, the first edge placed start_phase late
+  double tone = 0;          // reference edges at k T + tone sin(2 pi tone_hz k T), seconds (0: off)
+  double tone_hz = 0;
 };
 
 // one reference cycle, taken at its edge
@@ -40,6 +42,7 @@ class Loop {
   void write(int addr, uint32_t data);
   uint32_t read(int addr, const std::function<void(const Cycle&)>& each = nullptr);
   void set_drift(double rate) { dco_.set_drift(rate); }
+  void set_tone(double amplitude, double frequency);   // from the next reference edge
   // the register bus's half period, and the delay from the call of an access to its first pclk edge
   // when the bus is stopped; 6.25 ns and 6.25 ns unless set
   void set_bus_clock(double half_period, double delay);

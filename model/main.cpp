@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <cstring>
 #include <functional>
@@ -14,6 +15,7 @@
 #include "params.h"
 #include "setup.h"
 #include "spectrum.h"
+#include "tone.h"
 
 namespace {
 
@@ -33,6 +35,10 @@ constexpr int PHASES = 8;
 constexpr double DRIFT = 20e6 / 1e-3;   // Hz/s
 constexpr long DRIFT_CYCLES = 100000;   // 1 ms
 constexpr int WORDS_ACROSS = 8;
+constexpr long TONE_SETTLE = 1024;
+constexpr long TONE_RECORD = 1 << 17;
+
+const std::vector<double> TONE_RATIOS = {0.5, 0.7, 1.0, 1.4, 2.0};  // of the linear loop's f_u
 
 const std::vector<double> LOOP_WORDS = {28.0, 28.0 + 1.0 / 1024, 28.75, 29.0, 29.75, 30.0};
 const std::vector<double> SPUR_WORDS = {28.0 + 1.0 / 1024, 28.0 + 1.0 / 64, 28.25, 28.5, 29.75, 29.0 + 63.0 / 64};
@@ -106,12 +112,19 @@ long converge(Loop& loop) {
 
 struct Locked {
   double word;
-  int band;
+  int band = 0, band_unq = 0, band_setup = 0;
   double sigma_df = 0, sigma_t = 0, jitter = 0, jitter_unq = 0, step_max = 0;
   double beta_eff = 0, ki_eff = 0, step_mean = 0;
   long lock_losses = 0, settle = 0;
   uint32_t gain = 64;
   bool locked = true;
+
+  // reference to output phase at the tones, on the quantised loop after its record
+  std::vector<double> tone_hz;
+  std::vector<std::complex<double>> response;
+  double tone = 0, leakage = NaN;
+  long tone_losses = 0;
+  bool tone_held = true;
 };
 
 struct Record {
@@ -139,15 +152,71 @@ double rms_about_zero(const std::vector<double>& x) {
   return x.empty() ? NaN : std::sqrt(sum / x.size());
 }
 
-// phase, if given, receives the quantised run's phase record
+LinearLoop linear_for(const Params& params, const Locked& l) {
+  LinearLoop m;
+  m.f_ref = params.f_ref;
+  m.sigma_t = l.sigma_t;
+  m.beta = l.beta_eff;
+  m.ki = l.ki_eff;
+  m.a = 0.5;
+  m.k_dco = l.step_mean;
+  m.f_dco = l.word * params.f_ref;
+  m.delay = 1 / params.f_ref + params.settle_delay + params.settle_tau;
+  m.time_noise = std::sqrt(params.ref_jitter * params.ref_jitter + params.dtc_noise * params.dtc_noise +
+                           params.pd_noise * params.pd_noise);
+  m.s_dco = white_fm_density(params.l1mhz_dbc);
+  m.f_corner = params.flicker_corner;
+  return m;
+}
+
+int period_of(double word) {
+  long frac = std::lround((word - std::floor(word)) * 65536);
+  long period = 65536;
+  while (frac % 2 == 0 && period > 1 && frac > 0) frac /= 2, period /= 2;
+  return static_cast<int>(period);
+}
+
+// The tone is half of sigma_t, small beside the loop's own noise so that the detector stays linear in
+// it: at 28.75 (tt, 2^19 cycles a tone) half of sigma_t read 2.34 MHz, a quarter 2.29 and a whole
+// sigma_t 2.68. A record of 2^17 cycles leaves the noise about 4% of the tone at each tone, and the
+// word's line prints that share as read on the bins beside them.
+void measure_response(const Params& params, Loop& loop, Locked& l) {
+  const double f_u = linear_for(params, l).unity(), bin = params.f_ref / TONE_RECORD;
+  const long lines = l.word == std::floor(l.word) ? 0 : TONE_RECORD / period_of(l.word);
+  auto clear = [&](long m) { return lines < 1 || m % lines != 0; };   // off the fractional pattern's lines
+  l.tone = l.sigma_t / 2;
+  double noise = 0;
+  int sides = 0;
+  for (double ratio : TONE_RATIOS) {
+    long m = std::lround(ratio * f_u / bin);
+    while (!clear(m)) m++;
+    loop.set_tone(l.tone, m * bin);
+    loop.run(TONE_SETTLE);
+    double start = 2 * M_PI * ((m * loop.cycle()) % TONE_RECORD) / TONE_RECORD;   // the tone's phase
+    Record r = record(loop, TONE_RECORD);
+    l.tone_losses += r.lock_losses;
+    if (r.missing > 0 || r.lock_losses > 0) l.tone_held = false;
+
+    // the output's edges move against the phase error
+    l.tone_hz.push_back(m * bin);
+    l.response.push_back(-tone_in(r.phase_error, m * bin, params.f_ref) * std::polar(1.0, -start) / l.tone);
+    for (long side : {-3, -2, 2, 3}) {
+      if (!clear(m + side)) continue;
+      noise += std::norm(tone_in(r.phase_error, (m + side) * bin, params.f_ref));
+      sides++;
+    }
+  }
+  loop.set_tone(0, 0);
+  l.leakage = std::sqrt(noise / sides) / l.tone;
+}
+
+// phase, if given, receives the quantised run's phase record; tones adds the response at the tones
 Locked locked_run(const Params& params, const Tuning& tuning, double word, uint64_t seed,
-                  std::vector<double>* phase = nullptr) {
+                  std::vector<double>* phase = nullptr, bool tones = false) {
   Locked out;
   out.word = word;
   Setup s = setup_for(tuning, word, params.f_ref);
-  out.band = s.band;
-  out.step_max = s.step_max;
-  out.step_mean = s.step_mean;
+  out.band_setup = s.band;
 
   for (bool quantised : {false, true}) {
     LoopOptions o;
@@ -167,6 +236,7 @@ Locked locked_run(const Params& params, const Tuning& tuning, double word, uint6
     if (!quantised) {
       out.sigma_df = rms(r.f_ctrl);
       out.jitter_unq = jitter;
+      out.band_unq = loop->core().band();
     } else {
       out.sigma_t = rms_about_zero(r.time_error);
       out.jitter = jitter;
@@ -175,26 +245,15 @@ Locked locked_run(const Params& params, const Tuning& tuning, double word, uint6
       out.gain = gain;
       out.beta_eff = std::min(255u, s.beta * gain / 64) / 8.0;
       out.ki_eff = std::min(255u, s.ki * gain / 64) / 1024.0;
+
+      // the steps of the bands the loop locked in
+      out.band = loop->core().band();
+      out.step_mean = tuning.step_mean(out.band);
+      out.step_max = std::max(tuning.step_max(out.band), tuning.step_max(out.band_unq));
+      if (tones && out.locked) measure_response(params, *loop, out);
     }
   }
   return out;
-}
-
-LinearLoop linear_for(const Params& params, const Locked& l) {
-  LinearLoop m;
-  m.f_ref = params.f_ref;
-  m.sigma_t = l.sigma_t;
-  m.beta = l.beta_eff;
-  m.ki = l.ki_eff;
-  m.a = 0.5;
-  m.k_dco = l.step_mean;
-  m.f_dco = l.word * params.f_ref;
-  m.delay = 1 / params.f_ref + params.settle_delay + params.settle_tau;
-  m.time_noise = std::sqrt(params.ref_jitter * params.ref_jitter + params.dtc_noise * params.dtc_noise +
-                           params.pd_noise * params.pd_noise);
-  m.s_dco = white_fm_density(params.l1mhz_dbc);
-  m.f_corner = params.flicker_corner;
-  return m;
 }
 
 // output phase noise at 28.75 by source, from the linearised loop at the locked run's sigma_t, gains
@@ -230,13 +289,6 @@ int sources(const Params& params, uint64_t seed) {
     std::printf(" %.2f %s\n", dbc(sum), bins ? std::to_string(dbc(model / bins)).c_str() : "nan");
   }
   return 0;
-}
-
-int period_of(double word) {
-  long frac = std::lround((word - std::floor(word)) * 65536);
-  long period = 65536;
-  while (frac % 2 == 0 && period > 1 && frac > 0) frac /= 2, period /= 2;
-  return static_cast<int>(period);
 }
 
 struct SpurRun {
@@ -373,24 +425,44 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
               "calibration %s\n", params.path.c_str(), params.corner.c_str(), params.source.c_str(),
               static_cast<unsigned long long>(seed), params.l1mhz_dbc, run_ctrl & CAL_EN ? "on" : "off");
 
-  // locked runs: unquantised for sigma_df, quantised for sigma_t and the jitter
+  // locked runs: unquantised for sigma_df, quantised for sigma_t, the jitter and the response to a
+  // reference tone
   std::vector<Locked> runs;
-  for (double word : LOOP_WORDS) runs.push_back(locked_run(params, tuning, word, seed));
-  std::vector<double> fine_ratio, quant_ratio, jitter, bandwidth, margin;
+  for (double word : LOOP_WORDS) runs.push_back(locked_run(params, tuning, word, seed, nullptr, true));
+  std::vector<double> fine_ratio, quant_ratio, jitter, bandwidth, bandwidth_linear, agreement, margin;
   for (const Locked& l : runs) {
     LinearLoop m = linear_for(params, l);
-    double bw = m.bandwidth(), pm = m.phase_margin();
-    std::printf("word %.6f: band %d, sigma_t %.3f ps, sigma_df %.2f kHz, largest step %.2f kHz, jitter %.3f ps "
-                "(unquantised %.3f), beta %.3f, ki %.5f, bandwidth %.3f MHz, margin %.1f deg, settled in %ld "
-                "cycles, %ld losses of lock%s\n",
-                l.word, l.band, l.sigma_t * 1e12, l.sigma_df / 1e3, l.step_max / 1e3, l.jitter * 1e12,
-                l.jitter_unq * 1e12, l.beta_eff, l.ki_eff, bw / 1e6, pm, l.settle, l.lock_losses,
-                l.locked ? "" : ", not locked throughout");
+    double bw_linear = m.bandwidth(), pm = m.phase_margin();
+    std::vector<double> gains;
+    for (const auto& h : l.response) gains.push_back(std::abs(h));
+    double bw = l.locked && l.tone_held ? minus_3db(l.tone_hz, gains) : NaN;
+    double apart = std::fabs(bw / bw_linear - 1);
+    std::string band = std::to_string(l.band);
+    if (l.band_unq != l.band) band += " (unquantised " + std::to_string(l.band_unq) + ")";
+    if (l.band_setup != l.band || l.band_setup != l.band_unq) band += ", set-up's " + std::to_string(l.band_setup);
+    std::printf("word %.6f: band %s, sigma_t %.3f ps, sigma_df %.2f kHz, largest step %.2f kHz, jitter %.3f ps "
+                "(unquantised %.3f), beta %.3f, ki %.5f, bandwidth %.3f MHz (linear %.3f), margin %.1f deg, "
+                "settled in %ld cycles, %ld losses of lock%s\n",
+                l.word, band.c_str(), l.sigma_t * 1e12, l.sigma_df / 1e3, l.step_max / 1e3, l.jitter * 1e12,
+                l.jitter_unq * 1e12, l.beta_eff, l.ki_eff, bw / 1e6, bw_linear / 1e6, pm, l.settle,
+                l.lock_losses, l.locked ? "" : ", not locked throughout");
+    if (!l.response.empty()) {
+      std::printf("word %.6f: tone %.2f ps, |H|", l.word, l.tone * 1e12);
+      for (size_t i = 0; i < l.response.size(); i++)
+        std::printf("%s %.3f at %.3f MHz (%.0f deg; linear %.3f, %.0f deg)", i ? "," : "", std::abs(l.response[i]),
+                    l.tone_hz[i] / 1e6, std::arg(l.response[i]) * 180 / M_PI, std::abs(m.closed(l.tone_hz[i])),
+                    std::arg(m.closed(l.tone_hz[i])) * 180 / M_PI);
+      std::printf(", noise %.1f%% of the tone, %ld losses of lock\n", l.leakage * 100, l.tone_losses);
+      if (l.locked && l.tone_held && std::isnan(bw))
+        std::printf("word %.6f: the tones do not bracket -3 dB, so its bandwidth is nan\n", l.word);
+    }
     fine_ratio.push_back(l.locked ? l.step_max / l.sigma_df : NaN);
     quant_ratio.push_back(l.locked ? l.jitter / l.jitter_unq : NaN);
     jitter.push_back(l.locked ? l.jitter : NaN);
-    bandwidth.push_back(l.locked ? bw : NaN);
-    margin.push_back(l.locked ? -pm : NaN);
+    bandwidth.push_back(bw);
+    bandwidth_linear.push_back(l.locked ? bw_linear : NaN);
+    agreement.push_back(apart);
+    margin.push_back(apart <= 0.15 ? -pm : NaN);
   }
 
   const Locked& nominal = runs[2];
@@ -413,12 +485,17 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
   print("sigma_df_linear_khz", pole.sigma_df(params.f_ref / 2) / 1e3);
   print("fine_step_max_khz", nominal.step_max / 1e3);
   print("bandwidth_mhz", farthest(bandwidth, 3e6) / 1e6);
-  double margin_least = worst(margin);
+  print("bandwidth_linear_mhz", farthest(bandwidth_linear, 3e6) / 1e6);
+  double apart_most = worst(agreement), margin_least = worst(margin);
+  print("bandwidth_agreement", apart_most);
   print("phase_margin_deg", std::isnan(margin_least) ? NaN : -margin_least);
   print("jitter_ps", worst(jitter) * 1e12);
   long losses = 0;
   for (const Locked& l : runs) losses += l.lock_losses;
   print("lock_losses_locked_runs", losses);
+  if (!(apart_most <= 0.15))
+    std::printf("note: phase_margin_deg is nan because the measured and linear bandwidths do not agree within "
+                "15%% at every word (or one was not measured), so the linear loop's margin is not taken\n");
   std::printf("note: jitter_ps is an estimate: DCO phase noise from its .noise figure and ISF (L(1 MHz) "
               "%.1f dBc/Hz, flicker corner %.0f kHz), reference, DTC and detector time noise, through the "
               "model's loop; 10 kHz to 50 MHz, phase sampled at the reference edges\n",

@@ -47,7 +47,8 @@ bench_fails "on an unknown check" "$nominal" --only none
 
 if "$model" "$nominal" > "$tmp/figures" 2> "$tmp/err"; then
   for name in fine_step_ratio quant_ratio sdf_growth_pi sdf_growth_pole coldstart_us relock_us \
-              bandwidth_mhz phase_margin_deg jitter_ps spur_dbc sigma_t_ps sigma_df_khz; do
+              bandwidth_mhz bandwidth_linear_mhz bandwidth_agreement phase_margin_deg jitter_ps spur_dbc sigma_t_ps \
+              sigma_df_khz; do
     if grep -Eq "^$name = " "$tmp/figures"; then
       echo "PASS  sprigmodel prints $name: $(grep -E "^$name = " "$tmp/figures" | sed 's/.* = //')"
     else
@@ -77,11 +78,14 @@ else
 fi
 
 # the loop itself: locked at an integer and a fractional word, the time error at the detector stays
-# small (a swapped sign runs away, a DTC code a cycle late leaves a 90 ps sawtooth)
-for word in 28.0 28.25; do
+# small (a swapped sign runs away, a DTC code a cycle late leaves a 90 ps sawtooth); 8.36 and 2.31 ps
+# recorded, the bounds 1.5 times those
+for case in 28.0:12.5 28.25:3.5; do
+  word=${case%:*}
+  bound=${case#*:}
   if "$model" --trace "$word" 4000 "$nominal" > "$tmp/trace" 2> "$tmp/err"; then
-    verdict=$(awk 'NR > 3001 { n++; s += $6 * $6 } END { if (n == 1000 && sqrt(s / n) < 30) printf "PASS %.2f", sqrt(s / n); else printf "FAIL %s", (n ? sqrt(s / n) : "no lines") }' "$tmp/trace")
-    echo "${verdict%% *}  loop at $word: rms time error over cycles 3000 to 4000 ${verdict#* } ps (under 30 ps)"
+    verdict=$(awk -v bound="$bound" 'NR > 3001 { n++; s += $6 * $6 } END { if (n == 1000 && sqrt(s / n) < bound) printf "PASS %.2f", sqrt(s / n); else printf "FAIL %s", (n ? sqrt(s / n) : "no lines") }' "$tmp/trace")
+    echo "${verdict%% *}  loop at $word: rms time error over cycles 3000 to 4000 ${verdict#* } ps (under $bound ps)"
     [ "${verdict%% *}" = PASS ] || failed=$((failed + 1))
   else
     cat "$tmp/err"

@@ -1,9 +1,14 @@
 #include <cmath>
+#include <complex>
 #include <cstdio>
+#include <memory>
 #include <string>
+#include <vector>
 
 #include "check.h"
 #include "loop.h"
+#include "setup.h"
+#include "tone.h"
 
 namespace {
 
@@ -16,12 +21,75 @@ double read_time(Loop& loop, int addr, uint32_t* data = nullptr) {
   return (loop.bus_done() - t) * 1e9;
 }
 
-}  // namespace
+// a start from reset at the word with noise, seed 1, as sprigmodel --trace makes it
+std::unique_ptr<Loop> start(const Params& params, const Tuning& tuning, double word) {
+  LoopOptions options;
+  Setup s = setup_for(tuning, word, params.f_ref);
+  auto loop = std::make_unique<Loop>(params, tuning, options);
+  loop->write(FCW, fcw_word(word));
+  loop->write(GAIN, gain_word(s));
+  if (Core::has_sequencer) {
+    loop->write(CTRL, RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN);
+  } else {
+    double lsb = (params.dtc_delay[255] - params.dtc_delay[0]) / 255;
+    loop->write(PRESET, s.band | (s.fine << 16));
+    loop->write(LMS, static_cast<uint32_t>(std::lround(16 / (word * params.f_ref * lsb))) << 16);
+    loop->write(CTRL, RUN | MANUAL | GEAR_X8);
+  }
+  return loop;
+}
 
-int main(int argc, char** argv) {
-  std::string root = argc > 1 ? std::string(argv[1]) + "/" : "";
-  Params params = Params::load(root + "tests/cases/model_nominal.json");
-  Tuning tuning(params);
+// A locked loop holds its detector time error small: a swapped sign runs away, and a DTC code a
+// cycle late leaves a 90 ps sawtooth. Over cycles 3000 to 4000 the time error read 8.36 ps rms at
+// 28.0 and 2.31 ps at 28.25, and the bounds are 1.5 times those.
+void locked_tests(const Params& params, const Tuning& tuning) {
+  for (auto [word, bound] : {std::pair{28.0, 12.5}, std::pair{28.25, 3.5}}) {
+    auto loop = start(params, tuning, word);
+    loop->run(3000);
+    double sum = 0;
+    long edges = 0;
+    loop->run(1000, [&](const Cycle& c) {
+      sum += c.time_error * c.time_error;
+      edges += c.edge;
+    });
+    double error = std::sqrt(sum / 1000) * 1e12;
+    check(edges == 1000 && error < bound, "locked loop at " + std::to_string(word) + ": rms time error over cycles "
+          "3000 to 4000 " + std::to_string(error) + " ps, under " + std::to_string(bound) + " ps, an edge each cycle");
+  }
+}
+
+// A reference tone far inside the band (24.4 kHz, 20 ps) comes out at the DCO whole and in phase,
+// so that a tone of the wrong sign or twice the size reads 1 or more away.
+void tone_tests(const Params& params, const Tuning& tuning) {
+  const long record = 1 << 15;
+  const double amplitude = 20e-12, f = 8 * params.f_ref / record;
+  auto loop = start(params, tuning, 28.0);
+  loop->run(4000);
+  loop->set_tone(amplitude, f);
+  loop->run(1024);
+  double phase = 2 * M_PI * ((8 * loop->cycle()) % record) / record;
+  std::vector<double> error;
+  loop->run(record, [&](const Cycle& c) { error.push_back(c.phase_error); });
+  loop.reset();
+  std::complex<double> h = -tone_in(error, f, params.f_ref) * std::polar(1.0, -phase) / amplitude;
+  check(std::abs(h - 1.0) < 0.05, "reference tone: 20 ps at 24.4 kHz reaches the output as " + std::to_string(std::abs(h)) +
+        " at " + std::to_string(std::arg(h) * 180 / M_PI) + " deg, within 0.05 of 1");
+
+  LoopOptions options;
+  options.noise = false;
+  Loop quiet(params, tuning, options);
+  bool refused = true;
+  for (auto [a, hz] : {std::pair{1e-12, 0.0}, std::pair{1e-12, params.f_ref / 2}, std::pair{std::nan(""), 1e6}}) {
+    try {
+      quiet.set_tone(a, hz);
+      refused = false;
+    } catch (const std::exception&) {
+    }
+  }
+  check(refused, "reference tone: a tone at 0 Hz, at f_ref / 2 or of nan seconds is refused");
+}
+
+void bus_tests(const Params& params, const Tuning& tuning) {
   LoopOptions options;
   options.noise = false;
   Loop loop(params, tuning, options);
@@ -69,6 +137,19 @@ int main(int argc, char** argv) {
     refused = true;
   }
   check(refused, "bus clock: a half period of 0 is refused");
+}
+
+}  // namespace
+
+// One Loop lives at a time, because deleting a Verilated model while another lives hangs in
+// Verilator 5.046's scope table.
+int main(int argc, char** argv) {
+  std::string root = argc > 1 ? std::string(argv[1]) + "/" : "";
+  Params params = Params::load(root + "tests/cases/model_nominal.json");
+  Tuning tuning(params);
+  bus_tests(params, tuning);
+  locked_tests(params, tuning);
+  tone_tests(params, tuning);
 
   std::printf("failures = %d\n", failures);
   return failures ? 1 : 0;

@@ -15,6 +15,7 @@
 #include "noise.h"
 #include "params.h"
 #include "spectrum.h"
+#include "tone.h"
 
 namespace {
 
@@ -78,6 +79,58 @@ void spur_tests() {
   check(throws([] { worst_spur(std::vector<double>(10, 0.0), 1); }), "spur: a period of one sample fails");
 }
 
+void tone_tests() {
+  // 1 ps at 30 deg on the record's 300th bin in 2 ps of white noise: the noise reads about 1.6%
+  const double fs = 100e6, f = 300 * fs / 65536, amplitude = 1e-12, phase = M_PI / 6;
+  const std::complex<double> want = std::polar(amplitude, phase);
+  Gauss g(3);
+  std::vector<double> x(65536), doubled(65536), negated(65536), cosine(65536), crowded(65536);
+  for (size_t k = 0; k < x.size(); k++) {
+    double n = g(2e-12), wt = 2 * M_PI * f * k / fs;
+    x[k] = amplitude * std::sin(wt + phase) + n;
+    doubled[k] = 2 * amplitude * std::sin(wt + phase) + n;
+    negated[k] = -amplitude * std::sin(wt + phase) + n;
+    cosine[k] = amplitude * std::cos(wt + phase) + n;
+    crowded[k] = x[k] + 10 * amplitude * std::sin(2 * M_PI * 305 * k / 65536.0);
+  }
+  auto off = [&](const std::vector<double>& record) { return std::abs(tone_in(record, f, fs) - want) / amplitude; };
+  check(off(x) < 0.05, "tone: 1 ps at 30 deg in 2 ps of noise reads within 5% (" + std::to_string(off(x)) + ")");
+  check(off(doubled) > 0.5 && near(std::abs(tone_in(doubled, f, fs)) / amplitude, 2, 0.1),
+        "tone: twice the tone reads twice, not the tone");
+  check(off(negated) > 1.5 && near(std::arg(tone_in(negated, f, fs)), phase - M_PI, 0.05),
+        "tone: the tone with its sign swapped reads 180 deg away");
+  check(off(cosine) > 1 && near(std::arg(tone_in(cosine, f, fs)), phase + M_PI / 2, 0.05),
+        "tone: a cosine reads 90 deg ahead of the sine");
+  check(off(crowded) < 0.05, "tone: ten times the tone five bins away does not leak in");
+
+  check(throws([&] { tone_in(x, f * 300.5 / 300, fs); }), "tone: a record of 300.5 periods fails");
+  check(throws([&] { tone_in({}, f, fs); }), "tone: an empty record fails");
+  check(throws([&] { tone_in(x, fs / 2, fs); }) && throws([&] { tone_in(x, 0, fs); }),
+        "tone: a tone at 0 or at fs / 2 fails");
+  std::vector<double> holed = x;
+  holed[100] = NAN;
+  check(throws([&] { tone_in(holed, f, fs); }), "tone: a record with a nan fails");
+
+  // first order at 1.2 MHz read at 0.5, 0.7, 1, 1.4 and 2 MHz
+  const std::vector<double> tones = {0.5e6, 0.7e6, 1e6, 1.4e6, 2e6};
+  auto first_order = [&](double corner) {
+    std::vector<double> gain;
+    for (double t : tones) gain.push_back(1 / std::sqrt(1 + t * t / (corner * corner)));
+    return gain;
+  };
+  double f3 = minus_3db(tones, first_order(1.2e6));
+  check(near(f3 / 1.2e6, 1, 0.05), "-3 dB: first order at 1.2 MHz reads within 5% (" + std::to_string(f3 / 1e6) + " MHz)");
+  check(near(minus_3db(tones, first_order(0.6e6)) / 0.6e6, 1, 0.05), "-3 dB: half the corner reads half");
+  check(std::isnan(minus_3db(tones, first_order(2.4e6))), "-3 dB: twice the corner, beyond the tones, is nan");
+  check(std::isnan(minus_3db(tones, first_order(0.3e6))), "-3 dB: a corner below the tones is nan");
+  std::vector<double> peaked = {1.1, 1.2, 0.9, 0.6, 0.3};
+  check(minus_3db(tones, peaked) > 1e6 && minus_3db(tones, peaked) < 1.4e6, "-3 dB: peaking above 1 is passed over");
+  check(std::isnan(minus_3db(tones, {1, 0.9, NAN, 0.5, 0.3})), "-3 dB: a gain not measured is nan");
+  check(throws([&] { minus_3db({1e6, 0.7e6, 2e6}, {1, 0.5, 0.3}); }), "-3 dB: frequencies out of order fail");
+  check(throws([&] { minus_3db(tones, {1, 0.5}); }), "-3 dB: a gain missing fails");
+  check(throws([&] { minus_3db(tones, {1, 0.9, -0.8, 0.5, 0.3}); }), "-3 dB: a negative gain fails");
+}
+
 void density_tests() {
   const double fs = 100e6, sigma = 1e-12;
   Gauss g(11);
@@ -137,7 +190,27 @@ void linear_tests() {
   doubled.beta *= 2;
   doubled.ki *= 2;
   check(near(doubled.unity() / m.unity(), 2, 0.1), "linear: twice beta gives twice the unity-gain frequency");
-  check(m.bandwidth() > m.unity() && m.bandwidth() < 2 * m.unity(), "linear: -3 dB bandwidth between f_u and 2 f_u");
+
+  // no pole, no delay: K (s + w_z) / s^2, with K = K_bb beta K_dco / f_dco and w_z = ki f_ref / beta
+  LinearLoop second = m;
+  second.a = 0;
+  second.delay = 0;
+  double k = m.kbb() * m.beta * m.k_dco / m.f_dco, w_z = m.ki * m.f_ref / m.beta;
+  double w_n = std::sqrt(k * w_z), zeta = k / (2 * w_n), spread = 1 + 2 * zeta * zeta;
+  double f_3db = w_n * std::sqrt(spread + std::sqrt(spread * spread + 1)) / (2 * M_PI);
+  double w_u = std::sqrt((k * k + std::sqrt(k * k * k * k + 4 * k * k * w_z * w_z)) / 2);
+  check(near(second.bandwidth() / f_3db, 1, 0.05), "linear: second-order -3 dB at w_n sqrt(1 + 2 zeta^2 + sqrt(...)) (" +
+                                                       std::to_string(second.bandwidth() / 1e6) + " against " +
+                                                       std::to_string(f_3db / 1e6) + " MHz)");
+  check(near(second.unity() / (w_u / (2 * M_PI)), 1, 0.05), "linear: second-order unity gain in closed form");
+  double pm_second = std::atan(w_u / w_z) * 180 / M_PI;
+  check(near(second.phase_margin() / pm_second, 1, 0.05), "linear: second-order margin atan(w_u / w_z) (" +
+                                                              std::to_string(second.phase_margin()) + " deg)");
+  LinearLoop first = second;
+  first.ki = 0;
+  check(near(first.bandwidth() / (k / (2 * M_PI)), 1, 0.05) && near(first.unity() / (k / (2 * M_PI)), 1, 0.05),
+        "linear: first-order -3 dB and unity gain both at K / 2 pi (" + std::to_string(first.bandwidth() / 1e6) + " MHz)");
+  check(!near(first.bandwidth() / (2 * k / (2 * M_PI)), 1, 0.05), "linear: and not at twice that");
 
   LinearLoop plain = m;
   plain.a = 0;
@@ -149,6 +222,36 @@ void linear_tests() {
   double open_loop = m.beta * m.k_dco * std::sqrt((1 - 2 / M_PI) / 3);
   check(m.sigma_df(m.f_ref / 2) < 1.1 * open_loop && m.sigma_df(m.f_ref / 2) > 0.7 * open_loop,
         "linear: sigma_df from the sign noise near beta sqrt((1 - 2/pi) / 3) LSB");
+
+  // the sign's noise alone on a slow loop (sigma_t 300 ps, no integral): beta K_dco through the pole,
+  // sigma_df^2 = (beta K_dco)^2 2 (1 - 2/pi) / f_ref f_p atan(f_max / f_p); plain PI grows as sqrt(f_max)
+  LinearLoop slow = m;
+  slow.sigma_t = 300e-12;
+  slow.ki = 0;
+  double f_p = std::log(2.0) * m.f_ref / (2 * M_PI);
+  double open_pole = m.beta * m.k_dco * std::sqrt(2 * (1 - 2 / M_PI) / m.f_ref * f_p * std::atan(m.f_ref / 2 / f_p));
+  check(near(slow.sigma_df(m.f_ref / 2) / open_pole, 1, 0.05), "linear: sigma_df of the sign noise through the pole in "
+                                                                "closed form (" + std::to_string(slow.sigma_df(m.f_ref / 2) / open_pole) + ")");
+  slow.a = 0;
+  check(near(slow.sigma_df(8 * m.f_ref) / slow.sigma_df(m.f_ref / 2), 4, 0.2), "linear: plain PI on the sign noise grows as sqrt(f_max)");
+
+  // the DCO's FM reaches K_dco y through L / (1 + L): all of it well inside the band, |L|^2 of it far above
+  LinearLoop quiet = m, loud = m;
+  loud.s_dco = white_fm_density(-90);
+  loud.f_corner = 1e5;
+  auto dco_part = [&](double f) { return loud.s_df(f) - quiet.s_df(f); };
+  double inside = loud.s_dco * (1 + loud.f_corner / 1e4);
+  check(near(dco_part(1e4) / inside, 1, 0.05), "linear: the DCO's term at 10 kHz is its own FM density (" +
+                                                   std::to_string(dco_part(1e4) / inside) + ")");
+  const double far = 40e6, w = 2 * M_PI * far;
+  double l_far = m.kbb() * std::abs(std::complex<double>(m.beta, -m.ki * m.f_ref / w)) /
+                 std::sqrt(1 + std::pow(far / f_p, 2)) * m.k_dco / (m.f_dco * w);
+  double outside = loud.s_dco * (1 + loud.f_corner / far) * l_far * l_far;
+  check(near(dco_part(far) / outside, 1, 0.05), "linear: the DCO's term at 40 MHz is its FM density times |L|^2 (" +
+                                                    std::to_string(dco_part(far) / outside) + ")");
+  LinearLoop louder = loud;
+  louder.s_dco *= 2;
+  check(near((louder.s_df(far) - quiet.s_df(far)) / dco_part(far), 2, 1e-6), "linear: twice the DCO's FM, twice its term");
 
   // output noise by source
   check(near(std::abs(m.closed(1e4)), 1, 0.01) && std::abs(m.closed(40e6)) < 0.1,
@@ -310,6 +413,7 @@ void param_tests() {
 int main(int argc, char** argv) {
   if (argc > 1) root = std::string(argv[1]) + "/";
   spur_tests();
+  tone_tests();
   density_tests();
   worst_tests();
   linear_tests();

@@ -404,6 +404,13 @@ were retired with the two-run form; the table is kept as the record of the swap.
   2.5 ns after its change, against 2.3% at tt: the ring's slower settling there is the likely cause,
   not yet tried with longer settling. Open: the row fine_step is met with the 57.1 kHz figure, which
   errs high, but the model's tuning in that band is about 0.6 MHz off at its ends.
+- **The measured bandwidth is 4 to 33% below the linearised loop's** (model, the schematic's parameter
+  files, seed 1). The event-driven loop's response to a reference tone shows none of the linearised
+  loop's peaking and lies 10 to 20% under it from f_u to 1.4 f_u, though the time error's density at
+  zero reads 1.13 times a Gaussian's. Cause not found. Open: the two differ by more than 15% at three
+  words at each corner, so phase_margin_deg is nan (doc/model.md).
+- **test_loop hung on exit.** Cause: deleting a Verilated model while another is alive waits for ever
+  on Verilator 5.046's scope table. Fix: one Loop lives at a time in the test.
 
 ## Noise bench (benches/model_noise.py)
 - **ISF from one kicked run scattered 55 fs a crossing.** Cause: the ring's frequency still creeps

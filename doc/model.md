@@ -86,13 +86,16 @@ the figures use beta and ki as STATUS2's gain leaves them.
 
 | figure | meaning |
 |---|---|
-| fine_step_ratio | largest fine step of the band used over sigma_df, the rms of LSB_Hz x y sampled once a reference cycle in an unquantised locked run with noise; the worst word |
+| fine_step_ratio | largest fine step of the band the loop locked in (the core's band at the end of the unquantised and of the quantised run, the larger step of the two) over sigma_df, the rms of LSB_Hz x y sampled once a reference cycle in an unquantised locked run with noise; the worst word |
 | quant_ratio | rms jitter of the quantised run over that of the unquantised run, same seed; the word farthest from 1 |
 | sdf_growth_pi, sdf_growth_pole | sigma_df of the linearised loop integrated to 8 f_ref over that to f_ref/2 (continuous-time integrand, from 1 kHz), plain PI and PI with the pole at a = 1/2 |
 | sdf_growth_pi_sign_only | the plain PI ratio with the detector's sign noise alone |
 | coldstart_us | reset to the lock flag, the worst of eight divider phases at each of eight words across one band step about 28.75 |
 | relock_us, unlock_us | locked at 28.75, a write of 28.85: the time from the write until lock returns, and until it falls (which must be within 1 us); the worst of eight phases |
-| bandwidth_mhz, phase_margin_deg | closed-loop -3 dB bandwidth and margin of the linearised loop, K_bb = sqrt(2/pi) / sigma_t with sigma_t measured in that word's locked noisy run; the bandwidth farthest from 3 MHz and the least margin |
+| bandwidth_mhz | closed-loop -3 dB bandwidth, reference to output phase, measured in the event-driven loop with a reference tone (below); the word farthest from 3 MHz, nan if a word was not measured |
+| bandwidth_linear_mhz | the same from the linearised loop, K_bb = sqrt(2/pi) / sigma_t with sigma_t measured in that word's quantised locked run; the word farthest from 3 MHz |
+| bandwidth_agreement | the largest of abs(measured / linear - 1) over the words |
+| phase_margin_deg | the least margin of the linearised loop over the words; nan unless every word's measured and linear bandwidths agree within 15% |
 | jitter_ps | rms output phase error from 10 kHz to 50 MHz, sampled at the reference edges, of the quantised locked run with noise; the worst word. An estimate from the DCO's .noise and ISF figures, not a transistor transient |
 | spur_dbc | the worst fractional sideband over the six spur words, after LMS, from G's reset value and from it +-30% |
 | sigma_t_ps, sigma_df_khz, sigma_df_linear_khz, fine_step_max_khz | at 28.75 |
@@ -109,6 +112,43 @@ T + settle_delay + settle_tau (the hold's half period, the logic's half period, 
 noise is the sign's own (1 - 2/pi a decision), the white time noise of reference, DTC and detector, and
 the DCO's frequency noise.
 
+The bandwidth is measured on each word's quantised locked run once its record is taken. The reference
+edges are then moved to k T + A sin(2 pi f k T), with A half of that run's sigma_t (1.8 to 2.8 ps), at
+five frequencies in turn: 0.5, 0.7, 1, 1.4 and 2 times the linearised loop's unity-gain frequency, each
+rounded to a bin of the 2^17-cycle record and kept off the lines of a fractional word's pattern. After
+1024 cycles the output phase (the phase error at the ideal edges) is recorded for 2^17 cycles and
+correlated with the tone over its whole periods. Its amplitude over A, with the sign taken so that an
+output that follows the reference reads +1, is H(f). bandwidth_mhz is where |H| first falls through
+1/sqrt(2), read straight between the two tones on either side in log f and log |H|. A word whose
+tones do not bracket -3 dB prints a note and reads nan, so the row fails. The loop's own noise, read
+on the bins beside each tone, is 3 to 4% of A, which moves a word's -3 dB frequency by about 5%. The
+detector stays linear in a tone of this size: at 28.75 at tt, in a development build with 2^19 cycles a
+tone, half of sigma_t read 2.34 MHz, a quarter 2.29 MHz and a whole sigma_t 2.68 MHz. The tones add
+about 4 x 10^6 reference cycles a corner, 15 s at tt where the whole run took 19 s without them.
+
+The measured bandwidth is 4 to 33% below the linearised loop's at every word and corner of the
+schematic parameter files (seed 1). It is more than 15% below at three of the six words at each corner,
+so phase_margin_deg is nan at all three:
+
+| corner | bandwidth_mhz (word) | bandwidth_linear_mhz (word) | bandwidth_agreement (word) |
+|---|---|---|---|
+| tt | 2.23 (28.75) | 2.77 (28 + 2^-10) | 0.253 (28.75) |
+| ss_hot | 2.26 (28.0) | 3.53 (30.0) | 0.227 (30.0) |
+| ff_cold | 2.08 (29.75) | 2.69 (28 + 2^-10) | 0.326 (29.75) |
+
+The loop locks 28.0 and 28 + 2^-10 in band 32 at tt, and 28 + 2^-10 in band 6 at ff_cold, one band
+above the set-up's. The linearised loop takes the mean step of the band locked in, so its figures
+there (2.77 and 2.69 MHz) differ from those with the set-up's band (2.70 and 2.64 MHz).
+
+Measured H follows the linearised loop's phase within a few degrees up to f_u, but shows none of its
+9% peaking near 0.5 f_u, lies up to 20% below it between f_u and 1.4 f_u, and comes back to it near
+2 f_u. The time error's density at
+zero is about 1.13 times that of a Gaussian of the same sigma_t at every word at tt (read in a
+development build), so the detector's gain for slow inputs errs the other way, and the gap is not in
+K_bb = sqrt(2/pi) / sigma_t alone. With the loop-gain calibration off the gap is about the same (1.36
+against 1.70 MHz at 28.75 at tt, `--locked-only --no-cal`, with A a quarter of sigma_t and 2^18 cycles
+a tone). Every measured figure is within the 2 to 4 MHz row, ff_cold's with the least room.
+
 The jitter is a Welch estimate (Hann, 2^14-sample segments, half overlap). A spur is read from the
 phase record averaged over whole periods of the fractional pattern: a harmonic of amplitude A (rad)
 gives two sidebands of A/2 each.
@@ -118,6 +158,7 @@ gives two sidebands of A/2 each.
 | run | reference cycles |
 |---|---|
 | locked run, each word, quantised and unquantised | to lock (at most 2^15), 6000, then 8192 at a time until G holds within 3 codes (at most 2^18 in all), then 2^17 recorded |
+| reference tone, each loop word | after the quantised run's record, five tones, each 1024 cycles to settle and 2^17 recorded |
 | spur run, each word and G start | the same, then 2^16 recorded |
 | cold start | to lock, at most 2000 |
 | relock | to lock, 500 held, then to relock, at most 2000 |
@@ -206,14 +247,24 @@ phase wanders about 2 ps a reference cycle, four times the 0.47 ps that a tracki
 `make test-model` (part of `make test`) runs `tests/model/test_model.cpp`: the spur reading of a known
 tone, of twice that tone, of two unequal tones in both orders and of a tone at f_ref/2; white noise
 integrating to its variance; a 1 ps sine reading 0.707 ps rms in band and nothing out of it; the worst
-of a list in every order and a nan failing it; the linearised loop's unity gain, margin and sigma_df
-growth; the divider's modulus and ck8 pulse count at p = 0, 12, 13 and 14; the detector's lead window
+of a list in every order and a nan failing it; a 1 ps tone in 2 ps of white noise read within 5% in
+size and phase, with twice the tone, the tone of the other sign and a cosine each read apart from it,
+a tone ten times larger five bins away left out, and a record of 300.5 periods, an empty record or one
+with a nan failing; the -3 dB reading of a first-order response at 1.2 and 0.6 MHz within 5%, and nan
+where the tones do not bracket it; the linearised loop's unity gain and margin, the -3 dB bandwidth,
+unity gain and margin of its first- and second-order forms against their closed forms within 5%,
+sigma_df of the sign noise through the pole against its closed form, and the DCO's term in sigma_df at
+10 kHz (its own FM density) and at 40 MHz (that density times |L|^2); the divider's modulus and ck8 pulse count at p = 0, 12, 13 and 14; the detector's lead window
 and sign, and the DTC table; the DCO phase through a code change and under drift; the noise
 generators' densities; the parameter file cut, garbled, short or with a number as text; and the tuning
 fit. `tests/model/test_loop.cpp` times register reads on the Verilated core: a read completes four half
 periods of the bus clock after its first edge, at 80, 137 and 50 MHz and with the half period and the
-delay swapped, a STATUS read waits through the handshake, and a half period of 0 is refused.
+delay swapped, a STATUS read waits through the handshake, and a half period of 0 is refused. It then
+starts the loop with noise at 28.0 and 28.25 and holds the detector's time error over cycles 3000 to
+4000 under 1.5 times the figures recorded (8.36 and 2.31 ps rms), and a 20 ps reference tone at
+24.4 kHz, far inside the band, must reach the output within 0.05 of 1 (a tone of the wrong sign or
+twice the size reads 1 or more away). A tone at 0 Hz, at f_ref/2 or of nan seconds is refused.
 `tests/model/run.sh` checks that the command and the logic bench fail on bad files, that it prints every figure of
-bench model, and that the loop locked at 28.0 and 28.25 holds its detector time error under 30 ps rms
+bench model, and that `--trace` at 28.0 and 28.25 holds the same time error under the same bounds
 (with the one-cycle code slip of tests/faults/dtc_code_slip.patch applied to the first landing's logic,
 28.25 reads 176 ps).
