@@ -1,10 +1,11 @@
 #include "linear.h"
 
 #include <cmath>
+#include <stdexcept>
 
 using cplx = std::complex<double>;
 
-double LinearLoop::kbb() const { return std::sqrt(2 / M_PI) / sigma_t; }
+double LinearLoop::kbb() const { return k_bb > 0 ? k_bb : std::sqrt(2 / M_PI) / sigma_t; }
 
 cplx LinearLoop::filter(double f) const {
   cplx s(0, 2 * M_PI * f);
@@ -15,7 +16,16 @@ cplx LinearLoop::filter(double f) const {
 
 cplx LinearLoop::open(double f) const {
   cplx s(0, 2 * M_PI * f);
-  return kbb() * filter(f) * k_dco * std::exp(-s * delay) / (f_dco * s);
+  if (!sampled) return kbb() * filter(f) * k_dco * std::exp(-s * delay) / (f_dco * s);
+
+  // the code changes half a period after the edge and the ring follows settle later
+  double period = 1 / f_ref, old_share = delay / period - 0.5;
+  if (!(old_share >= 0 && old_share <= 1)) throw std::domain_error("sampled loop: delay must lie in T/2 to 3T/2");
+  cplx z1 = std::exp(-s * period);
+  double weight = a > 0 ? a : 1;   // a = 0: no pole, y follows u
+  cplx code = (beta + ki * z1 / (1.0 - z1)) * weight * z1 / (1.0 - (1 - weight) * z1);
+  cplx phase = k_dco * period / f_dco * (old_share * z1 + (1 - old_share)) / (1.0 - z1);
+  return kbb() * code * phase;
 }
 
 double LinearLoop::unity() const {

@@ -3,7 +3,10 @@
 
 // the linearised loop in continuous time: detector K_bb = sqrt(2/pi) / sigma_t, filter
 // (beta + ki / (s T)) / (1 + s / w_p) with w_p = -ln(1 - a) / T (a = 0: plain PI), DCO K_dco / s on
-// the time error, and the loop's delay
+// the time error, and the loop's delay. With sampled set, the open loop is the clocked one instead:
+// integral ki z^-1 / (1 - z^-1), pole a z^-1 / (1 - (1 - a) z^-1) as the filter's register takes it,
+// and the DCO's phase over each period from the old code until delay - T/2 after the edge and the new
+// one after; valid below f_ref / 2
 struct LinearLoop {
   double f_ref = 100e6;
   double sigma_t = 3e-12;
@@ -12,6 +15,8 @@ struct LinearLoop {
   double k_dco = 36e3;                  // Hz per fine LSB
   double f_dco = 2.875e9;
   double delay = 10e-9;                 // detector edge to frequency change, hold included
+  bool sampled = false;
+  double k_bb = 0;                      // the detector's gain, 1/s; 0: sqrt(2/pi) / sigma_t
 
   // noise at the detector: the sign's own (1 - 2/pi a decision) and white time noise
   double time_noise = 0;                // rms, s, a decision

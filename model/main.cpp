@@ -36,7 +36,7 @@ constexpr double DRIFT = 20e6 / 1e-3;   // Hz/s
 constexpr long DRIFT_CYCLES = 100000;   // 1 ms
 constexpr int WORDS_ACROSS = 8;
 constexpr long TONE_SETTLE = 1024;
-constexpr long TONE_RECORD = 1 << 17;
+constexpr long TONE_RECORD = 1 << 19;
 
 const std::vector<double> TONE_RATIOS = {0.5, 0.7, 1.0, 1.4, 2.0};  // of the linear loop's f_u
 
@@ -114,7 +114,7 @@ struct Locked {
   double word;
   int band = 0, band_unq = 0, band_setup = 0;
   double sigma_df = 0, sigma_t = 0, jitter = 0, jitter_unq = 0, step_max = 0;
-  double beta_eff = 0, ki_eff = 0, step_mean = 0;
+  double beta_eff = 0, ki_eff = 0, step_mean = 0, step_local = 0;
   long lock_losses = 0, settle = 0;
   uint32_t gain = 64;
   bool locked = true;
@@ -123,12 +123,16 @@ struct Locked {
   std::vector<double> tone_hz;
   std::vector<std::complex<double>> response;
   double tone = 0, leakage = NaN;
+  double tone_gain = 0;                 // the loop-gain calibration's mean gain over the tones
+  double k_detector = 0;                // decision against time error at the tones, 1/s
+  int beta_reg = 0, ki_reg = 0;
   long tone_losses = 0;
   bool tone_held = true;
 };
 
 struct Record {
-  std::vector<double> f_ctrl, time_error, phase_error;
+  std::vector<double> f_ctrl, time_error, phase_error, decision;
+  std::vector<long> fine_count = std::vector<long>(2048);
   long missing = 0, lock_losses = 0;
 };
 
@@ -140,6 +144,8 @@ Record record(Loop& loop, long cycles) {
     locked = c.lock;
     r.f_ctrl.push_back(c.f_ctrl);
     r.phase_error.push_back(c.phase_error);
+    r.fine_count.at(c.fine)++;
+    r.decision.push_back(c.bb ? -1.0 : 1.0);
     if (c.edge) r.time_error.push_back(c.time_error);
     else r.missing++;
   });
@@ -169,6 +175,25 @@ LinearLoop linear_for(const Params& params, const Locked& l) {
   return m;
 }
 
+// the clocked loop at the tuning's slope where the code sits: what the tones are compared with
+LinearLoop sampled_for(const Params& params, const Locked& l) {
+  LinearLoop m = linear_for(params, l);
+  m.sampled = true;
+  m.k_dco = l.step_local;
+  return m;
+}
+
+// the same at the calibration's mean gain while the tones ran
+LinearLoop toned_for(const Params& params, const Locked& l) {
+  LinearLoop m = sampled_for(params, l);
+  if (l.tone_gain > 0) {
+    m.beta = std::min(255.0, l.beta_reg * l.tone_gain / 64) / 8.0;
+    m.ki = std::min(255.0, l.ki_reg * l.tone_gain / 64) / 1024.0;
+  }
+  if (l.k_detector > 0) m.k_bb = l.k_detector;
+  return m;
+}
+
 int period_of(double word) {
   long frac = std::lround((word - std::floor(word)) * 65536);
   long period = 65536;
@@ -181,11 +206,11 @@ int period_of(double word) {
 // sigma_t 2.68. A record of 2^17 cycles leaves the noise about 4% of the tone at each tone, and the
 // word's line prints that share as read on the bins beside them.
 void measure_response(const Params& params, Loop& loop, Locked& l) {
-  const double f_u = linear_for(params, l).unity(), bin = params.f_ref / TONE_RECORD;
+  const double f_u = sampled_for(params, l).unity(), bin = params.f_ref / TONE_RECORD;
   const long lines = l.word == std::floor(l.word) ? 0 : TONE_RECORD / period_of(l.word);
   auto clear = [&](long m) { return lines < 1 || m % lines != 0; };   // off the fractional pattern's lines
   l.tone = l.sigma_t / 2;
-  double noise = 0;
+  double noise = 0, gains = l.gain;
   int sides = 0;
   for (double ratio : TONE_RATIOS) {
     long m = std::lround(ratio * f_u / bin);
@@ -196,6 +221,10 @@ void measure_response(const Params& params, Loop& loop, Locked& l) {
     Record r = record(loop, TONE_RECORD);
     l.tone_losses += r.lock_losses;
     if (r.missing > 0 || r.lock_losses > 0) l.tone_held = false;
+    gains += (status2(loop) >> 16) & 0xFF;
+    if (r.missing == 0)
+      l.k_detector += std::abs(tone_in(r.decision, m * bin, params.f_ref) / tone_in(r.time_error, m * bin, params.f_ref)) /
+                      TONE_RATIOS.size();
 
     // the output's edges move against the phase error
     l.tone_hz.push_back(m * bin);
@@ -208,6 +237,7 @@ void measure_response(const Params& params, Loop& loop, Locked& l) {
   }
   loop.set_tone(0, 0);
   l.leakage = std::sqrt(noise / sides) / l.tone;
+  l.tone_gain = gains / (TONE_RATIOS.size() + 1);
 }
 
 // phase, if given, receives the quantised run's phase record; tones adds the response at the tones
@@ -243,6 +273,8 @@ Locked locked_run(const Params& params, const Tuning& tuning, double word, uint6
       if (phase) *phase = r.phase_error;
       uint32_t gain = (status2(*loop) >> 16) & 0xFF;
       out.gain = gain;
+      out.beta_reg = s.beta;
+      out.ki_reg = s.ki;
       out.beta_eff = std::min(255u, s.beta * gain / 64) / 8.0;
       out.ki_eff = std::min(255u, s.ki * gain / 64) / 1024.0;
 
@@ -250,6 +282,12 @@ Locked locked_run(const Params& params, const Tuning& tuning, double word, uint6
       out.band = loop->core().band();
       out.step_mean = tuning.step_mean(out.band);
       out.step_max = std::max(tuning.step_max(out.band), tuning.step_max(out.band_unq));
+
+      // the tuning's step where the code sits, weighted by the time the code spent there
+      double steps = 0;
+      for (int code = 0; code < 2047; code++)
+        steps += r.fine_count[code] * (tuning.freq(out.band, code + 1) - tuning.freq(out.band, code));
+      out.step_local = steps / (RECORD - r.fine_count[2047]);
       if (tones && out.locked) measure_response(params, *loop, out);
     }
   }
@@ -431,7 +469,7 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
   for (double word : LOOP_WORDS) runs.push_back(locked_run(params, tuning, word, seed, nullptr, true));
   std::vector<double> fine_ratio, quant_ratio, jitter, bandwidth, bandwidth_linear, agreement, margin;
   for (const Locked& l : runs) {
-    LinearLoop m = linear_for(params, l);
+    LinearLoop m = toned_for(params, l);
     double bw_linear = m.bandwidth(), pm = m.phase_margin();
     std::vector<double> gains;
     for (const auto& h : l.response) gains.push_back(std::abs(h));
@@ -452,7 +490,9 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
         std::printf("%s %.3f at %.3f MHz (%.0f deg; linear %.3f, %.0f deg)", i ? "," : "", std::abs(l.response[i]),
                     l.tone_hz[i] / 1e6, std::arg(l.response[i]) * 180 / M_PI, std::abs(m.closed(l.tone_hz[i])),
                     std::arg(m.closed(l.tone_hz[i])) * 180 / M_PI);
-      std::printf(", noise %.1f%% of the tone, %ld losses of lock\n", l.leakage * 100, l.tone_losses);
+      std::printf(", noise %.1f%% of the tone, %ld losses of lock; detector gain %.3f of sqrt(2/pi) / sigma_t, "
+                  "calibration gain %.1f/64, local step %.2f kHz\n", l.leakage * 100, l.tone_losses,
+                  l.k_detector * l.sigma_t / std::sqrt(2 / M_PI), l.tone_gain, l.step_local / 1e3);
       if (l.locked && l.tone_held && std::isnan(bw))
         std::printf("word %.6f: the tones do not bracket -3 dB, so its bandwidth is nan\n", l.word);
     }

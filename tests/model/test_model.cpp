@@ -1,4 +1,5 @@
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <functional>
@@ -211,6 +212,34 @@ void linear_tests() {
   check(near(first.bandwidth() / (k / (2 * M_PI)), 1, 0.05) && near(first.unity() / (k / (2 * M_PI)), 1, 0.05),
         "linear: first-order -3 dB and unity gain both at K / 2 pi (" + std::to_string(first.bandwidth() / 1e6) + " MHz)");
   check(!near(first.bandwidth() / (2 * k / (2 * M_PI)), 1, 0.05), "linear: and not at twice that");
+
+  // clocked loop: plain proportional path, unit detector gain, c = K_dco T / f_dco
+  LinearLoop clocked = m;
+  clocked.sampled = true;
+  clocked.k_bb = 1;
+  clocked.beta = 1;
+  clocked.ki = 0;
+  clocked.a = 0;
+  double c = clocked.k_dco / clocked.f_ref / clocked.f_dco;
+  clocked.delay = 1 / m.f_ref;   // the new code for the second half of each period
+  std::complex<double> quarter = clocked.open(m.f_ref / 4);
+  check(std::abs(quarter / c + 0.5) < 1e-9, "clocked: L(f_ref / 4) = -c / 2 with the code half a period late");
+  clocked.delay = 0.5 / m.f_ref;  // the new code for the whole period
+  quarter = clocked.open(m.f_ref / 4);
+  check(std::abs(quarter / c - std::complex<double>(-0.5, -0.5)) < 1e-9,
+        "clocked: L(f_ref / 4) = -(1 + j) c / 2 with the code on the edge");
+  LinearLoop continuous = m, fast = m;
+  fast.sampled = true;
+  check(near(std::abs(fast.open(1e5) / continuous.open(1e5)), 1, 0.02) &&
+            std::fabs(std::arg(fast.open(1e5) / continuous.open(1e5))) < 0.5 * M_PI / 180,
+        "clocked: the continuous loop within 2% and 0.5 deg at 100 kHz");
+  double lead = std::arg(fast.open(3e6) / continuous.open(3e6)) * 180 / M_PI;
+  double pole_lead = 360 * 3e6 * 0.5 / m.f_ref;
+  check(near(lead, pole_lead, 1.5), "clocked: the register's pole leads the continuous one by half a period at 3 MHz (" +
+                                        std::to_string(lead) + " deg against " + std::to_string(pole_lead) + ")");
+  LinearLoop measured = fast;
+  measured.k_bb = 2 * fast.kbb();
+  check(near(std::abs(measured.open(3e6) / fast.open(3e6)), 2, 1e-9), "clocked: a detector gain set replaces sqrt(2/pi) / sigma_t");
 
   LinearLoop plain = m;
   plain.a = 0;
