@@ -47,7 +47,8 @@ GUARD = 0.2e-9
 MODEL = os.path.join(ROOT, "build", "model", "sprigmodel")
 POOL = ThreadPoolExecutor(1)
 MODEL_FIGURES = ["fine_step_ratio", "quant_ratio", "sdf_growth_pi", "sdf_growth_pole", "coldstart_us",
-                 "relock_us", "bandwidth_mhz", "phase_margin_deg", "jitter_ps", "spur_dbc"]
+                 "relock_us", "bandwidth_mhz", "phase_margin_deg", "jitter_ps", "spur_dbc", "cal_settle_us",
+                 "cal_error_rms_ps"]
 
 
 LAPS = [time.time(), 0.0]

@@ -265,6 +265,61 @@ SpurRun spur_run(const Params& params, const Tuning& tuning, double word, uint32
   return out;
 }
 
+// G after lock, from reset with CTRL = run, read every microsecond: the time until it stays within 2% of
+// its final value (its mean over the window's last 50 us), and the detector's rms error over the first
+// 100 us. G must hold for the window's last 100 us at least, or the time is not measured (nan).
+constexpr long CAL_WINDOW = 30000;
+constexpr long CAL_TAIL = 5000;
+constexpr long CAL_READ = 100;
+constexpr long CAL_ERROR = 10000;
+constexpr double CAL_BAND = 0.02;
+
+struct CalRun {
+  double settle_us = NaN, error_rms = NaN;
+  uint32_t g_lock = 0;
+  double g_final = NaN;
+  long lock_losses = 0;
+};
+
+CalRun cal_run(const Params& params, const Tuning& tuning, double word, uint64_t seed) {
+  CalRun out;
+  LoopOptions o;
+  o.seed = seed;
+  auto loop = locked_loop(params, tuning, word, o);
+  if (!loop) return out;
+  const long start = loop->cycle();
+  double sum = 0;
+  long edges = 0;
+  bool locked = true;
+  auto each = [&](const Cycle& c) {
+    if (c.k - start < CAL_ERROR && c.edge) sum += c.time_error * c.time_error, edges++;
+    if (locked && !c.lock) out.lock_losses++;
+    locked = c.lock;
+  };
+  std::vector<std::pair<long, uint32_t>> g;
+  auto read_g = [&] {
+    loop->read(STATUS, each);
+    g.emplace_back(loop->cycle() - start, loop->read(STATUS2, each) & 0xFFF);
+  };
+  read_g();
+  out.g_lock = g.front().second;
+  while (loop->cycle() - start < CAL_WINDOW) {
+    loop->run(CAL_READ, each);
+    read_g();
+  }
+  double tail = 0;
+  long n = 0;
+  for (const auto& [k, v] : g)
+    if (k >= CAL_WINDOW - CAL_TAIL) tail += v, n++;
+  out.g_final = tail / n;
+  long settled = 0;
+  for (const auto& [k, v] : g)
+    if (std::fabs(v - out.g_final) > CAL_BAND * out.g_final) settled = k;
+  if (out.lock_losses == 0 && settled <= CAL_WINDOW - 2 * CAL_TAIL) out.settle_us = settled / params.f_ref * 1e6;
+  out.error_rms = edges ? std::sqrt(sum / edges) : NaN;
+  return out;
+}
+
 // from reset with CTRL = run (search on) to the lock flag
 double start_run(const Params& params, const Tuning& tuning, double word, double start_phase, uint64_t seed) {
   LoopOptions o;
@@ -521,6 +576,26 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
     std::printf("note: this sprig_core has no LMS on G, so no spur after convergence is measured\n");
     print("spur_fixed_g_dbc", worst(spurs));
     print("spur_dbc", NaN);
+  }
+
+  // G from its reset at each spur word: time to within 2% after lock, and the error meanwhile
+  if (Core::has_lms && Core::has_sequencer) {
+    std::vector<double> settles;
+    double error_rms = NaN;
+    for (double word : SPUR_WORDS) {
+      CalRun run = cal_run(params, tuning, word, seed);
+      std::printf("cal word %.6f: G %u at lock, %.1f final, within 2%% from %.2f us after lock, %ld losses of "
+                  "lock, detector error %.2f ps rms over the first 100 us\n", word, run.g_lock, run.g_final,
+                  run.settle_us, run.lock_losses, run.error_rms * 1e12);
+      settles.push_back(run.settle_us);
+      if (word == SPUR_WORDS.front()) error_rms = run.error_rms;
+    }
+    print("cal_settle_us", worst(settles));
+    print("cal_error_rms_ps", error_rms * 1e12);
+  } else {
+    std::printf("note: cal_settle_us needs the sequencer's lock flag and the LMS, which this sprig_core lacks\n");
+    print("cal_settle_us", NaN);
+    print("cal_error_rms_ps", NaN);
   }
   return 0;
 }

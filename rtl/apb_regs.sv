@@ -6,7 +6,7 @@ module apb_regs #(
   parameter logic [7:0]  KI_RST   = 8'd60,
   parameter logic [1:0]  A_RST    = 2'd1,
   parameter logic [3:0]  MU_RST   = 4'd3,
-  parameter logic [11:0] G_RST    = 12'd2400,
+  parameter logic [11:0] G_RST    = 12'd2957,
   parameter logic [5:0]  BAND_RST = 6'd32,
   parameter logic [10:0] FINE_RST = 11'd1024
 ) (

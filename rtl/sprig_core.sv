@@ -6,7 +6,9 @@ module sprig_core #(
   parameter logic [7:0]  KI_RST   = 8'd60,
   parameter logic [1:0]  A_RST    = 2'd1,
   parameter logic [3:0]  MU_RST   = 4'd3,
-  parameter logic [11:0] G_RST    = 12'd2400,
+  // Typical G at FCW_RST, 16 / (f_ref lsb word), lsb = 1.882 ps the least-squares slope of the tt delay
+  // table over codes 4 to 200 (those in use)
+  parameter logic [11:0] G_RST    = 12'((64'd85027 << 16) / 64'(FCW_RST)),
   parameter logic [5:0]  BAND_RST = 6'd32,
   parameter logic [10:0] FINE_RST = 11'd1024
 ) (
@@ -147,9 +149,11 @@ module sprig_core #(
 
   assign fast = (state != 4'd6) ? 2'd0 : (gear == 2'd2) ? 2'd3 : (gear == 2'd1) ? 2'd2 : 2'd1;
 
+  // a search ends in PRESET (4), where the wrap gear restarts
   dtc_ctrl #(.G_RST(G_RST)) u_dtc (
     .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero && !probe_on), .lms_en(ctrl[4] && (tracking || state == 4'd6)), .mu(mu), .fast(fast), .bb(bb),
-    .dither_en(ctrl[6]), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
+    .dither_en(ctrl[6]), .dither(dither), .g_wr(g_wr), .g_in(g_in), .word(word), .reload(fcw_wr),
+    .restart(state == 4'd4), .lock(lock), .d(d), .d_sat(d_sat), .g(g)
   );
 
   loop_gain_cal u_cal (

@@ -47,7 +47,8 @@ bench_fails "on an unknown check" "$nominal" --only none
 
 if "$model" "$nominal" > "$tmp/figures" 2> "$tmp/err"; then
   for name in fine_step_ratio quant_ratio sdf_growth_pi sdf_growth_pole coldstart_us relock_us \
-              bandwidth_mhz phase_margin_deg jitter_ps spur_dbc sigma_t_ps sigma_df_khz; do
+              bandwidth_mhz phase_margin_deg jitter_ps spur_dbc sigma_t_ps sigma_df_khz cal_settle_us \
+              cal_error_rms_ps; do
     if grep -Eq "^$name = " "$tmp/figures"; then
       echo "PASS  sprigmodel prints $name: $(grep -E "^$name = " "$tmp/figures" | sed 's/.* = //')"
     else

@@ -161,7 +161,7 @@ module tb_apb_regs;
   endtask
 
   logic [31:0] RST_VALUE [0:4] = '{32'h01, 32'h1CC000, {14'd0, 2'd1, 8'd60, 8'd30},
-                                   {4'd0, 12'd2400, 12'd0, 4'd3}, {5'd0, 11'd1024, 10'd0, 6'd32}};
+                                   {4'd0, 12'd2957, 12'd0, 4'd3}, {5'd0, 11'd1024, 10'd0, 6'd32}};
   logic [31:0] MASK [0:4] = '{32'hFF, 32'h1FFFFF, 32'h3FFFF, 32'h0FFF000F, 32'h07FF003F};
 
   initial begin
@@ -179,7 +179,7 @@ module tb_apb_regs;
     // reset values, both sides
     bad = 0;
     if (ctrl !== 8'h01 || fcw !== 21'h1CC000 || beta !== 8'd30 || ki !== 8'd60 || a_sh !== 2'd1 ||
-        mu !== 4'd3 || g_in !== 12'd2400 || band_preset !== 6'd32 || fine_preset !== 11'd1024 ||
+        mu !== 4'd3 || g_in !== 12'd2957 || band_preset !== 6'd32 || fine_preset !== 11'd1024 ||
         fcw_wr !== 1'b0 || g_wr !== 1'b0) begin
       bad++;
       fail("reset: clk-side outputs are not the parameters");

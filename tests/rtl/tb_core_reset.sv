@@ -125,7 +125,7 @@ module tb_core_reset;
     logic [31:0] got;
     bit error;
     int bad;
-    want = '{32'h0000_0001, 32'h001C_C000, 32'h0001_3C1E, 32'h0960_0003, 32'h0400_0020, 32'h0, 32'h0, 32'h0};
+    want = '{32'h0000_0001, 32'h001C_C000, 32'h0001_3C1E, 32'h0B8D_0003, 32'h0400_0020, 32'h0, 32'h0, 32'h0};
     bad = 0;
     for (int i = 0; i < 8; i++) begin
       if (i == 5) continue;   // STATUS moves with the search already under way

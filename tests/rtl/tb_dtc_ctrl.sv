@@ -4,6 +4,7 @@ module tb_dtc_ctrl;
   localparam int D_OFF = 4;
   localparam int G_MIN = 1024;
   localparam int G_MAX = 4000;
+  localparam int G_RST = 2957;
 
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
@@ -17,6 +18,10 @@ module tb_dtc_ctrl;
   logic signed [1:0] dither = 2'sd0;
   logic              g_wr = 1'b0;
   logic [11:0]       g_in = '0;
+  logic [20:0]       word = 21'h1CC000;
+  logic              reload = 1'b0;
+  logic              restart = 1'b0;
+  logic              lock = 1'b0;
   logic [7:0]        d;
   logic              d_sat;
   logic [11:0]       g;
@@ -25,7 +30,8 @@ module tb_dtc_ctrl;
 
   dtc_ctrl dut (
     .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(fast), .bb(bb),
-    .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
+    .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .word(word), .reload(reload),
+    .restart(restart), .lock(lock), .d(d), .d_sat(d_sat), .g(g)
   );
 
   // parameters overridden
@@ -34,7 +40,8 @@ module tb_dtc_ctrl;
   logic [11:0] g2;
   dtc_ctrl #(.D_OFF(8'd0), .G_RST(12'd16)) dut2 (
     .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .fast(2'd0), .bb(1'b0),
-    .dither_en(dither_en), .dither(dither), .g_wr(1'b0), .g_in(12'd0), .d(d2), .d_sat(d2_sat), .g(g2)
+    .dither_en(dither_en), .dither(dither), .g_wr(1'b0), .g_in(12'd0), .word(21'h1CC000), .reload(1'b0),
+    .restart(1'b0), .lock(1'b0), .d(d2), .d_sat(d2_sat), .g(g2)
   );
 
   // frac_acc feeding dtc_ctrl, as in sprig_core
@@ -47,7 +54,8 @@ module tb_dtc_ctrl;
   frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(2'sd0), .p(pa), .r(ra));
   dtc_ctrl u_dtca (
     .clk(clk), .rst_n(rst_n), .r(ra), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .fast(2'd0), .bb(1'b0),
-    .dither_en(1'b0), .dither(2'sd0), .g_wr(1'b0), .g_in(12'd0), .d(da), .d_sat(da_sat), .g(ga)
+    .dither_en(1'b0), .dither(2'sd0), .g_wr(1'b0), .g_in(12'd0), .word(fcw), .reload(1'b0), .restart(1'b0),
+    .lock(1'b0), .d(da), .d_sat(da_sat), .g(ga)
   );
 
   always #5 clk = ~clk;
@@ -86,7 +94,7 @@ module tb_dtc_ctrl;
     longint step, acc_n;
     @(posedge clk);
     if (!rst_n) begin
-      acc_ref = 64'(2400) <<< 12;
+      acc_ref = 64'(G_RST) <<< 12;
       hp_ref = 0;
       rq_ref = 0;
       d_ref = D_OFF;
@@ -126,6 +134,77 @@ module tb_dtc_ctrl;
     g_wr = 1'b0;
   endtask
 
+
+  // plain edges, no reference
+  task automatic step_clk(input int n);
+    repeat (n) begin
+      @(posedge clk);
+      @(negedge clk);
+    end
+  endtask
+
+  // G written without the reference, and the reference taken up from the design afterwards
+  task automatic put_g(input int gv);
+    g_wr = 1'b1;
+    g_in = 12'(gv);
+    step_clk(1);
+    g_wr = 1'b0;
+  endtask
+
+  task automatic take_up_reference();
+    acc_ref = longint'(dut.acc);
+    hp_ref = longint'(dut.hp);
+    rq_ref = int'(dut.r_q);
+    clip_ref = dut.clip_q;
+  endtask
+
+  // a word written: G read back once the scale has gone through
+  task automatic new_word(input logic [20:0] w, output int gv);
+    word = w;
+    reload = 1'b1;
+    step_clk(1);
+    reload = 1'b0;
+    step_clk(4);
+    gv = int'(g);
+  endtask
+
+  // One wrap at 28 + 2^-10 in lock, with the wrap gear armed: the residue carries, and the detector then
+  // gives a run of run_len decisions of one sign, as the loop slews out the step. With G high the DTC
+  // edge comes early after a carry, so the run is of leads (bb high); lead_run gives that sign. The
+  // fraction of the G error removed comes back.
+  task automatic wrap_case(input int g0, input int g_true, input int run_len, input bit lead_run, input bit arm,
+                           output real removed);
+    put_g(g0);
+    lms_en = 1'b1;
+    lock = 1'b1;
+    frac_zero = 1'b0;
+    restart = arm;
+    r = 16'hFE00;
+    bb = 1'b0;
+    step_clk(1);
+    restart = 1'b0;
+    for (int k = 0; k < 8; k++) begin
+      r = r + 16'd64;
+      bb = !bb;
+      step_clk(1);
+    end
+    r = 16'd0;
+    bb = lead_run;
+    for (int k = 0; k <= run_len; k++) begin
+      step_clk(1);
+      r = r + 16'd64;
+    end
+    for (int k = 0; k < 40; k++) begin
+      bb = !bb;
+      step_clk(1);
+      r = r + 16'd64;
+    end
+    removed = real'(g0 - int'(g)) / real'(g0 - g_true);
+    lms_en = 1'b0;
+    lock = 1'b0;
+    bb = 1'b0;
+  endtask
+
   initial begin
     int bad, b, first_sat, last_unsat;
 
@@ -135,7 +214,7 @@ module tb_dtc_ctrl;
     r = 16'hFFFF;
     repeat (2) cycle(b);
     bad = b;
-    if (g !== 12'd2400 || d !== 8'(D_OFF) || d_sat !== 1'b0) begin
+    if (g !== 12'(G_RST) || d !== 8'(D_OFF) || d_sat !== 1'b0) begin
       bad++;
       fail($sformatf("reset: g %0d d %0d sat %b", g, d, d_sat));
     end
@@ -143,7 +222,7 @@ module tb_dtc_ctrl;
       bad++;
       fail($sformatf("reset with D_OFF = 0, G_RST = 16: g %0d d %0d", g2, d2));
     end
-    if (bad == 0) $display("PASS: reset: G = 2400 (150.0), d = D_OFF = 4, d_sat = 0; parameters override");
+    if (bad == 0) $display("PASS: reset: G = 2957 (184.8, typical at 28.75), d = D_OFF = 4, d_sat = 0; parameters override");
     rst_n = 1'b1;
 
     // rounding: every residue at G = 150.0, 128.0 and 1.0
@@ -220,6 +299,100 @@ module tb_dtc_ctrl;
     dither_en = 1'b0;
     if (bad == 0)
       $display("PASS: dither: D_OFF +- 1 at r = 0, nothing when disabled; G = 250.0 keeps the top code unclipped");
+
+    // G with the word: a write scales G by old / new word (28.75 to 29.5, then 28.0 from a written G)
+    bad = 0;
+    begin
+      int g_a, g_b;
+      real ratio;
+      put_g(G_RST);
+      new_word(21'h1D8000, g_a);
+      if (g_a < 2879 || g_a > 2885) begin
+        bad++;
+        fail($sformatf("word 28.75 to 29.5: G %0d, expected 2957 x 28.75 / 29.5 = 2881.8", g_a));
+      end
+      put_g(2000);
+      new_word(21'h1C0000, g_b);
+      ratio = real'(g_b) / 2000.0;
+      if (ratio < 1.0525 || ratio > 1.0546) begin
+        bad++;
+        fail($sformatf("word 29.5 to 28.0 from G 2000: G %0d, ratio %0.4f, expected 29.5 / 28 = 1.0536", g_b, ratio));
+      end
+      if (bad == 0)
+        $display("PASS: word writes: G 2957 at 28.75 becomes %0d at 29.5, and a written 2000 at 29.5 becomes %0d at 28.0 (x %0.4f)",
+                 g_a, g_b, ratio);
+      word = 21'h1CC000;
+      step_clk(4);
+    end
+
+    // wrap gear: G 20% high and 20% low against 2500, runs of 89 (the model loop's mean run for a 20% step
+    // before the loop-gain calibration); each must remove 35% to 65% of the error, and a run of the
+    // other sign must move G away
+    bad = 0;
+    begin
+      real up_share, down_share, swapped_share;
+      wrap_case(3000, 2500, 89, 1'b1, 1'b1, up_share);
+      wrap_case(2000, 2500, 89, 1'b0, 1'b1, down_share);
+      wrap_case(3000, 2500, 89, 1'b0, 1'b1, swapped_share);
+      if (up_share < 0.35 || up_share > 0.65 || down_share < 0.35 || down_share > 0.65) begin
+        bad++;
+        fail($sformatf("wrap gear: %0.3f of the error removed from G 3000, %0.3f from G 2000", up_share,
+                       down_share));
+      end
+      if (swapped_share >= 0.0) begin
+        bad++;
+        fail($sformatf("wrap gear: a run of the wrong sign moved G %0.3f of the way to 2500", swapped_share));
+      end
+      if (bad == 0)
+        $display("PASS: wrap gear: one wrap removes %0.2f of a 20%% high and %0.2f of a 20%% low G error; a run of the other sign moves G away (%0.2f)",
+                 up_share, down_share, swapped_share);
+    end
+
+    // wrap gear: held outside lock and at an integer word, spent after WRAPS wraps
+    bad = 0;
+    begin
+      int g0;
+      real share;
+      put_g(3000);
+      restart = 1'b1;
+      step_clk(1);
+      restart = 1'b0;
+      lms_en = 1'b1;
+      lock = 1'b1;
+      frac_zero = 1'b1;
+      step_clk(2);
+      if (dut.wraps !== 4'd0) begin bad++; fail($sformatf("integer word: %0d wraps left", dut.wraps)); end
+      frac_zero = 1'b0;
+      lms_en = 1'b0;
+      lock = 1'b0;
+      restart = 1'b1;
+      step_clk(1);
+      restart = 1'b0;
+      for (int w = 0; w < 9; w++) wrap_case(3000, 2500, 20, 1'b1, 1'b0, share);
+      if (dut.wraps !== 4'd0) begin bad++; fail($sformatf("after nine wraps: %0d wraps left", dut.wraps)); end
+      g0 = 3000;
+      put_g(g0);
+      r = 16'hFFC0;
+      lms_en = 1'b1;
+      lock = 1'b0;
+      restart = 1'b1;
+      step_clk(1);
+      restart = 1'b0;
+      r = 16'd0;
+      bb = 1'b1;
+      step_clk(60);
+      if (dut.wraps !== 4'd8 || g < 12'd2990) begin
+        bad++;
+        fail($sformatf("out of lock: %0d wraps left, G %0d from 3000", dut.wraps, g));
+      end
+      lms_en = 1'b0;
+      bb = 1'b0;
+      if (bad == 0)
+        $display("PASS: wrap gear: cleared at an integer word, spent after 8 wraps, and no wrap counted out of lock");
+      r = 16'd0;
+      step_clk(2);
+      take_up_reference();
+    end
 
     // lms, directed: a rising residue with bb low lowers G, with bb high raises it
     bad = 0;
@@ -309,8 +482,8 @@ module tb_dtc_ctrl;
     rst_n = 1'b0;
     cycle(b); bad = b;
     rst_n = 1'b1;
-    if (g !== 12'd2400) begin bad++; fail("reset after writes: G not 2400"); end
-    if (bad == 0) $display("PASS: reset after writes restores G = 150.0");
+    if (g !== 12'(G_RST)) begin bad++; fail("reset after writes: G not 2957"); end
+    if (bad == 0) $display("PASS: reset after writes restores G = 184.8");
 
     // lag: after edge j + 1 the code must be D_OFF + round(G r_j), r_j written beside p_j
     bad = 0;
@@ -324,12 +497,12 @@ module tb_dtc_ctrl;
       for (int j = 0; j < 64; j++) begin
         @(posedge clk);
         #1;
-        if (da !== 8'(code_of(2400, r_prev, D_OFF))) begin
+        if (da !== 8'(code_of(G_RST, r_prev, D_OFF))) begin
           bad++;
           fail($sformatf("lag: cycle %0d d %0d, expected D_OFF + G r_(j-1) = %0d", j, da,
-                         code_of(2400, r_prev, D_OFF)));
+                         code_of(G_RST, r_prev, D_OFF)));
         end
-        if (da === 8'(code_of(2400, ra, D_OFF))) hits_now++;
+        if (da === 8'(code_of(G_RST, ra, D_OFF))) hits_now++;
         r_prev = ra;
         @(negedge clk);
       end

@@ -15,6 +15,7 @@ module tb_dtc_loop;
   logic              frac_zero;
   logic              frac_zero_force = 1'b0;
   logic              lms_en = 1'b0;
+  logic              lock = 1'b0;
   logic              dither_en = 1'b0;
   logic              cal_en = 1'b0;
   logic [3:0]        mu = 4'd3;
@@ -44,7 +45,8 @@ module tb_dtc_loop;
 
   dtc_ctrl u_dtc (
     .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(2'd0), .bb(bb),
-    .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .d(d), .d_sat(d_sat), .g(g)
+    .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .word(fcw), .reload(1'b0),
+    .restart(1'b0), .lock(lock), .d(d), .d_sat(d_sat), .g(g)
   );
 
   loop_gain_cal u_cal (
@@ -191,13 +193,14 @@ module tb_dtc_loop;
 
   // lms from a preset G: cycles until G stays within tol codes of the truth, and the final error
   task automatic lms_case(input string name, input logic [20:0] w, input real ratio, input int cycles,
-                          input int limit);
+                          input int limit, input bit locked = 1'b0);
     real gt, gs, gm, tol;
     int  last_out, n;
     gt = g_true_of(w, 2.32);
     tol = 0.01 * gt;
     start(w, 2.32, 3.0, gt * ratio);
     lms_en = 1'b1;
+    lock = locked;
     dither_en = 1'b0;
     cal_en = 1'b0;
     last_out = 0;
@@ -220,6 +223,7 @@ module tb_dtc_loop;
     else
       $display("PASS: lms %s converges within %0d cycles", name, limit);
     lms_en = 1'b0;
+    lock = 1'b0;
   endtask
 
   // gain calibration with the LMS running: detector noise sigma_ps, DTC step lsb_ps, G from 150.0
@@ -285,6 +289,10 @@ module tb_dtc_loop;
     lms_case("28 + 2^-10 from +30%", 21'h1C0040, 1.3, 100000, 70000);
     lms_case("28.75 from -30%", 21'h1CC000, 0.7, 12000, 3000);
     lms_case("28.75 from +30%", 21'h1CC000, 1.3, 12000, 3000);
+
+    // the same slow word in lock, where the wrap gear takes the first eight wraps after reset
+    lms_case("28 + 2^-10 from -30%, wrap gear", 21'h1C0040, 0.7, 40000, 20000, 1'b1);
+    lms_case("28 + 2^-10 from +30%, wrap gear", 21'h1C0040, 1.3, 40000, 20000, 1'b1);
 
     // integer word under drift: frozen, and with the freeze lifted the gradient is still zero
     for (int force_on = 0; force_on < 2; force_on++) begin

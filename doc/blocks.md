@@ -168,7 +168,7 @@ pulled in by the proportional path alone, without an integral that overshoots by
 ## DTC code and the gain loop
 
 `dtc_ctrl` writes d = D_OFF + round(G r) + x on every logic edge, with D_OFF = 4, r the residue (0.16),
-G the gain in codes per unit residue (8.4, 12 bits, reset value G_RST = 150.0) and x the calibration
+G the gain in codes per unit residue (8.4, 12 bits, reset value G_RST) and x the calibration
 dither (-1, 0 or +1, added only with dither_en). Halves round up. A code above 255 or below 0 is held at
 the rail and sets d_sat for the cycle it is held. The offset keeps room for the dither at r = 0, so at an
 integer word the code stays at D_OFF, or D_OFF +- 1 with the dither, in every cycle but those of the
@@ -199,6 +199,34 @@ gears the step is 4h, 2h and h codes a cycle (x32, x8, x2; input `fast` of dtc_c
 |h| >= 1/4, so that a slewing loop's biased e, met over part of a slow residue ramp where h is small and
 of one sign, moves G by nothing. From the start of tracking the step is 2^-mu h again on every edge.
 
+G starts from the typical corner. G_RST is 16 T_dco / lsb at FCW_RST, 85027 / word with lsb = 1.882 ps,
+the least-squares slope of the tt delay table over codes 4 to 200 (2957, or 184.8 codes, at 28.75).
+Because the DTC step does not change with the word, a word write scales the present G by old word over
+new (input `reload`, four edges after fcw_wr), with 1/word from a line over 28.0 to 30.0 that is
+within 0.2%. A learnt or written G is therefore kept across word changes, and a search keeps G as it
+is. At ss_hot G_RST is about 20% high and at ff_cold about 7% low.
+
+A wrap (r stepping by half a period or more: the carry below a fraction of 1/2, the missing carry above
+it) steps the time error by the G error times a DCO period, and the loop slews the step out in a run of
+one sign. For the first eight wraps in lock after reset, a word write or a search (input `restart`), the
+wrap gear takes the place of the mu gear. Over the run that starts at the first decision after the wrap,
+the k-th decision moves G by G (463 + 16 k) 2^-20 in the direction of the run's sign times the step's,
+so a run of L cycles moves G by G (463 L + 8 L (L + 1)) 2^-20. That is half of the relative G error that
+a run of that length shows in the model's loop at the three schematic corners before the loop-gain
+calibration has moved (20% gives runs of 85 to 94 cycles). The first two wraps count up to 127 cycles,
+the later ones 48 at most. From the fourth wrap the step is halved, and halved again at the sixth and
+eighth, because a single run also carries the loop's own wander, which reads as 1.5% of G at tt and
+3.5% at ss_hot. The gear counts only in lock, since an unlocked loop's runs are slews, and it is
+cleared at an integer word, so the edge pairs described below never reach it.
+
+| case (tests/rtl/tb_dtc_ctrl.sv) | result |
+|---|---|
+| word 28.75 to 29.5 from G 2957 | G 2881 (2957 x 28.75 / 29.5 = 2881.8) |
+| word 29.5 to 28.0 from G 2000 | G 2107 (x 1.0535) |
+| one wrap, run of 89 leads, G 3000 against 2500 | 0.58 of the error removed |
+| one wrap, run of 89 lags, G 2000 against 2500 | 0.43 of the error removed |
+| one wrap, run of 89 lags, G 3000 against 2500 | G moves away (-0.65) |
+
 At an integer word (frac_zero) the residue is 0 and G could not be learnt, yet the loop-gain
 calibration needs it. While locked there with lms_en set, one edge in about eight (a 15-bit LFSR,
 x^15 + x^14 + 1, seed 0x4C31) is made one DCO period early and the next one period late: the
@@ -218,6 +246,8 @@ ki/beta 1/64, a = 1/2, an ideal DTC of a set step, gaussian detector noise from 
 | 28 + 2^-10, G from +30% | within 1% after 47111 cycles, final error -0.07% |
 | 28.75, G from -30% | within 1% after 1504 cycles, final error -0.05% |
 | 28.75, G from +30% | within 1% after 1488 cycles, final error -0.01% |
+| 28 + 2^-10, G from -30%, in lock (wrap gear) | within 1% after 12300 cycles, final error +0.12% |
+| 28 + 2^-10, G from +30%, in lock (wrap gear) | within 1% after 11264 cycles, final error -0.20% |
 | 28.0, 20 MHz/ms drift for 0.4 ms, LMS on | G unchanged, with frac_zero and with the freeze lifted |
 | true G 290 or 58 | G held at 250.0 or 64.0, d_sat set |
 
@@ -269,13 +299,13 @@ the same name.
 | 0x00 | CTRL | rw | [0] run, [1] manual (no search, start at PRESET, no divider reset), [3:2] gear_start (0 x1, 1 x8, 2 x32), [4] lms_en, [5] cal_en, [6] dither_en, [7] lol_en |
 | 0x04 | FCW | rw | [20:0] word, 5.16 (28.0 = 0x1C0000) |
 | 0x08 | GAIN | rw | [7:0] beta (1/8 LSB), [15:8] ki (2^-10 LSB), [17:16] a_sh |
-| 0x0C | LMS | rw | [3:0] mu, [27:16] G (a write loads G) |
+| 0x0C | LMS | rw | [3:0] mu, [27:16] G (a write loads G; a read returns the value written, the live G is in STATUS2) |
 | 0x10 | PRESET | rw | [5:0] band, [26:16] fine |
 | 0x14 | STATUS | ro | [0] lock, [4:1] state, [10:5] band, [21:11] fine, [23:22] gear (0 x1, 1 x8, 2 x32, 3 x2), [24] no_band, [25] d_sat, [26] cal_range, [27] gear_timeout, [28] lol_seen, [29] fail |
 | 0x18 | STATUS2 | ro | [11:0] G, [23:16] gain |
 | 0x1C | COUNT | ro | [15:0] the last ck8 count of the band search |
 
-Reset values with the default parameters: CTRL 0x01, FCW 0x1CC000, GAIN 0x13C1E, LMS 0x0960_0003,
+Reset values with the default parameters: CTRL 0x01, FCW 0x1CC000, GAIN 0x13C1E, LMS 0x0B8D_0003,
 PRESET 0x0400_0020. STATUS2 and COUNT read 0 until the first read of STATUS.
 
 Every write and every read of STATUS crosses to clk through one handshake. The pclk side holds the

@@ -382,6 +382,36 @@ were retired with the two-run form; the table is kept as the record of the swap.
   sent the drift case of tb_sprig_core to a search (the hop's frequency error exceeds the x32 kick, so
   the sign did not change), so the hold follows a search only.
 
+## G at lock against the corner parameter files (RTL, model)
+- **A wrap gear fitted to the locked loop removed all of a 21% G error at ss_hot's first wrap** (model,
+  28 + 2^-10, runs of 111 to 121 cycles against the 67 to 72 of the fit). Cause: the constants came from
+  runs 5000 cycles into lock, after the loop-gain calibration had raised ss_hot's gain from 64 to 102,
+  while the first wraps after lock come before its first window (about 8000 cycles). Fix: the constants
+  from runs with the gain at 64, where 20% reads as 85 to 94 cycles at all three corners.
+- **Single runs kicked G by 2 to 4% late in the gear** (tt, ss_hot and ff_cold, several seeds). Cause:
+  at a G error within the loop's own wander a run reads that wander, 1.5% of G rms at tt and 3.5% at
+  ss_hot before the calibration. Tried: six wraps at half the error each; a run-length cap halving at
+  each wrap; and, on recorded runs, the run less the run that led into it (10% less noise). Fix: the step halves from
+  the fourth wrap and again at the sixth and eighth, and from the third wrap a run counts 48 cycles at
+  most.
+- **Out of lock the wrap gear drove G to its 250.0 limit** (ss_hot, 28 + 1/64, spur run from G_RST
+  +30% = 3844 against about 2510), and the sequencer failed on d_sat. Cause: a loop that has not
+  acquired slews, so the run after a wrap is the slew's and not the step's. Fix: the gear counts wraps
+  in lock only, and the mu gear runs until lock as before. Tried: the LMS held during the pull-in after
+  a search as well; that cost the x32 gear's learning at fast words, and one ss_hot cold start at
+  28.56 missed its 20 us, so it was dropped.
+- **G reloaded from the typical line at a word write threw the learnt G away.** The relock from 28.75
+  to 28.85 at ss_hot then started 20% off (19.5 us at one of eight phases). Fix: a write scales the
+  present G by old word over new word.
+- **Open: cal_settle_us at ss_hot is 149.65 us, over its 100 us budget** (seed 1; 26.6 to 119.75 us at
+  seeds 3 to 8). At 28 + 2^-10 G_RST is 21% high there. The first wrap removes about two thirds of that,
+  but the single-run noise of 3.5% leaves G 2 to 3% off after the eighth wrap, and the mu gear takes
+  another 50 to 100 us at one wrap every 10.24 us. tt (0.15 us) and ff_cold (7.05 us) meet it.
+- **Open: the first wrap after lock can drop lock at ss_hot.** Its 21% G error is an 80 ps step, and
+  the run of about 120 cycles that slews it out, after a pre-wrap bias, passes the 256 sum of the loss of
+  lock test (seeds 2 and 15 of 16 at 28 + 2^-10; seed 10 loses lock at five spur words with the old
+  logic as well).
+
 ## Loop model
 - **A manual start sat 1.5 ns off and one word never settled in x1** (model, first landing's logic).
   Cause: the ring started at the codes on the core's lines before the register writes had reached

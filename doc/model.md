@@ -99,6 +99,8 @@ the figures use beta and ki as STATUS2's gain leaves them.
 | coldstart_median_us, coldstart_runs, coldstart_misses | the cold starts' median, their number, and those without lock in 20 us |
 | lock_losses_locked_runs | falls of the lock flag while the locked runs were recorded |
 | drift_lock_losses, drift_unlocked_us, drift_band_changes, drift_d_sat | locked at 28.0, the ring drifting 20 MHz in 1 ms each way: the worst direction's losses of lock, time without lock, band changes and DTC saturation flag |
+| cal_settle_us | from reset with G at its reset value, the time from lock until G stays within 2% of its final value (its mean over the last 50 us of 300), read every microsecond; the worst spur word. Budget 100 us. It is nan when lock falls in the 300 us or G has not held for the last 100 us of them |
+| cal_error_rms_ps | the detector's rms time error over the first 100 us after lock in that run at 28 + 2^-10 |
 
 The loop words are 28.0, 28 + 2^-10, 28.75, 29.0, 29.75 and 30.0. The spur words are 28 + 2^-10,
 28 + 1/64, 28.25, 28.5, 29.75 and 29 + 63/64.
@@ -122,6 +124,7 @@ gives two sidebands of A/2 each.
 | cold start | to lock, at most 2000 |
 | relock | to lock, 500 held, then to relock, at most 2000 |
 | drift, each direction | to lock, 2000 held, 100000 drifting |
+| G from reset, each spur word | to lock, then 30000 with G read every 100 |
 
 ## Results at the nominal parameters
 
