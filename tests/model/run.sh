@@ -73,7 +73,8 @@ if "$model" "$nominal" > "$tmp/figures" 2> "$tmp/err"; then
   for name in fine_step_ratio quant_ratio sdf_growth_pi sdf_growth_pole coldstart_us relock_us \
               relock_from_disturbance_us relock_write_us drift_band_changes bandwidth_mhz \
               bandwidth_linear_mhz bandwidth_agreement \
-              phase_margin_deg jitter_ps spur_dbc sigma_t_ps sigma_df_khz; do
+              phase_margin_deg jitter_ps spur_dbc sigma_t_ps sigma_df_khz \
+              cal_settle_us cal_error_rms_ps; do
     if grep -Eq "^$name = " "$tmp/figures"; then
       echo "PASS  sprigmodel prints $name: $(grep -E "^$name = " "$tmp/figures" | sed 's/.* = //')"
     else
@@ -103,9 +104,9 @@ else
 fi
 
 # the loop itself: locked at an integer and a fractional word, the time error at the detector stays
-# small (a swapped sign runs away, a DTC code a cycle late leaves a 90 ps sawtooth); 8.36 and 2.31 ps
+# small (a swapped sign runs away, a DTC code a cycle late leaves a 90 ps sawtooth); 2.33 and 2.33 ps
 # recorded, the bounds 1.5 times those
-for case in 28.0:12.5 28.25:3.5; do
+for case in 28.0:3.5 28.25:3.5; do
   word=${case%:*}
   bound=${case#*:}
   if "$model" --trace "$word" 4000 "$nominal" > "$tmp/trace" 2> "$tmp/err"; then

@@ -170,7 +170,7 @@ module tb_apb_regs;
   // the writable registers: CTRL, FCW, GAIN, LMS, PRESET and TUNE
   logic [5:0]  ADDR [0:5] = '{6'h00, 6'h04, 6'h08, 6'h0C, 6'h10, 6'h20};
   logic [31:0] RST_VALUE [0:5] = '{32'h01, 32'h1CC000, {14'd0, 2'd1, 8'd60, 8'd30},
-                                   {4'd0, 12'd2400, 12'd0, 4'd3}, {5'd0, 11'd1024, 10'd0, 6'd32},
+                                   {4'd0, 12'd2957, 12'd0, 4'd3}, {5'd0, 11'd1024, 10'd0, 6'd32},
                                    {5'd0, 11'd1024, 3'd0, 13'd2778}};
   logic [31:0] MASK [0:5] = '{32'hFF, 32'h1FFFFF, 32'h3FFFF, 32'h0FFF000F, 32'h07FF003F, 32'h07FF1FFF};
 
@@ -189,7 +189,7 @@ module tb_apb_regs;
     // reset values, both sides
     bad = 0;
     if (ctrl !== 8'h01 || fcw !== 21'h1CC000 || beta !== 8'd30 || ki !== 8'd60 || a_sh !== 2'd1 ||
-        mu !== 4'd3 || g_in !== 12'd2400 || band_preset !== 6'd32 || fine_preset !== 11'd1024 ||
+        mu !== 4'd3 || g_in !== 12'd2957 || band_preset !== 6'd32 || fine_preset !== 11'd1024 ||
         hop_fine !== 11'd1024 || fine_per_word !== 13'd2778 || fcw_wr !== 1'b0 || g_wr !== 1'b0) begin
       bad++;
       fail("reset: clk-side outputs are not the parameters");
@@ -208,7 +208,7 @@ module tb_apb_regs;
       fail($sformatf("reset: STATUS2 0x%08h COUNT 0x%08h before any snapshot", rd, rd2));
     end
     if (bad == 0)
-      $display("PASS: reset: CTRL 0x01, FCW 0x1CC000, GAIN 0x13C1E, LMS 0x0960_0003, PRESET 0x0400_0020, TUNE 0x0400_0ADA, STATUS2 and COUNT 0; clk side likewise");
+      $display("PASS: reset: CTRL 0x01, FCW 0x1CC000, GAIN 0x13C1E, LMS 0x0B8D_0003, PRESET 0x0400_0020, TUNE 0x0400_0ADA, STATUS2 and COUNT 0; clk side likewise");
 
     // status snapshots at three pclk rates, phase moved before every read
     worst_wait = 0;

@@ -108,6 +108,8 @@ the figures use beta and ki as STATUS2's gain leaves them.
 | coldstart_worst_word, coldstart_search_us, coldstart_acquire_us, coldstart_preset_mhz | the word of the slowest start; over the starts, the longest search (the first count to the divider reset), the longest acquisition (its start to tracking) and the largest fine preset error against the word |
 | lock_losses_locked_runs | falls of the lock flag while the locked runs were recorded |
 | drift_lock_losses, drift_lock_losses_without_hop, drift_unlocked_us, drift_band_changes, drift_d_sat | locked at 28.0, the ring drifting 20 MHz/ms each way until it has hopped a band at a rail and held lock for 2000 cycles after the hop: the worst direction's losses of lock, losses not within 4 cycles of a band change, longest time without lock and DTC saturation flag, and the fewer band changes of the two (nan if either direction ends without a hop and lock after it) |
+| cal_settle_us | from reset with G at its reset value, the time from lock until G stays within 2% of its final value (its mean over the last 50 us of 300), read every microsecond; the worst spur word. Budget 100 us. It is nan when lock falls in the 300 us or G has not held for the last 100 us of them |
+| cal_error_rms_ps | the detector's rms time error over the first 100 us after lock in that run at 28 + 2^-10 |
 
 The loop words are 28.0, 28 + 2^-10, 28.75, 29.0, 29.75 and 30.0. The spur words are 28 + 2^-10,
 28 + 1/64, 28.25, 28.5, 29.75 and 29 + 63/64.
@@ -170,6 +172,7 @@ gives two sidebands of A/2 each.
 | relock after a write | to lock, 500 held, then to relock, at most 2000 |
 | relock after a disturbance | to lock, 500 held, to lol_seen at most 2000, then to lock at most 2000 |
 | drift, each direction | to lock, 2000 held, then drifting until 2000 locked cycles after a hop, at most 300000 |
+| G from reset, each spur word | to lock, then 30000 with G read every 100 |
 
 ## Results at the nominal parameters
 
@@ -290,7 +293,7 @@ that names the problem; and the tuning fit. `tests/model/test_loop.cpp` times re
 Verilated core: a read completes four half periods of the bus clock after its first edge, at 80, 137
 and 50 MHz and with the half period and the delay swapped, a STATUS read waits through the handshake,
 and a half period of 0 is refused. It then starts the loop with noise at 28.0 and 28.25 and holds the
-detector's time error over cycles 3000 to 4000 under 1.5 times the figures recorded (8.36 and 2.31 ps
+detector's time error over cycles 3000 to 4000 under 1.5 times the figures recorded (2.33 and 2.33 ps
 rms), and a 20 ps reference tone at 24.4 kHz, far inside the band, must reach the output within 0.05 of
 1 (a tone of the wrong sign or twice the size reads 1 or more away). A tone at 0 Hz, at f_ref/2 or of
 nan seconds is refused. A quarter-period reference jump must move the detector's time error by -2.5 ns,
