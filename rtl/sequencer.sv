@@ -140,7 +140,8 @@ module sequencer #(
   logic               slip_high, slip_low;
   logic signed [16:0] slip_diff;
   logic signed [49:0] slip_prod;
-  logic signed [23:0] slip_fine, slip_up, slip_down;
+  logic signed [23:0] slip_fine, slip_up, slip_down, slip_up2, slip_down2;
+  logic signed [23:0] slip_mid_low, slip_mid_high;   // half a hop either side of midrange
   logic               hopped;        // a hop since the last lock: the next rail searches
 
   assign slip_start = (st == LOCKED) && lol_en && !checking;
@@ -160,6 +161,10 @@ module sequencer #(
     slip_fine   = $signed({13'b0, fine}) - 24'(slip_prod >>> 22);
     slip_up     = slip_fine - $signed({13'b0, hop_fine});
     slip_down   = slip_fine + $signed({13'b0, hop_fine});
+    slip_up2    = slip_up - $signed({13'b0, hop_fine});
+    slip_down2  = slip_down + $signed({13'b0, hop_fine});
+    slip_mid_low  = 24'sd1024 - ($signed({13'b0, hop_fine}) >>> 1);
+    slip_mid_high = 24'sd1024 + ($signed({13'b0, hop_fine}) >>> 1);
   end
 
   assign count_window = (st == LOCKED) ? 8'(SLIP_WINDOW) : window_k;
@@ -293,11 +298,11 @@ module sequencer #(
     div_rst_q  <= 1'b0;
   endtask
 
-  // One band up or down, acquisition at f. A second rail before lock, or a rail at band 0 or 63,
+  // One or two bands up or down, acquisition at f. A second rail before lock, or no band that far,
   // counts as a time-out: a search the first time, fail the second.
-  task automatic hop_band(input logic up, input logic [10:0] f);
+  task automatic hop_band(input logic up, input logic two, input logic [10:0] f);
     own_band <= 1'b1;
-    if (hopped || (up ? band == 6'd63 : band == 6'd0)) begin
+    if (hopped || (up ? band >= 6'd63 - 6'(two) : band <= 6'(two))) begin
       hopped <= 1'b0;
       if (timed_out) begin
         st     <= FAIL;
@@ -308,7 +313,7 @@ module sequencer #(
       end
     end else begin
       hopped <= 1'b1;
-      band_q <= up ? band + 6'd1 : band - 6'd1;
+      band_q <= up ? band + 6'd1 + 6'(two) : band - 6'd1 - 6'(two);
       begin_acquisition(f);
     end
   endtask
@@ -606,15 +611,23 @@ module sequencer #(
             if (lol_en) begin
               if (rail_low || rail_high) begin
                 lol_q <= 1'b1;
-                hop_band(rail_high, rail_low ? fine + hop_fine : fine - hop_fine);
+                hop_band(rail_high, 1'b0, rail_low ? fine + hop_fine : fine - hop_fine);
               end else if (slipped) begin
+                // the count says how far: one band or two, whichever puts the code nearer midrange, or a
+                // search beyond that
                 lol_q <= 1'b1;
                 if (slip_fine < $signed({13'b0, RAIL_LOW})) begin
-                  if (slip_down < $signed({13'b0, RAIL_LOW})) begin_search();
-                  else hop_band(1'b0, (slip_down > $signed({13'b0, RAIL_HIGH})) ? RAIL_HIGH : 11'(slip_down));
+                  if (slip_down >= slip_mid_low)
+                    hop_band(1'b0, 1'b0, (slip_down > $signed({13'b0, RAIL_HIGH})) ? RAIL_HIGH : 11'(slip_down));
+                  else if (slip_down2 <= $signed({13'b0, RAIL_HIGH}))
+                    hop_band(1'b0, 1'b1, (slip_down2 < $signed({13'b0, RAIL_LOW})) ? RAIL_LOW : 11'(slip_down2));
+                  else begin_search();
                 end else if (slip_fine > $signed({13'b0, RAIL_HIGH})) begin
-                  if (slip_up > $signed({13'b0, RAIL_HIGH})) begin_search();
-                  else hop_band(1'b1, (slip_up < $signed({13'b0, RAIL_LOW})) ? RAIL_LOW : 11'(slip_up));
+                  if (slip_up <= slip_mid_high)
+                    hop_band(1'b1, 1'b0, (slip_up < $signed({13'b0, RAIL_LOW})) ? RAIL_LOW : 11'(slip_up));
+                  else if (slip_up2 >= $signed({13'b0, RAIL_LOW}))
+                    hop_band(1'b1, 1'b1, (slip_up2 > $signed({13'b0, RAIL_HIGH})) ? RAIL_HIGH : 11'(slip_up2));
+                  else begin_search();
                 end else begin_acquisition(11'(slip_fine));
                 from_search <= 1'b1;
               end else if (loss) begin
@@ -627,7 +640,7 @@ module sequencer #(
 
           // a rail in tracking hops as in lock; a rail passed in the acquisition gears never does
           if (st == TRACK && !hold && lol_en && (rail_low || rail_high) && timer != 11'(LOCK_LIMIT))
-            hop_band(rail_high, rail_low ? fine + hop_fine : fine - hop_fine);
+            hop_band(rail_high, 1'b0, rail_low ? fine + hop_fine : fine - hop_fine);
 
           // a calibration that can't succeed ends in fail
           if (supervise || lol_en) begin
