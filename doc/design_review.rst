@@ -27,9 +27,9 @@ Plan (R1 to R12)
      - Done at typical (schematic): 2, 3, 3, 3 ck8 pulses for N = 16.0, 28, 29, 30. ck8 is not f/8 in the loop, and nothing in the design takes it as such (the logic is clocked by the reference). The other corners wait for the corner work.
    * - R2 counter and acquisition too coarse for a 10 us cold start (a word midway between band centres)
      - high
-     - Final windows of 128 cycles, bands overlapping by at least 50%, a nearest-of-three end and gears x32, x8 and x1 shifted on a settled test with a time-out.
+     - Bands overlapping by at least 50%, a frequency counter with the synchroniser's +-1 count, gears x32, x8 and x1 shifted on a settled test with a time-out. The search itself was reworked for M2 and Q1 (below).
      - ``make r2``: tests/rtl/tb_freq_count.sv, tests/rtl/tb_sprig_core.sv, and the logic bench's cold starts (``logicbench REVIEW_PARAMS --only cold``); bench model's coldstart_us (``make model-fit``)
-     - Counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window, and at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model: 3 words at 8 phases lock in 7.05 to 7.39 us, 24 words across bands 31 to 34 in 6.81 to 8.75 us. In the C++ model (64 starts, 8 divider phases at 8 words across one band step): 6.85 to 8.44 us at the nominal parameters; in bench model (``make model-fit``, clean clones of d40479e, the model on the schematic's parameters with the divider's measured release) all 64 lock at each corner, worst 10.3, 10.9 and 11.9 us at tt, ss_hot and ff_cold (medians 7.3, 8.7 and 9.2 us): the slow starts take one more nearest-of-three window and 2 to 3 us of tracking before the lock test passes. ``make r2`` on tests/cases/model_tt.json: 7.1 to 9.5 us at three words and four phases. CI's sign-off (bench model at every corner, clean clone of d7d3890) gives the same figures, so the worst start misses 10 us at every corner (pending ``coldstart``).
+     - Counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window, and at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model (commit 35ca16c): 4 words from 28.0 to 30.0 at 8 phases lock in 4.15 to 5.35 us, 24 words from 29.08 to 30.0 in 3.90 to 5.39 us. In the model on the schematic's parameters, 136 starts a corner: row M2.
    * - R3 the jitter sets the bandwidth, about 1.5 MHz with the DCO at -82 dBc/Hz
      - high
      - A background loop-gain calibration scales beta and ki to hold f_u at 2.0 MHz, and the DCO is budgeted at -92 dBc/Hz at 1 MHz.
@@ -111,8 +111,8 @@ Second review of the plan (S1 to S4)
    * - S4 a cold start from an unlucky divider phase exceeds 10 us
      - high
      - div_rst holds the divider and is released on the clk edge that starts acquisition, so the first divided edge comes a fixed time after a known reference edge.
-     - ``make s4``: tb_sprig_core, cold start at eight divider and ck8 phases for 28.0, 28.75 and 29 + 63/64, and ``signoff sim benches/review.toml div_timing --corner tt``, four releases of the divider's reset a quarter input period apart
-     - Done in the logic and the divider. The 24 cold starts of tb_sprig_core's event model lock in 7.68 to 8.60 us. At typical (schematic) rst holds every cell with div_out and ck8 low, the releasing edge comes 1.02 to 1.28 ns after rst falls, and the first div_out rising edge comes 10.80 input cycles after it at all four phases (9 cycles and the divider's 1.80-cycle delay). The two periods after it last 16 + p (reset_errors 0, 20 min). With the reset held low, ``make r1`` still gives 2, 3, 3, 3 ck8 pulses for N = 16.0, 28, 29, 30, and the divider takes 6.32 mW of its 7 mW (10 min). coldstart_us over starting phases comes from the model bench (pending ``coldstart``).
+     - ``make s4``: tb_sprig_core, cold start at eight divider and ck8 phases for 28.0, 28.75, 29 + 63/64 and 30.0, and ``signoff sim benches/review.toml div_timing --corner tt``, four releases of the divider's reset a quarter input period apart
+     - Done in the logic and the divider. The cold starts of tb_sprig_core's event model at eight phases lock in 4.15 to 5.35 us (row R2, the same run). At typical (schematic) rst holds every cell with div_out and ck8 low, the releasing edge comes 1.02 to 1.28 ns after rst falls, and the first div_out rising edge comes 10.80 input cycles after it at all four phases (9 cycles and the divider's 1.80-cycle delay). The two periods after it last 16 + p (reset_errors 0, 20 min). With the reset held low, ``make r1`` still gives 2, 3, 3, 3 ck8 pulses for N = 16.0, 28, 29, 30, and the divider takes 6.32 mW of its 7 mW (10 min). coldstart_us over starting phases comes from bench model (row M2).
 
 First closed loop and revised plan (L1 to L14, P1 to P5)
 --------------------------------------------------------
@@ -129,8 +129,8 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
    * - L1 the gear's settled test measures the loop's delay (26.8 ps over the last 40 cycles at tt)
      - high
      - The settled test takes e over a short window (since P2 its mean over whole limit cycles), with a time-out of 96 cycles a gear.
-     - ``make l1`` (tests/rtl/tb_sprig_core.sv, also in ``make test``), closed loop at the loop bench's gains (36.2 kHz step, beta 3.75 LSB), the DCO taking its code 0.01, 1 and 2 ns late, presets 0 and +-2 MHz, FCW 28.75 and 29 + 63/64
-     - Done (RTL, bench model): the mean of e over whole limit cycles decides each shift. All 18 cases reach x1 by shifts, none by time-out, and stay within 15 ps from cycle 57 at the latest, 2.9 ps at most over their last 40 cycles. The settling run of the loop bench at tt shifts at cycles 40 and 90 (README).
+     - ``make l1`` (tests/rtl/tb_sprig_core.sv, also in ``make test``), closed loop at the loop bench's gains (36.2 kHz step, beta 3.75 LSB), the DCO taking its code 0.01, 1 and 2 ns late, presets 0 and +-15 MHz (+-2 MHz before Q1), FCW 28.75 and 29 + 63/64
+     - Done (RTL, bench model): the mean of e over whole limit cycles decides each shift. From presets of +-2 MHz all 18 cases reached x1 by shifts, none by time-out. From presets of 0 and +-15 MHz (commit 35ca16c) all 18 reach x1, the six at 0 MHz by shifts and the twelve at +-15 MHz through the x32 and x8 time-outs, and stay within 15 ps from cycle 109 at the latest, 2.9 ps at most over their last 40 cycles. The settling run of the loop bench at tt shifts at cycles 40 and 90 (README).
    * - L2 the DCO's top-end margin rests on unrouted ring nodes (2.733 GHz at ss_hot with 20 fF more a node)
      - high
      - Wire estimates of 20 to 30 fF a ring node, less fixed load a node and a lower load resistance at the same swing, within the DCO's 10 mW.
@@ -200,7 +200,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - medium
      - Larger ki/beta in the acquisition gears, and time-outs from the integral's settling time.
      - The closed-loop cases of L1
-     - Done (RTL, bench model): ki/beta is 1/8 in x32 and x8, the time-out 96 cycles a gear, and presets of +-2 MHz leave x8 by its test in every case.
+     - Done (RTL, bench model): ki/beta is 1/8 in x32 and x8, the time-out 96 cycles a gear, and presets of +-2 MHz leave x8 by its test in every case. After a search the presets can be 12.5 MHz off (Q1): x32 then runs its proportional path at x64 and each gear times out after 80 cycles, so acquisition takes at most 2.41 us in the model.
    * - P2 a sliding sum shifts on an unbalanced limit cycle (11 cycles, 7 leads and 4 lags)
      - high
      - The mean of e over whole limit cycles decides, and the next gear is entered unsaturated.
@@ -221,3 +221,125 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - A matched copy of the stage in the reference path.
      - Detector sweep (R5) at three corners
      - Fixed for nominal devices (schematic): the reference path carries the same edge flag as dtc_out (circuits/bbpd.sp), and the offset stays within 5 ps at every corner without mismatch, -1.52 ps at tt, -4.60 at ss_hot and +1.49 at ff_cold (``make r5``, R5 above). No mismatch run of the detector has been made, so the offset's spread over devices is not known and ss_hot's -4.60 ps leaves 0.4 ps to the 5 ps budget. Before the flags the same bench gave -0.50, -2.6 and +2.5 ps. The trim capacitor on converter D was not re-centred for the flags, and its 6.1 ps spread now sits 1.5 ps low.
+
+Logic and model (M1 to M16, Q1 to Q5)
+-------------------------------------
+
+Figures in this table are from the model on the schematic's parameter files of bench model at tt,
+ss_hot and ff_cold (CI's sign-off on a clean clone of a9e0dc4), ``build/model/sprigmodel FILE --seed 1``
+at commit 35ca16c, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 7 23 22 28
+
+   * - finding
+     - severity
+     - fix
+     - test or run
+     - status
+   * - M1 the relock figure times a register write
+     - high
+     - relock_us is timed from lol_seen's rise after a disturbance that only the detector sees: a DCO step of 1.5 band steps and a half-period reference jump. A slip check in lock (two 255-cycle ck8 counts at least 2 off with one sign) catches the step, which the run and sum tests never see, and its count sets the fine code, a hop of one or two bands, or a search. The write case stays as relock_write_us.
+     - Bench model at every corner: 48 relocks a corner (eight divider phases, 28 + 2^-10, 28.75 and 29 + 63/64, both disturbances); tests/rtl/tb_sprig_core.sv (rails in tracking, a half-period jump); tests/model/test_loop.cpp
+     - Done (model): relock_us 4.21, 5.45 and 4.01 us after lol_seen; 9.24, 10.73 and 9.29 us after the disturbance (the slip check needs two windows, 5.28 us); the write case 4.20, 4.22 and 3.14 us.
+   * - M2 the start-up budget does not add up, and cold start is judged near one word
+     - high
+     - The band is predicted from one 32-cycle count at band 32 (the DCO period is close to linear in the band code), verified by a 64-cycle count and moved once if the word lies nearer another band; fine preset from the last count; x32 runs its proportional path at x64 after a search, with 80-cycle time-outs.
+     - Bench model: 17 words from 28.0 to 30.0 at eight divider phases (136 starts a corner); tests/rtl/tb_sprig_core.sv, four words at eight phases and 24 words
+     - Search 2.09 us at most at every corner. coldstart_us 6.97, 10.79 and 7.13 us (medians 4.64, 5.80 and 5.45 us). Met at tt and ff_cold against the row's 10 us and the 8 us budget. At ss_hot one start of 136 (28.125, phase 4/8) takes 10.79 us and the next slowest 8.31 us: the loop slews for about 250 cycles in tracking on the ring's frequency noise, so the 1 us lock test waits (pending ``coldstart``, doc/failures.md).
+   * - M3 bandwidth and margin from the linearised loop alone
+     - medium
+     - The event-driven loop reads \|H(f)\| from a reference phase tone of half sigma_t at 0.5 to 2 f_u, 2^19 cycles a tone. The linearised loop it is held to is the clocked one (the filter's register and pole as the logic has them, the code's change half a period after the edge), at the detector's gain, the calibration's gain and the tuning's step measured while the tones run.
+     - Bench model at every corner; tests/model/test_model.cpp (tone reading, -3 dB interpolation, the clocked loop's closed forms)
+     - Done (model): bandwidth_mhz 2.23, 2.36 and 2.39 MHz against 2.43, 2.51 and 2.65 MHz linear, 10.2, 9.3 and 10.1% apart at worst, so phase_margin_deg is taken: 67.7, 67.7 and 68.5 degrees. The continuous-time loop at sqrt(2/pi)/sigma_t and the band's mean step differed by 25, 23 and 33% (doc/failures.md).
+   * - M4 model tests that cannot catch a factor of 2
+     - low
+     - Bounds at about 1.5 times a recorded figure, closed forms within 5%, the DCO term at two frequencies, cases of the search and the relock that fail with the decision or sign swapped.
+     - ``make test`` (tests/model, tests/rtl/tb_sprig_core.sv, tests/rtl/tb_dtc_ctrl.sv)
+     - Done: the locked loop at 28.0 and 28.25 under 3.5 ps (2.33 ps recorded at both); the DCO term at 10 kHz and 40 MHz. The search's move sign swapped fails 60 checks and its keep-or-move decision 8; the hop direction swapped fails the rail cases; the LMS wrap update with its sign swapped, doubled or halved fails tb_dtc_ctrl (each tried once on a copy).
+   * - M5 hop distance and fine codes per word are constants
+     - medium
+     - Register TUNE (0x20) holds both; the model's set-up writes them from the corner's band spacing and mean step at the word.
+     - Bench model's drift run at every corner (20 MHz/ms each way until a hop); tests/rtl/tb_apb_regs.sv
+     - Done: the drift reaches a rail and hops one band each way at every corner, lock back within 2.94 to 3.21 us, no loss of lock without a hop.
+   * - M6 fine_step_ratio reads the band the set-up predicts
+     - low
+     - The largest step of the band the loop locked in.
+     - Bench model
+     - Done: 0.297, 0.329 and 0.328.
+   * - M7 the DCO's top end holds only without wiring inside the ring
+     - high
+     - Route estimates inside the ring, less fixed load, lower load resistance.
+     - dco_tune at every corner
+     - Open: the oscillator repairs come next.
+   * - M8 an HBT in avalanche at every corner
+     - high
+     - A series drop in the divider's vref collector, collector resistors on the follower sinks, a row of the largest Vce.
+     - A bench at ff, 125 C and vddh 2.625 V
+     - Open: the oscillator and divider repairs come next.
+   * - M9 the DCO's noise is 8 dB above its bound
+     - high
+     - The noise breakdown by source, largest contributor first, to the budget of Q4.
+     - Bench model's noise part at every corner
+     - Open: the oscillator repairs come next (pending ``sdf_growth_pi``: 2.70, 2.69 and 2.66).
+   * - M10 the settling run's stand-ins are not the top's
+     - medium
+     - The stand-in placed on the top, its phase jump carried, div_out's duty (8 + p mod 8)/N.
+     - The loop bench at three corners
+     - Open: the oscillator and divider repairs come next.
+   * - M11 divider cases that normal lock produces were never simulated
+     - medium
+     - div_timing with N = 27 and 31 and the p transitions at three corners; div_r1 at the top band at ff_cold.
+     - div_timing, div_r1
+     - Open: the divider repairs come next.
+   * - M12 documents that disagree
+     - low
+     - Each made true.
+     - None
+     - Done: R2 and S4 quote the same tb_sprig_core run; dtc_out's high time is 3.9 to 5.0 ns at N = 28 to 30 in circuits/bbpd.sp and benches/bbpd_r5.sp; P5 says that no mismatch run has been made.
+   * - M13 ten binding rows have no sign-off run
+     - high
+     - Bench model in ``signoff run`` at tt, ss_hot and ff_cold; a sign-off bench measures only what its rows read.
+     - CI's ``signoff run``
+     - Done: every model row prints at the three corners, met or on the pending list with its figure (README).
+   * - M14 the DTC gain starts 20% off and takes half a millisecond to converge
+     - medium
+     - G's reset is the typical corner's codes per DCO period at 28.75 (2957, 16 T_dco over the 1.882 ps LSB), scaled by the old over the new word on a write; a fast LMS gear takes the first eight residue wraps in lock, each update removing about half the error.
+     - Bench model's calibration runs at the six spur words; tests/rtl/tb_dtc_ctrl.sv, tests/rtl/tb_dtc_loop.sv, tests/model/test_loop.cpp
+     - Done (model): cal_settle_us 0.15, 26.6 and 8.2 us (budget 100 us); the detector's rms time error over the first 100 us after lock at 28 + 2^-10 5.85, 10.42 and 4.78 ps.
+   * - M15 a hand-written JSON reader in the model
+     - low
+     - nlohmann-json (Debian's nlohmann-json3-dev) reads the parameter files.
+     - tests/model/run.sh and tests/model/test_model.cpp (missing, cut, not JSON, misspelt or repeated key, text, null, NaN, a short table)
+     - Done. The FFT stays the model's own.
+   * - M16 the DCO's tuning deck finds no operating point at ss and -40 C
+     - medium
+     - The rig starts as the bias bench does.
+     - dco_tune at ss_hot with temp = -40
+     - Open: the oscillator repairs come next.
+   * - Q1 every window of a binary search needs the fine precision
+     - high
+     - As M2: one count predicts the band, 64-cycle counts verify it; the gear rules start from presets within +-15 MHz.
+     - As M2; tb_sprig_core's closed-loop gear cases from presets of 0 and +-15 MHz at two words and three code delays
+     - Done: 18 closed-loop cases reach x1 and stay within 2.9 ps over their last 40 cycles; the worst preset error of the model's starts is 11.4, 11.8 and 11.8 MHz.
+   * - Q2 a half-period reference jump cannot be slewed out within the fine range
+     - medium
+     - After a loss of lock the divider is reset and released by a reference edge before acquisition; a rail hops a band only in tracking.
+     - tb_sprig_core (divider reset after the jump, a rail passed in x32 without a hop); bench model's jumps
+     - Done: after a half-period jump lock returns 2.2 to 5.2 us after lol_seen in the model at every corner, always in the same band.
+   * - Q3 a fast LMS gear timed by the loop's gears ends before a slow word wraps
+     - medium
+     - As M14: the gear is counted in wraps and the reset scaled with 1/FCW.
+     - As M14
+     - Done: as M14.
+   * - Q4 the DCO budget of M9 does not hold sdf_growth_pi at ff_cold
+     - high
+     - The budget of -91.5, -90 and -92 dBc/Hz, and the model printing a / b.
+     - Bench model's noise part
+     - Open: the oscillator repairs come next.
+   * - Q5 230 CPU-minutes in 30 minutes needs 96% core use
+     - medium
+     - CI within 210 CPU-minutes, aimed at 30 minutes wall and never over 40.
+     - CI on a clean clone (README)
+     - Done: see the README's CI figures.

@@ -476,11 +476,17 @@ were retired with the two-run form; the table is kept as the record of the swap.
   2.5 ns after its change, against 2.3% at tt: the ring's slower settling there is the likely cause,
   not yet tried with longer settling. Open: the row fine_step is met with the 57.1 kHz figure, which
   errs high, but the model's tuning in that band is about 0.6 MHz off at its ends.
-- **The measured bandwidth is 4 to 33% below the linearised loop's** (model, the schematic's parameter
-  files, seed 1). The event-driven loop's response to a reference tone shows none of the linearised
-  loop's peaking and lies 10 to 20% under it from f_u to 1.4 f_u, though the time error's density at
-  zero reads 1.13 times a Gaussian's. Cause not found. Open: the two differ by more than 15% at three
-  words at each corner, so phase_margin_deg is nan (doc/model.md).
+- **The measured bandwidth was 23 to 33% below the linearised loop's** (model, the schematic's parameter
+  files, seed 1). The event-driven loop's response to a reference tone showed none of the linearised
+  loop's 9% peaking and lay 10 to 20% under it from f_u to 1.4 f_u, so phase_margin_deg read nan.
+  Cause, found by splitting the loop at the tones into detector, filter and DCO: the continuous-time
+  pole lags the filter's register by half a period (about 5 degrees at 3 MHz), the DCO's gain at the
+  locked code is 33 to 41 kHz a code where the band's mean step is 34 to 39 kHz, the calibration's gain
+  moves beta by up to 15% between the locked run's read and the tones, and the detector's gain is 0.96
+  to 0.99 of sqrt(2/pi) / sigma_t. The records of 2^17 cycles also left 3 to 4% of noise on each tone,
+  which moved a word's -3 dB point by up to 10% from one run to the next. Fix: the tones are held to the
+  clocked linearised loop at the detector's, calibration's and tuning's gains measured while they ran,
+  with 2^19 cycles a tone; the two agree within 10.2, 9.3 and 10.1% (doc/model.md).
 - **test_loop hung on exit.** Cause: deleting a Verilated model while another is alive waits for ever
   on Verilator 5.046's scope table. Fix: one Loop lives at a time in the test.
 

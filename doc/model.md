@@ -98,9 +98,9 @@ the figures use beta and ki as STATUS2's gain leaves them.
 | relock_from_disturbance_us | the same runs, from the disturbance until lock returns |
 | relock_write_us, unlock_us | locked at 28.75, a write of 28.85: the time from the write until lock returns, and until it falls (which must be within 1 us); the worst of eight phases |
 | bandwidth_mhz | closed-loop -3 dB bandwidth, reference to output phase, measured in the event-driven loop with a reference tone (below); the word farthest from 3 MHz, nan if a word was not measured |
-| bandwidth_linear_mhz | the same from the linearised loop, K_bb = sqrt(2/pi) / sigma_t with sigma_t measured in that word's quantised locked run; the word farthest from 3 MHz |
+| bandwidth_linear_mhz | the same from the clocked linearised loop at the detector's gain, the calibration's gain and the tuning's step measured while the tones ran (below); the word farthest from 3 MHz |
 | bandwidth_agreement | the largest of abs(measured / linear - 1) over the words |
-| phase_margin_deg | the least margin of the linearised loop over the words; nan unless every word's measured and linear bandwidths agree within 15% |
+| phase_margin_deg | the least margin of that clocked linearised loop over the words; nan unless every word's measured and linear bandwidths agree within 15% |
 | jitter_ps | rms output phase error from 10 kHz to 50 MHz, sampled at the reference edges, of the quantised locked run with noise; the worst word. An estimate from the DCO's .noise and ISF figures, not a transistor transient |
 | spur_dbc | the worst fractional sideband over the six spur words, after LMS, from G's reset value and from it +-30% |
 | sigma_t_ps, sigma_df_khz, sigma_df_linear_khz, fine_step_max_khz | at 28.75 |
@@ -122,40 +122,36 @@ the DCO's frequency noise.
 
 The bandwidth is measured on each word's quantised locked run once its record is taken. The reference
 edges are then moved to k T + A sin(2 pi f k T), with A half of that run's sigma_t (1.8 to 2.8 ps), at
-five frequencies in turn: 0.5, 0.7, 1, 1.4 and 2 times the linearised loop's unity-gain frequency, each
-rounded to a bin of the 2^17-cycle record and kept off the lines of a fractional word's pattern. After
-1024 cycles the output phase (the phase error at the ideal edges) is recorded for 2^17 cycles and
-correlated with the tone over its whole periods. Its amplitude over A, with the sign taken so that an
-output that follows the reference reads +1, is H(f). bandwidth_mhz is where |H| first falls through
-1/sqrt(2), read straight between the two tones on either side in log f and log |H|. A word whose
-tones do not bracket -3 dB prints a note and reads nan, so the row fails. The loop's own noise, read
-on the bins beside each tone, is 3 to 4% of A, which moves a word's -3 dB frequency by about 5%. The
-detector stays linear in a tone of this size: at 28.75 at tt, in a development build with 2^19 cycles a
-tone, half of sigma_t read 2.34 MHz, a quarter 2.29 MHz and a whole sigma_t 2.68 MHz. The tones add
-about 4 x 10^6 reference cycles a corner, 15 s at tt where the whole run took 19 s without them.
+five frequencies in turn: 0.5, 0.7, 1, 1.4 and 2 times the clocked linearised loop's unity-gain
+frequency, each rounded to a bin of the 2^19-cycle record and kept off the lines of a fractional word's
+pattern. After 1024 cycles the output phase (the phase error at the ideal edges) is recorded for 2^19
+cycles and correlated with the tone over its whole periods. Its amplitude over A, with the sign taken so
+that an output that follows the reference reads +1, is H(f). bandwidth_mhz is where |H| first falls
+through 1/sqrt(2), read straight between the two tones on either side in log f and log |H|. A word
+whose tones do not bracket -3 dB prints a note and reads nan, so the row fails. The loop's own noise,
+read on the bins beside each tone, is 1.2 to 2.1% of A. The detector stays linear in a tone of this size:
+at 28.75 at tt, with 2^19 cycles a tone, half of sigma_t read 2.34 MHz and a quarter 2.29 MHz. The tones
+add about 1.6 x 10^7 reference cycles a corner, about 55 s.
 
-The measured bandwidth is 4 to 33% below the linearised loop's at every word and corner of the
-schematic parameter files (seed 1). It is more than 15% below at three of the six words at each corner,
-so phase_margin_deg is nan at all three:
+The linearised loop that the tones are held to is the clocked one: the integral ki z^-1 / (1 - z^-1),
+the pole a z^-1 / (1 - (1 - a) z^-1) as the filter's register takes it, and the DCO's phase over each
+period from the old code until the new one takes over, delay - T/2 after the edge. Its detector gain
+is the sign's tone over the time error's tone at the detector, averaged over the five tones (0.96 to
+0.99 of sqrt(2/pi) / sigma_t). Its loop gain is the calibration's, read after each tone and averaged,
+because the calibration moves beta by up to 15% between reads. Its DCO gain is the locked band's fine
+step weighted by the time the code spent at each code during the record. sigma_df and the sdf_growth
+rows keep the continuous-time loop above, whose integral to 8 f_ref the technique asks for. On the
+schematic's parameter files (seed 1, commit 35ca16c) measured and linear agree within 10.2, 9.3 and
+10.1% at tt, ss_hot and ff_cold, the measured figure lower at most words:
 
-| corner | bandwidth_mhz (word) | bandwidth_linear_mhz (word) | bandwidth_agreement (word) |
-|---|---|---|---|
-| tt | 2.23 (28.75) | 2.77 (28 + 2^-10) | 0.253 (28.75) |
-| ss_hot | 2.26 (28.0) | 3.53 (30.0) | 0.227 (30.0) |
-| ff_cold | 2.08 (29.75) | 2.69 (28 + 2^-10) | 0.326 (29.75) |
+| corner | bandwidth_mhz | bandwidth_linear_mhz | bandwidth_agreement | phase_margin_deg |
+|---|---|---|---|---|
+| tt | 2.23 | 2.43 | 0.102 | 67.7 |
+| ss_hot | 2.36 | 2.51 | 0.093 | 67.7 |
+| ff_cold | 2.39 | 2.65 | 0.101 | 68.5 |
 
-The loop locks 28.0 and 28 + 2^-10 in band 32 at tt, and 28 + 2^-10 in band 6 at ff_cold, one band
-above the set-up's. The linearised loop takes the mean step of the band locked in, so its figures
-there (2.77 and 2.69 MHz) differ from those with the set-up's band (2.70 and 2.64 MHz).
-
-Measured H follows the linearised loop's phase within a few degrees up to f_u, but shows none of its
-9% peaking near 0.5 f_u, lies up to 20% below it between f_u and 1.4 f_u, and comes back to it near
-2 f_u. The time error's density at
-zero is about 1.13 times that of a Gaussian of the same sigma_t at every word at tt (read in a
-development build), so the detector's gain for slow inputs errs the other way, and the gap is not in
-K_bb = sqrt(2/pi) / sigma_t alone. With the loop-gain calibration off the gap is about the same (1.36
-against 1.70 MHz at 28.75 at tt, `--locked-only --no-cal`, with A a quarter of sigma_t and 2^18 cycles
-a tone). Every measured figure is within the 2 to 4 MHz row, ff_cold's with the least room.
+The continuous-time loop at sqrt(2/pi) / sigma_t and the band's mean step read 25, 23 and 33% above
+the measured figures at the same corners (doc/failures.md).
 
 The jitter is a Welch estimate (Hann, 2^14-sample segments, half overlap). A spur is read from the
 phase record averaged over whole periods of the fractional pattern: a harmonic of amplitude A (rad)
@@ -166,7 +162,7 @@ gives two sidebands of A/2 each.
 | run | reference cycles |
 |---|---|
 | locked run, each word, quantised and unquantised | to lock (at most 2^15), 6000, then 8192 at a time until G holds within 3 codes (at most 2^18 in all), then 2^17 recorded |
-| reference tone, each loop word | after the quantised run's record, five tones, each 1024 cycles to settle and 2^17 recorded |
+| reference tone, each loop word | after the quantised run's record, five tones, each 1024 cycles to settle and 2^19 recorded |
 | spur run, each word and G start | the same, then 2^16 recorded |
 | cold start | to lock, at most 2000 |
 | relock after a write | to lock, 500 held, then to relock, at most 2000 |
