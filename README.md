@@ -51,10 +51,11 @@ ring's table); it runs beside the settling run.
 | the same at ss_hot and ff_cold (`lock`) | 9.58 ps (settled from cycle 57, x1 from 61), 5.75 ps (from 23, x1 from 69) | 15 ps | as above | CI's `signoff run` on a clean clone of d7d3890, bench loop at ss_hot and ff_cold |
 | transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.5 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run` on a clean clone of d7d3890, bench loop at tt |
 | loop bench presets at tt | band 34, fine 1169 (1306 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.881 ps; whole top 4.96 MHz below the ring deck (its divider's load: the ring deck with the real divider in place of divck_load reads within 0.03 MHz of the top) | | schematic | bench loop at tt alone (run lt1) |
-| gear rule in closed loop (review L1, P1, P2) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-2 MHz, two words) reach x1 without time-out, within 15 ps from cycle 57 at the latest; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv) |
-| cold start and loss of lock (review R2, R9, S1, S4) | 3 words at 8 divider phases lock 7.05 to 7.39 us after run, 24 words across bands 31 to 34 6.81 to 8.75 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a write of 28.85 at 28.75 relocks in 2.81 us without a search | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv) |
-| logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 25 checks: cold start at three words, relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | CI's `signoff run` on a clean clone of d7d3890, bench logic (`make logic`) |
-| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.293, 0.325, 0.318; quant_ratio 0.990, 1.016, 1.037; sdf_growth_pi 2.72, 2.69, 2.64 (missed); sdf_growth_pole 1.013, 1.013, 1.012; coldstart 10.3, 10.9, 11.9 us (missed, worst of 64 starts; medians 7.3, 8.7, 9.2 us); relock 4.79, 13.36, 4.79 us (missed at ss_hot); bandwidth 2.70, 3.53, 2.64 MHz (the word farthest from 3 MHz; 2.70 to 3.11, 2.68 to 3.53 and 2.64 to 3.27 MHz over six words); phase margin 65.0, 64.0, 65.1 degrees; jitter 4.44, 5.63, 4.35 ps (an estimate from .noise and the ring's ISF); spur -52.6, -46.9, -51.8 dBc | rows of the specification | the model on the parameters bench model measures at that corner (schematic) | CI's `signoff run` on a clean clone of d7d3890, bench model |
+| gear rule in closed loop (review L1, P1, P2, Q1) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-15 MHz, two words) reach x1 and stay within 15 ps from cycle 109 at the latest, 2.9 ps over their last 40 cycles; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
+| cold start and loss of lock (review R2, R9, S1, S4, M1, Q2) | 4 words from 28.0 to 30.0 at 8 divider phases lock 4.15 to 5.35 us after run, 24 words across bands 31 to 34 3.90 to 5.39 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a rail reached in tracking hops the right way, one passed in x32 does not; after a half-period reference jump the divider reset is released by a reference edge and lock returns 238 cycles after lol_seen | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
+| logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 29 checks: cold start at four words from 28.0 to 30.0 at four phases (4.01 to 5.33 us, search 1.28 us), relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | `make logic` at commit 35ca16c |
+| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.297, 0.329, 0.328 (the band locked in); quant_ratio 1.020, 1.011, 0.988; sdf_growth_pi 2.70, 2.69, 2.66 (missed); sdf_growth_pole 1.013, 1.013, 1.013; coldstart 6.97, 10.79, 7.13 us (missed at ss_hot; worst of 136 starts over 17 words from 28.0 to 30.0 at eight divider phases; medians 4.64, 5.80, 5.45 us; search 2.09 us at most); relock 4.21, 5.45, 4.01 us from lol_seen after a DCO step of 1.5 band steps or a half-period reference jump (9.24, 10.73, 9.29 us from the disturbance; after a write 4.20, 4.22, 3.14 us); bandwidth 2.23, 2.36, 2.39 MHz measured with a reference tone (the clocked linearised loop 2.43, 2.51, 2.65 MHz, within 10.2, 9.3, 10.1%); phase margin 67.7, 67.7, 68.5 degrees; jitter 4.70, 5.61, 4.03 ps (an estimate from .noise and the ring's ISF); spur -50.0, -51.3, -52.6 dBc | rows of the specification | the model on the parameters bench model measured at that corner in CI on a clean clone of a9e0dc4 (schematic) | `build/model/sprigmodel FILE --seed 1` at commit 35ca16c |
+| DTC gain G at lock (review M14, Q3; plan budget 100 us) | within 2% of its final value 0.15, 26.6 and 8.2 us after lock, worst of the six spur words from reset (G reset 2957 at 28.75, scaled with 1/FCW); detector time error over the first 100 us at 28 + 2^-10 5.85, 10.42, 4.78 ps rms; at ss_hot seeds 2 to 5 take 36 to 78 us and seed 6 loses lock at the first wrap (open, doc/failures.md) | | as above | as above |
 | DCO phase noise estimate (bench model's noise part) | L(1 MHz) -86.5 dBc/Hz at tt, -84.9 at ss_hot, -87.1 at ff_cold (plan budgets -91.5, -90 and -92); 1/f^3 corner 0.87, 12.6 and 0.016 kHz; detector 10.3, 18.0 and 6.4 fs with its edge flags | | schematic, an estimate from the ring's ISF (charge kicks) and .noise at its bias points (8 points) | CI's `signoff run` on a clean clone of d7d3890, bench model |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; range at every corner: CI's `signoff run` on a clean clone of d7d3890, bench dtc |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
@@ -65,8 +66,9 @@ ring's table); it runs beside the settling run.
 | DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4) | tt 2.120 to 4.075 GHz, overlap 0.60; ss_hot 1.655 to 3.125 GHz, 0.54; ff_cold 2.659 to 5.225 GHz, 0.63: met | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic, lanes as their linear fit | CI's `signoff run`, bench dco_tune; `make r4 CORNER=...` |
 | DCO largest fine step near 2.875 GHz (review R11) | tt 44.4 kHz (the top carry; mean 36.1 kHz, fine range 73.9 MHz in band 34); ss_hot 43.3 kHz (band 57; bench model's fitted table for band 58 takes 57.1 kHz, doc/failures.md); ff_cold 42.8 kHz (band 8). These are the largest of the steps measured, the thermometer carries and the top codes; the binary carries were measured at tt alone by the model bench's direct check (63 to 64: 35.1 kHz, 1087 to 1088: 35.6 kHz; 1023 to 1024: 40.1 kHz; `make model-fit`, run fit2_tt) | | schematic, lanes as their linear fit | `make r11 CORNER=...` (bench dco_fine) |
 
-Not met yet or not built (sdf_growth_pi, coldstart and relock on the model, the transistor run at
-ss_hot and ff_cold, the model's agreement, the power and phase-spacing benches, the flow, the layout): `signoff/pending`, with each reason. The
+Not met yet or not built (sdf_growth_pi, and coldstart at ss_hot, on the model; the transistor run at
+ss_hot and ff_cold, the model's agreement, the power and phase-spacing benches, the flow, the layout):
+`signoff/pending`, with each reason. The
 review findings and their status: `doc/design_review.rst`. Design failures met on the way, with cause
 and fix: `doc/failures.md`.
 

@@ -336,8 +336,10 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **A relock after a half-period reference jump took up to 20 us at ss_hot**, and one did not lock in
   20 us. Cause: the divider reset leaves the first divided edge 0.5 to 1 ns from the reference, and the
   x32 integral pulled that offset in with a swing of about 400 codes (23 MHz), after which tracking
-  timed out. Fix: after a run, a sum or a slip the integral is held in x32 until the first sign change,
-  as after a search; the worst relock from lol_seen fell to 6.9 us.
+  timed out. Fix: after a run, a sum or a slip the integral was held in x32 until the first sign change,
+  as after the first search; the worst relock from lol_seen fell to 6.9 us. With the reworked search the
+  hold is gone: after a loss of lock acquisition takes the search's x32 rule (proportional path at x64,
+  80-cycle time-outs), and the worst relock from lol_seen is 5.45 us at ss_hot (model, seed 1).
 - **The same hold after a rail's hop slowed the testbench's drift case** to 18 us through a search. Cause:
   with hop_fine at its reset value (1024 against 830 codes a band there) the fine code started 7 MHz
   off, the held integral waited the whole 96 cycles and then swung by 700 codes. Fix: a hop from a rail
@@ -347,6 +349,27 @@ were retired with the two-run form; the table is kept as the record of the swap.
   Fix: a second rail before lock counts as an acquisition time-out.
 - **tb_core_reset's manual run searched before its reset.** Its ck8 is unrelated to the loop, so the
   slip check left lock two windows in. Fix: the word is written 400 cycles after the start, inside lock.
+- **A DCO step from a code far below midrange went through a search** (model at tt, 29 + 63/64, band 39
+  fine 427, a step of +46 MHz: 8.49 us from lol_seen). Cause: the slip count put the code 116 codes
+  into the band below, the acquisition's swing reached the rail there, and a second rail before lock
+  searches. Fix: the slip's hop is one band or two, whichever leaves the code nearer midrange (here two,
+  at about 820); the worst relock from lol_seen at tt fell to 4.21 us.
+- **Open: one cold start at ss_hot takes 10.79 us** against the specification's 10 us (model, seed 1,
+  28.125 at divider phase 4/8; 136 starts). Three recorded attempts:
+  1. the binary search with windows of 16 to 128 cycles and a nearest-of-three end: worst 10.3, 10.9
+     and 11.9 us at tt, ss_hot and ff_cold over 64 starts near 28.75 (CI on a clean clone of d7d3890);
+  2. the band predicted from one 32-cycle count and verified by 64-cycle counts, x32 at x64 after a
+     search and 80-cycle time-outs: 6.77, 8.27 and 7.13 us over 136 starts from 28.0 to 30.0 (commit
+     509224a); shorter or longer time-outs did not move ss_hot's slowest start;
+  3. the same with G's reset at the typical corner's value (20% high at ss_hot): 6.97, 10.79 and
+     7.13 us (commit 35ca16c); ss_hot's next slowest start takes 8.31 us, and seeds 2 to 6 give 8.29 to
+     9.42 us at ss_hot.
+  Cause of the slow start: after acquisition the loop slews for about 250 cycles in tracking, with runs
+  of equal signs up to 126 cycles and a time error to 38 ps, on a frequency excursion of about 300 kHz
+  from the ring's noise at ss_hot (the same cycles show it with the loop-gain calibration off); the lock
+  test wants 1 us without a run of 48, so it waits. In lock at ss_hot runs of 48 or more come about
+  once every 700 cycles (30000 locked cycles at 28.125). The ring's noise at ss_hot, 5 dB over the
+  plan's budget, is the oscillator repairs' to fix; the row stays pending until then.
 
 ## Acquisition, lock and G against the loop model (RTL, nominal parameters)
 - **The nearest of three measured a band the search had already ruled out** on all 64 cold starts of
