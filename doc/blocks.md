@@ -500,25 +500,25 @@ and its step. Each cold start is checked for the band after the first count (wit
 the search (within 300 cycles), the band it keeps (within one of the nearest, the word 5 MHz inside its
 fine range) and lock within 800 cycles. A search whose band move has the wrong sign ends in the fail
 state at 28.0, and one that keeps a band it should leave locks after 16 us. Figures from that bench
-(event model, RTL in Icarus):
+(event model, RTL in Icarus, commit 35ca16c):
 
 | case | result |
 |---|---|
 | cold start, 28.0, 28.75, 29 + 63/64 and 30.0, eight divider and ck8 phases each | all 32 lock 4.15 to 5.35 us after run (mean 4.61), searches of 1.28 or 2.08 us, within 2.7 ps over the last 100 cycles |
 | cold start, 24 words from 29.08 to 30.0, 4 MHz apart (bands 31 to 34), phases 0 to 7 in turn | all lock 3.90 to 5.39 us after run (mean 4.61), each within one band of the nearest |
 | cold start at 28.62 with the DTC step 1.875 and 3.375 ps (G written 25% low and 35% high), LMS on | lock at 4.45 and 4.58 us, G within 0.5% of the step's 2000 cycles later |
-| 29.0 with the LMS on, G from 25% low | 722 edge pairs at N = 28 and 30 in 8000 locked cycles and no other modulus, G 183.94 against 183.91 |
+| 29.0 with the LMS on, G from 25% low | 717 edge pairs at N = 28 and 30 in 8000 locked cycles and no other modulus, G 184.44 against 183.91 |
 | 29.0 with the LMS off | N = 29 in all 8000 locked cycles |
-| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 2.34 us later, no search |
-| DCO 10 MHz faster while locked | loss of lock after 160 cycles, lol_seen set, lock again 4.43 us later |
+| word 28.75 to 28.85 while locked | lock falls on the edge the write reaches clk and returns 2.35 us later, no search |
+| DCO 10 MHz faster while locked | loss of lock after 161 cycles, lol_seen set, lock again 4.41 us later |
 | locked, 3 ps detector noise and the DCO's walk, 30000 cycles | no loss of lock, longest run of equal signs 34 |
-| drift of -0.03 MHz/us from fine 1990 at band 30 (manual start) | band 30 to 31 after 56.1 us, lock again 2.50 us later, no search |
+| drift of -0.03 MHz/us from fine 1990 at band 30 (manual start) | band 30 to 31 after 56.1 us, lock again 2.30 us later, no search |
 | word 4 MHz above and below band 30 (manual start, TUNE from this DCO) | rail reached in tracking, band 31 and 29, lock 2.33 and 2.92 us after the hop, no search |
 | word at fine 1985 of band 30, started 3 ns off | the x32 swing reaches fine 2047, no hop, lock at band 30 |
-| divider and ck8 edges 5 ns earlier while locked (a half-period reference jump) | lol_seen after 161 cycles, div_rst high 4 clk edges and released on a clk edge, lock 269 cycles after lol_seen |
+| divider and ck8 edges 5 ns earlier while locked (a half-period reference jump) | lol_seen after 158 cycles, div_rst high 4 clk edges and released on a clk edge, lock 238 cycles after lol_seen |
 | words 20.0 and 4.0 (under band 0) | fail with no_band after the search |
-| DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 4.65 us, G 250.0 at its limit with d_sat, fail 2.96 us later |
-| detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 24.2 us later, held |
+| DTC step 1.2 ps with the LMS on (G would need 290, above its 250.0 limit) | locks at 4.25 us, G 250.0 at its limit with d_sat, fail 1.64 us later |
+| detector stuck at lag after lock | loss of lock, two acquisition time-outs with a search between, fail 14.5 us later, held |
 
 The manual start was also compared with the core as it stood before the sequencer (its git version in
 a temporary folder, outside the repository): six sets of presets and gains, 40014 cycles each with
