@@ -305,9 +305,9 @@ at commit 35ca16c, unless a run is named.
      - Done: every model row prints at the three corners, met or on the pending list with its figure (README).
    * - M14 the DTC gain starts 20% off and takes half a millisecond to converge
      - medium
-     - G's reset is the typical corner's codes per DCO period at 28.75 (2957, 16 T_dco over the 1.882 ps LSB), scaled by the old over the new word on a write; a fast LMS gear takes the first eight residue wraps in lock, each update removing about half the error.
+     - G's reset is the typical corner's codes per DCO period at 28.75 (2957, 16 T_dco over the 1.882 ps LSB), scaled by the old over the new word on a write; a fast LMS gear takes the first eight residue wraps in lock, each update removing about half the error, and within 2^-8 of an integer word a probe gear learns G from single flipped edges behind each carry.
      - Bench model's calibration runs at the six spur words; tests/rtl/tb_dtc_ctrl.sv, tests/rtl/tb_dtc_loop.sv, tests/model/test_loop.cpp
-     - Done (model): cal_settle_us 0.15, 26.6 and 8.2 us (budget 100 us); the detector's rms time error over the first 100 us after lock at 28 + 2^-10 5.85, 10.42 and 4.78 ps.
+     - Done (model): cal_settle_us 0.15, 9.35 and 8.2 us (budget 100 us); the detector's rms time error over the first 100 us after lock at 28 + 2^-10 6.02, 8.57 and 4.76 ps.
    * - M15 a hand-written JSON reader in the model
      - low
      - nlohmann-json (Debian's nlohmann-json3-dev) reads the parameter files.

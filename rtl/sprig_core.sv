@@ -59,6 +59,7 @@ module sprig_core #(
   // loop
   logic [20:0] word;
   logic [15:0] r;
+  logic        r_hi, probing, flip, skip;
   logic [3:0]  p_acc;
   logic        acc_run, p_zero, frac_zero, tracking;
   logic        hold, load, take;
@@ -128,7 +129,8 @@ module sprig_core #(
   );
 
   frac_acc u_acc (
-    .clk(clk), .rst_n(rst_n && acc_run), .fcw(word), .nudge(nudge), .p(p_acc), .r(r)
+    .clk(clk), .rst_n(rst_n && acc_run), .fcw(word), .nudge(nudge), .probe(probing), .flip(flip), .p(p_acc),
+    .r(r), .hi(r_hi)
   );
 
   // a word of 30.0 or outside 28.0 to 30.0 runs as an integer
@@ -155,9 +157,10 @@ module sprig_core #(
 
   // a search ends in PRESET (4), where the wrap gear restarts
   dtc_ctrl #(.G_RST(G_RST)) u_dtc (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero && !probe_on), .lms_en(ctrl[4] && (tracking || state == 4'd6)), .mu(mu), .fast(fast), .bb(bb),
+    .clk(clk), .rst_n(rst_n), .r(r), .hi(r_hi), .frac_zero(frac_zero && !probe_on), .lms_en(ctrl[4] && (tracking || state == 4'd6)), .mu(mu), .fast(fast), .bb(bb),
     .dither_en(ctrl[6]), .dither(dither), .g_wr(g_wr), .g_in(g_in), .word(word), .reload(fcw_wr),
-    .restart(state == 4'd4), .lock(lock), .d(d), .d_sat(d_sat), .g(g)
+    .restart(state == 4'd4), .lock(lock), .d(d), .d_sat(d_sat), .g(g), .probing(probing), .flip(flip),
+    .skip(skip)
   );
 
   loop_gain_cal u_cal (
@@ -173,8 +176,9 @@ module sprig_core #(
     ki_eff    = (ki_prod > 10'd255) ? 8'd255 : 8'(ki_prod);
   end
 
+  // a flipped edge's decision is the probe gear's alone
   loop_filter u_lf (
-    .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .take(take), .i_take(i_take),
+    .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold || skip), .load(load), .take(take), .i_take(i_take),
     .fine_preset(load_fine), .gear(gear), .pull(pull), .beta(beta_eff), .ki(ki_eff), .a_sh(a_sh),
     .integ(integ), .y(y), .fine(fine), .fine_next(fine_next)
   );

@@ -190,8 +190,10 @@ uint32_t g_now(Loop& loop) {
 }
 
 // From reset at 28 + 2^-10 with the tt parameter file, noise off, the calibration off and G written
-// share x 3036 (16 T_dco / lsb of that file's table): G at lock and after the first wrap in lock.
-void first_wrap(const Params& params, const Tuning& tuning, double share, uint32_t* at_lock, uint32_t* after) {
+// share x 3036 (16 T_dco / lsb of that file's table): G at lock and 1300 cycles later, past the first
+// carry in lock and the 192 lifted edges behind it, where the probe gear learns. Lock must hold.
+void first_stretch(const Params& params, const Tuning& tuning, double share, uint32_t* at_lock, uint32_t* after,
+                   long* losses) {
   LoopOptions options;
   options.noise = false;
   Loop loop(params, tuning, options);
@@ -204,17 +206,16 @@ void first_wrap(const Params& params, const Tuning& tuning, double share, uint32
   loop.write(CTRL, RUN | GEAR_X32 | LMS_EN);
   loop.run_until(1 << 14, [](const Cycle& c) { return c.lock; });
   *at_lock = g_now(loop);
-  int last = -1;
-  loop.run_until(1100, [&](const Cycle& c) {
-    bool wrapped = last >= 0 && last - c.d > 100;
-    last = c.d;
-    return wrapped;
+  bool locked = true;
+  *losses = 0;
+  loop.run(1300, [&](const Cycle& c) {
+    if (locked && !c.lock) (*losses)++;
+    locked = c.lock;
   });
-  loop.run(200);
   *after = g_now(loop);
 }
 
-// G against the word and the wrap gear, at the tt parameter file
+// G against the word and the probe gear, at the tt parameter file
 void gain_tests(const std::string& root) {
   Params tt = Params::load(root + "tests/cases/model_tt.json");
   Tuning tt_tuning(tt);
@@ -234,11 +235,13 @@ void gain_tests(const std::string& root) {
         " after a write of 28.0 (x 28.75 / 28)");
   for (double share : {1.2, 0.8}) {
     uint32_t at_lock = 0, after = 0;
-    first_wrap(tt, tt_tuning, share, &at_lock, &after);
+    long losses = 0;
+    first_stretch(tt, tt_tuning, share, &at_lock, &after, &losses);
     double removed = (double(at_lock) - after) / (double(at_lock) - 3036);
-    check(removed >= 0.3 && removed <= 0.75, "wrap gear at tt: G " + std::to_string(at_lock) + " at lock, " +
-          std::to_string(after) + " after the first wrap, " + std::to_string(removed) +
-          " of the error to 3036 removed (0.3 to 0.75)");
+    check(removed >= 0.85 && removed <= 1.15 && losses == 0,
+          "probe gear at tt: G " + std::to_string(at_lock) + " at lock, " + std::to_string(after) +
+          " 1300 cycles later, " + std::to_string(removed) + " of the error to 3036 removed (0.85 to 1.15), " +
+          std::to_string(losses) + " losses of lock");
   }
 }
 

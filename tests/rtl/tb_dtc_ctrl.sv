@@ -9,6 +9,7 @@ module tb_dtc_ctrl;
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
   logic [15:0]       r = '0;
+  logic              hi = 1'b0;
   logic              frac_zero = 1'b0;
   logic              lms_en = 1'b0;
   logic [3:0]        mu = 4'd3;
@@ -25,13 +26,14 @@ module tb_dtc_ctrl;
   logic [7:0]        d;
   logic              d_sat;
   logic [11:0]       g;
+  logic              probing, flip;
   int failures = 0;
   int seed = 11;
 
   dtc_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(fast), .bb(bb),
-    .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .word(word), .reload(reload),
-    .restart(restart), .lock(lock), .d(d), .d_sat(d_sat), .g(g)
+    .clk(clk), .rst_n(rst_n), .r(r), .hi(hi), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(fast),
+    .bb(bb), .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .word(word), .reload(reload),
+    .restart(restart), .lock(lock), .d(d), .d_sat(d_sat), .g(g), .probing(probing), .flip(flip), .skip()
   );
 
   // parameters overridden
@@ -39,9 +41,9 @@ module tb_dtc_ctrl;
   logic        d2_sat;
   logic [11:0] g2;
   dtc_ctrl #(.D_OFF(8'd0), .G_RST(12'd16)) dut2 (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .fast(2'd0), .bb(1'b0),
-    .dither_en(dither_en), .dither(dither), .g_wr(1'b0), .g_in(12'd0), .word(21'h1CC000), .reload(1'b0),
-    .restart(1'b0), .lock(1'b0), .d(d2), .d_sat(d2_sat), .g(g2)
+    .clk(clk), .rst_n(rst_n), .r(r), .hi(1'b0), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .fast(2'd0),
+    .bb(1'b0), .dither_en(dither_en), .dither(dither), .g_wr(1'b0), .g_in(12'd0), .word(21'h1CC000),
+    .reload(1'b0), .restart(1'b0), .lock(1'b0), .d(d2), .d_sat(d2_sat), .g(g2), .probing(), .flip(), .skip()
   );
 
   // frac_acc feeding dtc_ctrl, as in sprig_core
@@ -51,11 +53,27 @@ module tb_dtc_ctrl;
   logic [7:0]  da;
   logic        da_sat;
   logic [11:0] ga;
-  frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(2'sd0), .p(pa), .r(ra));
+  logic        ha, probing_a, flip_a;
+  frac_acc u_acc (
+    .clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(2'sd0), .probe(probing_a), .flip(flip_a), .p(pa), .r(ra),
+    .hi(ha)
+  );
   dtc_ctrl u_dtca (
-    .clk(clk), .rst_n(rst_n), .r(ra), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .fast(2'd0), .bb(1'b0),
-    .dither_en(1'b0), .dither(2'sd0), .g_wr(1'b0), .g_in(12'd0), .word(fcw), .reload(1'b0), .restart(1'b0),
-    .lock(1'b0), .d(da), .d_sat(da_sat), .g(ga)
+    .clk(clk), .rst_n(rst_n), .r(ra), .hi(ha), .frac_zero(1'b0), .lms_en(1'b0), .mu(4'd0), .fast(2'd0),
+    .bb(1'b0), .dither_en(1'b0), .dither(2'sd0), .g_wr(1'b0), .g_in(12'd0), .word(fcw), .reload(1'b0),
+    .restart(1'b0), .lock(1'b0), .d(da), .d_sat(da_sat), .g(ga), .probing(probing_a), .flip(flip_a), .skip()
+  );
+
+  // frac_acc with lifted edges, its window and flips driven here
+  logic [20:0] fcw_l = 21'h1C0040;
+  logic        probe_l = 1'b0;
+  logic        flip_l = 1'b0;
+  logic [3:0]  pl;
+  logic [15:0] rl;
+  logic        hl;
+  frac_acc u_accl (
+    .clk(clk), .rst_n(rst_n), .fcw(fcw_l), .nudge(2'sd0), .probe(probe_l), .flip(flip_l), .p(pl), .r(rl),
+    .hi(hl)
   );
 
   always #5 clk = ~clk;
@@ -513,6 +531,128 @@ module tb_dtc_ctrl;
     end
     if (bad == 0)
       $display("PASS: lag: d after edge j + 1 = D_OFF + round(G r_j) with r_j written beside p_j (64 cycles at 28.75)");
+
+    // lifted edges at 28 + 2^-10: every edge still advances N + r by the word exactly, lifts follow each
+    // carry up to 3/16, and a flip moves one edge to the other form
+    bad = 0;
+    begin
+      int rx_prev, lifted, flips_in, held_breaks;
+      bit hl_prev;
+      probe_l = 1'b1;
+      @(negedge clk);
+      rx_prev = int'(rl) + (hl ? 65536 : 0);
+      hl_prev = hl;
+      lifted = 0;
+      flips_in = 0;
+      held_breaks = 0;
+      for (int j = 0; j < 4096; j++) begin
+        flip_l = ($urandom(seed) % 5) == 0;
+        @(posedge clk);
+        #1;
+        if ((int'(pl) + 16) * 65536 + int'(rl) + (hl ? 65536 : 0) - rx_prev != int'(fcw_l)) begin
+          bad++;
+          if (bad < 5) fail($sformatf("lift: edge %0d, N %0d, r %0d, hi %b after %0d: not one word on", j,
+                                      int'(pl) + 16, rl, hl, rx_prev));
+        end
+        if (hl && rl >= 16'h3000) begin bad++; fail($sformatf("lift: r %0d lifted past 3/16", rl)); end
+        if (hl) lifted++;
+        if (rl < 16'h3000 && rl >= 16'd64 && hl != hl_prev) flips_in++;
+        if (rl < 16'd64 && !hl && !flip_l) held_breaks++;
+        rx_prev = int'(rl) + (hl ? 65536 : 0);
+        hl_prev = hl;
+        @(negedge clk);
+      end
+      probe_l = 1'b0;
+      flip_l = 1'b0;
+      if (lifted < 400 || flips_in < 100 || held_breaks != 0) begin
+        bad++;
+        fail($sformatf("lift: %0d edges lifted, %0d flips inside the window, %0d carries not lifted", lifted,
+                       flips_in, held_breaks));
+      end
+      if (bad == 0)
+        $display("PASS: lift: 4096 edges at 28 + 2^-10 each one word on, %0d lifted behind carries, %0d flips", lifted,
+                 flips_in);
+    end
+
+    // probe gear: r rises from 0.004 lifted, with each flip dropping an edge. A flipped decision of
+    // early (bb high) against a late one on the next edge lowers G 3000 by hp / 2 (hp near -1.0, so 100
+    // to 135); the swapped pair raises it as much, the move at a turn and those after it are half as
+    // large, and the loop filter skips exactly the flipped decisions
+    bad = 0;
+    for (int sgn = 0; sgn < 2; sgn++) begin
+      int moves [0:2];
+      int n_moves, g_prev, skips, skips_bad;
+      word = 21'h1C0040;
+      hi = 1'b1;
+      r = 16'h0100;
+      lms_en = 1'b1;
+      lock = 1'b1;
+      restart = 1'b1;
+      step_clk(1);
+      restart = 1'b0;
+      step_clk(2);
+      if (!probing || dut.wraps !== 4'd0) begin
+        bad++;
+        fail($sformatf("probe gear: probing %b, %0d wraps left at 28 + 2^-10 in lock", probing, dut.wraps));
+      end
+      put_g(3000);
+      n_moves = 0;
+      skips = 0;
+      skips_bad = 0;
+      g_prev = int'(g);
+      for (int k = 0; k < 400 && n_moves < 3; k++) begin
+        // the first move one way, the next two the other
+        hi = !dut.flip_q[0];
+        bb = dut.skip ? ((n_moves == 0) ^ sgn[0]) : !((n_moves == 0) ^ sgn[0]);
+        if (dut.skip) skips++;
+        if (dut.skip !== (dut.flip_q[1] && dut.jump_q)) skips_bad++;
+        step_clk(1);
+        r = r + 16'd64;
+        if (int'(g) != g_prev) begin
+          moves[n_moves] = int'(g) - g_prev;
+          n_moves++;
+          g_prev = int'(g);
+        end
+      end
+      if (n_moves < 3 || skips < 3 || skips_bad != 0 ||
+          (sgn == 0 && (moves[0] < -135 || moves[0] > -100 || moves[1] < 45 || moves[1] > 70 ||
+                        moves[2] < 45 || moves[2] > 70)) ||
+          (sgn == 1 && (moves[0] < 100 || moves[0] > 135 || moves[1] < -70 || moves[1] > -45 ||
+                        moves[2] < -70 || moves[2] > -45))) begin
+        bad++;
+        fail($sformatf("probe gear: %s first: %0d moves (%0d, %0d, %0d), %0d skips", sgn ? "late" : "early",
+                       n_moves, moves[0], moves[1], moves[2], skips));
+      end
+      bb = 1'b0;
+      hi = 1'b0;
+      r = 16'd0;
+      lms_en = 1'b0;
+      lock = 1'b0;
+    end
+    lms_en = 1'b1;
+    lock = 1'b1;
+    word = 21'h1CC000;
+    step_clk(1);
+    if (probing) begin bad++; fail("probe gear: probing at 28.75"); end
+    word = 21'h1C0000;
+    step_clk(1);
+    if (probing) begin bad++; fail("probe gear: probing at 28.0"); end
+    word = 21'h1C0100;
+    step_clk(1);
+    if (!probing) begin bad++; fail("probe gear: not probing at 28 + 2^-8"); end
+    word = 21'h1C0101;
+    step_clk(1);
+    if (probing) begin bad++; fail("probe gear: probing at 28 + 2^-8 + 2^-16"); end
+    word = 21'h1DFF00;
+    step_clk(1);
+    if (!probing) begin bad++; fail("probe gear: not probing at 30 - 2^-8"); end
+    lock = 1'b0;
+    step_clk(1);
+    if (probing) begin bad++; fail("probe gear: probing out of lock"); end
+    lms_en = 1'b0;
+    word = 21'h1CC000;
+    if (bad == 0)
+      $display("PASS: probe gear: an early dropped edge moves G 3000 down by hp / 2, a late one up, the moves from a turn on halve; probing only in lock within 2^-8 of an integer word");
 
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "failures = %0d", failures);

@@ -35,18 +35,21 @@ module tb_dtc_loop;
   logic [20:0]       integ, y;
   logic [10:0]       fine, fine_next;
   int                cyc = 0;
+  logic              r_hi, probing, flip, skip;
 
   assign frac_zero = (fcw[15:0] == 16'd0) && !frac_zero_force;
-  assign hold      = (cyc < 2);
+  assign hold      = (cyc < 2) || skip;
   assign beta_eff  = ((16'(beta) * 16'(gain)) >> 6) > 16'd255 ? 8'd255 : 8'((16'(beta) * 16'(gain)) >> 6);
   assign ki_eff    = ((16'(ki) * 16'(gain)) >> 6) > 16'd255 ? 8'd255 : 8'((16'(ki) * 16'(gain)) >> 6);
 
-  frac_acc u_acc (.clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(2'sd0), .p(p), .r(r));
+  frac_acc u_acc (
+    .clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(2'sd0), .probe(probing), .flip(flip), .p(p), .r(r), .hi(r_hi)
+  );
 
   dtc_ctrl u_dtc (
-    .clk(clk), .rst_n(rst_n), .r(r), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(2'd0), .bb(bb),
-    .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .word(fcw), .reload(1'b0),
-    .restart(1'b0), .lock(lock), .d(d), .d_sat(d_sat), .g(g)
+    .clk(clk), .rst_n(rst_n), .r(r), .hi(r_hi), .frac_zero(frac_zero), .lms_en(lms_en), .mu(mu), .fast(2'd0),
+    .bb(bb), .dither_en(dither_en), .dither(dither), .g_wr(g_wr), .g_in(g_in), .word(fcw), .reload(1'b0),
+    .restart(1'b0), .lock(lock), .d(d), .d_sat(d_sat), .g(g), .probing(probing), .flip(flip), .skip(skip)
   );
 
   loop_gain_cal u_cal (
@@ -290,9 +293,9 @@ module tb_dtc_loop;
     lms_case("28.75 from -30%", 21'h1CC000, 0.7, 12000, 3000);
     lms_case("28.75 from +30%", 21'h1CC000, 1.3, 12000, 3000);
 
-    // the same slow word in lock, where the wrap gear takes the first eight wraps after reset
-    lms_case("28 + 2^-10 from -30%, wrap gear", 21'h1C0040, 0.7, 40000, 20000, 1'b1);
-    lms_case("28 + 2^-10 from +30%, wrap gear", 21'h1C0040, 1.3, 40000, 20000, 1'b1);
+    // the same slow word in lock, where the probe gear learns G from flipped edges behind each wrap
+    lms_case("28 + 2^-10 from -30%, probe gear", 21'h1C0040, 0.7, 40000, 20000, 1'b1);
+    lms_case("28 + 2^-10 from +30%, probe gear", 21'h1C0040, 1.3, 40000, 20000, 1'b1);
 
     // integer word under drift: frozen, and with the freeze lifted the gradient is still zero
     for (int force_on = 0; force_on < 2; force_on++) begin

@@ -17,7 +17,9 @@ module tb_frac_acc;
   real r_ref;
   int  p_ref;
 
-  frac_acc dut (.clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(nudge), .p(p), .r(r));
+  frac_acc dut (
+    .clk(clk), .rst_n(rst_n), .fcw(fcw), .nudge(nudge), .probe(1'b0), .flip(1'b0), .p(p), .r(r), .hi()
+  );
 
   always #5 clk = ~clk;
 

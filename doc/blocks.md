@@ -133,7 +133,8 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
 - The accumulator (`frac_acc`) adds fcw[15:0] to the residue r (0.16) on each edge and writes
   p = floor(fcw) + carry - 16. A word outside 28.0 to 30.0 is clamped to the nearer end, so 30.0 gives
   N = 30 always. Reset (and every state of the sequencer before acquisition) holds r = 0 and
-  p = floor(fcw) - 16.
+  p = floor(fcw) - 16. A lifted edge of the probe gear (`hi`) has N one lower than its neighbours and
+  its residue read as r + 1.
 - The lines cb, ft and fb leave flip-flops: the core decodes the filter's next code (`fine_decode`) and
   registers the lines on the edge that updates the filter. p is the accumulator's register, forced to 0
   from the bias wait to the divider reset.
@@ -225,6 +226,18 @@ eighth, because a single run also carries the loop's own wander, which reads as 
 3.5% at ss_hot. The gear counts only in lock, since an unlocked loop's runs are slews, and it is
 cleared at an integer word, so the edge pairs described below never reach it.
 
+Within 2^-8 of an integer word a wrap comes only every 256 edges or more (10.24 us at 28 + 2^-10), so
+there the wrap gear is off and the probe gear learns G in lock. Behind each carry of a rising residue,
+frac_acc keeps the edges lifted (one DCO period early, output `hi`, the DTC then taking r + 1) until r
+reaches 3/16, where the wrap's step is taken. About one edge in five (a second LFSR of the same
+polynomial, seed 0x2B5D) is flipped to the other form for that edge alone, which moves it by the G
+error. The loop filter skips the flipped edge's decision (output `skip`), and when that decision
+differs from the next edge's, G moves by h/2 in the flipped edge's sense (h is near 1.0 there). Every
+change of sense halves the move, down to h/64, and after 64 moves the mu gear takes over. A falling
+residue has no held stretch, and its flips lift single edges below 3/16 ahead of the wrap. From 20%
+high at ss_hot the first stretch (192 edges at 28 + 2^-10) leaves G within about 3%, so the wrap's step
+is under 10 ps. The lifted code stays below 255 for G up to 3395 (ff_cold at 28.0 is about 3250).
+
 | case (tests/rtl/tb_dtc_ctrl.sv) | result |
 |---|---|
 | word 28.75 to 29.5 from G 2957 | G 2881 (2957 x 28.75 / 29.5 = 2881.8) |
@@ -232,6 +245,8 @@ cleared at an integer word, so the edge pairs described below never reach it.
 | one wrap, run of 89 leads, G 3000 against 2500 | 0.58 of the error removed |
 | one wrap, run of 89 lags, G 2000 against 2500 | 0.43 of the error removed |
 | one wrap, run of 89 lags, G 3000 against 2500 | G moves away (-0.65) |
+| 28 + 2^-10, 4096 edges, probe on, random flips | N + r advances by the word on every edge, no lifted r at 3/16 or above |
+| probe gear, G 3000, flipped edge early, next late | G falls by h/2 (100 to 135), by half that from a turn on |
 
 At an integer word (frac_zero) the residue is 0 and G could not be learnt, yet the loop-gain
 calibration needs it. While locked there with lms_en set, one edge in about eight (a 15-bit LFSR,
@@ -252,8 +267,8 @@ ki/beta 1/64, a = 1/2, an ideal DTC of a set step, gaussian detector noise from 
 | 28 + 2^-10, G from +30% | within 1% after 47111 cycles, final error -0.07% |
 | 28.75, G from -30% | within 1% after 1504 cycles, final error -0.05% |
 | 28.75, G from +30% | within 1% after 1488 cycles, final error -0.01% |
-| 28 + 2^-10, G from -30%, in lock (wrap gear) | within 1% after 12300 cycles, final error +0.12% |
-| 28 + 2^-10, G from +30%, in lock (wrap gear) | within 1% after 11264 cycles, final error -0.20% |
+| 28 + 2^-10, G from -30%, in lock (probe gear) | within 1% after 119 cycles, final error +0.02% |
+| 28 + 2^-10, G from +30%, in lock (probe gear) | within 1% after 102 cycles, final error -0.17% |
 | 28.0, 20 MHz/ms drift for 0.4 ms, LMS on | G unchanged, with frac_zero and with the freeze lifted |
 | true G 290 or 58 | G held at 250.0 or 64.0, d_sat set |
 

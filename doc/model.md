@@ -294,6 +294,8 @@ rms), and a 20 ps reference tone at 24.4 kHz, far inside the band, must reach th
 1 (a tone of the wrong sign or twice the size reads 1 or more away). A tone at 0 Hz, at f_ref/2 or of
 nan seconds is refused. A quarter-period reference jump must move the detector's time error by -2.5 ns,
 and after a half-period jump lol_seen must rise within 400 cycles and lock return within 1000 more.
+From G written 20% high or low at 28 + 2^-10 (tt file, noise off) the probe gear must remove 0.85 to
+1.15 of the error within 1300 cycles of lock, without a loss of lock.
 `tests/model/run.sh` checks that the command and the logic bench fail on bad files (the command with
 the message expected), that it prints every figure of bench model, and that `--trace` at 28.0 and
 28.25 holds the same time error under the same bounds
