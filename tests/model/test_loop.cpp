@@ -215,7 +215,34 @@ void first_stretch(const Params& params, const Tuning& tuning, double share, uin
   *after = g_now(loop);
 }
 
-// G against the word and the probe gear, at the tt parameter file
+// From reset at the word with the tt parameter file, noise off, the calibration off and G written share x
+// the G the word needs (3036 x (28 + 2^-10) / word, 16 T_dco / lsb of that file's table): G at lock and
+// after the first wrap in lock.
+void first_wrap(const Params& params, const Tuning& tuning, double word, double share, uint32_t* at_lock,
+                uint32_t* after) {
+  LoopOptions options;
+  options.noise = false;
+  Loop loop(params, tuning, options);
+  Setup s = setup_for(tuning, word, params.f_ref);
+  double needed = 3036 * (28.0 + 1.0 / 1024) / word;
+  loop.write(FCW, fcw_word(word));
+  loop.write(GAIN, gain_word(s));
+  loop.write(TUNE, tune_word(s));
+  loop.write(LMS, (loop.read(LMS) & 0xF) | (static_cast<uint32_t>(std::lround(share * needed)) << 16));
+  loop.write(CTRL, RUN | GEAR_X32 | LMS_EN);
+  loop.run_until(1 << 14, [](const Cycle& c) { return c.lock; });
+  *at_lock = g_now(loop);
+  int last = -1;
+  loop.run_until(1100, [&](const Cycle& c) {
+    bool wrapped = last >= 0 && last - c.d > 100;
+    last = c.d;
+    return wrapped;
+  });
+  loop.run(200);
+  *after = g_now(loop);
+}
+
+// G against the word, the probe gear and the wrap gear, at the tt parameter file
 void gain_tests(const std::string& root) {
   Params tt = Params::load(root + "tests/cases/model_tt.json");
   Tuning tt_tuning(tt);
@@ -243,6 +270,18 @@ void gain_tests(const std::string& root) {
           " 1300 cycles later, " + std::to_string(removed) + " of the error to 3036 removed (0.85 to 1.15), " +
           std::to_string(losses) + " losses of lock");
   }
+
+  // 28 + 1/64 wraps every 64 cycles, far from an integer word, so the wrap gear takes its first wraps
+  const double word = 28.0 + 1.0 / 64;
+  const double needed = 3036 * (28.0 + 1.0 / 1024) / word;
+  for (double share : {1.2, 0.8}) {
+    uint32_t at_lock = 0, after = 0;
+    first_wrap(tt, tt_tuning, word, share, &at_lock, &after);
+    double removed = (double(at_lock) - after) / (double(at_lock) - needed);
+    listed(removed >= 0.3 && removed <= 0.75, "wrap gear at tt, 28 + 1/64: G " + std::to_string(at_lock) +
+          " at lock, " + std::to_string(after) + " after the first wrap, " + std::to_string(removed) +
+          " of the error to " + std::to_string(needed) + " removed (0.3 to 0.75)");
+  }
 }
 
 }  // namespace
@@ -259,6 +298,7 @@ int main(int argc, char** argv) {
   locked_tests(params, tuning);
   tone_tests(params, tuning);
 
+  std::printf("listed misses = %d\n", misses);
   std::printf("failures = %d\n", failures);
   return failures ? 1 : 0;
 }

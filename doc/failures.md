@@ -489,6 +489,10 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **The probe gear's first moves left G 3% off at ff_cold** (28 + 2^-10, 7% low, seed 1, 17.4 us).
   Cause: a fixed move of 4% that halved only after a turn overshot once and sat outside 2% until the
   next carry. Fix: the move at a turn is already the halved one.
+- **Open: the wrap gear's first wrap at 28 + 1/64 removes 0.78 of a 20% high G error** (tt file, noise
+  off, tests/model/test_loop.cpp), above the 0.75 its test allows, and 0.58 of a 20% low one. The gear's
+  constants were fitted to runs at 28 + 2^-10, where the probe gear now runs instead. The case stays in
+  the test as a listed miss.
 
 ## Loop model
 - **A manual start sat 1.5 ns off and one word never settled in x1** (model, first landing's logic).
