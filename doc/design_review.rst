@@ -227,7 +227,7 @@ Logic and model (M1 to M16, Q1 to Q5)
 
 Figures in this table are from the model on the schematic's parameter files of bench model at tt,
 ss_hot and ff_cold (CI's sign-off on a clean clone of a9e0dc4), ``build/model/sprigmodel FILE --seed 1``
-at commit 35ca16c, unless a run is named.
+at commit 84797bd, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ at commit 35ca16c, unless a run is named.
      - high
      - relock_us is timed from lol_seen's rise after a disturbance that only the detector sees: a DCO step of 1.5 band steps and a half-period reference jump. A slip check in lock (two 255-cycle ck8 counts at least 2 off with one sign) catches the step, which the run and sum tests never see, and its count sets the fine code, a hop of one or two bands, or a search. The write case stays as relock_write_us.
      - Bench model at every corner: 48 relocks a corner (eight divider phases, 28 + 2^-10, 28.75 and 29 + 63/64, both disturbances); tests/rtl/tb_sprig_core.sv (rails in tracking, a half-period jump); tests/model/test_loop.cpp
-     - Done (model): relock_us 4.21, 5.45 and 4.01 us after lol_seen; 9.24, 10.73 and 9.29 us after the disturbance (the slip check needs two windows, 5.28 us); the write case 4.20, 4.22 and 3.14 us.
+     - Done (model): relock_us 4.21, 5.45 and 4.01 us after lol_seen; 9.37, 10.73 and 9.29 us after the disturbance (the slip check needs two windows, 5.28 us); the write case 4.20, 4.22 and 3.14 us.
    * - M2 the start-up budget does not add up, and cold start is judged near one word
      - high
      - The band is predicted from one 32-cycle count at band 32 (the DCO period is close to linear in the band code), verified by a 64-cycle count and moved once if the word lies nearer another band; fine preset from the last count; x32 runs its proportional path at x64 after a search, with 80-cycle time-outs.
@@ -252,7 +252,7 @@ at commit 35ca16c, unless a run is named.
      - medium
      - The event-driven loop reads \|H(f)\| from a reference phase tone of half sigma_t at 0.5 to 2 f_u, 2^19 cycles a tone. The linearised loop it is held to is the clocked one (the filter's register and pole as the logic has them, the code's change half a period after the edge), at the detector's gain, the calibration's gain and the tuning's step measured while the tones run.
      - Bench model at every corner; tests/model/test_model.cpp (tone reading, -3 dB interpolation, the clocked loop's closed forms)
-     - Done (model): bandwidth_mhz 2.23, 2.36 and 2.39 MHz against 2.43, 2.51 and 2.65 MHz linear, 10.2, 9.3 and 10.1% apart at worst, so phase_margin_deg is taken: 67.7, 67.7 and 68.5 degrees. The continuous-time loop at sqrt(2/pi)/sigma_t and the band's mean step differed by 25, 23 and 33% (doc/failures.md).
+     - Done (model): bandwidth_mhz 2.23, 2.36 and 2.39 MHz against 2.31, 2.44 and 2.65 MHz linear (each the word farthest from 3 MHz), 10.2, 9.3 and 10.1% apart at worst over the words, so phase_margin_deg is taken: 67.7, 67.7 and 68.5 degrees. The continuous-time loop at sqrt(2/pi)/sigma_t and the band's mean step differed by 25, 23 and 33% (doc/failures.md).
    * - M4 model tests that cannot catch a factor of 2
      - low
      - Bounds at about 1.5 times a recorded figure, closed forms within 5%, the DCO term at two frequencies, cases of the search and the relock that fail with the decision or sign swapped.

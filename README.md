@@ -54,8 +54,8 @@ ring's table); it runs beside the settling run.
 | gear rule in closed loop (review L1, P1, P2, Q1) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-15 MHz, two words) reach x1 and stay within 15 ps from cycle 109 at the latest, 2.9 ps over their last 40 cycles; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
 | cold start and loss of lock (review R2, R9, S1, S4, M1, Q2) | 4 words from 28.0 to 30.0 at 8 divider phases lock 4.15 to 5.35 us after run, 24 words across bands 31 to 34 3.90 to 5.39 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a rail reached in tracking hops the right way, one passed in x32 does not; after a half-period reference jump the divider reset is released by a reference edge and lock returns 238 cycles after lol_seen | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
 | logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 29 checks: cold start at four words from 28.0 to 30.0 at four phases (4.01 to 5.33 us, search 1.28 us), relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | `make logic` at commit 35ca16c |
-| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.297, 0.329, 0.328 (the band locked in); quant_ratio 1.020, 1.011, 0.988; sdf_growth_pi 2.70, 2.69, 2.66 (missed); sdf_growth_pole 1.013, 1.013, 1.013; coldstart 6.97, 10.79, 7.13 us (missed at ss_hot; worst of 136 starts over 17 words from 28.0 to 30.0 at eight divider phases; medians 4.64, 5.80, 5.45 us; search 2.09 us at most); relock 4.21, 5.45, 4.01 us from lol_seen after a DCO step of 1.5 band steps or a half-period reference jump (9.24, 10.73, 9.29 us from the disturbance; after a write 4.20, 4.22, 3.14 us); bandwidth 2.23, 2.36, 2.39 MHz measured with a reference tone (the clocked linearised loop 2.43, 2.51, 2.65 MHz, within 10.2, 9.3, 10.1%); phase margin 67.7, 67.7, 68.5 degrees; jitter 4.70, 5.61, 4.03 ps (an estimate from .noise and the ring's ISF); spur -50.0, -51.3, -52.6 dBc | rows of the specification | the model on the parameters bench model measured at that corner in CI on a clean clone of a9e0dc4 (schematic) | `build/model/sprigmodel FILE --seed 1` at commit 35ca16c |
-| DTC gain G at lock (review M14, Q3; plan budget 100 us) | within 2% of its final value 0.15, 26.6 and 8.2 us after lock, worst of the six spur words from reset (G reset 2957 at 28.75, scaled with 1/FCW); detector time error over the first 100 us at 28 + 2^-10 5.85, 10.42, 4.78 ps rms; at ss_hot seeds 2 to 5 take 36 to 78 us and seed 6 loses lock at the first wrap (open, doc/failures.md) | | as above | as above |
+| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.297, 0.329, 0.328 (the band locked in); quant_ratio 0.988, 0.993, 0.988; sdf_growth_pi 2.70, 2.69, 2.66 (missed); sdf_growth_pole 1.013, 1.013, 1.013; coldstart 6.97, 10.79, 7.13 us (missed at ss_hot; worst of 136 starts over 17 words from 28.0 to 30.0 at eight divider phases; medians 4.64, 5.80, 5.45 us; search 2.09 us at most); relock 4.21, 5.45, 4.01 us from lol_seen after a DCO step of 1.5 band steps or a half-period reference jump (9.37, 10.73, 9.29 us from the disturbance; after a write 4.20, 4.22, 3.14 us); bandwidth 2.23, 2.36, 2.39 MHz measured with a reference tone (the clocked linearised loop 2.31, 2.44, 2.65 MHz, each the word farthest from 3 MHz; within 10.2, 9.3, 10.1% at worst over the words); phase margin 67.7, 67.7, 68.5 degrees; jitter 4.62, 5.64, 3.97 ps (an estimate from .noise and the ring's ISF); spur -52.8, -53.3, -53.6 dBc | rows of the specification | the model on the parameters bench model measured at that corner in CI on a clean clone of a9e0dc4 (schematic) | `build/model/sprigmodel FILE --seed 1` at commit 84797bd |
+| DTC gain G at lock (review M14, Q3; plan budget 100 us) | within 2% of its final value 0.15, 9.35 and 8.2 us after lock, worst of the six spur words from reset (G reset 2957 at 28.75, scaled with 1/FCW; wrap gear, and the probe gear within 2^-8 of an integer word); detector time error over the first 100 us at 28 + 2^-10 6.02, 8.57, 4.76 ps rms; at ss_hot and 28 + 2^-10 seeds 1 to 6 take 5.9 to 18.6 us, none losing lock | | as above | as above |
 | DCO phase noise estimate (bench model's noise part) | L(1 MHz) -86.5 dBc/Hz at tt, -84.9 at ss_hot, -87.1 at ff_cold (plan budgets -91.5, -90 and -92); 1/f^3 corner 0.87, 12.6 and 0.016 kHz; detector 10.3, 18.0 and 6.4 fs with its edge flags | | schematic, an estimate from the ring's ISF (charge kicks) and .noise at its bias points (8 points) | CI's `signoff run` on a clean clone of d7d3890, bench model |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; range at every corner: CI's `signoff run` on a clean clone of d7d3890, bench dtc |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |

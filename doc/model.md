@@ -141,13 +141,13 @@ is the sign's tone over the time error's tone at the detector, averaged over the
 because the calibration moves beta by up to 15% between reads. Its DCO gain is the locked band's fine
 step weighted by the time the code spent at each code during the record. sigma_df and the sdf_growth
 rows keep the continuous-time loop above, whose integral to 8 f_ref the technique asks for. On the
-schematic's parameter files (seed 1, commit 35ca16c) measured and linear agree within 10.2, 9.3 and
+schematic's parameter files (seed 1, commit 84797bd) measured and linear agree within 10.2, 9.3 and
 10.1% at tt, ss_hot and ff_cold, the measured figure lower at most words:
 
 | corner | bandwidth_mhz | bandwidth_linear_mhz | bandwidth_agreement | phase_margin_deg |
 |---|---|---|---|---|
-| tt | 2.23 | 2.43 | 0.102 | 67.7 |
-| ss_hot | 2.36 | 2.51 | 0.093 | 67.7 |
+| tt | 2.23 | 2.31 | 0.102 | 67.7 |
+| ss_hot | 2.36 | 2.44 | 0.093 | 67.7 |
 | ff_cold | 2.39 | 2.65 | 0.101 | 68.5 |
 
 The continuous-time loop at sqrt(2/pi) / sigma_t and the band's mean step read 25, 23 and 33% above
