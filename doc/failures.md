@@ -82,6 +82,11 @@ were retired with the two-run form; the table is kept as the record of the swap.
   from an incomplete `always_comb`. Fix: run.sh also runs `check -assert` (no logic loop).
 - **Bench faults:** the gear-rule test skipped the first run edge, the loop model counted the start offset
   twice, the error log overran its array, signed and unsigned compares were mixed. All fixed.
+- **The planted code slip stopped applying.** CI on a clean clone of 34cfb49 ended SIGNOFF FAIL with
+  the fault dtc_code_slip in error: its patch named lines of dtc_ctrl that the gain work had rewritten.
+  Fix: the patch made again on the new dtc_ctrl, the same one-cycle register on the residue before the
+  code; on a copy it fails tb_sprig_core (66 failures, held words 335 to 359 ps peak to peak) and
+  tb_dtc_ctrl.
 
 ## Divider (circuits/div.sp)
 - **No DC operating point at full supplies:** ngspice does not solve the latches and TSPC floating nodes.
