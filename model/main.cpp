@@ -141,7 +141,7 @@ struct Locked {
   double tone_gain = 0;                 // the loop-gain calibration's mean gain over the tones
   double k_detector = 0;                // decision against time error at the tones, 1/s
   int beta_reg = 0, ki_reg = 0;
-  long tone_losses = 0;
+  long tone_losses = 0, tone_retakes = 0;
   bool tone_held = true;
 };
 
@@ -231,11 +231,25 @@ void measure_response(const Params& params, Loop& loop, Locked& l) {
     long m = std::lround(ratio * f_u / bin);
     while (!clear(m)) m++;
     loop.set_tone(l.tone, m * bin);
-    loop.run(TONE_SETTLE);
-    double start = 2 * M_PI * ((m * loop.cycle()) % TONE_RECORD) / TONE_RECORD;   // the tone's phase
-    Record r = record(loop, TONE_RECORD);
-    l.tone_losses += r.lock_losses;
-    if (r.missing > 0 || r.lock_losses > 0) l.tone_held = false;
+
+    // A record that a loss of lock broke (a hop at a rail the ring's walk reached) is taken once more
+    // after lock returns; a second one broken leaves the word unmeasured.
+    Record r;
+    double start = 0;
+    bool held = false;
+    for (int attempt = 0; attempt < 2 && !held; attempt++) {
+      if (attempt > 0) {
+        l.tone_retakes++;
+        loop.run_until(LOCK_WAIT, [](const Cycle& c) { return c.lock; });
+      }
+      loop.run(TONE_SETTLE);
+      start = 2 * M_PI * ((m * loop.cycle()) % TONE_RECORD) / TONE_RECORD;   // the tone's phase
+      bool locked_at_start = loop.core().lock();
+      r = record(loop, TONE_RECORD);
+      l.tone_losses += r.lock_losses;
+      held = locked_at_start && r.missing == 0 && r.lock_losses == 0;
+    }
+    if (!held) l.tone_held = false;
     gains += (status2(loop) >> 16) & 0xFF;
     if (r.missing == 0)
       l.k_detector += std::abs(tone_in(r.decision, m * bin, params.f_ref) / tone_in(r.time_error, m * bin, params.f_ref)) /
@@ -638,8 +652,9 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
         std::printf("%s %.3f at %.3f MHz (%.0f deg; linear %.3f, %.0f deg)", i ? "," : "", std::abs(l.response[i]),
                     l.tone_hz[i] / 1e6, std::arg(l.response[i]) * 180 / M_PI, std::abs(m.closed(l.tone_hz[i])),
                     std::arg(m.closed(l.tone_hz[i])) * 180 / M_PI);
-      std::printf(", noise %.1f%% of the tone, %ld losses of lock; detector gain %.3f of sqrt(2/pi) / sigma_t, "
-                  "calibration gain %.1f/64, local step %.2f kHz\n", l.leakage * 100, l.tone_losses,
+      std::printf(", noise %.1f%% of the tone, %ld losses of lock, %ld records taken again; detector gain %.3f of "
+                  "sqrt(2/pi) / sigma_t, calibration gain %.1f/64, local step %.2f kHz\n", l.leakage * 100,
+                  l.tone_losses, l.tone_retakes,
                   l.k_detector * l.sigma_t / std::sqrt(2 / M_PI), l.tone_gain, l.step_local / 1e3);
       if (l.locked && l.tone_held && std::isnan(bw))
         std::printf("word %.6f: the tones do not bracket -3 dB, so its bandwidth is nan\n", l.word);

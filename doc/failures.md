@@ -534,6 +534,14 @@ were retired with the two-run form; the table is kept as the record of the swap.
   with 2^19 cycles a tone; the two agree within 10.2, 9.3 and 10.1% (doc/model.md).
 - **test_loop hung on exit.** Cause: deleting a Verilated model while another is alive waits for ever
   on Verilator 5.046's scope table. Fix: one Loop lives at a time in the test.
+- **A tone record at the nominal parameters broke on a loss of lock** (28.0 and 28 + 2^-10, band 31,
+  seed 1), so bandwidth_mhz read nan there. The five records of 2^19 cycles are 26 ms of lock; 4.5 ms
+  into them lol_seen rose at both words on the same cycle, with the fine code at 1250, far from a rail.
+  The nominal file's ring has a 300 kHz flicker corner, and whether the loop slewed on that walk or a
+  loss-of-lock test fired falsely is not traced (open). Fix for the measurement: a record broken by a
+  loss of lock is taken once more after lock returns, and the word's line prints how many were; a
+  second broken record leaves the word unmeasured. The nominal file then reads 2.46 MHz against
+  2.58 MHz linear, 8.4% apart at worst; the corner files had no broken record and read as before.
 
 ## Noise bench (benches/model_noise.py)
 - **ISF from one kicked run scattered 55 fs a crossing.** Cause: the ring's frequency still creeps
