@@ -342,4 +342,4 @@ at commit 84797bd, unless a run is named.
      - medium
      - CI within 210 CPU-minutes, aimed at 30 minutes wall and never over 40.
      - CI on a clean clone (README)
-     - Done: see the README's CI figures.
+     - Done: CI on a clean clone of 73ed431 took 17.2 minutes wall and 104 CPU-minutes (76% of 8 cores), SIGNOFF OPEN with exit 0 (README).

@@ -54,7 +54,7 @@ ring's table); it runs beside the settling run.
 | gear rule in closed loop (review L1, P1, P2, Q1) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-15 MHz, two words) reach x1 and stay within 15 ps from cycle 109 at the latest, 2.9 ps over their last 40 cycles; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
 | cold start and loss of lock (review R2, R9, S1, S4, M1, Q2) | 4 words from 28.0 to 30.0 at 8 divider phases lock 4.15 to 5.35 us after run, 24 words across bands 31 to 34 3.90 to 5.39 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a rail reached in tracking hops the right way, one passed in x32 does not; after a half-period reference jump the divider reset is released by a reference edge and lock returns 238 cycles after lol_seen | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
 | logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 29 checks: cold start at four words from 28.0 to 30.0 at four phases (4.01 to 5.33 us, search 1.28 us), relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | `make logic` at commit 35ca16c |
-| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.297, 0.329, 0.328 (the band locked in); quant_ratio 0.988, 0.993, 0.988; sdf_growth_pi 2.70, 2.69, 2.66 (missed); sdf_growth_pole 1.013, 1.013, 1.013; coldstart 6.97, 10.79, 7.13 us (missed at ss_hot; worst of 136 starts over 17 words from 28.0 to 30.0 at eight divider phases; medians 4.64, 5.80, 5.45 us; search 2.09 us at most); relock 4.21, 5.45, 4.01 us from lol_seen after a DCO step of 1.5 band steps or a half-period reference jump (9.37, 10.73, 9.29 us from the disturbance; after a write 4.20, 4.22, 3.14 us); bandwidth 2.23, 2.36, 2.39 MHz measured with a reference tone (the clocked linearised loop 2.31, 2.44, 2.65 MHz, each the word farthest from 3 MHz; within 10.2, 9.3, 10.1% at worst over the words); phase margin 67.7, 67.7, 68.5 degrees; jitter 4.62, 5.64, 3.97 ps (an estimate from .noise and the ring's ISF); spur -52.8, -53.3, -53.6 dBc | rows of the specification | the model on the parameters bench model measured at that corner in CI on a clean clone of a9e0dc4 (schematic) | `build/model/sprigmodel FILE --seed 1` at commit 84797bd |
+| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.297, 0.329, 0.328 (the band locked in); quant_ratio 0.988, 0.993, 0.988; sdf_growth_pi 2.70, 2.69, 2.66 (missed); sdf_growth_pole 1.013, 1.013, 1.013; coldstart 6.97, 10.79, 7.13 us (missed at ss_hot; worst of 136 starts over 17 words from 28.0 to 30.0 at eight divider phases; medians 4.64, 5.80, 5.45 us; search 2.09 us at most); relock 4.21, 5.45, 4.01 us from lol_seen after a DCO step of 1.5 band steps or a half-period reference jump (9.37, 10.73, 9.29 us from the disturbance; after a write 4.20, 4.22, 3.14 us); bandwidth 2.23, 2.36, 2.39 MHz measured with a reference tone (the clocked linearised loop 2.31, 2.44, 2.65 MHz, each the word farthest from 3 MHz; within 10.2, 9.3, 10.1% at worst over the words); phase margin 67.7, 67.7, 68.5 degrees; jitter 4.62, 5.64, 3.97 ps (an estimate from .noise and the ring's ISF); spur -52.8, -53.3, -53.6 dBc | rows of the specification | the model on the parameters bench model measured at that corner in CI on a clean clone of a9e0dc4 (schematic) | `build/model/sprigmodel FILE --seed 1` at commit 84797bd; the same figures in CI's `signoff run` on a clean clone of 73ed431, bench model |
 | DTC gain G at lock (review M14, Q3; plan budget 100 us) | within 2% of its final value 0.15, 9.35 and 8.2 us after lock, worst of the six spur words from reset (G reset 2957 at 28.75, scaled with 1/FCW; wrap gear, and the probe gear within 2^-8 of an integer word); detector time error over the first 100 us at 28 + 2^-10 6.02, 8.57, 4.76 ps rms; at ss_hot and 28 + 2^-10 seeds 1 to 6 take 5.9 to 18.6 us, none losing lock | | as above | as above |
 | DCO phase noise estimate (bench model's noise part) | L(1 MHz) -86.5 dBc/Hz at tt, -84.9 at ss_hot, -87.1 at ff_cold (plan budgets -91.5, -90 and -92); 1/f^3 corner 0.87, 12.6 and 0.016 kHz; detector 10.3, 18.0 and 6.4 fs with its edge flags | | schematic, an estimate from the ring's ISF (charge kicks) and .noise at its bias points (8 points) | CI's `signoff run` on a clean clone of d7d3890, bench model |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; range at every corner: CI's `signoff run` on a clean clone of d7d3890, bench dtc |
@@ -117,23 +117,22 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. On a clean clone of a9e0dc4 on the 8-core host, CI took 16.2 minutes wall and 101
-CPU-minutes (78% of the cores) and ended `SIGNOFF OPEN` with exit 0: the model's build, then `make
-test` beside the sign-off benches, which start together, two slots more than cores (the sign-off
-itself 14.1 minutes, and 1.7 minutes more for the fault). Every figure matched the run on d7d3890
-(14.3 minutes, 88 CPU-minutes on the same host earlier). The host of the last landing was slower: a
-clean clone of d488d2c took 24.9 minutes and 139 CPU-minutes there, without bench model and with the
-whole DTC table at every corner (7.2 to 7.8 minutes a corner). Bench model took 22.5 to 26.1
-CPU-minutes a corner on that host against 13.0 to 14.2 here, so this CI would take about 180
-CPU-minutes and 29 minutes there: an estimate by that ratio, not a run.
+signoff/. On a clean clone of 73ed431 on the 8-core host, CI took 17.2 minutes wall and 104 CPU-minutes
+(76% of the cores) and ended `SIGNOFF OPEN` with exit 0: the model's build, then `make test` beside the
+sign-off benches, which start together, two slots more than cores (the sign-off itself 15.4 minutes for
+the rows and 1.1 minutes for the fault, which runs tb_sprig_core alone on its patched copy). Every row's
+figure matched the model's runs on the same parameter files. The host of an earlier landing was slower:
+there a clean clone of d488d2c took 24.9 minutes and 139 CPU-minutes without bench model, and bench model
+took 22.5 to 26.1 CPU-minutes a corner against 12.0 to 13.6 here (1.9 times), so this CI would take
+about 200 CPU-minutes and 33 minutes there: an estimate by that ratio, not a run.
 
-| bench (a9e0dc4) | tt | ss_hot | ff_cold |
+| bench (73ed431) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop (the transistor run at tt alone) | 11.4 min | 12.0 min | 13.2 min |
-| model (to the parameter file: wall, CPU) | 11.7 min, 13.0 CPU-min | 13.9 min, 14.2 CPU-min | 11.5 min, 13.1 CPU-min |
-| dco_tune | 10.3 min | 10.8 min | 12.1 min |
-| dtc | 8 s | 6 s | 7 s |
-| logic (no corner) | 2.2 min | | |
+| loop (the transistor run at tt alone) | 11.2 min | 12.3 min | 13.2 min |
+| model (wall with the model's run; CPU to the parameter file) | 13.1 min, 12.0 CPU-min | 15.4 min, 13.6 CPU-min | 13.2 min, 12.3 CPU-min |
+| dco_tune | 10.9 min | 11.0 min | 12.3 min |
+| dtc | 12 s | 12 s | 12 s |
+| logic (no corner) | 2.9 min | | |
 
 The bench times are each run folder's first to last file, with every bench sharing the host. The loop
 bench at tt runs its open-loop trim, placement and alignment beside the fine table and the settling
