@@ -51,17 +51,6 @@ uint32_t run_ctrl = RUN | GEAR_X32 | LMS_EN | CAL_EN | DITHER_EN | LOL_EN;
 
 void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
 
-// smallest; NaN if any is NaN or none given
-double least(const std::vector<double>& values) {
-  if (values.empty()) return NaN;
-  double low = values.front();
-  for (double v : values) {
-    if (std::isnan(v)) return NaN;
-    low = std::min(low, v);
-  }
-  return low;
-}
-
 // G for a DTC that spans one DCO period at the word, from the table's end-to-end slope; used only
 // where the core has no LMS to find it
 uint32_t g_from_table(const Params& params, double word) {
@@ -218,8 +207,8 @@ int period_of(double word) {
 
 // The tone is half of sigma_t, small beside the loop's own noise so that the detector stays linear in
 // it: at 28.75 (tt, 2^19 cycles a tone) half of sigma_t read 2.34 MHz, a quarter 2.29 and a whole
-// sigma_t 2.68. A record of 2^17 cycles leaves the noise about 4% of the tone at each tone, and the
-// word's line prints that share as read on the bins beside them.
+// sigma_t 2.68. A record of 2^19 cycles leaves the noise 1.2 to 2.1% of the tone at the corners, and
+// the word's line prints that share as read on the bins beside them.
 void measure_response(const Params& params, Loop& loop, Locked& l) {
   const double f_u = sampled_for(params, l).unity(), bin = params.f_ref / TONE_RECORD;
   const long lines = l.word == std::floor(l.word) ? 0 : TONE_RECORD / period_of(l.word);
@@ -232,8 +221,8 @@ void measure_response(const Params& params, Loop& loop, Locked& l) {
     while (!clear(m)) m++;
     loop.set_tone(l.tone, m * bin);
 
-    // A record that a loss of lock broke (a hop at a rail the ring's walk reached) is taken once more
-    // after lock returns; a second one broken leaves the word unmeasured.
+    // A record that a loss of lock broke is taken once more after lock returns; a second one broken
+    // leaves the word unmeasured.
     Record r;
     double start = 0;
     bool held = false;
@@ -817,7 +806,8 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
       double t_hop = hop_at.empty() ? NaN : (hop_at.front() - k_start) / params.f_ref * 1e3;
       std::printf("drift %+.0f MHz/ms at 28.0: fine %d to %d, band %d to %d after %.3f ms, %s, %ld band "
                   "changes, %ld losses of lock (%ld without a hop), longest unlocked %.2f us, d_sat %u%s\n",
-                  sign * DRIFT * 1e-9, fine, nearest_rail, band0, loop->core().band(), t_hop, done ? "lock held after the hop" : "no hop with lock after it within the run",
+                  sign * DRIFT * 1e-9, fine, nearest_rail, band0, loop->core().band(), t_hop,
+                  done ? "lock held after the hop" : "no hop with lock after it within the run",
                   static_cast<long>(hop_at.size()), static_cast<long>(fall_at.size()), without_hop,
                   longest / params.f_ref * 1e6, (status >> 25) & 1, searched ? ", searched" : "");
       losses.push_back(fall_at.size());

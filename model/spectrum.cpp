@@ -27,6 +27,12 @@ double worst(const std::vector<double>& values) {
   return w;
 }
 
+double least(const std::vector<double>& values) {
+  std::vector<double> negated;
+  for (double v : values) negated.push_back(-v);
+  return -worst(negated);
+}
+
 double farthest(const std::vector<double>& values, double centre) {
   if (values.empty()) return std::numeric_limits<double>::quiet_NaN();
   double pick = values[0];

@@ -5,6 +5,7 @@
 double mean(const std::vector<double>& x);
 double rms(const std::vector<double>& x);  // about the mean
 double worst(const std::vector<double>& values);  // largest; NaN if any is NaN or none given
+double least(const std::vector<double>& values);  // smallest, the same way
 double farthest(const std::vector<double>& values, double centre);  // by ratio from centre; NaN as worst
 
 void fft(std::vector<std::complex<double>>& x);  // in place, length a power of two

@@ -165,6 +165,8 @@ void worst_tests() {
   check(worst({1, 3, 2}) == 3 && worst({3, 1, 2}) == 3 && worst({2, 1, 3}) == 3, "worst: the largest in every order");
   check(std::isnan(worst({1, NAN, 2})), "worst: a value that could not be measured fails the whole");
   check(std::isnan(worst({})), "worst: nothing measured fails");
+  check(least({1, 3, 2}) == 1 && least({3, 1, 2}) == 1 && least({2, 3, 1}) == 1, "least: the smallest in every order");
+  check(std::isnan(least({1, NAN, 2})) && std::isnan(least({})), "least: a value not measured, or none, fails");
   check(farthest({0.95, 1.08, 1.02}, 1) == 1.08 && farthest({1.08, 0.95, 1.02}, 1) == 1.08,
         "farthest: the ratio farthest from the centre in both orders");
   check(farthest({2.1e6, 3.9e6}, 3e6) == 2.1e6 && farthest({3.9e6, 2.1e6}, 3e6) == 2.1e6,
