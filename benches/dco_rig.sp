@@ -1,6 +1,7 @@
-* supplies: the DCO on its own vddh source (its power is measured), the rest on vddh, the lanes
-* on vddl, which follows vddh as the receiver's 2.5 V rail does
+* supplies: the DCO on its own vddh and vdd sources (its power and its vdd pushing are measured),
+* the rest on vddh and vdd, the lanes on vddl, which follows vddh as the receiver's 2.5 V rail does
 Vhd vhd 0 {vddh}
+Vdv vdv 0 {vdd}
 Vh vddh 0 {vddh}
 Vd vdd 0 {vdd}
 Vl vddl 0 {vddh}
@@ -14,7 +15,7 @@ XDt2 ib_pd  ib_pd  0 0 npn13G2 Nx=1
 * DCO
 Xdco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0
 + ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
-+ fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib_dco vhd vdd 0 dco
++ fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib_dco vhd vdv 0 dco
 * route estimates of the top netlist: each ring node to its divbuf and two phbufs, 10 fF
 Cw0p o0p 0 10f
 Cw0n o0n 0 10f
@@ -30,6 +31,15 @@ Xdb0 ck0p ck0n o0p o0n ib_db0 vddh 0 divbuf
 Xdb1 ck1p ck1n o1p o1n ib_db1 vddh 0 divbuf
 Xdb2 ck2p ck2n o2p o2n ib_db2 vddh 0 divbuf
 Xdb3 ck3p ck3n o3p o3n ib_db3 vddh 0 divbuf
+* the top's 6 fF of wire a side on each divbuf output
+Cw_ck0p ck0p 0 6f
+Cw_ck0n ck0n 0 6f
+Cw_ck1p ck1p 0 6f
+Cw_ck1n ck1n 0 6f
+Cw_ck2p ck2p 0 6f
+Cw_ck2n ck2n 0 6f
+Cw_ck3p ck3p 0 6f
+Cw_ck3n ck3n 0 6f
 Xdl0 ck0p ck0n vddh 0 divck_load
 Xdl1 ck1p ck1n vddh 0 divck_load
 Xdl2 ck2p ck2n vddh 0 divck_load

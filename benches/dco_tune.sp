@@ -7,7 +7,10 @@ dco_tune bench: DCO tuning curves and band overlap, with every load the ring see
 
 .control
 set noaskquit
-save o0p o0n vdd
+* if gmin and source stepping fail, the operating point comes from supplies ramped over 1 us, as
+* the bias bench starts
+optran 1 1 1 1n 3u 1u
+save o0p o0n vdd vhd i(vhd) i(vdv)
 let nb = 64
 let f0 = vector(64)*0
 let f1 = vector(64)*0
@@ -211,5 +214,52 @@ if nbad > 0
 end
 print f_low_ghz f_high_ghz overlap_min
 print band_2875 band_step_mhz fine_range_mhz failed_windows
+* vdd pushing at that band: fresh runs from the operating point at vdd and vdd + 50 mV, so the
+* code drivers' filtered rail has settled in both. Each run is a new plot, so what they need is
+* carried in variables.
+set vdd_s = "$&vhi"
+set band_s = "$&bsel"
+let vhdv = v(vhd)[0]
+set vddh_s = "$&vhdv"
+foreach fp 0 1024 2047
+  foreach j 0 1 2 3 4 5
+    let lv = $vdd_s*(floor($band_s/2^$j) - 2*floor($band_s/2^($j+1)))
+    alter vcb$j dc = $&lv
+  end
+  let tt = floor($fp/128)
+  let bb = $fp - 128*tt
+  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let lv = $vdd_s*(tt gt $i)
+    alter vft$i dc = $&lv
+  end
+  foreach j 0 1 2 3 4 5 6
+    let lv = $vdd_s*(floor(bb/2^$j) - 2*floor(bb/2^($j+1)))
+    alter vfb$j dc = $&lv
+  end
+  foreach dvp 0 50
+    let vdn = $vdd_s + $dvp/1000
+    alter vdv dc = $&vdn
+    tran 7p 12n 0 7p
+    meas tran tpa when v(o0p)=v(o0n) rise=8
+    meas tran tpb when v(o0p)=v(o0n) rise=24
+    let fpv = 16/(tpb - tpa)
+    set f_$dvp = "$&fpv"
+    if $fp = 1024
+      if $dvp = 0
+        meas tran ihd avg i(vhd) from=4n to=12n
+        meas tran ivd avg i(vdv) from=4n to=12n
+        let pw = -1e3*(ihd*$vddh_s + ivd*$vdd_s)
+        set power_s = "$&pw"
+      end
+    end
+  end
+  let pu = ($f_50 - $f_0)/0.05/1e6
+  set push_$fp = "$&pu"
+  alter vdv dc = $vdd_s
+end
+echo "pushing_fine0_mhz_v = $push_0"
+echo "pushing_fine1024_mhz_v = $push_1024"
+echo "pushing_fine2047_mhz_v = $push_2047"
+echo "dco_power_mw = $power_s"
 .endc
 .end

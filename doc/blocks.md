@@ -78,7 +78,18 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
 - Both codes raise the frequency as they rise: code 0 (all lines low) is the lowest frequency of the
   band, all ones the highest. A line high takes its capacitance out.
 - Each ring node is loaded by one `divbuf` input and two `phbuf` inputs (the phases k and k+4), the
-  same on every node.
+  same on every node, and carries a route estimate of 25 fF inside the block (band and fine cells,
+  pair and load) besides the top's 10 fF.
+- Tails: four 1.27 mA tails mirrored from `ib` (100 uA) with 0.68 V of emitter degeneration, about
+  5.1 mA from vddh in all with the hold-gate follower (12.8 mW at typical, 9.4 mW at ss_hot and 16.0 mW
+  at ff_cold, bench dco_tune). The code drivers draw only switching current, from a rail filtered
+  from vdd inside the block (940 ohm, 20 pF).
+- Band unit: a MIM (2.4 fF) from each node of a stage to a switch, so an on unit puts the two MIMs in
+  series across the stage; bit j is 2^j units on every stage. Fine bank: sixteen alike attenuation
+  nodes, each a 19 fF MIM off one ring node carrying 128 PMOS gate units; each thermometer line owns a
+  node, the binary lines share the last. A thermometer step is therefore the binary node's span plus
+  one unit, so no carry steps wider than an LSB.
+- A symmetric ring can rest at its DC point, so a bench starts it with an `.ic` on one stage.
 
 ## Divider
 

@@ -170,6 +170,18 @@ were retired with the two-run form; the table is kept as the record of the swap.
   on every unit's channel node, so every element sees the same ground and edge.
 - **A symmetric ring rests at its DC point** in ngspice. Fix: every bench starts the ring with an `.ic`
   on stage 0 (o0p at vddh, o0n 0.3 V below); the loop bench carries it into its initial conditions.
+- **Top band 2.73 GHz at ss_hot with 20 fF of wiring a ring node** (the landed ring reached 3.13 GHz
+  only without it). Cause: the fine bank's attenuation nodes carried a 37 fF MIM to vss each, so every
+  ring node held about 50 fF of fixed fine-bank load; the tails' 0.84 mA into 393 ohm left no speed to
+  spare. Fix: the attenuation node without its MIM to vss (19 fF coupling, about 10 fF a node), 1.27 mA
+  tails into 379 ohm, 2.4 fF band MIMs; with 25 fF of wiring inside the block the bands span 1.72 to
+  3.36 GHz at ss_hot and 2.63 to 4.95 GHz at ff_cold (bench dco_tune).
+- **vdd pushing -48 MHz/V at the 2.875 GHz band** (bench dco_tune, tt; -36 to -45 at ss_hot and
+  ff_cold) with the code drivers on a filtered vdd rail. Cause: an on band switch's channel capacitance
+  follows its gate level, the band inverters' supply; the fine units add only about -2 MHz/V (the
+  same band with its inverters on an ideal 1.2 V source). Fix: the band inverters on vg, 0.48 vddh
+  filtered at 0.5 MHz, so the band gates follow the ring's own supply; the fine drivers stay on the rail
+  filtered from vdd at 8 MHz.
 
 ## Loop bench on transistors
 - **Phase alignment did not converge in four runs:** the first active cycle's error moved only about
