@@ -1,10 +1,4 @@
-* sprigclk_analog: the analog top. It only wires the leaf blocks (one block a file in circuits/);
-* decks .include it after the leaves. It is never a listed cell.
-* Wire loads are estimates at 0.2 fF per um of route, written beside each net (Cw_*); they stand for
-* routing until a layout exists, and are the only elements here that are not block instances.
-*
-* Code lines (cb, ft, fb, p, d) and div_rst come from the logic; bb, ref_ck and ck8 go to it.
-* The eight phases ph0..ph7 (45 degrees apart, in order) go to the lanes' CML samplers.
+* sprigclk_analog: analog top, leaf blocks and route estimates (0.2 fF/um)
 .subckt sprigclk_analog ref_in
 + cb5 cb4 cb3 cb2 cb1 cb0
 + ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
@@ -14,7 +8,7 @@
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
 + vddh vdd vss
 
-* ---- bias: one reference current a block, routed across the macro (about 200 um each) ----
+* bias, one current a block (about 200 um each)
 xbias ib_dco ib_div ib_pd ib_db0 ib_db1 ib_db2 ib_db3
 + ib_b0 ib_b1 ib_b2 ib_b3 ib_b4 ib_b5 ib_b6 ib_b7 vddh vdd vss bias
 Cw_ib_dco ib_dco vss 40f
@@ -33,7 +27,7 @@ Cw_ib_b5 ib_b5 vss 40f
 Cw_ib_b6 ib_b6 vss 40f
 Cw_ib_b7 ib_b7 vss 40f
 
-* ---- DCO: four-stage ring; each node goes to one divbuf and two phbufs (about 50 um: 10 fF) ----
+* DCO, each node to one divbuf and two phbufs (about 50 um)
 xdco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0
 + ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
 + fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib_dco vddh vdd vss dco
@@ -45,7 +39,7 @@ Cw_o2p o2p vss 10f
 Cw_o2n o2n vss 10f
 Cw_o3p o3p vss 10f
 Cw_o3n o3n vss 10f
-* code lines from the logic, across the macro to the DCO's gates (about 150 um: 30 fF)
+* code lines across the macro (about 150 um)
 Cw_cb5 cb5 vss 30f
 Cw_cb4 cb4 vss 30f
 Cw_cb3 cb3 vss 30f
@@ -75,12 +69,12 @@ Cw_fb2 fb2 vss 30f
 Cw_fb1 fb1 vss 30f
 Cw_fb0 fb0 vss 30f
 
-* ---- divider clock buffer on stage 0, biased replicas on stages 1 to 3 (R8) ----
+* divider clock buffer on stage 0, biased replicas on stages 1 to 3
 xdb0 ckp ckn o0p o0n ib_db0 vddh vss divbuf
 xdb1 rk1p rk1n o1p o1n ib_db1 vddh vss divbuf
 xdb2 rk2p rk2n o2p o2n ib_db2 vddh vss divbuf
 xdb3 rk3p rk3n o3p o3n ib_db3 vddh vss divbuf
-* divbuf0 to the divider's clock pair (about 30 um: 6 fF); replica outputs end in a stub of the same length
+* divbuf0 to the divider (about 30 um), replicas into stubs of that length
 Cw_ckp ckp vss 6f
 Cw_ckn ckn vss 6f
 Cw_rk1p rk1p vss 6f
@@ -90,7 +84,7 @@ Cw_rk2n rk2n vss 6f
 Cw_rk3p rk3p vss 6f
 Cw_rk3n rk3n vss 6f
 
-* ---- phase buffers: phase k and k+4 from the same stage, crossed ----
+* phase buffers, k and k+4 from one stage crossed
 xpb0 ph0p ph0n o0p o0n ib_b0 vddh vss phbuf
 xpb1 ph1p ph1n o1p o1n ib_b1 vddh vss phbuf
 xpb2 ph2p ph2n o2p o2n ib_b2 vddh vss phbuf
@@ -100,18 +94,18 @@ xpb5 ph5p ph5n o1n o1p ib_b5 vddh vss phbuf
 xpb6 ph6p ph6n o2n o2p ib_b6 vddh vss phbuf
 xpb7 ph7p ph7n o3n o3p ib_b7 vddh vss phbuf
 
-* ---- divider; p lines and div_rst from the logic (about 150 um: 30 fF) ----
+* divider, p lines and div_rst from the logic (about 150 um)
 xdiv div_out ck8 ckp ckn p3 p2 p1 p0 div_rst ib_div vddh vdd vss div
 Cw_p3 p3 vss 30f
 Cw_p2 p2 vss 30f
 Cw_p1 p1 vss 30f
 Cw_p0 p0 vss 30f
 Cw_div_rst div_rst vss 30f
-* div_out to the DTC beside it (about 20 um: 4 fF); ck8 to the logic's counter (about 150 um: 30 fF)
+* div_out to the DTC (about 20 um), ck8 to the logic (about 150 um)
 Cw_div_out div_out vss 4f
 Cw_ck8 ck8 vss 30f
 
-* ---- DTC; code lines from the logic (about 150 um: 30 fF) ----
+* DTC, code lines from the logic (about 150 um)
 xdtc dtc_out div_out d7 d6 d5 d4 d3 d2 d1 d0 vdd vss dtc
 Cw_d7 d7 vss 30f
 Cw_d6 d6 vss 30f
@@ -121,13 +115,13 @@ Cw_d3 d3 vss 30f
 Cw_d2 d2 vss 30f
 Cw_d1 d1 vss 30f
 Cw_d0 d0 vss 30f
-* dtc_out to the detector beside it (about 20 um: 4 fF)
+* dtc_out to the detector (about 20 um)
 Cw_dtc_out dtc_out vss 4f
 
-* ---- reference receiver and detector ----
+* reference receiver and detector
 xref ref_ck ref_in vdd vss refbuf
 xpd bb ref_ck dtc_out ib_pd vddh vdd vss bbpd
-* ref_ck to the detector and the logic's clock root (about 100 um: 20 fF); bb to the logic (100 um)
+* ref_ck to the detector and the clock root, bb to the logic (about 100 um each)
 Cw_ref_ck ref_ck vss 20f
 Cw_bb bb vss 20f
 .ends sprigclk_analog

@@ -5,6 +5,11 @@ The contract between the analog blocks, the logic and the benches. Each block is
 `circuits/sprigclk_analog.sp` only wires leaves. Budgets are design targets of the plan of record; the
 specification's limits are in `signoff/sprigclk.limits.toml`.
 
+The top is never a listed cell; decks include it after the leaves. Its wire loads (`Cw_*`) are route
+estimates at 0.2 fF per um, written beside each net, and stand for routing until a layout exists. The
+code lines (cb, ft, fb, p, d) and `div_rst` come from the logic, and bb, ref_ck and ck8 go to it. The
+eight phases ph0 to ph7, 45 degrees apart and in order, go to the lanes' CML samplers.
+
 ## Supplies and devices
 
 | net | value | corners |
