@@ -16,6 +16,7 @@
 #   make lock-plot  doc/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
 #   make tune-plot  doc/img/dco_tune_tt.png from the last `make r4` and `make r11` runs
 #   make noise      the noise figures of bench model on their own (benches/model_noise.py)
+#   make dco-noise-plot  doc/img/dco_noise_tt.png: the DCO's phase noise by source from the last `make noise`
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -27,7 +28,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full logic model-fit noise-plot test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 r2 r7 r9 s1 s2 s3 s4 l1 noise lock-plot tune-plot clean
+.PHONY: setup loop loop-full logic model-fit noise-plot dco-noise-plot test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 r2 r7 r9 s1 s2 s3 s4 l1 noise lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -175,6 +176,12 @@ noise:
 noise-plot: $(MODEL_DIR)/sprigmodel
 	$(MODEL_DIR)/sprigmodel --sources $(REVIEW_PARAMS) > $(MODEL_DIR)/sources.txt
 	$(PYTHON) scripts/plot_noise.py $(MODEL_DIR)/sources.txt doc/img/phase_noise_tt.png
+
+NOISE_RUN ?= build/signoff/review.sim.noise/spec/noise/$(CORNER)
+
+dco-noise-plot:
+	$(PYTHON) scripts/plot_dco_noise.py $(NOISE_RUN)/noise_details.json doc/img/dco_noise_$(CORNER).png \
+	  "DCO phase noise by source at $(CORNER) (schematic, an estimate): make noise (bench noise)"
 
 lock-plot:
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/loop_errors.csv doc/img/lock_$(CORNER).png

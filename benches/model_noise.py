@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Bench `model`'s noise figures, also run alone as bench `noise`: estimates from sensitivities and device noise."""
+import argparse
 import json
 import math
 import os
@@ -17,21 +18,40 @@ import loop  # noqa: E402
 from loop import BenchError  # noqa: E402
 from meas.edges import MeasureError, read_wrdata  # noqa: E402
 from meas.noise import (crossings_of, flicker_coefficient, flicker_corner, isf_at, isf_stats,  # noqa: E402
-                        kick_shifts, phase_noise_dbc, read_table, read_values, ring_flicker, ring_white,
-                        time_noise)
+                        kick_shifts, noise_elements, phase_noise_dbc, read_raw, read_table, read_values,
+                        ring_drive, ring_slow, ring_white, source_group, time_noise)
 
 RING_NODES = ["o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n"]
-KICKS = 24                 # charge kicks on o0p, one run
+KICKS = 48                 # charge kicks on o0p, one run
 KICK_CYCLES = 3            # cycles between kicks (the phase settles within one)
 KICK_CHARGE = 2e-15        # about 6% of the node's charge swing; signs alternate
 KICK_WIDTH = 5e-12         # half width of the triangular pulse
 KICK_START = 4e-9          # the kicked ring's amplitude has settled by then
 SKIP = 1                   # crossings left out of the fit after each kick
-PHASES = 8                 # bias points over one cycle
+POINTS = 32                # bias points over one cycle
+CHECK_POINTS = 16          # every other point: the convergence check
+CHECK_DB = 0.5             # L(1 MHz) from the two within this
+BIAS_NODE = "xdco.tb"      # the tail mirror line of all four stages
+BIAS_STEP = 2e-6           # the bias check's DC current into it, each way
 OFFSET = 1e6               # L(f) is given at 1 MHz
 BAND = (1e4, 50e6)         # time noise band of the jitter figure
 F_TOP = 1e11               # upper end of the integrals: past every node's own pole
 TIMING_CODE = 128          # DTC code of the timing runs (mid range)
+SIDES = (("p", "v(s_o0p)"), ("n", "v(s_o0n)"), ("d", "v(s_o0p,s_o0n)"))
+
+# the DCO's noise sources: group, block, the device's own name in its subcircuit path, and whether
+# the device moves all four stages at once
+SOURCES = [
+    ("pairs", "xdco", r"xq\d*[ab]", False),
+    ("loads", "xdco", r"xrl\w*", False),
+    ("tails", "xdco", r"x[qr]t\d*", False),
+    ("bias", "xdco", r"xqr|xrer|xrf|xcf|xqx|xrxe|xcv", True),
+    ("bias", "xbias", r".*", True),
+    ("fine", "xdco", r"x(cc|ce|rx|mnt|mpt|mft|cbt|mnb|mpb|mfb|cbb)\d*", False),
+    ("band", "xdco", r"x(ca|cb|ms|mda|mdb)\d*", False),
+    ("band", "xdco", r"xmc[np]\d*", True),
+]
+GROUPS = ["pairs", "loads", "tails", "bias", "fine", "band", "rest"]
 
 
 def say(text):
@@ -103,18 +123,21 @@ def ring_isf(work, blocks, band, fine, f_guess):
     return isf, period, reference, runs["ring_reference"][1], runs["ring_reference"][2]
 
 
-def bias_cycle(crossings, times, values, period):
-    """The eight ring nodes at PHASES even points of the last whole cycle before the first kick, the
-    phase taken from the o0 rising crossing."""
+def bias_cycle(crossings, times, values, period, points):
+    """The eight ring nodes at `points` even bias points of the last whole cycle before the first kick,
+    the phase taken from the o0 rising crossing. Returns the points and their phases.
+
+    The points start half a step after the crossing. The stages cross every eighth of a cycle, and at a
+    crossing a pair is balanced and its noise peaks within a few degrees: a grid from the crossing puts
+    every other point of the 16-point check on one."""
     starts = [t for t in crossings if t + period < KICK_START - 0.2 * period]
     if not starts:
         raise MeasureError("no whole ring cycle before the first kick")
     start = starts[-1]
-    cycle = []
-    for j in range(PHASES):
-        t = start + period * j / PHASES
-        cycle.append({n: float(np.interp(t, times, values[n])) for n in RING_NODES})
-    return cycle
+    phases = (np.arange(points) + 0.5) * 2 * math.pi / points
+    cycle = [{n: float(np.interp(start + period * x / (2 * math.pi), times, values[n])) for n in RING_NODES}
+             for x in phases]
+    return cycle, phases
 
 
 # the ring's device noise at the cycle's bias points
@@ -128,12 +151,14 @@ def pinned_deck(title, blocks, band, fine, cycle):
 
 
 def ring_noise(work, blocks, band, fine, cycle, f0):
-    """Short-circuit noise currents into o0p, and into o0p less o0n, at each bias point: one .noise sweep
-    a decade a point from f0/1e6 to f0, so f0 (white) and f0/1e6, f0/1e4 (flicker) come from one
-    operating point. By the stage's symmetry o0n at phase x is o0p at x + pi, and the difference repeats
-    every half cycle, so the difference runs over half the points. Also o0p's capacitance at the first
-    point. The rest start from the first operating point's node voltages where that solves without gmin
-    stepping (an op from scratch takes gmin stepping each time; at ss_hot the node sets make it worse)."""
+    """Short-circuit noise currents into o0p, into o0n and into o0p less o0n at each bias point, every
+    element's own part apart: one .noise sweep each, four points a decade from f0/1e6 to f0, so the
+    white part (f0), the flicker part (f0/1e6 and f0/1e4) and the slow part at every offset come from
+    one operating point. Also o0p's capacitance at the first point. The rest start from the first
+    operating point's node voltages where a probe shows that they solve without gmin stepping (an op
+    from scratch takes gmin stepping at ss_hot and ff_cold; at ss_hot the node sets make it worse).
+    Returns ({side: {element: array of points x frequencies}}, {side: array of 1 x points x
+    frequencies} of the totals, the frequencies, the capacitance, the bias block's node sets)."""
     base = pinned_deck("noise: ring bias point", blocks, band, fine, cycle)
     out = run_deck(work, "ring_op", base + ".control\nop\nprint all\n.endc\n.end\n")
     nodes = {}
@@ -143,55 +168,161 @@ def ring_noise(work, blocks, band, fine, cycle, f0):
             nodes[match.group(1)] = match.group(2)
     if len(nodes) < 50:
         raise BenchError("the ring's bias point gave no node voltages")
-    hints = ""
-    if "gmin stepping" not in out:
-        hints = "".join(f".nodeset v({n})={v}\n" for n, v in nodes.items()
-                        if n not in RING_NODES and not n.startswith("s_"))
+    hints = "".join(f".nodeset v({n})={v}\n" for n, v in nodes.items()
+                    if n not in RING_NODES and not n.startswith("s_"))
+    # the probe holds the ring a quarter cycle on, as far as any point is from the first
+    probe = pinned_deck("noise: ring bias point, node sets", blocks, band, fine, cycle[len(cycle) // 4:])
+    if "gmin stepping" in run_deck(work, "ring_op_hints", probe + hints + ".control\nop\n.endc\n.end\n"):
+        hints = ""
 
-    half = len(cycle) // 2
-    lines = [f"ac lin 1 {f0:.6e} {f0:.6e}", "let cnode = abs(imag(i(vpin_o0p)))/(2*pi*real(frequency))",
-             'echo "cnode = $&cnode"']
+    lines = ["set filetype=binary", f"ac lin 1 {f0:.6e} {f0:.6e}",
+             "let cnode = abs(imag(i(vpin_o0p)))/(2*pi*real(frequency))", 'echo "cnode = $&cnode"']
     for j, point in enumerate(cycle):
         lines += [f"alter Vpin_{n} dc = {point[n]:.6f}" for n in RING_NODES]
-        for key, vector in (("p", "v(s_o0p)"), ("d", "v(s_o0p,s_o0n)")):
-            if key == "d" and j >= half:
-                continue
-            lines += ["destroy all", f"noise {vector} Vdum dec 1 {f0 / 1e6:.6e} {f0:.6e}", "setplot noise1"]
-            for name, index in (("lo", 0), ("hi", 2), ("w", 6)):
-                lines += [f"let x = onoise_spectrum[{index}]", f'echo "n{j}{key}{name} = $&x"']
+        for key, vector in SIDES:
+            lines += ["destroy all", f"noise {vector} Vdum dec 4 {f0 / 1e6:.6e} {f0:.6e} 1", "setplot noise1",
+                      f"write ring_noise_{j}{key}.raw"]
     out = run_deck(work, "ring_noise", base + hints + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    names = ["cnode"] + [f"n{j}{k}{f}" for j in range(len(cycle)) for k in "pd" for f in ("lo", "hi", "w")
-                         if k == "p" or j < half]
-    values = read_values(out, names)
-    table = {}
-    for f in ("lo", "hi", "w"):
-        s_p = np.array([values[f"n{j}p{f}"] ** 2 for j in range(len(cycle))])
-        s_d = np.array([values[f"n{j % half}d{f}"] ** 2 for j in range(len(cycle))])
-        table.setdefault("p", {})[f] = s_p
-        table.setdefault("n", {})[f] = np.roll(s_p, -half)
-        table.setdefault("d", {})[f] = s_d
+    c_node = read_values(out, ["cnode"])["cnode"]
+
+    table = {key: {} for key, _ in SIDES}
+    totals = {key: [] for key, _ in SIDES}
+    freqs = names = None
+    for j in range(len(cycle)):
+        for key, _ in SIDES:
+            # each file holds every element's spectrum (0.4 MB), so it is read and removed
+            path = os.path.join(work, f"ring_noise_{j}{key}.raw")
+            f, total, elements = noise_elements(*read_raw(path))
+            os.remove(path)
+            if freqs is None:
+                freqs, names = f, sorted(elements)
+            if len(f) != len(freqs) or not np.allclose(f, freqs, rtol=1e-9) or sorted(elements) != names:
+                raise MeasureError(f"bias point {j} ({key}): other frequencies or elements than the first point's")
+            totals[key].append(total)
+            for name, density in elements.items():
+                table[key].setdefault(name, []).append(density)
+    table = {key: {name: np.array(rows) for name, rows in parts.items()} for key, parts in table.items()}
+    totals = {key: np.array([rows]) for key, rows in totals.items()}
     bias = "".join(f".nodeset v({n})={v}\n" for n, v in nodes.items() if n.startswith("xbias."))
-    return table, values["cnode"], bias
+    return table, totals, freqs, c_node, bias
 
 
-def dco_phase_noise(isf, table, f0, stages=4):
-    """White density of the phase's rate and the flicker coefficient from stage 0's node pair; the
-    other stages are the same circuit an eighth of the cycle apart, so they add equal parts."""
-    points = len(table["p"]["w"])
-    x = np.arange(points) * 2 * math.pi / points
-    h_p = isf_at(isf, x)
-    h_n = isf_at(isf, x - math.pi)
-    s_p, s_n, s_d = table["p"]["w"], table["n"]["w"], table["d"]["w"]
-    white = stages * ring_white(h_p, h_n, s_p, s_n, (s_p + s_n - s_d) / 2)
+def source_rows(densities, freqs, f0):
+    """{side: (density at f0, 1/f coefficient from f0/1e6 and f0/1e4, slow density at each frequency
+    less its 1/f part)}, each rows x bias points (x frequencies), from {side: array of rows x bias
+    points x frequencies} (V^2/Hz; the H sources' 1 ohm makes them A^2/Hz)."""
+    lo, hi, white = (int(np.argmin(abs(freqs - f))) for f in (f0 / 1e6, f0 / 1e4, f0))
+    if not np.allclose(freqs[[lo, hi, white]], [f0 / 1e6, f0 / 1e4, f0], rtol=1e-6):
+        raise MeasureError("the ring's .noise sweep misses f0/1e6, f0/1e4 or f0")
+    rows = {}
+    for key, density in densities.items():
+        density = np.asarray(density, dtype=float)
+        coefficient = flicker_coefficient(freqs[lo], density[:, :, lo], freqs[hi], density[:, :, hi])
+        slow = np.maximum(0.0, density - coefficient[:, :, None] / freqs)
+        rows[key] = (density[:, :, white], coefficient, slow)
+    return rows
 
-    def flicker(lo, hi):
-        return np.array([flicker_coefficient(f0 / 1e6, a, f0 / 1e4, b) for a, b in zip(lo, hi)])
 
-    k_p = flicker(table["p"]["lo"], table["p"]["hi"])
-    k_n = flicker(table["n"]["lo"], table["n"]["hi"])
-    k_d = flicker(table["d"]["lo"], table["d"]["hi"])
-    flick = stages * ring_flicker(h_p, h_n, k_p, k_n, (k_p + k_n - k_d) / 2)
-    return white, flick, float(np.mean(k_p)), float(np.mean(k_n))
+def source_table(table, freqs, f0):
+    """source_rows of every element, in the order of their names, with each element's group and
+    whether it is shared: (rows, [element], [group], [shared]). An element no rule of SOURCES names goes
+    into `rest`, and its name is printed."""
+    names = sorted(table["p"])
+    groups, shared, rest = [], [], []
+    for name in names:
+        rule = source_group(name, SOURCES)
+        if rule is None:
+            rest.append(name)
+            rule = ("rest", "", "", False)
+        groups.append(rule[0])
+        shared.append(rule[3])
+    if rest:
+        say(f"noise: {len(rest)} elements in no source group go into rest: " + " ".join(rest))
+    densities = {key: np.array([table[key][name] for name in names]) for key in table}
+    return source_rows(densities, freqs, f0), names, groups, shared
+
+
+def dco_phase_noise(isf, phases, rows, shared, stages=4):
+    """From stage 0's node pair, an element a row: the white density of the phase's rate (f0, every
+    harmonic alike), the 1/f coefficient and the slow density at each frequency of the sweep (the
+    cycle's mean of the low-frequency noise, which white FM at offsets below the bias line's poles
+    takes). The other stages are the same circuit an eighth of the cycle apart, so an element of one
+    stage adds equal parts; a shared element (the bias line, the band lines) moves all stages at once,
+    so its slow parts add in amplitude over the stages."""
+    h_p = isf_at(isf, phases)
+    h_n = isf_at(isf, np.asarray(phases) - math.pi)
+    (w_p, k_p, s_p), (w_n, k_n, s_n), (w_d, k_d, s_d) = rows["p"], rows["n"], rows["d"]
+    white = stages * ring_white(h_p, h_n, w_p, w_n, (w_p + w_n - w_d) / 2)
+    coherent = np.where(shared, stages ** 2, stages)
+    flick = coherent * ring_slow(isf, phases, k_p, k_n, (k_p + k_n - k_d) / 2)
+    slow = np.array([coherent * ring_slow(isf, phases, s_p[:, :, k], s_n[:, :, k],
+                                          (s_p[:, :, k] + s_n[:, :, k] - s_d[:, :, k]) / 2)
+                     for k in range(s_p.shape[2])]).T
+    return white, flick, slow
+
+
+def at_offset(freqs, spectrum, offset):
+    """A spectrum at `offset`, linear in log f between the sweep's points, so that parts add up."""
+    return float(np.interp(math.log(offset), np.log(freqs), np.asarray(spectrum, dtype=float)))
+
+
+def bias_check(work, blocks, band, fine, cycle, phases, isf, period):
+    """The slow term's weighting against the ring itself: the frequency change for a DC current into
+    BIAS_NODE, from two transients with BIAS_STEP each way (o0's crossings from 6 ns, a straight line
+    through them), and from ring_drive with each bias point's change of the short-circuit currents into
+    o0p and o0n (.ac at 1 kHz), four stages in amplitude. Returns (measured, predicted) in Hz/A."""
+    vddh = loop.corner_value("vddh")
+    frequency = {}
+    for sign in (1, -1):
+        name = f"bias_check_{'up' if sign > 0 else 'down'}"
+        text = (loop.supplies("noise: bias check", blocks, ("lane_rc", "divck_load")) + loop.RING
+                + ring_codes(band, fine) + f"Istep 0 {BIAS_NODE} dc {sign * BIAS_STEP:.6g}\n"
+                + f".ic v(o0p)={vddh} v(o0n)={vddh - 0.4:.4f}\n.options method=trap reltol=1e-4 rshunt=1e12\n"
+                + f".tran {loop.TRAN_STEP} {6e-9 + 24 * period:.6e}\n.control\nsave o0p o0n\nrun\n"
+                + loop.WRITE + f"wrdata {name}.txt v(o0p) v(o0n)\n.endc\n.end\n")
+        run_deck(work, name, text)
+        waves = read_wrdata(os.path.join(work, name + ".txt"), ["v(o0p)", "v(o0n)"])
+        times = np.array(waves["v(o0p)"][0])
+        found = [c for c in crossings_of(times, np.array(waves["v(o0p)"][1]) - np.array(waves["v(o0n)"][1])) if c > 6e-9]
+        if len(found) < 16:
+            raise MeasureError(f"{name}: {len(found)} crossings after 6 ns")
+        frequency[sign] = 1 / np.polyfit(np.arange(len(found)), found, 1)[0]
+    measured = (frequency[1] - frequency[-1]) / (2 * BIAS_STEP)
+
+    base = pinned_deck("noise: bias check, currents", blocks, band, fine, cycle).replace(" ac 1\n", "\n")
+    lines = []
+    for j, point in enumerate(cycle):
+        lines += [f"alter Vpin_{n} dc = {point[n]:.6f}" for n in RING_NODES]
+        lines += ["destroy all", "ac lin 1 1e3 1e3", "let gp = real(i(vpin_o0p))", "let gn = real(i(vpin_o0n))",
+                  f'echo "gp{j} = $&gp"', f'echo "gn{j} = $&gn"']
+    out = run_deck(work, "bias_check_currents", base + f"Iprobe 0 {BIAS_NODE} dc 0 ac 1\n.control\n"
+                   + "\n".join(lines) + "\n.endc\n.end\n")
+    values = read_values(out, [f"g{s}{j}" for j in range(len(cycle)) for s in "pn"])
+    a_p = [values[f"gp{j}"] for j in range(len(cycle))]
+    a_n = [values[f"gn{j}"] for j in range(len(cycle))]
+    predicted = 4 * float(ring_drive(isf, phases, a_p, a_n)[0]) / (2 * math.pi)
+    return measured, predicted
+
+
+def combine(isf, phases, rows, shared, groups, freqs):
+    """The estimate from one set of bias points: the white part at OFFSET (f0's white and the slow part
+    there), the 1/f coefficient, L(OFFSET), the flicker corner, and the same a group, whose parts add up
+    to the whole."""
+    white, flick, slow = dco_phase_noise(isf, phases, rows, shared)
+    result = {"sources": {}}
+    for name, part in [(None, slice(None))] + [(g, [h == g for h in groups]) for g in GROUPS]:
+        rates = {"white_rate": float(white[part].sum()), "flicker_rate": float(flick[part].sum()),
+                 "slow_rate": [float(v) for v in slow[part].sum(axis=0)]}
+        rates["slow_at_offset"] = at_offset(freqs, rates["slow_rate"], OFFSET) if any(rates["slow_rate"]) else 0.0
+        level = rates["white_rate"] + rates["slow_at_offset"]
+        if name is None:
+            result.update(rates, white=level, l1mhz_dbc=phase_noise_dbc(level, OFFSET),
+                          flicker_corner_hz=flicker_corner(rates["flicker_rate"], level))
+            continue
+        rates.update(elements=sum(part), l1mhz_dbc=phase_noise_dbc(level, OFFSET) if level > 0 else None,
+                     flicker_corner_hz=rates["flicker_rate"] / result["white"])
+        result["sources"][name] = rates
+    return result
 
 
 # time noise of the reference receiver, the DTC and the detector
@@ -324,6 +455,11 @@ def bbpd_noise(work, blocks, bias):
     level = None
     for name, driven, out in (("bbpd_data", "dtc_out", "v(xpd.mp,xpd.mn)"),
                               ("bbpd_clock", "ref_ck", "v(xpd.ckp,xpd.ckn)")):
+        # the second deck's operating point is the first's (the ac sources are at 0 V), so it takes
+        # the level found there
+        if level is not None:
+            find = (f"alter Vp dc = {level:.9g}\nop\nlet v_qd = v(xpd.qd)\nlet v_qr = v(xpd.qr)\n"
+                    f'echo "vth_pins = {level:.9g}"\n' + "".join(f'echo "{v} = $&{v}"\n' for v in ("v_qd", "v_qr")))
         pins = "".join(f"E_{pin} a_{pin} 0 p 0 1\nVac_{pin} {pin} a_{pin} dc 0 ac {1 if pin == driven else 0}\n"
                        for pin in ("dtc_out", "ref_ck"))
         text = (loop.supplies(f"noise: detector, {name}", held_blocks, ()) + fixture
@@ -386,17 +522,17 @@ def timing_slews(work, blocks, vth_a, vth_ns, vth_pins, bias):
 
 # the bench
 
-def measure(work, band=None, fine=None):
+def measure(work, band=None, fine=None, points=POINTS, check_points=CHECK_POINTS):
     """The noise block of the model's parameters at the corner signoff set: {"noise": {...},
     "bbpd_noise_rms_s": ..., "notes": {...}}. band and fine default to a search for 2.875 GHz. The
     intermediate figures go to noise_details.json in work."""
-    result, details = noise_figures(work, band, fine)
+    result, details = noise_figures(work, band, fine, points, check_points)
     with open(os.path.join(work, "noise_details.json"), "w") as handle:
         json.dump(details, handle, indent=1)
     return result
 
 
-def noise_figures(work, band, fine):
+def noise_figures(work, band, fine, points=POINTS, check_points=CHECK_POINTS, check_bias=False):
     """(the model's noise block, the intermediate figures)."""
     clock = {}
     started = time.time()
@@ -410,18 +546,37 @@ def noise_figures(work, band, fine):
     isf, period, crossings, times, values = ring_isf(work, blocks, band, fine, loop.F_TARGET)
     clock["ring_kicks_s"] = time.time() - mark
     f0 = 1 / period
-    cycle = bias_cycle(crossings, times, values, period)
+    cycle, phases = bias_cycle(crossings, times, values, period, points)
     mark = time.time()
-    table, c_node, bias = ring_noise(work, blocks, band, fine, cycle, f0)
+    table, totals, freqs, c_node, bias = ring_noise(work, blocks, band, fine, cycle, f0)
     clock["ring_noise_s"] = time.time() - mark
-    white, flick, k_p, k_n = dco_phase_noise(isf, table, f0)
-    # the same figures from every other bias point, the cost of a sweep of half the points
-    half_table = {k: {f: v[::2] for f, v in parts.items()} for k, parts in table.items()}
-    white_half, flick_half, _, _ = dco_phase_noise(isf, half_table, f0)
-    l_1mhz = phase_noise_dbc(white, OFFSET)
-    corner = flicker_corner(flick, white)
+    rows, names, groups, shared = source_table(table, freqs, f0)
+    full = combine(isf, phases, rows, shared, groups, freqs)
+    # the white part again from the .noise totals, which the elements must add up to
+    white_total = dco_phase_noise(isf, phases, source_rows(totals, freqs, f0), [False])[0][0]
+    if abs(white_total - full["white_rate"]) > 0.01 * full["white_rate"]:
+        raise MeasureError(f"the elements' white parts add up to {full['white_rate']:.4g}, the total's is "
+                           f"{white_total:.4g}")
+
+    step = points // check_points
+    if step * check_points != points or step < 2:
+        raise BenchError(f"the check's {check_points} bias points must be every other (or every n-th) point of {points}")
+    check = combine(isf, phases[::step], {key: tuple(part[:, ::step] for part in parts) for key, parts in rows.items()},
+                    shared, groups, freqs)
+    apart = check["l1mhz_dbc"] - full["l1mhz_dbc"]
+    say(f"noise: L(1 MHz) {full['l1mhz_dbc']:.2f} dBc/Hz from {points} bias points, {check['l1mhz_dbc']:.2f} from "
+        f"{check_points}: {abs(apart):.2f} dB apart, "
+        + (f"within the {CHECK_DB} dB required" if abs(apart) <= CHECK_DB else f"over the {CHECK_DB} dB allowed"))
+    l_1mhz, corner = full["l1mhz_dbc"], full["flicker_corner_hz"]
+    if check_bias:
+        mark = time.time()
+        measured, predicted = bias_check(work, blocks, band, fine, cycle, phases, isf, period)
+        clock["bias_check_s"] = time.time() - mark
+        say(f"noise: {BIAS_STEP * 1e6:g} uA into {BIAS_NODE} moves the ring {measured * 1e-12:.3f} MHz/uA, the ISF's "
+            f"mean gives {predicted * 1e-12:.3f} MHz/uA")
+
     h_rms, h_dc = isf_stats(isf)
-    swing = max(max(cycle[j]["o0p"] for j in range(PHASES)) - min(cycle[j]["o0p"] for j in range(PHASES)), 1e-3)
+    swing = max(max(point["o0p"] for point in cycle) - min(point["o0p"] for point in cycle), 1e-3)
     q_max = c_node * swing / 2
 
     mark = time.time()
@@ -441,32 +596,42 @@ def noise_figures(work, band, fine):
     details = {
         "band": band, "fine": fine, "f_ghz": f0 / 1e9, "isf_rms_rad_per_fc": h_rms * 1e-15,
         "isf_dc_rad_per_fc": h_dc * 1e-15, "gamma_rms": h_rms * q_max, "gamma_dc": h_dc * q_max,
-        "c_node_ff": c_node * 1e15, "q_max_fc": q_max * 1e15, "dco_white_rate": white,
-        "dco_flicker_rate": flick, "l1mhz_dbc": l_1mhz, "flicker_corner_hz": corner,
+        "c_node_ff": c_node * 1e15, "q_max_fc": q_max * 1e15, "dco_white_rate": full["white"],
+        "dco_white_f0_rate": full["white_rate"], "dco_slow_rate_at_offset": full["slow_at_offset"],
+        "dco_flicker_rate": full["flicker_rate"], "l1mhz_dbc": l_1mhz, "flicker_corner_hz": corner,
         "ref_fs": ref_full * 1e15, "ref_band_fs": ref_band * 1e15, "dtc_fs": dtc_full * 1e15,
         "dtc_band_fs": dtc_band * 1e15, "bbpd_fs": bbpd_full * 1e15, "bbpd_band_fs": bbpd_band * 1e15,
         "bbpd_data_fs": data_full * 1e15, "bbpd_clock_fs": clock_full * 1e15,
         "slew_a_v_per_ns": slews["a"] * 1e-9, "slew_ns_v_per_ns": slews["ns"] * 1e-9,
         "slew_ref_ck_v_per_ns": slews["ref_ck"] * 1e-9, "slew_dtc_out_v_per_ns": slews["dtc_out"] * 1e-9,
         "gain_refbuf": g_ref, "gain_dtc": g_dtc, "gain_bbpd_data": g_data, "gain_bbpd_clock": g_clock,
-        "seconds": clock, "points": len(cycle),
-        "l1mhz_dbc_half_points": phase_noise_dbc(white_half, OFFSET),
-        "flicker_corner_hz_half_points": flicker_corner(flick_half, white_half),
+        "seconds": clock, "points": points, "check_points": check_points,
+        "l1mhz_dbc_check": check["l1mhz_dbc"], "flicker_corner_hz_check": check["flicker_corner_hz"],
+        "l1mhz_check_less_full_db": apart, "offset_hz": OFFSET, "sweep_hz": [float(f) for f in freqs],
+        "isf": [[x, h] for x, h in sorted(isf)], "sources": full["sources"],
+        "rest_elements": [n for n, g in zip(names, groups) if g == "rest"],
+        **{f"l1mhz_{g}_dbc": full["sources"][g]["l1mhz_dbc"] for g in GROUPS},
     }
+    if check_bias:
+        details.update(bias_check_measured_mhz_per_ua=measured * 1e-12, bias_check_predicted_mhz_per_ua=predicted * 1e-12)
     notes = {
         "method": "estimates from sensitivities and device noise (schematic): ngspice has no periodic noise "
                   "analysis and its devices are silent in a transient",
         "dco_l1mhz_dbc": (f"white part of L(1 MHz) at {f0 / 1e9:.4f} GHz (band {band}, fine {fine}, lanes as "
-                          "lane_rc): ISF of o0p from 24 alternating 2 fC kicks against an unkicked run (rms "
+                          f"lane_rc): ISF of o0p from {KICKS} alternating 2 fC kicks against an unkicked run (rms "
                           f"{h_rms * 1e-15:.4g}, dc {h_dc * 1e-15:.3g} rad/fC; Gamma_rms {h_rms * q_max:.3f} with "
-                          f"q_max {q_max * 1e15:.1f} fC), times the short-circuit noise currents into o0p and o0n "
-                          f"(.noise at {f0 / 1e9:.3f} GHz, with their cross density) at {PHASES} bias points of the "
-                          "cycle, the ring nodes held there, o0n's from o0p's half a cycle on; four equal "
-                          "stages; L = S_phi/2"),
-        "dco_flicker_corner_hz": ("offset where the 1/f^3 part meets the white part: the 1/f coefficients of the "
-                                  "currents into o0p and o0n (.noise at f0/1e6 and f0/1e4, bias points as above), "
-                                  "each node's taken as one slow process sized by the bias along the cycle and "
-                                  "weighted by the ISF's mean, the two correlated by their cross coefficient"),
+                          f"q_max {q_max * 1e15:.1f} fC), o0n's half a cycle on, times every element's short-circuit "
+                          f"noise currents into o0p, into o0n and into the pair (.noise, 4 points a decade from "
+                          f"f0/1e6 to f0) at {points} even bias points of the cycle, the ring nodes held there: "
+                          "the density at f0 with the ISF's square, and the low-frequency density at 1 MHz less its "
+                          "1/f part with the ISF's mean (the bias line moves all four stages at once, so its part "
+                          f"adds in amplitude); four stages; L = S_phi/2; {check_points} points give "
+                          f"{check['l1mhz_dbc']:.2f} dBc/Hz"),
+        "dco_flicker_corner_hz": ("offset where the 1/f^3 part meets the white part: every element's 1/f "
+                                  "coefficients of the currents into o0p and o0n (.noise at f0/1e6 and f0/1e4, bias "
+                                  "points as above), each element one slow process sized by the bias along the "
+                                  "cycle and weighted by the ISF's mean, the elements independent, the bias line's "
+                                  "in amplitude over the stages"),
         "ref_jitter_rms_s": ("refbuf: noise at inv1's output (self-biased point) integrated 10 kHz to 100 GHz "
                              "(every edge samples it, so it folds into 0 to 50 MHz) over the gain from a and a's "
                              f"slew; 10 kHz to 50 MHz unfolded: {ref_band * 1e15:.1f} fs. The later inverters, "
@@ -491,17 +656,29 @@ def noise_figures(work, band, fine):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="bench noise: the noise figures of bench model")
+    parser.add_argument("--points", type=int, default=POINTS, help="bias points over the ring's cycle")
+    parser.add_argument("--check-points", type=int, default=CHECK_POINTS,
+                        help="every other (or every fourth) point: the convergence check")
+    parser.add_argument("--bias-check", action="store_true",
+                        help="also the slow term's weighting against a DC current into the tail mirror line")
+    args = parser.parse_args()
     try:
         work = loop.need("SIGNOFF_DIR")
-        result, d = noise_figures(work, None, None)
+        result, d = noise_figures(work, None, None, args.points, args.check_points, args.bias_check)
     except (BenchError, MeasureError) as err:
         print(f"noise: {err}", file=sys.stderr)
         return 1
     with open(os.path.join(work, "noise.json"), "w") as handle:
         json.dump({**result, "details": d}, handle, indent=1)
+    with open(os.path.join(work, "noise_details.json"), "w") as handle:
+        json.dump(d, handle, indent=1)
     figures = {
         "dco_l1mhz_dbc": result["noise"]["dco_l1mhz_dbc"],
         "dco_flicker_corner_khz": result["noise"]["dco_flicker_corner_hz"] / 1e3,
+        "l1mhz_check_dbc": d["l1mhz_dbc_check"], "l1mhz_check_less_full_db": d["l1mhz_check_less_full_db"],
+        "flicker_corner_check_khz": d["flicker_corner_hz_check"] / 1e3,
+        "l1mhz_white_f0_dbc": phase_noise_dbc(d["dco_white_f0_rate"], OFFSET),
         "ref_jitter_fs": result["noise"]["ref_jitter_rms_s"] * 1e15,
         "dtc_noise_fs": result["noise"]["dtc_noise_rms_s"] * 1e15,
         "bbpd_noise_fs": result["bbpd_noise_rms_s"] * 1e15,
@@ -511,6 +688,15 @@ def main():
         "isf_rms_rad_per_fc": d["isf_rms_rad_per_fc"], "isf_dc_rad_per_fc": d["isf_dc_rad_per_fc"],
         "gamma_rms": d["gamma_rms"], "gamma_dc": d["gamma_dc"], "q_max_fc": d["q_max_fc"],
     }
+    for key in ("bias_check_measured_mhz_per_ua", "bias_check_predicted_mhz_per_ua"):
+        if key in d:
+            figures[key] = d[key]
+    for group, part in d["sources"].items():
+        if part["l1mhz_dbc"] is None:
+            say(f"noise: group {group} holds no element with noise, so it has no L(1 MHz)")
+            continue
+        figures[f"l1mhz_{group}_dbc"] = part["l1mhz_dbc"]
+        figures[f"flicker_corner_{group}_khz"] = part["flicker_corner_hz"] / 1e3
     figures.update({key: value for key, value in d["seconds"].items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -126,34 +126,73 @@ def isf_stats(points):
 
 def ring_white(h_p, h_n, s_p, s_n, c_pn):
     """Mean over the cycle of the white noise that reaches the phase from one stage's node pair:
-    h_p, h_n the two nodes' ISF (rad/C) at the bias points, s_p, s_n their short-circuit current
-    densities (A^2/Hz, single-sided) and c_pn the real part of their cross density. Result in
-    rad^2/s^2/Hz, the density of the phase's rate."""
-    h_p, h_n, s_p, s_n, c_pn = (np.asarray(v, dtype=float) for v in (h_p, h_n, s_p, s_n, c_pn))
+    h_p, h_n the two nodes' ISF (rad/C) at even bias points, s_p, s_n their short-circuit current
+    densities (A^2/Hz, single-sided) and c_pn the real part of their cross density, a row per source
+    when 2-D. Result in rad^2/s^2/Hz, the density of the phase's rate, one a row."""
+    h_p, h_n = np.asarray(h_p, dtype=float), np.asarray(h_n, dtype=float)
+    s_p, s_n, c_pn = (np.asarray(v, dtype=float) for v in (s_p, s_n, c_pn))
     if np.any(s_p < 0) or np.any(s_n < 0):
         raise MeasureError("a noise density is negative")
-    # node densities taken half a cycle apart may leave a cross density a little past its bound
+    # node densities taken from separate runs may leave a cross density a little past its bound
     if np.any(c_pn ** 2 > s_p * s_n * 1.1):
         raise MeasureError("a cross density exceeds its two densities")
     bound = np.sqrt(s_p * s_n)
     c_pn = np.clip(c_pn, -bound, bound)
-    return float(np.mean(h_p ** 2 * s_p + h_n ** 2 * s_n + 2 * h_p * h_n * c_pn))
+    rate = np.mean(h_p ** 2 * s_p + h_n ** 2 * s_n + 2 * h_p * h_n * c_pn, axis=-1)
+    return float(rate) if np.ndim(rate) == 0 else rate
 
 
-def ring_flicker(h_p, h_n, k_p, k_n, k_pn):
-    """The 1/f part of the phase's rate from one stage, as the coefficient K of K/f (rad^2/s^2): k_p,
-    k_n the 1/f coefficients (A^2) of the two nodes' currents at the bias points and k_pn their cross
-    coefficient. Each node's 1/f current is taken as one slow process whose size follows the bias over
-    the cycle (sqrt k), so it meets the ISF's mean weighted by that size; the two processes correlate
-    by the cycle's mean k_pn over the mean sqrt(k_p k_n)."""
-    h_p, h_n, k_p, k_n, k_pn = (np.asarray(v, dtype=float) for v in (h_p, h_n, k_p, k_n, k_pn))
+def ring_slow(isf, phases, k_p, k_n, k_pn, size=1024):
+    """The slow part of the phase's rate from one stage: k_p, k_n the densities or 1/f coefficients of
+    one source's currents into the two nodes at the bias points `phases` (rad, even over the cycle) and
+    k_pn their cross term, a row per source when 2-D; isf [(x, rad/C)] of the p node, the n node's taken
+    half a cycle on. A source is one slow process whose size at each node follows the bias over the
+    cycle (sqrt k), the n node's in phase with the p node's where k_pn > 0 and opposed where it is
+    negative, so it meets the ISF's mean, (mean of h_p a_p + h_n a_n)^2. That mean cancels to a fraction
+    of its terms, so it is taken on `size` even points: the drives a_p, a_n between bias points by a
+    periodic cubic spline, the ISF between kicks as isf_at gives it. Give each independent source its
+    own row, since one row for several sources lets their parts cancel."""
+    flat = np.ndim(k_p) == 1
+    k_p, k_n, k_pn = (np.atleast_2d(np.asarray(v, dtype=float)) for v in (k_p, k_n, k_pn))
     if np.any(k_p < 0) or np.any(k_n < 0):
-        raise MeasureError("a flicker coefficient is negative")
-    a_p = float(np.mean(h_p * np.sqrt(k_p)))
-    a_n = float(np.mean(h_n * np.sqrt(k_n)))
-    scale = float(np.mean(np.sqrt(k_p * k_n)))
-    rho = min(1.0, max(-1.0, float(np.mean(k_pn)) / scale)) if scale > 0 else 0.0
-    return a_p ** 2 + a_n ** 2 + 2 * rho * a_p * a_n
+        raise MeasureError("a slow density or flicker coefficient is negative")
+    rate = ring_drive(isf, phases, np.sqrt(k_p), np.sign(k_pn) * np.sqrt(k_n), size) ** 2
+    return float(rate[0]) if flat else rate
+
+
+def ring_drive(isf, phases, a_p, a_n, size=1024):
+    """Mean over the cycle of h_p a_p + h_n a_n, a row per source: a_p, a_n the currents (A) into the
+    p and n nodes at the bias points `phases`, between them by a periodic cubic spline, the ISF between
+    kicks as isf_at gives it, on `size` even points. For a constant current it is the phase's rate."""
+    grid = np.arange(size) * 2 * math.pi / size
+    h_p, h_n = isf_at(isf, grid), isf_at(isf, grid - math.pi)
+    drive = h_p * periodic_spline(phases, a_p, grid) + h_n * periodic_spline(phases, a_n, grid)
+    return np.mean(drive, axis=-1)
+
+
+def periodic_spline(xs, ys, grid):
+    """Rows of samples ys at increasing phases xs (rad, within one cycle) on `grid` by the periodic
+    cubic spline through them."""
+    xs = np.asarray(xs, dtype=float)
+    ys = np.atleast_2d(np.asarray(ys, dtype=float))
+    n = len(xs)
+    if n < 4 or ys.shape[-1] != n or np.any(np.diff(xs) <= 0) or xs[-1] - xs[0] >= 2 * math.pi:
+        raise MeasureError("the spline needs four or more increasing phases within one cycle, a value each")
+    step = np.diff(np.append(xs, xs[0] + 2 * math.pi))
+    system = np.zeros((n, n))
+    for i in range(n):
+        system[i, i - 1] += step[i - 1] / 6
+        system[i, i] += (step[i - 1] + step[i]) / 3
+        system[i, (i + 1) % n] += step[i] / 6
+    slopes = (np.roll(ys, -1, axis=1) - ys) / step
+    curvature = np.linalg.solve(system, (slopes - np.roll(slopes, 1, axis=1)).T).T
+    where = (np.asarray(grid, dtype=float) - xs[0]) % (2 * math.pi) + xs[0]
+    j = np.clip(np.searchsorted(xs, where, side="right") - 1, 0, n - 1)
+    after = (j + 1) % n
+    a = (where - xs[j]) / step[j]
+    b = 1 - a
+    return (b * ys[:, j] + a * ys[:, after]
+            + ((b ** 3 - b) * curvature[:, j] + (a ** 3 - a) * curvature[:, after]) * step[j] ** 2 / 6)
 
 
 def phase_noise_dbc(rate_density, offset):
@@ -172,10 +211,11 @@ def flicker_corner(flicker_coefficient, rate_density):
 
 
 def flicker_coefficient(f_low, s_low, f_high, s_high):
-    """K of a density K/f + white from its values at two low frequencies (0 when it is white)."""
+    """K of a density K/f + white from its values at two low frequencies (0 when it is white), element
+    by element for arrays."""
     if not 0 < f_low < f_high:
         raise MeasureError("flicker needs two ordered positive frequencies")
-    return max(0.0, (s_low - s_high) / (1 / f_low - 1 / f_high))
+    return np.maximum(0.0, (np.asarray(s_low, dtype=float) - s_high) / (1 / f_low - 1 / f_high))
 
 
 def time_noise(freqs, density, gain, slew, f_low, f_high):
@@ -257,3 +297,84 @@ def read_values(text, names):
             raise MeasureError(f"{name} is {hits[0]}")
         found[name] = value
     return found
+
+
+def read_raw(path):
+    """An ngspice binary raw file of one real plot: ([vector names], array of points x vectors). A
+    missing file, a complex or ASCII plot, a header that does not count its vectors or a short or
+    non-finite body fails."""
+    try:
+        with open(path, "rb") as handle:
+            raw = handle.read()
+    except OSError as err:
+        raise MeasureError(f"can't read {path}: {err}") from err
+    mark = raw.find(b"Binary:\n")
+    if mark < 0:
+        raise MeasureError(f"{path}: no binary data")
+    head = raw[:mark].decode("latin-1")
+    found = {key: re.search(rf"(?m)^{key}:\s*(.*)$", head) for key in ("Flags", "No. Variables", "No. Points")}
+    if not all(found.values()) or found["Flags"].group(1).strip() != "real":
+        raise MeasureError(f"{path}: not a raw file of one real plot")
+    count, points = int(found["No. Variables"].group(1)), int(found["No. Points"].group(1))
+    names = [line.split("\t")[2] for line in head.split("Variables:\n", 1)[-1].splitlines()
+             if line.count("\t") >= 3]
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} vectors listed, the header counts {count}")
+    body = np.frombuffer(raw[mark + 8:], dtype="<f8")
+    if points < 1 or body.size != count * points:
+        raise MeasureError(f"{path}: {body.size} values, expected {count} x {points}")
+    data = body.reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a NaN or an infinity")
+    return names, data
+
+
+def noise_elements(names, data):
+    """From the noise1 plot of a .noise run with its points-per-summary argument: (frequencies, the
+    output's density, {element: density}), densities in V^2/Hz. An element's own vector is onoise_ and
+    its name (x1.x2.r1 inside subcircuits, after its kind's letter); its generators' vectors, its name
+    and _generator, are left out. The elements must add up to the output's density within 1%."""
+    column = {}
+    for index, name in enumerate(names):
+        column.setdefault(name, []).append(index)
+    for need in ("frequency", "onoise_spectrum"):
+        if len(column.get(need, [])) != 1:
+            raise MeasureError(f"the noise plot has no single {need}")
+    vectors = [name for name in column if name.startswith("onoise_") and name != "onoise_spectrum"]
+    own = set(vectors)
+    generators = set()
+    for name in vectors:
+        for cut in [i for i, c in enumerate(name) if c == "_"][1:]:
+            if name[:cut] in own:
+                generators.add(name)
+                break
+    elements = {}
+    for name in vectors:
+        if name in generators:
+            continue
+        if len(column[name]) != 1:
+            raise MeasureError(f"the noise plot lists {name} twice")
+        elements[name[len("onoise_"):]] = data[:, column[name][0]] ** 2
+    if not elements:
+        raise MeasureError("the noise plot gives no element's noise: the points-per-summary argument is missing")
+    total = data[:, column["onoise_spectrum"][0]] ** 2
+    summed = sum(elements.values())
+    if np.any(np.abs(summed - total) > 0.01 * total):
+        raise MeasureError("the elements' noise does not add up to the output's within 1%")
+    return data[:, column["frequency"][0]], total, elements
+
+
+def source_group(element, rules):
+    """The rule that names a noise element's group, by the element's block, the first instance in its
+    path, and its device's own name, the instance that holds it (or the element itself at the top):
+    rules (group, block, pattern, ...), the first whose block and pattern match whole, case aside. None
+    when none matches."""
+    parts = element.lower().split(".")
+    if len(parts) > 1:
+        parts = parts[1:]
+    block = parts[0]
+    device = parts[-2] if len(parts) > 1 else parts[0]
+    for rule in rules:
+        if block == rule[1].lower() and re.fullmatch(rule[2], device, re.I):
+            return rule
+    return None

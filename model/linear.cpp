@@ -51,11 +51,16 @@ double LinearLoop::bandwidth() const {
   return f;
 }
 
-double LinearLoop::s_df(double f) const {
+double LinearLoop::s_df(double f, Part part) const {
   cplx l = open(f);
   double g = std::norm(k_dco * filter(f) / (1.0 + l));
-  double white = 2 * time_noise * time_noise / f_ref;
-  return g * kbb() * kbb() * (sign_time() + white + dco_time(f));
+  double sign = sign_time(), white = 2 * time_noise * time_noise / f_ref, dco = dco_time(f);
+  switch (part) {
+    case Part::sign: return g * kbb() * kbb() * sign;
+    case Part::white: return g * kbb() * kbb() * white;
+    case Part::dco: return g * kbb() * kbb() * dco;
+    default: return g * kbb() * kbb() * (sign + white + dco);
+  }
 }
 
 cplx LinearLoop::closed(double f) const {
@@ -69,15 +74,22 @@ double LinearLoop::dco_time(double f) const {
 
 double LinearLoop::sign_time() const { return 2 * (1 - 2 / M_PI) / f_ref / (kbb() * kbb()); }
 
-double LinearLoop::sigma_df(double f_max) const {
+double LinearLoop::sigma_df(double f_max) const { return std::sqrt(variance(f_max)); }
+
+double LinearLoop::variance(double f_max, Part part) const {
+  if (!(f_max > f_low)) throw std::invalid_argument("sigma_df needs an upper limit above f_low");
   const int points = 20000;
-  double low = 1e3, ratio = std::pow(f_max / low, 1.0 / points), sum = 0;
-  double f = low, before = s_df(f);
+  double ratio = std::pow(f_max / f_low, 1.0 / points), sum = 0;
+  double f = f_low, before = s_df(f, part);
   for (int i = 0; i < points; i++) {
-    double next = f * ratio, after = s_df(next);
+    double next = f * ratio, after = s_df(next, part);
     sum += 0.5 * (before + after) * (next - f);
     f = next;
     before = after;
   }
-  return std::sqrt(sum);
+  return sum;
+}
+
+double LinearLoop::dco_over_sign() const {
+  return variance(f_ref / 2, Part::dco) / variance(f_ref / 2, Part::sign);
 }

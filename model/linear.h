@@ -8,6 +8,9 @@
 // and the DCO's phase over each period from the old code until delay - T/2 after the edge and the new
 // one after; valid below f_ref / 2
 struct LinearLoop {
+  enum class Part { all, sign, white, dco };  // sigma_df's noise sources, one or all
+  static constexpr double f_low = 1e3;        // sigma_df's lower limit, Hz
+
   double f_ref = 100e6;
   double sigma_t = 3e-12;
   double beta = 3.75, ki = 3.75 / 64;  // fine LSB
@@ -28,9 +31,11 @@ struct LinearLoop {
   double unity() const;                 // |L| = 1
   double phase_margin() const;          // degrees
   double bandwidth() const;             // closed loop, reference to output phase, -3 dB
-  double s_df(double f) const;          // density of K_dco y, Hz^2/Hz
+  double s_df(double f, Part part = Part::all) const;  // density of K_dco y, Hz^2/Hz
   std::complex<double> closed(double f) const;  // L / (1 + L): detector input to output edge
   double dco_time(double f) const;      // free-running DCO's edge time density, s^2/Hz
   double sign_time() const;             // the sign's own noise referred to the detector input, s^2/Hz
-  double sigma_df(double f_max) const;  // from 1 kHz
+  double sigma_df(double f_max) const;  // from f_low
+  double variance(double f_max, Part part = Part::all) const;  // sigma_df^2 from f_low, one part
+  double dco_over_sign() const;         // the DCO's part of sigma_df^2 over the sign's, f_low to f_ref / 2
 };

@@ -672,6 +672,10 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
   print("sdf_growth_pi", growth_pi);
   print("sdf_growth_pole", growth_pole);
   print("sdf_growth_pi_sign_only", growth_sign);
+  print("sdf_dco_over_sign", plain.dco_over_sign());
+  std::printf("note: sdf_dco_over_sign is the plain PI filter's sigma_df^2 from the DCO over that from the "
+              "detector's sign noise, both integrated from %.0f kHz to f_ref/2 (%.0f MHz), the lower limit of "
+              "every sigma_df here\n", LinearLoop::f_low / 1e3, params.f_ref / 2e6);
   print("sigma_t_ps", nominal.sigma_t * 1e12);
   print("sigma_df_khz", nominal.sigma_df / 1e3);
   print("sigma_df_linear_khz", pole.sigma_df(params.f_ref / 2) / 1e3);

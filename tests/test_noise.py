@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from meas.edges import MeasureError  # noqa: E402
 from meas.noise import (crossings_of, flicker_coefficient, flicker_corner, isf_at, isf_stats,  # noqa: E402
-                        kick_shifts, phase_noise_dbc, read_table, read_values, ring_flicker, ring_white,
-                        time_noise)
+                        kick_shifts, noise_elements, periodic_spline, phase_noise_dbc, read_raw, read_table,
+                        read_values, ring_slow, ring_white, source_group, time_noise)
 
 KT = 1.380649e-23 * 300.0
 PERIOD = 1 / 2.9e9
@@ -147,20 +147,60 @@ class PhaseNoise(unittest.TestCase):
         s0, f_dev = 1e-22, 1e5
         zero = np.zeros(64)
         white = ring_white(h, zero, np.full(64, s0), zero, zero)
-        flick = ring_flicker(h, zero, np.full(64, s0 * f_dev), zero, zero)
+        flick = ring_slow(list(zip(x, h)), x, np.full(64, s0 * f_dev), zero, zero)
         rms2 = float(np.mean(h ** 2))
         self.assertAlmostEqual(flicker_corner(flick, white), f_dev * 0.04 / rms2, delta=1e-6 * f_dev)
 
     def test_flicker_common_and_differential(self):
         # the same slow current into both nodes meets h_p + h_n; opposite currents meet h_p - h_n
         x = np.arange(32) * 2 * math.pi / 32
-        h_p = 0.1 + np.cos(x)
-        h_n = 0.1 - np.cos(x)
+        isf = list(zip(x, 0.1 + np.cos(x)))
         k = np.full(32, 1e-20)
-        common = ring_flicker(h_p, h_n, k, k, k)
-        differential = ring_flicker(h_p, h_n, k, k, -k)
+        common = ring_slow(isf, x, k, k, k)
+        differential = ring_slow(isf, x, k, k, -k)
         self.assertAlmostEqual(common, 1e-20 * 0.2 ** 2, delta=1e-26)
         self.assertAlmostEqual(differential, 0.0, delta=1e-26)
+
+    def test_slow_current_shifts_the_frequency(self):
+        # a constant current I into the p node while the node is on (half the cycle, its size set by
+        # the bias) moves the phase's rate by the ISF's mean over that half times I
+        x = np.arange(32) * 2 * math.pi / 32
+        isf = list(zip(x, 0.3 + np.sin(x)))
+        size = 2e-6
+        on = 0.5 * (1 + np.tanh(3 * np.sin(x)))
+        got = ring_slow(isf, x, (size * on) ** 2, np.zeros(32), np.zeros(32))
+        grid = np.arange(4096) * 2 * math.pi / 4096
+        expected = (np.mean((0.3 + np.sin(grid)) * 0.5 * (1 + np.tanh(3 * np.sin(grid)))) * size) ** 2
+        self.assertAlmostEqual(got / expected, 1.0, delta=0.01)
+        # the n node's current half a cycle on reaches the same rate
+        mirrored = ring_slow(isf, x, np.zeros(32), (size * np.roll(on, -16)) ** 2, np.ones(32))
+        self.assertAlmostEqual(mirrored / expected, 1.0, delta=0.01)
+
+    def test_independent_sources_do_not_cancel(self):
+        # two sources whose drives cancel in the ISF's mean when taken as one process: as rows each
+        # keeps its own part
+        x = np.arange(32) * 2 * math.pi / 32
+        isf = list(zip(x, np.cos(x)))
+        first = np.where(np.cos(x) > 0, 1e-20, 0.0)
+        second = np.where(np.cos(x) < 0, 1e-20, 0.0)
+        zero = np.zeros((2, 32))
+        rows = ring_slow(isf, x, np.array([first, second]), zero, zero)
+        lumped = ring_slow(isf, x, first + second, zero[0], zero[0])
+        self.assertLess(lumped, 1e-3 * rows.sum())
+        self.assertAlmostEqual(rows[0] / rows[1], 1.0, delta=0.02)
+        with self.assertRaises(MeasureError):
+            ring_slow(isf, x, -first, zero[0], zero[0])
+
+    def test_periodic_spline(self):
+        x = np.arange(16) * 2 * math.pi / 16 + 0.1
+        grid = np.linspace(0, 2 * math.pi, 100, endpoint=False)
+        got = periodic_spline(x, np.array([np.sin(x), 2 + np.cos(2 * x)]), grid)
+        self.assertLess(np.max(np.abs(got[0] - np.sin(grid))), 1e-4)
+        self.assertLess(np.max(np.abs(got[1] - 2 - np.cos(2 * grid))), 2e-3)
+        with self.assertRaises(MeasureError):
+            periodic_spline(x[::-1], np.sin(x), grid)
+        with self.assertRaises(MeasureError):
+            periodic_spline(x[:3], np.sin(x[:3]), grid)
 
     def test_flicker_coefficient(self):
         k, white = 3e-20, 1e-24
@@ -234,6 +274,127 @@ class Logs(unittest.TestCase):
         self.assertEqual(len(found), 6)
         for got, want in zip(found, expected):
             self.assertAlmostEqual(got, want, delta=1e-15)
+
+
+def write_raw(path, names, rows, flags="real"):
+    head = (f"Title: t\nDate: x\nPlotname: Noise Spectral Density Curves\nFlags: {flags}\n"
+            f"No. Variables: {len(names)}\nNo. Points: {len(rows)}\nVariables:\n"
+            + "".join(f"\t{i}\t{n}\tvoltage-density\n" for i, n in enumerate(names)) + "Binary:\n")
+    with open(path, "wb") as handle:
+        handle.write(head.encode() + np.asarray(rows, dtype="<f8").tobytes())
+
+
+NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_spectrum", "onoise_q.xdco.xq0a.qnpn13g2",
+               "onoise_q.xdco.xq0a.qnpn13g2_ic", "onoise_q.xdco.xq0a.qnpn13g2_1overfbe",
+               "onoise_n.xdco.xrl0p.nr1", "onoise_n.xdco.xrl0p.nr1_body 1/f noise",
+               "onoise_n.xdco.xrl0p.nr1_body thermal noise", "onoise_rdum"]
+
+
+class DeviceNoise(unittest.TestCase):
+    def rows(self, scale=1.0):
+        # densities 3, 4 and 0 (V/sqrt(Hz) squared), total 5
+        return [[f, 0.0, 5.0, 3.0 * scale, 2.0, 2.2, 4.0, 1.0, 3.8, 0.0] for f in (1e3, 1e6)]
+
+    def test_raw_and_elements(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "n.raw")
+            write_raw(path, NOISE_NAMES, self.rows())
+            freqs, total, elements = noise_elements(*read_raw(path))
+        self.assertEqual(list(freqs), [1e3, 1e6])
+        self.assertEqual(sorted(elements), ["n.xdco.xrl0p.nr1", "q.xdco.xq0a.qnpn13g2", "rdum"])
+        self.assertEqual(list(elements["q.xdco.xq0a.qnpn13g2"]), [9.0, 9.0])
+        self.assertEqual(list(total), [25.0, 25.0])
+
+    def test_elements_must_add_up(self):
+        names, data = NOISE_NAMES, np.array(self.rows(scale=1.1))
+        with self.assertRaises(MeasureError):
+            noise_elements(names, data)
+        # without the points-per-summary argument the plot holds the spectra alone
+        with self.assertRaises(MeasureError):
+            noise_elements(names[:3], data[:, :3])
+
+    def test_garbled_raw_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "n.raw")
+            write_raw(path, NOISE_NAMES, self.rows(), flags="complex")
+            with self.assertRaises(MeasureError):
+                read_raw(path)
+            write_raw(path, NOISE_NAMES, self.rows())
+            with open(path, "rb") as handle:
+                body = handle.read()
+            with open(path, "wb") as handle:
+                handle.write(body[:-8])
+            with self.assertRaises(MeasureError):
+                read_raw(path)
+            write_raw(path, NOISE_NAMES, [row[:-1] + [float("nan")] for row in self.rows()])
+            with self.assertRaises(MeasureError):
+                read_raw(path)
+            with self.assertRaises(MeasureError):
+                read_raw(os.path.join(folder, "missing.raw"))
+
+    def test_group_by_block_and_own_name(self):
+        rules = [("pairs", "xdco", r"xq\d*[ab]"), ("bias", "xbias", r".*")]
+        self.assertEqual(source_group("q.xdco.xq0a.qnpn13g2", rules)[0], "pairs")
+        # one stage subcircuit instantiated four times
+        self.assertEqual(source_group("q.xdco.xs2.xqb.qnpn13g2", rules)[0], "pairs")
+        self.assertEqual(source_group("n.xbias.xm3.nsg13_hv_pmos", rules)[0], "bias")
+        self.assertIsNone(source_group("q.xpb0.xq1.qnpn13g2", rules))
+        self.assertIsNone(source_group("q.xdco.xqr.qnpn13g2", rules))
+        self.assertIsNone(source_group("rdum", rules))
+
+
+class NoiseSources(unittest.TestCase):
+    """The DCO's source groups (benches/model_noise.py) against circuits/dco.sp, and their parts
+    against the whole."""
+
+    def setUp(self):
+        sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+        import model_noise
+        self.mn = model_noise
+
+    def test_every_dco_device_has_a_group(self):
+        with open(os.path.join(os.path.dirname(__file__), "..", "circuits", "dco.sp")) as handle:
+            text = handle.read()
+        body = text[text.lower().index(".subckt dco "):text.lower().index(".ends dco")]
+        devices = [line.split()[0] for line in body.splitlines() if line[:1].lower() == "x"]
+        self.assertGreater(len(devices), 100)
+        missing = [d for d in devices if source_group(f"q.xdco.{d.lower()}.qnpn13g2", self.mn.SOURCES) is None]
+        self.assertEqual(missing, [])
+        expected = {"XQ0a": "pairs", "XQ3b": "pairs", "XRL2n": "loads", "XQT1": "tails", "XRT3": "tails",
+                    "XQR": "bias", "XRF": "bias", "XCF": "bias", "XQX": "bias", "XRXE": "bias",
+                    "XCC0": "fine", "XRX15": "fine", "XMFT7": "fine", "XMFB7": "fine", "XCBB6": "fine",
+                    "XCA00": "band", "XCB35": "band", "XMS21": "band", "XMDA10": "band", "XMCP5": "band"}
+        for device, group in expected.items():
+            self.assertEqual(source_group(f"r.xdco.{device.lower()}.r1", self.mn.SOURCES)[0], group, device)
+        self.assertEqual(source_group("n.xbias.xmp.nsg13_hv_pmos", self.mn.SOURCES)[0], "bias")
+
+    def test_groups_add_up_to_the_total(self):
+        generator = np.random.default_rng(1)
+        points, elements = 16, 12
+        phases = np.arange(points) * 2 * math.pi / points
+        isf = [(x, 0.02 * np.cos(x) + 0.004 * np.sin(2 * x) + 0.001) for x in np.arange(24) * 2 * math.pi / 24]
+        freqs = 2.9e9 / 10 ** (np.arange(24, -1, -1) / 4)
+        rows = {}
+        for key in ("p", "n"):
+            white = generator.uniform(0.5, 2, (elements, points)) * 1e-23
+            flicker = generator.uniform(0, 1, (elements, points)) * 1e-19
+            slow = generator.uniform(0.5, 2, (elements, points, len(freqs))) * 1e-22
+            rows[key] = (white, flicker, slow)
+        rows["d"] = tuple(0.5 * (a + b) for a, b in zip(rows["p"], rows["n"]))
+        groups = [self.mn.GROUPS[i % len(self.mn.GROUPS)] for i in range(elements)]
+        shared = [g == "bias" for g in groups]
+        result = self.mn.combine(isf, phases, rows, shared, groups, freqs)
+        parts = result["sources"]
+        for key in ("white_rate", "flicker_rate", "slow_at_offset"):
+            self.assertAlmostEqual(sum(p[key] for p in parts.values()) / result[key], 1.0, delta=0.01)
+        power = sum(10 ** (p["l1mhz_dbc"] / 10) for p in parts.values())
+        self.assertAlmostEqual(power / 10 ** (result["l1mhz_dbc"] / 10), 1.0, delta=0.01)
+        corners = sum(p["flicker_corner_hz"] for p in parts.values())
+        self.assertAlmostEqual(corners / result["flicker_corner_hz"], 1.0, delta=0.01)
+        # a shared element's slow part adds over the four stages in amplitude: 4 times one stage's
+        alone = self.mn.combine(isf, phases, rows, [False] * elements, groups, freqs)["sources"]["bias"]
+        self.assertAlmostEqual(parts["bias"]["flicker_rate"] / alone["flicker_rate"], 4.0, delta=1e-9)
+        self.assertAlmostEqual(parts["bias"]["white_rate"] / alone["white_rate"], 1.0, delta=1e-9)
 
 
 LC_DECK = """lc oscillator: ISF check

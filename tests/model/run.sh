@@ -70,7 +70,7 @@ bench_fails "on a null number" "$tmp/null.json"
 bench_fails "on an unknown check" "$nominal" --only none
 
 if "$model" "$nominal" > "$tmp/figures" 2> "$tmp/err"; then
-  for name in fine_step_ratio quant_ratio sdf_growth_pi sdf_growth_pole coldstart_us relock_us \
+  for name in fine_step_ratio quant_ratio sdf_growth_pi sdf_growth_pole sdf_dco_over_sign coldstart_us relock_us \
               relock_from_disturbance_us relock_write_us drift_band_changes bandwidth_mhz \
               bandwidth_linear_mhz bandwidth_agreement \
               phase_margin_deg jitter_ps spur_dbc sigma_t_ps sigma_df_khz \

@@ -284,6 +284,31 @@ void linear_tests() {
   louder.s_dco *= 2;
   check(near((louder.s_df(far) - quiet.s_df(far)) / dco_part(far), 2, 1e-6), "linear: twice the DCO's FM, twice its term");
 
+  // the DCO's share of sigma_df^2 over the sign's on a first-order loop (no integral, pole or delay),
+  // L = K / s: the DCO's FM meets |L / (1 + L)|^2 and the sign's noise (beta K_dco)^2 / |1 + L|^2
+  LinearLoop shares = m;
+  shares.ki = shares.a = shares.delay = 0;
+  shares.s_dco = white_fm_density(-90);
+  shares.f_corner = 2e5;
+  shares.time_noise = 1e-12;
+  double f_k = shares.kbb() * shares.beta * shares.k_dco / shares.f_dco / (2 * M_PI);
+  double lo = LinearLoop::f_low, hi = shares.f_ref / 2, arc = std::atan(hi / f_k) - std::atan(lo / f_k);
+  double dco_share = shares.s_dco * (f_k * arc + shares.f_corner / 2 *
+                                     std::log(hi * hi / (hi * hi + f_k * f_k) * (lo * lo + f_k * f_k) / (lo * lo)));
+  double sign_share = std::pow(shares.beta * shares.k_dco, 2) * 2 * (1 - 2 / M_PI) / shares.f_ref * (hi - lo - f_k * arc);
+  check(near(shares.dco_over_sign() / (dco_share / sign_share), 1, 0.01),
+        "linear: the DCO's share of sigma_df^2 over the sign's in closed form (" + std::to_string(shares.dco_over_sign()) +
+            " against " + std::to_string(dco_share / sign_share) + ")");
+  LinearLoop shares_loud = shares;
+  shares_loud.s_dco *= 2;
+  shares_loud.time_noise = 0;
+  check(near(shares_loud.dco_over_sign() / shares.dco_over_sign(), 2, 1e-6),
+        "linear: twice the DCO's FM, twice its share; the white time noise is in neither part");
+  double parts = shares.variance(hi, LinearLoop::Part::sign) + shares.variance(hi, LinearLoop::Part::white) +
+                 shares.variance(hi, LinearLoop::Part::dco);
+  check(near(parts / shares.variance(hi), 1, 1e-9), "linear: sigma_df^2's parts add up to the whole");
+  check(throws([&] { shares.variance(LinearLoop::f_low); }), "linear: sigma_df up to its own lower limit fails");
+
   // output noise by source
   check(near(std::abs(m.closed(1e4)), 1, 0.01) && std::abs(m.closed(40e6)) < 0.1,
         "linear: the detector's input reaches the output in band and not far above it");
