@@ -282,7 +282,7 @@ at commit 84797bd, unless a run is named.
      - high
      - The noise breakdown by source, largest contributor first, to the budget of Q4.
      - Bench model's noise part at every corner
-     - Open: the oscillator repairs come next (pending ``sdf_growth_pi``: 2.70, 2.69 and 2.66).
+     - Open: the oscillator repairs come next (pending ``sdf_growth_pi``: 2.70, 2.69 and 2.66). The breakdown is in doc/noise.md (``signoff sim benches/review.toml noise`` at commit 4b8cb29, schematic, an estimate): at tt the bias line gives -87.5 dBc/Hz at 1 MHz, the pairs -90.2, the loads -92.4, the tails -96.2, the band cells -104.8, the fine bank -108.4 and the rest -111.3, for -84.45 in all; -81.84 at ss_hot and -87.06 at ff_cold. The bias line's noise reaches the four tails at once through tb.
    * - M10 the settling run's stand-ins are not the top's
      - medium
      - The stand-in placed on the top, its phase jump carried, div_out's duty (8 + p mod 8)/N.
@@ -337,7 +337,7 @@ at commit 84797bd, unless a run is named.
      - high
      - The budget of -91.5, -90 and -92 dBc/Hz, and the model printing a / b.
      - Bench model's noise part
-     - Open: the oscillator repairs come next.
+     - Open: the oscillator repairs come next. The model prints a / b as ``sdf_dco_over_sign`` (from 1 kHz to f_ref/2): 1.18, 1.21 and 1.26 at tt, ss_hot and ff_cold on the parameter files with the 8-point estimate (L(1 MHz) -86.5, -84.9 and -87.1 dBc/Hz; ``sprigmodel FILE --seed 1`` at commit 4b8cb29, model), against the 0.71 that ``sdf_growth_pi`` needs.
    * - Q5 230 CPU-minutes in 30 minutes needs 96% core use
      - medium
      - CI within 210 CPU-minutes, aimed at 30 minutes wall and never over 40.

@@ -56,7 +56,7 @@ ring's table); it runs beside the settling run.
 | logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 29 checks: cold start at four words from 28.0 to 30.0 at four phases (4.01 to 5.33 us, search 1.28 us), relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | `make logic` at commit 35ca16c |
 | model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.297, 0.329, 0.328 (the band locked in); quant_ratio 0.988, 0.993, 0.988; sdf_growth_pi 2.70, 2.69, 2.66 (missed); sdf_growth_pole 1.013, 1.013, 1.013; coldstart 6.97, 10.79, 7.13 us (missed at ss_hot; worst of 136 starts over 17 words from 28.0 to 30.0 at eight divider phases; medians 4.64, 5.80, 5.45 us; search 2.09 us at most); relock 4.21, 5.45, 4.01 us from lol_seen after a DCO step of 1.5 band steps or a half-period reference jump (9.37, 10.73, 9.29 us from the disturbance; after a write 4.20, 4.22, 3.14 us); bandwidth 2.23, 2.36, 2.39 MHz measured with a reference tone (the clocked linearised loop 2.31, 2.44, 2.65 MHz, each the word farthest from 3 MHz; within 10.2, 9.3, 10.1% at worst over the words); phase margin 67.7, 67.7, 68.5 degrees; jitter 4.62, 5.64, 3.97 ps (an estimate from .noise and the ring's ISF); spur -52.8, -53.3, -53.6 dBc | rows of the specification | the model on the parameters bench model measured at that corner in CI on a clean clone of a9e0dc4 (schematic) | `build/model/sprigmodel FILE --seed 1` at commit 84797bd; the same figures in CI's `signoff run` on a clean clone of 73ed431, bench model |
 | DTC gain G at lock (review M14, Q3; plan budget 100 us) | within 2% of its final value 0.15, 9.35 and 8.2 us after lock, worst of the six spur words from reset (G reset 2957 at 28.75, scaled with 1/FCW; wrap gear, and the probe gear within 2^-8 of an integer word); detector time error over the first 100 us at 28 + 2^-10 6.02, 8.57, 4.76 ps rms; at ss_hot and 28 + 2^-10 seeds 1 to 6 take 5.9 to 18.6 us, none losing lock | | as above | as above |
-| DCO phase noise estimate (bench model's noise part) | L(1 MHz) -86.5 dBc/Hz at tt, -84.9 at ss_hot, -87.1 at ff_cold (plan budgets -91.5, -90 and -92); 1/f^3 corner 0.87, 12.6 and 0.016 kHz; detector 10.3, 18.0 and 6.4 fs with its edge flags | | schematic, an estimate from the ring's ISF (charge kicks) and .noise at its bias points (8 points) | CI's `signoff run` on a clean clone of d7d3890, bench model |
+| DCO phase noise estimate (bench noise, the noise part of bench model) | L(1 MHz) -84.45 dBc/Hz at tt, -81.84 at ss_hot, -87.06 at ff_cold (plan budgets -91.5, -90 and -92), the bias line's noise the largest part at tt and ss_hot (doc/noise.md); 1/f^3 corner 7.2, 13.3 and 5.4 kHz; detector 10.3, 18.0 and 6.4 fs with its edge flags | | schematic, an estimate from the ring's ISF (48 charge kicks) and .noise at 32 bias points, every element apart | `signoff sim benches/review.toml noise --corner C` at commit 4b8cb29 |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; range at every corner: CI's `signoff run` on a clean clone of d7d3890, bench dtc |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
 | detector: sign changes over -20 to +20 ps, zero (review R5, P5) | 1, at -1.52 ps (ss_hot -4.60 ps, ff_cold +1.49 ps) | within 5 ps | schematic | `make r5 CORNER=...` |

@@ -123,7 +123,7 @@ phase buffers into `lane_rc`) at the band and fine code that hold 2.875 GHz. Ben
 own; run alone, the bench takes them from the loop bench's band search.
 
 The impulse sensitivity function (ISF) of o0p comes from two transients that start from the same kick.
-One carries 24 triangular charge kicks of 2 fC (10 ps wide) into o0p, 3 cycles and 1/24 of a cycle
+One carries 48 triangular charge kicks of 2 fC (10 ps wide) into o0p, 3 cycles and 1/48 of a cycle
 apart, with alternating signs; the other has the same source at zero, so both runs take the same time
 points. The differences of their o0 rising crossings then hold only the kicks' shifts, free of the
 ring's slow frequency creep after its start and of the 7 ps step's own phase error. A least-squares
@@ -131,26 +131,14 @@ staircase through the differences, leaving out the first crossing after each kic
 phase shift, and the shift over the kick's charge is the ISF in rad/C. Gamma is that times q_max, the
 node's capacitance at f0 times half its swing.
 
-The noise sources come from `.noise` at 16 bias points of one cycle of the unkicked run. The eight ring
-nodes are held at their voltages of that point by ideal sources, and an H source reads each source's
-current, which is the short-circuit noise current into the node from every device on it. One sweep a
-decade a point from f0/1e6 to f0 gives the white density at f0 and the 1/f coefficient from f0/1e6 and
-f0/1e4. Because the stage is symmetric, o0n at phase x is o0p at x + pi, and the density of the
-difference repeats every half cycle.
-
-| quantity | formula (h: ISF in rad/C at the bias points, h_n(x) = h_p(x - pi)) |
-|---|---|
-| white density of the phase's rate W | 4 x mean over the cycle of h_p^2 S_p + h_n^2 S_n + 2 h_p h_n C_pn (four stages, an eighth of the cycle apart) |
-| L(f), white part | W / (2 (2 pi f)^2) |
-| flicker coefficient F | 4 x (A_p^2 + A_n^2 + 2 rho A_p A_n), A = mean of h sqrt(K) over the cycle, rho the two nodes' 1/f correlation |
-| 1/f^3 corner | F / W |
-
-For one node these reduce to Hajimiri and Lee's white part and corner f_1/f (Gamma_dc / Gamma_rms)^2.
-Each node's 1/f current is taken as one slow process sized by its bias along the cycle. Left out: the
-bias line's noise is common to the four tails but is added as if uncorrelated, the 1/f noise that
-modulates the band and fine capacitances (their gates and vxb) is not a current that `.noise` reports,
-and the white density near DC and the harmonics is taken as at f0. Gamma_dc is about one percent
-of Gamma_rms or less, near the resolution of the kicks, so the corner is known to a factor of about two.
+The noise sources come from `.noise` at 32 even bias points of one cycle of the unkicked run, the eight
+ring nodes held there by ideal sources whose currents H sources read. Three sweeps a point, into o0p,
+into o0n and into their difference, give every noise element's own part, which the estimate weights by
+the ISF as a white term at f0, a slow term (the low-frequency density less its 1/f part, which carries
+the bias line's noise into all four tails at once) and a flicker term. doc/noise.md gives the method,
+its limits, the check of 16 points against 32 and the figures by source group. The operating point of
+each point starts from the first point's node voltages where a probe shows that they solve without
+gmin stepping (tt and ff_cold); at ss_hot they make it worse, and every point's op takes gmin stepping.
 
 ### Reference receiver, DTC and detector
 
@@ -172,9 +160,9 @@ at a static point the pins reach the converters only with each flag held at its 
 flag the pulse's delayed input and the latch's clear side are tied high, and pin, sb and q form a chain
 of two gates (`flags_set`, tested in `tests/test_noise.py`). The pins' level is found by bisection of
 operating points (0.557 V at tt, 0.525 V at ss_hot). The chain's low-frequency gain refers its output
-noise to the pin, so a stage's own noise above the chain's bandwidth is left out. The table below was
-taken before the edge flags; with them the detector reads 7.3 fs (data) and 7.2 fs (clock) at tt and
-13.0 and 12.4 fs at ss_hot, folded (runs bn and ss, schematic). The receiver's later
+noise to the pin, so a stage's own noise above the chain's bandwidth is left out. The detector reads
+7.3 fs (data) and 7.2 fs (clock) at tt and 13.0 and 12.4 fs at ss_hot, folded (runs bn and ss,
+schematic), and the table below gives their root-sum-square. The receiver's later
 inverters, the DTC's input and output buffers and the reference source's own noise are left out.
 
 ### Checks
@@ -194,19 +182,19 @@ given folded (10 kHz to 100 GHz), with the unfolded 10 kHz to 50 MHz part in par
 
 | corner | f0, band, fine | L(1 MHz) | 1/f^3 corner | Gamma_rms, Gamma_dc | reference | DTC | detector |
 |---|---|---|---|---|---|---|---|
-| tt | 2.8756 GHz, 34, 1190 | -87.4 dBc/Hz | 0.8 kHz | 0.212, -0.0020 | 64 fs (41) | 187 fs (178) | 126 fs (15) |
-| ss_hot | 2.8735 GHz, 58, 856 | -85.1 dBc/Hz | 14 kHz | 0.208, -0.0018 | 73 fs (46) | 265 fs (255) | 213 fs (30) |
-| ff_cold | 2.8746 GHz, 8, 1340 | -88.7 dBc/Hz | 0.09 kHz | 0.222, -0.0009 | 59 fs (38) | 157 fs (146) | 75 fs (8) |
+| tt | 2.8756 GHz, 34, 1190 | -84.45 dBc/Hz | 7.2 kHz | 0.212, -0.0019 | 64 fs (41) | 187 fs (178) | 10.3 fs (9.4) |
+| ss_hot | 2.8735 GHz, 58, 856 | -81.84 dBc/Hz | 13.3 kHz | 0.206, -0.0016 | 73 fs (46) | 265 fs (255) | 18.0 fs (16.6) |
+| ff_cold | 2.8746 GHz, 8, 1340 | -87.06 dBc/Hz | 5.4 kHz | 0.223, -0.0008 | 59 fs (38) | 157 fs (146) | 6.4 fs (5.8) |
 
-The DCO's white phase noise is 4.6 to 6.9 dB above the plan's -92 dBc/Hz at 1 MHz at every corner. The
-DTC's figure is mostly the 1/f noise of its comparator. Halving the bias points to 8 moved L(1 MHz) at
-tt by 1 dB, so the 16-point figure carries about half a dB of quadrature error.
+The table is from commit 4b8cb29. The DCO's phase noise at 1 MHz is 4.9 to 8.2 dB above the plan's
+budget at every corner, the bias line's part of it the largest (doc/noise.md). The DTC's figure is mostly the
+1/f noise of its comparator.
 
-The bench took 255 s at tt alone on one core (105 s of it the band search, which bench `model` skips by
-passing its own band and fine code), and 366 s at ss_hot and 391 s at ff_cold with the two corners side
-by side on a shared machine (band search 108 and 145 s). At ss_hot and ff_cold each bias point's
-operating point takes gmin stepping (about 3.5 s), so the ring's noise takes 85 s there against 10 s
-at tt.
+The bench took 211 s at tt, 408 s at ss_hot and 218 s at ff_cold, one corner at a time beside one other
+run (band search 42 to 46 s, which bench `model` skips by passing its own band and fine code; ISF kicks
+94 to 130 s). At ss_hot each of the 96 operating points of the ring's noise takes gmin stepping
+(1.8 s), so that part takes 176 s there against 36 s at tt and 25 s at ff_cold, and the detector's
+decks 88 s against 15 to 25 s. At ss_hot the bench is over the 4 minutes it is meant to take.
 
 ## Logic (logic)
 
@@ -389,10 +377,9 @@ that edge.
 The run time was cut in four places, each with its cost. The staircase is taken in the band for
 2.875 GHz alone, and the bands for 2.8 and 3.0 GHz are read only at their ends, so the model scales
 their steps from the middle band. In run fit2_tt (schematic) the fine range scaled so differs from the
-measured one by -0.6% in band 31 and +7.0% in band 38. The ring's device noise is taken at 8 bias
-points over the cycle instead of 16. From the 16 points of run fit2_tt, every other one gives
-L(1 MHz) -86.5 against -87.5 dBc/Hz and a flicker corner of 869 against 939 Hz, so the white part is
-about 1 dB pessimistic. The detector's fine sweep is shorter (above), and the DTC table runs in the
+measured one by -0.6% in band 31 and +7.0% in band 38. The ring's device noise was taken at 8 bias
+points over the cycle instead of 16 until the estimate of doc/noise.md, which takes 32 in bench
+`model` too (about a minute more at tt and two at ss_hot). The detector's fine sweep is shorter (above), and the DTC table runs in the
 background beside the divider and the detector. Every DTC code is still measured, so the INL covers
 L9's range. Run fit2_tt had every cut but the 8 noise points, and its stages took the following wall times
 with two runs at once on a loaded host (28.8 CPU-minutes, 17.4 minutes to the parameter file).

@@ -602,6 +602,31 @@ were retired with the two-run form; the table is kept as the record of the swap.
   found by bisection of operating points, each from the ring's bias node sets.
 - **The timing part's operating point failed at ss_hot with the DTC at code 128** and solved at code 4.
   Fix: the point at code D_OFF gives the node sets for the point at code 128 (run ss, schematic).
+- **L(1 MHz) moved 3 dB with the number of bias points** (-86.5 dBc/Hz from 8 points and -89.6 from 4
+  at tt in CI). Cause: the stages cross every eighth of a cycle, and eight even points from the o0
+  crossing all sat on crossings, where a pair is balanced and its noise peaks within a few degrees. Fix:
+  32 points half a step after the crossing, every other one the check; at tt the white term from 16,
+  32, 64 and 128 points agrees within 0.05 dB, and at ff_cold 32 and 64 within 0.01 dB, where 16 points
+  from the crossing read 0.34 dB high (side runs of the bench's ring deck, schematic).
+- **The flicker corner moved 25 times with the bias points** (0.9 and 22.6 kHz at tt in CI). Cause:
+  each node's 1/f current was taken as one process, so independent devices cancelled where their parts
+  meet the ISF with opposite signs, and the mean of h sqrt(K) over few points holds a fifth of its own
+  terms. Fix: every element's part from `.noise`'s points-per-summary output as its own process, the
+  drive between points by a periodic cubic spline; at tt the node's process read 1.1 kHz against 7.5 kHz
+  from the elements, before the term below.
+- **The bias line's noise was missing from L(1 MHz).** Cause: below the bias block's 1.5 MHz pole it
+  reaches all four tails at once through tb's 170 MHz filter, while the white term takes the density at
+  f0, where the filters remove it, and it added the four stages in power. Fix: a slow term, the
+  low-frequency density less its 1/f part weighted by the ISF's mean, in amplitude over the stages for
+  the shared elements. At tt L(1 MHz) reads -84.45 dBc/Hz against -87.44 from the white term alone; a DC
+  current into tb moves the ring 9.43 MHz/uA against 10.11 from the ISF (`--bias-check`, commit 4b8cb29).
+- **ISF from 24 kicks.** Two interleaved halves of 48 kicks gave L(1 MHz) 0.6 dB apart and flicker
+  corners of 11.9 and 15.7 kHz at tt (side runs, schematic). Fix: 48 kicks, about 40 s more a corner.
+- **Every operating point of the ring's noise took gmin stepping at ff_cold** (1.7 s each), since the
+  node sets were used only when the first point solved without it. Fix: a probe with the node sets a
+  quarter cycle on decides; 0.3 s each at ff_cold, while at ss_hot the node sets still make it worse.
+- **The detector's level was found twice**, 26 operating points in each of its two decks (80 s at
+  ss_hot). Fix: the clock deck, whose operating point is the data deck's, takes the level found there.
 - **A locked run at 28 + 2^-10 read "not locked throughout" at ff_cold** (run mf-ff_cold, the model), so
   five model rows had no value there: the LMS had not held G within 3 codes over 8192 cycles within the
   2^18 cycles the model waits (other seeds held it after 113k and 170k cycles). Fix: the model waits

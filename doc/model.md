@@ -93,6 +93,7 @@ the figures use beta and ki as STATUS2's gain leaves them.
 | quant_ratio | rms jitter of the quantised run over that of the unquantised run, same seed; the word farthest from 1 |
 | sdf_growth_pi, sdf_growth_pole | sigma_df of the linearised loop integrated to 8 f_ref over that to f_ref/2 (continuous-time integrand, from 1 kHz), plain PI and PI with the pole at a = 1/2 |
 | sdf_growth_pi_sign_only | the plain PI ratio with the detector's sign noise alone |
+| sdf_dco_over_sign | the plain PI loop's sigma_df^2 from the DCO's FM over that from the detector's sign noise, both from 1 kHz to f_ref/2. With the sign's ratio near 3.83, sdf_growth_pi reaches 3 only while this is below about 0.71 |
 | coldstart_us | reset to the lock flag, the worst of eight divider phases at each of 17 words from 28.0 to 30.0 in steps of 0.125 |
 | relock_us | locked, then a disturbance that reaches the logic only through the detector: the time from lol_seen's rise until lock returns, the worst of eight divider phases at 28 + 2^-10, 28.75 and 29 + 63/64 for each of two disturbances. One is a DCO step of 1.5 band steps (the spacing of the locked band and the next at fine 1024), down when the locked fine code is below 1024 and up otherwise, so that the code the loop needs lies past the nearer rail. The other moves every later reference edge half a period late |
 | relock_from_disturbance_us | the same runs, from the disturbance until lock returns |
