@@ -7,7 +7,7 @@ dco_fine bench: the DCO's fine steps in the band used for 2.875 GHz, with every 
 
 .control
 set noaskquit
-save o0p o0n vdd vhd vhd#branch vd#branch
+save o0p o0n vdd vhd vhd#branch vdv#branch
 * segments: search 0..5, candidate bands 6..13, fine codes 14..37
 let ns = 6
 let nc4 = 8
@@ -192,7 +192,7 @@ while seg < ns + nc4 + nf
         let xdt = xc - xb
         let wm = (xb ge 0)*(xc le tmw)*xdt
         let ih = vhd#branch
-        let id = vd#branch
+        let id = vdv#branch
         let iha = mean(wm*(ih[i0,np-3] + ih[i0+1,np-2])/2)/mean(wm)
         let ida = mean(wm*(id[i0,np-3] + id[i0+1,np-2])/2)/mean(wm)
         let pdco = -(iha*v(vhd)[np-1] + ida*v(vdd)[np-1])*1e3

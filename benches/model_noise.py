@@ -42,14 +42,15 @@ SIDES = (("p", "v(s_o0p)"), ("n", "v(s_o0n)"), ("d", "v(s_o0p,s_o0n)"))
 # the DCO's noise sources: group, block, the device's own name in its subcircuit path, and whether
 # the device moves all four stages at once
 SOURCES = [
-    ("pairs", "xdco", r"xq\d*[ab]", False),
-    ("loads", "xdco", r"xrl\w*", False),
-    ("tails", "xdco", r"x[qr]t\d*", False),
-    ("bias", "xdco", r"xqr|xrer|xrf|xcf|xqx|xrxe|xcv", True),
+    ("pairs", "xdco", r"xq[ab]", False),
+    ("loads", "xdco", r"xrl[pn]", False),
+    ("tails", "xdco", r"x[qr]t", False),
+    ("bias", "xdco", r"xqd|xqr|xrer|xrf|xcf|xqf|xrb|xct|xqx|xrv\d|xcv", True),
     ("bias", "xbias", r".*", True),
-    ("fine", "xdco", r"x(cc|ce|rx|mnt|mpt|mft|cbt|mnb|mpb|mfb|cbb)\d*", False),
-    ("band", "xdco", r"x(ca|cb|ms|mda|mdb)\d*", False),
-    ("band", "xdco", r"xmc[np]\d*", True),
+    ("fine", "xdco", r"xcc|xce|xrx|xmn|xmp|xmf|xcn|xmfb7", False),
+    ("fine", "xdco", r"xrdf|xcdf", True),
+    ("band", "xdco", r"xca|xcb|xms|xmh[ab]", False),
+    ("band", "xdco", r"xmc[np]\d|xrg\d|xcg", True),
 ]
 GROUPS = ["pairs", "loads", "tails", "bias", "fine", "band", "rest"]
 

@@ -22,10 +22,10 @@ XRLn vddh outn vss rppd w=2u l=2.66u
 * Nx=2: near peak fT at 1.27 mA, with half the base resistance of Nx=1
 XQa outn inp t vss npn13G2 Nx=2
 XQb outp inn t vss npn13G2 Nx=2
-* tail 1.27 mA: 0.68 V across 539 ohm, so the resistor's noise current is 40% of what 0.28 V
-* gave, with 0.8 V left across the device; Nx=4 keeps the pair's emitter node light
+* tail 1.27 mA: 0.43 V across 343 ohm, so the resistor's noise current is 65% of what 0.28 V
+* gave; Nx=4 keeps the pair's emitter node light
 XQT t tb et vss npn13G2 Nx=4
-XRT et vss vss rppd w=2u l=3.9u
+XRT et vss vss rppd w=2u l=2.4u
 * route to the band and fine cells, the pair and the load (about 125 um at 0.2 fF/um)
 Cwp outp vss 25f
 Cwn outn vss 25f
@@ -44,7 +44,7 @@ XMP nt line vdf vdf sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 * the kit's smallest gate: 0.23 fF inverted (line low), 0.14 fF off (line high)
 XMF nt x nt vdf sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u m={m}
 * holds the channel at ac ground, so every unit weighs the same
-XCB nt vss cap_cmim w=1.2u l=1.2u m={m}
+XCN nt vss cap_cmim w=1.2u l=1.2u m={m}
 .ends dco_fine
 
 * attenuation node: the ring node sees a unit's step times (Cc/S)^2, S the node's total (about
@@ -65,18 +65,24 @@ Xu x line vdf vss dco_fine m=128
 .subckt dco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0
 + ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
 + fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib vddh vdd vss
-* reference: 100 uA into a diode with 7.8 k of degeneration (0.78 V), so the tails' ratio rests
-* on the resistors; the pin sits at 1.34 V (ss_hot) and 1.51 V (tt)
-XQR ib ib er vss npn13G2 Nx=1
-XRER er vss vss rppd w=1u l=30u
-* mirror line filter, 170 MHz; the tails' base current drops only a few mV across it
-XRF ib tb vss rppd w=0.5u l=1.7u
-XCF tb vss cap_cmim w=25u l=25u
-* vxb, the hold devices' gates: follower from tb, 56 uA into a divider to 0.28 to 0.31 V, quiet
-* and free of vdd; its collector on vddh, as tb sits 1.3 to 1.5 V up and would saturate it on vdd
+* reference: 100 uA through two diodes into 4.5 k of degeneration (0.45 V); the second diode
+* stands for the follower's Vbe, and the pin sits 2.03 V up (tt), 2.15 V (ff_cold)
+XQD ib ib rd vss npn13G2 Nx=1
+XQR rd rd er vss npn13G2 Nx=1
+XRER er vss vss rppd w=1u l=17.4u
+* mirror line filter, 100 k and 9.8 pF (160 kHz): the bias block's noise and the reference's would
+* otherwise move all four tails together
+XRF ib tbf vss rhigh w=0.5u l=31u
+XCF tbf vss cap_cmim w=80u l=80u
+* follower: the tails' base current comes from it, not through the filter
+XQF vddh tbf tb vss npn13G2 Nx=1
+XRB tb vss vss rhigh w=0.5u l=9.1u
+XCT tb vss cap_cmim w=25u l=25u
+* vxb, the hold devices' gates: follower from tb into a divider to about 0.31 V, quiet and free
+* of vdd; its collector on vddh, as tb sits 1.26 V up (tt) and would saturate it on vdd
 XQX vddh tb ex vss npn13G2 Nx=10
-XRX1 ex vxb vss rppd w=1u l=33.5u
-XRX2 vxb vss vss rppd w=1u l=21u
+XRV1 ex vxb vss rppd w=1u l=15u
+XRV2 vxb vss vss rppd w=1u l=21u
 XCV vxb vss cap_cmim w=20u l=20u
 * fine drivers' rail, filtered from vdd at 8 MHz: a thermometer line's 0.4 pC dips it 20 mV for
 * 20 ns, a few fs of phase

@@ -355,18 +355,26 @@ class NoiseSources(unittest.TestCase):
     def test_every_dco_device_has_a_group(self):
         with open(os.path.join(os.path.dirname(__file__), "..", "circuits", "dco.sp")) as handle:
             text = handle.read()
-        body = text[text.lower().index(".subckt dco "):text.lower().index(".ends dco")]
-        devices = [line.split()[0] for line in body.splitlines() if line[:1].lower() == "x"]
-        self.assertGreater(len(devices), 100)
-        missing = [d for d in devices if source_group(f"q.xdco.{d.lower()}.qnpn13g2", self.mn.SOURCES) is None]
+        kit = ("npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim")
+        devices = []
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0][:1].lower() == "x":
+                model = [w for w in words if "=" not in w][-1].lower()
+                if model in kit:
+                    devices.append(words[0])
+        self.assertGreater(len(devices), 40)
+        missing = [d for d in devices if source_group(f"q.xdco.xs0.{d.lower()}.qnpn13g2", self.mn.SOURCES) is None]
         self.assertEqual(missing, [])
-        expected = {"XQ0a": "pairs", "XQ3b": "pairs", "XRL2n": "loads", "XQT1": "tails", "XRT3": "tails",
-                    "XQR": "bias", "XRF": "bias", "XCF": "bias", "XQX": "bias", "XRXE": "bias",
-                    "XCC0": "fine", "XRX15": "fine", "XMFT7": "fine", "XMFB7": "fine", "XCBB6": "fine",
-                    "XCA00": "band", "XCB35": "band", "XMS21": "band", "XMDA10": "band", "XMCP5": "band"}
+        expected = {"XQa": "pairs", "XQb": "pairs", "XRLn": "loads", "XQT": "tails", "XRT": "tails",
+                    "XQR": "bias", "XQD": "bias", "XRF": "bias", "XCF": "bias", "XQF": "bias", "XQX": "bias",
+                    "XRV1": "bias", "XCC": "fine", "XRX": "fine", "XMF": "fine", "XMFB7": "fine", "XCN": "fine",
+                    "XRDF": "fine", "XCA": "band", "XCB": "band", "XMS": "band", "XMHA": "band", "XMCP5": "band",
+                    "XRG1": "band"}
         for device, group in expected.items():
-            self.assertEqual(source_group(f"r.xdco.{device.lower()}.r1", self.mn.SOURCES)[0], group, device)
+            self.assertEqual(source_group(f"r.xdco.xs1.{device.lower()}.r1", self.mn.SOURCES)[0], group, device)
         self.assertEqual(source_group("n.xbias.xmp.nsg13_hv_pmos", self.mn.SOURCES)[0], "bias")
+        self.assertIsNone(source_group("q.xdco.xs0.xq1.qnpn13g2", self.mn.SOURCES))
 
     def test_groups_add_up_to_the_total(self):
         generator = np.random.default_rng(1)

@@ -85,10 +85,12 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
 - Each ring node is loaded by one `divbuf` input and two `phbuf` inputs (the phases k and k+4), the
   same on every node, and carries a route estimate of 25 fF inside the block (band and fine cells,
   pair and load) besides the top's 10 fF.
-- Tails: four 1.27 mA tails mirrored from `ib` (100 uA) with 0.68 V of emitter degeneration, about
-  5.1 mA from vddh in all with the hold-gate follower (12.8 mW at typical, 9.4 mW at ss_hot and 16.0 mW
-  at ff_cold, bench dco_tune). The code drivers draw only switching current, from a rail filtered
-  from vdd inside the block (940 ohm, 20 pF).
+- Tails: four 1.27 mA tails mirrored from `ib` (100 uA) with 0.43 V of emitter degeneration. The
+  mirror line is filtered at 160 kHz (100 k, 9.8 pF) behind an emitter follower that carries the tails'
+  base current, so the bias block's noise does not move the four tails together. About 5.1 mA from vddh
+  in all (POWER_TT). The code drivers draw only switching current: the fine drivers from a rail
+  filtered from vdd inside the block (940 ohm, 20 pF, 8 MHz), the band drivers from vg, 0.48 vddh
+  filtered at 0.5 MHz, because an on band switch's capacitance follows its gate level.
 - Band unit: a MIM (2.4 fF) from each node of a stage to a switch, so an on unit puts the two MIMs in
   series across the stage; bit j is 2^j units on every stage. Fine bank: sixteen alike attenuation
   nodes, each a 19 fF MIM off one ring node carrying 128 PMOS gate units; each thermometer line owns a
