@@ -50,7 +50,7 @@ SOURCES = [
     ("fine", "xdco", r"xcc|xce|xrx|xmn|xmp|xmf|xcn|xmfb7", False),
     ("fine", "xdco", r"xrdf|xcdf", True),
     ("band", "xdco", r"xca|xcb|xms|xmh[ab]", False),
-    ("band", "xdco", r"xmc[np]\d|xrg\d|xcg", True),
+    ("band", "xdco", r"xmc[np]\d|xqg|xrgd|xcg", True),
 ]
 GROUPS = ["pairs", "loads", "tails", "bias", "fine", "band", "rest"]
 

@@ -88,11 +88,12 @@ XCV vxb vss cap_cmim w=20u l=20u
 * 20 ns, a few fs of phase
 XRDF vdd vdf vss rppd w=2u l=7u
 XCDF vdf vss cap_cmim w=115u l=115u
-* band switches' gate level, vddh x 0.48 (1.14 to 1.26 V) filtered at 0.5 MHz: an on switch's
-* channel capacitance moves the ring by about -50 MHz/V of its gate, so that gate follows the
-* ring's own supply, not the logic's; a whole band change dips it 30 mV for 0.3 us
-XRG1 vddh vg vss rhigh w=0.5u l=20.8u
-XRG2 vg vss vss rhigh w=0.5u l=19.2u
+* band switches' gate level: a follower from the filtered mirror line, 1.18 to 1.28 V over the
+* corners and free of both supplies, since an on switch's channel capacitance moves the ring by about
+* -50 MHz/V of its gate; 9.8 pF takes a whole band change's 0.25 pC with a 26 mV dip, which the
+* follower recovers in tens of ns
+XQG vddh tbf vg vss npn13G2 Nx=1
+XRGD vg vss vss rhigh w=0.5u l=38u
 XCG vg vss cap_cmim w=80u l=80u
 
 * ring: o3 feeds o0 crossed

@@ -370,7 +370,7 @@ class NoiseSources(unittest.TestCase):
                     "XQR": "bias", "XQD": "bias", "XRF": "bias", "XCF": "bias", "XQF": "bias", "XQX": "bias",
                     "XRV1": "bias", "XCC": "fine", "XRX": "fine", "XMF": "fine", "XMFB7": "fine", "XCN": "fine",
                     "XRDF": "fine", "XCA": "band", "XCB": "band", "XMS": "band", "XMHA": "band", "XMCP5": "band",
-                    "XRG1": "band"}
+                    "XQG": "band", "XRGD": "band"}
         for device, group in expected.items():
             self.assertEqual(source_group(f"r.xdco.xs1.{device.lower()}.r1", self.mn.SOURCES)[0], group, device)
         self.assertEqual(source_group("n.xbias.xmp.nsg13_hv_pmos", self.mn.SOURCES)[0], "bias")
