@@ -133,9 +133,9 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - Done (RTL, bench model): the mean of e over whole limit cycles decides each shift. From presets of +-2 MHz all 18 cases reached x1 by shifts, none by time-out. From presets of 0 and +-15 MHz (commit 35ca16c) all 18 reach x1, the six at 0 MHz by shifts and the twelve at +-15 MHz through the x32 and x8 time-outs, and stay within 15 ps from cycle 109 at the latest, 2.9 ps at most over their last 40 cycles. The settling run of the loop bench at tt shifts at cycles 40 and 90 (README).
    * - L2 the DCO's top-end margin rests on unrouted ring nodes (2.733 GHz at ss_hot with 20 fF more a node)
      - high
-     - Wire estimates of 20 to 30 fF a ring node, less fixed load a node and a lower load resistance at the same swing, within the DCO's 10 mW.
-     - dco_tune at every corner with wire estimates inside the ring
-     - Waits for the corners' work (plan step 3).
+     - 25 fF of route estimate inside each ring node; the fine bank's attenuation nodes without their MIM to vss; 1.27 mA tails into 379 ohm; 2.4 fF band units (DCO 12.8 mW at tt).
+     - ``signoff sim signoff/sprigclk.toml dco_tune --corner C`` at each corner (schematic)
+     - Done with M7: with 25 fF of route estimate inside each ring node the bands span 2.138 to 4.147 GHz at tt, 1.737 to 3.381 GHz at ss_hot and 2.607 to 4.891 GHz at ff_cold, overlap at least 0.556.
    * - L3 the detector's lead window is the divider's duty (a slipping loop reads lag 55 to 73% of the time)
      - high
      - The master samples an edge flag set by dtc_out's rising edge and cleared from ref_ck's falling edge, so the window is half a reference period.
@@ -148,9 +148,9 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - Waits for the corners' work (plan step 3).
    * - L5 the DCO moves with the logic's supply (up to 30 MHz/V)
      - medium
-     - The fine drivers run on a filtered rail of their own.
-     - dco_tune printing vdd pushing
-     - Waits for the corners' work (plan step 3).
+     - The fine drivers run on a rail filtered from vdd at 8 MHz; the band switches' gate level comes from a follower on the DCO's filtered mirror line, free of both supplies.
+     - dco_tune prints vdd pushing at fine 0, 1024 and 2047 of the 2.875 GHz band, ``signoff sim signoff/sprigclk.toml dco_tune --corner C`` at each corner (schematic)
+     - Done: vdd pushing at fine 0, 1024 and 2047 reads -2.6, 0 and 2.4 MHz/V at tt, -7.4, -2.4 and 3.4 at ss_hot, 0.8, 1.2 and 2.0 at ff_cold. On the filtered rail alone it read -36 to -49 MHz/V, which came from the band switches' gates (doc/failures.md).
    * - L6 lock_error_ps passes when the divided clock dies (2.0 ps read)
      - low
      - The count of active pairs is checked against the span, an unpaired edge fails and the header must match.
@@ -183,9 +183,9 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - Done: the bench's time at tt and CI's time are in the README.
    * - L12 band cells' hold devices leak when hot (42 kohm a device at ff and 125 C)
      - medium
-     - Longer hold devices.
-     - None
-     - Waits for the corners' work (plan step 3).
+     - Hold devices 0.15/1 um, so their subthreshold leakage stays far above the unit's 24 kohm of MIM reactance at ff and 125 C.
+     - dco_tune and dco_fine at tt (``signoff sim benches/review.toml dco_fine --corner tt``)
+     - Done: 1 um hold devices (0.26 um before); the drift after a band change, fine_drift_khz in dco_fine, reads -255 kHz over 16 ns at tt, within the landed ring's 171 to 300 kHz of fine_table_drift_khz.
    * - L13 benches that flatter (phbuf driven harder than the ring drives it, the divider never clocked above 2.875 GHz)
      - low
      - phbuf is driven from a ring stage, and a divider run at the top band at ff_cold is kept as a row.
@@ -271,8 +271,8 @@ at commit 84797bd, unless a run is named.
    * - M7 the DCO's top end holds only without wiring inside the ring
      - high
      - Route estimates inside the ring, less fixed load, lower load resistance.
-     - dco_tune at every corner
-     - Open: the oscillator repairs come next.
+     - ``signoff sim signoff/sprigclk.toml dco_tune --corner C`` at each corner (schematic)
+     - Done: as L2; range_high 3.381 GHz at ss_hot (7.3% over 3.15), range_low 2.607 GHz at ff_cold (2% under 2.66), tuning ratio 1.94 at tt. The divider meets at most band 32 at ff_cold (3.45 to 3.53 GHz, the search's first count) or two bands past the word after a hop, and divides at the top band there (div_r1).
    * - M8 an HBT in avalanche at every corner
      - high
      - A series drop in the divider's vref collector, collector resistors on the follower sinks, a row of the largest Vce.
@@ -317,7 +317,7 @@ at commit 84797bd, unless a run is named.
      - medium
      - The rig starts as the bias bench does.
      - dco_tune at ss_hot with temp = -40
-     - Open: the oscillator repairs come next.
+     - Done: with the new ring the deck found its operating point at ss and -40 C: 1.874 to 4.037 GHz, overlap 0.468 (``signoff sim signoff/sprigclk.toml dco_tune --corner ss_hot --at temp=-40``, schematic). The deck now falls back to ramped supplies (optran) if gmin and source stepping fail.
    * - Q1 every window of a binary search needs the fine precision
      - high
      - As M2: one count predicts the band, 64-cycle counts verify it; the gear rules start from presets within +-15 MHz.

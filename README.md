@@ -90,7 +90,7 @@ that difference is not resolved.
 
 ![DCO tuning at typical](doc/img/dco_tune_tt.png)
 
-The DCO's tuning curves and the fine codes of band 34 at typical (schematic, the lanes as their linear
+The DCO's tuning curves and the fine codes of band 33 at typical (schematic, the lanes as their linear
 fit): `make r4`, `make r11` and `make tune-plot` (scripts/plot_tune.py). The benches' method is in
 `doc/benches.md`.
 

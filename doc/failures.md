@@ -183,6 +183,22 @@ were retired with the two-run form; the table is kept as the record of the swap.
   filtered at 0.5 MHz, so the band gates follow the ring's own supply; the fine drivers stay on the rail
   filtered from vdd at 8 MHz.
 
+- **L(1 MHz) over its budget** (-91.5, -90 and -92 dBc/Hz at tt, ss_hot and ff_cold; the landed ring
+  read -84.45, -81.84 and -87.06 from bench noise with the bias line's slow term). Attempts, each an
+  estimate from the schematic's `.noise` and ISF, L(1 MHz) at tt:
+  1. tails 20% stronger at the same loads: -89.1 dBc/Hz from the white term at f0 alone (32 points,
+     before the slow term existed), 12.2 mW.
+  2. the range repair (379 ohm loads, 1.27 mA tails with 0.46 V of degeneration, lighter fine-bank
+     load): white term -90.1 at tt, -88.0 at ss_hot, -92.1 at ff_cold, 12.8 mW.
+  3. tail degeneration raised to 0.68 V: white term -90.4 at tt and -88.1 at ss_hot, but -87.64 with the
+     bias line's slow term (bench noise), which then led at -91.0.
+  4. the tail mirror line filtered at 160 kHz behind a follower, degeneration back to 0.43 V for the
+     bias block's output headroom: -89.96, -88.29 and -91.28 at tt, ss_hot and ff_cold (bench noise,
+     16 and 32 points within 0.02 dB), 12.8 mW at tt.
+  Left: the pairs' collector shot noise at the crossings (-92.7 at tt), the loads (-95.5), the tails
+  (-99.3) and the bias line (-103.8), all but the last fixed by the ring's power and swing, which the
+  13 mW budget and the RC-limited amplitude (0.36 V) hold. Pending with that breakdown.
+
 ## Loop bench on transistors
 - **Phase alignment did not converge in four runs:** the first active cycle's error moved only about
   0.77 ps per ps of reference delay (the divider's reset periods are fixed in time while the logic's
