@@ -317,7 +317,7 @@ at commit 84797bd, unless a run is named.
      - medium
      - The rig starts as the bias bench does.
      - dco_tune at ss_hot with temp = -40
-     - Done: with the new ring the deck found its operating point at ss and -40 C: 1.874 to 4.037 GHz, overlap 0.468 (``signoff sim signoff/sprigclk.toml dco_tune --corner ss_hot --at temp=-40``, schematic). The deck now falls back to ramped supplies (optran) if gmin and source stepping fail.
+     - Done: with the new ring the deck found its operating point at ss and -40 C: 1.857 to 4.021 GHz, overlap 0.529, vdd pushing -6.8 and -1.8 MHz/V at fine 0 and 1024 (``signoff sim signoff/sprigclk.toml dco_tune --corner ss_hot --at temp=-40``, schematic). The deck now falls back to ramped supplies (optran) if gmin and source stepping fail.
    * - Q1 every window of a binary search needs the fine precision
      - high
      - As M2: one count predicts the band, 64-cycle counts verify it; the gear rules start from presets within +-15 MHz.
