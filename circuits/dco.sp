@@ -84,9 +84,9 @@ XQX vddh tb ex vss npn13G2 Nx=10
 XRV1 ex vxb vss rppd w=1u l=15u
 XRV2 vxb vss vss rppd w=1u l=21u
 XCV vxb vss cap_cmim w=20u l=20u
-* fine drivers' rail, filtered from vdd at 8 MHz: a thermometer line's 0.4 pC dips it 20 mV for
-* 20 ns, a few fs of phase
-XRDF vdd vdf vss rppd w=2u l=7u
+* fine drivers' rail, filtered from vdd at 140 MHz: the units move the ring by only 2.5 MHz/V of
+* it, and a thermometer line's 0.4 pC dip of 20 mV must be gone within a ns, or it reads as a carry
+XRDF vdd vdf vss rppd w=4u l=0.6u
 XCDF vdf vss cap_cmim w=115u l=115u
 * band switches' gate level: a follower from the filtered mirror line, 1.18 to 1.28 V over the
 * corners and free of both supplies, since an on switch's channel capacitance moves the ring by about
