@@ -5,11 +5,14 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from meas.cycles import count_errors, cycle_counts, sign_errors, window_frequency  # noqa: E402
+from meas.cycles import (code_step, count_errors, cycle_counts, sign_errors, standin_offset_codes,  # noqa: E402
+                         table_frequency, window_frequency)
 from meas.edges import (MeasureError, peak_abs_error, phase_errors, read_wrdata,  # noqa: E402
                         rising_edges, settled_cycle)
 
@@ -69,7 +72,7 @@ def say(text):
 
 def blocks_netlist(work, name, standins=None):
     """The corner's block netlist, with the blocks named in standins ({block: {param: value}}) swapped
-    for the fitted stand-ins of benches/behav."""
+    for the stand-ins of benches/behav, each parameter given set in its fixture."""
     with open(need("SIGNOFF_NETLIST")) as handle:
         text = handle.read()
     for block, params in (standins or {}).items():
@@ -133,8 +136,10 @@ def code_sources(codes, lines, ramp=False):
 
 class Ngspice:
     """One ngspice run in the background; finish() waits and fails on any error. stop_on names the
-    `stop when` condition a run may end on."""
+    `stop when` condition a run may end on. A run starts once fewer than AT_ONCE others are running."""
     running = []
+    AT_ONCE = 2
+    starting = threading.Lock()
 
     def __init__(self, work, name, text, stop_on=None):
         self.name, self.stop_on = name, stop_on
@@ -142,10 +147,13 @@ class Ngspice:
         with open(deck, "w") as handle:
             handle.write(text)
         self.log = os.path.join(work, name + ".log")
-        self.handle = open(self.log, "w")
-        self.process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=self.handle,
-                                        stderr=subprocess.STDOUT)
-        Ngspice.running.append(self)
+        with Ngspice.starting:
+            while sum(run.process.poll() is None for run in list(Ngspice.running)) >= Ngspice.AT_ONCE:
+                time.sleep(1)
+            self.handle = open(self.log, "w")
+            self.process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=self.handle,
+                                            stderr=subprocess.STDOUT)
+            Ngspice.running.append(self)
 
     def finish(self):
         code = self.process.wait()
@@ -189,18 +197,27 @@ def ib_diodes(names):
     return "".join(f"xt_{n} {n} {n} 0 0 npn13G2 Nx=1\n" for n in names)
 
 
+RING_CORE = ("xdco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0\n"
+             "+ ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0\n"
+             "+ fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib_dco vddh vdd 0 dco\n"
+             + "".join(f"Cw_o{k}{s} o{k}{s} 0 10f\n" for k in range(4) for s in "pn")
+             + "".join(f"xdb{k} {o}p {o}n o{k}p o{k}n ib_db{k} vddh 0 divbuf\nCw_{o}p {o}p 0 6f\nCw_{o}n {o}n 0 6f\n"
+                       for k, o in enumerate(["ck", "rk1", "rk2", "rk3"])))
+PHASES = "".join(f"xpb{k} ph{k}p ph{k}n o{k % 4}{'pn'[k // 4]} o{k % 4}{'np'[k // 4]} ib_b{k} vddh 0 phbuf\n"
+                 f"xl{k} ph{k}p ph{k}n vddl 0 lane_rc\n" for k in range(8))
+
 RING = ("* the DCO as the loop sees it: bias, ring, the divider buffer into the divider's clock input\n"
         "* (divck_load) and its replicas into their 6 fF stubs, the phase buffers with the lanes' inputs\n"
-        + bias_part() + ib_diodes(["ib_div", "ib_pd"])
-        + "xdco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0\n"
-        "+ ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0\n"
-        "+ fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib_dco vddh vdd 0 dco\n"
-        + "".join(f"Cw_o{k}{s} o{k}{s} 0 10f\n" for k in range(4) for s in "pn")
-        + "".join(f"xdb{k} {o}p {o}n o{k}p o{k}n ib_db{k} vddh 0 divbuf\nCw_{o}p {o}p 0 6f\nCw_{o}n {o}n 0 6f\n"
-                  for k, o in enumerate(["ck", "rk1", "rk2", "rk3"]))
-        + "xdl0 ckp ckn vddh 0 divck_load\n"
-        + "".join(f"xpb{k} ph{k}p ph{k}n o{k % 4}{'pn'[k // 4]} o{k % 4}{'np'[k // 4]} ib_b{k} vddh 0 phbuf\n"
-                  f"xl{k} ph{k}p ph{k}n vddl 0 lane_rc\n" for k in range(8)))
+        + bias_part() + ib_diodes(["ib_div", "ib_pd"]) + RING_CORE
+        + "xdl0 ckp ckn vddh 0 divck_load\n" + PHASES)
+
+# divck_load reads the ring 5 MHz above the top at tt, so the stand-in's fits take the divider itself
+TOP_RING = ("* the DCO as the top loads it: bias, ring, the divider buffer into the divider at p = 12 and its\n"
+            "* replicas into their 6 fF stubs, the phase buffers with the lanes' inputs\n"
+            + bias_part() + ib_diodes(["ib_pd"]) + RING_CORE
+            + "xdiv div_out ck8 ckp ckn p3 p2 p1 p0 div_rst ib_div vddh vdd 0 div\n"
+            "Cw_div_out div_out 0 4f\nCw_ck8 ck8 0 30f\nVdiv_rst div_rst 0 0\n"
+            + code_sources(code_map(0, 0, 12, 0), [f"p{i}" for i in range(4)]) + PHASES)
 
 DRIVE = ("* the divider's output stage: a TSPC output (0.5u/1u) and the 1u/2u div_out inverter\n"
          "Vsrc src 0 pulse(0 {vdd} 2n 100p 100p 2.67n 10n)\n"
@@ -238,9 +255,10 @@ def line_pwl(levels, times):
     return "pwl(" + " ".join(f"{t:.5e} {v * vdd:.4g}" for t, v in points) + ")"
 
 
-def ring_run(work, blocks, name, segments):
-    """One transient of the ring deck through a list of (band, fine, settle, window) segments. Returns
-    the ring's rising crossings and each segment's (start, window start, window end)."""
+def ring_run(work, blocks, name, segments, divider=False):
+    """One transient of the ring deck through a list of (band, fine, settle, window) segments, with the
+    divider itself on its buffer when `divider` is set (TOP_RING). Returns the ring's rising crossings
+    and each segment's (start, window start, window end)."""
     spans, t = [], 0.0
     for _, _, settle, window in segments:
         spans.append((t, t + settle, t + settle + window))
@@ -250,7 +268,8 @@ def ring_run(work, blocks, name, segments):
     sources = "".join(f"V{n} {n} 0 {line_pwl([c[n] for c in codes], [s[0] for s in spans])}\n"
                       for n in lines)
     vddh = corner_value("vddh")
-    text = (supplies(f"loop fit: ring run {name}", blocks, ("lane_rc", "divck_load")) + RING + sources
+    text = (supplies(f"loop fit: ring run {name}", blocks, ("lane_rc", "divck_load"))
+            + (TOP_RING if divider else RING) + sources
             + f".ic v(o0p)={vddh} v(o0n)={vddh - 0.4:.4f}\n"
             + ".options method=trap reltol=1e-4 rshunt=1e12\n"
             + f".tran {TRAN_STEP} {t:.6e}\n.control\nrun\n" + WRITE
@@ -263,13 +282,13 @@ def ring_run(work, blocks, name, segments):
     return crossings, spans
 
 
-def band_search(work, blocks):
+def band_search(work, blocks, divider=False):
     """The band whose fine range holds F_TARGET nearest its middle: 1/f interpolated over five bands at
-    mid code, then the two bands around the estimate at fine 512 and 1536."""
+    mid code, then the two bands around the estimate at fine 512 and 1536 (divider: as ring_run)."""
     bands = [0, 16, 32, 48, 63]
     # band 0 runs at 1.7 GHz at ss_hot: 3 ns windows hold four periods or more
     crossings, spans = ring_run(work, blocks, "fit_bands",
-                                [(b, 1024, 4e-9 if b == 0 else 2.5e-9, 3e-9) for b in bands])
+                                [(b, 1024, 4e-9 if b == 0 else 2.5e-9, 3e-9) for b in bands], divider)
     f_mid = [window_frequency(crossings, w0, w1) for _, w0, w1 in spans]
     say("fit: bands " + ", ".join(f"{b}: {f / 1e9:.4f} GHz" for b, f in zip(bands, f_mid)))
     estimate = None
@@ -282,7 +301,7 @@ def band_search(work, blocks):
                          f"({f_mid[0] / 1e9:.3f} to {f_mid[-1] / 1e9:.3f} GHz)")
     pair = sorted({min(62, int(estimate)), min(63, int(estimate) + 1)})
     segments = [(b, fine, 2.5e-9, 2e-9) for b in pair for fine in (512, 1536)]
-    crossings, spans = ring_run(work, blocks, "fit_pair", segments)
+    crossings, spans = ring_run(work, blocks, "fit_pair", segments, divider)
     f = [window_frequency(crossings, w0, w1) for _, w0, w1 in spans]
     best = None
     for k, band in enumerate(pair):
@@ -297,8 +316,10 @@ def band_search(work, blocks):
 
 
 def fine_table(work, blocks, band, fine_estimate):
-    """Frequency at six codes over 511 around the estimate, on both sides of its nearest carry, then a
-    step back to the first code, which gives the ring's settling after a code change."""
+    """The ring as the top loads it: frequency at six codes over 511 around the estimate, on both sides
+    of its nearest carry, then a step back to the first code, which gives the ring's settling after a
+    code change and its phase jump (ring cycles per code). Returns codes, frequencies, tau, jump, and
+    the first code's drift between its two readings."""
     m = min(14, max(2, int(round(fine_estimate / 128))))
     codes = [128 * (m - 2), 128 * (m - 1), 128 * m - 1, 128 * m, 128 * (m + 1), 128 * (m + 2) - 1]
     # the ring's frequency still creeps by about 0.4 MHz until 15 ns after its start
@@ -306,50 +327,10 @@ def fine_table(work, blocks, band, fine_estimate):
     # leave about 0.1 MHz at 4 ns, so every code settles 6 ns
     segments = [(band, codes[0], 15e-9, 2.5e-9)] + [(band, c, 6e-9, 2.5e-9) for c in codes[1:]]
     segments.append((band, codes[0], 8e-9, 2.5e-9))
-    crossings, spans = ring_run(work, blocks, "fit_fine", segments)
+    crossings, spans = ring_run(work, blocks, "fit_fine", segments, divider=True)
     freqs = [window_frequency(crossings, w0, w1) for _, w0, w1 in spans]
-    return codes, freqs[:-1], code_step(crossings, spans[-2], spans[-1]), freqs[-1] - freqs[0]
-
-
-def code_step(crossings, before, after):
-    """The ring's time constant after the code change between two segments, fitted to the crossings'
-    phase against the line before the change and the frequency after it. The phase also jumps where the
-    lines switch (charge from the fine bank); the fit takes that jump as a free offset."""
-    t_step = after[0]
-
-    def line(t0, t1):
-        points = [(t, k) for k, t in enumerate(crossings) if t0 <= t <= t1]
-        if len(points) < 4:
-            raise BenchError("too few ring crossings around the code step")
-        n = len(points)
-        mean_t = sum(t for t, _ in points) / n
-        mean_k = sum(k for _, k in points) / n
-        slope = sum((t - mean_t) * (k - mean_k) for t, k in points) / sum((t - mean_t) ** 2 for t, _ in points)
-        return slope, mean_k - slope * mean_t
-
-    f_a, k_a = line(before[1], t_step)
-    f_b, _ = line(t_step + 4e-9, after[2])
-    df = f_b - f_a
-    points = [(t - t_step, k - (k_a + f_a * t) - df * (t - t_step))
-              for k, t in enumerate(crossings) if t_step + 0.4e-9 <= t <= after[2]]
-    best = None
-    for j in range(1, 301):
-        tau = j * 1e-11
-        shape = [-df * tau * (1 - math.exp(-x / tau)) for x, _ in points]
-        kick = sum(r - g for (_, r), g in zip(points, shape)) / len(points)
-        cost = sum((r - g - kick) ** 2 for (_, r), g in zip(points, shape))
-        if best is None or cost < best[0]:
-            best = (cost, tau)
-    if best[1] >= 2.99e-9:
-        raise BenchError("the ring's settling after a code change did not fit within 3 ns")
-    return best[1]
-
-
-def table_frequency(codes, freqs, fine):
-    for k in range(len(codes) - 1):
-        if fine <= codes[k + 1] or k == len(codes) - 2:
-            share = (fine - codes[k]) / (codes[k + 1] - codes[k])
-            return freqs[k] + share * (freqs[k + 1] - freqs[k])
+    tau, jump = code_step(crossings, spans[-2], spans[-1])
+    return codes, freqs[:-1], tau, jump / (codes[0] - codes[-1]), freqs[-1] - freqs[0]
 
 
 def table_code(codes, freqs, f):
@@ -576,8 +557,9 @@ def loop_deck(title, blocks, logic, initial, delay, cycles, vectors, stop=False,
             + f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12\n'
             + f"adac [{outs}] [{bridged}] dacb\n"
             + ".model dacb dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=80e-12 t_fall=80e-12\n"
-            + "* the lines hold the logic's reset values in the operating point, where the bridges give 0\n"
-            + "".join(f"B{n} {n} 0 V = time > 0 ? v(db_{n}) : {vdd * preset[n]:.4g}\n" for n in CODE_LINES)
+            + "* the lines hold the logic's reset values in the operating point, where the bridges give 0, and\n"
+            + "* through the bridges' first 80 ps edge up from there\n"
+            + "".join(f"B{n} {n} 0 V = time > 2e-10 ? v(db_{n}) : {vdd * preset[n]:.4g}\n" for n in CODE_LINES)
             + "Rdone done 0 1meg\n"
             + "".join(f".include {path}\n" for path in initial)
             + f".options {'klu ' if klu else ''}method=trap reltol=1e-4 rshunt=1e12\n"
@@ -636,9 +618,9 @@ def main():
         except OSError as err:
             say(f"priority left as it was: {err}")
 
-    # the band, then the whole top open loop near the target (in the background) while the ring's
-    # fine table, the DTC and the settling run go on
-    band, fine_estimate = band_search(work, blocks)
+    # the band on the ring as the top loads it, then the whole top open loop near the target in the
+    # background: at tt beside the fine table, because the transistor run waits for it, elsewhere after
+    band, fine_estimate = band_search(work, blocks, divider=True)
     fine_trim = int(round(fine_estimate))
     initial = initial_conditions(work, blocks, band, fine_trim)
     all_ic = [initial["top"]]
@@ -646,15 +628,18 @@ def main():
     top_vectors = LOOP_VECTORS + ["v(xtop.div_out)"]
     ring_vectors = ["v(xtop.o0p)", "v(xtop.o0n)"]
     transistors = corner in TRANSISTOR_CORNERS or bool(os.environ.get("LOOP_FULL"))
-    if transistors:
+
+    def start_trim():
         logic = wrapper_verilog(work, "trim", fine_trim, 0, 0, 0, 0, 28.0, band)
-        trim = start_loop(work, "trim", loop_deck("loop: whole top, open loop", blocks, logic, all_ic, REF_T0,
+        return start_loop(work, "trim", loop_deck("loop: whole top, open loop", blocks, logic, all_ic, REF_T0,
                                                   OPEN_SPAN, top_vectors + ring_vectors, klu=True))
 
+    trim = start_trim() if transistors else None
     with ThreadPoolExecutor(1) as pool:
         dtc = pool.submit(preset_dtc, work, blocks, initial["timing_part"])
-        codes, freqs, tau, drift = fine_table(work, blocks, band, fine_estimate)
+        codes, freqs, tau, jump, drift = fine_table(work, blocks, band, fine_estimate)
         lsb = dtc.result()
+    trim = trim or start_trim()
     fine0 = int(round(table_code(codes, freqs, F_TARGET)))
     step = (freqs[-1] - freqs[0]) / (codes[-1] - codes[0])
     beta, ki = gains(step)
@@ -663,7 +648,8 @@ def main():
     if not 0 < g_code < 4096:
         raise BenchError(f"DTC gain {g:.1f} codes per unit residue is outside G's range")
     print(f"band = {band}\nfine_preset = {fine0}\nfine_step_khz = {step / 1e3:.3f}")
-    print(f"dco_settle_ns = {tau * 1e9:.4f}\nfine_table_drift_khz = {drift / 1e3:.3f}")
+    print(f"dco_settle_ns = {tau * 1e9:.4f}\ndco_jump_fs_per_code = {jump / F_TARGET * 1e15:.4f}\n"
+          f"fine_table_drift_khz = {drift / 1e3:.3f}")
     print(f"beta_lsb = {beta / 8}\nki_lsb = {ki / 1024:.5f}\ndtc_lsb_ps = {lsb * 1e12:.4f}\ng_preset = {g:.3f}")
     sys.stdout.flush()
     say(f"{corner}: fine table " + ", ".join(f"{c}: {f / 1e9:.6f}" for c, f in zip(codes, freqs)))
@@ -672,6 +658,7 @@ def main():
         dco = {f"x{j}": c for j, c in enumerate(codes)}
         dco.update({f"y{j}": (f + shift) / 1e9 for j, f in enumerate(freqs)})
         dco["tau"] = tau
+        dco["jump"] = jump
         return blocks_netlist(work, name, {"dco": dco, "divbuf": {}, "phbuf": {}, "div": {"psi0": psi0}})
 
     def open_run(name, blocks_path, fine, delay, fcw, vectors, span):
@@ -690,17 +677,26 @@ def main():
             delay = REF_T0 + (delay + error - target - REF_T0) % T_REF
         raise BenchError(f"alignment {tag} did not converge: {error * 1e12:.2f} ps against {target * 1e12:.1f}")
 
-    def place_on_top():
-        """The stand-ins moved onto the whole top's frequency (its ring's edges) and divided edges."""
+    def top_frequency():
+        """The whole top's frequency at fine_trim from its ring's edges, and how far the DCO stand-in
+        runs from it."""
         trim.finish()
         waves = saved_table(work, "trim", top_vectors + ring_vectors)
+        ring_t, ring_p = waves["v(xtop.o0p)"]
+        ring = rising_edges(ring_t, [a - b for a, b in zip(ring_p, waves["v(xtop.o0n)"][1])], 0.0, 0.05)
+        f_top = window_frequency(ring, REF_T0 + 2 * T_REF, ring_t[-1])
+        offset = standin_offset_codes(codes, freqs, fine_trim, f_top)
+        print(f"f_top_ghz = {f_top / 1e9:.6f}\nstandin_offset_codes = {offset:.2f}")
+        sys.stdout.flush()
+        return waves, f_top
+
+    def place_on_top():
+        """The stand-ins moved onto the whole top's frequency (its ring's edges) and divided edges."""
+        waves, f_top = top_frequency()
         # the first two periods of each hold the start from the initial conditions
         top_dtc = edges(waves, "v(xtop.dtc_out)")[2:]
         if len(top_dtc) < 2:
             raise BenchError(f"the whole top gave {len(top_dtc) + 2} divided edges in {OPEN_SPAN} cycles")
-        ring_t, ring_p = waves["v(xtop.o0p)"]
-        ring = rising_edges(ring_t, [a - b for a, b in zip(ring_p, waves["v(xtop.o0n)"][1])], 0.0, 0.05)
-        f_top = window_frequency(ring, REF_T0 + 2 * T_REF, ring_t[-1])
         shift = f_top - table_frequency(codes, freqs, fine_trim)
         mine = edges(open_run("place", standins(shift, 0.0, "placed"), fine_trim, REF_T0, 28.0, top_vectors,
                               OPEN_SPAN), "v(xtop.dtc_out)")[2:]
@@ -765,10 +761,11 @@ def main():
     ring_standins = standins()
     delay = align(ring_standins, fine0, PHASE0, "settling")
     settling = start_settle("settling", ring_standins, timing_ic, fine0, delay, STANDIN_STEP)
-    what = ("oscillator, buffers and divider fitted stand-ins; DTC, detector, receiver, bias on transistors; RTL "
-            "co-simulated")
+    what = ("oscillator stand-in fitted to the ring as the top loads it, divider stand-in on its frequency, fixed "
+            "buffer stand-ins; DTC, detector, receiver, bias on transistors; RTL co-simulated")
     if not transistors:
         finish_settle(settling, "settling", delay, what)
+        top_frequency()
         say(f"{corner}: no transistor run at this corner (signoff/pending)")
         return 0
     shift, top_standins = place_on_top()

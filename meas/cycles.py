@@ -136,3 +136,77 @@ def sign_errors(records, min_step=4, offset_s=5e-12):
             count += 1
             reasons.extend(broken)
     return count, reasons
+
+
+def _check_table(codes, freqs):
+    if len(codes) != len(freqs) or len(codes) < 2:
+        raise MeasureError(f"a fine table needs equal lists of two points or more ({len(codes)} codes, "
+                           f"{len(freqs)} frequencies)")
+    if any(int(c) != c for c in codes) or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise MeasureError("the table's codes are not whole numbers in increasing order")
+    if not all(math.isfinite(f) and f > 0 for f in freqs):
+        raise MeasureError("a table frequency is not a positive finite number")
+    if not freqs[-1] > freqs[0]:
+        raise MeasureError("the table's frequency does not rise over its codes")
+
+
+def table_frequency(codes, freqs, fine):
+    """Frequency at a fine code inside a table of (codes, freqs), linear between its points."""
+    _check_table(codes, freqs)
+    if not codes[0] <= fine <= codes[-1]:
+        raise MeasureError(f"code {fine} is outside the table's {codes[0]} to {codes[-1]}")
+    k = max(j for j in range(len(codes) - 1) if codes[j] <= fine)
+    share = (fine - codes[k]) / (codes[k + 1] - codes[k])
+    return freqs[k] + share * (freqs[k + 1] - freqs[k])
+
+
+def standin_offset_codes(codes, freqs, fine, f_top):
+    """How far the DCO stand-in runs from the transistor top, in fine codes: its table's frequency at
+    `fine` less the top's at the same code (f_top), over the table's mean step. Positive when the
+    stand-in runs high."""
+    if not (math.isfinite(f_top) and f_top > 0):
+        raise MeasureError("the top's frequency is not a positive finite number")
+    f_standin = table_frequency(codes, freqs, fine)
+    return (f_standin - f_top) / ((freqs[-1] - freqs[0]) / (codes[-1] - codes[0]))
+
+
+def code_step(crossings, before, after, settle=4e-9):
+    """The ring's settling after the code change between two segments of one run, each segment given
+    as (start, window start, window end), the change at after[0]. The count of crossings is a line
+    over the window before the change, and after it the line at the frequency read from `settle`
+    after the change to the end, less a first-order lag, plus a jump at the change, fitted over the
+    crossings from 0.4 ns after it. Returns (tau, jump): seconds, and ring cycles (positive when the
+    ring's phase moves ahead)."""
+    _check_edges(crossings, "ring", 8)
+    _steady_period(crossings, "ring")
+    change = after[0]
+    if not before[1] < change < change + settle < after[2]:
+        raise MeasureError("the segments around the code change are out of order or too short")
+
+    def line(t0, t1):
+        points = [(t, k) for k, t in enumerate(crossings) if t0 <= t <= t1]
+        if len(points) < 4:
+            raise MeasureError(f"{len(points)} ring crossings in [{t0:.6g}, {t1:.6g}] s, at least 4 are needed")
+        n = len(points)
+        mean_t = math.fsum(t for t, _ in points) / n
+        mean_k = math.fsum(k for _, k in points) / n
+        slope = (math.fsum((t - mean_t) * (k - mean_k) for t, k in points)
+                 / math.fsum((t - mean_t) ** 2 for t, _ in points))
+        return slope, mean_k - slope * mean_t
+
+    f_a, k_a = line(before[1], change)
+    f_b, _ = line(change + settle, after[2])
+    df = f_b - f_a
+    points = [(t - change, k - (k_a + f_a * t) - df * (t - change))
+              for k, t in enumerate(crossings) if change + 0.4e-9 <= t <= after[2]]
+    best = None
+    for j in range(1, 301):
+        tau = j * 1e-11
+        shape = [-df * tau * (1 - math.exp(-x / tau)) for x, _ in points]
+        jump = math.fsum(r - g for (_, r), g in zip(points, shape)) / len(points)
+        cost = math.fsum((r - g - jump) ** 2 for (_, r), g in zip(points, shape))
+        if best is None or cost < best[0]:
+            best = (cost, tau, jump)
+    if best[1] >= 2.99e-9:
+        raise MeasureError("the ring's settling after a code change did not fit within 3 ns")
+    return best[1], best[2]

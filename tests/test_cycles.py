@@ -4,7 +4,8 @@ import sys
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from meas.cycles import count_errors, cycle_counts, sign_errors, window_frequency  # noqa: E402
+from meas.cycles import (code_step, count_errors, cycle_counts, sign_errors, standin_offset_codes,  # noqa: E402
+                         table_frequency, window_frequency)
 from meas.edges import MeasureError  # noqa: E402
 
 F_DCO = 2.875e9
@@ -188,3 +189,97 @@ class SignErrors(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def stepped_ring(change, df, tau, jump, end, f0=F_DCO):
+    """Crossings of a ring at f0 whose frequency moves by df after `change` with a first-order lag
+    tau, its phase jumping by `jump` cycles at the change."""
+    def phase(t):
+        x = max(t - change, 0.0)
+        return f0 * t + (df * (x - tau * (1 - math.exp(-x / tau))) + jump if t >= change else 0.0)
+
+    crossings, k = [], 1
+    while phase(end) > k:
+        lo, hi = 0.0, end
+        for _ in range(80):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if phase(mid) < k else (lo, mid)
+        crossings.append(hi)
+        k += 1
+    return crossings
+
+
+TABLE_CODES = [512, 640, 767, 768, 896, 1023]
+TABLE_FREQS = [F_DCO + 36e3 * (c - 512) + (40e3 if c >= 768 else 0) for c in TABLE_CODES]
+
+
+class FineTable(unittest.TestCase):
+    def test_between_points(self):
+        self.assertAlmostEqual(table_frequency(TABLE_CODES, TABLE_FREQS, 700) - F_DCO, 36e3 * 188, delta=1e-3)
+        self.assertAlmostEqual(table_frequency(TABLE_CODES, TABLE_FREQS, 800) - F_DCO, 36e3 * 288 + 40e3,
+                               delta=1e-3)
+
+    def test_bad_tables(self):
+        with self.assertRaises(MeasureError):
+            table_frequency(TABLE_CODES, TABLE_FREQS, 1024)
+        with self.assertRaises(MeasureError):
+            table_frequency(TABLE_CODES[::-1], TABLE_FREQS[::-1], 700)
+        with self.assertRaises(MeasureError):
+            table_frequency(TABLE_CODES, TABLE_FREQS[:-1], 700)
+        with self.assertRaises(MeasureError):
+            table_frequency(TABLE_CODES, TABLE_FREQS[:2] + [math.nan] + TABLE_FREQS[3:], 700)
+        with self.assertRaises(MeasureError):
+            table_frequency([512, 1023], [F_DCO, F_DCO - 1e6], 700)
+
+
+class StandinOffset(unittest.TestCase):
+    def test_known_offset_both_signs(self):
+        step = (TABLE_FREQS[-1] - TABLE_FREQS[0]) / (TABLE_CODES[-1] - TABLE_CODES[0])
+        f_code = table_frequency(TABLE_CODES, TABLE_FREQS, 900)
+        self.assertAlmostEqual(standin_offset_codes(TABLE_CODES, TABLE_FREQS, 900, f_code - 137 * step), 137,
+                               delta=1e-6)
+        self.assertAlmostEqual(standin_offset_codes(TABLE_CODES, TABLE_FREQS, 900, f_code + 3 * step), -3,
+                               delta=1e-6)
+
+    def test_bad_input(self):
+        with self.assertRaises(MeasureError):
+            standin_offset_codes(TABLE_CODES, TABLE_FREQS, 900, math.nan)
+        with self.assertRaises(MeasureError):
+            standin_offset_codes(TABLE_CODES, TABLE_FREQS, 900, 0.0)
+        with self.assertRaises(MeasureError):
+            standin_offset_codes(TABLE_CODES, TABLE_FREQS, 300, F_DCO)
+        with self.assertRaises(MeasureError):
+            standin_offset_codes(TABLE_CODES[:1], TABLE_FREQS[:1], 512, F_DCO)
+
+
+class CodeStep(unittest.TestCase):
+    # a 511-code step down and back, as the loop bench's fit run takes it
+    BEFORE = (0.0, 8e-9, 10.5e-9)
+    AFTER = (10.5e-9, 18.5e-9, 21e-9)
+
+    def test_lag_and_jump(self):
+        for jump in (0.08, -0.05):
+            with self.subTest(jump=jump):
+                crossings = stepped_ring(10.5e-9, -18.4e6, 1.0e-9, jump, 21e-9)
+                tau, got = code_step(crossings, self.BEFORE, self.AFTER)
+                self.assertAlmostEqual(tau, 1.0e-9, delta=0.05e-9)
+                self.assertAlmostEqual(got, jump, delta=0.004)
+
+    def test_lag_of_a_rising_step(self):
+        crossings = stepped_ring(10.5e-9, 18.4e6, 0.4e-9, 0.0, 21e-9)
+        tau, got = code_step(crossings, self.BEFORE, self.AFTER)
+        self.assertAlmostEqual(tau, 0.4e-9, delta=0.03e-9)
+        self.assertAlmostEqual(got, 0.0, delta=0.004)
+
+    def test_bad_input(self):
+        crossings = stepped_ring(10.5e-9, -18.4e6, 1.0e-9, 0.08, 21e-9)
+        with self.assertRaises(MeasureError):
+            code_step(crossings[::-1], self.BEFORE, self.AFTER)
+        with self.assertRaises(MeasureError):
+            code_step([t for t in crossings if t < 9e-9 or t > 10.4e-9], self.BEFORE, self.AFTER)
+        with self.assertRaises(MeasureError):
+            code_step(crossings, self.AFTER, self.BEFORE)
+        with self.assertRaises(MeasureError):
+            code_step(crossings[:40] + [math.nan] + crossings[41:], self.BEFORE, self.AFTER)
+        with self.assertRaises(MeasureError):
+            code_step(stepped_ring(10.5e-9, -18.4e6, 10e-9, 0.0, 21e-9), self.BEFORE, self.AFTER)

@@ -1,23 +1,25 @@
 * dco stand-in for the loop's settling run, a bench fixture fitted by benches/loop.py to the corner's
-* ring: the frequency follows the fine code through the measured table (x0..x5 codes, y0..y5 GHz, the
-* band held at the one fitted) and settles after a code change with the measured time constant tau.
-* The phase integrates the frequency; the ring outputs are held still, so no 2.9 GHz node is left.
-* The frequency and phase are also on the global nodes bh_fghz and bh_phi for the divider stand-in.
-.global bh_fghz bh_phi
+* ring as the top loads it: frequency through the measured table (x0..x5 codes, y0..y5 GHz, the band
+* held at the one fitted), one pole of settling tau after a code change, and a phase jump of `jump`
+* ring cycles per fine code at the change. The ring outputs are held still, so no 2.9 GHz node is left.
+* The divider stand-in reads the frequency on bh_fghz and the jump's code term on bh_jump.
+.global bh_fghz bh_phi bh_jump
 .subckt dco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0
 + ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
 + fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib vddh vdd vss
 + params: x0=0 x1=400 x2=800 x3=1200 x4=1600 x5=2047
-+ y0=2.84 y1=2.85 y2=2.86 y3=2.87 y4=2.88 y5=2.89 tau=1n
++ y0=2.84 y1=2.85 y2=2.86 y3=2.87 y4=2.88 y5=2.89 tau=1n jump=0
 Bfn fnv 0 V = (128*(v(ft14)+v(ft13)+v(ft12)+v(ft11)+v(ft10)+v(ft9)+v(ft8)+v(ft7)
 + +v(ft6)+v(ft5)+v(ft4)+v(ft3)+v(ft2)+v(ft1)+v(ft0))
 + +64*v(fb6)+32*v(fb5)+16*v(fb4)+8*v(fb3)+4*v(fb2)+2*v(fb1)+v(fb0))/v(vdd,vss)
 Bft ftv 0 V = pwl(v(fnv), x0, y0, x1, y1, x2, y2, x3, y3, x4, y4, x5, y5)
-* settling: one pole
+* settling
 Rst ftv bh_fghz 1k
 Cst bh_fghz 0 {tau/1k}
+* phase jump, in ring cycles
+Bjump bh_jump 0 V = jump*v(fnv)
 * 1 nF charged by f in GHz as amperes rises one volt per cycle; no current in the operating point
-Bphi 0 bh_phi I = time > 0 ? v(bh_fghz) : 0
+Bphi 0 bh_phi I = time > 0 ? v(bh_fghz) + 1e-9*ddt(v(bh_jump)) : 0
 Cphi bh_phi 0 1n
 Rphi bh_phi 0 1e12
 * still ring outputs at mid swing

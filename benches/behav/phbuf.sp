@@ -1,5 +1,6 @@
-* Behavioural stand-in for circuits/phbuf.sp: a bench fixture, never part of the IP.
-* Follows its input with 300 mV of CML swing behind 200 ohm; 15 fF stands for its input.
+* phbuf stand-in for the loop's settling run, a bench fixture and not fitted: a fixed tanh of the input
+* with 300 mV of CML swing behind 200 ohm, and 15 fF for its input. Its input is the dco stand-in's
+* still output, so it carries no timing in that run and only keeps the top's wiring and bias pins.
 .subckt phbuf outp outn inp inn ib vddh vss
 Bo ao vss V = v(vddh,vss) - 0.15*(1 - tanh(5*v(inp,inn)))
 Bn an vss V = v(vddh,vss) - 0.15*(1 + tanh(5*v(inp,inn)))

@@ -303,6 +303,26 @@ were retired with the two-run form; the table is kept as the record of the swap.
   keeps the DTC output edges within 0.3 ps of the 5 ps run and takes about 2 s. Runs with a ring take
   7 ps (50 steps a DCO cycle) in every deck of the bench, so their fits and runs share one numerical
   frequency error (about 0.1%, 3.4 MHz at tt against 5 ps).
+- **The settling run's DCO stand-in ran 137 codes (4.96 MHz) above the whole top** at tt (band 34: the
+  ring deck's table put 2.875 GHz at fine 1169, the whole top at 1306). Cause: the fit's ring deck
+  loaded the divider buffer with divck_load, which under-loads it, and the whole top's open-loop run
+  moved only the transistor run's stand-in. Fix: every ring deck of the loop bench carries
+  circuits/div.sp on the buffer (`TOP_RING`), and the open-loop run, now made at every corner, gives
+  standin_offset_codes, 0.69 at tt (development run of the bench).
+- **The fitted phase jump at a code change was dropped:** the fit took it as a free offset and returned
+  the time constant alone. Fix: `code_step` (meas/cycles.py) returns the jump, and the DCO stand-in
+  carries it as ring cycles per fine code (-22.6 fs a code at tt, 11.6 ps for the fit's 511-code step
+  down).
+- **The divider stand-in's div_out was high a quarter of the period** against 43 to 47% in the
+  transistor divider, whose last cell holds it for one ck8 period. Cause: the latch race fix above took
+  a quarter for the transistor's high time. Fix: high for (8 + p mod 8)/N of the period. p, written
+  5.7 ns or more after a rising edge, still reaches the latch after the fall (4.2 to 4.9 ns).
+- **The placed stand-ins then missed the transistor top by 120 ps** (tt: the transistor run started
+  -98.8 ps from lock against its 20 ps step). Cause: the bridges from the logic start at 0 V in the
+  operating point and take their 80 ps edge to reach the reset values, so every code line fell to 0 at
+  time 0. The placement run's div_out now started high, so the stand-in's latch took that glitch (N at
+  26.1 instead of 28), and the phase jump took the glitch of the fine code. Fix: the lines hold the
+  reset values until 0.2 ns. The step then read 15.7 ps.
 
 ## DTC gain loop, gain calibration and registers (RTL)
 - **G walked to a rail at 28 + 2^-10** (from -30% to 64.0, from +30% to 250.0) while 28.75 converged.
@@ -650,6 +670,6 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **divck_load under-loads the divider buffer.** The ring deck reads 2.87561 GHz at band 34, fine 1190,
   tt, with divck_load on the divider buffer, and 2.87077 GHz with circuits/div.sp in its place; the
   whole top reads 2.87081 GHz (runs ra, rb and lt1, schematic). The fixture stands for an older
-  divider input. The loop bench measures the top's own frequency, so its runs are not affected; dco_tune
-  and dco_fine read about 0.17% high (range_high keeps 4% of margin at ss_hot). Open: the fixture is to
-  follow the divider's input stage.
+  divider input. The loop bench's fits now carry the divider itself; dco_tune, dco_fine and bench
+  model read about 0.17% high (range_high keeps 4% of margin at ss_hot). Open: the fixture is to follow
+  the divider's input stage.
