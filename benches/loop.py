@@ -619,7 +619,7 @@ def main():
             say(f"priority left as it was: {err}")
 
     # the band on the ring as the top loads it, then the whole top open loop near the target in the
-    # background: at tt beside the fine table, because the transistor run waits for it, elsewhere after
+    # background, beside the fine table and the DTC
     band, fine_estimate = band_search(work, blocks, divider=True)
     fine_trim = int(round(fine_estimate))
     initial = initial_conditions(work, blocks, band, fine_trim)
@@ -629,25 +629,20 @@ def main():
     ring_vectors = ["v(xtop.o0p)", "v(xtop.o0n)"]
     transistors = corner in TRANSISTOR_CORNERS or bool(os.environ.get("LOOP_FULL"))
 
-    def start_trim():
-        logic = wrapper_verilog(work, "trim", fine_trim, 0, 0, 0, 0, 28.0, band)
-        return start_loop(work, "trim", loop_deck("loop: whole top, open loop", blocks, logic, all_ic, REF_T0,
-                                                  OPEN_SPAN, top_vectors + ring_vectors, klu=True))
-
-    trim = start_trim() if transistors else None
+    logic = wrapper_verilog(work, "trim", fine_trim, 0, 0, 0, 0, 28.0, band)
+    trim = start_loop(work, "trim", loop_deck("loop: whole top, open loop", blocks, logic, all_ic, REF_T0,
+                                              OPEN_SPAN, top_vectors + ring_vectors, klu=True))
     with ThreadPoolExecutor(1) as pool:
         dtc = pool.submit(preset_dtc, work, blocks, initial["timing_part"])
         codes, freqs, tau, jump, drift = fine_table(work, blocks, band, fine_estimate)
         lsb = dtc.result()
-    trim = trim or start_trim()
-    fine0 = int(round(table_code(codes, freqs, F_TARGET)))
     step = (freqs[-1] - freqs[0]) / (codes[-1] - codes[0])
     beta, ki = gains(step)
     g = (1 / F_TARGET) / lsb
     g_code = int(round(g * 16))
     if not 0 < g_code < 4096:
         raise BenchError(f"DTC gain {g:.1f} codes per unit residue is outside G's range")
-    print(f"band = {band}\nfine_preset = {fine0}\nfine_step_khz = {step / 1e3:.3f}")
+    print(f"band = {band}\nfine_step_khz = {step / 1e3:.3f}")
     print(f"dco_settle_ns = {tau * 1e9:.4f}\ndco_jump_fs_per_code = {jump / F_TARGET * 1e15:.4f}\n"
           f"fine_table_drift_khz = {drift / 1e3:.3f}")
     print(f"beta_lsb = {beta / 8}\nki_lsb = {ki / 1024:.5f}\ndtc_lsb_ps = {lsb * 1e12:.4f}\ng_preset = {g:.3f}")
@@ -677,27 +672,27 @@ def main():
             delay = REF_T0 + (delay + error - target - REF_T0) % T_REF
         raise BenchError(f"alignment {tag} did not converge: {error * 1e12:.2f} ps against {target * 1e12:.1f}")
 
-    def top_frequency():
-        """The whole top's frequency at fine_trim from its ring's edges, and how far the DCO stand-in
-        runs from it."""
-        trim.finish()
-        waves = saved_table(work, "trim", top_vectors + ring_vectors)
-        ring_t, ring_p = waves["v(xtop.o0p)"]
-        ring = rising_edges(ring_t, [a - b for a, b in zip(ring_p, waves["v(xtop.o0n)"][1])], 0.0, 0.05)
-        f_top = window_frequency(ring, REF_T0 + 2 * T_REF, ring_t[-1])
-        offset = standin_offset_codes(codes, freqs, fine_trim, f_top)
-        print(f"f_top_ghz = {f_top / 1e9:.6f}\nstandin_offset_codes = {offset:.2f}")
-        sys.stdout.flush()
-        return waves, f_top
+    # The stand-in takes no bias, but in the whole top the detector's bias pin moves the shared bias and
+    # with it the ring (0.6 MHz at ss_hot), so the table is moved onto the top's frequency, measured
+    # from its ring's edges, at every corner.
+    trim.finish()
+    top_waves = saved_table(work, "trim", top_vectors + ring_vectors)
+    ring_t, ring_p = top_waves["v(xtop.o0p)"]
+    ring = rising_edges(ring_t, [a - b for a, b in zip(ring_p, top_waves["v(xtop.o0n)"][1])], 0.0, 0.05)
+    f_top = window_frequency(ring, REF_T0 + 2 * T_REF, ring_t[-1])
+    offset_codes = standin_offset_codes(codes, freqs, fine_trim, f_top)
+    shift = f_top - table_frequency(codes, freqs, fine_trim)
+    fine0 = int(round(table_code(codes, [f + shift for f in freqs], F_TARGET)))
+    print(f"f_top_ghz = {f_top / 1e9:.6f}\nstandin_offset_codes = {offset_codes:.2f}\n"
+          f"standin_shift_mhz = {shift / 1e6:.4f}\nfine_preset = {fine0}")
+    sys.stdout.flush()
 
     def place_on_top():
-        """The stand-ins moved onto the whole top's frequency (its ring's edges) and divided edges."""
-        waves, f_top = top_frequency()
+        """The stand-ins, on the whole top's frequency, placed on its divided edges."""
         # the first two periods of each hold the start from the initial conditions
-        top_dtc = edges(waves, "v(xtop.dtc_out)")[2:]
+        top_dtc = edges(top_waves, "v(xtop.dtc_out)")[2:]
         if len(top_dtc) < 2:
             raise BenchError(f"the whole top gave {len(top_dtc) + 2} divided edges in {OPEN_SPAN} cycles")
-        shift = f_top - table_frequency(codes, freqs, fine_trim)
         mine = edges(open_run("place", standins(shift, 0.0, "placed"), fine_trim, REF_T0, 28.0, top_vectors,
                               OPEN_SPAN), "v(xtop.dtc_out)")[2:]
         if len(mine) < 2:
@@ -710,10 +705,9 @@ def main():
             raise BenchError("the stand-ins' divided edges do not keep the top's: offsets "
                              + ", ".join(f"{x * period * 1e12:.1f}" for x in shares) + " ps")
         offset = sum(shares) / len(shares) * period
-        print(f"f_top_ghz = {f_top / 1e9:.6f}\nstandin_shift_mhz = {shift / 1e6:.4f}\n"
-              f"standin_offset_ps = {offset * 1e12:.3f}\nstandin_spread_ps = {spread * 1e12:.3f}")
+        print(f"standin_offset_ps = {offset * 1e12:.3f}\nstandin_spread_ps = {spread * 1e12:.3f}")
         sys.stdout.flush()
-        return shift, standins(shift, -offset / period, "placed")
+        return standins(shift, -offset / period, "placed")
 
     def start_settle(name, blocks_path, ic, fine, delay, max_step, klu=False):
         """From the presets and PHASE0 in the x8 gear (the presets are the corner's own, well within its
@@ -747,30 +741,27 @@ def main():
         return pairs
 
     if os.environ.get("LOOP_FULL"):
-        shift, top_standins = place_on_top()
-        fine_top = int(round(table_code(codes, [f + shift for f in freqs], F_TARGET)))
-        delay = align(top_standins, fine_top, PHASE0, "full")
-        ic_full = [initial_conditions(work, blocks, band, fine_top, "_full")["top"]]
-        run = start_settle("full", blocks, ic_full, fine_top, delay, None, klu=True)
+        top_standins = place_on_top()
+        delay = align(top_standins, fine0, PHASE0, "full")
+        ic_full = [initial_conditions(work, blocks, band, fine0, "_full")["top"]]
+        run = start_settle("full", blocks, ic_full, fine0, delay, None, klu=True)
         finish_settle(run, "full", delay, "every analog block on transistors, RTL co-simulated, settled and held")
         return 0
 
-    # settling run on the ring's own tuning; beside it the transistor run, started in lock at the code
-    # where the whole top runs at the target as the placed stand-ins do (the settling run's integral
-    # settles within a code of the same prediction on the ring's table), 20 ps from lock
-    ring_standins = standins()
-    delay = align(ring_standins, fine0, PHASE0, "settling")
-    settling = start_settle("settling", ring_standins, timing_ic, fine0, delay, STANDIN_STEP)
-    what = ("oscillator stand-in fitted to the ring as the top loads it, divider stand-in on its frequency, fixed "
-            "buffer stand-ins; DTC, detector, receiver, bias on transistors; RTL co-simulated")
+    # settling run on the table moved onto the top; beside it the transistor run, started in lock at the
+    # same preset, 20 ps from lock
+    settling_standins = standins(shift)
+    delay = align(settling_standins, fine0, PHASE0, "settling")
+    settling = start_settle("settling", settling_standins, timing_ic, fine0, delay, STANDIN_STEP)
+    what = ("oscillator stand-in fitted to the ring as the top loads it and moved onto the whole top's frequency, "
+            "divider stand-in on its frequency, fixed buffer stand-ins; DTC, detector, receiver, bias on "
+            "transistors; RTL co-simulated")
     if not transistors:
         finish_settle(settling, "settling", delay, what)
-        top_frequency()
         say(f"{corner}: no transistor run at this corner (signoff/pending)")
         return 0
-    shift, top_standins = place_on_top()
-    top_freqs = [f + shift for f in freqs]
-    fine_t = int(round(table_code(codes, top_freqs, F_TARGET)))
+    top_standins = place_on_top()
+    fine_t = fine0
     vectors = top_vectors + ring_vectors
     logic = wrapper_verilog(work, "transistor", fine_t, g_code, beta, ki, 1, FCW, band)
     # the ring's own nodes at this code (a fine bank started at another code jumps the phase by a few

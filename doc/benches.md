@@ -12,13 +12,12 @@ every block on transistors for ten reference cycles, started in lock with a 20 p
 
 | stand-in | model | set from |
 |---|---|---|
-| dco | frequency through a six-point table of the fine code (the band held), one pole after a code change, a phase jump in proportion to the code change; ring outputs held still | the fine table and the code step of the ring as the top loads it, at the corner |
+| dco | frequency through a six-point table of the fine code (the band held), one pole after a code change, a phase jump in proportion to the code change; ring outputs held still | the fine table and the code step of the ring as the top loads it, at the corner, the table moved onto the whole top's frequency |
 | div | N = 16 + p latched at the div_out rising edge; psi integrates f / N and the dco's jump over N; div_out high from each whole psi for (8 + p mod 8) / N of the period, through the transistor divider's two output inverters | the dco stand-in; psi0 from the whole top's divided edges (tt) |
 | divbuf, phbuf | a fixed tanh of the input, 300 mV of swing behind 200 ohm, 15 fF at the input | not fitted: their inputs are the dco stand-in's still outputs, so they carry no timing and only keep the top's wiring |
 
-Every ring deck of the bench is the ring as the top loads it (`TOP_RING`): bias, the four divider
-buffers with their 6 fF stubs, circuits/div.sp at p = 12 on the first one, and the eight phase buffers
-into `lane_rc`. The divider itself is used because `divck_load` under-loads its buffer. With the fixture
+The fits run on the ring as the top loads it (`TOP_RING`): bias, the four divider buffers with their
+6 fF stubs, circuits/div.sp at p = 12 on the first one, and the eight phase buffers into `lane_rc`. The divider itself is used because `divck_load` under-loads its buffer. With the fixture
 the stand-in ran 4.96 MHz (137 codes) above the whole top at tt (doc/failures.md). The band search
 reads five bands at fine 1024 and the two around the target at fine 512 and 1536. The fine table then
 reads six codes over 511 around the estimate, on both sides of its nearest carry, each after 6 ns
@@ -28,15 +27,18 @@ reads six codes over 511 around the estimate, on both sides of its nearest carry
 before the change, and after it the line at the new frequency (read from 4 ns on) less a first-order
 lag with a free jump at the change. The lag's time constant is dco_settle_ns. The jump is carried as
 ring cycles per fine code, because the fit sees one step of 511 codes, and is printed as
-dco_jump_fs_per_code (positive when a rising code moves the ring's phase ahead). Both come from one
-change at the 7 ps step, which sets the jump's size (doc/failures.md).
+dco_jump_fs_per_code (positive when a rising code moves the ring's phase ahead). The jump's size
+depends on the time step (doc/failures.md), and the fit and the transistor runs share the 7 ps step.
 
-The whole top runs open loop for 4.6 reference cycles at the band search's code, at every corner: at
-tt beside the fine table, since the transistor run waits for it, and elsewhere after it. Its ring's
-frequency from the third reference cycle on, against the stand-in's table at the same code, gives
-`standin_offset_codes` (`standin_offset_codes` in meas/cycles.py): the difference over the table's mean
-step, positive when the stand-in runs high. At tt the same run then places the stand-ins on the top's
-frequency and divided edges for the transistor run's alignment.
+The whole top runs open loop for 4.6 reference cycles at the band search's code (fine_trim), beside
+the fine table, at every corner. Its ring's frequency from the third reference cycle on, against the
+fitted table at the same code, gives standin_offset_codes (meas/cycles.py): the difference over the
+table's mean step, positive when the fit runs high. The table is then moved by that difference
+(standin_shift_mhz) for the settling run, and fine_preset is the moved table's code for 2.875 GHz.
+The move is needed because the stand-in takes no bias, while in the whole top the detector's bias pin
+moves the shared bias and with it the ring: with the detector replaced by a diode on ib_pd the whole
+top reads the fit's frequency (doc/failures.md). At tt the same run then places the stand-ins on the
+top's divided edges for the transistor run's alignment, which starts at fine_preset too.
 
 Every deck with a transistor ring takes a 7 ps step and the settling deck 50 ps. The code lines hold
 the logic's reset values in the operating point and through the bridges' first edge. The bench starts
@@ -44,12 +46,12 @@ at most two ngspice runs at once.
 
 | figure | meaning |
 |---|---|
-| band, fine_preset | the band and the fine code the table gives for 2.875 GHz |
+| band, fine_preset | the band and the fine code the moved table gives for 2.875 GHz |
 | fine_step_khz, beta_lsb, ki_lsb | the table's mean step over 511 codes, and the gains set from it |
 | dco_settle_ns, dco_jump_fs_per_code | the ring's settling after a code change and its phase jump |
 | dtc_lsb_ps, g_preset | the DTC's step between codes D_OFF and D_OFF + 128, and G's preset |
-| f_top_ghz, standin_offset_codes | the whole top's frequency open loop, and the stand-in's distance from it |
-| standin_shift_mhz, standin_offset_ps, standin_spread_ps | at tt, the stand-ins' move onto the top for the transistor run |
+| f_top_ghz, standin_offset_codes, standin_shift_mhz | the whole top's frequency open loop at fine_trim, the fitted table's distance from it, and the move |
+| standin_offset_ps, standin_spread_ps | at tt, the divider stand-in's placement on the top's divided edges |
 | lock_error_ps, settled_cycle, settling_x1_cycle | peak error over the last 40 cycles, the cycle from which it stays within 15 ps, and the shift to x1 |
 | count_errors, sign_errors, transistor_step_ps | at tt, the transistor run's periods off their modulus, corrections of the wrong sign, and its step |
 

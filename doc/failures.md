@@ -323,6 +323,15 @@ were retired with the two-run form; the table is kept as the record of the swap.
   time 0. The placement run's div_out now started high, so the stand-in's latch took that glitch (N at
   26.1 instead of 28), and the phase jump took the glitch of the fine code. Fix: the lines hold the
   reset values until 0.2 ns. The step then read 15.7 ps.
+- **With the divider in the fit, the stand-in still ran 17 codes (0.64 MHz) above the whole top at
+  ss_hot** (standin_offset_codes 16.96; 0.69 at tt). Cause: the detector. The ring deck with the
+  divider reads 2.87655 GHz at band 58, fine 1089, and the whole top 2.87600 GHz, but the whole top
+  with the detector swapped for a diode on ib_pd reads 2.87655 GHz again, while the ring deck with
+  ib_pd held at the detector's pin voltage does not move. The detector's activity on its bias pin
+  reaches the shared bias (in the top the core's vb sits 0.19 mV lower and the gate line g 0.22 mV
+  higher after 16 ns, and ib_dco 0.06% lower), which the stand-in, having no bias input, cannot see.
+  Fix: the settling run's table is moved onto the whole top's measured frequency at every corner, as
+  the transistor run's was at tt. Open: the coupling itself, a matter for the bias and the detector.
 
 ## DTC gain loop, gain calibration and registers (RTL)
 - **G walked to a rail at 28 + 2^-10** (from -30% to 64.0, from +30% to 250.0) while 28.75 converged.
