@@ -165,7 +165,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - low
      - The stand-ins are fitted in the same command to the corner's DCO tuning near the preset, its settling after a code change and the divider's delay.
      - The loop bench's fit runs: band search, fine table, code-step settling, the whole top's open-loop run
-     - Done: the DCO stand-in takes the corner's fine table (eight codes around the four carries nearest the preset) and its settling time after a code change. The divider stand-in is placed on the whole top's divided edges and the DCO stand-in moved onto its frequency before the transistor run. Agreement with the transistors (agreement_pct) waits for the model.
+     - Done: the DCO stand-in takes the corner's fine table (six codes over 511 around the preset's nearest carry, on the ring with every load it has in the top), moved onto the whole top's frequency, and its settling time and phase jump after a code change (M10). The divider stand-in follows it and is placed on the whole top's divided edges before the transistor run. Agreement with the transistors (agreement_pct) waits for the model.
    * - L9 DTC INL fitted over fewer codes than the loop uses (0 to 185 against 4 to 194 at tt)
      - low
      - The fit covers every code the loop uses, with one spare at each end.
@@ -286,8 +286,8 @@ at commit 84797bd, unless a run is named.
    * - M10 the settling run's stand-ins are not the top's
      - medium
      - The stand-in placed on the top, its phase jump carried, div_out's duty (8 + p mod 8)/N.
-     - The loop bench at three corners
-     - Open: the oscillator and divider repairs come next.
+     - The loop bench at three corners (``signoff sim signoff/sprigclk.toml loop --corner C`` at commit 3a85ee3, schematic)
+     - Done: the DCO's fits run on the ring with the divider itself on its buffer, and the fitted table then sits 0.69, 16.96 and -12.17 codes from the whole top at tt, ss_hot and ff_cold (standin_offset_codes). At ss_hot the rest is the detector's pull on the shared bias, and at ff_cold the whole top's shorter time steps (doc/failures.md), so the settling run's table is moved onto the whole top's measured frequency at every corner (standin_shift_mhz -0.025, -0.638 and +0.412). The fitted phase jump is carried (-22.6, +6.85 and -14.7 fs a code), div_out is high (8 + p mod 8)/N of the period, and the buffers are described as fixed stand-ins. lock_error_ps 9.29, 9.43 and 2.18 ps; the transistor run at tt counts 0 and 0 with a 15.5 ps step.
    * - M11 divider cases that normal lock produces were never simulated
      - medium
      - div_timing with N = 27 and 31 and the p transitions at three corners; div_r1 at the top band at ff_cold.

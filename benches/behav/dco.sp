@@ -1,7 +1,8 @@
 * dco stand-in for the loop's settling run, a bench fixture fitted by benches/loop.py to the corner's
 * ring as the top loads it: frequency through the measured table (x0..x5 codes, y0..y5 GHz, the band
-* held at the one fitted), one pole of settling tau after a code change, and a phase jump of `jump`
-* ring cycles per fine code at the change. The ring outputs are held still, so no 2.9 GHz node is left.
+* held at the one fitted, moved onto the whole top's frequency), one pole of settling tau after a code
+* change, and a phase jump of `jump` ring cycles per fine code at the change. The ring outputs are
+* held still, so no 2.9 GHz node is left.
 * The divider stand-in reads the frequency on bh_fghz and the jump's code term on bh_jump.
 .global bh_fghz bh_phi bh_jump
 .subckt dco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0

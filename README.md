@@ -36,21 +36,22 @@ Nothing here is extracted from a layout: no block is drawn yet. The closed-loop 
 cycle and fractional residue, not random jitter.
 
 The closed loop is signed off in the specification's two-run form. The settling run has the DCO, its
-buffers and the divider as stand-ins (benches/behav) fitted in the same bench to the corner's
-transistor ring deck, with the DTC, detector, reference receiver and bias on transistors and
-the RTL co-simulated; it starts 50 ps from lock in the x8 gear and runs until the gear has tracked 16
-cycles, then 40 more, which are judged. The transistor run has every analog block on transistors for
-ten reference cycles, started in lock with a phase step in the x8 gear, at the code that the
-stand-ins, moved onto the whole top's frequency and divided edges by a short open-loop run of the top,
-give for 2.875 GHz (the settling run's integral settles within a code of the same prediction on the
-ring's table); it runs beside the settling run.
+buffers and the divider as stand-ins (benches/behav), with the DTC, detector, reference receiver and
+bias on transistors and the RTL co-simulated. The DCO's is fitted in the same bench to the corner's
+ring with every load it has in the top (the divider itself included), and its table is then moved onto
+the whole top's frequency, which a short open-loop run of the top measures. The divider's follows it,
+and the buffers' are fixed. The run starts 50 ps from lock in the x8 gear and runs until the gear has
+tracked 16 cycles, then 40 more, which are judged. The transistor run has every analog block on
+transistors for ten reference cycles, started in lock with a phase step in the x8 gear at the settling
+run's preset, with the stand-ins placed on the top's divided edges for its alignment; it runs beside
+the settling run. doc/benches.md describes the stand-ins.
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 6.44 ps (settled from cycle 16, x1 from cycle 78) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), fitted stand-ins (DCO, buffers, divider), RTL co-simulated | CI's `signoff run` on a clean clone of d7d3890, bench loop at tt (10.0 min) |
-| the same at ss_hot and ff_cold (`lock`) | 9.58 ps (settled from cycle 57, x1 from 61), 5.75 ps (from 23, x1 from 69) | 15 ps | as above | CI's `signoff run` on a clean clone of d7d3890, bench loop at ss_hot and ff_cold |
-| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.5 ps, corrected and crossed by cycle 6 | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run` on a clean clone of d7d3890, bench loop at tt |
-| loop bench presets at tt | band 34, fine 1169 (1306 on the whole top), mean fine step 36.1 kHz, DCO settling 1.01 ns, DTC LSB 1.881 ps; whole top 4.96 MHz below the ring deck (its divider's load: the ring deck with the real divider in place of divck_load reads within 0.03 MHz of the top) | | schematic | bench loop at tt alone (run lt1) |
+| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 9.29 ps (settled from cycle 18, x1 from cycle 65) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), stand-ins (DCO fitted to the ring with every top load and moved onto the whole top's frequency, divider on it, fixed buffers), RTL co-simulated | `signoff sim signoff/sprigclk.toml loop --corner tt` at commit 3a85ee3 (9.5 min) |
+| the same at ss_hot and ff_cold (`lock`) | 9.43 ps (settled from cycle 49, x1 from 53), 2.18 ps (from 22, x1 from 69) | 15 ps | as above | `signoff sim signoff/sprigclk.toml loop --corner ss_hot` and `--corner ff_cold` at commit 3a85ee3 (7.2 and 9.1 min) |
+| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles; step 15.5 ps, corrected and crossed by cycle 7 | 0, 0 | schematic, every block, RTL co-simulated | `signoff sim signoff/sprigclk.toml loop --corner tt` at commit 3a85ee3 |
+| loop bench presets at tt | band 34, fine 1304, mean fine step 36.1 kHz, DCO settling 0.94 ns, phase jump -22.6 fs a code, DTC LSB 1.881 ps; the fitted table 0.69 codes above the whole top (16.96 at ss_hot, -12.17 at ff_cold), moved onto it (doc/benches.md) | | schematic | `signoff sim signoff/sprigclk.toml loop --corner tt` at commit 3a85ee3 |
 | gear rule in closed loop (review L1, P1, P2, Q1) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-15 MHz, two words) reach x1 and stay within 15 ps from cycle 109 at the latest, 2.9 ps over their last 40 cycles; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
 | cold start and loss of lock (review R2, R9, S1, S4, M1, Q2) | 4 words from 28.0 to 30.0 at 8 divider phases lock 4.15 to 5.35 us after run, 24 words across bands 31 to 34 3.90 to 5.39 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a rail reached in tracking hops the right way, one passed in x32 does not; after a half-period reference jump the divider reset is released by a reference edge and lock returns 238 cycles after lol_seen | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
 | logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 29 checks: cold start at four words from 28.0 to 30.0 at four phases (4.01 to 5.33 us, search 1.28 us), relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | `make logic` at commit 35ca16c |
@@ -75,8 +76,8 @@ and fix: `doc/failures.md`.
 ![lock transient at typical](doc/img/lock_tt.png)
 
 The settling run at typical (the loop bench's first run; DTC, detector, receiver and bias on
-transistors, the rest fitted stand-ins; noiseless): CI's run, drawn by `make lock-plot
-LOOP_RUN=build/signoff/sprigclk/spec/loop/tt` (scripts/plot_lock.py). The shaded window is the one
+transistors, the rest stand-ins; noiseless): `signoff sim signoff/sprigclk.toml loop --corner tt` at
+commit 3a85ee3, drawn by `make lock-plot` (scripts/plot_lock.py). The shaded window is the one
 `lock_error_ps` judges.
 
 ![output phase noise by source at typical](doc/img/phase_noise_tt.png)
@@ -146,14 +147,14 @@ run, and then its transistor run (13.6 cycles of the whole top) beside the settl
   `sprigclk_analog.sp`, which only wires them. Ports, levels, timing and the gear rule: `doc/blocks.md`.
 - `rtl/`: the logic, one module a file. `tests/rtl/`: its self-checking Icarus benches.
 - `benches/`: ngspice decks, the loop bench `loop.py`, bench fixtures (`dco_rig.sp`, `lane_load.sp`,
-  `lane_rc.sp`, `divck_load.sp`) and the stand-ins of `benches/behav/`, which the loop bench fits for its
-  settling run.
+  `lane_rc.sp`, `divck_load.sp`) and the stand-ins of `benches/behav/` for the loop bench's settling run
+  (the DCO's fitted at the corner, the divider's driven by it, the buffers' fixed).
 - `model/`: the C++ loop model around the Verilated logic (`make model`, `make model-bench`), its
   parameters, figures and tests in `doc/model.md`; `tests/model/` holds its tests (`make test-model`).
   `model/logicbench.cpp` is the logic's own bench on the model, run with the reset test by
   `benches/logic.sh` (bench `logic`, `make logic`, described in `doc/benches.md`).
-- `meas/`: the loop bench's edge, phase-error, cycle-count and sign measurements, tested in
-  `tests/test_meas.py` and `tests/test_cycles.py`.
+- `meas/`: the loop bench's edge, phase-error, cycle-count and sign measurements and its stand-in fits
+  (fine table, offset from the top, code step), tested in `tests/test_meas.py` and `tests/test_cycles.py`.
 - `doc/`: `design_review.rst` (every review finding with its severity, fix, run and status),
   `failures.md` (each design failure with cause and fix), `blocks.md` (the block contract), `benches.md`
   (bench methods).

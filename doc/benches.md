@@ -55,6 +55,21 @@ at most two ngspice runs at once.
 | lock_error_ps, settled_cycle, settling_x1_cycle | peak error over the last 40 cycles, the cycle from which it stays within 15 ps, and the shift to x1 |
 | count_errors, sign_errors, transistor_step_ps | at tt, the transistor run's periods off their modulus, corrections of the wrong sign, and its step |
 
+### Results
+
+From `signoff sim signoff/sprigclk.toml loop --corner CORNER` at commit 3a85ee3 (schematic), one corner
+at a time on a shared 8-core host, the bench holding two cores.
+
+| corner | band, fine_preset | fine step | settling, jump a code | standin_offset_codes | standin_shift_mhz | lock_error_ps | wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 34, 1304 | 36.1 kHz | 0.94 ns, -22.6 fs | 0.69 | -0.025 | 9.29 ps | 9.5 min |
+| ss_hot | 58, 1063 | 37.6 kHz | 1.20 ns, +6.85 fs | 16.96 | -0.638 | 9.43 ps | 7.2 min |
+| ff_cold | 9, 741 | 33.8 kHz | 0.66 ns, -14.7 fs | -12.17 | +0.412 | 2.18 ps | 9.1 min |
+
+At tt the transistor run counts no period off its modulus and no correction of the wrong sign, with a
+15.5 ps step against the 20 ps asked. The jump is one change's, and at ss_hot it has the other sign.
+Before these stand-ins the same bench gave 6.44, 9.58 and 5.75 ps (CI on a clean clone of d7d3890).
+
 ## DCO tuning (dco_tune, dco_fine)
 
 Both decks run the ring of `benches/dco_rig.sp`, which carries every load the ring sees: the four

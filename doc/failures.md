@@ -308,7 +308,8 @@ were retired with the two-run form; the table is kept as the record of the swap.
   loaded the divider buffer with divck_load, which under-loads it, and the whole top's open-loop run
   moved only the transistor run's stand-in. Fix: every ring deck of the loop bench carries
   circuits/div.sp on the buffer (`TOP_RING`), and the open-loop run, now made at every corner, gives
-  standin_offset_codes, 0.69 at tt (development run of the bench).
+  standin_offset_codes: 0.69 at tt (`signoff sim signoff/sprigclk.toml loop --corner tt` at commit
+  3a85ee3, schematic).
 - **The fitted phase jump at a code change was dropped:** the fit took it as a free offset and returned
   the time constant alone. Fix: `code_step` (meas/cycles.py) returns the jump, and the DCO stand-in
   carries it as ring cycles per fine code (-22.6 fs a code at tt, 11.6 ps for the fit's 511-code step
@@ -322,9 +323,11 @@ were retired with the two-run form; the table is kept as the record of the swap.
   operating point and take their 80 ps edge to reach the reset values, so every code line fell to 0 at
   time 0. The placement run's div_out now started high, so the stand-in's latch took that glitch (N at
   26.1 instead of 28), and the phase jump took the glitch of the fine code. Fix: the lines hold the
-  reset values until 0.2 ns. The step then read 15.7 ps.
+  reset values until 0.2 ns. The step then read 15.7 ps in a development run at tt, and 15.5 ps at
+  commit 3a85ee3.
 - **With the divider in the fit, the stand-in still ran 17 codes (0.64 MHz) above the whole top at
-  ss_hot** (standin_offset_codes 16.96; 0.69 at tt). Cause: the detector. The ring deck with the
+  ss_hot** (standin_offset_codes 16.96; 0.69 at tt). Cause: the detector (schematic, one-off copies of
+  the bench's trim and ring decks at commit 3a85ee3, not in the repository). The ring deck with the
   divider reads 2.87655 GHz at band 58, fine 1089, and the whole top 2.87600 GHz, but the whole top
   with the detector swapped for a diode on ib_pd reads 2.87655 GHz again, while the ring deck with
   ib_pd held at the detector's pin voltage does not move. The detector's activity on its bias pin
@@ -332,6 +335,14 @@ were retired with the two-run form; the table is kept as the record of the swap.
   higher after 16 ns, and ib_dco 0.06% lower), which the stand-in, having no bias input, cannot see.
   Fix: the settling run's table is moved onto the whole top's measured frequency at every corner, as
   the transistor run's was at tt. Open: the coupling itself, a matter for the bias and the detector.
+- **At ff_cold the fit ran 12 codes (0.41 MHz) below the whole top** (standin_offset_codes -12.17),
+  and there the detector is not the cause (one-off copies of the decks as above): the whole top with
+  the detector swapped for a diode reads
+  2.8752 GHz from 50 to 150 ns, as the whole top does, against the ring deck's steady 2.8745 GHz at
+  band 9, fine 741. The whole top takes 176 time points a nanosecond there against the ring deck's 143
+  (5.7 against 7.0 ps on average, at the same 7 ps limit), so the trapezoidal rule's phase error, which
+  reads a ring low, is smaller in it. The move onto the whole top's frequency takes this in too, so the
+  settling run follows the top as the transistor runs simulate it.
 
 ## DTC gain loop, gain calibration and registers (RTL)
 - **G walked to a rail at 28 + 2^-10** (from -30% to 64.0, from +30% to 250.0) while 28.75 converged.
