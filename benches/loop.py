@@ -673,8 +673,8 @@ def main():
         raise BenchError(f"alignment {tag} did not converge: {error * 1e12:.2f} ps against {target * 1e12:.1f}")
 
     # The stand-in takes no bias, but in the whole top the detector's bias pin moves the shared bias and
-    # with it the ring (0.6 MHz at ss_hot), so the table is moved onto the top's frequency, measured
-    # from its ring's edges, at every corner.
+    # with it the ring (0.6 MHz at ss_hot), and the top's decks take shorter steps (0.4 MHz at ff_cold),
+    # so the table is moved onto the top's frequency, measured from its ring's edges, at every corner.
     trim.finish()
     top_waves = saved_table(work, "trim", top_vectors + ring_vectors)
     ring_t, ring_p = top_waves["v(xtop.o0p)"]
