@@ -1,5 +1,75 @@
 # sprigclk benches
 
+## Closed loop (loop)
+
+`benches/loop.py` runs the loop in the two-run form at one corner. The settling run has the DCO, its
+buffers and the divider as the stand-ins of `benches/behav`, with the DTC, detector, reference receiver
+and bias on transistors and the RTL co-simulated. It starts 50 ps from lock in the x8 gear and runs
+until the gear has tracked 16 cycles and then 40 more, which lock_error_ps judges. At tt a second run has
+every block on transistors for ten reference cycles, started in lock with a 20 ps phase step.
+
+### Stand-ins
+
+| stand-in | model | set from |
+|---|---|---|
+| dco | frequency through a six-point table of the fine code (the band held), one pole after a code change, a phase jump in proportion to the code change; ring outputs held still | the fine table and the code step of the ring as the top loads it, at the corner, the table moved onto the whole top's frequency |
+| div | N = 16 + p latched at the div_out rising edge; psi integrates f / N and the dco's jump over N; div_out high from each whole psi for (8 + p mod 8) / N of the period, through the transistor divider's two output inverters | the dco stand-in; psi0 from the whole top's divided edges (tt) |
+| divbuf, phbuf | a fixed tanh of the input, 300 mV of swing behind 200 ohm, 15 fF at the input | not fitted: their inputs are the dco stand-in's still outputs, so they carry no timing and only keep the top's wiring |
+
+The fits run on the ring as the top loads it (`TOP_RING`): bias, the four divider buffers with their
+6 fF stubs, circuits/div.sp at p = 12 on the first one, and the eight phase buffers into `lane_rc`. The divider itself is used because `divck_load` under-loads its buffer. With the fixture
+the stand-in ran 4.96 MHz (137 codes) above the whole top at tt (doc/failures.md). The band search
+reads five bands at fine 1024 and the two around the target at fine 512 and 1536. The fine table then
+reads six codes over 511 around the estimate, on both sides of its nearest carry, each after 6 ns
+(15 ns for the first) in a 2.5 ns window, and steps back to the first code.
+
+`code_step` (meas/cycles.py) fits that last step. The count of ring crossings is a line over the window
+before the change, and after it the line at the new frequency (read from 4 ns on) less a first-order
+lag with a free jump at the change. The lag's time constant is dco_settle_ns. The jump is carried as
+ring cycles per fine code, because the fit sees one step of 511 codes, and is printed as
+dco_jump_fs_per_code (positive when a rising code moves the ring's phase ahead). The jump's size
+depends on the time step (doc/failures.md), and the fit and the transistor runs share the 7 ps step.
+
+The whole top runs open loop for 4.6 reference cycles at the band search's code (fine_trim), beside
+the fine table, at every corner. Its ring's frequency from the third reference cycle on, against the
+fitted table at the same code, gives standin_offset_codes (meas/cycles.py): the difference over the
+table's mean step, positive when the fit runs high. The table is then moved by that difference
+(standin_shift_mhz) for the settling run, and fine_preset is the moved table's code for 2.875 GHz.
+The move is needed because the stand-in takes no bias, while in the whole top the detector's bias pin
+moves the shared bias and with it the ring: with the detector replaced by a diode on ib_pd the whole
+top reads the fit's frequency (doc/failures.md). At tt the same run then places the stand-ins on the
+top's divided edges for the transistor run's alignment, which starts at fine_preset too.
+
+Every deck with a transistor ring takes a 7 ps step and the settling deck 50 ps. The code lines hold
+the logic's reset values in the operating point and through the bridges' first edge. The bench starts
+at most two ngspice runs at once.
+
+| figure | meaning |
+|---|---|
+| band, fine_preset | the band and the fine code the moved table gives for 2.875 GHz |
+| fine_step_khz, beta_lsb, ki_lsb | the table's mean step over 511 codes, and the gains set from it |
+| dco_settle_ns, dco_jump_fs_per_code | the ring's settling after a code change and its phase jump |
+| dtc_lsb_ps, g_preset | the DTC's step between codes D_OFF and D_OFF + 128, and G's preset |
+| f_top_ghz, standin_offset_codes, standin_shift_mhz | the whole top's frequency open loop at fine_trim, the fitted table's distance from it, and the move |
+| standin_offset_ps, standin_spread_ps | at tt, the divider stand-in's placement on the top's divided edges |
+| lock_error_ps, settled_cycle, settling_x1_cycle | peak error over the last 40 cycles, the cycle from which it stays within 15 ps, and the shift to x1 |
+| count_errors, sign_errors, transistor_step_ps | at tt, the transistor run's periods off their modulus, corrections of the wrong sign, and its step |
+
+### Results
+
+From `signoff sim signoff/sprigclk.toml loop --corner CORNER` at commit 3a85ee3 (schematic), one corner
+at a time on a shared 8-core host, the bench holding two cores.
+
+| corner | band, fine_preset | fine step | settling, jump a code | standin_offset_codes | standin_shift_mhz | lock_error_ps | wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 34, 1304 | 36.1 kHz | 0.94 ns, -22.6 fs | 0.69 | -0.025 | 9.29 ps | 9.5 min |
+| ss_hot | 58, 1063 | 37.6 kHz | 1.20 ns, +6.85 fs | 16.96 | -0.638 | 9.43 ps | 7.2 min |
+| ff_cold | 9, 741 | 33.8 kHz | 0.66 ns, -14.7 fs | -12.17 | +0.412 | 2.18 ps | 9.1 min |
+
+At tt the transistor run counts no period off its modulus and no correction of the wrong sign, with a
+15.5 ps step against the 20 ps asked. The jump is one change's, and at ss_hot it has the other sign.
+Before these stand-ins the same bench gave 6.44, 9.58 and 5.75 ps (CI on a clean clone of d7d3890).
+
 ## DCO tuning (dco_tune, dco_fine)
 
 Both decks run the ring of `benches/dco_rig.sp`, which carries every load the ring sees: the four

@@ -331,6 +331,46 @@ were retired with the two-run form; the table is kept as the record of the swap.
   keeps the DTC output edges within 0.3 ps of the 5 ps run and takes about 2 s. Runs with a ring take
   7 ps (50 steps a DCO cycle) in every deck of the bench, so their fits and runs share one numerical
   frequency error (about 0.1%, 3.4 MHz at tt against 5 ps).
+- **The settling run's DCO stand-in ran 137 codes (4.96 MHz) above the whole top** at tt (band 34: the
+  ring deck's table put 2.875 GHz at fine 1169, the whole top at 1306). Cause: the fit's ring deck
+  loaded the divider buffer with divck_load, which under-loads it, and the whole top's open-loop run
+  moved only the transistor run's stand-in. Fix: every ring deck of the loop bench carries
+  circuits/div.sp on the buffer (`TOP_RING`), and the open-loop run, now made at every corner, gives
+  standin_offset_codes: 0.69 at tt (`signoff sim signoff/sprigclk.toml loop --corner tt` at commit
+  3a85ee3, schematic).
+- **The fitted phase jump at a code change was dropped:** the fit took it as a free offset and returned
+  the time constant alone. Fix: `code_step` (meas/cycles.py) returns the jump, and the DCO stand-in
+  carries it as ring cycles per fine code (-22.6 fs a code at tt, 11.6 ps for the fit's 511-code step
+  down).
+- **The divider stand-in's div_out was high a quarter of the period** against 43 to 47% in the
+  transistor divider, whose last cell holds it for one ck8 period. Cause: the latch race fix above took
+  a quarter for the transistor's high time. Fix: high for (8 + p mod 8)/N of the period. p, written
+  5.7 ns or more after a rising edge, still reaches the latch after the fall (4.2 to 4.9 ns).
+- **The placed stand-ins then missed the transistor top by 120 ps** (tt: the transistor run started
+  -98.8 ps from lock against its 20 ps step). Cause: the bridges from the logic start at 0 V in the
+  operating point and take their 80 ps edge to reach the reset values, so every code line fell to 0 at
+  time 0. The placement run's div_out now started high, so the stand-in's latch took that glitch (N at
+  26.1 instead of 28), and the phase jump took the glitch of the fine code. Fix: the lines hold the
+  reset values until 0.2 ns. The step then read 15.7 ps in a development run at tt, and 15.5 ps at
+  commit 3a85ee3.
+- **With the divider in the fit, the stand-in still ran 17 codes (0.64 MHz) above the whole top at
+  ss_hot** (standin_offset_codes 16.96; 0.69 at tt). Cause: the detector (schematic, one-off copies of
+  the bench's trim and ring decks at commit 3a85ee3, not in the repository). The ring deck with the
+  divider reads 2.87655 GHz at band 58, fine 1089, and the whole top 2.87600 GHz, but the whole top
+  with the detector swapped for a diode on ib_pd reads 2.87655 GHz again, while the ring deck with
+  ib_pd held at the detector's pin voltage does not move. The detector's activity on its bias pin
+  reaches the shared bias (in the top the core's vb sits 0.19 mV lower and the gate line g 0.22 mV
+  higher after 16 ns, and ib_dco 0.06% lower), which the stand-in, having no bias input, cannot see.
+  Fix: the settling run's table is moved onto the whole top's measured frequency at every corner, as
+  the transistor run's was at tt. Open: the coupling itself, a matter for the bias and the detector.
+- **At ff_cold the fit ran 12 codes (0.41 MHz) below the whole top** (standin_offset_codes -12.17),
+  and there the detector is not the cause (one-off copies of the decks as above): the whole top with
+  the detector swapped for a diode reads
+  2.8752 GHz from 50 to 150 ns, as the whole top does, against the ring deck's steady 2.8745 GHz at
+  band 9, fine 741. The whole top takes 176 time points a nanosecond there against the ring deck's 143
+  (5.7 against 7.0 ps on average, at the same 7 ps limit), so the trapezoidal rule's phase error, which
+  reads a ring low, is smaller in it. The move onto the whole top's frequency takes this in too, so the
+  settling run follows the top as the transistor runs simulate it.
 
 ## DTC gain loop, gain calibration and registers (RTL)
 - **G walked to a rail at 28 + 2^-10** (from -30% to 64.0, from +30% to 250.0) while 28.75 converged.
@@ -703,6 +743,6 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **divck_load under-loads the divider buffer.** The ring deck reads 2.87561 GHz at band 34, fine 1190,
   tt, with divck_load on the divider buffer, and 2.87077 GHz with circuits/div.sp in its place; the
   whole top reads 2.87081 GHz (runs ra, rb and lt1, schematic). The fixture stands for an older
-  divider input. The loop bench measures the top's own frequency, so its runs are not affected; dco_tune
-  and dco_fine read about 0.17% high (range_high keeps 4% of margin at ss_hot). Open: the fixture is to
-  follow the divider's input stage.
+  divider input. The loop bench's fits now carry the divider itself; dco_tune, dco_fine and bench
+  model read about 0.17% high (range_high keeps 4% of margin at ss_hot). Open: the fixture is to follow
+  the divider's input stage.
