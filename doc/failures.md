@@ -199,6 +199,16 @@ were retired with the two-run form; the table is kept as the record of the swap.
   (-99.3) and the bias line (-103.8), all but the last fixed by the ring's power and swing, which the
   13 mW budget and the RC-limited amplitude (0.36 V) hold. Pending with that breakdown.
 
+- **Bandwidth 1.95 MHz at ss_hot** (word 28 + 2^-10, under the 2 MHz row) and 3.26 MHz at tt (word
+  28.0) with the new fine bank (bench model at commit 162d5e4, model on the schematic's parameters).
+  Cause: without its MIM to vss an attenuation node's total capacitance moves 1.55x as its units go
+  out, so the fine step grows 1.6x across a node, and the loop-gain calibration, which reads the
+  detector's gain through the DTC, cannot see the local step at the word's code. Fix: the calibration's
+  target 3% higher (KT 1526, f_u 2.06 MHz): 2.16 to 3.81, 2.06 to 2.92 and 2.20 to 3.46 MHz over the
+  words at tt, ss_hot and ff_cold (`sprigmodel FILE --seed 1` on the same parameter files). At 6% and
+  12% higher the fastest word at tt read 4.07 and 4.86 MHz. Open: a linear fine node, or a gain
+  scaled by the local step, would narrow the spread; the margin is 3% at the low end and 5% at the top.
+
 ## Loop bench on transistors
 - **Phase alignment did not converge in four runs:** the first active cycle's error moved only about
   0.77 ps per ps of reference delay (the divider's reset periods are fixed in time while the logic's
