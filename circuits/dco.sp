@@ -65,18 +65,19 @@ Xu x line vdf vss dco_fine m=128
 .subckt dco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0
 + ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
 + fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib vddh vdd vss
-* reference: 100 uA through two diodes into 4.5 k of degeneration (0.45 V); the second diode
+* reference: 100 uA through two diodes into 4.5 k of degeneration (0.45 V); the first diode
 * stands for the follower's Vbe, and the pin sits 2.03 V up (tt), 2.15 V (ff_cold)
-XQD ib ib rd vss npn13G2 Nx=1
+XQD ib ib rd vss npn13G2 Nx=4
 XQR rd rd er vss npn13G2 Nx=1
 XRER er vss vss rppd w=1u l=17.4u
-* mirror line filter, 100 k and 9.8 pF (160 kHz): the bias block's noise and the reference's would
+* mirror line filter, 50 k and 20 pF (160 kHz): the bias block's noise and the reference's would
 * otherwise move all four tails together
-XRF ib tbf vss rhigh w=0.5u l=31u
-XCF tbf vss cap_cmim w=80u l=80u
-* follower: the tails' base current comes from it, not through the filter
-XQF vddh tbf tb vss npn13G2 Nx=1
-XRB tb vss vss rhigh w=0.5u l=9.1u
+XRF ib tbf vss rhigh w=0.5u l=15.4u
+XCF tbf vss cap_cmim w=114u l=114u
+* follower: the tails' base current comes from it, not through the filter; Nx=4 and rppd for its
+* emitter keep the 1/f noise on tb low, where 1 mV moves the ring about 2 MHz
+XQF vddh tbf tb vss npn13G2 Nx=4
+XRB tb vss vss rppd w=0.5u l=58u
 XCT tb vss cap_cmim w=25u l=25u
 * vxb, the hold devices' gates: follower from tb into a divider to about 0.31 V, quiet and free
 * of vdd; its collector on vddh, as tb sits 1.26 V up (tt) and would saturate it on vdd
