@@ -201,9 +201,10 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **The mirror line's 1/f noise rose with its filter** (1/f^3 corner 33, 194 and 18 kHz at tt, ss_hot
   and ff_cold, bench model at commit 162d5e4, against 7, 13 and 5 kHz for the landed ring). Cause: the
   follower's base current now passes the filter's 100 kohm, and its emitter resistor is rhigh with 42
-  uA through it, both 1/f sources on tb, where 1 mV moves the ring about 2 MHz. Open: a larger
-  follower and a lower filter resistance with more capacitance, the emitter resistor in rppd; it keeps
-  the DCO's in-band share of sigma_df high, so `sdf_growth_pi` stays pending.
+  uA through it, both 1/f sources on tb, where 1 mV moves the ring about 2 MHz. Fix: the follower
+  Nx=4 with its matching diode, its emitter resistor in rppd, and the filter 50 k with 20 pF: 1/f^3
+  corner 17.7 kHz at tt and 32 kHz at ss_hot (bench noise on commit 22a4904's netlist), L(1 MHz)
+  -90.07 and -88.60 dBc/Hz.
 
 - **Bandwidth 1.95 MHz at ss_hot** (word 28 + 2^-10, under the 2 MHz row) and 3.26 MHz at tt (word
   28.0) with the new fine bank (bench model at commit 162d5e4, model on the schematic's parameters).
