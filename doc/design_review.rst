@@ -32,7 +32,7 @@ Plan (R1 to R12)
      - Counter done (RTL): at 459.5 and 460.5 counts a 128-cycle window, every count is a neighbour and equals the edges in its window, and at +-1.5 counts the decision is right at every phase. Cold start in tb_sprig_core's own event model (commit 35ca16c): 4 words from 28.0 to 30.0 at 8 phases lock in 4.15 to 5.35 us, 24 words from 29.08 to 30.0 in 3.90 to 5.39 us. In the model on the schematic's parameters, 136 starts a corner: row M2.
    * - R3 the jitter sets the bandwidth, about 1.5 MHz with the DCO at -82 dBc/Hz
      - high
-     - A background loop-gain calibration scales beta and ki to hold f_u at 2.0 MHz (2.06 MHz since the fine bank's step spread, doc/failures.md), and the DCO is budgeted at -92 dBc/Hz at 1 MHz.
+     - A background loop-gain calibration scales beta and ki to hold f_u at 2.0 MHz (2.03 MHz since the fine bank's step spread, doc/failures.md), and the DCO is budgeted at -92 dBc/Hz at 1 MHz.
      - Model sweep of L(1 MHz) with and without the loop-gain calibration
      - Calibration built (rtl/loop_gain_cal.sv, tb_loop_gain_cal: the loop's K_bb x beta_eff within 0.96 to 1.05 of its target at 2 and 6 ps of detector noise). ``make model-r3`` on the nominal parameters: at -100 dBc/Hz 3.55 MHz with the calibration and 11.2 MHz without; at -85 dBc/Hz the first logic did not hold lock. The DCO's estimate is -87.4 dBc/Hz at tt, -85.1 at ss_hot and -88.7 at ff_cold (schematic, ``make noise``), above the -92 budget. In CI's sign-off (bench model at every corner, clean clone of d7d3890, the model on the schematic's parameters with the calibration on) bandwidth is 2.70, 3.53 and 2.64 MHz at tt, ss_hot and ff_cold (the word farthest from 3 MHz) and jitter 4.44, 5.63 and 4.35 ps (an estimate from .noise and the ring's ISF): both rows met with the DCO 5 to 7 dB above its budget.
    * - R4 tuning span lost at ss_hot (bands off) and ff_cold (bands on)

@@ -7,7 +7,7 @@
 namespace {
 // design targets the gains are set from, with the corner's own fine step
 constexpr double SIGMA_T_BUDGET = 3e-12;
-constexpr double F_U = 2.06e6;
+constexpr double F_U = 2.03e6;
 }
 
 Setup setup_for(const Tuning& tuning, double word, double f_ref) {

@@ -2,7 +2,7 @@
 module loop_gain_cal #(
   parameter logic [14:0] SEED      = 15'h2B5D,
   parameter int          WIN_SH    = 11,
-  parameter logic [11:0] KT_TARGET = 12'd1526,
+  parameter logic [11:0] KT_TARGET = 12'd1504,
   parameter logic [7:0]  GAIN_MIN  = 8'd16
 ) (
   input  logic              clk,

@@ -2,7 +2,7 @@
 // loop_gain_cal driven by a detector whose sign depends on the dither of the code it judges: bb sampled
 // at edge k judges the code taken at edge k - 1, which carried the dither the block held before that edge
 module tb_loop_gain_cal;
-  localparam real KT = 1526.0 / 16.0;    // target K_bb T_dco
+  localparam real KT = 1504.0 / 16.0;    // target K_bb T_dco
 
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;

@@ -211,7 +211,7 @@ The code, the edge it delays and the decision that judges it are three logic edg
 G adapts by sign-data LMS. On each edge with lms_en high, frac_zero low and the judged code not
 clipped, G moves by -2^-mu e h codes, where h is the judged residue high-passed as the loop's own
 phase-error response passes it, h_k = (7/8) h_(k-1) + r_k - r_(k-1) (one pole at 2.1 MHz, near the
-loop's 2.06 MHz unity gain). G falls when the code was late (e = +1) on a rising h. Near an integer word
+loop's 2.03 MHz unity gain). G falls when the code was late (e = +1) on a rising h. Near an integer word
 the loop tracks the slow ramp of the residue's error, so e carries the gradient only for the few cycles
 after each wrap, where h is large; over the ramp h is small and its mean over a period is zero, so a
 bias of e (a drifting DCO) moves G by nothing. The step is mu = 3 (1/8 code per unit h) after reset.
@@ -305,8 +305,8 @@ For a gaussian time error of rms sigma_0 at the detector, m = erf(a) with a = LS
 while the loop's small-signal gain with the dither present is K_bb = c / LSB_t, c = (2/sqrt(pi)) a
 (3/4 + exp(-a^2)/4). A 17-point table maps m to c (c/m is 1.00 at small m and 1.08 at m = 0.75).
 Because G = T_dco / LSB_t, K_bb T_dco = c G, and the DTC's step cancels. The new gain is the mean of
-the old and 64 KT / (c G), where KT = 95.4 is the K_bb T_dco that gives f_u = K_bb T_dco beta Delta_f /
-(2 pi) = 2.06 MHz at beta = 3.75 LSB and the 36.2 kHz fine step of the first ring at typical. A value above 255, below 16,
+the old and 64 KT / (c G), where KT = 94.0 is the K_bb T_dco that gives f_u = K_bb T_dco beta Delta_f /
+(2 pi) = 2.03 MHz at beta = 3.75 LSB and the 36.2 kHz fine step of the first ring at typical. A value above 255, below 16,
 or m <= 0 (no correlation, or cal_en without dither_en) holds the gain at the limit and sets cal_range
 until a later window falls in range.
 

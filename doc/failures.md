@@ -211,11 +211,12 @@ were retired with the two-run form; the table is kept as the record of the swap.
   Cause: without its MIM to vss an attenuation node's total capacitance moves 1.55x as its units go
   out, so the fine step grows 1.6x across a node, and the loop-gain calibration, which reads the
   detector's gain through the DTC, cannot see the local step at the word's code. Fix: the calibration's
-  target 3% higher (KT 1526, f_u 2.06 MHz): 2.16 to 3.81, 2.06 to 2.92 and 2.20 to 3.46 MHz over the
-  words at tt, ss_hot and ff_cold (`sprigmodel FILE --seed 1` on the same parameter files). At 6% and
-  12% higher the fastest word at tt read 4.07 and 4.86 MHz. Open: a linear fine node, or a gain
-  scaled by the local step, would narrow the spread; the margin is 3% at the low end and 5% at the top.
-
+  target 1.5% higher (KT 1504, f_u 2.03 MHz), set against the spread at all three corners: 2.08 to
+  3.37, 2.61 to 3.30 and 2.31 to 3.70 MHz over the words at tt, ss_hot and ff_cold (`sprigmodel FILE
+  --seed 1` on bench model's files of commit 22a4904). KT 1482 left 2.008 MHz at tt, 1526 reached
+  3.94 MHz at ff_cold, and 1571 and 1660 reached 4.07 and 4.86 MHz at tt: a word's bandwidth moves by up
+  to 17% for 3% of target. Open: a linear fine node, or a gain scaled by the local step, would narrow
+  the spread; the margin is 4% at the low end and 7.5% at the top.
 ## Loop bench on transistors
 - **Phase alignment did not converge in four runs:** the first active cycle's error moved only about
   0.77 ps per ps of reference delay (the divider's reset periods are fixed in time while the logic's

@@ -81,7 +81,7 @@ taken once the lock flag rises.
 ## Gains
 
 beta is set from the corner's own mean fine step of the band used: the proportional kick
-df_p = 2 pi sigma_t f f_u / sqrt(2/pi) for sigma_t = 3 ps and f_u = 2.06 MHz, beta = df_p / step in
+df_p = 2 pi sigma_t f f_u / sqrt(2/pi) for sigma_t = 3 ps and f_u = 2.03 MHz, beta = df_p / step in
 1/8 LSB, ki = beta / 64 in 2^-10 LSB units, a = 1/2. The loop-gain calibration then scales both, and
 the figures use beta and ki as STATUS2's gain leaves them.
 
