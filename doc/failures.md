@@ -217,6 +217,7 @@ were retired with the two-run form; the table is kept as the record of the swap.
   3.94 MHz at ff_cold, and 1571 and 1660 reached 4.07 and 4.86 MHz at tt: a word's bandwidth moves by up
   to 17% for 3% of target. Open: a linear fine node, or a gain scaled by the local step, would narrow
   the spread; the margin is 4% at the low end and 7.5% at the top.
+
 ## Loop bench on transistors
 - **Phase alignment did not converge in four runs:** the first active cycle's error moved only about
   0.77 ps per ps of reference delay (the divider's reset periods are fixed in time while the logic's
