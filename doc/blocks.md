@@ -17,6 +17,9 @@ specification's limits are in `signoff/sprigclk.limits.toml`.
   resistor that sets a current, so that swing = I x R tracks the resistor corner). Capacitors:
   `cap_cmim`. MOS: `sg13_lv_nmos`/`sg13_lv_pmos` (1.2 V) and `sg13_hv_nmos`/`sg13_hv_pmos`
   (thick oxide, 2.5 V nodes).
+- No HBT sees more than 1.6 V from collector to emitter at vddh 2.625 V and 125 C (BVceo of `npn13G2`
+  is about 1.7 V), and the base current of a device that sets a bias line never reverses; bench
+  `stress` checks both with every block running (doc/benches.md).
 - No LV device sees more than 1.32 V across any two terminals. A 2.5 V node meets an LV device only
   through a MIM capacitor or a thick-oxide device.
 - Every MOS instance gives its junction areas and perimeters (`as ad ps pd`): one finger of width W has
@@ -82,7 +85,8 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
 
 ## Divider
 
-- N = 16 + p, p = p[3:0]; in use p = 12, 13, 14 (N = 28, 29, 30); p = 0 for the band search (N = 16).
+- N = 16 + p, p = p[3:0]; in use p = 12, 13, 14 (N = 28, 29, 30), 11 and 15 (N = 27 and 31) in the
+  integer words' edge pairs, and p = 0 for the band search (N = 16).
 - `div_out` and `ck8` are CMOS (0 to `vdd`). `ck8` is the third 2/3 cell's output made CMOS:
   (2 + p3) pulses a divider period, f/8 only when p = 0.
 - div_out is high for at least 1 ns of each period.
@@ -120,6 +124,115 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
 
 - `ref_in` arrives from a 50 ohm source. `ref_ck` is CMOS and rises with `ref_in` (non-inverting).
 - Bench source: a 100 MHz square wave, 0 to 0.8 V open-circuit, 100 ps 10-90% edges, behind 50 ohm.
+
+## Circuits
+
+Each file in `circuits/` gives the reasons for its sizes beside the devices; the working of each block
+is given here.
+
+### Bias
+
+A Brokaw pair on a PMOS mirror. q1 and q2 (eight times q1's area, emitter resistor r1) share the base
+node vb, and m3 (a diode, on q2) and m4 (on q1) compare their collector currents at d. d drives q5,
+whose collector pulls the diode md, and mp, a copy of md, feeds vb through r3. The loop settles where
+the two collector currents are equal: I_c = dVbe / r1 (PTAT) and vb = Vbe(q1) + 2 I_c r2 = VBG, flat in
+temperature. mp (four units) then carries VBG / r3 = 100 uA, md 25 uA, and each output, n copies of md on
+the filtered gate line g, sources n x VBG / (4 r3) from vddh. The inverting stage q5 leaves the bandgap
+as the only operating point besides zero: a high vb pulls d down and turns mp off. The start-up copies
+q2's current (sd1) against a weak sink (sd2); while the core runs below 8 to 35% of its current, sn
+stays low and su3 injects 28 to 63 uA into d. The block runs from vddh alone with thick-oxide devices
+and HBTs; vdd is not used.
+
+### Divider clock buffer and phase buffers
+
+Four divbufs load the ring: the one on stage 0 drives the divider's clock pair, and biased replicas on
+stages 1 to 3 give every ring node the same load. outp follows inp. Each draws 0.3 mA from vddh with
+its ib (0.75 mW). One phbuf serves each phase: its input is a ring node pair (0.3 to 0.5 V a side), its
+output four lane sampler pairs and their wire (about 110 fF a side), and it draws 0.7 mA with ib. Its
+swing is the tail current times RL, about 26 ib x RL, so it holds over the resistor corner; the ratio
+falls about 17% from -40 to 125 C because the tail runs at 6.5 times the reference's density.
+
+### Divider
+
+Four 2/3 cells form a modulus chain. Cell k is clocked by the output F of cell k-1 (cell 1 by ckp and
+ckn), and its modulus output M goes back to cell k-1 as that cell's modulus input. On each rising edge
+of its clock a cell sets F to not F and not (M and p_k), so it divides by 2, or by 3 once when M and
+p_k are both high, and M to F and mod_in (mod_in of cell 4 is 1). The chain divides by 16 + 8 p3 + 4 p2
++ 2 p1 + p0.
+
+Cells 1 to 3 are HBT CML on vddh, two flip-flops of two latches each and a swallow gate for M and p_k.
+Cell 4 is TSPC on vdd, clocked by ck8, the third cell's F made CMOS. div_out is M of cell 4, high for one
+ck8 period (8 to 15 input cycles), its rising edge one TSPC stage after a ck8 rising edge. Before that
+edge every cell has divided by 2 for at least 14 input cycles (the swallows fall 8 to 15 cycles after
+the previous edge), so the delay from the input does not depend on p. The mod_in of cell 3 is F of
+cell 4 at level A, held in a CML latch that closes when F3 rises (the edge at which M takes F), so F4
+has a whole ck8 period to arrive.
+
+p enters through inverters on vdd and is held by latches that are transparent while F of cell 4 is
+high, the ck8 period that ends at the div_out rising edge. They hold from that edge through every use of
+p, 8 to 15 cycles after it, so the value on the p lines at a div_out rising edge sets the period that the
+edge starts. p0 to p2 reach the CML cells as static levels from dividers of vddh, switched by
+thick-oxide devices.
+
+| level | high | low | drives |
+|---|---|---|---|
+| A | vddh | vddh - 0.35 V | latch data inputs, against vref = vddh - 0.175 V |
+| B | level A less one Vbe (emitter followers), about 1.65 V | about 1.3 V | clock pairs, the swallow gates' lower pairs |
+| C | 0.6 of level B, about 1.0 V | about 0.8 V | ck8's comparator |
+
+The master latches take two single-ended level-A inputs against vref (an ECL NOR), which folds the
+cells' gating into the latches without a third level of series gating. ib (50 uA) meets a
+diode-connected `npn13G2` on 3 k of `rppd`; every tail is an Nx = 1 device with m units of the same
+resistor in parallel, so it carries m x 50 uA. Loads are `rppd` 0.5 um wide, 140 ohm + 508 ohm/um x l.
+
+In reset, cell 1 is cleared through a third input of its F master from rsa, a level-A reset retimed on
+the input clock (rs1), and cells 2 and 3, whose clock stops in reset, through a device on each slave's
+tail driven by rr (2.0 V in reset, 0.95 V running). Cells 2 and 3 are released first (rr settles in
+about 0.3 ns), cell 1 about 1 ns later, so F1's first rising edge finds them running. Cell 4 is cleared
+by pull-ups on its two TSPC outputs.
+
+### DTC
+
+On a rising edge of `in`, the node ns falls as an RC discharge through the resistor rdis into the node
+charge Q0(V) + d x dQ(V), dQ being one unit cell's switched charge. The current through rdis depends on
+the node voltage alone, so the time to any level of ns is linear in d, and the comparator on ns gives
+the delayed edge. The resistor sets the slope, so the LSB moves only 1.3 times from ff_cold to ss_hot.
+Bit k is 2^k identical unit cells. A unit is a pMOS whose source and drain sit on ns, its gate held at
+vss (on: its channel charge from vdd down to the threshold is dQ) or at vdd (off) by the cell's own
+inverter, the CMOS gate that takes the code line (0.75 um of gate a cell, 1.6 fF; 208 fF on d7). Only
+the rising edge is linear; the falling edge only has to pass.
+
+### Detector
+
+dtc_out and ref_ck each set an edge flag, a NAND latch set by a short pulse at the pin's rising edge and
+cleared by a pulse at ref_ck's falling edge, half a period from the sampling edge. The master latch
+samples flag D, not the level of dtc_out, so it reads a lead exactly when dtc_out rose in the half period
+before ref_ck, whatever the divider's duty (dtc_out is high 3.9 to 5.0 ns at N = 28 to 30). Flag R is
+the same circuit on ref_ck, so the two set paths and the converters' input waveforms near lock match and
+their delays cancel.
+
+Converters R and D are the same circuit: an LV nMOS pair compares the flag with vref = vdd/2 and steers
+current through `npn13G2` cascodes into `rppd` loads on vddh, 0.22 V down on the conducting side. The
+pair has an `rppd` tail, so it works as a comparator whose crossing is where its input passes vdd/2. The
+clock path has one stage that the data path lacks, the followers that shift the clock down to the
+latches' lower pairs, and a copy of the master's track stage as its buffer. What is left (the followers
+and the latch's aperture) is centred by a MIM on converter D's outputs, an RC delay that grows at
+ss_hot as the clock's lag does. The master tracks converter D while ref_ck is low and holds from its
+rising edge, the slave passes the master while ref_ck is high, and two follower stages and an nMOS
+comparator on vdd make bb, which changes about 0.5 ns after a ref_ck rising edge.
+
+ib (50 uA) meets a diode-connected `npn13G2` on 3 k of `rppd`, so the pin sits about 0.9 V above vss.
+Every tail and sink mirrors it: m parallel units with the degeneration divided by m, and a smaller
+current I takes R = (0.15 V + VT ln(50 uA / I)) / I.
+
+### Reference receiver
+
+ref_in is terminated in 50 ohm and AC-coupled through 1 pF into four inverters tapered to ref_ck. A
+replica of the first inverter's unit, its input on its output, sits at that inverter's switching point,
+and 5 kohm brings the point to the inverter's input, so the coupled swing (+-0.2 V) is centred on the
+threshold at every corner and the duty stays at 50%. The droop decays towards the threshold, not a rail,
+so 5 ns of RC is enough: by the tenth edge (100 ns) the delay is within 0.01 ps of its final value.
+The power is the replica's crowbar current (about 15 uA) and the switching of 30 fF, 0.04 mW at tt.
 
 ## Logic timing
 
