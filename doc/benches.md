@@ -106,6 +106,56 @@ at each corner, schematic), in 5 s a corner, where the whole table took 7.2 to 7
 (clean clone of d488d2c). The table that the loop model reads, and
 its INL over the codes used, come from bench model.
 
+## HBT stress (stress)
+
+`benches/stress.sp` runs every block together, wired as `circuits/sprigclk_analog.sp` wires them
+(`tests/test_stress.py` holds the deck to the same instances, nodes and wire loads), with the lanes as
+`lane_rc`. The DCO is at band 34 and fine 1024, the DTC at code 4, the reference receiver takes the
+50 ohm bench source, and p goes from 11 to 12 at 36 ns, so every 2/3 cell's swallow gate holds both
+levels of its p bit in the window. ngspice finds no operating point for the whole top, so the bias
+starts on the full supplies, where its operating point is found with the rest unpowered, and every
+other block starts from copies of the supplies ramped from 0 in 2 ns, as in the divider benches; from a
+ramp the bias would take 0.55 to 0.75 us to settle. With the detector on the full supplies as well the
+operating point was not found at tt with vddh 2.625 V and 125 C. The record that is judged runs from
+35 ns to 61 ns. By 35 ns the ring's tails have heated (their Vce falls by 50 mV with a time constant
+near 4 ns) and the detector's cascode bias has settled: its time constant is about 6 ns, and at 25 ns
+it still read 30 mV of Vce high at ss_hot with vddh 2.625 V. The 26 ns hold two reference cycles and
+two divider periods at every corner (trap, 7 ps maximum step, 2 to 4 minutes a corner on one core).
+
+The deck writes that window as a binary raw file with every node voltage and the base currents of the
+bias devices: the mirror references of every block, the divider's vref device, the detector's cascode
+bias diodes, the DCO's vxb follower and the bandgap core. `benches/stress_vce.py` then reads the run's
+netlist (`meas/stress.py`): it follows the subcircuits down from each top-level instance of a block,
+takes each `npn13G2`'s collector and emitter as the flat node names ngspice gives them, and finds the
+largest difference over the record. A block with HBTs that shows none, a node without a vector, a
+base current for a device not in the netlist or missing from the record, and a short or garbled raw
+file fail the bench.
+
+| figure | meaning |
+|---|---|
+| vce_bias_v, vce_dco_v, vce_divbuf_v, vce_phbuf_v, vce_div_v, vce_bbpd_v | largest collector to emitter voltage of the block's HBTs over the window (the DTC and the reference receiver have none) |
+| vce_max_v | the largest of those |
+| ib_DEVICE_ua | mean base current of each bias device (ib_xdiv_xqvr_ua for xdiv.xqvr) |
+| ib_bias_min_ua, base_reversed | the smallest of those, and the number below zero |
+| f_dco_ghz, div_cycles, ref_period_ns | ring frequency over 40 cycles, the first whole divider period in ring cycles, the reference period |
+
+The log lists every device above 1.5 V. Figures from the schematic, `signoff sim benches/review.toml
+stress --corner C` with the `--at` overrides named (at the rule's condition, `make stress`):
+
+| run | vce_max_v | largest at | base_reversed |
+|---|---|---|---|
+| ff_cold, vddh 2.625 V, 125 C | 1.558 | detector cascode | 0 |
+| tt, vddh 2.625 V, 125 C | 1.565 | detector cascode | 0 |
+| ss_hot, vddh 2.625 V | 1.580 | DCO tails | 0 |
+| tt | 1.745 | detector, second CML-to-CMOS follower | 0 |
+| ss_hot | 1.504 | detector, second CML-to-CMOS follower | 0 |
+| ff_cold | 1.898 | detector, second CML-to-CMOS follower | 0 |
+
+At ff_cold with vddh 2.625 V and 125 C the blocks read 1.063 V (bias), 1.547 V (DCO), 1.460 V
+(divider buffers), 1.498 V (phase buffers), 1.495 V (divider) and 1.558 V (detector). The smallest
+bias device base current is 0.012, 0.034 and 0.004 uA at tt, ss_hot and ff_cold (the detector's
+cascode bias diodes); the divider's vref device reads 0.057, 0.140 and 0.017 uA.
+
 ## Noise (noise, and the noise part of model)
 
 `benches/model_noise.py` gives the noise parameters of the model's parameter file (the `noise` block

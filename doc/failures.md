@@ -70,6 +70,8 @@ were retired with the two-run form; the table is kept as the record of the swap.
   sign. Fix: 38 resistor units, not 19.
 - **0.1 V ripple at twice the clock on ib** coupled from the emitter node. Fix: 2.2 kohm / 150 fF filter.
 - **Tail Vce 1.59 V at ff_cold**, at the model's limit. Fix: 163 ohm in the tail collector.
+- **Tail at 1.61 V at ss with vddh 2.625 V and 125 C** (bench stress; 1.58 V at ff there): 163 ohm drops
+  0.1 V. Fix: 306 ohm (0.2 V), 1.53 V there and 1.50 V at ff, with the tail's Vcb 0.33 V at ff_cold.
 - **Bench:** `or` and `if` are control-language keywords (renamed); a shared start time paired one edge's
   20% crossing with another's 80% (each 80% search now starts at its own 20% crossing).
 
@@ -115,6 +117,20 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **Bench: the second pair of releases repeated the first pair's phases** (160 ns was 402.5 input periods
   after 20 ns, and a half period more was added), and `xdiv$c.rs1` read `$c.rs1` as one variable, so no
   releasing edge was found. Fix: 160 ns and 160.087 ns, and the differences taken as vectors first.
+- **HBTs over 1.6 V at vddh 2.625 V and 125 C** (bench stress, ff_cold there): the vref device at 2.30 V
+  with its base current reversed (-1.99 uA into the ib line that sets every tail; -0.53, -0.64 and
+  -0.58 uA at tt, ss_hot and ff_cold), the followers' sinks at 1.85 V and the swallow gates' p-side
+  device at 1.69 V while off. Cause: the vref device's collector sat at vref over an emitter at 0.15 V,
+  where its avalanche current outgrew its base current; the sinks' collectors sat at level B; an off
+  p-side device holds vddh less the tail node that the other side's base sets, and a collector resistor
+  drops nothing without current. Fix: 21 k in the vref device's collector (1.33 V, base current
+  +0.039 uA), 7.5 k in each sink's collector (1.49 V) and a cascode on vref over the p-side device
+  (1.09 V, the cascode 0.54 V). A first 18 k left the vref device's base current at +0.003 uA there,
+  and a first 6 k left the sinks at 1.59 V at ss with vddh 2.625 V and 125 C (1.52 V with 7.5 k).
+- **Slave reset devices of cells 2 and 3 at 1.72 V at tt and 1.87 V at ff_cold** (bench stress, -40 C
+  and 27 C): off, each holds level A's high over the tail node, two Vbe, which shrink at 125 C (1.50 V
+  at 2.625 V). Noted, not changed: the rule binds at 125 C, and a cascode on vref would forward-bias
+  the device's collector junction by 0.45 V in reset.
 
 ## DTC (circuits/dtc.sp)
 - **Switch above the resistor:** body effect took half the gate drive; high codes never tripped. Fix:
@@ -158,6 +174,21 @@ were retired with the two-run form; the table is kept as the record of the swap.
   capacitor on converter D, sized before the flags, was not re-centred; open.
 - **"Timestep too small" at a reference ramp** in the lead bench with a 10 ps maximum step (65.5 ns, at
   the start of a falling ramp of the source). Fix: 5 ps.
+- **Detector HBTs over 1.6 V at vddh 2.625 V and 125 C** (bench stress, ff_cold there): the followers'
+  sinks at 1.77 to 1.83 V, the clock buffer's tail at 1.78 V and the off cascodes at 1.70 to 1.74 V.
+  Cause: the sinks' collectors sit at the followers' outputs; the cascode bases, two Vbe and 0.22 V,
+  put the cascode emitters at 0.83 V at 125 C against 1.15 V at -40 C. Fix: collector resistors of
+  0.3 V on the sinks and the tail (1.48 to 1.50 V), and 0.35 of vddh's rest above the two Vbe on the
+  cascode bases, so the emitters hold 0.91 to 1.28 V over the corners and the cascodes 1.56 V. A first
+  0.38 brought the nMOS drains to 1.315 V at ff_cold, against the LV devices' 1.32 V. The zero moved by
+  +1.0 ps at every corner with it: -0.52, -3.60 and +2.49 ps at tt, ss_hot and ff_cold (bbpd_r5), so
+  ss_hot now keeps 1.4 ps of margin.
+- **The second CML-to-CMOS followers at 1.74 V at tt and 1.90 V at ff_cold** (collectors on vddh over
+  the nMOS gates). Noted, not changed: 1.49 V at 125 C, where the rule binds, and a collector resistor
+  on a follower would need a bypass MIM against its edge currents.
+- **The CML-to-CMOS nMOS gates at 1.45 V at vddh 2.625 V and 125 C** (bench stress), over the LV
+  devices' 1.32 V: two Vbe below the slave's high level, and Vbe is small there. Open: no corner
+  combines that supply and temperature, so the detector benches do not see it.
 
 ## DCO (circuits/dco.sp) and divider buffer (circuits/divbuf.sp)
 - **Tails starved 20% at ss_hot:** a 5 kohm filter on the tail mirror line dropped 50 mV of the tails'
@@ -170,6 +201,8 @@ were retired with the two-run form; the table is kept as the record of the swap.
   on every unit's channel node, so every element sees the same ground and edge.
 - **A symmetric ring rests at its DC point** in ngspice. Fix: every bench starts the ring with an `.ic`
   on stage 0 (o0p at vddh, o0n 0.3 V below); the loop bench carries it into its initial conditions.
+- **Divider buffer's tail at 1.75 V at vddh 2.625 V and 125 C** (bench stress): its collector sits on the
+  pair's emitter node. Fix: 1.3 k in the tail's collector (0.33 V), 1.46 V.
 
 ## Loop bench on transistors
 - **Phase alignment did not converge in four runs:** the first active cycle's error moved only about
@@ -615,6 +648,20 @@ were retired with the two-run form; the table is kept as the record of the swap.
   at 64 cycles instead of 128 (a copy of rtl/sequencer.sv outside the repository, the model on the same
   three parameter files): the medians fell to 6.9, 7.3 and 7.5 us, but the worst start at tt rose to
   17.7 us and one start at ss_hot did not lock, since the fine preset's error doubles. Not taken; open.
+
+## HBT stress bench (benches/stress.sp)
+- **No operating point for the whole top**, as in the loop bench, and from supplies ramped at time 0 the
+  bias takes 0.55 to 0.75 us to settle. The bias and the detector on the full supplies beside the rest
+  unpowered found it at three corners but not at tt with vddh 2.625 V and 125 C (NaN in the thermal
+  nodes), nor with the DTC and the reference receiver powered too at ss_hot. Fix: the bias alone on the
+  full supplies from time 0, every other block on copies ramped in 2 ns, and `rshunt=1e12`.
+- **DCO tails 50 mV high in the first 12 ns**, and the detector's cascodes 30 mV high at 25 ns (ss_hot,
+  vddh 2.625 V): the ramped blocks start cold and heat with a time constant near 4 ns, and the ramped
+  cascode bias settles with one of about 6 ns. Fix: the judged record starts at 35 ns.
+- **Divider periods read 0.5 to 1% off** as period times the ring frequency, which drifts as the ring
+  heats. Fix: the ring's crossings between two div_out edges are counted.
+- **`--at temp=125,vddh=2.625`** stopped signoff with "at.temp takes numbers": commas make a sweep of one
+  name. Fix: one `--at` for each name.
 
 ## CI time
 
