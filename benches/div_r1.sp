@@ -1,25 +1,31 @@
-div_r1: divider review run R1, ck8 pulses per div_out period and the ratio at p = 0, 12, 13, 14
+div_r1: divider review run R1, ck8 pulses per div_out period and the ratio at p = 0, 12, 13, 14, input clock fck
 * Prints, for each p in turn: ck8_per_div_p<p> (ck8 rising edges per div_out period, mean of three
 * periods; expected 2, 3, 3, 3) and n_p<p> (div_out period x f_in, mean of three periods; expected
 * 16, 28, 29, 30). Also td_p<p>: the div_out rising edge after the last rising crossing of the
 * divider's clock pins before it, in ps, mean of three edges (the chain delay is this plus whole
 * input periods; its spread over p is the figure), and power_mw: the divider's vddh and vdd,
 * without its 50 uA reference (which the bias block draws from vddh).
+* fck is the ring's frequency, 2.875 GHz unless the run sets it (signoff sim ... --at fck=5.2e9 for the
+* DCO's top band at ff_cold).
 * The divider sees what it sees in the design: divbuf on a ring node, the 6 fF clock route, the bias
 * block's ib_div. Fixtures: the ring node pair (below), the terminations of the other bias outputs,
 * the p lines (the logic's 80 ps CMOS edges on 30 fF of route) and div_out's 15 fF (DTC input).
 .options method=trap
+.param fck = 2.875e9
+.csparam fck_cs = {fck}
+* ramps 100 ps, or 0.3 of a period above 3 GHz
+.param tramp = {min(100p, 0.3/fck)}
 * Start: the supplies of the ring fixture, the divbuf and the divider rise from 0 in 2 ns and the
 * ring current starts after that (ngspice finds no dependable operating point for the divider's
 * latches and TSPC nodes at full supply; from 0 every node is defined); the bias block stays on dc.
 
 * ring node pair, fixture: a DCO stage's 393 ohm rppd loads on its own copy of vddh and its 0.85 mA
-* switched between them with 100 ps ramps (0.33 V a side), 2.875 GHz
+* switched between them (0.33 V a side) at fck
 Vring vring 0 PWL(0 0 2n {vddh})
 XRrp vring rp 0 rppd w=2u l=2.76u
 XRrn vring rn 0 rppd w=2u l=2.76u
-Iswp rp 0 PULSE(0 0.85m 2n 100p 100p 73.913p 347.826p)
-Iswn rn 0 PULSE(0 0.85m 2.173913n 100p 100p 73.913p 347.826p)
+Iswp rp 0 PULSE(0 0.85m 2n {tramp} {tramp} {0.5/fck - tramp} {1/fck})
+Iswn rn 0 PULSE(0 0.85m {2n + 0.5/fck} {tramp} {tramp} {0.5/fck - tramp} {1/fck})
 
 * bias block on its own copies of the supplies; ib_div and ib_divbuf0 are used, the other outputs
 * end in diode fixtures inside the bias output compliance
@@ -66,12 +72,12 @@ Xdiv div_out ck8 ckp ckn p3 p2 p1 p0 0 ib vh vd 0 div
 Cdo div_out 0 15f
 Cck8 ck8 0 30f
 
-* 230 ns, 5 ps steps (70 an input period)
+* 230 ns, 5 ps steps (70 an input period at 2.875 GHz, 36 at 5.5 GHz)
 .tran 5p 230n 0 5p
 
 .control
 run
-let fin = 2.875e9
+let fin = fck_cs
 meas tran vdm find v(vd) at=20n
 meas tran vhm find v(vh) at=20n
 let vth = vdm/2

@@ -4,14 +4,19 @@ div_timing: divider, the modulus timing contract (p changed 3 ns and 7 ns after 
 * keeps its length. So the period that starts at a div_out rising edge lasts 16 + p input cycles,
 * p being the value on the p lines at that edge.
 * Two dividers run at once, each with its own copy of the logic fixture: case a writes p 3 ns after
-* each div_out rising edge, case b 7 ns after, stepping through 12, 13, 14, 12, 14, 13 (all four
-* changes of p0 and p1 in both directions) with 80 ps CMOS edges on 30 fF of route.
-* Prints the length of each measured period in input cycles (len_a1 .. len_a11, len_b1 .. len_b11),
-* the value of p at the edge that starts it (p_a1 .. p_b11), timing_errors = the number of periods,
-* over both cases, whose length is not 16 + p (0 expected), and edge_dev_ps = the largest
-* |length - 16 - p| in ps: how far a div_out edge moves with the recent values of p.
+* each div_out rising edge, case b 7 ns after, stepping through a ring of 19 values, 12 11 13 12 14 13
+* 15 14 11 15 12 13 14 12 13 11 14 15 11, with 80 ps CMOS edges on 30 fF of route. The ring holds
+* N = 27 and 31 (the integer words' edge pairs 28 27 29 28 and 30 29 31 30), every change of p0 and p1
+* in both directions among 12, 13 and 14, and every change of p2 (to and from 11, from and to each of
+* 12 to 15).
+* Prints the length of each measured period in input cycles (len_a1 .. len_a21, len_b1 .. len_b21),
+* the value of p at the edge that starts it (p_a1 .. p_b21), timing_errors = the number of periods,
+* over both cases, whose length is not 16 + p (0 expected), edge_dev_ps = the largest
+* |length - 16 - p| in ps (how far a div_out edge moves with the recent values of p), and over both
+* cases n27 and n31 (periods of 27 and 31 cycles) and p2_changes (periods whose p2 differs from the
+* period before).
 * Reset: rst is high from the start and falls at 20 ns (case a) and 20 ns + a quarter input period
-* (case b), rises again at 150 ns and falls at 160 ns (a) and 160 ns + a quarter period (b), half a
+* (case b), rises again at 262 ns and falls at 272 ns (a) and 272 ns + a quarter period (b), half a
 * period on from the first two: four releases, a quarter period apart. For each
 * (rel_a1, rel_b1, rel_a2, rel_b2) it prints rel_edge_ps_X (rst falling at vdd/2 to the releasing
 * edge: the input rising edge at which the retimed reset inside falls), first_cycles_X (releasing
@@ -76,10 +81,10 @@ Vh vh 0 PWL(0 0 2n {vddh})
 Vd vd 0 PWL(0 0 2n {vdd})
 Xdiva doa ck8a ckpa ckna p3a p2a p1a p0a rsa iba vh vd 0 div
 Xdivb dob ck8b ckpb cknb p3b p2b p1b p0b rsb ibb vh vd 0 div
-* rst: high with the supply from time 0; releases a quarter input period (86.957 ps) apart: 140 ns
-* is 402.5 input periods
-Vrsa rsa 0 PWL(0 0 2n {vdd} 19.96n {vdd} 20.04n 0 149.96n 0 150.04n {vdd} 159.96n {vdd} 160.04n 0)
-Vrsb rsb 0 PWL(0 0 2n {vdd} 20.047n {vdd} 20.127n 0 149.96n 0 150.04n {vdd} 160.047n {vdd} 160.127n 0)
+* rst: high with the supply from time 0; releases a quarter input period (86.957 ps) apart: 252 ns
+* is 724.5 input periods
+Vrsa rsa 0 PWL(0 0 2n {vdd} 19.96n {vdd} 20.04n 0 261.96n 0 262.04n {vdd} 271.96n {vdd} 272.04n 0)
+Vrsb rsb 0 PWL(0 0 2n {vdd} 20.047n {vdd} 20.127n 0 261.96n 0 262.04n {vdd} 272.047n {vdd} 272.127n 0)
 Cwrsa rsa 0 30f
 Cwrsb rsb 0 30f
 Cdoa doa 0 15f
@@ -88,48 +93,77 @@ Cck8a ck8a 0 30f
 Cck8b ck8b 0 30f
 
 * the logic, fixture: each div_out rising edge, delayed 3 ns (case a) or 7 ns (case b), steps a
-* six-state one-hot ring; p3 = p2 = 1, p1 = state 2 or 4, p0 = state 1 or 5: p = 12, 13, 14, 12,
-* 14, 13 in turn. XSPICE gates with 1 ps delays; dac bridges with 80 ps edges on 30 fF.
+* one-hot ring of 19 states; p3 = 1, and p2, p1 and p0 are each the OR of the states whose p has
+* that bit. XSPICE gates with 1 ps delays; dac bridges with 80 ps edges on 30 fF.
 .model adc_th adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model dly3 d_buffer(rise_delay=3n fall_delay=3n)
 .model dly7 d_buffer(rise_delay=7n fall_delay=7n)
 .model dff1 d_dff(ic=1 clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 .model dff0 d_dff(ic=0 clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
-.model or2 d_or(rise_delay=1p fall_delay=1p)
+.model or11 d_or(rise_delay=1p fall_delay=1p)
+.model or15 d_or(rise_delay=1p fall_delay=1p)
 .model dac_p dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
 Aadca [doa] [dka] adc_th
 Adlya dka dkda dly3
-As0a s5a dkda NULL NULL s0a NULL dff1
+As0a s18a dkda NULL NULL s0a NULL dff1
 As1a s0a dkda NULL NULL s1a NULL dff0
 As2a s1a dkda NULL NULL s2a NULL dff0
 As3a s2a dkda NULL NULL s3a NULL dff0
 As4a s3a dkda NULL NULL s4a NULL dff0
 As5a s4a dkda NULL NULL s5a NULL dff0
-Ao1a [s2a s4a] q1a or2
-Ao0a [s1a s5a] q0a or2
-Adaca [q1a q0a] [p1a p0a] dac_p
+As6a s5a dkda NULL NULL s6a NULL dff0
+As7a s6a dkda NULL NULL s7a NULL dff0
+As8a s7a dkda NULL NULL s8a NULL dff0
+As9a s8a dkda NULL NULL s9a NULL dff0
+As10a s9a dkda NULL NULL s10a NULL dff0
+As11a s10a dkda NULL NULL s11a NULL dff0
+As12a s11a dkda NULL NULL s12a NULL dff0
+As13a s12a dkda NULL NULL s13a NULL dff0
+As14a s13a dkda NULL NULL s14a NULL dff0
+As15a s14a dkda NULL NULL s15a NULL dff0
+As16a s15a dkda NULL NULL s16a NULL dff0
+As17a s16a dkda NULL NULL s17a NULL dff0
+As18a s17a dkda NULL NULL s18a NULL dff0
+Ao2a [s0a s2a s3a s4a s5a s6a s7a s9a s10a s11a s12a s13a s14a s16a s17a] q2a or15
+Ao1a [s1a s4a s6a s7a s8a s9a s12a s15a s16a s17a s18a] q1a or11
+Ao0a [s1a s2a s5a s6a s8a s9a s11a s14a s15a s17a s18a] q0a or11
+Adaca [q2a q1a q0a] [p2a p1a p0a] dac_p
 Aadcb [dob] [dkb] adc_th
 Adlyb dkb dkdb dly7
-As0b s5b dkdb NULL NULL s0b NULL dff1
+As0b s18b dkdb NULL NULL s0b NULL dff1
 As1b s0b dkdb NULL NULL s1b NULL dff0
 As2b s1b dkdb NULL NULL s2b NULL dff0
 As3b s2b dkdb NULL NULL s3b NULL dff0
 As4b s3b dkdb NULL NULL s4b NULL dff0
 As5b s4b dkdb NULL NULL s5b NULL dff0
-Ao1b [s2b s4b] q1b or2
-Ao0b [s1b s5b] q0b or2
-Adacb [q1b q0b] [p1b p0b] dac_p
+As6b s5b dkdb NULL NULL s6b NULL dff0
+As7b s6b dkdb NULL NULL s7b NULL dff0
+As8b s7b dkdb NULL NULL s8b NULL dff0
+As9b s8b dkdb NULL NULL s9b NULL dff0
+As10b s9b dkdb NULL NULL s10b NULL dff0
+As11b s10b dkdb NULL NULL s11b NULL dff0
+As12b s11b dkdb NULL NULL s12b NULL dff0
+As13b s12b dkdb NULL NULL s13b NULL dff0
+As14b s13b dkdb NULL NULL s14b NULL dff0
+As15b s14b dkdb NULL NULL s15b NULL dff0
+As16b s15b dkdb NULL NULL s16b NULL dff0
+As17b s16b dkdb NULL NULL s17b NULL dff0
+As18b s17b dkdb NULL NULL s18b NULL dff0
+Ao2b [s0b s2b s3b s4b s5b s6b s7b s9b s10b s11b s12b s13b s14b s16b s17b] q2b or15
+Ao1b [s1b s4b s6b s7b s8b s9b s12b s15b s16b s17b s18b] q1b or11
+Ao0b [s1b s2b s5b s6b s8b s9b s11b s14b s15b s17b s18b] q0b or11
+Adacb [q2b q1b q0b] [p2b p1b p0b] dac_p
 Vp3a p3a 0 {vdd}
-Vp2a p2a 0 {vdd}
 Vp3b p3b 0 {vdd}
-Vp2b p2b 0 {vdd}
+Cwp2a p2a 0 30f
 Cwp1a p1a 0 30f
 Cwp0a p0a 0 30f
+Cwp2b p2b 0 30f
 Cwp1b p1b 0 30f
 Cwp0b p0b 0 30f
 
-* 190 ns, 5 ps steps (70 an input period); periods measured from the first edge after 25 ns
-.tran 5p 190n 0 5p
+* 305 ns, 5 ps steps (70 an input period); periods measured from the first edge after 25 ns
+.tran 5p 305n 0 5p
 
 .control
 run
@@ -138,10 +172,14 @@ meas tran vdm find v(vd) at=20n
 let vth = vdm/2
 let timing_errors = 0
 let edge_dev_ps = 0
+let n27 = 0
+let n31 = 0
+let p2_changes = 0
 set cases = ( a b )
 foreach c $cases
   let k = 1
-  while k le 11
+  let p2prev = -1
+  while k le 21
     let k1 = k + 1
     meas tran t1 when v(do$c)=$&vth rise=$&k td=25n
     meas tran t2 when v(do$c)=$&vth rise=$&k1 td=25n
@@ -154,13 +192,18 @@ foreach c $cases
     let len_$c$&k = per
     let p_$c$&k = pv
     let timing_errors = timing_errors + (abs(per-16-pv) gt 0.5)
+    let n27 = n27 + (abs(per-27) lt 0.5)
+    let n31 = n31 + (abs(per-31) lt 0.5)
+    let p2now = v2 gt vth
+    let p2_changes = p2_changes + ((p2prev ge 0)*(p2now ne p2prev))
+    let p2prev = p2now
     let dev = abs(per-16-pv)/fin*1e12
     let edge_dev_ps = (dev gt edge_dev_ps)*dev + (dev le edge_dev_ps)*edge_dev_ps
     print len_$c$&k p_$c$&k
     let k = k + 1
   end
 end
-print timing_errors edge_dev_ps
+print timing_errors edge_dev_ps n27 n31 p2_changes
 
 * reset: the releasing edge is the input rising edge (ckp - ckn through 0) before the retimed
 * reset rs1 falls (rs1 - rs1b through 0), which comes about 0.1 input period after it
@@ -173,8 +216,8 @@ let tper = 1/fin
 let rel = vector(4)
 let rel[0] = 20n
 let rel[1] = 20.087n
-let rel[2] = 160n
-let rel[3] = 160.087n
+let rel[2] = 272n
+let rel[3] = 272.087n
 let k = 0
 foreach c a b a b
   let kk = k
@@ -233,8 +276,8 @@ end
 foreach c a b
   meas tran dmax1 max v(do$c) from=5n to=19.9n
   meas tran cmax1 max v(ck8$c) from=5n to=19.9n
-  meas tran dmax2 max v(do$c) from=152n to=160n
-  meas tran cmax2 max v(ck8$c) from=152n to=160n
+  meas tran dmax2 max v(do$c) from=264n to=272n
+  meas tran cmax2 max v(ck8$c) from=264n to=272n
   let held_high = held_high + (dmax1 gt vth) + (cmax1 gt vth) + (dmax2 gt vth) + (cmax2 gt vth)
 end
 print reset_errors held_high
