@@ -45,12 +45,12 @@ SOURCES = [
     ("pairs", "xdco", r"xq[ab]", False),
     ("loads", "xdco", r"xrl[pn]", False),
     ("tails", "xdco", r"x[qr]t", False),
-    ("bias", "xdco", r"xqd|xqr|xrer|xrf|xcf|xqf|xrb|xct|xqx|xrv\d|xcv", True),
+    ("bias", "xdco", r"xqd|xqr|xrer|xrf|xcf|xqf|xrcf|xrb|xct|xqx|xrcx|xrv\d|xcv", True),
     ("bias", "xbias", r".*", True),
     ("fine", "xdco", r"xcc|xce|xrx|xmn|xmp|xmf|xcn|xmfb7", False),
     ("fine", "xdco", r"xrdf|xcdf", True),
     ("band", "xdco", r"xca|xcb|xms|xmh[ab]", False),
-    ("band", "xdco", r"xmc[np]\d|xqg|xrgd|xcg", True),
+    ("band", "xdco", r"xmc[np]\d|xqg|xrcg|xrgd|xcg", True),
 ]
 GROUPS = ["pairs", "loads", "tails", "bias", "fine", "band", "rest"]
 

@@ -1,8 +1,8 @@
 stress: every analog block running together, the largest Vce of each block's HBTs and the bias devices' base currents
 * method and figures: doc/benches.md
-* The bias starts on the full supplies and every other block on copies ramped from 0 in 2 ns: ngspice
-* finds no operating point for the whole top, and from a ramp the bias would take 0.55 to 0.75 us to
-* settle. The record judged by benches/stress_vce.py starts at 35 ns, once the ring's tails have
+* The bias and the DCO start on the full supplies and every other block on copies ramped from 0 in
+* 2 ns: ngspice finds no operating point for the whole top, and from a ramp the bias would take 0.55 to
+* 0.75 us to settle and the DCO's mirror-line filter (1 us) several more. The record judged by benches/stress_vce.py starts at 35 ns, once the ring's tails have
 * heated and the detector's cascode bias has settled.
 .include $ROOT/benches/lane_rc.sp
 
@@ -39,7 +39,7 @@ Cw_ib_b7 ib_b7 0 40f
 * DCO
 xdco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0
 + ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
-+ fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib_dco vrh vrl 0 dco
++ fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib_dco vddh vdd 0 dco
 Cw_o0p o0p 0 10f
 Cw_o0n o0n 0 10f
 Cw_o1p o1p 0 10f
@@ -181,10 +181,10 @@ Vd0 d0 0 0
 Vrst div_rst 0 0
 
 * bias devices: mirror references, the divider's vref device, the detector's cascode bias, the DCO's
-* vxb follower and the bandgap core
+* mirror-line, vxb and band-gate followers and the bandgap core
 .save all
 + @q.xbias.xq1.qnpn13g2[ib] @q.xbias.xq2.qnpn13g2[ib] @q.xbias.xq5.qnpn13g2[ib]
-+ @q.xdco.xqr.qnpn13g2[ib] @q.xdco.xqx.qnpn13g2[ib]
++ @q.xdco.xqd.qnpn13g2[ib] @q.xdco.xqr.qnpn13g2[ib] @q.xdco.xqf.qnpn13g2[ib] @q.xdco.xqx.qnpn13g2[ib] @q.xdco.xqg.qnpn13g2[ib]
 + @q.xdb0.xqr.qnpn13g2[ib] @q.xdb1.xqr.qnpn13g2[ib] @q.xdb2.xqr.qnpn13g2[ib] @q.xdb3.xqr.qnpn13g2[ib]
 + @q.xpb0.xqr.qnpn13g2[ib] @q.xpb1.xqr.qnpn13g2[ib] @q.xpb2.xqr.qnpn13g2[ib] @q.xpb3.xqr.qnpn13g2[ib]
 + @q.xpb4.xqr.qnpn13g2[ib] @q.xpb5.xqr.qnpn13g2[ib] @q.xpb6.xqr.qnpn13g2[ib] @q.xpb7.xqr.qnpn13g2[ib]

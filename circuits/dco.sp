@@ -76,12 +76,16 @@ XRF ib tbf vss rhigh w=0.5u l=15.4u
 XCF tbf vss cap_cmim w=114u l=114u
 * follower: the tails' base current comes from it, not through the filter; Nx=4 and rppd for its
 * emitter keep the 1/f noise on tb low, where 1 mV moves the ring about 2 MHz
-XQF vddh tbf tb vss npn13G2 Nx=4
+XQF cf tbf tb vss npn13G2 Nx=4
+* 5 k drops 0.29 V, so the follower stays under 1.6 V at vddh 2.625 V and 125 C
+XRCF vddh cf vss rppd w=0.5u l=9.6u
 XRB tb vss vss rppd w=0.5u l=58u
 XCT tb vss cap_cmim w=25u l=25u
 * vxb, the hold devices' gates: follower from tb into a divider to about 0.31 V, quiet and free
-* of vdd; its collector on vddh, as tb sits 1.26 V up (tt) and would saturate it on vdd
-XQX vddh tb ex vss npn13G2 Nx=10
+* of vdd
+XQX cx tb ex vss npn13G2 Nx=10
+* 12 k drops 0.67 V: ex sits only 0.5 V up, so the follower's Vce stays under 1.6 V
+XRCX vddh cx vss rppd w=0.5u l=23u
 XRV1 ex vxb vss rppd w=1u l=15u
 XRV2 vxb vss vss rppd w=1u l=21u
 XCV vxb vss cap_cmim w=20u l=20u
@@ -93,7 +97,9 @@ XCDF vdf vss cap_cmim w=115u l=115u
 * corners and free of both supplies, since an on switch's channel capacitance moves the ring by about
 * -50 MHz/V of its gate; 9.8 pF takes a whole band change's 0.25 pC with a 26 mV dip, which the
 * follower recovers in tens of ns
-XQG vddh tbf vg vss npn13G2 Nx=1
+XQG cg tbf vg vss npn13G2 Nx=1
+* 40 k drops 0.4 V, for the same rule where vg falls to about 1.05 V at 125 C
+XRCG vddh cg vss rhigh w=0.5u l=12.3u
 XRGD vg vss vss rhigh w=0.5u l=38u
 XCG vg vss cap_cmim w=80u l=80u
 
