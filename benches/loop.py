@@ -385,7 +385,22 @@ def operating_point(work, name, text, settle=0.0):
             if "#" not in node and not node.startswith("i("):
                 values[node] = float(number)
     else:
-        out = run_ngspice(work, name, text + f".options rshunt=1e12\n.control\n{OPTRAN}op\nprint all\n.endc\n.end\n")
+        try:
+            out = run_ngspice(work, name, text + f".options rshunt=1e12\n.control\n{OPTRAN}op\nprint all\n.endc\n.end\n")
+        except BenchError as first:
+            # at ss_hot the detector's collector resistors leave stepping without a path; a larger gmin
+            # gives one (which value depends on the deck), and these voltages only start the runs that
+            # follow
+            out = None
+            for k, gmin in enumerate(("1e-9", "1e-10", "1e-11", "3e-9", "3e-10", "3e-11")):
+                try:
+                    out = run_ngspice(work, f"{name}_gmin{k}", text + f".options rshunt=1e12 gmin={gmin}\n"
+                                      + f".control\n{OPTRAN}op\nprint all\n.endc\n.end\n")
+                    break
+                except BenchError:
+                    continue
+            if out is None:
+                raise first
         for line in out.splitlines():
             match = re.match(r"^(\S+) = (\S+)$", line.strip())
             if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "v(")):

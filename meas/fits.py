@@ -131,7 +131,7 @@ def step_settling(crossings, change, start, end, delays=None, taus=None):
     approach with tau, fitted to the phase over [start, end] with a free phase jump at the change.
     Returns (delay, tau, step_hz, rms). A best pair on the grid's edge raises MeasureError."""
     delays = np.arange(0, 401e-12, 10e-12) if delays is None else np.asarray(delays)
-    taus = np.geomspace(10e-12, 4e-9, 53) if taus is None else np.asarray(taus)
+    taus = np.geomspace(1e-12, 4e-9, 73) if taus is None else np.asarray(taus)
     times = np.array([t for t in crossings if start <= t <= end])
     if not start < change < end:
         raise MeasureError("the code change must lie inside the span fitted")
