@@ -251,6 +251,20 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **Divider buffer's tail at 1.75 V at vddh 2.625 V and 125 C** (bench stress): its collector sits on the
   pair's emitter node. Fix: 1.3 k in the tail's collector (0.33 V), 1.46 V.
 
+- **No operating point for the loop bench's timing part at ss_hot** after the detector's collector
+  resistors (CI on a clean clone of 4003612: bench loop and bench model at ss_hot, "transient op failed"
+  at the detector's bias diode). The detector with either its clock-buffer tail resistor or its sink
+  resistors shorted converged, so the circuit has a solution that stepping does not reach. Fix: when
+  stepping fails, the part's operating point is taken again with a gmin of 1e-9 to 3e-11 S, the first
+  that solves (the decks' values depend on the DTC code); it only starts the runs that follow.
+- **Settling fit on its grid's edge at ff_cold** (tau 10 ps, the same CI run): with the stiff fine
+  rail the ring settles within a few ps of a code change. Fix: the fit's tau grid reaches down to 1 ps.
+- **Bench stress: no first time point at ff_cold with the DCO on the full supplies** while the other
+  blocks ramp (ngspice: timestep too small at a DCO tail; gear, a kick current, a 20 ns ramp and the
+  buffers on the full supplies did not help). The DCO must start on the full supplies because its
+  mirror-line filter takes about 1 us from a ramp. Open: the ff_cold base currents (row
+  `bias_base_current`) are pending; the 125 C run at ff with vddh 2.625 V solves.
+
 ## Loop bench on transistors
 - **Phase alignment did not converge in four runs:** the first active cycle's error moved only about
   0.77 ps per ps of reference delay (the divider's reset periods are fixed in time while the logic's
