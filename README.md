@@ -60,7 +60,7 @@ the settling run. doc/benches.md describes the stand-ins.
 | DCO phase noise estimate (bench noise, the noise part of bench model) | L(1 MHz) -84.45 dBc/Hz at tt, -81.84 at ss_hot, -87.06 at ff_cold (plan budgets -91.5, -90 and -92), the bias line's noise the largest part at tt and ss_hot (doc/noise.md); 1/f^3 corner 7.2, 13.3 and 5.4 kHz; detector 10.3, 18.0 and 6.4 fs with its edge flags | | schematic, an estimate from the ring's ISF (48 charge kicks) and .noise at 32 bias points, every element apart | `signoff sim benches/review.toml noise --corner C` at commit 4b8cb29 |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; range at every corner: CI's `signoff run` on a clean clone of d7d3890, bench dtc |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
-| detector: sign changes over -20 to +20 ps, zero (review R5, P5) | 1, at -0.52 ps (ss_hot -3.60 ps, ff_cold +2.49 ps) | within 5 ps | schematic | `make r5 CORNER=...` |
+| detector: sign changes over -20 to +20 ps, zero (review R5, P5) | 1, at -1.52 ps (ss_hot -4.60 ps, ff_cold +1.49 ps) | within 5 ps | schematic | `make r5 CORNER=...` |
 | detector: leads over a whole reference period slipped in 100 ps steps (review L3) | 50%, window 0.04 to 4.94 ns before the reference edge (ss_hot 51%, -0.05 to 4.95 ns) | 50% +- 2% | schematic | `make l3 CORNER=...` |
 | divider reset: releasing edge to the first div_out edge, four phases (review S4) | 10.80 input cycles at each (9 and the divider's delay), then periods of 16 + p | | schematic | `signoff sim benches/review.toml div_timing --corner tt` |
 | divider: ck8 pulses per div_out period at p = 0, 12, 13, 14 (review R1) | 2, 3, 3, 3 (N = 16, 28, 29, 30) | | schematic | `make r1` |
