@@ -81,8 +81,39 @@ prints `l1mhz_GROUP_dbc` and the group's share of the corner, `flicker_corner_GR
 
 ## Results
 
-From `signoff sim benches/review.toml noise --corner CORNER` at commit 4b8cb29 (schematic, lanes as
-`lane_rc`). Every figure is an estimate from sensitivities and device noise.
+The repaired ring (the netlist of commit 22a4904): tt and ss_hot from `signoff sim benches/review.toml
+noise --corner CORNER`, ff_cold from the noise part of bench model on the same netlist (schematic, lanes
+as `lane_rc`). Every figure is an estimate from sensitivities and device noise.
+
+| corner | f0, band, fine | L(1 MHz), 32 points | 16 points | flicker corner |
+|---|---|---|---|---|
+| tt | 2.8746 GHz, 33, 606 | -90.07 dBc/Hz | -90.06 | 17.72 kHz |
+| ss_hot | 2.8721 GHz, 51, 1019 | -88.60 dBc/Hz | -88.64 | 31.98 kHz |
+| ff_cold | 2.8742 GHz, 11, 1178 | -91.33 dBc/Hz | -91.29 | 15.56 kHz |
+
+L(1 MHz) by source group, dBc/Hz, and each group's share of the flicker corner:
+
+| group | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pairs | -92.8 (0.21 kHz) | -91.4 (0.82 kHz) | -94.1 (0.04 kHz) |
+| loads | -95.5 (2.81 kHz) | -93.9 (1.86 kHz) | -96.7 (4.02 kHz) |
+| tails | -99.2 (0.65 kHz) | -98.1 (1.36 kHz) | -100.0 (3.13 kHz) |
+| bias line | -105.6 (13.17 kHz) | -104.8 (24.69 kHz) | -106.2 (8.25 kHz) |
+| fine bank | -112.5 (0) | -109.9 (0) | -113.7 (0) |
+| band switches, holds and gate level | -107.9 (0.34 kHz) | -105.1 (1.84 kHz) | -111.5 (0.04 kHz) |
+| rest | -114.4 (0.54 kHz) | -110.6 (1.40 kHz) | -118.6 (0.07 kHz) |
+| total | -90.07 (17.72 kHz) | -88.60 (31.98 kHz) | -91.33 (15.56 kHz) |
+
+The plan's budgets are -91.5, -90 and -92 dBc/Hz: missed by 1.4, 1.4 and 0.7 dB after four recorded
+attempts (doc/failures.md). The pairs' collector noise at the crossings leads at 1 MHz; the mirror
+line's 1/f noise sets most of the flicker corner.
+
+![DCO phase noise by source at typical](img/dco_noise_tt.png)
+
+The plot is drawn by `make dco-noise-plot NOISE_RUN=<run folder>` (`scripts/plot_dco_noise.py`) from
+the tt run's `noise_details.json`.
+
+The landed ring before the repair, from the same bench at commit 4b8cb29:
 
 | corner | f0, band, fine | L(1 MHz), 32 points | 16 points | white term alone | flicker corner |
 |---|---|---|---|---|---|
@@ -106,10 +137,6 @@ L(1 MHz) by source group, dBc/Hz, and each group's share of the flicker corner:
 | rest | -111.3 (0.27 kHz) | -106.3 (0.55 kHz) | -115.9 (0.08 kHz) |
 | total | -84.45 (7.16 kHz) | -81.84 (13.25 kHz) | -87.06 (5.35 kHz) |
 
-![DCO phase noise by source at typical](img/dco_noise_tt.png)
-
-The plot is drawn by `make dco-noise-plot` (`scripts/plot_dco_noise.py`) from the tt run's
-`noise_details.json`.
 
 The bias line leads at 1 MHz at tt and ss_hot and is level with the pairs at ff_cold. Its noise
 reaches all four tails through tb, whose filter (1.0 k and 942 fF, 170 MHz) passes the bias block's
