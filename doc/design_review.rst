@@ -143,9 +143,9 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - Done at typical (schematic, circuits/bbpd.sp): 50% leads, the lead window from 0.04 to 4.94 ns before the reference edge against a ref_ck high time of 5.00 ns, two sign changes and no wrong step (14 min). At ss_hot (``make l3 CORNER=ss_hot``) 51%, window -0.05 to 4.95 ns, ref_ck high 5.00 ns, no wrong step (14 min). The steps are 100 ps, 1% of the period, so 51% is one step. The model's cold start and relock from +-1% wait for the model.
    * - L4 HBTs past their Vce limit at vddh 2.625 V and 125 C
      - medium
-     - Collector resistors where Vce passed 1.6 V: divider vref (21 k) and follower sinks (7.5 k), a cascode over the swallow gate's p-side device, the detector's follower sinks and clock-buffer tail (0.3 V), divbuf's tail (1.3 k), phbuf's tail (306 ohm), the DCO's three bias followers (5 k, 12 k, 40 k).
+     - Collector resistors where Vce passed 1.6 V: divider vref (21 k) and follower sinks (7.5 k), a cascode over the swallow gate's p-side device, divbuf's tail (1.3 k), phbuf's tail (306 ohm), the DCO's three bias followers (5 k, 12 k, 40 k); the detector's (0.3 V on its sinks and clock-buffer tail) withdrawn, as above.
      - ``make stress`` (``signoff sim benches/review.toml stress --corner ff_cold --at temp=125 --at vddh=2.625``); rows ``hbt_stress`` and ``bias_base_current`` in ``signoff run``
-     - Done with M8: at ff_cold with 125 C and vddh 2.625 V the largest Vce is 1.565 V (detector cascode); DCO 1.37 V, divider 1.50, divbuf 1.45, phbuf 1.49, bias 1.06 (bench stress on the final ring, schematic). Row ``hbt_stress`` holds it in sign-off. Two devices read over 1.6 V at 27 C and -40 C only (the detector's second CML-to-CMOS followers, 1.74 V at tt, and the divider's slave reset devices of cells 2 and 3, 1.72 V); they are listed in doc/failures.md.
+     - Open for the detector: at ff_cold with 125 C and vddh 2.625 V the DCO reads 1.37 V, the divider 1.50, divbuf 1.45, phbuf 1.49 and the bias 1.06 (bench stress, schematic), under the rule. The detector's follower sinks, clock-buffer tail and off cascodes read 1.66 to 1.83 V: collector resistors brought them to 1.565 V but left the loop's and the model's timing decks without an operating point at ss_hot (CI on clean clones of 4003612 and 39b25dd), so the detector is back at its landed devices and row ``hbt_stress`` is pending.
    * - L5 the DCO moves with the logic's supply (up to 30 MHz/V)
      - medium
      - The fine drivers run on a rail filtered from vdd at 8 MHz; the band switches' gate level comes from a follower on the DCO's filtered mirror line, free of both supplies.
@@ -277,7 +277,7 @@ at commit 84797bd, unless a run is named.
      - high
      - A series drop in the divider's vref collector, collector resistors on the follower sinks, a row of the largest Vce.
      - Bench stress at tt, ss_hot, ff_cold and at ff_cold with 125 C and vddh 2.625 V
-     - Done: as L4. The divider's vref device read 2.30 V with -1.99 uA of base current at that crossing before; now no bias device's base current is reversed at any corner (smallest 0.012, 0.034 and 0.004 uA at tt, ss_hot and ff_cold, the detector's cascode-bias diodes; row ``bias_base_current``).
+     - Done for the divider: its vref device read 2.30 V with -1.99 uA of base current at that crossing; now no bias device's base current is reversed at tt and ss_hot (smallest 0.012 and 0.034 uA, row ``bias_base_current``); at ff_cold the stress deck does not start with the new ring (pending; 0.004 uA smallest with the first ring). The detector's sinks wait, as L4.
    * - M9 the DCO's noise is 8 dB above its bound
      - high
      - The noise breakdown by source, largest contributor first, to the budget of Q4.
