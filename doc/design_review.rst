@@ -135,7 +135,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - high
      - 25 fF of route estimate inside each ring node; the fine bank's attenuation nodes without their MIM to vss; 1.27 mA tails into 379 ohm; 2.4 fF band units (DCO 12.8 mW at tt).
      - ``signoff sim signoff/sprigclk.toml dco_tune --corner C`` at each corner (schematic)
-     - Done with M7: with 25 fF of route estimate inside each ring node the bands span 2.138 to 4.147 GHz at tt, 1.737 to 3.381 GHz at ss_hot and 2.607 to 4.891 GHz at ff_cold, overlap at least 0.556.
+     - Done with M7: with 25 fF of route estimate inside each ring node the bands span 2.140 to 4.149 GHz at tt, 1.746 to 3.395 GHz at ss_hot and 2.608 to 4.892 GHz at ff_cold, overlap at least 0.558 (CI on a clean clone of 39b25dd, bench dco_tune (schematic)); the DCO takes 12.80, 10.70 and 14.99 mW.
    * - L3 the detector's lead window is the divider's duty (a slipping loop reads lag 55 to 73% of the time)
      - high
      - The master samples an edge flag set by dtc_out's rising edge and cleared from ref_ck's falling edge, so the window is half a reference period.
@@ -150,7 +150,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - medium
      - The fine drivers run on a rail filtered from vdd at 8 MHz; the band switches' gate level comes from a follower on the DCO's filtered mirror line, free of both supplies.
      - dco_tune prints vdd pushing at fine 0, 1024 and 2047 of the 2.875 GHz band, ``signoff sim signoff/sprigclk.toml dco_tune --corner C`` at each corner (schematic)
-     - Done: vdd pushing at fine 0, 1024 and 2047 reads -2.6, 0 and 2.4 MHz/V at tt, -7.4, -2.4 and 3.4 at ss_hot, 0.8, 1.2 and 2.0 at ff_cold. On the filtered rail alone it read -36 to -49 MHz/V, which came from the band switches' gates (doc/failures.md).
+     - Done: vdd pushing at fine 0, 1024 and 2047 reads -2.4, 0 and 2.2 MHz/V at tt, -8.6, -2.4 and 3.4 at ss_hot, 0.8, 1.4 and 2.0 at ff_cold (CI on a clean clone of 39b25dd, bench dco_tune (schematic)). On the filtered rail alone it read -36 to -49 MHz/V, which came from the band switches' gates (doc/failures.md).
    * - L6 lock_error_ps passes when the divided clock dies (2.0 ps read)
      - low
      - The count of active pairs is checked against the span, an unpaired edge fails and the header must match.
@@ -272,7 +272,7 @@ at commit 84797bd, unless a run is named.
      - high
      - Route estimates inside the ring, less fixed load, lower load resistance.
      - ``signoff sim signoff/sprigclk.toml dco_tune --corner C`` at each corner (schematic)
-     - Done: as L2; range_high 3.381 GHz at ss_hot (7.3% over 3.15), range_low 2.607 GHz at ff_cold (2% under 2.66), tuning ratio 1.94 at tt. The divider meets at most band 32 at ff_cold (3.45 to 3.53 GHz, the search's first count) or two bands past the word after a hop, and divides at the top band there (div_r1).
+     - Done: as L2; range_high 3.395 GHz at ss_hot (7.8% over 3.15), range_low 2.608 GHz at ff_cold (2% under 2.66), tuning ratio 1.94 at tt (CI on a clean clone of 39b25dd, bench dco_tune (schematic)). The divider meets at most band 32 at ff_cold (3.45 to 3.53 GHz, the search's first count) or two bands past the word after a hop, and divides at 5.2 and 5.5 GHz there (M11).
    * - M8 an HBT in avalanche at every corner
      - high
      - A series drop in the divider's vref collector, collector resistors on the follower sinks, a row of the largest Vce.
@@ -280,9 +280,9 @@ at commit 84797bd, unless a run is named.
      - Done for the divider: its vref device read 2.30 V with -1.99 uA of base current at that crossing; now no bias device's base current is reversed at tt and ss_hot (smallest 0.012 and 0.034 uA, row ``bias_base_current``); at ff_cold the stress deck does not start with the new ring (pending; 0.004 uA smallest with the first ring). The detector's sinks wait, as L4.
    * - M9 the DCO's noise is 8 dB above its bound
      - high
-     - The noise breakdown by source, largest contributor first, to the budget of Q4.
+     - The noise breakdown by source (bench noise, 32 bias points, every element apart), then the largest first: tails 20% stronger into 379 ohm loads, 0.43 V of tail degeneration, the tail mirror line filtered at 160 kHz behind a follower, that follower's 1/f noise cut (Nx=4, rppd emitter, 50 k and 20 pF).
      - Bench model's noise part at every corner
-     - Open: the oscillator repairs come next (pending ``sdf_growth_pi``: 2.70, 2.69 and 2.66). The breakdown is in doc/noise.md (``signoff sim benches/review.toml noise`` at commit 4b8cb29, schematic, an estimate): at tt the bias line gives -87.5 dBc/Hz at 1 MHz, the pairs -90.2, the loads -92.4, the tails -96.2, the band cells -104.8, the fine bank -108.4 and the rest -111.3, for -84.45 in all; -81.84 at ss_hot and -87.06 at ff_cold. The bias line's noise reaches the four tails at once through tb.
+     - Open after four recorded attempts (doc/failures.md), pending through ``sdf_growth_pi``: L(1 MHz) -90.07, -88.60 and -91.33 dBc/Hz at tt, ss_hot and ff_cold against -91.5, -90 and -92 (doc/noise.md, the netlist of commit 22a4904, schematic, an estimate; 16 and 32 bias points within 0.05 dB), from -84.45, -81.84 and -87.06 for the landed ring. The bias line, largest at -87.5 dBc/Hz at tt, is now -105.6 behind a 160 kHz filter and a follower; the pairs lead at -92.8, the loads follow at -95.5. The DCO takes 12.80 mW at tt.
    * - M10 the settling run's stand-ins are not the top's
      - medium
      - The stand-in placed on the top, its phase jump carried, div_out's duty (8 + p mod 8)/N.
@@ -337,7 +337,7 @@ at commit 84797bd, unless a run is named.
      - high
      - The budget of -91.5, -90 and -92 dBc/Hz, and the model printing a / b.
      - Bench model's noise part
-     - Open: the oscillator repairs come next. The model prints a / b as ``sdf_dco_over_sign`` (from 1 kHz to f_ref/2): 1.18, 1.21 and 1.26 at tt, ss_hot and ff_cold on the parameter files with the 8-point estimate (L(1 MHz) -86.5, -84.9 and -87.1 dBc/Hz; ``sprigmodel FILE --seed 1`` at commit 4b8cb29, model), against the 0.71 that ``sdf_growth_pi`` needs.
+     - Open: the model prints a / b as ``sdf_dco_over_sign`` (1 kHz to f_ref/2): 1.24 at tt and 1.08 at ff_cold in CI on a clean clone of 39b25dd (model on bench model's parameters), against the 0.71 that ``sdf_growth_pi`` needs; the quieter ring lowered sigma_t and with it the sign noise, and its 1/f^3 region (corners 18 to 32 kHz) carries most of the DCO's share.
    * - Q5 230 CPU-minutes in 30 minutes needs 96% core use
      - medium
      - CI within 210 CPU-minutes, aimed at 30 minutes wall and never over 40.
