@@ -265,6 +265,13 @@ were retired with the two-run form; the table is kept as the record of the swap.
   mirror-line filter takes about 1 us from a ramp. Open: the ff_cold base currents (row
   `bias_base_current`) are pending; the 125 C run at ff with vddh 2.625 V solves.
 
+- **The settling run at ss_hot did not settle with the repaired ring and the landed detector** (CI on a
+  clean clone of f1448f4: lock_error_ps 349.7, gear time-out). Its error was within 10 ps by cycle 30,
+  jumped by +150 ps in one cycle at cycle 39, slewed back to -84 ps and then drifted off by about 7 ps
+  a cycle without a correction, as a hop or slip that leaves the fine code on a rail would. With the
+  detector's collector resistors (clean clone of 39b25dd) the same run settled at 8.30 ps. Open: not
+  traced yet.
+
 ## Loop bench on transistors
 - **Phase alignment did not converge in four runs:** the first active cycle's error moved only about
   0.77 ps per ps of reference delay (the divider's reset periods are fixed in time while the logic's
