@@ -385,22 +385,19 @@ def operating_point(work, name, text, settle=0.0):
             if "#" not in node and not node.startswith("i("):
                 values[node] = float(number)
     else:
-        try:
-            out = run_ngspice(work, name, text + f".options rshunt=1e12\n.control\n{OPTRAN}op\nprint all\n.endc\n.end\n")
-        except BenchError as first:
-            # at ss_hot the detector's collector resistors leave stepping without a path; a larger gmin
-            # gives one (which value depends on the deck), and these voltages only start the runs that
-            # follow
-            out = None
-            for k, gmin in enumerate(("1e-9", "1e-10", "1e-11", "3e-9", "3e-10", "3e-11")):
-                try:
-                    out = run_ngspice(work, f"{name}_gmin{k}", text + f".options rshunt=1e12 gmin={gmin}\n"
-                                      + f".control\n{OPTRAN}op\nprint all\n.endc\n.end\n")
-                    break
-                except BenchError:
-                    continue
-            if out is None:
-                raise first
+        # where stepping finds no path (the detector's timing part at ss_hot), a larger gmin gives one;
+        # which value depends on the deck, and these voltages only start the runs that follow
+        out, failure = None, None
+        for k, gmin in enumerate(("", "1e-9", "1e-10", "1e-11", "3e-9", "3e-10", "3e-11")):
+            options = ".options rshunt=1e12" + (f" gmin={gmin}" if gmin else "")
+            deck = text + f"{options}\n.control\n{OPTRAN}op\nprint all\n.endc\n.end\n"
+            try:
+                out = run_ngspice(work, f"{name}_gmin{k}" if gmin else name, deck)
+                break
+            except BenchError as err:
+                failure = failure or err
+        if out is None:
+            raise failure
         for line in out.splitlines():
             match = re.match(r"^(\S+) = (\S+)$", line.strip())
             if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "v(")):
