@@ -184,6 +184,8 @@ def saved_table(work, name, vectors):
 WRITE = "set wr_vecnames\nset wr_singlescale\n"
 # a transient from ramped supplies as the last way to an operating point (ss_hot's detector bias)
 OPTRAN = "optran 1 1 1 1n 3u 1u\n"
+# gmin tried in turn where an operating point finds no path (the detector at ss_hot)
+GMIN_LADDER = ("", "1e-9", "1e-10", "1e-11", "3e-9", "3e-10", "3e-11")
 
 
 # the parts of the top, wired and named as circuits/sprigclk_analog.sp wires them
@@ -388,7 +390,7 @@ def operating_point(work, name, text, settle=0.0):
         # where stepping finds no path (the detector's timing part at ss_hot), a larger gmin gives one;
         # which value depends on the deck, and these voltages only start the runs that follow
         out, failure = None, None
-        for k, gmin in enumerate(("", "1e-9", "1e-10", "1e-11", "3e-9", "3e-10", "3e-11")):
+        for k, gmin in enumerate(GMIN_LADDER):
             options = ".options rshunt=1e12" + (f" gmin={gmin}" if gmin else "")
             deck = text + f"{options}\n.control\n{OPTRAN}op\nprint all\n.endc\n.end\n"
             try:

@@ -467,7 +467,18 @@ def bbpd_noise(work, blocks, bias):
                 + f"* both pins from one level\nVp p 0 dc {vdd / 2:.4f}\n" + pins
                 + bias + ".options rshunt=1e12\n.control\n" + loop.OPTRAN + find
                 + noise_control(name, out, f"v({driven})", f"Vac_{driven}") + ".endc\n.end\n")
-        values = read_values(run_deck(work, name, text), ["vth_pins", "v_qd", "v_qr"])
+        out, failure = None, None
+        for k, gmin in enumerate(loop.GMIN_LADDER):
+            options = ".options rshunt=1e12" + (f" gmin={gmin}" if gmin else "")
+            try:
+                out = run_deck(work, f"{name}_gmin{k}" if gmin else name,
+                               text.replace(".options rshunt=1e12\n", options + "\n", 1))
+                break
+            except BenchError as err:
+                failure = failure or err
+        if out is None:
+            raise failure
+        values = read_values(out, ["vth_pins", "v_qd", "v_qr"])
         for key in ("v_qd", "v_qr"):
             if abs(values[key] - vdd / 2) > 0.05 * vdd:
                 raise BenchError(f"{name}: the flag's output {key[2:]} rests at {values[key]:.3f} V, off vdd/2")

@@ -39,9 +39,11 @@ xpr2 qn q vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.
 Xqib ib ib eib vss npn13G2 Nx=1 selft=0
 Xrib eib vss vss rppd w=1u l=11.33u
 
-* cascode bases from a divider of vddh over two Vbe (90 k and 25 k, about 9 uA)
-Xrcb vddh vcas vss rppd w=0.5u l=174u
-Xrcx vcas vc0 vss rppd w=0.5u l=48.3u
+* cascode bases: two Vbe plus 0.35 of the rest of vddh (73.5 k and 39.5 k, about 9 uA), so the
+* cascode emitters sit at 0.91 to 1.28 V over the corners and 1.01 V or more at 2.625 V, 125 C:
+* an off cascode stays under 1.6 V of Vce there and the nMOS drains under 1.32 V at ff_cold
+Xrcb vddh vcas vss rppd w=0.5u l=144.4u
+Xrcx vcas vc0 vss rppd w=0.5u l=77.5u
 Xqc1 vc0 vc0 vc1 vss npn13G2 Nx=1 selft=0
 Xqc2 vc1 vc1 vss vss npn13G2 Nx=1 selft=0
 * 150 fF against the cascodes' base kicks
@@ -82,7 +84,9 @@ XrlR2 vddh oRp vss rppd w=1u l=9.4u
 * clock buffer: the master's track stage copied
 XqbR1 bRn oRp tR vss npn13G2 Nx=1 selft=0
 XqbR2 bRp oRn tR vss npn13G2 Nx=1 selft=0
-XqtR tR ib etR vss npn13G2 Nx=1 selft=0 m=3
+* 2 k drops 0.3 V: keeps the tail under 1.6 V of Vce at 125 C
+XrcR tR ctR vss rppd w=1u l=7.6u
+XqtR ctR ib etR vss npn13G2 Nx=1 selft=0 m=3
 XretR etR vss vss rppd w=1u l=3.6u
 XrbR1 vddh bRn vss rppd w=1u l=4.89u
 XrbR2 vddh bRp vss rppd w=1u l=4.89u
@@ -107,17 +111,22 @@ XctD2 oDp vss cap_cmim w=2.07u l=2.07u
 * master's at 100 uA, so the follower adds little delay to the sampling clock
 XqeP vddh bRp ckp vss npn13G2 Nx=1 selft=0
 XqeN vddh bRn ckn vss npn13G2 Nx=1 selft=0
-XqsP ckp ib esP vss npn13G2 Nx=1 selft=0 m=2
+* collector resistors, 0.3 V, on every sink above 1.6 V at 125 C
+XrcP ckp csP vss rppd w=1u l=11.33u
+XqsP csP ib esP vss npn13G2 Nx=1 selft=0 m=2
 XrsP esP vss vss rppd w=1u l=5.53u
-XqsN ckn ib esN vss npn13G2 Nx=1 selft=0 m=2
+XrcN ckn csN vss rppd w=1u l=11.33u
+XqsN csN ib esN vss npn13G2 Nx=1 selft=0 m=2
 XrsN esN vss vss rppd w=1u l=5.53u
 
 * slave's own followers at 8 uA: no extra load on the master's clock
 XqfP vddh bRp skp vss npn13G2 Nx=1 selft=0
 XqfN vddh bRn skn vss npn13G2 Nx=1 selft=0
-XqgP skp ib egP vss npn13G2 Nx=1 selft=0
+XrhP skp chP vss rppd w=0.5u l=73.5u
+XqgP chP ib egP vss npn13G2 Nx=1 selft=0
 XrgP egP vss vss rppd w=0.5u l=47.8u
-XqgN skn ib egN vss npn13G2 Nx=1 selft=0
+XrhN skn chN vss rppd w=0.5u l=73.5u
+XqgN chN ib egN vss npn13G2 Nx=1 selft=0
 XrgN egN vss vss rppd w=0.5u l=47.8u
 
 * master latch: 0.2 V on 1.33 k keeps its RC and aperture short (offset spread 5 ps
@@ -147,13 +156,15 @@ XrsN2 vddh sn vss rppd w=1u l=22.9u
 
 * CML to CMOS: two followers, 8 uA each, down two Vbe to the nMOS gates
 XqoP vddh sp eoP vss npn13G2 Nx=1 selft=0
-XqjP eoP ib ejP vss npn13G2 Nx=1 selft=0
+XriP eoP ciP vss rppd w=0.5u l=73.5u
+XqjP ciP ib ejP vss npn13G2 Nx=1 selft=0
 XrjP ejP vss vss rppd w=0.5u l=47.8u
 XqpP vddh eoP gP vss npn13G2 Nx=1 selft=0
 XqkP gP ib ekP vss npn13G2 Nx=1 selft=0
 XrkP ekP vss vss rppd w=0.5u l=47.8u
 XqoN vddh sn eoN vss npn13G2 Nx=1 selft=0
-XqjN eoN ib ejN vss npn13G2 Nx=1 selft=0
+XriN eoN ciN vss rppd w=0.5u l=73.5u
+XqjN ciN ib ejN vss npn13G2 Nx=1 selft=0
 XrjN ejN vss vss rppd w=0.5u l=47.8u
 XqpN vddh eoN gN vss npn13G2 Nx=1 selft=0
 XqkN gN ib ekN vss npn13G2 Nx=1 selft=0

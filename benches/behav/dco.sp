@@ -3,8 +3,8 @@
 * held at the one fitted, moved onto the whole top's frequency), one pole of settling tau after a code
 * change, and a phase jump of `jump` ring cycles per fine code at the change. The ring outputs are
 * held still, so no 2.9 GHz node is left.
-* The divider stand-in reads the frequency on bh_fghz and the jump's code term on bh_jump.
-.global bh_fghz bh_phi bh_jump
+* The divider stand-in reads the frequency on bh_fghz and the jump's rate on bh_djump.
+.global bh_fghz bh_phi bh_djump
 .subckt dco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0
 + ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
 + fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib vddh vdd vss
@@ -18,9 +18,14 @@ Bft ftv 0 V = pwl(v(fnv), x0, y0, x1, y1, x2, y2, x3, y3, x4, y4, x5, y5)
 Rst ftv bh_fghz 1k
 Cst bh_fghz 0 {tau/1k}
 * phase jump, in ring cycles
-Bjump bh_jump 0 V = jump*v(fnv)
+Bjump jv 0 V = jump*v(fnv)
+* its rate as a 1 nF capacitor's current: the integrators keep its charge exactly, where a
+* B-source ddt gained up to 200 times the jump over a step cut short
+Vjs jv js 0
+Cjs js 0 1n
+Hjs bh_djump 0 Vjs 1
 * 1 nF charged by f in GHz as amperes rises one volt per cycle; no current in the operating point
-Bphi 0 bh_phi I = time > 0 ? v(bh_fghz) + 1e-9*ddt(v(bh_jump)) : 0
+Bphi 0 bh_phi I = time > 0 ? v(bh_fghz) + v(bh_djump) : 0
 Cphi bh_phi 0 1n
 Rphi bh_phi 0 1e12
 * still ring outputs at mid swing

@@ -1,12 +1,12 @@
 * div stand-in for the loop's settling run, a bench fixture used with the dco stand-in, whose frequency
-* it reads from bh_fghz and whose phase jumps from bh_jump. psi, in divider periods, integrates f / N and
+* it reads from bh_fghz and the rate of whose phase jumps from bh_djump. psi, in divider periods, integrates f / N and
 * div_out is high from each whole psi for (8 + p mod 8) / N of the period, as the transistor divider's
 * last cell holds it for one ck8 period (psi0 places the edges, fitted by benches/loop.py to the
 * transistor top's). N = 16 + p is latched at the div_out rising edge, so p written during one period
 * sets the next, as in the transistor divider. The edge leaves through the transistor divider's own two
 * output inverters, so the DTC sees the same drive. ck8 is held low: nothing in the loop counts it yet.
 * rst is not modelled: the loop bench holds it low.
-.global bh_fghz bh_phi bh_jump
+.global bh_fghz bh_phi bh_djump
 .subckt div div_out ck8 ckp ckn p3 p2 p1 p0 rst ib vddh vdd vss params: psi0=0
 * the latch is analog: XSPICE bridges in this path cost 30 Newton iterations a step
 Bpv pv 0 V = 16 + (8*v(p3,vss) + 4*v(p2,vss) + 2*v(p1,vss) + v(p0,vss))/v(vdd,vss)
@@ -19,7 +19,7 @@ Rm nm pv 1e12
 Bs 0 nv I = 1e-3*(time > 0 ? v(hi) : 1)*(v(nm) - v(nv))
 Cs nv 0 1f
 Rs nv nm 1e12
-Bpsi 0 psi I = time > 0 ? (v(bh_fghz) + 1e-9*ddt(v(bh_jump)))/v(nv) : 0
+Bpsi 0 psi I = time > 0 ? (v(bh_fghz) + v(bh_djump))/v(nv) : 0
 Cpsi psi 0 1n
 Rpsi psi 0 1e12
 * high share of the period
