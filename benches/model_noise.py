@@ -445,26 +445,27 @@ def bbpd_noise(work, blocks, bias):
     fixture = (loop.bias_part() + loop.ib_diodes(["ib_dco", "ib_div"] + [f"ib_db{k}" for k in range(4)]
                                                   + [f"ib_b{k}" for k in range(8)])
                + "xpd bb ref_ck dtc_out ib_pd vddh vdd 0 bbpd\nCw_bb bb 0 20f\n")
-    # the level by bisection of operating points (a dc sweep lost the bias's solution at ss_hot): the
-    # flags rise with the pins, and 26 halvings of 0.6 vdd leave under 0.1 mV at q
-    find = (f"set lo = {0.2 * vdd:.4f}\nset hi = {0.8 * vdd:.4f}\nrepeat 26\n"
-            "let mid = ($lo + $hi) / 2\nalter Vp dc = $&mid\nop\nlet q = v(xpd.qd)\n"
-            f"if q > {vdd / 2:.4f}\nset hi = \"$&mid\"\nelse\nset lo = \"$&mid\"\nend\nend\n"
-            "let vth = ($lo + $hi) / 2\nalter Vp dc = $&vth\nset vth_s = \"$&vth\"\nop\n"
-            "let v_qd = v(xpd.qd)\nlet v_qr = v(xpd.qr)\necho \"vth_pins = $vth_s\"\n"
+    # the level by bisection of operating points on the two flags alone: a flag's q is two CMOS gates
+    # from its pin and drives only gates, and with the bias and the HBTs in the deck an op from scratch
+    # found no path at some levels (ss_hot); 26 halvings of 0.6 vdd leave under 0.1 mV at q
+    search = (loop.supplies("noise: detector, the flags' level", held_blocks, ())
+              + f"Vp p 0 dc {vdd / 2:.4f}\nxflD qd p 0 vdd 0 bbpd_flag_set\nxflR qr p 0 vdd 0 bbpd_flag_set\n"
+              + ".options rshunt=1e12\n.control\n"
+              + f"set lo = {0.2 * vdd:.4f}\nset hi = {0.8 * vdd:.4f}\nrepeat 26\n"
+              + "let mid = ($lo + $hi) / 2\nalter Vp dc = $&mid\nop\nlet q = v(qd)\n"
+              + f"if q > {vdd / 2:.4f}\nset hi = \"$&mid\"\nelse\nset lo = \"$&mid\"\nend\nend\n"
+              + "let vth = ($lo + $hi) / 2\nset vth_s = \"$&vth\"\necho \"vth_pins = $vth_s\"\n.endc\n.end\n")
+    level = read_values(run_deck(work, "bbpd_level", search), ["vth_pins"])["vth_pins"]
+    if not 0.2 * vdd < level < 0.8 * vdd:
+        raise BenchError(f"the flags switch at {level:.3f} V, outside the supply's middle")
+    find = ("op\nlet v_qd = v(xpd.qd)\nlet v_qr = v(xpd.qr)\n"
             + "".join(f'echo "{v} = $&{v}"\n' for v in ("v_qd", "v_qr")))
-    level = None
     for name, driven, out in (("bbpd_data", "dtc_out", "v(xpd.mp,xpd.mn)"),
                               ("bbpd_clock", "ref_ck", "v(xpd.ckp,xpd.ckn)")):
-        # the second deck's operating point is the first's (the ac sources are at 0 V), so it takes
-        # the level found there
-        if level is not None:
-            find = (f"alter Vp dc = {level:.9g}\nop\nlet v_qd = v(xpd.qd)\nlet v_qr = v(xpd.qr)\n"
-                    f'echo "vth_pins = {level:.9g}"\n' + "".join(f'echo "{v} = $&{v}"\n' for v in ("v_qd", "v_qr")))
         pins = "".join(f"E_{pin} a_{pin} 0 p 0 1\nVac_{pin} {pin} a_{pin} dc 0 ac {1 if pin == driven else 0}\n"
                        for pin in ("dtc_out", "ref_ck"))
         text = (loop.supplies(f"noise: detector, {name}", held_blocks, ()) + fixture
-                + f"* both pins from one level\nVp p 0 dc {vdd / 2:.4f}\n" + pins
+                + f"* both pins from one level\nVp p 0 dc {level:.9g}\n" + pins
                 + bias + ".options rshunt=1e12\n.control\n" + loop.OPTRAN + find
                 + noise_control(name, out, f"v({driven})", f"Vac_{driven}") + ".endc\n.end\n")
         out, failure = None, None
@@ -478,13 +479,10 @@ def bbpd_noise(work, blocks, bias):
                 failure = failure or err
         if out is None:
             raise failure
-        values = read_values(out, ["vth_pins", "v_qd", "v_qr"])
+        values = read_values(out, ["v_qd", "v_qr"])
         for key in ("v_qd", "v_qr"):
             if abs(values[key] - vdd / 2) > 0.05 * vdd:
                 raise BenchError(f"{name}: the flag's output {key[2:]} rests at {values[key]:.3f} V, off vdd/2")
-        if not 0.2 * vdd < values["vth_pins"] < 0.8 * vdd:
-            raise BenchError(f"{name}: the flags switch at {values['vth_pins']:.3f} V, outside the supply's middle")
-        level = values["vth_pins"]
     return {"dtc_out": level, "ref_ck": level}
 
 

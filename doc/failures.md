@@ -266,11 +266,23 @@ were retired with the two-run form; the table is kept as the record of the swap.
   `bias_base_current`) are pending; the 125 C run at ff with vddh 2.625 V solves.
 
 - **The settling run at ss_hot did not settle with the repaired ring and the landed detector** (CI on a
-  clean clone of f1448f4: lock_error_ps 349.7, gear time-out). Its error was within 10 ps by cycle 30,
-  jumped by +150 ps in one cycle at cycle 39, slewed back to -84 ps and then drifted off by about 7 ps
-  a cycle without a correction, as a hop or slip that leaves the fine code on a rail would. With the
-  detector's collector resistors (clean clone of 39b25dd) the same run settled at 8.30 ps. Open: not
-  traced yet.
+  clean clone of f1448f4: lock_error_ps 349.7, gear time-out). Its error stepped by +10.7 ps at cycle 24
+  and by +148 ps at cycle 40, each at a one-code fine change, and the x8 gear timed out before the loop had slewed back, leaving the x1 gear 80 ps off. Cause: the
+  stand-ins carried the fitted phase jump as `1e-9*ddt(v(bh_jump))` in a B-source, and ngspice's ddt
+  does not keep the charge its integrators keep: the same deck rerun with the divider's phase saved
+  shows psi leaving the integral of f/N by -9.5 ps at 265.27 ns and by -146 ps at 425.27 ns, over two
+  time steps of about 5 ps where bh_jump moved by one code (-7e-5 ring cycles, 0.025 ps). The run with the
+  detector's collector resistors (39b25dd) settled at 8.30 ps; its decisions part from this one's at
+  cycle 23. Fix: the jump's rate is the current of a 1 nF capacitor on the jump's voltage, read by a
+  CCVS onto bh_djump, which both integrators take; a step-and-back test deck keeps the integral to
+  1e-13 where ddt ended 2.7e-3 ring cycles off (tests/test_standins.py). The f1448f4 deck rerun
+  with the fix, landed detector and all, settled: 8.0 ps at most over its last 40 cycles.
+- **The detector's noise decks found no operating point at ss_hot with its collector resistors** (CI
+  on a clean clone of 39b25dd, bench model, bbpd_data; trouble in the bias core's xq1). The pins'
+  level came from 26 operating points from scratch on the whole fixture, and one of them found no path
+  at any gmin. Fix: the level is found on the two edge flags alone (a flag's q is two CMOS gates from
+  its pin and drives only gates), and each noise deck then takes one operating point at that level,
+  up the gmin ladder where it has to (1e-10 at ss_hot without the ring's node sets).
 
 ## Loop bench on transistors
 - **Phase alignment did not converge in four runs:** the first active cycle's error moved only about
