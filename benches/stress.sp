@@ -13,6 +13,12 @@ Vrh vrh 0 pwl(0 0 2n {vddh})
 Vrl vrl 0 pwl(0 0 2n {vdd})
 Vvddl vddl 0 pwl(0 0 2n {vddh})
 
+* the ring reaches the buffers through switches (1 ohm) closed at 2.5 ns, once vrh is up: at ff_cold its 2.4 V
+* on the unpowered buffers' bases forward-biased their collector junctions, and no first time step was found
+Vsw sw 0 pwl(0 0 2.4n 0 2.5n 1)
+.model ring_on sw vt=0.5 vh=0 ron=1 roff=1e12
+.model hold_on sw vt=-0.5 vh=0 ron=1k roff=1e12
+
 * reference: 100 MHz, 0 to 0.8 V open circuit behind 50 ohm
 Vref refsrc 0 pulse(0 0.8 3n 125p 125p 4.875n 10n)
 Rref refsrc ref_in 50
@@ -77,11 +83,29 @@ Cw_fb2 fb2 0 30f
 Cw_fb1 fb1 0 30f
 Cw_fb0 fb0 0 30f
 
+* the ring's nodes to the buffers' inputs, and the inputs' hold on vrh until 2.5 ns
+Sr0p o0p o0p_b sw 0 ring_on
+Sh0p vrh o0p_b 0 sw hold_on
+Sr0n o0n o0n_b sw 0 ring_on
+Sh0n vrh o0n_b 0 sw hold_on
+Sr1p o1p o1p_b sw 0 ring_on
+Sh1p vrh o1p_b 0 sw hold_on
+Sr1n o1n o1n_b sw 0 ring_on
+Sh1n vrh o1n_b 0 sw hold_on
+Sr2p o2p o2p_b sw 0 ring_on
+Sh2p vrh o2p_b 0 sw hold_on
+Sr2n o2n o2n_b sw 0 ring_on
+Sh2n vrh o2n_b 0 sw hold_on
+Sr3p o3p o3p_b sw 0 ring_on
+Sh3p vrh o3p_b 0 sw hold_on
+Sr3n o3n o3n_b sw 0 ring_on
+Sh3n vrh o3n_b 0 sw hold_on
+
 * divider clock buffer and its replicas
-xdb0 ckp ckn o0p o0n ib_db0 vrh 0 divbuf
-xdb1 rk1p rk1n o1p o1n ib_db1 vrh 0 divbuf
-xdb2 rk2p rk2n o2p o2n ib_db2 vrh 0 divbuf
-xdb3 rk3p rk3n o3p o3n ib_db3 vrh 0 divbuf
+xdb0 ckp ckn o0p_b o0n_b ib_db0 vrh 0 divbuf
+xdb1 rk1p rk1n o1p_b o1n_b ib_db1 vrh 0 divbuf
+xdb2 rk2p rk2n o2p_b o2n_b ib_db2 vrh 0 divbuf
+xdb3 rk3p rk3n o3p_b o3n_b ib_db3 vrh 0 divbuf
 Cw_ckp ckp 0 6f
 Cw_ckn ckn 0 6f
 Cw_rk1p rk1p 0 6f
@@ -92,14 +116,14 @@ Cw_rk3p rk3p 0 6f
 Cw_rk3n rk3n 0 6f
 
 * phase buffers, lanes on vddl
-xpb0 ph0p ph0n o0p o0n ib_b0 vrh 0 phbuf
-xpb1 ph1p ph1n o1p o1n ib_b1 vrh 0 phbuf
-xpb2 ph2p ph2n o2p o2n ib_b2 vrh 0 phbuf
-xpb3 ph3p ph3n o3p o3n ib_b3 vrh 0 phbuf
-xpb4 ph4p ph4n o0n o0p ib_b4 vrh 0 phbuf
-xpb5 ph5p ph5n o1n o1p ib_b5 vrh 0 phbuf
-xpb6 ph6p ph6n o2n o2p ib_b6 vrh 0 phbuf
-xpb7 ph7p ph7n o3n o3p ib_b7 vrh 0 phbuf
+xpb0 ph0p ph0n o0p_b o0n_b ib_b0 vrh 0 phbuf
+xpb1 ph1p ph1n o1p_b o1n_b ib_b1 vrh 0 phbuf
+xpb2 ph2p ph2n o2p_b o2n_b ib_b2 vrh 0 phbuf
+xpb3 ph3p ph3n o3p_b o3n_b ib_b3 vrh 0 phbuf
+xpb4 ph4p ph4n o0n_b o0p_b ib_b4 vrh 0 phbuf
+xpb5 ph5p ph5n o1n_b o1p_b ib_b5 vrh 0 phbuf
+xpb6 ph6p ph6n o2n_b o2p_b ib_b6 vrh 0 phbuf
+xpb7 ph7p ph7n o3n_b o3p_b ib_b7 vrh 0 phbuf
 xl0 ph0p ph0n vddl 0 lane_rc
 xl1 ph1p ph1n vddl 0 lane_rc
 xl2 ph2p ph2n vddl 0 lane_rc

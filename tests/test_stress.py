@@ -304,9 +304,12 @@ write stress.raw
 
 class Wiring(unittest.TestCase):
     """benches/stress.sp wires the blocks exactly as circuits/sprigclk_analog.sp does: the same
-    instances on the same nodes (the supplies may be the deck's ramped copies) and the same wire loads."""
+    instances on the same nodes (the supplies may be the deck's ramped copies, and the buffers take the
+    ring's nodes through the deck's start-up switches) and the same wire loads."""
 
     SUPPLY = {"vrh": "vddh", "vrl": "vdd", "0": "vss"}
+    # the buffers' side of each start-up switch, and the ring node it closes onto
+    HELD = {f"o{k}{side}_b": f"o{k}{side}" for k in range(4) for side in "pn"}
 
     def loads(self, path, first):
         with open(path) as handle:
@@ -325,12 +328,21 @@ class Wiring(unittest.TestCase):
         top = os.path.join(ROOT, "circuits", "sprigclk_analog.sp")
         _, instances = read_netlist(deck, deck=True)
         subckts, _ = read_netlist(top)
-        mine = {name: ([self.SUPPLY.get(n, n) for n in nodes], kind)
+        mine = {name: ([self.SUPPLY.get(n, self.HELD.get(n, n)) for n in nodes], kind)
                 for name, nodes, kind in instances if kind in cells}
         theirs = {name: (nodes, kind) for name, nodes, kind in subckts["sprigclk_analog"][1]}
         self.assertEqual(mine, theirs)
         self.assertEqual(self.loads(deck, 1), self.loads(top, 0))
         self.assertGreater(len(self.loads(top, 0)), 60)
+
+    def test_switches(self):
+        # every held node closes onto its own ring node, and is held on vrh before
+        with open(os.path.join(ROOT, "benches", "stress.sp")) as handle:
+            text = handle.read().lower()
+        closing = set(re.findall(r"(?m)^s\S+\s+(\S+)\s+(\S+)\s+sw\s+0\s+ring_on\s*$", text))
+        holding = set(re.findall(r"(?m)^s\S+\s+vrh\s+(\S+)\s+0\s+sw\s+hold_on\s*$", text))
+        self.assertEqual(closing, {(ring, held) for held, ring in self.HELD.items()})
+        self.assertEqual(holding, set(self.HELD))
 
 
 if __name__ == "__main__":

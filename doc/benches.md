@@ -179,18 +179,24 @@ its INL over the codes used, come from bench model.
 ## HBT stress (stress)
 
 `benches/stress.sp` runs every block together, wired as `circuits/sprigclk_analog.sp` wires them
-(`tests/test_stress.py` holds the deck to the same instances, nodes and wire loads), with the lanes as
+(`tests/test_stress.py` holds the deck to the same instances, nodes and wire loads, the switched ring
+nodes below read as the ring's), with the lanes as
 `lane_rc`. The DCO is at band 34 and fine 1024, the DTC at code 4, the reference receiver takes the
 50 ohm bench source, and p goes from 11 to 12 at 36 ns, so every 2/3 cell's swallow gate holds both
 levels of its p bit in the window. ngspice finds no operating point for the whole top, so the bias
-starts on the full supplies, where its operating point is found with the rest unpowered, and every
-other block starts from copies of the supplies ramped from 0 in 2 ns, as in the divider benches; from a
-ramp the bias would take 0.55 to 0.75 us to settle. With the detector on the full supplies as well the
-operating point was not found at tt with vddh 2.625 V and 125 C. The record that is judged runs from
-35 ns to 61 ns. By 35 ns the ring's tails have heated (their Vce falls by 50 mV with a time constant
-near 4 ns) and the detector's cascode bias has settled: its time constant is about 6 ns, and at 25 ns
-it still read 30 mV of Vce high at ss_hot with vddh 2.625 V. The 26 ns hold two reference cycles and
-two divider periods at every corner (trap, 7 ps maximum step, 2 to 4 minutes a corner on one core).
+and the DCO start on the full supplies, where their operating point is found with the rest unpowered,
+and every other block starts from copies of the supplies ramped from 0 in 2 ns, as in the divider
+benches; from a ramp the bias would take 0.55 to 0.75 us to settle and the DCO's mirror-line filter
+(50 k, 20 pF) several more. With the detector on the full supplies as well the operating point was not
+found at tt with vddh 2.625 V and 125 C. The buffers take the ring's nodes through switches that close
+at 2.5 ns, once vrh is up (1 ohm closed; open, the buffers' inputs are held on vrh through 1 k):
+connected from time 0, the ring's 2.4 V forward-biased the unpowered buffers' base-collector junctions,
+saturated the ring's tails at the operating point and, at ff_cold, left ngspice no first time step
+(doc/failures.md). The record that is judged runs from 35 ns to 61 ns. By 35 ns the ring's tails have
+heated (their Vce falls by 50 mV with a time constant near 4 ns) and the detector's cascode bias has
+settled: its time constant is about 6 ns, and at 25 ns it still read 30 mV of Vce high at ss_hot with
+vddh 2.625 V. The 26 ns hold two reference cycles and two divider periods at every corner (trap, 7 ps
+maximum step, 2 to 4 minutes a corner on one core).
 
 The deck writes that window as a binary raw file with every node voltage and the base currents of the
 bias devices: the mirror references of every block, the divider's vref device, the detector's cascode
@@ -214,17 +220,19 @@ stress --corner C` with the `--at` overrides named (at the rule's condition, `ma
 
 | run | vce_max_v | largest at | base_reversed |
 |---|---|---|---|
-| ff_cold, vddh 2.625 V, 125 C | 1.558 | detector cascode | 0 |
-| tt, vddh 2.625 V, 125 C | 1.565 | detector cascode | 0 |
-| ss_hot, vddh 2.625 V | 1.580 | DCO tails | 0 |
-| tt | 1.745 | detector, second CML-to-CMOS follower | 0 |
-| ss_hot | 1.504 | detector, second CML-to-CMOS follower | 0 |
-| ff_cold | 1.898 | detector, second CML-to-CMOS follower | 0 |
+| ff_cold, vddh 2.625 V, 125 C | 1.563 | detector cascode | 0 |
+| tt, vddh 2.625 V, 125 C | 1.564 | detector cascode | 0 |
+| ss_hot, vddh 2.625 V | (1.545) | detector | 0 |
+| tt | 1.744 | detector, second CML-to-CMOS follower | 0 |
+| ss_hot | 1.506 | detector, second CML-to-CMOS follower | 0 |
+| ff_cold | 1.899 | detector, second CML-to-CMOS follower | 0 |
 
-At ff_cold with vddh 2.625 V and 125 C the blocks read 1.063 V (bias), 1.547 V (DCO), 1.460 V
-(divider buffers), 1.498 V (phase buffers), 1.495 V (divider) and 1.558 V (detector). The smallest
-bias device base current is 0.012, 0.034 and 0.004 uA at tt, ss_hot and ff_cold (the detector's
-cascode bias diodes); the divider's vref device reads 0.057, 0.140 and 0.017 uA.
+At ss_hot with vddh 2.625 V div_out stays low in the record, so signoff takes no figure from that run
+(read from its raw file by hand here; doc/failures.md). At ff_cold with vddh 2.625 V and 125 C the
+blocks read 1.063 V (bias), 1.372 V (DCO), 1.450 V (divider buffers), 1.492 V (phase buffers),
+1.496 V (divider) and 1.563 V (detector). The smallest bias device base current is 0.012, 0.034 and
+0.004 uA at tt, ss_hot and ff_cold (the detector's cascode bias diodes); the divider's vref device
+reads 0.058, 0.140 and 0.017 uA.
 
 ## Noise (noise, and the noise part of model)
 

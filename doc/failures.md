@@ -260,10 +260,21 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **Settling fit on its grid's edge at ff_cold** (tau 10 ps, the same CI run): with the stiff fine
   rail the ring settles within a few ps of a code change. Fix: the fit's tau grid reaches down to 1 ps.
 - **Bench stress: no first time point at ff_cold with the DCO on the full supplies** while the other
-  blocks ramp (ngspice: timestep too small at a DCO tail; gear, a kick current, a 20 ns ramp and the
-  buffers on the full supplies did not help). The DCO must start on the full supplies because its
-  mirror-line filter takes about 1 us from a ramp. Open: the ff_cold base currents (row
-  `bias_base_current`) are pending; the 125 C run at ff with vddh 2.625 V solves.
+  blocks ramp (ngspice: "Timestep too small; initial timepoint: trouble with xdco.xs0.xqt"). The DCO
+  must start on the full supplies because its mirror-line filter takes about 1 us from a ramp. Cause:
+  the ring's nodes (about 2.4 V) forward-biased the unpowered buffers' base-collector junctions; at the
+  operating point vrh's source sank 16 mA at 0 V, the ring's nodes sat at 1.32 V and its tails were
+  saturated (Vce 0.05 V), and the first time step failed at a tail. Tried without success: gear, a kick
+  current, a 20 ns ramp, the buffers on the full supplies (vrh then sank 2.9 mA into the unpowered
+  divider, trouble at xdb0.xq1), tstep 2p, optran, .ic on the ring's nodes, itl4=500, reltol 1e-3,
+  selft=0 on all HBTs (a diagnostic only), gmin 1e-11, and every block on the full supplies with optran
+  (no operating point, trouble at xbias.xq1). Fix: the buffers take the ring's nodes through switches
+  (1 ohm closed) that close at 2.5 ns, once vrh is up; until then their inputs are held on vrh through
+  1 k. At tt and ss_hot the old start had the same saturated tails, and the filter kept their
+  follower's base current's IR drop on the mirror line through the record (1.2 and 3.6 mV low); the
+  figures moved by at most 3.7 mV (the DCO's tails at ss_hot, now nearer their settled value) and
+  1.4 nA. Open: at ss_hot with vddh 2.625 V div_out stays low in the record (ck8 runs), before and
+  after the switches, so signoff takes no figure from that run.
 
 - **The settling run at ss_hot did not settle with the repaired ring and the landed detector** (CI on a
   clean clone of f1448f4: lock_error_ps 349.7, gear time-out). Its error stepped by +10.7 ps at cycle 24
