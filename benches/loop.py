@@ -530,9 +530,8 @@ endmodule
 N_RESET = 28
 OPEN_SPAN = FIRST + 1.6    # open-loop runs of the whole top, reference cycles
 STANDIN_STEP = "50p"       # largest step with no ring node: DTC edges within 0.3 ps of a 5 ps step
-# The whole top costs 66 s a reference cycle at tt and 98 s at ff_cold on a loaded 8-core host, so the
-# ten transistor cycles fit the bench's 30 minutes at tt alone; the corners run the settling run.
-TRANSISTOR_CORNERS = {"tt"}
+# sign-off corners; a corner of another configuration runs the settling run alone
+TRANSISTOR_CORNERS = {"tt", "ss_hot", "ff_cold"}
 
 
 def read_logic_log(work, name):
@@ -624,8 +623,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     blocks = blocks_netlist(work, "blocks")
 
-    # The transistor run at tt sets CI's wall time, and the other benches start beside it, so this bench
-    # asks for a higher scheduling priority there; its figures do not depend on it.
+    # The transistor runs set CI's wall time, and the other benches start beside them, so this bench
+    # asks for a higher scheduling priority; its figures do not depend on it.
     if corner in TRANSISTOR_CORNERS:
         try:
             os.setpriority(os.PRIO_PROCESS, 0, -5)
@@ -772,7 +771,7 @@ def main():
             "transistors; RTL co-simulated")
     if not transistors:
         finish_settle(settling, "settling", delay, what)
-        say(f"{corner}: no transistor run at this corner (signoff/pending)")
+        say(f"{corner}: not a sign-off corner, so no transistor run")
         return 0
     top_standins = place_on_top()
     fine_t = fine0

@@ -143,9 +143,9 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - Done at typical (schematic, circuits/bbpd.sp): 50% leads, the lead window from 0.04 to 4.94 ns before the reference edge against a ref_ck high time of 5.00 ns, two sign changes and no wrong step (14 min). At ss_hot (``make l3 CORNER=ss_hot``) 51%, window -0.05 to 4.95 ns, ref_ck high 5.00 ns, no wrong step (14 min). The steps are 100 ps, 1% of the period, so 51% is one step. The model's cold start and relock from +-1% wait for the model.
    * - L4 HBTs past their Vce limit at vddh 2.625 V and 125 C
      - medium
-     - Collector resistors where Vce passed 1.6 V: divider vref (21 k) and follower sinks (7.5 k), a cascode over the swallow gate's p-side device, divbuf's tail (1.3 k), phbuf's tail (306 ohm), the DCO's three bias followers (5 k, 12 k, 40 k); the detector's (0.3 V on its sinks and clock-buffer tail) withdrawn, as above.
+     - Collector resistors where Vce passed 1.6 V: divider vref (21 k) and follower sinks (7.5 k), a cascode over the swallow gate's p-side device, divbuf's tail (1.3 k), phbuf's tail (306 ohm), the DCO's three bias followers (5 k, 12 k, 40 k), the detector's follower sinks and clock-buffer tail (0.3 V each) and its cascode bases raised.
      - ``make stress`` (``signoff sim benches/review.toml stress --corner ff_cold --at temp=125 --at vddh=2.625``); rows ``hbt_stress`` and ``bias_base_current`` in ``signoff run``
-     - Open for the detector: at ff_cold with 125 C and vddh 2.625 V the DCO reads 1.37 V, the divider 1.50, divbuf 1.45, phbuf 1.49 and the bias 1.06 (bench stress, schematic), under the rule. The detector's follower sinks, clock-buffer tail and off cascodes read 1.66 to 1.83 V: collector resistors brought them to 1.565 V but left the loop's and the model's timing decks without an operating point at ss_hot (CI on clean clones of 4003612 and 39b25dd), so the detector is back at its landed devices and row ``hbt_stress`` is pending.
+     - Done: at ff_cold with 125 C and vddh 2.625 V the largest Vce is 1.563 V in the detector, with the DCO at 1.37 V, the divider 1.50, divbuf 1.45, phbuf 1.49 and the bias 1.06 (CI on a clean clone of aa2f519, bench stress, schematic). The detector's resistors had first left its noise decks in bench model and the settling run without a settled result at ss_hot; both causes are mended (doc/failures.md).
    * - L5 the DCO moves with the logic's supply (up to 30 MHz/V)
      - medium
      - The fine drivers run on a rail filtered from vdd at 8 MHz; the band switches' gate level comes from a follower on the DCO's filtered mirror line, free of both supplies.
@@ -277,7 +277,7 @@ at commit 84797bd, unless a run is named.
      - high
      - A series drop in the divider's vref collector, collector resistors on the follower sinks, a row of the largest Vce.
      - Bench stress at tt, ss_hot, ff_cold and at ff_cold with 125 C and vddh 2.625 V
-     - Done for the divider: its vref device read 2.30 V with -1.99 uA of base current at that crossing; now no bias device's base current is reversed at tt and ss_hot (smallest 0.012 and 0.034 uA, row ``bias_base_current``); at ff_cold the stress deck does not start with the new ring (pending; 0.004 uA smallest with the first ring). The detector's sinks wait, as L4.
+     - Done: the divider's vref device read 2.30 V with -1.99 uA of base current at that crossing; now no bias device's base current is reversed at tt, ss_hot, ff_cold or ff_cold with 125 C and vddh 2.625 V (smallest 0.012, 0.034, 0.004 and 0.016 uA, row ``bias_base_current``, CI on a clean clone of aa2f519, bench stress, schematic). The stress deck now starts at ff_cold: the ring reaches the buffers through switches closed at 2.5 ns.
    * - M9 the DCO's noise is 8 dB above its bound
      - high
      - The noise breakdown by source (bench noise, 32 bias points, every element apart), then the largest first: tails 20% stronger into 379 ohm loads, 0.43 V of tail degeneration, the tail mirror line filtered at 160 kHz behind a follower, that follower's 1/f noise cut (Nx=4, rppd emitter, 50 k and 20 pF).
@@ -287,7 +287,7 @@ at commit 84797bd, unless a run is named.
      - medium
      - The stand-in placed on the top, its phase jump carried, div_out's duty (8 + p mod 8)/N.
      - The loop bench at three corners (``signoff sim signoff/sprigclk.toml loop --corner C`` at commit 3a85ee3, schematic)
-     - Done: the DCO's fits run on the ring with the divider itself on its buffer, and the fitted table then sits 0.69, 16.96 and -12.17 codes from the whole top at tt, ss_hot and ff_cold (standin_offset_codes). At ss_hot the rest is the detector's pull on the shared bias, and at ff_cold the whole top's shorter time steps (doc/failures.md), so the settling run's table is moved onto the whole top's measured frequency at every corner (standin_shift_mhz -0.025, -0.638 and +0.412). The fitted phase jump is carried (-22.6, +6.85 and -14.7 fs a code), div_out is high (8 + p mod 8)/N of the period, and the buffers are described as fixed stand-ins. lock_error_ps 9.29, 9.43 and 2.18 ps; the transistor run at tt counts 0 and 0 with a 15.5 ps step.
+     - Done: the DCO's fits run on the ring with the divider itself on its buffer, and the fitted table then sits 0.69, 16.96 and -12.17 codes from the whole top at tt, ss_hot and ff_cold (standin_offset_codes). At ss_hot the rest is the detector's pull on the shared bias, and at ff_cold the whole top's shorter time steps (doc/failures.md), so the settling run's table is moved onto the whole top's measured frequency at every corner (standin_shift_mhz -0.025, -0.638 and +0.412). The fitted phase jump is carried (-22.6, +6.85 and -14.7 fs a code), div_out is high (8 + p mod 8)/N of the period, and the buffers are described as fixed stand-ins. lock_error_ps 9.29, 9.43 and 2.18 ps; the transistor run at tt counts 0 and 0 with a 15.5 ps step. The phase jump first entered both stand-ins through a B-source ddt, which at ss_hot stepped the divider's phase by -146 ps at one code change and left the settling run unsettled (CI on a clean clone of f1448f4); it now enters as a capacitor's current, kept exactly (tests/test_standins.py). lock_error_ps 5.35, 9.36 and 5.41 ps at tt, ss_hot and ff_cold (CI on a clean clone of aa2f519, bench loop, settling run).
    * - M11 divider cases that normal lock produces were never simulated
      - medium
      - div_timing with N = 27 and 31 and the p transitions at three corners; div_r1 at the top band at ff_cold.

@@ -48,28 +48,28 @@ the settling run. doc/benches.md describes the stand-ins.
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 6.35 ps (settled from cycle 16) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), stand-ins (DCO fitted to the ring with every top load and moved onto the whole top's frequency, divider on it, fixed buffers), RTL co-simulated | CI's `signoff run` on a clean clone of f1448f4, bench loop at tt |
-| the same at ss_hot and ff_cold (`lock`) | ss_hot 349.7 ps: the settling run did not settle within its 152 cycles (the gear timed out; missed, so CI fails); ff_cold 6.56 ps (settled from cycle 21). With the detector's collector resistors in place (clean clone of 39b25dd) ss_hot read 8.30 ps | 15 ps | as above | CI's `signoff run` on a clean clone of f1448f4, bench loop |
-| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run` on a clean clone of f1448f4, bench loop at tt |
+| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 5.35 ps (settled from cycle 18) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), stand-ins (DCO fitted to the ring with every top load and moved onto the whole top's frequency, divider on it, fixed buffers), RTL co-simulated | CI's `signoff run` on a clean clone of aa2f519, bench loop at tt |
+| the same at ss_hot and ff_cold (`lock`) | ss_hot 9.36 ps (settled from cycle 85), ff_cold 5.41 ps (from cycle 23) | 15 ps | as above | CI's `signoff run` on a clean clone of aa2f519, bench loop |
+| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run` on a clean clone of aa2f519, bench loop at tt |
 | loop bench presets at tt | band 34, fine 1304, mean fine step 36.1 kHz, DCO settling 0.94 ns, phase jump -22.6 fs a code, DTC LSB 1.881 ps; the fitted table 0.69 codes above the whole top (16.96 at ss_hot, -12.17 at ff_cold), moved onto it (doc/benches.md) | | schematic | `signoff sim signoff/sprigclk.toml loop --corner tt` at commit 3a85ee3 |
 | gear rule in closed loop (review L1, P1, P2, Q1) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-15 MHz, two words) reach x1 and stay within 15 ps from cycle 109 at the latest, 2.9 ps over their last 40 cycles; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
 | cold start and loss of lock (review R2, R9, S1, S4, M1, Q2) | 4 words from 28.0 to 30.0 at 8 divider phases lock 4.15 to 5.35 us after run, 24 words across bands 31 to 34 3.90 to 5.39 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a rail reached in tracking hops the right way, one passed in x32 does not; after a half-period reference jump the divider reset is released by a reference edge and lock returns 238 cycles after lol_seen | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
 | logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 29 checks: cold start at four words from 28.0 to 30.0 at four phases (4.01 to 5.33 us, search 1.28 us), relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | `make logic` at commit 35ca16c |
-| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.459, 0.418, 0.480 (largest step 46.0, 49.6, 39.0 kHz); quant_ratio 1.010, 1.005, 1.008; sdf_growth_pi 2.67, 2.67, 2.69 (missed; a / b 1.23, 1.23, 1.21); sdf_growth_pole 1.013, 1.013, 1.013; coldstart 5.82, 6.72, 6.45 us (medians 4.56, 5.55, 5.23 us); relock 4.16, 4.82, 3.51 us; bandwidth 2.18, 2.50, 3.66 MHz (each the word farthest from 3 MHz; the words spread over about 1.5x, doc/failures.md); phase margin 67.4, 67.6, 66.8 degrees; jitter 3.12, 3.58, 2.37 ps (an estimate from .noise and the ring's ISF); spur -55.3, -56.5, -57.9 dBc | rows of the specification | the model on the parameters bench model measured at that corner (schematic) | CI's `signoff run` on a clean clone of f1448f4, bench model |
+| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.461, 0.419, 0.476 (largest step 46.0, 49.6, 39.0 kHz); quant_ratio 1.011, 1.015, 1.007; sdf_growth_pi 2.67, 2.66, 2.75 (missed; a / b 1.24, 1.27, 1.08); sdf_growth_pole 1.013, 1.013, 1.014; coldstart 5.85, 6.96, 6.41 us (medians 4.57, 5.51, 5.24 us); relock 4.10, 3.98, 3.36 us; bandwidth 2.06, 2.53, 3.71 MHz (each the word farthest from 3 MHz; the words spread over about 1.5x, doc/failures.md); phase margin 67.5, 67.7, 66.8 degrees; jitter 3.14, 3.55, 2.39 ps (an estimate from .noise and the ring's ISF); spur -55.2, -56.3, -56.7 dBc | rows of the specification | the model on the parameters bench model measured at that corner (schematic) | CI's `signoff run` on a clean clone of aa2f519, bench model |
 | DTC gain G at lock (review M14, Q3; plan budget 100 us) | within 2% of its final value 0.15, 9.35 and 8.2 us after lock, worst of the six spur words from reset (G reset 2957 at 28.75, scaled with 1/FCW; wrap gear, and the probe gear within 2^-8 of an integer word); detector time error over the first 100 us at 28 + 2^-10 6.02, 8.57, 4.76 ps rms; at ss_hot and 28 + 2^-10 seeds 1 to 6 take 5.9 to 18.6 us, none losing lock | | as above | as above |
 | DCO phase noise estimate (bench noise, the noise part of bench model) | L(1 MHz) -90.07 dBc/Hz at tt, -88.60 at ss_hot, -91.33 at ff_cold (plan budgets -91.5, -90 and -92, missed after four recorded attempts), the pairs the largest part (doc/noise.md); 1/f^3 corner 17.7, 32.0 and 15.6 kHz; the landed ring read -84.45, -81.84 and -87.06 | | schematic, an estimate from the ring's ISF (48 charge kicks) and .noise at 32 bias points, every element apart | `signoff sim benches/review.toml noise --corner C` on the netlist of commit 22a4904 (ff_cold: bench model's noise part) |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; range at every corner: CI's `signoff run` on a clean clone of d7d3890, bench dtc |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
-| detector: sign changes over -20 to +20 ps, zero (review R5, P5) | 1, at -1.52 ps (ss_hot -4.60 ps, ff_cold +1.49 ps) | within 5 ps | schematic | `make r5 CORNER=...` |
+| detector: sign changes over -20 to +20 ps, zero (review R5, P5) | 1, at -1.52 ps (ss_hot -4.60 ps, ff_cold +1.49 ps) before the detector's collector resistors; bench model's fitted zero with them -2.24, -3.36 and +1.33 ps at tt, ss_hot and ff_cold | within 5 ps | schematic | `make r5 CORNER=...`; CI's `signoff run` on a clean clone of aa2f519, bench model |
 | detector: leads over a whole reference period slipped in 100 ps steps (review L3) | 50%, window 0.04 to 4.94 ns before the reference edge (ss_hot 51%, -0.05 to 4.95 ns) | 50% +- 2% | schematic | `make l3 CORNER=...` |
 | divider reset: releasing edge to the first div_out edge, four phases (review S4) | 10.80 input cycles at each (9 and the divider's delay), then periods of 16 + p | | schematic | `signoff sim benches/review.toml div_timing --corner tt` |
 | divider: ck8 pulses per div_out period at p = 0, 12, 13, 14 (review R1) | 2, 3, 3, 3 (N = 16, 28, 29, 30) | | schematic | `make r1` |
-| DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4, M7) | with 25 fF of route estimate inside each ring node: tt 2.140 to 4.149 GHz, overlap 0.56; ss_hot 1.746 to 3.395 GHz, 0.56; ff_cold 2.608 to 4.892 GHz, 0.56: met; DCO 12.80, 10.70 and 14.99 mW; vdd pushing at fine 0, 1024 and 2047 -2.4, 0 and 2.2 MHz/V at tt | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic, lanes as their linear fit | CI on a clean clone of 39b25dd, bench dco_tune (the same ring in f1448f4) |
+| DCO tuning span and band overlap (`range_low`, `range_high`, `band_overlap`, review R4, M7) | with 25 fF of route estimate inside each ring node: tt 2.140 to 4.149 GHz, overlap 0.56; ss_hot 1.746 to 3.395 GHz, 0.56; ff_cold 2.608 to 4.892 GHz, 0.56: met; DCO 12.80, 10.70 and 14.99 mW; vdd pushing at fine 0, 1024 and 2047: -2.4, 0 and 2.2 MHz/V at tt, -8.6, -2.4 and 3.4 at ss_hot, 0.8, 1.4 and 2.0 at ff_cold | <= 2.8 and >= 3.0 GHz, >= 0.30 | schematic, lanes as their linear fit | CI's `signoff run` on a clean clone of aa2f519, bench dco_tune |
 | DCO largest fine step near 2.875 GHz (review R11) | tt 46.5 kHz (mean 33.7 kHz, fine range 69.1 MHz in band 32); the model bench's fitted tables give 46.0, 49.6 and 39.0 kHz at tt, ss_hot and ff_cold | | schematic, lanes as their linear fit | `signoff sim benches/review.toml dco_fine --corner tt` on the netlist of commit 39b25dd; CI's `signoff run` on a clean clone of f1448f4, bench model |
-| HBT stress at ff, 125 C and vddh 2.625 V (`hbt_stress`), bias base currents (`bias_base_current`) | largest Vce 1.828 V, the detector's sinks and cascodes (pending; the DCO 1.37, divider 1.50, divbuf 1.45, phbuf 1.49, bias 1.06 V; 1.565 V with the detector's withdrawn collector resistors); no base current reversed at tt and ss_hot, ff_cold does not start (pending) | 1.6 V, none | schematic | CI's `signoff run` on a clean clone of f1448f4, bench stress |
+| HBT stress at ff, 125 C and vddh 2.625 V (`hbt_stress`), bias base currents (`bias_base_current`) | largest Vce 1.563 V, the detector (the DCO 1.37, divider 1.50, divbuf 1.45, phbuf 1.49, bias 1.06 V); no base current reversed at tt, ss_hot, ff_cold and that crossing (smallest 0.012, 0.034, 0.004 and 0.016 uA) | 1.6 V, none | schematic | CI's `signoff run` on a clean clone of aa2f519, bench stress |
 
-Not met yet or not built (sdf_growth_pi, and coldstart at ss_hot, on the model; the transistor run at
-ss_hot and ff_cold, the model's agreement, the power and phase-spacing benches, the flow, the layout):
+Not met yet or not built (sdf_growth_pi on the model; the transistor run at ss_hot and ff_cold, the
+model's agreement, the power and phase-spacing benches, the flow, the layout):
 `signoff/pending`, with each reason. The
 review findings and their status: `doc/design_review.rst`. Design failures met on the way, with cause
 and fix: `doc/failures.md`.
@@ -119,15 +119,16 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. On a clean clone of f1448f4 on the 8-core host, CI took 17.4 minutes wall and ended `SIGNOFF FAIL`: the settling run of bench loop did not settle at ss_hot (349.7 ps against 15 ps), with the detector back at its landed devices; everything else was met or stands on the pending list. The clean clone before it (39b25dd, detector with its collector resistors) settled at ss_hot (8.30 ps) but found no operating point for bench model's detector noise decks there. The earlier clean clone of 73ed431 took 17.2 minutes and 104 CPU-minutes and ended `SIGNOFF OPEN`.
+signoff/. On a clean clone of aa2f519 CI took 25.5 minutes wall and 121 CPU-minutes and ended `SIGNOFF OPEN`: every failure stands on the pending list. The host was shared with other simulation work for its first 10 minutes, so the times below run long; the clean clone of 73ed431 on an idle host took 17.2 minutes and 104 CPU-minutes.
 
-| bench (73ed431) | tt | ss_hot | ff_cold |
+| bench (aa2f519, shared host) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop (the transistor run at tt alone) | 11.2 min | 12.3 min | 13.2 min |
-| model (wall with the model's run; CPU to the parameter file) | 13.1 min, 12.0 CPU-min | 15.4 min, 13.6 CPU-min | 13.2 min, 12.3 CPU-min |
-| dco_tune | 10.9 min | 11.0 min | 12.3 min |
-| dtc | 12 s | 12 s | 12 s |
-| logic (no corner) | 2.9 min | | |
+| loop (the transistor run at tt alone) | 17.3 min | 23.3 min | 23.1 min |
+| model | 21.0 min, 12.1 CPU-min to the parameter file | 24.0 min, 14.0 CPU-min | 21.0 min, 11.8 CPU-min |
+| dco_tune | 18.7 min | 19.5 min | 20.5 min |
+| stress (and at ff, 125 C, vddh 2.625 V) | 4.8 min | 3.1 min | 3.3 min (8.2 min) |
+| dtc | 24 s | 18 s | 18 s |
+| logic (no corner) | 5.7 min | | |
 
 The bench times are each run folder's first to last file, with every bench sharing the host. The loop
 bench at tt runs its open-loop trim, placement and alignment beside the fine table and the settling
