@@ -3,6 +3,7 @@
 #   make setup      install what the project uses (pip packages; checks the EDA tools on PATH)
 #   make loop       the main job: the closed loop at typical in its two-run form (signoff sim)
 #   make loop-full  the whole loop on transistors at typical, settled and held (hours, outside CI)
+#   make agreement-planted  the loop bench at tt on a copy with the model's kick halved (outside CI)
 #   make model-fit  the model bench at CORNER: every block measured, the parameter file, the model's figures
 #   make noise-plot doc/img/phase_noise_tt.png: output phase noise by source from the model (REVIEW_PARAMS)
 #   make test       the project's own tests: measurement code, RTL benches, the loop model's tests
@@ -29,7 +30,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full logic model-fit noise-plot test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 r2 r7 r9 s1 s2 s3 s4 l1 dco-noise-plot noise stress lock-plot tune-plot clean
+.PHONY: setup loop loop-full agreement-planted logic model-fit noise-plot test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 r2 r7 r9 s1 s2 s3 s4 l1 dco-noise-plot noise stress lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -39,6 +40,20 @@ loop:
 
 loop-full:
 	$(SIGNOFF) sim $(REVIEW) loop_full --corner $(CORNER)
+
+# tests/faults/model_half_kick.patch on a copy of the tracked files: the loop bench at tt there must print
+# agreement_pct above 20. signoff's own verdict on the copy is not the test, so its exit is not taken
+PLANTED := build/planted
+PLANTED_RUN := $(PLANTED)/build/signoff/planted_tt
+
+agreement-planted:
+	rm -rf $(PLANTED) && mkdir -p $(PLANTED)
+	git ls-files -z | tar --null -T - -cf - | tar -xf - -C $(PLANTED)
+	cd $(PLANTED) && patch -p1 < tests/faults/model_half_kick.patch && $(MAKE) model
+	-cd $(PLANTED) && $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/signoff/planted_tt
+	@pct=$$(sed -n 's/^agreement_pct = //p' $(PLANTED_RUN)/spec/loop/tt/command.log 2>/dev/null); \
+	  echo "planted: agreement_pct = $${pct:-missing}"; \
+	  awk -v pct="$$pct" 'BEGIN { exit !(pct != "" && pct + 0 > 20) }'
 
 logic: model
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Bench `loop`: the closed loop at one corner in the two-run form, a command bench run by signoff."""
+import json
 import math
 import os
 import re
@@ -11,8 +12,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from meas.cycles import (code_step, count_errors, cycle_counts, sign_errors, standin_offset_codes,  # noqa: E402
-                         table_frequency, window_frequency)
+from meas import fits  # noqa: E402
+from meas.cycles import (agreement, code_step, count_errors, cycle_counts, model_step, read_errors,  # noqa: E402
+                         sign_errors, standin_offset_codes, table_frequency, window_frequency)
 from meas.edges import (MeasureError, peak_abs_error, phase_errors, read_wrdata,  # noqa: E402
                         rising_edges, settled_cycle)
 
@@ -286,7 +288,8 @@ def ring_run(work, blocks, name, segments, divider=False):
 
 def band_search(work, blocks, divider=False):
     """The band whose fine range holds F_TARGET nearest its middle: 1/f interpolated over five bands at
-    mid code, then the two bands around the estimate at fine 512 and 1536 (divider: as ring_run)."""
+    mid code, then the two bands around the estimate at fine 512 and 1536 (divider: as ring_run).
+    Returns the band, its fine code for F_TARGET and the five bands' frequencies ({band: Hz})."""
     bands = [0, 16, 32, 48, 63]
     # band 0 runs at 1.7 GHz at ss_hot: 3 ns windows hold four periods or more
     crossings, spans = ring_run(work, blocks, "fit_bands",
@@ -314,7 +317,7 @@ def band_search(work, blocks, divider=False):
             best = (band, fine)
     if best is None:
         raise BenchError(f"neither band {pair} holds {F_TARGET / 1e9} GHz in its fine range")
-    return best
+    return best + (dict(zip(bands, f_mid)),)
 
 
 def fine_table(work, blocks, band, fine_estimate):
@@ -343,7 +346,8 @@ def table_code(codes, freqs, f):
 
 def preset_dtc(work, blocks, initial):
     """DTC LSB from codes D_OFF and D_OFF + 128, driven by the divider's output stage into the detector,
-    started from the timing part's operating point (the bias finds none at ss_hot on its own)."""
+    started from the timing part's operating point (the bias finds none at ss_hot on its own). Returns
+    the LSB and the delay at D_OFF."""
     vdd = corner_value("vdd")
     delays = {}
     for code in (D_OFF, D_OFF + 128):
@@ -363,7 +367,7 @@ def preset_dtc(work, blocks, initial):
     lsb = (delays[D_OFF + 128] - delays[D_OFF]) / 128
     if not 0.3e-12 < lsb < 10e-12:
         raise BenchError(f"DTC LSB of {lsb * 1e12:.3f} ps is not credible")
-    return lsb
+    return lsb, delays[D_OFF]
 
 
 # initial conditions of the whole top
@@ -615,6 +619,77 @@ def gains(step_hz):
     return beta, 2 * beta
 
 
+# the model from the transistor run's state
+
+MODEL = os.path.join(ROOT, "build", "model", "sprigmodel")
+
+
+def fine_weights(codes, freqs, start):
+    """The model's fine table (f0, line weights, bit weights) from the six codes of fine_table: the
+    three lines it crosses as read, and a straight binary node whose span is that read at the start
+    code's line (between the two read). Lines it does not reach take the mean of the three, which a
+    ten-cycle step never does."""
+    m = codes[3] // 128
+    if list(codes) != [128 * (m - 2), 128 * (m - 1), 128 * m - 1, 128 * m, 128 * (m + 1), 128 * (m + 2) - 1]:
+        raise BenchError(f"the fine table's codes {codes} are not those of fine_table")
+    read = {m - 2: freqs[1] - freqs[0], m - 1: freqs[3] - freqs[1], m: freqs[4] - freqs[3]}
+    mean = sum(read.values()) / len(read)
+    therm = [read.get(i, mean) for i in range(15)]
+    low, high = freqs[2] - freqs[1], freqs[5] - freqs[4]
+    line = min(max(start // 128, m - 1), m + 1)
+    span = low + (line - m + 1) / 2 * (high - low)
+    return freqs[0] - sum(therm[:m - 2]), therm, [span * (1 << j) / 127 for j in range(7)]
+
+
+def model_params(corner, band, codes, freqs, start, tau, band_freqs, lsb, dtc_delay):
+    """The loop model's parameter file from this bench's own readings: the fine table as the settling run
+    takes it, the ring's settling, the DTC's LSB. What a noiseless step response in one band does not
+    depend on is filled in as noted."""
+    f0, therm, bits = fine_weights(codes, freqs, start)
+    top = f0 + sum(therm) + sum(bits)
+    # other bands: the table scaled by the five bands' frequencies at fine 1024 (fits.band_curve, as
+    # bench model), read only by the model's set-up
+    curve = fits.band_curve(band_freqs)
+    ratio = [f / curve[band] for f in curve]
+    # nominal: the divider's delay and the DTC's fixed delay cancel in the placed first edge; the
+    # detector at no offset, because the lock error is taken off the transistor run's errors instead;
+    # no noise, because the step response runs without it
+    return {
+        "corner": corner, "source": "schematic", "f_ref_hz": F_REF,
+        "dco": {"band_f0_hz": [f0 * r for r in ratio], "band_f2047_hz": [top * r for r in ratio],
+                "band_measured": sorted(set(band_freqs) | {band}),
+                "fine": [{"band": band, "f0_hz": f0, "therm_hz": therm, "bin_hz": bits}],
+                "settle_delay_s": 0.0, "settle_tau_s": tau},
+        "div": {"delay_s": 0.6e-9, "high_s": 4.2e-9},
+        "dtc": {"delay_s": [dtc_delay + (d - D_OFF) * lsb for d in range(256)]},
+        "bbpd": {"offset_s": 0.0, "noise_rms_s": 0.0, "lead_window_s": T_REF / 2},
+        "noise": {"dco_l1mhz_dbc": -100.0, "dco_flicker_corner_hz": 0.0, "ref_jitter_rms_s": 0.0,
+                  "dtc_noise_rms_s": 0.0},
+        "notes": {"written": "by benches/loop.py for the model's side of agreement_pct; the fine table is "
+                             "the settling run's, straight between codes, and the DTC a straight line"},
+    }
+
+
+def model_response(work, params, band, fine, g_code, step, beta, ki):
+    """The model's errors over TEN cycles from a manual start in x8 at the bench's codes, G and gains,
+    the first edge step late."""
+    if not os.access(MODEL, os.X_OK):
+        raise BenchError(f"{os.path.relpath(MODEL, ROOT)} is missing: build it with `make model`")
+    path = os.path.join(work, "agreement_params.json")
+    with open(path, "w") as handle:
+        json.dump(params, handle, indent=1)
+    command = [MODEL, "--step", f"{FCW}", str(band), str(fine), str(g_code), f"{step * 1e12:.4f}", str(TEN),
+               "--gains", str(beta), str(ki), str(A_SH), path]
+    result = subprocess.run(command, capture_output=True, text=True)
+    with open(os.path.join(work, "model_step.txt"), "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"the model's step response failed (exit {result.returncode}): "
+                         + (result.stderr.strip() or result.stdout.strip())[:500])
+    say("model: " + " ".join(os.path.relpath(c, ROOT) if c.startswith(ROOT) else c for c in command))
+    return model_step(result.stdout, TEN)
+
+
 # the runs
 
 def main():
@@ -634,7 +709,7 @@ def main():
 
     # the band on the ring as the top loads it, then the whole top open loop near the target in the
     # background, beside the fine table and the DTC
-    band, fine_estimate = band_search(work, blocks, divider=True)
+    band, fine_estimate, band_freqs = band_search(work, blocks, divider=True)
     fine_trim = int(round(fine_estimate))
     initial = initial_conditions(work, blocks, band, fine_trim)
     all_ic = [initial["top"]]
@@ -649,7 +724,7 @@ def main():
     with ThreadPoolExecutor(1) as pool:
         dtc = pool.submit(preset_dtc, work, blocks, initial["timing_part"])
         codes, freqs, tau, jump, drift = fine_table(work, blocks, band, fine_estimate)
-        lsb = dtc.result()
+        lsb, dtc_delay = dtc.result()
     step = (freqs[-1] - freqs[0]) / (codes[-1] - codes[0])
     beta, ki = gains(step)
     g = (1 / F_TARGET) / lsb
@@ -830,6 +905,25 @@ def main():
     print(f"transistor_fine = {fine_t}\ntransistor_step_ps = {(pairs[0][1] - e_lock) * 1e12:.3f}\n"
           f"transistor_cycles = {len(pairs)}\ntransistor_last_error_ps = {pairs[-1][1] * 1e12:.3f}")
     print(f"count_errors = {count_bad}\nsign_errors = {sign_bad}")
+    sys.stdout.flush()
+
+    # The model starts from the transistor run's state on the table moved onto the top, which takes the
+    # measured offset out where it acts, since the decisions follow the drift. No line fitted over the
+    # ten cycles is taken off: bb holds one sign for most of them, so a wrong kick reads as a line too.
+    moved = [f + shift for f in freqs]
+    t_change = next((row[0] for row in log if row[3] != fine_t), None)
+    if t_change is None:
+        raise BenchError("the transistor run never changed its fine code")
+    f_start = window_frequency(ring, 15e-9, t_change - 0.2e-9)
+    print(f"transistor_offset_khz = {(f_start - table_frequency(codes, moved, fine_t)) / 1e3:.2f}")
+    step_t = pairs[0][1] - e_lock
+    model = model_response(work, model_params(corner, band, codes, moved, fine_t, tau, band_freqs, lsb, dtc_delay),
+                           band, fine_t, g_code, step_t, beta, ki)
+    pct, rows = agreement(read_errors(os.path.join(work, "transistor_errors.csv"), TEN), model, e_lock, step_t)
+    say("agreement: cycle, transistor less its lock error, model, difference (ps)")
+    for k, measured, modelled, difference in rows:
+        say(f"{k:3d} {measured * 1e12:9.3f} {modelled * 1e12:9.3f} {difference * 1e12:+8.3f}")
+    print(f"agreement_pct = {pct:.3f}")
     return 0
 
 

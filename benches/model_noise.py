@@ -548,7 +548,7 @@ def noise_figures(work, band, fine, points=POINTS, check_points=CHECK_POINTS, ch
     started = time.time()
     blocks = loop.blocks_netlist(work, "noise_blocks")
     if band is None or fine is None:
-        band, fine = loop.band_search(work, blocks)
+        band, fine, _ = loop.band_search(work, blocks)
         clock["band_search_s"] = time.time() - started
     fine = int(round(fine))
 

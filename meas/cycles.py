@@ -210,3 +210,78 @@ def code_step(crossings, before, after, settle=4e-9):
     if best[1] >= 2.99e-9:
         raise MeasureError("the ring's settling after a code change did not fit within 3 ns")
     return best[1], best[2]
+
+
+def _finite(values, name):
+    try:
+        if all(math.isfinite(v) for v in values):
+            return
+    except TypeError as err:
+        raise MeasureError(f"the {name} hold a value that is not a number") from err
+    raise MeasureError(f"the {name} hold a NaN or an infinity")
+
+
+def read_errors(path, count):
+    """Errors in seconds from a loop bench table of (t_ref_s, error_s), which must hold exactly `count`
+    cycles in time order. A missing file, another header, a short or non-numeric row, a NaN or
+    another count raise MeasureError."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as err:
+        raise MeasureError(f"can't read {path}: {err}") from err
+    if not lines or lines[0] != "t_ref_s,error_s":
+        raise MeasureError(f"{path}: header is {lines[0] if lines else 'missing'!r}, expected 't_ref_s,error_s'")
+    times, errors = [], []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            t, error = (float(x) for x in fields)
+        except ValueError as err:
+            raise MeasureError(f"{path}: line {number} is not two numbers: {line!r}") from err
+        times.append(t)
+        errors.append(error)
+    _finite(times + errors, f"rows of {path}")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError(f"{path}: the reference times do not rise")
+    if len(errors) != count:
+        raise MeasureError(f"{path} holds {len(errors)} cycles, expected {count}")
+    return errors
+
+
+def model_step(text, count):
+    """Time errors in seconds from the table of `sprigmodel --step`: its header, then one row a cycle
+    numbered from 0 (cycle, time error in ps, bb, fine). Another header, a row out of turn, short or
+    not numeric, a NaN, or other than `count` rows raise MeasureError."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0] != ["cycle", "time_error_ps", "bb", "fine"]:
+        raise MeasureError(f"the model's step table starts with {' '.join(lines[0]) if lines else 'nothing'!r}")
+    errors = []
+    for k, row in enumerate(lines[1:]):
+        if len(row) != 4:
+            raise MeasureError(f"the model's row {k} has {len(row)} fields, expected 4: {' '.join(row)!r}")
+        try:
+            cycle, error, decision, fine = int(row[0]), float(row[1]), int(row[2]), int(row[3])
+        except ValueError as err:
+            raise MeasureError(f"the model's row {k} is not numeric: {' '.join(row)!r}") from err
+        if cycle != k or decision not in (0, 1) or not 0 <= fine <= 2047:
+            raise MeasureError(f"the model's row {k} reads {' '.join(row)!r}")
+        errors.append(error * 1e-12)
+    _finite(errors, "model's time errors")
+    if len(errors) != count:
+        raise MeasureError(f"the model gave {len(errors)} cycles, expected {count}")
+    return errors
+
+
+def agreement(measured, model, balance, step):
+    """Model against transistors on a phase step, in percent of the step: the largest absolute
+    difference over the cycles between measured - balance (the transistor run's errors from the lock
+    point) and the model's errors, which start from the same state. Returns (percent, rows), a row
+    (cycle, measured - balance, model, difference) in seconds."""
+    if not measured or len(measured) != len(model):
+        raise MeasureError(f"{len(measured)} measured cycles against {len(model)} of the model")
+    _finite(list(measured) + list(model) + [balance, step], "errors, balance and step")
+    if not step > 0:
+        raise MeasureError(f"a step of {step:.4g} s is not positive")
+    rows = [(k, m - balance, x, m - balance - x) for k, (m, x) in enumerate(zip(measured, model))]
+    return 100 * max(abs(row[3]) for row in rows) / step, rows

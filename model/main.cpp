@@ -577,7 +577,9 @@ int trace(const Params& params, double word, long cycles, uint64_t seed, double 
 
 // A noiseless manual start in x8 at given codes and G, the first divided edge placed step late on a
 // reference edge: the model's side of a phase-step comparison. LMS, calibration and loss of lock off.
-int step_response(const Params& params, double word, int band, int fine, uint32_t g, double step, long cycles) {
+// gains = 0 takes the set-up's.
+int step_response(const Params& params, double word, int band, int fine, uint32_t g, double step, long cycles,
+                  uint32_t gains) {
   if (!Core::has_sequencer) throw std::runtime_error("--step needs a core with the sequencer's manual start");
   Tuning tuning(params);
   LoopOptions o;
@@ -588,7 +590,7 @@ int step_response(const Params& params, double word, int band, int fine, uint32_
   Loop loop(params, tuning, o);
   loop.write(CTRL, 0);
   loop.write(FCW, fcw_word(word));
-  loop.write(GAIN, gain_word(s));
+  loop.write(GAIN, gains ? gains : gain_word(s));
   loop.write(TUNE, tune_word(s));
   loop.write(PRESET, band | (fine << 16));
   loop.write(LMS, (loop.read(LMS) & 0xF) | (g << 16));
@@ -882,7 +884,7 @@ int main(int argc, char** argv) {
   double l1mhz = NaN;
   double step_word = 0, step_ps = 0;
   int step_band = 0, step_fine = 0;
-  uint32_t step_g = 0;
+  uint32_t step_g = 0, step_gains = 0;
   double phase = 0;
   double trace_word = 28.75;
   uint64_t seed = 1;
@@ -902,6 +904,14 @@ int main(int argc, char** argv) {
       step_ps = std::stod(argv[++i]);
       step_cycles = std::stol(argv[++i]);
     }
+    else if (!std::strcmp(argv[i], "--gains") && i + 3 < argc) {
+      long beta = std::stol(argv[++i]), ki = std::stol(argv[++i]), a = std::stol(argv[++i]);
+      if (beta < 1 || beta > 255 || ki < 0 || ki > 255 || a < 0 || a > 3) {
+        std::fprintf(stderr, "sprigmodel: --gains takes beta 1 to 255, ki 0 to 255 and a_sh 0 to 3\n");
+        return 2;
+      }
+      step_gains = static_cast<uint32_t>(beta | (ki << 8) | (a << 16));
+    }
     else if (!std::strcmp(argv[i], "--trace") && i + 2 < argc) {
       trace_word = std::stod(argv[++i]);
       trace_cycles = std::stol(argv[++i]);
@@ -912,7 +922,8 @@ int main(int argc, char** argv) {
     } else path = argv[i];
   }
   if (path.empty()) {
-    std::fprintf(stderr, "usage: sprigmodel [--rate | --sources | --trace WORD CYCLES [--phase SHARE] | --step WORD BAND FINE G STEP_PS CYCLES]\n"
+    std::fprintf(stderr, "usage: sprigmodel [--rate | --sources | --trace WORD CYCLES [--phase SHARE] |\n"
+                         "                   --step WORD BAND FINE G STEP_PS CYCLES [--gains BETA KI A_SH]]\n"
                          "                  [--locked-only] [--l1mhz DBC] [--no-cal] PARAMS.json [--seed N]\n");
     return 2;
   }
@@ -920,7 +931,8 @@ int main(int argc, char** argv) {
     Params params = Params::load(path);
     if (trace_cycles > 0) return trace(params, trace_word, trace_cycles, seed, phase);
     if (step_cycles > 0)
-      return step_response(params, step_word, step_band, step_fine, step_g, step_ps * 1e-12, step_cycles);
+      return step_response(params, step_word, step_band, step_fine, step_g, step_ps * 1e-12, step_cycles,
+                           step_gains);
     if (!std::isnan(l1mhz)) params.l1mhz_dbc = l1mhz;
     if (want_sources) return sources(params, seed);
     return want_rate ? rate(params) : figures(params, seed, locked_only);

@@ -1,11 +1,12 @@
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from meas.cycles import (code_step, count_errors, cycle_counts, sign_errors, standin_offset_codes,  # noqa: E402
-                         table_frequency, window_frequency)
+from meas.cycles import (agreement, code_step, count_errors, cycle_counts, model_step, read_errors,  # noqa: E402
+                         sign_errors, standin_offset_codes, table_frequency, window_frequency)
 from meas.edges import MeasureError  # noqa: E402
 
 F_DCO = 2.875e9
@@ -283,3 +284,119 @@ class CodeStep(unittest.TestCase):
             code_step(crossings[:40] + [math.nan] + crossings[41:], self.BEFORE, self.AFTER)
         with self.assertRaises(MeasureError):
             code_step(stepped_ring(10.5e-9, -18.4e6, 10e-9, 0.0, 21e-9), self.BEFORE, self.AFTER)
+
+
+def bang_bang(step, kick, ramp, cycles=10):
+    """Errors of a noiseless bang-bang loop after a phase step: each decision moves the next error by
+    the proportional kick and by the integral's rate, which grows by ramp a decision."""
+    error, rate, errors = step, 0.0, []
+    for _ in range(cycles):
+        errors.append(error)
+        sign = 1 if error > 0 else -1
+        rate += ramp * sign
+        error -= kick * sign + rate
+    return errors
+
+
+MODEL_TABLE = """cycle time_error_ps bb fine
+0 17.0920 0 583
+1 14.9839 0 593
+2 -4.8017 1 586
+"""
+
+
+class Agreement(unittest.TestCase):
+    MODEL = [17e-12, 15e-12, 12e-12, 8e-12, 3e-12]
+
+    def measured(self, differences, balance=1.7e-12):
+        return [m + balance + d for m, d in zip(self.MODEL, differences)]
+
+    def test_known_answer(self):
+        pct, rows = agreement(self.measured([0, 0.5e-12, -1.5e-12, 3e-12, 1e-12]), self.MODEL, 1.7e-12, 17e-12)
+        self.assertAlmostEqual(pct, 100 * 3 / 17, delta=1e-6)
+        self.assertEqual([k for k, *_ in rows], [0, 1, 2, 3, 4])
+        self.assertAlmostEqual(rows[3][1], 11e-12, delta=1e-18)
+        self.assertAlmostEqual(rows[3][3], 3e-12, delta=1e-18)
+
+    def test_worst_of_either_sign_in_either_order(self):
+        for differences in ([2e-12, -3e-12, 0, 0, 0], [-3e-12, 2e-12, 0, 0, 0], [0, 0, 0, 3e-12, -2e-12],
+                            [0, 0, 0, -2e-12, 3e-12]):
+            with self.subTest(differences=differences):
+                pct, _ = agreement(self.measured(differences), self.MODEL, 1.7e-12, 20e-12)
+                self.assertAlmostEqual(pct, 15.0, delta=1e-6)
+
+    def test_balance_taken_off(self):
+        pct, _ = agreement(self.measured([0] * 5, balance=-2e-12), self.MODEL, -2e-12, 20e-12)
+        self.assertAlmostEqual(pct, 0.0, delta=1e-9)
+        pct, _ = agreement(self.measured([0] * 5, balance=2e-12), self.MODEL, -2e-12, 20e-12)
+        self.assertAlmostEqual(pct, 20.0, delta=1e-6)
+
+    def test_half_kick_misses(self):
+        # x8 after a 20 ps step: about 2 ps of kick and 0.4 ps of integral a cycle, as at tt
+        full = bang_bang(20e-12, 2e-12, 0.4e-12)
+        self.assertAlmostEqual(agreement(full, full, 0.0, 20e-12)[0], 0.0, delta=1e-9)
+        pct, _ = agreement(full, bang_bang(20e-12, 1e-12, 0.4e-12), 0.0, 20e-12)
+        self.assertGreater(pct, 25)
+
+    def test_bad_input(self):
+        with self.assertRaises(MeasureError):
+            agreement(self.MODEL[:4], self.MODEL, 0.0, 20e-12)
+        with self.assertRaises(MeasureError):
+            agreement([], [], 0.0, 20e-12)
+        with self.assertRaises(MeasureError):
+            agreement(self.MODEL[:4] + [math.nan], self.MODEL, 0.0, 20e-12)
+        with self.assertRaises(MeasureError):
+            agreement(self.MODEL, self.MODEL, 0.0, 0.0)
+        with self.assertRaises(MeasureError):
+            agreement(self.MODEL, self.MODEL, 0.0, -20e-12)
+        with self.assertRaises(MeasureError):
+            agreement(self.MODEL, self.MODEL[:4] + ["x"], 0.0, 20e-12)
+
+
+class ModelStep(unittest.TestCase):
+    def test_table(self):
+        errors = model_step(MODEL_TABLE, 3)
+        self.assertEqual(len(errors), 3)
+        self.assertAlmostEqual(errors[0], 17.092e-12, delta=1e-18)
+        self.assertAlmostEqual(errors[2], -4.8017e-12, delta=1e-18)
+
+    def test_garbled_fails(self):
+        bad = [MODEL_TABLE.replace("cycle time_error_ps", "cycle error"),
+               MODEL_TABLE.replace("1 14.9839 0 593", "1 14.9839 0"),
+               MODEL_TABLE.replace("1 14.9839", "2 14.9839"),
+               MODEL_TABLE.replace("14.9839", "nan"),
+               MODEL_TABLE.replace("14.9839", "fast"),
+               MODEL_TABLE.replace("0 593", "2 593"),
+               "", "sprigmodel: dco.fine lists no band\n"]
+        for text in bad:
+            with self.subTest(text=text):
+                with self.assertRaises(MeasureError):
+                    model_step(text, 3)
+        with self.assertRaises(MeasureError):
+            model_step(MODEL_TABLE, 10)
+
+
+class ReadErrors(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        return handle.name
+
+    def test_table(self):
+        path = self.write("t_ref_s,error_s\n3.7559e-08,1.879091e-11\n4.7560e-08,1.618874e-11\n")
+        self.assertEqual(read_errors(path, 2), [1.879091e-11, 1.618874e-11])
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(MeasureError):
+            read_errors("/nonexistent/transistor_errors.csv", 2)
+        for text in ("", "t,e\n3.7e-08,1.8e-11\n4.7e-08,1.6e-11\n",
+                     "t_ref_s,error_s\n3.7e-08,1.8e-11\n4.7e-08\n",
+                     "t_ref_s,error_s\n3.7e-08,1.8e-11\n4.7e-08,late\n",
+                     "t_ref_s,error_s\n3.7e-08,1.8e-11\n4.7e-08,nan\n",
+                     "t_ref_s,error_s\n4.7e-08,1.8e-11\n3.7e-08,1.6e-11\n",
+                     "t_ref_s,error_s\n3.7e-08,1.8e-11\n"):
+            with self.subTest(text=text):
+                with self.assertRaises(MeasureError):
+                    read_errors(self.write(text), 2)

@@ -103,6 +103,21 @@ else
   failed=$((failed + 1))
 fi
 
+# a manual start in x8: the first decision moves the code by beta (1/8 LSB) x 8 over 2^a_sh, 16 codes at
+# beta 32 and 8 at beta 16
+for case in 32:1116 16:1108; do
+  beta=${case%:*}
+  want=${case#*:}
+  got=$("$model" --step 28.75 34 1100 2959 20 3 --gains "$beta" 64 1 "$nominal" 2> "$tmp/err" | awk '$1 == "0" { print $4 }')
+  if [ "$got" = "$want" ]; then
+    echo "PASS  step response at beta $beta: first code $got"
+  else
+    echo "FAIL  step response at beta $beta: first code ${got:-missing}, expected $want"
+    failed=$((failed + 1))
+  fi
+done
+expect_fail "--step with beta 0" --step 28.75 34 1100 2959 20 3 --gains 0 64 1 "$nominal"
+
 # the loop itself: locked at an integer and a fractional word, the time error at the detector stays
 # small (a swapped sign runs away, a DTC code a cycle late leaves a 90 ps sawtooth); 2.33 and 2.33 ps
 # recorded, the bounds 1.5 times those

@@ -12,7 +12,7 @@ build/model/sprigmodel PARAMS.json [--seed N]      every figure of bench model
 build/model/sprigmodel --rate PARAMS.json          reference cycles simulated a second
 build/model/sprigmodel --trace WORD CYCLES [--phase SHARE] PARAMS.json
                                                    one start at WORD, a line a cycle
-build/model/sprigmodel --step WORD BAND FINE G STEP_PS CYCLES PARAMS.json
+build/model/sprigmodel --step WORD BAND FINE G STEP_PS CYCLES [--gains BETA KI A_SH] PARAMS.json
                                                    phase-step response from a manual start
 build/model/sprigmodel --locked-only [--l1mhz DBC] [--no-cal] PARAMS.json
                                                    the locked runs alone, at another DCO noise
@@ -36,7 +36,9 @@ noise-plot` draws it into doc/img/phase_noise_tt.png (scripts/plot_noise.py) fro
 manual at x8 with LMS, calibration and loss of lock off, and no noise. On its second cycle of
 acquisition the divider is restarted and the ring's phase set, as an initial condition, so that the
 first dtc_out edge comes STEP_PS after a reference edge. It prints the detector time error of that
-edge and the next CYCLES - 1.
+edge and the next CYCLES - 1. The gains are the set-up's for the word unless `--gains` gives GAIN's
+three fields (beta, ki, a_sh in register units). The loop bench runs it this way for agreement_pct
+(doc/benches.md).
 
 The parameter file is read with nlohmann-json (Debian's nlohmann-json3-dev). The model exits non-zero
 on a missing, cut or garbled file, a missing, unknown or repeated key (the `notes` block is free text),
