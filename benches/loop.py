@@ -627,8 +627,7 @@ MODEL = os.path.join(ROOT, "build", "model", "sprigmodel")
 def fine_weights(codes, freqs, start):
     """The model's fine table (f0, line weights, bit weights) from the six codes of fine_table: the
     three lines it crosses as read, and a straight binary node whose span is that read at the start
-    code's line (between the two read). Lines it does not reach take the mean of the three, which a
-    ten-cycle step never does."""
+    code's line (between the two read). Lines past the table take the mean of the three."""
     m = codes[3] // 128
     if list(codes) != [128 * (m - 2), 128 * (m - 1), 128 * m - 1, 128 * m, 128 * (m + 1), 128 * (m + 2) - 1]:
         raise BenchError(f"the fine table's codes {codes} are not those of fine_table")

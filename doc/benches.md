@@ -6,7 +6,8 @@
 buffers and the divider as the stand-ins of `benches/behav`, with the DTC, detector, reference receiver
 and bias on transistors and the RTL co-simulated. It starts 50 ps from lock in the x8 gear and runs
 until the gear has tracked 16 cycles and then 40 more, which lock_error_ps judges. At tt a second run has
-every block on transistors for ten reference cycles, started in lock with a 20 ps phase step.
+every block on transistors for ten reference cycles, started in lock with a 20 ps phase step, and the
+loop model is run from that run's state and compared with it.
 
 ### Stand-ins
 
@@ -54,6 +55,46 @@ at most two ngspice runs at once.
 | standin_offset_ps, standin_spread_ps | at tt, the divider stand-in's placement on the top's divided edges |
 | lock_error_ps, settled_cycle, settling_x1_cycle | peak error over the last 40 cycles, the cycle from which it stays within 15 ps, and the shift to x1 |
 | count_errors, sign_errors, transistor_step_ps | at tt, the transistor run's periods off their modulus, corrections of the wrong sign, and its step |
+| agreement_pct | at tt, the model against the transistor run, in percent of its step (below) |
+| transistor_offset_khz | at tt, the transistor ring at fine_preset before its first code change, less the moved table there |
+
+### Model against transistors
+
+At tt the loop model is run from the transistor run's state with `sprigmodel --step` (doc/model.md):
+word 28.75, the band, fine_preset, G's preset, the gains the bench sets (beta, ki, a_sh = 1) and the x8
+gear, with its first dtc_out edge transistor_step_ps late. The bench writes the model's parameter file
+(`agreement_params.json` in the run folder) from its own readings at the corner and reads nothing of
+bench model.
+
+| model input | set from |
+|---|---|
+| fine table of the band | the six-point table moved onto the whole top's frequency, as the settling run takes it: the three lines it crosses as read, the binary node straight with the span read at fine_preset's line, the other lines at the mean of the three |
+| DCO settling | dco_settle_ns as the first-order lag, with no delay |
+| DTC | a straight line of dtc_lsb_ps through the delay read at D_OFF |
+| other bands | the band's table scaled by the band search's five bands at fine 1024 (`fits.band_curve`), read only by the model's set-up |
+| divider delay and high time | nominal 0.6 ns and 4.2 ns, which the placed first edge cancels |
+| detector, noise | no offset and no noise, because the lock error is taken off the transistor errors and the step response is noiseless |
+
+The stand-in's phase jump is not carried over. The model's DCO has none, as in bench model's files, so
+the comparison judges the model that gives the model's figures (doc/failures.md).
+
+`agreement` (meas/cycles.py) takes the settling run's lock error (the mean of its last 40 cycles, the
+detector's balance) off each transistor cycle and compares it with the model's error of the same cycle.
+agreement_pct is the largest absolute difference over the ten cycles, in percent of transistor_step_ps.
+The frequency offset between the fitted ring and the whole top (standin_shift_mhz) is removed where it
+acts, in the model's table, because each decision follows the drift and an offset taken off afterwards
+would have left the model's decisions cycles away from the transistor run's. No straight line fitted
+over the ten cycles is taken off, because bb holds one sign for most of them and a wrong kick then
+reads as a line too. transistor_offset_khz shows what is left, and 10 kHz is 0.035 ps a cycle.
+
+The figure is sensitive to the cycle at which bb first turns. Near that cycle the error is within a
+picosecond or two of the detector's balance, and a model that turns a cycle early or late kicks the
+other way for that cycle, which moves each later error by about twice the kick's phase step.
+
+`make agreement-planted` checks that the figure can fail. It applies tests/faults/model_half_kick.patch
+(a deliberate test bug: the model's step response writes half of beta) to a copy of the tracked files,
+builds the model there, runs this bench at tt on the copy and requires agreement_pct above 20. It is a
+recorded run, not part of CI.
 
 ### Results
 
@@ -69,6 +110,30 @@ at a time on a shared 8-core host, the bench holding two cores.
 At tt the transistor run counts no period off its modulus and no correction of the wrong sign, with a
 15.5 ps step against the 20 ps asked. The jump is one change's, and at ss_hot it has the other sign.
 Before these stand-ins the same bench gave 6.44, 9.58 and 5.75 ps (CI on a clean clone of d7d3890).
+
+The model against the transistor run at tt comes from `signoff sim signoff/sprigclk.toml loop --corner tt
+--out build/signoff/ag_tt` at commit 55405eb (schematic, the model on the bench's own parameter file).
+The planted run is `make agreement-planted` on the same commit, in which the model writes beta 16 for
+the bench's 33. Each took 11 minutes on two cores. Errors are in ps, the transistor run's with its
+1.70 ps lock error taken off.
+
+| cycle | transistors | model | difference | half-kick model | difference |
+|---|---|---|---|---|---|
+| 0 | 17.09 | 17.09 | +0.00 | 17.09 | +0.00 |
+| 1 | 14.49 | 14.98 | -0.49 | 15.32 | -0.83 |
+| 2 | 13.17 | 13.02 | +0.15 | 14.56 | -1.39 |
+| 3 | 10.61 | 10.01 | +0.60 | 13.14 | -2.54 |
+| 4 | 6.89 | 6.48 | +0.41 | 11.34 | -4.44 |
+| 5 | 1.35 | 0.17 | +1.18 | 6.92 | -5.57 |
+| 6 | -3.07 | -4.82 | +1.74 | 3.92 | -6.99 |
+| 7 | -7.81 | -8.96 | +1.15 | 0.40 | -8.21 |
+| 8 | -9.95 | -10.11 | +0.17 | -3.39 | -6.56 |
+| 9 | -11.13 | -11.68 | +0.55 | -9.18 | -1.95 |
+
+agreement_pct is 10.19% (model_agreement met, at most 20%), and 48.05% with the planted half kick, so
+the figure tells the two models apart. transistor_offset_khz is -9.3 kHz. The transistors and the
+model first lead at cycle 6 and the half-kick model at cycle 8. The same run gives a lock_error_ps of
+5.35 ps, count_errors 0 and sign_errors 0 in band 33 at fine_preset 566.
 
 ## DCO tuning (dco_tune, dco_fine)
 

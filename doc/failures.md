@@ -36,6 +36,15 @@ One line or two each, by block, in the order met. Figures are from the schematic
   benches later did too, while the other block benches keep lane_load. reltol 1e-3 against 1e-4 moved the DTC output edges by 0.6 ps over 15 ns and saved 10%
   of the iterations; a 7 ps maximum step against 5 ps moved them by 9 ps (the trapezoidal rule's
   frequency error), so presets and loop runs share one step.
+- **The stand-in's phase jump made the model disagree.** With the loop bench's jump (+19.3 fs a fine
+  code at tt, ahead as the code rises) added to the model's DCO in a trial on the state of the tt run in
+  doc/benches.md, the model's first lead came at cycle 5, one before the transistor run's, and the
+  difference reached 8.0 ps (47% of the 17.1 ps step) against 1.7 ps without it. Cause: the jump is
+  fitted on one 511-code step across four lines, and its sign does not follow the step. In a trial ring
+  deck at tt (the bench's `ring_run` with the divider, band 33, each code 6 ns) binary steps of +49,
+  -49, +17 and -17 codes jumped -2.1, -1.8, -0.05 and -0.30 ps, and line steps of +511 and -511 codes
+  +7.6 and +6.8 ps. Fix: the model's DCO keeps no jump, as in bench model's files, and the stand-in
+  keeps its own.
 
 ## Swap sequence (behavioural loop to transistors)
 The loop bench of the first landing was run at tt with the stand-ins of that landing for the blocks
