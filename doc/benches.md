@@ -234,6 +234,79 @@ blocks read 1.063 V (bias), 1.372 V (DCO), 1.450 V (divider buffers), 1.492 V (p
 0.004 uA at tt, ss_hot and ff_cold (the detector's cascode bias diodes); the divider's vref device
 reads 0.058, 0.140 and 0.017 uA.
 
+## Power (power)
+
+`benches/power.sp` runs every block together with the instances, nodes and wire loads of
+`circuits/sprigclk_analog.sp`, as the stress bench does (`tests/test_power.py` holds it to the top),
+but every block has its own supply sources at the corner's vddh and vdd. These are the bias, the DCO,
+each of the four divider clock buffers and eight phase buffers, the divider, the DTC, the detector and
+the reference receiver. A block's power is then the power that its own sources deliver. The current of
+a bias output flows from the bias block's supply into the block it feeds, so it is counted once, in the
+bias. The lanes' `lane_rc` loads sit on their own supply vddl and are not counted. Neither are the
+source that holds the buffers' inputs until the switches close, the logic's code lines and the
+reference source, which also drives the reference receiver's 50 ohm termination.
+
+The codes are those of lock near 2.875 GHz at tt: band 34, fine 1024 and DTC code 128. p follows the
+word 28.75 (12, 13, 13, 13 over and over) from an XSPICE ring of four states that steps 5 ns after each
+div_out rising edge, as the logic writes p 3 to 7 ns after the edge. The reference is 100 MHz. The start-up is the stress bench's: the bias and the DCO start on the full supplies, the other
+blocks' sources ramp from 0 in 2 ns, and the ring's nodes are switched onto the buffers at 2.5 ns.
+
+The record runs from 24 ns. A chain of five flip-flops armed at 25 ns stops the run 0.5 ns after the
+fifth div_out rising edge from 25 ns (at 150 ns at the latest). `benches/power_post.py`
+(`meas/power.py`) takes the four whole divider periods that start at the first div_out rising edge
+after 25 ns, which hold the p pattern once. Each source's power is minus the mean of its node voltage
+times its current over them. The moduli in the window, counted as the ring's rising crossings between
+div_out edges, must be 28, 29, 29 and 29 in some order. The post also reads the run's netlist. Every
+block must be there with its number of copies, and every supply port must sit on a node that exactly
+one source drives against ground and that no other instance reaches. A missing vector, a block that
+draws no power or gives power back, and a short or garbled raw file fail the bench.
+
+In a one-off 100 ns run of the deck at tt (record from 10 ns, schematic) the total over each divider
+period from 13.8 ns to 93 ns stayed between 38.00 and 38.11 mW, rising slowly with the detector
+(1.864 to 1.890 mW) and the divider (6.18 to 6.23 mW), so the window from 25 ns is settled to about
+0.2%. With these codes the ring runs 2.92 GHz at tt, 2.38 GHz at ss_hot and 3.53 GHz at ff_cold, so at
+the two extremes the divider's edges drift against the reference. The detector's power then moves by
+up to 0.1 mW (ss_hot) and 0.2 mW (ff_cold) from one divider period to the next, and the dynamic part of
+every CMOS block follows the ring's frequency and not that of lock. The row is judged at tt only.
+
+| figure | meaning |
+|---|---|
+| power_BLOCK_mw | the block's power from both supplies, BLOCK one of bias, dco, divbuf, phbuf, div, dtc, bbpd, refbuf (divbuf and phbuf summed over their copies) |
+| power_BLOCK_vddh_mw, power_BLOCK_vdd_mw | the two supplies' parts, for the blocks on both |
+| power_divbuf_max_mw, power_phbuf_max_mw | the largest copy |
+| total_mw | every block, the lanes apart (row power) |
+| window_start_ns, window_ns | the window |
+| f_dco_ghz, modulus_mean | the ring's frequency over the window, and the mean modulus (28.75) |
+
+power_dco_mw is the DCO's own power. The reference current that the bias block feeds it is counted
+in power_bias_mw, and dco_fine's dco_mw leaves it out too. The log lists every instance's power by
+supply.
+
+### Results
+
+From `signoff sim benches/review.toml power --corner C` (`make power CORNER=C`) at commit 5aab24a, on
+the schematic, one thread a run, two runs at most at once on a shared host. They took 3.3, 3.0 and 5.3
+CPU-minutes at tt, ss_hot and ff_cold. Power is in mW, and the budgets apply at tt.
+
+| block | budget at tt | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bias | 2 | 1.761 | 1.563 | 2.008 |
+| DCO | 13 | 12.791 | 10.697 | 14.986 |
+| divider clock buffers, four (largest) | 0.75 each | 2.507 (0.627) | 1.821 (0.456) | 3.252 (0.813) |
+| phase buffers, eight (largest) | 1.75 each | 12.795 (1.599) | 8.983 (1.123) | 16.786 (2.098) |
+| divider | 7 | 6.214 | 4.835 | 7.597 |
+| DTC | 0.5 | 0.075 | 0.055 | 0.102 |
+| detector | 2 | 1.873 | 1.552 | 2.225 |
+| reference receiver | 0.5 | 0.042 | 0.030 | 0.079 |
+| total | 42 | 38.057 | 29.536 | 47.036 |
+| ring frequency (GHz) | | 2.920 | 2.384 | 3.529 |
+
+Every block is inside its budget at tt. The total is 3.9 mW under the 42 mW that leaves 3 mW of the
+45 mW for the logic and its wiring. Nearly all of the power comes from vddh. The bias and the DCO draw
+under 0.001 mW from vdd and the buffers have no vdd pin, while the divider takes 0.139 mW and the
+detector 0.073 mW from it at tt. At ff_cold the total of 47.0 mW comes with supplies 5% above typical
+and the ring at 3.53 GHz.
+
 ## Noise (noise, and the noise part of model)
 
 `benches/model_noise.py` gives the noise parameters of the model's parameter file (the `noise` block
