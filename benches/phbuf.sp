@@ -1,62 +1,136 @@
-phbuf bench: one phase buffer driven as a ring node pair drives it, loaded by four lane samplers
+phbuf bench: one phase buffer driven by the ring, loaded by four lane samplers
 * Prints edge_2080_ps (20-80 % at the lane sampler bases, worst of rise and fall on both sides),
 * swing_v (single-ended at the sampler bases, the smaller side), delay_ps (input crossing to
 * sampler-base crossing, mean of both directions), power_mw (vddh and ib of the buffer only) and
 * cin_ff (input capacitance a ring node sees: fundamental of the input current over the fundamental
-* of the input voltage at 2.875 GHz, large signal, both inputs driven).
-* Fixtures: the ring node source, the lane load, and the terminations of the unused bias outputs.
+* of the input voltage at the ring's frequency, large signal, both inputs driven), with in_swing_v
+* (the ring node's single-ended swing at the buffer's inputs, the smaller side) and f_ghz.
+* The buffer under test is xpb1 on stage 1 of the DCO, whose every node carries the top's loads: one
+* divider buffer, two phase buffers and 10 fF of route. The other phase buffers drive lane_rc.
 .include $ROOT/benches/lane_load.sp
-.options method=trap
+.include $ROOT/benches/lane_rc.sp
+.include $ROOT/benches/divck_load.sp
 
-* ring node pair, fixture: the ring stage's rppd loads (about 400 ohm) from its own copy of vddh, and
-* the stage's 1 mA switched between them with 100 ps ramps (the ring's 20-80 % edge near 60 ps, the
-* slow side of a four-stage ring at 2.9 GHz): 0.4 V swing per side, 2.875 GHz
-Vring vring 0 {vddh}
-XRrp vring rp 0 rppd w=1u l=1.28u
-XRrn vring rn 0 rppd w=1u l=1.28u
-Iswp rp 0 PULSE(0 1m 0 100p 100p 73.913p 347.826p)
-Iswn rn 0 PULSE(1m 0 0 100p 100p 73.913p 347.826p)
-* ammeters for the input current
-Vmp rp inp 0
-Vmn rn inn 0
-
-* bias: the IP's bias block on its own copy of the supplies; ib_buf0 feeds the buffer through an
-* ammeter, the other outputs end in diode fixtures inside the bias output compliance
-Vbh vbh 0 {vddh}
-Vbd vbd 0 {vdd}
-Xbias ib_dco ib_div ib_pd ib_db0 ib_db1 ib_db2 ib_db3 ibx ib_b1 ib_b2 ib_b3 ib_b4 ib_b5 ib_b6 ib_b7
-+ vbh vbd 0 bias
-Vmib ibx ib 0
-XDt1  ib_dco ib_dco 0 0 npn13G2 Nx=1
-XDt2  ib_div ib_div 0 0 npn13G2 Nx=1
-XDt3  ib_pd  ib_pd  0 0 npn13G2 Nx=1
-XDt4  ib_db0 ib_db0 0 0 npn13G2 Nx=1
-XDt5  ib_db1 ib_db1 0 0 npn13G2 Nx=1
-XDt6  ib_db2 ib_db2 0 0 npn13G2 Nx=1
-XDt7  ib_db3 ib_db3 0 0 npn13G2 Nx=1
-XDt8  ib_b1  ib_b1  0 0 npn13G2 Nx=1
-XDt9  ib_b2  ib_b2  0 0 npn13G2 Nx=1
-XDt10 ib_b3  ib_b3  0 0 npn13G2 Nx=1
-XDt11 ib_b4  ib_b4  0 0 npn13G2 Nx=1
-XDt12 ib_b5  ib_b5  0 0 npn13G2 Nx=1
-XDt13 ib_b6  ib_b6  0 0 npn13G2 Nx=1
-XDt14 ib_b7  ib_b7  0 0 npn13G2 Nx=1
-
-* the buffer on its own vddh source (counted), the lanes on the bench supply vddl (not counted);
-* vddl follows vddh as the receiver's 2.5 V rail does
+* supplies: the buffer under test on its own vddh source (counted) and its lanes on vl (not counted),
+* the other lanes on vddl; both lane supplies follow vddh as the receiver's rail does
+Vvddh vddh 0 {vddh}
+Vvdd vdd 0 {vdd}
+Vvddl vddl 0 {vddh}
 Vh vh 0 {vddh}
 Vl vl 0 {vddh}
-Xdut outp outn inp inn ib vh 0 phbuf
-Xll  outp outn vl 0 lane_load
 
-* 20 periods, 200 steps a period; figures from periods 12 to 20
-.tran 1.739p 6.9565n 0 1.739p
+* bias, with the top's route; ib_b1 feeds the buffer under test through an ammeter
+xbias ib_dco ib_div ib_pd ib_db0 ib_db1 ib_db2 ib_db3
++ ib_b0 ib_b1 ib_b2 ib_b3 ib_b4 ib_b5 ib_b6 ib_b7 vddh vdd 0 bias
+xt_ib_div ib_div ib_div 0 0 npn13G2 Nx=1
+xt_ib_pd ib_pd ib_pd 0 0 npn13G2 Nx=1
+Cw_ib_dco ib_dco 0 40f
+Cw_ib_db0 ib_db0 0 40f
+Cw_ib_db1 ib_db1 0 40f
+Cw_ib_db2 ib_db2 0 40f
+Cw_ib_db3 ib_db3 0 40f
+Cw_ib_b0 ib_b0 0 40f
+Cw_ib_b1 ib_b1 0 40f
+Cw_ib_b2 ib_b2 0 40f
+Cw_ib_b3 ib_b3 0 40f
+Cw_ib_b4 ib_b4 0 40f
+Cw_ib_b5 ib_b5 0 40f
+Cw_ib_b6 ib_b6 0 40f
+Cw_ib_b7 ib_b7 0 40f
+Vmib ib_b1 ib 0
+
+* DCO
+xdco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0
++ ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
++ fb6 fb5 fb4 fb3 fb2 fb1 fb0 ib_dco vddh vdd 0 dco
+Cw_o0p o0p 0 10f
+Cw_o0n o0n 0 10f
+Cw_o1p o1p 0 10f
+Cw_o1n o1n 0 10f
+Cw_o2p o2p 0 10f
+Cw_o2n o2n 0 10f
+Cw_o3p o3p 0 10f
+Cw_o3n o3n 0 10f
+
+* divider clock buffer into the divider's clock input, replicas into their stubs
+xdb0 ckp ckn o0p o0n ib_db0 vddh 0 divbuf
+xdb1 rk1p rk1n o1p o1n ib_db1 vddh 0 divbuf
+xdb2 rk2p rk2n o2p o2n ib_db2 vddh 0 divbuf
+xdb3 rk3p rk3n o3p o3n ib_db3 vddh 0 divbuf
+Cw_ckp ckp 0 6f
+Cw_ckn ckn 0 6f
+Cw_rk1p rk1p 0 6f
+Cw_rk1n rk1n 0 6f
+Cw_rk2p rk2p 0 6f
+Cw_rk2n rk2n 0 6f
+Cw_rk3p rk3p 0 6f
+Cw_rk3n rk3n 0 6f
+xdl0 ckp ckn vddh 0 divck_load
+
+* phase buffers, the one under test on stage 1 behind ammeters for its input current
+Vmp o1p inp 0
+Vmn o1n inn 0
+xpb0 ph0p ph0n o0p o0n ib_b0 vddh 0 phbuf
+xpb1 outp outn inp inn ib vh 0 phbuf
+xpb2 ph2p ph2n o2p o2n ib_b2 vddh 0 phbuf
+xpb3 ph3p ph3n o3p o3n ib_b3 vddh 0 phbuf
+xpb4 ph4p ph4n o0n o0p ib_b4 vddh 0 phbuf
+xpb5 ph5p ph5n o1n o1p ib_b5 vddh 0 phbuf
+xpb6 ph6p ph6n o2n o2p ib_b6 vddh 0 phbuf
+xpb7 ph7p ph7n o3n o3p ib_b7 vddh 0 phbuf
+xll outp outn vl 0 lane_load
+xl0 ph0p ph0n vddl 0 lane_rc
+xl2 ph2p ph2n vddl 0 lane_rc
+xl3 ph3p ph3n vddl 0 lane_rc
+xl4 ph4p ph4n vddl 0 lane_rc
+xl5 ph5p ph5n vddl 0 lane_rc
+xl6 ph6p ph6n vddl 0 lane_rc
+xl7 ph7p ph7n vddl 0 lane_rc
+
+* codes as in benches/phases.sp: fine 1024, the band nearest 2.875 GHz at the corner
+.param band = {vdd < 1.17 ? 51 : (vdd > 1.23 ? 11 : 33)}
+Vcb5 cb5 0 {vdd*(floor(band/32) - 2*floor(band/64))}
+Vcb4 cb4 0 {vdd*(floor(band/16) - 2*floor(band/32))}
+Vcb3 cb3 0 {vdd*(floor(band/8) - 2*floor(band/16))}
+Vcb2 cb2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
+Vcb1 cb1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+Vcb0 cb0 0 {vdd*(band - 2*floor(band/2))}
+Vft14 ft14 0 0
+Vft13 ft13 0 0
+Vft12 ft12 0 0
+Vft11 ft11 0 0
+Vft10 ft10 0 0
+Vft9 ft9 0 0
+Vft8 ft8 0 0
+Vft7 ft7 0 {vdd}
+Vft6 ft6 0 {vdd}
+Vft5 ft5 0 {vdd}
+Vft4 ft4 0 {vdd}
+Vft3 ft3 0 {vdd}
+Vft2 ft2 0 {vdd}
+Vft1 ft1 0 {vdd}
+Vft0 ft0 0 {vdd}
+Vfb6 fb6 0 0
+Vfb5 fb5 0 0
+Vfb4 fb4 0 0
+Vfb3 fb3 0 0
+Vfb2 fb2 0 0
+Vfb1 fb1 0 0
+Vfb0 fb0 0 0
+
+* start-up: the operating point with the ring level, then a kick
+Ikick o0n 0 pulse(0 300u 0.1n 20p 20p 60p 1)
+.options method=trap reltol=1e-4 rshunt=1e12
 
 .control
-run
-let f0 = 2.875e9
-let t1 = 12/f0
-let t2 = 20/f0
+save inp inn xll.bp1 xll.bn1 i(vh) i(vmib) i(vmp) vh
+tran 2p 16n 0 2p
+* figures over the eight ring periods from the first input rising crossing after 10 ns
+let vdi = v(inp)-v(inn)
+meas tran t1 when vdi=0 rise=1 td=10n
+meas tran t2 when vdi=0 rise=9 td=10n
+let f0 = 8/(t2-t1)
+let f_ghz = f0/1e9
 * sampler 1 bases (all four samplers see the same wire)
 let bp = v(xll.bp1)
 let bn = v(xll.bn1)
@@ -87,8 +161,15 @@ let e1 = (trp gt tfp)*trp + (trp le tfp)*tfp
 let e2 = (trn gt tfn)*trn + (trn le tfn)*tfn
 let edge_2080_ps = 1e12*((e1 gt e2)*e1 + (e1 le e2)*e2)
 let swing_v = (swp lt swn)*swp + (swp ge swn)*swn
+* the drive: the ring node's swing at the buffer's inputs
+meas tran ipmax max v(inp) from=$&t1 to=$&t2
+meas tran ipmin min v(inp) from=$&t1 to=$&t2
+meas tran inmax max v(inn) from=$&t1 to=$&t2
+meas tran inmin min v(inn) from=$&t1 to=$&t2
+let swip = ipmax-ipmin
+let swin = inmax-inmin
+let in_swing_v = (swip lt swin)*swip + (swip ge swin)*swin
 * delay: differential crossings, input to sampler bases
-let vdi = v(inp)-v(inn)
 let vdo = bp-bn
 meas tran tir when vdi=0 rise=1 td=$&t1
 meas tran tor when vdo=0 rise=1 td=$&tir
@@ -100,7 +181,7 @@ meas tran ih avg i(vh) from=$&t1 to=$&t2
 meas tran iib avg i(vmib) from=$&t1 to=$&t2
 meas tran vhm avg v(vh) from=$&t1 to=$&t2
 let power_mw = 1e3*vhm*(iib-ih)
-* input capacitance: C = Im(I1/V1)/w from the cosine and sine integrals over 8 whole periods
+* input capacitance: C = Im(I1/V1)/w from the cosine and sine integrals over the eight periods
 let w0 = 2*pi*f0
 let cv = v(inp)*cos(w0*time)
 let sv = v(inp)*sin(w0*time)
@@ -111,6 +192,6 @@ meas tran avs integ sv from=$&t1 to=$&t2
 meas tran aic integ ci from=$&t1 to=$&t2
 meas tran ais integ si from=$&t1 to=$&t2
 let cin_ff = 1e15*(aic*avs-ais*avc)/(avc*avc+avs*avs)/w0
-print edge_2080_ps swing_v delay_ps power_mw cin_ff
+print edge_2080_ps swing_v delay_ps power_mw cin_ff in_swing_v f_ghz
 .endc
 .end
