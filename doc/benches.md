@@ -234,6 +234,105 @@ blocks read 1.063 V (bias), 1.372 V (DCO), 1.450 V (divider buffers), 1.492 V (p
 0.004 uA at tt, ss_hot and ff_cold (the detector's cascode bias diodes); the divider's vref device
 reads 0.058, 0.140 and 0.017 uA.
 
+## Phase spacing (phases)
+
+`benches/phases.sp` runs the ring with every load the top gives it, wired as
+`circuits/sprigclk_analog.sp` wires them and with the top's route estimates (`tests/test_phases.py`
+holds the deck to the same instances, nodes and wire loads). The bias block feeds every ib pin, the
+four divider clock buffers and the eight phase buffers hang on the DCO, and each phase buffer drives
+`lane_rc` on the lanes' own supply vddl, which follows vddh. The divider buffer drives `divck_load`
+and ib_div and ib_pd end in diode fixtures. With `circuits/div.sp` on the divider buffer ngspice found
+no operating point for 5 of the first 10 mismatch samples at tt, while at tt without mismatch the
+divider moved no spacing by more than 0.002 ps and left the period unchanged.
+
+The fine code is 1024, which takes one thermometer line out on each ring node, so the fine bank loads
+the eight nodes alike. The band is the one nearest 2.875 GHz at that code, chosen in the deck from the
+corner's vdd: 33 at tt, 51 at ss_hot and 11 at ff_cold. Band 34 read 2.918 GHz at tt and 2.384 GHz
+at ss_hot in a first form of the deck, with the divider.
+
+The operating point is found with the ring level, and a 300 uA pulse of 80 ps into o0n at 0.1 ns
+starts it. The spacings then settle within 0.01 ps by 3 ns (per-period records from time 0 at tt and
+ss_hot), while the period still creeps by 0.15% (tt) to 0.3% (ss_hot) over the next 20 ns as the
+devices heat. The record runs from 6 ns to 13 ns (trap, 7 ps maximum step), and one run takes 10 to
+15 s of CPU on one thread at any corner. Against a 3.5 ps and a 2 ps step the 7 ps step moved no
+spacing of a mismatch sample (seed 7) by more than 0.006 ps, although it read the period 0.24% long.
+
+`benches/phases_spacing.py` (`meas/phases.py`) places each phase's rising differential zero crossings,
+v(phKp) - v(phKn), by the inverse cubic through the four points around each. The window opens at ph0's
+first crossing in the record and holds 16 periods of ph0, whose mean is T. Settled spacings vary by
+under 0.01 ps from period to period, so 16 periods are enough. In every period each of ph1 to ph7 must
+cross once and in order. This also checks the phase order: xpb4 to xpb7 take stage k's nodes swapped,
+so ph(k+4) rises when ok falls, half a period after phk. Spacing K is the mean time from phK's crossing
+to ph(K+1)'s (ph7 to the next period's ph0), so the eight add up to T. A missing, extra or out-of-order
+crossing, a short record and a garbled file fail the bench.
+
+| figure | meaning |
+|---|---|
+| spacing_err_ps | largest deviation of any spacing from T / 8 |
+| worst_pair | the K of that spacing |
+| spacing_K_ps | mean time from phK's crossing to ph(K+1)'s, K = 0 to 7 |
+| period_ps | T |
+| band | the band the deck took |
+
+### Results
+
+From `signoff sim CONFIG phases --corner tt --samples 20` and `--corner ss_hot,ff_cold --samples 0`,
+CONFIG holding `signoff/sprigclk.limits.toml` and this bench's entry (deck `benches/phases.sp`, post
+`python3 benches/phases_spacing.py`), at commit 6a056fc, schematic. The mismatch samples are signoff's
+fixed seeds 1 to 20.
+
+| run | band | period | spacing_err_ps | worst pair |
+|---|---|---|---|---|
+| tt | 33 | 346.20 ps | 0.026 | 3 |
+| ss_hot | 51 | 348.26 ps | 0.028 | 7 |
+| ff_cold | 11 | 348.47 ps | 0.022 | 3 |
+| tt, 20 mismatch samples | 33 | 345.08 to 351.35 ps | 2.65 to 4.78 (mean 3.42, sigma 0.59) | 0 to 7 |
+
+Row phase_spacing_corners is met at every corner. Row phase_spacing is missed: samples 5, 8, 14 and
+18 read 4.12, 4.78, 4.42 and 4.20 ps, on pairs 5, 1, 7 and 7.
+
+Copies of six sample decks (1, 2, 5, 8, 14 and 18) that also recorded the ring nodes split each
+spacing error into the ring's own part, from the crossings of ok (rising for phk, falling for
+ph(k+4)), and the difference of two phase buffers' delays from ring crossing to output crossing. The
+eight buffers' delays (24 ps) spread with a sigma of 1.1 ps. In sample 8 the buffers give -2.75 ps of
+pair 1 (xpb2 against xpb1) and the ring -2.03 ps, and in samples 5 and 14 the buffers give -3.20 ps of
+pair 5 and +2.59 ps of pair 7. Sample 18 is the ring's alone: its nodes read -4.15 ps on pair 3 and
++4.20 ps on pair 7, the two spacings across the crossover from o3 to o0. With the kit's mismatch
+taken off the phase buffers' pair devices (mm_ok=0 on xq1 and xq2 in a copy of the cells, seeds 1 to
+8), the buffers' delay sigma falls to 0.42 ps, with it off their load resistors to 0.84 ps, and with
+both to 0.07 ps, where the worst of the eight runs is 2.46 ps, 2.35 ps of it from the ring. The kit draws every
+HBT's emitter area with a 10% sigma whatever its Nx.
+
+## Phase buffer (phbuf)
+
+`benches/phbuf.sp` drives one phase buffer (xpb1) from stage 1 of the DCO, with every other load of
+the ring wired as in the top: the bias block, the divider buffers (xdb0 into `divck_load`), the other
+seven phase buffers into `lane_rc`, and the codes of the phases bench. The buffer under test has its
+own vddh source, takes its ib from the bias block through an ammeter and drives `lane_load`, the four
+lane samplers on transistors. The figures come from the eight ring periods after 10 ns (trap, 2 ps
+maximum step). Before, the bench drove the buffer from a fixture, a ring stage's loads with 1 mA
+switched between them at 2.875 GHz, which gave 0.4 V a side where the ring gives 0.354 V.
+
+| figure | meaning |
+|---|---|
+| edge_2080_ps | 20-80% time at the lane sampler bases, worst of rise and fall on both sides |
+| swing_v | single-ended swing at the sampler bases, the smaller side |
+| delay_ps | input crossing to sampler-base crossing, mean of both directions |
+| power_mw | the buffer's vddh current and its ib, times vddh |
+| cin_ff | input capacitance a ring node sees, the fundamental of the input current over that of the input voltage at the ring's frequency |
+| in_swing_v, f_ghz | single-ended swing of the ring node at the buffer's inputs (the smaller side), and the ring's frequency |
+
+From `signoff sim benches/review.toml phbuf --corner tt`, schematic: the fixture at commit aa2f519,
+the ring at commit 6a056fc.
+
+| drive | edge_2080_ps | swing_v | delay_ps | power_mw | cin_ff | input swing |
+|---|---|---|---|---|---|---|
+| fixture, 2.875 GHz | 44.99 | 0.1708 | 20.81 | 1.686 | 5.75 | 0.4 V |
+| ring stage 1, 2.895 GHz | 46.55 | 0.1724 | 22.56 | 1.684 | 6.16 | 0.354 V |
+
+The ring's smaller and slower drive adds 1.6 ps of edge and 1.7 ps of delay, and the input reads
+0.4 fF more. The output swing is set by the tail and the loads, so it and the power hardly move.
+
 ## Noise (noise, and the noise part of model)
 
 `benches/model_noise.py` gives the noise parameters of the model's parameter file (the `noise` block

@@ -74,6 +74,9 @@ were retired with the two-run form; the table is kept as the record of the swap.
   0.1 V. Fix: 306 ohm (0.2 V), 1.53 V there and 1.50 V at ff, with the tail's Vcb 0.33 V at ff_cold.
 - **Bench:** `or` and `if` are control-language keywords (renamed); a shared start time paired one edge's
   20% crossing with another's 80% (each 80% search now starts at its own 20% crossing).
+- **Bench driven harder than the ring drives it:** the fixture gave 0.4 V a side at 2.875 GHz, where the
+  ring gives 0.354 V at tt. Fix: the buffer under test sits on the DCO's stage 1 with the ring's other
+  loads. Edge 44.99 to 46.55 ps, delay 20.81 to 22.56 ps, input 5.75 to 6.16 fF at tt (doc/benches.md).
 
 ## Loop logic (rtl/)
 - **Icarus warnings** on constant part-selects in `always_comb`. Fix: continuous assigns, casts or a
@@ -818,6 +821,25 @@ were retired with the two-run form; the table is kept as the record of the swap.
   heats. Fix: the ring's crossings between two div_out edges are counted.
 - **`--at temp=125,vddh=2.625`** stopped signoff with "at.temp takes numbers": commas make a sweep of one
   name. Fix: one `--at` for each name.
+
+## Phase spacing bench (benches/phases.sp)
+- **No operating point with the divider on its buffer** for 5 of the first 10 mismatch samples at tt,
+  nor at ss_hot in band 51 (NaN in the thermal nodes, then gmin, source and transient stepping all
+  failed). Fix: the divider buffer drives `divck_load`, which moved no spacing at tt by more than
+  0.002 ps.
+- **Slow residue of an `.ic` start:** stage 0 held unbalanced for the operating point froze the ring's
+  wave into the devices, and pairs 3 and 7 read +0.45 and -0.47 ps at 5 ns, fading to 0.1 ps only by
+  30 ns. Without the `.ic` no operating point was found while the divider was in the deck. Fix: the
+  operating point with the ring level and a 300 uA pulse into o0n, after which the spacings settle
+  within 0.01 ps by 3 ns and the record starts at 6 ns.
+- **Band 34 no longer holds 2.875 GHz at fine 1024:** it read 2.918 GHz at tt and 2.384 GHz at ss_hot.
+  Fix: the deck takes the band nearest 2.875 GHz at the corner (33, 51 and 11 at tt, ss_hot and
+  ff_cold).
+- **Row phase_spacing missed:** 4 of the 20 mismatch samples at tt read 4.12 to 4.78 ps against 4 ps
+  (samples 5, 8, 14 and 18; commit 6a056fc, schematic). Cause: the phase buffers' delays spread with a
+  sigma of 1.1 ps, about 0.8 ps of it from their Nx=1 pair and 0.4 ps from their load resistors, on
+  top of the ring's own spacing error (up to 2.4 ps in eight samples, 4.2 ps on pairs 3 and 7 in
+  sample 18). Open: the circuits are unchanged.
 
 ## CI time
 
