@@ -939,17 +939,19 @@ def main():
     print(f"count_errors = {count_bad}\nsign_errors = {sign_bad}")
     sys.stdout.flush()
 
-    # The model starts from the transistor run's state on the table moved onto the top, which takes the
-    # measured offset out where it acts, since the decisions follow the drift. No line fitted over the
-    # ten cycles is taken off: bb holds one sign for most of them, so a wrong kick reads as a line too.
+    # The model starts from the transistor run's state on the table moved onto the transistor ring's own
+    # frequency at the start, which takes the measured offset out where it acts, since the decisions
+    # follow the drift. No line fitted over the ten cycles is taken off: bb holds one sign for most of
+    # them, so a wrong kick reads as a line too.
     moved = [f + shift for f in freqs]
     t_change = next((row[0] for row in log if row[3] != fine_t), None)
     if t_change is None:
         raise BenchError("the transistor run never changed its fine code")
-    f_start = window_frequency(ring, 15e-9, t_change - 0.2e-9)
-    print(f"transistor_offset_khz = {(f_start - table_frequency(codes, moved, fine_t)) / 1e3:.2f}")
+    offset = window_frequency(ring, 15e-9, t_change - 0.2e-9) - table_frequency(codes, moved, fine_t)
+    print(f"transistor_offset_khz = {offset / 1e3:.2f}")
     step_t = pairs[0][1] - e_lock
-    model = model_response(work, model_params(corner, band, codes, moved, fine_t, tau, band_freqs, lsb, dtc_delay),
+    model = model_response(work, model_params(corner, band, codes, [f + offset for f in moved], fine_t, tau,
+                                              band_freqs, lsb, dtc_delay),
                            band, fine_t, g_code, step_t, beta, ki)
     pct, rows = agreement(read_errors(os.path.join(work, "transistor_errors.csv"), TEN), model, e_lock, step_t)
     say("agreement: cycle, transistor less its lock error, model, difference (ps)")

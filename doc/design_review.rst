@@ -190,7 +190,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - low
      - phbuf is driven from a ring stage, and a divider run at the top band at ff_cold is kept as a row.
      - phbuf from a ring stage, the divider at the top band at ff_cold as a row
-     - Waits for the corners' work (plan step 3).
+     - Done: phbuf's bench drives the buffer from the DCO's stage 1 with every other load of the ring: 46.55 ps edges and 22.56 ps delay at a 0.354 V input, against 44.99 and 20.81 ps from the 0.4 V fixture (``signoff sim benches/review.toml phbuf --corner tt`` at commits aa2f519 and 6a056fc, schematic). The divider at the top band at ff_cold is row-kept through div_r1 in the crossings (doc/crossings.md), and div_timing is a sign-off bench with rows ``div_timing`` and ``div_reset`` at every corner (0 and 0 at tt, commit d0b26ed).
    * - L14 small untruths in the pending list
      - low
      - Each reason is made true.
@@ -210,12 +210,12 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - low
      - Each period change is judged against the code change that caused it.
      - The loop bench's transistor run
-     - Done: each decision is judged against the code change it made, and each code change of 4 LSB or more against the ring's frequency change across it (tests/test_cycles.py).
+     - Done: each decision is judged against the code change it made, and each code change of 4 LSB or more against the ring's frequency change across it (tests/test_cycles.py). The transistor run counts 0 periods off their modulus and 0 corrections of the wrong sign at tt, ss_hot and ff_cold, with steps of 17.1, 17.9 and 21.3 ps (``signoff sim signoff/sprigclk.toml loop --corner C`` at commits 55405eb and 01dc086, schematic).
    * - P4 agreement on a 1x step cannot tell a good model from a bad one (half the kick agrees within 15%)
      - low
      - The ten cycles run in x8 and are scored on the per-cycle phase after the frequency offset is removed.
      - model_agreement in x8 with a planted 2x kick error
-     - The transistor run is in x8, and the model gives its own side (``sprigmodel --step``). The loop bench does not run it yet, so no agreement_pct is printed, and the planted 2x kick error is not built (pending ``model_agreement``).
+     - The ten transistor cycles run in x8 at every corner, and the loop bench runs ``sprigmodel --step`` from their state on its own parameter file, with the measured frequency offset removed in the model's table. agreement_pct 10.19% at tt and 48.05% with the planted half kick (``make agreement-planted``, tests/faults/model_half_kick.patch), both at commit 55405eb (schematic). At ss_hot the transistor loop corrects the step faster than the model from the first cycle (90.4% with the offset removed), so ``model_agreement`` stays pending; ff_cold reads 14.9% (doc/benches.md).
    * - P5 the lead-window stage in one detector path only (16 to 32 ps, moving 20% over the corners)
      - medium
      - A matched copy of the stage in the reference path.

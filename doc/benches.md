@@ -5,9 +5,12 @@
 `benches/loop.py` runs the loop in the two-run form at one corner. The settling run has the DCO, its
 buffers and the divider as the stand-ins of `benches/behav`, with the DTC, detector, reference receiver
 and bias on transistors and the RTL co-simulated. It starts 50 ps from lock in the x8 gear and runs
-until the gear has tracked 16 cycles and then 40 more, which lock_error_ps judges. At tt a second run has
-every block on transistors for ten reference cycles, started in lock with a 20 ps phase step, and the
-loop model is run from that run's state and compared with it.
+until the gear has tracked 16 cycles and then 40 more, which lock_error_ps judges. At every sign-off
+corner a second run has every block on transistors for ten reference cycles, started in lock with a
+20 ps phase step, and the loop model is run from that run's state and compared with it. A corner of
+another configuration (the crossings) runs the settling run alone. Each co-simulated run reports its
+cycle, gear and a rough error every ten cycles as it goes (`settling: cycle 40, gear x8, error 6.1 ps`
+on stderr), the error read from the bridges' edge times, so within a time step or so.
 
 ### Stand-ins
 
@@ -54,13 +57,13 @@ at most two ngspice runs at once.
 | f_top_ghz, standin_offset_codes, standin_shift_mhz | the whole top's frequency open loop at fine_trim, the fitted table's distance from it, and the move |
 | standin_offset_ps, standin_spread_ps | at tt, the divider stand-in's placement on the top's divided edges |
 | lock_error_ps, settled_cycle, settling_x1_cycle | peak error over the last 40 cycles, the cycle from which it stays within 15 ps, and the shift to x1 |
-| count_errors, sign_errors, transistor_step_ps | at tt, the transistor run's periods off their modulus, corrections of the wrong sign, and its step |
-| agreement_pct | at tt, the model against the transistor run, in percent of its step (below) |
-| transistor_offset_khz | at tt, the transistor ring at fine_preset before its first code change, less the moved table there |
+| count_errors, sign_errors, transistor_step_ps | the transistor run's periods off their modulus, corrections of the wrong sign, and its step |
+| agreement_pct | the model against the transistor run, in percent of its step (below) |
+| transistor_offset_khz | the transistor ring at fine_preset from 15 ns to its first code change, less the moved table there |
 
 ### Model against transistors
 
-At tt the loop model is run from the transistor run's state with `sprigmodel --step` (doc/model.md):
+The loop model is run from the transistor run's state with `sprigmodel --step` (doc/model.md):
 word 28.75, the band, fine_preset, G's preset, the gains the bench sets (beta, ki, a_sh = 1) and the x8
 gear, with its first dtc_out edge transistor_step_ps late. The bench writes the model's parameter file
 (`agreement_params.json` in the run folder) from its own readings at the corner and reads nothing of
@@ -81,11 +84,12 @@ the comparison judges the model that gives the model's figures (doc/failures.md)
 `agreement` (meas/cycles.py) takes the settling run's lock error (the mean of its last 40 cycles, the
 detector's balance) off each transistor cycle and compares it with the model's error of the same cycle.
 agreement_pct is the largest absolute difference over the ten cycles, in percent of transistor_step_ps.
-The frequency offset between the fitted ring and the whole top (standin_shift_mhz) is removed where it
-acts, in the model's table, because each decision follows the drift and an offset taken off afterwards
-would have left the model's decisions cycles away from the transistor run's. No straight line fitted
-over the ten cycles is taken off, because bb holds one sign for most of them and a wrong kick then
-reads as a line too. transistor_offset_khz shows what is left, and 10 kHz is 0.035 ps a cycle.
+The measured frequency offset is removed where it acts, in the model's table: the table moved onto the
+whole top (standin_shift_mhz) is moved again by transistor_offset_khz, so that the model starts at the
+transistor ring's own frequency. Each decision follows the drift, and an offset taken off afterwards
+would leave the model's decisions cycles away from the transistor run's. No straight line fitted over
+the ten cycles is taken off, because bb holds one sign for most of them and a wrong kick then reads as
+a line too. 10 kHz is 0.035 ps a cycle.
 
 The figure is sensitive to the cycle at which bb first turns. Near that cycle the error is within a
 picosecond or two of the detector's balance, and a model that turns a cycle early or late kicks the
@@ -134,6 +138,16 @@ agreement_pct is 10.19% (model_agreement met, at most 20%), and 48.05% with the 
 the figure tells the two models apart. transistor_offset_khz is -9.3 kHz. The transistors and the
 model first lead at cycle 6 and the half-kick model at cycle 8. The same run gives a lock_error_ps of
 5.35 ps, count_errors 0 and sign_errors 0 in band 33 at fine_preset 566.
+
+At ss_hot and ff_cold the same bench at commit 01dc086 (`signoff sim signoff/sprigclk.toml loop
+--corner C`, schematic) counts no period off its modulus and no correction of the wrong sign, with
+steps of 17.94 and 21.27 ps. That commit's model took the table moved onto the whole top alone, and gave
+agreement_pct 62.99% at ss_hot and 23.77% at ff_cold, with transistor_offset_khz -234.85 and -77.27.
+The same model runs on the same transistor records with that offset also removed, as the bench now
+does, give 90.37% at ss_hot and 14.90% at ff_cold. At ss_hot the transistor loop corrects the step
+faster than the model from the first cycle (-1.19 ps against +1.33 ps in cycle 1, 16.2 ps apart at
+cycle 6), which no offset explains, since removing it moves the model the other way; the cause is not
+found yet, and model_agreement stays pending there.
 
 ## DCO tuning (dco_tune, dco_fine)
 
