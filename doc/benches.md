@@ -144,10 +144,13 @@ At ss_hot and ff_cold the same bench at commit 01dc086 (`signoff sim signoff/spr
 steps of 17.94 and 21.27 ps. That commit's model took the table moved onto the whole top alone, and gave
 agreement_pct 62.99% at ss_hot and 23.77% at ff_cold, with transistor_offset_khz -234.85 and -77.27.
 The same model runs on the same transistor records with that offset also removed, as the bench now
-does, give 90.37% at ss_hot and 14.90% at ff_cold. At ss_hot the transistor loop corrects the step
-faster than the model from the first cycle (-1.19 ps against +1.33 ps in cycle 1, 16.2 ps apart at
-cycle 6), which no offset explains, since removing it moves the model the other way; the cause is not
-found yet, and model_agreement stays pending there.
+does, give 90.37% at ss_hot and 14.90% at ff_cold. At ss_hot the model trails from the first cycle
+(-1.19 ps against +1.33 ps in cycle 1, 16.2 ps apart at cycle 6). The cause is in the model's start:
+its first printed cycle already acts on a decision taken before the placed edge, which reads 1 at
+ss_hot whatever the step's size or sign (steps of -10 to +30 ps, G from 2300 to 2600) and 0 at tt and
+ff_cold. Its first kick then goes 14 codes down, and its code trails the transistor run's by about a
+cycle (1097, 1109, 1117 against 1107, 1116, 1122). model_agreement stays pending there until the
+model's start is mended.
 
 ## DCO tuning (dco_tune, dco_fine)
 
