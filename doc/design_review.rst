@@ -165,7 +165,7 @@ First closed loop and revised plan (L1 to L14, P1 to P5)
      - low
      - The stand-ins are fitted in the same command to the corner's DCO tuning near the preset, its settling after a code change and the divider's delay.
      - The loop bench's fit runs: band search, fine table, code-step settling, the whole top's open-loop run
-     - Done: the DCO stand-in takes the corner's fine table (six codes over 511 around the preset's nearest carry, on the ring with every load it has in the top), moved onto the whole top's frequency, and its settling time and phase jump after a code change (M10). The divider stand-in follows it and is placed on the whole top's divided edges before the transistor run. Agreement with the transistors (agreement_pct) waits for the model.
+     - Done: the DCO stand-in takes the corner's fine table (six codes over 511 around the preset's nearest carry, on the ring with every load it has in the top), moved onto the whole top's frequency, and its settling time and phase jump after a code change (M10). The divider stand-in follows it and is placed on the whole top's divided edges before the transistor run. Agreement with the transistors: agreement_pct 10.19% at tt (met), 14.9% at ff_cold and 90.4% at ss_hot with the measured offset removed, where the model's step start acts on a decision from before its placed edge (pending ``model_agreement``, doc/benches.md).
    * - L9 DTC INL fitted over fewer codes than the loop uses (0 to 185 against 4 to 194 at tt)
      - low
      - The fit covers every code the loop uses, with one spare at each end.
