@@ -13,6 +13,7 @@
 #   make signoff    signoff run, whole, on each configuration in signoff/
 #   make review     the review runs R1, R4, R5, L3, R6 and R11 at typical (results in doc/design_review.rst)
 #   make stress     every block's largest HBT Vce at ff_cold with vddh 2.625 V and 125 C (signoff sim)
+#   make crossings  each block's shortest bench at the corners between the sign-off ones (doc/crossings.md)
 #   make r2 r7 r9 s1 s2 s3 s4 l1  the review runs of the logic and the model (REVIEW_PARAMS=file)
 #   make lock-plot  doc/img/lock_tt.png from the last `make loop` run (or LOOP_RUN=folder)
 #   make tune-plot  doc/img/dco_tune_tt.png from the last `make r4` and `make r11` runs
@@ -29,7 +30,7 @@ CORNER ?= tt
 # build/signoff/sprigclk/spec/loop/$(CORNER)
 LOOP_RUN ?= build/signoff/sprigclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop loop-full logic model-fit noise-plot test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 r2 r7 r9 s1 s2 s3 s4 l1 dco-noise-plot noise stress lock-plot tune-plot clean
+.PHONY: setup loop loop-full logic model-fit noise-plot test test-meas test-rtl test-model model model-bench model-r3 signoff review r1 r4 r5 l3 r6 r11 r2 r7 r9 s1 s2 s3 s4 l1 dco-noise-plot noise stress crossings lock-plot tune-plot clean
 
 setup:
 	sh scripts/setup.sh
@@ -176,6 +177,10 @@ noise:
 
 stress:
 	$(SIGNOFF) sim $(REVIEW) stress --corner ff_cold --at temp=125 --at vddh=2.625
+
+# 42 runs, two at a time, each on one core (hours, outside CI)
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 2
 
 noise-plot: $(MODEL_DIR)/sprigmodel
 	$(MODEL_DIR)/sprigmodel --sources $(REVIEW_PARAMS) > $(MODEL_DIR)/sources.txt

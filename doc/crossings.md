@@ -1,0 +1,4 @@
+# sprigclk crossings
+
+<!-- results -->
+<!-- end of results -->
