@@ -87,6 +87,16 @@ CHECKS = {
     "stress": [Check("vce_max_v", high=1.6), Check("base_reversed", 0, 0)],
 }
 
+BLOCKS = {"bias": "bias from a supply ramp, its outputs forced over 0.6 to 1.4 V",
+          "dco_ends": "dco with every load it has in the top (dco_rig)",
+          "phbuf": "phbuf from a ring stage into four lane samplers",
+          "div_r1": "div behind divbuf on a ring node fixture, p = 0, 12, 13, 14",
+          "div_timing": "two divs behind divbufs, p written 3 and 7 ns after div_out, four resets",
+          "dtc_range": "dtc from the divider's output stage, codes 0 and 255",
+          "bbpd_r5": "bbpd from refbuf and the dtc, lead swept -20 to +20 ps",
+          "refbuf": "refbuf from the 50 ohm source into the detector",
+          "stress": "every block together, the largest Vce and the bias devices' base currents"}
+
 # printed beside the judged figures
 SHOWN = {
     "bias": ["vbg_v", "swing_track"],
@@ -101,7 +111,7 @@ SHOWN = {
                "f_dco_ghz", "div_cycles"],
 }
 
-SHOWN_ORDER = ["bias", "dco_ends", "phbuf", "div_r1", "div_timing", "dtc_range", "bbpd_r5", "refbuf", "stress"]
+TABLE_ORDER = ["bias", "dco_ends", "phbuf", "div_r1", "div_timing", "dtc_range", "bbpd_r5", "refbuf", "stress"]
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -117,6 +127,11 @@ def read_figures(text):
         word = match[2].rstrip(",")
         figures[match[1].lower()] = float(word) if NUMBER.fullmatch(word) and math.isfinite(float(word)) else None
     return figures
+
+
+def read(path):
+    with open(path, errors="replace") as stream:
+        return stream.read()
 
 
 @dataclass
@@ -135,23 +150,29 @@ def judge(case, folder=None):
     folder = folder or case.folder
     try:
         with open(os.path.join(folder, "crossing.json")) as stream:
-            record = json.load(stream)
+            record = stream.read()
         with open(os.path.join(folder, "sim.out")) as stream:
             said = stream.read()
-    except (OSError, ValueError):
+    except OSError:
         return Result(case, "not run", {}, [], "no record of a run")
+    try:
+        record = json.loads(record)
+    except ValueError:
+        record = None
     if not isinstance(record, dict) or not isinstance(record.get("returncode"), int):
         return Result(case, "fail", {}, [], "the run's record is garbled")
-    minutes, commit = record.get("minutes", math.nan), record.get("commit", "")
+    minutes, commit = record.get("minutes"), str(record.get("commit", ""))
+    if not isinstance(minutes, (int, float)):
+        minutes = math.nan
     if "had not finished after" in said:
         return Result(case, "not finished", {}, [], "stopped after 30 minutes", minutes, commit)
     logs = glob.glob(os.path.join(folder, "spec", case.bench, "*", "run.log"))
     if len(logs) != 1:
         return Result(case, "fail", {}, [], "no run log" if not logs else "more than one run log", minutes, commit)
-    text = open(logs[0], errors="replace").read()
+    text = read(logs[0])
     post = os.path.join(os.path.dirname(logs[0]), "post.log")
     if os.path.exists(post):
-        text += "\n" + open(post, errors="replace").read()
+        text += "\n" + read(post)
     figures = read_figures(text)
     if record["returncode"] != 0:
         lines = [line for line in said.splitlines() if line.startswith(f"{case.bench} ")] or said.strip().splitlines()[-1:]
@@ -160,7 +181,7 @@ def judge(case, folder=None):
     for check in CHECKS[case.bench]:
         value = figures.get(check.figure)
         if value is None:
-            failed.append(f"{check.figure} {'garbled' if check.figure in figures else 'missing'}")
+            failed.append(f"{check.figure} {'not a number' if check.figure in figures else 'missing'}")
         elif not check.low <= value <= check.high:
             failed.append(check.limit())
     return Result(case, "fail" if failed else "pass", figures, failed, minutes=minutes, commit=commit)
@@ -168,7 +189,7 @@ def judge(case, folder=None):
 
 def number(value):
     if value is None:
-        return "garbled"
+        return "not a number"
     return f"{value:.4g}"
 
 
@@ -182,35 +203,42 @@ def command_text(case):
     return "`" + " ".join(case.command()[:-2]) + "`"
 
 
+def limits_table():
+    lines = ["| bench | block | passes when |", "|---|---|---|"]
+    for bench in TABLE_ORDER:
+        held = [check.limit() + (f" ({check.about})" if check.about else "") for check in CHECKS[bench]]
+        lines.append(f"| {bench} | {BLOCKS[bench]} | {', '.join(held)} |")
+    return "\n".join(lines)
+
+
+def verdict(result):
+    text = {"pass": "pass", "fail": "**fail**", "not finished": "**not finished**", "not run": "**not run**"}[result.status]
+    why = "; ".join(result.failed) or result.reason
+    return text + f": {why}" * bool(why)
+
+
 def table(results):
     lines = []
-    corners = list(dict.fromkeys(result.case.corner for result in results))
-    for corner in corners:
-        lines += [f"### {corner}", "", "| bench | figures | limits | result | minutes | command |", "|---|---|---|---|---|---|"]
+    for corner in dict.fromkeys(result.case.corner for result in results):
+        lines += [f"### {corner}", "", "| bench | figures | result | minutes | command |", "|---|---|---|---|---|"]
         for result in (one for one in results if one.case.corner == corner):
-            limits = ", ".join(check.limit() for check in CHECKS[result.case.bench])
-            verdict = {"pass": "pass", "fail": "**fail**", "not finished": "**not finished**",
-                       "not run": "**not run**"}[result.status]
-            why = "; ".join(result.failed) + (result.reason if not result.failed else "")
-            if why:
-                verdict += f": {why}"
             bench = result.case.bench + "".join(f" at {key} = {value}" for key, value in result.case.at)
             wall = "" if math.isnan(result.minutes) else f"{result.minutes:.1f}"
-            lines.append(f"| {bench} | {figure_text(result)} | {limits} | {verdict} | {wall} | {command_text(result.case)} |")
+            lines.append(f"| {bench} | {figure_text(result)} | {verdict(result)} | {wall} | {command_text(result.case)} |")
         lines.append("")
     return "\n".join(lines).rstrip("\n")
 
 
 def write_doc(results, path=DOC):
     """Replace what lies between the markers of the results document; a document without them fails."""
-    text = open(path).read()
+    text = read(path)
     start, stop = text.find(BEGIN), text.find(END)
     if start < 0 or stop < start:
         raise ValueError(f"{path} lacks the markers {BEGIN} and {END}")
     commits = sorted({result.commit for result in results if result.commit})
     made = (f"From `make crossings` at commit {', '.join(commits)}, schematic, every run on one core."
             if commits else "No run was found.")
-    body = "\n".join([BEGIN, "", made, "", table(results), "", END])
+    body = "\n".join([BEGIN, "", made, "", limits_table(), "", table(results), "", END])
     with open(path, "w") as stream:
         stream.write(text[:start] + body + text[stop + len(END):])
 
@@ -237,7 +265,7 @@ def run(case, made_at):
 
 def order(case):
     corners = CROSSINGS + ["ff_cold"]
-    return corners.index(case.corner), SHOWN_ORDER.index(case.bench)
+    return corners.index(case.corner), TABLE_ORDER.index(case.bench)
 
 
 def main(argv):

@@ -163,6 +163,18 @@ the same steps with other histories, settle times and windows agreed within 3 kH
 It also prints `curve band f0_ghz f1_ghz` for the four candidate bands and `fine code f_ghz df_khz`
 lines, with df from the fine-0 window so that 1-LSB steps show.
 
+**dco_ends** (`benches/dco_ends.sp`, the crossings' DCO bench, doc/crossings.md) reads bands 0, 1,
+31, 32, 62 and 63 at fine 0 going up and at fine 2047 coming down, with dco_tune's rig, settle times,
+windows and crossing fit. Coming down, a band's window is 3.15 periods of the lower of the last reading
+and its own reading at fine 0, because a band can lie far below the one read before it.
+
+| figure | meaning |
+|---|---|
+| f_low_ghz, f_high_ghz | band 0 at fine 0 and band 63 at fine 2047 |
+| overlap_low, overlap_mid, overlap_high, overlap_min | the overlap of bands 0 and 1, 31 and 32, 62 and 63, as dco_tune takes it, and the least of the three |
+| range_low_mhz, range_high_mhz | the fine range of bands 0 and 63 |
+| failed_windows | windows with fewer than three crossings (a run with any sets the judged figures to fail) |
+
 ## DTC (dtc)
 
 `benches/dtc.sp` drives the DTC from a stand-in for the divider's CMOS output stage, loads it with the

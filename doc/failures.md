@@ -309,7 +309,7 @@ were retired with the two-run form; the table is kept as the record of the swap.
   rejected. An earlier trial with the old ring deck converged in four runs. Not mended yet: the loop at
   the corners is pending; a search on the unwrapped phase (counting divider edges) is the likely fix.
 
-## DCO tuning benches (benches/dco_tune.sp, benches/dco_fine.sp)
+## DCO tuning benches (benches/dco_tune.sp, benches/dco_fine.sp, benches/dco_ends.sp)
 - **dco_tune at ff_cold passed its 45 minutes in CI** (clean clone of 4513f4c: tt 42 min, ss_hot 39, ff_cold
   cut off at 45 at its 133rd of 152 windows), beside the loop benches, which take a second core for their
   background runs. The whole CI took 47 minutes and 203 CPU-minutes. First fix: a 7 ps step (50 a DCO
@@ -321,6 +321,10 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **dco_fine's band search voided its run at ff_cold:** its first draft sized each window as 3.15
   periods of the last band read, as the band sweep does, but the search's band 16 to band 8 move dropped
   the ring by 7%, and the window held two crossings. Fix: the search's windows are a fixed 2.5 ns.
+- **dco_ends voided its first run at tt** (failed_windows = 4): its windows coming down at fine 2047 were
+  3.15 periods of the last band read, and the move from band 62 (4.09 GHz) to band 32 left 0.8 ns,
+  which held two crossings. Fix: coming down, the window is 3.15 periods of the lower of the last reading
+  and the band's own reading at fine 0.
 - **A failed measure voided the run:** the first draft found crossings with `meas ... rise=k` until one
   failed, and needed 16 ns windows with linear interpolation on the 5 ps grid (37.5 min at ff_cold).
   Fix: crossings from vector operations with inverse cubic interpolation, 3 ns windows, about 20 min.
