@@ -50,7 +50,12 @@ the settling run. doc/benches.md describes the stand-ins.
 |---|---|---|---|---|
 | settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 5.35 ps (settled from cycle 18) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), stand-ins (DCO fitted to the ring with every top load and moved onto the whole top's frequency, divider on it, fixed buffers), RTL co-simulated | CI's `signoff run` on a clean clone of aa2f519, bench loop at tt |
 | the same at ss_hot and ff_cold (`lock`) | ss_hot 9.36 ps (settled from cycle 85), ff_cold 5.41 ps (from cycle 23) | 15 ps | as above | CI's `signoff run` on a clean clone of aa2f519, bench loop |
-| transistor run at tt: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 over 10 cycles | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run` on a clean clone of aa2f519, bench loop at tt |
+| transistor run at tt, ss_hot and ff_cold: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 at each corner over 10 cycles | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run` on a clean clone of 9187b08, bench loop |
+| model against the transistor run (`model_agreement`) | 8.92% at tt, 14.90% at ff_cold; 90.54% at ss_hot (missed: the model's step start acts on a decision from before its placed edge, doc/benches.md) | 20% | model on the bench's own parameter file against the schematic | CI's `signoff run` on a clean clone of 9187b08, bench loop |
+| analog power at tt (`power`) | 38.06 mW (DCO 12.79, phase buffers 12.80, divider 6.21, divider buffers 2.51, detector 1.87, bias 1.76) | 45 mW | schematic | CI's `signoff run` on a clean clone of 9187b08, bench power |
+| adjacent phase spacing (`phase_spacing_corners`, `phase_spacing`) | 0.026, 0.028, 0.022 ps at tt, ss_hot, ff_cold; 2.65 to 4.78 ps over 20 mismatch samples at tt (missed in 4) | 4 ps | schematic | CI's `signoff run` on a clean clone of 9187b08, bench phases |
+| divider modulus timing and reset (`div_timing`, `div_reset`) | 0 and 0 at every corner | 0, 0 | schematic | CI's `signoff run` on a clean clone of 9187b08, bench div_timing |
+| crossings (ss -40 C, ff 125 C at low and high supplies, tt with wcs and bcs passives) | every block within its figures in 42 runs | | schematic | `make crossings` at commit 56c73e2, doc/crossings.md |
 | loop bench presets at tt | band 34, fine 1304, mean fine step 36.1 kHz, DCO settling 0.94 ns, phase jump -22.6 fs a code, DTC LSB 1.881 ps; the fitted table 0.69 codes above the whole top (16.96 at ss_hot, -12.17 at ff_cold), moved onto it (doc/benches.md) | | schematic | `signoff sim signoff/sprigclk.toml loop --corner tt` at commit 3a85ee3 |
 | gear rule in closed loop (review L1, P1, P2, Q1) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-15 MHz, two words) reach x1 and stay within 15 ps from cycle 109 at the latest, 2.9 ps over their last 40 cycles; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
 | cold start and loss of lock (review R2, R9, S1, S4, M1, Q2) | 4 words from 28.0 to 30.0 at 8 divider phases lock 4.15 to 5.35 us after run, 24 words across bands 31 to 34 3.90 to 5.39 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a rail reached in tracking hops the right way, one passed in x32 does not; after a half-period reference jump the divider reset is released by a reference edge and lock returns 238 cycles after lol_seen | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
@@ -68,18 +73,18 @@ the settling run. doc/benches.md describes the stand-ins.
 | DCO largest fine step near 2.875 GHz (review R11) | tt 46.5 kHz (mean 33.7 kHz, fine range 69.1 MHz in band 32); the model bench's fitted tables give 46.0, 49.6 and 39.0 kHz at tt, ss_hot and ff_cold | | schematic, lanes as their linear fit | `signoff sim benches/review.toml dco_fine --corner tt` on the netlist of commit 39b25dd; CI's `signoff run` on a clean clone of f1448f4, bench model |
 | HBT stress at ff, 125 C and vddh 2.625 V (`hbt_stress`), bias base currents (`bias_base_current`) | largest Vce 1.563 V, the detector (the DCO 1.37, divider 1.50, divbuf 1.45, phbuf 1.49, bias 1.06 V); no base current reversed at tt, ss_hot, ff_cold and that crossing (smallest 0.012, 0.034, 0.004 and 0.016 uA) | 1.6 V, none | schematic | CI's `signoff run` on a clean clone of aa2f519, bench stress |
 
-Not met yet or not built (sdf_growth_pi on the model; the transistor run at ss_hot and ff_cold, the
-model's agreement, the power and phase-spacing benches, the flow, the layout):
+Not met yet or not built (sdf_growth_pi on the model; the model's agreement at ss_hot; the phase
+spacing under mismatch; the flow, the layout):
 `signoff/pending`, with each reason. The
 review findings and their status: `doc/design_review.rst`. Design failures met on the way, with cause
 and fix: `doc/failures.md`.
 
 ![lock transient at typical](doc/img/lock_tt.png)
 
-The settling run at typical (the loop bench's first run; DTC, detector, receiver and bias on
-transistors, the rest stand-ins; noiseless): `signoff sim signoff/sprigclk.toml loop --corner tt` at
-commit 3a85ee3, drawn by `make lock-plot` (scripts/plot_lock.py). The shaded window is the one
-`lock_error_ps` judges.
+The whole loop on transistors at typical, every block and the RTL co-simulated, settled and held
+(noiseless): `make loop-full` at commit 01dc086, schematic, 5.76 ps over its last 40 cycles, settled from
+cycle 22, drawn by `make lock-plot LOOP_RUN=build/signoff/loop_full/spec/loop_full/tt`
+(scripts/plot_lock.py). The shaded window is the one `lock_error_ps` judges.
 
 ![output phase noise by source at typical](doc/img/phase_noise_tt.png)
 
@@ -107,7 +112,7 @@ SG13G2 kit under $PDK_ROOT and `signoff` on PATH):
 `make loop` runs `signoff sim signoff/sprigclk.toml loop --corner tt` (about 21 minutes on
 one core with a second one for its background runs). It prints the loop's figures and judges
 `lock_typical`, `lock`, `lock_count` and `lock_sign`, then exits non-zero while the row
-`model_agreement`, which reads the same bench, has no model to compare (pending). `make loop-full`
+`model_agreement`, which reads the same bench, misses (it is met at tt; the command judges every row it reads at tt). `make loop-full`
 runs the whole loop on transistors at typical, settled and held, outside CI (hours). `make test` runs
 the measurement code's tests, the DTC fit's tests, every RTL bench, lint and synthesis,
 and the loop model's tests.
@@ -119,7 +124,7 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. On a clean clone of aa2f519 CI took 25.5 minutes wall and 121 CPU-minutes and ended `SIGNOFF OPEN`: every failure stands on the pending list. The host was shared with other simulation work for its first 10 minutes, so the times below run long; the clean clone of 73ed431 on an idle host took 17.2 minutes and 104 CPU-minutes.
+signoff/. On a clean clone of 9187b08 CI took 30.2 minutes wall and 167 CPU-minutes and ended `SIGNOFF OPEN`, with the transistor runs at every corner, the agreement, and benches power, phases and div_timing in it; the host also ran one single-thread simulation. The clean clone of aa2f519 took 25.5 minutes and 121 CPU-minutes on a shared host.
 
 | bench (aa2f519, shared host) | tt | ss_hot | ff_cold |
 |---|---|---|---|
