@@ -109,11 +109,10 @@ SG13G2 kit under $PDK_ROOT and `signoff` on PATH):
     sh scripts/setup.sh && make loop     # main job: the closed loop at typical, two-run form
     sh scripts/setup.sh && make test     # the project's own tests
 
-`make loop` runs `signoff sim signoff/sprigclk.toml loop --corner tt` (about 21 minutes on
-one core with a second one for its background runs). It prints the loop's figures and judges
-`lock_typical`, `lock`, `lock_count` and `lock_sign`, then exits non-zero while the row
-`model_agreement`, which reads the same bench, misses (it is met at tt; the command judges every row it reads at tt). `make loop-full`
-runs the whole loop on transistors at typical, settled and held, outside CI (hours). `make test` runs
+`make loop` runs `signoff sim signoff/sprigclk.toml loop --corner tt` (about 12 minutes on
+two cores). It prints the loop's figures, with progress every ten cycles, and judges `lock_typical`,
+`lock`, `lock_count`, `lock_sign` and `model_agreement` at tt, all met there. `make loop-full`
+runs the whole loop on transistors at typical, settled and held, outside CI (about an hour). `make test` runs
 the measurement code's tests, the DTC fit's tests, every RTL bench, lint and synthesis,
 and the loop model's tests.
 
