@@ -281,6 +281,28 @@ def line_pwl(levels, times):
     return "pwl(" + " ".join(f"{t:.5e} {v * vdd:.4g}" for t, v in points) + ")"
 
 
+def ring_ic(vddh):
+    return f".ic v(o0p)={vddh} v(o0n)={vddh - 0.4:.4f}\n"
+
+
+# At ss and -40 C the operating point under the ring's .ic meets a NaN in the bias core, while the
+# plain operating point converges: the ring is then started by a 120 fC kick into o0p instead.
+RING_KICK = "Istart 0 o0p pulse(0 2m 0 20p 20p 60p 1)\n"
+
+
+def run_ring(work, name, text, run):
+    """run(work, name, text) on a ring deck that starts from ring_ic; where its operating point fails, once
+    more as NAME_kick with the kick in place of the .ic."""
+    try:
+        return run(work, name, text)
+    except (BenchError, MeasureError) as error:
+        start = re.search(r"(?m)^\.ic v\(o0p\)=.*\n", text)
+        if "operating point could not" not in str(error) or not start:
+            raise
+        say(f"{name}: no operating point under the ring's .ic, started by a kick")
+        return run(work, name + "_kick", text.replace(start.group(0), RING_KICK))
+
+
 def ring_run(work, blocks, name, segments, divider=False):
     """One transient of the ring deck through a list of (band, fine, settle, window) segments, with the
     divider itself on its buffer when `divider` is set (TOP_RING). Returns the ring's rising crossings
@@ -296,11 +318,11 @@ def ring_run(work, blocks, name, segments, divider=False):
     vddh = corner_value("vddh")
     text = (supplies(f"loop fit: ring run {name}", blocks, ("lane_rc", "divck_load"))
             + (TOP_RING if divider else RING) + sources
-            + f".ic v(o0p)={vddh} v(o0n)={vddh - 0.4:.4f}\n"
+            + ring_ic(vddh)
             + ".options method=trap reltol=1e-4 rshunt=1e12\n"
             + f".tran {TRAN_STEP} {t:.6e}\n.control\nrun\n" + WRITE
             + f"wrdata {name}.txt v(o0p) v(o0n)\n.endc\n.end\n")
-    run_ngspice(work, name, text)
+    run_ring(work, name, text, run_ngspice)
     waves = saved_table(work, name, ["v(o0p)", "v(o0n)"])
     times, high = waves["v(o0p)"]
     low = waves["v(o0n)"][1]

@@ -321,7 +321,7 @@ def divider_timing(work, blocks, netlist):
 
 # the detector
 
-def detector_deck(blocks, netlist, pulses, high, cycles, code, initial):
+def detector_deck(blocks, netlist, pulses, high, cycles, code, initial, steps=""):
     """Reference receiver and detector with the DTC at `code` driven by the divider's output stage,
     whose input rises at each of `pulses` and stays high for `high`, started from `initial` (the loop
     bench's operating point of the same part: at ss_hot the deck finds none on its own)."""
@@ -358,7 +358,7 @@ def detector_deck(blocks, netlist, pulses, high, cycles, code, initial):
             + f".include {initial}\n"
             + "* 0.01 fF on every node: without it a latch deciding on a dtc_out edge stalled the step (tt at\n"
             + "* reltol 1e-4, ss_hot at the default reltol from the part's operating point)\n"
-            + ".options method=trap rshunt=1e12 cshunt=1e-17 reltol=1e-4\n"
+            + f".options method=trap rshunt=1e12 cshunt=1e-17 reltol=1e-4{steps}\n"
             + f".control\n{loop.OPTRAN}tran 2p {0.5e-9 + (cycles + 0.5) * T_REF:.6e} 0 20p\n" + loop.WRITE
             + "wrdata pd.txt v(ref_ck) v(dtc_out) v(bb)\n.endc\n.end\n")
 
@@ -376,7 +376,15 @@ def detector_run(work, blocks, netlist, name, leads, high, shift, initial, warm=
         if b - a < high + 0.5e-9:
             raise BenchError("the detector sweep's pulses overlap")
     text = detector_deck(blocks, netlist, pulses, high, len(plan) + 1, D_OFF, initial)
-    run_ngspice(work, name, text)
+    try:
+        run_ngspice(work, name, text)
+    except BenchError as error:
+        # ff at 125 C: the bias diode stalled trap at 81 ns; shorter steps and more iterations ran
+        if "timestep too small" not in str(error).lower():
+            raise
+        say(f"{name}: time step too small, run again with trtol=1 and itl4=200")
+        run_ngspice(work, name + "_short", detector_deck(blocks, netlist, pulses, high, len(plan) + 1, D_OFF,
+                                                          initial, " trtol=1 itl4=200"))
     waves = read_wrdata(os.path.join(work, "pd.txt"), ["v(ref_ck)", "v(dtc_out)", "v(bb)"])
     os.replace(os.path.join(work, "pd.txt"), os.path.join(work, name + ".txt"))
     ref = rising_edges(*waves["v(ref_ck)"], vdd / 2, 0.1 * vdd)

@@ -106,11 +106,11 @@ def ring_isf(work, blocks, band, fine, f_guess):
                           for k, t in enumerate(kicks))
         text = (loop.supplies("noise: ring kicks", blocks, ("lane_rc", "divck_load")) + loop.RING
                 + ring_codes(band, fine) + f"Ikick 0 o0p pwl(0 0 {points})\n"
-                + f".ic v(o0p)={vddh} v(o0n)={vddh - 0.4:.4f}\n"
+                + loop.ring_ic(vddh)
                 + ".options method=trap reltol=1e-4 rshunt=1e12\n"
                 + f".tran {loop.TRAN_STEP} {stop:.6e}\n.control\nsave {' '.join(RING_NODES)}\nrun\n"
                 + loop.WRITE + f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
-        run_deck(work, name, text)
+        loop.run_ring(work, name, text, run_deck)
         waves = read_wrdata(os.path.join(work, name + ".txt"), vectors)
         times = np.array(waves["v(o0p)"][0])
         values = {n: np.array(waves[f"v({n})"][1]) for n in RING_NODES}
@@ -278,10 +278,10 @@ def bias_check(work, blocks, band, fine, cycle, phases, isf, period):
         name = f"bias_check_{'up' if sign > 0 else 'down'}"
         text = (loop.supplies("noise: bias check", blocks, ("lane_rc", "divck_load")) + loop.RING
                 + ring_codes(band, fine) + f"Istep 0 {BIAS_NODE} dc {sign * BIAS_STEP:.6g}\n"
-                + f".ic v(o0p)={vddh} v(o0n)={vddh - 0.4:.4f}\n.options method=trap reltol=1e-4 rshunt=1e12\n"
+                + loop.ring_ic(vddh) + ".options method=trap reltol=1e-4 rshunt=1e12\n"
                 + f".tran {loop.TRAN_STEP} {6e-9 + 24 * period:.6e}\n.control\nsave o0p o0n\nrun\n"
                 + loop.WRITE + f"wrdata {name}.txt v(o0p) v(o0n)\n.endc\n.end\n")
-        run_deck(work, name, text)
+        loop.run_ring(work, name, text, run_deck)
         waves = read_wrdata(os.path.join(work, name + ".txt"), ["v(o0p)", "v(o0n)"])
         times = np.array(waves["v(o0p)"][0])
         found = [c for c in crossings_of(times, np.array(waves["v(o0p)"][1]) - np.array(waves["v(o0n)"][1])) if c > 6e-9]

@@ -269,15 +269,17 @@ def divider_edges(ring, rises, falls, period, modulus):
 
 def whole_delay(residue_a, period_a, residue_b, period_b, most=6):
     """The delay D = residue + m x period that two ring periods agree on (the divider's delay does not
-    depend on the ring's period, its residue after the latest ring edge does). No m within a quarter of
-    the periods' difference raises MeasureError."""
+    depend on the ring's period, its residue after the latest ring edge does). The two counts of whole
+    periods may differ by one, where D passes a whole period of the shorter ring but not of the longer.
+    No pair within a quarter of the periods' difference raises MeasureError."""
     if period_a == period_b:
         raise MeasureError("two unequal ring periods are needed")
-    mismatch = [(abs((residue_a + m * period_a) - (residue_b + m * period_b)), m) for m in range(most)]
-    error, m = min(mismatch)
+    mismatch = [(abs((residue_a + m * period_a) - (residue_b + n * period_b)), m, n)
+                for m in range(most) for n in (m - 1, m, m + 1) if 0 <= n < most]
+    error, m, n = min(mismatch)
     if error > abs(period_a - period_b) / 4:
         raise MeasureError(f"no whole number of ring cycles makes the two delays agree (best {error * 1e12:.1f} ps)")
-    return (residue_a + m * period_a + residue_b + m * period_b) / 2
+    return (residue_a + m * period_a + residue_b + n * period_b) / 2
 
 
 def detector_decisions(targets, plans, ref, dtc, times, bb, threshold, after, period):

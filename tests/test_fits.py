@@ -232,6 +232,14 @@ class Divider(unittest.TestCase):
         self.assertAlmostEqual(fits.whole_delay(b["residue"], 1 / 2.5e9, a["residue"], 1 / 2.875e9), 450e-12,
                                delta=1e-15)
 
+    def test_counts_differ(self):
+        # 762 ps is two periods and 66 ps at 2.875 GHz, one and 362 ps at 2.5 GHz
+        a, b = self.case(1 / 2.875e9, delay=762e-12), self.case(1 / 2.5e9, delay=762e-12)
+        self.assertAlmostEqual(fits.whole_delay(a["residue"], 1 / 2.875e9, b["residue"], 1 / 2.5e9), 762e-12,
+                               delta=1e-15)
+        self.assertAlmostEqual(fits.whole_delay(b["residue"], 1 / 2.5e9, a["residue"], 1 / 2.875e9), 762e-12,
+                               delta=1e-15)
+
     def test_disagreement(self):
         a, b = self.case(1 / 2.875e9), self.case(1 / 2.5e9, delay=470e-12)
         with self.assertRaises(MeasureError):
