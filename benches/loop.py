@@ -10,11 +10,14 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from meas import fits  # noqa: E402
 from meas.cycles import (agreement, code_step, count_errors, cycle_counts, model_step, read_errors,  # noqa: E402
-                         sign_errors, standin_offset_codes, table_frequency, window_frequency)
+                         sign_errors, standin_offset_codes, switching_point, table_frequency,
+                         window_frequency)
 from meas.edges import (MeasureError, peak_abs_error, phase_errors, read_wrdata,  # noqa: E402
                         rising_edges, settled_cycle)
 
@@ -364,28 +367,65 @@ def band_search(work, blocks, divider=False):
     return best + (dict(zip(bands, f_mid)),)
 
 
+NODE_UNITS = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+
+
 def fine_table(work, blocks, band, fine_estimate):
     """The ring as the top loads it: frequency at six codes over 511 around the estimate, on both sides
-    of its nearest carry, then a step back to the first code, which gives the ring's settling after a
-    code change and its phase jump (ring cycles per code). Returns codes, frequencies, tau, jump, and
-    the first code's drift between its two readings."""
+    of its nearest carry, the binary node at NODE_UNITS within the segment that ends at that carry, then
+    a step back to the first code, which gives the ring's settling after a code change and its phase
+    jump (ring cycles per code). Returns codes, frequencies, the node's rise at NODE_UNITS over the
+    segment's first code, tau, jump, and the first code's drift between its two readings."""
     m = min(14, max(2, int(round(fine_estimate / 128))))
     codes = [128 * (m - 2), 128 * (m - 1), 128 * m - 1, 128 * m, 128 * (m + 1), 128 * (m + 2) - 1]
+    node = [128 * (m - 1) + u for u in NODE_UNITS[1:-1]]
+    order = codes[:2] + node + codes[2:]
     # the ring's frequency still creeps by about 0.4 MHz until 15 ns after its start
     # a carry moves a thermometer line and the binary node the opposite way, whose settling tails
     # leave about 0.1 MHz at 4 ns, so every code settles 6 ns
-    segments = [(band, codes[0], 15e-9, 2.5e-9)] + [(band, c, 6e-9, 2.5e-9) for c in codes[1:]]
+    segments = [(band, order[0], 15e-9, 2.5e-9)] + [(band, c, 6e-9, 2.5e-9) for c in order[1:]]
     segments.append((band, codes[0], 8e-9, 2.5e-9))
     crossings, spans = ring_run(work, blocks, "fit_fine", segments, divider=True)
-    freqs = [window_frequency(crossings, w0, w1) for _, w0, w1 in spans]
+    read = dict(zip(order, (window_frequency(crossings, w0, w1) for _, w0, w1 in spans[:-1])))
     tau, jump = code_step(crossings, spans[-2], spans[-1])
-    return codes, freqs[:-1], tau, jump / (codes[0] - codes[-1]), freqs[-1] - freqs[0]
+    freqs = [read[c] for c in codes]
+    rise = [read[128 * (m - 1) + u] - read[128 * (m - 1)] for u in NODE_UNITS]
+    last = window_frequency(crossings, *spans[-1][1:])
+    return codes, freqs, rise, tau, jump / (codes[0] - codes[-1]), last - freqs[0]
 
 
-def table_code(codes, freqs, f):
-    for k in range(len(codes) - 1):
-        if f <= freqs[k + 1] or k == len(codes) - 2:
-            return codes[k] + (f - freqs[k]) / (freqs[k + 1] - freqs[k]) * (codes[k + 1] - codes[k])
+def node_curve(rise):
+    """The binary node's rise over its 128 unit counts as the loop model reads it (doc/model.md): the
+    least-squares quadratic through the readings at NODE_UNITS, less its value at none (Hz)."""
+    if len(rise) != len(NODE_UNITS) or not all(math.isfinite(r) for r in rise):
+        raise BenchError(f"the binary node needs {len(NODE_UNITS)} finite readings, not {rise}")
+    quadratic = np.polyfit(NODE_UNITS, rise, 2)
+    return [float(np.polyval(quadratic, u) - np.polyval(quadratic, 0)) for u in range(128)]
+
+
+def node_bend(curve):
+    """The node's curve at 16 to 112 units less its chord from none to 127, the stand-in's d1 to d7 (Hz)."""
+    return [curve[u] - curve[127] * u / 127 for u in NODE_UNITS[1:-1]]
+
+
+def bent_frequency(codes, freqs, curve, fine):
+    """The stand-in's frequency at a (fractional) fine code: the table, straight between its points,
+    plus the node's bend at the code's units."""
+    units = fine - 128 * math.floor(fine / 128)
+    low = min(int(units), 126)
+    at = curve[low] + (units - low) * (curve[low + 1] - curve[low])
+    return table_frequency(codes, freqs, fine) + at - curve[127] * units / 127
+
+
+def bent_code(codes, freqs, curve, f):
+    """The fine code at which bent_frequency reaches f, by bisection over the table's codes."""
+    low, high = float(codes[0]), float(codes[-1])
+    if not bent_frequency(codes, freqs, curve, low) <= f <= bent_frequency(codes, freqs, curve, high):
+        raise BenchError(f"{f / 1e9:.6f} GHz is outside the fine table")
+    for _ in range(50):
+        mid = 0.5 * (low + high)
+        low, high = (mid, high) if bent_frequency(codes, freqs, curve, mid) < f else (low, mid)
+    return 0.5 * (low + high)
 
 
 def preset_dtc(work, blocks, initial):
@@ -594,6 +634,14 @@ STANDIN_STEP = "50p"       # largest step with no ring node: DTC edges within 0.
 TRANSISTOR_CORNERS = {"tt", "ss_hot", "ff_cold"}
 
 
+def decision_row(log, t_ref):
+    """The logic log's row of the edge that took the decision on the reference edge at t_ref (5 ns on)."""
+    row = next((j for j, r in enumerate(log) if abs(r[0] - (t_ref + 5e-9)) < 2e-9), None)
+    if row is None:
+        raise BenchError(f"no logic edge took the decision on the reference edge at {t_ref * 1e9:.3f} ns")
+    return row
+
+
 def read_logic_log(work, name):
     """Per logic edge, after its update: time (s), count, bb taken, fine, p, d, gear, integral (2^-10 LSB),
     time-out."""
@@ -679,28 +727,28 @@ def gains(step_hz):
 MODEL = os.path.join(ROOT, "build", "model", "sprigmodel")
 
 
-def fine_weights(codes, freqs, start):
-    """The model's fine table (f0, line weights, bit weights) from the six codes of fine_table: the
-    three lines it crosses as read, and a straight binary node whose span is that read at the start
-    code's line (between the two read). Lines past the table take the mean of the three."""
+def fine_weights(codes, freqs, rise):
+    """The model's fine table (f0, line weights, binary node) from fine_table's readings: the three lines
+    it crosses as read, and the binary node as read in the segment that ends at the carry. Lines past
+    the table take the mean of the three."""
     m = codes[3] // 128
     if list(codes) != [128 * (m - 2), 128 * (m - 1), 128 * m - 1, 128 * m, 128 * (m + 1), 128 * (m + 2) - 1]:
         raise BenchError(f"the fine table's codes {codes} are not those of fine_table")
+    if len(rise) != len(NODE_UNITS):
+        raise BenchError(f"the binary node has {len(rise)} readings, not {len(NODE_UNITS)}")
     read = {m - 2: freqs[1] - freqs[0], m - 1: freqs[3] - freqs[1], m: freqs[4] - freqs[3]}
     mean = sum(read.values()) / len(read)
     therm = [read.get(i, mean) for i in range(15)]
-    low, high = freqs[2] - freqs[1], freqs[5] - freqs[4]
-    line = min(max(start // 128, m - 1), m + 1)
-    span = low + (line - m + 1) / 2 * (high - low)
-    return freqs[0] - sum(therm[:m - 2]), therm, [span * (1 << j) / 127 for j in range(7)]
+    binary = {"lines_in": m - 1, "units": NODE_UNITS, "df_hz": list(rise)}
+    return freqs[0] - sum(therm[:m - 2]), therm, binary
 
 
-def model_params(corner, band, codes, freqs, start, tau, band_freqs, lsb, dtc_delay):
+def model_params(corner, band, codes, freqs, rise, tau, band_freqs, lsb, dtc_delay):
     """The loop model's parameter file from this bench's own readings: the fine table as the settling run
     takes it, the ring's settling, the DTC's LSB. What a noiseless step response in one band does not
     depend on is filled in as noted."""
-    f0, therm, bits = fine_weights(codes, freqs, start)
-    top = f0 + sum(therm) + sum(bits)
+    f0, therm, binary = fine_weights(codes, freqs, rise)
+    top = f0 + sum(therm) + rise[-1]
     # other bands: the table scaled by the five bands' frequencies at fine 1024 (fits.band_curve, as
     # bench model), read only by the model's set-up
     curve = fits.band_curve(band_freqs)
@@ -712,7 +760,7 @@ def model_params(corner, band, codes, freqs, start, tau, band_freqs, lsb, dtc_de
         "corner": corner, "source": "schematic", "f_ref_hz": F_REF,
         "dco": {"band_f0_hz": [f0 * r for r in ratio], "band_f2047_hz": [top * r for r in ratio],
                 "band_measured": sorted(set(band_freqs) | {band}),
-                "fine": [{"band": band, "f0_hz": f0, "therm_hz": therm, "bin_hz": bits}],
+                "fine": [{"band": band, "f0_hz": f0, "therm_hz": therm, "binary": binary}],
                 "settle_delay_s": 0.0, "settle_tau_s": tau},
         "div": {"delay_s": 0.6e-9, "high_s": 4.2e-9},
         "dtc": {"delay_s": [dtc_delay + (d - D_OFF) * lsb for d in range(256)]},
@@ -720,7 +768,8 @@ def model_params(corner, band, codes, freqs, start, tau, band_freqs, lsb, dtc_de
         "noise": {"dco_l1mhz_dbc": -100.0, "dco_flicker_corner_hz": 0.0, "ref_jitter_rms_s": 0.0,
                   "dtc_noise_rms_s": 0.0},
         "notes": {"written": "by benches/loop.py for the model's side of agreement_pct; the fine table is "
-                             "the settling run's, straight between codes, and the DTC a straight line"},
+                             "the settling run's, with the binary node read in one segment, and the DTC a "
+                             "straight line"},
     }
 
 
@@ -777,8 +826,9 @@ def main():
                                               OPEN_SPAN, top_vectors + ring_vectors, klu=True))
     with ThreadPoolExecutor(1) as pool:
         dtc = pool.submit(preset_dtc, work, blocks, initial["timing_part"])
-        codes, freqs, tau, jump, drift = fine_table(work, blocks, band, fine_estimate)
+        codes, freqs, rise, tau, jump, drift = fine_table(work, blocks, band, fine_estimate)
         lsb, dtc_delay = dtc.result()
+    curve = node_curve(rise)
     step = (freqs[-1] - freqs[0]) / (codes[-1] - codes[0])
     beta, ki = gains(step)
     g = (1 / F_TARGET) / lsb
@@ -795,6 +845,7 @@ def main():
     def standins(shift=0.0, psi0=0.0, name="standins"):
         dco = {f"x{j}": c for j, c in enumerate(codes)}
         dco.update({f"y{j}": (f + shift) / 1e9 for j, f in enumerate(freqs)})
+        dco.update({f"d{j + 1}": d / 1e9 for j, d in enumerate(node_bend(curve))})
         dco["tau"] = tau
         dco["jump"] = jump
         return blocks_netlist(work, name, {"dco": dco, "divbuf": {}, "phbuf": {}, "div": {"psi0": psi0}})
@@ -823,9 +874,10 @@ def main():
     ring_t, ring_p = top_waves["v(xtop.o0p)"]
     ring = rising_edges(ring_t, [a - b for a, b in zip(ring_p, top_waves["v(xtop.o0n)"][1])], 0.0, 0.05)
     f_top = window_frequency(ring, REF_T0 + 2 * T_REF, ring_t[-1])
-    offset_codes = standin_offset_codes(codes, freqs, fine_trim, f_top)
-    shift = f_top - table_frequency(codes, freqs, fine_trim)
-    fine0 = int(round(table_code(codes, [f + shift for f in freqs], F_TARGET)))
+    offset_codes = standin_offset_codes(codes, freqs, fine_trim, f_top,
+                                        bent_frequency(codes, freqs, curve, fine_trim) - table_frequency(codes, freqs, fine_trim))
+    shift = f_top - bent_frequency(codes, freqs, curve, fine_trim)
+    fine0 = int(round(bent_code(codes, [f + shift for f in freqs], curve, F_TARGET)))
     print(f"f_top_ghz = {f_top / 1e9:.6f}\nstandin_offset_codes = {offset_codes:.2f}\n"
           f"standin_shift_mhz = {shift / 1e6:.4f}\nfine_preset = {fine0}")
     sys.stdout.flush()
@@ -916,7 +968,13 @@ def main():
     transistor = start_loop(work, "transistor", loop_deck("loop: ten cycles on transistors", blocks, logic,
                                                           ic_t, delay_t, FIRST + TEN + 0.6, vectors, klu=True))
     pairs = finish_settle(settling, "settling", delay, what)
-    e_lock = sum(e for _, e in pairs[-LAST:]) / LAST
+    # The model's detector turns at zero, so the transistor run's errors are taken from the point where
+    # the detector turned in the settling run's last cycles, not from their mean, which a lopsided limit
+    # cycle moves off it.
+    settled = read_logic_log(work, "settling")
+    balance, wrong = switching_point([e for _, e in pairs[-LAST:]],
+                                    [settled[decision_row(settled, t)][2] for t, _ in pairs[-LAST:]])
+    print(f"switching_point_ps = {balance * 1e12:.3f}\nswitching_wrong = {wrong}")
     transistor.finish()
     waves = saved_table(work, "transistor", vectors)
     log = read_logic_log(work, "transistor")
@@ -940,7 +998,7 @@ def main():
     # each decision against the code change it made, and that change against the ring's frequency
     records = []
     for t_ref, error in pairs:
-        i = next(j for j, r in enumerate(log) if abs(r[0] - (t_ref + 5e-9)) < 2e-9)
+        i = decision_row(log, t_ref)
         if i == 0:
             raise BenchError("a judged cycle has no logic edge before it")
         t_code = log[i][0]
@@ -956,7 +1014,7 @@ def main():
         handle.writelines(f"{t:.12e},{e:.6e}\n" for t, e in pairs)
     print("run transistor: every analog block on transistors, RTL co-simulated, started in lock at the code"
           " the placed stand-ins give for the target, with a phase step, gear x8")
-    print(f"transistor_fine = {fine_t}\ntransistor_step_ps = {(pairs[0][1] - e_lock) * 1e12:.3f}\n"
+    print(f"transistor_fine = {fine_t}\ntransistor_step_ps = {(pairs[0][1] - balance) * 1e12:.3f}\n"
           f"transistor_cycles = {len(pairs)}\ntransistor_last_error_ps = {pairs[-1][1] * 1e12:.3f}")
     print(f"count_errors = {count_bad}\nsign_errors = {sign_bad}")
     sys.stdout.flush()
@@ -969,14 +1027,14 @@ def main():
     t_change = next((row[0] for row in log if row[3] != fine_t), None)
     if t_change is None:
         raise BenchError("the transistor run never changed its fine code")
-    offset = window_frequency(ring, 15e-9, t_change - 0.2e-9) - table_frequency(codes, moved, fine_t)
+    offset = window_frequency(ring, 15e-9, t_change - 0.2e-9) - bent_frequency(codes, moved, curve, fine_t)
     print(f"transistor_offset_khz = {offset / 1e3:.2f}")
-    step_t = pairs[0][1] - e_lock
-    model = model_response(work, model_params(corner, band, codes, [f + offset for f in moved], fine_t, tau,
+    step_t = pairs[0][1] - balance
+    model = model_response(work, model_params(corner, band, codes, [f + offset for f in moved], rise, tau,
                                               band_freqs, lsb, dtc_delay),
                            band, fine_t, g_code, step_t, beta, ki)
-    pct, rows = agreement(read_errors(os.path.join(work, "transistor_errors.csv"), TEN), model, e_lock, step_t)
-    say("agreement: cycle, transistor less its lock error, model, difference (ps)")
+    pct, rows = agreement(read_errors(os.path.join(work, "transistor_errors.csv"), TEN), model, balance, step_t)
+    say("agreement: cycle, transistor less the switching point, model, difference (ps)")
     for k, measured, modelled, difference in rows:
         say(f"{k:3d} {measured * 1e12:9.3f} {modelled * 1e12:9.3f} {difference * 1e12:+8.3f}")
     print(f"agreement_pct = {pct:.3f}")

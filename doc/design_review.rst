@@ -343,3 +343,8 @@ at commit 84797bd, unless a run is named.
      - CI within 210 CPU-minutes, aimed at 30 minutes wall and never over 40.
      - CI on a clean clone (README)
      - Done: CI on a clean clone of 73ed431 took 17.2 minutes wall and 104 CPU-minutes (76% of 8 cores), SIGNOFF OPEN with exit 0 (README).
+   * - B1 the bandwidth follows the fine step (1.77 to 5.26 MHz)
+     - high
+     - Linear fine code; the step measured at each start scales the calibration's target.
+     - bench bandwidth_ends
+     - Done: 2.38 to 3.10 MHz at five corners' segment ends (model).

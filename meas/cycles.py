@@ -160,13 +160,15 @@ def table_frequency(codes, freqs, fine):
     return freqs[k] + share * (freqs[k + 1] - freqs[k])
 
 
-def standin_offset_codes(codes, freqs, fine, f_top):
+def standin_offset_codes(codes, freqs, fine, f_top, bend=0.0):
     """How far the DCO stand-in runs from the transistor top, in fine codes: its table's frequency at
-    `fine` less the top's at the same code (f_top), over the table's mean step. Positive when the
-    stand-in runs high."""
+    `fine` plus the binary node's bend there (Hz), less the top's at the same code (f_top), over the
+    table's mean step. Positive when the stand-in runs high."""
     if not (math.isfinite(f_top) and f_top > 0):
         raise MeasureError("the top's frequency is not a positive finite number")
-    f_standin = table_frequency(codes, freqs, fine)
+    if not math.isfinite(bend):
+        raise MeasureError("the node's bend is not a finite number")
+    f_standin = table_frequency(codes, freqs, fine) + bend
     return (f_standin - f_top) / ((freqs[-1] - freqs[0]) / (codes[-1] - codes[0]))
 
 
@@ -271,6 +273,26 @@ def model_step(text, count):
     if len(errors) != count:
         raise MeasureError(f"the model gave {len(errors)} cycles, expected {count}")
     return errors
+
+
+def switching_point(errors, leads):
+    """The time error at which the detector turns from lag to lead, from pairs of a cycle's error (s) and
+    the decision taken on it (1 lead, 0 lag): a lead should come below the point and a lag above it. The
+    point is the middle of the thresholds, between neighbouring errors, that leave the fewest decisions
+    on the wrong side. Returns (point, decisions on the wrong side)."""
+    if not errors or len(errors) != len(leads):
+        raise MeasureError(f"{len(errors)} errors against {len(leads)} decisions")
+    _finite(list(errors), "errors")
+    if any(bit not in (0, 1) for bit in leads):
+        raise MeasureError("a decision is neither 0 nor 1")
+    if len(set(leads)) < 2:
+        raise MeasureError("the decisions hold one sign only, so they place no switching point")
+    ordered = sorted(errors)
+    points = ([ordered[0] - 1e-15] + [(a + b) / 2 for a, b in zip(ordered, ordered[1:])] + [ordered[-1] + 1e-15])
+    wrong = [sum(1 for e, bit in zip(errors, leads) if (bit and e > t) or (not bit and e < t)) for t in points]
+    fewest = min(wrong)
+    best = [t for t, w in zip(points, wrong) if w == fewest]
+    return (best[0] + best[-1]) / 2, fewest
 
 
 def agreement(measured, model, balance, step):

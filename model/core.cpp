@@ -51,6 +51,7 @@ void Core::pclk(bool level) {
 }
 int Core::band() const { return s_->top.cb; }
 double Core::y() const { return s_->top.rootp->sprig_core__DOT__u_lf__DOT__y / 1024.0; }
+double Core::code() const { return s_->top.rootp->sprig_core__DOT__u_lf__DOT__code / 1024.0; }
 bool Core::div_rst() const { return s_->top.div_rst; }
 bool Core::lock() const { return s_->top.lock; }
 int Core::state() const { return s_->top.rootp->sprig_core__DOT__state; }
@@ -80,6 +81,7 @@ void Core::set_ck8(bool) {}
 void Core::pclk(bool) {}
 int Core::band() const { return s_->top.cb; }
 double Core::y() const { return s_->top.rootp->sprig_core__DOT__u_lf__DOT__y / 1024.0; }
+double Core::code() const { return y(); }
 bool Core::div_rst() const { return false; }
 bool Core::lock() const { return false; }
 int Core::state() const { return -1; }

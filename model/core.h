@@ -28,7 +28,8 @@ class Core {
 
   int band() const;
   int fine() const;
-  double y() const;                 // filter output, fine LSB with its fraction
+  double y() const;                 // filter output in linear codes, with its fraction
+  double code() const;              // the DCO code the filter output maps to, with its fraction
   int p() const;
   int d() const;
   bool div_rst() const;

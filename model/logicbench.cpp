@@ -84,11 +84,10 @@ struct Bench {
     return o;
   }
 
-  // bring-up: word and gains, then run
+  // bring-up: word and TUNE, then run; GAIN stays at its reset, since the core measures the step
   void start(Loop& loop, double word, uint32_t ctrl = ALL_ON) const {
     Setup s = setup_for(tuning, word, params.f_ref);
     loop.write(FCW, fcw_word(word));
-    loop.write(GAIN, gain_word(s));
     loop.write(TUNE, tune_word(s));
     loop.write(CTRL, ctrl);
   }

@@ -135,7 +135,7 @@ void Loop::step_divider(double t) {
 }
 
 void Loop::retune_now() {
-  double f = options_.quantised ? tuning_.freq(core_.band(), core_.fine()) : tuning_.freq(core_.band(), core_.y());
+  double f = options_.quantised ? tuning_.freq(core_.band(), core_.fine()) : tuning_.freq(core_.band(), core_.code());
   if (f != f_target_) {
     f_target_ = f;
     retunes_.push_back({now() + dco_.delay(), f});

@@ -67,9 +67,9 @@ std::unique_ptr<Loop> locked_loop(const Params& params, const Tuning& tuning, do
   Setup s = setup_for(tuning, word, params.f_ref);
   auto loop = std::make_unique<Loop>(params, tuning, options);
   loop->write(FCW, fcw_word(word));
-  loop->write(GAIN, gain_word(s));
   loop->write(TUNE, tune_word(s));
   if (!Core::has_sequencer) {
+    loop->write(GAIN, gain_word(s));
     loop->write(PRESET, s.band | (s.fine << 16));
     loop->write(LMS, (g ? g : g_from_table(params, word)) << 16);
     loop->write(CTRL, RUN | MANUAL | GEAR_X8);
@@ -121,6 +121,8 @@ struct Locked {
   double beta_eff = 0, ki_eff = 0, step_mean = 0, step_local = 0;
   long lock_losses = 0, settle = 0;
   uint32_t gain = 64;
+  uint32_t word_codes = 0;              // STATUS2's codes in 1/32 of a word, the measured step
+  double code_mean = 0;                 // the DCO's fine code over the quantised record
   bool locked = true;
 
   // reference to output phase at the tones, on the quantised loop after its record
@@ -135,7 +137,7 @@ struct Locked {
 };
 
 struct Record {
-  std::vector<double> f_ctrl, time_error, phase_error, decision;
+  std::vector<double> f_ctrl, y, time_error, phase_error, decision;
   std::vector<long> fine_count = std::vector<long>(2048);
   long missing = 0, lock_losses = 0;
 };
@@ -147,6 +149,7 @@ Record record(Loop& loop, long cycles) {
     if (locked && !c.lock) r.lock_losses++;
     locked = c.lock;
     r.f_ctrl.push_back(c.f_ctrl);
+    r.y.push_back(c.y);
     r.phase_error.push_back(c.phase_error);
     r.fine_count.at(c.fine)++;
     r.decision.push_back(c.bb ? -1.0 : 1.0);
@@ -154,6 +157,17 @@ Record record(Loop& loop, long cycles) {
     else r.missing++;
   });
   return r;
+}
+
+// least-squares slope of y on x
+double slope_of(const std::vector<double>& x, const std::vector<double>& y) {
+  double mx = 0, my = 0;
+  for (size_t i = 0; i < x.size(); i++) mx += x[i], my += y[i];
+  mx /= x.size();
+  my /= y.size();
+  double sxy = 0, sxx = 0;
+  for (size_t i = 0; i < x.size(); i++) sxy += (x[i] - mx) * (y[i] - my), sxx += (x[i] - mx) * (x[i] - mx);
+  return sxx > 0 ? sxy / sxx : NaN;
 }
 
 double rms_about_zero(const std::vector<double>& x) {
@@ -289,23 +303,26 @@ Locked locked_run(const Params& params, const Tuning& tuning, double word, uint6
       out.sigma_t = rms_about_zero(r.time_error);
       out.jitter = jitter;
       if (phase) *phase = r.phase_error;
-      uint32_t gain = (status2(*loop) >> 16) & 0xFF;
+      uint32_t both = status2(*loop), gain = (both >> 16) & 0xFF;
       out.gain = gain;
-      out.beta_reg = s.beta;
-      out.ki_reg = s.ki;
-      out.beta_eff = std::min(255u, s.beta * gain / 64) / 8.0;
-      out.ki_eff = std::min(255u, s.ki * gain / 64) / 1024.0;
+      out.word_codes = both >> 24;
+      uint32_t gains = loop->read(GAIN);
+      out.beta_reg = gains & 0xFF;
+      out.ki_reg = (gains >> 8) & 0xFF;
+      out.beta_eff = std::min(255u, out.beta_reg * gain / 64) / 8.0;
+      out.ki_eff = std::min(255u, out.ki_reg * gain / 64) / 1024.0;
 
       // the steps of the bands the loop locked in
       out.band = loop->core().band();
       out.step_mean = tuning.step_mean(out.band);
       out.step_max = std::max(tuning.step_max(out.band), tuning.step_max(out.band_unq));
 
-      // the tuning's step where the code sits, weighted by the time the code spent there
-      double steps = 0;
-      for (int code = 0; code < 2047; code++)
-        steps += r.fine_count[code] * (tuning.freq(out.band, code + 1) - tuning.freq(out.band, code));
-      out.step_local = steps / (RECORD - r.fine_count[2047]);
+      // the DCO's gain where the loop sat, Hz per linear code of the filter: the slope of the code's
+      // frequency against y over the record
+      out.step_local = slope_of(r.y, r.f_ctrl);
+      double codes = 0;
+      for (int code = 0; code < 2048; code++) codes += static_cast<double>(code) * r.fine_count[code];
+      out.code_mean = codes / RECORD;
       if (tones && out.locked) measure_response(params, *loop, out);
     }
   }
@@ -442,7 +459,6 @@ Start start_run(const Params& params, const Tuning& tuning, double word, double 
   Loop loop(params, tuning, o);
   Setup s = setup_for(tuning, word, params.f_ref);
   loop.write(FCW, fcw_word(word));
-  loop.write(GAIN, gain_word(s));
   loop.write(TUNE, tune_word(s));
   loop.write(CTRL, run_ctrl);
   Start out;
@@ -558,11 +574,11 @@ int trace(const Params& params, double word, long cycles, uint64_t seed, double 
   Setup s = setup_for(tuning, word, params.f_ref);
   auto loop = std::make_unique<Loop>(params, tuning, o);
   loop->write(FCW, fcw_word(word));
-  loop->write(GAIN, gain_word(s));
   loop->write(TUNE, tune_word(s));
   if (Core::has_sequencer) {
     loop->write(CTRL, run_ctrl);
   } else {
+    loop->write(GAIN, gain_word(s));
     loop->write(PRESET, s.band | (s.fine << 16));
     loop->write(LMS, g_from_table(params, word) << 16);
     loop->write(CTRL, RUN | MANUAL | GEAR_X8);
@@ -610,18 +626,12 @@ int step_response(const Params& params, double word, int band, int fine, uint32_
   return printed == cycles ? 0 : 1;
 }
 
-int figures(const Params& params, uint64_t seed, bool locked_only) {
-  Tuning tuning(params);
-  std::printf("note: model figures from %s (corner %s, source %s), seed %llu, L(1 MHz) %.1f dBc/Hz, loop-gain "
-              "calibration %s\n", params.path.c_str(), params.corner.c_str(), params.source.c_str(),
-              static_cast<unsigned long long>(seed), params.l1mhz_dbc, run_ctrl & CAL_EN ? "on" : "off");
+struct Judged {
+  double bandwidth = NaN, linear = NaN, apart = NaN, margin = NaN;
+};
 
-  // locked runs: unquantised for sigma_df, quantised for sigma_t, the jitter and the response to a
-  // reference tone
-  std::vector<Locked> runs;
-  for (double word : LOOP_WORDS) runs.push_back(locked_run(params, tuning, word, seed, nullptr, true));
-  std::vector<double> fine_ratio, quant_ratio, jitter, bandwidth, bandwidth_linear, agreement, margin;
-  for (const Locked& l : runs) {
+// one locked run's line: its figures, and its bandwidth measured and from the clocked linear loop
+Judged judge(const Params& params, const Locked& l, const char* tag) {
     LinearLoop m = toned_for(params, l);
     double bw_linear = m.bandwidth(), pm = m.phase_margin();
     std::vector<double> gains;
@@ -631,11 +641,12 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
     std::string band = std::to_string(l.band);
     if (l.band_unq != l.band) band += " (unquantised " + std::to_string(l.band_unq) + ")";
     if (l.band_setup != l.band || l.band_setup != l.band_unq) band += ", set-up's " + std::to_string(l.band_setup);
-    std::printf("word %.6f: band %s, sigma_t %.3f ps, sigma_df %.2f kHz, largest step %.2f kHz, jitter %.3f ps "
-                "(unquantised %.3f), beta %.3f, ki %.5f, bandwidth %.3f MHz (linear %.3f), margin %.1f deg, "
-                "settled in %ld cycles, %ld losses of lock%s\n",
-                l.word, band.c_str(), l.sigma_t * 1e12, l.sigma_df / 1e3, l.step_max / 1e3, l.jitter * 1e12,
-                l.jitter_unq * 1e12, l.beta_eff, l.ki_eff, bw / 1e6, bw_linear / 1e6, pm, l.settle,
+    std::printf("%sword %.6f: band %s, sigma_t %.3f ps, sigma_df %.2f kHz, largest step %.2f kHz, jitter %.3f ps "
+                "(unquantised %.3f), beta %.3f, ki %.5f, measured step %.2f kHz, DCO gain %.2f kHz, bandwidth %.3f MHz "
+                "(linear %.3f), margin %.1f deg, settled in %ld cycles, %ld losses of lock%s\n",
+                tag, l.word, band.c_str(), l.sigma_t * 1e12, l.sigma_df / 1e3, l.step_max / 1e3, l.jitter * 1e12,
+                l.jitter_unq * 1e12, l.beta_eff, l.ki_eff, params.f_ref / 32 / l.word_codes / 1e3, l.step_local / 1e3,
+                bw / 1e6, bw_linear / 1e6, pm, l.settle,
                 l.lock_losses, l.locked ? "" : ", not locked throughout");
     if (!l.response.empty()) {
       std::printf("word %.6f: tone %.2f ps, |H|", l.word, l.tone * 1e12);
@@ -650,13 +661,138 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
       if (l.locked && l.tone_held && std::isnan(bw))
         std::printf("word %.6f: the tones do not bracket -3 dB, so its bandwidth is nan\n", l.word);
     }
+  Judged out;
+  out.bandwidth = bw;
+  out.linear = l.locked ? bw_linear : NaN;
+  out.apart = apart;
+  out.margin = pm;
+  return out;
+}
+
+// Words whose locked code sits at either end of a segment of the binary node, near 2.8 and near 3.0 GHz:
+// the step is least where the node is full (code 4 of a segment) and largest where it is nearly empty
+// (code 123). The band is the search's at 28.0 and at 30.0; a run that locks elsewhere is taken again
+// once at the end word of the band it locked in. Words within 0.06 of an integer are passed over: their
+// residue wraps at 6 MHz or less, among the tones, and the DTC gain loop's answer to a tone near that
+// rate cuts a notch into the measured response (doc/failures.md).
+constexpr int END_LOW = 4, END_HIGH = 123, END_NEAR = 12;
+constexpr double WRAP_CLEAR = 0.06;
+
+// in the band, or where it has none, the nearest band that has one
+double end_word(const Tuning& tuning, double f_ref, int band, int end, bool above) {
+  for (int away : {0, 1, -1, 2, -2}) {
+    int b = band + away;
+    if (b < 0 || b > 63) continue;
+    double best = NaN;
+    for (int segment = 1; segment < 15; segment++) {
+      double word = tuning.freq(b, 128 * segment + end) / f_ref;
+      if (word < 28.0 || word > 30.0) continue;
+      if (std::fabs(word - std::round(word)) < WRAP_CLEAR) continue;
+      if (std::isnan(best) || (above ? word < best : word > best)) best = word;
+    }
+    if (!std::isnan(best)) return best;
+  }
+  return NaN;
+}
+
+bool at_end(double code, int end) { return std::fabs(std::fmod(code, 128.0) - end) <= END_NEAR; }
+
+std::vector<Locked> end_runs(const Params& params, const Tuning& tuning, uint64_t seed) {
+  std::vector<Locked> out;
+  if (!Core::has_sequencer) return out;
+  for (double edge : {28.0, 30.0}) {
+    int band = -1;
+    {
+      LoopOptions o;
+      o.seed = seed;
+      auto loop = locked_loop(params, tuning, edge, o);
+      if (loop) band = loop->core().band();
+    }
+    if (band < 0) {
+      std::printf("segment end: no lock at %.1f to find its band, so its end words are not run\n", edge);
+      Locked none;
+      none.word = edge;
+      none.locked = false;
+      out.push_back(none);
+      out.push_back(none);
+      continue;
+    }
+    for (int end : {END_LOW, END_HIGH}) {
+      Locked l;
+      for (int attempt = 0; attempt < 2; attempt++) {
+        double word = end_word(tuning, params.f_ref, band, end, edge < 29.0);
+        if (std::isnan(word)) {
+          std::printf("segment end: no band within two of %d has code %d of a segment at a word for it\n", band, end);
+          l = Locked();
+          l.locked = false;
+          break;
+        }
+        l = locked_run(params, tuning, word, seed, nullptr, true);
+        if (!l.locked || at_end(l.code_mean, end) || l.band == band) break;
+        band = l.band;
+      }
+      std::printf("segment end: word %.6f, band %d, code %.1f (%.1f in its segment, wanted %d)\n", l.word, l.band,
+                  l.code_mean, std::fmod(l.code_mean, 128.0), end);
+      out.push_back(l);
+    }
+  }
+  return out;
+}
+
+// the segment ends alone: the four runs' bandwidths and margins
+int ends(const Params& params, uint64_t seed) {
+  Tuning tuning(params);
+  std::printf("note: segment ends from %s (corner %s, source %s), seed %llu\n", params.path.c_str(),
+              params.corner.c_str(), params.source.c_str(), static_cast<unsigned long long>(seed));
+  std::vector<double> bandwidth, margin;
+  for (const Locked& l : end_runs(params, tuning, seed)) {
+    Judged j = judge(params, l, "segment end: ");
+    bandwidth.push_back(j.bandwidth);
+    margin.push_back(j.apart <= 0.15 ? j.margin : NaN);
+  }
+  double low = NaN, high = NaN, least = NaN;
+  bool whole = !bandwidth.empty();
+  for (size_t i = 0; i < bandwidth.size(); i++) {
+    if (std::isnan(bandwidth[i]) || std::isnan(margin[i])) whole = false;
+    low = std::isnan(low) ? bandwidth[i] : std::min(low, bandwidth[i]);
+    high = std::isnan(high) ? bandwidth[i] : std::max(high, bandwidth[i]);
+    least = std::isnan(least) ? margin[i] : std::min(least, margin[i]);
+  }
+  print("bandwidth_low_mhz", whole ? low / 1e6 : NaN);
+  print("bandwidth_high_mhz", whole ? high / 1e6 : NaN);
+  print("phase_margin_deg", whole ? least : NaN);
+  return 0;
+}
+
+int figures(const Params& params, uint64_t seed, bool locked_only) {
+  Tuning tuning(params);
+  std::printf("note: model figures from %s (corner %s, source %s), seed %llu, L(1 MHz) %.1f dBc/Hz, loop-gain "
+              "calibration %s\n", params.path.c_str(), params.corner.c_str(), params.source.c_str(),
+              static_cast<unsigned long long>(seed), params.l1mhz_dbc, run_ctrl & CAL_EN ? "on" : "off");
+
+  // locked runs: unquantised for sigma_df, quantised for sigma_t, the jitter and the response to a
+  // reference tone
+  std::vector<Locked> runs;
+  for (double word : LOOP_WORDS) runs.push_back(locked_run(params, tuning, word, seed, nullptr, true));
+  std::vector<double> fine_ratio, quant_ratio, jitter, bandwidth, bandwidth_linear, agreement, margin;
+  for (const Locked& l : runs) {
+    Judged j = judge(params, l, "");
     fine_ratio.push_back(l.locked ? l.step_max / l.sigma_df : NaN);
     quant_ratio.push_back(l.locked ? l.jitter / l.jitter_unq : NaN);
     jitter.push_back(l.locked ? l.jitter : NaN);
-    bandwidth.push_back(bw);
-    bandwidth_linear.push_back(l.locked ? bw_linear : NaN);
-    agreement.push_back(apart);
-    margin.push_back(apart <= 0.15 ? -pm : NaN);
+    bandwidth.push_back(j.bandwidth);
+    bandwidth_linear.push_back(j.linear);
+    agreement.push_back(j.apart);
+    margin.push_back(j.apart <= 0.15 ? -j.margin : NaN);
+  }
+
+  // the bandwidth and margin also at words whose code sits at either end of a segment
+  for (const Locked& l : end_runs(params, tuning, seed)) {
+    Judged j = judge(params, l, "segment end: ");
+    bandwidth.push_back(j.bandwidth);
+    bandwidth_linear.push_back(j.linear);
+    agreement.push_back(j.apart);
+    margin.push_back(j.apart <= 0.15 ? -j.margin : NaN);
   }
 
   const Locked& nominal = runs[2];
@@ -880,7 +1016,7 @@ int main(int argc, char** argv) {
   std::string path;
   bool want_rate = false, want_sources = false;
   long trace_cycles = 0, step_cycles = 0;
-  bool locked_only = false;
+  bool locked_only = false, want_ends = false;
   double l1mhz = NaN;
   double step_word = 0, step_ps = 0;
   int step_band = 0, step_fine = 0;
@@ -896,6 +1032,7 @@ int main(int argc, char** argv) {
     else if (!std::strcmp(argv[i], "--l1mhz") && i + 1 < argc) l1mhz = std::stod(argv[++i]);
     else if (!std::strcmp(argv[i], "--no-cal")) run_ctrl &= ~(CAL_EN | DITHER_EN);
     else if (!std::strcmp(argv[i], "--locked-only")) locked_only = true;
+    else if (!std::strcmp(argv[i], "--ends")) want_ends = true;
     else if (!std::strcmp(argv[i], "--step") && i + 6 < argc) {
       step_word = std::stod(argv[++i]);
       step_band = std::stoi(argv[++i]);
@@ -922,7 +1059,7 @@ int main(int argc, char** argv) {
     } else path = argv[i];
   }
   if (path.empty()) {
-    std::fprintf(stderr, "usage: sprigmodel [--rate | --sources | --trace WORD CYCLES [--phase SHARE] |\n"
+    std::fprintf(stderr, "usage: sprigmodel [--rate | --sources | --ends | --trace WORD CYCLES [--phase SHARE] |\n"
                          "                   --step WORD BAND FINE G STEP_PS CYCLES [--gains BETA KI A_SH]]\n"
                          "                  [--locked-only] [--l1mhz DBC] [--no-cal] PARAMS.json [--seed N]\n");
     return 2;
@@ -935,6 +1072,7 @@ int main(int argc, char** argv) {
                            step_gains);
     if (!std::isnan(l1mhz)) params.l1mhz_dbc = l1mhz;
     if (want_sources) return sources(params, seed);
+    if (want_ends) return ends(params, seed);
     return want_rate ? rate(params) : figures(params, seed, locked_only);
   } catch (const std::exception& e) {
     std::fprintf(stderr, "sprigmodel: %s\n", e.what());

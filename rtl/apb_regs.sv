@@ -55,7 +55,8 @@ module apb_regs #(
   input  logic        fail,
   input  logic [11:0] g,
   input  logic [7:0]  gain,
-  input  logic [15:0] count
+  input  logic [15:0] count,
+  input  logic [11:0] word_codes
 );
   localparam logic [3:0] A_CTRL    = 4'd0;
   localparam logic [3:0] A_FCW     = 4'd1;
@@ -80,12 +81,12 @@ module apb_regs #(
   logic [15:0] lms_p;
   logic [16:0] preset_p;
   logic [23:0] tune_p;
-  logic [65:0] snap_p;
+  logic [73:0] snap_p;
   logic [31:0] word [9];
 
   // clk side
   logic        req_1, req_2, req_3, ack_t, strobe;
-  logic [65:0] snap_c;
+  logic [73:0] snap_c;
 
   assign index     = paddr[5:2];
   assign known     = (paddr[1:0] == 2'b00) && index <= A_TUNE;
@@ -101,7 +102,7 @@ module apb_regs #(
   assign word[A_LMS]     = {4'd0, lms_p[15:4], 12'd0, lms_p[3:0]};
   assign word[A_PRESET]  = {5'd0, preset_p[16:6], 10'd0, preset_p[5:0]};
   assign word[A_STATUS]  = {2'd0, snap_p[29:0]};
-  assign word[A_STATUS2] = {8'd0, snap_p[49:42], 4'd0, snap_p[41:30]};
+  assign word[A_STATUS2] = {snap_p[73:66], snap_p[49:42], 4'd0, snap_p[41:30]};
   assign word[A_COUNT]   = {16'd0, snap_p[65:50]};
   assign word[A_TUNE]    = {5'd0, tune_p[23:13], 3'd0, tune_p[12:0]};
   assign prdata          = known ? word[index] : 32'd0;
@@ -123,7 +124,7 @@ module apb_regs #(
       lms_p    <= {G_RST, MU_RST};
       preset_p <= {FINE_RST, BAND_RST};
       tune_p   <= {HOP_RST, FPW_RST};
-      snap_p   <= 66'd0;
+      snap_p   <= 74'd0;
     end else begin
       ack_1 <= ack_t;
       ack_2 <= ack_1;
@@ -177,7 +178,7 @@ module apb_regs #(
       fine_preset   <= FINE_RST;
       hop_fine      <= HOP_RST;
       fine_per_word <= FPW_RST;
-      snap_c        <= 66'd0;
+      snap_c        <= 74'd0;
     end else begin
       req_1  <= req_t;
       req_2  <= req_1;
@@ -209,7 +210,7 @@ module apb_regs #(
         endcase
       end
       if (strobe && !op_write)
-        snap_c <= {count, gain, g, fail, lol_seen, gear_timeout, cal_range, d_sat, no_band, gear, fine, band,
+        snap_c <= {8'(word_codes >> 4), count, gain, g, fail, lol_seen, gear_timeout, cal_range, d_sat, no_band, gear, fine, band,
                    state, lock};
     end
   end

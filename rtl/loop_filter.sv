@@ -15,10 +15,12 @@ module loop_filter (
   input  logic [1:0]  a_sh,
   output logic [20:0] integ,
   output logic [20:0] y,
+  output logic [20:0] code,
   output logic [10:0] fine,
   output logic [10:0] fine_next
 );
-  // all arithmetic in 2^-10 fine LSB; I and y are 11.10 within [0, 2047.0]
+  // I and y are linear codes, 11.10 within [0, 2047.0], each worth the mean fine step; the DCO takes
+  // code = P(y), which fine_linear bends to the binary node's steps. Presets arrive as DCO codes.
   localparam logic signed [23:0] RAIL = 24'sd2096128;
 
   logic [20:0]        i_q, i_n, y_n;
@@ -27,6 +29,9 @@ module loop_filter (
   logic [21:0]        beta_g;
   logic [15:0]        ki_g;
   logic signed [23:0] i_s, y_s, bg_s, kg_s, i_sum, u, diff, step, y_sum;
+  logic [20:0]        preset_lin, code_next;
+
+  fine_linear u_lin (.lin(y_n), .code(code_next), .raw(fine_preset), .lin_of_raw(preset_lin));
 
   function automatic logic [20:0] sat_rail(input logic signed [23:0] v);
     if (v < 24'sd0)     return 21'd0;
@@ -56,8 +61,8 @@ module loop_filter (
     y_sum  = y_s + step;
 
     if (!rst_n || load) begin
-      i_n = {fine_preset, 10'b0};
-      y_n = {fine_preset, 10'b0};
+      i_n = preset_lin;
+      y_n = preset_lin;
     end else if (hold) begin
       i_n = i_q;
       y_n = y;
@@ -68,11 +73,12 @@ module loop_filter (
   end
 
   assign integ = i_q;
-  assign fine_next = y_n[20:10] + {10'b0, y_n[9]};
+  assign fine_next = code_next[20:10] + {10'b0, code_next[9]};
 
   always_ff @(posedge clk) begin
     i_q  <= i_n;
     y    <= y_n;
+    code <= code_next;
     fine <= fine_next;
   end
 endmodule

@@ -3,6 +3,7 @@ module loop_gain_cal #(
   parameter logic [14:0] SEED      = 15'h2B5D,
   parameter int          WIN_SH    = 11,
   parameter logic [11:0] KT_TARGET = 12'd1504,
+  parameter logic [11:0] CODES_RST = 12'd1381,
   parameter logic [7:0]  GAIN_MIN  = 8'd16
 ) (
   input  logic              clk,
@@ -11,11 +12,14 @@ module loop_gain_cal #(
   input  logic              bb,
   input  logic              d_sat,
   input  logic [11:0]       g,
+  input  logic [11:0]       codes,
   output logic signed [1:0] dither,
   output logic [7:0]        gain,
   output logic              cal_range
 );
-  localparam logic [29:0] NUM = {KT_TARGET, 18'd0};
+  // KT_TARGET is K_bb T_dco for the 36.2 kHz step, which spans CODES_RST linear codes in 1/32 of a
+  // word; the target follows the codes measured: 2^18 KT_TARGET codes / CODES_RST
+  localparam logic [19:0] KT_PER_CODE = 20'(({KT_TARGET, 18'd0} + {18'd0, CODES_RST >> 1}) / {18'd0, CODES_RST});
 
   // loop gain per unit correlation, (2/sqrt(pi)) a (3/4 + exp(-a^2)/4) with a = erfinv(m), 1.12
   function automatic logic [12:0] corr_at(input logic [4:0] i);
@@ -59,7 +63,7 @@ module loop_gain_cal #(
   logic [WIN_SH+8:0]        slope;
   logic [12:0]              corr;
   logic [24:0]              qv;
-  logic [29:0]              rem;
+  logic [29:0]              rem, num;
   logic [33:0]              den;
   logic [8:0]               quot;
   logic [3:0]               phase;
@@ -121,6 +125,7 @@ module loop_gain_cal #(
       m_q       <= '0;
       qv        <= '0;
       rem       <= '0;
+      num       <= '0;
       quot      <= '0;
       over      <= 1'b0;
       phase     <= 4'd0;
@@ -148,12 +153,13 @@ module loop_gain_cal #(
         4'd0: if (last) phase <= 4'd1;
         4'd1: begin
           qv    <= 25'(corr * g);
+          num   <= 30'({10'd0, KT_PER_CODE} * {18'd0, codes});
           phase <= 4'd2;
         end
         4'd2: begin
-          rem   <= NUM;
+          rem   <= num;
           quot  <= '0;
-          over  <= (qv == 25'd0) || ({4'd0, NUM} >= ({9'd0, qv} << 9));
+          over  <= (qv == 25'd0) || ({4'd0, num} >= ({9'd0, qv} << 9));
           phase <= 4'd3;
         end
         4'd12: begin

@@ -8,7 +8,8 @@ module sequencer #(
   parameter int          RUN_LOL       = 160,
   parameter int          SUM_LOL       = 256,
   parameter int          SLIP_WINDOW   = 255,
-  parameter int          SLIP_COUNTS   = 2
+  parameter int          SLIP_COUNTS   = 2,
+  parameter logic [11:0] CODES_RST     = 12'd1381
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -49,7 +50,8 @@ module sequencer #(
   output logic        gear_timeout,
   output logic        lol_seen,
   output logic        fail,
-  output logic [15:0] last_count
+  output logic [15:0] last_count,
+  output logic [11:0] word_codes
 );
   localparam logic [3:0] IDLE = 4'd0, BIAS = 4'd1, SEARCH = 4'd2, VERIFY = 4'd3, PRESET = 4'd4,
                          DIVRST = 4'd5, ACQ = 4'd6, TRACK = 4'd7, LOCKED = 4'd8, FAIL = 4'd9;
@@ -61,6 +63,8 @@ module sequencer #(
   localparam logic [6:0] LONG_32  = 7'd16;
   localparam logic [10:0] FINE_MID = 11'd1024;
   localparam logic [10:0] RAIL_LOW = 11'd8, RAIL_HIGH = 11'd2039;
+  localparam logic [20:0] FCW_MIN = 21'h1C0000, FCW_MAX = 21'h1E0000;
+  localparam logic [20:0] STEP_WORD = 21'd2048;
 
   logic [1:0] gear_start;
   assign gear_start = (gear_sel == 2'd3) ? GEAR_X1 : gear_sel;
@@ -77,8 +81,22 @@ module sequencer #(
   logic [2:0]  relocks;
   logic        lock_q, no_band_q, lol_q, timeout_q, div_rst_q;
 
+  // The loop's gain follows the fine step in Hz, which moves about 1.8x over the corners and bands, so
+  // a start after a search, a word write or a loss of lock measures it: x32 and x8 run at the word moved
+  // 1/32 towards midrange, then x8 and x2 at the word, and the integral's means at the x8 pass and at
+  // the x2 pass give the linear codes 1/32 of a word spans (word_codes, 1/16 codes). The loop-gain
+  // calibration scales its target by them. The word returns only after a whole number of 32 moved
+  // edges, so the residue is the word's own again (0 at an integer word, where the DTC no longer
+  // follows it).
+  logic        meas_a, meas_b;   // acquiring at the moved word, then at the word
+  logic        meas_hold;        // x8 passed at the moved word, waiting for the 32nd edge
+  logic [4:0]  meas_cnt;         // moved edges, modulo 32
+  logic        meas_up, meas_up_next;
+  logic [20:0] meas_i;           // the integral's mean at the moved word
+
   assign state        = st;
-  assign word         = (st == IDLE || !rst_n) ? fcw : word_q;
+  assign word         = (st == IDLE || !rst_n) ? fcw :
+                        (meas_a && st == ACQ) ? (meas_up ? word_q + STEP_WORD : word_q - STEP_WORD) : word_q;
   assign band         = (own_band && rst_n) ? band_q : band_preset;
   assign lock         = lock_q;
   assign no_band      = no_band_q;
@@ -216,6 +234,10 @@ module sequencer #(
   logic [25:0]       isum;        // the integral over the window's first LONG cycles
   logic [25:0]       iavg;        // the integral's running mean over about 32 cycles, 2^-5
   logic              summing;
+  logic [20:0]       i_mean;
+  logic              meas_pass, meas_go, codes_fit;
+  logic signed [23:0] i_moved, codes_now;
+  localparam logic signed [23:0] RAIL = 24'sd2096128;
 
   // After a search the preset can be 12.5 MHz out, and after the divider reset the first divided edge
   // is up to about 1 ns off, both beyond x32's proportional step. After a search or a word write x32 runs
@@ -249,10 +271,22 @@ module sequencer #(
     passed     = (window_done || (window_end && nchg >= 3'd2)) && (lhs <= rhs) && !(long_q && (slip || run_len >= 8'd24));
     shift      = acq && (passed || tcnt == (from_search ? TIME_OUT_SEARCH : TIME_OUT));
     ext_sum    = {1'b0, ext12} + {1'b0, ext34};
-    if (long_q && !passed) i_take = 21'(iavg >> 5);
-    else if (long_q) i_take = (gear == GEAR_X32) ? 21'(isum >> 4) : 21'(isum >> 5);
-    else        i_take = (nchg == 3'd4) ? 21'(ext_sum >> 2) : 21'(ext12 >> 1);
-    take       = shift && (passed || (long_q && from_search));
+    if (long_q && !passed) i_mean = 21'(iavg >> 5);
+    else if (long_q) i_mean = (gear == GEAR_X32) ? 21'(isum >> 4) : 21'(isum >> 5);
+    else        i_mean = (nchg == 3'd4) ? 21'(ext_sum >> 2) : 21'(ext12 >> 1);
+    // the step measurement's switch to the word: the integral moves by the nominal codes
+    meas_pass  = meas_a && !meas_hold && gear == GEAR_X8;
+    meas_go    = meas_hold && acq && meas_cnt == 5'd31;
+    take       = (shift && (passed || (long_q && from_search))) || meas_go;
+    i_moved    = meas_up ? $signed({3'b0, meas_i}) - $signed({6'b0, fine_per_word, 5'b0})
+                         : $signed({3'b0, meas_i}) + $signed({6'b0, fine_per_word, 5'b0});
+    if (!meas_go)            i_take = i_mean;
+    else if (i_moved < 0)    i_take = 21'd0;
+    else if (i_moved > RAIL) i_take = 21'(RAIL);
+    else                     i_take = 21'(i_moved);
+    codes_now   = meas_up ? ($signed({3'b0, meas_i}) - $signed({3'b0, i_mean})) >>> 6
+                          : ($signed({3'b0, i_mean}) - $signed({3'b0, meas_i})) >>> 6;
+    codes_fit   = codes_now >= $signed({12'b0, CODES_RST >> 1}) && codes_now <= $signed({11'b0, CODES_RST, 1'b0});
   end
 
   // lock and loss of lock
@@ -283,7 +317,20 @@ module sequencer #(
   assign acc_run   = (st == ACQ || st == TRACK || st == LOCKED) || start_now;
   assign p_zero    = (st == BIAS || st == SEARCH || st == VERIFY || st == PRESET || st == DIVRST);
   assign load      = !(st == ACQ || st == TRACK || st == LOCKED || st == FAIL);
-  assign load_fine = (st == IDLE || !rst_n) ? fine_preset : fine_set;
+  // the moved word's preset, by the nominal codes
+  logic signed [12:0] meas_preset_s;
+  logic [10:0]        meas_preset;
+  logic [7:0]         step_fine;
+  assign step_fine = fine_per_word[12:5];
+  always_comb begin
+    meas_up_next  = (word_q < FCW_MIN + STEP_WORD) || (fine_set < FINE_MID && word_q + STEP_WORD <= FCW_MAX);
+    meas_preset_s = meas_up_next ? $signed({2'b0, fine_set}) + $signed({5'b0, step_fine})
+                                 : $signed({2'b0, fine_set}) - $signed({5'b0, step_fine});
+    if (meas_preset_s < $signed({2'b0, RAIL_LOW}))       meas_preset = RAIL_LOW;
+    else if (meas_preset_s > $signed({2'b0, RAIL_HIGH})) meas_preset = RAIL_HIGH;
+    else                                                 meas_preset = 11'(meas_preset_s);
+  end
+  assign load_fine = (st == IDLE || !rst_n) ? fine_preset : (st == DIVRST && from_search) ? meas_preset : fine_set;
 
   task automatic begin_search();
     st         <= SEARCH;
@@ -376,16 +423,28 @@ module sequencer #(
       was_high   <= 1'b0;
       was_low    <= 1'b0;
       hopped     <= 1'b0;
+      meas_a     <= 1'b0;
+      meas_b     <= 1'b0;
+      meas_hold  <= 1'b0;
+      meas_cnt   <= 5'd0;
+      meas_up    <= 1'b0;
+      meas_i     <= 21'd0;
+      word_codes <= CODES_RST;
     end else begin
       if (count_done) last_count <= count;
       run_len <= (bb == bb_prev) ? ((run_len == 8'd255) ? run_len : run_len + 8'd1) : 8'd1;
-      if (start_now)  iavg <= {fine_set, 15'b0};
+      if (start_now)  iavg <= {load_fine, 15'b0};
       else if (take)  iavg <= {i_take, 5'b0};
       else            iavg <= iavg + {5'b0, integ} - (iavg >> 5);
       if (fcw_wr) word_q <= fcw;
 
       // start of acquisition
       if (start_now) begin
+        meas_a    <= (st == DIVRST) && from_search;
+        meas_b    <= 1'b0;
+        meas_hold <= 1'b0;
+        meas_cnt  <= 5'd0;
+        meas_up   <= meas_up_next;
         start_cnt <= 2'd1;
         gear      <= (st == IDLE) ? gear_start : GEAR_X32;
         ext12     <= 22'd0;
@@ -503,18 +562,34 @@ module sequencer #(
 
         ACQ, TRACK, LOCKED: begin
           timer <= (timer == 11'h7FF) ? timer : timer + 11'd1;
+          if (meas_a && st == ACQ) meas_cnt <= meas_cnt + 5'd1;
 
           // acquisition gears
           if (acq) begin
-            if (shift) begin
-              gear <= gear_next;
-              if (!passed) timeout_q <= 1'b1;
+            if (shift || meas_go) begin
               nchg <= 3'd0;
               esum <= 8'sd0;
               ecnt <= 7'd0;
               wcnt <= 6'd0;
               tcnt <= 7'd0;
               slip <= 1'b0;
+              if (shift) begin
+                gear <= meas_pass ? GEAR_X8 : gear_next;
+                if (!passed) timeout_q <= 1'b1;
+                if (meas_pass) begin
+                  meas_i    <= i_mean;
+                  meas_hold <= 1'b1;
+                end
+                if (meas_b && gear == GEAR_X2) begin
+                  meas_b <= 1'b0;
+                  if (codes_fit) word_codes <= 12'(codes_now);
+                end
+              end else begin
+                gear      <= GEAR_X8;
+                meas_a    <= 1'b0;
+                meas_hold <= 1'b0;
+                meas_b    <= 1'b1;
+              end
             end else begin
               tcnt <= tcnt + 7'd1;
               if (counting_e && run_len >= 8'd24) slip <= 1'b1;
@@ -560,7 +635,7 @@ module sequencer #(
               end
             end
           end
-          if (st == ACQ && !hold && (gear == GEAR_X1 || (shift && gear_next == GEAR_X1))) begin
+          if (st == ACQ && !hold && (gear == GEAR_X1 || (shift && gear_next == GEAR_X1 && !meas_a))) begin
             st       <= TRACK;
             lcnt     <= 10'd0;
             lsum     <= 11'sd0;

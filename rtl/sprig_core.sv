@@ -78,6 +78,7 @@ module sprig_core #(
   logic signed [1:0] dither;
   logic [7:0]  gain;
   logic        cal_range;
+  logic [11:0] word_codes;
 
   // sequencer and counter
   logic        count_start, count_done;
@@ -88,7 +89,7 @@ module sprig_core #(
 
   // read through the filter's ports by benches
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [20:0] y;
+  logic [20:0] y, code;
   /* verilator lint_on UNUSEDSIGNAL */
 
   apb_regs #(
@@ -102,7 +103,7 @@ module sprig_core #(
     .hop_fine(hop_fine), .fine_per_word(fine_per_word),
     .lock(lock), .state(state), .band(cb), .fine(fine), .gear(gear), .no_band(no_band), .d_sat(d_sat),
     .cal_range(cal_range), .gear_timeout(gear_timeout), .lol_seen(lol_seen), .fail(fail), .g(g),
-    .gain(gain), .count(last_count)
+    .gain(gain), .count(last_count), .word_codes(word_codes)
   );
 
   // The register block's outputs are unknown until its own first reset edge, so the core takes the reset
@@ -120,7 +121,8 @@ module sprig_core #(
     .count_start(count_start), .count_window(count_window), .band(band), .word(word), .acc_run(acc_run),
     .p_zero(p_zero), .hold(hold), .load(load), .load_fine(load_fine), .take(take), .i_take(i_take),
     .gear(gear), .pull(pull), .div_rst(div_rst), .lock(lock), .state(state), .no_band(no_band),
-    .gear_timeout(gear_timeout), .lol_seen(lol_seen), .fail(fail), .last_count(last_count)
+    .gear_timeout(gear_timeout), .lol_seen(lol_seen), .fail(fail), .last_count(last_count),
+    .word_codes(word_codes)
   );
 
   freq_count u_count (
@@ -164,7 +166,8 @@ module sprig_core #(
   );
 
   loop_gain_cal u_cal (
-    .clk(clk), .rst_n(rst_n), .en(ctrl[5] && tracking), .bb(bb), .d_sat(d_sat), .g(g), .dither(dither),
+    .clk(clk), .rst_n(rst_n), .en(ctrl[5] && tracking), .bb(bb), .d_sat(d_sat), .g(g), .codes(word_codes),
+    .dither(dither),
     .gain(gain), .cal_range(cal_range)
   );
 
@@ -180,7 +183,7 @@ module sprig_core #(
   loop_filter u_lf (
     .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold || skip), .load(load), .take(take), .i_take(i_take),
     .fine_preset(load_fine), .gear(gear), .pull(pull), .beta(beta_eff), .ki(ki_eff), .a_sh(a_sh),
-    .integ(integ), .y(y), .fine(fine), .fine_next(fine_next)
+    .integ(integ), .y(y), .code(code), .fine(fine), .fine_next(fine_next)
   );
 
   fine_decode u_dec (

@@ -6,7 +6,8 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from meas.cycles import (agreement, code_step, count_errors, cycle_counts, model_step, read_errors,  # noqa: E402
-                         sign_errors, standin_offset_codes, table_frequency, window_frequency)
+                         sign_errors, standin_offset_codes, switching_point, table_frequency,
+                         window_frequency)
 from meas.edges import MeasureError  # noqa: E402
 
 F_DCO = 2.875e9
@@ -233,6 +234,45 @@ class FineTable(unittest.TestCase):
             table_frequency([512, 1023], [F_DCO, F_DCO - 1e6], 700)
 
 
+class SwitchingPoint(unittest.TestCase):
+    def test_separable(self):
+        # leads below 1 ps, lags above 2 ps: the point sits midway between the nearest two
+        errors = [-3e-12, 0.5e-12, 1e-12, 2e-12, 4e-12, 6e-12]
+        leads = [1, 1, 1, 0, 0, 0]
+        point, wrong = switching_point(errors, leads)
+        self.assertAlmostEqual(point, 1.5e-12, delta=1e-18)
+        self.assertEqual(wrong, 0)
+        # the same in another order
+        point, _ = switching_point(errors[::-1], leads[::-1])
+        self.assertAlmostEqual(point, 1.5e-12, delta=1e-18)
+
+    def test_overlap_takes_the_middle_of_the_best(self):
+        # one lag at 1.2 among leads up to 1.7: one decision stays wrong wherever the point goes between
+        errors = [0.0, 1.0e-12, 1.2e-12, 1.7e-12, 3.0e-12, 4.0e-12]
+        leads = [1, 1, 0, 1, 0, 0]
+        point, wrong = switching_point(errors, leads)
+        self.assertEqual(wrong, 1)
+        self.assertAlmostEqual(point, (1.1e-12 + 2.35e-12) / 2, delta=1e-18)
+
+    def test_sign_of_a_decision(self):
+        # swapped decisions put the point elsewhere and leave every one wrong but the ends
+        errors = [-3e-12, 0.5e-12, 1e-12, 2e-12, 4e-12, 6e-12]
+        _, wrong = switching_point(errors, [0, 0, 0, 1, 1, 1])
+        self.assertEqual(wrong, 3)
+
+    def test_bad_input(self):
+        with self.assertRaises(MeasureError):
+            switching_point([1e-12, 2e-12], [1])
+        with self.assertRaises(MeasureError):
+            switching_point([1e-12, math.nan], [1, 0])
+        with self.assertRaises(MeasureError):
+            switching_point([1e-12, 2e-12], [1, 2])
+        with self.assertRaises(MeasureError):
+            switching_point([1e-12, 2e-12], [1, 1])
+        with self.assertRaises(MeasureError):
+            switching_point([], [])
+
+
 class StandinOffset(unittest.TestCase):
     def test_known_offset_both_signs(self):
         step = (TABLE_FREQS[-1] - TABLE_FREQS[0]) / (TABLE_CODES[-1] - TABLE_CODES[0])
@@ -241,6 +281,15 @@ class StandinOffset(unittest.TestCase):
                                delta=1e-6)
         self.assertAlmostEqual(standin_offset_codes(TABLE_CODES, TABLE_FREQS, 900, f_code + 3 * step), -3,
                                delta=1e-6)
+
+    def test_bend_counts_with_the_table(self):
+        # a node bent 10 codes' worth low at the code: the stand-in runs 10 codes lower than its table
+        step = (TABLE_FREQS[-1] - TABLE_FREQS[0]) / (TABLE_CODES[-1] - TABLE_CODES[0])
+        f_code = table_frequency(TABLE_CODES, TABLE_FREQS, 900)
+        self.assertAlmostEqual(standin_offset_codes(TABLE_CODES, TABLE_FREQS, 900, f_code, -10 * step), -10,
+                               delta=1e-6)
+        with self.assertRaises(MeasureError):
+            standin_offset_codes(TABLE_CODES, TABLE_FREQS, 900, f_code, math.nan)
 
     def test_bad_input(self):
         with self.assertRaises(MeasureError):

@@ -44,20 +44,25 @@ def deck(stop):
     return "\n".join(lines) + "\n"
 
 
+def printed(test, text, name):
+    """ngspice on a deck; the value it prints as `name = value`."""
+    test.assertIsNotNone(shutil.which("ngspice"), "ngspice is not on PATH")
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "check.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=folder), timeout=120)
+    test.assertEqual(done.returncode, 0, done.stdout[-2000:] + done.stderr[-2000:])
+    for line in done.stdout.splitlines():
+        if line.strip().startswith(name + " ="):
+            return float(line.split("=")[1])
+    test.fail(f"no {name} was printed: " + done.stdout[-1000:])
+
+
 class PhaseJump(unittest.TestCase):
     def run_deck(self, stop):
-        self.assertIsNotNone(shutil.which("ngspice"), "ngspice is not on PATH")
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "check.sp")
-            with open(path, "w") as handle:
-                handle.write(deck(stop))
-            done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                                  env=dict(os.environ, SPICE_USERINIT_DIR=folder), timeout=120)
-        self.assertEqual(done.returncode, 0, done.stdout[-2000:] + done.stderr[-2000:])
-        for line in done.stdout.splitlines():
-            if line.strip().startswith("rest =") and "=" in line:
-                return float(line.split("=")[1])
-        self.fail("no phase was printed: " + done.stdout[-1000:])
+        return printed(self, deck(stop), "rest")
 
     def test_jump_kept_over_cut_steps(self):
         self.assertAlmostEqual(self.run_deck(9e-9), JUMP * (1085 - 1060), delta=1e-7)
@@ -65,6 +70,36 @@ class PhaseJump(unittest.TestCase):
     def test_jump_sign_and_size(self):
         self.assertAlmostEqual(self.run_deck(0.9e-9), 0.0, delta=1e-8)
         self.assertAlmostEqual(self.run_deck(2e-9), JUMP * 25, delta=1e-7)
+
+
+def bend_deck(fine):
+    """The stand-in held at one fine code, flat at F_GHZ but for the binary node's bend: 2 MHz at 48
+    units, 1 MHz at 96; prints the settled frequency in GHz."""
+    lines = [f"stand-in bend check\n.include {os.path.join(ROOT, 'benches', 'behav', 'dco.sp')}",
+             "Vvdd vdd 0 1", "Vvddh vddh 0 2.5", "Iib 0 ib 10u"]
+    lines += [f"Vft{k} ft{k} 0 {1 if k < fine // 128 else 0}" for k in range(15)]
+    lines += [f"Vfb{k} fb{k} 0 {fine >> k & 1}" for k in range(7)]
+    flat = " ".join(f"y{k}={F_GHZ}" for k in range(6))
+    lines.append("xdco o0p o0n o1p o1n o2p o2n o3p o3n cb5 cb4 cb3 cb2 cb1 cb0 "
+                 + " ".join(f"ft{k}" for k in range(14, -1, -1)) + " "
+                 + " ".join(f"fb{k}" for k in range(6, -1, -1))
+                 + f" ib vddh vdd 0 dco {flat} d3=0.002 d6=0.001 tau=1e-11")
+    lines += [".options method=trap reltol=1e-4 rshunt=1e12", ".control", "tran 1p 1n", "let f = v(bh_fghz)",
+              "let last = f[length(f)-1]", "print last", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Bend(unittest.TestCase):
+    def frequency(self, fine):
+        return printed(self, bend_deck(fine), "last")
+
+    def test_bend_by_units(self):
+        # the node's units alone set the bend: 48 units in any segment, 40 halfway to 32's zero
+        self.assertAlmostEqual(self.frequency(5 * 128 + 48), F_GHZ + 0.002, delta=1e-9)
+        self.assertAlmostEqual(self.frequency(2 * 128 + 48), F_GHZ + 0.002, delta=1e-9)
+        self.assertAlmostEqual(self.frequency(5 * 128 + 40), F_GHZ + 0.001, delta=1e-9)
+        self.assertAlmostEqual(self.frequency(5 * 128 + 96), F_GHZ + 0.001, delta=1e-9)
+        self.assertAlmostEqual(self.frequency(5 * 128), F_GHZ, delta=1e-9)
 
 
 if __name__ == "__main__":

@@ -103,9 +103,10 @@ else
   failed=$((failed + 1))
 fi
 
-# a manual start in x8: the first decision moves the code by beta (1/8 LSB) x 8 over 2^a_sh, 16 codes at
-# beta 32 and 8 at beta 16
-for case in 32:1116 16:1108; do
+# a manual start in x8: the first decision moves the linear code by beta (1/8 LSB) x 8 over 2^a_sh, 16 at
+# beta 32 and 8 at beta 16, which the segment's region 4 (61/64 of a DCO code each) turns into 15.25 and
+# 7.63 DCO codes from 1100
+for case in 32:1115 16:1108; do
   beta=${case%:*}
   want=${case#*:}
   got=$("$model" --step 28.75 34 1100 2959 20 3 --gains "$beta" 64 1 "$nominal" 2> "$tmp/err" | awk '$1 == "0" { print $4 }')

@@ -39,10 +39,10 @@ module tb_apb_regs;
   assign ph = n[0];
   assign count = 16'(n);
 
-  logic [65:0] status, status_wire;
-  assign status = {count, ph ? 8'd128 : 8'd127, ph ? 12'd2048 : 12'd2047, ph, !ph, ph, !ph, ph, !ph,
+  logic [77:0] status, status_wire;
+  assign status = {ph ? 12'd2048 : 12'd2047, count, ph ? 8'd128 : 8'd127, ph ? 12'd2048 : 12'd2047, ph, !ph, ph, !ph, ph, !ph,
                    ph ? 2'd2 : 2'd1, ph ? 11'd512 : 11'd511, ph ? 6'd32 : 6'd31, ph ? 4'd8 : 4'd7, ph};
-  for (genvar i = 0; i < 66; i++) begin : skew
+  for (genvar i = 0; i < 78; i++) begin : skew
     assign #(0.1 + 0.02 * i) status_wire[i] = status[i];
   end
 
@@ -55,7 +55,8 @@ module tb_apb_regs;
     .lock(status_wire[0]), .state(status_wire[4:1]), .band(status_wire[10:5]), .fine(status_wire[21:11]),
     .gear(status_wire[23:22]), .no_band(status_wire[24]), .d_sat(status_wire[25]),
     .cal_range(status_wire[26]), .gear_timeout(status_wire[27]), .lol_seen(status_wire[28]),
-    .fail(status_wire[29]), .g(status_wire[41:30]), .gain(status_wire[49:42]), .count(status_wire[65:50])
+    .fail(status_wire[29]), .g(status_wire[41:30]), .gain(status_wire[49:42]), .count(status_wire[65:50]),
+    .word_codes(status_wire[77:66])
   );
 
   always #5 clk = ~clk;
@@ -87,7 +88,7 @@ module tb_apb_regs;
              : {2'd0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 2'd1, 11'd511, 6'd31, 4'd7, 1'b0};
   endfunction
   function automatic logic [31:0] status2_of(input bit b);
-    return b ? {8'd0, 8'd128, 4'd0, 12'd2048} : {8'd0, 8'd127, 4'd0, 12'd2047};
+    return b ? {8'd128, 8'd128, 4'd0, 12'd2048} : {8'd127, 8'd127, 4'd0, 12'd2047};
   endfunction
 
   // clk-side monitor: changes of each register group and the write pulses

@@ -53,14 +53,14 @@ module tb_dtc_loop;
   );
 
   loop_gain_cal u_cal (
-    .clk(clk), .rst_n(rst_n), .en(cal_en), .bb(bb), .d_sat(d_sat), .g(g), .dither(dither), .gain(gain),
-    .cal_range(cal_range)
+    .clk(clk), .rst_n(rst_n), .en(cal_en), .bb(bb), .d_sat(d_sat), .g(g), .codes(12'd1381), .dither(dither),
+    .gain(gain), .cal_range(cal_range)
   );
 
   loop_filter u_lf (
     .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(1'b0), .take(1'b0), .i_take(21'd0),
     .fine_preset(11'd1024), .gear(2'd0), .pull(1'b0), .beta(beta_eff), .ki(ki_eff), .a_sh(2'd1),
-    .integ(integ), .y(y), .fine(fine), .fine_next(fine_next)
+    .integ(integ), .y(y), .code(), .fine(fine), .fine_next(fine_next)
   );
 
   always #5 clk = ~clk;
@@ -103,6 +103,14 @@ module tb_dtc_loop;
     if (model_on) model_step();
   end
 
+  // the ring's fine response in mean steps: the binary node's step grows from 0.72 to 1.28 of the mean
+  // as its units go out, the lines' 128 each (as tb_sprig_core)
+  function automatic real shaped(input int code);
+    real c;
+    c = code % 128;
+    return 128.0 * (code / 128) + c * (0.72 + 0.28 * c / 128.0);
+  endfunction
+
   task automatic model_step();
     real tk, te, err, nz, kb;
     int  e;
@@ -112,12 +120,12 @@ module tb_dtc_loop;
       phi = 0.0;
       t_ph = tk;
       t_start = tk;
-      f = f0 + kf * (int'(fine) - 1024);
+      f = f0 + kf * (shaped(int'(fine)) - 1024.0);
       phi_edge = f * (5.0 - d * lsb);
     end
     phi = phi + f * (tk - t_ph);
     t_ph = tk;
-    f = f0 + drift * (tk - t_start) + kf * (int'(fine) - 1024);
+    f = f0 + drift * (tk - t_start) + kf * (shaped(int'(fine)) - 1024.0);
 
     // the next div_out edge, about 5 ns ahead, takes d and p
     te = tk + (phi_edge - phi) / f;

@@ -1,5 +1,7 @@
 `timescale 1ns/1ps
-// reference in fine LSB, exact in doubles: I and y are multiples of 2^-10 below 2^12
+// reference in linear codes, exact in doubles: I and y are multiples of 2^-10 below 2^12. The DCO code
+// is the line of fine_linear (tb_fine_linear) through the region widths typed in below, rounded; a
+// preset enters through fine_linear's inverse, taken from the block itself.
 module tb_loop_filter;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -15,6 +17,7 @@ module tb_loop_filter;
   logic [7:0]  ki = 8'd32;
   logic [1:0]  a_sh = 2'd1;
   logic [20:0] y, integ;
+  logic [20:0] code;
   logic [10:0] fine, fine_next;
   int failures = 0;
   int seed = 5;
@@ -23,7 +26,7 @@ module tb_loop_filter;
 
   loop_filter dut (.clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .take(take),
     .i_take(i_take), .fine_preset(fine_preset),
-    .gear(gear), .pull(pull), .beta(beta), .ki(ki), .a_sh(a_sh), .integ(integ), .y(y), .fine(fine),
+    .gear(gear), .pull(pull), .beta(beta), .ki(ki), .a_sh(a_sh), .integ(integ), .y(y), .code(code), .fine(fine),
     .fine_next(fine_next));
 
   always #5 clk = ~clk;
@@ -43,6 +46,28 @@ module tb_loop_filter;
     return $rtoi($floor(v + 0.5));
   endfunction
 
+  int WIDTH [8] = '{80, 73, 68, 64, 61, 58, 55, 53};
+
+  function automatic real p_ref(input real y);
+    int  seg, r;
+    real u, start;
+    seg = $rtoi($floor(y / 128.0));
+    u = y - 128.0 * seg;
+    r = $rtoi($floor(u / 16.0));
+    start = 0.0;
+    for (int i = 0; i < r; i++) start += WIDTH[i] / 4.0;
+    return 128.0 * seg + start + (u - 16.0 * r) * WIDTH[r] / 64.0;
+  endfunction
+
+  // the DCO code for y: the line rounded, either neighbour where the line lies within 2^-9 of a half
+  function automatic bit code_ok(input int got, input real y);
+    real want;
+    want = p_ref(y);
+    if (got == round_code(want)) return 1'b1;
+    return (want - $floor(want) - 0.5 < 1.0 / 512.0 && 0.5 - (want - $floor(want)) < 1.0 / 512.0 &&
+            (got == $rtoi($floor(want)) || got == $rtoi($floor(want)) + 1));
+  endfunction
+
   // Next reference state from the present inputs.
   task automatic ref_next(output real i_n, output real y_n);
     real gm, km, e, bg, kg, u;
@@ -52,8 +77,8 @@ module tb_loop_filter;
     bg = beta / 8.0 * gm;
     kg = ki / 1024.0 * km;
     if (!rst_n || load) begin
-      i_n = fine_preset;
-      y_n = fine_preset;
+      i_n = dut.preset_lin / 1024.0;
+      y_n = i_n;
     end else if (hold) begin
       i_n = i_ref;
       y_n = y_ref;
@@ -70,20 +95,21 @@ module tb_loop_filter;
     bad = 0;
     #1;
     ref_next(i_n, y_n);
-    if (fine_next !== 11'(round_code(y_n))) begin
+    if (!code_ok(fine_next, y_n)) begin
       bad++;
-      fail($sformatf("fine_next %0d before the edge, reference %0d", fine_next, round_code(y_n)));
+      fail($sformatf("fine_next %0d before the edge, reference %0.4f", fine_next, p_ref(y_n)));
     end
     @(posedge clk);
     i_ref = i_n;
     y_ref = y_n;
     #1;
     if (y !== 21'($rtoi(y_ref * 1024.0)) || dut.i_q !== 21'($rtoi(i_ref * 1024.0)) ||
-        fine !== 11'(round_code(y_ref)) || integ !== dut.i_q) begin
+        !code_ok(fine, y_ref) || integ !== dut.i_q || p_ref(y_ref) - code / 1024.0 > 1.0 / 1024.0 ||
+        code / 1024.0 > p_ref(y_ref)) begin
       bad++;
-      fail($sformatf("gear %0d beta %0d ki %0d a_sh %0d bb %b: y %0.4f I %0.4f fine %0d, reference y %0.4f I %0.4f fine %0d",
+      fail($sformatf("gear %0d beta %0d ki %0d a_sh %0d bb %b: y %0.4f I %0.4f fine %0d, reference y %0.4f I %0.4f fine %0.4f",
                      gear, beta, ki, a_sh, bb, y / 1024.0, dut.i_q / 1024.0, fine, y_ref, i_ref,
-                     round_code(y_ref)));
+                     p_ref(y_ref)));
     end
     @(negedge clk);
   endtask
@@ -103,11 +129,11 @@ module tb_loop_filter;
 
     // Reset loads the preset.
     reset_to(700, bad);
-    if (fine !== 11'd700 || y !== 21'(700 * 1024) || dut.i_q !== 21'(700 * 1024)) begin
+    if (fine !== 11'd700 || y !== dut.preset_lin || dut.i_q !== dut.preset_lin || y !== 21'($rtoi(692.75 * 1024.0))) begin
       bad++;
-      fail($sformatf("reset: fine %0d y %0d I %0d", fine, y, dut.i_q));
+      fail($sformatf("reset: fine %0d y %0.4f I %0.4f", fine, y / 1024.0, dut.i_q / 1024.0));
     end
-    if (bad == 0) $display("PASS: reset sets I = y = fine_preset, fine = fine_preset");
+    if (bad == 0) $display("PASS: reset sets I = y = 692.75, the linear code of fine_preset 700, and fine = 700");
 
     // Random runs: gains, gear, pole, preset, hold and load at random, bb with random bias.
     bad = 0;
@@ -221,9 +247,10 @@ module tb_loop_filter;
       reset_to(1000, b); bad += b;
       bb = 1'b0;
       cycle(b); bad += b;
-      if (y !== 21'($rtoi((1000.0 + gm) * 1024.0))) begin
+      if (y !== dut.preset_lin + 21'($rtoi(gm * 1024.0))) begin
         bad++;
-        fail($sformatf("gear %0d: beta step gave y %0.4f, expected %0.1f", gi, y / 1024.0, 1000.0 + gm));
+        fail($sformatf("gear %0d: beta step gave y %0.4f, expected %0.4f", gi, y / 1024.0,
+                       dut.preset_lin / 1024.0 + gm));
       end
       beta = 8'd0;
       ki = 8'd128;
@@ -233,9 +260,10 @@ module tb_loop_filter;
       begin
         real km;
         km = (gi == 0) ? 1.0 : (gi == 1) ? 64.0 : (gi == 2 || gi == 4) ? 256.0 : 8.0;
-        if (dut.i_q !== 21'($rtoi((1000.0 - km / 8.0) * 1024.0))) begin
+        if (dut.i_q !== dut.preset_lin - 21'($rtoi(km / 8.0 * 1024.0))) begin
           bad++;
-          fail($sformatf("gear %0d: ki step gave I %0.4f, expected %0.4f", gi, dut.i_q / 1024.0, 1000.0 - km / 8.0));
+          fail($sformatf("gear %0d: ki step gave I %0.4f, expected %0.4f", gi, dut.i_q / 1024.0,
+                         dut.preset_lin / 1024.0 - km / 8.0));
         end
       end
     end
@@ -281,9 +309,10 @@ module tb_loop_filter;
     i_take = 21'(1234 * 1024 + 256);
     take = 1'b1;
     cycle(b); bad += b;
-    if (dut.i_q !== 21'(1234 * 1024 + 256) || y !== 21'(1008 * 1024)) begin
+    if (dut.i_q !== 21'(1234 * 1024 + 256) || y !== dut.preset_lin + 21'(8 * 1024)) begin
       bad++;
-      fail($sformatf("take: I %0.4f (1234.25 expected), y %0.4f (1008 expected)", dut.i_q / 1024.0, y / 1024.0));
+      fail($sformatf("take: I %0.4f (1234.25 expected), y %0.4f (%0.4f expected)", dut.i_q / 1024.0, y / 1024.0,
+                     dut.preset_lin / 1024.0 + 8.0));
     end
     hold = 1'b1;
     i_take = 21'(100 * 1024);
@@ -294,7 +323,7 @@ module tb_loop_filter;
       bad++;
       fail($sformatf("take under hold: I %0.4f, held at 1234.25 expected", dut.i_q / 1024.0));
     end
-    if (bad == 0) $display("PASS: take loads I = 1234.25 with y on its own update (1008), and hold wins over it");
+    if (bad == 0) $display("PASS: take loads I = 1234.25 with y on its own update (preset + 8), and hold wins over it");
 
     // Load sets I = y = fine_preset at the next edge, over hold too.
     bad = 0;
@@ -304,7 +333,7 @@ module tb_loop_filter;
     cycle(b); bad += b;
     load = 1'b0;
     hold = 1'b0;
-    if (fine !== 11'd333 || y !== 21'(333 * 1024) || dut.i_q !== 21'(333 * 1024)) begin
+    if (fine !== 11'd333 || y !== dut.preset_lin || dut.i_q !== dut.preset_lin) begin
       bad++;
       fail($sformatf("load: fine %0d y %0d I %0d", fine, y, dut.i_q));
     end
@@ -314,7 +343,7 @@ module tb_loop_filter;
     load = 1'b0;
     if (fine !== 11'd1999) begin bad++; fail($sformatf("load: fine %0d, expected 1999", fine)); end
     for (int k = 0; k < 20; k++) begin bb = 1'b0; cycle(b); bad += b; end
-    if (bad == 0) $display("PASS: load sets I = y = fine_preset at the next edge (over hold too)");
+    if (bad == 0) $display("PASS: load sets I = y = the linear code of fine_preset, and fine = fine_preset, at the next edge (over hold too)");
 
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "failures = %0d", failures);

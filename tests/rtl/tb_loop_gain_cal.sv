@@ -2,7 +2,8 @@
 // loop_gain_cal driven by a detector whose sign depends on the dither of the code it judges: bb sampled
 // at edge k judges the code taken at edge k - 1, which carried the dither the block held before that edge
 module tb_loop_gain_cal;
-  localparam real KT = 1504.0 / 16.0;    // target K_bb T_dco
+  localparam real KT = 1504.0 / 16.0;    // target K_bb T_dco at the reset step
+  localparam real CODES_RST = 1381.0;    // the reset step's codes in 1/32 of a word, 1/16 codes
 
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
@@ -10,6 +11,7 @@ module tb_loop_gain_cal;
   logic              bb = 1'b0;
   logic              d_sat = 1'b0;
   logic [11:0]       g = 12'd2400;
+  logic [11:0]       codes = 12'd1381;
   logic signed [1:0] dither;
   logic [7:0]        gain;
   logic              cal_range;
@@ -17,7 +19,7 @@ module tb_loop_gain_cal;
   int seed = 5;
 
   loop_gain_cal dut (
-    .clk(clk), .rst_n(rst_n), .en(en), .bb(bb), .d_sat(d_sat), .g(g), .dither(dither), .gain(gain),
+    .clk(clk), .rst_n(rst_n), .en(en), .bb(bb), .d_sat(d_sat), .g(g), .codes(codes), .dither(dither), .gain(gain),
     .cal_range(cal_range)
   );
 
@@ -72,12 +74,12 @@ module tb_loop_gain_cal;
     return 0.5 * (lo + hi);
   endfunction
 
-  // gain the block should reach from a measured correlation m and G
-  function automatic real gain_of(input real m, input real gv);
+  // gain the block should reach from a measured correlation m, G and the measured step's codes
+  function automatic real gain_of(input real m, input real gv, input real cv = CODES_RST);
     real a, c;
     a = erfinv(m);
     c = 2.0 / $sqrt(3.14159265358979) * a * (0.75 + 0.25 * $exp(-a * a));
-    return 64.0 * KT / (c * gv);
+    return 64.0 * KT * (cv / CODES_RST) / (c * gv);
   endfunction
 
   task automatic reset_all();
@@ -144,25 +146,32 @@ module tb_loop_gain_cal;
     end
     if (bad == 0) $display("PASS: dither: 1 in 4 nonzero, balanced signs, |correlation| < 0.05 at lags 1 to 16, period 32767");
 
-    // gain from known correlations and G, against the formula in real arithmetic
+    // gain from known correlations, G and step codes, against the formula in real arithmetic: a finer
+    // step spans more codes and needs a larger gain
     begin
-      real ms [0:3];
-      int  gs [0:3];
-      ms = '{0.3, 0.55, 0.55, 0.8};
-      gs = '{2400, 2400, 1600, 3200};
-      for (int c = 0; c < 4; c++) begin
+      real ms [0:5];
+      int  gs [0:5];
+      int  cs [0:5];
+      ms = '{0.3, 0.55, 0.55, 0.8, 0.55, 0.55};
+      gs = '{2400, 2400, 1600, 3200, 2400, 2400};
+      cs = '{1381, 1381, 1381, 1381, 2000, 1000};
+      for (int c = 0; c < 6; c++) begin
         reset_all();
         g = 12'(gs[c]);
+        codes = 12'(cs[c]);
         m_set = ms[c];
         run_windows(8, m_meas);
-        want = gain_of(m_meas, gs[c] / 16.0);
-        $display("gain: m set %0.2f measured %0.4f, G %0.1f: gain %0d, formula %0.2f, cal_range %b", ms[c],
-                 m_meas, gs[c] / 16.0, gain, want, cal_range);
+        want = gain_of(m_meas, gs[c] / 16.0, cs[c]);
+        $display("gain: m set %0.2f measured %0.4f, G %0.1f, codes %0.2f: gain %0d, formula %0.2f, cal_range %b",
+                 ms[c], m_meas, gs[c] / 16.0, cs[c] / 16.0, gain, want, cal_range);
         if (gain < want * 0.97 - 1.0 || gain > want * 1.03 + 1.0 || cal_range)
-          fail($sformatf("gain: %0d against %0.2f at m %0.2f G %0.1f", gain, want, ms[c], gs[c] / 16.0));
+          fail($sformatf("gain: %0d against %0.2f at m %0.2f G %0.1f codes %0.2f", gain, want, ms[c], gs[c] / 16.0,
+                         cs[c] / 16.0));
         else
-          $display("PASS: gain at m %0.2f, G %0.1f within 3%% + 1 of 64 KT / (c(m) G)", ms[c], gs[c] / 16.0);
+          $display("PASS: gain at m %0.2f, G %0.1f, codes %0.2f within 3%% + 1 of 64 KT codes / (c(m) G 86.3)",
+                   ms[c], gs[c] / 16.0, cs[c] / 16.0);
       end
+      codes = 12'd1381;
     end
 
     // pairing: the same detector judging the dither one cycle early or late gives no correlation

@@ -16,7 +16,7 @@ on stderr), the error read from the bridges' edge times, so within a time step o
 
 | stand-in | model | set from |
 |---|---|---|
-| dco | frequency through a six-point table of the fine code (the band held), one pole after a code change, a phase jump in proportion to the code change; ring outputs held still | the fine table and the code step of the ring as the top loads it, at the corner, the table moved onto the whole top's frequency |
+| dco | frequency through a six-point table of the fine code (the band held) plus the binary node's bend off the straight line across a segment at 16 to 112 units, one pole after a code change, a phase jump in proportion to the code change; ring outputs held still | the fine table, the node's readings and the code step of the ring as the top loads it, at the corner, the table moved onto the whole top's frequency |
 | div | N = 16 + p latched at the div_out rising edge; psi integrates f / N and the dco's jump over N; div_out high from each whole psi for (8 + p mod 8) / N of the period, through the transistor divider's two output inverters | the dco stand-in; psi0 from the whole top's divided edges (tt) |
 | divbuf, phbuf | a fixed tanh of the input, 300 mV of swing behind 200 ohm, 15 fF at the input | not fitted: their inputs are the dco stand-in's still outputs, so they carry no timing and only keep the top's wiring |
 
@@ -24,8 +24,15 @@ The fits run on the ring as the top loads it (`TOP_RING`): bias, the four divide
 6 fF stubs, circuits/div.sp at p = 12 on the first one, and the eight phase buffers into `lane_rc`. The divider itself is used because `divck_load` under-loads its buffer. With the fixture
 the stand-in ran 4.96 MHz (137 codes) above the whole top at tt (doc/failures.md). The band search
 reads five bands at fine 1024 and the two around the target at fine 512 and 1536. The fine table then
-reads six codes over 511 around the estimate, on both sides of its nearest carry, each after 6 ns
-(15 ns for the first) in a 2.5 ns window, and steps back to the first code.
+reads six codes over 511 around the estimate, on both sides of its nearest carry, and in the segment
+that ends at that carry the binary node at 16, 32 to 112 units, each after 6 ns (15 ns for the first) in
+a 2.5 ns window, and steps back to the first code. The loop model's quadratic through the node's
+readings (`node_curve`), less its chord from none to 127 units, gives the stand-in's d1 to d7, the same
+in every segment, because the logic's linear fine code bends the code to the node's shape: without
+them the settling run at tt sat in x8 until its time-out and missed lock_typical (22.995 ps,
+doc/failures.md). The model's side of agreement_pct takes the same readings as its binary node. Every
+frequency the bench reads off the table (the whole top's offset, the preset for 2.875 GHz, the
+transistor ring's offset) includes that bend (`bent_frequency`, `bent_code`; tests/test_loop_table.py).
 
 `code_step` (meas/cycles.py) fits that last step. The count of ring crossings is a line over the window
 before the change, and after it the line at the new frequency (read from 4 ns on) less a first-order
@@ -71,18 +78,23 @@ bench model.
 
 | model input | set from |
 |---|---|
-| fine table of the band | the six-point table moved onto the whole top's frequency, as the settling run takes it: the three lines it crosses as read, the binary node straight with the span read at fine_preset's line, the other lines at the mean of the three |
+| fine table of the band | the six-point table moved onto the whole top's frequency, as the settling run takes it: the three lines it crosses as read, the binary node as read at 0 to 127 units in the segment that ends at the carry (which the model fits by its quadratic), the other lines at the mean of the three |
 | DCO settling | dco_settle_ns as the first-order lag, with no delay |
 | DTC | a straight line of dtc_lsb_ps through the delay read at D_OFF |
 | other bands | the band's table scaled by the band search's five bands at fine 1024 (`fits.band_curve`), read only by the model's set-up |
 | divider delay and high time | nominal 0.6 ns and 4.2 ns, which the placed first edge cancels |
-| detector, noise | no offset and no noise, because the lock error is taken off the transistor errors and the step response is noiseless |
+| detector, noise | no offset and no noise, because the detector's switching point is taken off the transistor errors and the step response is noiseless |
 
 The stand-in's phase jump is not carried over. The model's DCO has none, as in bench model's files, so
 the comparison judges the model that gives the model's figures (doc/failures.md).
 
-`agreement` (meas/cycles.py) takes the settling run's lock error (the mean of its last 40 cycles, the
-detector's balance) off each transistor cycle and compares it with the model's error of the same cycle.
+`agreement` (meas/cycles.py) takes the detector's switching point off each transistor cycle and
+compares it with the model's error of the same cycle. The point is `switching_point` over the settling
+run's last 40 cycles: the middle of the thresholds that leave the fewest of their decisions on the wrong
+side of their errors (switching_point_ps, with the count of those left wrong in switching_wrong). The
+mean of those errors, taken before, sits off the point where the limit cycle is lopsided: at tt with
+the linear fine code it read 1.83 ps against a point of 1.12 ps, the model then turned a cycle before
+the transistor run and agreement_pct read 54.7% (doc/failures.md).
 agreement_pct is the largest absolute difference over the ten cycles, in percent of transistor_step_ps.
 The measured frequency offset is removed where it acts, in the model's table: the table moved onto the
 whole top (standin_shift_mhz) is moved again by transistor_offset_khz, so that the model starts at the
@@ -793,3 +805,33 @@ The same bench at tt alone on an idle 8-core host (`make model-fit`, run model_t
 The noise section and the detector's noise come from `benches/model_noise.py`, run at the band used for
 2.875 GHz and the fine code the band curve gives for it. Without that file the bench writes
 `model_params.partial.json` and fails.
+
+At ss and -40 C the ring's operating point under its `.ic` (o0p at vddh, o0n 0.4 V lower) meets a NaN in
+the bias core, while the plain operating point converges. A ring deck whose operating point fails is
+therefore run once more with a 2 mA, 60 ps kick into o0p in place of the `.ic` (`loop.run_ring`, also
+used by the noise part's ring runs), and the log says so. At ff and 125 C the detector's fine run
+stalled trap in the detector's bias diode; a detector run that stops on a step that is too small is
+run once more with trtol=1 and itl4=200.
+
+## Bandwidth at the segment ends (bandwidth_ends)
+
+`benches/bandwidth_ends.py` runs `build/model/sprigmodel --ends` on the five parameter files of
+`tests/cases/corners` (bench model at tt, ss_hot, ff_cold, ss_hot at -40 C and ff_cold at 125 C, each
+file naming its run), five processes at once, and prints each corner's runs and range. Each file's
+four segment-end words (doc/model.md) put the locked code where the binary node's step is least and
+largest, near 2.8 and near 3.0 GHz. Its figures are the lowest and highest tone-read bandwidth and the
+least phase margin over the twenty runs, each nan when a run is nan; a failed or missing run, or a
+figure missing or garbled in the model's output, fails the bench (tests/test_bandwidth_ends.py). The
+rows bandwidth_ends_low (2 MHz), bandwidth_ends_high (4 MHz) and phase_margin_ends (50 degrees) are the
+project's own, in signoff/sprigclk.toml.
+
+| corner's file | logic of commit 4e2c3c9, GAIN at reset | the same, GAIN from the mean step | this logic |
+|---|---|---|---|
+| tt | 1.55 to 3.53 MHz | 1.93 to 3.97 MHz | see Results |
+| ss_hot | 2.09 to 4.22 MHz | 2.09 to 3.86 MHz | |
+| ff_cold | 1.29 to 2.89 MHz | 1.97 to 4.00 MHz | |
+| ss at -40 C | 2.18 to 3.67 MHz | 2.34 to 3.41 MHz | |
+| ff at 125 C | 1.44 to 2.81 MHz | 2.07 to 3.85 MHz | |
+
+The first two columns are the same bench with the earlier logic and the model's earlier GAIN write (a
+bring-up that set beta from the corner's mean step), built beside this one (model).

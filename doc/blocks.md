@@ -99,6 +99,10 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
   nodes, each a 19 fF MIM off one ring node carrying 128 PMOS gate units; each thermometer line owns a
   node, the binary lines share the last. A thermometer step is therefore the binary node's span plus
   one unit, so no carry steps wider than an LSB.
+- The binary node's step grows as its units go out, because the node's total capacitance falls: from
+  about 0.8 of the segment's mean step at fine[6:0] = 0 to 1.2 near 127. Bench model's tables at five
+  corners scatter by about 0.1 of a step about that shape. The logic's linear fine code takes it out
+  (below).
 - A symmetric ring can rest at its DC point, so a bench starts it with an `.ic` on one stage.
 
 ## Divider
@@ -299,9 +303,35 @@ divider reset comes up to about 1 ns from the reference (0.5 to 1.1 ns with the 
 parameter files). Both are beyond x32's proportional step (about 4.3 MHz), so x32 then runs beta x64
 (the filter's pull input): the phase is caught within a few cycles while the integral removes the
 frequency error at its x32 rate. Each gear of such a start times out after 80 cycles, the integral's
-settling from 15 MHz and one window, so the three gears take at most 2.4 us. A gear that times out
+settling from 15 MHz and one window, so the three gears take at most 2.4 us, and with the step
+measurement's second x8 and its wait (start-up sequencer, below) at most 3.5 us. A gear that times out
 restarts the integral from its running mean over about 32 cycles (the mean gains (I - mean) / 32 a
 cycle), not from the end of a one-sided ramp. Other sequencer starts keep the manual rule's time-outs.
+
+## Linear fine code
+
+The loop filter's integral and output count in linear codes, each worth the mean fine step of a
+segment (a thermometer step over 128). `fine_linear` maps the filter's output y (11.10) to the DCO code
+through a line with eight points a segment: region r, 16 linear codes, spans slope(r) / 4 DCO codes.
+
+| region r | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| slope(r), quarter codes | 80 | 73 | 68 | 64 | 61 | 58 | 55 | 53 |
+| first DCO code of the region | 0 | 20 | 38.25 | 55.25 | 71.25 | 86.5 | 101 | 114.75 |
+
+The slopes sum to 512, so every segment ends on its thermometer step, and no DCO code is skipped. They
+come from `scripts/fine_shape.py`, the mean of the quadratics that the loop model fits to the binary
+node's tables of bench model at tt, ss_hot, ff_cold, ss at -40 C and ff at 125 C
+(`tests/cases/corners`). The fine code on the lines and in STATUS is the rounded DCO code. A preset
+(PRESET, a search's, a hop's or a word write's) is a DCO code and enters the filter through the
+inverse line, so the lines keep it exactly. The loop's gain in Hz a linear code then stays within 0.90
+to 1.06 of the segment's mean step over the tables of tt, ss_hot, ff_cold and ff at 125 C, and 0.90 to
+1.15 over ss at -40 C, whose table is the flattest (scripts/fine_shape.py's fit, not a run).
+
+`tests/rtl/tb_fine_linear.sv` holds the line at known points (P(8) = 10, P(64) = 71.25,
+P(120) = 121.375), against the line in real arithmetic at 20000 random codes within 2^-10, monotone in
+1/32 steps, on the thermometer step at every segment's end, and every DCO code 0 to 2047 back through the
+inverse to itself.
 
 ## DTC code and the gain loop
 
@@ -388,18 +418,19 @@ delays the early edge by G codes, the average word is exact, and the LMS learns 
 does at a fractional word. frac_zero is then withheld from dtc_ctrl. With lms_en clear the modulus
 stays N.
 
-`tests/rtl/tb_dtc_loop.sv` (RTL in a behavioural bang-bang loop: 36.2 kHz fine step, beta 3.75 LSB,
+`tests/rtl/tb_dtc_loop.sv` (RTL in a behavioural bang-bang loop: 36.2 kHz mean fine step with the binary
+node's shape, beta 3.75 LSB,
 ki/beta 1/64, a = 1/2, an ideal DTC of a set step, gaussian detector noise from a fixed seed) gives:
 
 | case | result |
 |---|---|
 | bb against residues, LMS off, G 30% low, 28.75 | covariance of e_k with r of edge k - 1, k - 2, k - 3: +0.000, -0.248, +0.004 |
-| 28 + 2^-10, G from -30% | within 1% after 48128 cycles, final error -0.01% |
-| 28 + 2^-10, G from +30% | within 1% after 47111 cycles, final error -0.07% |
-| 28.75, G from -30% | within 1% after 1504 cycles, final error -0.05% |
-| 28.75, G from +30% | within 1% after 1488 cycles, final error -0.01% |
-| 28 + 2^-10, G from -30%, in lock (probe gear) | within 1% after 119 cycles, final error +0.02% |
-| 28 + 2^-10, G from +30%, in lock (probe gear) | within 1% after 102 cycles, final error -0.17% |
+| 28 + 2^-10, G from -30% | within 1% after 48128 cycles, final error +0.03% |
+| 28 + 2^-10, G from +30% | within 1% after 47109 cycles, final error -0.04% |
+| 28.75, G from -30% | within 1% after 1485 cycles, final error -0.17% |
+| 28.75, G from +30% | within 1% after 1549 cycles, final error -0.18% |
+| 28 + 2^-10, G from -30%, in lock (probe gear) | within 1% after 163 cycles, final error +0.04% |
+| 28 + 2^-10, G from +30%, in lock (probe gear) | within 1% after 102 cycles, final error -0.08% |
 | 28.0, 20 MHz/ms drift for 0.4 ms, LMS on | G unchanged, with frac_zero and with the freeze lifted |
 | true G 290 or 58 | G held at 250.0 or 64.0, d_sat set |
 
@@ -417,29 +448,38 @@ dithered cycles (about 8200 logic cycles) it sums e x, leaving out cycles whose 
 For a gaussian time error of rms sigma_0 at the detector, m = erf(a) with a = LSB_t / (sqrt(2) sigma_0),
 while the loop's small-signal gain with the dither present is K_bb = c / LSB_t, c = (2/sqrt(pi)) a
 (3/4 + exp(-a^2)/4). A 17-point table maps m to c (c/m is 1.00 at small m and 1.08 at m = 0.75).
-Because G = T_dco / LSB_t, K_bb T_dco = c G, and the DTC's step cancels. The new gain is the mean of
-the old and 64 KT / (c G), where KT = 94.0 is the K_bb T_dco that gives f_u = K_bb T_dco beta Delta_f /
-(2 pi) = 2.03 MHz at beta = 3.75 LSB and the 36.2 kHz fine step of the first ring at typical. A value above 255, below 16,
-or m <= 0 (no correlation, or cal_en without dither_en) holds the gain at the limit and sets cal_range
-until a later window falls in range.
+Because G = T_dco / LSB_t, K_bb T_dco = c G, and the DTC's step cancels. The fine step Delta_f comes
+from the start-up sequencer's measurement: n, the linear codes that 1/32 of a word spans (word_codes),
+is 3.125 MHz over Delta_f. The new gain is the mean of the old and 64 KT n / (n_0 c G), where
+n_0 = 86.3 codes (1381 in 1/16 codes, word_codes' reset value) is n at 36.2 kHz and KT = 94.0 is the
+K_bb T_dco that gives f_u = K_bb T_dco beta Delta_f / (2 pi) = 2.03 MHz at beta = 3.75 LSB and 36.2 kHz.
+The product n Delta_f is 3.125 MHz whatever the step, so f_u no longer follows it. A value above 255,
+below 16, or m <= 0 (no correlation, or cal_en without dither_en) holds the gain at the limit and sets
+cal_range until a later window falls in range.
 
-Two errors remain. The fine step's own spread over the corners (about +-10%) is not measured and passes
-to f_u almost in full. G's error passes in full, so G must be learnt at every word: at an integer word
-the edge pairs above give the LMS a DCO period to compare with the DTC, which a reset value of G at the
-middle of the corners' range could not (the DTC's step moves about 2x over them, so such a value is
-still about 40% off at the extremes). T_dco cancels exactly. The model prints the worst bandwidth over integer and fractional words (28.0, 29.0 and
-30.0 among them).
+The mean fine step moves from 27 to 49 kHz over the corners and the bands near 2.8 and 3.0 GHz (bench
+model's tables at five corners: about 1.5x from the load resistance and the capacitors' corners, and
+the square of the frequency), and the binary node's step a further 0.8 to 1.2 of the mean within a
+segment. The linear fine code takes out the second and n the first. What is left is the scatter of the
+node's shape about the linear code's (0.90 to 1.15 of the mean step) and the measurement's own error,
+which the cases of tests/rtl/tb_sprig_core.sv put within 4% (start-up sequencer, below). G's error passes in full, so G must be learnt at
+every word: at an integer word the edge pairs above give the LMS a DCO period to compare with the DTC,
+which a reset value of G at the middle of the corners' range could not (the DTC's step moves about 2x
+over them, so such a value is still about 40% off at the extremes). T_dco cancels exactly. The model
+prints the worst bandwidth over integer and fractional words (28.0, 29.0 and 30.0 among them) and over
+words whose code sits at either end of a segment near 2.8 and 3.0 GHz.
 
 From `tests/rtl/tb_dtc_loop.sv` at 28.75 with the LMS running from G = 150.0 (K_bb measured as the
-mean over the run of the detector's slope, 2 pdf(time error), given its noise):
+mean over the run of the detector's slope, 2 pdf(time error), given its noise). The bench has no
+sequencer, so word_codes stays at its reset value, and a step 10% large passes in full:
 
 | detector noise | DTC step | G (true) | gain | sigma_t | K_bb x beta_eff / target |
 |---|---|---|---|---|---|
-| 3 ps | 2.32 ps | 150.2 (149.9) | 70 | 3.47 ps | 0.963 |
-| 2 ps | 1.75 ps | 198.8 (198.8) | 49 | 2.38 ps | 0.957 |
-| 6 ps | 3.5 ps | 99.2 (99.4) | 146 | 6.74 ps | 1.023 |
-| 3 ps, fine step +10% | 2.32 ps | 150.2 (149.9) | 74 | 3.50 ps | 1.047 |
-| 40 ps | 2.32 ps | 149.4 (149.9) | 254 | 40.8 ps | 0.288, cal_range set |
+| 3 ps | 2.32 ps | 150.6 (149.9) | 72 | 3.48 ps | 0.969 |
+| 2 ps | 1.75 ps | 199.0 (198.8) | 51 | 2.37 ps | 0.986 |
+| 6 ps | 3.5 ps | 99.6 (99.4) | 144 | 6.70 ps | 0.983 |
+| 3 ps, fine step +10% | 2.32 ps | 150.1 (149.9) | 72 | 3.49 ps | 1.077 |
+| 40 ps | 2.32 ps | 153.1 (149.9) | 254 | 40.9 ps | 0.287, cal_range set |
 
 ## Register map
 
@@ -450,11 +490,11 @@ the same name.
 |---|---|---|---|
 | 0x00 | CTRL | rw | [0] run, [1] manual (no search, start at PRESET, no divider reset), [3:2] gear_start (0 x1, 1 x8, 2 x32), [4] lms_en, [5] cal_en, [6] dither_en, [7] lol_en |
 | 0x04 | FCW | rw | [20:0] word, 5.16 (28.0 = 0x1C0000) |
-| 0x08 | GAIN | rw | [7:0] beta (1/8 LSB), [15:8] ki (2^-10 LSB), [17:16] a_sh |
+| 0x08 | GAIN | rw | [7:0] beta (1/8 of a linear code), [15:8] ki (2^-10 of a linear code), [17:16] a_sh |
 | 0x0C | LMS | rw | [3:0] mu, [27:16] G (a write loads G; a read returns the value written, the live G is in STATUS2) |
 | 0x10 | PRESET | rw | [5:0] band, [26:16] fine |
 | 0x14 | STATUS | ro | [0] lock, [4:1] state, [10:5] band, [21:11] fine, [23:22] gear (0 x1, 1 x8, 2 x32, 3 x2), [24] no_band, [25] d_sat, [26] cal_range, [27] gear_timeout, [28] lol_seen, [29] fail |
-| 0x18 | STATUS2 | ro | [11:0] G, [23:16] gain |
+| 0x18 | STATUS2 | ro | [11:0] G, [23:16] gain, [31:24] word_codes in whole codes (the linear codes 1/32 of a word spans, 3.125 MHz over the mean fine step) |
 | 0x1C | COUNT | ro | [15:0] the last ck8 count of the band search |
 
 Reset values with the default parameters: CTRL 0x01, FCW 0x1CC000, GAIN 0x13C1E, LMS 0x0B8D_0003,
@@ -505,7 +545,7 @@ counter's wrap, and a stopped ck8.
 | 3 | verify | 64-cycle counts at the predicted band, one move | at a band whose fine range holds the word |
 | 4 | fine preset | fine from the last count | at once, or to fail with no_band |
 | 5 | divider reset | div_rst high 4 cycles, filter loaded with the preset | released on a clk edge |
-| 6 | acquisition | gears x32, x8 and (after the sequencer's own start) x2 | gear x1 |
+| 6 | acquisition | gears x32, x8 and (after the sequencer's own start) x2; after a search, a word write or a loss of lock x32 and x8 at the word moved by 1/32 first | gear x1 |
 | 7 | tracking | gear x1, lock test | 1 us balanced, or a rail |
 | 8 | locked | lock high, loss-of-lock test and slip check | loss, slip, rail, word write |
 | 9 | fail | filter held, accumulator cleared, fail high | run low or a word write |
@@ -547,6 +587,27 @@ no_band is set and the sequencer fails.
 acquisition. The accumulator's first edge and the filter's load are that same edge, so the first divided
 edge comes a fixed time after a known reference edge (the divider's own fixed count of DCO cycles after
 the release), whatever phase the search left the divider in.
+
+**Step measurement.** The loop's gain in Hz follows the fine step, so an acquisition after a search, a
+word write, a slip or a loss of lock measures it. The word given to the accumulator is moved by 1/32
+(3.125 MHz) towards the band's midrange (up when the preset is below fine 1024, and always away from
+28.0 and 30.0), and the preset by fine_per_word / 32 codes with it. x32 and x8 run there. When x8
+passes, the integral's mean over the passing window is kept, and x8 runs on until the accumulator has
+taken the moved word 32 times over (at most 31 cycles more), so that the residue is the word's own again
+(0 at an integer word, where the DTC no longer follows it). The word then returns, the integral moves by
+fine_per_word / 32 codes, and x8 and x2 run at the word as after any start. word_codes (1/16 codes)
+becomes the difference of the x8 mean and the x2 pass's mean in linear codes, 3.125 MHz over the mean
+fine step, if it lies within half and twice its reset value 1381 (36.2 kHz); otherwise, or in a manual
+start or after a hop, it keeps its last value. A gear that times out hands on its running mean as
+usual, which the measurement takes too. The x8 mean carries a few codes of that gear's ripple, so the
+measurement is good to about 4%; it adds one x8 window and up to 31 cycles to a start.
+
+| case (tests/rtl/tb_sprig_core.sv, 28.75) | word_codes / 16 | 3.125 MHz over the mean step |
+|---|---|---|
+| mean step 27 kHz, TUNE for 27 kHz | 112.69 | 115.74 |
+| mean step 36 kHz, TUNE for 36 kHz | 89.88 | 86.81 |
+| mean step 49 kHz, TUNE for 49 kHz | 64.44 | 63.78 |
+| mean step 49 kHz, TUNE for 36 kHz | 63.56 | 63.78 |
 
 **Lock.** In tracking, the signs are taken in blocks of 25 cycles, and after each block the last four
 (1 us) are judged. Lock is set when |sum e| <= 48 over them and none held a run of 48 equal signs. In the

@@ -377,6 +377,20 @@ were retired with the two-run form; the table is kept as the record of the swap.
   the first active cycle, then x8. Open: pending `lock_typical`.
 
 ## Gear rule and the two-run loop bench
+- **The settling run at tt missed lock_typical once the fine code was linear** (22.995 ps, x8 timed
+  out, `signoff sim signoff/sprigclk.toml loop --corner tt`; 5.35 ps with the logic of commit 4e2c3c9 on
+  the same bench). Cause: the oscillator stand-in ran straight through each segment, so the logic's bend
+  for the binary node made its gain 1.25 to 0.83 across a segment and the x8 limit cycle lopsided.
+  Fix: the fine table reads the node in one segment and the stand-in carries its bend off the straight
+  line; 5.61 ps, x1 from cycle 79.
+- **agreement_pct at tt 36.9%, then 54.7%, once the fine code was linear** (same bench). Causes: the
+  bench still read the table's frequency at the preset and at the transistor run's start as straight,
+  so the model started 0.3 MHz off the transistor ring; with that mended the two agreed within 0.6 ps
+  over six cycles, but the transistor run's error at cycle 5 sat 0.39 ps above the settling run's mean
+  error and the model's 0.21 ps below it, so the model turned a cycle early. The mean of a lopsided limit
+  cycle is not where the detector turns (1.83 ps against 1.12 ps at tt). Fix: every table reading
+  includes the node's bend, and the errors are taken from the detector's switching point in the settling
+  run. On the same runs: tt 5.99%, ff_cold 7.00% (7.06% from the mean), ss_hot 89.3% (90.9%).
 - **The gear rule's settled test measured the loop's delay** (review L1): ">= 8 sign changes in 32" held
   the x32 gear for two windows on transistors. Fix: the mean of e over the whole limit cycles between a
   window's first and fifth sign change (or to the window's 64th cycle), a shift when |mean| <= g_next /
@@ -494,7 +508,41 @@ were retired with the two-run form; the table is kept as the record of the swap.
   bit i of the status bus 0.1 + 0.02 i ns of delay; a two-flop per-bit crossing then tears in every
   pclk rate (fine read as 512 with band 39, and so on) while apb_regs does not.
 
+- **The bandwidth left 2 to 4 MHz as the DCO's fine step moved** (bench bandwidth_ends on bench
+  model's files at tt, ss_hot, ff_cold, ss at -40 C and ff at 125 C, segment-end words near 2.8 and
+  3.0 GHz, logic of commit 4e2c3c9, model): 1.29 to 4.22 MHz with GAIN at its reset, 1.93 to 4.00 MHz
+  with GAIN's beta written from the corner's mean step as the model then did. Cause: the calibration
+  normalised the detector's gain alone, for one step of 36.2 kHz, while the mean step runs from 27 to
+  49 kHz over the corners and bands and the binary node's step from 0.8 to 1.2 of it within a segment.
+  The block contract's "about +-10%" was never measured, and the model's six words never put the code
+  at a segment's end. Fix: the filter counts in linear codes that fine_linear bends to the node's
+  shape, and each sequencer's start measures the linear codes 1/32 of a word spans, by which the
+  calibration scales its target; the model leaves GAIN at its reset. 2.38 to 3.10 MHz, margin 68.1 degrees
+  or more (bench bandwidth_ends, model).
+- **Open: near an integer word a reference tone meets a notch from the DTC gain loop** (model, tt file,
+  29.981774, segment end near 3.0 GHz): |H| 0.704 at 1.774 MHz against 0.866 from the clocked linear
+  loop, so the tone-read bandwidth is 1.76 MHz against 2.50 (and 1.67 MHz with the earlier logic). The
+  residue wraps every 55 cycles (1.82 MHz), inside the band; with the LMS held during the tones the same
+  tone reads 0.812 and the bandwidth 2.38 MHz, and with the calibration held instead it stays 1.86 MHz.
+  Each wrap moves G by up to about a code in the mu gear, so a tone that beats slowly with the wrap rate
+  modulates G and with it the wrap's step. Not mended: the gain loop's rate near an integer word is
+  outside the fine step's repair. The segment-end words are kept 0.06 or more from an integer, and the
+  case stands in signoff/pending.
+
 ## Sequencer, counter and core top (RTL)
+- **The probe gear never ran after the step measurement** (tests/rtl/tb_sprig_core.sv, 29.0 with the
+  LMS on: no edge pair in 8000 locked cycles, G 4% low). Cause: the accumulator kept the residue that
+  the moved word left, so at the integer word the nudged edges carried into the same modulus. Fix: the
+  word returns only after a whole number of 32 moved edges, where the residue is the word's own.
+- **The step measurement was never taken at the corners** (model, ff_cold file: word_codes stayed at
+  its reset, bandwidth 1.68 to 2.86 MHz). Cause: it required both x2 windows to pass, and at the moved
+  word, with G still being learnt, x2 timed out. Fix: a timed-out gear's running mean serves as well;
+  the range check (half to twice the reset value) remains.
+- **The rail-in-tracking case above band 30's top missed its hop** (tests/rtl/tb_sprig_core.sv, once its
+  DCO took the binary node's shape). Cause: above the top the slipping loop leaves x8 for x1 wherever
+  the window's mean sits, up to 100 codes under the rail, and x1 slips without reaching it; 8 of 9
+  starting codes from 1960 to 2040 missed with the logic and DCO of commit 4e2c3c9 too, so the old pass
+  was the slip's phase. Open: the top case is a listed miss of the bench.
 - **The band search hung in its first window.** Cause: the counter's start was gated by the nearest-of-
   three candidate test, whose reset values (band 0, the band below) said "no candidate", so the search
   waited for a window that never started. Fix: the candidate test gates only the nearest-of-three state.
@@ -677,9 +725,17 @@ were retired with the two-run form; the table is kept as the record of the swap.
 - **Open: the wrap gear's first wrap at 28 + 1/64 removes 0.78 of a 20% high G error** (tt file, noise
   off, tests/model/test_loop.cpp), above the 0.75 its test allows, and 0.58 of a 20% low one. The gear's
   constants were fitted to runs at 28 + 2^-10, where the probe gear now runs instead. The case stays in
-  the test as a listed miss.
+  the test as a listed miss. Since the step measurement both cases miss: its acquisition at the moved,
+  fractional word learns G before lock (within 2% at lock from 20% either way), so the test's premise of
+  a G 20% off at the first wrap no longer holds.
 
 ## Loop model
+- **Bench model ran at neither crossing of the bandwidth fault** (ss at -40 C, ff at 125 C). Causes and
+  fixes: at ss and -40 C the ring's `.ic` sent the bias core's operating point to NaN, so the ring now
+  starts by a 120 fC kick where the `.ic` fails; the divider's 762 ps there is two periods at
+  2.875 GHz but one at 2.5 GHz, so the whole cycles of the two readings may now differ by one
+  (meas/fits.py, with its test); at ff and 125 C the detector's fine run stalled trap at 81 ns in its
+  bias diode, so a stalled run is taken again with trtol=1 and itl4=200.
 - **A manual start sat 1.5 ns off and one word never settled in x1** (model, first landing's logic).
   Cause: the ring started at the codes on the core's lines before the register writes had reached
   them, so it ran at band 0 through reset. Fix: the ring starts on the first reference cycle, at the

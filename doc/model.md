@@ -17,6 +17,8 @@ build/model/sprigmodel --step WORD BAND FINE G STEP_PS CYCLES [--gains BETA KI A
 build/model/sprigmodel --locked-only [--l1mhz DBC] [--no-cal] PARAMS.json
                                                    the locked runs alone, at another DCO noise
                                                    level or without the loop-gain calibration
+build/model/sprigmodel --ends PARAMS.json          bandwidth and margin at the segment-end words
+                                                   alone (bench bandwidth_ends)
 build/model/sprigmodel --sources PARAMS.json       output phase noise at 28.75 by source
 ```
 
@@ -72,7 +74,8 @@ frequency at the code's lines with no unit in and f_measured the same at `lines_
 older `bin_hz` (seven weights, one a bit) is still read as a sum of bits. Other bands take
 `band_f0_hz` and the steps of the nearest listed band, scaled by the square of the ratio of the bands'
 mid frequencies. A run can be unquantised: the DCO then
-follows the filter's y with its ten fractional bits, straight between the codes on either side.
+follows the filter's output mapped by fine_linear (`code`, with its ten fractional bits), straight between
+the codes on either side.
 
 Without a sequencer in the core (the first logic landing), every run starts at its word's presets in
 the x8 gear, with the first divided edge placed on a reference edge, G is written from the DTC table's
@@ -82,10 +85,14 @@ taken once the lock flag rises.
 
 ## Gains
 
-beta is set from the corner's own mean fine step of the band used: the proportional kick
-df_p = 2 pi sigma_t f f_u / sqrt(2/pi) for sigma_t = 3 ps and f_u = 2.03 MHz, beta = df_p / step in
-1/8 LSB, ki = beta / 64 in 2^-10 LSB units, a = 1/2. The loop-gain calibration then scales both, and
-the figures use beta and ki as STATUS2's gain leaves them.
+A run from reset leaves GAIN at its reset value (beta 3.75 linear codes, ki/beta 1/64, a = 1/2): the
+sequencer measures the fine step and the loop-gain calibration scales beta and ki by it and by the
+detector's gain, and the figures use beta and ki as STATUS2's gain leaves them. TUNE is written as the
+bring-up code writes it, from the corner's band spacing and mean step at the word's band. A manual
+start (`--step`, and a core without the sequencer) has no measurement, so its beta comes from the
+corner's own mean fine step of the band used: the proportional kick df_p = 2 pi sigma_t f f_u /
+sqrt(2/pi) for sigma_t = 3 ps and f_u = 2.03 MHz, beta = df_p / step in 1/8 of a linear code,
+ki = beta / 64 in 2^-10 units.
 
 ## Figures
 
@@ -100,7 +107,7 @@ the figures use beta and ki as STATUS2's gain leaves them.
 | relock_us | locked, then a disturbance that reaches the logic only through the detector: the time from lol_seen's rise until lock returns, the worst of eight divider phases at 28 + 2^-10, 28.75 and 29 + 63/64 for each of two disturbances. One is a DCO step of 1.5 band steps (the spacing of the locked band and the next at fine 1024), down when the locked fine code is below 1024 and up otherwise, so that the code the loop needs lies past the nearer rail. The other moves every later reference edge half a period late |
 | relock_from_disturbance_us | the same runs, from the disturbance until lock returns |
 | relock_write_us, unlock_us | locked at 28.75, a write of 28.85: the time from the write until lock returns, and until it falls (which must be within 1 us); the worst of eight phases |
-| bandwidth_mhz | closed-loop -3 dB bandwidth, reference to output phase, measured in the event-driven loop with a reference tone (below); the word farthest from 3 MHz, nan if a word was not measured |
+| bandwidth_mhz | closed-loop -3 dB bandwidth, reference to output phase, measured in the event-driven loop with a reference tone (below); the word farthest from 3 MHz over the loop words and the four segment-end words, nan if a word was not measured |
 | bandwidth_linear_mhz | the same from the clocked linearised loop at the detector's gain, the calibration's gain and the tuning's step measured while the tones ran (below); the word farthest from 3 MHz |
 | bandwidth_agreement | the largest of abs(measured / linear - 1) over the words |
 | phase_margin_deg | the least margin of that clocked linearised loop over the words; nan unless every word's measured and linear bandwidths agree within 15% |
@@ -116,6 +123,16 @@ the figures use beta and ki as STATUS2's gain leaves them.
 
 The loop words are 28.0, 28 + 2^-10, 28.75, 29.0, 29.75 and 30.0. The spur words are 28 + 2^-10,
 28 + 1/64, 28.25, 28.5, 29.75 and 29 + 63/64.
+
+The segment-end words put the locked DCO code at code 4 of a segment (the binary node full, its
+smallest step) and at code 123 (nearly empty, its largest), near 2.8 and near 3.0 GHz: in the band that
+a cold start at 28.0 (or 30.0) locks in, or the nearest band that has one, the nearest such code whose
+word lies in 28.0 to 30.0 and at least 0.06 from an integer. A run that locks in another band is taken
+once more at that band's end word, and each run prints where its code sat (within 12 codes of the end,
+or a note). Nearer an integer the residue wraps at 6 MHz or less, among the tones, and the DTC gain
+loop's answer to a tone near that rate cuts a notch into the measured response (doc/failures.md).
+bandwidth_mhz and phase_margin_deg take these runs beside the loop words; `--ends` runs them alone and
+prints bandwidth_low_mhz, bandwidth_high_mhz and phase_margin_deg over the four.
 
 The linearised loop has the detector K_bb, the filter (beta + ki / (s T)) / (1 + s / w_p) with
 w_p = -ln(1 - a) f_ref (no pole for plain PI), the DCO K_dco / s on the edge time, and a delay of
@@ -141,8 +158,9 @@ the pole a z^-1 / (1 - (1 - a) z^-1) as the filter's register takes it, and the 
 period from the old code until the new one takes over, delay - T/2 after the edge. Its detector gain
 is the sign's tone over the time error's tone at the detector, averaged over the five tones (0.96 to
 0.99 of sqrt(2/pi) / sigma_t). Its loop gain is the calibration's, read after each tone and averaged,
-because the calibration moves beta by up to 15% between reads. Its DCO gain is the locked band's fine
-step weighted by the time the code spent at each code during the record. sigma_df and the sdf_growth
+because the calibration moves beta by up to 15% between reads. Its DCO gain is the slope of the code's
+frequency against the filter's linear output y over the record (least squares), so fine_linear's map
+and the binary node's steps where the loop sat are both in it. sigma_df and the sdf_growth
 rows keep the continuous-time loop above, whose integral to 8 f_ref the technique asks for. On the
 schematic's parameter files (seed 1, commit 84797bd) measured and linear agree within 10.2, 9.3 and
 10.1% at tt, ss_hot and ff_cold, the measured figure lower at most words:
@@ -299,8 +317,10 @@ nan seconds is refused. A quarter-period reference jump must move the detector's
 and after a half-period jump lol_seen must rise within 400 cycles and lock return within 1000 more.
 From G written 20% high or low at 28 + 2^-10 (tt file, noise off) the probe gear must remove 0.85 to
 1.15 of the error within 1300 cycles of lock, without a loss of lock. At 28 + 1/64, where the wrap gear
-runs, its first wrap must remove 0.3 to 0.75 of the same errors. From 20% high it removes 0.78, so that
-case is a listed miss: the test prints MISS and counts it in `listed misses`, and it does not fail.
+runs, its first wrap must remove 0.3 to 0.75 of the same errors. Both cases are listed misses: the
+acquisition at the word moved by 1/32 (the step measurement) learns G before lock, so G is within 2% of
+its aim at lock (3089 and 3039 against 3034) and the share its first wrap removes (0.93 and 1.31) is a
+ratio of small errors. The test prints MISS and counts it in `listed misses`, and it does not fail.
 `tests/model/run.sh` checks that the command and the logic bench fail on bad files (the command with
 the message expected), that it prints every figure of bench model, and that `--trace` at 28.0 and
 28.25 holds the same time error under the same bounds
