@@ -786,14 +786,6 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
     margin.push_back(j.apart <= 0.15 ? -j.margin : NaN);
   }
 
-  // the bandwidth and margin also at words whose code sits at either end of a segment
-  for (const Locked& l : end_runs(params, tuning, seed)) {
-    Judged j = judge(params, l, "segment end: ");
-    bandwidth.push_back(j.bandwidth);
-    bandwidth_linear.push_back(j.linear);
-    agreement.push_back(j.apart);
-    margin.push_back(j.apart <= 0.15 ? -j.margin : NaN);
-  }
 
   const Locked& nominal = runs[2];
   LinearLoop pole = linear_for(params, nominal), plain = pole;

@@ -466,8 +466,8 @@ which the cases of tests/rtl/tb_sprig_core.sv put within 4% (start-up sequencer,
 every word: at an integer word the edge pairs above give the LMS a DCO period to compare with the DTC,
 which a reset value of G at the middle of the corners' range could not (the DTC's step moves about 2x
 over them, so such a value is still about 40% off at the extremes). T_dco cancels exactly. The model
-prints the worst bandwidth over integer and fractional words (28.0, 29.0 and 30.0 among them) and over
-words whose code sits at either end of a segment near 2.8 and 3.0 GHz.
+prints the worst bandwidth over integer and fractional words (28.0, 29.0 and 30.0 among them), and
+bench bandwidth_ends over words whose code sits at either end of a segment near 2.8 and 3.0 GHz.
 
 From `tests/rtl/tb_dtc_loop.sv` at 28.75 with the LMS running from G = 150.0 (K_bb measured as the
 mean over the run of the detector's slope, 2 pdf(time error), given its noise). The bench has no

@@ -107,7 +107,7 @@ ki = beta / 64 in 2^-10 units.
 | relock_us | locked, then a disturbance that reaches the logic only through the detector: the time from lol_seen's rise until lock returns, the worst of eight divider phases at 28 + 2^-10, 28.75 and 29 + 63/64 for each of two disturbances. One is a DCO step of 1.5 band steps (the spacing of the locked band and the next at fine 1024), down when the locked fine code is below 1024 and up otherwise, so that the code the loop needs lies past the nearer rail. The other moves every later reference edge half a period late |
 | relock_from_disturbance_us | the same runs, from the disturbance until lock returns |
 | relock_write_us, unlock_us | locked at 28.75, a write of 28.85: the time from the write until lock returns, and until it falls (which must be within 1 us); the worst of eight phases |
-| bandwidth_mhz | closed-loop -3 dB bandwidth, reference to output phase, measured in the event-driven loop with a reference tone (below); the word farthest from 3 MHz over the loop words and the four segment-end words, nan if a word was not measured |
+| bandwidth_mhz | closed-loop -3 dB bandwidth, reference to output phase, measured in the event-driven loop with a reference tone (below); the word farthest from 3 MHz, nan if a word was not measured |
 | bandwidth_linear_mhz | the same from the clocked linearised loop at the detector's gain, the calibration's gain and the tuning's step measured while the tones ran (below); the word farthest from 3 MHz |
 | bandwidth_agreement | the largest of abs(measured / linear - 1) over the words |
 | phase_margin_deg | the least margin of that clocked linearised loop over the words; nan unless every word's measured and linear bandwidths agree within 15% |
@@ -131,8 +131,9 @@ word lies in 28.0 to 30.0 and at least 0.06 from an integer. A run that locks in
 once more at that band's end word, and each run prints where its code sat (within 12 codes of the end,
 or a note). Nearer an integer the residue wraps at 6 MHz or less, among the tones, and the DTC gain
 loop's answer to a tone near that rate cuts a notch into the measured response (doc/failures.md).
-bandwidth_mhz and phase_margin_deg take these runs beside the loop words; `--ends` runs them alone and
-prints bandwidth_low_mhz, bandwidth_high_mhz and phase_margin_deg over the four.
+`--ends` runs them and prints bandwidth_low_mhz, bandwidth_high_mhz and phase_margin_deg over the four;
+bench bandwidth_ends runs it on the five corners' files (doc/benches.md). They stay out of bench model's
+own figures, which would then take about 30 minutes at ss_hot, the limit of a bench.
 
 The linearised loop has the detector K_bb, the filter (beta + ki / (s T)) / (1 + s / w_p) with
 w_p = -ln(1 - a) f_ref (no pole for plain PI), the DCO K_dco / s on the edge time, and a delay of
