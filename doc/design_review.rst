@@ -347,4 +347,4 @@ at commit 84797bd, unless a run is named.
      - high
      - Linear fine code; the step measured at each start scales the calibration's target.
      - bench bandwidth_ends
-     - Done: 2.38 to 3.10 MHz at five corners' segment ends (model).
+     - Done: 2.29 to 3.02 MHz at five corners' segment ends (model).

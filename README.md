@@ -5,9 +5,10 @@ a fractional-N bang-bang digital PLL from a 100 MHz reference. A four-stage HBT 
 MIM bands and an 11-bit attenuated fine bank gives eight phases 45 degrees apart through CML buffers;
 a CML/TSPC 2/3-chain divider swings between 28 and 30 under a first-order accumulator; a DTC cancels
 the fractional phase before a CML bang-bang detector. The logic is synthesisable SystemVerilog: the
-loop filter (proportional-integral with one extra pole and acquisition gears), the accumulator, the DTC
-code with its LMS gain loop and loop-gain calibration, a start-up sequencer with a frequency-counter
-band search, lock and loss-of-lock detection, and an APB register block. It is co-simulated with the
+loop filter (proportional-integral with one extra pole and acquisition gears) working in linear fine
+codes that are bent to the binary node's steps, the accumulator, the DTC code with its LMS gain loop,
+a loop-gain calibration scaled by the fine step that each start measures, a start-up sequencer with a
+frequency-counter band search, lock and loss-of-lock detection, and an APB register block. It is co-simulated with the
 transistors in ngspice, and a C++ event-driven loop model runs around the Verilated logic. Its technique: the DCO fine step is chosen
 by quantisation theory, at or below the locked loop's rms frequency deviation.
 
@@ -48,20 +49,21 @@ the settling run. doc/benches.md describes the stand-ins.
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 5.35 ps (settled from cycle 18) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), stand-ins (DCO fitted to the ring with every top load and moved onto the whole top's frequency, divider on it, fixed buffers), RTL co-simulated | CI's `signoff run` on a clean clone of aa2f519, bench loop at tt |
-| the same at ss_hot and ff_cold (`lock`) | ss_hot 9.36 ps (settled from cycle 85), ff_cold 5.41 ps (from cycle 23) | 15 ps | as above | CI's `signoff run` on a clean clone of aa2f519, bench loop |
-| transistor run at tt, ss_hot and ff_cold: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 at each corner over 10 cycles | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run` on a clean clone of 9187b08, bench loop |
-| model against the transistor run (`model_agreement`) | 8.92% at tt, 14.90% at ff_cold; 90.54% at ss_hot (missed: the model's step start acts on a decision from before its placed edge, doc/benches.md) | 20% | model on the bench's own parameter file against the schematic | CI's `signoff run` on a clean clone of 9187b08, bench loop |
+| settling run at tt: peak phase error, last 40 cycles (`lock_typical`, `lock`) | 5.49 ps (settled from cycle 18) | 15 ps | schematic (DTC, detector with its edge flags, receiver, bias), stand-ins (DCO fitted to the ring with every top load, its binary node's bend included, and moved onto the whole top's frequency, divider on it, fixed buffers), RTL co-simulated | CI's `signoff run` on a clean clone of f9e7aba, bench loop at tt |
+| the same at ss_hot and ff_cold (`lock`) | ss_hot 7.45 ps (settled from cycle 7), ff_cold 3.71 ps (from cycle 22) | 15 ps | as above | CI's `signoff run` on a clean clone of f9e7aba, bench loop |
+| transistor run at tt, ss_hot and ff_cold: divider periods off their modulus, corrections of the wrong sign (`lock_count`, `lock_sign`) | 0, 0 at each corner over 10 cycles | 0, 0 | schematic, every block, RTL co-simulated | CI's `signoff run` on a clean clone of f9e7aba, bench loop |
+| model against the transistor run (`model_agreement`) | 5.99% at tt, 7.00% at ff_cold; 89.33% at ss_hot (missed: the model's step start acts on a decision from before its placed edge, doc/benches.md) | 20% | model on the bench's own parameter file against the schematic | CI's `signoff run` on a clean clone of f9e7aba, bench loop |
 | analog power at tt (`power`) | 38.06 mW (DCO 12.79, phase buffers 12.80, divider 6.21, divider buffers 2.51, detector 1.87, bias 1.76) | 45 mW | schematic | CI's `signoff run` on a clean clone of 9187b08, bench power |
 | adjacent phase spacing (`phase_spacing_corners`, `phase_spacing`) | 0.026, 0.028, 0.022 ps at tt, ss_hot, ff_cold; 2.65 to 4.78 ps over 20 mismatch samples at tt (missed in 4) | 4 ps | schematic | CI's `signoff run` on a clean clone of 9187b08, bench phases |
 | divider modulus timing and reset (`div_timing`, `div_reset`) | 0 and 0 at every corner | 0, 0 | schematic | CI's `signoff run` on a clean clone of 9187b08, bench div_timing |
 | crossings (ss -40 C, ff 125 C at low and high supplies, tt with wcs and bcs passives) | every block within its figures in 42 runs | | schematic | `make crossings` at commit 56c73e2, doc/crossings.md |
 | loop bench presets at tt | band 34, fine 1304, mean fine step 36.1 kHz, DCO settling 0.94 ns, phase jump -22.6 fs a code, DTC LSB 1.881 ps; the fitted table 0.69 codes above the whole top (16.96 at ss_hot, -12.17 at ff_cold), moved onto it (doc/benches.md) | | schematic | `signoff sim signoff/sprigclk.toml loop --corner tt` at commit 3a85ee3 |
-| gear rule in closed loop (review L1, P1, P2, Q1) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-15 MHz, two words) reach x1 and stay within 15 ps from cycle 109 at the latest, 2.9 ps over their last 40 cycles; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
-| cold start and loss of lock (review R2, R9, S1, S4, M1, Q2) | 4 words from 28.0 to 30.0 at 8 divider phases lock 4.15 to 5.35 us after run, 24 words across bands 31 to 34 3.90 to 5.39 us; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a rail reached in tracking hops the right way, one passed in x32 does not; after a half-period reference jump the divider reset is released by a reference edge and lock returns 238 cycles after lol_seen | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz fine step) | `make test` (tests/rtl/tb_sprig_core.sv, commit 35ca16c) |
-| logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 29 checks: cold start at four words from 28.0 to 30.0 at four phases (4.01 to 5.33 us, search 1.28 us), relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | `make logic` at commit 35ca16c |
-| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.461, 0.419, 0.476 (largest step 46.0, 49.6, 39.0 kHz); quant_ratio 1.011, 1.015, 1.007; sdf_growth_pi 2.67, 2.66, 2.75 (missed; a / b 1.24, 1.27, 1.08); sdf_growth_pole 1.013, 1.013, 1.014; coldstart 5.85, 6.96, 6.41 us (medians 4.57, 5.51, 5.24 us); relock 4.10, 3.98, 3.36 us; bandwidth 2.06, 2.53, 3.71 MHz (each the word farthest from 3 MHz; the words spread over about 1.5x, doc/failures.md); phase margin 67.5, 67.7, 66.8 degrees; jitter 3.14, 3.55, 2.39 ps (an estimate from .noise and the ring's ISF); spur -55.2, -56.3, -56.7 dBc | rows of the specification | the model on the parameters bench model measured at that corner (schematic) | CI's `signoff run` on a clean clone of aa2f519, bench model |
-| DTC gain G at lock (review M14, Q3; plan budget 100 us) | within 2% of its final value 0.15, 9.35 and 8.2 us after lock, worst of the six spur words from reset (G reset 2957 at 28.75, scaled with 1/FCW; wrap gear, and the probe gear within 2^-8 of an integer word); detector time error over the first 100 us at 28 + 2^-10 6.02, 8.57, 4.76 ps rms; at ss_hot and 28 + 2^-10 seeds 1 to 6 take 5.9 to 18.6 us, none losing lock | | as above | as above |
+| gear rule in closed loop (review L1, P1, P2, Q1) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-15 MHz, two words) reach x1 and stay within 15 ps from cycle 111 at the latest, 2.7 ps over their last 40 cycles; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv, commit f9e7aba) |
+| cold start and loss of lock (review R2, R9, S1, S4, M1, Q2) | 4 words from 28.0 to 30.0 at 8 divider phases lock 4.63 to 6.07 us after run, 24 words across bands 31 to 34 4.54 to 6.01 us; the fine step measured at a start within 4% at mean steps of 27, 36 and 49 kHz; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a rail reached in tracking below band 30 hops the right way, one passed in x32 does not (above the band's top a listed miss: the hop depends on the slip's phase); after a half-period reference jump the divider reset is released by a reference edge and lock returns 272 cycles after lol_seen | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz mean fine step with the binary node's shape) | `make test` (tests/rtl/tb_sprig_core.sv, commit f9e7aba) |
+| logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 29 checks: cold start at four words from 28.0 to 30.0 at four phases (4.54 to 5.51 us, search 1.28 us), relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | `make logic` at commit f9e7aba |
+| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.476, 0.434, 0.481 (largest step 46.0, 49.6, 39.0 kHz); quant_ratio 1.016, 1.018, 1.015; sdf_growth_pi 2.71, 2.71, 2.72 (missed; a / b 1.16, 1.17, 1.16); sdf_growth_pole 1.013, 1.013, 1.014; coldstart 6.50, 7.38, 7.84 us (medians 5.34, 6.07, 6.05 us); relock 4.98, 5.13, 4.22 us; bandwidth 2.42, 2.54, 2.35 MHz (each the word farthest from 3 MHz; linear 2.58, 2.65, 2.50); phase margin 68.6, 68.6, 68.4 degrees; jitter 3.03, 3.46, 2.52 ps (an estimate from .noise and the ring's ISF); spur -55.4, -57.8, -56.5 dBc | rows of the specification | the model on the parameters bench model measured at that corner (schematic), GAIN at its reset | CI's `signoff run` on a clean clone of f9e7aba, bench model |
+| bandwidth at the segment ends (`bandwidth_ends_low`, `bandwidth_ends_high`, `phase_margin_ends`, the project's own rows) | 2.29 to 3.02 MHz over tt, ss_hot, ff_cold, ss at -40 C and ff at 125 C, words whose locked code sits at code 4 or 123 of a segment near 2.8 and 3.0 GHz (tt 2.31 to 2.83, ss_hot 2.66 to 2.87, ff_cold 2.40 to 2.96, ss -40 C 2.29 to 3.02, ff 125 C 2.55 to 2.90); margin 68.2 degrees at least. The earlier logic read 1.29 to 4.22 MHz on the same bench (doc/benches.md) | 2 to 4 MHz, 50 degrees | the model on bench model's parameter files of five corners (tests/cases/corners, schematic) | CI's `signoff run` on a clean clone of f9e7aba, bench bandwidth_ends |
+| DTC gain G at lock (review M14, Q3; plan budget 100 us) | within 2% of its final value 8.2, 5.9 and 7.05 us after lock, worst of the six spur words from reset (G reset 2957 at 28.75, scaled with 1/FCW; wrap gear, and the probe gear within 2^-8 of an integer word); detector time error over the first 100 us at 28 + 2^-10 3.51, 4.01, 2.86 ps rms | | as the model rows | as the model rows |
 | DCO phase noise estimate (bench noise, the noise part of bench model) | L(1 MHz) -90.07 dBc/Hz at tt, -88.60 at ss_hot, -91.33 at ff_cold (plan budgets -91.5, -90 and -92, missed after four recorded attempts), the pairs the largest part (doc/noise.md); 1/f^3 corner 17.7, 32.0 and 15.6 kHz; the landed ring read -84.45, -81.84 and -87.06 | | schematic, an estimate from the ring's ISF (48 charge kicks) and .noise at 32 bias points, every element apart | `signoff sim benches/review.toml noise --corner C` on the netlist of commit 22a4904 (ff_cold: bench model's noise part) |
 | DTC LSB and range at typical, code 0 to 255 (`dtc_range`) | 1.882 ps, 479.75 ps (range 448.78 ps at ff_cold, 579.68 ps at ss_hot: met) | range >= 400 ps | schematic | `make r6`; range at every corner: CI's `signoff run` on a clean clone of d7d3890, bench dtc |
 | DTC INL after a gain-offset fit (review R6) | 0.081 ps | | schematic | `make r6` |
@@ -73,8 +75,9 @@ the settling run. doc/benches.md describes the stand-ins.
 | DCO largest fine step near 2.875 GHz (review R11) | tt 46.5 kHz (mean 33.7 kHz, fine range 69.1 MHz in band 32); the model bench's fitted tables give 46.0, 49.6 and 39.0 kHz at tt, ss_hot and ff_cold | | schematic, lanes as their linear fit | `signoff sim benches/review.toml dco_fine --corner tt` on the netlist of commit 39b25dd; CI's `signoff run` on a clean clone of f1448f4, bench model |
 | HBT stress at ff, 125 C and vddh 2.625 V (`hbt_stress`), bias base currents (`bias_base_current`) | largest Vce 1.563 V, the detector (the DCO 1.37, divider 1.50, divbuf 1.45, phbuf 1.49, bias 1.06 V); no base current reversed at tt, ss_hot, ff_cold and that crossing (smallest 0.012, 0.034, 0.004 and 0.016 uA) | 1.6 V, none | schematic | CI's `signoff run` on a clean clone of aa2f519, bench stress |
 
-Not met yet or not built (sdf_growth_pi on the model; the model's agreement at ss_hot; the phase
-spacing under mismatch; the flow, the layout):
+Not met yet or not built (sdf_growth_pi on the model; the model's agreement at ss_hot; the tone-read
+bandwidth at words within about 0.06 of an integer; the phase spacing under mismatch; the flow, the
+layout):
 `signoff/pending`, with each reason. The
 review findings and their status: `doc/design_review.rst`. Design failures met on the way, with cause
 and fix: `doc/failures.md`.
@@ -123,16 +126,22 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. On a clean clone of 9187b08 CI took 30.2 minutes wall and 167 CPU-minutes and ended `SIGNOFF OPEN`, with the transistor runs at every corner, the agreement, and benches power, phases and div_timing in it; the host also ran one single-thread simulation. The clean clone of aa2f519 took 25.5 minutes and 121 CPU-minutes on a shared host.
+signoff/. On a clean clone of f9e7aba CI took 37.8 minutes wall and 232.6 CPU-minutes and ended `SIGNOFF
+OPEN` with exit 0 (`/usr/bin/time` over `.ci/run`, empty HOME). That is over the 30-minute aim and the
+210 CPU-minute budget, though inside the 40-minute limit; a clean clone of 794d9df, before the bandwidth
+repair, took 38.5 minutes and 232.3 CPU-minutes on the same host, so the budget is open in
+`signoff/pending` (doc/failures.md, "CI time").
 
-| bench (aa2f519, shared host) | tt | ss_hot | ff_cold |
+| bench (f9e7aba) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop (the transistor run at tt alone) | 17.3 min | 23.3 min | 23.1 min |
-| model | 21.0 min, 12.1 CPU-min to the parameter file | 24.0 min, 14.0 CPU-min | 21.0 min, 11.8 CPU-min |
-| dco_tune | 18.7 min | 19.5 min | 20.5 min |
-| stress (and at ff, 125 C, vddh 2.625 V) | 4.8 min | 3.1 min | 3.3 min (8.2 min) |
-| dtc | 24 s | 18 s | 18 s |
-| logic (no corner) | 5.7 min | | |
+| loop (the transistor run at tt alone) | 17.7 min | 20.3 min | 24.2 min |
+| model | 22.1 min | 27.3 min | 22.7 min |
+| dco_tune | 18.0 min | 18.8 min | 20.9 min |
+| div_timing | 13.9 min | 16.0 min | 17.1 min |
+| stress (and at ff, 125 C, vddh 2.625 V) | 4.7 min | 4.2 min | 5.0 min (4.9 min) |
+| power | 13.3 min | | |
+| dtc | 12 s | 12 s | 12 s |
+| logic, bandwidth_ends (no corner) | 2.3 min, 2.7 min | | |
 
 The bench times are each run folder's first to last file, with every bench sharing the host. The loop
 bench at tt runs its open-loop trim, placement and alignment beside the fine table and the settling

@@ -825,13 +825,14 @@ figure missing or garbled in the model's output, fails the bench (tests/test_ban
 rows bandwidth_ends_low (2 MHz), bandwidth_ends_high (4 MHz) and phase_margin_ends (50 degrees) are the
 project's own, in signoff/sprigclk.toml.
 
-| corner's file | logic of commit 4e2c3c9, GAIN at reset | the same, GAIN from the mean step | this logic |
+| corner's file | logic of commit 4e2c3c9, GAIN at reset | the same, GAIN from the mean step | logic of f9e7aba |
 |---|---|---|---|
-| tt | 1.55 to 3.53 MHz | 1.93 to 3.97 MHz | see Results |
-| ss_hot | 2.09 to 4.22 MHz | 2.09 to 3.86 MHz | |
-| ff_cold | 1.29 to 2.89 MHz | 1.97 to 4.00 MHz | |
-| ss at -40 C | 2.18 to 3.67 MHz | 2.34 to 3.41 MHz | |
-| ff at 125 C | 1.44 to 2.81 MHz | 2.07 to 3.85 MHz | |
+| tt | 1.55 to 3.53 MHz | 1.93 to 3.97 MHz | 2.31 to 2.83 MHz |
+| ss_hot | 2.09 to 4.22 MHz | 2.09 to 3.86 MHz | 2.66 to 2.87 MHz |
+| ff_cold | 1.29 to 2.89 MHz | 1.97 to 4.00 MHz | 2.40 to 2.96 MHz |
+| ss at -40 C | 2.18 to 3.67 MHz | 2.34 to 3.41 MHz | 2.29 to 3.02 MHz |
+| ff at 125 C | 1.44 to 2.81 MHz | 2.07 to 3.85 MHz | 2.55 to 2.90 MHz |
 
-The first two columns are the same bench with the earlier logic and the model's earlier GAIN write (a
-bring-up that set beta from the corner's mean step), built beside this one (model).
+All are the model's tone-read bandwidths. The first two columns are this bench with the earlier logic
+and the model's earlier GAIN write (a bring-up that set beta from the corner's mean step), built beside
+this one; the last is CI on a clean clone of f9e7aba, whose least phase margin is 68.2 degrees.

@@ -517,8 +517,8 @@ were retired with the two-run form; the table is kept as the record of the swap.
   The block contract's "about +-10%" was never measured, and the model's six words never put the code
   at a segment's end. Fix: the filter counts in linear codes that fine_linear bends to the node's
   shape, and each sequencer's start measures the linear codes 1/32 of a word spans, by which the
-  calibration scales its target; the model leaves GAIN at its reset. 2.38 to 3.10 MHz, margin 68.1 degrees
-  or more (bench bandwidth_ends, model).
+  calibration scales its target; the model leaves GAIN at its reset. 2.29 to 3.02 MHz, margin 68.2 degrees
+  or more (bench bandwidth_ends in CI on a clean clone of f9e7aba, model).
 - **Open: near an integer word a reference tone meets a notch from the DTC gain loop** (model, tt file,
   29.981774, segment end near 3.0 GHz): |H| 0.704 at 1.774 MHz against 0.866 from the clocked linear
   loop, so the tone-read bandwidth is 1.76 MHz against 2.50 (and 1.67 MHz with the earlier logic). The
@@ -912,6 +912,14 @@ were retired with the two-run form; the table is kept as the record of the swap.
 
 ## CI time
 
+- **Open: CI passes 210 CPU-minutes and nears 40 minutes on this host** (`/usr/bin/time` over
+  `.ci/run` on clean clones, empty HOME, CI=true): 794d9df, before the bandwidth repair, 38.5 minutes
+  wall and 232.3 CPU-minutes; f9e7aba, with it, 37.8 minutes and 232.6 CPU-minutes, both SIGNOFF OPEN
+  with exit 0. The repair's own additions (bench bandwidth_ends, the loop bench's node readings, the
+  longer acquisitions) did not move the total on this host; the earlier 167 CPU-minutes for 9187b08
+  came from another host state. The longest runs are bench model (22 to 27 minutes a corner), the loop
+  (18 to 24), dco_tune (18 to 21) and div_timing (14 to 17, started last). Not mended: it needs the
+  benches' own cuts.
 - **The loop bench at tt passed its 30 minutes in CI** (clean clones of 59a2f28 and 4066083). Cause:
   this host ran every ngspice process about 30 to 45% slower than in the earlier CI runs (about 72% of a
   core each with eight running), so the whole top's open-loop trim took 12.5 to 15 minutes against 8.4,

@@ -163,17 +163,18 @@ because the calibration moves beta by up to 15% between reads. Its DCO gain is t
 frequency against the filter's linear output y over the record (least squares), so fine_linear's map
 and the binary node's steps where the loop sat are both in it. sigma_df and the sdf_growth
 rows keep the continuous-time loop above, whose integral to 8 f_ref the technique asks for. On the
-schematic's parameter files (seed 1, commit 84797bd) measured and linear agree within 10.2, 9.3 and
-10.1% at tt, ss_hot and ff_cold, the measured figure lower at most words:
+schematic's parameter files (bench model in CI on a clean clone of f9e7aba, seed 1) measured and linear
+agree within 7.8, 4.9 and 5.9% at tt, ss_hot and ff_cold, the measured figure lower at most words; bench
+bandwidth_ends reads 2.29 to 3.02 MHz at the segment-end words of five corners:
 
 | corner | bandwidth_mhz | bandwidth_linear_mhz | bandwidth_agreement | phase_margin_deg |
 |---|---|---|---|---|
-| tt | 2.23 | 2.31 | 0.102 | 67.7 |
-| ss_hot | 2.36 | 2.44 | 0.093 | 67.7 |
-| ff_cold | 2.39 | 2.65 | 0.101 | 68.5 |
+| tt | 2.42 | 2.58 | 0.078 | 68.6 |
+| ss_hot | 2.54 | 2.65 | 0.049 | 68.6 |
+| ff_cold | 2.35 | 2.50 | 0.059 | 68.4 |
 
-The continuous-time loop at sqrt(2/pi) / sigma_t and the band's mean step read 25, 23 and 33% above
-the measured figures at the same corners (doc/failures.md).
+At commit 84797bd the continuous-time loop at sqrt(2/pi) / sigma_t and the band's mean step read 25, 23
+and 33% above the measured figures at these corners (doc/failures.md).
 
 The jitter is a Welch estimate (Hann, 2^14-sample segments, half overlap). A spur is read from the
 phase record averaged over whole periods of the fractional pattern: a harmonic of amplitude A (rad)
