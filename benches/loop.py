@@ -874,9 +874,9 @@ def main():
     ring_t, ring_p = top_waves["v(xtop.o0p)"]
     ring = rising_edges(ring_t, [a - b for a, b in zip(ring_p, top_waves["v(xtop.o0n)"][1])], 0.0, 0.05)
     f_top = window_frequency(ring, REF_T0 + 2 * T_REF, ring_t[-1])
-    offset_codes = standin_offset_codes(codes, freqs, fine_trim, f_top,
-                                        bent_frequency(codes, freqs, curve, fine_trim) - table_frequency(codes, freqs, fine_trim))
-    shift = f_top - bent_frequency(codes, freqs, curve, fine_trim)
+    f_fit = bent_frequency(codes, freqs, curve, fine_trim)
+    offset_codes = standin_offset_codes(codes, freqs, fine_trim, f_top, f_fit - table_frequency(codes, freqs, fine_trim))
+    shift = f_top - f_fit
     fine0 = int(round(bent_code(codes, [f + shift for f in freqs], curve, F_TARGET)))
     print(f"f_top_ghz = {f_top / 1e9:.6f}\nstandin_offset_codes = {offset_codes:.2f}\n"
           f"standin_shift_mhz = {shift / 1e6:.4f}\nfine_preset = {fine0}")

@@ -36,6 +36,8 @@ module sprig_core #(
 );
   localparam logic [20:0] FCW_MIN = 21'h1C0000;
   localparam logic [20:0] FCW_MAX = 21'h1E0000;
+  // linear codes 1/32 of a word spans at the 36.2 kHz step the calibration's target was set for
+  localparam logic [11:0] CODES_RST = 12'd1381;
 
   // registers
   logic [7:0]  ctrl, ctrl_reg;
@@ -113,7 +115,7 @@ module sprig_core #(
   assign band_preset = rst_n ? band_reg : BAND_RST;
   assign fine_preset = rst_n ? fine_reg : FINE_RST;
 
-  sequencer u_seq (
+  sequencer #(.CODES_RST(CODES_RST)) u_seq (
     .clk(clk), .rst_n(rst_n), .run(ctrl[0]), .manual(ctrl[1]), .gear_sel(ctrl[3:2]), .lol_en(ctrl[7]), .lms_on(ctrl[4]),
     .fcw(fcw), .fcw_wr(fcw_wr), .band_preset(band_preset), .fine_preset(fine_preset),
     .hop_fine(hop_fine), .fine_per_word(fine_per_word), .bb(bb),
@@ -165,7 +167,7 @@ module sprig_core #(
     .skip(skip)
   );
 
-  loop_gain_cal u_cal (
+  loop_gain_cal #(.CODES_RST(CODES_RST)) u_cal (
     .clk(clk), .rst_n(rst_n), .en(ctrl[5] && tracking), .bb(bb), .d_sat(d_sat), .g(g), .codes(word_codes),
     .dither(dither),
     .gain(gain), .cal_range(cal_range)
