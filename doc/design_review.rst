@@ -348,3 +348,8 @@ at commit 84797bd, unless a run is named.
      - Linear fine code; the step measured at each start scales the calibration's target.
      - bench bandwidth_ends
      - Done: 2.29 to 3.02 MHz at five corners' segment ends (model).
+   * - B2 the register map leaves out TUNE; the cold start names no start condition
+     - low
+     - TUNE's row and reset; run 6 us after the supplies are up.
+     - tb_core_reset (TUNE's reset, 0x24 with pslverr); bench bias at ss_hot
+     - Done (documents).

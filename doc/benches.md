@@ -654,7 +654,8 @@ div_rst and lock) are sampled half way through every period of clk and of pclk, 
 each clock in the first reset to the end, and `reset_unknowns` is the number of unknown bits over all
 samples. Both resets are asserted together for four clk cycles, four times: at power-up, in the band
 search during a STATUS transfer, in a manual run with the gain loops and loss of lock on (state 6), and
-during a write. After each, CTRL to COUNT read their reset values, 0x20 and 0x06 answer with pslverr,
+during a write. After each, CTRL to TUNE read their reset values (STATUS, which moves with the search, is read for
+known bits), 0x24 and 0x06 answer with pslverr,
 and div_rst and lock are low. A `dtc_ctrl` without the reset of d gave 32 unknown bits, and an
 `apb_regs` without the reset of its snapshot gave 804 and a stale STATUS2 (copies outside the
 repository).

@@ -89,7 +89,7 @@ behind a 20 ohm, 20 fF wire pi, run from the bench's own supply `vddl`.
   same on every node, and carries a route estimate of 25 fF inside the block (band and fine cells,
   pair and load) besides the top's 10 fF.
 - Tails: four 1.27 mA tails mirrored from `ib` (100 uA) with 0.43 V of emitter degeneration. The
-  mirror line is filtered at 160 kHz (100 k, 9.8 pF) behind an emitter follower that carries the tails'
+  mirror line is filtered at 160 kHz (50 k, 20 pF) behind an emitter follower that carries the tails'
   base current, so the bias block's noise does not move the four tails together. About 5.1 mA from vddh
   in all (POWER_TT). The code drivers draw only switching current: the fine drivers from a rail
   filtered from vdd inside the block (940 ohm, 20 pF, 8 MHz), the band drivers from vg, 0.48 vddh
@@ -496,9 +496,16 @@ the same name.
 | 0x14 | STATUS | ro | [0] lock, [4:1] state, [10:5] band, [21:11] fine, [23:22] gear (0 x1, 1 x8, 2 x32, 3 x2), [24] no_band, [25] d_sat, [26] cal_range, [27] gear_timeout, [28] lol_seen, [29] fail |
 | 0x18 | STATUS2 | ro | [11:0] G, [23:16] gain, [31:24] word_codes in whole codes (the linear codes 1/32 of a word spans, 3.125 MHz over the mean fine step) |
 | 0x1C | COUNT | ro | [15:0] the last ck8 count of the band search |
+| 0x20 | TUNE | rw | [26:16] hop_fine, [12:0] fine_per_word |
 
 Reset values with the default parameters: CTRL 0x01, FCW 0x1CC000, GAIN 0x13C1E, LMS 0x0B8D_0003,
-PRESET 0x0400_0020. STATUS2 and COUNT read 0 until the first read of STATUS.
+PRESET 0x0400_0020, TUNE 0x0400_0ADA. STATUS2 and COUNT read 0 until the first read of STATUS.
+hop_fine is the fine codes a band hop moves (a rail's hop, the slip check's bands and the search's band
+offset), and fine_per_word the fine codes a unit of word spans, which scale the band search, the fine
+preset, the slip check, the step measurement and word writes. The reset values fit a DCO whose bands
+lie 1024 codes apart (half the 2048-code fine range, an overlap of 50%) and whose mean fine step is
+36 kHz (2778 is 100 MHz, one unit of word, over 36 kHz). Both are to be written from the DCO's
+measured band spacing and step (the bring-up code is not built yet; the model's set-up writes them).
 
 Every write and every read of STATUS crosses to clk through one handshake. The pclk side holds the
 operation, address and data and toggles a request; clk synchronises it in two flip-flops, acts on the
@@ -506,8 +513,8 @@ edge (a write updates its clk-side register, with one-cycle fcw_wr or g_wr pulse
 STATUS read captures every status field on one clk edge) and echoes the request, which pclk synchronises
 back. pready stays low until the echo returns (at most 8 pclk cycles in the bench, pclk at 50 to
 137 MHz against a 100 MHz clk), so one transfer is in flight at a time. STATUS2 and COUNT return the same snapshot
-without a handshake. Reads of CTRL to PRESET return the pclk-side copy. An unaligned address, an address
-above 0x1C and a write to a read-only register complete at once with pslverr and change nothing.
+without a handshake. Reads of CTRL to PRESET and of TUNE return the pclk-side copy. An unaligned address, an address
+above 0x20 and a write to a read-only register complete at once with pslverr and change nothing.
 presetn and rst_n must be asserted together: a reset of one side alone can lose or repeat the transfer
 in flight.
 
@@ -549,6 +556,14 @@ counter's wrap, and a stopped ck8.
 | 7 | tracking | gear x1, lock test | 1 us balanced, or a rail |
 | 8 | locked | lock high, loss-of-lock test and slip check | loss, slip, rail, word write |
 | 9 | fail | filter held, accumulator cleared, fail high | run low or a word write |
+
+The cold-start figure (coldstart_us, from reset release to lock in the model, whose DCO starts at its
+final tail current) holds only when run is set, or reset released with run = 1, once the supplies are
+up and the bias and the DCO's mirror line have settled, at least 6 us after the supplies reach their
+values: the bias came within 1% of its currents 0.61 us after the end of a 1 us supply ramp (bench
+bias at ss_hot, `signoff sim benches/crossings.toml bias --corner ss_hot` at commit 1203780,
+schematic), and the tails follow it through the mirror line's 50 k, 20 pF filter (1 us), which takes
+4.6 us more to come within 1%, so the 0.5 us bias wait does not cover it.
 
 With CTRL manual set, idle goes straight to acquisition at PRESET's band and fine with gear_start and
 no divider reset. The first run edge is then the accumulator's first edge and the filter holds for two
