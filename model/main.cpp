@@ -630,42 +630,45 @@ struct Judged {
   double bandwidth = NaN, linear = NaN, apart = NaN, margin = NaN;
 };
 
+// the linear loop's margin is taken only where its bandwidth agrees with the measured one
+constexpr double AGREE_MOST = 0.15;
+
 // one locked run's line: its figures, and its bandwidth measured and from the clocked linear loop
 Judged judge(const Params& params, const Locked& l, const char* tag) {
-    LinearLoop m = toned_for(params, l);
-    double bw_linear = m.bandwidth(), pm = m.phase_margin();
-    std::vector<double> gains;
-    for (const auto& h : l.response) gains.push_back(std::abs(h));
-    double bw = l.locked && l.tone_held ? minus_3db(l.tone_hz, gains) : NaN;
-    double apart = std::fabs(bw / bw_linear - 1);
-    std::string band = std::to_string(l.band);
-    if (l.band_unq != l.band) band += " (unquantised " + std::to_string(l.band_unq) + ")";
-    if (l.band_setup != l.band || l.band_setup != l.band_unq) band += ", set-up's " + std::to_string(l.band_setup);
-    std::printf("%sword %.6f: band %s, sigma_t %.3f ps, sigma_df %.2f kHz, largest step %.2f kHz, jitter %.3f ps "
-                "(unquantised %.3f), beta %.3f, ki %.5f, measured step %.2f kHz, DCO gain %.2f kHz, bandwidth %.3f MHz "
-                "(linear %.3f), margin %.1f deg, settled in %ld cycles, %ld losses of lock%s\n",
-                tag, l.word, band.c_str(), l.sigma_t * 1e12, l.sigma_df / 1e3, l.step_max / 1e3, l.jitter * 1e12,
-                l.jitter_unq * 1e12, l.beta_eff, l.ki_eff, params.f_ref / 32 / l.word_codes / 1e3, l.step_local / 1e3,
-                bw / 1e6, bw_linear / 1e6, pm, l.settle,
-                l.lock_losses, l.locked ? "" : ", not locked throughout");
-    if (!l.response.empty()) {
-      std::printf("word %.6f: tone %.2f ps, |H|", l.word, l.tone * 1e12);
-      for (size_t i = 0; i < l.response.size(); i++)
-        std::printf("%s %.3f at %.3f MHz (%.0f deg; linear %.3f, %.0f deg)", i ? "," : "", std::abs(l.response[i]),
-                    l.tone_hz[i] / 1e6, std::arg(l.response[i]) * 180 / M_PI, std::abs(m.closed(l.tone_hz[i])),
-                    std::arg(m.closed(l.tone_hz[i])) * 180 / M_PI);
-      std::printf(", noise %.1f%% of the tone, %ld losses of lock, %ld records taken again; detector gain %.3f of "
-                  "sqrt(2/pi) / sigma_t, calibration gain %.1f/64, local step %.2f kHz\n", l.leakage * 100,
-                  l.tone_losses, l.tone_retakes,
-                  l.k_detector * l.sigma_t / std::sqrt(2 / M_PI), l.tone_gain, l.step_local / 1e3);
-      if (l.locked && l.tone_held && std::isnan(bw))
-        std::printf("word %.6f: the tones do not bracket -3 dB, so its bandwidth is nan\n", l.word);
-    }
+  LinearLoop m = toned_for(params, l);
+  double bw_linear = m.bandwidth(), pm = m.phase_margin();
+  std::vector<double> gains;
+  for (const auto& h : l.response) gains.push_back(std::abs(h));
+  double bw = l.locked && l.tone_held ? minus_3db(l.tone_hz, gains) : NaN;
+  double apart = std::fabs(bw / bw_linear - 1);
+  std::string band = std::to_string(l.band);
+  if (l.band_unq != l.band) band += " (unquantised " + std::to_string(l.band_unq) + ")";
+  if (l.band_setup != l.band || l.band_setup != l.band_unq) band += ", set-up's " + std::to_string(l.band_setup);
+  std::printf("%sword %.6f: band %s, sigma_t %.3f ps, sigma_df %.2f kHz, largest step %.2f kHz, jitter %.3f ps "
+              "(unquantised %.3f), beta %.3f, ki %.5f, measured step %.2f kHz, DCO gain %.2f kHz, bandwidth %.3f MHz "
+              "(linear %.3f), margin %.1f deg, settled in %ld cycles, %ld losses of lock%s\n",
+              tag, l.word, band.c_str(), l.sigma_t * 1e12, l.sigma_df / 1e3, l.step_max / 1e3, l.jitter * 1e12,
+              l.jitter_unq * 1e12, l.beta_eff, l.ki_eff, params.f_ref / 32 / l.word_codes / 1e3, l.step_local / 1e3,
+              bw / 1e6, bw_linear / 1e6, pm, l.settle,
+              l.lock_losses, l.locked ? "" : ", not locked throughout");
+  if (!l.response.empty()) {
+    std::printf("word %.6f: tone %.2f ps, |H|", l.word, l.tone * 1e12);
+    for (size_t i = 0; i < l.response.size(); i++)
+      std::printf("%s %.3f at %.3f MHz (%.0f deg; linear %.3f, %.0f deg)", i ? "," : "", std::abs(l.response[i]),
+                  l.tone_hz[i] / 1e6, std::arg(l.response[i]) * 180 / M_PI, std::abs(m.closed(l.tone_hz[i])),
+                  std::arg(m.closed(l.tone_hz[i])) * 180 / M_PI);
+    std::printf(", noise %.1f%% of the tone, %ld losses of lock, %ld records taken again; detector gain %.3f of "
+                "sqrt(2/pi) / sigma_t, calibration gain %.1f/64, local step %.2f kHz\n", l.leakage * 100,
+                l.tone_losses, l.tone_retakes,
+                l.k_detector * l.sigma_t / std::sqrt(2 / M_PI), l.tone_gain, l.step_local / 1e3);
+    if (l.locked && l.tone_held && std::isnan(bw))
+      std::printf("word %.6f: the tones do not bracket -3 dB, so its bandwidth is nan\n", l.word);
+  }
   Judged out;
   out.bandwidth = bw;
   out.linear = l.locked ? bw_linear : NaN;
   out.apart = apart;
-  out.margin = pm;
+  out.margin = apart <= AGREE_MOST ? pm : NaN;
   return out;
 }
 
@@ -748,7 +751,7 @@ int ends(const Params& params, uint64_t seed) {
   for (const Locked& l : end_runs(params, tuning, seed)) {
     Judged j = judge(params, l, "segment end: ");
     bandwidth.push_back(j.bandwidth);
-    margin.push_back(j.apart <= 0.15 ? j.margin : NaN);
+    margin.push_back(j.margin);
   }
   double low = NaN, high = NaN, least = NaN;
   bool whole = !bandwidth.empty();
@@ -783,9 +786,8 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
     bandwidth.push_back(j.bandwidth);
     bandwidth_linear.push_back(j.linear);
     agreement.push_back(j.apart);
-    margin.push_back(j.apart <= 0.15 ? -j.margin : NaN);
+    margin.push_back(-j.margin);
   }
-
 
   const Locked& nominal = runs[2];
   LinearLoop pole = linear_for(params, nominal), plain = pole;
@@ -819,7 +821,7 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
   long losses = 0;
   for (const Locked& l : runs) losses += l.lock_losses;
   print("lock_losses_locked_runs", losses);
-  if (!(apart_most <= 0.15))
+  if (!(apart_most <= AGREE_MOST))
     std::printf("note: phase_margin_deg is nan because the measured and linear bandwidths do not agree within "
                 "15%% at every word (or one was not measured), so the linear loop's margin is not taken\n");
   std::printf("note: jitter_ps is an estimate: DCO phase noise from its .noise figure and ISF (L(1 MHz) "

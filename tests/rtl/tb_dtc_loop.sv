@@ -103,13 +103,7 @@ module tb_dtc_loop;
     if (model_on) model_step();
   end
 
-  // the ring's fine response in mean steps: the binary node's step grows from 0.72 to 1.28 of the mean
-  // as its units go out, the lines' 128 each (as tb_sprig_core)
-  function automatic real shaped(input int code);
-    real c;
-    c = code % 128;
-    return 128.0 * (code / 128) + c * (0.72 + 0.28 * c / 128.0);
-  endfunction
+  `include "tests/rtl/ring_fine.svh"
 
   task automatic model_step();
     real tk, te, err, nz, kb;

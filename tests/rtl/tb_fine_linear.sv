@@ -1,8 +1,7 @@
 `timescale 1ns/1ps
-// fine_linear against a line through the region ends in real arithmetic, with the region widths
-// (quarter codes) typed in from scripts/fine_shape.py
+// fine_linear against a line through the region ends in real arithmetic (fine_line.svh)
 module tb_fine_linear;
-  int WIDTH [8] = '{80, 73, 68, 64, 61, 58, 55, 53};
+  `include "tests/rtl/fine_line.svh"
 
   logic [20:0] lin = 21'd0;
   logic [20:0] code;
@@ -17,17 +16,6 @@ module tb_fine_linear;
     failures++;
     if (failures <= 30) $display("FAIL: %s", msg);
   endtask
-
-  function automatic real p_ref(input real y);
-    int  seg, r;
-    real u, start;
-    seg = $rtoi($floor(y / 128.0));
-    u = y - 128.0 * seg;
-    r = $rtoi($floor(u / 16.0));
-    start = 0.0;
-    for (int i = 0; i < r; i++) start += WIDTH[i] / 4.0;
-    return 128.0 * seg + start + (u - 16.0 * r) * WIDTH[r] / 64.0;
-  endfunction
 
   task automatic code_at(input real y, output real got);
     lin = 21'($rtoi(y * 1024.0));

@@ -46,18 +46,7 @@ module tb_loop_filter;
     return $rtoi($floor(v + 0.5));
   endfunction
 
-  int WIDTH [8] = '{80, 73, 68, 64, 61, 58, 55, 53};
-
-  function automatic real p_ref(input real y);
-    int  seg, r;
-    real u, start;
-    seg = $rtoi($floor(y / 128.0));
-    u = y - 128.0 * seg;
-    r = $rtoi($floor(u / 16.0));
-    start = 0.0;
-    for (int i = 0; i < r; i++) start += WIDTH[i] / 4.0;
-    return 128.0 * seg + start + (u - 16.0 * r) * WIDTH[r] / 64.0;
-  endfunction
+  `include "tests/rtl/fine_line.svh"
 
   // the DCO code for y: the line rounded, either neighbour where the line lies within 2^-9 of a half
   function automatic bit code_ok(input int got, input real y);

@@ -91,13 +91,7 @@ module tb_sprig_core;
     return 128 * n + b;
   endfunction
 
-  // the ring's fine response in mean steps: the binary node's step grows from 0.72 to 1.28 of the mean
-  // as its units go out (a quadratic through the schematic corners' tables), the lines' 128 each
-  function automatic real shaped(input int code);
-    real c;
-    c = code % 128;
-    return 128.0 * (code / 128) + c * (0.72 + 0.28 * c / 128.0);
-  endfunction
+  `include "tests/rtl/ring_fine.svh"
 
   function automatic logic [20:0] word(input real f);
     return 21'($rtoi(f * 65536.0));
