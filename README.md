@@ -126,23 +126,23 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. On a clean clone of fce7f44 CI took 39.6 minutes wall and 236.3 CPU-minutes and ended `SIGNOFF
+signoff/. On a clean clone of faec6cd CI took 39.3 minutes wall and 250.9 CPU-minutes and ended `SIGNOFF
 OPEN` with exit 0 (`/usr/bin/time` over `.ci/run`, empty HOME), with every figure as at f9e7aba. That is
 over the 30-minute aim and the 210 CPU-minute budget, and close to the 40-minute limit; clean clones of
-794d9df, before the bandwidth repair, and f9e7aba took 38.5 and 37.8 minutes and 232.3 and 232.6
-CPU-minutes on the same host, so the budget is open in
+794d9df, before the bandwidth repair, f9e7aba and fce7f44 took 38.5, 37.8 and 39.6 minutes and 232.3,
+232.6 and 236.3 CPU-minutes on the same host, so the budget is open in
 `signoff/pending` (doc/failures.md, "CI time").
 
-| bench (fce7f44) | tt | ss_hot | ff_cold |
+| bench (faec6cd) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop (the transistor run at tt alone) | 15.8 min | 19.4 min | 23.0 min |
-| model | 20.4 min | 25.9 min | 21.0 min |
-| dco_tune | 16.1 min | 17.4 min | 19.4 min |
-| div_timing | 17.8 min | 19.9 min | 20.0 min |
-| stress (and at ff, 125 C, vddh 2.625 V) | 4.5 min | 4.2 min | 5.7 min (4.5 min) |
-| power | 12.0 min | | |
-| dtc | 8 s | 7 s | 8 s |
-| logic, bandwidth_ends (no corner) | 2.1 min, 2.3 min | | |
+| loop (the transistor run at tt alone) | 18.9 min | 21.3 min | 25.7 min |
+| model | 23.7 min | 28.5 min | 24.2 min |
+| dco_tune | 19.9 min | 21.0 min | 22.7 min |
+| div_timing | 14.4 min | 16.5 min | 16.4 min |
+| stress (and at ff, 125 C, vddh 2.625 V) | 4.2 min | 4.0 min | 5.1 min (4.3 min) |
+| power | 14.3 min | | |
+| dtc | 12 s | 12 s | 10 s |
+| logic, bandwidth_ends (no corner) | 2.1 min, 2.6 min | | |
 
 The bench times are each run folder's first to last file, with every bench sharing the host. The loop
 bench at tt runs its open-loop trim, placement and alignment beside the fine table and the settling
