@@ -353,3 +353,8 @@ at commit 84797bd, unless a run is named.
      - TUNE's row and reset; run 6 us after the supplies are up.
      - tb_core_reset (TUNE's reset, 0x24 with pslverr); bench bias at ss_hot
      - Done (documents).
+   * - B3 the cold-start figure also needs TUNE written for the DCO at hand
+     - low
+     - The start condition, the README's model row and pending bringup name it.
+     - none (documents)
+     - Done (documents); no project bench starts at ff_cold with TUNE at reset.

@@ -61,7 +61,7 @@ the settling run. doc/benches.md describes the stand-ins.
 | gear rule in closed loop (review L1, P1, P2, Q1) | 18 cases (code taken 0.01 to 2 ns late, presets 0 and +-15 MHz, two words) reach x1 and stay within 15 ps from cycle 111 at the latest, 2.7 ps over their last 40 cycles; unbalanced limit cycles never shift | | RTL against the bench's event model | `make test` (tests/rtl/tb_sprig_core.sv, commit f9e7aba) |
 | cold start and loss of lock (review R2, R9, S1, S4, M1, Q2) | 4 words from 28.0 to 30.0 at 8 divider phases lock 4.63 to 6.07 us after run, 24 words across bands 31 to 34 4.54 to 6.01 us; the fine step measured at a start within 4% at mean steps of 27, 36 and 49 kHz; no loss of lock in 30000 locked cycles with 3 ps detector noise and the DCO's walk; a rail reached in tracking below band 30 hops the right way, one passed in x32 does not (above the band's top a listed miss: the hop depends on the slip's phase); after a half-period reference jump the divider reset is released by a reference edge and lock returns 272 cycles after lol_seen | cold start 10 us (model) | RTL against the bench's event model (64 bands, 2.1 to 4.1 GHz, 36 kHz mean fine step with the binary node's shape) | `make test` (tests/rtl/tb_sprig_core.sv, commit f9e7aba) |
 | logic bench around the C++ model (`logic_bench`, `logic_reset`) | 0 failures of 29 checks: cold start at four words from 28.0 to 30.0 at four phases (4.54 to 5.51 us, search 1.28 us), relock after a write of 28.85, 20 MHz/ms drift, torn-free STATUS reads across fine 511 to 512, no false loss of lock in 2 x 10^6 noisy cycles at two words, fail state for an unreachable word and a saturated DTC; 0 unknown outputs after four resets in Icarus | 0, 0 | model on tests/cases/model_tt.json (bench model at tt, commit 2dc94b8), RTL | `make logic` at commit f9e7aba |
-| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.476, 0.434, 0.481 (largest step 46.0, 49.6, 39.0 kHz); quant_ratio 1.016, 1.018, 1.015; sdf_growth_pi 2.71, 2.71, 2.72 (missed; a / b 1.16, 1.17, 1.16); sdf_growth_pole 1.013, 1.013, 1.014; coldstart 6.50, 7.38, 7.84 us (medians 5.34, 6.07, 6.05 us); relock 4.98, 5.13, 4.22 us; bandwidth 2.42, 2.54, 2.35 MHz (each the word farthest from 3 MHz; linear 2.58, 2.65, 2.50); phase margin 68.6, 68.6, 68.4 degrees; jitter 3.03, 3.46, 2.52 ps (an estimate from .noise and the ring's ISF); spur -55.4, -57.8, -56.5 dBc | rows of the specification | the model on the parameters bench model measured at that corner (schematic), GAIN at its reset | CI's `signoff run` on a clean clone of f9e7aba, bench model |
+| model rows at tt, ss_hot and ff_cold (`fine_step`, `quant_match`, `sdf_growth_pi`, `sdf_growth_pole`, `coldstart`, `relock`, `bandwidth`, `phase_margin`, `jitter`, `spur`) | fine_step_ratio 0.476, 0.434, 0.481 (largest step 46.0, 49.6, 39.0 kHz); quant_ratio 1.016, 1.018, 1.015; sdf_growth_pi 2.71, 2.71, 2.72 (missed; a / b 1.16, 1.17, 1.16); sdf_growth_pole 1.013, 1.013, 1.014; coldstart 6.50, 7.38, 7.84 us (medians 5.34, 6.07, 6.05 us); relock 4.98, 5.13, 4.22 us; bandwidth 2.42, 2.54, 2.35 MHz (each the word farthest from 3 MHz; linear 2.58, 2.65, 2.50); phase margin 68.6, 68.6, 68.4 degrees; jitter 3.03, 3.46, 2.52 ps (an estimate from .noise and the ring's ISF); spur -55.4, -57.8, -56.5 dBc | rows of the specification | the model on the parameters bench model measured at that corner (schematic), GAIN at its reset, TUNE written from the corner's band spacing and step | CI's `signoff run` on a clean clone of f9e7aba, bench model |
 | bandwidth at the segment ends (`bandwidth_ends_low`, `bandwidth_ends_high`, `phase_margin_ends`, the project's own rows) | 2.29 to 3.02 MHz over tt, ss_hot, ff_cold, ss at -40 C and ff at 125 C, words whose locked code sits at code 4 or 123 of a segment near 2.8 and 3.0 GHz (tt 2.31 to 2.83, ss_hot 2.66 to 2.87, ff_cold 2.40 to 2.96, ss -40 C 2.29 to 3.02, ff 125 C 2.55 to 2.90); margin 68.2 degrees at least. The earlier logic read 1.29 to 4.22 MHz on the same bench (doc/benches.md) | 2 to 4 MHz, 50 degrees | the model on bench model's parameter files of five corners (tests/cases/corners, schematic) | CI's `signoff run` on a clean clone of f9e7aba, bench bandwidth_ends |
 | DTC gain G at lock (review M14, Q3; plan budget 100 us) | within 2% of its final value 8.2, 5.9 and 7.05 us after lock, worst of the six spur words from reset (G reset 2957 at 28.75, scaled with 1/FCW; wrap gear, and the probe gear within 2^-8 of an integer word); detector time error over the first 100 us at 28 + 2^-10 3.51, 4.01, 2.86 ps rms | | as the model rows | as the model rows |
 | DCO phase noise estimate (bench noise, the noise part of bench model) | L(1 MHz) -90.07 dBc/Hz at tt, -88.60 at ss_hot, -91.33 at ff_cold (plan budgets -91.5, -90 and -92, missed after four recorded attempts), the pairs the largest part (doc/noise.md); 1/f^3 corner 17.7, 32.0 and 15.6 kHz; the landed ring read -84.45, -81.84 and -87.06 | | schematic, an estimate from the ring's ISF (48 charge kicks) and .noise at 32 bias points, every element apart | `signoff sim benches/review.toml noise --corner C` on the netlist of commit 22a4904 (ff_cold: bench model's noise part) |

@@ -563,7 +563,12 @@ up and the bias and the DCO's mirror line have settled, at least 6 us after the 
 values: the bias came within 1% of its currents 0.61 us after the end of a 1 us supply ramp (bench
 bias at ss_hot, `signoff sim benches/crossings.toml bias --corner ss_hot` at commit 1203780,
 schematic), and the tails follow it through the mirror line's 50 k, 20 pF filter (1 us), which takes
-4.6 us more to come within 1%, so the 0.5 us bias wait does not cover it.
+4.6 us more to come within 1%, so the 0.5 us bias wait does not cover it. It also holds only with TUNE
+written from the DCO's measured band spacing and mean step at the word's band: that is the bring-up
+code's job, which is not built yet, and the model's set-up writes TUNE that way. With TUNE at its reset
+values a start at ff_cold can keep a band whose fine range does not reach the word; in gear x1 the
+slipping loop does not reach the rail, so no hop moves it, and the start fails to lock within 10 us. No
+project bench starts at ff_cold with TUNE at its reset values.
 
 With CTRL manual set, idle goes straight to acquisition at PRESET's band and fine with gear_start and
 no divider reset. The first run edge is then the accumulator's first edge and the filter holds for two
