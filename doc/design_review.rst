@@ -342,7 +342,7 @@ at commit 84797bd, unless a run is named.
      - medium
      - CI within 210 CPU-minutes, aimed at 30 minutes wall and never over 40.
      - CI on a clean clone (README)
-     - Open: CI on a clean clone of faec6cd took 39.3 minutes wall and 250.9 CPU-minutes, SIGNOFF OPEN with exit 0 (README; pending ``ci_budget``). At 73ed431, before bench stress, div_timing's 19 moduli and bench bandwidth_ends, it took 17.2 minutes and 104 CPU-minutes.
+     - Open: CI on a clean clone of 734eb76 took 31.3 minutes wall and 192.1 CPU-minutes and faec6cd's, with the same benches, 39.3 and 250.9, SIGNOFF OPEN with exit 0 (README; pending ``ci_budget``). At 73ed431, before bench stress, div_timing's 19 moduli and bench bandwidth_ends, it took 17.2 minutes and 104 CPU-minutes.
    * - B1 the bandwidth follows the fine step (1.77 to 5.26 MHz)
      - high
      - Linear fine code; the step measured at each start scales the calibration's target.
