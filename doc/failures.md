@@ -916,12 +916,14 @@ were retired with the two-run form; the table is kept as the record of the swap.
   `.ci/run` on clean clones, empty HOME, CI=true): 794d9df, before the bandwidth repair, 38.5 minutes
   wall and 232.3 CPU-minutes; f9e7aba, with it, 37.8 minutes and 232.6 CPU-minutes; fce7f44 and
   faec6cd, whose figures are f9e7aba's, 39.6 and 39.3 minutes and 236.3 and 250.9 CPU-minutes; all
-  SIGNOFF OPEN with exit 0. In faec6cd's run bench model at ss_hot took 28.5 of its 30 minutes. 734eb76,
-  whose benches and figures are the same, took 31.3 minutes and 192.1 CPU-minutes (bench model at
-  ss_hot 22.0 minutes), so the total moves by a quarter with the host's state alone. The repair's own additions (bench bandwidth_ends, the loop bench's node readings, the
-  longer acquisitions) did not move the total on this host; the earlier 167 CPU-minutes for 9187b08
-  came from another host state. The longest runs are bench model (22 to 27 minutes a corner), the loop
-  (18 to 24), dco_tune (18 to 21) and div_timing (14 to 17, started last). Not mended: it needs the
+  SIGNOFF OPEN with exit 0. In faec6cd's run bench model at ss_hot took 28.5 of its 30 minutes.
+  734eb76, whose benches and figures are faec6cd's, took 31.3 minutes and 192.1 CPU-minutes (bench
+  model at ss_hot 22.0 minutes), 20% and 23% less with no change to the benches. The repair's own
+  additions (bench bandwidth_ends, the loop bench's node readings, the longer acquisitions) did not
+  move the total on this host; the earlier 167 CPU-minutes for 9187b08 came from another host state.
+  The longest runs are bench model (23.7 to 28.5 minutes a corner at faec6cd, 17.5 to 22.0 at
+  734eb76), the loop (18.9 to 25.7; 13.9 to 19.1), dco_tune (19.9 to 22.7; 14.1 to 16.7) and
+  div_timing (14.4 to 16.5; 11.9 to 14.6, started last). Not mended: it needs the
   benches' own cuts.
 - **The loop bench at tt passed its 30 minutes in CI** (clean clones of 59a2f28 and 4066083). Cause:
   this host ran every ngspice process about 30 to 45% slower than in the earlier CI runs (about 72% of a
