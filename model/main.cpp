@@ -823,7 +823,8 @@ int figures(const Params& params, uint64_t seed, bool locked_only) {
   print("lock_losses_locked_runs", losses);
   if (!(apart_most <= AGREE_MOST))
     std::printf("note: phase_margin_deg is nan because the measured and linear bandwidths do not agree within "
-                "15%% at every word (or one was not measured), so the linear loop's margin is not taken\n");
+                "%.0f%% at every word (or one was not measured), so the linear loop's margin is not taken\n",
+                AGREE_MOST * 100);
   std::printf("note: jitter_ps is an estimate: DCO phase noise from its .noise figure and ISF (L(1 MHz) "
               "%.1f dBc/Hz, flicker corner %.0f kHz), reference, DTC and detector time noise, through the "
               "model's loop; 10 kHz to 50 MHz, phase sampled at the reference edges\n",
