@@ -342,7 +342,7 @@ at commit 84797bd, unless a run is named.
      - medium
      - CI within 210 CPU-minutes, aimed at 30 minutes wall and never over 40.
      - CI on a clean clone (README)
-     - Open: CI on a clean clone of 734eb76 took 31.3 minutes wall and 192.1 CPU-minutes and faec6cd's, with the same benches, 39.3 and 250.9, SIGNOFF OPEN with exit 0 (README; pending ``ci_budget``). At 73ed431, before bench stress, div_timing's 19 moduli and bench bandwidth_ends, it took 17.2 minutes and 104 CPU-minutes.
+     - Open: CI on a clean clone of fee99a6 took 33.0 minutes wall and 203.6 CPU-minutes, 734eb76's 31.3 and 192.1 and faec6cd's, with the same benches, 39.3 and 250.9, SIGNOFF OPEN with exit 0 (README; pending ``ci_budget``). At 73ed431, before bench stress, div_timing's 19 moduli and bench bandwidth_ends, it took 17.2 minutes and 104 CPU-minutes.
    * - B1 the bandwidth follows the fine step (1.77 to 5.26 MHz)
      - high
      - Linear fine code; the step measured at each start scales the calibration's target.

@@ -126,23 +126,23 @@ runs every bench at the three corners and holds each figure to the locked limits
 `signoff/sprigclk.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failure is on the pending list, `signoff/pending`, where each open row, cell and fault
 stands with its reason; CI (`.ci/run`) prints that list and runs `signoff run` on each configuration in
-signoff/. On a clean clone of 734eb76 CI took 31.3 minutes wall and 192.1 CPU-minutes and ended `SIGNOFF
+signoff/. On a clean clone of fee99a6 CI took 33.0 minutes wall and 203.6 CPU-minutes and ended `SIGNOFF
 OPEN` with exit 0 (`/usr/bin/time` over `.ci/run`, empty HOME), with every figure as at f9e7aba. That is
-over the 30-minute aim; clean clones of 794d9df, before the bandwidth repair, f9e7aba, fce7f44 and
-faec6cd took 38.5, 37.8, 39.6 and 39.3 minutes and 232.3, 232.6, 236.3 and 250.9 CPU-minutes on the
-same host, over the 210 CPU-minute budget and close to the 40-minute limit, so the budget is open in
+over the 30-minute aim; 734eb76 took 31.3 minutes and 192.1 CPU-minutes, and clean clones of 794d9df,
+before the bandwidth repair, f9e7aba, fce7f44 and faec6cd took 38.5, 37.8, 39.6 and 39.3 minutes and
+232.3, 232.6, 236.3 and 250.9 CPU-minutes on the same host, over the 210 CPU-minute budget and close to the 40-minute limit, so the budget is open in
 `signoff/pending` (doc/failures.md, "CI time").
 
-| bench (734eb76) | tt | ss_hot | ff_cold |
+| bench (fee99a6) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop (the transistor run at tt alone) | 13.9 min | 16.5 min | 19.1 min |
-| model | 17.5 min | 22.0 min | 18.1 min |
-| dco_tune | 14.1 min | 14.8 min | 16.7 min |
-| div_timing | 11.9 min | 13.8 min | 14.6 min |
-| stress (and at ff, 125 C, vddh 2.625 V) | 3.9 min | 3.5 min | 4.1 min (3.4 min) |
-| power | 8.7 min | | |
-| dtc | 7 s | 7 s | 8 s |
-| logic, bandwidth_ends (no corner) | 3.1 min, 2.1 min | | |
+| loop (the transistor run at tt alone) | 14.1 min | 16.3 min | 18.8 min |
+| model | 19.5 min | 23.5 min | 20.0 min |
+| dco_tune | 16.2 min | 17.0 min | 18.4 min |
+| div_timing | 11.2 min | 13.0 min | 14.1 min |
+| stress (and at ff, 125 C, vddh 2.625 V) | 2.9 min | 2.9 min | 3.6 min (3.1 min) |
+| power | 11.7 min | | |
+| dtc | 15 s | 14 s | 12 s |
+| logic, bandwidth_ends (no corner) | 1.1 min, 2.1 min | | |
 
 The bench times are each run folder's first to last file, with every bench sharing the host. The loop
 bench at tt runs its open-loop trim, placement and alignment beside the fine table and the settling

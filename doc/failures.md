@@ -918,7 +918,8 @@ were retired with the two-run form; the table is kept as the record of the swap.
   faec6cd, whose figures are f9e7aba's, 39.6 and 39.3 minutes and 236.3 and 250.9 CPU-minutes; all
   SIGNOFF OPEN with exit 0. In faec6cd's run bench model at ss_hot took 28.5 of its 30 minutes.
   734eb76, whose benches and figures are faec6cd's, took 31.3 minutes and 192.1 CPU-minutes (bench
-  model at ss_hot 22.0 minutes), 20% and 23% less with no change to the benches. The repair's own
+  model at ss_hot 22.0 minutes), 20% and 23% less with no change to the benches, and fee99a6 33.0
+  minutes and 203.6 CPU-minutes. The repair's own
   additions (bench bandwidth_ends, the loop bench's node readings, the longer acquisitions) did not
   move the total on this host; the earlier 167 CPU-minutes for 9187b08 came from another host state.
   The longest runs are bench model (23.7 to 28.5 minutes a corner at faec6cd, 17.5 to 22.0 at
